@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIG := signoff/velspur.toml
+CORNER ?= tt
+
+.PHONY: setup run test unit signoff bench synth clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+run:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: unit signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv; synth -top velspur_logic; check -assert; stat" > build/synth/yosys.log
+	tail -n 40 build/synth/yosys.log
+
+clean:
+	rm -rf build

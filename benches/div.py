@@ -1,0 +1,258 @@
+import math
+import os
+import sys
+import threading
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice
+
+CODES = {30: (0, 0), 31: (1, 0), 32: (1, 1)}
+
+# every change between 30, 31 and 32, each after a 32 and after a 30 or 31
+SEQUENCE = [31, 31, 31, 32, 31, 31, 31, 32, 31, 32, 31, 32, 30, 31, 30, 31,
+            30, 30, 32, 32, 30, 30, 32, 30, 32, 32, 31, 30, 32, 32, 32]
+FREQUENCY = 3.125e9
+AMPLITUDE = 0.5
+RELEASE = 3e-9
+RATIO_DELAY = 5e-9
+
+# upward chirp for the speed search
+SWEEP_LOW = 3.0e9
+SWEEP_HIGH = 4.6e9
+SWEEP_TIME = 150e-9
+SWEEP_PATTERN = [31, 32]
+
+# counting needs edges, not frequency accuracy, so the fixed-frequency run takes twice the shared step
+COUNT_STEP = 2 * ngspice.MAX_STEP
+SWEEP_STEP = ngspice.MAX_STEP
+SLACK = 0.2
+
+
+def standard_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ngspice.BenchError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise ngspice.BenchError(f"missing standard cells {path}")
+    return path
+
+
+class Phase:
+    """Input phase in periods against time, for a sine or the chirp."""
+
+    def __init__(self, low, high=None, span=None):
+        self.low = low
+        self.high = low if high is None else high
+        self.span = span
+
+    def modulation(self):
+        # sffm takes no negative index, so the modulation starts at 180 degrees to sweep upward
+        if self.high == self.low:
+            return None
+        carrier = (self.low + self.high) / 2
+        rate = 1 / (2 * self.span)
+        index = (self.high - self.low) / 2 / rate
+        return carrier, index, rate
+
+    def periods(self, time):
+        modulation = self.modulation()
+        if modulation is None:
+            return self.low * time
+        carrier, index, rate = modulation
+        return carrier * time - index * math.sin(2 * math.pi * rate * time) / (2 * math.pi)
+
+    def frequency(self, time):
+        modulation = self.modulation()
+        if modulation is None:
+            return self.low
+        carrier, index, rate = modulation
+        return carrier - index * rate * math.cos(2 * math.pi * rate * time)
+
+    def time(self, periods):
+        low, high = 0.0, 1e-6
+        for _ in range(80):
+            middle = (low + high) / 2
+            if self.periods(middle) < periods:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+def schedule(phase, ratios, delay=None):
+    """Predicted divider edges and the times at which the ratio lines change."""
+    start = math.ceil(phase.periods(RELEASE)) + 4 + ratios[0]
+    edges = [phase.time(start)]
+    for ratio in ratios:
+        start += ratio
+        edges.append(phase.time(start))
+    changes = []
+    for index in range(1, len(ratios)):
+        if delay is None:
+            changes.append((edges[index - 1] + edges[index]) / 2)
+        else:
+            changes.append(edges[index - 1] + delay)
+    return edges, changes
+
+
+def pwl(levels, changes, vdd, rise=100e-12):
+    points = [(0.0, levels[0] * vdd)]
+    for level, time in zip(levels[1:], changes):
+        previous = points[-1][1]
+        if level * vdd != previous:
+            points += [(time, previous), (time + rise, level * vdd)]
+    return " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
+
+
+def deck(corner, name, phase, ratios, changes, stop, step):
+    vdd = corner.vdd
+    line0 = pwl([CODES[ratio][0] for ratio in ratios], changes, vdd)
+    line1 = pwl([CODES[ratio][1] for ratio in ratios], changes, vdd)
+    modulation = phase.modulation()
+    if modulation is None:
+        tank = f"vtank tank 0 sin({vdd / 2:.4g} {AMPLITUDE} {phase.low:.6g})"
+    else:
+        carrier, index, rate = modulation
+        tank = f"vtank tank 0 sffm({vdd / 2:.4g} {AMPLITUDE} {rate:.6g} {index:.6g} {carrier:.6g} 0 180)"
+    return f"""* divider count, {name}
+{corner.includes("velspur_div")}
+.include "{standard_cells()}"
+
+vdiv vdd_div 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
+
+* tank node through the feed resistance
+{tank}
+xfeed tank in sky130_fd_pr__res_generic_po w=1 l=2
+
+* controls from the logic
+vrestart restart_drive 0 pwl(0 {vdd:.4g} {RELEASE:.4e} {vdd:.4g} {RELEASE + 100e-12:.4e} 0)
+vratio0 ratio0_drive 0 pwl({line0})
+vratio1 ratio1_drive 0 pwl({line1})
+xbuf_restart restart_drive 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2
+xbuf_ratio0 ratio0_drive 0 0 vdd_logic vdd_logic ratio0 sky130_fd_sc_hd__buf_2
+xbuf_ratio1 ratio1_drive 0 0 vdd_logic vdd_logic ratio1 sky130_fd_sc_hd__buf_2
+cw_restart restart 0 5f
+cw_ratio0 ratio0 0 5f
+cw_ratio1 ratio1 0 5f
+
+xdiv in ratio0 ratio1 restart out outb vdd_div 0 velspur_div
+
+* detector inputs and the counter clock
+xload_db out 0 0 vdd_logic vdd_logic detector_db sky130_fd_sc_hd__inv_2
+xload_d outb 0 0 vdd_logic vdd_logic detector_d sky130_fd_sc_hd__inv_2
+xload_count out 0 0 vdd_logic vdd_logic count_clock sky130_fd_sc_hd__clkbuf_1
+cw_out out 0 10f
+cw_outb outb 0 8f
+
+{ngspice.TRANSIENT_OPTIONS}
+.control
+set num_threads=1
+tran {step:.3e} {stop:.4e} 0 {step:.3e} uic
+wrdata {name}.txt v(out) v(outb) i(vdiv)
+.endc
+.end
+"""
+
+
+def simulate(corner, name, phase, ratios, delay, step):
+    edges, changes = schedule(phase, ratios, delay)
+    stop = edges[-1] + 2e-9
+    text = deck(corner, name, phase, ratios, changes, stop, step)
+    ngspice.run(text, name, corner.folder)
+    times, out, outb, current = ngspice.table(corner.folder / f"{name}.txt", 3)
+    level = corner.vdd / 2
+    rising = [time for time in ngspice.crossings(times, out, level, True) if time > RELEASE]
+    falling = [time for time in ngspice.crossings(times, outb, level, False) if time > RELEASE]
+    if not rising or not falling:
+        raise ngspice.BenchError(f"{name}: the divider output never switched")
+    return rising, falling, changes, (times, current)
+
+
+def loaded(ratios, changes, time):
+    """Ratio on the lines at a divider edge, or None when the lines move within 200 ps of it."""
+    index = 0
+    for change in changes:
+        if abs(change - time) < 200e-12:
+            return None
+        if change < time:
+            index += 1
+    return ratios[min(index, len(ratios) - 1)]
+
+
+def count(phase, ratios, changes, rising, falling):
+    """Cycles checked and the start time of each wrong one."""
+    checked, wrong = 0, []
+    for edges in (rising, falling):
+        for start, end in zip(edges, edges[1:]):
+            want = loaded(ratios, changes, start)
+            length = phase.periods(end) - phase.periods(start)
+            checked += 1
+            if want is None or abs(length - round(length)) > SLACK or round(length) != want:
+                wrong.append(start)
+    return checked, wrong
+
+
+def power(trace, start, end, vdd):
+    times, current = trace
+    energy = 0.0
+    for index in range(1, len(times)):
+        low, high = max(times[index - 1], start), min(times[index], end)
+        if high > low:
+            energy += (current[index - 1] + current[index]) / 2 * (high - low)
+    return abs(energy) / (end - start) * vdd
+
+
+def counting(corner, result):
+    phase = Phase(FREQUENCY)
+    rising, falling, changes, trace = simulate(corner, "count", phase, SEQUENCE, RATIO_DELAY, COUNT_STEP)
+    checked, wrong = count(phase, SEQUENCE, changes, rising, falling)
+    missing = max(0, 2 * len(SEQUENCE) - checked)
+    result["count"] = (checked + missing, len(wrong) + missing, power(trace, rising[0], rising[-1], corner.vdd))
+
+
+def sweeping(corner, result):
+    phase = Phase(SWEEP_LOW, SWEEP_HIGH, SWEEP_TIME)
+    ratios = []
+    while sum(ratios) < phase.periods(SWEEP_TIME) - phase.periods(RELEASE) - 40:
+        ratios.append(SWEEP_PATTERN[len(ratios) % len(SWEEP_PATTERN)])
+    rising, falling, changes, _ = simulate(corner, "sweep", phase, ratios, None, SWEEP_STEP)
+    _, wrong = count(phase, ratios, changes, rising, falling)
+    if len(rising) < 3:
+        raise ngspice.BenchError("sweep: fewer than three divider edges")
+    end = min(wrong) if wrong else rising[-1]
+    good = [edge for edge in rising if edge <= end]
+    if len(good) < 2:
+        result["sweep"] = 0.0
+        return
+    # highest frequency over the last cycle that counted right, only once the chirp got there
+    result["sweep"] = phase.frequency(good[-1]) if wrong else phase.frequency(rising[-1])
+
+
+def figures():
+    corner = ngspice.Corner()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    result, errors = {}, []
+
+    def guarded(job):
+        try:
+            job(corner, result)
+        except ngspice.BenchError as error:
+            errors.append(error)
+
+    threads = [threading.Thread(target=guarded, args=(job,)) for job in (counting, sweeping)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    checked, miscounts, watts = result["count"]
+    return {"miscounts": miscounts, "cycles_checked": checked,
+            "fmax_ghz": result["sweep"] / 1e9, "power_mw": watts * 1e3}
+
+
+if __name__ == "__main__":
+    ngspice.main(figures)

@@ -1,0 +1,400 @@
+"""Closed-loop bench: the whole transistor deck with the logic co-simulated in Icarus."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import ngspice
+
+ROOT = ngspice.ROOT
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+REFERENCE_HZ = 100e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+WORD_INTEGER = 31
+WORD_FRACTION = 16384
+TARGET_N = WORD_INTEGER + WORD_FRACTION / 65536
+FAST_CYCLES = 40
+RUN_CYCLES = 100
+LOCK_CYCLES = 20
+START_ERROR = 30e-12
+START_TOLERANCE = 3e-12
+START_ATTEMPTS = 4
+# the first two divider edges after restart meet dtc codes made before the logic's pipeline filled
+START_EDGE = 2
+
+FAST_STEP = 1.2e-12
+TRACK_STEP_HZ = 50e3
+INTEGRAL_SHARE_FAST = 1 / 16
+INTEGRAL_SHARE_TRACK = 1 / 32
+
+RELEASE = 27.5e-9
+LOGIC_DELAY = 400e-12
+DRIVE_EDGE = 80e-12
+
+SUPPLIES = ("ref", "dtc", "bbpd", "dco", "div", "bias", "out")
+
+# swappable blocks and the cells each one replaces
+BLOCKS = {
+    "refbuf": ("velspur_refbuf",),
+    "dtc": ("velspur_dtc",),
+    "bbpd": ("velspur_bbpd",),
+    "dco": ("velspur_dco",),
+    "div": ("velspur_divcell",),
+    "bias": ("velspur_bias",),
+    "outbuf": ("velspur_outbuf",),
+    "cells": (),
+}
+
+
+# logic outputs in the order of the co-simulated vector, most significant first
+def logic_outputs():
+    names = [f"coarse{i}" for i in range(4)] + [f"medium{i}" for i in range(5)]
+    names += [f"fine{i}" for i in range(10)] + [f"code{i}" for i in range(11)]
+    names += ["ratio0", "ratio1", "restart", "gain_limit"]
+    return names
+
+
+LOGIC_PORTS = {"coarse": 4, "medium": 5, "fine": 10, "dtc_code": 11, "ratio": 2}
+LOGIC_INPUTS = ("ckref", "rst_n", "late")
+
+
+# presets
+
+def bank_codes(frequency, low, coarse_step, medium_step, fine_step):
+    """Codes of a linear bank model that reach frequency with the fine code nearest mid-range."""
+    best = None
+    for coarse in range(16):
+        for medium in range(32):
+            fine = round((frequency - low - coarse * coarse_step - medium * medium_step) / fine_step)
+            if not 0 <= fine <= 1023:
+                continue
+            score = (abs(fine - 512), abs(medium - 16))
+            if best is None or score < best[0]:
+                best = (score, coarse, medium, fine)
+    if best is None:
+        raise ngspice.BenchError(f"no bank code reaches {frequency / 1e9:.4f} GHz")
+    return best[1:]
+
+
+def table_entries(period, lsb, offset_codes=0):
+    """Seventeen DTC codes for delays of 0 to 16 sixteenths of a DCO period, from a linear DTC."""
+    entries = [round(offset_codes + index / 16 * period / lsb) for index in range(17)]
+    if entries[0] < 0 or entries[-1] > 2047:
+        raise ngspice.BenchError(f"the table runs from code {entries[0]} to {entries[-1]}, outside 0 to 2047")
+    return entries
+
+
+def gears(fine_gain_hz, frequency):
+    """Proportional and integral steps of both gears for a fine gain in Hz per LSB."""
+    if not fine_gain_hz > 0:
+        raise ngspice.BenchError(f"fine gain of {fine_gain_hz} Hz per LSB")
+    fast_hz = FAST_STEP * frequency / REFERENCE_PERIOD
+    beta_fast = math.ceil(fast_hz / fine_gain_hz)
+    beta_track = max(1, round(TRACK_STEP_HZ / fine_gain_hz))
+    alpha_fast = max(1, round(256 * beta_fast * INTEGRAL_SHARE_FAST))
+    alpha_track = max(1, round(256 * beta_track * INTEGRAL_SHARE_TRACK))
+    if beta_fast > 63 or alpha_fast > 255 or alpha_track > 255:
+        raise ngspice.BenchError(f"a fine gain of {fine_gain_hz:.0f} Hz per LSB needs steps beyond the filter's range")
+    return {"beta_fast": beta_fast, "beta_track": beta_track, "alpha_fast": alpha_fast, "alpha_track": alpha_track}
+
+
+def subckt_parameters(path, name):
+    """Default parameters of a subcircuit in a netlist file."""
+    text = Path(path).read_text().replace("\n+", " ")
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise ngspice.BenchError(f"{path} holds no subcircuit {name}")
+    return {key.lower(): float(value) for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", found[1])}
+
+
+def behavioural_presets():
+    dco = subckt_parameters(BEHAVIOURAL / "velspur_dco.sp", "velspur_dco")
+    dtc = subckt_parameters(BEHAVIOURAL / "velspur_dtc.sp", "velspur_dtc")
+    frequency = TARGET_N * REFERENCE_HZ
+    coarse, medium, fine = bank_codes(frequency, dco["f_low"], dco["coarse_step"], dco["medium_step"],
+                                      dco["fine_step"])
+    return {"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": dco["fine_step"],
+            "frequency": frequency, "table": table_entries(1 / frequency, dtc["lsb"])}
+
+
+def measured_presets(corner, behavioural):
+    """Presets for the blocks that are transistors, measured at this corner by their own benches."""
+    presets = behavioural_presets()
+    if "dco" not in behavioural:
+        import dco
+        presets.update(dco.preset(corner, TARGET_N * REFERENCE_HZ))
+    if "dtc" not in behavioural:
+        import dtc
+        presets["table"] = dtc.table(corner, 1 / presets["frequency"])
+    return presets
+
+
+# logic
+
+def wrapper(presets, hold_lms=1):
+    steps = gears(presets["fine_gain_hz"], presets["frequency"])
+    table = "".join(f"{entry:03x}" for entry in reversed(presets["table"]))
+    lines = ["`timescale 1ps/1ps", "",
+             f"module velspur_loop_bench(input [{len(LOGIC_INPUTS) - 1}:0] in_bits, "
+             f"output [{len(logic_outputs()) - 1}:0] out_bits);"]
+    for index, name in enumerate(LOGIC_INPUTS):
+        lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
+    for name, width in LOGIC_PORTS.items():
+        lines.append(f"  wire [{width - 1}:0] {name}_bits;")
+    lines += ["  wire restart, gain_limit;", "",
+              "  velspur_logic core (",
+              "    .ckref(ckref), .rst_n(rst_n), .late(late),",
+              f"    .word_integer(6'd{WORD_INTEGER}), .word_fraction(16'd{WORD_FRACTION}), .fallback(1'b0),",
+              f"    .preset_coarse(4'd{presets['coarse']}), .preset_medium(5'd{presets['medium']}),",
+              f"    .preset_fine(10'd{presets['fine']}), .preset_table(204'h{table}),",
+              f"    .fast_cycles(8'd{FAST_CYCLES}),",
+              f"    .beta_fast(6'd{steps['beta_fast']}), .beta_track(6'd{steps['beta_track']}),",
+              f"    .alpha_fast(8'd{steps['alpha_fast']}), .alpha_track(8'd{steps['alpha_track']}),",
+              f"    .hold_lms(1'b{hold_lms}),",
+              "    .coarse(coarse_bits), .\\medium (medium_bits), .fine(fine_bits), .dtc_code(dtc_code_bits),",
+              "    .ratio(ratio_bits), .restart(restart), .gain_limit(gain_limit));", ""]
+    sources = {f"coarse{i}": f"coarse_bits[{i}]" for i in range(4)}
+    sources.update({f"medium{i}": f"medium_bits[{i}]" for i in range(5)})
+    sources.update({f"fine{i}": f"fine_bits[{i}]" for i in range(10)})
+    sources.update({f"code{i}": f"dtc_code_bits[{i}]" for i in range(11)})
+    sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart",
+                    "gain_limit": "gain_limit"})
+    outputs = logic_outputs()
+    for index, name in enumerate(outputs):
+        lines.append(f"  assign out_bits[{len(outputs) - 1 - index}] = {sources[name]};")
+    lines += ["endmodule", ""]
+    return "\n".join(lines), steps
+
+
+def compile_logic(folder, text, rtl):
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not any(path.name == "velspur_logic.sv" for path in sources):
+        raise ngspice.BenchError(f"no velspur_logic.sv in {rtl}")
+    path = Path(folder) / "loop_bench.sv"
+    path.write_text(text)
+    done = subprocess.run(["iverilog", "-g2012", "-s", "velspur_loop_bench", "-o", str(Path(folder) / "logic.vvp"), str(path)]
+                          + [str(source) for source in sources], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ngspice.BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")
+    return "logic.vvp"
+
+
+# deck
+
+def cell_netlist(corner, behavioural):
+    """Leaf cells for the deck: the corner's netlist less the cells that stand-ins replace."""
+    if not behavioural:
+        return corner.includes("velspur_div")
+    dropped = {cell for block in behavioural for cell in BLOCKS[block]}
+    kept, skipping = [], False
+    for line in corner.netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in dropped:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    cells = corner.folder / "loop_cells.sp"
+    cells.write_text("\n".join(kept) + "\n")
+    lines = [f'.include "{corner.header}"', f'.include "{cells}"']
+    for block in sorted(behavioural - {"cells"}):
+        name = "velspur_div" if block == "div" else BLOCKS[block][0]
+        lines.append(f'.include "{BEHAVIOURAL / name}.sp"')
+    if "div" not in behavioural:
+        lines.append(f'.include "{ROOT / "circuits" / "velspur_div.sp"}"')
+    return "\n".join(lines)
+
+
+def standard_cells(behavioural):
+    if "cells" in behavioural:
+        return f'.include "{BEHAVIOURAL / "standard_cells.sp"}"'
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ngspice.BenchError("PDK_ROOT is not set, so the standard cells cannot be found")
+    path = Path(root) / STANDARD_CELLS
+    if not path.is_file():
+        raise ngspice.BenchError(f"missing standard cell netlist {path}")
+    return f'.include "{path}"'
+
+
+def deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines=""):
+    outputs = logic_outputs()
+    digital = " ".join(f"d_{name}" for name in outputs)
+    analog = " ".join(outputs[:-1]) + " gain_limit_pin"
+    controls = " ".join(outputs[:-4])
+    supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
+    sources = "\n".join(f"v{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES)
+    window = f"from={stop - LOCK_CYCLES * REFERENCE_PERIOD:g} to={stop:g}"
+    powers = "\n".join(f".meas tran supply_{name} avg i(v{name}) {window}" for name in SUPPLIES)
+    degrees = -360 * REFERENCE_HZ * phase
+    return f"""* velspur closed loop
+{cell_netlist(corner, behavioural)}
+{ngspice.TRANSIENT_OPTIONS}
+.include "{ROOT / "circuits" / "velspur_top.sp"}"
+{standard_cells(behavioural)}
+
+* supplies
+{sources}
+vdig vdd_dig 0 {{vdd}}
+
+* reference, 0.8 vpp sine through 50 ohm
+vsine source 0 sin(0 0.4 {REFERENCE_HZ:g} 0 0 {degrees:.6f})
+rsource source ref 50
+cw_ref ref 0 100f
+
+xtop ref ckout {controls} 0 0 ratio0 ratio1 restart ckref_logic late
++ {supplies} vdd_dig 0 velspur_top
+cserializer ckout 0 20f
+{start_lines}
+
+* logic
+vreset reset 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})
+abridge [ckref_logic reset late] [d_ckref d_rst_n d_late] logic_in
+alogic [d_ckref d_rst_n d_late] [{digital}] logic_core
+adrive [{digital}] [{analog}] logic_out
+rgain_limit gain_limit_pin 0 1meg
+.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
+.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g})
+.model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}
+
+.tran {max_step:g} {stop:g} 0 {max_step:g}
+{powers}
+.control
+run
+wrdata {data} v(xtop.ckdtc) v(xtop.ckdiv) v(restart)
+.endc
+.end
+"""
+
+
+# measurements
+
+def detector_errors(dtc_edges, divider_edges):
+    """t(ckdiv) - t(ckdtc) for every ckdtc edge, each against the nearest ckdiv edge."""
+    if not divider_edges:
+        raise ngspice.BenchError("the divider gave no edge")
+    errors = []
+    for edge in dtc_edges:
+        nearest = min(divider_edges, key=lambda divider: abs(divider - edge))
+        errors.append(nearest - edge)
+    return errors
+
+
+def loop_edges(data, level):
+    """Detector edges after restart: the ckdtc edges from the first division cycle on, and the ckdiv edges."""
+    times, dtc, divider, restart = ngspice.table(data, 3)
+    released = ngspice.crossings(times, restart, level, False)
+    if not released:
+        raise ngspice.BenchError("restart never fell")
+    divider_edges = [t for t in ngspice.crossings(times, divider, level, True) if t > released[-1]]
+    if not divider_edges:
+        raise ngspice.BenchError("the divider gave no edge after restart")
+    first = divider_edges[0] - REFERENCE_PERIOD / 2
+    dtc_edges = [t for t in ngspice.crossings(times, dtc, level, True) if t > first]
+    if not dtc_edges:
+        raise ngspice.BenchError("the dtc gave no edge after restart")
+    return dtc_edges, divider_edges, times[-1]
+
+
+def lock_error(errors, cycles=LOCK_CYCLES):
+    if len(errors) < cycles:
+        raise ngspice.BenchError(f"only {len(errors)} detector edges, fewer than the {cycles} needed")
+    return max(abs(error) for error in errors[-cycles:])
+
+
+def supply_power(log, vdd):
+    names = [f"supply_{name}" for name in SUPPLIES]
+    currents = ngspice.measures(log, *names)
+    return {name: -currents[f"supply_{name}"] * vdd * 1e3 for name in SUPPLIES}
+
+
+# runs
+
+def start_phase(corner, behavioural, vvp, max_step, start_lines):
+    """Reference phase that puts the first compared edges START_ERROR apart."""
+    phase = 0.0
+    stop = RELEASE + (START_EDGE + 6) * REFERENCE_PERIOD
+    period = 1 / (TARGET_N * REFERENCE_HZ)
+    for attempt in range(START_ATTEMPTS):
+        data = corner.folder / f"loop_start{attempt}.dat"
+        ngspice.run(deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines),
+                    f"loop_start{attempt}", corner.folder)
+        dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
+        if len(dtc_edges) <= START_EDGE:
+            raise ngspice.BenchError("the short run ends before the filter starts")
+        error = detector_errors(dtc_edges[START_EDGE:START_EDGE + 1], divider_edges)[0]
+        if abs(error - START_ERROR) <= START_TOLERANCE:
+            return phase, error
+        # a later reference moves ckdtc later and the divider, retimed to the dco, mostly not
+        shift = (error - START_ERROR) % period
+        if shift > period / 2:
+            shift -= period
+        phase += shift
+    raise ngspice.BenchError(f"the start error stayed at {error * 1e12:.1f} ps after {START_ATTEMPTS} runs")
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="velspur closed loop")
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks to replace by stand-ins (debugging only): "
+                             + ", ".join(BLOCKS) + ", or all")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic sources")
+    parser.add_argument("--lms", action="store_true", help="train the table during the run")
+    options = parser.parse_args(argv)
+    names = [name.strip() for name in options.behavioural.split(",") if name.strip()]
+    if names == ["all"]:
+        names = list(BLOCKS)
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown:
+        parser.error(f"unknown block {', '.join(unknown)}")
+    options.blocks = frozenset(names)
+    return options
+
+
+def figures(argv=None):
+    options = parse(sys.argv[1:] if argv is None else argv)
+    corner = ngspice.Corner()
+    behavioural = options.blocks
+    presets = measured_presets(corner, behavioural)
+    text, steps = wrapper(presets, hold_lms=0 if options.lms else 1)
+    vvp = compile_logic(corner.folder, text, options.rtl)
+    max_step = ngspice.MAX_STEP
+    start_lines = presets.get("start_lines", "")
+
+    phase, initial = start_phase(corner, behavioural, vvp, max_step, start_lines)
+    stop = RELEASE + (RUN_CYCLES + 3) * REFERENCE_PERIOD
+    data = corner.folder / "loop.dat"
+    log = ngspice.run(deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines),
+                      "loop", corner.folder)
+    dtc_edges, divider_edges, end = loop_edges(data, corner.vdd / 2)
+    if len(dtc_edges) < RUN_CYCLES:
+        raise ngspice.BenchError(f"the run holds {len(dtc_edges)} compared cycles, fewer than {RUN_CYCLES}")
+    errors = detector_errors(dtc_edges, divider_edges)
+    powers = supply_power(log, corner.vdd)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (corner.folder / "loop_summary.txt").write_text(
+        f"cpu_s {used.ru_utime + used.ru_stime:.1f}\nreference_phase_s {phase:.4e}\n"
+        f"stand_ins {','.join(sorted(behavioural)) or 'none'}\n"
+        + "".join(f"{key} {value}\n" for key, value in {**steps, **{k: presets[k] for k in
+                                                              ('coarse', 'medium', 'fine', 'fine_gain_hz')}}.items())
+        + "table " + " ".join(str(entry) for entry in presets["table"]) + "\n"
+        + "errors_ps " + " ".join(f"{error * 1e12:.2f}" for error in errors) + "\n")
+
+    result = {"lock_error_ps": lock_error(errors) * 1e12, "start_error_ps": initial * 1e12}
+    if not behavioural:
+        result["power_mw"] = sum(powers.values())
+        result.update({f"power_{name}_mw": value for name, value in powers.items()})
+    return result
+
+
+if __name__ == "__main__":
+    ngspice.main(figures)

@@ -1,0 +1,167 @@
+"""Running ngspice decks from the bench drivers, and reading what they leave."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# every transient that holds the DCO uses these, because trap lowers an LC's frequency by (w h)^2 / 12
+METHOD = "trap"
+MAX_STEP = 5e-12
+TRANSIENT_OPTIONS = f".option method={METHOD}"
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """The corner that signoff (or make) hands to a command bench through its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not environ.get(key)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)} (run the bench through signoff sim)")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing input file {path}")
+        header = self.header.read_text()
+        self.temp = _header_number(header, r"^\.temp\s+(\S+)", "temperature")
+        self.vdd = _header_number(header, r"^\.param\s+vdd\s*=\s*(\S+)", "supply")
+        self.process = environ.get("SIGNOFF_PROCESS", self.name)
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+    def includes(self, *circuits):
+        """Deck lines that load the corner's models, the listed cells and the levels above them."""
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / "circuits" / name}.sp"' for name in circuits]
+        return "\n".join(lines)
+
+
+def _header_number(text, pattern, what):
+    found = re.search(pattern, text, re.M)
+    if not found:
+        raise BenchError(f"the corner header gives no {what}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise BenchError(f"the corner header's {what} is not a number: {found[1]!r}") from None
+
+
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|could not find a valid modelname|too (few|many) parameters|"
+                   r"^\s*undefined parameter|unknown subckt|not a valid .* line", re.I | re.M)
+FAILED = re.compile(r"^\s*(\w+)\s*=?\s*failed!?|meas\w*\s+\w+\s+(\w+)\s.*failed|error: measure\s+(\w+)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck, name, folder, timeout_s=None):
+    """Write the deck to folder/name.sp, run ngspice in batch and return its log, or raise on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    log = folder / f"{name}.log"
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, errors="replace", timeout=timeout_s)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice run {name} did not finish") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice run {name} exited {done.returncode}; see {log}")
+    bad = ERROR.search(text)
+    if bad:
+        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())].strip()
+        raise BenchError(f"ngspice run {name} failed: {line}; see {log}")
+    return text
+
+
+def measures(text, *names):
+    """The named measures of a log, each a finite number, or raise."""
+    failed = {next(group for group in found.groups() if group).lower() for found in FAILED.finditer(text)}
+    found = {key.lower(): value for key, value in VALUE.findall(text)}
+    values = {}
+    for name in names:
+        if name.lower() in failed:
+            raise BenchError(f"the measure {name} failed")
+        if name.lower() not in found:
+            raise BenchError(f"the log holds no measure {name}")
+        try:
+            value = float(found[name.lower()])
+        except ValueError:
+            raise BenchError(f"the measure {name} is not a number: {found[name.lower()]!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"the measure {name} is {value}")
+        values[name] = value
+    return values
+
+
+def table(path, columns=None):
+    """Columns of a wrdata file as lists of floats (time and value pairs are merged to one time column)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing data file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise BenchError(f"{path}:{number} is not numbers: {line[:60]!r}") from None
+    if not rows:
+        raise BenchError(f"{path} holds no data")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise BenchError(f"{path} has rows of unequal length")
+    if columns is not None and width != 2 * columns:
+        raise BenchError(f"{path} has {width} columns, expected {2 * columns}")
+    data = list(zip(*rows))
+    return [list(data[0])] + [list(data[index]) for index in range(1, width, 2)]
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which a sampled waveform crosses level, interpolated linearly."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def report(figures, digits=6):
+    """Print figures as name = number, only once every one of them is a finite number."""
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"figure {name} is not a finite number: {value!r}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(function):
+    """Run a bench whose function returns its figures; any BenchError ends it with exit code 1 and no figure."""
+    try:
+        report(function())
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

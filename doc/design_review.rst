@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and who saw only the requirements and the plan. Each finding below comes with a failing case worked through by hand. A second reading of the plan and the specification added the cases R1 to R6. The table gives the project's own fix and the test or run that covers each case. Where that test does not exist yet, the pending key in ``signoff/pending`` is named instead.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At N = 31.25 the divider edges lead the ideal ones by r times the DCO period. A DTC that delays the reference by r gives detector errors of 0, -160, -320 and -480 ps, twice the error with no DTC.
+     - serious
+     - The DTC delays the reference by (1 - r) periods, and the table is indexed by 1 - r. Both edges then meet one DCO period after the ideal edge, which the loop absorbs.
+     - ``tests/rtl/tb_pipeline.sv`` (ideal divider and linear DTC at N = 31.25, 31.01, 30.72 and 32.0, with the wrong sign shown to fail). The transistor loop at tt (``loop`` bench).
+   * - 2
+     - The logic samples the detector while its decision still moves, 0.3 to 3 ns after ckref. Loop latency and the LMS sign pairing then depend on the DTC code.
+     - serious
+     - The decision is captured on the falling edge of ckref and re-timed to the rising edge.
+     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The transistor loop at tt. Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
+   * - 3
+     - A bowed INL of 4 ps after gain fit has a first harmonic of 2.4 ps, which gives -32 dBc at N = 31.01 in fallback.
+     - serious
+     - INL after gain fit of at most 1.5 ps peak over one DCO period, first harmonic at most 1.2 ps.
+     - ``dtc`` bench prints ``inl_ps`` and ``inl_harmonic_ps`` at every corner it runs. The fallback spur sweep is pending (``velspur:spec:spur_fallback``).
+   * - 4
+     - A 10-bit DTC cannot give both the LSB and the range at ff, where the LSB is 0.60 to 0.69 of tt.
+     - serious
+     - 11-bit code, LMS gain range 450 to 1800 codes a DCO period.
+     - ``dtc`` bench, row ``dtc_range`` at ff at -40 and 125 C, ``lsb_ps`` printed. ``tests/rtl/tb_dpd.sv`` checks the gain limits.
+   * - 5
+     - A constant-gm bias rises 1.43 times from -40 to 125 C, so a DTC driver sized at ff and -40 C loses range at 125 C.
+     - serious
+     - ff at 125 C is the DTC's range corner, with the bias attached in the bench. Bias on res_high_po.
+     - ``dtc`` bench with ``velspur_bias`` at ff, 125 C. ``bias`` bench prints every output current at every corner and both temperature ends.
+   * - 6
+     - 32 needs six program bits, and a bypassed fifth cell keeps an arbitrary phase, so a 32 cycle can be 16 DCO periods short.
+     - serious
+     - 2-bit ratio code decoded after the register, fifth cell held in reset while bypassed and released on a load of 32.
+     - ``div`` bench, row ``div_count`` at every corner. The band-search case is pending (``velspur_bandsearch``).
+   * - 7
+     - Silent devices make the detector a pure sign, so the transistor loop cannot settle 30 ps in 1 us with the tracking gear alone.
+     - serious
+     - Start in the fast gear, shift at cycle 40 by the filter's own timer, run 100 cycles. The dco bench and the loop deck share the integration method and maximum step.
+     - Row ``lock_tt`` (``loop`` bench at tt). ``model_agreement`` is pending (``velspur:spec:model_agreement``).
+   * - 8
+     - Table select, multiply, add and wrap take 9.9 ns at ss against the 5 ns from the rising edge to the falling-edge register.
+     - serious
+     - Each code is computed two cycles ahead in rising-edge stages. The falling-edge register only re-times it. Index and position are delayed for the LMS.
+     - ``tests/rtl/tb_pipeline.sv`` checks every code that leaves the register against the testbench's own code for that edge. Flow setup slack is pending (``velspur:spec:flow_setup``).
+   * - 9
+     - Medium tracking with a ratio 10% off leaves 250 kHz of error, which trips loss of lock.
+     - serious
+     - Medium tracking is a later mode. The fine bank spans about 30 MHz, so 60 C of drift after lock needs no medium step.
+     - ``dco`` bench prints ``fine_step_khz``. The temperature-ramp model case is pending (``velspur_model``).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Cold start at ss with the table reset to the tt gain. The four residues carry excess delays of 80 to 320 ps, the loop settles between them with errors of plus and minus 40 and 120 ps, and the running sum is still zero, so lock would be declared without phase lock.
+     - serious
+     - The table trains with a larger step while the filter is in its fast gear. The lock detector must also bound the decision sums taken apart for each quarter of the residue range.
+     - ``tests/rtl/tb_dpd.sv`` (fast step in the fast gear). The lock detector is not built yet (``velspur_lockdetect``).
+   * - R2
+     - At N = 31.001 the INL tone at 100 kHz reaches the detector through the loop's error response, whose real part is negative there, so sign LMS grows the tone.
+     - serious
+     - The LMS correlation must be taken through the loop's error response, so that it keeps its sign at every offset. The spur sweep must include 31.001 and 30.5005 and run until the table settles.
+     - Not built yet (``velspur_model``, ``velspur:spec:spur_dpd``).
+   * - R3
+     - Band search at N = 32 with a slow DCO reads count 15 and early, the same pair as a slightly fast DCO, and discards the upper half of the range.
+     - serious
+     - The count is also sampled on the falling edge of ckref, and the detector is used only where the M-th divider edge fell between the two samples.
+     - Not built yet (``velspur_bandsearch``).
+   * - R4
+     - A word of N takes two 16-bit writes, and the range check refuses the intermediate word, so going from 31.25 to 30.72 can leave the loop at 31.72.
+     - serious
+     - Both parts are held in shadow registers, and the complete word is checked and applied in one ckref cycle when the second part is written.
+     - Not built yet (``velspur_regs``).
+   * - R5
+     - At N = 32.0 every decision trains one table entry, which nothing holds, so temperature drift walks it to the gain limit.
+     - serious
+     - The table is held while the fraction is zero.
+     - ``tests/rtl/tb_dpd.sv`` (one-sided decisions at N = 32.0 leave every entry unchanged). The temperature-ramp model case is pending (``velspur_model``).
+   * - R6
+     - No run divides by 30 on transistors, so a late decode of 30 at ss would pass every row.
+     - serious
+     - A divider bench with real input edges and load covers all nine transitions between 30, 31 and 32 from both fifth-cell states.
+     - ``div`` bench, row ``div_count`` at every corner.

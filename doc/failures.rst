@@ -1,0 +1,5 @@
+Design failures
+===============
+
+Each entry names what failed, why, and what was changed.
+

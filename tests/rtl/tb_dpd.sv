@@ -1,0 +1,266 @@
+`timescale 1ns/1ps
+
+module tb_dpd;
+
+  localparam int GAIN_LOW = 450 * 64;
+  localparam int GAIN_HIGH = 1800 * 64;
+  localparam int MU_FAST = 5;
+  localparam int MU_TRACK = 2;
+  localparam int MAX_EDGES = 4000;
+
+  // decision policies
+  localparam int RANDOM = 0;
+  localparam int LATE_AT_QUARTER = 1;
+  localparam int ALWAYS_LATE = 2;
+  localparam int SHRINK_GAIN = 3;
+  localparam int GROW_GAIN = 4;
+
+  logic          ckref = 1'b0;
+  logic          rst_n = 1'b0;
+  logic          late = 1'b0;
+  logic [5:0]    word_integer = 6'd31;
+  logic [15:0]   word_fraction = '0;
+  logic          fallback = 1'b0;
+  logic [203:0]  preset_table = '0;
+  logic [7:0]    fast_cycles = '0;
+  logic          hold_lms = 1'b0;
+  logic [3:0]    coarse;
+  logic [4:0]    medium_band;
+  logic [9:0]    fine;
+  logic [10:0]   dtc_code;
+  logic [1:0]    ratio;
+  logic          restart;
+  logic          gain_limit;
+
+  velspur_logic dut (
+    .ckref, .rst_n, .late, .word_integer, .word_fraction, .fallback,
+    .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine(10'd512), .preset_table,
+    .fast_cycles, .beta_fast(6'd24), .beta_track(6'd1), .alpha_fast(8'd64),
+    .alpha_track(8'd2), .hold_lms,
+    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .gain_limit
+  );
+
+  always #5 ckref = ~ckref;
+
+  int failures = 0;
+  int model [0:16];
+  int preset [0:16];
+  bit model_limit;
+  bit decision [0:MAX_EDGES];
+  int lowest_gain;
+  int highest_gain;
+  bit limit_seen_early;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20)
+      $display("FAIL tb_dpd: %s at %0t", what, $time);
+  endtask
+
+  function automatic int table_entry(int index);
+    case (index)
+      0: return dut.dpd.entry[0];   1: return dut.dpd.entry[1];   2: return dut.dpd.entry[2];
+      3: return dut.dpd.entry[3];   4: return dut.dpd.entry[4];   5: return dut.dpd.entry[5];
+      6: return dut.dpd.entry[6];   7: return dut.dpd.entry[7];   8: return dut.dpd.entry[8];
+      9: return dut.dpd.entry[9];   10: return dut.dpd.entry[10]; 11: return dut.dpd.entry[11];
+      12: return dut.dpd.entry[12]; 13: return dut.dpd.entry[13]; 14: return dut.dpd.entry[14];
+      15: return dut.dpd.entry[15]; 16: return dut.dpd.entry[16];
+      default: return -1;
+    endcase
+  endfunction
+
+  // entries and weight that made the code for a residue
+  function automatic int segment_lower(int residue, bit whole_span);
+    return whole_span ? 0 : (65535 - residue) / 4096;
+  endfunction
+
+  function automatic int segment_upper(int residue, bit whole_span);
+    return whole_span ? 16 : (65535 - residue) / 4096 + 1;
+  endfunction
+
+  function automatic int segment_weight(int residue, bit whole_span);
+    if (whole_span)
+      return 65536 - residue;
+    return 16 * (65536 - residue - 4096 * segment_lower(residue, 1'b0));
+  endfunction
+
+  function automatic int moved(int value, int step, bit up);
+    if (up)
+      return value + step > 262143 ? 262143 : value + step;
+    return value - step < 0 ? 0 : value - step;
+  endfunction
+
+  // sign lms on the two entries; a move that narrows or widens the gain is refused
+  // while the gain of one edge earlier lies within two fast steps of the limit
+  bit near_low;
+  bit near_high;
+
+  task automatic model_update(input int residue, input bit whole_span, input bit up, input bit fast);
+    int lower, upper, weight, mu, step_upper, step_lower;
+    bit block_first, block_last;
+    lower = segment_lower(residue, whole_span);
+    upper = segment_upper(residue, whole_span);
+    weight = segment_weight(residue, whole_span);
+    mu = 1 << (fast ? MU_FAST : MU_TRACK);
+    step_upper = (weight * mu) >> 16;
+    step_lower = mu - step_upper;
+    block_first = lower == 0 && (up ? near_low : near_high);
+    block_last = upper == 16 && (up ? near_high : near_low);
+    if (block_first || block_last)
+      model_limit = 1'b1;
+    if (!block_first)
+      model[lower] = moved(model[lower], step_lower, up);
+    if (!block_last)
+      model[upper] = moved(model[upper], step_upper, up);
+  endtask
+
+  function automatic bit policy(int rule, int residue, bit whole_span);
+    int lower, upper, weight;
+    lower = segment_lower(residue, whole_span);
+    upper = segment_upper(residue, whole_span);
+    weight = segment_weight(residue, whole_span);
+    case (rule)
+      LATE_AT_QUARTER: return residue == 16384;
+      ALWAYS_LATE: return 1'b1;
+      SHRINK_GAIN: return weight < 32768;
+      GROW_GAIN: return weight >= 32768;
+      default: return $urandom_range(0, 1);
+    endcase
+  endfunction
+
+  // divider edge d meets reference edge d + 1 after the one at which restart falls;
+  // its residue is that of accumulator step d - 3, and its decision is read into the
+  // lms at edge d + 2 and trains at edge d + 3
+  task automatic run(input int integer_part, input int fraction, input bit whole_span,
+                     input int cycles_in_fast, input int edges, input int rule);
+    int residue, compared, d, gain, gain_before;
+    rst_n = 1'b0;
+    for (int i = 0; i < 17; i++) begin
+      preset_table[12*i +: 12] = 12'(preset[i]);
+      model[i] = 64 * preset[i];
+    end
+    model_limit = 1'b0;
+    word_integer = 6'(integer_part);
+    word_fraction = 16'(fraction);
+    fallback = whole_span;
+    fast_cycles = 8'(cycles_in_fast);
+    lowest_gain = 1 << 30;
+    highest_gain = 0;
+    limit_seen_early = 1'b0;
+    late = 1'b0;
+    repeat (3) @(posedge ckref);
+    #2 rst_n = 1'b1;
+    @(negedge restart);
+
+    compared = 0;
+    for (int j = 1; j <= edges; j++) begin
+      @(posedge ckref);
+      #1;
+      d = j - 2;
+      gain_before = model[16] - model[0];
+      if (d >= 3 && !hold_lms && fraction != 0)
+        model_update(((d - 3) * fraction) % 65536, whole_span, decision[d], d + 2 <= cycles_in_fast);
+      near_low = gain_before < GAIN_LOW + 2 * (1 << MU_FAST);
+      near_high = gain_before > GAIN_HIGH - 2 * (1 << MU_FAST);
+      for (int i = 0; i < 17; i++)
+        if (table_entry(i) != model[i]) begin
+          fail($sformatf("entry %0d is %0d, expected %0d after %0d edges", i, table_entry(i), model[i], j));
+          break;
+        end
+      if (gain_limit !== model_limit)
+        fail($sformatf("gain_limit %b, expected %b", gain_limit, model_limit));
+      gain = table_entry(16) - table_entry(0);
+      if (gain < lowest_gain) lowest_gain = gain;
+      if (gain > highest_gain) highest_gain = gain;
+      if (gain_limit && gain > GAIN_LOW + 192 && gain < GAIN_HIGH - 192)
+        limit_seen_early = 1'b1;
+      compared++;
+
+      // the detector settles within 3 ns of the reference edge
+      #1;
+      decision[j] = j >= 3 ? policy(rule, ((j - 3) * fraction) % 65536, whole_span) : 1'b0;
+      late = decision[j];
+    end
+  endtask
+
+
+  initial begin
+    for (int i = 0; i < 17; i++)
+      preset[i] = 100 * i;
+
+    // late decisions at residue 1/4 raise only c(12), early ones lower c(4), c(8) and c(16)
+    run(31, 16384, 1'b0, 0, 400, LATE_AT_QUARTER);
+    for (int i = 0; i < 17; i++) begin
+      if (i == 12 && !(table_entry(i) > 64 * preset[i]))
+        fail("c(12) did not rise on late decisions");
+      else if ((i == 4 || i == 8 || i == 16) && !(table_entry(i) < 64 * preset[i]))
+        fail($sformatf("c(%0d) did not fall on early decisions", i));
+      else if (i % 4 != 0 && table_entry(i) != 64 * preset[i])
+        fail($sformatf("c(%0d) moved although it made no code", i));
+    end
+    $display("case N = 31.25: c(12) %0d, c(16) %0d in 1/64 code", table_entry(12), table_entry(16));
+
+    // random decisions across segments and the gear change
+    run(30, 47186, 1'b0, 100, 3000, RANDOM);
+    run(31, 6144, 1'b0, 60, 2000, RANDOM);
+
+    // fallback trains the end entries only
+    run(31, 655, 1'b1, 50, 2000, RANDOM);
+    for (int i = 1; i < 16; i++)
+      if (table_entry(i) != 64 * preset[i])
+        fail($sformatf("fallback moved c(%0d)", i));
+    if (table_entry(0) == 0 && table_entry(16) == 64 * 1600)
+      fail("fallback trained neither end entry");
+
+    // an integer word holds the table
+    run(32, 0, 1'b0, 50, 1500, ALWAYS_LATE);
+    for (int i = 0; i < 17; i++)
+      if (table_entry(i) != 64 * preset[i])
+        fail($sformatf("c(%0d) moved at N = 32.0", i));
+
+    // hold_lms holds the table
+    hold_lms = 1'b1;
+    run(31, 16384, 1'b0, 50, 500, ALWAYS_LATE);
+    for (int i = 0; i < 17; i++)
+      if (table_entry(i) != 64 * preset[i])
+        fail($sformatf("c(%0d) moved with hold_lms", i));
+    hold_lms = 1'b0;
+
+    // gain pushed down onto its lower limit
+    preset[0] = 100;
+    preset[16] = 552;
+    run(31, 655, 1'b1, 255, 1500, SHRINK_GAIN);
+    if (!gain_limit)
+      fail("gain_limit not set at the lower limit");
+    if (lowest_gain < GAIN_LOW || lowest_gain > GAIN_LOW + 128)
+      fail($sformatf("gain went down to %0d/64, the limit is 450", lowest_gain));
+    if (limit_seen_early)
+      fail("gain_limit set away from a limit");
+    $display("case lower limit: lowest gain %.3f codes", lowest_gain / 64.0);
+
+    // gain pushed up onto its upper limit
+    preset[0] = 100;
+    preset[16] = 1898;
+    run(31, 655, 1'b1, 255, 1500, GROW_GAIN);
+    if (!gain_limit)
+      fail("gain_limit not set at the upper limit");
+    if (highest_gain > GAIN_HIGH || highest_gain < GAIN_HIGH - 128)
+      fail($sformatf("gain went up to %0d/64, the limit is 1800", highest_gain));
+    if (limit_seen_early)
+      fail("gain_limit set away from a limit");
+    $display("case upper limit: highest gain %.3f codes", highest_gain / 64.0);
+
+    // a preset gain that the table can leave in range sets no limit
+    preset[16] = 1600;
+    run(31, 655, 1'b1, 255, 300, RANDOM);
+    if (gain_limit)
+      fail("gain_limit set inside the range");
+
+    if (failures == 0)
+      $display("PASS tb_dpd");
+    else
+      $fatal(1, "FAIL tb_dpd: %0d failures", failures);
+    $finish;
+  end
+
+endmodule

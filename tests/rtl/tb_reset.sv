@@ -1,0 +1,120 @@
+`timescale 1ns/1ps
+
+module tb_reset;
+
+  logic          ckref = 1'b0;
+  logic          rst_n = 1'b0;
+  logic          late = 1'b0;
+  logic [5:0]    word_integer = 6'd31;
+  logic [15:0]   word_fraction = 16'd16384;
+  logic          fallback = 1'b0;
+  logic [3:0]    preset_coarse = 4'd9;
+  logic [4:0]    preset_medium = 5'd17;
+  logic [9:0]    preset_fine = 10'd512;
+  logic [203:0]  preset_table;
+  logic [7:0]    fast_cycles = 8'd40;
+  logic [5:0]    beta_fast = 6'd24;
+  logic [5:0]    beta_track = 6'd1;
+  logic [7:0]    alpha_fast = 8'd64;
+  logic [7:0]    alpha_track = 8'd2;
+  logic          hold_lms = 1'b0;
+  logic [3:0]    coarse;
+  logic [4:0]    medium_band;
+  logic [9:0]    fine;
+  logic [10:0]   dtc_code;
+  logic [1:0]    ratio;
+  logic          restart;
+  logic          gain_limit;
+
+  int failures = 0;
+  int checks = 0;
+
+  velspur_logic dut (
+    .ckref, .rst_n, .late, .word_integer, .word_fraction, .fallback,
+    .preset_coarse, .preset_medium, .preset_fine, .preset_table, .fast_cycles,
+    .beta_fast, .beta_track, .alpha_fast, .alpha_track, .hold_lms,
+    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .gain_limit
+  );
+
+  always #5 ckref = ~ckref;
+
+  initial
+    for (int i = 0; i < 17; i++)
+      preset_table[12*i +: 12] = 12'(100 * i);
+
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL tb_reset: %s at %0t", what, $time);
+    end
+  endtask
+
+  task automatic check_known(input string when);
+    check(!$isunknown(coarse), {"coarse unknown ", when});
+    check(!$isunknown(medium_band), {"medium unknown ", when});
+    check(!$isunknown(fine), {"fine unknown ", when});
+    check(!$isunknown(dtc_code), {"dtc_code unknown ", when});
+    check(!$isunknown(ratio), {"ratio unknown ", when});
+    check(!$isunknown(restart), {"restart unknown ", when});
+    check(!$isunknown(gain_limit), {"gain_limit unknown ", when});
+  endtask
+
+  int edges_to_fall;
+
+  initial begin
+    // reset held from time zero has no falling edge, so the first clock edge must clear the synchroniser
+    @(posedge ckref);
+    #1;
+    check_known("after the first clock edge in reset");
+    check(restart === 1'b1, "restart low in reset");
+    check(fine === preset_fine, "fine differs from its preset in reset");
+    check(coarse === preset_coarse && medium_band === preset_medium, "bands differ from presets");
+
+    repeat (4) @(posedge ckref);
+    #1;
+    check_known("in reset");
+    check(restart === 1'b1, "restart low in reset");
+
+    // release between edges, restart must fall at the third rising edge
+    #3 rst_n = 1'b1;
+    edges_to_fall = 0;
+    while (restart === 1'b1 && edges_to_fall < 10) begin
+      @(posedge ckref);
+      #1;
+      edges_to_fall++;
+    end
+    check(edges_to_fall == 3, $sformatf("restart fell after %0d edges, expected 3", edges_to_fall));
+    check(fine === preset_fine, "fine left its preset at release");
+
+    // running with random decisions
+    for (int cycle = 0; cycle < 200; cycle++) begin
+      @(posedge ckref);
+      #2 late = $urandom_range(0, 1);
+      check_known($sformatf("in cycle %0d after release", cycle));
+      check(restart === 1'b0, "restart high after release");
+    end
+
+    // asynchronous assertion without a clock edge
+    @(posedge ckref);
+    #2 rst_n = 1'b0;
+    #0.5;
+    check_known("right after asynchronous reset");
+    check(restart === 1'b1, "restart not asserted asynchronously");
+    check(dtc_code === 11'd0 && ratio === 2'b01, "falling-edge registers not reset");
+    check(fine === preset_fine, "fine not back at its preset");
+
+    // unknown decision while in reset must not reach the outputs
+    late = 1'bx;
+    repeat (5) @(posedge ckref);
+    #1;
+    check_known("in reset with an unknown decision");
+
+    if (failures == 0)
+      $display("PASS tb_reset: %0d checks", checks);
+    else
+      $fatal(1, "FAIL tb_reset: %0d of %0d checks failed", failures, checks);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,84 @@
+import shutil
+
+import pytest
+
+import ngspice
+from ngspice import BenchError
+
+
+def test_measures_reads_values_and_refuses_failures():
+    log = "delay               =  1.234500e-10 targ=  2e-9 trig= 1e-9\nwidth = failed\n"
+    assert ngspice.measures(log, "delay") == {"delay": pytest.approx(1.2345e-10)}
+    with pytest.raises(BenchError, match="width failed"):
+        ngspice.measures(log, "width")
+    with pytest.raises(BenchError, match="no measure period"):
+        ngspice.measures(log, "period")
+
+
+def test_measures_refuses_a_value_that_is_not_finite():
+    with pytest.raises(BenchError):
+        ngspice.measures("gain = nan\n", "gain")
+
+
+def test_crossings_of_a_known_ramp():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert ngspice.crossings(times, values, 0.25) == pytest.approx([0.25, 2.25])
+    assert ngspice.crossings(times, values, 0.25, rising=False) == pytest.approx([1.75, 3.75])
+
+
+def test_table_reads_pairs_and_refuses_garbage(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0 1 0 5\n 1 2 1 6\n")
+    assert ngspice.table(good, 2) == [[0.0, 1.0], [1.0, 2.0], [5.0, 6.0]]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1\n1 x\n")
+    with pytest.raises(BenchError, match="not numbers"):
+        ngspice.table(bad)
+    with pytest.raises(BenchError, match="missing"):
+        ngspice.table(tmp_path / "absent.txt")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(BenchError, match="no data"):
+        ngspice.table(empty)
+    with pytest.raises(BenchError, match="columns"):
+        ngspice.table(good, 3)
+
+
+def test_corner_needs_its_environment(tmp_path):
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
+        ngspice.Corner({})
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 125\n.param vdd=1.71\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(tmp_path),
+               "SIGNOFF_CORNER": "ss"}
+    corner = ngspice.Corner(environ)
+    assert (corner.temp, corner.vdd) == (125.0, 1.71)
+    header.write_text(".param vdd=1.71\n")
+    with pytest.raises(BenchError, match="temperature"):
+        ngspice.Corner(environ)
+    cells.unlink()
+    with pytest.raises(BenchError, match="missing input"):
+        ngspice.Corner(environ)
+
+
+def test_report_prints_nothing_when_a_figure_is_bad(capsys):
+    with pytest.raises(BenchError):
+        ngspice.report({"range_ps": 400.0, "lsb_ps": float("nan")})
+    assert capsys.readouterr().out == ""
+    ngspice.report({"range_ps": 400.0})
+    assert capsys.readouterr().out == "range_ps = 400\n"
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    assert shutil.which("ngspice"), "ngspice must be installed"
+    with pytest.raises(BenchError):
+        ngspice.run("broken deck\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", "broken", tmp_path)
+
+
+def test_run_returns_the_log_of_a_good_deck(tmp_path):
+    text = ngspice.run("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n",
+                       "good", tmp_path)
+    assert ngspice.measures(text, "vb") == {"vb": pytest.approx(0.75)}
