@@ -14,8 +14,8 @@ MEDIUM_TOP = 2 ** MEDIUM_BITS - 1
 FINE_TOP = 2 ** FINE_BITS - 1
 FINE_MID = 2 ** (FINE_BITS - 1)
 
-RUN_S = 10e-9
-SETTLE_S = 5e-9
+RUN_S = 7e-9
+SETTLE_S = 3.5e-9
 KICK_V = 0.005
 DRIVER_OHM = 700
 SERIALIZER_MIM_UM = 4.3
@@ -73,7 +73,7 @@ def _instance(index, coarse, medium, fine, vdd_volts, loaded):
     return lines
 
 
-def _deck(corner, points, loaded):
+def _deck(corner, points, loaded, name):
     lines = ["* velspur_dco frequency points", corner.includes("velspur_div"), "",
              "* bench supply",
              "vbench bench_vdd 0 {vdd}", ""]
@@ -83,10 +83,9 @@ def _deck(corner, points, loaded):
     power = [f".meas tran supply{index} avg i(vu{index}_vdd) from={SETTLE_S:g} to={RUN_S:g}"
              for index in range(len(points))]
     saved = " ".join(f"v(u{index}_outp) v(u{index}_outn) i(vu{index}_vdd)" for index in range(len(points)))
-    # the analysis is started from the control block alone, because a .tran line as well runs it twice
     lines += [f".save {saved}", ngspice.TRANSIENT_OPTIONS, *power,
               ".control", "set num_threads=1", f"tran {ngspice.MAX_STEP:g} {RUN_S:g} 0 {ngspice.MAX_STEP:g}",
-              f"wrdata waves.txt {waves}", ".endc", ".end"]
+              f"wrdata {name}.txt {waves}", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -115,10 +114,10 @@ def simulate(corner, folder, points, name="dco", loaded=False):
     if not points:
         raise ngspice.BenchError("no DCO points to simulate")
     folder = Path(folder)
-    log = ngspice.run(_deck(corner, points, loaded), name, folder)
+    log = ngspice.run(_deck(corner, points, loaded, name), name, folder)
     names = [f"supply{index}" for index in range(len(points))]
     supply = ngspice.measures(log, *names)
-    data = ngspice.table(folder / "waves.txt", len(points))
+    data = ngspice.table(folder / f"{name}.txt", len(points))
     results = []
     for index, point in enumerate(points):
         try:

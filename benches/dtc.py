@@ -29,11 +29,7 @@ COARSE_STEP = 64
 WORKERS = 4
 
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
-
-# Stand-ins for the reference buffer, the detector's clock input and the bias output, for use while
-# one of those blocks is broken.
-STAND_INS = False
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 
 def kit_cells(names=KIT_CELLS):
@@ -97,40 +93,21 @@ def deck(corner, codes):
         "",
     ]
 
-    if STAND_INS:
-        parts += [
-            "* reference edge from kit inverters",
-            f"vsine sine 0 sin({{vdd/2}} {SINE_AMPLITUDE} {1 / REFERENCE_PERIOD:.6g} 0 0 -90)",
-            f"rsource sine refin {SOURCE_OHMS}",
-            "xrefa refin 0 0 vdd vdd refmid sky130_fd_sc_hd__inv_2",
-            "xrefb refmid 0 0 vdd vdd ckref sky130_fd_sc_hd__inv_4",
-            "cw_refmid refmid 0 2f",
-            "",
-            "* bias from a pmos mirror",
-            "xbiasr biasgate 0 0 sky130_fd_pr__res_high_po w=0.35 l=15",
-            "xbiasd biasgate biasgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xbiaso ib biasgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "",
-            "* detector clock input from a kit inverter",
-            "xload ckdtc 0 0 vdd vdd loadout sky130_fd_sc_hd__inv_4",
-            "cw_loadout loadout 0 2f",
-        ]
-    else:
-        # the reference buffer inverts, so the sine falls through zero where ckref rises
-        parts += [
-            "* reference buffer",
-            f"vsine sine 0 sin(0 {SINE_AMPLITUDE} {1 / REFERENCE_PERIOD:.6g} 0 0 90)",
-            f"rsource sine refin {SOURCE_OHMS}",
-            "xrefbuf refin ckref vdd 0 velspur_refbuf",
-            "",
-            "* bias",
-            "xbias ib_dco ib ib_ref ib_out vdd 0 velspur_bias",
-            "",
-            "* detector, clocked with its data held",
-            "xbbpd ckdtc 0 vdd late lateb vdd 0 velspur_bbpd",
-            "cw_late late 0 5f",
-            "cw_lateb lateb 0 5f",
-        ]
+    # the reference buffer inverts, so the sine falls through zero where ckref rises
+    parts += [
+        "* reference buffer",
+        f"vsine sine 0 sin(0 {SINE_AMPLITUDE} {1 / REFERENCE_PERIOD:.6g} 0 0 90)",
+        f"rsource sine refin {SOURCE_OHMS}",
+        "xrefbuf refin ckref vdd 0 velspur_refbuf",
+        "",
+        "* bias",
+        "xbias ib_dco ib ib_ref ib_out vdd 0 velspur_bias",
+        "",
+        "* detector, clocked with its data held",
+        "xbbpd ckdtc 0 vdd late lateb vdd 0 velspur_bbpd",
+        "cw_late late 0 5f",
+        "cw_lateb lateb 0 5f",
+    ]
     parts += [
         "cw_ckref ckref 0 5f",
         "cw_ckdtc ckdtc 0 5f",

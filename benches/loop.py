@@ -53,7 +53,8 @@ BLOCKS = {
 }
 
 
-# logic outputs in the order of the co-simulated vector, most significant first
+# logic outputs in the order of the co-simulated vectors, most significant first; they are split over two
+# ports because the co-simulation bridge garbles a port of more than 31 bits
 def logic_outputs():
     names = [f"coarse{i}" for i in range(4)] + [f"medium{i}" for i in range(5)]
     names += [f"fine{i}" for i in range(10)] + [f"code{i}" for i in range(11)]
@@ -141,9 +142,11 @@ def measured_presets(corner, behavioural):
 def wrapper(presets, hold_lms=1):
     steps = gears(presets["fine_gain_hz"], presets["frequency"])
     table = "".join(f"{entry:03x}" for entry in reversed(presets["table"]))
+    outputs = logic_outputs()
+    half = (len(outputs) + 1) // 2
     lines = ["`timescale 1ps/1ps", "",
              f"module velspur_loop_bench(input [{len(LOGIC_INPUTS) - 1}:0] in_bits, "
-             f"output [{len(logic_outputs()) - 1}:0] out_bits);"]
+             f"output [{half - 1}:0] out_high, output [{len(outputs) - half - 1}:0] out_low);"]
     for index, name in enumerate(LOGIC_INPUTS):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
@@ -166,9 +169,9 @@ def wrapper(presets, hold_lms=1):
     sources.update({f"code{i}": f"dtc_code_bits[{i}]" for i in range(11)})
     sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart",
                     "gain_limit": "gain_limit"})
-    outputs = logic_outputs()
     for index, name in enumerate(outputs):
-        lines.append(f"  assign out_bits[{len(outputs) - 1 - index}] = {sources[name]};")
+        port, width, position = ("out_high", half, index) if index < half else ("out_low", len(outputs) - half, index - half)
+        lines.append(f"  assign {port}[{width - 1 - position}] = {sources[name]};")
     lines += ["endmodule", ""]
     return "\n".join(lines), steps
 

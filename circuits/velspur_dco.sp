@@ -15,21 +15,21 @@ xip gate bit vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ib vdd vss
 
 * cross-coupled pairs
-xn1 lp ln vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=40 ps=40 $ start-up gm with the pmos pair, sets the common mode
-xn2 ln lp vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=40 ps=40 $ start-up gm with the pmos pair, sets the common mode
-xp1 lp ln tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=17.4 as=17.4 pd=120 ps=120 $ lvt minimum length, own well on the tail
-xp2 ln lp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=17.4 as=17.4 pd=120 ps=120 $ lvt minimum length, own well on the tail
+xn1 lp ln vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=11.6 as=11.6 pd=80 ps=80 $ start-up gm with the pmos pair, sets the common mode
+xn2 ln lp vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=11.6 as=11.6 pd=80 ps=80 $ start-up gm with the pmos pair, sets the common mode
+xp1 lp ln tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240 $ lvt minimum length, own well on the tail
+xp2 ln lp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 ad=34.8 as=34.8 pd=240 ps=240 $ lvt minimum length, own well on the tail
 
 * tail and its mirror
 xdi ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA at about 0.75 V
 xmn pg ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ doubles the reference to 100 uA
 xdp pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=1.74 as=1.74 pd=12 ps=12 $ one tail finger
-xtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=552 l=0.35 ad=80.0 as=80.0 pd=552 ps=552 $ 46 fingers for about 4.3 mA
+xtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=672 l=0.35 ad=97.4 as=97.4 pd=672 ps=672 $ 56 fingers, 5.6 mA for 1 V at the low band edge
 xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filters mirror noise, about 1.8 pF
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the tail node at the second harmonic
 
 * fixed tank capacitance
-xcfix lp ln sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ places the band once the banks are counted
+xcfix lp ln sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27 $ places the band once the banks are counted
 
 * coarse bank
 xc0 lp ln coarse0 vdd vss velspur_dco_pair w=7.49 l=7.9 ws=30 lr=20 wn=0.42 wp=0.84 $ 120 ff a side, about 35 MHz
@@ -38,29 +38,30 @@ xc2 lp ln coarse2 vdd vss velspur_dco_pair w=30.41 l=7.9 ws=121 lr=20 wn=1.68 wp
 xc3 lp ln coarse3 vdd vss velspur_dco_pair w=60.97 l=7.9 ws=243 lr=20 wn=3.36 wp=6.72 $ eight times bit 0
 
 * medium bank
-xm0 lp ln medium0 vdd vss velspur_dco_pair w=1.8 l=1.9 ws=1.9 $ 31 steps span two coarse steps
-xm1 lp ln medium1 vdd vss velspur_dco_pair w=3.74 l=1.9 ws=3.8 $ twice bit 0, width corrected for the mim edge
-xm2 lp ln medium2 vdd vss velspur_dco_pair w=7.63 l=1.9 ws=7.6 $ four times bit 0
-xm3 lp ln medium3 vdd vss velspur_dco_pair w=15.41 l=1.9 ws=15.2 $ eight times bit 0
+* the smaller units are drawn a little wide because the bias resistor's own capacitance is the same on every bit
+xm0 lp ln medium0 vdd vss velspur_dco_pair w=1.95 l=1.9 ws=1.9 $ 31 steps span two coarse steps
+xm1 lp ln medium1 vdd vss velspur_dco_pair w=3.9 l=1.9 ws=3.8 $ twice bit 0
+xm2 lp ln medium2 vdd vss velspur_dco_pair w=7.8 l=1.9 ws=7.6 $ four times bit 0
+xm3 lp ln medium3 vdd vss velspur_dco_pair w=15.58 l=1.9 ws=15.2 $ eight times bit 0
 xm4 lp ln medium4 vdd vss velspur_dco_pair w=30.97 l=1.9 ws=30.4 $ sixteen times bit 0
 
 * fine bank, upper bits on the tank
-xf5 lp ln fine5 vdd vss velspur_dco_pair w=1.1 l=1.1 ws=0.8 $ smallest mim unit, 32 fine steps
-xf6 lp ln fine6 vdd vss velspur_dco_pair w=2.35 l=1.1 ws=1.6 $ twice bit 5
-xf7 lp ln fine7 vdd vss velspur_dco_pair w=4.85 l=1.1 ws=3.2 $ four times bit 5
+xf5 lp ln fine5 vdd vss velspur_dco_pair w=1.31 l=1.1 ws=0.8 $ 32 fine steps, widened for the resistor load
+xf6 lp ln fine6 vdd vss velspur_dco_pair w=2.57 l=1.1 ws=1.6 $ twice bit 5
+xf7 lp ln fine7 vdd vss velspur_dco_pair w=4.97 l=1.1 ws=3.2 $ four times bit 5
 xf8 lp ln fine8 vdd vss velspur_dco_pair w=9.85 l=1.1 ws=6.4 $ eight times bit 5
 xf9 lp ln fine9 vdd vss velspur_dco_pair w=19.85 l=1.1 ws=12.8 $ sixteen times bit 5
 
 * fine bank, lower bits behind a capacitive divider
 xsp lp dp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit, divides the lower bits by about 30
 xsn ln dn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit, divides the lower bits by about 30
-xpp dp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ shunt that sets the division
-xpn dn vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2 $ shunt that sets the division
+xpp dp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ shunt that sets the division
+xpn dn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ shunt that sets the division
 xrp dp vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ dc path for the divider node
 xrn dn vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ dc path for the divider node
-xf0 dp dn fine0 vdd vss velspur_dco_pair w=1.1 l=1.1 ws=0.8 $ smallest mim unit behind the divider
-xf1 dp dn fine1 vdd vss velspur_dco_pair w=2.35 l=1.1 ws=1.6 $ twice bit 0
-xf2 dp dn fine2 vdd vss velspur_dco_pair w=4.85 l=1.1 ws=3.2 $ four times bit 0
+xf0 dp dn fine0 vdd vss velspur_dco_pair w=1.31 l=1.1 ws=0.8 $ smallest mim unit behind the divider
+xf1 dp dn fine1 vdd vss velspur_dco_pair w=2.57 l=1.1 ws=1.6 $ twice bit 0
+xf2 dp dn fine2 vdd vss velspur_dco_pair w=4.97 l=1.1 ws=3.2 $ four times bit 0
 xf3 dp dn fine3 vdd vss velspur_dco_pair w=9.85 l=1.1 ws=6.4 $ eight times bit 0
 xf4 dp dn fine4 vdd vss velspur_dco_pair w=19.85 l=1.1 ws=12.8 $ sixteen times bit 0
 

@@ -29,7 +29,7 @@ cw_ib ib vss 5f
 cw_pbias pbias vss 5f
 
 * ramp driver
-xsrc tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26 $ ramp current sets the range
+xsrc tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=21 $ ramp current sets the range
 xsw ramp startb tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drops little of the ramp current
 xclear ramp clear vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the largest load within a quarter period
 cw_ramp ramp vss 15f
@@ -78,11 +78,18 @@ xs10 sub10 code10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xr10 sub10 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 $ one reset a unit
 
 * threshold inverter and output buffer
+* The threshold inverter drives one small gate, so its own delay depends little on the ramp slope.
 xthn sense ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate load on the ramp
 xthp sense ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point near vdd/2
-xoutn out sense vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the detector clock and its wire
-xoutp out sense vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the detector clock and its wire
-cw_sense sense vss 2f
+xgain1n gain1 sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lightest load on sense
+xgain1p gain1 sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lightest load on sense
+xgain2n gain2 gain1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of three into the driver
+xgain2p gain2 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of three into the driver
+xoutn out gain2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the detector clock and its wire
+xoutp out gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the detector clock and its wire
+cw_sense sense vss 1f
+cw_gain1 gain1 vss 1f
+cw_gain2 gain2 vss 2f
 cw_out out vss 5f
 
 .ends velspur_dtc

@@ -20,8 +20,8 @@ module velspur_dpd #(
   localparam int GAIN_LOW  = 450 * 64;
   localparam int GAIN_HIGH = 1800 * 64;
 
-  // the guard works on a gain one edge old, so it keeps two of the largest steps in hand
-  localparam int MARGIN = 2 << MU_FAST;
+  // the guard works on a gain two edges old, so it keeps three of the largest steps in hand
+  localparam int MARGIN = 3 << MU_FAST;
 
   logic [17:0] entry [0:16];
 
@@ -41,17 +41,42 @@ module velspur_dpd #(
   assign lower       = entry[lower_index];
   assign upper       = entry[upper_index];
 
+  // stage one, entry select
+  logic [17:0] lower_s;
+  logic [17:0] upper_s;
+  logic [16:0] weight_s;
+  logic [4:0]  lower_index_s;
+  logic [4:0]  upper_index_s;
+  logic        valid_s;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      lower_s       <= '0;
+      upper_s       <= '0;
+      weight_s      <= '0;
+      lower_index_s <= '0;
+      upper_index_s <= '0;
+      valid_s       <= 1'b0;
+    end else begin
+      lower_s       <= lower;
+      upper_s       <= upper;
+      weight_s      <= weight;
+      lower_index_s <= lower_index;
+      upper_index_s <= upper_index;
+      valid_s       <= 1'b1;
+    end
+
   // slope in quarter codes, saturated to the code range
   logic signed [19:0] difference;
   logic signed [15:0] slope_wide;
   logic signed [13:0] slope;
 
-  assign difference = $signed({2'b00, upper}) - $signed({2'b00, lower}) + 20'sd8;
+  assign difference = $signed({2'b00, upper_s}) - $signed({2'b00, lower_s}) + 20'sd8;
   assign slope_wide = difference[19:4];
   assign slope      = slope_wide > 16'sd8191 ? 14'sd8191 :
                       slope_wide < -16'sd8192 ? -14'sd8192 : slope_wide[13:0];
 
-  // stage one
+  // stage two, slope
   logic [17:0]        base_a;
   logic signed [13:0] slope_a;
   logic [16:0]        weight_a;
@@ -68,15 +93,15 @@ module velspur_dpd #(
       upper_index_a <= '0;
       valid_a       <= 1'b0;
     end else begin
-      base_a        <= lower;
+      base_a        <= lower_s;
       slope_a       <= slope;
-      weight_a      <= weight;
-      lower_index_a <= lower_index;
-      upper_index_a <= upper_index;
-      valid_a       <= 1'b1;
+      weight_a      <= weight_s;
+      lower_index_a <= lower_index_s;
+      upper_index_a <= upper_index_s;
+      valid_a       <= valid_s;
     end
 
-  // stage two, product in units of 2^-18 code
+  // stage three, product in units of 2^-18 code
   logic [17:0]        base_b;
   logic signed [31:0] product_b;
 
@@ -89,7 +114,7 @@ module velspur_dpd #(
       product_b <= slope_a * $signed({1'b0, weight_a});
     end
 
-  // stage three, round and clip
+  // stage four, round and clip
   logic signed [31:0] total;
   logic signed [13:0] rounded;
 
@@ -144,7 +169,7 @@ module velspur_dpd #(
   logic        near_high;
 
   logic [7:0]         step_upper_next;
-  logic signed [18:0] gain_now;
+  logic signed [18:0] gain;
   logic [17:0]        lower_next;
   logic [17:0]        upper_next;
   logic               write_lower;
@@ -152,7 +177,6 @@ module velspur_dpd #(
 
   // steps in 1/64 code, split between the two entries by weight
   assign step_upper_next = fast ? 8'(weight_d[2] >> (16 - MU_FAST)) : 8'(weight_d[2] >> (16 - MU_TRACK));
-  assign gain_now        = $signed({1'b0, entry[16]}) - $signed({1'b0, entry[0]});
 
   // a read of an entry written at the same edge takes the new value
   function automatic logic [17:0] forward(input logic [4:0] index);
@@ -172,6 +196,7 @@ module velspur_dpd #(
       step_lower    <= '0;
       step_upper    <= '0;
       valid_r       <= 1'b0;
+      gain          <= '0;
       near_low      <= 1'b0;
       near_high     <= 1'b0;
     end else begin
@@ -182,8 +207,9 @@ module velspur_dpd #(
       step_upper    <= step_upper_next;
       step_lower    <= (fast ? 8'd1 << MU_FAST : 8'd1 << MU_TRACK) - step_upper_next;
       valid_r       <= valid_d[2];
-      near_low      <= gain_now < GAIN_LOW + MARGIN;
-      near_high     <= gain_now > GAIN_HIGH - MARGIN;
+      gain          <= $signed({1'b0, entry[16]}) - $signed({1'b0, entry[0]});
+      near_low      <= gain < 19'(GAIN_LOW + MARGIN);
+      near_high     <= gain > 19'(GAIN_HIGH - MARGIN);
     end
 
   // lms write
@@ -214,9 +240,9 @@ module velspur_dpd #(
         entry[j] <= {preset_table[12*j +: 12], 6'd0};
     end else begin
       for (int j = 0; j < 17; j++)
-        if (write_lower && j == lower_index_r)
+        if (write_lower && 5'(j) == lower_index_r)
           entry[j] <= lower_next;
-        else if (write_upper && j == upper_index_r)
+        else if (write_upper && 5'(j) == upper_index_r)
           entry[j] <= upper_next;
     end
 

@@ -39,7 +39,7 @@ module velspur_logic (
   assign reset_n = reset_sync[1];
 
   // restart and settling
-  logic [2:0] settle;
+  logic [3:0] settle;
   logic       primed;
 
   always_ff @(posedge ckref or negedge reset_n)
@@ -48,11 +48,11 @@ module velspur_logic (
       settle  <= '0;
     end else begin
       restart <= 1'b0;
-      settle  <= {settle[1:0], ~restart};
+      settle  <= {settle[2:0], ~restart};
     end
 
-  // the first three divider edges after restart meet codes made before the pipeline filled
-  assign primed = settle[2];
+  // decisions count from the fourth divider edge after restart, the first to meet a code from a full pipeline
+  assign primed = settle[3];
 
   // decision capture
   logic late_fall;

@@ -91,7 +91,7 @@ module tb_dpd;
   endfunction
 
   // sign lms on the two entries; a move that narrows or widens the gain is refused
-  // while the gain of one edge earlier lies within two fast steps of the limit
+  // while the gain of two edges earlier lies within three fast steps of the limit
   bit near_low;
   bit near_high;
 
@@ -129,11 +129,11 @@ module tb_dpd;
   endfunction
 
   // divider edge d meets reference edge d + 1 after the one at which restart falls;
-  // its residue is that of accumulator step d - 3, and its decision is read into the
+  // its residue is that of accumulator step d - 4, and its decision is read into the
   // lms at edge d + 2 and trains at edge d + 3
   task automatic run(input int integer_part, input int fraction, input bit whole_span,
                      input int cycles_in_fast, input int edges, input int rule);
-    int residue, compared, d, gain, gain_before;
+    int residue, compared, d, gain, gain_before, gain_older;
     rst_n = 1'b0;
     for (int i = 0; i < 17; i++) begin
       preset_table[12*i +: 12] = 12'(preset[i]);
@@ -158,10 +158,11 @@ module tb_dpd;
       #1;
       d = j - 2;
       gain_before = model[16] - model[0];
-      if (d >= 3 && !hold_lms && fraction != 0)
-        model_update(((d - 3) * fraction) % 65536, whole_span, decision[d], d + 2 <= cycles_in_fast);
-      near_low = gain_before < GAIN_LOW + 2 * (1 << MU_FAST);
-      near_high = gain_before > GAIN_HIGH - 2 * (1 << MU_FAST);
+      if (d >= 4 && !hold_lms && fraction != 0)
+        model_update(((d - 4) * fraction) % 65536, whole_span, decision[d], d + 2 <= cycles_in_fast);
+      near_low = gain_older < GAIN_LOW + 3 * (1 << MU_FAST);
+      near_high = gain_older > GAIN_HIGH - 3 * (1 << MU_FAST);
+      gain_older = gain_before;
       for (int i = 0; i < 17; i++)
         if (table_entry(i) != model[i]) begin
           fail($sformatf("entry %0d is %0d, expected %0d after %0d edges", i, table_entry(i), model[i], j));
@@ -172,13 +173,13 @@ module tb_dpd;
       gain = table_entry(16) - table_entry(0);
       if (gain < lowest_gain) lowest_gain = gain;
       if (gain > highest_gain) highest_gain = gain;
-      if (gain_limit && gain > GAIN_LOW + 192 && gain < GAIN_HIGH - 192)
+      if (gain_limit && gain > GAIN_LOW + 256 && gain < GAIN_HIGH - 256)
         limit_seen_early = 1'b1;
       compared++;
 
       // the detector settles within 3 ns of the reference edge
       #1;
-      decision[j] = j >= 3 ? policy(rule, ((j - 3) * fraction) % 65536, whole_span) : 1'b0;
+      decision[j] = j >= 4 ? policy(rule, ((j - 4) * fraction) % 65536, whole_span) : 1'b0;
       late = decision[j];
     end
   endtask
@@ -232,7 +233,7 @@ module tb_dpd;
     run(31, 655, 1'b1, 255, 1500, SHRINK_GAIN);
     if (!gain_limit)
       fail("gain_limit not set at the lower limit");
-    if (lowest_gain < GAIN_LOW || lowest_gain > GAIN_LOW + 128)
+    if (lowest_gain < GAIN_LOW || lowest_gain > GAIN_LOW + 192)
       fail($sformatf("gain went down to %0d/64, the limit is 450", lowest_gain));
     if (limit_seen_early)
       fail("gain_limit set away from a limit");
@@ -244,7 +245,7 @@ module tb_dpd;
     run(31, 655, 1'b1, 255, 1500, GROW_GAIN);
     if (!gain_limit)
       fail("gain_limit not set at the upper limit");
-    if (highest_gain > GAIN_HIGH || highest_gain < GAIN_HIGH - 128)
+    if (highest_gain > GAIN_HIGH || highest_gain < GAIN_HIGH - 192)
       fail($sformatf("gain went up to %0d/64, the limit is 1800", highest_gain));
     if (limit_seen_early)
       fail("gain_limit set away from a limit");

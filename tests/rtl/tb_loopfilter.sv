@@ -167,7 +167,7 @@ module tb_loopfilter;
     // top level: decision taken at the falling edge, used at the next rising edge
     #2 top_rst_n = 1'b1;
     @(negedge top_restart);
-    for (int k = 2; k <= 4; k++) begin
+    for (int k = 2; k <= 5; k++) begin
       @(posedge top_ckref);
       #1;
       if (top_fine !== 10'd500)

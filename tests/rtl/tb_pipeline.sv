@@ -6,7 +6,7 @@ module tb_pipeline;
   localparam real DIVIDER_DELAY = 0.6;
   localparam real DTC_DELAY = 0.2;
   localparam int  EDGES = 400;
-  localparam int  FIRST_VALID = 3;
+  localparam int  FIRST_VALID = 4;
 
   logic          ckref = 1'b0;
   logic          rst_n = 1'b0;

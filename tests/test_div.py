@@ -1,0 +1,94 @@
+import pytest
+
+import div
+import ngspice
+
+
+def edges_for(phase, ratios, start=40):
+    edges = [phase.time(start)]
+    for ratio in ratios:
+        start += ratio
+        edges.append(phase.time(start))
+    return edges
+
+
+def test_fixed_phase_counts_periods():
+    phase = div.Phase(3.125e9)
+    assert phase.periods(32e-9) == pytest.approx(100)
+    assert phase.time(100) == pytest.approx(32e-9, rel=1e-9)
+
+
+def test_chirp_sweeps_upward_from_low_to_high():
+    phase = div.Phase(3.0e9, 4.6e9, 150e-9)
+    assert phase.frequency(0) == pytest.approx(3.0e9)
+    assert phase.frequency(150e-9) == pytest.approx(4.6e9)
+    step = 1e-12
+    slope = (phase.periods(80e-9 + step) - phase.periods(80e-9 - step)) / (2 * step)
+    assert slope == pytest.approx(phase.frequency(80e-9), rel=1e-6)
+
+
+def test_right_counts_give_no_miscount():
+    phase = div.Phase(3.125e9)
+    ratios = [31, 32, 30, 31]
+    edges = edges_for(phase, ratios)
+    changes = [(a + b) / 2 for a, b in zip(edges, edges[1:])][:-1]
+    checked, wrong = div.count(phase, ratios, changes, edges, edges)
+    assert checked == 8
+    assert wrong == []
+
+
+def test_a_late_edge_makes_two_cycles_wrong():
+    phase = div.Phase(3.125e9)
+    ratios = [31, 32, 30, 31]
+    edges = edges_for(phase, ratios)
+    changes = [(a + b) / 2 for a, b in zip(edges, edges[1:])][:-1]
+    late = list(edges)
+    late[2] = phase.time(phase.periods(late[2]) + 1)
+    _, wrong = div.count(phase, ratios, changes, late, edges)
+    assert wrong == [edges[1], late[2]]
+
+
+def test_a_swapped_ratio_is_caught():
+    phase = div.Phase(3.125e9)
+    edges = edges_for(phase, [31, 32])
+    changes = [(edges[0] + edges[1]) / 2]
+    _, wrong = div.count(phase, [32, 31], changes, edges, edges)
+    assert len(wrong) == 4
+
+
+def test_off_grid_edge_is_a_miscount():
+    phase = div.Phase(3.125e9)
+    edges = edges_for(phase, [31])
+    shifted = [edges[0], edges[1] + 0.4 / 3.125e9]
+    _, wrong = div.count(phase, [31], [], shifted, shifted)
+    assert len(wrong) == 2
+
+
+def test_loaded_ratio_follows_the_lines():
+    ratios = [30, 31, 32]
+    changes = [10e-9, 20e-9]
+    assert div.loaded(ratios, changes, 5e-9) == 30
+    assert div.loaded(ratios, changes, 15e-9) == 31
+    assert div.loaded(ratios, changes, 25e-9) == 32
+    assert div.loaded(ratios, changes, 20.1e-9) is None
+
+
+def test_power_of_a_constant_current():
+    times = [index * 1e-12 for index in range(1001)]
+    current = [-2e-3] * len(times)
+    assert div.power((times, current), 0.1e-9, 0.9e-9, 1.8) == pytest.approx(3.6e-3)
+
+
+def test_schedule_changes_the_lines_between_edges():
+    phase = div.Phase(3.125e9)
+    edges, changes = div.schedule(phase, [31, 32, 30], div.RATIO_DELAY)
+    assert len(edges) == 4 and len(changes) == 2
+    for before, change, after in zip(edges, changes, edges[1:]):
+        assert before < change < after
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "count.txt"
+    path.write_text("0 0.1 0 0.2 0 x\n")
+    with pytest.raises(ngspice.BenchError):
+        ngspice.table(path, 3)
