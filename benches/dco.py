@@ -24,6 +24,7 @@ SERIALIZER_MIM_UM = 4.3
 LOAD_P_MIM_UM = 3.66
 LOAD_N_MIM_UM = 2.2
 FINE_SPAN = 128
+DECK_POINTS = 9
 MIN_AMPLITUDE_V = 0.1
 MAX_DRIFT = 0.05
 
@@ -114,17 +115,21 @@ def simulate(corner, folder, points, name="dco", loaded=False):
     if not points:
         raise ngspice.BenchError("no DCO points to simulate")
     folder = Path(folder)
-    log = ngspice.run(_deck(corner, points, loaded, name), name, folder)
-    names = [f"supply{index}" for index in range(len(points))]
-    supply = ngspice.measures(log, *names)
-    data = ngspice.table(folder / f"{name}.txt", len(points))
     results = []
-    for index, point in enumerate(points):
-        try:
-            frequency, amplitude = _analyse(data[0], data[index + 1])
-        except ngspice.BenchError as error:
-            raise ngspice.BenchError(f"coarse {point[0]} medium {point[1]} fine {point[2]}: {error}") from None
-        results.append((frequency, amplitude, -supply[names[index]] * corner.vdd))
+    # each instance holds about 70 MB in ngspice, so long sweeps run as several decks
+    for first in range(0, len(points), DECK_POINTS):
+        chunk = points[first:first + DECK_POINTS]
+        part = f"{name}{first // DECK_POINTS}"
+        log = ngspice.run(_deck(corner, chunk, loaded, part), part, folder)
+        names = [f"supply{index}" for index in range(len(chunk))]
+        supply = ngspice.measures(log, *names)
+        data = ngspice.table(folder / f"{part}.txt", len(chunk))
+        for index, point in enumerate(chunk):
+            try:
+                frequency, amplitude = _analyse(data[0], data[index + 1])
+            except ngspice.BenchError as error:
+                raise ngspice.BenchError(f"coarse {point[0]} medium {point[1]} fine {point[2]}: {error}") from None
+            results.append((frequency, amplitude, -supply[names[index]] * corner.vdd))
     return results
 
 

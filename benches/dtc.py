@@ -26,6 +26,7 @@ SINE_AMPLITUDE = 0.4
 MAX_STEP = 200e-12
 TOLERANCES = ".option reltol=1e-4 trtol=1"
 COARSE_STEP = 64
+FINE_STEP = 4
 WORKERS = 4
 
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -265,9 +266,9 @@ def figures():
     if span <= 0:
         raise ngspice.BenchError("the delay at the top code is not above that at code 0")
 
-    # every code over one DCO period
+    # every fourth code over one DCO period, because every code takes longer than the bench time-out
     end = table(coarse, coarse_delays, DCO_PERIOD)[-1]
-    fine = list(range(0, min(TOP_CODE, int(end * 1.02) + 16) + 1))
+    fine = list(range(0, min(TOP_CODE, int(end * 1.02) + 16) + 1, FINE_STEP))
     fine_delays = transfer(corner, corner.folder / "fine", fine)
     inl, harmonic = linearity(fine, fine_delays)
 

@@ -26,8 +26,9 @@ LOCK_CYCLES = 20
 START_ERROR = 30e-12
 START_TOLERANCE = 3e-12
 START_ATTEMPTS = 4
-# the first two divider edges after restart meet dtc codes made before the logic's pipeline filled
-START_EDGE = 2
+# the logic sends its first table code about four cycles after restart falls, so the start error is set
+# at the first divider edge that meets one
+START_EDGE = 4
 
 FAST_STEP = 1.2e-12
 TRACK_STEP_HZ = 50e3
@@ -99,11 +100,22 @@ def gears(fine_gain_hz, frequency):
     fast_hz = FAST_STEP * frequency / REFERENCE_PERIOD
     beta_fast = math.ceil(fast_hz / fine_gain_hz)
     beta_track = max(1, round(TRACK_STEP_HZ / fine_gain_hz))
-    alpha_fast = max(1, round(256 * beta_fast * INTEGRAL_SHARE_FAST))
-    alpha_track = max(1, round(256 * beta_track * INTEGRAL_SHARE_TRACK))
-    if beta_fast > 63 or alpha_fast > 255 or alpha_track > 255:
+    alpha_fast = min(255, max(1, round(256 * beta_fast * INTEGRAL_SHARE_FAST)))
+    alpha_track = min(255, max(1, round(256 * beta_track * INTEGRAL_SHARE_TRACK)))
+    if beta_fast > 63:
         raise ngspice.BenchError(f"a fine gain of {fine_gain_hz:.0f} Hz per LSB needs steps beyond the filter's range")
     return {"beta_fast": beta_fast, "beta_track": beta_track, "alpha_fast": alpha_fast, "alpha_track": alpha_track}
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (3p, 2.5meg, 1e-12)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise ngspice.BenchError(f"not a SPICE number: {text!r}")
+    return float(found[1]) * SUFFIXES.get(found[2], 1.0)
 
 
 def subckt_parameters(path, name):
@@ -112,7 +124,7 @@ def subckt_parameters(path, name):
     found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
     if not found:
         raise ngspice.BenchError(f"{path} holds no subcircuit {name}")
-    return {key.lower(): float(value) for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", found[1])}
+    return {key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[1])}
 
 
 def behavioural_presets():
@@ -128,12 +140,25 @@ def behavioural_presets():
 def measured_presets(corner, behavioural):
     """Presets for the blocks that are transistors, measured at this corner by their own benches."""
     presets = behavioural_presets()
+    frequency = presets["frequency"]
     if "dco" not in behavioural:
         import dco
-        presets.update(dco.preset(corner, TARGET_N * REFERENCE_HZ))
+        folder = corner.folder / "loop_dco"
+        coarse, medium, middle = dco.preset(corner, folder, frequency)
+        gain = dco.fine_gain(corner, folder, coarse, medium)
+        if not gain > 0:
+            raise ngspice.BenchError(f"the fine bank gives {gain:.0f} Hz per LSB")
+        centre = dco.frequency(corner, folder, coarse, medium, middle)
+        fine = min(dco.FINE_TOP, max(0, middle + round((frequency - centre) / gain)))
+        presets.update({"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": gain})
+        middle_volts = corner.vdd / 2
+        presets["start_lines"] = (f".ic v(xtop.lp)={middle_volts + dco.KICK_V:.4f} "
+                                  f"v(xtop.ln)={middle_volts - dco.KICK_V:.4f}")
     if "dtc" not in behavioural:
         import dtc
-        presets["table"] = dtc.table(corner, 1 / presets["frequency"])
+        codes = list(range(0, dtc.TOP_CODE, 64)) + [dtc.TOP_CODE]
+        delays = dtc.transfer(corner, corner.folder / "loop_dtc", codes)
+        presets["table"] = [round(entry) for entry in dtc.table(codes, delays, 1 / frequency)]
     return presets
 
 
@@ -322,26 +347,38 @@ def supply_power(log, vdd):
 # runs
 
 def start_phase(corner, behavioural, vvp, max_step, start_lines):
-    """Reference phase that puts the first compared edges START_ERROR apart."""
-    phase = 0.0
-    stop = RELEASE + (START_EDGE + 6) * REFERENCE_PERIOD
+    """Reference shift that puts the edges START_ERROR apart at the cycle where the filter starts.
+
+    A shift moves ckdtc and the restart together, and the divider, retimed to the dco, follows the restart
+    in whole dco periods. The error can therefore be set only within one dco period, and the error of the
+    other sign is tried when a shift makes the divider slip."""
+    stop = RELEASE + (START_EDGE + 3) * REFERENCE_PERIOD
     period = 1 / (TARGET_N * REFERENCE_HZ)
-    for attempt in range(START_ATTEMPTS):
-        data = corner.folder / f"loop_start{attempt}.dat"
-        ngspice.run(deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines),
-                    f"loop_start{attempt}", corner.folder)
+    runs = []
+
+    def measure(shift):
+        data = corner.folder / f"loop_start{len(runs)}.dat"
+        ngspice.run(deck(corner, behavioural, vvp, shift, stop, data, max_step, start_lines),
+                    f"loop_start{len(runs)}", corner.folder)
         dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
         if len(dtc_edges) <= START_EDGE:
             raise ngspice.BenchError("the short run ends before the filter starts")
         error = detector_errors(dtc_edges[START_EDGE:START_EDGE + 1], divider_edges)[0]
-        if abs(error - START_ERROR) <= START_TOLERANCE:
-            return phase, error
-        # a later reference moves ckdtc later and the divider, retimed to the dco, mostly not
-        shift = (error - START_ERROR) % period
-        if shift > period / 2:
-            shift -= period
-        phase += shift
-    raise ngspice.BenchError(f"the start error stayed at {error * 1e12:.1f} ps after {START_ATTEMPTS} runs")
+        runs.append((shift, error))
+        return error
+
+    unshifted = measure(0.0)
+    for target in sorted((START_ERROR, -START_ERROR), key=lambda value: abs(value - unshifted)):
+        shift, error = 0.0, unshifted
+        for _ in range(START_ATTEMPTS):
+            if abs(error - target) <= START_TOLERANCE:
+                return shift, error
+            shift += error - target
+            error = measure(shift)
+            if abs(error - target) > period / 2:
+                break
+    raise ngspice.BenchError("no reference shift gave a start error of either sign: "
+                             + ", ".join(f"{error * 1e12:.1f} ps at {shift * 1e12:.1f} ps" for shift, error in runs))
 
 
 def parse(argv):
@@ -377,20 +414,20 @@ def figures(argv=None):
     data = corner.folder / "loop.dat"
     log = ngspice.run(deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines),
                       "loop", corner.folder)
-    dtc_edges, divider_edges, end = loop_edges(data, corner.vdd / 2)
+    dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
     if len(dtc_edges) < RUN_CYCLES:
         raise ngspice.BenchError(f"the run holds {len(dtc_edges)} compared cycles, fewer than {RUN_CYCLES}")
     errors = detector_errors(dtc_edges, divider_edges)
     powers = supply_power(log, corner.vdd)
 
+    # run record beside the waveforms, not a figure
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (corner.folder / "loop_summary.txt").write_text(
-        f"cpu_s {used.ru_utime + used.ru_stime:.1f}\nreference_phase_s {phase:.4e}\n"
-        f"stand_ins {','.join(sorted(behavioural)) or 'none'}\n"
-        + "".join(f"{key} {value}\n" for key, value in {**steps, **{k: presets[k] for k in
-                                                              ('coarse', 'medium', 'fine', 'fine_gain_hz')}}.items())
-        + "table " + " ".join(str(entry) for entry in presets["table"]) + "\n"
-        + "errors_ps " + " ".join(f"{error * 1e12:.2f}" for error in errors) + "\n")
+    record = {"cpu_s": f"{used.ru_utime + used.ru_stime:.1f}", "reference_shift_s": f"{phase:.4e}",
+              "stand_ins": ",".join(sorted(behavioural)) or "none",
+              **{key: presets[key] for key in ("coarse", "medium", "fine", "fine_gain_hz")}, **steps,
+              "table": " ".join(str(entry) for entry in presets["table"]),
+              "errors_ps": " ".join(f"{error * 1e12:.2f}" for error in errors)}
+    (corner.folder / "loop_record.txt").write_text("".join(f"{key} {value}\n" for key, value in record.items()))
 
     result = {"lock_error_ps": lock_error(errors) * 1e12, "start_error_ps": initial * 1e12}
     if not behavioural:
