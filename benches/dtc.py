@@ -16,6 +16,7 @@ SEGMENTS = 16
 
 # reference and code timing
 FIRST_EDGE = 2.5e-9
+WARM_UP = 4
 CODE_LAG = 0.4e-9
 CODE_EDGE = 100e-12
 SOURCE_OHMS = 50
@@ -56,10 +57,10 @@ def kit_cells(names=KIT_CELLS):
 
 
 def code_schedule(codes):
-    """PWL points of each code bit, the code of edge j+1 being applied after the falling edge before it."""
+    """PWL points of each code bit, each code applied after the falling edge before its own edge."""
     points = [[(0.0, (codes[0] >> bit) & 1)] for bit in range(BITS)]
     for index in range(1, len(codes)):
-        when = FIRST_EDGE + index * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + CODE_LAG
+        when = FIRST_EDGE + (index + WARM_UP - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + CODE_LAG
         for bit in range(BITS):
             old, new = (codes[index - 1] >> bit) & 1, (codes[index] >> bit) & 1
             if old != new:
@@ -81,8 +82,8 @@ def pwl_source(name, node, points):
 
 
 def deck(corner, codes):
-    """Deck text for one transient that gives edge 0 to warm up and edge j+1 to codes[j]."""
-    stop = FIRST_EDGE + len(codes) * REFERENCE_PERIOD + 3e-9
+    """Deck text for one transient whose first edges warm up the bias and the reference buffer."""
+    stop = FIRST_EDGE + (len(codes) + WARM_UP - 1) * REFERENCE_PERIOD + 3e-9
     parts = [
         "* velspur dtc transfer",
         corner.includes(),
@@ -135,7 +136,8 @@ def deck(corner, codes):
         ".control",
         "set num_threads=1",
         "run",
-        f"meas tran dtc_current avg i(vdtc) from={FIRST_EDGE:.6g} to={stop - 3e-9:.6g}",
+        f"meas tran dtc_current avg i(vdtc) from={FIRST_EDGE + (WARM_UP - 1) * REFERENCE_PERIOD:.6g} "
+        f"to={stop - 3e-9:.6g}",
         "wrdata edges.txt v(ckref) v(ckdtc)",
         ".endc",
         ".end",
@@ -180,10 +182,10 @@ def run_codes(corner, folder, codes):
     level = corner.vdd / 2
     starts = crossings(times, reference, level)
     ends = crossings(times, delayed, level)
-    if len(starts) != len(codes) + 1:
-        raise ngspice.BenchError(f"ckref rose {len(starts)} times, expected {len(codes) + 1}")
+    if len(starts) != len(codes) + WARM_UP:
+        raise ngspice.BenchError(f"ckref rose {len(starts)} times, expected {len(codes) + WARM_UP}")
     delays = []
-    for start in starts[1:]:
+    for start in starts[WARM_UP:]:
         after = [end for end in ends if start < end < start + REFERENCE_PERIOD / 2]
         if len(after) != 1:
             raise ngspice.BenchError(f"{len(after)} ckdtc edges follow the ckref edge at {start:.4g} s")

@@ -88,7 +88,8 @@ def test_linearity_of_a_straight_line_is_zero():
 def test_code_schedule_changes_after_the_falling_edge():
     points = dtc.code_schedule([0, 1, 3, 2])
     times = [time for time, _ in points[0][1:]]
-    falling = [dtc.FIRST_EDGE + index * dtc.REFERENCE_PERIOD + dtc.REFERENCE_PERIOD / 2 for index in (1, 3)]
+    falling = [dtc.FIRST_EDGE + (index + dtc.WARM_UP - 1) * dtc.REFERENCE_PERIOD + dtc.REFERENCE_PERIOD / 2
+               for index in (1, 3)]
     assert times[0] == pytest.approx(falling[0] + dtc.CODE_LAG)
     assert times[2] == pytest.approx(falling[1] + dtc.CODE_LAG)
     assert [level for _, level in points[0]] == [0, 0, 1, 1, 0]
