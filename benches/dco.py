@@ -204,6 +204,8 @@ def measure():
     fine_results = simulate(corner, folder, fine_points, "fine")
     low, high = band_list[coarse]
     frequencies = [result[0] for result in results + fine_results]
+    rows = [f"{c},{m},{f},{result[0]:.6e}" for (c, m, f), result in zip(points + fine_points, results + fine_results)]
+    (folder / "tuning.csv").write_text("coarse,medium,fine,frequency_hz\n" + "\n".join(rows) + "\n")
     return {
         "f_low_ghz": min(frequencies) / 1e9,
         "f_high_ghz": max(frequencies) / 1e9,

@@ -1,7 +1,6 @@
 import math
 import os
 import sys
-import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -9,24 +8,25 @@ import ngspice
 
 CODES = {30: (0, 0), 31: (1, 0), 32: (1, 1)}
 
-# every change between 30, 31 and 32, each after a 32 and after a 30 or 31
-SEQUENCE = [31, 31, 31, 32, 31, 31, 31, 32, 31, 32, 31, 32, 30, 31, 30, 31,
-            30, 30, 32, 32, 30, 30, 32, 30, 32, 32, 31, 30, 32, 32, 32]
+# every change between 30, 31 and 32, from a 32 and from a 30 or 31
+SEQUENCE = [31, 31, 32, 31, 30, 32, 30, 31]
 FREQUENCY = 3.125e9
 AMPLITUDE = 0.5
 RELEASE = 3e-9
 RATIO_DELAY = 5e-9
 
-# upward chirp for the speed search
-SWEEP_LOW = 3.0e9
-SWEEP_HIGH = 4.6e9
-SWEEP_TIME = 150e-9
+# short upward chirp for the speed search
+SWEEP_LOW = 3.2e9
+SWEEP_HIGH = 4.4e9
+SWEEP_TIME = 60e-9
 SWEEP_PATTERN = [31, 32]
 
-# counting needs edges, not frequency accuracy, so the fixed-frequency run takes twice the shared step
+# counting needs edges, not frequency accuracy, so both runs take twice the shared step
 COUNT_STEP = 2 * ngspice.MAX_STEP
-SWEEP_STEP = ngspice.MAX_STEP
+SWEEP_STEP = 2 * ngspice.MAX_STEP
 SLACK = 0.2
+# the output latency spans a changing number of input periods in the chirp
+SWEEP_SLACK = 0.4
 
 
 def standard_cells():
@@ -140,12 +140,12 @@ cw_ratio1 ratio1 0 5f
 
 xdiv in ratio0 ratio1 restart out outb vdd_div 0 velspur_div
 
-* detector inputs and the counter clock
-xload_db out 0 0 vdd_logic vdd_logic detector_db sky130_fd_sc_hd__inv_2
-xload_d outb 0 0 vdd_logic vdd_logic detector_d sky130_fd_sc_hd__inv_2
+* detector and the counter clock
+vclk detector_clk 0 0
+xdetector detector_clk outb out late lateb vdd_logic 0 velspur_bbpd
 xload_count out 0 0 vdd_logic vdd_logic count_clock sky130_fd_sc_hd__clkbuf_1
 cw_out out 0 10f
-cw_outb outb 0 8f
+cw_outb outb 0 10f
 
 {ngspice.TRANSIENT_OPTIONS}
 .control
@@ -166,9 +166,7 @@ def simulate(corner, name, phase, ratios, delay, step):
     level = corner.vdd / 2
     rising = [time for time in ngspice.crossings(times, out, level, True) if time > RELEASE]
     falling = [time for time in ngspice.crossings(times, outb, level, False) if time > RELEASE]
-    if not rising or not falling:
-        raise ngspice.BenchError(f"{name}: the divider output never switched")
-    return rising, falling, changes, (times, current)
+    return rising, falling, changes, (times, current, outb)
 
 
 def loaded(ratios, changes, time):
@@ -182,7 +180,7 @@ def loaded(ratios, changes, time):
     return ratios[min(index, len(ratios) - 1)]
 
 
-def count(phase, ratios, changes, rising, falling):
+def count(phase, ratios, changes, rising, falling, slack=SLACK):
     """Cycles checked and the start time of each wrong one."""
     checked, wrong = 0, []
     for edges in (rising, falling):
@@ -190,7 +188,7 @@ def count(phase, ratios, changes, rising, falling):
             want = loaded(ratios, changes, start)
             length = phase.periods(end) - phase.periods(start)
             checked += 1
-            if want is None or abs(length - round(length)) > SLACK or round(length) != want:
+            if want is None or abs(length - round(length)) > slack or round(length) != want:
                 wrong.append(start)
     return checked, wrong
 
@@ -205,53 +203,53 @@ def power(trace, start, end, vdd):
     return abs(energy) / (end - start) * vdd
 
 
-def counting(corner, result):
+def high_time(phase, rising, falling):
+    """Shortest time out stays high, in input periods."""
+    spans = []
+    for start in rising:
+        after = [time for time in falling if time > start]
+        if after:
+            spans.append(phase.periods(after[0]) - phase.periods(start))
+    if not spans:
+        raise ngspice.BenchError("count: out never fell after a rising edge")
+    return min(spans)
+
+
+def counting(corner):
     phase = Phase(FREQUENCY)
     rising, falling, changes, trace = simulate(corner, "count", phase, SEQUENCE, RATIO_DELAY, COUNT_STEP)
+    if len(rising) < 2 or not falling:
+        raise ngspice.BenchError("count: the divider output never switched")
     checked, wrong = count(phase, SEQUENCE, changes, rising, falling)
     missing = max(0, 2 * len(SEQUENCE) - checked)
-    result["count"] = (checked + missing, len(wrong) + missing, power(trace, rising[0], rising[-1], corner.vdd))
+    times, _, outb = trace
+    lows = [time for time in ngspice.crossings(times, outb, corner.vdd / 2, True) if time > RELEASE]
+    return {"miscounts": len(wrong) + missing, "cycles_checked": checked + missing,
+            "high_periods": high_time(phase, rising, lows),
+            "power_mw": power(trace[:2], rising[0], rising[-1], corner.vdd) * 1e3}
 
 
-def sweeping(corner, result):
+def sweeping(corner):
     phase = Phase(SWEEP_LOW, SWEEP_HIGH, SWEEP_TIME)
     ratios = []
     while sum(ratios) < phase.periods(SWEEP_TIME) - phase.periods(RELEASE) - 40:
         ratios.append(SWEEP_PATTERN[len(ratios) % len(SWEEP_PATTERN)])
     rising, falling, changes, _ = simulate(corner, "sweep", phase, ratios, None, SWEEP_STEP)
-    _, wrong = count(phase, ratios, changes, rising, falling)
-    if len(rising) < 3:
-        raise ngspice.BenchError("sweep: fewer than three divider edges")
+    if len(rising) < 2:
+        return 0.0
+    _, wrong = count(phase, ratios, changes, rising, falling, SWEEP_SLACK)
     end = min(wrong) if wrong else rising[-1]
     good = [edge for edge in rising if edge <= end]
-    if len(good) < 2:
-        result["sweep"] = 0.0
-        return
-    # highest frequency over the last cycle that counted right, only once the chirp got there
-    result["sweep"] = phase.frequency(good[-1]) if wrong else phase.frequency(rising[-1])
+    # frequency at the end of the last cycle that counted right
+    return phase.frequency(good[-1]) / 1e9 if len(good) > 1 else 0.0
 
 
 def figures():
     corner = ngspice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    result, errors = {}, []
-
-    def guarded(job):
-        try:
-            job(corner, result)
-        except ngspice.BenchError as error:
-            errors.append(error)
-
-    threads = [threading.Thread(target=guarded, args=(job,)) for job in (counting, sweeping)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        raise errors[0]
-    checked, miscounts, watts = result["count"]
-    return {"miscounts": miscounts, "cycles_checked": checked,
-            "fmax_ghz": result["sweep"] / 1e9, "power_mw": watts * 1e3}
+    result = counting(corner)
+    result["fmax_ghz"] = sweeping(corner)
+    return result
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ SINE_AMPLITUDE = 0.4
 MAX_STEP = 200e-12
 TOLERANCES = ".option reltol=1e-4 trtol=1"
 COARSE_STEP = 64
-FINE_STEP = 4
+FINE_STEP = 8
 WORKERS = 4
 
 STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

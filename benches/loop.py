@@ -35,7 +35,12 @@ TRACK_STEP_HZ = 50e3
 INTEGRAL_SHARE_FAST = 1 / 16
 INTEGRAL_SHARE_TRACK = 1 / 32
 
+PRESET_ATTEMPTS = 4
+BAND_MARGIN = 0.15
+FINE_MARGIN = 128
+
 RELEASE = 27.5e-9
+REFERENCE_DELAY = 1e-9
 LOGIC_DELAY = 400e-12
 DRIVE_EDGE = 80e-12
 
@@ -137,19 +142,55 @@ def behavioural_presets():
             "frequency": frequency, "table": table_entries(1 / frequency, dtc["lsb"])}
 
 
+def dco_presets(corner, folder, target):
+    """Coarse, medium and fine codes for target and the fine gain, from a few short DCO decks."""
+    import dco
+    middle = (dco.MEDIUM_TOP + 1) // 2
+    ends = dco.simulate(corner, folder, [(0, middle, dco.FINE_MID), (dco.COARSE_TOP, middle, dco.FINE_MID)],
+                        "preset_ends")
+    coarse_step = (ends[1][0] - ends[0][0]) / dco.COARSE_TOP
+    if not coarse_step > 0:
+        raise ngspice.BenchError("the coarse bank does not raise the frequency")
+    coarse = min(dco.COARSE_TOP, max(0, round((target - ends[0][0]) / coarse_step)))
+
+    # the coarse bank bends, so the guess is checked against the band edges and moved until it holds the target
+    for attempt in range(PRESET_ATTEMPTS):
+        points = [(coarse, 0, dco.FINE_MID), (coarse, dco.MEDIUM_TOP, dco.FINE_MID),
+                  (coarse, middle, dco.FINE_MID - dco.FINE_SPAN), (coarse, middle, dco.FINE_MID + dco.FINE_SPAN)]
+        band = dco.simulate(corner, folder, points, f"preset_band{attempt}")
+        bottom, top = band[0][0], band[1][0]
+        if not top > bottom:
+            raise ngspice.BenchError(f"coarse band {coarse} has no width")
+        share = (target - bottom) / (top - bottom)
+        if BAND_MARGIN <= share <= 1 - BAND_MARGIN:
+            break
+        shift = round((target - (bottom + top) / 2) / coarse_step)
+        coarse = min(dco.COARSE_TOP, max(0, coarse + (shift or (1 if share > 0.5 else -1))))
+    else:
+        raise ngspice.BenchError(f"no coarse band holds {target / 1e9:.4f} GHz with margin")
+    gain = (band[3][0] - band[2][0]) / (2 * dco.FINE_SPAN)
+    if not gain > 0:
+        raise ngspice.BenchError(f"the fine bank gives {gain:.0f} Hz per LSB")
+    medium = min(dco.MEDIUM_TOP, max(0, round(share * dco.MEDIUM_TOP)))
+    medium_step = (top - bottom) / dco.MEDIUM_TOP
+
+    # the loaded tank runs lower than the bare one, so the medium code may need one step of correction
+    for _ in range(2):
+        centre = dco.frequency(corner, folder, coarse, medium, dco.FINE_MID)
+        fine = dco.FINE_MID + round((target - centre) / gain)
+        if FINE_MARGIN <= fine <= dco.FINE_TOP - FINE_MARGIN:
+            return coarse, medium, fine, gain
+        medium = min(dco.MEDIUM_TOP, max(0, medium + round((target - centre) / medium_step)))
+    raise ngspice.BenchError(f"the loaded DCO needs fine code {fine}, too near the end of the bank")
+
+
 def measured_presets(corner, behavioural):
     """Presets for the blocks that are transistors, measured at this corner by their own benches."""
     presets = behavioural_presets()
     frequency = presets["frequency"]
     if "dco" not in behavioural:
         import dco
-        folder = corner.folder / "loop_dco"
-        coarse, medium, middle = dco.preset(corner, folder, frequency)
-        gain = dco.fine_gain(corner, folder, coarse, medium)
-        if not gain > 0:
-            raise ngspice.BenchError(f"the fine bank gives {gain:.0f} Hz per LSB")
-        centre = dco.frequency(corner, folder, coarse, medium, middle)
-        fine = min(dco.FINE_TOP, max(0, middle + round((frequency - centre) / gain)))
+        coarse, medium, fine, gain = dco_presets(corner, corner.folder / "loop_dco", frequency)
         presets.update({"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": gain})
         middle_volts = corner.vdd / 2
         presets["start_lines"] = (f".ic v(xtop.lp)={middle_volts + dco.KICK_V:.4f} "
@@ -164,7 +205,7 @@ def measured_presets(corner, behavioural):
 
 # logic
 
-def wrapper(presets, hold_lms=1):
+def wrapper(presets, hold_lms=1, restart_delay=0.0):
     steps = gears(presets["fine_gain_hz"], presets["frequency"])
     table = "".join(f"{entry:03x}" for entry in reversed(presets["table"]))
     outputs = logic_outputs()
@@ -176,7 +217,9 @@ def wrapper(presets, hold_lms=1):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
-    lines += ["  wire restart, gain_limit;", "",
+    # restart is held back in the logic model to set the divider's start phase, so only that line is late
+    lines += ["  wire restart, gain_limit;",
+              f"  wire #{round(restart_delay * 1e12)} restart_late = restart;", "",
               "  velspur_logic core (",
               "    .ckref(ckref), .rst_n(rst_n), .late(late),",
               f"    .word_integer(6'd{WORD_INTEGER}), .word_fraction(16'd{WORD_FRACTION}), .fallback(1'b0),",
@@ -192,7 +235,7 @@ def wrapper(presets, hold_lms=1):
     sources.update({f"medium{i}": f"medium_bits[{i}]" for i in range(5)})
     sources.update({f"fine{i}": f"fine_bits[{i}]" for i in range(10)})
     sources.update({f"code{i}": f"dtc_code_bits[{i}]" for i in range(11)})
-    sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart",
+    sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart_late",
                     "gain_limit": "gain_limit"})
     for index, name in enumerate(outputs):
         port, width, position = ("out_high", half, index) if index < half else ("out_low", len(outputs) - half, index - half)
@@ -201,17 +244,17 @@ def wrapper(presets, hold_lms=1):
     return "\n".join(lines), steps
 
 
-def compile_logic(folder, text, rtl):
+def compile_logic(folder, text, rtl, name="logic"):
     sources = sorted(Path(rtl).glob("*.sv"))
     if not any(path.name == "velspur_logic.sv" for path in sources):
         raise ngspice.BenchError(f"no velspur_logic.sv in {rtl}")
-    path = Path(folder) / "loop_bench.sv"
+    path = Path(folder) / f"{name}_bench.sv"
     path.write_text(text)
-    done = subprocess.run(["iverilog", "-g2012", "-s", "velspur_loop_bench", "-o", str(Path(folder) / "logic.vvp"), str(path)]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "velspur_loop_bench", "-o", str(Path(folder) / f"{name}.vvp"), str(path)]
                           + [str(source) for source in sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise ngspice.BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")
-    return "logic.vvp"
+    return f"{name}.vvp"
 
 
 # deck
@@ -241,7 +284,11 @@ def cell_netlist(corner, behavioural):
     return "\n".join(lines)
 
 
-def standard_cells(behavioural):
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__conb_1")
+
+
+def standard_cells(behavioural, folder):
+    """The kit cells the deck uses, copied out of the kit netlist so that ngspice parses only those."""
     if "cells" in behavioural:
         return f'.include "{BEHAVIOURAL / "standard_cells.sp"}"'
     root = os.environ.get("PDK_ROOT")
@@ -250,53 +297,88 @@ def standard_cells(behavioural):
     path = Path(root) / STANDARD_CELLS
     if not path.is_file():
         raise ngspice.BenchError(f"missing standard cell netlist {path}")
-    return f'.include "{path}"'
+    lines = path.read_text().splitlines()
+    found = []
+    for name in KIT_CELLS:
+        start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+        if start is None:
+            raise ngspice.BenchError(f"{path} holds no cell {name}")
+        end = next((index for index in range(start, len(lines)) if lines[index].startswith(".ends")), None)
+        if end is None:
+            raise ngspice.BenchError(f"cell {name} in {path} has no .ends")
+        found += lines[start:end + 1] + [""]
+    cells = Path(folder) / "loop_kit_cells.sp"
+    cells.write_text("\n".join(found))
+    return f'.include "{cells}"'
 
 
-def deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines=""):
+def static_controls(presets):
+    """Tie cells for the bank and trim lines, which hold their preset through the run."""
+    levels = {f"coarse{bit}": (presets["coarse"] >> bit) & 1 for bit in range(4)}
+    levels.update({f"medium{bit}": (presets["medium"] >> bit) & 1 for bit in range(5)})
+    levels.update({f"trim{bit}": (presets.get("trim", 0) >> bit) & 1 for bit in range(2)})
+    lines = []
+    for name, level in levels.items():
+        high, low = (name, f"{name}_spare") if level else (f"{name}_spare", name)
+        lines.append(f"xtie_{name} 0 0 vdd_dig vdd_dig {high} {low} sky130_fd_sc_hd__conb_1")
+    return "\n".join(lines)
+
+
+def deck(corner, behavioural, vvp, shift, stop, data, max_step, presets):
     outputs = logic_outputs()
+    moving = [name for name in outputs if name.startswith(("fine", "code", "ratio", "restart"))]
     digital = " ".join(f"d_{name}" for name in outputs)
-    analog = " ".join(outputs[:-1]) + " gain_limit_pin"
-    controls = " ".join(outputs[:-4])
     supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
     sources = "\n".join(f"v{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES)
     window = f"from={stop - LOCK_CYCLES * REFERENCE_PERIOD:g} to={stop:g}"
-    powers = "\n".join(f".meas tran supply_{name} avg i(v{name}) {window}" for name in SUPPLIES)
-    degrees = -360 * REFERENCE_HZ * phase
+    powers = "\n".join(f"meas tran supply_{name} avg i(v{name}) {window}" for name in SUPPLIES)
+    saved = " ".join(["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart)"] + [f"i(v{name})" for name in SUPPLIES])
+    delay = REFERENCE_DELAY + shift
+    release = RELEASE + REFERENCE_DELAY
+    if delay < 0:
+        raise ngspice.BenchError(f"a reference shift of {shift * 1e12:.0f} ps is beyond the start delay")
     return f"""* velspur closed loop
 {cell_netlist(corner, behavioural)}
 {ngspice.TRANSIENT_OPTIONS}
+* with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
+.option klu
 .include "{ROOT / "circuits" / "velspur_top.sp"}"
-{standard_cells(behavioural)}
+{standard_cells(behavioural, corner.folder)}
 
 * supplies
 {sources}
 vdig vdd_dig 0 {{vdd}}
 
 * reference, 0.8 vpp sine through 50 ohm
-vsine source 0 sin(0 0.4 {REFERENCE_HZ:g} 0 0 {degrees:.6f})
+* the shift is a start delay, never a phase, because a sine that starts off zero leaves a step on the
+* buffer's input coupling capacitor that bends the first few hundred ns of ckref edges
+vsine source 0 sin(0 0.4 {REFERENCE_HZ:g} {delay:.6e} 0 0)
 rsource source ref 50
 cw_ref ref 0 100f
 
-xtop ref ckout {controls} 0 0 ratio0 ratio1 restart ckref_logic late
+xtop ref ckout {" ".join(outputs[:-4])} trim0 trim1 ratio0 ratio1 restart ckref_logic late
 + {supplies} vdd_dig 0 velspur_top
 cserializer ckout 0 20f
-{start_lines}
+{presets.get("start_lines", "")}
+
+* static controls
+{static_controls(presets)}
 
 * logic
-vreset reset 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 50e-12:g} {{vdd}})
+vreset reset 0 pwl(0 0 {release:g} 0 {release + 50e-12:g} {{vdd}})
 abridge [ckref_logic reset late] [d_ckref d_rst_n d_late] logic_in
 alogic [d_ckref d_rst_n d_late] [{digital}] logic_core
-adrive [{digital}] [{analog}] logic_out
-rgain_limit gain_limit_pin 0 1meg
+adrive [{" ".join(f"d_{name}" for name in moving)}] [{" ".join(moving)}] logic_out
 .model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g})
 .model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}
 
-.tran {max_step:g} {stop:g} 0 {max_step:g}
-{powers}
+* a .tran card with .meas cards makes batch ngspice run the transient again after the control block,
+* with the co-simulated logic dead, so the analysis and its measures live in the control block only
+.save {saved}
 .control
-run
+tran {max_step:g} {stop:g} 0 {max_step:g}
+{powers}
 wrdata {data} v(xtop.ckdtc) v(xtop.ckdiv) v(restart)
 .endc
 .end
@@ -346,39 +428,46 @@ def supply_power(log, vdd):
 
 # runs
 
-def start_phase(corner, behavioural, vvp, max_step, start_lines):
-    """Reference shift that puts the edges START_ERROR apart at the cycle where the filter starts.
+def start_phase(corner, behavioural, max_step, presets, build):
+    """Restart delay and reference shift that put the edges START_ERROR apart where the filter starts.
 
-    A shift moves ckdtc and the restart together, and the divider, retimed to the dco, follows the restart
-    in whole dco periods. The error can therefore be set only within one dco period, and the error of the
-    other sign is tried when a shift makes the divider slip."""
-    stop = RELEASE + (START_EDGE + 3) * REFERENCE_PERIOD
+    A reference shift moves ckdtc and the restart together, and the divider, retimed to the dco, follows
+    the restart in whole dco periods, so a shift sets the error only within one dco period. The divider
+    is first moved by whole periods with a restart delay, which build(delay) compiles into the logic model,
+    and the error of the other sign is tried when a shift makes the divider slip."""
+    stop = RELEASE + REFERENCE_DELAY + (START_EDGE + 3.5) * REFERENCE_PERIOD
     period = 1 / (TARGET_N * REFERENCE_HZ)
     runs = []
 
-    def measure(shift):
+    def measure(vvp, delay, shift):
         data = corner.folder / f"loop_start{len(runs)}.dat"
-        ngspice.run(deck(corner, behavioural, vvp, shift, stop, data, max_step, start_lines),
+        ngspice.run(deck(corner, behavioural, vvp, shift, stop, data, max_step, presets),
                     f"loop_start{len(runs)}", corner.folder)
         dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
         if len(dtc_edges) <= START_EDGE:
             raise ngspice.BenchError("the short run ends before the filter starts")
         error = detector_errors(dtc_edges[START_EDGE:START_EDGE + 1], divider_edges)[0]
-        runs.append((shift, error))
+        runs.append((delay, shift, error))
         return error
 
-    unshifted = measure(0.0)
+    first = build(0.0)
+    unshifted = measure(first, 0.0, 0.0)
     for target in sorted((START_ERROR, -START_ERROR), key=lambda value: abs(value - unshifted)):
-        shift, error = 0.0, unshifted
+        vvp, delay, shift, error = first, 0.0, 0.0, unshifted
+        if target - unshifted > period / 2:
+            delay = target - unshifted
+            vvp = build(delay)
+            error = measure(vvp, delay, shift)
         for _ in range(START_ATTEMPTS):
             if abs(error - target) <= START_TOLERANCE:
-                return shift, error
+                return vvp, delay, shift, error
             shift += error - target
-            error = measure(shift)
+            error = measure(vvp, delay, shift)
             if abs(error - target) > period / 2:
                 break
-    raise ngspice.BenchError("no reference shift gave a start error of either sign: "
-                             + ", ".join(f"{error * 1e12:.1f} ps at {shift * 1e12:.1f} ps" for shift, error in runs))
+    raise ngspice.BenchError("no restart delay and reference shift gave a start error of either sign: "
+                             + ", ".join(f"{error * 1e12:.1f} ps at {delay * 1e12:.0f} and {shift * 1e12:.1f} ps"
+                                         for delay, shift, error in runs))
 
 
 def parse(argv):
@@ -404,15 +493,18 @@ def figures(argv=None):
     corner = ngspice.Corner()
     behavioural = options.blocks
     presets = measured_presets(corner, behavioural)
-    text, steps = wrapper(presets, hold_lms=0 if options.lms else 1)
-    vvp = compile_logic(corner.folder, text, options.rtl)
+    hold_lms = 0 if options.lms else 1
+    steps = gears(presets["fine_gain_hz"], presets["frequency"])
     max_step = ngspice.MAX_STEP
-    start_lines = presets.get("start_lines", "")
 
-    phase, initial = start_phase(corner, behavioural, vvp, max_step, start_lines)
-    stop = RELEASE + (RUN_CYCLES + 3) * REFERENCE_PERIOD
+    def build(delay):
+        text, _ = wrapper(presets, hold_lms, delay)
+        return compile_logic(corner.folder, text, options.rtl, f"logic_{round(delay * 1e12)}")
+
+    vvp, delay, shift, initial = start_phase(corner, behavioural, max_step, presets, build)
+    stop = RELEASE + REFERENCE_DELAY + (RUN_CYCLES + 3) * REFERENCE_PERIOD
     data = corner.folder / "loop.dat"
-    log = ngspice.run(deck(corner, behavioural, vvp, phase, stop, data, max_step, start_lines),
+    log = ngspice.run(deck(corner, behavioural, vvp, shift, stop, data, max_step, presets),
                       "loop", corner.folder)
     dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
     if len(dtc_edges) < RUN_CYCLES:
@@ -422,7 +514,8 @@ def figures(argv=None):
 
     # run record beside the waveforms, not a figure
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    record = {"cpu_s": f"{used.ru_utime + used.ru_stime:.1f}", "reference_shift_s": f"{phase:.4e}",
+    record = {"cpu_s": f"{used.ru_utime + used.ru_stime:.1f}", "restart_delay_s": f"{delay:.4e}",
+              "reference_shift_s": f"{shift:.4e}",
               "stand_ins": ",".join(sorted(behavioural)) or "none",
               **{key: presets[key] for key in ("coarse", "medium", "fine", "fine_gain_hz")}, **steps,
               "table": " ".join(str(entry) for entry in presets["table"]),

@@ -1,17 +1,17 @@
-* velspur transistor top level; the logic stays outside and drives the pins below through kit buffers
+* velspur transistor top level
 .subckt velspur_top ref ckout coarse0 coarse1 coarse2 coarse3 medium0 medium1 medium2 medium3 medium4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 trim0 trim1 ratio0 ratio1 restart
 + ckref_logic late vdd_ref vdd_dtc vdd_bbpd vdd_dco vdd_div vdd_bias vdd_out vdd_dig vss
 
 * reference path
 xrefbuf ref ckref vdd_ref vss velspur_refbuf
-xdtc ckref ckdtc code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 code_pin5 code_pin6 code_pin7 code_pin8 code_pin9 code_pin10 trim_pin0 trim_pin1 ib_dtc vdd_dtc vss velspur_dtc
+xdtc ckref ckdtc code_pin0 code_pin1 code_pin2 code_pin3 code_pin4 code_pin5 code_pin6 code_pin7 code_pin8 code_pin9 code_pin10 trim0 trim1 ib_dtc vdd_dtc vss velspur_dtc
 xbbpd ckdtc ckdivb ckdiv q qb vdd_bbpd vss velspur_bbpd
 cw_ckref ckref vss 30f
 cw_ckdtc ckdtc vss 10f
 
 * oscillator, divider and output
-xdco lp ln outp outn coarse_pin0 coarse_pin1 coarse_pin2 coarse_pin3
-+ medium_pin0 medium_pin1 medium_pin2 medium_pin3 medium_pin4
+xdco lp ln outp outn coarse0 coarse1 coarse2 coarse3
++ medium0 medium1 medium2 medium3 medium4
 + fine_pin0 fine_pin1 fine_pin2 fine_pin3 fine_pin4 fine_pin5 fine_pin6 fine_pin7 fine_pin8 fine_pin9 ib_dco vdd_dco vss velspur_dco
 xcoil lp ln vss velspur_coil
 xdiv outp ratio_pin0 ratio_pin1 restart_pin ckdiv ckdivb vdd_div vss velspur_div
@@ -24,25 +24,20 @@ cw_ckout ckout vss 20f
 
 xbias ib_dco ib_dtc ib_ref ib_out vdd_bias vss velspur_bias
 
-* controls from the logic
-xbuf_coarse0 coarse0 vss vss vdd_dig vdd_dig coarse_pin0 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_coarse1 coarse1 vss vss vdd_dig vdd_dig coarse_pin1 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_coarse2 coarse2 vss vss vdd_dig vdd_dig coarse_pin2 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_coarse3 coarse3 vss vss vdd_dig vdd_dig coarse_pin3 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-cw_coarse_pin0 coarse_pin0 vss 5f
-cw_coarse_pin1 coarse_pin1 vss 5f
-cw_coarse_pin2 coarse_pin2 vss 5f
-cw_coarse_pin3 coarse_pin3 vss 5f
-xbuf_medium0 medium0 vss vss vdd_dig vdd_dig medium_pin0 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_medium1 medium1 vss vss vdd_dig vdd_dig medium_pin1 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_medium2 medium2 vss vss vdd_dig vdd_dig medium_pin2 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_medium3 medium3 vss vss vdd_dig vdd_dig medium_pin3 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-xbuf_medium4 medium4 vss vss vdd_dig vdd_dig medium_pin4 sky130_fd_sc_hd__buf_2 $ smallest buffer with margin for a static bank line
-cw_medium_pin0 medium_pin0 vss 5f
-cw_medium_pin1 medium_pin1 vss 5f
-cw_medium_pin2 medium_pin2 vss 5f
-cw_medium_pin3 medium_pin3 vss 5f
-cw_medium_pin4 medium_pin4 vss 5f
+* static controls, tied in the deck
+cw_coarse0 coarse0 vss 5f
+cw_coarse1 coarse1 vss 5f
+cw_coarse2 coarse2 vss 5f
+cw_coarse3 coarse3 vss 5f
+cw_medium0 medium0 vss 5f
+cw_medium1 medium1 vss 5f
+cw_medium2 medium2 vss 5f
+cw_medium3 medium3 vss 5f
+cw_medium4 medium4 vss 5f
+cw_trim0 trim0 vss 5f
+cw_trim1 trim1 vss 5f
+
+* moving controls from the logic
 xbuf_fine0 fine0 vss vss vdd_dig vdd_dig fine_pin0 sky130_fd_sc_hd__buf_2 $ fine line settles within a few hundred ps of the logic edge
 xbuf_fine1 fine1 vss vss vdd_dig vdd_dig fine_pin1 sky130_fd_sc_hd__buf_2 $ fine line settles within a few hundred ps of the logic edge
 xbuf_fine2 fine2 vss vss vdd_dig vdd_dig fine_pin2 sky130_fd_sc_hd__buf_2 $ fine line settles within a few hundred ps of the logic edge
@@ -85,10 +80,6 @@ cw_code_pin7 code_pin7 vss 5f
 cw_code_pin8 code_pin8 vss 5f
 cw_code_pin9 code_pin9 vss 5f
 cw_code_pin10 code_pin10 vss 5f
-xbuf_trim0 trim0 vss vss vdd_dig vdd_dig trim_pin0 sky130_fd_sc_hd__buf_2 $ static trim line
-xbuf_trim1 trim1 vss vss vdd_dig vdd_dig trim_pin1 sky130_fd_sc_hd__buf_2 $ static trim line
-cw_trim_pin0 trim_pin0 vss 5f
-cw_trim_pin1 trim_pin1 vss 5f
 xbuf_ratio0 ratio0 vss vss vdd_dig vdd_dig ratio_pin0 sky130_fd_sc_hd__buf_2 $ ratio settles before the divider loads it
 xbuf_ratio1 ratio1 vss vss vdd_dig vdd_dig ratio_pin1 sky130_fd_sc_hd__buf_2 $ ratio settles before the divider loads it
 cw_ratio_pin0 ratio_pin0 vss 5f

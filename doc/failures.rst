@@ -1,5 +1,79 @@
 Design failures
 ===============
 
-Each entry names what failed, why, and what was changed.
+Each entry gives what failed, its cause and the fix. Entries marked open have no fix yet and stand in the pending list or the datasheet.
 
+Bias
+----
+
+* The core settled at about 1 uA. The drain of the wide NMOS was left on a net of its own. It now goes to the PMOS diode.
+* A constant-gm core alone spread from 0.70 to 1.64 times nominal. Its current goes as 1/(mobility R^2), which rises 1.56 times from -40 to 125 C, and the resistor spread counts twice. A second core sets a current from one threshold over res_high_po, which falls with temperature, and each output sums 25 uA from each core. The spread is now 0.82 to 1.31.
+* A resistor across the constant-gm diode, tried as compensation, made the core bistable, and it settled in the low state. It was dropped.
+* The threshold core stayed off. A regular-Vt PMOS diode plus the gate voltage exceeded the supply, and the shared start-up held the core down. That mirror is on pfet_01v8_lvt, and each core has its own start-up.
+
+Reference and output buffers
+----------------------------
+
+* The reference buffer's duty was 45.5%. An inverter biased from its own output settles its output average at its threshold, not at vdd/2. Both buffers now bias their input through the kit resistor from a small replica inverter. Duty is 47.4 to 49.2%.
+* The output buffer's duty was 47.8%, and 43.9% at ss and -40 C, from the same cause plus unequal edges in a single-ended chain at 3.2 GHz. Replica bias, half-strength cross-coupling of the second and third stages and a ratioed last stage bring it to 48.9 to 50.5%.
+
+Detector
+--------
+
+* The offset was +48 ps because the latch decides well after the clk edge. Two inverters on d and db delay and slow the data edges to match. The offset is -1.9 ps at tt.
+* About 3 ps of hysteresis came from the SR latch loading the two latch outputs unequally. Isolation inverters removed it.
+* Open: the offset follows the skew between d and db, so it reaches -9.4 ps at ss and -40 C and +12.5 ps at ff and 125 C with the bench's drivers.
+
+DCO
+---
+
+* A start-up kick of 0.3 V on the tank drove 264 mA through the coil at the operating point, and the transient stalled at 1e-16 s steps. The kick is 5 mV.
+* A deck of 34 DCO instances that saved every node used 2 GB and ran ten times slower. The bench saves only its outputs and runs nine instances a deck.
+* The tail PMOS sat in triode at ss, because the pair's gate-source drops took 1.52 to 1.56 V of the 1.71 V supply, and the amplitude was 0.4 to 0.5 V. The pairs were doubled in width and the fixed MIM reduced to re-centre the band.
+* Every bank bit's bias resistor adds about 1 fF, so fine bit 9 came out at 19.6 times bit 5, a jump of 16 LSB at code 511 to 512, where the loop sits. The small units were widened.
+* The lower fine segment spanned 1.1 MHz against 0.8 MHz for bit 5, so the bank was not monotonic at code 31 to 32. The divider's shunt MIM was changed.
+* Open: 9.7 mW at tt against the 8 mW budget, and 0.93 to 0.98 V amplitude at ss at the lowest codes against 1.0 V.
+
+DTC
+---
+
+* The delay depended on the previous code by +5 to -26 ps. A switched mirror kicked the ib node by 60 mV, which took 1.5 ns to recover. The ramp now charges from a stiff local 200 uA PMOS diode, and the memory is under 0.5 ps.
+* With a discharging ramp, a plate switched off while the node was high went below ground on the next ramp. The ramp charges from ground and every plate is grounded while the node is cleared.
+* The regular-Vt PMOS switch, with its source near 1.1 V, passed 40% of the design current. The ramp switch, source and diode are low-Vt.
+* The INL bowed to 1.70 ps at ff and -40 C, because the threshold inverter's delay depends on the ramp's slope when it drives a 13 fF gate. A four-stage output chain brought it to 0.60 ps.
+* The range at ff and 125 C was 378 ps against the 400 ps budget. The ramp current was cut from 26 to 21 units, for 410 ps.
+* The bench's edges moved by up to 50 ps with reltol 1e-3. It runs with reltol 1e-4, trtol 1 and a cubic fit at each crossing, for 0.04 ps rms.
+* The first edge of each bench deck came out short by up to 4.5 ps. Each deck starts with four warm-up edges.
+
+Divider
+-------
+
+* Two stages shared node names, which shorted the end-of-cycle flop and left outputs at 1.1 to 1.5 V. The nodes were renamed.
+* The input inverter could not swing a 0.5 V sine at 3.1 GHz. The chain was enlarged, and the synchroniser got its own clock inverter.
+* A toggle flop's output drove about 30 um of the next cell's clock gates at partial swing. Each cell has a two-inverter buffer.
+* The dynamic run node sagged to 1.48 V by coupling through the ck0 gate. It is driven statically.
+* The fifth cell was released while fo3 was low, so ck4 glitched and a load of 32 gave a 16-period cycle. Its mode moves only while fo3 is high.
+* TSPC outputs that idle high glitch at every clock edge. The outputs idle low, and the output flop is static.
+* The mode path from cell 1 to cell 0 needed a DCO period less two flops and two buffers, and failed above 3 GHz at tt. It is retimed on the falling edge of fo0, with modout = a.modin.!prog + b.
+* The first end-of-cycle scheme counted the ratio one cycle late, which a cycle-level model showed. modout now comes in the last state of the cycle.
+* A hold of out by fo1 and fo2 latched or glitched at 3.6 GHz, because those arrive about a period late. A stretcher replaced it, and its dynamic flops, which floated to 0.9 V while the clock was low, were replaced by static ones.
+* After the stretcher was added the divider miscounted on ratio changes.
+* ngspice's SFFM source takes (VO VA FM MDI FC TD PHASEM PHASEC) and sets a negative MDI to zero, so an upward sweep needs PHASEM = 180.
+
+Logic
+-----
+
+* The port ``medium`` does not compile, because it is a Verilog keyword. It is the escaped identifier ``\medium``.
+* Entry 16 was never trained at residue 0, because phase 65536 selected it as both the lower and the upper entry and the zero-weight write won. The segment is taken from phase - 1, which never selects one entry twice.
+* Outputs were unknown until the first clock edge when rst_n was low from time zero, because no falling edge fired the asynchronous resets. The synchroniser also clears on the clock during reset, and ckref must run in reset.
+* Setup slack at ss was -14.6 ns with two stages, because a ripple adder costs 0.65 to 0.9 ns a bit there and the gain compare sat in the LMS write path. Four stages, a carry-select accumulator, a registered gear and a split LMS read and write with forwarding bring it to -0.90 ns after the clock tree (open).
+
+Closed loop
+-----------
+
+* d_cosim hung from time zero, because Icarus hangs with an output port wider than 32 bits. The wrapper splits the 34 outputs into two ports of 17.
+* A second Icarus d_cosim instance is refused ("VVP simulation has already run"), so the divider stand-in is built from XSPICE flip-flops and a lookup table.
+* The stand-in table was all zeros, because a parser dropped SPICE suffixes and read 0.3p as 0.3. Numbers go through one tested parser.
+* The first search for the start phase wrapped the shift within one DCO period as if the divider stayed put, but the divider follows restart. The search now detects a divider slip and tries the other sign.
+* The first compared edge came before the logic's first table code. The start error is set at the fifth compared edge.
+* The kit buffers between the logic and the analog pins cost about 16 ms a time point, so the first transistor loop ran at over 100 CPU minutes a microsecond.

@@ -92,3 +92,16 @@ def test_garbled_wave_file_fails(tmp_path):
     path.write_text("0 0.1 0 0.2 0 x\n")
     with pytest.raises(ngspice.BenchError):
         ngspice.table(path, 3)
+
+
+def test_high_time_is_the_shortest_span():
+    phase = div.Phase(3.125e9)
+    rising = [phase.time(40), phase.time(71)]
+    falling = [phase.time(46), phase.time(75.5)]
+    assert div.high_time(phase, rising, falling) == pytest.approx(4.5)
+
+
+def test_high_time_without_a_fall_fails():
+    phase = div.Phase(3.125e9)
+    with pytest.raises(ngspice.BenchError):
+        div.high_time(phase, [phase.time(40)], [phase.time(30)])

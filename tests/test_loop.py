@@ -151,3 +151,38 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
     assert len(outputs) == 34
     assert "204'h42b" in text
     assert "in_bits[2]" in text and "wire ckref = in_bits[2];" in text
+
+
+# deck
+
+def test_static_controls_tie_each_line_to_its_preset_bit():
+    lines = loop.static_controls({"coarse": 5, "medium": 18, "trim": 2}).splitlines()
+    assert len(lines) == 11
+    assert "xtie_coarse0 0 0 vdd_dig vdd_dig coarse0 coarse0_spare sky130_fd_sc_hd__conb_1" in lines
+    assert "xtie_coarse1 0 0 vdd_dig vdd_dig coarse1_spare coarse1 sky130_fd_sc_hd__conb_1" in lines
+    assert "xtie_medium4 0 0 vdd_dig vdd_dig medium4 medium4_spare sky130_fd_sc_hd__conb_1" in lines
+    assert "xtie_medium0 0 0 vdd_dig vdd_dig medium0_spare medium0 sky130_fd_sc_hd__conb_1" in lines
+    assert "xtie_trim1 0 0 vdd_dig vdd_dig trim1 trim1_spare sky130_fd_sc_hd__conb_1" in lines
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text(".param vdd=1.8\n")
+        self.netlist.write_text("* no cells\n")
+
+
+def test_deck_runs_one_analysis_and_shifts_by_delay(tmp_path):
+    presets = loop.behavioural_presets()
+    text = loop.deck(FakeCorner(tmp_path), frozenset(loop.BLOCKS), "logic.vvp", 20e-12, 100e-9,
+                     tmp_path / "loop.dat", 5e-12, presets)
+    cards = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
+    assert ".tran" not in cards and ".meas" not in cards
+    assert cards.count("tran") == 1 and cards.count("meas") == len(loop.SUPPLIES)
+    assert "sin(0 0.4 1e+08 1.020000e-09 0 0)" in text
+    assert ".save v(xtop.ckdtc) v(xtop.ckdiv) v(restart) i(vref)" in text
+    with pytest.raises(ngspice.BenchError):
+        loop.deck(FakeCorner(tmp_path), frozenset(loop.BLOCKS), "logic.vvp", -2e-9, 100e-9,
+                  tmp_path / "loop.dat", 5e-12, presets)

@@ -1,0 +1,94 @@
+"""Makes the datasheet's plots from a sign-off run folder (default build/signoff/velspur)."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+import ngspice  # noqa: E402
+
+
+def tuning_files(run):
+    files = sorted(Path(run, "spec", "dco").glob("*/dco_*/tuning.csv"))
+    if not files:
+        raise ngspice.BenchError(f"no tuning.csv under {run}/spec/dco")
+    return files
+
+
+def read_tuning(path):
+    bands = {}
+    with open(path) as stream:
+        for row in csv.DictReader(stream):
+            coarse, medium = int(row["coarse"]), int(row["medium"])
+            if medium in (0, 31):
+                bands.setdefault(coarse, {})[medium] = float(row["frequency_hz"]) / 1e9
+    if not bands or any(len(ends) != 2 for ends in bands.values()):
+        raise ngspice.BenchError(f"{path} does not hold both medium ends of every coarse code")
+    return bands
+
+
+def tuning_plot(run, output):
+    files = tuning_files(run)
+    figure, axes = plt.subplots(figsize=(7, 4))
+    width = 0.8 / len(files)
+    for index, path in enumerate(files):
+        bands = read_tuning(path)
+        label = path.parent.parent.name.replace("_temp_", ", ") + " C"
+        codes = sorted(bands)
+        offsets = [code - 0.4 + width * (index + 0.5) for code in codes]
+        low = [bands[code][0] for code in codes]
+        high = [bands[code][31] for code in codes]
+        axes.vlines(offsets, low, high, linewidth=2.5, color=f"C{index}", label=label)
+    axes.axhspan(3.05, 3.20, color="0.85", zorder=0, label="3.05 to 3.20 GHz")
+    axes.set_xlabel("coarse code (each bar spans medium 0 to 31)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_xticks(range(16))
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title("DCO tuning by coarse band (schematic, sign-off run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
+def lock_plot(data, output):
+    dtc_edges, divider_edges = loop.loop_edges(data, loop.LEVEL)
+    errors = [error * 1e12 for error in loop.detector_errors(dtc_edges, divider_edges)]
+    figure, axes = plt.subplots(figsize=(7, 3.5))
+    axes.plot(range(len(errors)), errors, marker=".", linewidth=1)
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set_xlabel("reference cycle after the first compared edge")
+    axes.set_ylabel("t(ckdiv) - t(ckdtc) (ps)")
+    axes.set_title("Transistor loop at tt from a 30 ps phase error (schematic, sign-off run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "velspur"))
+    parser.add_argument("--loop-data", help="wrdata file of the loop bench's transistor run")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
+    options = parser.parse_args()
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        tuning_plot(options.run, out / "dco_tuning.png")
+        if options.loop_data:
+            lock_plot(options.loop_data, out / "lock_transient.png")
+    except ngspice.BenchError as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
