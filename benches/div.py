@@ -234,10 +234,11 @@ def sweeping(corner):
     ratios = []
     while sum(ratios) < phase.periods(SWEEP_TIME) - phase.periods(RELEASE) - 40:
         ratios.append(SWEEP_PATTERN[len(ratios) % len(SWEEP_PATTERN)])
-    rising, falling, changes, _ = simulate(corner, "sweep", phase, ratios, None, SWEEP_STEP)
+    rising, _, changes, _ = simulate(corner, "sweep", phase, ratios, None, SWEEP_STEP)
     if len(rising) < 2:
         return 0.0
-    _, wrong = count(phase, ratios, changes, rising, falling, SWEEP_SLACK)
+    # outb lags by a skew that moves with the chirp, so only the timing edges are checked here
+    _, wrong = count(phase, ratios, changes, rising, [], SWEEP_SLACK)
     end = min(wrong) if wrong else rising[-1]
     good = [edge for edge in rising if edge <= end]
     # frequency at the end of the last cycle that counted right

@@ -186,3 +186,12 @@ def test_deck_runs_one_analysis_and_shifts_by_delay(tmp_path):
     with pytest.raises(ngspice.BenchError):
         loop.deck(FakeCorner(tmp_path), frozenset(loop.BLOCKS), "logic.vvp", -2e-9, 100e-9,
                   tmp_path / "loop.dat", 5e-12, presets)
+
+
+def test_wrapper_holds_back_only_restart():
+    presets = {"coarse": 5, "medium": 24, "fine": 500, "fine_gain_hz": 30e3, "frequency": 3.125e9,
+               "table": loop.table_entries(320e-12, 0.3e-12)}
+    text, _ = loop.wrapper(presets, restart_delay=631e-12)
+    assert "wire #631 restart_late = restart;" in text
+    assert "assign out_low[1] = restart_late;" in text
+    assert text.count("#") == 1
