@@ -95,10 +95,9 @@ cw_ckref ckref 0 10f
 cw_dtc ckdtc_in 0 10f
 cw_tree ckref_tree 0 20f
 
-.tran 2p {stop:g} 0 {ngspice.MAX_STEP:g}
-.meas tran supply avg i(vsupply) from={start:g} to={stop:g}
 .control
-run
+tran 2p {stop:g} 0 {ngspice.MAX_STEP:g}
+meas tran supply avg i(vsupply) from={start:g} to={stop:g}
 wrdata {data} v(ckref)
 .endc
 .end
@@ -174,10 +173,9 @@ xlateb {cell("buf_1", "qb", "qb_load", "vdd_drive")}
 cw_q q 0 5f
 cw_qb qb 0 5f
 
-.tran 1p {stop:g} 0 {DETECTOR_STEP:g}
-.meas tran supply avg i(vsupply) from={period:g} to={stop:g}
 .control
-run
+tran 1p {stop:g} 0 {DETECTOR_STEP:g}
+meas tran supply avg i(vsupply) from={period:g} to={stop:g}
 wrdata {data} v(clk) v(db) v(d) v(q)
 .endc
 .end
@@ -297,10 +295,9 @@ vsupply vdd 0 {{vdd}}
 xoutbuf outp outn ck_out vdd 0 velspur_outbuf
 cload ck_out 0 {OUT_LOAD:g}
 
-.tran 1p {stop:g} 0 {ngspice.MAX_STEP:g}
-.meas tran supply avg i(vsupply) from={start:g} to={stop:g}
 .control
-run
+tran 1p {stop:g} 0 {ngspice.MAX_STEP:g}
+meas tran supply avg i(vsupply) from={start:g} to={stop:g}
 wrdata {data} v(ck_out)
 .endc
 .end

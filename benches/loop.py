@@ -284,7 +284,7 @@ def cell_netlist(corner, behavioural):
     return "\n".join(lines)
 
 
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__conb_1")
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2")
 
 
 def standard_cells(behavioural, folder):
@@ -313,14 +313,12 @@ def standard_cells(behavioural, folder):
 
 
 def static_controls(presets):
-    """Tie cells for the bank and trim lines, which hold their preset through the run."""
+    """Kit buffers with tied inputs for the bank and trim lines, which hold their preset through the run."""
     levels = {f"coarse{bit}": (presets["coarse"] >> bit) & 1 for bit in range(4)}
     levels.update({f"medium{bit}": (presets["medium"] >> bit) & 1 for bit in range(5)})
     levels.update({f"trim{bit}": (presets.get("trim", 0) >> bit) & 1 for bit in range(2)})
-    lines = []
-    for name, level in levels.items():
-        high, low = (name, f"{name}_spare") if level else (f"{name}_spare", name)
-        lines.append(f"xtie_{name} 0 0 vdd_dig vdd_dig {high} {low} sky130_fd_sc_hd__conb_1")
+    lines = [f"xhold_{name} {'vdd_dig' if level else 0} 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2"
+             for name, level in levels.items()]
     return "\n".join(lines)
 
 

@@ -201,24 +201,24 @@ xm3ip mi3 mi3b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xm3in mi3 mi3b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                          $ small, a period of the third cell to settle
 
 * first cell reads the mode of the second a period later, at the falling edge of fo0
-xe0cp fo0b fo0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ clock of the mode retiming flop
-xe0cn fo0b fo0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                          $ clock of the mode retiming flop
-xe0p1 se0 mob1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ small, a full period to settle
-xe0p2 xe0 fo0b se0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ small, a full period to settle
-xe0n1 xe0 mob1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                          $ small, a full period to settle
-xe0p3 ye0 fo0b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ small, a full period to settle
-xe0n2 ye0 xe0 se1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ small, a full period to settle
-xe0n3 se1 fo0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ small, a full period to settle
-xe0p4 e0 ye0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ small, a full period to settle
-xe0n4 e0 fo0b se2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ small, a full period to settle
-xe0n5 se2 ye0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ small, a full period to settle
+xe0cp fo0b fo0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                              $ fast clock of the mode retiming flop
+xe0cn fo0b fo0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ fast clock of the mode retiming flop
+xe0p1 se0 mob1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                              $ mode must reach the first cell within half a period at ss
+xe0p2 xe0 fo0b se0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                              $ mode must reach the first cell within half a period at ss
+xe0n1 xe0 mob1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ mode must reach the first cell within half a period at ss
+xe0p3 ye0 fo0b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                              $ mode must reach the first cell within half a period at ss
+xe0n2 ye0 xe0 se1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ mode must reach the first cell within half a period at ss
+xe0n3 se1 fo0b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                              $ mode must reach the first cell within half a period at ss
+xe0p4 e0 ye0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                                $ mode must reach the first cell within half a period at ss
+xe0n4 e0 fo0b se2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ mode must reach the first cell within half a period at ss
+xe0n5 se2 ye0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ mode must reach the first cell within half a period at ss
 xe0nr e0 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                         $ reset while fo0b is held low
 xe0ip e0b e0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ small, a period to settle
 xe0in e0b e0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                            $ small, a period to settle
 
 * five cells
-xc0 ck0 e0 e0b p0 rst fo0 mo0 mob0 vdd vss velspur_divcell
-xc1 fo0 mo2 mob2 en5b rst fo1 mo1 mob1 vdd vss velspur_divcell
+xc0 ck0 e0 e0b p0 rst fo0 mo0 mob0 vdd vss velspur_divcell_fast
+xc1 fo0 mo2 mob2 en5b rst fo1 mo1 mob1 vdd vss velspur_divcell_fast
 xc2 fo1 mo3 mob3 en5b rst fo2 mo2 mob2 vdd vss velspur_divcell
 xc3 fo2 mi3 mi3b en5b rst fo3 mo3 mob3 vdd vss velspur_divcell
 xc4 ck4 vdd vss vss rst4 fo4 mo4 mob4 vdd vss velspur_divcell

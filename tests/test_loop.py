@@ -155,14 +155,14 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
 
 # deck
 
-def test_static_controls_tie_each_line_to_its_preset_bit():
+def test_static_controls_hold_each_line_at_its_preset_bit():
     lines = loop.static_controls({"coarse": 5, "medium": 18, "trim": 2}).splitlines()
     assert len(lines) == 11
-    assert "xtie_coarse0 0 0 vdd_dig vdd_dig coarse0 coarse0_spare sky130_fd_sc_hd__conb_1" in lines
-    assert "xtie_coarse1 0 0 vdd_dig vdd_dig coarse1_spare coarse1 sky130_fd_sc_hd__conb_1" in lines
-    assert "xtie_medium4 0 0 vdd_dig vdd_dig medium4 medium4_spare sky130_fd_sc_hd__conb_1" in lines
-    assert "xtie_medium0 0 0 vdd_dig vdd_dig medium0_spare medium0 sky130_fd_sc_hd__conb_1" in lines
-    assert "xtie_trim1 0 0 vdd_dig vdd_dig trim1 trim1_spare sky130_fd_sc_hd__conb_1" in lines
+    assert "xhold_coarse0 vdd_dig 0 0 vdd_dig vdd_dig coarse0 sky130_fd_sc_hd__buf_2" in lines
+    assert "xhold_coarse1 0 0 0 vdd_dig vdd_dig coarse1 sky130_fd_sc_hd__buf_2" in lines
+    assert "xhold_medium4 vdd_dig 0 0 vdd_dig vdd_dig medium4 sky130_fd_sc_hd__buf_2" in lines
+    assert "xhold_medium0 0 0 0 vdd_dig vdd_dig medium0 sky130_fd_sc_hd__buf_2" in lines
+    assert "xhold_trim1 vdd_dig 0 0 vdd_dig vdd_dig trim1 sky130_fd_sc_hd__buf_2" in lines
 
 
 class FakeCorner:

@@ -9,7 +9,3 @@ cin A VGND 2.5f
 bdrive drive VGND v = v(VPWR,VGND)*0.5*(1 + tanh(20*(v(A,VGND) - v(VPWR,VGND)/2)))
 rout drive X 400
 .ends
-.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
-rhigh HI VPWR 100
-rlow LO VGND 100
-.ends
