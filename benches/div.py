@@ -9,7 +9,7 @@ import ngspice
 CODES = {30: (0, 0), 31: (1, 0), 32: (1, 1)}
 
 # every change between 30, 31 and 32, from a 32 and from a 30 or 31
-SEQUENCE = [31, 31, 32, 31, 30, 32, 30, 31]
+SEQUENCE = [31, 31, 32, 32, 31, 30, 30, 32, 30, 31]
 FREQUENCY = 3.125e9
 AMPLITUDE = 0.5
 RELEASE = 3e-9

@@ -103,3 +103,34 @@ Cases of the second review
      - serious
      - A divider bench with real input edges and load covers all nine transitions between 30, 31 and 32 from both fifth-cell states.
      - ``div`` bench, row ``div_count`` at every corner.
+
+Measurements that disagree with the plan
+----------------------------------------
+
+The designs follow the measurements where these differ from the plan. The specification is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Plan
+     - Measured
+     - Consequence
+   * - The DTC's output edge comes 0.2 to 1.2 ns after ckref.
+     - 0.68 to 2.4 ns at ss and 125 C (``dtc`` bench, schematic), later at ss and -40 C (not run yet).
+     - The detector's decision settles later than 3 ns at ss. It is still captured at the falling edge, 5 ns after ckref, but the flow must give the detector input a maximum delay of about 4 ns, and ss at -40 C must be checked.
+   * - The pre-distortion datapath takes about 9.9 ns at ss, so two pipeline stages suffice.
+     - One 16-bit ripple add takes 11 to 14 ns in the slow Liberty corner (placed run outside sign-off).
+     - Four rising-edge stages, with the modulator four cycles ahead and its carry delayed three cycles. Setup slack is still -0.90 ns after the clock tree.
+   * - A constant-gm core on res_high_po stays within 0.7 to 1.5 times nominal.
+     - 0.70 to 1.64 times nominal on its own (``bias`` bench).
+     - A threshold-referenced core is summed with it, which gives 0.82 to 1.31 times nominal.
+   * - The DCO takes 8 mW.
+     - 9.7 mW at tt, because the Q-10 coil leaves about 190 ohm across the tank at 2.8 GHz (``dco`` bench).
+     - Over the block's budget, well inside the specification's 90 mW.
+   * - The detector's offset is at most 3 ps.
+     - It follows the skew between the divider's out and outb, and reaches -9.4 ps at ss and -40 C and +12.5 ps at ff and 125 C (``edges`` bench).
+     - Open. The divider's out and outb must have matched edges, or the detector must compare one input with a reference.
+   * - The transistor loop costs about 17 CPU minutes a simulated microsecond.
+     - 85 CPU minutes (5.1 CPU-s a simulated ns with KLU), 72% of it the divider.
+     - The whole transistor loop does not fit in 30 minutes a corner. The two-run method of the specification is the next step.

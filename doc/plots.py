@@ -1,4 +1,4 @@
-"""Makes the datasheet's plots from a sign-off run folder (default build/signoff/velspur)."""
+"""Makes the datasheet's DCO tuning plot from a sign-off run folder (default build/signoff/velspur)."""
 
 import argparse
 import csv
@@ -13,7 +13,6 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
 import ngspice  # noqa: E402
 
 
@@ -59,32 +58,15 @@ def tuning_plot(run, output):
     plt.close(figure)
 
 
-def lock_plot(data, output):
-    dtc_edges, divider_edges = loop.loop_edges(data, loop.LEVEL)
-    errors = [error * 1e12 for error in loop.detector_errors(dtc_edges, divider_edges)]
-    figure, axes = plt.subplots(figsize=(7, 3.5))
-    axes.plot(range(len(errors)), errors, marker=".", linewidth=1)
-    axes.axhline(0, color="0.5", linewidth=0.8)
-    axes.set_xlabel("reference cycle after the first compared edge")
-    axes.set_ylabel("t(ckdiv) - t(ckdtc) (ps)")
-    axes.set_title("Transistor loop at tt from a 30 ps phase error (schematic, sign-off run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "velspur"))
-    parser.add_argument("--loop-data", help="wrdata file of the loop bench's transistor run")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
     options = parser.parse_args()
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
         tuning_plot(options.run, out / "dco_tuning.png")
-        if options.loop_data:
-            lock_plot(options.loop_data, out / "lock_transient.png")
     except ngspice.BenchError as error:
         print(f"plots failed: {error}", file=sys.stderr)
         sys.exit(1)
