@@ -19,12 +19,12 @@ Findings of the first review
      - At N = 31.25 the divider edges lead the ideal ones by r times the DCO period. A DTC that delays the reference by r gives detector errors of 0, -160, -320 and -480 ps, twice the error with no DTC.
      - serious
      - The DTC delays the reference by (1 - r) periods, and the table is indexed by 1 - r. Both edges then meet one DCO period after the ideal edge, which the loop absorbs.
-     - ``tests/rtl/tb_pipeline.sv`` (ideal divider and linear DTC at N = 31.25, 31.01, 30.72 and 32.0, with the wrong sign shown to fail). The transistor loop at tt (``loop`` bench).
+     - ``tests/rtl/tb_pipeline.sv`` (ideal divider and linear DTC at N = 31.25, 31.01, 30.72 and 32.0, with the wrong sign shown to fail). The transistor loop at tt is pending (``velspur:spec:lock_tt``).
    * - 2
      - The logic samples the detector while its decision still moves, 0.3 to 3 ns after ckref. Loop latency and the LMS sign pairing then depend on the DTC code.
      - serious
      - The decision is captured on the falling edge of ckref and re-timed to the rising edge.
-     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The transistor loop at tt. Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
+     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The transistor loop at every corner is pending (``velspur:spec:lock``). Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
    * - 3
      - A bowed INL of 4 ps after gain fit has a first harmonic of 2.4 ps, which gives -32 dBc at N = 31.01 in fallback.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - Silent devices make the detector a pure sign, so the transistor loop cannot settle 30 ps in 1 us with the tracking gear alone.
      - serious
      - Start in the fast gear, shift at cycle 40 by the filter's own timer, run 100 cycles. The dco bench and the loop deck share the integration method and maximum step.
-     - Row ``lock_tt`` (``loop`` bench at tt). ``model_agreement`` is pending (``velspur:spec:model_agreement``).
+     - Row ``lock_tt`` (``loop`` bench at tt), pending because the loop bench stops in its start run (``velspur:spec:lock_tt``). ``model_agreement`` is pending (``velspur:spec:model_agreement``).
    * - 8
      - Table select, multiply, add and wrap take 9.9 ns at ss against the 5 ns from the rising edge to the falling-edge register.
      - serious

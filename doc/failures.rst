@@ -77,3 +77,9 @@ Closed loop
 * The first search for the start phase wrapped the shift within one DCO period as if the divider stayed put, but the divider follows restart. The search now detects a divider slip and tries the other sign.
 * The first compared edge came before the logic's first table code. The start error is set at the fifth compared edge.
 * The kit buffers between the logic and the analog pins cost about 16 ms a time point, so the first transistor loop ran at over 100 CPU minutes a microsecond.
+* Every loop deck ran its transient twice, because a .tran card with .meas cards in batch mode runs again after the control block, with the co-simulated logic already ended. The transient and its measures run inside the control block.
+* A reference shift given as a sine phase left a step on the reference buffer's coupling capacitor, and the first ckref periods came 19 ps short. The shift is the sine's start delay.
+* No reference shift could place the start error with the transistor DTC, whose delay is about 670 ps longer than the stand-in's, because the divider follows restart. A restart delay in the bench's logic wrapper moves the divider by whole DCO periods first.
+* Open: with every block but the divider on transistors, ngspice stopped near 250 ns with a time step too small on the digital supply branch. It happens only with the transistor DTC.
+* Open: in the sign-off run the divider gave one edge after restart and then none for 34 ns in the loop's start run, while it counts right on its own bench with a sine input.
+

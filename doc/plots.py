@@ -51,7 +51,7 @@ def tuning_plot(run, output):
     axes.set_xlabel("coarse code (each bar spans medium 0 to 31)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_xticks(range(16))
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=2, loc="lower right")
     axes.set_title("DCO tuning by coarse band (schematic, sign-off run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)

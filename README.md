@@ -14,37 +14,30 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 40041e6, run by `.ci/run` (the divider bench there ran eight ratios; it now runs ten, which were simulated at tt, ss and ff with no miscount). Every figure is from the schematic, with estimated wire loads, because no block is drawn yet. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason.
 
-## Tools
+| Row | Limit | Worst figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| dco_low | at most 3.05 GHz | 2.924 GHz | ff, -40 C | dco | met |
+| dco_high | at least 3.20 GHz | 3.368 GHz | ss, 125 C | dco | met |
+| dco_overlap | at least 30% | 48.6% | ff, 125 C | dco | met |
+| dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
+| lock_tt | at most 10 ps | none | tt | loop | unmet: the divider stalls after its first edge in the loop's start run |
+| lock | at most 10 ps | none | every corner | loop | unmet, as lock_tt |
+| power | at most 90 mW | none | tt | loop | unmet, as lock_tt; the blocks' own benches at tt sum to about 16 mW |
+| model_agreement | at most 20% | none | | loop | not built (no model) |
+| rj, spur_dpd, spur_fallback and their mismatch rows, lock_time | | none | | model | not built (no model) |
+| logic_failures, logic_cases, logic_unknown | | none | | logic | not built (no bench around the model); the RTL's own testbenches pass under pytest |
+| flow_violations, flow_setup, flow_hold | | none | | flow | not built (no flow script) |
+| div_count (project) | at most 0 | 0 | tt, ss, ff | div | met |
+| div_fmax (project) | at least 3.6 GHz | no right count at 3.6 GHz | ss | div | unmet; 3.60 GHz at tt, 4.40 GHz at ff |
+| bias_start (project) | at most 0 | 0 | every corner, -40 and 125 C | bias | met |
+| refbuf_duty (project) | 45 to 55% | 48.2% | ss | edges | met |
+| outbuf_duty (project) | 48 to 52% | 48.9% | ff | edges | met |
+| bbpd_offset (project) | -3 to 3 ps | 3.46 ps | ff | edges | unmet |
 
-The project needs these tools on the machine. None of them is fetched by the project.
+The logic is tested by its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`), and one planted fault (`tests/faults/ratio_one_cycle_early.patch`) is caught by them in the sign-off run. The tables of every figure at every corner are in `doc/results.rst`.
 
-| Tool | Use |
-|---|---|
-| `signoff` | the project's sign-off. `signoff run signoff/velspur.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`. |
-| ngspice 45 | every bench, with d_cosim for the closed loop |
-| Icarus Verilog 13 | the logic's testbenches and the loop's co-simulation |
-| Yosys with read_slang | synthesis check of the logic |
-| SKY130 kit in `$PDK_ROOT/sky130A` | device models and standard cells |
-| Python 3 with the packages in `requirements.txt` | bench drivers and tests |
+### CPU time of the loop bench
 
-## Use
-
-Set-up on a fresh machine takes two commands:
-
-```
-apt-get install -y make
-make setup
-```
-
-Then `make run` runs the transistor loop at the typical corner and prints its figures, and `make test` runs the project's own tests and then `signoff run` on the whole configuration, and prints the open items. `make bench BENCH=dco CORNER=ss` runs one bench at one corner.
-
-## Documents
-
-| Document | Content |
-|---|---|
-| `doc/datasheet.rst` | figures by block and corner |
-| `doc/logic.rst` | ports and operation of the logic |
-| `doc/design_review.rst` | findings of the review of the plan and what covers each |
-| `doc/failures.rst` | design failures, their causes and fixes |
+The whole transistor loop at tt has not run to its end. In the sign-off run the bench measured its presets and then stopped in its first start run, because after restart the divider gave one edge and then none for 34 ns. The same divider counts every cycle right on its own bench with a sine input. The cost of the loop was measured on 10 ns runs of the whole transistor deck at tt, one thread each, outside the sign-off: 5.1 CPU-s a simulated ns with KLU and 7.9 with the sparse solver, 72% of it the divider. With presets (about 4 CPU minutes), the start runs (about 26) and 100 reference cycles of about 1.1 us (about 90), the bench would need about 2 CPU hours a corner against the 30 minutes allowed.
