@@ -133,7 +133,7 @@ Open points
 
 The figures that miss a limit or a budget are listed here and in ``signoff/pending``.
 
-* The transistor closed loop has not been run to its end. In the sign-off run the divider gave one edge after restart and then none for 34 ns, so the loop bench stopped in its start run, although the divider counts right on its own bench. The deck with every block but the divider on transistors pulled a -29.9 ps start error to +1.0 ps in 16 cycles and then stopped near 250 ns with a time step too small on the digital supply (run outside the sign-off, cause not found). The whole deck costs about 2 CPU hours a corner.
+* The transistor closed loop has not been run to its end. In the sign-off run the divider gave one edge after restart and then none for 34 ns, so the loop bench stopped in its start run, although the divider counts right on its own bench. That bench drives the divider with a sine about vdd/2, while the DCO's tank node swings from 0.02 to 1.32 V about 0.64 V at tt. The deck with every block but the divider on transistors pulled a -29.9 ps start error to +1.0 ps in 16 cycles and then stopped near 250 ns with a time step too small on the digital supply (run outside the sign-off, cause not found). The whole deck costs about 2 CPU hours a corner.
 * At ss the divider's first cell does not swallow at 3.6 GHz, because its retimed mode arrives about 170 ps after fo0 falls against a low phase of about 140 ps. Its output stays high 2.3 DCO periods at ss against 4 wanted.
 * The detector's offset is 3.46 ps at ff against 3 ps, and follows the skew between the divider's out and outb.
 * The DCO takes 8.85 to 10.8 mW at tt against its 8 mW budget, and its amplitude at ss is 0.93 to 0.98 V at the lowest codes against 1.0 V.

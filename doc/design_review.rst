@@ -134,3 +134,7 @@ The designs follow the measurements where these differ from the plan. The specif
    * - The transistor loop costs about 17 CPU minutes a simulated microsecond.
      - 85 CPU minutes (5.1 CPU-s a simulated ns with KLU), 72% of it the divider.
      - The whole transistor loop does not fit in 30 minutes a corner. The two-run method of the specification is the next step.
+   * - The DCO's tank nodes sit near vdd/2, and the divider and output buffer take them directly or through coupling.
+     - The tank node swings from 0.02 to 1.32 V about 0.64 V at tt (a 12 ns run of the DCO at the loop's codes, schematic).
+     - The divider, biased for a vdd/2 input, stalls after its first edge in the loop. Its input must be coupled and self-biased, and its bench must drive it at the tank's real level.
+

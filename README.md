@@ -40,4 +40,4 @@ The logic is tested by its own self-checking testbenches under Icarus (`tests/rt
 
 ### CPU time of the loop bench
 
-The whole transistor loop at tt has not run to its end. In the sign-off run the bench measured its presets and then stopped in its first start run, because after restart the divider gave one edge and then none for 34 ns. The same divider counts every cycle right on its own bench with a sine input. The cost of the loop was measured on 10 ns runs of the whole transistor deck at tt, one thread each, outside the sign-off: 5.1 CPU-s a simulated ns with KLU and 7.9 with the sparse solver, 72% of it the divider. With presets (about 4 CPU minutes), the start runs (about 26) and 100 reference cycles of about 1.1 us (about 90), the bench would need about 2 CPU hours a corner against the 30 minutes allowed.
+The whole transistor loop at tt has not run to its end. In the sign-off run the bench measured its presets and then stopped in its first start run, because after restart the divider gave one edge and then none for 34 ns. The same divider counts every cycle right on its own bench, whose sine input sits at vdd/2, while the DCO's tank node that drives it in the loop swings from 0.02 to 1.32 V about 0.64 V at tt, the likely cause. The cost of the loop was measured on 10 ns runs of the whole transistor deck at tt, one thread each, outside the sign-off: 5.1 CPU-s a simulated ns with KLU and 7.9 with the sparse solver, 72% of it the divider. With presets (about 4 CPU minutes), the start runs (about 26) and 100 reference cycles of about 1.1 us (about 90), the bench would need about 2 CPU hours a corner against the 30 minutes allowed.
