@@ -81,5 +81,5 @@ Closed loop
 * A reference shift given as a sine phase left a step on the reference buffer's coupling capacitor, and the first ckref periods came 19 ps short. The shift is the sine's start delay.
 * No reference shift could place the start error with the transistor DTC, whose delay is about 670 ps longer than the stand-in's, because the divider follows restart. A restart delay in the bench's logic wrapper moves the divider by whole DCO periods first.
 * Open: with every block but the divider on transistors, ngspice stopped near 250 ns with a time step too small on the digital supply branch. It happens only with the transistor DTC.
-* Open: in the sign-off run the divider gave one edge after restart and then none for 34 ns in the loop's start run, while it counts right on its own bench. That bench drives it with a sine about vdd/2, but the DCO's tank node swings from 0.02 to 1.32 V about 0.64 V at tt, so the divider's input inverter sees a skewed duty. The divider bench must take the tank's real level, and the divider's input must be coupled and biased like the output buffer's.
+* Open: in the sign-off run the divider gave one edge after restart and then none for 34 ns in the loop's start run, while it counts right on its own bench. That bench drives it with a sine about vdd/2, but the DCO's tank node swings from 0.02 to 1.32 V about 0.64 V at tt, so the divider's input inverter sees a skewed duty. The divider bench must take the tank's real level, and the divider's input must be coupled and biased like the output buffer's. A first try (a 200 fF MIM into the input stage, biased through res_high_po from a replica inverter) counted every cycle right at tt, ss and ff with a sine at 0.36 vdd and 0.65 V amplitude, but the bench's frequency sweep then found no right count at any corner, so it was not kept.
 
