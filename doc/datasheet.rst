@@ -87,7 +87,7 @@ Ratio code
 Measured
 --------
 
-The figures of every bench at every corner and temperature are in ``doc/results.rst``. They come from the sign-off run of commit 40041e6 in a clean clone, on the schematic.
+The figures of every bench at every corner and temperature are in ``doc/results.rst``. They come from the sign-off run of commit be22c51 in a clean clone, on the schematic.
 
 .. image:: img/dco_tuning.png
 
