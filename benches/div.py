@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -27,16 +26,6 @@ SWEEP_STEP = 2 * ngspice.MAX_STEP
 SLACK = 0.2
 # the output latency spans a changing number of input periods in the chirp
 SWEEP_SLACK = 0.4
-
-
-def standard_cells():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ngspice.BenchError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise ngspice.BenchError(f"missing standard cells {path}")
-    return path
 
 
 class Phase:
@@ -118,7 +107,7 @@ def deck(corner, name, phase, ratios, changes, stop, step):
         tank = f"vtank tank 0 sffm({vdd / 2:.4g} {AMPLITUDE} {rate:.6g} {index:.6g} {carrier:.6g} 0 180)"
     return f"""* divider count, {name}
 {corner.includes("velspur_div")}
-.include "{standard_cells()}"
+.include "{ngspice.standard_cell_netlist()}"
 
 vdiv vdd_div 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}

@@ -1,4 +1,3 @@
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,30 +29,7 @@ COARSE_STEP = 64
 FINE_STEP = 8
 WORKERS = 4
 
-STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
-
-
-def kit_cells(names=KIT_CELLS):
-    """The named subcircuits of the kit's standard-cell netlist, as deck text."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ngspice.BenchError("PDK_ROOT is not set")
-    path = Path(root) / STANDARD_CELLS
-    if not path.is_file():
-        raise ngspice.BenchError(f"missing standard-cell netlist {path}")
-    lines = path.read_text().splitlines()
-    found = {}
-    for name in names:
-        start = next((index for index, line in enumerate(lines)
-                      if line.split()[:2] == [".subckt", name]), None)
-        if start is None:
-            raise ngspice.BenchError(f"{path} holds no cell {name}")
-        end = next((index for index in range(start, len(lines)) if lines[index].startswith(".ends")), None)
-        if end is None:
-            raise ngspice.BenchError(f"cell {name} in {path} has no .ends")
-        found[name] = "\n".join(lines[start:end + 1])
-    return "\n\n".join(found[name] for name in names)
 
 
 def code_schedule(codes):
@@ -87,7 +63,7 @@ def deck(corner, codes):
     parts = [
         "* velspur dtc transfer",
         corner.includes(),
-        kit_cells(),
+        ngspice.kit_cells(*KIT_CELLS),
         "",
         "* supplies",
         "vsupply vdd 0 {vdd}",

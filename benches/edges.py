@@ -1,7 +1,5 @@
 """Edge testbench for the reference buffer, the bang-bang detector and the output buffer."""
 
-import os
-from pathlib import Path
 
 import ngspice
 
@@ -23,16 +21,6 @@ SEARCH_RUNS = 3
 INTERLEAVE_PS = 1.0
 DECISION_STEP_PS = 1.0
 DETECTOR_STEP = 100e-12
-
-
-def standard_cells():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ngspice.BenchError("PDK_ROOT is not set, so the standard cells cannot be found")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise ngspice.BenchError(f"missing standard cell netlist {path}")
-    return f'.include "{path}"'
 
 
 def cell(name, a, y, supply):
@@ -313,7 +301,7 @@ wrdata {data} v(ck_out)
 
 def figures():
     corner = ngspice.Corner()
-    cells = standard_cells()
+    cells = f'.include "{ngspice.standard_cell_netlist()}"'
     result = {}
     result.update(reference_buffer(corner, cells))
     result.update(detector(corner, cells))

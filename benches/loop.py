@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
@@ -13,7 +12,6 @@ import ngspice
 
 ROOT = ngspice.ROOT
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 REFERENCE_HZ = 100e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -291,24 +289,8 @@ def standard_cells(behavioural, folder):
     """The kit cells the deck uses, copied out of the kit netlist so that ngspice parses only those."""
     if "cells" in behavioural:
         return f'.include "{BEHAVIOURAL / "standard_cells.sp"}"'
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ngspice.BenchError("PDK_ROOT is not set, so the standard cells cannot be found")
-    path = Path(root) / STANDARD_CELLS
-    if not path.is_file():
-        raise ngspice.BenchError(f"missing standard cell netlist {path}")
-    lines = path.read_text().splitlines()
-    found = []
-    for name in KIT_CELLS:
-        start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
-        if start is None:
-            raise ngspice.BenchError(f"{path} holds no cell {name}")
-        end = next((index for index in range(start, len(lines)) if lines[index].startswith(".ends")), None)
-        if end is None:
-            raise ngspice.BenchError(f"cell {name} in {path} has no .ends")
-        found += lines[start:end + 1] + [""]
     cells = Path(folder) / "loop_kit_cells.sp"
-    cells.write_text("\n".join(found))
+    cells.write_text(ngspice.kit_cells(*KIT_CELLS) + "\n")
     return f'.include "{cells}"'
 
 

@@ -58,6 +58,36 @@ def _header_number(text, pattern, what):
         raise BenchError(f"the corner header's {what} is not a number: {found[1]!r}") from None
 
 
+STANDARD_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def standard_cell_netlist():
+    """The kit's standard-cell SPICE netlist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the standard cells cannot be found")
+    path = Path(root) / STANDARD_CELLS
+    if not path.is_file():
+        raise BenchError(f"missing standard cell netlist {path}")
+    return path
+
+
+def kit_cells(*names):
+    """The named subcircuits of the kit's standard-cell netlist, as deck text, so that ngspice parses only those."""
+    path = standard_cell_netlist()
+    lines = path.read_text().splitlines()
+    found = []
+    for name in names:
+        start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]), None)
+        if start is None:
+            raise BenchError(f"{path} holds no cell {name}")
+        end = next((index for index in range(start, len(lines)) if lines[index].startswith(".ends")), None)
+        if end is None:
+            raise BenchError(f"cell {name} in {path} has no .ends")
+        found.append("\n".join(lines[start:end + 1]))
+    return "\n\n".join(found)
+
+
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|could not find a valid modelname|too (few|many) parameters|"
                    r"^\s*undefined parameter|unknown subckt|not a valid .* line", re.I | re.M)

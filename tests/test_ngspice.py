@@ -82,3 +82,14 @@ def test_run_returns_the_log_of_a_good_deck(tmp_path):
     text = ngspice.run("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n",
                        "good", tmp_path)
     assert ngspice.measures(text, "vb") == {"vb": pytest.approx(0.75)}
+
+
+def test_kit_cells_copies_only_the_named_cells(monkeypatch):
+    text = ngspice.kit_cells("sky130_fd_sc_hd__buf_2")
+    assert text.startswith(".subckt sky130_fd_sc_hd__buf_2 ") and text.endswith(".ends")
+    assert text.count(".subckt") == 1
+    with pytest.raises(BenchError, match="holds no cell"):
+        ngspice.kit_cells("sky130_fd_sc_hd__nosuchcell")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        ngspice.kit_cells("sky130_fd_sc_hd__buf_2")
