@@ -14,7 +14,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit be22c51, run by `.ci/run` with an empty HOME; it took about 32 minutes, and later commits change only documents and the reasons in `signoff/pending`. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit be22c51, run by `.ci/run` with an empty HOME; it took about 32 minutes. Later commits change documents, the reasons in `signoff/pending`, and move the kit standard-cell lookup of the bench drivers into `benches/ngspice.py`; after that move the div bench at tt and the dtc bench at ff and 125 C were run again and gave the same figures. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
