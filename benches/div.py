@@ -3,14 +3,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ngspice
+import dco  # noqa: E402
+import ngspice  # noqa: E402
 
 CODES = {30: (0, 0), 31: (1, 0), 32: (1, 1)}
 
 # every change between 30, 31 and 32, from a 32 and from a 30 or 31
 SEQUENCE = [31, 31, 32, 32, 31, 30, 30, 32, 30, 31]
 FREQUENCY = 3.125e9
-AMPLITUDE = 0.5
 RELEASE = 3e-9
 RATIO_DELAY = 5e-9
 
@@ -26,6 +26,81 @@ SWEEP_STEP = 2 * ngspice.MAX_STEP
 SLACK = 0.2
 # the output latency spans a changing number of input periods in the chirp
 SWEEP_SLACK = 0.4
+
+# tank level, read from the loaded DCO at a mid code
+TANK_CODE = ((dco.COARSE_TOP + 1) // 2, (dco.MEDIUM_TOP + 1) // 2, dco.FINE_MID)
+TANK_RUN = 7e-9
+TANK_SETTLE = 4e-9
+TANK_MIN_SWING = 0.2
+DRIVER_OHM = 700
+SERIALIZER_MIM_UM = 4.3
+
+# feed from the tank to the divider, as in the DCO
+FEED = "sky130_fd_pr__res_generic_m4 w=2 l=60"
+FEED_WIRE = "8f"
+
+
+class Level:
+    """Common mode and amplitude in volts of the DCO output node that feeds the divider."""
+
+    def __init__(self, common, amplitude, frequency=None):
+        self.common = common
+        self.amplitude = amplitude
+        self.frequency = frequency
+
+
+def tank_deck(corner, name):
+    bits = dco.code_bits(*TANK_CODE)
+    codes = ["code_hi" if bit else "code_lo" for bit in bits]
+    lines = [f"* tank level at coarse {TANK_CODE[0]} medium {TANK_CODE[1]} fine {TANK_CODE[2]}",
+             corner.includes("velspur_div"), "",
+             "vbench bench_vdd 0 {vdd}",
+             "vdco dco_vdd 0 {vdd}",
+             f"rcode_hi code_hi bench_vdd {DRIVER_OHM}",
+             f"rcode_lo code_lo 0 {DRIVER_OHM}",
+             "xbias ib ib_dtc ib_ref ib_out bench_vdd 0 velspur_bias", ""]
+    lines += dco.dco_lines("tank", codes, "outp", "outn", "ib", "dco_vdd", "0", corner.vdd)
+    # the divider is held in restart, so its input stage loads the tank while its cells rest
+    lines += ["", "xdiv outp code_hi code_lo code_hi ckdiv ckdivb bench_vdd 0 velspur_div",
+              "xoutbuf outp outn ckout bench_vdd 0 velspur_outbuf",
+              f"xpin ckout 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}", "",
+              ".save v(outp)", ngspice.TRANSIENT_OPTIONS,
+              ".control", "set num_threads=1",
+              f"tran {ngspice.MAX_STEP:g} {TANK_RUN:g} 0 {ngspice.MAX_STEP:g}",
+              f"wrdata {name}.txt v(outp)", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def level_of(times, values, settle=TANK_SETTLE):
+    """Level of a periodic waveform over the whole periods after settle, between rising mean crossings."""
+    window = [(time, value) for time, value in zip(times, values) if time >= settle]
+    if len(window) < 10:
+        raise ngspice.BenchError("the tank run ends before the oscillator settles")
+    times, values = [pair[0] for pair in window], [pair[1] for pair in window]
+    middle = (max(values) + min(values)) / 2
+    edges = ngspice.crossings(times, values, middle, True)
+    if len(edges) < 3:
+        raise ngspice.BenchError(f"the tank does not oscillate ({len(edges)} rising crossings)")
+    first, last = edges[0], edges[-1]
+    area, low, high = 0.0, None, None
+    for index in range(1, len(times)):
+        start, end = max(times[index - 1], first), min(times[index], last)
+        if end > start:
+            area += (values[index - 1] + values[index]) / 2 * (end - start)
+        if first <= times[index] <= last:
+            low = values[index] if low is None else min(low, values[index])
+            high = values[index] if high is None else max(high, values[index])
+    amplitude = (high - low) / 2
+    if amplitude < TANK_MIN_SWING:
+        raise ngspice.BenchError(f"the tank swings only {amplitude:.3f} V")
+    return Level(area / (last - first), amplitude, (len(edges) - 1) / (last - first))
+
+
+def tank_level(corner):
+    folder = corner.folder
+    ngspice.run(tank_deck(corner, "tank"), "tank", folder)
+    times, values = ngspice.table(folder / "tank.txt", 1)
+    return level_of(times, values)
 
 
 class Phase:
@@ -95,16 +170,16 @@ def pwl(levels, changes, vdd, rise=100e-12):
     return " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
 
 
-def deck(corner, name, phase, ratios, changes, stop, step):
+def deck(corner, name, phase, ratios, changes, stop, step, level):
     vdd = corner.vdd
     line0 = pwl([CODES[ratio][0] for ratio in ratios], changes, vdd)
     line1 = pwl([CODES[ratio][1] for ratio in ratios], changes, vdd)
     modulation = phase.modulation()
     if modulation is None:
-        tank = f"vtank tank 0 sin({vdd / 2:.4g} {AMPLITUDE} {phase.low:.6g})"
+        tank = f"vtank tank 0 sin({level.common:.4g} {level.amplitude:.4g} {phase.low:.6g})"
     else:
         carrier, index, rate = modulation
-        tank = f"vtank tank 0 sffm({vdd / 2:.4g} {AMPLITUDE} {rate:.6g} {index:.6g} {carrier:.6g} 0 180)"
+        tank = f"vtank tank 0 sffm({level.common:.4g} {level.amplitude:.4g} {rate:.6g} {index:.6g} {carrier:.6g} 0 180)"
     return f"""* divider count, {name}
 {corner.includes("velspur_div")}
 .include "{ngspice.standard_cell_netlist()}"
@@ -112,9 +187,10 @@ def deck(corner, name, phase, ratios, changes, stop, step):
 vdiv vdd_div 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}
 
-* tank node through the feed resistance
+* tank level through the feed
 {tank}
-xfeed tank in sky130_fd_pr__res_generic_po w=1 l=2
+rfeed tank in {FEED}
+cw_feed in 0 {FEED_WIRE}
 
 * controls from the logic
 vrestart restart_drive 0 pwl(0 {vdd:.4g} {RELEASE:.4e} {vdd:.4g} {RELEASE + 100e-12:.4e} 0)
@@ -139,22 +215,22 @@ cw_outb outb 0 10f
 {ngspice.TRANSIENT_OPTIONS}
 .control
 set num_threads=1
-tran {step:.3e} {stop:.4e} 0 {step:.3e} uic
+tran {step:.3e} {stop:.4e} 0 {step:.3e}
 wrdata {name}.txt v(out) v(outb) i(vdiv)
 .endc
 .end
 """
 
 
-def simulate(corner, name, phase, ratios, delay, step):
+def simulate(corner, name, phase, ratios, delay, step, level):
     edges, changes = schedule(phase, ratios, delay)
     stop = edges[-1] + 2e-9
-    text = deck(corner, name, phase, ratios, changes, stop, step)
+    text = deck(corner, name, phase, ratios, changes, stop, step, level)
     ngspice.run(text, name, corner.folder)
     times, out, outb, current = ngspice.table(corner.folder / f"{name}.txt", 3)
-    level = corner.vdd / 2
-    rising = [time for time in ngspice.crossings(times, out, level, True) if time > RELEASE]
-    falling = [time for time in ngspice.crossings(times, outb, level, False) if time > RELEASE]
+    middle = corner.vdd / 2
+    rising = [time for time in ngspice.crossings(times, out, middle, True) if time > RELEASE]
+    falling = [time for time in ngspice.crossings(times, outb, middle, False) if time > RELEASE]
     return rising, falling, changes, (times, current, outb)
 
 
@@ -204,9 +280,49 @@ def high_time(phase, rising, falling):
     return min(spans)
 
 
-def counting(corner):
+def delays(phase, ratios, changes, rising, wrong=()):
+    """Delay in seconds of each output edge after the input edge that clocks it, keyed by the ratio of the cycle
+    that ends there. Delays are taken modulo the input period, around the first one."""
+    found = {}
+    reference = None
+    for start, end in zip(rising, rising[1:]):
+        want = loaded(ratios, changes, start)
+        if want is None or start in wrong:
+            continue
+        share = phase.periods(end) % 1
+        if reference is None:
+            reference = share
+        share = reference + (share - reference + 0.5) % 1 - 0.5
+        found.setdefault(want, []).append(share / phase.frequency(end))
+    return found
+
+
+def delay_shift(found):
+    """Largest movement of the output delay between cycles of different ratios."""
+    if len(found) < 2:
+        raise ngspice.BenchError("count: fewer than two ratios gave a right cycle, so no delay shift")
+    every = [delay for group in found.values() for delay in group]
+    return max(every) - min(every)
+
+
+def skew(rising, falling, period):
+    """Largest time of out rising after outb falling, over each pair within half a period, signed."""
+    worst = None
+    for edge in rising:
+        nearest = min(falling, key=lambda time: abs(time - edge), default=None)
+        if nearest is None or abs(nearest - edge) > period / 2:
+            raise ngspice.BenchError("count: an out edge has no outb edge within half a period")
+        difference = edge - nearest
+        if worst is None or abs(difference) > abs(worst):
+            worst = difference
+    if worst is None:
+        raise ngspice.BenchError("count: no out edge to pair with outb")
+    return worst
+
+
+def counting(corner, level):
     phase = Phase(FREQUENCY)
-    rising, falling, changes, trace = simulate(corner, "count", phase, SEQUENCE, RATIO_DELAY, COUNT_STEP)
+    rising, falling, changes, trace = simulate(corner, "count", phase, SEQUENCE, RATIO_DELAY, COUNT_STEP, level)
     if len(rising) < 2 or not falling:
         raise ngspice.BenchError("count: the divider output never switched")
     checked, wrong = count(phase, SEQUENCE, changes, rising, falling)
@@ -215,15 +331,17 @@ def counting(corner):
     lows = [time for time in ngspice.crossings(times, outb, corner.vdd / 2, True) if time > RELEASE]
     return {"miscounts": len(wrong) + missing, "cycles_checked": checked + missing,
             "high_periods": high_time(phase, rising, lows),
+            "delay_shift_ps": delay_shift(delays(phase, SEQUENCE, changes, rising, wrong)) * 1e12,
+            "skew_ps": skew(rising, falling, 1 / FREQUENCY) * 1e12,
             "power_mw": power(trace[:2], rising[0], rising[-1], corner.vdd) * 1e3}
 
 
-def sweeping(corner):
+def sweeping(corner, level):
     phase = Phase(SWEEP_LOW, SWEEP_HIGH, SWEEP_TIME)
     ratios = []
     while sum(ratios) < phase.periods(SWEEP_TIME) - phase.periods(RELEASE) - 40:
         ratios.append(SWEEP_PATTERN[len(ratios) % len(SWEEP_PATTERN)])
-    rising, _, changes, _ = simulate(corner, "sweep", phase, ratios, None, SWEEP_STEP)
+    rising, _, changes, _ = simulate(corner, "sweep", phase, ratios, None, SWEEP_STEP, level)
     if len(rising) < 2:
         return 0.0
     # outb lags by a skew that moves with the chirp, so only the timing edges are checked here
@@ -237,8 +355,10 @@ def sweeping(corner):
 def figures():
     corner = ngspice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    result = counting(corner)
-    result["fmax_ghz"] = sweeping(corner)
+    level = tank_level(corner)
+    result = {"tank_common_v": level.common, "tank_amplitude_v": level.amplitude}
+    result.update(counting(corner, level))
+    result["fmax_ghz"] = sweeping(corner, level)
     return result
 
 

@@ -1,8 +1,15 @@
 .subckt velspur_div in ratio0 ratio1 restart out outb vdd vss
 
+* ac coupling, input biased at its own threshold
+* the tank sits near 0.65 V, not vdd/2, so a dc-coupled inverter gave a skewed ck0 duty
+xcin in gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                                        $ about 200 ff, ten times the stage input
+xrtrip trip gate vss sky130_fd_pr__res_high_po w=0.5 l=10                                                                $ about 6 kohm, corner far below the carrier
+xtrp trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ replica, same ratio as the input stage
+xtrn trip trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                          $ replica, same ratio as the input stage
+
 * input squaring, ck0 held high while stopped
-xin1p ckn in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                              $ threshold near vdd/2 for the tank swing
-xin1n ckn in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                                $ threshold near vdd/2 for the tank swing
+xin1p ckn gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                            $ gain at its own threshold
+xin1n ckn gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                              $ gain at its own threshold
 xin2p cka ckn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                             $ restores full swing
 xin2n cka ckn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                               $ restores full swing
 xgpa ck0 cka vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                              $ drives every clock pin of the first cell
@@ -224,6 +231,8 @@ xc3 fo2 mi3 mi3b en5b rst fo3 mo3 mob3 vdd vss velspur_divcell
 xc4 ck4 vdd vss vss rst4 fo4 mo4 mob4 vdd vss velspur_divcell
 
 cw_in in vss 3f
+cw_gate gate vss 2f
+cw_trip trip vss 2f
 cw_ck0 ck0 vss 6f
 cw_ckn ckn vss 2f
 cw_cks cks vss 2f

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import div
@@ -105,3 +107,65 @@ def test_high_time_without_a_fall_fails():
     phase = div.Phase(3.125e9)
     with pytest.raises(ngspice.BenchError):
         div.high_time(phase, [phase.time(40)], [phase.time(30)])
+
+
+def sine(common, amplitude, frequency, stop=4e-9, step=1e-12):
+    times = [index * step for index in range(int(stop / step) + 1)]
+    return times, [common + amplitude * math.sin(2 * math.pi * frequency * time) for time in times]
+
+
+def test_tank_level_of_a_sine():
+    times, values = sine(0.65, 0.6, 3.1e9)
+    level = div.level_of(times, values, settle=1e-9)
+    assert level.common == pytest.approx(0.65, abs=2e-3)
+    assert level.amplitude == pytest.approx(0.6, abs=2e-3)
+    assert level.frequency == pytest.approx(3.1e9, rel=1e-3)
+
+
+def test_tank_level_of_a_flat_line_fails():
+    times = [index * 1e-12 for index in range(4000)]
+    with pytest.raises(ngspice.BenchError):
+        div.level_of(times, [0.65] * len(times), settle=1e-9)
+
+
+def test_tank_level_before_settling_fails():
+    times, values = sine(0.65, 0.6, 3.1e9, stop=1e-9)
+    with pytest.raises(ngspice.BenchError):
+        div.level_of(times, values, settle=2e-9)
+
+
+def test_delay_shift_follows_the_ratio():
+    phase = div.Phase(3.125e9)
+    ratios = [31, 32, 30, 31]
+    edges = edges_for(phase, ratios)
+    changes = [(a + b) / 2 for a, b in zip(edges, edges[1:])][:-1]
+    late = {32: 3e-12, 30: -1e-12}
+    shifted = [edges[0]] + [edge + late.get(ratio, 0.0) for edge, ratio in zip(edges[1:], ratios)]
+    found = div.delays(phase, ratios, changes, shifted)
+    assert sorted(found) == [30, 31, 32]
+    assert div.delay_shift(found) == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_delay_wraps_around_the_input_period():
+    phase = div.Phase(3.125e9)
+    ratios = [31, 31, 31]
+    edges = edges_for(phase, ratios)
+    edges = [edge - 0.1e-12 for edge in edges[:2]] + [edge + 0.1e-12 for edge in edges[2:]]
+    found = div.delays(phase, ratios, [], edges)
+    assert div.delay_shift({31: found[31], 30: found[31]}) == pytest.approx(0.2e-12, abs=1e-15)
+
+
+def test_delay_shift_needs_two_ratios():
+    with pytest.raises(ngspice.BenchError):
+        div.delay_shift({31: [1e-12, 2e-12]})
+
+
+def test_skew_picks_the_largest_either_sign():
+    rising = [10e-9, 20e-9, 30e-9]
+    assert div.skew(rising, [10e-9 - 5e-12, 20e-9 + 8e-12, 30e-9 - 2e-12], 320e-12) == pytest.approx(-8e-12)
+    assert div.skew(rising, [10e-9 + 5e-12, 20e-9 - 8e-12, 30e-9], 320e-12) == pytest.approx(8e-12)
+
+
+def test_skew_without_a_partner_fails():
+    with pytest.raises(ngspice.BenchError):
+        div.skew([10e-9, 20e-9], [10e-9], 320e-12)
