@@ -1,3 +1,4 @@
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,8 +11,10 @@ import ngspice  # noqa: E402
 BITS = 11
 TOP_CODE = (1 << BITS) - 1
 REFERENCE_PERIOD = 10e-9
-DCO_PERIOD = 320e-12
 SEGMENTS = 16
+
+# longest DCO period, at 3.05 GHz, over which INL is judged
+DCO_PERIOD = 328e-12
 
 # reference and code timing
 FIRST_EDGE = 2.5e-9
@@ -22,12 +25,21 @@ SOURCE_OHMS = 50
 SINE_AMPLITUDE = 0.4
 
 # transient settings
-# Looser settings move single edges by up to a few ps, which buries the INL.
+# A repeated code scatters by 0.06 ps rms with reltol 1e-4 and by 0.015 ps with 3e-5, which costs 1.7 times
+# the CPU time. The bit steps need the latter, because an LSB at ff is 0.2 ps.
 MAX_STEP = 200e-12
-TOLERANCES = ".option reltol=1e-4 trtol=1"
+TOLERANCES = ".option reltol=3e-5 trtol=1"
+
+# code sampling
+# Each bit is stepped from the places below, chosen because 341 lies inside one DCO period at every
+# corner, 1365 repeats its low ten bits above the MSB, and 1023 steps every bit next to the major carry.
 COARSE_STEP = 64
 FINE_STEP = 8
-WORKERS = 4
+PLACES = (0, 341, 1023, 1365)
+PIECE_CODES = 48
+
+# signoff already runs every corner and temperature side by side
+WORKERS = 2
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
@@ -59,7 +71,9 @@ def pwl_source(name, node, points):
 
 def deck(corner, codes):
     """Deck text for one transient whose first edges warm up the bias and the reference buffer."""
-    stop = FIRST_EDGE + (len(codes) + WARM_UP - 1) * REFERENCE_PERIOD + 3e-9
+    # ckref comes up to 1.2 ns late at ss and -40 C, so the run ends half a period after the last edge
+    last_edge = FIRST_EDGE + (len(codes) + WARM_UP - 1) * REFERENCE_PERIOD
+    stop = last_edge + REFERENCE_PERIOD / 2
     parts = [
         "* velspur dtc transfer",
         corner.includes(),
@@ -71,10 +85,12 @@ def deck(corner, codes):
         "",
     ]
 
-    # the reference buffer inverts, so the sine falls through zero where ckref rises
+    # The sine rests at zero until the first edge, because a start at its peak leaves 0.4 V on the
+    # buffer's coupling capacitor, which moves ckref for hundreds of ns and drops edges at ss and -40 C.
+    # The buffer inverts, so ckref rises where the sine falls through zero.
     parts += [
         "* reference buffer",
-        f"vsine sine 0 sin(0 {SINE_AMPLITUDE} {1 / REFERENCE_PERIOD:.6g} 0 0 90)",
+        f"vsine sine 0 sin(0 {SINE_AMPLITUDE} {1 / REFERENCE_PERIOD:.6g} {FIRST_EDGE:.6g} 0 180)",
         f"rsource sine refin {SOURCE_OHMS}",
         "xrefbuf refin ckref vdd 0 velspur_refbuf",
         "",
@@ -113,7 +129,7 @@ def deck(corner, codes):
         "set num_threads=1",
         "run",
         f"meas tran dtc_current avg i(vdtc) from={FIRST_EDGE + (WARM_UP - 1) * REFERENCE_PERIOD:.6g} "
-        f"to={stop - 3e-9:.6g}",
+        f"to={last_edge:.6g}",
         "wrdata edges.txt v(ckref) v(ckdtc)",
         ".endc",
         ".end",
@@ -158,15 +174,31 @@ def run_codes(corner, folder, codes):
     level = corner.vdd / 2
     starts = crossings(times, reference, level)
     ends = crossings(times, delayed, level)
-    if len(starts) != len(codes) + WARM_UP:
-        raise ngspice.BenchError(f"ckref rose {len(starts)} times, expected {len(codes) + WARM_UP}")
+    return pair_edges(starts, ends, len(codes)), -current
+
+
+def pair_edges(starts, ends, count):
+    """Delay from the ckref edge of each code's own cycle to the one ckdtc edge that follows it.
+
+    The first edge starts from the buffer's resting level and is not required.
+    """
+    later = [start for start in starts if start > FIRST_EDGE + REFERENCE_PERIOD / 2]
+    if len(later) != WARM_UP + count - 1:
+        raise ngspice.BenchError(f"ckref rose {len(later)} times after its first edge, "
+                                 f"expected {WARM_UP + count - 1}")
     delays = []
-    for start in starts[WARM_UP:]:
-        after = [end for end in ends if start < end < start + REFERENCE_PERIOD / 2]
+    for cycle in range(1, WARM_UP + count):
+        expected = FIRST_EDGE + cycle * REFERENCE_PERIOD
+        near = [start for start in later if abs(start - expected) < REFERENCE_PERIOD / 4]
+        if len(near) != 1:
+            raise ngspice.BenchError(f"{len(near)} ckref edges lie near {expected:.4g} s")
+        if cycle < WARM_UP:
+            continue
+        after = [end for end in ends if near[0] < end < near[0] + REFERENCE_PERIOD / 2]
         if len(after) != 1:
-            raise ngspice.BenchError(f"{len(after)} ckdtc edges follow the ckref edge at {start:.4g} s")
-        delays.append(after[0] - start)
-    return delays, -current
+            raise ngspice.BenchError(f"{len(after)} ckdtc edges follow the ckref edge at {near[0]:.4g} s")
+        delays.append(after[0] - near[0])
+    return delays
 
 
 def transfer(corner, folder, codes, workers=WORKERS):
@@ -177,15 +209,34 @@ def transfer(corner, folder, codes, workers=WORKERS):
 def run_chunks(corner, folder, codes, workers=WORKERS):
     """run_codes over contiguous pieces of the code list in parallel decks, one ngspice thread each."""
     codes = [int(code) for code in codes]
-    count = max(1, min(workers, len(codes) // 16 or 1))
+    count = max(1, -(-len(codes) // PIECE_CODES))
     size = -(-len(codes) // count)
     pieces = [codes[start:start + size] for start in range(0, len(codes), size)]
     folders = [Path(folder) / f"piece{index}" for index in range(len(pieces))]
-    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(pieces)))) as pool:
         results = list(pool.map(lambda job: run_codes(corner, *job), zip(folders, pieces)))
     delays = [delay for piece_delays, _ in results for delay in piece_delays]
     current = sum(piece_current * len(piece) for (_, piece_current), piece in zip(results, pieces)) / len(codes)
     return delays, current
+
+
+def bit_steps(places=PLACES):
+    """(bit, lower code, upper code) for a step of each single bit at each place, the other bits as the place has them."""
+    steps = []
+    for place in places:
+        for bit in range(BITS):
+            lower = place & ~(1 << bit)
+            steps.append((bit, lower, lower | (1 << bit)))
+    return steps
+
+
+def coarse_codes():
+    return list(range(0, TOP_CODE, COARSE_STEP)) + [TOP_CODE]
+
+
+def fine_codes(end):
+    """Every FINE_STEP-th code from 0 to a little past the fractional code end."""
+    return list(range(0, min(TOP_CODE, int(end * 1.02) + 2 * FINE_STEP) + 1, FINE_STEP))
 
 
 def first_reach(codes, delays, target):
@@ -217,44 +268,88 @@ def table(codes, delays, period_s):
             for entry in range(SEGMENTS + 1)]
 
 
-def linearity(codes, delays, span_s=DCO_PERIOD):
-    """Peak INL and the amplitude of its first harmonic, after a least-squares line over codes 0 to the span."""
+def linearity(codes, delays, span_s=DCO_PERIOD, step=FINE_STEP):
+    """Peak INL and the amplitude of its first harmonic over codes 0 to the span.
+
+    The line and the harmonic are fitted to the codes on the step grid, and the peak is taken over every
+    code inside the span, so that codes between grid points count too.
+    """
     codes = numpy.asarray(codes, dtype=float)
     delays = numpy.asarray(delays, dtype=float)
     end = table(codes, delays, span_s)[-1]
     inside = codes <= end
-    if inside.sum() < 8:
-        raise ngspice.BenchError("fewer than 8 codes fall inside the span")
-    x, y = codes[inside], delays[inside]
+    grid = inside & (numpy.mod(codes, step) == 0)
+    if grid.sum() < 8:
+        raise ngspice.BenchError("fewer than 8 grid codes fall inside the span")
+    x, y = codes[grid], delays[grid]
     slope, offset = numpy.polyfit(x, y, 1)
     residual = y - (offset + slope * x)
-    phase = 2 * numpy.pi * (x - x[0]) / (end - x[0])
-    cosine = 2 * numpy.mean(residual * numpy.cos(phase))
-    sine = 2 * numpy.mean(residual * numpy.sin(phase))
-    return float(numpy.max(numpy.abs(residual))), float(numpy.hypot(cosine, sine))
+    phase = 2 * numpy.pi * x / end
+    waves = numpy.column_stack([numpy.cos(phase), numpy.sin(phase)])
+    (cosine, sine), *_ = numpy.linalg.lstsq(waves, residual, rcond=None)
+    peak = numpy.max(numpy.abs(delays[inside] - (offset + slope * codes[inside])))
+    return float(peak), float(numpy.hypot(cosine, sine))
+
+
+def bit_errors(codes, delays, steps, grid):
+    """Each bit step's error against the step that the grid codes predict by interpolation, in local LSBs."""
+    measured = dict(zip((int(code) for code in codes), delays))
+    grid = sorted(set(int(code) for code in grid))
+    missing = [code for step in steps for code in step[1:] if code not in measured]
+    missing += [code for code in grid if code not in measured]
+    if missing:
+        raise ngspice.BenchError(f"no delay for codes {sorted(set(missing))[:8]}")
+    grid_delays = [measured[code] for code in grid]
+    errors = []
+    for bit, lower, upper in steps:
+        if not grid[0] <= lower < upper <= grid[-1]:
+            raise ngspice.BenchError(f"the step of bit {bit} at {lower} lies outside the grid")
+        predicted = numpy.interp(upper, grid, grid_delays) - numpy.interp(lower, grid, grid_delays)
+        if not predicted > 0:
+            raise ngspice.BenchError(f"the grid predicts no delay for the step of bit {bit} at {lower}")
+        local_lsb = predicted / (upper - lower)
+        errors.append((measured[upper] - measured[lower] - predicted) / local_lsb)
+    return errors
 
 
 def figures():
     corner = ngspice.Corner()
 
-    # coarse sweep for range, power and the span of one DCO period
-    coarse = list(range(0, TOP_CODE, COARSE_STEP)) + [TOP_CODE]
-    coarse_delays, current = run_chunks(corner, corner.folder / "coarse", coarse)
+    # coarse grid and bit steps first, since the fine grid needs the span
+    coarse = coarse_codes()
+    steps = bit_steps()
+    first = sorted(set(coarse) | {code for _, lower, upper in steps for code in (lower, upper)})
+    first_delays, first_current = run_chunks(corner, corner.folder / "coarse", first)
+    measured = dict(zip(first, first_delays))
+    coarse_delays = [measured[code] for code in coarse]
     span = coarse_delays[-1] - coarse_delays[0]
     if span <= 0:
         raise ngspice.BenchError("the delay at the top code is not above that at code 0")
 
-    # every fourth code over one DCO period, because every code takes longer than the bench time-out
-    end = table(coarse, coarse_delays, DCO_PERIOD)[-1]
-    fine = list(range(0, min(TOP_CODE, int(end * 1.02) + 16) + 1, FINE_STEP))
-    fine_delays = transfer(corner, corner.folder / "fine", fine)
-    inl, harmonic = linearity(fine, fine_delays)
+    # every FINE_STEP-th code over one DCO period
+    fine = fine_codes(table(coarse, coarse_delays, DCO_PERIOD)[-1])
+    second = [code for code in fine if code not in measured]
+    second_current = 0.0
+    if second:
+        second_delays, second_current = run_chunks(corner, corner.folder / "fine", second)
+        measured.update(zip(second, second_delays))
+    current = (first_current * len(first) + second_current * len(second)) / (len(first) + len(second))
+
+    codes = sorted(measured)
+    delays = [measured[code] for code in codes]
+    inl, harmonic = linearity(codes, delays)
+    errors = bit_errors(codes, delays, steps, set(coarse) | set(fine))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"dtc bench: {len(codes)} codes, {usage.ru_utime + usage.ru_stime:.0f} CPU seconds in ngspice",
+          file=sys.stderr)
 
     return {
         "range_ps": 1e12 * span,
         "lsb_ps": 1e12 * span / TOP_CODE,
         "inl_ps": 1e12 * inl,
         "inl_harmonic_ps": 1e12 * harmonic,
+        "bit_error_lsb": float(numpy.max(numpy.abs(errors))),
         "power_mw": 1e3 * current * corner.vdd,
     }
 

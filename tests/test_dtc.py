@@ -118,3 +118,135 @@ def test_crossings_ignore_falling_edges():
     found = dtc.crossings(times, values, 0.9)
     assert len(found) == 1
     assert 0.49e-9 < found[0] < 0.52e-9
+
+
+def test_bit_steps_toggle_one_bit_each():
+    steps = dtc.bit_steps()
+    assert len(steps) == len(dtc.PLACES) * dtc.BITS
+    for bit, lower, upper in steps:
+        assert upper - lower == 1 << bit
+        assert not lower & (1 << bit)
+        assert 0 <= lower < upper <= dtc.TOP_CODE
+    assert (0, 340, 341) in steps
+    assert (10, 341, 1365) in steps
+    assert (10, 1023, 2047) in steps
+
+
+def test_fine_codes_cover_the_span():
+    codes = dtc.fine_codes(381.5)
+    assert codes[0] == 0
+    assert set(numpy_steps(codes)) == {dtc.FINE_STEP}
+    assert codes[-1] >= 381.5 * 1.02
+    assert dtc.fine_codes(5000)[-1] <= dtc.TOP_CODE
+
+
+def numpy_steps(codes):
+    return [after - before for before, after in zip(codes, codes[1:])]
+
+
+def grid_and_steps():
+    grid = sorted(set(dtc.coarse_codes()) | set(dtc.fine_codes(1300)))
+    steps = dtc.bit_steps()
+    codes = sorted(set(grid) | {code for _, lower, upper in steps for code in (lower, upper)})
+    return grid, steps, codes
+
+
+def test_bit_errors_of_a_straight_line_are_zero():
+    grid, steps, codes = grid_and_steps()
+    delays = [400e-12 + 0.25e-12 * code for code in codes]
+    errors = dtc.bit_errors(codes, delays, steps, grid)
+    assert max(abs(error) for error in errors) < 1e-6
+
+
+def test_bit_errors_find_a_short_bit_with_its_sign():
+    # bit 1 is 0.5 LSB short, and the top grid code 2047 carries that error into the step of bit 10 below it
+    grid, steps, codes = grid_and_steps()
+    lsb = 0.25e-12
+    delays = [400e-12 + lsb * code - 0.5 * lsb * ((code >> 1) & 1) for code in codes]
+    errors = dtc.bit_errors(codes, delays, steps, grid)
+    for (bit, lower, upper), error in zip(steps, errors):
+        expected = -0.5 if bit == 1 else 0.5 * 1024 / 1023.5 if upper == dtc.TOP_CODE else 0.0
+        assert error == pytest.approx(expected, abs=1e-6)
+
+
+def test_bit_errors_scale_with_the_local_lsb():
+    grid, steps, codes = grid_and_steps()
+    lsb = 0.5e-12
+    delays = [400e-12 + lsb * code + 2 * lsb * (code & 1) for code in codes]
+    errors = dtc.bit_errors(codes, delays, steps, grid)
+    assert max(errors) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_bit_errors_refuse_a_missing_code():
+    grid, steps, codes = grid_and_steps()
+    delays = [0.25e-12 * code for code in codes]
+    with pytest.raises(ngspice.BenchError):
+        dtc.bit_errors(codes[:-1], delays[:-1], steps, grid)
+    with pytest.raises(ngspice.BenchError):
+        dtc.bit_errors([code for code in codes if code != 341], [0.25e-12 * code for code in codes if code != 341],
+                       steps, grid)
+
+
+def test_linearity_counts_codes_off_the_grid():
+    codes, delays = straight(0.25e-12)
+    delays[13] += 0.8e-12
+    delays[14] -= 1.1e-12
+    peak, harmonic = dtc.linearity(codes, delays, PERIOD)
+    assert peak == pytest.approx(1.1e-12, rel=1e-6)
+    assert harmonic < 1e-18
+
+
+def test_linearity_harmonic_of_a_sine():
+    # the gain fit takes part of a sine over one period, and leaves 1 - 6 / pi^2 of its first harmonic
+    step, amplitude = 0.25e-12, 0.6e-12
+    span = dtc.DCO_PERIOD / step
+    codes = list(range(0, 2048, 8))
+    delays = [step * code + amplitude * math.sin(2 * math.pi * code / span) for code in codes]
+    _, harmonic = dtc.linearity(codes, delays)
+    assert harmonic == pytest.approx((1 - 6 / math.pi ** 2) * amplitude, rel=0.05)
+
+
+def test_linearity_harmonic_of_a_cosine_over_a_partial_grid():
+    # a step of 0.3 ps puts the span end at code 1093.3, between grid codes
+    step, amplitude = 0.3e-12, 0.7e-12
+    span = dtc.DCO_PERIOD / step
+    codes = list(range(0, 2048, 8))
+    delays = [step * code + amplitude * math.cos(2 * math.pi * code / span) for code in codes]
+    peak, harmonic = dtc.linearity(codes, delays)
+    assert harmonic == pytest.approx(amplitude, rel=0.03)
+    assert peak == pytest.approx(amplitude, rel=0.05)
+
+
+def edge_times(count, delays, first=True):
+    starts = [dtc.FIRST_EDGE + cycle * dtc.REFERENCE_PERIOD + 30e-12 * (cycle % 3)
+              for cycle in range(0 if first else 1, dtc.WARM_UP + count)]
+    ends = [start + 1e-9 for start in starts[:len(starts) - count]]
+    ends += [start + delay for start, delay in zip(starts[-count:], delays)]
+    return starts, ends
+
+
+def test_pair_edges_skips_the_warm_up_and_keeps_the_order():
+    delays = [0.9e-9, 1.3e-9, 0.7e-9]
+    starts, ends = edge_times(3, delays)
+    assert dtc.pair_edges(starts, ends, 3) == pytest.approx(delays, abs=1e-15)
+
+
+def test_pair_edges_takes_a_missing_first_edge():
+    delays = [1.1e-9, 0.8e-9]
+    starts, ends = edge_times(2, delays, first=False)
+    assert dtc.pair_edges(starts, ends, 2) == pytest.approx(delays, abs=1e-15)
+
+
+def test_pair_edges_refuses_missing_and_extra_edges():
+    delays = [1.1e-9, 0.8e-9]
+    starts, ends = edge_times(2, delays)
+    with pytest.raises(ngspice.BenchError):
+        dtc.pair_edges(starts[:-1], ends, 2)
+    with pytest.raises(ngspice.BenchError):
+        dtc.pair_edges(starts[:2] + starts[3:], ends, 2)
+    with pytest.raises(ngspice.BenchError):
+        dtc.pair_edges(sorted(starts + [starts[-1] + 4e-9]), ends, 2)
+    with pytest.raises(ngspice.BenchError):
+        dtc.pair_edges(starts, ends[:-1], 2)
+    with pytest.raises(ngspice.BenchError):
+        dtc.pair_edges(starts, sorted(ends + [starts[-1] + 2e-9]), 2)
