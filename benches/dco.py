@@ -1,4 +1,4 @@
-"""DCO testbench: tuning range, coarse band overlap, bank steps, amplitude and power."""
+"""DCO testbench: tuning range, coarse band overlap, fine carries and toggle, amplitude, power and tank level."""
 
 import sys
 from pathlib import Path
@@ -28,6 +28,20 @@ DECK_POINTS = 9
 MIN_AMPLITUDE_V = 0.1
 MAX_DRIFT = 0.05
 
+# trap lowers an LC's frequency by (w h)^2 / 12, 0.09 MHz at 1 ps and 2.2 MHz at 5 ps
+BENCH_STEP = 1e-12
+# the band edges only set the overlap, a ratio that the integration error leaves within 0.1%
+SWEEP_STEP = 2.5e-12
+EDGE_S = 30e-12
+COMPARE_RUN_S = 7.5e-9
+COMPARE_START_S = 3e-9
+TOGGLE_UP_S = 2.5e-9
+TOGGLE_DOWN_S = 4e-9
+TOGGLE_BASE_S = 0.5e-9
+TOGGLE_SETTLE_S = 1.5e-9
+MIN_EDGES = 5
+TARGET_HZ = 31.25 * 100e6
+
 
 def code_bits(coarse, medium, fine):
     """The 19 code pin levels, each bank LSB first."""
@@ -51,12 +65,27 @@ def dco_lines(prefix, codes, outp, outn, ib, vdd, vss, vdd_volts):
             f".ic v({lp})={middle + KICK_V:.4f} v({ln})={middle - KICK_V:.4f}"]
 
 
-def _instance(index, coarse, medium, fine, vdd_volts, loaded):
-    """One DCO under test with its own supply, code drivers and bias, loaded by its next stages or their estimate."""
+def _instance(index, coarse, medium, fine, vdd_volts, loaded, toggle=None):
+    """One DCO under test with its own supply, code drivers and bias, loaded by its next stages or their estimate.
+
+    With toggle = (fine code, up, down) the fine code changes to that code at up and back at down (seconds)."""
     name = f"u{index}"
     levels = code_bits(coarse, medium, fine)
     codes = [f"{name}_hi" if level else f"{name}_lo" for level in levels]
-    lines = [f"* {name}: coarse {coarse} medium {medium} fine {fine}",
+    lines = []
+    if toggle is not None:
+        other, up, down = toggle
+        moved = code_bits(coarse, medium, other)
+        # each moving pin has a driver of its own, as each comes from its own flop
+        for pin, (before, after) in enumerate(zip(levels, moved)):
+            if before == after:
+                continue
+            node = codes[pin] = f"{name}_pin{pin}"
+            start, end = before * vdd_volts, after * vdd_volts
+            corners = [(0, start), (up, start), (up + EDGE_S, end), (down, end), (down + EDGE_S, start)]
+            pwl = " ".join(f"{time:.6g} {level:g}" for time, level in corners)
+            lines += [f"v{node} {node}_source 0 pwl({pwl})", f"r{node} {node} {node}_source {DRIVER_OHM}"]
+    lines = [f"* {name}: coarse {coarse} medium {medium} fine {fine}"] + lines + [
              f"v{name}_vdd {name}_vdd 0 {{vdd}}",
              f"r{name}_hi {name}_hi bench_vdd {DRIVER_OHM}",
              f"r{name}_lo {name}_lo 0 {DRIVER_OHM}",
@@ -74,18 +103,23 @@ def _instance(index, coarse, medium, fine, vdd_volts, loaded):
     return lines
 
 
-def _deck(corner, points, loaded, name):
+def _deck(corner, points, loaded, name, step, stop=RUN_S, toggles=None, tank=False):
     lines = ["* velspur_dco frequency points", corner.includes("velspur_div"), "",
              "* bench supply",
              "vbench bench_vdd 0 {vdd}", ""]
+    toggles = toggles or {}
     for index, point in enumerate(points):
-        lines += _instance(index, *point, corner.vdd, loaded) + [""]
+        lines += _instance(index, *point, corner.vdd, loaded, toggles.get(index)) + [""]
     waves = " ".join(f"v(u{index}_outp,u{index}_outn)" for index in range(len(points)))
-    power = [f".meas tran supply{index} avg i(vu{index}_vdd) from={SETTLE_S:g} to={RUN_S:g}"
+    if tank:
+        waves += " " + " ".join(f"v(u{index}_lp) v(u{index}_outp)" for index in range(len(points)))
+    power = [f".meas tran supply{index} avg i(vu{index}_vdd) from={SETTLE_S:g} to={stop:g}"
              for index in range(len(points))]
     saved = " ".join(f"v(u{index}_outp) v(u{index}_outn) i(vu{index}_vdd)" for index in range(len(points)))
+    if tank:
+        saved += " " + " ".join(f"v(u{index}_lp)" for index in range(len(points)))
     lines += [f".save {saved}", ngspice.TRANSIENT_OPTIONS, *power,
-              ".control", "set num_threads=1", f"tran {ngspice.MAX_STEP:g} {RUN_S:g} 0 {ngspice.MAX_STEP:g}",
+              ".control", "set num_threads=1", f"tran {step:g} {stop:g} 0 {step:g}",
               f"wrdata {name}.txt {waves}", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -109,7 +143,7 @@ def _analyse(times, values):
     return (len(edges) - 1) / (edges[-1] - edges[0]), amplitude
 
 
-def simulate(corner, folder, points, name="dco", loaded=False):
+def simulate(corner, folder, points, name="dco", loaded=False, step=ngspice.MAX_STEP):
     """Frequency (Hz), amplitude (V) and supply power (W) of the DCO at each (coarse, medium, fine) point."""
     points = [tuple(int(code) for code in point) for point in points]
     if not points:
@@ -120,7 +154,7 @@ def simulate(corner, folder, points, name="dco", loaded=False):
     for first in range(0, len(points), DECK_POINTS):
         chunk = points[first:first + DECK_POINTS]
         part = f"{name}{first // DECK_POINTS}"
-        log = ngspice.run(_deck(corner, chunk, loaded, part), part, folder)
+        log = ngspice.run(_deck(corner, chunk, loaded, part, step), part, folder)
         names = [f"supply{index}" for index in range(len(chunk))]
         supply = ngspice.measures(log, *names)
         data = ngspice.table(folder / f"{part}.txt", len(chunk))
@@ -131,6 +165,127 @@ def simulate(corner, folder, points, name="dco", loaded=False):
                 raise ngspice.BenchError(f"coarse {point[0]} medium {point[1]} fine {point[2]}: {error}") from None
             results.append((frequency, amplitude, -supply[names[index]] * corner.vdd))
     return results
+
+
+def edges(times, values, start=0.0, stop=None):
+    """Rising zero crossings of a waveform between start and stop (seconds)."""
+    stop = times[-1] if stop is None else stop
+    return [time for time in ngspice.crossings(times, values, 0.0, rising=True) if start <= time <= stop]
+
+
+def offsets(times, reference, other, start, stop=None):
+    """(time, lag) for every rising zero crossing of reference in the window, lag being how much later other crosses."""
+    ours = edges(times, reference, start, stop)
+    theirs = edges(times, other)
+    if len(ours) < MIN_EDGES or len(theirs) < MIN_EDGES:
+        raise ngspice.BenchError(f"too few oscillator cycles to compare ({len(ours)} and {len(theirs)})")
+    period = (ours[-1] - ours[0]) / (len(ours) - 1)
+    pairs = []
+    index = 0
+    for time in ours:
+        while index + 1 < len(theirs) and abs(theirs[index + 1] - time) < abs(theirs[index] - time):
+            index += 1
+        lag = theirs[index] - time
+        if abs(lag) > period / 4:
+            raise ngspice.BenchError(f"the two oscillators drift {lag * 1e12:.1f} ps apart, more than a quarter period")
+        pairs.append((time, lag))
+    return pairs
+
+
+def frequency_offset(times, reference, other, start, stop=None):
+    """Frequency of reference and frequency of other less that of reference (Hz), from the drift of their crossings.
+
+    Both waveforms come from one deck, so the integration error is common and a step of a few kHz is resolved."""
+    pairs = offsets(times, reference, other, start, stop)
+    count = len(pairs)
+    mean_time = sum(time for time, _ in pairs) / count
+    mean_lag = sum(lag for _, lag in pairs) / count
+    spread = sum((time - mean_time) ** 2 for time, _ in pairs)
+    slope = sum((time - mean_time) * (lag - mean_lag) for time, lag in pairs) / spread
+    reference_hz = (count - 1) / (pairs[-1][0] - pairs[0][0])
+    return reference_hz, -reference_hz * slope / (1 + slope)
+
+
+def toggle_phase(times, reference, toggled, up, down, step_hz, stop=None):
+    """Phase gained by a toggle beyond the ideal, in seconds, positive when the toggled oscillator ends up ahead.
+
+    The toggled oscillator runs step_hz above the reference from up to down. The lag before the toggle is taken as
+    zero, so the two oscillators need not be exactly alike."""
+    before = offsets(times, reference, toggled, TOGGLE_BASE_S, up)
+    after = offsets(times, reference, toggled, down + TOGGLE_SETTLE_S, stop)
+    lag_before = sum(lag for _, lag in before) / len(before)
+    lag_after = sum(lag for _, lag in after) / len(after)
+    reference_hz = (len(after) - 1) / (after[-1][0] - after[0][0])
+    ideal = step_hz * (down - up) / reference_hz
+    return lag_before - lag_after - ideal
+
+
+def carries():
+    """(code, code + 1) at every binary carry of the fine bank, 31 to 32 being the carry between its segments."""
+    return [(2 ** bit - 1, 2 ** bit) for bit in range(FINE_BITS)]
+
+
+def _compare(corner, folder, coarse, medium, fines, name, step, toggles=None):
+    """Waveforms of DCOs at several fine codes in one deck, as (times, [waveform of each code])."""
+    points = [(coarse, medium, fine) for fine in fines]
+    ngspice.run(_deck(corner, points, False, name, step, COMPARE_RUN_S, toggles), name, folder)
+    data = ngspice.table(Path(folder) / f"{name}.txt", len(points))
+    return data[0], data[1:]
+
+
+def deck_groups(pairs, size=DECK_POINTS):
+    """Pairs of codes gathered into decks of at most size codes, both codes of a pair in one deck."""
+    groups, group = [], []
+    for pair in pairs:
+        if len({code for member in group + [pair] for code in member}) > size:
+            groups.append(group)
+            group = []
+        group.append(pair)
+    return groups + [group]
+
+
+def fine_steps(corner, folder, coarse, medium, step=BENCH_STEP):
+    """Frequency step in Hz at every carry of the fine bank, keyed by (code, code + 1)."""
+    steps = {}
+    for number, group in enumerate(deck_groups(carries())):
+        fines = sorted({code for pair in group for code in pair})
+        times, waves = _compare(corner, folder, coarse, medium, fines, f"carry{number}", step)
+        for low, high in group:
+            try:
+                _, offset = frequency_offset(times, waves[fines.index(low)], waves[fines.index(high)],
+                                             COMPARE_START_S)
+            except ngspice.BenchError as error:
+                raise ngspice.BenchError(f"fine {low} to {high}: {error}") from None
+            steps[(low, high)] = offset
+    return steps
+
+
+def toggle(corner, folder, coarse, medium, step=BENCH_STEP):
+    """Phase cost of a fine toggle from FINE_MID - 1 to FINE_MID and back (seconds), the step there (Hz) and the
+    fine gain over FINE_MID +- FINE_SPAN (Hz per LSB)."""
+    fines = [FINE_MID - 1, FINE_MID - 1, FINE_MID, FINE_MID - FINE_SPAN, FINE_MID + FINE_SPAN]
+    toggles = {1: (FINE_MID, TOGGLE_UP_S, TOGGLE_DOWN_S)}
+    times, waves = _compare(corner, folder, coarse, medium, fines, "toggle", step, toggles)
+    _, step_hz = frequency_offset(times, waves[0], waves[2], COMPARE_START_S)
+    _, span_hz = frequency_offset(times, waves[3], waves[4], COMPARE_START_S)
+    cost = toggle_phase(times, waves[0], waves[1], TOGGLE_UP_S + EDGE_S / 2, TOGGLE_DOWN_S + EDGE_S / 2, step_hz)
+    return cost, step_hz, span_hz / (2 * FINE_SPAN)
+
+
+def level(times, values, start=SETTLE_S):
+    """Mean and peak-to-peak of a waveform after start."""
+    window = [value for time, value in zip(times, values) if time >= start]
+    if len(window) < 2:
+        raise ngspice.BenchError("the run ends before the tank settles")
+    return sum(window) / len(window), max(window) - min(window)
+
+
+def tank_level(corner, folder, coarse, medium, fine):
+    """Common mode and peak-to-peak swing (V) of lp and outp of the DCO loaded by the divider and output buffer."""
+    name = "tank"
+    ngspice.run(_deck(corner, [(coarse, medium, fine)], True, name, ngspice.MAX_STEP, tank=True), name, folder)
+    times, _, tank, out = ngspice.table(Path(folder) / f"{name}.txt", 3)
+    return level(times, tank) + level(times, out)
 
 
 def frequency(corner, folder, coarse, medium, fine):
@@ -146,8 +301,11 @@ def fine_gain(corner, folder, coarse, medium):
 
 
 def _sweep_points():
-    points = [(coarse, medium, FINE_MID) for coarse in range(COARSE_TOP + 1) for medium in (0, MEDIUM_TOP)]
-    return points + [(0, 0, 0), (COARSE_TOP, MEDIUM_TOP, FINE_TOP)]
+    return [(coarse, medium, FINE_MID) for coarse in range(COARSE_TOP + 1) for medium in (0, MEDIUM_TOP)]
+
+
+def _end_points():
+    return [(0, 0, 0), (COARSE_TOP, MEDIUM_TOP, FINE_TOP)]
 
 
 def bands(sweep):
@@ -195,26 +353,36 @@ def measure():
     corner = ngspice.Corner()
     folder = corner.folder / f"dco_{corner.name}_{corner.temp:g}"
     points = _sweep_points()
-    results = simulate(corner, folder, points, "sweep")
+    results = simulate(corner, folder, points, "sweep", step=SWEEP_STEP)
+    ends = simulate(corner, folder, _end_points(), "ends", step=BENCH_STEP)
     sweep = {point: result[0] for point, result in zip(points, results)}
     band_list = bands(sweep)
-    target = 31.25 * 100e6
-    coarse, medium = choose(band_list, target)
-    fine_points = [(coarse, medium, FINE_MID - FINE_SPAN), (coarse, medium, FINE_MID + FINE_SPAN)]
-    fine_results = simulate(corner, folder, fine_points, "fine")
+    coarse, medium = choose(band_list, TARGET_HZ)
     low, high = band_list[coarse]
-    frequencies = [result[0] for result in results + fine_results]
-    rows = [f"{c},{m},{f},{result[0]:.6e}" for (c, m, f), result in zip(points + fine_points, results + fine_results)]
+    rows = [f"{c},{m},{f},{result[0]:.6e}" for (c, m, f), result in zip(points + _end_points(), results + ends)]
     (folder / "tuning.csv").write_text("coarse,medium,fine,frequency_hz\n" + "\n".join(rows) + "\n")
+
+    steps = fine_steps(corner, folder, coarse, medium)
+    cost, middle_step, gain = toggle(corner, folder, coarse, medium)
+    rows = [f"{low_code},{high_code},{value:.1f}" for (low_code, high_code), value in steps.items()]
+    (folder / "carries.csv").write_text("from,to,step_hz\n" + "\n".join(rows) + "\n")
+    tank_mean, tank_swing, out_mean, out_swing = tank_level(corner, folder, coarse, medium, FINE_MID)
+
     return {
-        "f_low_ghz": min(frequencies) / 1e9,
-        "f_high_ghz": max(frequencies) / 1e9,
+        "f_low_ghz": ends[0][0] / 1e9,
+        "f_high_ghz": ends[1][0] / 1e9,
         "overlap_min_pct": min(overlaps(band_list)),
         "coarse_step_mhz": (band_list[-1][0] - band_list[0][0]) / COARSE_TOP / 1e6,
         "medium_step_mhz": (high - low) / MEDIUM_TOP / 1e6,
-        "fine_step_khz": (fine_results[1][0] - fine_results[0][0]) / (2 * FINE_SPAN) / 1e3,
-        "amplitude_v": min(result[1] for result in results + fine_results),
-        "power_mw": max(result[2] for result in results + fine_results) * 1e3,
+        "fine_step_khz": gain / 1e3,
+        "fine_step_min_khz": min([*steps.values(), middle_step]) / 1e3,
+        "toggle_phase_ps": abs(cost) * 1e12,
+        "amplitude_v": min(result[1] for result in results + ends),
+        "power_mw": max(result[2] for result in results + ends) * 1e3,
+        "tank_cm_v": tank_mean,
+        "tank_swing_v": tank_swing,
+        "out_cm_v": out_mean,
+        "out_swing_v": out_swing,
     }
 
 

@@ -11,6 +11,20 @@ xin gate bit vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29
 xip gate bit vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ drives the switch gate within a few ns
 .ends velspur_dco_pair
 
+* fine unit cell, bit high takes the capacitance out
+* every device carries m={units}, so a bit of n units keeps every parasitic of the unit n times
+.subckt velspur_dco_unit p n bit vdd vss units=1
+xcp p a sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.1 m={units} $ one fine unit
+xcn n b sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.1 m={units} $ one fine unit
+xsw a gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.116 pd=0.8 ps=0.8 m={units} $ keeps the unit's own q near 40
+xda a gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ grounds the plates within 10 ps when switched in
+xdb b gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ grounds the plates within 10 ps when switched in
+xua vdd bit a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ follower, lifts the plates when switched out
+xub vdd bit b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ follower, lifts the plates when switched out
+xin gate bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units}
+xip gate bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 m={units}
+.ends velspur_dco_unit
+
 .subckt velspur_dco lp ln outp outn coarse0 coarse1 coarse2 coarse3 medium0 medium1 medium2 medium3 medium4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ib vdd vss
 
@@ -46,24 +60,24 @@ xm3 lp ln medium3 vdd vss velspur_dco_pair w=15.58 l=1.9 ws=15.2 $ eight times b
 xm4 lp ln medium4 vdd vss velspur_dco_pair w=30.97 l=1.9 ws=30.4 $ sixteen times bit 0
 
 * fine bank, upper bits on the tank
-xf5 lp ln fine5 vdd vss velspur_dco_pair w=1.31 l=1.1 ws=0.8 $ 32 fine steps, widened for the resistor load
-xf6 lp ln fine6 vdd vss velspur_dco_pair w=2.57 l=1.1 ws=1.6 $ twice bit 5
-xf7 lp ln fine7 vdd vss velspur_dco_pair w=4.97 l=1.1 ws=3.2 $ four times bit 5
-xf8 lp ln fine8 vdd vss velspur_dco_pair w=9.85 l=1.1 ws=6.4 $ eight times bit 5
-xf9 lp ln fine9 vdd vss velspur_dco_pair w=19.85 l=1.1 ws=12.8 $ sixteen times bit 5
+xf5 lp ln fine5 vdd vss velspur_dco_unit units=1 $ one unit, about 32 fine steps
+xf6 lp ln fine6 vdd vss velspur_dco_unit units=2
+xf7 lp ln fine7 vdd vss velspur_dco_unit units=4
+xf8 lp ln fine8 vdd vss velspur_dco_unit units=8
+xf9 lp ln fine9 vdd vss velspur_dco_unit units=16
 
 * fine bank, lower bits behind a capacitive divider
-xsp lp dp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit, divides the lower bits by about 30
-xsn ln dn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit, divides the lower bits by about 30
-xpp dp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ shunt that sets the division
-xpn dn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ shunt that sets the division
+xsp lp dp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit of the divider
+xsn ln dn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit of the divider
+xpp dp vss sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 $ shunt, sets the lower segment a little under one unit
+xpn dn vss sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35 $ shunt, sets the lower segment a little under one unit
 xrp dp vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ dc path for the divider node
 xrn dn vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ dc path for the divider node
-xf0 dp dn fine0 vdd vss velspur_dco_pair w=1.31 l=1.1 ws=0.8 $ smallest mim unit behind the divider
-xf1 dp dn fine1 vdd vss velspur_dco_pair w=2.57 l=1.1 ws=1.6 $ twice bit 0
-xf2 dp dn fine2 vdd vss velspur_dco_pair w=4.97 l=1.1 ws=3.2 $ four times bit 0
-xf3 dp dn fine3 vdd vss velspur_dco_pair w=9.85 l=1.1 ws=6.4 $ eight times bit 0
-xf4 dp dn fine4 vdd vss velspur_dco_pair w=19.85 l=1.1 ws=12.8 $ sixteen times bit 0
+xf0 dp dn fine0 vdd vss velspur_dco_unit units=1
+xf1 dp dn fine1 vdd vss velspur_dco_unit units=2
+xf2 dp dn fine2 vdd vss velspur_dco_unit units=4
+xf3 dp dn fine3 vdd vss velspur_dco_unit units=8
+xf4 dp dn fine4 vdd vss velspur_dco_unit units=16
 
 * feed to the loads
 rfp lp outp sky130_fd_pr__res_generic_m4 w=2 l=60 $ 60 um feed on metal 4 to the divider and buffer

@@ -32,6 +32,11 @@ DCO
 * The tail PMOS sat in triode at ss, because the pair's gate-source drops took 1.52 to 1.56 V of the 1.71 V supply, and the amplitude was 0.4 to 0.5 V. The pairs were doubled in width and the fixed MIM reduced to re-centre the band.
 * Every bank bit's bias resistor adds about 1 fF, so fine bit 9 came out at 19.6 times bit 5, a jump of 16 LSB at code 511 to 512, where the loop sits. The small units were widened.
 * The lower fine segment spanned 1.1 MHz against 0.8 MHz for bit 5, so the bank was not monotonic at code 31 to 32. The divider's shunt MIM was changed.
+* The binary fine bank with widened small units still went backwards at its carries, by 187 kHz at 511 to 512 at tt and 216 kHz at ss, and each toggle there advanced the phase by 2.2 to 12.4 ps. A bit switched in waited for its plates to discharge through 45.7 kOhm before its switch conducted. Every fine bit is now one instance of a unit cell with m set to its weight, so each parasitic scales with the bit. Each unit grounds its own plates through an NMOS when switched in and lifts them through an NMOS follower when switched out, both within about 100 ps.
+* ngspice ignores m on an instance of a project subcircuit for the kit devices inside it, because those are subcircuits too. The unit takes a parameter units, and each device passes it on as m.
+* With identical units the lower segment spanned 2.2 kHz more than one upper unit, so 511 to 512 still went backwards. The divider's shunt MIM was widened from 14 to 14.35 um, which leaves about two LSB at every carry between the segments.
+* A toggle deck that drove all ten moving bits from one 700 ohm source skewed bit 9 against bits 0 to 8 and read 1.06 ps. Each moving bit has its own driver, as it has its own flop in the logic, and the same toggle reads 0.19 ps. The fine pins must reach the DCO with matched edges.
+* Every transition that takes units out dips the amplitude by about 1.3% for 1 ns, while the swing pumps the plates from vdd - Vt to their final level. The core converts the dip into a phase lead, which sets toggle_phase_ps.
 * Open: 9.7 mW at tt against the 8 mW budget, and 0.93 to 0.98 V amplitude at ss at the lowest codes against 1.0 V.
 
 DTC
