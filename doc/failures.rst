@@ -48,10 +48,10 @@ DTC
 * The INL bowed to 1.70 ps at ff and -40 C, because the threshold inverter's delay depends on the ramp's slope when it drives a 13 fF gate. A four-stage output chain brought it to 0.60 ps.
 * The range at ff and 125 C was 378 ps against the 400 ps budget. The ramp current was cut from 26 to 21 units, for 410 ps.
 * The bench's edges moved by up to 50 ps with reltol 1e-3. With reltol 1e-4, trtol 1 and a cubic fit at each crossing, one code repeated ten times still scattered by 0.06 ps rms with single edges 0.2 ps off, which is one LSB at ff and hides the weights of the fractional bits. The bench runs at reltol 3e-5, for 0.015 ps rms at 1.7 times the CPU time.
-* The first edge of each bench deck came out short by up to 4.5 ps. Each deck starts with four warm-up edges.
+* The first edge of each bench deck came out short by up to 4.5 ps. Each deck starts with four warm-up edges. Since the sine starts at zero (below), the first edge is within 0.08 ps of the later ones.
 * The bench's sine started at its peak, so the operating point left 0.4 V on the reference buffer's coupling capacitor. As that charge decayed (1.8 pF and 40 kohm), ckref moved by up to 1.7 ns over each deck, and at ss and -40 C the first three edges were lost and the bench failed. The sine now rests at zero until the first edge, and each code's ckref edge is looked for in its own cycle instead of by count.
 * At ss and -40 C ckref rises 1.2 ns after the sine's zero crossing, so the DTC edge of the last code fell after the end of the run. Each deck now runs half a period past its last reference edge.
-* Open: the step from code 1023 to 1024 is 1.3 to 2.2 LSB larger than one LSB (0.31 ps at ff and -40 C, 0.44 ps at ff and 125 C), and the step from 511 to 512 is 0.4 LSB larger. The ramp couples through the overlap capacitance of the off switches into their code line, and one buf_2 holding the 128 gates of code10 lets that line bounce, so off units of the large bits load the ramp less than off units of the small ones. With buf_16 on every code line the excess at 1024 falls to 0.04 ps. Per-bit drivers inside the DTC, sized with each bit's switches, would remove the dependence on the outside driver. Every INL row is met with the step included.
+* Open: the step from code 1023 to 1024, one LSB by weight, measures 1.2 LSB at ss and -40 C and up to 3.5 LSB (0.70 ps) at ff and 125 C, and the step from 511 to 512 reaches 1.8 LSB. The ramp couples through the overlap capacitance of the off switches into their code line, and one buf_2 holding the 128 gates of code10 lets that line bounce, so off units of the large bits load the ramp less than off units of the small ones. With buf_16 on every code line, the step from 1016 to 1024 at ff and -40 C exceeds its neighbours by 0.04 ps instead of 0.33 ps. Per-bit drivers inside the DTC, sized with each bit's switches, would remove the dependence on the outside driver. Every INL row is met with the step included.
 
 Divider
 -------

@@ -135,13 +135,9 @@ def test_bit_steps_toggle_one_bit_each():
 def test_fine_codes_cover_the_span():
     codes = dtc.fine_codes(381.5)
     assert codes[0] == 0
-    assert set(numpy_steps(codes)) == {dtc.FINE_STEP}
+    assert {after - before for before, after in zip(codes, codes[1:])} == {dtc.FINE_STEP}
     assert codes[-1] >= 381.5 * 1.02
     assert dtc.fine_codes(5000)[-1] <= dtc.TOP_CODE
-
-
-def numpy_steps(codes):
-    return [after - before for before, after in zip(codes, codes[1:])]
 
 
 def grid_and_steps():
@@ -187,10 +183,11 @@ def test_bit_errors_refuse_a_missing_code():
                        steps, grid)
 
 
-def test_linearity_counts_codes_off_the_grid():
+@pytest.mark.parametrize("early, late", [(0.8e-12, -1.1e-12), (1.1e-12, -0.8e-12)])
+def test_linearity_counts_codes_off_the_grid(early, late):
     codes, delays = straight(0.25e-12)
-    delays[13] += 0.8e-12
-    delays[14] -= 1.1e-12
+    delays[13] += early
+    delays[14] += late
     peak, harmonic = dtc.linearity(codes, delays, PERIOD)
     assert peak == pytest.approx(1.1e-12, rel=1e-6)
     assert harmonic < 1e-18
