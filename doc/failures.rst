@@ -51,7 +51,7 @@ DTC
 * The first edge of each bench deck came out short by up to 4.5 ps. Each deck starts with four warm-up edges. Since the sine starts at zero (below), the first edge is within 0.08 ps of the later ones.
 * The bench's sine started at its peak, so the operating point left 0.4 V on the reference buffer's coupling capacitor. As that charge decayed (1.8 pF and 40 kohm), ckref moved by up to 1.7 ns over each deck, and at ss and -40 C the first three edges were lost and the bench failed. The sine now rests at zero until the first edge, and each code's ckref edge is looked for in its own cycle instead of by count.
 * At ss and -40 C ckref rises 1.2 ns after the sine's zero crossing, so the DTC edge of the last code fell after the end of the run. Each deck now runs half a period past its last reference edge.
-* Open: the step from code 1023 to 1024, one LSB by weight, measures 1.2 LSB at ss and -40 C and up to 3.5 LSB (0.70 ps) at ff and 125 C, and the step from 511 to 512 reaches 1.8 LSB. The ramp couples through the overlap capacitance of the off switches into their code line, and one buf_2 holding the 128 gates of code10 lets that line bounce, so off units of the large bits load the ramp less than off units of the small ones. With buf_16 on every code line, the step from 1016 to 1024 at ff and -40 C exceeds its neighbours by 0.04 ps instead of 0.33 ps. Per-bit drivers inside the DTC, sized with each bit's switches, would remove the dependence on the outside driver. Every INL row is met with the step included.
+* Open: the step from code 1023 to 1024, one LSB by weight, measures 1.2 LSB at ss and -40 C and up to 3.5 LSB (0.70 ps) at ff and 125 C, and the step from 511 to 512 reaches 1.8 LSB. The ramp couples through the overlap capacitance of the off switches into their code line, and one buf_2 holding the 128 gates of code10 lets that line bounce, so off units of the large bits load the ramp less than off units of the small ones. With buf_16 on every code line, the step from 1016 to 1024 at ff and -40 C exceeds its neighbours by 0.04 ps instead of 0.33 ps. Per-bit drivers inside the DTC, sized with each bit's switches, would remove the dependence on the outside driver. Every INL row is met with the step included. These figures come from the schematic, in ``signoff sim`` runs of the dtc bench of commit 0316596 at every corner and both temperature ends, and the buf_16 comparison from a hand-made deck of the same bench.
 
 Divider
 -------
