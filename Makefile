@@ -2,13 +2,17 @@ PYTHON ?= python3
 CONFIG := signoff/velspur.toml
 CORNER ?= tt
 
-.PHONY: setup run test unit signoff bench synth clean
+.PHONY: setup run loop-full test unit signoff bench synth clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 run:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop for 100 reference cycles at tt, about 2 CPU hours, outside CI
+loop-full:
+	signoff sim $(CONFIG) loop_full --corner tt
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

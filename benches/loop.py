@@ -1,4 +1,4 @@
-"""Closed-loop bench: the whole transistor deck with the logic co-simulated in Icarus."""
+"""Closed-loop bench: presets, the settling run and the transistor run, with the logic co-simulated in Icarus."""
 
 import argparse
 import math
@@ -21,12 +21,16 @@ TARGET_N = WORD_INTEGER + WORD_FRACTION / 65536
 FAST_CYCLES = 40
 RUN_CYCLES = 100
 LOCK_CYCLES = 20
-START_ERROR = 30e-12
-START_TOLERANCE = 3e-12
-START_ATTEMPTS = 4
+
 # the logic sends its first table code about four cycles after restart falls, so the start error is set
 # at the first divider edge that meets one
 START_EDGE = 4
+SETTLING_START = 30e-12
+TRANSISTOR_START = 5e-12
+TRANSISTOR_CYCLES = 12
+POWER_CYCLES = 10
+# a bang-bang decision inside the detector's offset limit has no defined sign
+DECISION_BAND = 3e-12
 
 FAST_STEP = 1.2e-12
 TRACK_STEP_HZ = 50e3
@@ -37,56 +41,58 @@ PRESET_ATTEMPTS = 4
 BAND_MARGIN = 0.15
 FINE_MARGIN = 128
 
-RELEASE = 27.5e-9
+RELEASE = 7.5e-9
 REFERENCE_DELAY = 1e-9
-LOGIC_DELAY = 400e-12
 DRIVE_EDGE = 80e-12
+# the bridge and co-simulation delays add to 402.5 ps, off every multiple of either run's maximum step,
+# because an event a whole number of maximum steps after its source point can stall the time step
+BRIDGE_DELAY = 10e-12
+LOGIC_DELAY = 392.5e-12
+
+# the settling run takes the dtc bench's tolerances, since no node of it swings at 3 GHz
+SETTLING_STEP = 200e-12
+SETTLING_OPTIONS = ".option reltol=1e-4 trtol=1"
+
+# oscillator deck: the dco and divider of the transistor run, with the divider released by the bench
+OSCILLATOR_RELEASE = 24e-9
+OSCILLATOR_CYCLES = 2.5
+DCO_KICK = 0.3
+DCO_COMMON_MODE = 0.36
 
 SUPPLIES = ("ref", "dtc", "bbpd", "dco", "div", "bias", "out")
 
-# swappable blocks and the cells each one replaces
+# swappable blocks and the cells each one replaces; the oscillator stand-in is the dco and the divider
 BLOCKS = {
     "refbuf": ("velspur_refbuf",),
     "dtc": ("velspur_dtc",),
     "bbpd": ("velspur_bbpd",),
-    "dco": ("velspur_dco",),
-    "div": ("velspur_divcell",),
+    "oscillator": ("velspur_dco", "velspur_divcell", "velspur_divcell_fast"),
     "bias": ("velspur_bias",),
     "outbuf": ("velspur_outbuf",),
     "cells": (),
 }
+STAND_IN_FILES = {"oscillator": "velspur_oscillator"}
+
+RATIO_CODES = {(0, 0): 30, (1, 0): 31, (1, 1): 32, (0, 1): 30}
 
 
-# logic outputs in the order of the co-simulated vectors, most significant first; they are split over two
-# ports because the co-simulation bridge garbles a port of more than 31 bits
-def logic_outputs():
+# logic outputs in the order of the co-simulated vectors, most significant first; they are split over
+# ports of at most 31 bits because the co-simulation bridge garbles a wider port
+def logic_outputs(oscillator=False):
     names = [f"coarse{i}" for i in range(4)] + [f"medium{i}" for i in range(5)]
     names += [f"fine{i}" for i in range(10)] + [f"code{i}" for i in range(11)]
     names += ["ratio0", "ratio1", "restart", "gain_limit"]
+    if oscillator:
+        names += ["phase", "phaseb"]
     return names
 
 
 LOGIC_PORTS = {"coarse": 4, "medium": 5, "fine": 10, "dtc_code": 11, "ratio": 2}
 LOGIC_INPUTS = ("ckref", "rst_n", "late")
+PORT_BITS = 18
 
 
 # presets
-
-def bank_codes(frequency, low, coarse_step, medium_step, fine_step):
-    """Codes of a linear bank model that reach frequency with the fine code nearest mid-range."""
-    best = None
-    for coarse in range(16):
-        for medium in range(32):
-            fine = round((frequency - low - coarse * coarse_step - medium * medium_step) / fine_step)
-            if not 0 <= fine <= 1023:
-                continue
-            score = (abs(fine - 512), abs(medium - 16))
-            if best is None or score < best[0]:
-                best = (score, coarse, medium, fine)
-    if best is None:
-        raise ngspice.BenchError(f"no bank code reaches {frequency / 1e9:.4f} GHz")
-    return best[1:]
-
 
 def table_entries(period, lsb, offset_codes=0):
     """Seventeen DTC codes for delays of 0 to 16 sixteenths of a DCO period, from a linear DTC."""
@@ -130,16 +136,6 @@ def subckt_parameters(path, name):
     return {key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[1])}
 
 
-def behavioural_presets():
-    dco = subckt_parameters(BEHAVIOURAL / "velspur_dco.sp", "velspur_dco")
-    dtc = subckt_parameters(BEHAVIOURAL / "velspur_dtc.sp", "velspur_dtc")
-    frequency = TARGET_N * REFERENCE_HZ
-    coarse, medium, fine = bank_codes(frequency, dco["f_low"], dco["coarse_step"], dco["medium_step"],
-                                      dco["fine_step"])
-    return {"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": dco["fine_step"],
-            "frequency": frequency, "table": table_entries(1 / frequency, dtc["lsb"])}
-
-
 def dco_presets(corner, folder, target):
     """Coarse, medium and fine codes for target and the fine gain, from a few short DCO decks."""
     import dco
@@ -177,47 +173,40 @@ def dco_presets(corner, folder, target):
         centre = dco.frequency(corner, folder, coarse, medium, dco.FINE_MID)
         fine = dco.FINE_MID + round((target - centre) / gain)
         if FINE_MARGIN <= fine <= dco.FINE_TOP - FINE_MARGIN:
-            return coarse, medium, fine, gain
+            return {"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": gain,
+                    "dco_hz": centre + gain * (fine - dco.FINE_MID)}
         medium = min(dco.MEDIUM_TOP, max(0, medium + round((target - centre) / medium_step)))
     raise ngspice.BenchError(f"the loaded DCO needs fine code {fine}, too near the end of the bank")
 
 
-def measured_presets(corner, behavioural):
-    """Presets for the blocks that are transistors, measured at this corner by their own benches."""
-    presets = behavioural_presets()
-    frequency = presets["frequency"]
-    if "dco" not in behavioural:
-        import dco
-        coarse, medium, fine, gain = dco_presets(corner, corner.folder / "loop_dco", frequency)
-        presets.update({"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": gain})
-        middle_volts = corner.vdd / 2
-        presets["start_lines"] = (f".ic v(xtop.lp)={middle_volts + dco.KICK_V:.4f} "
-                                  f"v(xtop.ln)={middle_volts - dco.KICK_V:.4f}")
-    if "dtc" not in behavioural:
-        import dtc
-        codes = list(range(0, dtc.TOP_CODE, 64)) + [dtc.TOP_CODE]
-        delays = dtc.transfer(corner, corner.folder / "loop_dtc", codes)
-        presets["table"] = [round(entry) for entry in dtc.table(codes, delays, 1 / frequency)]
-    return presets
+def dtc_table(corner, behavioural, frequency):
+    if "dtc" in behavioural:
+        lsb = subckt_parameters(BEHAVIOURAL / "velspur_dtc.sp", "velspur_dtc")["lsb"]
+        return table_entries(1 / frequency, lsb)
+    import dtc
+    codes = list(range(0, dtc.TOP_CODE, 64)) + [dtc.TOP_CODE]
+    delays = dtc.transfer(corner, corner.folder / "loop_dtc", codes)
+    return [round(entry) for entry in dtc.table(codes, delays, 1 / frequency)]
 
 
 # logic
 
-def wrapper(presets, hold_lms=1, restart_delay=0.0):
+def wrapper(presets, oscillator=None):
+    """The co-simulated module: the logic with the presets tied on, and the settling run's phase model.
+
+    oscillator holds the phase model's parameters (preset_hz, first_cycles) or is None."""
     steps = gears(presets["fine_gain_hz"], presets["frequency"])
     table = "".join(f"{entry:03x}" for entry in reversed(presets["table"]))
-    outputs = logic_outputs()
-    half = (len(outputs) + 1) // 2
-    lines = ["`timescale 1ps/1ps", "",
-             f"module velspur_loop_bench(input [{len(LOGIC_INPUTS) - 1}:0] in_bits, "
-             f"output [{half - 1}:0] out_high, output [{len(outputs) - half - 1}:0] out_low);"]
+    outputs = logic_outputs(oscillator is not None)
+    ports = [outputs[start:start + PORT_BITS] for start in range(0, len(outputs), PORT_BITS)]
+    declared = ", ".join(f"output [{len(port) - 1}:0] out{index}" for index, port in enumerate(ports))
+    lines = ["`timescale 1ps/1fs", "",
+             f"module velspur_loop_bench(input [{len(LOGIC_INPUTS) - 1}:0] in_bits, {declared});"]
     for index, name in enumerate(LOGIC_INPUTS):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
-    # restart is held back in the logic model to set the divider's start phase, so only that line is late
-    lines += ["  wire restart, gain_limit;",
-              f"  wire #{round(restart_delay * 1e12)} restart_late = restart;", "",
+    lines += ["  wire restart, gain_limit, phase;", "",
               "  velspur_logic core (",
               "    .ckref(ckref), .rst_n(rst_n), .late(late),",
               f"    .word_integer(6'd{WORD_INTEGER}), .word_fraction(16'd{WORD_FRACTION}), .fallback(1'b0),",
@@ -226,18 +215,23 @@ def wrapper(presets, hold_lms=1, restart_delay=0.0):
               f"    .fast_cycles(8'd{FAST_CYCLES}),",
               f"    .beta_fast(6'd{steps['beta_fast']}), .beta_track(6'd{steps['beta_track']}),",
               f"    .alpha_fast(8'd{steps['alpha_fast']}), .alpha_track(8'd{steps['alpha_track']}),",
-              f"    .hold_lms(1'b{hold_lms}),",
+              "    .hold_lms(1'b1),",
               "    .coarse(coarse_bits), .\\medium (medium_bits), .fine(fine_bits), .dtc_code(dtc_code_bits),",
               "    .ratio(ratio_bits), .restart(restart), .gain_limit(gain_limit));", ""]
+    if oscillator is not None:
+        lines += ["  velspur_phase #(",
+                  f"    .PRESET_HZ({oscillator['preset_hz']:.6f}), .PRESET_FINE({presets['fine']}),",
+                  f"    .FINE_GAIN_HZ({presets['fine_gain_hz']:.6f}), .FIRST_CYCLES({oscillator['first_cycles']:.9f})",
+                  "  ) oscillator (.fine(fine_bits), .ratio(ratio_bits), .restart(restart), .ckdiv(phase));", ""]
     sources = {f"coarse{i}": f"coarse_bits[{i}]" for i in range(4)}
     sources.update({f"medium{i}": f"medium_bits[{i}]" for i in range(5)})
     sources.update({f"fine{i}": f"fine_bits[{i}]" for i in range(10)})
     sources.update({f"code{i}": f"dtc_code_bits[{i}]" for i in range(11)})
-    sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart_late",
-                    "gain_limit": "gain_limit"})
-    for index, name in enumerate(outputs):
-        port, width, position = ("out_high", half, index) if index < half else ("out_low", len(outputs) - half, index - half)
-        lines.append(f"  assign {port}[{width - 1 - position}] = {sources[name]};")
+    sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart",
+                    "gain_limit": "gain_limit", "phase": "phase", "phaseb": "~phase"})
+    for index, port in enumerate(ports):
+        for position, name in enumerate(port):
+            lines.append(f"  assign out{index}[{len(port) - 1 - position}] = {sources[name]};")
     lines += ["endmodule", ""]
     return "\n".join(lines), steps
 
@@ -248,8 +242,9 @@ def compile_logic(folder, text, rtl, name="logic"):
         raise ngspice.BenchError(f"no velspur_logic.sv in {rtl}")
     path = Path(folder) / f"{name}_bench.sv"
     path.write_text(text)
-    done = subprocess.run(["iverilog", "-g2012", "-s", "velspur_loop_bench", "-o", str(Path(folder) / f"{name}.vvp"), str(path)]
-                          + [str(source) for source in sources], capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-s", "velspur_loop_bench", "-o", str(Path(folder) / f"{name}.vvp"), str(path)]
+    command += [str(source) for source in sources] + [str(BEHAVIOURAL / "velspur_phase.sv")]
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise ngspice.BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")
     return f"{name}.vvp"
@@ -275,9 +270,9 @@ def cell_netlist(corner, behavioural):
     cells.write_text("\n".join(kept) + "\n")
     lines = [f'.include "{corner.header}"', f'.include "{cells}"']
     for block in sorted(behavioural - {"cells"}):
-        name = "velspur_div" if block == "div" else BLOCKS[block][0]
+        name = STAND_IN_FILES.get(block, BLOCKS[block][0])
         lines.append(f'.include "{BEHAVIOURAL / name}.sp"')
-    if "div" not in behavioural:
+    if "oscillator" not in behavioural:
         lines.append(f'.include "{ROOT / "circuits" / "velspur_div.sp"}"')
     return "\n".join(lines)
 
@@ -294,78 +289,178 @@ def standard_cells(behavioural, folder):
     return f'.include "{cells}"'
 
 
-def static_controls(presets):
-    """Kit buffers with tied inputs for the bank and trim lines, which hold their preset through the run."""
+def static_controls(presets, names=None):
+    """Kit buffers with tied inputs for control lines that hold their preset through the run."""
     levels = {f"coarse{bit}": (presets["coarse"] >> bit) & 1 for bit in range(4)}
     levels.update({f"medium{bit}": (presets["medium"] >> bit) & 1 for bit in range(5)})
     levels.update({f"trim{bit}": (presets.get("trim", 0) >> bit) & 1 for bit in range(2)})
-    lines = [f"xhold_{name} {'vdd_dig' if level else 0} 0 0 vdd_dig vdd_dig {name} sky130_fd_sc_hd__buf_2"
-             for name, level in levels.items()]
-    return "\n".join(lines)
+    levels.update({f"fine{bit}": (presets.get("fine", 0) >> bit) & 1 for bit in range(10)})
+    levels.update({f"code{bit}": 0 for bit in range(11)})
+    levels.update({"ratio0": 1, "ratio1": 0})
+    if names is None:
+        names = [name for name in levels if name.startswith(("coarse", "medium", "trim"))]
+    return "\n".join(f"xhold_{name} {'vdd_dig' if levels[name] else 0} 0 0 vdd_dig vdd_dig {name} "
+                     "sky130_fd_sc_hd__buf_2" for name in names)
 
 
-def deck(corner, behavioural, vvp, shift, stop, data, max_step, presets):
-    outputs = logic_outputs()
-    moving = [name for name in outputs if name.startswith(("fine", "code", "ratio", "restart"))]
-    digital = " ".join(f"d_{name}" for name in outputs)
-    supplies = " ".join(f"vdd_{name}" for name in SUPPLIES)
+def top_pins():
+    return " ".join(logic_outputs()[:-4])
+
+
+def supply_lines():
     sources = "\n".join(f"v{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES)
-    window = f"from={stop - LOCK_CYCLES * REFERENCE_PERIOD:g} to={stop:g}"
-    powers = "\n".join(f"meas tran supply_{name} avg i(v{name}) {window}" for name in SUPPLIES)
-    saved = " ".join(["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart)"] + [f"i(v{name})" for name in SUPPLIES])
+    return sources + "\nvdig vdd_dig 0 {vdd}"
+
+
+def reference_lines(shift):
     delay = REFERENCE_DELAY + shift
-    release = RELEASE + REFERENCE_DELAY
     if delay < 0:
         raise ngspice.BenchError(f"a reference shift of {shift * 1e12:.0f} ps is beyond the start delay")
-    return f"""* velspur closed loop
-{cell_netlist(corner, behavioural)}
-{ngspice.TRANSIENT_OPTIONS}
-* with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
-.option klu
-.include "{ROOT / "circuits" / "velspur_top.sp"}"
-{standard_cells(behavioural, corner.folder)}
-
-* supplies
-{sources}
-vdig vdd_dig 0 {{vdd}}
-
-* reference, 0.8 vpp sine through 50 ohm
+    return f"""* reference, 0.8 vpp sine through 50 ohm
 * the shift is a start delay, never a phase, because a sine that starts off zero leaves a step on the
 * buffer's input coupling capacitor that bends the first few hundred ns of ckref edges
 vsine source 0 sin(0 0.4 {REFERENCE_HZ:g} {delay:.6e} 0 0)
 rsource source ref 50
-cw_ref ref 0 100f
+cw_ref ref 0 100f"""
 
-xtop ref ckout {" ".join(outputs[:-4])} trim0 trim1 ratio0 ratio1 restart ckref_logic late
-+ {supplies} vdd_dig 0 velspur_top
+
+def dco_start(corner):
+    """Initial tank voltages at the tank's own common mode with a kick, so the dco starts within a few ns."""
+    middle = DCO_COMMON_MODE * corner.vdd
+    return f".ic v(xtop.lp)={middle + DCO_KICK / 2:.4f} v(xtop.ln)={middle - DCO_KICK / 2:.4f}"
+
+
+def restart_source(release):
+    return f"vrestart_bench restart 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + DRIVE_EDGE:.6e} 0)"
+
+
+def logic_lines(vvp, outputs, driven, shift):
+    release = RELEASE + REFERENCE_DELAY + shift
+    digital = " ".join(f"d_{name}" for name in outputs)
+    return f"""* logic
+vreset reset 0 pwl(0 0 {release:g} 0 {release + 50e-12:g} {{vdd}})
+abridge [ckref_logic reset late] [d_ckref d_rst_n d_late] logic_in
+alogic [d_ckref d_rst_n d_late] [{digital}] logic_core
+adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(driven)}] logic_out
+.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})
+.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g})
+.model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}"""
+
+
+def transient(step, stop, saved, data, measures=()):
+    # a .tran card with .meas cards makes batch ngspice run the transient again after the control block,
+    # with the co-simulated logic dead, so the analysis and its measures live in the control block only
+    lines = [f".save {' '.join(saved)}", ".control", f"tran {step:g} {stop:g} 0 {step:g}", *measures,
+             f"wrdata {data} {' '.join(name for name in saved if name.startswith('v('))}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def power_measures(start, stop):
+    return [f"meas tran supply_{name} avg i(v{name}) from={start:g} to={stop:g}" for name in SUPPLIES]
+
+
+def settling_deck(corner, behavioural, vvp, presets, stop, data):
+    """The settling run: the phase model's ckdiv against every other block, with the dtc bench's tolerances."""
+    outputs = logic_outputs(True)
+    driven = [name for name in outputs if name.startswith(("fine", "code", "ratio", "restart"))]
+    saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart)", "v(ratio0)", "v(ratio1)"]
+    return f"""* velspur settling run
+{cell_netlist(corner, behavioural)}
+{ngspice.TRANSIENT_OPTIONS}
+{SETTLING_OPTIONS}
+.option klu
+.include "{ROOT / "circuits" / "velspur_top.sp"}"
+{standard_cells(behavioural, corner.folder)}
+
+{supply_lines()}
+
+{reference_lines(0.0)}
+
+xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
++ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
 cserializer ckout 0 20f
-{presets.get("start_lines", "")}
 
 * static controls
 {static_controls(presets)}
 
-* logic
-vreset reset 0 pwl(0 0 {release:g} 0 {release + 50e-12:g} {{vdd}})
-abridge [ckref_logic reset late] [d_ckref d_rst_n d_late] logic_in
-alogic [d_ckref d_rst_n d_late] [{digital}] logic_core
-adrive [{" ".join(f"d_{name}" for name in moving)}] [{" ".join(moving)}] logic_out
-.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10e-12 fall_delay=10e-12)
-.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g})
-.model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}
+{logic_lines(vvp, outputs, driven, 0.0)}
+adivider [d_phase d_phaseb] [phase_out phase_outb] divider_out
+.model divider_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p)
 
-* a .tran card with .meas cards makes batch ngspice run the transient again after the control block,
-* with the co-simulated logic dead, so the analysis and its measures live in the control block only
-.save {saved}
-.control
-tran {max_step:g} {stop:g} 0 {max_step:g}
-{powers}
-wrdata {data} v(xtop.ckdtc) v(xtop.ckdiv) v(restart)
-.endc
-.end
+{transient(SETTLING_STEP, stop, saved, data)}
+"""
+
+
+def oscillator_deck(corner, presets, release, stop, data):
+    """The dco and divider of the transistor run with the reference off and every control held by the bench."""
+    held = [name for name in logic_outputs()[:-4] if not name.startswith(("coarse", "medium"))]
+    held += ["ratio0", "ratio1"]
+    saved = ["v(xtop.lp)", "v(xtop.ln)", "v(xtop.ckdiv)"]
+    return f"""* velspur dco and divider as in the loop
+{cell_netlist(corner, frozenset())}
+{ngspice.TRANSIENT_OPTIONS}
+.option klu
+.include "{ROOT / "circuits" / "velspur_top.sp"}"
+{standard_cells(frozenset(), corner.folder)}
+
+{supply_lines()}
+vquiet ref 0 0
+
+xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
++ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
+cserializer ckout 0 20f
+{dco_start(corner)}
+
+* controls held by the bench
+{static_controls(presets)}
+{static_controls(presets, held)}
+{restart_source(release)}
+
+{transient(ngspice.MAX_STEP, stop, saved, data)}
+"""
+
+
+def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from):
+    """Every block on transistors; the divider is released by the bench at the instant that sets the start."""
+    outputs = logic_outputs()
+    driven = [name for name in outputs if name.startswith(("fine", "code", "ratio"))] + ["restart_logic"]
+    outputs = [name if name != "restart" else "restart_logic" for name in outputs]
+    saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart_logic)", "v(ratio0)", "v(ratio1)", "v(xtop.lp)",
+             "v(xtop.ln)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
+    return f"""* velspur transistor run
+{cell_netlist(corner, frozenset())}
+{ngspice.TRANSIENT_OPTIONS}
+* with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
+.option klu
+.include "{ROOT / "circuits" / "velspur_top.sp"}"
+{standard_cells(frozenset(), corner.folder)}
+
+{supply_lines()}
+
+{reference_lines(shift)}
+
+xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
++ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
+cserializer ckout 0 20f
+{dco_start(corner)}
+
+* static controls
+{static_controls(presets)}
+{restart_source(release)}
+
+{logic_lines(vvp, outputs, driven, shift)}
+
+{transient(ngspice.MAX_STEP, stop, saved, data, power_measures(power_from, stop))}
 """
 
 
 # measurements
+
+def rising_edges(times, values, level):
+    """Rising crossings of level, each placed by a cubic through the samples around it."""
+    import dtc
+    return dtc.crossings(times, values, level)
+
 
 def detector_errors(dtc_edges, divider_edges):
     """t(ckdiv) - t(ckdtc) for every ckdtc edge, each against the nearest ckdiv edge."""
@@ -378,20 +473,19 @@ def detector_errors(dtc_edges, divider_edges):
     return errors
 
 
-def loop_edges(data, level):
-    """Detector edges after restart: the ckdtc edges from the first division cycle on, and the ckdiv edges."""
-    times, dtc, divider, restart = ngspice.table(data, 3)
+def compared_edges(times, dtc, divider, restart, level):
+    """The ckdtc edges from the first after the logic's restart, and every ckdiv edge after restart."""
     released = ngspice.crossings(times, restart, level, False)
     if not released:
         raise ngspice.BenchError("restart never fell")
-    divider_edges = [t for t in ngspice.crossings(times, divider, level, True) if t > released[-1]]
-    if not divider_edges:
-        raise ngspice.BenchError("the divider gave no edge after restart")
-    first = divider_edges[0] - REFERENCE_PERIOD / 2
-    dtc_edges = [t for t in ngspice.crossings(times, dtc, level, True) if t > first]
+    start = released[-1] + REFERENCE_PERIOD / 2
+    dtc_edges = [t for t in rising_edges(times, dtc, level) if t > start]
+    divider_edges = [t for t in rising_edges(times, divider, level) if t > released[-1]]
     if not dtc_edges:
         raise ngspice.BenchError("the dtc gave no edge after restart")
-    return dtc_edges, divider_edges, times[-1]
+    if not divider_edges:
+        raise ngspice.BenchError("the divider gave no edge after restart")
+    return dtc_edges, divider_edges
 
 
 def lock_error(errors, cycles=LOCK_CYCLES):
@@ -406,62 +500,223 @@ def supply_power(log, vdd):
     return {name: -currents[f"supply_{name}"] * vdd * 1e3 for name in SUPPLIES}
 
 
+def sample(times, values, when):
+    """A waveform's value at a time, interpolated linearly."""
+    if not times[0] <= when <= times[-1]:
+        raise ngspice.BenchError(f"no sample at {when:.4e} s, the run spans {times[0]:.4e} to {times[-1]:.4e} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (when - times[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def ratio_at(times, ratio0, ratio1, when, level):
+    """The divider ratio that the logic drives at a time, from its two code lines."""
+    bits = (int(sample(times, ratio0, when) > level), int(sample(times, ratio1, when) > level))
+    return RATIO_CODES[bits]
+
+
+def code_at(times, lines, when, level):
+    """The number that a bus of lines, least significant first, carries at a time."""
+    return sum(1 << bit for bit, line in enumerate(lines) if sample(times, line, when) > level)
+
+
+def dco_phase(dco_edges, when):
+    """DCO periods from its first listed edge to a time, by interpolation between edges."""
+    if not dco_edges[0] <= when <= dco_edges[-1]:
+        raise ngspice.BenchError(f"no dco edge brackets {when:.4e} s")
+    index = max(index for index, edge in enumerate(dco_edges) if edge <= when)
+    if index == len(dco_edges) - 1:
+        return float(index)
+    return index + (when - dco_edges[index]) / (dco_edges[index + 1] - dco_edges[index])
+
+
+def miscounts(dco_edges, divider_edges, ratios):
+    """Division cycles whose length in DCO periods differs from the ratio loaded at the edge that starts it."""
+    if len(ratios) != len(divider_edges) - 1:
+        raise ngspice.BenchError("one ratio is needed for each division cycle")
+    wrong = 0
+    for start, end, ratio in zip(divider_edges, divider_edges[1:], ratios):
+        if round(dco_phase(dco_edges, end) - dco_phase(dco_edges, start)) != ratio:
+            wrong += 1
+    return wrong
+
+
+def wrong_corrections(errors, fine_codes, band=DECISION_BAND):
+    """Cycles whose next fine code step does not have the sign of the error, outside the decision band.
+
+    fine_codes[k] is the code in force after the decision on edge k - 1, so the step that edge k made is
+    fine_codes[k + 1] - fine_codes[k]."""
+    if len(fine_codes) != len(errors) + 1:
+        raise ngspice.BenchError("one fine code is needed before and after each compared cycle")
+    wrong = 0
+    for error, before, after in zip(errors, fine_codes, fine_codes[1:]):
+        if abs(error) > band and (after - before) * error <= 0:
+            wrong += 1
+    return wrong
+
+
+def after_first_crossing(errors):
+    """The largest error after the error first changes sign, or None if it never does."""
+    for index in range(1, len(errors)):
+        if errors[index] * errors[index - 1] <= 0:
+            return max(abs(error) for error in errors[index:])
+    return None
+
+
 # runs
 
-def start_phase(corner, behavioural, max_step, presets, build):
-    """Restart delay and reference shift that put the edges START_ERROR apart where the filter starts.
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
-    A reference shift moves ckdtc and the restart together, and the divider, retimed to the dco, follows
-    the restart in whole dco periods, so a shift sets the error only within one dco period. The divider
-    is first moved by whole periods with a restart delay, which build(delay) compiles into the logic model,
-    and the error of the other sign is tried when a shift makes the divider slip."""
-    stop = RELEASE + REFERENCE_DELAY + (START_EDGE + 3.5) * REFERENCE_PERIOD
-    period = 1 / (TARGET_N * REFERENCE_HZ)
-    runs = []
 
-    def measure(vvp, delay, shift):
-        data = corner.folder / f"loop_start{len(runs)}.dat"
-        ngspice.run(deck(corner, behavioural, vvp, shift, stop, data, max_step, presets),
-                    f"loop_start{len(runs)}", corner.folder)
-        dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
+def measured_presets(corner, behavioural):
+    frequency = TARGET_N * REFERENCE_HZ
+    presets = dco_presets(corner, corner.folder / "loop_dco", frequency)
+    presets["frequency"] = frequency
+    presets["table"] = dtc_table(corner, behavioural, frequency)
+    return presets
+
+
+def oscillator_run(corner, presets):
+    """DCO and divider edges of the transistor run's own devices, with the divider released at a known time."""
+    stop = OSCILLATOR_RELEASE + OSCILLATOR_CYCLES * REFERENCE_PERIOD
+    data = corner.folder / "loop_oscillator.dat"
+    ngspice.run(oscillator_deck(corner, presets, OSCILLATOR_RELEASE, stop, data), "loop_oscillator", corner.folder)
+    times, lp, ln, divider = ngspice.table(data, 3)
+    tank = [p - n for p, n in zip(lp, ln)]
+    dco_edges = rising_edges(times, tank, 0.0)
+    divider_edges = [t for t in rising_edges(times, divider, corner.vdd / 2) if t > OSCILLATOR_RELEASE]
+    if len(divider_edges) < 2:
+        raise ngspice.BenchError(f"the divider gave {len(divider_edges)} edges after its release, fewer than 2")
+    running = [edge for edge in dco_edges if edge > divider_edges[0]]
+    if len(running) < 20:
+        raise ngspice.BenchError("too few dco edges while the divider runs")
+    period = (running[-1] - running[0]) / (len(running) - 1)
+    first = max(index for index, edge in enumerate(dco_edges) if edge < divider_edges[0])
+    cycle = round(dco_phase(dco_edges, divider_edges[1]) - dco_phase(dco_edges, divider_edges[0]))
+    if cycle != 31:
+        raise ngspice.BenchError(f"the divider counted {cycle} dco periods at a ratio of 31")
+    return {"dco_edges": dco_edges, "first": first, "delay": divider_edges[0] - dco_edges[first],
+            "frequency": 1 / period, "release": OSCILLATOR_RELEASE}
+
+
+def settling_run(corner, behavioural, presets, rtl):
+    """The settling run's calibration and its 100 cycles; returns its errors and waveforms."""
+    oscillator = {"preset_hz": presets["dco_hz"],
+                  "first_cycles": presets["dco_hz"] * (REFERENCE_PERIOD - LOGIC_DELAY)}
+    release = RELEASE + REFERENCE_DELAY
+    start = release + (START_EDGE + 5) * REFERENCE_PERIOD
+
+    def simulate(name, stop):
+        text, _ = wrapper(presets, oscillator)
+        vvp = compile_logic(corner.folder, text, rtl, name)
+        data = corner.folder / f"{name}.dat"
+        ngspice.run(settling_deck(corner, behavioural, vvp, presets, stop, data), name, corner.folder)
+        times, dtc, divider, restart, ratio0, ratio1 = ngspice.table(data, 5)
+        dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, corner.vdd / 2)
         if len(dtc_edges) <= START_EDGE:
-            raise ngspice.BenchError("the short run ends before the filter starts")
-        error = detector_errors(dtc_edges[START_EDGE:START_EDGE + 1], divider_edges)[0]
-        runs.append((delay, shift, error))
-        return error
+            raise ngspice.BenchError(f"the {name} run ends before its start edge")
+        return dtc_edges, divider_edges, (times, ratio0, ratio1)
 
-    first = build(0.0)
-    unshifted = measure(first, 0.0, 0.0)
-    for target in sorted((START_ERROR, -START_ERROR), key=lambda value: abs(value - unshifted)):
-        vvp, delay, shift, error = first, 0.0, 0.0, unshifted
-        if target - unshifted > period / 2:
-            delay = target - unshifted
-            vvp = build(delay)
-            error = measure(vvp, delay, shift)
-        for _ in range(START_ATTEMPTS):
-            if abs(error - target) <= START_TOLERANCE:
-                return vvp, delay, shift, error
-            shift += error - target
-            error = measure(vvp, delay, shift)
-            if abs(error - target) > period / 2:
-                break
-    raise ngspice.BenchError("no restart delay and reference shift gave a start error of either sign: "
-                             + ", ".join(f"{error * 1e12:.1f} ps at {delay * 1e12:.0f} and {shift * 1e12:.1f} ps"
-                                         for delay, shift, error in runs))
+    # the model's phase is linear in its first count, so one short run places the start error exactly
+    dtc_edges, divider_edges, _ = simulate("settling_start", start)
+    error = detector_errors(dtc_edges[START_EDGE:START_EDGE + 1], divider_edges)[0]
+    oscillator["first_cycles"] += (SETTLING_START - error) * presets["dco_hz"]
+
+    stop = dtc_edges[START_EDGE] + (RUN_CYCLES - 0.5) * REFERENCE_PERIOD
+    dtc_edges, divider_edges, ratios = simulate("settling", stop)
+    errors = detector_errors(dtc_edges[START_EDGE:], divider_edges)
+    if len(errors) < RUN_CYCLES:
+        raise ngspice.BenchError(f"the settling run holds {len(errors)} compared cycles, fewer than {RUN_CYCLES}")
+    return {"errors": errors[:RUN_CYCLES], "dtc_edges": dtc_edges, "ratios": ratios,
+            "first_cycles": oscillator["first_cycles"]}
+
+
+def predict_start(corner, oscillator, settling, scale, horizon, start_error):
+    """Divider release and reference shift that put the transistor run's start error at start_error.
+
+    The dco edges of the oscillator run, stretched by scale for the corrected fine code, give the divider's
+    edges for a release moved by whole dco periods; the settling run gives the ckdtc edges and the ratios."""
+    edges = [edge * scale for edge in oscillator["dco_edges"]]
+    period = (edges[-1] - edges[-21]) / 20
+    target = settling["dtc_edges"][START_EDGE]
+    times, ratio0, ratio1 = settling["ratios"]
+    level = corner.vdd / 2
+
+    def edge(index):
+        if index < len(edges):
+            return edges[index]
+        return edges[-1] + (index - len(edges) + 1) * period
+
+    # the divider's ratio register follows its inputs while held, so its first cycle is the oscillator
+    # run's only if the logic drives 31 at the release
+    best = None
+    lowest = -int((oscillator["release"] - 15e-9) / period)
+    for move in range(lowest, int(horizon / period)):
+        release = oscillator["release"] + move * period
+        index = oscillator["first"] + move
+        when = edge(index) + oscillator["delay"]
+        while when < target - REFERENCE_PERIOD / 2:
+            index += ratio_at(times, ratio0, ratio1, when, level)
+            when = edge(index) + oscillator["delay"]
+        shift = when - target - start_error
+        if ratio_at(times, ratio0, ratio1, release - shift, level) != 31:
+            continue
+        if best is None or abs(shift) < abs(best[1]):
+            best = (release, shift)
+    if best is None:
+        raise ngspice.BenchError("no divider release meets a ratio of 31")
+    return best
+
+
+def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="transistor"):
+    """Every block on transistors, started near lock; returns errors, counts and power by supply."""
+    text, _ = wrapper(presets)
+    vvp = compile_logic(corner.folder, text, rtl, name)
+    stop = start + shift + (cycles + 0.5) * REFERENCE_PERIOD
+    data = corner.folder / f"{name}.dat"
+    log = ngspice.run(transistor_deck(corner, vvp, presets, shift, release, stop, data,
+                                      stop - POWER_CYCLES * REFERENCE_PERIOD), name, corner.folder)
+    columns = ngspice.table(data, 17)
+    times, dtc, divider, restart, ratio0, ratio1, lp, ln = columns[:8]
+    fine = columns[8:]
+    level = corner.vdd / 2
+    dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, level)
+    dtc_edges = dtc_edges[START_EDGE:]
+    errors = detector_errors(dtc_edges, divider_edges)
+
+    # the last compared edge needs the fine code half a cycle after the next one
+    errors, dtc_edges = errors[:-1], dtc_edges[:-1]
+    samples = [edge + 4e-9 for edge in dtc_edges] + [dtc_edges[-1] + REFERENCE_PERIOD + 4e-9]
+    fine_codes = [code_at(times, fine, when, level) for when in samples]
+    dco_edges = rising_edges(times, [p - n for p, n in zip(lp, ln)], 0.0)
+    counted = [edge for edge in divider_edges if dtc_edges[0] - REFERENCE_PERIOD / 2 < edge < dtc_edges[-1]]
+    ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
+    return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
+            "wrong_corrections": wrong_corrections(errors, fine_codes),
+            "power": supply_power(log, corner.vdd), "cycles": len(errors)}
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(description="velspur closed loop")
     parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks to replace by stand-ins (debugging only): "
-                             + ", ".join(BLOCKS) + ", or all")
+                        help="comma-separated blocks to replace by stand-ins in the settling run (debugging only): "
+                             + ", ".join(name for name in BLOCKS if name != "oscillator"))
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic sources")
-    parser.add_argument("--lms", action="store_true", help="train the table during the run")
+    parser.add_argument("--settling-only", action="store_true", help="skip the oscillator and transistor runs")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole transistor loop from the settling run's start error for its 100 cycles")
     options = parser.parse_args(argv)
-    names = [name.strip() for name in options.behavioural.split(",") if name.strip()]
-    if names == ["all"]:
-        names = list(BLOCKS)
-    unknown = [name for name in names if name not in BLOCKS]
+    names = {name.strip() for name in options.behavioural.split(",") if name.strip()}
+    unknown = sorted(name for name in names if name not in BLOCKS or name == "oscillator")
     if unknown:
         parser.error(f"unknown block {', '.join(unknown)}")
     options.blocks = frozenset(names)
@@ -471,41 +726,56 @@ def parse(argv):
 def figures(argv=None):
     options = parse(sys.argv[1:] if argv is None else argv)
     corner = ngspice.Corner()
-    behavioural = options.blocks
-    presets = measured_presets(corner, behavioural)
-    hold_lms = 0 if options.lms else 1
-    steps = gears(presets["fine_gain_hz"], presets["frequency"])
-    max_step = ngspice.MAX_STEP
+    presets = measured_presets(corner, options.blocks)
+    cpu = {"presets": cpu_seconds()}
+    target = presets["frequency"]
+    result = {}
 
-    def build(delay):
-        text, _ = wrapper(presets, hold_lms, delay)
-        return compile_logic(corner.folder, text, options.rtl, f"logic_{round(delay * 1e12)}")
+    # the dco of the transistor run, measured with its own devices and step, moves the fine preset
+    if not options.settling_only:
+        oscillator = oscillator_run(corner, presets)
+        correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
+        presets["fine"] += correction
+        presets["dco_hz"] = oscillator["frequency"] + correction * presets["fine_gain_hz"]
+        result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
+        cpu["oscillator"] = cpu_seconds() - sum(cpu.values())
 
-    vvp, delay, shift, initial = start_phase(corner, behavioural, max_step, presets, build)
-    stop = RELEASE + REFERENCE_DELAY + (RUN_CYCLES + 3) * REFERENCE_PERIOD
-    data = corner.folder / "loop.dat"
-    log = ngspice.run(deck(corner, behavioural, vvp, shift, stop, data, max_step, presets),
-                      "loop", corner.folder)
-    dtc_edges, divider_edges, _ = loop_edges(data, corner.vdd / 2)
-    if len(dtc_edges) < RUN_CYCLES:
-        raise ngspice.BenchError(f"the run holds {len(dtc_edges)} compared cycles, fewer than {RUN_CYCLES}")
-    errors = detector_errors(dtc_edges, divider_edges)
-    powers = supply_power(log, corner.vdd)
+    settling = settling_run(corner, options.blocks | {"oscillator"}, presets, options.rtl)
+    result["lock_error_ps"] = lock_error(settling["errors"]) * 1e12
+    cpu["settling"] = cpu_seconds() - sum(cpu.values())
+    record = {"settling_errors_ps": " ".join(f"{error * 1e12:.2f}" for error in settling["errors"]),
+              "settling_first_cycles": f"{settling['first_cycles']:.6f}"}
+
+    if not options.settling_only:
+        scale = oscillator["frequency"] / presets["dco_hz"]
+        horizon = settling["dtc_edges"][START_EDGE] - oscillator["release"]
+        start_error, cycles = (SETTLING_START, RUN_CYCLES) if options.full else (TRANSISTOR_START, TRANSISTOR_CYCLES)
+        release, shift = predict_start(corner, oscillator, settling, scale, horizon, start_error)
+        transistor = transistor_run(corner, presets, options.rtl, release, shift, settling["dtc_edges"][START_EDGE],
+                                    cycles)
+        cpu["transistor"] = cpu_seconds() - sum(cpu.values())
+        errors = transistor["errors"]
+        settled = after_first_crossing(errors)
+        if settled is None:
+            raise ngspice.BenchError("the transistor run's error never crossed zero: "
+                                     + " ".join(f"{error * 1e12:.1f}" for error in errors))
+        result.update({"miscounts": transistor["miscounts"], "wrong_corrections": transistor["wrong_corrections"],
+                       "transistor_start_ps": errors[0] * 1e12, "transistor_error_ps": settled * 1e12,
+                       "transistor_cycles": transistor["cycles"],
+                       "power_mw": sum(transistor["power"].values())})
+        result.update({f"power_{name}_mw": value for name, value in transistor["power"].items()})
+        if options.full:
+            result["full_lock_error_ps"] = lock_error(errors) * 1e12
+        record.update({"transistor_errors_ps": " ".join(f"{error * 1e12:.2f}" for error in errors),
+                       "divider_release_s": f"{release:.6e}", "reference_shift_s": f"{shift:.4e}"})
 
     # run record beside the waveforms, not a figure
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    record = {"cpu_s": f"{used.ru_utime + used.ru_stime:.1f}", "restart_delay_s": f"{delay:.4e}",
-              "reference_shift_s": f"{shift:.4e}",
-              "stand_ins": ",".join(sorted(behavioural)) or "none",
-              **{key: presets[key] for key in ("coarse", "medium", "fine", "fine_gain_hz")}, **steps,
-              "table": " ".join(str(entry) for entry in presets["table"]),
-              "errors_ps": " ".join(f"{error * 1e12:.2f}" for error in errors)}
+    record.update({f"cpu_{name}_s": f"{value:.1f}" for name, value in cpu.items()})
+    record.update({key: presets[key] for key in ("coarse", "medium", "fine", "fine_gain_hz", "dco_hz")})
+    record["table"] = " ".join(str(entry) for entry in presets["table"])
+    record["stand_ins"] = ",".join(sorted(options.blocks | {"oscillator"}))
     (corner.folder / "loop_record.txt").write_text("".join(f"{key} {value}\n" for key, value in record.items()))
-
-    result = {"lock_error_ps": lock_error(errors) * 1e12, "start_error_ps": initial * 1e12}
-    if not behavioural:
-        result["power_mw"] = sum(powers.values())
-        result.update({f"power_{name}_mw": value for name, value in powers.items()})
+    result["cpu_s"] = cpu_seconds()
     return result
 
 

@@ -50,41 +50,97 @@ def test_lock_error_needs_enough_cycles():
 
 # waveform files
 
-def test_loop_edges_start_after_restart(tmp_path):
+def test_compared_edges_start_after_restart():
     step = 5e-12
     times = [index * step for index in range(int(80e-9 / step))]
     dtc = square(times, [10e-9 + k * 10e-9 for k in range(7)], 2e-9)
     divider = square(times, [5e-9, 30.05e-9, 40.05e-9, 50.05e-9, 60.05e-9, 70.05e-9], 3e-9)
     restart = [1.8 if time < 22e-9 else 0.0 for time in times]
-    path = tmp_path / "loop.dat"
-    write_table(path, times, dtc, divider, restart)
-    dtc_edges, divider_edges, end = loop.loop_edges(path, 0.9)
+    dtc_edges, divider_edges = loop.compared_edges(times, dtc, divider, restart, 0.9)
     assert dtc_edges[0] == pytest.approx(30e-9, abs=step)
     assert divider_edges[0] == pytest.approx(30.05e-9, abs=step)
     errors = loop.detector_errors(dtc_edges, divider_edges)
     assert errors == pytest.approx([50e-12] * len(errors), abs=6e-12)
-    assert end == pytest.approx(times[-1])
 
 
-def test_loop_edges_fail_without_restart(tmp_path):
+def test_compared_edges_fail_without_restart_or_edges():
     times = [index * 1e-11 for index in range(1000)]
-    path = tmp_path / "loop.dat"
-    write_table(path, times, [0.0] * 1000, [0.0] * 1000, [1.8] * 1000)
     with pytest.raises(ngspice.BenchError):
-        loop.loop_edges(path, 0.9)
+        loop.compared_edges(times, [0.0] * 1000, [0.0] * 1000, [1.8] * 1000, 0.9)
+    restart = [1.8] * 10 + [0.0] * 990
+    with pytest.raises(ngspice.BenchError):
+        loop.compared_edges(times, [0.0] * 1000, [0.0] * 1000, restart, 0.9)
 
 
-def test_loop_edges_fail_on_a_missing_or_garbled_file(tmp_path):
+def test_tables_fail_on_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ngspice.BenchError):
-        loop.loop_edges(tmp_path / "absent.dat", 0.9)
+        ngspice.table(tmp_path / "absent.dat", 3)
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("0 0 0 0 0 0\n1e-9 nonsense 1e-9 0 1e-9 0\n")
     with pytest.raises(ngspice.BenchError):
-        loop.loop_edges(garbled, 0.9)
+        ngspice.table(garbled, 3)
     short = tmp_path / "short.dat"
     short.write_text("0 0 0 0\n")
     with pytest.raises(ngspice.BenchError):
-        loop.loop_edges(short, 0.9)
+        ngspice.table(short, 3)
+
+
+# transistor run counts
+
+def test_sample_interpolates_and_refuses_times_outside_the_run():
+    times = [0.0, 1.0, 2.0]
+    assert loop.sample(times, [0.0, 1.0, 3.0], 1.5) == pytest.approx(2.0)
+    with pytest.raises(ngspice.BenchError):
+        loop.sample(times, [0.0, 1.0, 3.0], 2.5)
+
+
+def test_ratio_and_code_from_their_lines():
+    times = [0.0, 1.0]
+    high, low = [1.8, 1.8], [0.0, 0.0]
+    assert loop.ratio_at(times, low, low, 0.5, 0.9) == 30
+    assert loop.ratio_at(times, high, low, 0.5, 0.9) == 31
+    assert loop.ratio_at(times, high, high, 0.5, 0.9) == 32
+    assert loop.code_at(times, [high, low, high, high], 0.5, 0.9) == 13
+    assert loop.code_at(times, [low, high], 0.5, 0.9) == 2
+
+
+def test_dco_phase_counts_periods_between_edges():
+    edges = [index * 320e-12 for index in range(100)]
+    assert loop.dco_phase(edges, 3.2e-9 + 80e-12) == pytest.approx(10.25)
+    with pytest.raises(ngspice.BenchError):
+        loop.dco_phase(edges, 40e-9)
+
+
+def test_miscounts_find_a_cycle_one_period_long_or_short():
+    period = 320e-12
+    edges = [index * period for index in range(400)]
+    ratios = [31, 32, 30, 31]
+    divider = [5 * period + 100e-12]
+    for ratio in ratios:
+        divider.append(divider[-1] + ratio * period)
+    assert loop.miscounts(edges, divider, ratios) == 0
+    assert loop.miscounts(edges, divider, [31, 31, 30, 31]) == 1
+    late = divider[:2] + [edge + period for edge in divider[2:]]
+    assert loop.miscounts(edges, late, ratios) == 1
+    with pytest.raises(ngspice.BenchError):
+        loop.miscounts(edges, divider, ratios[:-1])
+
+
+def test_wrong_corrections_judge_the_next_step_outside_the_band():
+    errors = [10e-12, 6e-12, -5e-12, 1e-12]
+    assert loop.wrong_corrections(errors, [500, 513, 526, 513, 500]) == 0
+    assert loop.wrong_corrections(errors, [500, 487, 526, 513, 500]) == 1
+    assert loop.wrong_corrections(errors, [500, 513, 526, 539, 500]) == 1
+    assert loop.wrong_corrections(errors, [500, 513, 526, 513, 526]) == 0
+    assert loop.wrong_corrections(errors, [500, 500, 526, 513, 500]) == 1
+    with pytest.raises(ngspice.BenchError):
+        loop.wrong_corrections(errors, [500, 513])
+
+
+def test_error_after_the_first_zero_crossing_in_either_order():
+    assert loop.after_first_crossing([5e-12, 3e-12, -1e-12, 2e-12, -4e-12]) == pytest.approx(4e-12)
+    assert loop.after_first_crossing([-5e-12, -3e-12, 1e-12, -2e-12, 0.5e-12]) == pytest.approx(2e-12)
+    assert loop.after_first_crossing([5e-12, 4e-12, 3e-12]) is None
 
 
 def test_power_comes_from_every_supply_and_fails_on_a_failed_measure():
@@ -124,14 +180,6 @@ def test_table_spans_one_dco_period():
         loop.table_entries(320e-12, 0.1e-12)
 
 
-def test_bank_codes_of_a_linear_bank():
-    coarse, medium, fine = loop.bank_codes(3.125e9, 2.85e9, 40e6, 2.5e6, 30e3)
-    assert 2.85e9 + coarse * 40e6 + medium * 2.5e6 + fine * 30e3 == pytest.approx(3.125e9, abs=15e3)
-    assert abs(fine - 512) < 2.5e6 / 30e3
-    with pytest.raises(ngspice.BenchError):
-        loop.bank_codes(5e9, 2.85e9, 40e6, 2.5e6, 30e3)
-
-
 def test_spice_numbers():
     assert loop.spice_number("0.3p") == pytest.approx(0.3e-12)
     assert loop.spice_number("2.5meg") == pytest.approx(2.5e6)
@@ -141,16 +189,28 @@ def test_spice_numbers():
         loop.spice_number("fast")
 
 
+PRESETS = {"coarse": 5, "medium": 24, "fine": 500, "fine_gain_hz": 30e3, "frequency": 3.125e9,
+           "table": loop.table_entries(320e-12, 0.3e-12)}
+
+
 def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
-    presets = {"coarse": 5, "medium": 24, "fine": 500, "fine_gain_hz": 30e3, "frequency": 3.125e9,
-               "table": loop.table_entries(320e-12, 0.3e-12)}
-    text, _ = loop.wrapper(presets)
+    text, _ = loop.wrapper(PRESETS)
     outputs = loop.logic_outputs()
-    assert "assign out_high[16] = coarse_bits[0];" in text
-    assert "assign out_low[0] = gain_limit;" in text
     assert len(outputs) == 34
+    assert "output [17:0] out0, output [15:0] out1" in text
+    assert "assign out0[17] = coarse_bits[0];" in text
+    assert "assign out1[0] = gain_limit;" in text
     assert "204'h42b" in text
-    assert "in_bits[2]" in text and "wire ckref = in_bits[2];" in text
+    assert "wire ckref = in_bits[2];" in text
+    assert "velspur_phase" not in text
+
+
+def test_wrapper_adds_the_phase_model_for_the_settling_run():
+    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5})
+    assert "output [17:0] out0, output [17:0] out1" in text
+    assert ".PRESET_HZ(3125100000.000000), .PRESET_FINE(500)" in text
+    assert ".FIRST_CYCLES(32.500000000)" in text
+    assert "assign out1[1] = phase;" in text and "assign out1[0] = ~phase;" in text
 
 
 # deck
@@ -170,28 +230,70 @@ class FakeCorner:
         self.folder = folder
         self.header = folder / "header.spice"
         self.netlist = folder / "cells.spice"
+        self.vdd = 1.8
         self.header.write_text(".param vdd=1.8\n")
-        self.netlist.write_text("* no cells\n")
+        self.netlist.write_text("* no cells\n.subckt velspur_dco a b\n.ends\n.subckt velspur_bias a\n.ends\n")
+
+    def includes(self, *circuits):
+        return "\n".join([f'.include "{self.header}"', f'.include "{self.netlist}"'] + list(circuits))
 
 
-def test_deck_runs_one_analysis_and_shifts_by_delay(tmp_path):
-    presets = loop.behavioural_presets()
-    text = loop.deck(FakeCorner(tmp_path), frozenset(loop.BLOCKS), "logic.vvp", 20e-12, 100e-9,
-                     tmp_path / "loop.dat", 5e-12, presets)
+def test_settling_deck_runs_one_analysis_without_the_dco(tmp_path):
+    text = loop.settling_deck(FakeCorner(tmp_path), frozenset({"oscillator"}), "logic.vvp", PRESETS, 100e-9,
+                              tmp_path / "loop.dat")
     cards = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
-    assert ".tran" not in cards and ".meas" not in cards
-    assert cards.count("tran") == 1 and cards.count("meas") == len(loop.SUPPLIES)
+    assert ".tran" not in cards and ".meas" not in cards and cards.count("tran") == 1
+    assert "tran 2e-10 1e-07 0 2e-10" in text
+    assert "velspur_oscillator.sp" in text
+    cells = (tmp_path / "loop_cells.sp").read_text()
+    assert "velspur_dco" not in cells and "velspur_bias" in cells
+    assert "sin(0 0.4 1e+08 1.000000e-09 0 0)" in text
+    assert "delay=3.925e-10" in text and "rise_delay=1e-11" in text
+
+
+def test_transistor_deck_releases_the_divider_from_the_bench(tmp_path):
+    text = loop.transistor_deck(FakeCorner(tmp_path), "logic.vvp", PRESETS, 20e-12, 40e-9, 100e-9,
+                                tmp_path / "loop.dat", 90e-9)
+    assert "vrestart_bench restart 0 pwl(0 {vdd} 4.000000e-08 {vdd}" in text
+    assert "d_restart_logic" in text and " d_restart " not in text
     assert "sin(0 0.4 1e+08 1.020000e-09 0 0)" in text
-    assert ".save v(xtop.ckdtc) v(xtop.ckdiv) v(restart) i(vref)" in text
+    assert text.count("meas tran supply_") == len(loop.SUPPLIES)
+    assert "from=9e-08 to=1e-07" in text
     with pytest.raises(ngspice.BenchError):
-        loop.deck(FakeCorner(tmp_path), frozenset(loop.BLOCKS), "logic.vvp", -2e-9, 100e-9,
-                  tmp_path / "loop.dat", 5e-12, presets)
+        loop.transistor_deck(FakeCorner(tmp_path), "logic.vvp", PRESETS, -2e-9, 40e-9, 100e-9,
+                             tmp_path / "loop.dat", 90e-9)
 
 
-def test_wrapper_holds_back_only_restart():
-    presets = {"coarse": 5, "medium": 24, "fine": 500, "fine_gain_hz": 30e3, "frequency": 3.125e9,
-               "table": loop.table_entries(320e-12, 0.3e-12)}
-    text, _ = loop.wrapper(presets, restart_delay=631e-12)
-    assert "wire #631 restart_late = restart;" in text
-    assert "assign out_low[1] = restart_late;" in text
-    assert text.count("#") == 1
+# transistor run start
+
+class ReadCorner:
+    vdd = 1.8
+
+
+def test_start_prediction_moves_the_divider_by_whole_periods_and_the_reference_by_the_rest():
+    period = 320e-12
+    oscillator = {"dco_edges": [index * period for index in range(160)], "first": 111, "delay": 170e-12,
+                  "frequency": 1 / period, "release": 24e-9}
+    times = [0.0, 300e-9]
+    high, low = [1.8, 1.8], [0.0, 0.0]
+    target = 81.3e-9
+    settling = {"dtc_edges": [target - (loop.START_EDGE - index) * 10e-9 for index in range(8)],
+                "ratios": (times, high, low)}
+    release, shift = loop.predict_start(ReadCorner(), oscillator, settling, 1.0, 80e-9, 5e-12)
+    assert abs(shift) <= period / 2
+    moves = round((release - 24e-9) / period)
+    assert release == pytest.approx(24e-9 + moves * period, abs=1e-15)
+    edges = [(111 + moves + 31 * cycle) * period + 170e-12 for cycle in range(20)]
+    nearest = min(edges, key=lambda edge: abs(edge - target))
+    assert nearest - (target + shift) == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_start_prediction_releases_only_where_the_ratio_is_31():
+    period = 320e-12
+    oscillator = {"dco_edges": [index * period for index in range(160)], "first": 111, "delay": 170e-12,
+                  "frequency": 1 / period, "release": 24e-9}
+    times = [0.0, 300e-9]
+    settling = {"dtc_edges": [81.3e-9 + (index - loop.START_EDGE) * 10e-9 for index in range(8)],
+                "ratios": (times, [1.8, 1.8], [1.8, 1.8])}
+    with pytest.raises(ngspice.BenchError):
+        loop.predict_start(ReadCorner(), oscillator, settling, 1.0, 80e-9, 5e-12)
