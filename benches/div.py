@@ -176,10 +176,10 @@ def deck(corner, name, phase, ratios, changes, stop, step, level):
     line1 = pwl([CODES[ratio][1] for ratio in ratios], changes, vdd)
     modulation = phase.modulation()
     if modulation is None:
-        tank = f"vtank tank 0 sin({level.common:.4g} {level.amplitude:.4g} {phase.low:.6g})"
+        tank = f"vtank tank common sin(0 {level.amplitude:.4g} {phase.low:.6g})"
     else:
         carrier, index, rate = modulation
-        tank = f"vtank tank 0 sffm({level.common:.4g} {level.amplitude:.4g} {rate:.6g} {index:.6g} {carrier:.6g} 0 180)"
+        tank = f"vtank tank common sffm(0 {level.amplitude:.4g} {rate:.6g} {index:.6g} {carrier:.6g} 0 180)"
     return f"""* divider count, {name}
 {corner.includes("velspur_div")}
 .include "{ngspice.standard_cell_netlist()}"
@@ -188,6 +188,8 @@ vdiv vdd_div 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}
 
 * tank level through the feed
+* the common mode is a source of its own because ngspice starts an sffm source at 0 V whatever its offset
+vcommon common 0 {level.common:.4g}
 {tank}
 rfeed tank in {FEED}
 cw_feed in 0 {FEED_WIRE}
