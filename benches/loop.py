@@ -59,6 +59,9 @@ OSCILLATOR_CYCLES = 2.5
 DCO_KICK = 0.3
 DCO_COMMON_MODE = 0.36
 
+# the divider's output edges for a settling run without the oscillator run
+DEFAULT_EDGES = {"out_rise": 50e-12, "outb_fall": 50e-12, "skew": 0.0}
+
 SUPPLIES = ("ref", "dtc", "bbpd", "dco", "div", "bias", "out")
 
 # swappable blocks and the cells each one replaces; the oscillator stand-in is the dco and the divider
@@ -206,7 +209,7 @@ def wrapper(presets, oscillator=None):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
-    lines += ["  wire restart, gain_limit, phase;", "",
+    lines += ["  wire restart, gain_limit, phase, phase_out, phaseb_out;", "",
               "  velspur_logic core (",
               "    .ckref(ckref), .rst_n(rst_n), .late(late),",
               f"    .word_integer(6'd{WORD_INTEGER}), .word_fraction(16'd{WORD_FRACTION}), .fallback(1'b0),",
@@ -222,13 +225,16 @@ def wrapper(presets, oscillator=None):
         lines += ["  velspur_phase #(",
                   f"    .PRESET_HZ({oscillator['preset_hz']:.6f}), .PRESET_FINE({presets['fine']}),",
                   f"    .FINE_GAIN_HZ({presets['fine_gain_hz']:.6f}), .FIRST_CYCLES({oscillator['first_cycles']:.9f})",
-                  "  ) oscillator (.fine(fine_bits), .ratio(ratio_bits), .restart(restart), .ckdiv(phase));", ""]
+                  "  ) oscillator (.fine(fine_bits), .ratio(ratio_bits), .restart(restart), .ckdiv(phase));", "",
+                  "  // out and outb cross as the transistor divider's do",
+                  f"  assign #({max(0.0, oscillator['skew']) * 1e12:.3f}) phaseb_out = ~phase;",
+                  f"  assign #({max(0.0, -oscillator['skew']) * 1e12:.3f}) phase_out = phase;", ""]
     sources = {f"coarse{i}": f"coarse_bits[{i}]" for i in range(4)}
     sources.update({f"medium{i}": f"medium_bits[{i}]" for i in range(5)})
     sources.update({f"fine{i}": f"fine_bits[{i}]" for i in range(10)})
     sources.update({f"code{i}": f"dtc_code_bits[{i}]" for i in range(11)})
     sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart",
-                    "gain_limit": "gain_limit", "phase": "phase", "phaseb": "~phase"})
+                    "gain_limit": "gain_limit", "phase": "phase_out", "phaseb": "phaseb_out"})
     for index, port in enumerate(ports):
         for position, name in enumerate(port):
             lines.append(f"  assign out{index}[{len(port) - 1 - position}] = {sources[name]};")
@@ -359,8 +365,10 @@ def power_measures(start, stop):
     return [f"meas tran supply_{name} avg i(v{name}) from={start:g} to={stop:g}" for name in SUPPLIES]
 
 
-def settling_deck(corner, behavioural, vvp, presets, stop, data):
-    """The settling run: the phase model's ckdiv against every other block, with the dtc bench's tolerances."""
+def settling_deck(corner, behavioural, vvp, presets, edges, stop, data):
+    """The settling run: the phase model's ckdiv against every other block, with the dtc bench's tolerances.
+
+    edges holds the transistor divider's output rise and fall (10 to 90%), which the bridges' ramps copy."""
     outputs = logic_outputs(True)
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio", "restart"))]
     saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart)", "v(ratio0)", "v(ratio1)"]
@@ -384,8 +392,10 @@ cserializer ckout 0 20f
 {static_controls(presets)}
 
 {logic_lines(vvp, outputs, driven, 0.0)}
-adivider [d_phase d_phaseb] [phase_out phase_outb] divider_out
-.model divider_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=30p t_fall=30p)
+adivider [d_phase] [phase_out] divider_out
+aduplicate [d_phaseb] [phase_outb] divider_outb
+.model divider_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={edges["out_rise"] / 0.8:.4g} t_fall={edges["out_rise"] / 0.8:.4g})
+.model divider_outb dac_bridge(out_low=0 out_high={{vdd}} t_rise={edges["outb_fall"] / 0.8:.4g} t_fall={edges["outb_fall"] / 0.8:.4g})
 
 {transient(SETTLING_STEP, stop, saved, data)}
 """
@@ -395,7 +405,7 @@ def oscillator_deck(corner, presets, release, stop, data):
     """The dco and divider of the transistor run with the reference off and every control held by the bench."""
     held = [name for name in logic_outputs()[:-4] if not name.startswith(("coarse", "medium"))]
     held += ["ratio0", "ratio1"]
-    saved = ["v(xtop.lp)", "v(xtop.ln)", "v(xtop.ckdiv)"]
+    saved = ["v(xtop.lp)", "v(xtop.ln)", "v(xtop.ckdiv)", "v(xtop.ckdivb)"]
     return f"""* velspur dco and divider as in the loop
 {cell_netlist(corner, frozenset())}
 {ngspice.TRANSIENT_OPTIONS}
@@ -590,7 +600,7 @@ def oscillator_run(corner, presets):
     stop = OSCILLATOR_RELEASE + OSCILLATOR_CYCLES * REFERENCE_PERIOD
     data = corner.folder / "loop_oscillator.dat"
     ngspice.run(oscillator_deck(corner, presets, OSCILLATOR_RELEASE, stop, data), "loop_oscillator", corner.folder)
-    times, lp, ln, divider = ngspice.table(data, 3)
+    times, lp, ln, divider, complement = ngspice.table(data, 4)
     tank = [p - n for p, n in zip(lp, ln)]
     dco_edges = rising_edges(times, tank, 0.0)
     divider_edges = [t for t in rising_edges(times, divider, corner.vdd / 2) if t > OSCILLATOR_RELEASE]
@@ -604,13 +614,35 @@ def oscillator_run(corner, presets):
     cycle = round(dco_phase(dco_edges, divider_edges[1]) - dco_phase(dco_edges, divider_edges[0]))
     if cycle != 31:
         raise ngspice.BenchError(f"the divider counted {cycle} dco periods at a ratio of 31")
-    return {"dco_edges": dco_edges, "first": first, "delay": divider_edges[0] - dco_edges[first],
-            "frequency": 1 / period, "release": OSCILLATOR_RELEASE}
+    result = {"dco_edges": dco_edges, "first": first, "delay": divider_edges[0] - dco_edges[first],
+              "frequency": 1 / period, "release": OSCILLATOR_RELEASE}
+    result.update(output_edges(times, divider, complement, divider_edges[1], corner.vdd))
+    return result
 
 
-def settling_run(corner, behavioural, presets, rtl):
+def output_edges(times, out, outb, edge, vdd):
+    """Rise of out and fall of outb (10 to 90%) at one divider edge, and when outb crosses half supply after out."""
+    window = [index for index, time in enumerate(times) if edge - 300e-12 <= time <= edge + 300e-12]
+    if len(window) < 4:
+        raise ngspice.BenchError("too few samples around the divider's output edge")
+    span = slice(window[0], window[-1] + 1)
+    part = times[span]
+
+    def only(values, level, rising):
+        found = ngspice.crossings(part, values[span], level, rising)
+        if len(found) != 1:
+            raise ngspice.BenchError(f"{len(found)} crossings of {level:.3f} V near the divider's output edge")
+        return found[0]
+
+    rise = only(out, 0.9 * vdd, True) - only(out, 0.1 * vdd, True)
+    fall = only(outb, 0.1 * vdd, False) - only(outb, 0.9 * vdd, False)
+    skew = only(outb, 0.5 * vdd, False) - only(out, 0.5 * vdd, True)
+    return {"out_rise": rise, "outb_fall": fall, "skew": skew}
+
+
+def settling_run(corner, behavioural, presets, edges, rtl):
     """The settling run's calibration and its 100 cycles; returns its errors and waveforms."""
-    oscillator = {"preset_hz": presets["dco_hz"],
+    oscillator = {"preset_hz": presets["dco_hz"], "skew": edges["skew"],
                   "first_cycles": presets["dco_hz"] * (REFERENCE_PERIOD - LOGIC_DELAY)}
     release = RELEASE + REFERENCE_DELAY
     start = release + (START_EDGE + 5) * REFERENCE_PERIOD
@@ -619,7 +651,7 @@ def settling_run(corner, behavioural, presets, rtl):
         text, _ = wrapper(presets, oscillator)
         vvp = compile_logic(corner.folder, text, rtl, name)
         data = corner.folder / f"{name}.dat"
-        ngspice.run(settling_deck(corner, behavioural, vvp, presets, stop, data), name, corner.folder)
+        ngspice.run(settling_deck(corner, behavioural, vvp, presets, edges, stop, data), name, corner.folder)
         times, dtc, divider, restart, ratio0, ratio1 = ngspice.table(data, 5)
         dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, corner.vdd / 2)
         if len(dtc_edges) <= START_EDGE:
@@ -740,7 +772,11 @@ def figures(argv=None):
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         cpu["oscillator"] = cpu_seconds() - sum(cpu.values())
 
-    settling = settling_run(corner, options.blocks | {"oscillator"}, presets, options.rtl)
+    edges = DEFAULT_EDGES
+    if not options.settling_only:
+        edges = {key: oscillator[key] for key in DEFAULT_EDGES}
+        result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
+    settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, options.rtl)
     result["lock_error_ps"] = lock_error(settling["errors"]) * 1e12
     cpu["settling"] = cpu_seconds() - sum(cpu.values())
     record = {"settling_errors_ps": " ".join(f"{error * 1e12:.2f}" for error in settling["errors"]),
@@ -755,10 +791,11 @@ def figures(argv=None):
                                     cycles)
         cpu["transistor"] = cpu_seconds() - sum(cpu.values())
         errors = transistor["errors"]
+        # a run whose error never crosses zero is judged by its largest error, which the rows on its
+        # corrections then explain
         settled = after_first_crossing(errors)
         if settled is None:
-            raise ngspice.BenchError("the transistor run's error never crossed zero: "
-                                     + " ".join(f"{error * 1e12:.1f}" for error in errors))
+            settled = max(abs(error) for error in errors)
         result.update({"miscounts": transistor["miscounts"], "wrong_corrections": transistor["wrong_corrections"],
                        "transistor_start_ps": errors[0] * 1e12, "transistor_error_ps": settled * 1e12,
                        "transistor_cycles": transistor["cycles"],

@@ -32,11 +32,12 @@ DCO
 * The tail PMOS sat in triode at ss, because the pair's gate-source drops took 1.52 to 1.56 V of the 1.71 V supply, and the amplitude was 0.4 to 0.5 V. The pairs were doubled in width and the fixed MIM reduced to re-centre the band.
 * Every bank bit's bias resistor adds about 1 fF, so fine bit 9 came out at 19.6 times bit 5, a jump of 16 LSB at code 511 to 512, where the loop sits. The small units were widened.
 * The lower fine segment spanned 1.1 MHz against 0.8 MHz for bit 5, so the bank was not monotonic at code 31 to 32. The divider's shunt MIM was changed.
-* The binary fine bank with widened small units still went backwards at its carries, by 187 kHz at 511 to 512 at tt and 216 kHz at ss, and each toggle there advanced the phase by 2.2 to 12.4 ps. A bit switched in waited for its plates to discharge through 45.7 kOhm before its switch conducted. Every fine bit is now one instance of a unit cell with m set to its weight, so each parasitic scales with the bit. Each unit grounds its own plates through an NMOS when switched in and lifts them through an NMOS follower when switched out, both within about 100 ps.
+* The binary fine bank with widened small units still went backwards at its carries, by 187 kHz at 511 to 512 at tt and 216 kHz at ss, and each toggle there advanced the phase by 2.2 to 12.4 ps. A bit switched in waited for its plates to discharge through 45.7 kOhm before its switch conducted. Every fine bit is now one instance of a unit cell with m set to its weight, so each parasitic scales with the bit. Each unit grounds its own plates through an NMOS when switched in and lifts them to vdd - Vt through an NMOS follower when switched out, both within about 200 ps.
 * ngspice ignores m on an instance of a project subcircuit for the kit devices inside it, because those are subcircuits too. The unit takes a parameter units, and each device passes it on as m.
 * With identical units the lower segment spanned 2.2 kHz more than one upper unit, so 511 to 512 still went backwards. The divider's shunt MIM was widened from 14 to 14.35 um, which leaves about two LSB at every carry between the segments.
 * A toggle deck that drove all ten moving bits from one 700 ohm source skewed bit 9 against bits 0 to 8 and read 1.06 ps. Each moving bit has its own driver, as it has its own flop in the logic, and the same toggle reads 0.19 ps. The fine pins must reach the DCO with matched edges.
 * Every transition that takes units out dips the amplitude by about 1.3% for 1 ns, while the swing pumps the plates from vdd - Vt to their final level. The core converts the dip into a phase lead, which sets toggle_phase_ps.
+* A PMOS that took the plates to vdd during a 60 ps pulse after each switch opened, tried against that dip, cut the toggle at ss and -40 C from 0.53 to 0.23 ps but turned it to -0.60 ps at tt and added ten devices to the unit, so it was not kept. Thermometer-coded upper bits would switch one unit at 511 to 512 instead of 31.
 * Open: 9.7 mW at tt against the 8 mW budget, and 0.93 to 0.98 V amplitude at ss at the lowest codes against 1.0 V.
 
 DTC
@@ -67,6 +68,14 @@ Divider
 * A hold of out by fo1 and fo2 latched or glitched at 3.6 GHz, because those arrive about a period late. A stretcher replaced it, and its dynamic flops, which floated to 0.9 V while the clock was low, were replaced by static ones.
 * After the stretcher was added the divider miscounted on ratio changes.
 * ngspice's SFFM source takes (VO VA FM MDI FC TD PHASEM PHASEC) and sets a negative MDI to zero, so an upward sweep needs PHASEM = 180.
+* The input took the tank node directly. The tank sits near 0.65 V rather than vdd/2, so ck0 was high 61% of the period and the stretcher's master latch never wrote in the loop, while the bench drove a sine about vdd/2 and missed it. The input is coupled through a 200 fF MIM and biased at its own threshold from a replica through res_high_po, and the bench drives it at the common mode and swing that it first measures on the loaded DCO at the same corner.
+* With the coupled input the frequency sweep gave one edge and stopped at 3.2 GHz at tt. Each latch of the stretcher and output flop was held by a 0.42/1 keeper about as strong as its writer (three series PMOS and a transmission gate), so the master nodes hung between 0.3 and 1.0 V. The latches now hold with clocked feedback, which is off while the latch is open.
+* ngspice takes an SFFM source at 0 V in the operating point whatever its offset, so the sweep started with 0.65 V on the coupling capacitor and the first stages did not switch for 5 ns at ss. The bench gives the common mode a DC source of its own.
+* At ss the output edge came 1.6 ps later after a 30 or 32 than after a 31. The output flop shared ck0 with the first cell, whose clock load follows its state, and its data (modout0 through dn, the master and two inverters) settled only at the capture edge. The output flop now has its own clock two inverters after ck0, which brought the movement to 0.05 ps.
+* Between modout0 falling and the first hold flop's output rising, dn went high for about 150 ps at ss while the output master was open, and the master was partly written. The hold flop's master output, which overlaps modout0, now holds dn as well, and the second hold flop was removed. out stays high for two or three periods.
+* The ck0b inverter (2/1) drove every latch clock of the stretcher and output flop and swung only from 0.3 to 1.7 V at ss above 3.3 GHz. It is 5/2.5, and the output flop has its own clock.
+* Above 3.3 GHz at ss the first cell did not swallow, because fon fell late in the low phase and sat at the top of the swallow stage's PMOS stack. It now sits nearest the output, the stack is 2.5 um wide, and the fon inverter is 3/1.5.
+* outb fell 35 ps before out rose at ss, because the slave passes a falling edge through its NMOS at once and a rising one only when the complement clock has fallen, which also gives os a slower slope. The predrivers of out and outb are cross-coupled at half strength, which leaves 12 to 14 ps.
 
 Logic
 -----
@@ -88,6 +97,9 @@ Closed loop
 * Every loop deck ran its transient twice, because a .tran card with .meas cards in batch mode runs again after the control block, with the co-simulated logic already ended. The transient and its measures run inside the control block.
 * A reference shift given as a sine phase left a step on the reference buffer's coupling capacitor, and the first ckref periods came 19 ps short. The shift is the sine's start delay.
 * No reference shift could place the start error with the transistor DTC, whose delay is about 670 ps longer than the stand-in's, because the divider follows restart. A restart delay in the bench's logic wrapper moves the divider by whole DCO periods first.
-* Open: with every block but the divider on transistors, ngspice stopped near 250 ns with a time step too small on the digital supply branch. It happens only with the transistor DTC.
-* Open: in the sign-off run the divider gave one edge after restart and then none for 34 ns in the loop's start run, while it counts right on its own bench. That bench drives it with a sine about vdd/2, but the DCO's tank node swings from 0.02 to 1.32 V about 0.64 V at tt, so the divider's input inverter sees a skewed duty. The divider bench must take the tank's real level, and the divider's input must be coupled and biased like the output buffer's. A first try (a 200 fF MIM into the input stage, biased through res_high_po from a replica inverter) counted every cycle right at tt, ss and ff with a sine at 0.36 vdd and 0.65 V amplitude, but the bench's frequency sweep then found no right count at any corner, so it was not kept.
-
+* With every block but the divider on transistors, ngspice stopped near 250 ns with a time step too small on the digital supply branch. The bridge and co-simulation delays (10 and 400 ps) added to 82 maximum steps of 5 ps, so once the time value passed 238 ns, where 5 ps is no longer a whole number of units in its last place, a logic edge fell about 1.7e-21 s after a grid point and that step could not converge. The co-simulation delay is 392.5 ps, so the sum is off every multiple of both runs' maximum steps.
+* In the sign-off run the divider gave one edge after restart and then none for 34 ns in the loop's start run, while it counted right on its own bench. That bench drove it with a sine about vdd/2, but the DCO's tank node swings from 0.02 to 1.32 V about 0.64 V at tt, so the divider's first stage saw a skewed duty. The divider's input is now coupled and biased at its own threshold, and its bench drives it at the tank's measured level (see Divider).
+* The whole transistor loop costs 5.1 CPU-s a simulated ns, so 100 reference cycles and the start-phase search of several 100 ns runs needed about 2 CPU hours a corner. The loop bench now makes the specification's two runs: a settling run whose DCO and divider are a phase model in the co-simulated logic, and a short transistor run started near lock.
+* The settling run's first stand-ins made a 3 GHz sine and divided it with XSPICE flip-flops, at 1.1 CPU-s a simulated ns. The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the run takes the DTC bench's tolerances and a 200 ps maximum step. It lives in the logic's own co-simulated module, because a second d_cosim instance is refused.
+* A loop deck that starts from a DCO measured on its own at a 5 ps step runs about 2 MHz fast, because trap lowers an LC's frequency by (w h)^2/12 and the divider's edges shorten the loop's steps. The bench first runs the transistor run's own DCO and divider, with the same devices and step, and moves the fine preset by what it measures.
+* A restart delay searched by several short transistor runs placed the start error but cost more than the whole run. The transistor run's start is now predicted: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.

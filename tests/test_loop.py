@@ -206,11 +206,14 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
 
 
 def test_wrapper_adds_the_phase_model_for_the_settling_run():
-    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5})
+    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5, "skew": -12e-12})
     assert "output [17:0] out0, output [17:0] out1" in text
     assert ".PRESET_HZ(3125100000.000000), .PRESET_FINE(500)" in text
     assert ".FIRST_CYCLES(32.500000000)" in text
-    assert "assign out1[1] = phase;" in text and "assign out1[0] = ~phase;" in text
+    assert "assign out1[1] = phase_out;" in text and "assign out1[0] = phaseb_out;" in text
+    assert "assign #(0.000) phaseb_out = ~phase;" in text and "assign #(12.000) phase_out = phase;" in text
+    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5, "skew": 7e-12})
+    assert "assign #(7.000) phaseb_out = ~phase;" in text and "assign #(0.000) phase_out = phase;" in text
 
 
 # deck
@@ -239,7 +242,8 @@ class FakeCorner:
 
 
 def test_settling_deck_runs_one_analysis_without_the_dco(tmp_path):
-    text = loop.settling_deck(FakeCorner(tmp_path), frozenset({"oscillator"}), "logic.vvp", PRESETS, 100e-9,
+    edges = {"out_rise": 40e-12, "outb_fall": 48e-12, "skew": 0.0}
+    text = loop.settling_deck(FakeCorner(tmp_path), frozenset({"oscillator"}), "logic.vvp", PRESETS, edges, 100e-9,
                               tmp_path / "loop.dat")
     cards = [line.split()[0].lower() for line in text.splitlines() if line.strip()]
     assert ".tran" not in cards and ".meas" not in cards and cards.count("tran") == 1
@@ -249,6 +253,30 @@ def test_settling_deck_runs_one_analysis_without_the_dco(tmp_path):
     assert "velspur_dco" not in cells and "velspur_bias" in cells
     assert "sin(0 0.4 1e+08 1.000000e-09 0 0)" in text
     assert "delay=3.925e-10" in text and "rise_delay=1e-11" in text
+    assert "divider_out dac_bridge(out_low=0 out_high={vdd} t_rise=5e-11 t_fall=5e-11)" in text
+    assert "divider_outb dac_bridge(out_low=0 out_high={vdd} t_rise=6e-11 t_fall=6e-11)" in text
+
+
+def ramp(times, start, width, rising, vdd=1.8):
+    values = []
+    for time in times:
+        share = min(1.0, max(0.0, (time - start) / width))
+        values.append(vdd * (share if rising else 1 - share))
+    return values
+
+
+def test_output_edges_give_rise_fall_and_skew_of_either_sign():
+    times = [index * 1e-12 for index in range(2000)]
+    out = ramp(times, 1000e-12, 50e-12, True)
+    early = ramp(times, 980e-12, 40e-12, False)
+    edges = loop.output_edges(times, out, early, 1025e-12, 1.8)
+    assert edges["out_rise"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert edges["outb_fall"] == pytest.approx(32e-12, abs=0.5e-12)
+    assert edges["skew"] == pytest.approx(-25e-12, abs=0.5e-12)
+    late = ramp(times, 1030e-12, 40e-12, False)
+    assert loop.output_edges(times, out, late, 1025e-12, 1.8)["skew"] == pytest.approx(25e-12, abs=0.5e-12)
+    with pytest.raises(ngspice.BenchError):
+        loop.output_edges(times, out, [1.8] * len(times), 1025e-12, 1.8)
 
 
 def test_transistor_deck_releases_the_divider_from_the_bench(tmp_path):

@@ -28,7 +28,7 @@ cin in vss 5f
 cratio0 ratio0 vss 2f
 cratio1 ratio1 vss 2f
 crestart restart vss 2f
-* output stage of about 300 ohm
-rout phase_out out 300
-routb phase_outb outb 300
+* output stage of about 100 ohm
+rout phase_out out 100
+routb phase_outb outb 100
 .ends
