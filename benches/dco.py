@@ -35,6 +35,9 @@ SWEEP_STEP = 2.5e-12
 EDGE_S = 30e-12
 COMPARE_RUN_S = 7.5e-9
 COMPARE_START_S = 3e-9
+# a carry read over 2 to 5.5 ns agrees with 3 to 7.5 ns within 0.2%
+CARRY_RUN_S = 5.5e-9
+CARRY_START_S = 2e-9
 TOGGLE_UP_S = 2.5e-9
 TOGGLE_DOWN_S = 4e-9
 TOGGLE_BASE_S = 0.5e-9
@@ -225,10 +228,10 @@ def carries():
     return [(2 ** bit - 1, 2 ** bit) for bit in range(FINE_BITS)]
 
 
-def _compare(corner, folder, coarse, medium, fines, name, step, toggles=None):
+def _compare(corner, folder, coarse, medium, fines, name, step, stop, toggles=None):
     """Waveforms of DCOs at several fine codes in one deck, as (times, [waveform of each code])."""
     points = [(coarse, medium, fine) for fine in fines]
-    ngspice.run(_deck(corner, points, False, name, step, COMPARE_RUN_S, toggles), name, folder)
+    ngspice.run(_deck(corner, points, False, name, step, stop, toggles), name, folder)
     data = ngspice.table(Path(folder) / f"{name}.txt", len(points))
     return data[0], data[1:]
 
@@ -249,11 +252,11 @@ def fine_steps(corner, folder, coarse, medium, step=BENCH_STEP):
     steps = {}
     for number, group in enumerate(deck_groups(carries())):
         fines = sorted({code for pair in group for code in pair})
-        times, waves = _compare(corner, folder, coarse, medium, fines, f"carry{number}", step)
+        times, waves = _compare(corner, folder, coarse, medium, fines, f"carry{number}", step, CARRY_RUN_S)
         for low, high in group:
             try:
                 _, offset = frequency_offset(times, waves[fines.index(low)], waves[fines.index(high)],
-                                             COMPARE_START_S)
+                                             CARRY_START_S)
             except ngspice.BenchError as error:
                 raise ngspice.BenchError(f"fine {low} to {high}: {error}") from None
             steps[(low, high)] = offset
@@ -265,7 +268,7 @@ def toggle(corner, folder, coarse, medium, step=BENCH_STEP):
     fine gain over FINE_MID +- FINE_SPAN (Hz per LSB)."""
     fines = [FINE_MID - 1, FINE_MID - 1, FINE_MID, FINE_MID - FINE_SPAN, FINE_MID + FINE_SPAN]
     toggles = {1: (FINE_MID, TOGGLE_UP_S, TOGGLE_DOWN_S)}
-    times, waves = _compare(corner, folder, coarse, medium, fines, "toggle", step, toggles)
+    times, waves = _compare(corner, folder, coarse, medium, fines, "toggle", step, COMPARE_RUN_S, toggles)
     _, step_hz = frequency_offset(times, waves[0], waves[2], COMPARE_START_S)
     _, span_hz = frequency_offset(times, waves[3], waves[4], COMPARE_START_S)
     cost = toggle_phase(times, waves[0], waves[1], TOGGLE_UP_S + EDGE_S / 2, TOGGLE_DOWN_S + EDGE_S / 2, step_hz)
