@@ -51,7 +51,7 @@ LOGIC_DELAY = 392.5e-12
 
 # the settling run takes the dtc bench's tolerances, since no node of it swings at 3 GHz
 SETTLING_STEP = 200e-12
-SETTLING_OPTIONS = ".option reltol=1e-4 trtol=1"
+SETTLING_OPTIONS = ".option reltol=1e-4 trtol=1 klu"
 
 # oscillator deck: the dco and divider of the transistor run, with the divider released by the bench
 OSCILLATOR_RELEASE = 24e-9
@@ -365,6 +365,22 @@ def power_measures(start, stop):
     return [f"meas tran supply_{name} avg i(v{name}) from={start:g} to={stop:g}" for name in SUPPLIES]
 
 
+def frame(corner, behavioural, title, options):
+    """Deck lines that every run shares: cells, options, supplies and the top level with its pin load."""
+    return f"""* {title}
+{cell_netlist(corner, behavioural)}
+{ngspice.TRANSIENT_OPTIONS}
+{options}
+.include "{ROOT / "circuits" / "velspur_top.sp"}"
+{standard_cells(behavioural, corner.folder)}
+
+{supply_lines()}
+
+xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
++ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
+cserializer ckout 0 20f"""
+
+
 def settling_deck(corner, behavioural, vvp, presets, edges, stop, data):
     """The settling run: the phase model's ckdiv against every other block, with the dtc bench's tolerances.
 
@@ -372,21 +388,9 @@ def settling_deck(corner, behavioural, vvp, presets, edges, stop, data):
     outputs = logic_outputs(True)
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio", "restart"))]
     saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart)", "v(ratio0)", "v(ratio1)"]
-    return f"""* velspur settling run
-{cell_netlist(corner, behavioural)}
-{ngspice.TRANSIENT_OPTIONS}
-{SETTLING_OPTIONS}
-.option klu
-.include "{ROOT / "circuits" / "velspur_top.sp"}"
-{standard_cells(behavioural, corner.folder)}
-
-{supply_lines()}
+    return f"""{frame(corner, behavioural, "velspur settling run", SETTLING_OPTIONS)}
 
 {reference_lines(0.0)}
-
-xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
-+ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
-cserializer ckout 0 20f
 
 * static controls
 {static_controls(presets)}
@@ -406,19 +410,8 @@ def oscillator_deck(corner, presets, release, stop, data):
     held = [name for name in logic_outputs()[:-4] if not name.startswith(("coarse", "medium"))]
     held += ["ratio0", "ratio1"]
     saved = ["v(xtop.lp)", "v(xtop.ln)", "v(xtop.ckdiv)", "v(xtop.ckdivb)"]
-    return f"""* velspur dco and divider as in the loop
-{cell_netlist(corner, frozenset())}
-{ngspice.TRANSIENT_OPTIONS}
-.option klu
-.include "{ROOT / "circuits" / "velspur_top.sp"}"
-{standard_cells(frozenset(), corner.folder)}
-
-{supply_lines()}
+    return f"""{frame(corner, frozenset(), "velspur dco and divider as in the loop", ".option klu")}
 vquiet ref 0 0
-
-xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
-+ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
-cserializer ckout 0 20f
 {dco_start(corner)}
 
 * controls held by the bench
@@ -437,21 +430,10 @@ def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from
     outputs = [name if name != "restart" else "restart_logic" for name in outputs]
     saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart_logic)", "v(ratio0)", "v(ratio1)", "v(xtop.lp)",
              "v(xtop.ln)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
-    return f"""* velspur transistor run
-{cell_netlist(corner, frozenset())}
-{ngspice.TRANSIENT_OPTIONS}
-* with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
-.option klu
-.include "{ROOT / "circuits" / "velspur_top.sp"}"
-{standard_cells(frozenset(), corner.folder)}
-
-{supply_lines()}
+    # with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
+    return f"""{frame(corner, frozenset(), "velspur transistor run", ".option klu")}
 
 {reference_lines(shift)}
-
-xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
-+ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
-cserializer ckout 0 20f
 {dco_start(corner)}
 
 * static controls
