@@ -82,17 +82,23 @@ def level_of(times, values, settle=TANK_SETTLE):
     if len(edges) < 3:
         raise ngspice.BenchError(f"the tank does not oscillate ({len(edges)} rising crossings)")
     first, last = edges[0], edges[-1]
-    area, low, high = 0.0, None, None
+    middle_edge = edges[len(edges) // 2]
+    area = 0.0
+    halves = [[], []]
     for index in range(1, len(times)):
         start, end = max(times[index - 1], first), min(times[index], last)
         if end > start:
             area += (values[index - 1] + values[index]) / 2 * (end - start)
         if first <= times[index] <= last:
-            low = values[index] if low is None else min(low, values[index])
-            high = values[index] if high is None else max(high, values[index])
-    amplitude = (high - low) / 2
+            halves[times[index] > middle_edge].append(values[index])
+    swings = [(max(half) - min(half)) / 2 for half in halves if half]
+    if len(swings) < 2:
+        raise ngspice.BenchError("the tank run holds too few periods to judge its swing")
+    amplitude = max(swings)
     if amplitude < TANK_MIN_SWING:
         raise ngspice.BenchError(f"the tank swings only {amplitude:.3f} V")
+    if abs(swings[1] - swings[0]) > dco.MAX_DRIFT * amplitude:
+        raise ngspice.BenchError(f"the tank swing still moves from {swings[0]:.3f} to {swings[1]:.3f} V")
     return Level(area / (last - first), amplitude, (len(edges) - 1) / (last - first))
 
 

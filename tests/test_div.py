@@ -128,6 +128,13 @@ def test_tank_level_of_a_flat_line_fails():
         div.level_of(times, [0.65] * len(times), settle=1e-9)
 
 
+def test_tank_level_of_a_growing_swing_fails():
+    times, values = sine(0.65, 0.6, 3.1e9)
+    values = [0.65 + (value - 0.65) * time / 4e-9 for time, value in zip(times, values)]
+    with pytest.raises(ngspice.BenchError):
+        div.level_of(times, values, settle=1e-9)
+
+
 def test_tank_level_before_settling_fails():
     times, values = sine(0.65, 0.6, 3.1e9, stop=1e-9)
     with pytest.raises(ngspice.BenchError):
