@@ -14,15 +14,15 @@ xip gate bit vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29
 * fine unit cell, bit high takes the capacitance out
 * every device carries m={units}, so a bit of n units keeps every parasitic of the unit n times
 .subckt velspur_dco_unit p n bit vdd vss units=1
-xcp p a sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.1 m={units} $ one fine unit
-xcn n b sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.1 m={units} $ one fine unit
+xcp p a sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.1 m={units} $ about 1 MHz on the tank, 30 kHz behind the divider
+xcn n b sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.1 m={units} $ about 1 MHz on the tank, 30 kHz behind the divider
 xsw a gate b vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.116 as=0.116 pd=0.8 ps=0.8 m={units} $ keeps the unit's own q near 40
-xda a gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ grounds the plates within 10 ps when switched in
-xdb b gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ grounds the plates within 10 ps when switched in
+xda a gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ grounds the plates as the switch closes, so it conducts at once
+xdb b gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ grounds the plates as the switch closes, so it conducts at once
 xua vdd bit a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ follower, lifts the plates when switched out
 xub vdd bit b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ follower, lifts the plates when switched out
-xin gate bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units}
-xip gate bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 m={units}
+xin gate bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ minimum, drives only its own unit
+xip gate bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 m={units} $ minimum, drives only its own unit
 .ends velspur_dco_unit
 
 .subckt velspur_dco lp ln outp outn coarse0 coarse1 coarse2 coarse3 medium0 medium1 medium2 medium3 medium4
