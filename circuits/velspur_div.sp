@@ -16,8 +16,8 @@ xgpa ck0 cka vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 xgpb ck0 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                                $ holds ck0 high while stopped
 xgna ck0 cka sg vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                               $ two in series
 xgnb sg run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58                               $ two in series
-xin3p cks cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ clock of the restart synchroniser
-xin3n cks cka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ clock of the restart synchroniser
+xin3p cks cka vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                               $ clock of the restart synchroniser, full swing at 3.7 GHz at ss
+xin3n cks cka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ clock of the restart synchroniser, full swing at 3.7 GHz at ss
 
 * output flop clock, apart from the first cell's load
 * the output flop runs two inverters after ck0, so that its data settles before capture at ss and its edge
