@@ -38,7 +38,7 @@ DCO
 * A toggle deck that drove all ten moving bits from one 700 ohm source skewed bit 9 against bits 0 to 8 and read 1.06 ps. Each moving bit has its own driver, as it has its own flop in the logic, and the same toggle reads 0.19 ps. The fine pins must reach the DCO with matched edges.
 * Every transition that takes units out dips the amplitude by about 1.3% for 1 ns, while the swing pumps the plates from vdd - Vt to their final level. The core converts the dip into a phase lead, which sets toggle_phase_ps.
 * A PMOS that took the plates to vdd during a 60 ps pulse after each switch opened, tried against that dip, cut the toggle at ss and -40 C from 0.53 to 0.23 ps but turned it to -0.60 ps at tt and added ten devices to the unit, so it was not kept. Thermometer-coded upper bits would switch one unit at 511 to 512 instead of 31.
-* Open: 9.7 mW at tt against the 8 mW budget, and 0.93 to 0.98 V amplitude at ss at the lowest codes against 1.0 V.
+* Open: up to 10.8 mW at tt and 125 C against the 10 mW budget, and 0.93 V (125 C) and 0.97 V (-40 C) amplitude at ss at the lowest codes against 1.0 V. The lowest codes lie below the 3.05 GHz edge, but f_low at ff and -40 C (2.92 GHz) leaves too little room to move the band up by the 4% that the amplitude needs.
 
 DTC
 ---
