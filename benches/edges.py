@@ -1,6 +1,7 @@
 """Edge testbench for the reference buffer, the bang-bang detector and the output buffer."""
 
 
+import div
 import ngspice
 
 REF_PERIOD = 10e-9
@@ -12,15 +13,23 @@ DCO_CYCLES = 30
 DCO_MEASURED = 12
 OUT_LOAD = 40e-15
 
-DETECTOR_PERIOD = 10e-9
-DIVIDER_HIGH = 1.5e-9
-PRESET_PS = 300.0
-SEARCH_POINTS = 11
-SEARCH_SPAN_PS = 120.0
-SEARCH_RUNS = 3
-INTERLEAVE_PS = 1.0
-DECISION_STEP_PS = 1.0
-DETECTOR_STEP = 100e-12
+# detector, driven by the divider's own output stage
+# every run repeats the same ratios, so the divider edges fall at the same times in each
+TEST_RATIOS = [31, 30, 31, 32]
+COARSE_RATIOS = TEST_RATIOS * 2
+COARSE_SPAN_PS = 160.0
+MARGIN_PS = 3.0
+RESOLUTION_PS = 0.2
+INTERLEAVE_PS = 0.5
+MAX_RUNS = 12
+CLOCK_HIGH = 1.2e-9
+CLOCK_RISE = 30e-12
+PRESET_LATE = 5e-9
+PRESET_HIGH = 0.6e-9
+DECISION_TIME = 1e-9
+DECISION_MARGIN_PS = 1.0
+SOURCE_OHM = 100
+DETECTOR_STEP = ngspice.MAX_STEP
 
 
 def cell(name, a, y, supply):
@@ -102,102 +111,95 @@ wrdata {data} v(ckref)
 
 # detector
 
-def pulses(edges, high, vdd, rise=30e-12, invert=False):
-    """PWL text for pulses of width high starting at each edge time."""
-    low_level, high_level = (vdd, 0.0) if invert else (0.0, vdd)
-    points = [(0.0, low_level)]
-    for edge in edges:
-        points += [(edge, low_level), (edge + rise, high_level),
-                   (edge + high, high_level), (edge + high + rise, low_level)]
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+def pulses(starts, widths, vdd, rise=CLOCK_RISE):
+    """PWL text for pulses that start rising at each start time, with widths measured from that time."""
+    points = [(0.0, 0.0)]
+    for start, width in sorted(zip(starts, widths)):
+        if start <= points[-1][0] + rise:
+            raise ngspice.BenchError(f"clock pulses overlap at {start * 1e9:.3f} ns")
+        points += [(start, 0.0), (start + rise, vdd), (start + width, vdd), (start + width + rise, 0.0)]
+    return " ".join(f"{time:.10e} {level:g}" for time, level in points)
 
 
-def detector_run(corner, cells, name, offsets_ps, presets_ps, period=DETECTOR_PERIOD):
-    """One transient with a preset cycle of the opposite sign before each tested cycle.
-
-    Returns the decided test cycles as (programmed delay, late, settling time), the mean difference
-    between the measured and the programmed delay, the mean d-to-db skew and the detector power."""
-    clocks, dividers = [], []
-    cycle = 0
-    for offset, preset in zip(offsets_ps, presets_ps):
-        for delay in (preset, offset):
-            edge = (cycle + 1) * period
-            clocks.append(edge)
-            dividers.append(edge + delay * 1e-12)
-            cycle += 1
-    stop = (cycle + 1) * period
-    high = period / 2
+def detector_deck(corner, cells, name, ratios, starts, widths, level, stop):
     vdd = corner.vdd
+    phase = div.Phase(div.FREQUENCY)
+    _, changes = div.schedule(phase, ratios, div.RATIO_DELAY)
+    line0 = div.pwl([div.CODES[ratio][0] for ratio in ratios], changes, vdd)
+    line1 = div.pwl([div.CODES[ratio][1] for ratio in ratios], changes, vdd)
     data = corner.folder / f"{name}.dat"
-
-    deck = f"""* velspur_bbpd decisions
-{corner.includes()}
+    return f"""* velspur_bbpd on the divider outputs
+{corner.includes("velspur_div")}
 {cells}
 {ngspice.TRANSIENT_OPTIONS}
-.option reltol=1e-4
 
-vsupply vdd 0 {{vdd}}
-vlogic vdd_drive 0 {{vdd}}
+vdivider vdd_div 0 {{vdd}}
+vdetector vdd_bbpd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
 
-* kit buffers give the edges
-vclock clock_source 0 pwl({pulses(clocks, high, vdd)})
-vdivider divider_source 0 pwl({pulses(dividers, DIVIDER_HIGH, vdd)})
-vdividerb dividerb_source 0 pwl({pulses(dividers, DIVIDER_HIGH, vdd, invert=True)})
-rclock clock_source clock_in 100
-rdivider divider_source divider_in 100
-rdividerb dividerb_source dividerb_in 100
-xclock {cell("buf_2", "clock_in", "clk", "vdd_drive")}
-xdivider {cell("buf_2", "divider_in", "db", "vdd_drive")}
-xdividerb {cell("buf_2", "dividerb_in", "d", "vdd_drive")}
-cw_clk clk 0 5f
-cw_d d 0 5f
-cw_db db 0 5f
+* tank level through the feed
+vtank tank 0 sin({level.common:.4g} {level.amplitude:.4g} {div.FREQUENCY:.6g})
+rfeed tank in {div.FEED}
+cw_feed in 0 {div.FEED_WIRE}
 
-xbbpd clk d db q qb vdd 0 velspur_bbpd
+* divider controls from the logic
+vrestart restart_drive 0 pwl(0 {vdd:.4g} {div.RELEASE:.4e} {vdd:.4g} {div.RELEASE + 100e-12:.4e} 0)
+vratio0 ratio0_drive 0 pwl({line0})
+vratio1 ratio1_drive 0 pwl({line1})
+xbuf_restart {cell("buf_2", "restart_drive", "restart", "vdd_logic")}
+xbuf_ratio0 {cell("buf_2", "ratio0_drive", "ratio0", "vdd_logic")}
+xbuf_ratio1 {cell("buf_2", "ratio1_drive", "ratio1", "vdd_logic")}
+cw_restart restart 0 5f
+cw_ratio0 ratio0 0 5f
+cw_ratio1 ratio1 0 5f
 
-* logic inputs
-xlate {cell("buf_1", "q", "q_load", "vdd_drive")}
-xlateb {cell("buf_1", "qb", "qb_load", "vdd_drive")}
-cw_q q 0 5f
-cw_qb qb 0 5f
+xdiv in ratio0 ratio1 restart ckdiv ckdivb vdd_div 0 velspur_div
+cw_ckdiv ckdiv 0 15f
+cw_ckdivb ckdivb 0 15f
+
+* ckdtc stand-in
+vclock clock_source 0 pwl({pulses(starts, widths, vdd)})
+rclock clock_source clock_in {SOURCE_OHM}
+xclock {cell("buf_2", "clock_in", "ckdtc", "vdd_logic")}
+cw_ckdtc ckdtc 0 10f
+
+xbbpd ckdtc ckdivb ckdiv q qb vdd_bbpd 0 velspur_bbpd
+
+* logic input and the matching load
+xlate {cell("buf_2", "q", "late", "vdd_logic")}
+xload_qb {cell("buf_2", "qb", "qb_load", "vdd_logic")}
+cw_late late 0 10f
+cw_qb_load qb_load 0 2f
 
 .control
-tran 1p {stop:g} 0 {DETECTOR_STEP:g}
-meas tran supply avg i(vsupply) from={period:g} to={stop:g}
-wrdata {data} v(clk) v(db) v(d) v(q)
+tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}
+wrdata {data} v(ckdtc) v(ckdiv) v(ckdivb) v(q) i(vdetector)
 .endc
 .end
 """
-    log = ngspice.run(deck, name, corner.folder)
-    supply = ngspice.measures(log, "supply")["supply"]
-    times, clock, divider, dividerb, late = ngspice.table(data, 4)
 
-    clock_edges = ngspice.crossings(times, clock, vdd / 2, True)
-    divider_edges = ngspice.crossings(times, divider, vdd / 2, True)
-    dividerb_edges = ngspice.crossings(times, dividerb, vdd / 2, False)
-    if any(len(found) != len(clocks) for found in (clock_edges, divider_edges, dividerb_edges)):
-        raise ngspice.BenchError(f"{name}: expected {len(clocks)} edges on clk, db and d, found "
-                                 f"{len(clock_edges)}, {len(divider_edges)} and {len(dividerb_edges)}")
-    input_skew = sum(fall - rise for fall, rise in zip(dividerb_edges, divider_edges)) / len(clocks) * 1e12
 
-    results, skews = [], []
-    for index in range(len(offsets_ps)):
-        for kind, position in (("preset", 2 * index), ("test", 2 * index + 1)):
-            edge = clock_edges[position]
-            programmed = presets_ps[index] if kind == "preset" else offsets_ps[index]
-            skews.append((divider_edges[position] - edge) * 1e12 - programmed)
-            level = sample_at(times, late, edge + period - 0.2e-9)
-            if 0.2 * vdd < level < 0.8 * vdd:
-                if kind == "preset":
-                    raise ngspice.BenchError(f"{name}: q is at {level:.2f} V after a preset cycle")
-                continue
-            decision = level > vdd / 2
-            if kind == "preset":
-                if decision != (programmed > 0):
-                    raise ngspice.BenchError(f"{name}: a preset cycle of {programmed:g} ps gave the wrong decision")
-                continue
-            results.append((programmed, decision, settle_time(times, late, edge, edge + period, decision, vdd)))
-    return results, sum(skews) / len(skews), input_skew, -supply * vdd * 1e3
+class Waves:
+    """Detector pins of one run, and the edges on them."""
+
+    def __init__(self, times, clock, divider, dividerb, late, current, vdd):
+        self.times, self.late, self.current, self.vdd = times, late, current, vdd
+        middle = vdd / 2
+        self.clocks = ngspice.crossings(times, clock, middle, True)
+        self.rising = [t for t in ngspice.crossings(times, divider, middle, True) if t > div.RELEASE]
+        self.falling = [t for t in ngspice.crossings(times, dividerb, middle, False) if t > div.RELEASE]
+
+
+def detector_run(corner, cells, name, ratios, starts, widths, level, stop):
+    text = detector_deck(corner, cells, name, ratios, starts, widths, level, stop)
+    ngspice.run(text, name, corner.folder)
+    times, clock, divider, dividerb, late, current = ngspice.table(corner.folder / f"{name}.dat", 5)
+    waves = Waves(times, clock, divider, dividerb, late, current, corner.vdd)
+    if len(waves.clocks) != len(starts):
+        raise ngspice.BenchError(f"{name}: {len(starts)} clock pulses went in, {len(waves.clocks)} came out")
+    if len(waves.rising) < len(ratios) + 1:
+        raise ngspice.BenchError(f"{name}: the divider gave {len(waves.rising)} edges, {len(ratios) + 1} expected")
+    return waves
 
 
 def sample_at(times, values, when):
@@ -216,48 +218,172 @@ def settle_time(times, values, edge, end, high, vdd):
     return (outside[-1] - edge) if outside else 0.0
 
 
+def nearest(edges, when, within, what):
+    found = min(edges, key=lambda edge: abs(edge - when), default=None)
+    if found is None or abs(found - when) > within:
+        raise ngspice.BenchError(f"no {what} edge within {within * 1e12:.0f} ps of {when * 1e9:.3f} ns")
+    return found
+
+
 def threshold(results, name):
-    """Programmed delays that bracket the flip from early to late decisions.
+    """Time differences that bracket the flip from early to late decisions, either one None while unseen.
 
-    Decisions are ordered by the programmed delay because the crossing times read from the
-    waveforms scatter by a few tenths of a picosecond. The simulator's own time resolution lets
-    decisions interleave over about 0.1 ps, so an interleave up to INTERLEAVE_PS widens the
-    bracket and a larger one fails."""
-    early = [delay for delay, decision, _ in results if not decision]
-    late = [delay for delay, decision, _ in results if decision]
+    Decisions may interleave over INTERLEAVE_PS, which the simulator's time resolution allows, and the
+    bracket then spans the interleave. A wider interleave fails."""
+    early = [delay for delay, decision in results if not decision]
+    late = [delay for delay, decision in results if decision]
+    low = max(early) if early else None
+    high = min(late) if late else None
+    if low is not None and high is not None:
+        if low - high > INTERLEAVE_PS:
+            raise ngspice.BenchError(f"{name}: decisions are not monotonic in the time difference")
+        low, high = min(low, high), max(low, high)
+    return low, high
+
+
+def targets(tests, slots):
+    """Time differences for the next run's slots, each slot named by its ratio class, from the tests so far."""
+    early = [delay for _, delay, decision in tests if not decision]
+    late = [delay for _, delay, decision in tests if decision]
     if not early or not late:
-        raise ngspice.BenchError(f"{name}: the sweep did not cross the detector threshold")
-    if max(early) - min(late) > INTERLEAVE_PS:
-        raise ngspice.BenchError(f"{name}: decisions are not monotonic in the time difference")
-    return min(max(early), min(late)), max(max(early), min(late))
+        raise ngspice.BenchError(f"the detector did not flip within {COARSE_SPAN_PS / 2:g} ps of the divider edge")
+    low, high = min(max(early), min(late)), max(max(early), min(late))
+    placed = {}
+    for ratio in sorted(set(slots)):
+        own_low, own_high = threshold([(delay, decision) for tested, delay, decision in tests if tested == ratio],
+                                      f"ratio {ratio}")
+        if own_low is None:
+            own_low = min(low, own_high if own_high is not None else low) - MARGIN_PS
+        if own_high is None:
+            own_high = max(high, own_low) + MARGIN_PS
+        count = slots.count(ratio)
+        placed[ratio] = [own_low + (own_high - own_low) * (index + 1) / (count + 1) for index in range(count)]
+    return [placed[ratio].pop(0) for ratio in slots]
 
 
-def detector(corner, cells):
-    low, high = -SEARCH_SPAN_PS / 2, SEARCH_SPAN_PS / 2
-    for run in range(SEARCH_RUNS):
-        step = (high - low) / (SEARCH_POINTS - 1)
-        programmed = [low + index * step for index in range(SEARCH_POINTS)]
-        presets = [-PRESET_PS if index % 2 else PRESET_PS for index in range(SEARCH_POINTS)]
-        name = f"bbpd_search{run}"
-        results, skew, _, _ = detector_run(corner, cells, name, programmed, presets)
-        low, high = threshold(results, name)
-        if run < SEARCH_RUNS - 1:
-            margin = (high - low) / 2
-            low, high = low - margin, high + margin
-    centre = (low + high) / 2
+def brackets(tests, ratios):
+    """Closed bracket of each ratio class, or None while a side is unseen or wider than RESOLUTION_PS."""
+    found = {}
+    for ratio in ratios:
+        low, high = threshold([(delay, decision) for tested, delay, decision in tests if tested == ratio],
+                              f"ratio {ratio}")
+        if low is None or high is None or high - low > RESOLUTION_PS:
+            return None
+        found[ratio] = (low, high)
+    return found
 
-    programmed = [centre + DECISION_STEP_PS, centre - DECISION_STEP_PS]
-    results, _, input_skew, power = detector_run(corner, cells, "bbpd_decision", programmed,
-                                                 [-PRESET_PS, PRESET_PS])
-    if [decision for _, decision, _ in results] != [True, False]:
-        raise ngspice.BenchError("a 1 ps time difference was not decided the right way")
-    # the mean skew carries the programmed delay over to the pins
+
+def offsets(found):
+    """Offset as the bracket centre of the class farthest from zero, the spread between classes, the resolution."""
+    centres = {ratio: (low + high) / 2 for ratio, (low, high) in found.items()}
+    worst = max(centres.values(), key=abs)
+    return worst, max(centres.values()) - min(centres.values()), max(high - low for low, high in found.values())
+
+
+def clock_plan(edges, wanted, presets, buffer_delay):
+    """Clock pulse starts and widths for test edges 1 to n at the wanted time differences (ps).
+
+    A preset clocks the detector well before the divider edge, so that q starts high. A test without one
+    starts from the decision before it, which may be either."""
+    starts, widths = [], []
+    for slot, (difference, preset) in enumerate(zip(wanted, presets), 1):
+        if preset:
+            starts.append(edges[slot] - PRESET_LATE - buffer_delay)
+            widths.append(PRESET_HIGH)
+        starts.append(edges[slot] - difference * 1e-12 - buffer_delay)
+        widths.append(CLOCK_HIGH)
+    return starts, widths
+
+
+def decisions(waves, name, ratios, presets):
+    """(ratio, time difference in ps, late, settling time in s) for each test edge of a run."""
+    found, vdd = [], waves.vdd
+    position = 0
+    for slot, preset in enumerate(presets, 1):
+        edge = waves.rising[slot]
+        if preset:
+            preset_clock = waves.clocks[position]
+            position += 1
+        clock = waves.clocks[position]
+        position += 1
+        if preset:
+            before = sample_at(waves.times, waves.late, clock - 20e-12)
+            if before < 0.8 * vdd:
+                raise ngspice.BenchError(f"{name}: the preset at {preset_clock * 1e9:.3f} ns left q at {before:.2f} V")
+        read = clock + DECISION_TIME
+        level = sample_at(waves.times, waves.late, read)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            continue
+        decision = level > vdd / 2
+        settled = settle_time(waves.times, waves.late, clock, read, decision, vdd)
+        found.append((ratios[slot - 1], (edge - clock) * 1e12, decision, settled))
+    return found
+
+
+def supply_power(waves, start, end):
+    times, current = waves.times, waves.current
+    energy = 0.0
+    for index in range(1, len(times)):
+        low, high = max(times[index - 1], start), min(times[index], end)
+        if high > low:
+            energy += (current[index - 1] + current[index]) / 2 * (high - low)
+    return -energy / (end - start) * waves.vdd
+
+
+def detector(corner, cells, level):
+    phase = div.Phase(div.FREQUENCY)
+    predicted, _ = div.schedule(phase, COARSE_RATIOS, div.RATIO_DELAY)
+
+    # placement run, one reference-like pulse a cycle
+    first = TEST_RATIOS[:2]
+    starts = [predicted[slot] - PRESET_LATE for slot in (1, 2)]
+    widths = [div.RATIO_DELAY - CLOCK_HIGH] * 2
+    waves = detector_run(corner, cells, "bbpd_place", first, starts, widths, level, predicted[2] + 1e-9)
+    buffer_delay = sum(clock - start for clock, start in zip(waves.clocks, starts)) / len(starts)
+    latency = waves.rising[0] - predicted[0]
+    power = supply_power(waves, waves.clocks[0], waves.clocks[1])
+    edges = [edge + latency for edge in predicted]
+    edges[:3] = waves.rising[:3]
+
+    # coarse run over the whole span, then each class on its own
+    tests, settling, skews = [], [], []
+    count = len(COARSE_RATIOS)
+    wanted = [COARSE_SPAN_PS * (index / (count - 1) - 0.5) for index in range(count)]
+    ratios = COARSE_RATIOS
+    for run in range(MAX_RUNS):
+        presets = [(slot + run) % 2 == 0 for slot in range(len(ratios))]
+        name = f"bbpd_run{run}"
+        starts, widths = clock_plan(edges, wanted, presets, buffer_delay)
+        waves = detector_run(corner, cells, name, ratios, starts, widths, level,
+                             edges[len(ratios)] + DECISION_TIME + 0.2e-9)
+        edges[:len(ratios) + 1] = waves.rising[:len(ratios) + 1]
+        for ratio, difference, decision, settled in decisions(waves, name, ratios, presets):
+            tests.append((ratio, difference, decision))
+            settling.append((ratio, difference, settled))
+        skews += [nearest(waves.falling, edge, 0.5 / div.FREQUENCY, "ckdivb") - edge
+                  for edge in waves.rising[1:len(ratios) + 1]]
+        found = brackets(tests, sorted(set(TEST_RATIOS)))
+        if found:
+            break
+        ratios = TEST_RATIOS
+        wanted = targets(tests, ratios)
+    else:
+        raise ngspice.BenchError(f"the offset search did not close to {RESOLUTION_PS} ps in {MAX_RUNS} runs")
+
+    offset, shift, resolution = offsets(found)
+    centres = {ratio: (low + high) / 2 for ratio, (low, high) in found.items()}
+    clear = [settled for ratio, difference, settled in settling
+             if abs(difference - centres[ratio]) >= DECISION_MARGIN_PS]
+    if not clear:
+        raise ngspice.BenchError("no test was clear of the threshold, so no settling time")
     return {
-        "bbpd_offset_ps": centre + skew,
-        "bbpd_resolution_ps": high - low,
-        "bbpd_input_skew_ps": input_skew,
-        "bbpd_decision_ns": max(settled for _, _, settled in results) * 1e9,
-        "bbpd_power_mw": power,
+        "bbpd_offset_ps": offset,
+        "bbpd_offset_shift_ps": shift,
+        "bbpd_resolution_ps": resolution,
+        "bbpd_input_skew_ps": sum(skews) / len(skews) * 1e12,
+        "bbpd_decision_ns": max(clear) * 1e9,
+        "bbpd_power_mw": power * 1e3,
+        "bbpd_runs": run + 2,
     }
 
 
@@ -302,9 +428,10 @@ wrdata {data} v(ck_out)
 def figures():
     corner = ngspice.Corner()
     cells = f'.include "{ngspice.standard_cell_netlist()}"'
+    corner.folder.mkdir(parents=True, exist_ok=True)
     result = {}
     result.update(reference_buffer(corner, cells))
-    result.update(detector(corner, cells))
+    result.update(detector(corner, cells, div.tank_level(corner)))
     result.update(output_buffer(corner, cells))
     return result
 

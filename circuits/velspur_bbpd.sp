@@ -1,17 +1,20 @@
 .subckt velspur_bbpd clk d db q qb vdd vss
 
-* data buffers
-* The two inverters delay d and db and soften their edges so that the decision flips where the
-* divider edge meets clk at the pins. Their sizes were set by simulation against the latch's own
-* aperture delay, and resizing either stage moves the offset by several picoseconds.
-xn9 dmid d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ delay sets the aperture compensation
-xp13 dmid d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ delay sets the aperture compensation
-xn10 dgate dmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow edge on the pair, part of the compensation
-xp14 dgate dmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow edge on the pair, part of the compensation
-xn11 dbmid db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to the d side
-xp15 dbmid db vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the d side
-xn12 dbgate dbmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow edge on the pair, part of the compensation
-xp16 dbgate dbmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow edge on the pair, part of the compensation
+* data split from db
+* Both sides of the pair are taken from db (ckdiv) alone, because the skew between the divider's out and
+* outb moves with the ratio and temperature and would otherwise move the offset. d only carries an equal load.
+* The sizes were set in the edges testbench against the latch's aperture, and resizing any stage moves the
+* offset by several picoseconds.
+xn9 dbn db vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast first stage, its delay sets most of the offset
+xp13 dbn db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast first stage, its delay sets most of the offset
+xn10 dmid dbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on dbn
+xp14 dmid dbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on dbn
+xn11 dgate dmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow fall brings dgate across dbgate
+xp15 dgate dmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, slow fall brings dgate across dbgate
+xn12 dbgate dbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage shorter than dgate
+xp16 dbgate dbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage shorter than dgate
+xn21 dload d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same load as db
+xp21 dload d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same load as db
 
 * strongarm latch
 xn0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast tail for a short decision
