@@ -387,7 +387,7 @@ def settling_deck(corner, behavioural, vvp, presets, edges, stop, data):
     edges holds the transistor divider's output rise and fall (10 to 90%), which the bridges' ramps copy."""
     outputs = logic_outputs(True)
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio", "restart"))]
-    saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(xtop.ckdivb)", "v(restart)", "v(ratio0)", "v(ratio1)"]
+    saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart)", "v(ratio0)", "v(ratio1)"]
     return f"""{frame(corner, behavioural, "velspur settling run", SETTLING_OPTIONS)}
 
 {reference_lines(0.0)}
@@ -428,8 +428,8 @@ def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from
     outputs = logic_outputs()
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio"))] + ["restart_logic"]
     outputs = [name if name != "restart" else "restart_logic" for name in outputs]
-    saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(xtop.ckdivb)", "v(restart_logic)", "v(ratio0)", "v(ratio1)",
-             "v(xtop.lp)", "v(xtop.ln)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
+    saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart_logic)", "v(ratio0)", "v(ratio1)", "v(xtop.lp)",
+             "v(xtop.ln)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
     # with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
     return f"""{frame(corner, frozenset(), "velspur transistor run", ".option klu")}
 
@@ -465,18 +465,14 @@ def detector_errors(dtc_edges, divider_edges):
     return errors
 
 
-def compared_edges(times, dtc, divider, restart, level, divider_level=None):
-    """The ckdtc edges from the first after the logic's restart, and every ckdiv edge after restart.
-
-    divider may be the difference of out and outb with divider_level 0, because the detector takes them
-    as a pair and compares the instant that they cross."""
+def compared_edges(times, dtc, divider, restart, level):
+    """The ckdtc edges from the first after the logic's restart, and every ckdiv edge after restart."""
     released = ngspice.crossings(times, restart, level, False)
     if not released:
         raise ngspice.BenchError("restart never fell")
     start = released[-1] + REFERENCE_PERIOD / 2
     dtc_edges = [t for t in rising_edges(times, dtc, level) if t > start]
-    divider_level = level if divider_level is None else divider_level
-    divider_edges = [t for t in rising_edges(times, divider, divider_level) if t > released[-1]]
+    divider_edges = [t for t in rising_edges(times, divider, level) if t > released[-1]]
     if not dtc_edges:
         raise ngspice.BenchError("the dtc gave no edge after restart")
     if not divider_edges:
@@ -589,8 +585,7 @@ def oscillator_run(corner, presets):
     times, lp, ln, divider, complement = ngspice.table(data, 4)
     tank = [p - n for p, n in zip(lp, ln)]
     dco_edges = rising_edges(times, tank, 0.0)
-    pair = [high - low for high, low in zip(divider, complement)]
-    divider_edges = [t for t in rising_edges(times, pair, 0.0) if t > OSCILLATOR_RELEASE]
+    divider_edges = [t for t in rising_edges(times, divider, corner.vdd / 2) if t > OSCILLATOR_RELEASE]
     if len(divider_edges) < 2:
         raise ngspice.BenchError(f"the divider gave {len(divider_edges)} edges after its release, fewer than 2")
     running = [edge for edge in dco_edges if edge > divider_edges[0]]
@@ -639,9 +634,8 @@ def settling_run(corner, behavioural, presets, edges, rtl):
         vvp = compile_logic(corner.folder, text, rtl, name)
         data = corner.folder / f"{name}.dat"
         ngspice.run(settling_deck(corner, behavioural, vvp, presets, edges, stop, data), name, corner.folder)
-        times, dtc, out, outb, restart, ratio0, ratio1 = ngspice.table(data, 6)
-        divider = [high - low for high, low in zip(out, outb)]
-        dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, corner.vdd / 2, 0.0)
+        times, dtc, divider, restart, ratio0, ratio1 = ngspice.table(data, 5)
+        dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, corner.vdd / 2)
         if len(dtc_edges) <= START_EDGE:
             raise ngspice.BenchError(f"the {name} run ends before its start edge")
         return dtc_edges, divider_edges, (times, ratio0, ratio1)
@@ -705,12 +699,11 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     data = corner.folder / f"{name}.dat"
     log = ngspice.run(transistor_deck(corner, vvp, presets, shift, release, stop, data,
                                       stop - POWER_CYCLES * REFERENCE_PERIOD), name, corner.folder)
-    columns = ngspice.table(data, 18)
-    times, dtc, out, outb, restart, ratio0, ratio1, lp, ln = columns[:9]
-    fine = columns[9:]
+    columns = ngspice.table(data, 17)
+    times, dtc, divider, restart, ratio0, ratio1, lp, ln = columns[:8]
+    fine = columns[8:]
     level = corner.vdd / 2
-    divider = [high - low for high, low in zip(out, outb)]
-    dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, level, 0.0)
+    dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, level)
     dtc_edges = dtc_edges[START_EDGE:]
     errors = detector_errors(dtc_edges, divider_edges)
 

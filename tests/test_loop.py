@@ -63,20 +63,6 @@ def test_compared_edges_start_after_restart():
     assert errors == pytest.approx([50e-12] * len(errors), abs=6e-12)
 
 
-def test_compared_edges_take_the_crossing_of_out_and_outb():
-    step = 1e-12
-    times = [index * step for index in range(int(45e-9 / step))]
-    dtc = square(times, [20e-9, 30e-9, 40e-9], 2e-9)
-    out = ramp(times, 30.03e-9, 40e-12, True)
-    outb = ramp(times, 29.99e-9, 40e-12, False)
-    restart = [1.8 if time < 12e-9 else 0.0 for time in times]
-    pair = [high - low for high, low in zip(out, outb)]
-    _, divider_edges = loop.compared_edges(times, dtc, pair, restart, 0.9, 0.0)
-    assert divider_edges == pytest.approx([30.03e-9], abs=0.5e-12)
-    _, single = loop.compared_edges(times, dtc, out, restart, 0.9)
-    assert single == pytest.approx([30.05e-9], abs=0.5e-12)
-
-
 def test_compared_edges_fail_without_restart_or_edges():
     times = [index * 1e-11 for index in range(1000)]
     with pytest.raises(ngspice.BenchError):
