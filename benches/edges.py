@@ -1,6 +1,8 @@
 """Edge testbench for the reference buffer, the bang-bang detector and the output buffer."""
 
 
+import sys
+
 import div
 import ngspice
 
@@ -158,10 +160,17 @@ cw_ckdiv ckdiv 0 15f
 cw_ckdivb ckdivb 0 15f
 
 * ckdtc stand-in
+* a kit buffer feeds copies of the dtc's last two stages and their wire, so that the clock edge into the
+* detector is as slow as in the loop, where it sets the offset
 vclock clock_source 0 pwl({pulses(starts, widths, vdd)})
 rclock clock_source clock_in {SOURCE_OHM}
-xclock {cell("buf_2", "clock_in", "ckdtc", "vdd_logic")}
-cw_ckdtc ckdtc 0 10f
+xclock {cell("buf_2", "clock_in", "clock_buffered", "vdd_logic")}
+xgain2n gain2 clock_buffered 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain2p gain2 clock_buffered vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn ckdtc gain2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutp ckdtc gain2 vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_gain2 gain2 0 1f
+cw_ckdtc ckdtc 0 15f
 
 xbbpd ckdtc ckdivb ckdiv q qb vdd_bbpd 0 velspur_bbpd
 
@@ -425,16 +434,20 @@ wrdata {data} v(ck_out)
     }
 
 
-def figures():
+def figures(part):
     corner = ngspice.Corner()
     cells = f'.include "{ngspice.standard_cell_netlist()}"'
     corner.folder.mkdir(parents=True, exist_ok=True)
-    result = {}
-    result.update(reference_buffer(corner, cells))
-    result.update(detector(corner, cells, div.tank_level(corner)))
+    if part == "detector":
+        return detector(corner, cells, div.tank_level(corner))
+    result = reference_buffer(corner, cells)
     result.update(output_buffer(corner, cells))
     return result
 
 
 if __name__ == "__main__":
-    ngspice.main(figures)
+    parts = ("buffers", "detector")
+    if len(sys.argv) != 2 or sys.argv[1] not in parts:
+        print(f"usage: edges.py {'|'.join(parts)}", file=sys.stderr)
+        sys.exit(2)
+    ngspice.main(lambda: figures(sys.argv[1]))

@@ -59,8 +59,8 @@ OSCILLATOR_CYCLES = 2.5
 DCO_KICK = 0.3
 DCO_COMMON_MODE = 0.36
 
-# the divider's output edges for a settling run without the oscillator run
-DEFAULT_EDGES = {"out_rise": 50e-12, "outb_fall": 50e-12, "skew": 0.0}
+# the divider's output edges for a settling run without the oscillator run, about those at tt
+DEFAULT_EDGES = {"out_rise": 75e-12, "outb_fall": 55e-12, "skew": -15e-12}
 
 SUPPLIES = ("ref", "dtc", "bbpd", "dco", "div", "bias", "out")
 
