@@ -17,7 +17,10 @@ xn21 dload d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 xp21 dload d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same load as db
 
 * strongarm latch
-xn0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast tail for a short decision
+* The tail turns on through a poly resistor, so that the pair integrates after ckdiv has crossed in
+* the data chain. With the tail on ckdtc directly the loop settled with the divider 21 ps early.
+xrtail clk clkr sky130_fd_pr__res_generic_po w=0.33 l=7 $ about 1 kohm into the tail gate, sets the aperture
+xn0 tail clkr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow tail, slower integration moves the flip later
 xn1 left dgate tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, width against offset
 xn2 right dbgate tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, width against offset
 xn3 setb resetb left vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration

@@ -25,7 +25,8 @@ Detector
 * With the divider's own outputs on d and db the offset was +44 to +48 ps at tt, because outb falls 36 to 49 ps before out rises and the pair followed the crossing of the two. That skew also moves with the ratio and temperature. Both sides of the pair now come from db (ckdiv), one stage apart after a shared inverter, and d drives only an equal load.
 * In that split the size of the stage that drives the pair hardly moved the offset, because the latch commits about 50 ps after clk, before dgate has fallen. The shared first inverter and the slow last stage on dgate set it.
 * The testbench's early preset, a clock pulse while ckdiv is still high, missed its window once the divider's high time fell from 2.8 ns to 0.66 ns. A test now starts either from a late preset or from the decision before it, so hysteresis shows as decisions out of order.
-* Open: the offset meets its row at tt but not at ff. In the edges testbench the flip lies at -1.3 to -2.0 ps at tt and at -3.9 to -5.2 ps at ff (-40 C) for every ratio class, so ff misses -3 ps by about 1.5 ps. The move with the ratio is about 0.5 ps at tt and not yet resolved at ff. ss and the temperature ends have not been run with this split.
+* In the closed loop at tt the detector settled the divider 21.6 ps early, while its testbench gave -1.8 ps. The testbench clocked it from a kit buffer, but ckdtc rises in about 67 ps from the DTC's output stage, and a slower clock turns the tail on earlier against its 50% point. The testbench now clocks the detector through copies of the DTC's last two stages and their wire, and the tail turns on through a 1 kohm poly resistor at half width. The settling run at tt then settles at +3.1 ps.
+* Before that change: the offset met its row at tt but not at ff. In the edges testbench the flip lies at -1.3 to -2.0 ps at tt and at -3.9 to -5.2 ps at ff (-40 C) for every ratio class, so ff misses -3 ps by about 1.5 ps. The move with the ratio is about 0.5 ps at tt and not yet resolved at ff. ss and the temperature ends have not been run with this split.
 
 DCO
 ---
