@@ -45,10 +45,10 @@ Blocks
      - ramp node charged from ground by a low-Vt PMOS source, loaded by binary MIM units (bits 0 to 2 by capacitive division), threshold inverter and a four-stage output chain; trim adds 1/8 and 1/4 of the ramp current
    * - velspur_bbpd
      - clk d db q qb vdd vss
-     - StrongARM latch clocked by ckdtc, SR latch of NAND gates, q high when the divider edge is late
+     - StrongARM latch clocked by ckdtc through a poly resistor into a narrow tail, both sides of its pair taken from ckdiv one inverter apart, SR latch of NAND gates, q high when the divider edge is late
    * - velspur_dco
      - lp ln outp outn coarse0..3 medium0..4 fine0..9 ib vdd vss
-     - complementary cross-coupled low-Vt pairs, PMOS tail mirrored from the bias, coarse, medium and fine banks on cap_mim_m3_1, every code raises the frequency
+     - complementary cross-coupled low-Vt pairs, PMOS tail mirrored from the bias, coarse, medium and fine banks on cap_mim_m3_1, every fine bit built from identical unit cells with their own switch and fast plate bias, every code raises the frequency
    * - velspur_coil
      - lp ln vss
      - pi model, 1.2 nH, Q 10 at 3.125 GHz, oxide and substrate branch on each side
@@ -57,7 +57,7 @@ Blocks
      - TSPC 2/3 cell with range extension
    * - velspur_div
      - in ratio0 ratio1 restart out outb vdd vss
-     - input inverters, five cells, ratio register clocked by the output and decoded after it, restart synchronised into the DCO domain, fifth cell held in reset while bypassed
+     - input coupled through a 200 fF MIM into an inverter biased at its own threshold from a replica, five cells, ratio register clocked by the output and decoded after it, restart synchronised into the DCO domain, fifth cell held in reset while bypassed, output flop on its own clock with matched out and outb predrivers
    * - velspur_bias
      - ib_dco ib_dtc ib_ref ib_out vdd vss
      - constant-gm core on res_high_po summed with a threshold-referenced core, each with its own start-up, PMOS mirror outputs of 50 uA

@@ -104,6 +104,56 @@ Cases of the second review
      - A divider bench with real input edges and load covers all nine transitions between 30, 31 and 32 from both fifth-cell states.
      - ``div`` bench, row ``div_count`` at every corner.
 
+Cases of the review of the first landing
+----------------------------------------
+
+The first landing was read as netlists and waveforms, and each case below was shown by a short simulation at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The divider stalls in the loop. The tank swings from 0.02 to 1.32 V about 0.65 V at tt, so a directly fed divider sees ck0 high 61% of the period and its output stretcher never writes.
+     - serious
+     - The divider's input is coupled through a 200 fF MIM and biased at its own threshold from a replica. Its latches hold with clocked feedback instead of keepers.
+     - ``div`` bench, driven at the tank level that it measures on the DCO at each corner, rows ``div_count`` and ``div_fmax``. The loop bench's oscillator and transistor runs, row ``lock_count``.
+   * - The divider stops above about 3.4 GHz at ss, below the DCO's 3.49 GHz top at ss and -40 C.
+     - serious
+     - Faster swallow in the first two cells and a stronger clock for the restart synchroniser. The restart of a divider that gave no edge for two reference cycles belongs to the sequencer, which is not built yet.
+     - ``div`` bench, row ``div_fmax`` at ss. The sequencer's restart is pending (``velspur_sequencer``).
+   * - The divider's output comes 3.3 ps late after a 30 or 32 cycle at ss.
+     - serious
+     - The output flop has its own clock and matched predrivers for out and outb.
+     - ``div`` bench, row ``div_delay`` at every corner.
+   * - The fine bank goes backwards at its carries, and a toggle at 511 and 512 costs 2 to 12 ps of phase.
+     - serious
+     - Each fine bit is built from identical unit cells, each with its own switch and plate bias, and the plates are pulled fast both ways.
+     - ``dco`` bench at a 1 ps step, rows ``dco_fine_step`` and ``dco_toggle`` at every corner and both temperature ends.
+   * - A 5 ps trap step reads the DCO 2.2 MHz low, and a loop deck's step is set by the divider's edges.
+     - serious
+     - The loop bench runs the transistor run's own DCO and divider with the same devices and step, and moves the fine preset by what it measures.
+     - ``loop`` bench, figure ``dco_error_khz`` (the preset's error after the move).
+   * - The detector's offset follows the skew between the divider's out and outb, which its bench never drove.
+     - serious
+     - The detector takes both sides of its pair from ckdiv alone. Its testbench drives it from the whole divider at the tank's level, clocked through copies of the DTC's last stages.
+     - ``detector`` bench, rows ``bbpd_offset`` and ``bbpd_offset_shift``. The settling run's lock error at every corner, row ``lock``.
+   * - The DTC's INL and LSB are measured at ff only, and the fractional bits are never stepped.
+     - moderate
+     - The dtc bench samples every 64th code, every 8th over one DCO period and a step of each bit at four places.
+     - ``dtc`` bench, rows ``dtc_inl``, ``dtc_inl_harmonic`` and ``dtc_lsb`` at every corner and both temperature ends.
+   * - The whole transistor loop costs 5.1 CPU-s a simulated ns, so 100 cycles take about 85 CPU minutes a corner.
+     - serious
+     - The specification's two runs: a settling run whose DCO and divider are a phase model in the co-simulated logic, and a transistor run of every block started near lock from a predicted start phase.
+     - ``loop`` bench at every corner, rows ``lock_tt``, ``lock``, ``lock_count``, ``lock_sign`` and ``power``. The whole transistor loop for 100 cycles is ``make loop-full``.
+   * - The loop deck with the transistor DTC stops near 250 ns with a time step too small, because the bridge and co-simulation delays add to a whole number of maximum steps.
+     - serious
+     - The co-simulation delay is 392.5 ps, so the sum is off every multiple of both runs' maximum steps.
+     - ``loop`` bench, whose settling run lasts about 1.1 us.
+
 Measurements that disagree with the plan
 ----------------------------------------
 

@@ -1,4 +1,4 @@
-"""Makes the datasheet's DCO tuning plot from a sign-off run folder (default build/signoff/velspur)."""
+"""Makes the datasheet's DCO tuning and lock plots from a sign-off run folder (default build/signoff/velspur)."""
 
 import argparse
 import csv
@@ -58,6 +58,46 @@ def tuning_plot(run, output):
     plt.close(figure)
 
 
+def read_record(path):
+    """The loop bench's run record, one key and its value a line."""
+    if not Path(path).is_file():
+        raise ngspice.BenchError(f"missing run record {path}")
+    record = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        key, _, value = line.partition(" ")
+        if not key or not value:
+            raise ngspice.BenchError(f"{path}:{number} holds no key and value")
+        record[key] = value
+    return record
+
+
+def errors_of(record, key):
+    if key not in record:
+        raise ngspice.BenchError(f"the run record holds no {key}")
+    try:
+        return [float(word) for word in record[key].split()]
+    except ValueError:
+        raise ngspice.BenchError(f"the run record's {key} is not numbers") from None
+
+
+def lock_plot(run, output, corner="tt"):
+    record = read_record(Path(run, "spec", "loop", corner, "loop_record.txt"))
+    settling = errors_of(record, "settling_errors_ps")
+    transistor = errors_of(record, "transistor_errors_ps")
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    axes.plot(range(len(settling)), settling, ".-", markersize=3, label="settling run (phase model of DCO and divider)")
+    axes.plot(range(len(transistor)), transistor, "s-", markersize=3, label="transistor run (every block)")
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.axvspan(80, 100, color="0.9", zorder=0, label="last 20 cycles (lock_error_ps)")
+    axes.set_xlabel("reference cycle from the first decision")
+    axes.set_ylabel("t(ckdiv) - t(ckdtc) (ps)")
+    axes.legend(fontsize=7)
+    axes.set_title(f"Lock transient at {corner}, N = 31.25 (schematic, sign-off run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "velspur"))
@@ -67,6 +107,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     try:
         tuning_plot(options.run, out / "dco_tuning.png")
+        lock_plot(options.run, out / "lock_transient.png")
     except ngspice.BenchError as error:
         print(f"plots failed: {error}", file=sys.stderr)
         sys.exit(1)
