@@ -32,6 +32,8 @@ DECISION_TIME = 1e-9
 DECISION_MARGIN_PS = 1.0
 SOURCE_OHM = 100
 DETECTOR_STEP = ngspice.MAX_STEP
+# the divider's own latency, over 1 ns at ss, comes on top of the predicted edge
+PLACE_TAIL = 3e-9
 
 
 def cell(name, a, y, supply):
@@ -347,7 +349,7 @@ def detector(corner, cells, level):
     first = TEST_RATIOS[:2]
     starts = [predicted[slot] - PRESET_LATE for slot in (1, 2)]
     widths = [div.RATIO_DELAY - CLOCK_HIGH] * 2
-    waves = detector_run(corner, cells, "bbpd_place", first, starts, widths, level, predicted[2] + 1e-9)
+    waves = detector_run(corner, cells, "bbpd_place", first, starts, widths, level, predicted[2] + PLACE_TAIL)
     buffer_delay = sum(clock - start for clock, start in zip(waves.clocks, starts)) / len(starts)
     latency = waves.rising[0] - predicted[0]
     power = supply_power(waves, waves.clocks[0], waves.clocks[1])
