@@ -31,6 +31,9 @@ TRANSISTOR_CYCLES = 12
 POWER_CYCLES = 10
 # a bang-bang decision inside the detector's offset limit has no defined sign
 DECISION_BAND = 3e-12
+# the detector's decision is read this long after its clock, well after it settles and before the logic's
+# falling edge captures it
+DECISION_READ = 3e-9
 
 FAST_STEP = 1.2e-12
 TRACK_STEP_HZ = 50e3
@@ -429,7 +432,7 @@ def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio"))] + ["restart_logic"]
     outputs = [name if name != "restart" else "restart_logic" for name in outputs]
     saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart_logic)", "v(ratio0)", "v(ratio1)", "v(xtop.lp)",
-             "v(xtop.ln)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
+             "v(xtop.ln)", "v(late)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
     # with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
     return f"""{frame(corner, frozenset(), "velspur transistor run", ".option klu")}
 
@@ -540,16 +543,20 @@ def miscounts(dco_edges, divider_edges, ratios):
     return wrong
 
 
-def wrong_corrections(errors, fine_codes, band=DECISION_BAND):
-    """Cycles whose next fine code step does not have the sign of the error, outside the decision band.
+def wrong_corrections(errors, late, fine_codes, band=DECISION_BAND):
+    """Cycles outside the decision band whose decision, or the fine code step that followed it, has the
+    wrong sign for the error.
 
-    fine_codes[k] is the code in force after the decision on edge k - 1, so the step that edge k made is
-    fine_codes[k + 1] - fine_codes[k]."""
-    if len(fine_codes) != len(errors) + 1:
-        raise ngspice.BenchError("one fine code is needed before and after each compared cycle")
+    late[k] is the detector's decision on edge k, and fine_codes[k] the code in force after the decision on
+    edge k - 1, so the step that edge k made is fine_codes[k + 1] - fine_codes[k]. The proportional step
+    follows the decision, and after two equal decisions only the integral moves the code, by less than one
+    LSB, so a step of zero is no fault."""
+    if len(late) != len(errors) or len(fine_codes) != len(errors) + 1:
+        raise ngspice.BenchError("one decision and one fine code step are needed for each compared cycle")
     wrong = 0
-    for error, before, after in zip(errors, fine_codes, fine_codes[1:]):
-        if abs(error) > band and (after - before) * error <= 0:
+    for error, decision, before, after in zip(errors, late, fine_codes, fine_codes[1:]):
+        sign = 1 if decision else -1
+        if abs(error) > band and (sign * error < 0 or sign * (after - before) < 0):
             wrong += 1
     return wrong
 
@@ -699,9 +706,9 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     data = corner.folder / f"{name}.dat"
     log = ngspice.run(transistor_deck(corner, vvp, presets, shift, release, stop, data,
                                       stop - POWER_CYCLES * REFERENCE_PERIOD), name, corner.folder)
-    columns = ngspice.table(data, 17)
-    times, dtc, divider, restart, ratio0, ratio1, lp, ln = columns[:8]
-    fine = columns[8:]
+    columns = ngspice.table(data, 18)
+    times, dtc, divider, restart, ratio0, ratio1, lp, ln, late = columns[:9]
+    fine = columns[9:]
     level = corner.vdd / 2
     dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, level)
     dtc_edges = dtc_edges[START_EDGE:]
@@ -711,11 +718,12 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     errors, dtc_edges = errors[:-1], dtc_edges[:-1]
     samples = [edge + 4e-9 for edge in dtc_edges] + [dtc_edges[-1] + REFERENCE_PERIOD + 4e-9]
     fine_codes = [code_at(times, fine, when, level) for when in samples]
+    decisions = [sample(times, late, edge + DECISION_READ) > level for edge in dtc_edges]
     dco_edges = rising_edges(times, [p - n for p, n in zip(lp, ln)], 0.0)
     counted = [edge for edge in divider_edges if dtc_edges[0] - REFERENCE_PERIOD / 2 < edge < dtc_edges[-1]]
     ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
     return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
-            "wrong_corrections": wrong_corrections(errors, fine_codes),
+            "wrong_corrections": wrong_corrections(errors, decisions, fine_codes),
             "power": supply_power(log, corner.vdd), "cycles": len(errors)}
 
 

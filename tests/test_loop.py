@@ -126,15 +126,19 @@ def test_miscounts_find_a_cycle_one_period_long_or_short():
         loop.miscounts(edges, divider, ratios[:-1])
 
 
-def test_wrong_corrections_judge_the_next_step_outside_the_band():
+def test_wrong_corrections_judge_decisions_and_steps_outside_the_band():
     errors = [10e-12, 6e-12, -5e-12, 1e-12]
-    assert loop.wrong_corrections(errors, [500, 513, 526, 513, 500]) == 0
-    assert loop.wrong_corrections(errors, [500, 487, 526, 513, 500]) == 1
-    assert loop.wrong_corrections(errors, [500, 513, 526, 539, 500]) == 1
-    assert loop.wrong_corrections(errors, [500, 513, 526, 513, 526]) == 0
-    assert loop.wrong_corrections(errors, [500, 500, 526, 513, 500]) == 1
+    right = [True, True, False, False]
+    assert loop.wrong_corrections(errors, right, [500, 513, 526, 513, 500]) == 0
+    assert loop.wrong_corrections(errors, [True, False, False, False], [500, 513, 487, 474, 461]) == 1
+    assert loop.wrong_corrections(errors, [True, True, False, True], [500, 513, 526, 513, 526]) == 0
+    assert loop.wrong_corrections(errors, right, [500, 487, 526, 513, 500]) == 1
+    assert loop.wrong_corrections(errors, right, [500, 500, 501, 488, 500]) == 0
+    assert loop.wrong_corrections(errors, right, [500, 513, 526, 539, 500]) == 1
     with pytest.raises(ngspice.BenchError):
-        loop.wrong_corrections(errors, [500, 513])
+        loop.wrong_corrections(errors, right, [500, 513])
+    with pytest.raises(ngspice.BenchError):
+        loop.wrong_corrections(errors, right[:2], [500, 513, 526, 513, 500])
 
 
 def test_error_after_the_first_zero_crossing_in_either_order():
