@@ -87,44 +87,42 @@ Ratio code
 Measured
 --------
 
-The figures of every bench at every corner and temperature are in ``doc/results.rst``. They come from the sign-off run of commit be22c51 in a clean clone, on the schematic.
+The figures of every bench at every corner and temperature are in ``doc/results.rst``. They come from the sign-off run named in the README, on the schematic.
 
 .. image:: img/dco_tuning.png
 
-The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.6% overlap between adjacent coarse bands. The fine step is 24 to 37 kHz. The DTC's range before trim is 410 ps at ff and 125 C and 468 ps at ff and -40 C, with an LSB of 0.20 to 0.23 ps and an INL after gain fit of at most 0.61 ps over one DCO period (every eighth code sampled, first harmonic at most 0.29 ps). The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32.
+The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.6% overlap between adjacent coarse bands. Every fine bit is built from identical unit cells, so the smallest step over every carry is 19.8 kHz (ff, -40 C) and positive everywhere, and a toggle at 511 and 512 costs at most 0.49 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.81 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.07 ps with the ratio.
 
-Power by block at tt, from each block's own bench in the same run (the loop bench stopped before its power measure):
+Closed loop
+-----------
+
+.. image:: img/lock_transient.png
+
+The settling run (phase model of the DCO and divider, every other block on transistors) pulls a 30 ps start error to within 2 ps at tt in about 16 cycles of the fast gear and holds it there. The transistor run of every block, started 2 to 10 ps from lock, counts every division cycle right at every corner. At ss its error stays between +5.7 and +10.4 ps, because there the detector, clocked by the DTC's own edge and fed by the divider's own output, flips near +8 ps.
+
+Power by supply at tt, from the transistor run of the loop bench in lock:
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Power (mW)
-     - Bench, point
    * - velspur_dco
-     - 8.85 to 10.80
-     - dco, tt at -40 and 125 C
+     - 9.50
    * - velspur_div
-     - 2.38
-     - div, tt, 3.125 GHz
+     - 3.01
    * - velspur_outbuf
-     - 2.89
-     - edges, tt
+     - 2.87
    * - velspur_dtc
-     - 0.71 to 0.81
-     - dtc, ff at -40 and 125 C (the bench runs at ff only)
+     - 0.62
    * - velspur_bias
-     - 0.43 to 0.48
-     - bias, tt at -40 and 125 C
+     - 0.27
    * - velspur_refbuf
      - 0.07
-     - edges, tt
    * - velspur_bbpd
-     - 0.03
-     - edges, tt
+     - 0.04
    * - sum
-     - about 16
-     - against 90 mW for the specification
+     - 16.39, against 90 mW for the specification
 
 Random jitter, the spur sweep in both modes, lock time and area are not measured yet, because the model and the layout do not exist.
 
@@ -133,9 +131,8 @@ Open points
 
 The figures that miss a limit or a budget are listed here and in ``signoff/pending``.
 
-* The transistor closed loop has not been run to its end. In the sign-off run the divider gave one edge after restart and then none for 34 ns, so the loop bench stopped in its start run, although the divider counts right on its own bench. That bench drives the divider with a sine about vdd/2, while the DCO's tank node swings from 0.02 to 1.32 V about 0.64 V at tt. The deck with every block but the divider on transistors pulled a -29.9 ps start error to +1.0 ps in 16 cycles and then stopped near 250 ns with a time step too small on the digital supply (run outside the sign-off, cause not found). The whole deck costs about 2 CPU hours a corner.
-* At ss the divider's first cell does not swallow at 3.6 GHz, because its retimed mode arrives about 170 ps after fo0 falls against a low phase of about 140 ps. Its output stays high 2.3 DCO periods at ss against 4 wanted.
-* The detector's offset is 3.46 ps at ff against 3 ps, and follows the skew between the divider's out and outb.
-* The DCO takes 8.85 to 10.8 mW at tt against its 8 mW budget, and its amplitude at ss is 0.93 to 0.98 V at the lowest codes against 1.0 V.
+* The detector's offset in its testbench is +3.30 ps at tt against 3 ps. In the transistor run at ss it flips near +8 ps, so that run never crosses zero and its decisions inside that offset count as wrong corrections.
+* The DCO's amplitude at ss is 0.929 V (125 C) and 0.974 V (-40 C) at the lowest codes against 1.0 V, and its power at tt and 125 C is 10.8 mW against its 10 mW budget.
+* The DTC's step at the major carry (1023 to 1024) reaches 3.5 LSB at ff and 125 C, because one kit buffer drives the 128 switch gates of bit 10 and the ramp couples into that line. It stays within every INL row.
 * The DTC's output edge comes up to 2.4 ns after ckref at ss and 125 C, later than the 1.2 ns of the plan.
 * The logic's setup slack at the slow corner was -0.90 ns in a placed run outside the sign-off.

@@ -19,12 +19,12 @@ Findings of the first review
      - At N = 31.25 the divider edges lead the ideal ones by r times the DCO period. A DTC that delays the reference by r gives detector errors of 0, -160, -320 and -480 ps, twice the error with no DTC.
      - serious
      - The DTC delays the reference by (1 - r) periods, and the table is indexed by 1 - r. Both edges then meet one DCO period after the ideal edge, which the loop absorbs.
-     - ``tests/rtl/tb_pipeline.sv`` (ideal divider and linear DTC at N = 31.25, 31.01, 30.72 and 32.0, with the wrong sign shown to fail). The transistor loop at tt is pending (``velspur:spec:lock_tt``).
+     - ``tests/rtl/tb_pipeline.sv`` (ideal divider and linear DTC at N = 31.25, 31.01, 30.72 and 32.0, with the wrong sign shown to fail). The settling run at every corner, rows ``lock_tt`` and ``lock``.
    * - 2
      - The logic samples the detector while its decision still moves, 0.3 to 3 ns after ckref. Loop latency and the LMS sign pairing then depend on the DTC code.
      - serious
      - The decision is captured on the falling edge of ckref and re-timed to the rising edge.
-     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The transistor loop at every corner is pending (``velspur:spec:lock``). Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
+     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The loop bench's two runs at every corner, rows ``lock`` and ``lock_sign`` (``lock_sign`` pending at ss, ``velspur:spec:lock_sign``). Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
    * - 3
      - A bowed INL of 4 ps after gain fit has a first harmonic of 2.4 ps, which gives -32 dBc at N = 31.01 in fallback.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - Silent devices make the detector a pure sign, so the transistor loop cannot settle 30 ps in 1 us with the tracking gear alone.
      - serious
      - Start in the fast gear, shift at cycle 40 by the filter's own timer, run 100 cycles. The dco bench and the loop deck share the integration method and maximum step.
-     - Row ``lock_tt`` (``loop`` bench at tt), pending because the loop bench stops in its start run (``velspur:spec:lock_tt``). ``model_agreement`` is pending (``velspur:spec:model_agreement``).
+     - Rows ``lock_tt`` and ``lock`` from the settling run at every corner. ``model_agreement`` is pending (``velspur:spec:model_agreement``).
    * - 8
      - Table select, multiply, add and wrap take 9.9 ns at ss against the 5 ns from the rising edge to the falling-edge register.
      - serious
@@ -183,8 +183,11 @@ The designs follow the measurements where these differ from the plan. The specif
      - Open. The divider's out and outb must have matched edges, or the detector must compare one input with a reference.
    * - The transistor loop costs about 17 CPU minutes a simulated microsecond.
      - 85 CPU minutes (5.1 CPU-s a simulated ns with KLU), 72% of it the divider.
-     - The whole transistor loop does not fit in 30 minutes a corner. The two-run method of the specification is the next step.
+     - The loop bench makes the specification's two runs at every corner, about 24 CPU minutes a corner at tt.
    * - The DCO's tank nodes sit near vdd/2, and the divider and output buffer take them directly or through coupling.
-     - The tank node swings from 0.02 to 1.32 V about 0.64 V at tt (a 12 ns run of the DCO at the loop's codes, schematic).
-     - The divider, biased for a vdd/2 input, stalls after its first edge in the loop. Its input must be coupled and self-biased, and its bench must drive it at the tank's real level.
+     - The tank node swings from 0.02 to 1.32 V about 0.65 V at tt (``dco`` bench, schematic).
+     - The divider's input is coupled and biased at its own threshold, and its bench drives it at the tank's measured level.
+   * - The detector's offset is set by the detector alone.
+     - With the divider's own outputs and the DTC's own clock edge it moves by about 20 ps with the clock's edge rate, and it flips near +8 ps at ss in the transistor run (``detector`` bench and ``loop`` bench, schematic).
+     - The detector takes ckdiv alone, and its testbench clocks it through copies of the DTC's last stages. Matching its offset over the corners is open (``velspur:spec:bbpd_offset``, ``velspur:spec:lock_sign``).
 
