@@ -131,7 +131,7 @@ Open points
 
 The figures that miss a limit or a budget are listed here and in ``signoff/pending``.
 
-* The detector's offset in its testbench is +3.30 ps at tt against 3 ps. In the transistor run at ss it flips near +8 ps, so that run never crosses zero and its decisions inside that offset count as wrong corrections.
+* The detector's offset in its testbench is +3.30 ps at tt, +8.18 ps at ss and +3.36 ps at ff against 3 ps, and it moves by 0.62 ps with the ratio at ss against 0.5 ps. In the transistor run at ss it flips near +8 ps too, so that run never crosses zero and its decisions inside that offset count as wrong corrections.
 * The DCO's amplitude at ss is 0.929 V (125 C) and 0.974 V (-40 C) at the lowest codes against 1.0 V, and its power at tt and 125 C is 10.8 mW against its 10 mW budget.
 * The DTC's step at the major carry (1023 to 1024) reaches 3.5 LSB at ff and 125 C, because one kit buffer drives the 128 switch gates of bit 10 and the ramp couples into that line. It stays within every INL row.
 * The DTC's output edge comes up to 2.4 ns after ckref at ss and 125 C, later than the 1.2 ns of the plan.
