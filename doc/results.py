@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+# a bench's own note ahead of its figures, such as the dtc bench's code count and CPU time
+NOTE = re.compile(r"^\w+ bench: (.+)$")
 POINT = re.compile(r"^(tt|ss|ff)(?:_temp_(-?\d+))?$")
 CORNERS = {"tt": "tt, 1.8 V", "ss": "ss, 1.71 V", "ff": "ff, 1.89 V"}
 DEFAULT_TEMPERATURE = {"tt": "27", "ss": "125", "ff": "-40"}
@@ -22,6 +24,10 @@ def read_point(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("bench failed: "):
             return {"failed": line[len("bench failed: "):]}
+        note = NOTE.match(line.strip())
+        if note:
+            figures["note"] = note[1]
+            continue
         found = FIGURE.match(line.strip())
         if not found:
             raise ResultsError(f"{path}:{number} is not a figure: {line[:60]!r}")
@@ -57,7 +63,7 @@ def table(bench, points):
     lines.append("   * - figure")
     lines += [f"     - {CORNERS[corner]}, {temperature} C" for corner, temperature in order]
     for name in names:
-        lines.append(f"   * - ``{name}``" if name != "failed" else "   * - run failed")
+        lines.append(f"   * - ``{name}``" if name not in ("failed", "note") else f"   * - run {name}")
         for point in order:
             value = points[point].get(name)
             if isinstance(value, str):
