@@ -91,7 +91,7 @@ The figures of every bench at every corner and temperature are in ``doc/results.
 
 .. image:: img/dco_tuning.png
 
-The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.6% overlap between adjacent coarse bands. Every fine bit is built from identical unit cells, so the smallest step over every carry is 19.8 kHz (ff, -40 C) and positive everywhere, and a toggle at 511 and 512 costs at most 0.49 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.81 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.07 ps with the ratio.
+The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.6% overlap between adjacent coarse bands. Every fine bit is built from identical unit cells, so the smallest step over every carry is 19.8 kHz (ff, -40 C) and positive everywhere, and a toggle at 511 and 512 costs at most 0.49 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.87 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.07 ps with the ratio.
 
 Closed loop
 -----------

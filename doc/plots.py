@@ -80,11 +80,14 @@ def errors_of(record, key):
         raise ngspice.BenchError(f"the run record's {key} is not numbers") from None
 
 
-def lock_plot(run, output, corner="tt"):
+def lock_plot(run, output, corner="tt", full=None):
     record = read_record(Path(run, "spec", "loop", corner, "loop_record.txt"))
     settling = errors_of(record, "settling_errors_ps")
     transistor = errors_of(record, "transistor_errors_ps")
     figure, axes = plt.subplots(figsize=(7, 3.6))
+    if full is not None:
+        whole = errors_of(read_record(full), "transistor_errors_ps")
+        axes.plot(range(len(whole)), whole, "-", color="C2", linewidth=1, label="whole transistor loop (make loop-full)")
     axes.plot(range(len(settling)), settling, ".-", markersize=3, label="settling run (phase model of DCO and divider)")
     axes.plot(range(len(transistor)), transistor, "s-", markersize=3, label="transistor run (every block)")
     axes.axhline(0, color="0.6", linewidth=0.8)
@@ -92,7 +95,7 @@ def lock_plot(run, output, corner="tt"):
     axes.set_xlabel("reference cycle from the first decision")
     axes.set_ylabel("t(ckdiv) - t(ckdtc) (ps)")
     axes.legend(fontsize=7)
-    axes.set_title(f"Lock transient at {corner}, N = 31.25 (schematic, sign-off run)", fontsize=9)
+    axes.set_title(f"Lock transient at {corner}, N = 31.25 (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
     plt.close(figure)
@@ -102,12 +105,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "velspur"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"))
+    parser.add_argument("--full", help="run record of make loop-full, drawn on the lock plot")
     options = parser.parse_args()
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
         tuning_plot(options.run, out / "dco_tuning.png")
-        lock_plot(options.run, out / "lock_transient.png")
+        lock_plot(options.run, out / "lock_transient.png", full=options.full)
     except ngspice.BenchError as error:
         print(f"plots failed: {error}", file=sys.stderr)
         sys.exit(1)
