@@ -137,28 +137,6 @@ def deck(corner, codes):
     return "\n".join(parts)
 
 
-def crossings(times, values, level):
-    """Rising crossings of level, each placed by a cubic through the four samples around it."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1] - level, values[index] - level
-        if not before < 0 <= after:
-            continue
-        share = before / (before - after)
-        guess = times[index - 1] + share * (times[index] - times[index - 1])
-        if 2 <= index < len(times) - 1:
-            window = slice(index - 2, index + 2)
-            origin = times[index - 1]
-            span = times[index] - origin
-            scaled = (numpy.asarray(times[window]) - origin) / span
-            shape = numpy.polyfit(scaled, numpy.asarray(values[window]) - level, 3)
-            roots = [root.real for root in numpy.roots(shape) if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
-            if len(roots) == 1:
-                guess = origin + roots[0] * span
-        found.append(guess)
-    return found
-
-
 def run_codes(corner, folder, codes):
     """Delays in seconds for the listed codes, and the DTC's supply current in amperes."""
     codes = [int(code) for code in codes]
@@ -172,8 +150,8 @@ def run_codes(corner, folder, codes):
     current = ngspice.measures(log, "dtc_current")["dtc_current"]
     times, reference, delayed = ngspice.table(data, 2)
     level = corner.vdd / 2
-    starts = crossings(times, reference, level)
-    ends = crossings(times, delayed, level)
+    starts = ngspice.cubic_crossings(times, reference, level)
+    ends = ngspice.cubic_crossings(times, delayed, level)
     return pair_edges(starts, ends, len(codes)), -current
 
 

@@ -213,14 +213,6 @@ def detector_run(corner, cells, name, ratios, starts, widths, level, stop):
     return waves
 
 
-def sample_at(times, values, when):
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            share = (when - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise ngspice.BenchError("sample time beyond the end of the run")
-
-
 def settle_time(times, values, edge, end, high, vdd):
     """Time from the clock edge until q last enters its final 10% band."""
     level = 0.9 * vdd if high else 0.1 * vdd
@@ -318,11 +310,11 @@ def decisions(waves, name, ratios, presets):
         clock = waves.clocks[position]
         position += 1
         if preset:
-            before = sample_at(waves.times, waves.late, clock - 20e-12)
+            before = ngspice.sample(waves.times, waves.late, clock - 20e-12)
             if before < 0.8 * vdd:
                 raise ngspice.BenchError(f"{name}: the preset at {preset_clock * 1e9:.3f} ns left q at {before:.2f} V")
         read = clock + DECISION_TIME
-        level = sample_at(waves.times, waves.late, read)
+        level = ngspice.sample(waves.times, waves.late, read)
         if 0.2 * vdd < level < 0.8 * vdd:
             continue
         decision = level > vdd / 2

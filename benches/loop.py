@@ -451,12 +451,6 @@ def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from
 
 # measurements
 
-def rising_edges(times, values, level):
-    """Rising crossings of level, each placed by a cubic through the samples around it."""
-    import dtc
-    return dtc.crossings(times, values, level)
-
-
 def detector_errors(dtc_edges, divider_edges):
     """t(ckdiv) - t(ckdtc) for every ckdtc edge, each against the nearest ckdiv edge."""
     if not divider_edges:
@@ -474,8 +468,8 @@ def compared_edges(times, dtc, divider, restart, level):
     if not released:
         raise ngspice.BenchError("restart never fell")
     start = released[-1] + REFERENCE_PERIOD / 2
-    dtc_edges = [t for t in rising_edges(times, dtc, level) if t > start]
-    divider_edges = [t for t in rising_edges(times, divider, level) if t > released[-1]]
+    dtc_edges = [t for t in ngspice.cubic_crossings(times, dtc, level) if t > start]
+    divider_edges = [t for t in ngspice.cubic_crossings(times, divider, level) if t > released[-1]]
     if not dtc_edges:
         raise ngspice.BenchError("the dtc gave no edge after restart")
     if not divider_edges:
@@ -495,31 +489,15 @@ def supply_power(log, vdd):
     return {name: -currents[f"supply_{name}"] * vdd * 1e3 for name in SUPPLIES}
 
 
-def sample(times, values, when):
-    """A waveform's value at a time, interpolated linearly."""
-    if not times[0] <= when <= times[-1]:
-        raise ngspice.BenchError(f"no sample at {when:.4e} s, the run spans {times[0]:.4e} to {times[-1]:.4e} s")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = (when - times[low]) / span if span > 0 else 0.0
-    return values[low] + share * (values[high] - values[low])
-
-
 def ratio_at(times, ratio0, ratio1, when, level):
     """The divider ratio that the logic drives at a time, from its two code lines."""
-    bits = (int(sample(times, ratio0, when) > level), int(sample(times, ratio1, when) > level))
+    bits = (int(ngspice.sample(times, ratio0, when) > level), int(ngspice.sample(times, ratio1, when) > level))
     return RATIO_CODES[bits]
 
 
 def code_at(times, lines, when, level):
     """The number that a bus of lines, least significant first, carries at a time."""
-    return sum(1 << bit for bit, line in enumerate(lines) if sample(times, line, when) > level)
+    return sum(1 << bit for bit, line in enumerate(lines) if ngspice.sample(times, line, when) > level)
 
 
 def dco_phase(dco_edges, when):
@@ -591,8 +569,8 @@ def oscillator_run(corner, presets):
     ngspice.run(oscillator_deck(corner, presets, OSCILLATOR_RELEASE, stop, data), "loop_oscillator", corner.folder)
     times, lp, ln, divider, complement = ngspice.table(data, 4)
     tank = [p - n for p, n in zip(lp, ln)]
-    dco_edges = rising_edges(times, tank, 0.0)
-    divider_edges = [t for t in rising_edges(times, divider, corner.vdd / 2) if t > OSCILLATOR_RELEASE]
+    dco_edges = ngspice.cubic_crossings(times, tank, 0.0)
+    divider_edges = [t for t in ngspice.cubic_crossings(times, divider, corner.vdd / 2) if t > OSCILLATOR_RELEASE]
     if len(divider_edges) < 2:
         raise ngspice.BenchError(f"the divider gave {len(divider_edges)} edges after its release, fewer than 2")
     running = [edge for edge in dco_edges if edge > divider_edges[0]]
@@ -718,8 +696,8 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     errors, dtc_edges = errors[:-1], dtc_edges[:-1]
     samples = [edge + 4e-9 for edge in dtc_edges] + [dtc_edges[-1] + REFERENCE_PERIOD + 4e-9]
     fine_codes = [code_at(times, fine, when, level) for when in samples]
-    decisions = [sample(times, late, edge + DECISION_READ) > level for edge in dtc_edges]
-    dco_edges = rising_edges(times, [p - n for p, n in zip(lp, ln)], 0.0)
+    decisions = [ngspice.sample(times, late, edge + DECISION_READ) > level for edge in dtc_edges]
+    dco_edges = ngspice.cubic_crossings(times, [p - n for p, n in zip(lp, ln)], 0.0)
     counted = [edge for edge in divider_edges if dtc_edges[0] - REFERENCE_PERIOD / 2 < edge < dtc_edges[-1]]
     ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
     return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
@@ -754,6 +732,7 @@ def figures(argv=None):
     result = {}
 
     # the dco of the transistor run, measured with its own devices and step, moves the fine preset
+    edges = DEFAULT_EDGES
     if not options.settling_only:
         oscillator = oscillator_run(corner, presets)
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
@@ -761,9 +740,6 @@ def figures(argv=None):
         presets["dco_hz"] = oscillator["frequency"] + correction * presets["fine_gain_hz"]
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         cpu["oscillator"] = cpu_seconds() - sum(cpu.values())
-
-    edges = DEFAULT_EDGES
-    if not options.settling_only:
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
         result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
     settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, options.rtl)

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # every transient that holds the DCO uses these, because trap lowers an LC's frequency by (w h)^2 / 12
@@ -177,6 +179,44 @@ def crossings(times, values, level, rising=True):
             share = before / (before - after)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def cubic_crossings(times, values, level):
+    """Rising crossings of level, each placed by a cubic through the four samples around it."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if not before < 0 <= after:
+            continue
+        share = before / (before - after)
+        guess = times[index - 1] + share * (times[index] - times[index - 1])
+        if 2 <= index < len(times) - 1:
+            window = slice(index - 2, index + 2)
+            origin = times[index - 1]
+            span = times[index] - origin
+            scaled = (numpy.asarray(times[window]) - origin) / span
+            shape = numpy.polyfit(scaled, numpy.asarray(values[window]) - level, 3)
+            roots = [root.real for root in numpy.roots(shape) if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+            if len(roots) == 1:
+                guess = origin + roots[0] * span
+        found.append(guess)
+    return found
+
+
+def sample(times, values, when):
+    """A waveform's value at a time, interpolated linearly."""
+    if not times[0] <= when <= times[-1]:
+        raise BenchError(f"no sample at {when:.4e} s, the run spans {times[0]:.4e} to {times[-1]:.4e} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (when - times[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
 
 
 def report(figures, digits=6):

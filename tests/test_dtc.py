@@ -103,23 +103,6 @@ def test_code_range_is_checked():
         dtc.run_codes(None, "unused", [])
 
 
-def test_crossings_place_a_smooth_edge_between_samples():
-    centre, width = 1.234e-9, 30e-12
-    times = [index * 11e-12 for index in range(300)]
-    values = [0.9 * (1 + math.tanh((time - centre) / width)) for time in times]
-    found = dtc.crossings(times, values, 0.9)
-    assert len(found) == 1
-    assert found[0] == pytest.approx(centre, abs=0.05e-12)
-
-
-def test_crossings_ignore_falling_edges():
-    times = [index * 10e-12 for index in range(200)]
-    values = [1.8 if 0.5e-9 < time < 1.2e-9 else 0.0 for time in times]
-    found = dtc.crossings(times, values, 0.9)
-    assert len(found) == 1
-    assert 0.49e-9 < found[0] < 0.52e-9
-
-
 def test_bit_steps_toggle_one_bit_each():
     steps = dtc.bit_steps()
     assert len(steps) == len(dtc.PLACES) * dtc.BITS

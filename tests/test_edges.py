@@ -161,7 +161,3 @@ def test_pulses_refuse_an_overlap():
     with pytest.raises(ngspice.BenchError):
         edges.pulses([1e-9, 1.2e-9], [0.5e-9, 0.5e-9], VDD)
 
-
-def test_sample_beyond_the_run_fails():
-    with pytest.raises(ngspice.BenchError):
-        edges.sample_at([0, 1e-9], [0, 1], 2e-9)

@@ -87,13 +87,6 @@ def test_tables_fail_on_a_missing_or_garbled_file(tmp_path):
 
 # transistor run counts
 
-def test_sample_interpolates_and_refuses_times_outside_the_run():
-    times = [0.0, 1.0, 2.0]
-    assert loop.sample(times, [0.0, 1.0, 3.0], 1.5) == pytest.approx(2.0)
-    with pytest.raises(ngspice.BenchError):
-        loop.sample(times, [0.0, 1.0, 3.0], 2.5)
-
-
 def test_ratio_and_code_from_their_lines():
     times = [0.0, 1.0]
     high, low = [1.8, 1.8], [0.0, 0.0]

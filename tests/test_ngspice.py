@@ -1,3 +1,4 @@
+import math
 import shutil
 
 import pytest
@@ -93,3 +94,27 @@ def test_kit_cells_copies_only_the_named_cells(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(BenchError, match="PDK_ROOT"):
         ngspice.kit_cells("sky130_fd_sc_hd__buf_2")
+
+
+def test_cubic_crossings_place_a_smooth_edge_between_samples():
+    centre, width = 1.234e-9, 30e-12
+    times = [index * 11e-12 for index in range(300)]
+    values = [0.9 * (1 + math.tanh((time - centre) / width)) for time in times]
+    found = ngspice.cubic_crossings(times, values, 0.9)
+    assert len(found) == 1
+    assert found[0] == pytest.approx(centre, abs=0.05e-12)
+
+
+def test_cubic_crossings_ignore_falling_edges():
+    times = [index * 10e-12 for index in range(200)]
+    values = [1.8 if 0.5e-9 < time < 1.2e-9 else 0.0 for time in times]
+    found = ngspice.cubic_crossings(times, values, 0.9)
+    assert len(found) == 1
+    assert 0.49e-9 < found[0] < 0.52e-9
+
+
+def test_sample_interpolates_and_refuses_times_outside_the_run():
+    times = [0.0, 1.0, 2.0]
+    assert ngspice.sample(times, [0.0, 1.0, 3.0], 1.5) == pytest.approx(2.0)
+    with pytest.raises(BenchError):
+        ngspice.sample(times, [0.0, 1.0, 3.0], 2.5)
