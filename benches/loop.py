@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -549,11 +548,6 @@ def after_first_crossing(errors):
 
 # runs
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def measured_presets(corner, behavioural):
     frequency = TARGET_N * REFERENCE_HZ
     presets = dco_presets(corner, corner.folder / "loop_dco", frequency)
@@ -727,7 +721,7 @@ def figures(argv=None):
     options = parse(sys.argv[1:] if argv is None else argv)
     corner = ngspice.Corner()
     presets = measured_presets(corner, options.blocks)
-    cpu = {"presets": cpu_seconds()}
+    cpu = {"presets": ngspice.cpu_seconds()}
     target = presets["frequency"]
     result = {}
 
@@ -739,12 +733,12 @@ def figures(argv=None):
         presets["fine"] += correction
         presets["dco_hz"] = oscillator["frequency"] + correction * presets["fine_gain_hz"]
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
-        cpu["oscillator"] = cpu_seconds() - sum(cpu.values())
+        cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
         result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
     settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, options.rtl)
     result["lock_error_ps"] = lock_error(settling["errors"]) * 1e12
-    cpu["settling"] = cpu_seconds() - sum(cpu.values())
+    cpu["settling"] = ngspice.cpu_seconds() - sum(cpu.values())
     record = {"settling_errors_ps": " ".join(f"{error * 1e12:.2f}" for error in settling["errors"]),
               "settling_first_cycles": f"{settling['first_cycles']:.6f}"}
 
@@ -755,7 +749,7 @@ def figures(argv=None):
         release, shift = predict_start(corner, oscillator, settling, scale, horizon, start_error)
         transistor = transistor_run(corner, presets, options.rtl, release, shift, settling["dtc_edges"][START_EDGE],
                                     cycles)
-        cpu["transistor"] = cpu_seconds() - sum(cpu.values())
+        cpu["transistor"] = ngspice.cpu_seconds() - sum(cpu.values())
         errors = transistor["errors"]
         # a run whose error never crosses zero is judged by its largest error, which the rows on its
         # corrections then explain
@@ -778,7 +772,7 @@ def figures(argv=None):
     record["table"] = " ".join(str(entry) for entry in presets["table"])
     record["stand_ins"] = ",".join(sorted(options.blocks | {"oscillator"}))
     (corner.folder / "loop_record.txt").write_text("".join(f"{key} {value}\n" for key, value in record.items()))
-    result["cpu_s"] = cpu_seconds()
+    result["cpu_s"] = ngspice.cpu_seconds()
     return result
 
 

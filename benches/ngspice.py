@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -228,10 +229,19 @@ def report(figures, digits=6):
         print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this bench and of every simulator run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(function):
     """Run a bench whose function returns its figures; any BenchError ends it with exit code 1 and no figure."""
     try:
-        report(function())
+        figures = function()
+        figures.setdefault("cpu_s", cpu_seconds())
+        report(figures)
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)

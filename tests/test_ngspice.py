@@ -118,3 +118,12 @@ def test_sample_interpolates_and_refuses_times_outside_the_run():
     assert ngspice.sample(times, [0.0, 1.0, 3.0], 1.5) == pytest.approx(2.0)
     with pytest.raises(BenchError):
         ngspice.sample(times, [0.0, 1.0, 3.0], 2.5)
+
+
+def test_main_adds_the_bench_cpu_time_and_keeps_a_bench_own(capsys):
+    ngspice.main(lambda: {"gain_db": 12.5})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["gain_db"] == "12.5"
+    assert float(printed["cpu_s"]) > 0
+    ngspice.main(lambda: {"cpu_s": 7.0})
+    assert capsys.readouterr().out.strip() == "cpu_s = 7"
