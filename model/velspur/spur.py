@@ -1,0 +1,145 @@
+"""Fractional spurs from a train of edge times."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+# fewer edges leave too few bins to tell a tone from the floor
+MIN_EDGES = 256
+
+# a tone must stand this far above the median bin, where the largest of 10^5 noise bins lies about 11 dB up
+FLOOR_MARGIN_DB = 20.0
+
+# edge files carry about 15 significant digits, so residue below an attosecond is rounding, not a tone
+FLOOR_AMPLITUDE_S = 1e-18
+
+# the window's sidelobes lie 92 dB down, so a peak more than this under the largest is taken as leakage
+DYNAMIC_RANGE_DB = 80.0
+
+# four-term Blackman-Harris, whose main lobe spans four bins each side
+WINDOW = (0.35875, 0.48829, 0.14128, 0.01168)
+LOBE_BINS = 4
+
+
+class SpurError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Tone:
+    offset_hz: float
+    amplitude_s: float
+    level_dbc: float
+
+
+def level_dbc(amplitude_s, carrier_hz):
+    """Spur level of a phase tone of time amplitude A at carrier f, 20 log10(pi f A)."""
+    return 20 * math.log10(math.pi * carrier_hz * amplitude_s)
+
+
+def time_error(edges):
+    """Edge times less the least-squares line through them, and the fitted period."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < MIN_EDGES:
+        raise SpurError(f"need at least {MIN_EDGES} edges, got {edges.size}")
+    if not numpy.all(numpy.isfinite(edges)):
+        raise SpurError("edge times must be finite")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise SpurError("edge times must rise")
+
+    # fit about the first edge, so that a late train keeps its resolution
+    index = numpy.arange(edges.size, dtype=float)
+    relative = edges - edges[0]
+    period, start = numpy.polyfit(index, relative, 1)
+    return relative - (start + period * index), period
+
+
+def window(count):
+    phase = 2 * numpy.pi * numpy.arange(count) / count
+    return sum(((-1) ** order) * weight * numpy.cos(order * phase) for order, weight in enumerate(WINDOW))
+
+
+def tones(edges, carrier_hz, margin_db=FLOOR_MARGIN_DB):
+    """Every tone above the floor in the time error of edges, worst first.
+
+    The floor is margin_db over the median bin of the windowed power spectrum, DYNAMIC_RANGE_DB under the
+    largest bin, and never below a tone of FLOOR_AMPLITUDE_S. A tone's amplitude is taken from the power of its whole main lobe, so that it does not
+    depend on where the tone falls between bins."""
+    if not carrier_hz > 0:
+        raise SpurError(f"carrier of {carrier_hz} Hz")
+    error, period = time_error(edges)
+    count = error.size
+    weights = window(count)
+    power = numpy.abs(numpy.fft.rfft(error * weights)) ** 2
+    to_amplitude = 4.0 / (count * numpy.sum(weights ** 2))
+    bin_hz = 1.0 / (count * period)
+
+    # a tone of amplitude A puts A^2 / to_amplitude into its lobe, about a quarter of it in the peak bin
+    floor = max(numpy.median(power[1:]) * 10 ** (margin_db / 10), FLOOR_AMPLITUDE_S ** 2 / to_amplitude / 4,
+                power[LOBE_BINS + 1:].max() * 10 ** (-DYNAMIC_RANGE_DB / 10))
+
+    found = []
+    last = power.size - 1
+    for peak in range(LOBE_BINS + 1, last):
+        if power[peak] <= floor:
+            continue
+        low, high = max(1, peak - LOBE_BINS), min(last, peak + LOBE_BINS)
+        if numpy.argmax(power[low:high + 1]) + low != peak:
+            continue
+        amplitude = math.sqrt(to_amplitude * power[low:high + 1].sum())
+        found.append(Tone(peak * bin_hz, amplitude, level_dbc(amplitude, carrier_hz)))
+    return sorted(found, key=lambda tone: -tone.amplitude_s)
+
+
+def worst(found, limit_hz):
+    """The largest tone at an offset up to limit_hz, or None."""
+    inside = [tone for tone in found if tone.offset_hz <= limit_hz]
+    return max(inside, key=lambda tone: tone.amplitude_s) if inside else None
+
+
+def read_edges(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpurError(f"{path}: no such file")
+    edges = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpurError(f"{path}:{number}: not a time in seconds: {text[:40]!r}") from None
+        if not math.isfinite(value):
+            raise SpurError(f"{path}:{number}: not a finite time: {text[:40]!r}")
+        edges.append(value)
+    if len(edges) < MIN_EDGES:
+        raise SpurError(f"{path}: {len(edges)} edges, at least {MIN_EDGES} needed")
+    return numpy.array(edges)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m velspur.spur",
+                                     description="Tones in the time error of an edge train, worst first.")
+    parser.add_argument("edges", help="text file of edge times in seconds, one a line")
+    parser.add_argument("--carrier-hz", type=float, required=True, help="carrier frequency for the dBc levels")
+    parser.add_argument("--margin-db", type=float, default=FLOOR_MARGIN_DB, help="floor over the median bin")
+    options = parser.parse_args(arguments)
+    try:
+        found = tones(read_edges(options.edges), options.carrier_hz, options.margin_db)
+    except SpurError as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+    for tone in found:
+        print(f"{tone.offset_hz:.6g} {tone.level_dbc:.2f}")
+    if not found:
+        print("spur: no tone above the floor", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
