@@ -143,3 +143,58 @@ def main(arguments=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# sweep of fractional words over 30.5 to 32.0, with the words near the ends of the modulator's range and
+# near an integer that the specification's review asks for
+SWEEP_WORDS = (30.5005, 30.55, 30.63, 30.72, 30.81, 30.9, 30.99, 31.001, 31.01, 31.13, 31.25, 31.37, 31.5,
+               31.62, 31.75, 31.87, 31.99)
+
+# the table has settled when no entry moved more than SETTLED_CODES over a block of SETTLE_BLOCK cycles,
+# checked for at most MAX_SETTLE_BLOCKS blocks; the tones are then read over SPUR_CYCLES more
+SETTLE_BLOCK = 4096
+SETTLED_CODES = 2.0
+MAX_SETTLE_BLOCKS = 12
+SPUR_CYCLES = 16384
+MIN_BAND_HZ = 2e6
+SWEEP_SEED = 7
+
+
+@dataclass(frozen=True)
+class SweepPoint:
+    word: float
+    tone: Tone
+    band_hz: float
+    settle_cycles: int
+    settled: bool
+
+
+def settle(model):
+    """Cycles run until the table settled, and whether it did."""
+    before = numpy.array(model.table())
+    for block in range(1, MAX_SETTLE_BLOCKS + 1):
+        model.step(SETTLE_BLOCK)
+        after = numpy.array(model.table())
+        if block > 1 and numpy.max(numpy.abs(after - before)) <= SETTLED_CODES:
+            return block * SETTLE_BLOCK, True
+        before = after
+    return MAX_SETTLE_BLOCKS * SETTLE_BLOCK, False
+
+
+def sweep_word(parameters, word, fallback, seed=SWEEP_SEED, sources=None):
+    from . import jitter, loop, noise
+
+    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0,
+                      sources=noise.SOURCES if sources is None else sources, seed=seed)
+    cycles, settled = settle(model)
+    record = model.step(SPUR_CYCLES)
+    band = max(jitter.bandwidth(model, record), MIN_BAND_HZ)
+    found = worst(tones(record.edges_s, model.target_hz), band)
+    if found is None:
+        found = Tone(0.0, 0.0, -math.inf)
+    return SweepPoint(model.word, found, band, cycles, settled)
+
+
+def sweep(parameters, fallback, words=SWEEP_WORDS, seed=SWEEP_SEED, sources=None):
+    """The worst in-band tone at each word, in-band meaning up to the loop bandwidth and never below 2 MHz."""
+    return [sweep_word(parameters, word, fallback, seed, sources) for word in words]
