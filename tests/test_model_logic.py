@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,9 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from velspur import logic  # noqa: E402
 
-RTL = [ROOT / "rtl" / f"velspur_{name}.sv" for name in ("logic", "modulator", "dpd", "loopfilter")]
+# the mirror is proved against the repository's RTL; VELSPUR_MIRROR_RTL names another copy to compare with
+RTL_FOLDER = Path(os.environ.get("VELSPUR_MIRROR_RTL", ROOT / "rtl"))
+RTL = [RTL_FOLDER / f"velspur_{name}.sv" for name in ("logic", "modulator", "dpd", "loopfilter")]
 BENCH = ROOT / "tests" / "cases" / "model" / "tb_mirror.sv"
 CYCLES = 1200
 SEED = 20261220

@@ -247,3 +247,8 @@ class Loop:
         """Every record so far as one."""
         return Record(*(numpy.concatenate([getattr(record, name) for record in self.records])
                         for name in Record.__dataclass_fields__))
+
+
+def trajectory(parameters, word, start_error_s, cycles, **options):
+    """t(ckdiv) - t(ckdtc) at each compared cycle from the start edge, noiseless, for the loop bench."""
+    return Loop(parameters, word, start_error_s=start_error_s, **options).step(cycles).error_s

@@ -98,6 +98,12 @@ class Parameters:
         return parameters
 
     def check(self):
+        try:
+            self._check()
+        except (TypeError, ValueError) as error:
+            raise ParameterError(f"garbled figure ({error})") from None
+
+    def _check(self):
         if sorted(self.divider_delay_s) != list(RATIOS):
             raise ParameterError(f"divider delays must be given for ratios {RATIOS}")
         numbers = [self.temperature_c, self.detector_offset_s, self.dco.slope_hz_per_c, self.reference_hz,
@@ -136,13 +142,14 @@ class Oscillator:
         if numpy.any(self.fine_weights_hz <= 0):
             raise ParameterError("a fine bit lowers the frequency")
 
-        # the fine weights become capacitance at the band where the carries were measured
+        # the fine weights become capacitance at the band where the carries were measured; each carry is a
+        # small difference of large weights, so the weights are taken on the law's slope there
         self.fine_bits = numpy.zeros(FINE_BITS)
         band = [int(value) for value in dco.carry_band]
         for _ in range(3):
             self._fit(points)
             centre = self.frequency(band[0], band[1], FINE_MIDDLE)
-            self.fine_bits = 1 / (centre + self.fine_weights_hz) ** 2 - 1 / centre ** 2
+            self.fine_bits = -2 * self.fine_weights_hz / centre ** 3
 
     def _fit(self, points):
         coarse = points[:, 0].astype(int)

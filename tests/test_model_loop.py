@@ -1,0 +1,105 @@
+import copy
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from velspur import loop, noise, params, spur  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return params.Parameters.load(EXAMPLE)
+
+
+def linear_dtc(parameters, lsb=0.384e-12):
+    ideal = copy.deepcopy(parameters)
+    ideal.dtc = params.Dtc([0, 2047], [0.5e-9, 0.5e-9 + 2047 * lsb])
+    return ideal
+
+
+def shape_error(table, ideal, entries):
+    difference = numpy.asarray(table)[entries] - numpy.asarray(ideal)[entries]
+    return difference - difference.mean()
+
+
+# at 31.01 the end entries share their segment's weight with nothing, so they train slowest
+@pytest.mark.parametrize("word, entries, cycles", [(31.25, [4, 8, 12, 16], 8192), (31.01, list(range(17)), 32768)])
+def test_lms_trains_towards_an_ideal_dtc(typical, word, entries, cycles):
+    model = loop.Loop(linear_dtc(typical), word, start_error_s=0.0, sources=noise.SOURCES, seed=11)
+    ideal = model.ideal_table()
+
+    # start with the gain 10% low, so that every entry past the first sits below the line
+    base = model.settings.preset_table[0]
+    model.settings.preset_table = [round(base + 0.9 * (entry - base)) for entry in model.settings.preset_table]
+    model.logic.dpd.preset(model.settings.preset_table)
+    before = shape_error(model.table(), ideal, entries)
+    gain_before = model.table()[entries[-1]] - model.table()[entries[0]]
+
+    model.step(cycles)
+    after = shape_error(model.table(), ideal, entries)
+    gain_after = model.table()[entries[-1]] - model.table()[entries[0]]
+    gain_ideal = ideal[entries[-1]] - ideal[entries[0]]
+    assert numpy.max(numpy.abs(after)) < numpy.max(numpy.abs(before)) / 4
+    assert gain_after > gain_before
+    assert abs(gain_after - gain_ideal) < 0.25 * abs(gain_before - gain_ideal)
+
+
+def test_noiseless_start_settles(typical):
+    error = loop.trajectory(typical, 31.25, 30e-12, 100)
+    assert error[0] == pytest.approx(30e-12, abs=1e-15)
+
+    # the fast gear closes 1.2 ps a cycle or more, so 30 ps takes 15 to 30 cycles
+    crossing = int(numpy.argmax(error < typical.detector_offset_s))
+    assert 12 <= crossing <= 30
+    assert numpy.max(numpy.abs(error[-20:])) < 6e-12
+
+
+def test_trajectory_sign_follows_the_start(typical):
+    early = loop.trajectory(typical, 31.25, -30e-12, 40)
+    assert early[0] == pytest.approx(-30e-12, abs=1e-15)
+    assert early[20] > early[0] + 15e-12
+
+
+def test_temperature_ramp_holds_lock(typical):
+    model = loop.Loop(typical, 31.25, start_error_s=0.0, sources=noise.SOURCES, seed=12)
+    model.step(2000)
+    start_fine = model.logic.fine
+    ramp = 25.0 * numpy.linspace(0, 1, 20000)
+    hot = model.step(ramp.size, typical.temperature_c + ramp)
+    hot_fine = model.logic.fine
+    cold = model.step(2 * ramp.size, typical.temperature_c + 25.0 - 2 * 25.0 * numpy.linspace(0, 1, 2 * ramp.size))
+    cold_fine = model.logic.fine
+    back = model.step(ramp.size, typical.temperature_c - 25.0 + ramp)
+
+    fine = numpy.concatenate([hot.fine, cold.fine, back.fine])
+    error = numpy.concatenate([hot.error_s, cold.error_s, back.error_s])
+    assert 0 < fine.min() and fine.max() < 1023
+    assert numpy.max(numpy.abs(error - typical.detector_offset_s)) < 15e-12
+
+    # a hotter DCO runs slower, so the fine code climbs by the drift over the fine gain
+    expected = 25.0 * -typical.dco.slope_hz_per_c / model.fine_gain_hz
+    assert hot_fine - start_fine == pytest.approx(expected, rel=0.15)
+    assert cold_fine - start_fine == pytest.approx(-expected, rel=0.15)
+
+
+@pytest.mark.parametrize("fallback", [False, True])
+def test_table_settles_near_an_integer_word(typical, fallback):
+    model = loop.Loop(typical, 31.001, fallback=fallback, start_error_s=0.0, sources=noise.SOURCES, seed=13)
+    cycles, settled = spur.settle(model)
+    assert settled
+    assert cycles <= 4 * spur.SETTLE_BLOCK
+
+
+@pytest.mark.xfail(strict=True, reason="plain sign LMS drifts near an integer word, where the table error reaches "
+                   "the detector through the loop's error response (the architecture, Logic)")
+def test_dpd_spur_near_an_integer_word(typical):
+    point = spur.sweep_word(typical, 31.01, fallback=False)
+    assert point.settled
+    assert point.tone.level_dbc <= -45.0
