@@ -108,3 +108,12 @@ Closed loop
 * The settling run's first stand-ins made a 3 GHz sine and divided it with XSPICE flip-flops, at 1.1 CPU-s a simulated ns. The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the run takes the DTC bench's tolerances and a 200 ps maximum step. It lives in the logic's own co-simulated module, because a second d_cosim instance is refused.
 * A loop deck that starts from a DCO measured on its own at a 5 ps step runs about 2 MHz fast, because trap lowers an LC's frequency by (w h)^2/12 and the divider's edges shorten the loop's steps. The bench first runs the transistor run's own DCO and divider, with the same devices and step, and moves the fine preset by what it measures.
 * A restart delay searched by several short transistor runs placed the start error but cost more than the whole run. The transistor run's start is now predicted: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
+
+Model
+-----
+
+* The first loop runs paired each DTC code with the wrong divider edge, and the error ran to -460 ps. Cycle 0 had been counted from the release of rst_n, two edges before restart falls behind the reset synchroniser. Cycle 0 is now the edge at which restart falls.
+* The fine bank's weights, converted to capacitance as differences of 1/f^2, put the step at the 511 to 512 carry 7% low, because that step is a small difference of weights up to 14 MHz. The weights are now taken on the slope of the capacitance law at the band where the carries were measured.
+* On a noiseless train the spur finder reported window leakage 116 dB under a planted tone. The floor is now bounded to 80 dB under the largest bin as well.
+* Open: with pre-distortion, the table does not settle at 31.01 and 31.99 (1 MHz offset, inside the loop bandwidth), and the worst in-band spur on the typical example is -28.9 dBc against -45 dBc. Plain sign LMS there trains on the error after the loop's error response, as the architecture's Logic section warns, and the RTL does not yet take the correlation through that response. Fallback holds -41.4 dBc at the same words.
+

@@ -145,3 +145,9 @@ def test_bandwidth_of_typical(typical):
     model.step(2000)
     record = model.step(4000)
     assert 1.5e6 < jitter.bandwidth(model, record) < 4e6
+
+
+def test_figures_fail_on_a_missing_set(tmp_path, capsys):
+    from velspur import figures
+    assert figures.main([str(tmp_path / "none.json")]) == 1
+    assert "no such file" in capsys.readouterr().err

@@ -60,10 +60,15 @@ def run(parameters, sources, word=WORD, seed=SEED, fallback=False):
 
 
 def budget(parameters, word=WORD, seed=SEED):
-    """rj with every source, with each source alone, and with none (the bang-bang's own limit cycle)."""
+    """rj with every source, each source's share, and the quiet loop's own limit cycle, which is no random jitter."""
     total, model, record = run(parameters, noise.SOURCES, word, seed)
-    shares = {source: run(parameters, (source,), word, seed)[0] for source in noise.SOURCES}
     quiet = run(parameters, (), word, seed)[0]
+
+    # a source alone still rides on the limit cycle of the quiet loop, which is taken out in quadrature
+    shares = {}
+    for source in noise.SOURCES:
+        alone = run(parameters, (source,), word, seed)[0]
+        shares[source] = float(numpy.sqrt(max(alone ** 2 - quiet ** 2, 0.0)))
     return Budget(total, shares, quiet, bandwidth(model, record))
 
 

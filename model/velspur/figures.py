@@ -1,0 +1,51 @@
+"""The model's figures for one parameter set, printed as name = value."""
+
+import argparse
+import math
+import sys
+
+from . import jitter, params, spur
+
+
+def figures(parameters, words=spur.SWEEP_WORDS):
+    budget = jitter.budget(parameters)
+    values = {"rj_ps": budget.total_s * 1e12, "limit_cycle_ps": budget.quiet_s * 1e12,
+              "bandwidth_mhz": budget.bandwidth_hz / 1e6}
+    values.update({f"rj_{source}_ps": share * 1e12 for source, share in budget.shares_s.items()})
+    sweeps = {}
+    for name, fallback in (("dpd", False), ("fallback", True)):
+        points = spur.sweep(parameters, fallback, words)
+        worst = max(points, key=lambda point: point.tone.level_dbc)
+        values[f"spur_{name}_dbc"] = worst.tone.level_dbc
+        values[f"spur_{name}_word"] = worst.word
+        values[f"spur_{name}_unsettled"] = sum(not point.settled for point in points)
+        sweeps[name] = points
+    return values, sweeps
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m velspur.figures")
+    parser.add_argument("parameters", help="parameter set (JSON)")
+    parser.add_argument("--sweep", action="store_true", help="print every word of both sweeps")
+    options = parser.parse_args(arguments)
+    try:
+        values, sweeps = figures(params.Parameters.load(options.parameters))
+    except (params.ParameterError, spur.SpurError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in values.values()):
+        print("model: a figure is not finite", file=sys.stderr)
+        return 1
+    if options.sweep:
+        for name, points in sweeps.items():
+            for point in points:
+                print(f"# {name} {point.word:.6f} {point.tone.offset_hz / 1e6:.4f} MHz {point.tone.level_dbc:.2f} dBc "
+                      f"band {point.band_hz / 1e6:.2f} MHz settle {point.settle_cycles} "
+                      f"{'settled' if point.settled else 'not settled'}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
