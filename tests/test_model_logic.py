@@ -14,7 +14,7 @@ from velspur import logic  # noqa: E402
 
 # the mirror is proved against the repository's RTL; VELSPUR_MIRROR_RTL names another copy to compare with
 RTL_FOLDER = Path(os.environ.get("VELSPUR_MIRROR_RTL", ROOT / "rtl"))
-RTL = [RTL_FOLDER / f"velspur_{name}.sv" for name in ("logic", "modulator", "dpd", "loopfilter")]
+RTL = sorted(RTL_FOLDER.glob("velspur_*.sv"))
 BENCH = ROOT / "tests" / "cases" / "model" / "tb_mirror.sv"
 CYCLES = 1200
 SEED = 20261220
