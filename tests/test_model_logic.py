@@ -123,3 +123,35 @@ def test_mirror_fails_on_a_changed_latency(image, tmp_path):
     expected = rtl_trace(image, tmp_path, settings, late)
     shifted = mirror_trace(settings, [0] + late[:-1])
     assert expected != shifted
+
+
+def lead_steps(decisions):
+    """Change of entry 8 at each edge, the residue held where entry 8 takes the whole step."""
+    table = gain_table(800)
+    dpd = logic.Dpd(table, rule=logic.LEAD_RULE)
+    dpd.rise(0x8000, False, True, False, 0, True, table)
+    steps = []
+    for late in decisions:
+        before = dpd.value[8]
+        dpd.rise(0x8000, False, True, False, late, False, table)
+        steps.append(dpd.value[8] - before)
+    return steps
+
+
+def test_lead_rule_steps_against_the_newer_decision():
+    settle = logic.INDEX_DELAYS + 4
+    steps = lead_steps([0] * settle + [1, 1, 0, 0])
+    small = 1 << logic.MU_TRACK
+    assert steps[:settle - 1] == [0] * (settle - 1)
+    assert steps[settle - 1:] == [small, -(small << logic.LEAD_CHANGE_SHIFT), -small,
+                                  small << logic.LEAD_CHANGE_SHIFT, small]
+
+
+def test_lead_rule_keeps_the_code_path_of_the_sign_rule():
+    table = gain_table(833)
+    sign = logic.Dpd(table)
+    lead = logic.Dpd(table, rule=logic.LEAD_RULE)
+    assert lead.entry == sign.entry
+    assert lead.table_codes() == sign.table_codes()
+    with pytest.raises(ValueError):
+        logic.Dpd(table, rule="filtered")

@@ -8,9 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import loop, noise, params, spur  # noqa: E402
+from velspur import logic, loop, noise, params, spur  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
+EXAMPLES = [ROOT / "tests" / "cases" / "model" / name for name in ("tt.json", "dtc_gain_0p45.json", "dtc_gain_2.json")]
 
 
 @pytest.fixture(scope="module")
@@ -30,9 +31,17 @@ def shape_error(table, ideal, entries):
 
 
 # at 31.01 the end entries share their segment's weight with nothing, so they train slowest
-@pytest.mark.parametrize("word, entries, cycles", [(31.25, [4, 8, 12, 16], 8192), (31.01, list(range(17)), 32768)])
-def test_lms_trains_towards_an_ideal_dtc(typical, word, entries, cycles):
-    model = loop.Loop(linear_dtc(typical), word, start_error_s=0.0, sources=noise.SOURCES, seed=11)
+LEAD_MISS = pytest.mark.xfail(strict=True, reason="the lead rule does not pull in a gain 10% low at 31.01 in the "
+                              "tracking gear, where the detector is saturated by the 10 ps sawtooth")
+
+
+@pytest.mark.parametrize("word, entries, cycles, rule", [
+    (31.25, [4, 8, 12, 16], 8192, logic.LEAD_RULE),
+    (31.25, [4, 8, 12, 16], 8192, logic.SIGN_RULE),
+    (31.01, list(range(17)), 32768, logic.SIGN_RULE),
+    pytest.param(31.01, list(range(17)), 32768, logic.LEAD_RULE, marks=LEAD_MISS)])
+def test_lms_trains_towards_an_ideal_dtc(typical, word, entries, cycles, rule):
+    model = loop.Loop(linear_dtc(typical), word, start_error_s=0.0, sources=noise.SOURCES, seed=11, rule=rule)
     ideal = model.ideal_table()
 
     # start with the gain 10% low, so that every entry past the first sits below the line
@@ -97,9 +106,18 @@ def test_table_settles_near_an_integer_word(typical, fallback):
     assert cycles <= 4 * spur.SETTLE_BLOCK
 
 
-@pytest.mark.xfail(strict=True, reason="plain sign LMS drifts near an integer word, where the table error reaches "
-                   "the detector through the loop's error response (the architecture, Logic)")
-def test_dpd_spur_near_an_integer_word(typical):
-    point = spur.sweep_word(typical, 31.01, fallback=False)
+@pytest.mark.parametrize("example", EXAMPLES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("word", [31.01, 31.99, 31.001, 30.5005])
+def test_dpd_spur_near_an_integer_word(example, word):
+    point = spur.sweep_word(params.Parameters.load(example), word, fallback=False)
     assert point.settled
     assert point.tone.level_dbc <= -45.0
+
+
+@pytest.mark.xfail(strict=True, reason="plain sign LMS drifts near an integer word, where the table error reaches "
+                   "the detector through the loop's error response (the architecture, Logic)")
+def test_sign_rule_spur_near_an_integer_word(typical):
+    model = loop.Loop(typical, 31.01, start_error_s=0.0, sources=noise.SOURCES, seed=spur.SWEEP_SEED,
+                      rule=logic.SIGN_RULE, gain_range=logic.GAIN_RANGE)
+    cycles, settled = spur.settle(model)
+    assert settled

@@ -22,9 +22,15 @@ PRESET_BITS = 12
 CODE_TOP = 2047
 MU_FAST = 5
 MU_TRACK = 2
-GAIN_LOW = 450 * 64
-GAIN_HIGH = 1800 * 64
+GAIN_RANGE = (450, 1800)
+WIDE_GAIN_RANGE = (300, 2000)
 GAIN_MARGIN = 3 << MU_FAST
+
+# training rules of the table; the lead rule adds a delay stage, fraction bits and a step for a changed decision
+SIGN_RULE = "sign"
+LEAD_RULE = "lead"
+LEAD_EXTRA_BITS = 6
+LEAD_CHANGE_SHIFT = 6
 
 # loop filter
 FINE_TOP = 1023
@@ -70,14 +76,25 @@ class Modulator:
 
 
 class Dpd:
-    def __init__(self, preset_table, mu_fast=MU_FAST, mu_track=MU_TRACK):
+    def __init__(self, preset_table, mu_fast=MU_FAST, mu_track=MU_TRACK, rule=SIGN_RULE, gain_range=GAIN_RANGE):
+        if rule not in (SIGN_RULE, LEAD_RULE):
+            raise ValueError(f"unknown training rule {rule!r}")
+        self.rule = rule
+        self.extra_bits = LEAD_EXTRA_BITS if rule == LEAD_RULE else 0
+        self.delays = INDEX_DELAYS + (1 if rule == LEAD_RULE else 0)
         self.mu_fast = mu_fast
         self.mu_track = mu_track
         self.margin = 3 << mu_fast
-        self.entry = [(value & ((1 << PRESET_BITS) - 1)) << ENTRY_FRACTION_BITS for value in preset_table]
-        if len(self.entry) != ENTRIES:
-            raise ValueError(f"the table holds {ENTRIES} entries, got {len(self.entry)}")
+        self.gain_low, self.gain_high = (codes << ENTRY_FRACTION_BITS for codes in gain_range)
+        if len(preset_table) != ENTRIES:
+            raise ValueError(f"the table holds {ENTRIES} entries, got {len(preset_table)}")
+        self.preset(preset_table)
         self.reset()
+
+    @property
+    def entry(self):
+        """Entries as the code path sees them, with ENTRY_FRACTION_BITS fraction bits."""
+        return [value >> self.extra_bits for value in self.value]
 
     def reset(self):
         self.stage_s = (0, 0, 0, 0, 0, 0)
@@ -85,8 +102,9 @@ class Dpd:
         self.base_b = 0
         self.product_b = 0
         self.code = 0
-        self.index_delay = [(0, 0, 0)] * INDEX_DELAYS
-        self.valid_delay = [0] * INDEX_DELAYS
+        self.index_delay = [(0, 0, 0)] * self.delays
+        self.valid_delay = [0] * self.delays
+        self.late_before = 0
         self.lower_read = 0
         self.upper_read = 0
         self.lower_index_r = 0
@@ -100,11 +118,13 @@ class Dpd:
         self.gain_limit = 0
 
     def preset(self, preset_table):
-        self.entry = [(value & ((1 << PRESET_BITS) - 1)) << ENTRY_FRACTION_BITS for value in preset_table]
+        shift = ENTRY_FRACTION_BITS + self.extra_bits
+        self.value = [(value & ((1 << PRESET_BITS) - 1)) << shift for value in preset_table]
 
     def rise(self, residue, fallback, train, fast, late, restart, preset_table):
+        value = self.value
         entry = self.entry
-        top = (1 << ENTRY_BITS) - 1
+        top = (1 << (ENTRY_BITS + self.extra_bits)) - 1
 
         # entry select from phase - 1 = ~residue
         offset = ~residue & (FRACTION_ONE - 1)
@@ -125,15 +145,24 @@ class Dpd:
         code = 0 if rounded < 0 else CODE_TOP if rounded > CODE_TOP else rounded
 
         # lms write, from the read stage
-        if late:
-            lower_next = min(self.lower_read + self.step_lower, top)
-            upper_next = min(self.upper_read + self.step_upper, top)
+        step_lower, step_upper = self.step_lower, self.step_upper
+        if self.rule == LEAD_RULE:
+            # the read stage holds edge m, late is the decision on edge m + 1
+            up = not late
+            if late != self.late_before:
+                step_lower <<= LEAD_CHANGE_SHIFT
+                step_upper <<= LEAD_CHANGE_SHIFT
         else:
-            lower_next = max(self.lower_read - self.step_lower, 0)
-            upper_next = max(self.upper_read - self.step_upper, 0)
+            up = late
+        if up:
+            lower_next = min(self.lower_read + step_lower, top)
+            upper_next = min(self.upper_read + step_upper, top)
+        else:
+            lower_next = max(self.lower_read - step_lower, 0)
+            upper_next = max(self.upper_read - step_upper, 0)
         learn = train and self.valid_r
-        block_first = self.lower_index_r == 0 and (self.near_low if late else self.near_high)
-        block_last = self.upper_index_r == 16 and (self.near_high if late else self.near_low)
+        block_first = self.lower_index_r == 0 and (self.near_low if up else self.near_high)
+        block_last = self.upper_index_r == 16 and (self.near_high if up else self.near_low)
         write_lower = learn and not block_first
         write_upper = learn and not block_last
 
@@ -142,7 +171,7 @@ class Dpd:
                 return lower_next
             if write_upper and index == self.upper_index_r:
                 return upper_next
-            return entry[index]
+            return value[index]
 
         # lms read
         lower_index_d, upper_index_d, weight_d = self.index_delay[-1]
@@ -150,8 +179,8 @@ class Dpd:
         step_upper = (weight_d >> (16 - mu)) & 0xFF
         read = (forward(lower_index_d), forward(upper_index_d), lower_index_d, upper_index_d, step_upper,
                 ((1 << mu) - step_upper) & 0xFF, self.valid_delay[-1],
-                signed(entry[16] - entry[0], 19), self.gain < GAIN_LOW + self.margin,
-                self.gain > GAIN_HIGH - self.margin)
+                signed(entry[16] - entry[0], 19), self.gain < self.gain_low + self.margin,
+                self.gain > self.gain_high - self.margin)
 
         if learn and (block_first or block_last) and not restart:
             self.gain_limit = 1
@@ -162,13 +191,13 @@ class Dpd:
         if restart:
             self.preset(preset_table)
         else:
-            updated = list(entry)
+            updated = list(value)
             for index in range(ENTRIES):
                 if write_lower and index == self.lower_index_r:
                     updated[index] = lower_next
                 elif write_upper and index == self.upper_index_r:
                     updated[index] = upper_next
-            self.entry = updated
+            self.value = updated
 
         # pipeline registers
         base_a, slope_a, weight_a, lower_index_a, upper_index_a, valid_a = self.stage_a
@@ -177,13 +206,14 @@ class Dpd:
         (self.lower_read, self.upper_read, self.lower_index_r, self.upper_index_r, self.step_upper,
          self.step_lower, self.valid_r, self.gain, self.near_low, self.near_high) = read
         self.code = code
+        self.late_before = late
         self.base_b, self.product_b = base_a, slope_a * weight_a
         self.stage_a = (lower_s, slope, weight_s, lower_index_s, upper_index_s, valid_s)
         self.stage_s = (entry[lower_index], entry[upper_index], weight, lower_index, upper_index, 1)
 
     def table_codes(self):
         """Entries in DTC codes, fractional bits included."""
-        return [value / (1 << ENTRY_FRACTION_BITS) for value in self.entry]
+        return [value / (1 << (ENTRY_FRACTION_BITS + self.extra_bits)) for value in self.value]
 
 
 @dataclass
@@ -250,6 +280,8 @@ class Settings:
     preset_fine: int = 512
     preset_table: list = field(default_factory=lambda: [0] * ENTRIES)
     gears: Gears = field(default_factory=Gears)
+    rule: str = SIGN_RULE
+    gain_range: tuple = GAIN_RANGE
 
     @classmethod
     def for_word(cls, word, **values):
@@ -267,7 +299,7 @@ class Logic:
     def __init__(self, settings):
         self.settings = settings
         self.modulator = Modulator()
-        self.dpd = Dpd(settings.preset_table)
+        self.dpd = Dpd(settings.preset_table, rule=settings.rule, gain_range=settings.gain_range)
         self.filter = LoopFilter(settings.gears)
         self.assert_reset()
 

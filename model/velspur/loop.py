@@ -106,7 +106,8 @@ class Loop:
     is the DCO's. output_s adds the output buffer's jitter to it."""
 
     def __init__(self, parameters, word, fallback=False, start_error_s=30e-12, sources=(), seed=1,
-                 preset_table=None, bands=None, gear=None, hold_lms=False, temperature_c=None):
+                 preset_table=None, bands=None, gear=None, hold_lms=False, temperature_c=None,
+                 rule=logic.LEAD_RULE, gain_range=logic.WIDE_GAIN_RANGE):
         unknown = set(sources) - set(noise.SOURCES)
         if unknown:
             raise LoopError(f"unknown noise sources {sorted(unknown)}")
@@ -118,7 +119,8 @@ class Loop:
         self.period = 1 / parameters.reference_hz
         self.temperature_c = parameters.temperature_c if temperature_c is None else temperature_c
 
-        settings = logic.Settings.for_word(word, fallback=fallback, hold_lms=hold_lms)
+        settings = logic.Settings.for_word(word, fallback=fallback, hold_lms=hold_lms, rule=rule,
+                                           gain_range=gain_range)
         self.word = settings.word_integer + settings.word_fraction / logic.FRACTION_ONE
         self.target_hz = self.word * parameters.reference_hz
         shift = self.temperature_c - parameters.temperature_c
