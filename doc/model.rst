@@ -95,7 +95,7 @@ Spur finder
 Results at the typical corner
 -----------------------------
 
-These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 653ea5d, in 20 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
+These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 30e1743, in 18 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -121,104 +121,171 @@ These figures come from the model with the typical parameter set in ``tests/case
    * - loop bandwidth
      - 2.69 MHz
    * - spur_dpd_dbc
-     - -28.9 dBc at N = 31.99, table not settled
+     - -57.8 dBc at N = 31.62
    * - spur_fallback_dbc
-     - -41.4 dBc at N = 31.99
+     - -45.2 dBc at N = 31.99
 
-The sweep, worst in-band tone at each word in dBc:
+The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled within 8192 cycles. The variants took 18 CPU seconds each.
 
 .. list-table::
    :header-rows: 1
 
    * - N
-     - pre-distortion
-     - settled
-     - fallback
-     - settled
+     - tt
+     - tt fallback
+     - 0.45 gain
+     - 0.45 gain fallback
+     - 2 times gain
+     - 2 times gain fallback
    * - 30.5005
-     - -57.34 at 0.10 MHz
-     - yes
-     - -58.04 at 0.10 MHz
-     - yes
+     - -60.2
+     - -56.8
+     - -57.4
+     - -59.6
+     - -60.5
+     - -51.2
    * - 30.5500
-     - -59.08 at 1.64 MHz
-     - yes
-     - -59.13 at 1.66 MHz
-     - yes
+     - -59.6
+     - -59.0
+     - -58.8
+     - -59.0
+     - -59.0
+     - -59.1
    * - 30.6300
-     - -60.20 at 2.23 MHz
-     - yes
-     - -60.88 at 2.23 MHz
-     - yes
+     - -61.8
+     - -59.5
+     - -60.6
+     - -59.6
+     - -61.3
+     - -58.4
    * - 30.7200
-     - -60.21 at 2.23 MHz
-     - yes
-     - -60.36 at 1.64 MHz
-     - yes
+     - -60.9
+     - -61.2
+     - -59.8
+     - -60.5
+     - -61.9
+     - -59.1
    * - 30.8100
-     - -59.18 at 2.23 MHz
-     - yes
-     - -59.09 at 1.86 MHz
-     - yes
+     - -58.2
+     - -57.7
+     - -59.1
+     - -58.5
+     - -58.5
+     - -58.3
    * - 30.9000
-     - -59.23 at 0.55 MHz
-     - yes
-     - -59.18 at 1.86 MHz
-     - yes
+     - -59.5
+     - -58.5
+     - -58.7
+     - -59.3
+     - -59.6
+     - -56.7
    * - 30.9900
-     - -45.89 at 0.99 MHz
-     - yes
-     - -42.59 at 1.00 MHz
-     - yes
+     - -61.8
+     - -45.8
+     - -61.7
+     - -52.1
+     - -60.8
+     - -40.1
    * - 31.0010
-     - -51.96 at 0.50 MHz
-     - yes
-     - -45.73 at 0.10 MHz
-     - yes
+     - -58.6
+     - -45.8
+     - -55.2
+     - -51.9
+     - -59.7
+     - -40.2
    * - 31.0100
-     - -30.78 at 0.99 MHz
-     - no
-     - -41.70 at 1.00 MHz
-     - yes
+     - -59.7
+     - -45.3
+     - -59.4
+     - -51.7
+     - -60.5
+     - -39.5
    * - 31.1300
-     - -60.22 at 2.23 MHz
-     - yes
-     - -59.57 at 0.54 MHz
-     - yes
+     - -60.0
+     - -60.3
+     - -60.2
+     - -60.7
+     - -60.1
+     - -59.2
    * - 31.2500
-     - -60.46 at 0.55 MHz
-     - yes
-     - -59.25 at 2.34 MHz
-     - yes
+     - -59.4
+     - -56.4
+     - -58.2
+     - -60.1
+     - -58.7
+     - -58.8
    * - 31.3700
-     - -60.29 at 2.23 MHz
-     - yes
-     - -60.59 at 1.66 MHz
-     - yes
+     - -61.9
+     - -59.3
+     - -60.6
+     - -61.9
+     - -60.6
+     - -58.5
    * - 31.5000
-     - -60.94 at 1.66 MHz
-     - yes
-     - -60.49 at 1.64 MHz
-     - yes
+     - -60.5
+     - -59.8
+     - -58.6
+     - -59.0
+     - -59.4
+     - -59.2
    * - 31.6200
-     - -59.72 at 1.86 MHz
-     - yes
-     - -58.00 at 1.86 MHz
-     - yes
+     - -57.8
+     - -58.8
+     - -56.4
+     - -59.2
+     - -58.1
+     - -56.9
    * - 31.7500
-     - -58.78 at 2.50 MHz
-     - yes
-     - -60.53 at 1.64 MHz
-     - yes
+     - -57.8
+     - -57.8
+     - -58.4
+     - -58.4
+     - -58.4
+     - -57.3
    * - 31.8700
-     - -59.66 at 2.23 MHz
-     - yes
-     - -59.95 at 2.21 MHz
-     - yes
+     - -59.7
+     - -60.0
+     - -58.7
+     - -58.6
+     - -58.4
+     - -57.6
    * - 31.9900
-     - -28.88 at 0.99 MHz
-     - no
-     - -41.37 at 1.00 MHz
-     - yes
+     - -58.7
+     - -45.2
+     - -59.0
+     - -50.6
+     - -58.9
+     - -39.5
 
-With pre-distortion the table does not settle at 31.01 and 31.99, where the fractional tone lies at 1 MHz inside the loop bandwidth, and the shape of the table drifts away from the DTC's curve. Plain sign LMS there trains on the error after the loop's error response, as the architecture's Logic section warns. The test of that case stays in ``tests/test_model_loop.py`` as an expected failure.
+Table training near an integer word
+-----------------------------------
+
+The table error δ reaches the detector through the loop's error response E(z) = 1 / (1 + L(z)), where L is the open loop from the decision through the PI filter and the DCO. With the tracking gear's integral share of 1/32 and a loop gain of about 0.17 a cycle, E has two real poles near 0.5 and 2.2 MHz and a double zero at DC, so its phase runs from 180° at low offsets to 0° above the bandwidth and its real part is negative below about 1.2 MHz. Sign LMS correlates the decision with the segment weights at the residue's sweep rate (frac(N) or 1 - frac(N) times the reference), so every mode of the table below 1.2 MHz grows. At 31.01 and 31.99 the sweep is 1 MHz, where Re E is largest in magnitude, and the table drifted without settling. At 31.001 and 30.5005 the sweep is 0.1 and 0.05 MHz, where |E| is small, so the drift was slow enough that the table held.
+
+The lead rule filters the decisions by H(z) = -(32.5 - 31.5 z^-1) and pairs the result with the weights of the older edge. The cosine of the phase of H E stays above 0.31 from 1.5 kHz (the least sweep rate, one fraction LSB) to 50 MHz for a loop gain half and twice the typical one, against a negative value below 1.2 MHz for the sign rule. The filter's DC gain is -1, and the decisions have zero mean in a type II loop, so the rule does not move the table's common mode. For two decisions s(m) and s(m+1), H gives -s(m+1) when they agree and 64 s(m) when they differ, so the update always opposes the newer decision and is 64 times larger after a change. No multiplier is needed.
+
+The rule is ``Dpd(rule=LEAD_RULE)`` in ``velspur.logic``. ``Dpd`` and ``Settings`` keep the sign rule as their default while the RTL has it, so that the mirror test holds against the RTL. ``velspur.loop.Loop``, the sweep and the figures use the lead rule with the gain range of 300 to 2000 codes that the architecture gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Lead rule, as the RTL must copy it
+   * - entries
+     - 24 bits, 12 fraction bits. The code path reads the upper 18 bits (6 fraction bits) as before, and presets load into bits 23 to 12.
+   * - index and weight delay
+     - four stages instead of three, so the read stage holds edge m when the decision on edge m + 1 arrives
+   * - decision register
+     - one flop holding the decision used at the previous edge, s(m)
+   * - step
+     - step_upper = weight >> (16 - mu) and step_lower = 2^mu - step_upper as before, now in units of 2^-12 code, each shifted left by 6 when s(m+1) differs from s(m)
+   * - direction
+     - raise both entries when s(m+1) is early, lower them when it is late, saturating at 0 and 2^24 - 1
+   * - gain guard
+     - on the upper 18 bits, with the direction above in place of the decision
+   * - cost
+     - 102 table flops for the fraction bits, 12 flops of delay, one decision flop, 6 bits more in the two write adders and a two-way shift select. No multiplier.
+
+The step sizes are those of the sign rule for a changed decision (1/16 code in tracking, 1/2 code in the fast gear) and 64 times smaller for a repeated one.
+
+The lead rule does not pull in a table gain 10% low at 31.01 in the tracking gear. The resulting 10 ps sawtooth saturates the detector, so the linear response above no longer holds. Gain acquisition must therefore run with the sign rule before the lead rule takes over in tracking. The case stays in ``tests/test_model_loop.py`` as an expected failure.
