@@ -211,18 +211,28 @@ def wrapper(presets, oscillator=None):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
-    lines += ["  wire restart, gain_limit, phase, phase_out, phaseb_out;", "",
+    divider = "phase" if oscillator is not None else "1'b0"
+    lines += ["  wire restart, phase, phase_out, phaseb_out;", "  wire [5:0] status_bits;",
+              "  reg reg_write = 1'b0;", "  reg [3:0] reg_address = 4'h0;", "  reg [15:0] reg_write_data = 16'h0;", "",
               "  velspur_logic core (",
-              "    .ckref(ckref), .rst_n(rst_n), .late(late),",
-              f"    .word_integer(6'd{WORD_INTEGER}), .word_fraction(16'd{WORD_FRACTION}), .fallback(1'b0),",
+              f"    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv({divider}),",
+              "    .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data), .preset_start(1'b1),",
               f"    .preset_coarse(4'd{presets['coarse']}), .preset_medium(5'd{presets['medium']}),",
               f"    .preset_fine(10'd{presets['fine']}), .preset_table(204'h{table}),",
-              f"    .fast_cycles(8'd{FAST_CYCLES}),",
-              f"    .beta_fast(6'd{steps['beta_fast']}), .beta_track(6'd{steps['beta_track']}),",
-              f"    .alpha_fast(8'd{steps['alpha_fast']}), .alpha_track(8'd{steps['alpha_track']}),",
-              "    .hold_lms(1'b1),",
-              "    .coarse(coarse_bits), .\\medium (medium_bits), .fine(fine_bits), .dtc_code(dtc_code_bits),",
-              "    .ratio(ratio_bits), .restart(restart), .gain_limit(gain_limit));", ""]
+              "    .reg_read_data(), .coarse(coarse_bits), .\\medium (medium_bits), .fine(fine_bits),",
+              "    .dtc_code(dtc_code_bits), .ratio(ratio_bits), .restart(restart), .lock(), .status(status_bits));", ""]
+
+    # registers from the first edge after the reset synchroniser, each write held for one edge; the
+    # preset start runs from the reset word, and a new word would follow the start
+    writes = [(0x0, 0x0004), (0x3, steps["alpha_fast"] << 8 | steps["beta_fast"]),
+              (0x4, steps["alpha_track"] << 8 | steps["beta_track"]), (0x5, FAST_CYCLES)]
+    if (WORD_INTEGER, WORD_FRACTION) != (31, 16384):
+        writes += [(0x1, WORD_FRACTION), (0x2, WORD_INTEGER)]
+    lines += ["  initial begin", "    wait (rst_n === 1'b1);", "    repeat (2) @(posedge ckref);"]
+    for address, data in writes:
+        lines += [f"    #1000 reg_write = 1'b1; reg_address = 4'h{address:x}; reg_write_data = 16'h{data:04x};",
+                  "    @(posedge ckref);"]
+    lines += ["    #1000 reg_write = 1'b0;", "  end", ""]
     if oscillator is not None:
         lines += ["  velspur_phase #(",
                   f"    .PRESET_HZ({oscillator['preset_hz']:.6f}), .PRESET_FINE({presets['fine']}),",
@@ -236,7 +246,7 @@ def wrapper(presets, oscillator=None):
     sources.update({f"fine{i}": f"fine_bits[{i}]" for i in range(10)})
     sources.update({f"code{i}": f"dtc_code_bits[{i}]" for i in range(11)})
     sources.update({"ratio0": "ratio_bits[0]", "ratio1": "ratio_bits[1]", "restart": "restart",
-                    "gain_limit": "gain_limit", "phase": "phase_out", "phaseb": "phaseb_out"})
+                    "gain_limit": "status_bits[3]", "phase": "phase_out", "phaseb": "phaseb_out"})
     for index, port in enumerate(ports):
         for position, name in enumerate(port):
             lines.append(f"  assign out{index}[{len(port) - 1 - position}] = {sources[name]};")

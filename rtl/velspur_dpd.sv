@@ -1,27 +1,36 @@
 `timescale 1ns/1ps
 
 module velspur_dpd #(
-  parameter int MU_FAST  = 5,
-  parameter int MU_TRACK = 2
+  parameter int MU_ACQUIRE  = 512,
+  parameter int MU_SETTLE   = 128,
+  parameter int SHIFT_FAST  = 5,
+  parameter int SHIFT_TRACK = 2,
+  parameter int GAIN_LOW    = 300,
+  parameter int GAIN_HIGH   = 2000,
+  parameter int MARGIN      = 4 * MU_ACQUIRE
 ) (
   input  logic         ckref,
   input  logic         reset_n,
-  input  logic         restart,
+  input  logic         load,
+  input  logic [203:0] load_table,
   input  logic [15:0]  residue,
-  input  logic         fallback,
+  input  logic         one_segment,
   input  logic         train,
-  input  logic         fast,
+  input  logic [1:0]   step_mode,
   input  logic         late,
-  input  logic [203:0] preset_table,
   output logic [10:0]  code,
-  output logic         gain_limit
+  output logic [1:0]   quarter,
+  output logic         gain_low,
+  output logic         gain_high
 );
 
-  localparam int GAIN_LOW  = 450 * 64;
-  localparam int GAIN_HIGH = 1800 * 64;
+  localparam logic [1:0] ACQUIRE = 2'd0;
+  localparam logic [1:0] FAST    = 2'd1;
+  localparam logic [1:0] SETTLE  = 2'd3;
 
-  // the guard works on a gain two edges old, so it keeps three of the largest steps in hand
-  localparam int MARGIN = 3 << MU_FAST;
+  // stages from the residue to the code; a decision is read into the lms as many edges after its entry select
+  localparam int STAGES  = 5;
+  localparam int TAG_LAG = STAGES;
 
   logic [17:0] entry [0:16];
 
@@ -31,95 +40,154 @@ module velspur_dpd #(
   logic [4:0]  lower_index;
   logic [4:0]  upper_index;
   logic [16:0] weight;
-  logic [17:0] lower;
-  logic [17:0] upper;
 
   assign offset      = ~residue;
-  assign lower_index = fallback ? 5'd0 : {1'b0, offset[15:12]};
-  assign upper_index = fallback ? 5'd16 : {1'b0, offset[15:12]} + 5'd1;
-  assign weight      = fallback ? {1'b0, offset} + 17'd1 : {1'b0, offset[11:0], 4'd0} + 17'd16;
-  assign lower       = entry[lower_index];
-  assign upper       = entry[upper_index];
+  assign lower_index = one_segment ? 5'd0 : {1'b0, offset[15:12]};
+  assign upper_index = one_segment ? 5'd16 : {1'b0, offset[15:12]} + 5'd1;
+  assign weight      = one_segment ? {1'b0, offset} + 17'd1 : {1'b0, offset[11:0], 4'd0} + 17'd16;
 
   // stage one, entry select
-  logic [17:0] lower_s;
-  logic [17:0] upper_s;
-  logic [16:0] weight_s;
-  logic [4:0]  lower_index_s;
-  logic [4:0]  upper_index_s;
-  logic        valid_s;
+  logic [17:0] lower_1;
+  logic [17:0] upper_1;
+  logic [16:0] weight_1;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
-      lower_s       <= '0;
-      upper_s       <= '0;
-      weight_s      <= '0;
-      lower_index_s <= '0;
-      upper_index_s <= '0;
-      valid_s       <= 1'b0;
+      lower_1  <= '0;
+      upper_1  <= '0;
+      weight_1 <= '0;
     end else begin
-      lower_s       <= lower;
-      upper_s       <= upper;
-      weight_s      <= weight;
-      lower_index_s <= lower_index;
-      upper_index_s <= upper_index;
-      valid_s       <= 1'b1;
+      lower_1  <= entry[lower_index];
+      upper_1  <= entry[upper_index];
+      weight_1 <= weight;
     end
 
-  // slope in quarter codes, saturated to the code range
+  // stage two, slope in quarter codes, saturated; the low nine bits move the upper part by -1, 0 or +1
+  logic signed [10:0] low_difference;
+  logic [10:0]        high_plain;
+  logic [10:0]        high_borrowed;
+  logic [10:0]        high_carried;
+  logic [10:0]        high_difference;
   logic signed [19:0] difference;
-  logic signed [15:0] slope_wide;
   logic signed [13:0] slope;
 
-  assign difference = $signed({2'b00, upper_s}) - $signed({2'b00, lower_s}) + 20'sd8;
-  assign slope_wide = difference[19:4];
-  assign slope      = slope_wide > 16'sd8191 ? 14'sd8191 :
-                      slope_wide < -16'sd8192 ? -14'sd8192 : slope_wide[13:0];
+  assign low_difference  = $signed({2'b00, upper_1[8:0]}) - $signed({2'b00, lower_1[8:0]}) + 11'sd8;
+  assign high_plain      = {2'b00, upper_1[17:9]} - {2'b00, lower_1[17:9]};
+  assign high_borrowed   = {2'b00, upper_1[17:9]} - {2'b00, lower_1[17:9]} - 11'd1;
+  assign high_carried    = {2'b00, upper_1[17:9]} - {2'b00, lower_1[17:9]} + 11'd1;
+  assign high_difference = low_difference[10] ? high_borrowed : low_difference[9] ? high_carried : high_plain;
+  assign difference      = {high_difference[10:0], low_difference[8:0]};
+  assign slope           = difference[19:17] == 3'b000 || difference[19:17] == 3'b111 ? difference[17:4] :
+                           difference[19] ? -14'sd8192 : 14'sd8191;
 
-  // stage two, slope
-  logic [17:0]        base_a;
-  logic signed [13:0] slope_a;
-  logic [16:0]        weight_a;
-  logic [4:0]         lower_index_a;
-  logic [4:0]         upper_index_a;
-  logic               valid_a;
-
-  always_ff @(posedge ckref or negedge reset_n)
-    if (!reset_n) begin
-      base_a        <= '0;
-      slope_a       <= '0;
-      weight_a      <= '0;
-      lower_index_a <= '0;
-      upper_index_a <= '0;
-      valid_a       <= 1'b0;
-    end else begin
-      base_a        <= lower_s;
-      slope_a       <= slope;
-      weight_a      <= weight_s;
-      lower_index_a <= lower_index_s;
-      upper_index_a <= upper_index_s;
-      valid_a       <= valid_s;
-    end
-
-  // stage three, product in units of 2^-18 code
-  logic [17:0]        base_b;
-  logic signed [31:0] product_b;
+  logic signed [13:0] slope_2;
+  logic [17:0]        base_2;
+  logic [16:0]        weight_2;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
-      base_b    <= '0;
-      product_b <= '0;
+      slope_2  <= '0;
+      base_2   <= '0;
+      weight_2 <= '0;
     end else begin
-      base_b    <= base_a;
-      product_b <= slope_a * $signed({1'b0, weight_a});
+      slope_2  <= slope;
+      base_2   <= lower_1;
+      weight_2 <= weight_1;
     end
 
-  // stage four, round and clip
-  logic signed [31:0] total;
+  // stage three, product and base reduced to two rows in units of 2^-18 code, rounding added
+  logic [31:0] rows [0:18];
+  logic [31:0] sum_3;
+  logic [31:0] carry_3;
+
+  always_comb begin
+    for (int k = 0; k < 17; k++)
+      rows[k] = weight_2[k] ? 32'($signed(slope_2)) << k : 32'd0;
+    rows[17] = {2'b00, base_2, 12'd0};
+    rows[18] = 32'd131072;
+  end
+
+  // carry-save reduction, 19 rows to two in six full-adder levels
+  function automatic logic [63:0] compress(input logic [31:0] a, input logic [31:0] b, input logic [31:0] c);
+    return {a ^ b ^ c, ((a & b) | (a & c) | (b & c)) << 1};
+  endfunction
+
+  logic [31:0] level_1 [0:12];
+  logic [31:0] level_2 [0:8];
+  logic [31:0] level_3 [0:5];
+  logic [31:0] level_4 [0:3];
+  logic [31:0] level_5 [0:2];
+
+  always_comb begin
+    for (int g = 0; g < 6; g++)
+      {level_1[2*g], level_1[2*g+1]} = compress(rows[3*g], rows[3*g+1], rows[3*g+2]);
+    level_1[12] = rows[18];
+    for (int g = 0; g < 4; g++)
+      {level_2[2*g], level_2[2*g+1]} = compress(level_1[3*g], level_1[3*g+1], level_1[3*g+2]);
+    level_2[8] = level_1[12];
+    for (int g = 0; g < 3; g++)
+      {level_3[2*g], level_3[2*g+1]} = compress(level_2[3*g], level_2[3*g+1], level_2[3*g+2]);
+    for (int g = 0; g < 2; g++)
+      {level_4[2*g], level_4[2*g+1]} = compress(level_3[3*g], level_3[3*g+1], level_3[3*g+2]);
+    {level_5[0], level_5[1]} = compress(level_4[0], level_4[1], level_4[2]);
+    level_5[2] = level_4[3];
+    {sum_3, carry_3} = compress(level_5[0], level_5[1], level_5[2]);
+  end
+
+  logic [31:0] sum_s3;
+  logic [31:0] carry_s3;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      sum_s3   <= '0;
+      carry_s3 <= '0;
+    end else begin
+      sum_s3   <= sum_3;
+      carry_s3 <= carry_3;
+    end
+
+  // stage four, carry into bit 18 and both candidates of the upper bits
+  logic [9:0]  low_a;
+  logic [9:0]  low_b0;
+  logic [9:0]  low_b1;
+  logic        carry_18;
+  logic [7:0]  high_a0;
+  logic [7:0]  high_a1;
+  logic [6:0]  high_b0;
+  logic [6:0]  high_b1;
+  logic [13:0] high_0;
+  logic [13:0] high_1;
+
+  assign low_a    = {1'b0, sum_s3[8:0]} + {1'b0, carry_s3[8:0]};
+  assign low_b0   = {1'b0, sum_s3[17:9]} + {1'b0, carry_s3[17:9]};
+  assign low_b1   = {1'b0, sum_s3[17:9]} + {1'b0, carry_s3[17:9]} + 10'd1;
+  assign carry_18 = low_a[9] ? low_b1[9] : low_b0[9];
+  assign high_a0  = {1'b0, sum_s3[24:18]} + {1'b0, carry_s3[24:18]};
+  assign high_a1  = {1'b0, sum_s3[24:18]} + {1'b0, carry_s3[24:18]} + 8'd1;
+  assign high_b0  = sum_s3[31:25] + carry_s3[31:25];
+  assign high_b1  = sum_s3[31:25] + carry_s3[31:25] + 7'd1;
+  assign high_0   = {high_a0[7] ? high_b1 : high_b0, high_a0[6:0]};
+  assign high_1   = {high_a1[7] ? high_b1 : high_b0, high_a1[6:0]};
+
+  logic [13:0] high_0_s4;
+  logic [13:0] high_1_s4;
+  logic        carry_s4;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      high_0_s4 <= '0;
+      high_1_s4 <= '0;
+      carry_s4  <= 1'b0;
+    end else begin
+      high_0_s4 <= high_0;
+      high_1_s4 <= high_1;
+      carry_s4  <= carry_18;
+    end
+
+  // stage five, select and clip
   logic signed [13:0] rounded;
 
-  assign total   = $signed({2'b00, base_b, 12'd0}) + product_b + 32'sd131072;
-  assign rounded = total[31:18];
+  assign rounded = carry_s4 ? high_1_s4 : high_0_s4;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n)
@@ -131,61 +199,99 @@ module velspur_dpd #(
     else
       code <= rounded[10:0];
 
-  // segment and weight held until the decision on their code arrives
-  logic [4:0]  lower_index_d [0:2];
-  logic [4:0]  upper_index_d [0:2];
-  logic [16:0] weight_d [0:2];
-  logic [2:0]  valid_d;
+  // segment, weight and half of each code, held until the decision on that code arrives
+  logic [4:0]  lower_tag [0:TAG_LAG];
+  logic [4:0]  upper_tag [0:TAG_LAG];
+  logic [16:0] weight_tag [0:TAG_LAG];
+  logic [1:0]  quarter_tag [0:TAG_LAG];
+  logic [TAG_LAG:0] valid_tag;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
-      for (int k = 0; k < 3; k++) begin
-        lower_index_d[k] <= '0;
-        upper_index_d[k] <= '0;
-        weight_d[k]      <= '0;
+      for (int k = 0; k <= TAG_LAG; k++) begin
+        lower_tag[k]   <= '0;
+        upper_tag[k]   <= '0;
+        weight_tag[k]  <= '0;
+        quarter_tag[k] <= '0;
       end
-      valid_d <= '0;
+      valid_tag <= '0;
     end else begin
-      lower_index_d[0] <= lower_index_a;
-      upper_index_d[0] <= upper_index_a;
-      weight_d[0]      <= weight_a;
-      for (int k = 1; k < 3; k++) begin
-        lower_index_d[k] <= lower_index_d[k-1];
-        upper_index_d[k] <= upper_index_d[k-1];
-        weight_d[k]      <= weight_d[k-1];
+      lower_tag[0]   <= lower_index;
+      upper_tag[0]   <= upper_index;
+      weight_tag[0]  <= weight;
+      quarter_tag[0] <= offset[15:14];
+      for (int k = 1; k <= TAG_LAG; k++) begin
+        lower_tag[k]   <= lower_tag[k-1];
+        upper_tag[k]   <= upper_tag[k-1];
+        weight_tag[k]  <= weight_tag[k-1];
+        quarter_tag[k] <= quarter_tag[k-1];
       end
-      valid_d <= {valid_d[1:0], valid_a};
+      valid_tag <= {valid_tag[TAG_LAG-1:0], 1'b1};
     end
 
-  // lms read, one edge before the write
+  // quarter of phase - 1, at the edge that the loop filter takes the decision on its code
+  assign quarter = quarter_tag[TAG_LAG];
+
+  // steps in 1/64 code, split between the two entries by weight
+  logic [9:0] mu;
+  logic [9:0] step_upper_next;
+
+  assign mu              = step_mode == FAST ? 10'd1 << SHIFT_FAST : 10'd1 << SHIFT_TRACK;
+  assign step_upper_next = step_mode == FAST ? 10'(weight_tag[TAG_LAG] >> (16 - SHIFT_FAST))
+                                             : 10'(weight_tag[TAG_LAG] >> (16 - SHIFT_TRACK));
+
+  // gain, two edges old at the guard
+  logic signed [18:0] gain;
+  logic [9:0]         gain_low_half;
+  logic [9:0]         gain_high_plain;
+  logic [9:0]         gain_high_borrowed;
+  logic               near_low;
+  logic               near_high;
+
+  assign gain_low_half      = {1'b0, entry[16][8:0]} - {1'b0, entry[0][8:0]};
+  assign gain_high_plain    = {1'b0, entry[16][17:9]} - {1'b0, entry[0][17:9]};
+  assign gain_high_borrowed = {1'b0, entry[16][17:9]} - {1'b0, entry[0][17:9]} - 10'd1;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      gain      <= '0;
+      near_low  <= 1'b0;
+      near_high <= 1'b0;
+    end else begin
+      gain      <= {gain_low_half[9] ? gain_high_borrowed : gain_high_plain, gain_low_half[8:0]};
+      near_low  <= gain < 19'sd64 * GAIN_LOW + 19'(MARGIN);
+      near_high <= gain > 19'sd64 * GAIN_HIGH - 19'(MARGIN);
+    end
+
+  // lms read, with the write in flight forwarded
   logic [17:0] lower_read;
   logic [17:0] upper_read;
   logic [4:0]  lower_index_r;
   logic [4:0]  upper_index_r;
-  logic [7:0]  step_lower;
-  logic [7:0]  step_upper;
-  logic        valid_r;
-  logic        near_low;
-  logic        near_high;
+  logic [9:0]  step_lower;
+  logic [9:0]  step_upper;
+  logic        learn_r;
+  logic        acquire_r;
+  logic        settle_r;
+  logic        half_r;
 
-  logic [7:0]         step_upper_next;
-  logic signed [18:0] gain;
-  logic [17:0]        lower_next;
-  logic [17:0]        upper_next;
-  logic               write_lower;
-  logic               write_upper;
+  logic [17:0] lower_written;
+  logic [17:0] upper_written;
+  logic [4:0]  lower_index_w;
+  logic [4:0]  upper_index_w;
+  logic        write_lower_w;
+  logic        write_upper_w;
 
-  // steps in 1/64 code, split between the two entries by weight
-  assign step_upper_next = fast ? 8'(weight_d[2] >> (16 - MU_FAST)) : 8'(weight_d[2] >> (16 - MU_TRACK));
-
-  // a read of an entry written at the same edge takes the new value
   function automatic logic [17:0] forward(input logic [4:0] index);
-    if (write_lower && index == lower_index_r)
-      return lower_next;
-    if (write_upper && index == upper_index_r)
-      return upper_next;
+    if (write_lower_w && index == lower_index_w)
+      return lower_written;
+    if (write_upper_w && index == upper_index_w)
+      return upper_written;
     return entry[index];
   endfunction
+
+  // a two-entry update never overlaps one of the whole table, since neither forwards to the other
+  logic [3:0] acquired;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
@@ -195,63 +301,131 @@ module velspur_dpd #(
       upper_index_r <= '0;
       step_lower    <= '0;
       step_upper    <= '0;
-      valid_r       <= 1'b0;
-      gain          <= '0;
-      near_low      <= 1'b0;
-      near_high     <= 1'b0;
+      learn_r       <= 1'b0;
+      acquire_r     <= 1'b0;
+      settle_r      <= 1'b0;
+      half_r        <= 1'b0;
+      acquired      <= '0;
     end else begin
-      lower_read    <= forward(lower_index_d[2]);
-      upper_read    <= forward(upper_index_d[2]);
-      lower_index_r <= lower_index_d[2];
-      upper_index_r <= upper_index_d[2];
+      lower_read    <= forward(lower_tag[TAG_LAG]);
+      upper_read    <= forward(upper_tag[TAG_LAG]);
+      lower_index_r <= lower_tag[TAG_LAG];
+      upper_index_r <= upper_tag[TAG_LAG];
       step_upper    <= step_upper_next;
-      step_lower    <= (fast ? 8'd1 << MU_FAST : 8'd1 << MU_TRACK) - step_upper_next;
-      valid_r       <= valid_d[2];
-      gain          <= $signed({1'b0, entry[16]}) - $signed({1'b0, entry[0]});
-      near_low      <= gain < 19'(GAIN_LOW + MARGIN);
-      near_high     <= gain > 19'(GAIN_HIGH - MARGIN);
+      step_lower    <= mu - step_upper_next;
+      learn_r       <= train && valid_tag[TAG_LAG] && !load;
+      acquire_r     <= step_mode == ACQUIRE || step_mode == SETTLE;
+      settle_r      <= step_mode == SETTLE;
+      half_r        <= quarter_tag[TAG_LAG][1];
+      acquired      <= {acquired[2:0], step_mode == ACQUIRE || step_mode == SETTLE};
     end
 
-  // lms write
+  // lms update, registered before the write
+  logic [17:0] lower_operand;
+  logic [17:0] upper_operand;
   logic [18:0] lower_raised;
   logic [18:0] upper_raised;
-  logic        learn;
+  logic [17:0] lower_next;
+  logic [17:0] upper_next;
+  logic        pair;
+  logic        whole;
   logic        block_first;
   logic        block_last;
+  logic        grow;
+  logic        block_whole;
 
-  assign lower_raised = {1'b0, lower_read} + {11'd0, step_lower};
-  assign upper_raised = {1'b0, upper_read} + {11'd0, step_upper};
+  assign lower_operand = write_lower_w && lower_index_r == lower_index_w ? lower_written :
+                         write_upper_w && lower_index_r == upper_index_w ? upper_written : lower_read;
+  assign upper_operand = write_lower_w && upper_index_r == lower_index_w ? lower_written :
+                         write_upper_w && upper_index_r == upper_index_w ? upper_written : upper_read;
+
+  assign lower_raised = {1'b0, lower_operand} + {9'd0, step_lower};
+  assign upper_raised = {1'b0, upper_operand} + {9'd0, step_upper};
   assign lower_next   = late ? (lower_raised[18] ? '1 : lower_raised[17:0])
-                             : (lower_read < {10'd0, step_lower} ? '0 : lower_read - {10'd0, step_lower});
+                             : (lower_operand < {8'd0, step_lower} ? '0 : lower_operand - {8'd0, step_lower});
   assign upper_next   = late ? (upper_raised[18] ? '1 : upper_raised[17:0])
-                             : (upper_read < {10'd0, step_upper} ? '0 : upper_read - {10'd0, step_upper});
+                             : (upper_operand < {8'd0, step_upper} ? '0 : upper_operand - {8'd0, step_upper});
 
   // raising c(0) or lowering c(16) narrows the gain
-  assign learn       = train && valid_r;
+  assign pair        = learn_r && !acquire_r && acquired == 4'b0000;
   assign block_first = lower_index_r == 5'd0 && (late ? near_low : near_high);
   assign block_last  = upper_index_r == 5'd16 && (late ? near_high : near_low);
-  assign write_lower = learn && !block_first;
-  assign write_upper = learn && !block_last;
 
-  // the table is loaded from the presets on every edge in reset, so it holds them before the first code is made
+  // gain only: a late decision in the upper half of the phase range calls for more gain
+  assign whole       = learn_r && acquire_r;
+  assign grow        = late == half_r;
+  assign block_whole = grow ? near_high : near_low;
+
+  logic        whole_w;
+  logic        grow_w;
+  logic        settle_w;
+  logic [16:0] lower_select_w;
+  logic [16:0] upper_select_w;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      lower_written <= '0;
+      upper_written <= '0;
+      lower_index_w <= '0;
+      upper_index_w <= '0;
+      write_lower_w <= 1'b0;
+      write_upper_w <= 1'b0;
+      whole_w       <= 1'b0;
+      grow_w        <= 1'b0;
+      settle_w      <= 1'b0;
+      lower_select_w <= '0;
+      upper_select_w <= '0;
+    end else begin
+      lower_select_w <= pair && !block_first && !load ? 17'd1 << lower_index_r : '0;
+      upper_select_w <= pair && !block_last && !load ? 17'd1 << upper_index_r : '0;
+      whole_w       <= whole && !block_whole && !load;
+      grow_w        <= grow;
+      settle_w      <= settle_r;
+      lower_written <= lower_next;
+      upper_written <= upper_next;
+      lower_index_w <= lower_index_r;
+      upper_index_w <= upper_index_r;
+      write_lower_w <= pair && !block_first && !load;
+      write_upper_w <= pair && !block_last && !load;
+    end
+
+  // entry j moves by j/16 of the step in a gain-only update, so the table stays a straight line
+  function automatic logic [17:0] scaled(input logic [17:0] value, input int j, input logic up, input logic reduced);
+    logic [17:0] step;
+    step = reduced ? 18'((MU_SETTLE * j) / 16) : 18'((MU_ACQUIRE * j) / 16);
+    return up ? value + step : value - step;
+  endfunction
+
+  // the table is loaded on every edge of a restart, so it holds the load before the first code is made
   always_ff @(posedge ckref)
-    if (restart) begin
+    if (load) begin
       for (int j = 0; j < 17; j++)
-        entry[j] <= {preset_table[12*j +: 12], 6'd0};
+        entry[j] <= {load_table[12*j +: 12], 6'd0};
+    end else if (whole_w) begin
+      for (int j = 1; j < 17; j++)
+        entry[j] <= scaled(entry[j], j, grow_w, settle_w);
     end else begin
       for (int j = 0; j < 17; j++)
-        if (write_lower && 5'(j) == lower_index_r)
-          entry[j] <= lower_next;
-        else if (write_upper && 5'(j) == upper_index_r)
-          entry[j] <= upper_next;
+        if (lower_select_w[j])
+          entry[j] <= lower_written;
+        else if (upper_select_w[j])
+          entry[j] <= upper_written;
     end
 
   always_ff @(posedge ckref or negedge reset_n)
-    if (!reset_n)
-      gain_limit <= 1'b0;
-    else if (restart)
-      gain_limit <= 1'b0;
-    else if (learn && (block_first || block_last))
-      gain_limit <= 1'b1;
+    if (!reset_n) begin
+      gain_low  <= 1'b0;
+      gain_high <= 1'b0;
+    end else if (load) begin
+      gain_low  <= 1'b0;
+      gain_high <= 1'b0;
+    end else begin
+      if ((pair && lower_index_r == 5'd0 && late && near_low) || (pair && upper_index_r == 5'd16 && !late && near_low)
+          || (whole && !grow && near_low))
+        gain_low <= 1'b1;
+      if ((pair && lower_index_r == 5'd0 && !late && near_high) || (pair && upper_index_r == 5'd16 && late && near_high)
+          || (whole && grow && near_high))
+        gain_high <= 1'b1;
+    end
 
 endmodule

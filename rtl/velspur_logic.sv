@@ -1,30 +1,38 @@
 `timescale 1ns/1ps
 
-module velspur_logic (
+module velspur_logic #(
+  parameter int TABLE_BASE = 32,
+  parameter int GAIN_RESET = 780,
+  parameter int FINE_START = 576
+) (
   input  logic          ckref,
   input  logic          rst_n,
   input  logic          late,
-  input  logic [5:0]    word_integer,
-  input  logic [15:0]   word_fraction,
-  input  logic          fallback,
+  input  logic          ckdiv,
+  input  logic          reg_write,
+  input  logic [3:0]    reg_address,
+  input  logic [15:0]   reg_write_data,
+  input  logic          preset_start,
   input  logic [3:0]    preset_coarse,
   input  logic [4:0]    preset_medium,
   input  logic [9:0]    preset_fine,
   input  logic [203:0]  preset_table,
-  input  logic [7:0]    fast_cycles,
-  input  logic [5:0]    beta_fast,
-  input  logic [5:0]    beta_track,
-  input  logic [7:0]    alpha_fast,
-  input  logic [7:0]    alpha_track,
-  input  logic          hold_lms,
+  output logic [15:0]   reg_read_data,
   output logic [3:0]    coarse,
   output logic [4:0]    \medium ,
   output logic [9:0]    fine,
   output logic [10:0]   dtc_code,
   output logic [1:0]    ratio,
   output logic          restart,
-  output logic          gain_limit
+  output logic          lock,
+  output logic [5:0]    status
 );
+
+  // reset table, a straight line of the reset gain
+  function automatic logic [203:0] reset_table();
+    for (int i = 0; i < 17; i++)
+      reset_table[12*i +: 12] = 12'(TABLE_BASE + (GAIN_RESET * i + 8) / 16);
+  endfunction
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -37,22 +45,6 @@ module velspur_logic (
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
-
-  // restart and settling
-  logic [3:0] settle;
-  logic       primed;
-
-  always_ff @(posedge ckref or negedge reset_n)
-    if (!reset_n) begin
-      restart <= 1'b1;
-      settle  <= '0;
-    end else begin
-      restart <= 1'b0;
-      settle  <= {settle[2:0], ~restart};
-    end
-
-  // decisions count from the fourth divider edge after restart, the first to meet a code from a full pipeline
-  assign primed = settle[3];
 
   // decision capture
   logic late_fall;
@@ -70,21 +62,153 @@ module velspur_logic (
     else
       late_rise <= late_fall;
 
-  // bands
-  assign coarse = preset_coarse;
-  assign \medium  = preset_medium;
+  // registers
+  logic        enable;
+  logic        fallback;
+  logic        hold_lms;
+  logic [5:0]  word_integer;
+  logic [15:0] word_fraction;
+  logic        word_applied;
+  logic        word_refused;
+  logic [5:0]  beta_pull;
+  logic [7:0]  alpha_pull;
+  logic [5:0]  beta_fast;
+  logic [7:0]  alpha_fast;
+  logic [5:0]  beta_track;
+  logic [7:0]  alpha_track;
+  logic [9:0]  fast_cycles;
+  logic        halt;
+  logic        band_failed;
+  logic        gain_limit;
+  logic        calibration_failed;
+
+  velspur_regs regs (
+    .ckref         (ckref),
+    .reset_n       (reset_n),
+    .write         (reg_write),
+    .address       (reg_address),
+    .write_data    (reg_write_data),
+    .read_data     (reg_read_data),
+    .flags         ({calibration_failed, gain_limit, band_failed, halt, lock}),
+    .coarse        (coarse),
+    .\medium       (\medium ),
+    .fine          (fine),
+    .enable        (enable),
+    .fallback      (fallback),
+    .hold_lms      (hold_lms),
+    .word_integer  (word_integer),
+    .word_fraction (word_fraction),
+    .word_applied  (word_applied),
+    .word_refused  (word_refused),
+    .beta_pull     (beta_pull),
+    .alpha_pull    (alpha_pull),
+    .beta_fast     (beta_fast),
+    .alpha_fast    (alpha_fast),
+    .beta_track    (beta_track),
+    .alpha_track   (alpha_track),
+    .fast_cycles   (fast_cycles)
+  );
+
+  assign status = {calibration_failed, word_refused, gain_limit, band_failed, halt, lock};
+
+  // frequency counter
+  logic [7:0] count_rise;
+  logic [7:0] count_fall;
+  logic       stalled;
+
+  velspur_freqcount freqcount (
+    .ckdiv      (ckdiv),
+    .ckref      (ckref),
+    .reset_n    (reset_n),
+    .count_rise (count_rise),
+    .count_fall (count_fall),
+    .stalled    (stalled)
+  );
+
+  // sequencer
+  logic       primed;
+  logic       searching;
+  logic       search_start;
+  logic       search_hold;
+  logic       search_done;
+  logic       search_failed;
+  logic       loop_on;
+  logic       pull_next;
+  logic       train;
+  logic [1:0] step_mode;
+  logic       tracking;
+  logic       gain_low;
+  logic       gain_high;
+  logic       fast;
+  logic       lost;
+  logic       fine_at_end;
+  logic       locked;
+
+  velspur_sequencer sequencer (
+    .ckref              (ckref),
+    .reset_n            (reset_n),
+    .enable             (enable),
+    .preset_start       (preset_start),
+    .word_applied       (word_applied),
+    .search_hold        (search_hold),
+    .search_done        (search_done),
+    .search_failed      (search_failed),
+    .stalled            (stalled),
+    .gain_low           (gain_low),
+    .gain_high          (gain_high),
+    .fast               (fast),
+    .lost               (lost),
+    .fine_at_end        (fine_at_end),
+    .restart            (restart),
+    .primed             (primed),
+    .searching          (searching),
+    .search_start       (search_start),
+    .loop_on            (loop_on),
+    .pull_next          (pull_next),
+    .train              (train),
+    .step_mode          (step_mode),
+    .tracking           (tracking),
+    .halt               (halt),
+    .band_failed        (band_failed),
+    .gain_limit         (gain_limit),
+    .calibration_failed (calibration_failed)
+  );
+
+  // band search
+  logic [3:0] search_coarse;
+  logic [4:0] search_medium;
+
+  velspur_bandsearch bandsearch (
+    .ckref      (ckref),
+    .reset_n    (reset_n),
+    .active     (searching),
+    .start      (search_start),
+    .count_rise (count_rise),
+    .count_fall (count_fall),
+    .stalled    (stalled),
+    .late       (late_fall),
+    .hold       (search_hold),
+    .coarse     (search_coarse),
+    .\medium    (search_medium),
+    .done       (search_done),
+    .failed     (search_failed)
+  );
+
+  assign coarse   = preset_start ? preset_coarse : search_coarse;
+  assign \medium  = preset_start ? preset_medium : search_medium;
 
   // loop filter
-  logic fast;
-
   velspur_loopfilter loopfilter (
     .ckref       (ckref),
     .reset_n     (reset_n),
     .restart     (restart),
-    .enable      (primed),
+    .enable      (loop_on),
+    .pull_next   (pull_next),
     .late        (late_fall),
-    .preset      (preset_fine),
+    .preset      (preset_start ? preset_fine : 10'(FINE_START)),
     .fast_cycles (fast_cycles),
+    .beta_pull   (beta_pull),
+    .alpha_pull  (alpha_pull),
     .beta_fast   (beta_fast),
     .beta_track  (beta_track),
     .alpha_fast  (alpha_fast),
@@ -108,23 +232,39 @@ module velspur_logic (
 
   // pre-distortion
   logic [10:0] code;
-  logic        train;
-
-  assign train = !hold_lms && word_fraction != 16'd0;
+  logic [1:0]  quarter;
 
   velspur_dpd dpd (
-    .ckref        (ckref),
-    .reset_n      (reset_n),
-    .restart      (restart),
-    .residue      (residue),
-    .fallback     (fallback),
-    .train        (train),
-    .fast         (fast),
-    .late         (late_rise),
-    .preset_table (preset_table),
-    .code         (code),
-    .gain_limit   (gain_limit)
+    .ckref       (ckref),
+    .reset_n     (reset_n),
+    .load        (restart),
+    .load_table  (preset_start ? preset_table : reset_table()),
+    .residue     (residue),
+    .one_segment (fallback),
+    .train       (train && !hold_lms && word_fraction != 16'd0),
+    .step_mode   (step_mode),
+    .late        (late_rise),
+    .code        (code),
+    .quarter     (quarter),
+    .gain_low    (gain_low),
+    .gain_high   (gain_high)
   );
+
+  // lock detector
+  velspur_lockdetect lockdetect (
+    .ckref       (ckref),
+    .reset_n     (reset_n),
+    .enable      (tracking),
+    .late        (late_fall),
+    .quarter     (quarter),
+    .fine        (fine),
+    .count       (count_rise),
+    .lock        (locked),
+    .lost        (lost),
+    .fine_at_end (fine_at_end)
+  );
+
+  assign lock = locked && !halt;
 
   // dtc code and ratio change only at the falling edge, away from the reference edge in flight
   always_ff @(negedge ckref or negedge reset_n)

@@ -5,9 +5,12 @@ module velspur_loopfilter (
   input  logic       reset_n,
   input  logic       restart,
   input  logic       enable,
+  input  logic       pull_next,
   input  logic       late,
   input  logic [9:0] preset,
-  input  logic [7:0] fast_cycles,
+  input  logic [9:0] fast_cycles,
+  input  logic [5:0] beta_pull,
+  input  logic [7:0] alpha_pull,
   input  logic [5:0] beta_fast,
   input  logic [5:0] beta_track,
   input  logic [7:0] alpha_fast,
@@ -16,13 +19,13 @@ module velspur_loopfilter (
   output logic       fast
 );
 
-  logic [7:0]  cycles;
-  logic [7:0]  cycles_next;
+  logic [9:0]  cycles;
+  logic [9:0]  cycles_next;
   logic [17:0] integral;
   logic [9:0]  fine_code;
 
-  // gear timer, registered one edge ahead of the gear it selects
-  assign cycles_next = cycles == 8'hff ? cycles : cycles + 8'd1;
+  // gear timer, registered one edge ahead of the gear it selects; the edge at which restart falls counts as one
+  assign cycles_next = restart ? 10'd1 : cycles == 10'h3ff ? cycles : cycles + 10'd1;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
@@ -33,11 +36,18 @@ module velspur_loopfilter (
       fast   <= cycles_next < fast_cycles;
     end
 
+  // steps of the gear, registered with it so that no select sits ahead of the adders
   logic [5:0]  beta;
   logic [7:0]  alpha;
 
-  assign beta  = fast ? beta_fast : beta_track;
-  assign alpha = fast ? alpha_fast : alpha_track;
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      beta  <= '0;
+      alpha <= '0;
+    end else begin
+      beta  <= pull_next ? beta_pull : cycles_next < fast_cycles ? beta_fast : beta_track;
+      alpha <= pull_next ? alpha_pull : cycles_next < fast_cycles ? alpha_fast : alpha_track;
+    end
 
   // integral step, split at the binary point to keep the carry chains short
   logic [8:0]  fraction_raised;

@@ -14,7 +14,7 @@ module velspur_modulator (
   logic [8:0]  high;
   logic [8:0]  high_carried;
   logic [16:0] sum;
-  logic [3:0]  carry;
+  logic [4:0]  carry;
 
   // carry-select halves, so that no carry chain is longer than eight bits at the slow corner
   assign low          = {1'b0, accumulator[7:0]} + {1'b0, word_fraction[7:0]};
@@ -22,20 +22,20 @@ module velspur_modulator (
   assign high_carried = {1'b0, accumulator[15:8]} + {1'b0, word_fraction[15:8]} + 9'd1;
   assign sum          = {low[8] ? high_carried : high, low[7:0]};
 
-  // the carry waits three cycles, so that each ratio leads the code that pairs with it by one
+  // the carry waits four cycles, so that each ratio leads the code that pairs with it by one
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
       accumulator <= '0;
       carry       <= '0;
     end else begin
       accumulator <= sum[15:0];
-      carry       <= {carry[2:0], sum[16]};
+      carry       <= {carry[3:0], sum[16]};
     end
 
   assign residue = accumulator;
 
   // ratio code
-  assign ratio = word_integer <= 6'd30 ? {1'b0, carry[3]} :
-                 word_integer == 6'd31 ? {carry[3], 1'b1} : 2'b11;
+  assign ratio = word_integer <= 6'd30 ? {1'b0, carry[4]} :
+                 word_integer == 6'd31 ? {carry[4], 1'b1} : 2'b11;
 
 endmodule

@@ -8,7 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("velspur_*.sv"))
-BENCHES = ["tb_reset", "tb_pipeline", "tb_loopfilter", "tb_dpd"]
+BENCHES = ["tb_reset", "tb_pipeline", "tb_loopfilter", "tb_dpd", "tb_regs", "tb_freqcount", "tb_lockdetect",
+           "tb_bandsearch", "tb_sequencer"]
+# behavioural dco, divider, dtc and detector for the closed-loop benches
+MODELS = [ROOT / "tests" / "rtl" / "loop_model.sv"]
 FAILURE = re.compile(r"\b(FAIL|FATAL|ERROR)\b|error:")
 
 
@@ -29,7 +32,7 @@ def test_bench(bench, tmp_path):
     image = tmp_path / f"{bench}.vvp"
     source = ROOT / "tests" / "rtl" / f"{bench}.sv"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), *map(str, RTL), str(source)],
+        [tool("iverilog"), "-g2012", "-s", bench, "-o", str(image), *map(str, RTL), *map(str, MODELS), str(source)],
         capture_output=True, text=True, timeout=300,
     )
     assert build.returncode == 0, build.stdout + build.stderr

@@ -2,11 +2,16 @@
 
 module tb_dpd;
 
-  localparam int GAIN_LOW = 450 * 64;
-  localparam int GAIN_HIGH = 1800 * 64;
+  localparam int GAIN_LOW = 300 * 64;
+  localparam int GAIN_HIGH = 2000 * 64;
+  localparam int MARGIN = 4 * 512;
   localparam int MU_FAST = 5;
   localparam int MU_TRACK = 2;
   localparam int MAX_EDGES = 4000;
+  localparam int FIRST_VALID = 5;
+  localparam int FIRST_TRAINED = 7;
+  localparam int RESET_FRACTION = 16384;
+  localparam int WORD_STEPS = 4;
 
   // decision policies
   localparam int RANDOM = 0;
@@ -18,11 +23,13 @@ module tb_dpd;
   logic          ckref = 1'b0;
   logic          rst_n = 1'b0;
   logic          late = 1'b0;
-  logic [5:0]    word_integer = 6'd31;
-  logic [15:0]   word_fraction = '0;
-  logic          fallback = 1'b0;
+  logic          reg_write = 1'b0;
+  logic [3:0]    reg_address = '0;
+  logic [15:0]   reg_write_data = '0;
+  logic [15:0]   reg_read_data;
+  logic          lock;
+  logic [5:0]    status;
   logic [203:0]  preset_table = '0;
-  logic [7:0]    fast_cycles = '0;
   logic          hold_lms = 1'b0;
   logic [3:0]    coarse;
   logic [4:0]    medium_band;
@@ -33,12 +40,12 @@ module tb_dpd;
   logic          gain_limit;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .word_integer, .word_fraction, .fallback,
-    .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine(10'd512), .preset_table,
-    .fast_cycles, .beta_fast(6'd24), .beta_track(6'd1), .alpha_fast(8'd64),
-    .alpha_track(8'd2), .hold_lms,
-    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .gain_limit
+    .ckref, .rst_n, .late, .ckdiv(1'b0), .reg_write, .reg_address, .reg_write_data,
+    .preset_start(1'b1), .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine(10'd512), .preset_table,
+    .reg_read_data, .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
   );
+
+  assign gain_limit = status[3];
 
   always #5 ckref = ~ckref;
 
@@ -90,10 +97,12 @@ module tb_dpd;
     return value - step < 0 ? 0 : value - step;
   endfunction
 
-  // sign lms on the two entries; a move that narrows or widens the gain is refused
-  // while the gain of two edges earlier lies within three fast steps of the limit
+  // sign lms on the two entries; a move that narrows or widens the gain is refused while the gain
+  // after the write four edges earlier lies within the margin of a limit, and the refusal halts the
+  // table two writes later
   bit near_low;
   bit near_high;
+  int halt_after;
 
   task automatic model_update(input int residue, input bit whole_span, input bit up, input bit fast);
     int lower, upper, weight, mu, step_upper, step_lower;
@@ -106,8 +115,10 @@ module tb_dpd;
     step_lower = mu - step_upper;
     block_first = lower == 0 && (up ? near_low : near_high);
     block_last = upper == 16 && (up ? near_high : near_low);
-    if (block_first || block_last)
+    if ((block_first || block_last) && !model_limit) begin
       model_limit = 1'b1;
+      halt_after = 3;
+    end
     if (!block_first)
       model[lower] = moved(model[lower], step_lower, up);
     if (!block_last)
@@ -128,22 +139,37 @@ module tb_dpd;
     endcase
   endfunction
 
-  // divider edge d meets reference edge d + 1 after the one at which restart falls;
-  // its residue is that of accumulator step d - 4, and its decision is read into the
-  // lms at edge d + 2 and trains at edge d + 3
+  // accumulator after sample k: the reset word steps until the new word is applied
+  function automatic int residue_at(int k, int fraction);
+    if (k <= WORD_STEPS)
+      return (k * RESET_FRACTION) % 65536;
+    return (WORD_STEPS * RESET_FRACTION + (k - WORD_STEPS) * fraction) % 65536;
+  endfunction
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    #1;
+    reg_write = 1'b1;
+    reg_address = address;
+    reg_write_data = data;
+    @(posedge ckref);
+    #1 reg_write = 1'b0;
+  endtask
+
+  // the decision on reference edge d, counted from the one at which restart falls, is on the code of
+  // sample d - 5, is read into the lms at edge d + 1 and is written at edge d + 3; control, word and
+  // gear length are written in the first edges, and the lms is released at edge 7, after the first
+  // codes of the new mode
   task automatic run(input int integer_part, input int fraction, input bit whole_span,
                      input int cycles_in_fast, input int edges, input int rule);
-    int residue, compared, d, gain, gain_before, gain_older;
+    int d, gain;
+    int gain_after [0:MAX_EDGES];
     rst_n = 1'b0;
     for (int i = 0; i < 17; i++) begin
       preset_table[12*i +: 12] = 12'(preset[i]);
       model[i] = 64 * preset[i];
     end
     model_limit = 1'b0;
-    word_integer = 6'(integer_part);
-    word_fraction = 16'(fraction);
-    fallback = whole_span;
-    fast_cycles = 8'(cycles_in_fast);
+    halt_after = -1;
     lowest_gain = 1 << 30;
     highest_gain = 0;
     limit_seen_early = 1'b0;
@@ -151,18 +177,33 @@ module tb_dpd;
     repeat (3) @(posedge ckref);
     #2 rst_n = 1'b1;
     @(negedge restart);
+    fork
+      begin
+        write_register(4'h0, {13'd0, 1'b1, whole_span, 1'b0});
+        write_register(4'h1, 16'(fraction));
+        write_register(4'h2, 16'(integer_part));
+        write_register(4'h5, 16'(cycles_in_fast));
+        write_register(4'hf, 16'd0);
+        write_register(4'hf, 16'd0);
+        write_register(4'h0, {13'd0, hold_lms, whole_span, 1'b0});
+      end
+    join_none
 
-    compared = 0;
     for (int j = 1; j <= edges; j++) begin
       @(posedge ckref);
       #1;
-      d = j - 2;
-      gain_before = model[16] - model[0];
-      if (d >= 4 && !hold_lms && fraction != 0)
-        model_update(((d - 4) * fraction) % 65536, whole_span, decision[d], d + 2 <= cycles_in_fast);
-      near_low = gain_older < GAIN_LOW + 3 * (1 << MU_FAST);
-      near_high = gain_older > GAIN_HIGH - 3 * (1 << MU_FAST);
-      gain_older = gain_before;
+      d = j - 3;
+      gain_after[j] = j >= 4 ? gain_after[j-1] : model[16] - model[0];
+      if (j >= 4) begin
+        near_low = gain_after[j-4] < GAIN_LOW + MARGIN;
+        near_high = gain_after[j-4] > GAIN_HIGH - MARGIN;
+      end
+      if (d >= FIRST_TRAINED && !hold_lms && fraction != 0 && halt_after != 0) begin
+        model_update(residue_at(d - FIRST_VALID, fraction), whole_span, decision[d], d + 2 <= cycles_in_fast);
+        if (halt_after > 0)
+          halt_after--;
+      end
+      gain_after[j] = model[16] - model[0];
       for (int i = 0; i < 17; i++)
         if (table_entry(i) != model[i]) begin
           fail($sformatf("entry %0d is %0d, expected %0d after %0d edges", i, table_entry(i), model[i], j));
@@ -173,17 +214,15 @@ module tb_dpd;
       gain = table_entry(16) - table_entry(0);
       if (gain < lowest_gain) lowest_gain = gain;
       if (gain > highest_gain) highest_gain = gain;
-      if (gain_limit && gain > GAIN_LOW + 256 && gain < GAIN_HIGH - 256)
+      if (gain_limit && gain > GAIN_LOW + MARGIN + 256 && gain < GAIN_HIGH - MARGIN - 256)
         limit_seen_early = 1'b1;
-      compared++;
 
       // the detector settles within 3 ns of the reference edge
       #1;
-      decision[j] = j >= 4 ? policy(rule, ((j - 4) * fraction) % 65536, whole_span) : 1'b0;
+      decision[j] = j >= FIRST_VALID ? policy(rule, residue_at(j - FIRST_VALID, fraction), whole_span) : 1'b0;
       late = decision[j];
     end
   endtask
-
 
   initial begin
     for (int i = 0; i < 17; i++)
@@ -229,24 +268,24 @@ module tb_dpd;
 
     // gain pushed down onto its lower limit
     preset[0] = 100;
-    preset[16] = 552;
+    preset[16] = 460;
     run(31, 655, 1'b1, 255, 1500, SHRINK_GAIN);
     if (!gain_limit)
       fail("gain_limit not set at the lower limit");
-    if (lowest_gain < GAIN_LOW || lowest_gain > GAIN_LOW + 192)
-      fail($sformatf("gain went down to %0d/64, the limit is 450", lowest_gain));
+    if (lowest_gain < GAIN_LOW || lowest_gain > GAIN_LOW + MARGIN)
+      fail($sformatf("gain went down to %0d/64, the limit is 300", lowest_gain));
     if (limit_seen_early)
       fail("gain_limit set away from a limit");
     $display("case lower limit: lowest gain %.3f codes", lowest_gain / 64.0);
 
     // gain pushed up onto its upper limit
     preset[0] = 100;
-    preset[16] = 1898;
+    preset[16] = 2060;
     run(31, 655, 1'b1, 255, 1500, GROW_GAIN);
     if (!gain_limit)
       fail("gain_limit not set at the upper limit");
-    if (highest_gain > GAIN_HIGH || highest_gain < GAIN_HIGH - 192)
-      fail($sformatf("gain went up to %0d/64, the limit is 1800", highest_gain));
+    if (highest_gain > GAIN_HIGH || highest_gain < GAIN_HIGH - MARGIN)
+      fail($sformatf("gain went up to %0d/64, the limit is 2000", highest_gain));
     if (limit_seen_early)
       fail("gain_limit set away from a limit");
     $display("case upper limit: highest gain %.3f codes", highest_gain / 64.0);

@@ -10,7 +10,10 @@ module tb_loopfilter;
   logic       enable = 1'b0;
   logic       late = 1'b0;
   logic [9:0] preset = 10'd512;
-  logic [7:0] fast_cycles = 8'd40;
+  logic       pull_next = 1'b0;
+  logic [5:0] beta_pull = 6'd50;
+  logic [7:0] alpha_pull = 8'd200;
+  logic [9:0] fast_cycles = 10'd40;
   logic [5:0] beta_fast = 6'd24;
   logic [5:0] beta_track = 6'd3;
   logic [7:0] alpha_fast = 8'd96;
@@ -19,8 +22,8 @@ module tb_loopfilter;
   logic       fast;
 
   velspur_loopfilter dut (
-    .ckref, .reset_n, .restart, .enable, .late, .preset, .fast_cycles,
-    .beta_fast, .beta_track, .alpha_fast, .alpha_track, .fine, .fast
+    .ckref, .reset_n, .restart, .enable, .pull_next, .late, .preset, .fast_cycles,
+    .beta_pull, .alpha_pull, .beta_fast, .beta_track, .alpha_fast, .alpha_track, .fine, .fast
   );
 
   always #5 ckref = ~ckref;
@@ -47,8 +50,8 @@ module tb_loopfilter;
     model_fast = model_cycles <= fast_cycles;
     if (!restart && fast !== model_fast)
       fail($sformatf("gear %b, expected %b at edge %0d", fast, model_fast, model_cycles));
-    alpha = model_fast ? alpha_fast : alpha_track;
-    beta = model_fast ? beta_fast : beta_track;
+    alpha = pull_next ? alpha_pull : model_fast ? alpha_fast : alpha_track;
+    beta = pull_next ? beta_pull : model_fast ? beta_fast : beta_track;
     integral_before = model_integral;
     if (restart) begin
       model_integral = preset * 256 + 128;
@@ -75,7 +78,7 @@ module tb_loopfilter;
     restart = 1'b1;
     enable = 1'b0;
     preset = 10'(start_fine);
-    fast_cycles = 8'(cycles_in_fast);
+    fast_cycles = 10'(cycles_in_fast);
     model_cycles = 0;
     #1 reset_n = 1'b1;
     step(1'b0);
@@ -91,21 +94,25 @@ module tb_loopfilter;
   logic          top_ckref = 1'b0;
   logic          top_rst_n = 1'b0;
   logic          top_late = 1'b0;
+  logic          top_write = 1'b0;
+  logic [3:0]    top_address = '0;
+  logic [15:0]   top_data = '0;
+  logic [15:0]   top_read;
   logic [9:0]    top_fine;
   logic [10:0]   top_dtc_code;
   logic [1:0]    top_ratio;
   logic          top_restart;
-  logic          top_gain_limit;
+  logic          top_lock;
+  logic [5:0]    top_status;
   logic [3:0]    top_coarse;
   logic [4:0]    top_medium;
 
   velspur_logic top (
-    .ckref(top_ckref), .rst_n(top_rst_n), .late(top_late), .word_integer(6'd31),
-    .word_fraction(16'd16384), .fallback(1'b0), .preset_coarse(4'd8), .preset_medium(5'd16),
-    .preset_fine(10'd500), .preset_table({17{12'd100}}), .fast_cycles(8'd0), .beta_fast(6'd20),
-    .beta_track(6'd10), .alpha_fast(8'd0), .alpha_track(8'd0), .hold_lms(1'b1),
+    .ckref(top_ckref), .rst_n(top_rst_n), .late(top_late), .ckdiv(1'b0), .reg_write(top_write),
+    .reg_address(top_address), .reg_write_data(top_data), .preset_start(1'b1), .preset_coarse(4'd8),
+    .preset_medium(5'd16), .preset_fine(10'd500), .preset_table({17{12'd100}}), .reg_read_data(top_read),
     .coarse(top_coarse), .\medium (top_medium), .fine(top_fine), .dtc_code(top_dtc_code),
-    .ratio(top_ratio), .restart(top_restart), .gain_limit(top_gain_limit)
+    .ratio(top_ratio), .restart(top_restart), .lock(top_lock), .status(top_status)
   );
 
   always #5 top_ckref = ~top_ckref;
@@ -164,10 +171,22 @@ module tb_loopfilter;
       step($urandom_range(0, 99) < (i % 1000 < 500 ? 35 : 65));
     end
 
-    // top level: decision taken at the falling edge, used at the next rising edge
+    // top level: decision taken at the falling edge, used at the next rising edge; the fast gear is set
+    // to 20 and 10 with no integral step, and held by a fast gear length of zero
     #2 top_rst_n = 1'b1;
     @(negedge top_restart);
-    for (int k = 2; k <= 5; k++) begin
+    #1 top_write = 1'b1;
+    top_address = 4'h3;
+    top_data = 16'd20;
+    @(posedge top_ckref);
+    #1 top_address = 4'h4;
+    top_data = 16'd10;
+    @(posedge top_ckref);
+    #1 top_address = 4'h5;
+    top_data = 16'd0;
+    @(posedge top_ckref);
+    #1 top_write = 1'b0;
+    for (int k = 4; k <= 5; k++) begin
       @(posedge top_ckref);
       #1;
       if (top_fine !== 10'd500)

@@ -6,14 +6,21 @@ module tb_pipeline;
   localparam real DIVIDER_DELAY = 0.6;
   localparam real DTC_DELAY = 0.2;
   localparam int  EDGES = 400;
-  localparam int  FIRST_VALID = 4;
+  localparam int  FIRST_VALID = 5;
+  // the word and the mode are written after release, so the first codes belong to the reset word
+  localparam int  FIRST_CHECKED = FIRST_VALID + 8;
+  localparam int  RESET_FRACTION = 16384;
+  localparam int  WORD_STEPS = 4;
 
   logic          ckref = 1'b0;
   logic          rst_n = 1'b0;
   logic          late = 1'b0;
-  logic [5:0]    word_integer = 6'd31;
-  logic [15:0]   word_fraction = '0;
-  logic          fallback = 1'b0;
+  logic          reg_write = 1'b0;
+  logic [3:0]    reg_address = '0;
+  logic [15:0]   reg_write_data = '0;
+  logic [15:0]   reg_read_data;
+  logic          lock;
+  logic [5:0]    status;
   logic [203:0]  preset_table = '0;
   logic [3:0]    coarse;
   logic [4:0]    medium_band;
@@ -21,14 +28,11 @@ module tb_pipeline;
   logic [10:0]   dtc_code;
   logic [1:0]    ratio;
   logic          restart;
-  logic          gain_limit;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .word_integer, .word_fraction, .fallback,
-    .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine(10'd512), .preset_table,
-    .fast_cycles(8'd40), .beta_fast(6'd24), .beta_track(6'd1), .alpha_fast(8'd64),
-    .alpha_track(8'd2), .hold_lms(1'b1),
-    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .gain_limit
+    .ckref, .rst_n, .late, .ckdiv(1'b0), .reg_write, .reg_address, .reg_write_data,
+    .preset_start(1'b1), .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine(10'd512), .preset_table,
+    .reg_read_data, .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
   );
 
   always #(REFERENCE_PERIOD / 2) ckref = ~ckref;
@@ -88,6 +92,22 @@ module tb_pipeline;
     return high - low;
   endfunction
 
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    #1;
+    reg_write = 1'b1;
+    reg_address = address;
+    reg_write_data = data;
+    @(posedge ckref);
+    #1 reg_write = 1'b0;
+  endtask
+
+  // accumulator after sample k: the reset word steps until the new word is applied
+  function automatic int residue_at(int k, int fraction);
+    if (k <= WORD_STEPS)
+      return (k * RESET_FRACTION) % 65536;
+    return (WORD_STEPS * RESET_FRACTION + (k - WORD_STEPS) * fraction) % 65536;
+  endfunction
+
   task automatic run_case(input int integer_part, input int fraction, input bit whole_span,
                           input int gain, input int base);
     real n_exact;
@@ -109,15 +129,19 @@ module tb_pipeline;
     rst_n = 1'b0;
     for (int i = 0; i < 17; i++)
       preset_table[12*i +: 12] = 12'(entry_value(gain, base, i));
-    word_integer = 6'(integer_part);
-    word_fraction = 16'(fraction);
-    fallback = whole_span;
     repeat (3) @(posedge ckref);
     #2 rst_n = 1'b1;
 
-    // the divider starts from the edge at which restart falls
+    // the divider starts from the edge at which restart falls; control, then the word, in the next three edges
     @(negedge restart);
     release_time = $realtime;
+    fork
+      begin
+        write_register(4'h0, {13'd0, 1'b1, whole_span, 1'b0});
+        write_register(4'h1, 16'(fraction));
+        write_register(4'h2, 16'(integer_part));
+      end
+    join_none
 
     fork
       begin
@@ -150,14 +174,14 @@ module tb_pipeline;
     error_reversed = new[EDGES + 1];
     error_shifted = new[EDGES + 1];
     mismatches = 0;
-    for (int j = FIRST_VALID; j < EDGES; j++) begin
+    for (int j = FIRST_CHECKED; j < EDGES; j++) begin
       real reference_edge;
       reference_edge = release_time + j * REFERENCE_PERIOD + DTC_DELAY;
       error[j] = divider_edge[j] - (reference_edge + code_at[j] * lsb);
       error_reversed[j] = divider_edge[j] - (reference_edge + (2 * base + gain - code_at[j]) * lsb);
       error_shifted[j] = divider_edge[j] - (reference_edge + code_at[j + 1] * lsb);
 
-      residue = ((j - FIRST_VALID) * fraction) % 65536;
+      residue = residue_at(j - FIRST_VALID, fraction);
       expected = model_code(residue, whole_span, gain, base);
       ideal = base + gain * (65536 - residue) / 65536.0;
       if (expected < ideal - 1.0 || expected > ideal + 1.0) begin
@@ -175,23 +199,23 @@ module tb_pipeline;
       $display("FAIL tb_pipeline: %s: %0d codes differ from the reference", name, mismatches);
     end
 
-    if (spread(error, FIRST_VALID, EDGES - 1) > lsb * 1.0001) begin
+    if (spread(error, FIRST_CHECKED, EDGES - 1) > lsb * 1.0001) begin
       failures++;
       $display("FAIL tb_pipeline: %s: offset spread %.4f ps exceeds one lsb of %.4f ps",
-               name, 1000 * spread(error, FIRST_VALID, EDGES - 1), 1000 * lsb);
+               name, 1000 * spread(error, FIRST_CHECKED, EDGES - 1), 1000 * lsb);
     end else
       $display("case %s: detector offset %.2f ps, spread %.4f ps, lsb %.4f ps", name,
-               1000 * error[FIRST_VALID], 1000 * spread(error, FIRST_VALID, EDGES - 1), 1000 * lsb);
+               1000 * error[FIRST_CHECKED], 1000 * spread(error, FIRST_CHECKED, EDGES - 1), 1000 * lsb);
 
     // the checks must bite on a wrong sign and on a code one edge late
     if (fraction != 0) begin
-      if (spread(error_reversed, FIRST_VALID, EDGES - 1) <= lsb) begin
+      if (spread(error_reversed, FIRST_CHECKED, EDGES - 1) <= lsb) begin
         failures++;
         $display("FAIL tb_pipeline: %s: a correction of the wrong sign passes", name);
       end else
         $display("case %s: wrong sign gives a spread of %.1f ps", name,
-                 1000 * spread(error_reversed, FIRST_VALID, EDGES - 1));
-      if (spread(error_shifted, FIRST_VALID, EDGES - 1) <= lsb) begin
+                 1000 * spread(error_reversed, FIRST_CHECKED, EDGES - 1));
+      if (spread(error_shifted, FIRST_CHECKED, EDGES - 1) <= lsb) begin
         failures++;
         $display("FAIL tb_pipeline: %s: a code one edge late passes", name);
       end

@@ -5,35 +5,32 @@ module tb_reset;
   logic          ckref = 1'b0;
   logic          rst_n = 1'b0;
   logic          late = 1'b0;
-  logic [5:0]    word_integer = 6'd31;
-  logic [15:0]   word_fraction = 16'd16384;
-  logic          fallback = 1'b0;
+  logic          ckdiv = 1'b0;
+  logic          reg_write = 1'b0;
+  logic [3:0]    reg_address = '0;
+  logic [15:0]   reg_write_data = '0;
+  logic          preset_start = 1'b1;
   logic [3:0]    preset_coarse = 4'd9;
   logic [4:0]    preset_medium = 5'd17;
   logic [9:0]    preset_fine = 10'd512;
   logic [203:0]  preset_table;
-  logic [7:0]    fast_cycles = 8'd40;
-  logic [5:0]    beta_fast = 6'd24;
-  logic [5:0]    beta_track = 6'd1;
-  logic [7:0]    alpha_fast = 8'd64;
-  logic [7:0]    alpha_track = 8'd2;
-  logic          hold_lms = 1'b0;
+  logic [15:0]   reg_read_data;
   logic [3:0]    coarse;
   logic [4:0]    medium_band;
   logic [9:0]    fine;
   logic [10:0]   dtc_code;
   logic [1:0]    ratio;
   logic          restart;
-  logic          gain_limit;
+  logic          lock;
+  logic [5:0]    status;
 
   int failures = 0;
   int checks = 0;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .word_integer, .word_fraction, .fallback,
-    .preset_coarse, .preset_medium, .preset_fine, .preset_table, .fast_cycles,
-    .beta_fast, .beta_track, .alpha_fast, .alpha_track, .hold_lms,
-    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .gain_limit
+    .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data, .preset_start,
+    .preset_coarse, .preset_medium, .preset_fine, .preset_table, .reg_read_data,
+    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
   );
 
   always #5 ckref = ~ckref;
@@ -51,13 +48,15 @@ module tb_reset;
   endtask
 
   task automatic check_known(input string when);
+    check(!$isunknown(reg_read_data), {"reg_read_data unknown ", when});
     check(!$isunknown(coarse), {"coarse unknown ", when});
     check(!$isunknown(medium_band), {"medium unknown ", when});
     check(!$isunknown(fine), {"fine unknown ", when});
     check(!$isunknown(dtc_code), {"dtc_code unknown ", when});
     check(!$isunknown(ratio), {"ratio unknown ", when});
     check(!$isunknown(restart), {"restart unknown ", when});
-    check(!$isunknown(gain_limit), {"gain_limit unknown ", when});
+    check(!$isunknown(lock), {"lock unknown ", when});
+    check(!$isunknown(status), {"status unknown ", when});
   endtask
 
   int edges_to_fall;
@@ -87,10 +86,13 @@ module tb_reset;
     check(edges_to_fall == 3, $sformatf("restart fell after %0d edges, expected 3", edges_to_fall));
     check(fine === preset_fine, "fine left its preset at release");
 
-    // running with random decisions
+    // running with random decisions, register reads and a divider
     for (int cycle = 0; cycle < 200; cycle++) begin
       @(posedge ckref);
       #2 late = $urandom_range(0, 1);
+      reg_address = 4'($urandom_range(0, 15));
+      ckdiv = 1'b1;
+      #3 ckdiv = 1'b0;
       check_known($sformatf("in cycle %0d after release", cycle));
       check(restart === 1'b0, "restart high after release");
     end
@@ -103,12 +105,25 @@ module tb_reset;
     check(restart === 1'b1, "restart not asserted asynchronously");
     check(dtc_code === 11'd0 && ratio === 2'b01, "falling-edge registers not reset");
     check(fine === preset_fine, "fine not back at its preset");
+    check(lock === 1'b0 && status === 6'd0, "lock or status set in reset");
 
-    // unknown decision while in reset must not reach the outputs
+    // unknown decision and divider while in reset must not reach the outputs
     late = 1'bx;
+    ckdiv = 1'bx;
     repeat (5) @(posedge ckref);
     #1;
     check_known("in reset with an unknown decision");
+
+    // without the preset start the divider stays held until enable
+    preset_start = 1'b0;
+    late = 1'b0;
+    ckdiv = 1'b0;
+    #3 rst_n = 1'b1;
+    repeat (20) @(posedge ckref);
+    #1;
+    check_known("released without the preset start");
+    check(restart === 1'b1, "restart low without enable");
+    check(fine === 10'd576, $sformatf("fine %0d without enable, expected the start code 576", fine));
 
     if (failures == 0)
       $display("PASS tb_reset: %0d checks", checks);

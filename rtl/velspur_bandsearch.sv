@@ -1,0 +1,147 @@
+`timescale 1ns/1ps
+
+module velspur_bandsearch #(
+  parameter int COARSE_CYCLES = 16,
+  parameter int MEDIUM_CYCLES = 64,
+  parameter int VERIFY_CYCLES = 32,
+  parameter int HOLD_CYCLES   = 4,
+  parameter int STALL_FROM    = 7
+) (
+  input  logic       ckref,
+  input  logic       reset_n,
+  input  logic       active,
+  input  logic       start,
+  input  logic [7:0] count_rise,
+  input  logic [7:0] count_fall,
+  input  logic       stalled,
+  input  logic       late,
+  output logic       hold,
+  output logic [3:0] coarse,
+  output logic [4:0] \medium ,
+  output logic       done,
+  output logic       failed
+);
+
+  localparam logic [3:0] COARSE_MID = 4'd8;
+  localparam logic [4:0] MEDIUM_MID = 5'd16;
+
+  typedef enum logic [1:0] {IDLE, HOLDING, RUNNING} phase_t;
+  typedef enum logic [1:0] {COARSE, MEDIUM, VERIFY} stage_t;
+
+  phase_t     phase;
+  stage_t     stage;
+  logic [2:0] bit_index;
+  logic [7:0] cycles;
+  logic [7:0] trial;
+  logic [7:0] base;
+  logic [7:0] rise_delta;
+  logic [7:0] fall_delta;
+  logic       late_seen;
+  logic       stall_seen;
+  logic       fast;
+
+  assign trial = stage == COARSE ? 8'(COARSE_CYCLES) : stage == MEDIUM ? 8'(MEDIUM_CYCLES) : 8'(VERIFY_CYCLES);
+
+  // the m-th divider edge before the rising sample means fast, after the falling sample slow,
+  // and between the two the detector decides
+  assign fast = stall_seen || rise_delta >= trial || (fall_delta >= trial && !late_seen);
+
+  // edges are counted from the one at which hold falls; restart follows hold one edge later,
+  // so the m-th reference edge after the divider's release comes at cycles = m + 1
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      phase      <= IDLE;
+      stage      <= COARSE;
+      bit_index  <= '0;
+      cycles     <= '0;
+      base       <= '0;
+      rise_delta <= '0;
+      fall_delta <= '0;
+      late_seen  <= 1'b0;
+      stall_seen <= 1'b0;
+      hold       <= 1'b0;
+      coarse     <= COARSE_MID;
+      \medium    <= MEDIUM_MID;
+      done       <= 1'b0;
+      failed     <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      if (!active) begin
+        phase <= IDLE;
+        hold  <= 1'b0;
+      end else if (start) begin
+        phase     <= HOLDING;
+        stage     <= COARSE;
+        bit_index <= 3'd3;
+        cycles    <= '0;
+        hold      <= 1'b1;
+        coarse    <= COARSE_MID;
+        \medium   <= MEDIUM_MID;
+        failed    <= 1'b0;
+      end else
+        case (phase)
+          HOLDING: begin
+            cycles <= cycles + 8'd1;
+            if (cycles == 8'(HOLD_CYCLES - 1)) begin
+              phase      <= RUNNING;
+              cycles     <= '0;
+              hold       <= 1'b0;
+              base       <= count_rise;
+              stall_seen <= 1'b0;
+            end
+          end
+          RUNNING: begin
+            cycles <= cycles + 8'd1;
+            if (stalled && cycles >= 8'(STALL_FROM) && cycles <= trial + 8'd2)
+              stall_seen <= 1'b1;
+            // the next trial's hold starts here and covers the count captures and the decision
+            if (cycles == trial + 8'd1) begin
+              late_seen <= late;
+              hold      <= stage != VERIFY;
+            end
+            if (cycles == trial + 8'd2)
+              rise_delta <= count_rise - base;
+            if (cycles == trial + 8'd3)
+              fall_delta <= count_fall - base;
+            if (cycles == trial + 8'd4) begin
+              cycles <= '0;
+              case (stage)
+                COARSE: begin
+                  if (fast)
+                    coarse[bit_index[1:0]] <= 1'b0;
+                  if (bit_index == 3'd0) begin
+                    stage     <= MEDIUM;
+                    bit_index <= 3'd4;
+                  end else begin
+                    bit_index <= bit_index - 3'd1;
+                    coarse[bit_index[1:0] - 2'd1] <= 1'b1;
+                  end
+                  phase <= HOLDING;
+                  cycles <= 8'd3;
+                end
+                MEDIUM: begin
+                  if (fast)
+                    \medium [bit_index] <= 1'b0;
+                  if (bit_index == 3'd0)
+                    stage <= VERIFY;
+                  else begin
+                    bit_index <= bit_index - 3'd1;
+                    \medium [bit_index - 3'd1] <= 1'b1;
+                  end
+                  phase <= HOLDING;
+                  cycles <= 8'd3;
+                end
+                default: begin
+                  phase  <= IDLE;
+                  done   <= 1'b1;
+                  // no band when the lowest codes still run fast or the highest still run slow
+                  failed <= (coarse == 4'd0 && \medium == 5'd0 && fast) || (coarse == 4'd15 && \medium == 5'd31 && !fast);
+                end
+              endcase
+            end
+          end
+          default: ;
+        endcase
+    end
+
+endmodule
