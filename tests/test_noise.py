@@ -1,0 +1,187 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ngspice  # noqa: E402
+import noise  # noqa: E402
+
+FREQUENCY = 3.125e9
+PERIOD = 1 / FREQUENCY
+CHARGE = 25e-15
+Q_MAX = 2.5e-12
+
+
+def isf_shape(phase, mean=0.12, amplitude=0.6):
+    return mean + amplitude * math.sin(phase + 0.4)
+
+
+def kicked_runs(shape, kicks=24, spacing_periods=6, step=0.5e-12):
+    """A still sine and a copy whose phase jumps by shape(phase) * CHARGE / Q_MAX at each kick."""
+    spacing = (spacing_periods + 1 / kicks) * PERIOD
+    times_of_kicks = [2e-9 + index * spacing for index in range(kicks)]
+    jumps = [shape(2 * math.pi * (time / PERIOD % 1)) * CHARGE / Q_MAX for time in times_of_kicks]
+    stop = times_of_kicks[-1] + (spacing_periods + 1) * PERIOD
+    times = [index * step for index in range(int(stop / step) + 1)]
+    still, kicked = [], []
+    for time in times:
+        phase = 2 * math.pi * FREQUENCY * time
+        shift = sum(jump for kick, jump in zip(times_of_kicks, jumps) if kick <= time)
+        still.append(math.sin(phase))
+        kicked.append(math.sin(phase + shift))
+    return times, still, kicked, times_of_kicks, spacing
+
+
+def test_isf_recovers_a_known_function():
+    times, still, kicked, kicks, spacing = kicked_runs(isf_shape)
+    found, period = noise.isf(times, still, kicked, kicks, CHARGE, spacing)
+    assert period == pytest.approx(PERIOD, rel=1e-5)
+    for phase, gain in found:
+        assert gain * Q_MAX == pytest.approx(isf_shape(phase), abs=0.01)
+    values = [gain * Q_MAX for _, gain in found]
+    mean = sum(values) / len(values)
+    rms = math.sqrt(sum(value ** 2 for value in values) / len(values))
+    assert mean == pytest.approx(0.12, abs=0.01)
+    assert rms == pytest.approx(math.sqrt(0.12 ** 2 + 0.6 ** 2 / 2), rel=0.03)
+
+
+def test_isf_sign_follows_the_phase_advance():
+    times, still, kicked, kicks, spacing = kicked_runs(lambda phase: -0.5)
+    found, _ = noise.isf(times, still, kicked, kicks, CHARGE, spacing)
+    assert all(gain * Q_MAX == pytest.approx(-0.5, abs=0.01) for _, gain in found)
+
+
+def test_isf_refuses_runs_that_do_not_match():
+    times, still, kicked, kicks, spacing = kicked_runs(isf_shape, kicks=4)
+    with pytest.raises(ngspice.BenchError):
+        noise.isf(times, still, [0.0] * len(times), kicks, CHARGE, spacing)
+    with pytest.raises(ngspice.BenchError):
+        noise.isf(times, still, [math.cos(2 * math.pi * FREQUENCY * time) for time in times], kicks, CHARGE, spacing)
+
+
+def test_jitter_is_noise_over_slew():
+    assert noise.jitter(1e-6, 1e9) == pytest.approx(1e-12)
+    assert noise.jitter(4e-6, -2e9) == pytest.approx(1e-12)
+    with pytest.raises(ngspice.BenchError):
+        noise.jitter(1e-6, 0.0)
+    with pytest.raises(ngspice.BenchError):
+        noise.jitter(float("nan"), 1e9)
+
+
+def test_combine_adds_variances_and_weights_corners():
+    sigma, corner = noise.combine([(3e-13, 1e6), (4e-13, 2e6)])
+    assert sigma == pytest.approx(5e-13)
+    assert corner == pytest.approx((9 * 1e6 + 16 * 2e6) / 25)
+    assert noise.combine([(4e-13, 2e6), (3e-13, 1e6)]) == pytest.approx((sigma, corner))
+
+
+def test_window_integral_of_white_noise():
+    frequencies = [10 ** (3 + index / 20) for index in range(20 * 9 + 1)]
+    density = [4e-22] * len(frequencies)
+    duration = 0.5e-9
+    assert noise.integrate(frequencies, density, noise.window(duration)) == pytest.approx(4e-22 * duration / 2, rel=0.03)
+
+
+def test_integral_of_a_single_pole():
+    frequencies = [10 ** (2 + index / 20) for index in range(20 * 12 + 1)]
+    pole = 1e6
+    density = [1e-16 / (1 + (frequency / pole) ** 2) for frequency in frequencies]
+    assert noise.integrate(frequencies, density) == pytest.approx(1e-16 * math.pi / 2 * pole, rel=0.01)
+
+
+def test_hajimiri_hand_case():
+    # Gamma_rms 0.5, q_max 1 pC, 1e-23 A^2/Hz at 1 MHz: 0.25e24 * 1e-23 / (2 (2 pi 1e6)^2) = 3.166e-14
+    assert noise.hajimiri((0.5 / 1e-12) ** 2, 1e-23, 1e6) == pytest.approx(-134.99, abs=0.01)
+    assert noise.hajimiri((0.5 / 1e-12) ** 2, 1e-23, 2e6) == pytest.approx(-134.99 - 6.02, abs=0.01)
+
+
+def test_upconversion_corner():
+    values = [0.1 + math.sin(2 * math.pi * index / 64) for index in range(64)]
+    assert noise.upconversion_corner(1e6, values) == pytest.approx(1e6 * 0.01 / 0.51, rel=1e-6)
+
+
+def test_corner_frequency_of_a_known_spectrum():
+    frequencies = [10 ** (3 + index / 10) for index in range(41)]
+    white = [2e-16] * len(frequencies)
+    flicker = [2e-16 * 3e5 / frequency for frequency in frequencies]
+    assert noise.corner_frequency(frequencies, white, flicker) == pytest.approx(3e5, rel=1e-6)
+
+
+def test_crossing_slopes():
+    times = [index * 1e-12 for index in range(200)]
+    rising = [-1 + 1e10 * time for time in times]
+    falling = [1 - 2e10 * time for time in times]
+    moment, slope = noise.crossing(times, rising, 0.0)
+    assert moment == pytest.approx(100e-12) and slope == pytest.approx(1e10)
+    moment, slope = noise.last_crossing(times, falling, 0.0, 150e-12)
+    assert moment == pytest.approx(50e-12) and slope == pytest.approx(-2e10)
+    with pytest.raises(ngspice.BenchError):
+        noise.crossing(times, rising, 0.0, rising=False)
+
+
+def raw_text(names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for number, row in enumerate(rows):
+        lines.append(f" {number}\t{row[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["frequency", "onoise_spectrum", "onoise.m.x1.xn1.msky130_fd_pr__nfet_01v8",
+         "onoise.m.x1.xn1.msky130_fd_pr__nfet_01v8.1overf", "onoise.m.x1.xn1.msky130_fd_pr__nfet_01v8.id",
+         "onoise_r1", "onoise_r1_thermal"]
+
+
+def spectrum_rows(total=None):
+    rows = []
+    for frequency in (1e4, 1e5, 1e6):
+        flicker, channel, resistor = 3e-8 * math.sqrt(1e4 / frequency), 4e-8, 1e-8
+        device = math.hypot(flicker, channel)
+        output = math.sqrt(device ** 2 + resistor ** 2) if total is None else total
+        rows.append([frequency, output, device, flicker, channel, resistor, resistor])
+    return rows
+
+
+def test_split_picks_generators(tmp_path):
+    path = tmp_path / "good.raw"
+    path.write_text(raw_text(NAMES, spectrum_rows()))
+    spectra = noise.read_raw(path)
+    assert sorted(noise.leaves(spectra)) == sorted(NAMES[3:5] + NAMES[6:])
+    frequencies, white, flicker = noise.split(spectra, ["x1.xn1"])
+    assert white[0] == pytest.approx(16e-16, rel=1e-6)
+    assert flicker[0] == pytest.approx(9e-16, rel=1e-6)
+    _, white, _ = noise.split(spectra)
+    assert white[0] == pytest.approx(17e-16, rel=1e-6)
+    assert noise.corner_frequency(*noise.split(spectra, ["x1.xn1"])) == pytest.approx(1e4 * 9 / 16, rel=1e-6)
+    with pytest.raises(ngspice.BenchError):
+        noise.split(spectra, ["x1.xn10"])
+
+
+def test_split_refuses_generators_that_do_not_add_up(tmp_path):
+    path = tmp_path / "bad.raw"
+    path.write_text(raw_text(NAMES, spectrum_rows(total=1e-6)))
+    with pytest.raises(ngspice.BenchError):
+        noise.split(noise.read_raw(path))
+
+
+def test_read_raw_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(ngspice.BenchError):
+        noise.read_raw(tmp_path / "missing.raw")
+    text = raw_text(NAMES, spectrum_rows())
+    short = tmp_path / "short.raw"
+    short.write_text(text.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(ngspice.BenchError):
+        noise.read_raw(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(text.replace("e-08", "e-0x", 1))
+    with pytest.raises(ngspice.BenchError):
+        noise.read_raw(garbled)
+    empty = tmp_path / "empty.raw"
+    empty.write_text("Title: nothing\n")
+    with pytest.raises(ngspice.BenchError):
+        noise.read_raw(empty)
