@@ -119,3 +119,11 @@ Model
 * A first try took the correlation through a reconstructed open-loop error (the decision plus the loop's accumulated fine code, high-passed by two trackers). Every DC or ramp left in that phase estimate moved the table's common mode, which the loop cannot see, by up to 600 codes in 40k cycles, and a temperature ramp would do the same. It was dropped for a filter on the decisions alone, whose mean is zero because the decisions' mean is.
 * Open: the lead rule does not pull in a table gain 10% low at 31.01 in the tracking gear. The 10 ps sawtooth saturates the detector, so the linear analysis behind the rule no longer holds. Gain acquisition must run with the sign rule before the lead rule takes over. The case stays in ``tests/test_model_loop.py`` as an expected failure.
 
+Noise
+-----
+
+* A dc sweep of the whole divider took about 1.4 CPU seconds a point, because ngspice steps gmin at each point, so a bias search over its three output stages ran for many minutes. The slave latch is now held open with its input at mid-supply, and the output stages are read at that one operating point.
+* A current into the reference buffer's gate could not place its second and third stages at their crossings, because a step of 2 mV at the gate moves ckref by volts. Each later stage is now brought to its crossing by a current into its own input.
+* Open: the DTC adds 1.25 ps rms at tt and 1.5 ps at ss against its 0.5 ps budget. The ramp current carries the noise of the bias core and of the DTC's own mirrors up to about 1 GHz, because pbias has no filter capacitor, and a ramp of 0.66 ns integrates it. The ramp part alone is 1.18 ps at tt. A filter capacitor on pbias, as on the DCO's mirror, would remove most of it.
+* Open: the reference buffer adds 1.3 ps rms against 0.6 ps. Its first stage sees the kT/C noise of the 40 kohm bias resistor on the 1.8 pF coupling capacitor (0.83 ps) and its own devices at the trip point (0.85 ps).
+* The output buffer's first stage gives 0.49 ps at tt against 0.1 ps, mostly the kT/C noise of its 13 kohm bias resistors on 130 fF. The figure comes from .noise at the static crossing, which integrates over the stage's small-signal pole at full dc gain, and that is slower than the 3.2 GHz transition, so it is an upper bound for high-gain nodes (here, the reference buffer's first stage and the DTC's threshold inverter).
