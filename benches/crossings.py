@@ -209,8 +209,8 @@ def judge(records, rows):
     lines = []
     for record in records:
         if record["status"] != "ran":
-            lines.append({**_key(record), "row": "", "figure": "", "value": None, "limit": "",
-                          "verdict": "failed", "note": record["message"]})
+            lines.append({**_key(record), "cell": record["bench"], "row": "", "figure": "", "value": None,
+                          "limit": "", "verdict": "failed", "note": record["message"]})
             continue
         for row in rows:
             bench, _, name = row.get("figure", "").partition(".")
@@ -220,7 +220,8 @@ def judge(records, rows):
             low, high = row.get("min"), row.get("max")
             met = (low is None or value >= low) and (high is None or value <= high)
             note = f"row binds at {', '.join(row['corners'])} only" if row.get("corners") else ""
-            lines.append({**_key(record), "row": row["name"], "figure": row["figure"], "value": value,
+            lines.append({**_key(record), "cell": row.get("cell", record["bench"]), "row": row["name"],
+                          "figure": row["figure"], "value": value,
                           "limit": limit_text(row), "verdict": "met" if met else "missed", "note": note})
     return lines
 
@@ -243,11 +244,11 @@ def limit_text(row):
 def table(lines):
     """The judged lines as an RST list table."""
     text = [".. list-table::", "   :header-rows: 1", "",
-            "   * - Crossing", "     - Bench", "     - Row", "     - Figure", "     - Limit", "     - Result"]
+            "   * - Crossing", "     - Block", "     - Row", "     - Figure", "     - Limit", "     - Result"]
     for line in lines:
         value = "" if line["value"] is None else f"{line['value']:.4g}"
         result = line["verdict"] + (f" ({line['note']})" if line["note"] else "")
-        text += [f"   * - {line['crossing']}", f"     - {line['bench']}", f"     - {line['row']}",
+        text += [f"   * - {line['crossing']}", f"     - {line['cell']}", f"     - {line['row']}",
                  f"     - {value}", f"     - {line['limit']}", f"     - {result}"]
     return "\n".join(text) + "\n"
 
@@ -276,21 +277,43 @@ def _git(*arguments):
     return done.stdout.strip()
 
 
+def previous_records():
+    """Records of the last runs, each naming its own commit, or none."""
+    path = OUTPUT / "results.json"
+    if not path.is_file():
+        return []
+    try:
+        return json.loads(path.read_text())["records"]
+    except (ValueError, KeyError) as error:
+        raise CrossingError(f"cannot read {path}: {error}") from None
+
+
+def merged(old, new):
+    """The new records, and the old ones of every crossing and bench that was not run again."""
+    done = {(record["crossing"], record["bench"]) for record in new}
+    return [record for record in old if (record["crossing"], record["bench"]) not in done] + list(new)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--crossing", action="append", choices=[crossing.name for crossing in CROSSINGS])
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     parser.add_argument("--commit", help="run a clean copy of this commit instead of the working tree")
+    parser.add_argument("--fresh", action="store_true", help="forget the records of earlier runs")
+    parser.add_argument("--judge", action="store_true", help="judge the recorded runs again, without running")
     options = parser.parse_args(arguments)
 
     try:
+        benches, rows = configuration()
+        old = [] if options.fresh else previous_records()
+        if options.judge:
+            return finish(old, rows)
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise CrossingError("PDK_ROOT is not set")
         if options.jobs < 1:
             raise CrossingError("--jobs must be at least 1")
-        benches, rows = configuration()
         tree, commit, changed = source_tree(options.commit)
         chosen = [bench for bench in BENCHES if not options.bench or bench in options.bench]
         for bench in chosen:
@@ -303,6 +326,7 @@ def main(arguments=None):
     jobs = [(crossing, bench) for bench in chosen for crossing in CROSSINGS
             if not options.crossing or crossing.name in options.crossing]
     slots = Slots(options.jobs)
+    date = datetime.date.today().isoformat()
 
     def work(job):
         crossing, bench = job
@@ -313,17 +337,23 @@ def main(arguments=None):
                                OUTPUT / crossing.name / bench, pdk_root)
         finally:
             slots.give(held)
+        record.update(commit=commit, changed=changed, date=date)
         print(f"{bench} at {crossing.name}: {record['status']} {record['message']}".rstrip(), file=sys.stderr,
               flush=True)
         return record
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         records = list(pool.map(work, jobs))
+    return finish(merged(old, records), rows)
 
+
+def finish(records, rows):
+    """Judge the records, write results.json and table.rst, print the lines; 1 when any line is not met."""
+    order = [crossing.name for crossing in CROSSINGS]
+    records = sorted(records, key=lambda record: (order.index(record["crossing"]), BENCHES.index(record["bench"])))
     lines = judge(records, rows)
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    run = {"commit": commit, "changed": changed, "date": datetime.date.today().isoformat(),
-           "crossings": [crossing.__dict__ for crossing in CROSSINGS], "records": records, "judged": lines}
+    run = {"crossings": [crossing.__dict__ for crossing in CROSSINGS], "records": records, "judged": lines}
     (OUTPUT / "results.json").write_text(json.dumps(run, indent=1) + "\n")
     (OUTPUT / "table.rst").write_text(table(lines))
 
@@ -332,7 +362,8 @@ def main(arguments=None):
         print(f"{line['crossing']:18} {line['bench']:9} {line['row']:18} {value:>10} {line['limit']:16} "
               f"{line['verdict']} {line['note']}".rstrip())
     for record in records:
-        print(f"{record['crossing']:18} {record['bench']:9} cpu_s = {record['cpu_s']:.0f}")
+        print(f"{record['crossing']:18} {record['bench']:9} cpu_s = {record['cpu_s']:.0f} "
+              f"commit {record.get('commit', '?')} {record.get('date', '')}".rstrip())
     failed = [line for line in lines if line["verdict"] != "met"]
     if failed:
         print(f"crossings: {len(failed)} of {len(lines)} lines failed or missed their row", file=sys.stderr)

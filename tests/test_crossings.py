@@ -181,3 +181,11 @@ def test_slots_never_exceed_the_limit():
     slots.give(2)
     single = crossings.Slots(1)
     assert single.take(2) == 1
+
+
+def test_a_rerun_replaces_only_its_own_records():
+    old = [{"crossing": "slow_cold", "bench": "div", "status": "failed"},
+           {"crossing": "slow_cold", "bench": "dtc", "status": "ran"}]
+    new = [{"crossing": "slow_cold", "bench": "div", "status": "ran"}]
+    kept = crossings.merged(old, new)
+    assert sorted((record["bench"], record["status"]) for record in kept) == [("div", "ran"), ("dtc", "ran")]
