@@ -1,0 +1,371 @@
+Corner crossings
+================
+
+The sign-off corners tie each transistor corner to one supply, one temperature and one passive corner (ss with 1.71 V, 125 C and high resistors and capacitors, ff with 1.89 V, -40 C and low ones), and several rows add the other temperature end. The specification's ranges allow other combinations. Each block's shortest testbench is run once at four of them, outside CI, by ``make crossings``. Every figure here comes from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Stands for
+   * - slow_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+     - slow and cold
+   * - fast_hot_low
+     - ff
+     - 1.71 V
+     - 125 C
+     - low
+     - fast and hot at low supply
+   * - ss_passives_low
+     - ss
+     - 1.71 V
+     - 125 C
+     - low
+     - passives against slow transistors
+   * - ff_passives_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+     - passives against fast transistors
+
+Running
+-------
+
+``benches/crossings.py`` writes a model header for each crossing in the form that ``signoff`` writes for its own corners: the kit's continuous parameter files for the transistor, resistor and capacitor corners, the model files, the transistor corner file and its specialised cells, the matching rescap files, ``.temp`` and ``.param vdd``. It concatenates the cells that the configuration lists for the bench and runs the bench's own command from the configuration with ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_CORNER``, ``SIGNOFF_PROCESS``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP`` and ``SIGNOFF_SEED`` (1) set. Each bench runs as its own process in ``build/crossings/<crossing>/<bench>/``.
+
+``SIGNOFF_CORNER`` carries the crossing's name and ``SIGNOFF_PROCESS`` its transistor corner. The benches take temperature and supply from the header and use the corner name only to name folders, so a name that no configured corner has runs unchanged.
+
+The benches are dtc, div, edges (the reference and output buffers), bias, dco and detector, in that order, because the last two are the longest. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one at a time on a loaded machine, ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
+
+A bench that exits non-zero, prints no figure or prints a figure that is not a finite number is reported as failed with its last message, and never dropped. Every figure that a row of the configuration or of the locked limits holds is judged against that row's limit, including rows bound to one corner, which the table marks. The records go to ``build/crossings/results.json`` and the judged table to ``build/crossings/table.rst``, and a rerun replaces only the records of the benches it runs. The command exits 1 when any line failed or missed its row. ``--judge`` judges the stored records again without running a bench.
+
+Results
+-------
+
+The table below comes from the schematic, in a run of a clean copy of commit c80bab1 on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Block
+     - Row
+     - Figure
+     - Limit
+     - Result
+   * - slow_cold
+     - velspur_dtc
+     - dtc_inl
+     - 0.8683
+     - <= 1.5 ps
+     - met
+   * - slow_cold
+     - velspur_dtc
+     - dtc_inl_harmonic
+     - 0.5337
+     - <= 1.2 ps
+     - met
+   * - slow_cold
+     - velspur_dtc
+     - dtc_lsb
+     - 0.7182
+     - 0.16 to 1.04 ps
+     - met
+   * - slow_cold
+     - velspur_dtc
+     - dtc_range
+     - 1470
+     - >= 360 ps
+     - met (row binds at ff only)
+   * - slow_cold
+     - div
+     - 
+     - 
+     - 
+     - failed (bench failed: count: fewer than two ratios gave a right cycle, so no delay shift)
+   * - slow_cold
+     - velspur_refbuf
+     - refbuf_duty
+     - 47.42
+     - 45 to 55 %
+     - met
+   * - slow_cold
+     - velspur_outbuf
+     - outbuf_duty
+     - 50.41
+     - 48 to 52 %
+     - met
+   * - slow_cold
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
+   * - fast_hot_low
+     - velspur_dtc
+     - dtc_inl
+     - 0.5545
+     - <= 1.5 ps
+     - met
+   * - fast_hot_low
+     - velspur_dtc
+     - dtc_inl_harmonic
+     - 0.2856
+     - <= 1.2 ps
+     - met
+   * - fast_hot_low
+     - velspur_dtc
+     - dtc_lsb
+     - 0.2017
+     - 0.16 to 1.04 ps
+     - met
+   * - fast_hot_low
+     - velspur_dtc
+     - dtc_range
+     - 412.9
+     - >= 360 ps
+     - met (row binds at ff only)
+   * - fast_hot_low
+     - velspur_divcell
+     - div_count
+     - 0
+     - <= 0
+     - met
+   * - fast_hot_low
+     - velspur_divcell
+     - div_fmax
+     - 4.397
+     - >= 3.6 GHz
+     - met (row binds at ss only)
+   * - fast_hot_low
+     - velspur_divcell
+     - div_delay
+     - 0.03327
+     - <= 0.5 ps
+     - met
+   * - fast_hot_low
+     - velspur_refbuf
+     - refbuf_duty
+     - 49.17
+     - 45 to 55 %
+     - met
+   * - fast_hot_low
+     - velspur_outbuf
+     - outbuf_duty
+     - 50.54
+     - 48 to 52 %
+     - met
+   * - fast_hot_low
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
+   * - ss_passives_low
+     - velspur_dtc
+     - dtc_inl
+     - 1.14
+     - <= 1.5 ps
+     - met
+   * - ss_passives_low
+     - velspur_dtc
+     - dtc_inl_harmonic
+     - 0.6566
+     - <= 1.2 ps
+     - met
+   * - ss_passives_low
+     - velspur_dtc
+     - dtc_lsb
+     - 0.1948
+     - 0.16 to 1.04 ps
+     - met
+   * - ss_passives_low
+     - velspur_dtc
+     - dtc_range
+     - 398.9
+     - >= 360 ps
+     - met (row binds at ff only)
+   * - ss_passives_low
+     - velspur_divcell
+     - div_count
+     - 0
+     - <= 0
+     - met
+   * - ss_passives_low
+     - velspur_divcell
+     - div_fmax
+     - 3.608
+     - >= 3.6 GHz
+     - met (row binds at ss only)
+   * - ss_passives_low
+     - velspur_divcell
+     - div_delay
+     - 0.1329
+     - <= 0.5 ps
+     - met
+   * - ss_passives_low
+     - velspur_refbuf
+     - refbuf_duty
+     - 48.31
+     - 45 to 55 %
+     - met
+   * - ss_passives_low
+     - velspur_outbuf
+     - outbuf_duty
+     - 50.37
+     - 48 to 52 %
+     - met
+   * - ss_passives_low
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
+   * - ff_passives_high
+     - velspur_dtc
+     - dtc_inl
+     - 0.2493
+     - <= 1.5 ps
+     - met
+   * - ff_passives_high
+     - velspur_dtc
+     - dtc_inl_harmonic
+     - 0.1304
+     - <= 1.2 ps
+     - met
+   * - ff_passives_high
+     - velspur_dtc
+     - dtc_lsb
+     - 0.6591
+     - 0.16 to 1.04 ps
+     - met
+   * - ff_passives_high
+     - velspur_dtc
+     - dtc_range
+     - 1349
+     - >= 360 ps
+     - met (row binds at ff only)
+   * - ff_passives_high
+     - velspur_divcell
+     - div_count
+     - 0
+     - <= 0
+     - met
+   * - ff_passives_high
+     - velspur_divcell
+     - div_fmax
+     - 4.397
+     - >= 3.6 GHz
+     - met (row binds at ss only)
+   * - ff_passives_high
+     - velspur_divcell
+     - div_delay
+     - 0.05633
+     - <= 0.5 ps
+     - met
+   * - ff_passives_high
+     - velspur_refbuf
+     - refbuf_duty
+     - 48.56
+     - 45 to 55 %
+     - met
+   * - ff_passives_high
+     - velspur_outbuf
+     - outbuf_duty
+     - 48.88
+     - 48 to 52 %
+     - met
+   * - ff_passives_high
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
+
+Every row met at every crossing where its bench ran, except the divider at slow_cold. There the divider divides by 16 from the first cycle of 32 on and never recovers, so the bench stops before the speed sweep (see Design failures, Crossings). The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves 0.2%. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
+
+Figures that no row holds are compared with the architecture's budgets below. The bias outputs leave the 0.8 to 1.3 times nominal (40 to 65 uA) of the architecture where resistors and transistors pull the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bias output (uA)
+     - Bias power (mW)
+     - DTC bit error (LSB)
+     - Divider power (mW)
+     - Output buffer power (mW)
+   * - slow_cold
+     - 41.0
+     - 0.34
+     - 0.61
+     - failed
+     - 2.30
+   * - fast_hot_low
+     - 63.9
+     - 0.55
+     - 2.15
+     - 2.93
+     - 2.88
+   * - ss_passives_low
+     - 70.5
+     - 0.60
+     - 2.27
+     - 2.74
+     - 2.56
+   * - ff_passives_high
+     - 38.9
+     - 0.37
+     - 0.43
+     - 3.30
+     - 3.22
+
+The four bias outputs are equal at every crossing. Both bias cores give more current as the resistance falls, and the threshold core also at the slow corner's higher threshold, so slow transistors with low resistors give the most and fast transistors with high resistors the least. The configured corners pair each transistor corner with the passive corner that offsets it. The power budgets are set at tt and are not judged here.
+
+Not run
+-------
+
+The dco and detector benches were being changed when this run was made, so they have no result at the crossings yet.
+
+Cost
+----
+
+CPU seconds of each bench, its own and its simulators', from the same run. The whole run took 2080 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - dtc
+     - div
+     - edges
+     - bias
+   * - slow_cold
+     - 242
+     - 176 (failed)
+     - 6
+     - 1
+   * - fast_hot_low
+     - 363
+     - 232
+     - 5
+     - 1
+   * - ss_passives_low
+     - 378
+     - 206
+     - 6
+     - 1
+   * - ff_passives_high
+     - 211
+     - 245
+     - 6
+     - 1
