@@ -44,7 +44,7 @@ Running
 
 ``SIGNOFF_CORNER`` carries the crossing's name and ``SIGNOFF_PROCESS`` its transistor corner. The benches take temperature and supply from the header and use the corner name only to name folders, so a name that no configured corner has runs unchanged.
 
-The benches are dtc, div, edges (the reference and output buffers), bias, dco and detector, in that order, because the last two are the longest. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one at a time on a loaded machine, ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
+The benches are dtc, div, edges (the reference and output buffers), bias, dco and detector, in that order, because the last two are the longest. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one bench at a time on a loaded machine (the dtc bench still runs its own two), ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
 
 A bench that exits non-zero, prints no figure or prints a figure that is not a finite number is reported as failed with its last message, and never dropped. Every figure that a row of the configuration or of the locked limits holds is judged against that row's limit, including rows bound to one corner, which the table marks. The records go to ``build/crossings/results.json`` and the judged table to ``build/crossings/table.rst``, and a rerun replaces only the records of the benches it runs. The command exits 1 when any line failed or missed its row. ``--judge`` judges the stored records again without running a bench.
 
