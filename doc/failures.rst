@@ -88,7 +88,15 @@ Logic
 * The port ``medium`` does not compile, because it is a Verilog keyword. It is the escaped identifier ``\medium``.
 * Entry 16 was never trained at residue 0, because phase 65536 selected it as both the lower and the upper entry and the zero-weight write won. The segment is taken from phase - 1, which never selects one entry twice.
 * Outputs were unknown until the first clock edge when rst_n was low from time zero, because no falling edge fired the asynchronous resets. The synchroniser also clears on the clock during reset, and ckref must run in reset.
-* Setup slack at ss was -14.6 ns with two stages, because a ripple adder costs 0.65 to 0.9 ns a bit there and the gain compare sat in the LMS write path. Four stages, a carry-select accumulator, a registered gear and a split LMS read and write with forwarding bring it to -0.90 ns after the clock tree (open).
+* Setup slack at ss was -14.6 ns with two stages, because a ripple adder costs 0.65 to 0.9 ns a bit there and the gain compare sat in the LMS write path. Four stages, a carry-select accumulator, a registered gear and a split LMS read and write with forwarding brought it to -0.90 ns after the clock tree.
+* A pre-layout timing of the four-stage datapath at ss_100C_1v60 with a 5% derate still failed on the multiply, the gain subtract, the slope and the table write, and the logic document named the carry instead. The multiply is a carry-save tree with a carry-select add in the next stage, both subtracts are split in carry-select halves, the gain compare has its own stage and the table takes registered values and one-hot selects. ``make timing`` gives +0.01 ns after timing repair.
+* The split slope subtract joined ten low bits to the upper part, so every slope doubled. The low nine bits now move the upper part by -1, 0 or +1, and tb_pipeline compares every code with a reference interpolation.
+* The lock detector's sums were timed from the falling-edge decision in half a cycle, and the loop filter's integral from an unregistered gear select, 7.8 and 0.1 ns short at ss. The lock detector re-times its inputs on the rising edge, and the steps are registered with the gear.
+* In the closed-loop testbench a fast gear of 1.2 ps a cycle slewed for over 400 cycles after band search, because the search leaves the DCO up to 4 MHz off and the phase overshot by 400 ps. A pull-in gear (63 LSB, about 1 LSB a cycle of integral) runs for the first 192 edges of acquisition, and the fine code starts half a medium step above the middle.
+* A DTC gain 2.2 times under the reset gain did not settle within acquisition at a fixed step of 6 codes. The gain step is 8 codes for the first 192 edges and 2 codes for the last 96.
+* A cycle-slipping loop with balanced decisions passed the lock windows. A window now also needs exactly 64 ckdiv edges.
+* A band search with every band too fast passed its verify trial, because one ckdiv edge in 32 cycles is a 3% step. The search fails when the codes end at 0 and 0 and still read fast, or at 15 and 31 and still read slow.
+* The frequency counter stayed unknown in a testbench whose reset was low from time zero and had no ckdiv edge in reset. Its reset comes from the synchroniser, which falls from unknown at the first ckref edge.
 
 Closed loop
 -----------
@@ -124,6 +132,7 @@ Model
 * With pre-distortion the table did not settle at 31.01 and 31.99 (1 MHz offset, inside the loop bandwidth), and the worst in-band spur on the typical example was -28.9 dBc against -45 dBc. Plain sign LMS trains on the error after the loop's error response, whose real part is negative below about 1.2 MHz. The model's table now trains by the lead rule (Model, Table training near an integer word), which gives -55 to -58 dBc on the three examples. The RTL still has the sign rule.
 * A first try took the correlation through a reconstructed open-loop error (the decision plus the loop's accumulated fine code, high-passed by two trackers). Every DC or ramp left in that phase estimate moved the table's common mode, which the loop cannot see, by up to 600 codes in 40k cycles, and a temperature ramp would do the same. It was dropped for a filter on the decisions alone, whose mean is zero because the decisions' mean is.
 * Open: the lead rule does not pull in a table gain 10% low at 31.01 in the tracking gear. The 10 ps sawtooth saturates the detector, so the linear analysis behind the rule no longer holds. Gain acquisition must run with the sign rule before the lead rule takes over. The case stays in ``tests/test_model_loop.py`` as an expected failure.
+
 
 Noise
 -----

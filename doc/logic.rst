@@ -1,10 +1,34 @@
 Logic
 =====
 
-The logic runs on ckref at 100 MHz and is synthesised for sky130_fd_sc_hd. It holds the proportional-integral filter, the first-order modulator and the pre-distortion table with its sign LMS. The band codes, the starting fine code and the table come from preset ports, which the register block will drive once it exists.
+The logic runs on ckref at 100 MHz and is synthesised for sky130_fd_sc_hd. It holds the start-up sequencer, the frequency counter and band search, the proportional-integral filter, the first-order modulator, the pre-distortion table with its sign LMS, the lock detector and a register block. Every register is clocked by ckref except the frequency counter, which counts ckdiv. One module is kept in each file.
 
-Ports of ``velspur_logic``
---------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - velspur_logic
+     - top level, reset synchroniser, decision capture, falling-edge output registers
+   * - velspur_regs
+     - register file and the check of N
+   * - velspur_sequencer
+     - start-up, relock, divider watchdog and halt
+   * - velspur_freqcount
+     - ckdiv counter in Gray code, synchronised on both edges of ckref
+   * - velspur_bandsearch
+     - successive approximation on the coarse and the medium code
+   * - velspur_loopfilter
+     - PI filter with pull-in, fast and tracking gears
+   * - velspur_modulator
+     - first-order modulator, ratio code and residue
+   * - velspur_dpd
+     - 17-entry table, interpolation, sign LMS and gain acquisition
+   * - velspur_lockdetect
+     - lock and loss of lock
+
+Ports
+-----
 
 .. list-table::
    :header-rows: 1
@@ -25,38 +49,30 @@ Ports of ``velspur_logic``
      - 1
      - in
      - detector decision (q of ``velspur_bbpd``), 1 when the divider edge came after the delayed reference edge
-   * - word_integer, word_fraction
-     - 6, 16
-     - in
-     - N as an integer part (30, 31 or 32) and a fraction
-   * - fallback
+   * - ckdiv
      - 1
      - in
-     - one table segment, plain gain calibration
+     - divider output, counted by the frequency counter
+   * - reg_write, reg_address, reg_write_data
+     - 1, 4, 16
+     - in
+     - register write, taken at a rising edge of ckref
+   * - reg_read_data
+     - 16
+     - out
+     - register at reg_address, registered on the rising edge
+   * - preset_start
+     - 1
+     - in
+     - start from the presets in the fast gear (see below); tie low in the chip
    * - preset_coarse, preset_medium, preset_fine
      - 4, 5, 10
      - in
-     - band codes and the starting integral
+     - band codes and starting integral of the preset start
    * - preset_table
      - 204
      - in
-     - 17 entries of 12 bits in DTC codes, entry i at bits 12i to 12i + 11
-   * - fast_cycles
-     - 8
-     - in
-     - rising edges of ckref in the fast gear, counted from the edge at which restart falls
-   * - beta_fast, beta_track
-     - 6, 6
-     - in
-     - proportional step in fine LSBs
-   * - alpha_fast, alpha_track
-     - 8, 8
-     - in
-     - integral step in 1/256 fine LSB
-   * - hold_lms
-     - 1
-     - in
-     - freezes the table
+     - table of the preset start, 17 entries of 12 bits in DTC codes, entry i at bits 12i to 12i + 11
    * - coarse, medium, fine
      - 4, 5, 10
      - out
@@ -72,34 +88,296 @@ Ports of ``velspur_logic``
    * - restart
      - 1
      - out
-     - holds the divider in reset; high in reset and for the first edge after release
-   * - gain_limit
+     - holds the divider in reset; set asynchronously in reset
+   * - lock
      - 1
      - out
-     - set when the LMS drives the gain to 450 or 1800 codes a DCO period, held until reset
+     - lock declared by the lock detector
+   * - status
+     - 6
+     - out
+     - status bits, as in the status register
 
-Operation
+Registers
 ---------
 
-The decision of reference edge k is captured on the falling edge of ckref, 5 ns after the edge, and re-timed to the next rising edge. The detector settles in at most 3 ns at ss, so the capture never meets a moving decision. The DTC code and the ratio leave through falling-edge registers, so neither changes within 4 ns of a rising edge of ckref.
+A write is taken at the rising edge of ckref at which reg_write is high. Fields not listed read as zero, and unused addresses are ignored.
 
-The filter computes ``fine = integral + beta * e`` and ``integral += alpha * e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. It starts in the fast gear and shifts to the tracking gear after ``fast_cycles`` edges by its own timer. The fine code is clipped to 0 to 1023.
+.. list-table::
+   :header-rows: 1
 
-The modulator adds the fraction to a 16-bit accumulator every cycle. The ratio is the integer part plus the carry, and the residue r is the accumulator. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r. A residue of zero therefore asks for a full period, at entry 16. The code takes four rising-edge stages (entry select, slope, multiply, round and clip), because one 16-bit ripple add alone takes 11 to 14 ns in the slow Liberty corner. The modulator runs four cycles ahead, and its carry is delayed three cycles, so each ratio reaches the divider one cycle before the DTC code that pairs with it.
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0
+     - CONTROL
+     - 0 enable, 1 fallback, 2 hold_lms
+     - 0
+     - enable starts the sequence and clearing it returns to idle; fallback keeps the table to one segment; hold_lms freezes the table
+   * - 1
+     - FRACTION
+     - 15:0
+     - 0x4000
+     - write: shadow of the fraction of N; read: the fraction in use
+   * - 2
+     - INTEGER
+     - 5:0
+     - 31
+     - write: checks the shadow fraction with this integer part and applies both in the same cycle; read: the integer part in use
+   * - 3
+     - FAST_STEPS
+     - 5:0 beta, 15:8 alpha
+     - 13, 96
+     - fast gear
+   * - 4
+     - TRACK_STEPS
+     - 5:0 beta, 15:8 alpha
+     - 2, 16
+     - tracking gear
+   * - 5
+     - FAST_LENGTH
+     - 9:0
+     - 384
+     - edges of the fast gear, counted from the edge at which restart falls, which counts as one
+   * - 6
+     - STATUS
+     - 5:0
+     - 0
+     - read only, see below
+   * - 7
+     - BANDS
+     - 3:0 coarse, 8:4 medium
+     -
+     - read only
+   * - 8
+     - FINE
+     - 9:0
+     -
+     - read only
+   * - 9
+     - PULL_STEPS
+     - 5:0 beta, 15:8 alpha
+     - 63, 255
+     - pull-in gear
 
-The table holds 17 entries of 12 integer and 6 fractional bits. A code is ``c(i) + (c(i+1) - c(i)) * w``, with the segment i taken from phase - 1, so that no carry chain stands before the table select. Sign LMS moves c(i) by ``mu * e * (1 - w)`` and c(i+1) by ``mu * e * w`` two edges after the code was used, with the segment and weight of that code. The step mu is 1/2 code in the fast gear and 1/16 code in the tracking gear, so that acquisition trains the gain quickly. In fallback only c(0) and c(16) exist and w is the phase over the whole span. The LMS is held while the fraction is zero, because at an integer word every decision trains the same entry, which a constant delay cannot be told from loop phase. A move that would take the gain c(16) - c(0) outside 450 to 1800 codes is refused, and ``gain_limit`` is set.
+beta is in fine LSBs and alpha in 1/256 fine LSB. The reset steps suit a fine gain of 30 kHz an LSB. A word is taken when it lies in 30.5 to 32.0, both ends included: integer part 30 with a fraction of at least 0x8000, 31 with any fraction, or 32 with a fraction of 0. Any other word is refused, the word in use is kept and the refused bit is set. The write of INTEGER that applies a word also pulses an internal applied flag for one cycle, which leaves a halt and starts a new band search when enable is set.
 
-Parts not built yet
--------------------
+.. list-table::
+   :header-rows: 1
 
-The sequencer, frequency counter, band search, lock detector and register block are later work and stand in the pending list. Each carries a rule from the review of the plan.
+   * - Status bit
+     - Name
+     - Set
+     - Cleared
+   * - 0
+     - lock
+     - lock declared
+     - loss of lock, halt, restart
+   * - 1
+     - halt
+     - band search failed or gain at its limit
+     - enable cleared or a word applied
+   * - 2
+     - band search failed
+     - no band holds the target
+     - as halt
+   * - 3
+     - gain at limit
+     - the LMS refused a move at a gain limit
+     - as halt
+   * - 4
+     - word refused
+     - a word outside 30.5 to 32.0 was written
+     - a word taken
+   * - 5
+     - calibration failed
+     - the gain reached its upper limit, a DTC too short for one DCO period
+     - as halt
 
-* Band search must sample the frequency count on the falling edge of ckref as well, and use the detector's decision only when the last divider edge of the window fell between the two samples. Otherwise a DCO 5% slow at N = 32 reads the same as one slightly fast.
-* The lock detector must bound the decision sums taken apart for each quarter of the residue range, as well as the running sum, because a wrong DTC gain leaves the running sum at zero with no phase lock.
-* The register block must hold both parts of N in shadow registers and check and apply the whole word in one ckref cycle when its second part is written, because no single write order keeps every intermediate word inside 30.5 to 32.0.
-* Near an integer word the LMS correlation must be taken through the loop's error response, so that it keeps its sign at offsets below the loop's natural frequency. The spur sweep must then include 31.001 and 30.5005.
+Start-up sequence
+-----------------
+
+After reset the sequencer waits in idle with restart high until enable is written. The fine code stays at ``FINE_START`` (576) through band search, half a medium step above the middle, because band search leaves the DCO up to one medium step below the target. Each phase below is counted in rising edges of ckref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Edges
+     - Action
+   * - coarse search
+     - 24 for the first trial, 21 for each of the other three
+     - medium at 16, coarse bits tried from the top, ``COARSE_CYCLES`` = 16 a trial
+   * - medium search
+     - 5 trials of 69
+     - ``MEDIUM_CYCLES`` = 64 a trial
+   * - verify
+     - 37
+     - one trial of ``VERIFY_CYCLES`` = 32 at the codes found
+   * - start
+     - ``HOLD_CYCLES`` = 4
+     - restart high, the reset table and the fine start code loaded
+   * - acquisition
+     - ``ACQUIRE_CYCLES`` = 288 from the edge at which restart falls
+     - pull-in gear and gain acquisition with ``MU_ACQUIRE`` for the first ``PULL_CYCLES`` = 192 edges, then the fast gear and ``MU_SETTLE``
+   * - fast gear
+     - to FAST_LENGTH from restart
+     - 16-segment LMS with the fast step, lock detector running
+   * - tracking
+     - from FAST_LENGTH
+     - tracking gear and step
+   * - lock
+     - 129 edges after acquisition, at the earliest
+     - two passing windows of ``WINDOW`` = 64
+
+In the closed-loop testbench below this gives lock 9.05 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
+
+Band search
+~~~~~~~~~~~
+
+Each trial holds restart for ``HOLD_CYCLES`` edges, which also settles the count through its synchronisers, and takes the count as its base at the edge at which the divider is released. The modulator and DTC keep running at the target N. With R the edge at which restart falls and M the trial length, the decision is taken from three samples:
+
+* the count sampled at the rising edge R + M, read at R + M + 2,
+* the count sampled at the falling edge half a cycle later, read at R + M + 3,
+* the detector's decision on reference edge R + M, read at R + M + 1.
+
+The DCO is fast when the rising count has reached M, slow when the falling count has not, and otherwise, with the M-th divider edge between the two samples, fast when the decision is early. A trial in which the divider gave no edge for two reference cycles counts as fast, because a DCO above the divider's top frequency stops it. A fast trial clears the bit under test. The next trial's hold starts at R + M + 1 and the codes change at R + M + 4, before its release. The search fails when the codes end at 0 and 0 and the verify trial still reads fast, or at 15 and 31 and it still reads slow. A failed search halts the sequencer.
+
+Gains and acquisition
+~~~~~~~~~~~~~~~~~~~~~
+
+The loop filter computes ``fine = integral + beta · e`` and ``integral += alpha · e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. beta and alpha are registered with the gear, from the gear's next value. The integral has 10 integer and 8 fractional bits, starts in the middle of its LSB and clips at 0 and 1023.
+
+During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 128/64 code after them. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 1% in the testbench. After acquisition all 16 segments train with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
+
+The LMS is held while the fraction is zero, while hold_lms is set, in band search and in halt.
+
+Lock and relock
+~~~~~~~~~~~~~~~
+
+The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (16), each of the four quarter sums within ±``QUARTER_BOUND`` (12), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero.
+
+A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. The sequencer then restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
+
+The divider watchdog acts when the synchronised count is unchanged over three rising samples, that is two reference cycles without a ckdiv edge, from ``STALL_FROM`` = 8 edges after restart falls. In band search it decides the trial, and afterwards it restarts band search. The testbench sees restart six edges after the divider stops.
+
+Halt
+~~~~
+
+A failed band search or a refused gain move halts the sequencer. The bands and the table are held, restart stays low, relock and the watchdog are masked and lock stays low. The loop filter keeps running. Clearing enable returns to idle, and applying a word starts a new search, both clearing the halt bits.
+
+Preset start
+~~~~~~~~~~~~
+
+With preset_start high the sequencer leaves idle at the first edge after the reset synchroniser, without enable: restart falls at the third rising edge after rst_n rises, and the loop runs at once in the fast gear from preset_coarse, preset_medium, preset_fine and preset_table, with no band search or acquisition. Relock, the watchdog and the applied flag are masked, because a testbench may drive the divider itself and ckdiv may be tied. The loop bench uses this start, and writes CONTROL (hold_lms), FAST_STEPS, TRACK_STEPS and FAST_LENGTH at the next four edges, before the first decision reaches the filter. Its settling run at tt (schematic blocks, behavioural DCO and divider) gives lock_error_ps = 3.45 with this RTL and 3.55 with the first landing's RTL on the same circuits, so the preset start behaves as before.
+
+Pipeline timing
+---------------
+
+Edge n is the n-th rising edge of ckref, and a register written at edge n holds its value until edge n + 1. The accumulator, the table and every stage below are written at rising edges. late_fall, dtc_code, ratio and the falling-edge synchronisers are written at falling edges. Edge 3 after rst_n rises is the first at which the logic leaves reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Register
+     - Content
+   * - s
+     - accumulator
+     - acc(s) = acc(s - 1) + fraction mod 2^16, carry c(s); acc is 0 in reset
+   * - s
+     - stage 1
+     - offset = ~acc(s - 1); lower = offset[15:12], upper = lower + 1, weight = {offset[11:0], 0000} + 16 (17 bits); in fallback lower = 0, upper = 16, weight = offset + 1; the two entries as they stood before edge s
+   * - s + 1
+     - stage 2
+     - slope = (upper - lower + 8) >> 4, arithmetic, saturated to 14 bits signed, in quarter codes; base = lower entry
+   * - s + 2
+     - stage 3
+     - base · 2^12 + slope · weight + 2^17, modulo 2^32, as two carry-save rows, in units of 2^-18 code
+   * - s + 3
+     - stage 4
+     - bits 31:18 of the total, for both carries into bit 18, and that carry
+   * - s + 4
+     - code
+     - the bits as a signed number, clipped to 0 to 2047
+   * - s + 4.5
+     - dtc_code, ratio
+     - the code; the ratio from the integer part and c(s)
+   * - s + 5
+     - (none)
+     - reference edge that the code delays
+   * - s + 5.5
+     - late_fall
+     - decision on that edge
+   * - s + 6
+     - loop filter, lock detector inputs, LMS read
+     - the filter steps on late_fall; the LMS reads the entries of sample s, forwarding the write in flight, and its steps
+   * - s + 7
+     - LMS update
+     - new values from the read and late_rise, or the gain-only update flag
+   * - s + 8
+     - table
+     - entries written, by a two-entry or a gain-only update
+
+The table holds 17 entries of 12 integer and 6 fractional bits. A two-entry update moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/64 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper, up on late and down on early, saturating at 0 and 2^18 - 1. The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
+
+The segment is taken from phase - 1 = ~residue, so no carry chain stands before the table select, and a residue of zero asks for a full period at entry 16. The modulator's carry waits four edges, so each ratio reaches the divider one cycle before the code that pairs with it. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r.
+
+The loop filter's first step comes at the sixth edge after the one at which restart falls, from the decision on the first code of a full pipeline, after ``PRIME_CYCLES`` = 5 edges with restart low. During band search the filter holds the fine start code.
+
+Frequency counter
+-----------------
+
+An 8-bit binary counter and its Gray code are written on each rising edge of ckdiv and reset by the synchronised reset. The Gray code passes two flops on the rising edge of ckref and two on the falling edge, and the falling-edge value is re-timed on the next rising edge before it is decoded. After rising edge n the rising count holds the count sampled at edge n - 1, and the falling count the one sampled at the falling edge n - 1.5.
 
 Timing
 ------
 
-The RTL is timed by the stock flow in later work. A placed and clock-tree-built run at ss_100C_1v60 without the 5% derate gave -0.90 ns of setup slack on the modulator carry and the multiply, so the multiply must be split over two stages. That run was made outside the sign-off and is not a sign-off figure.
+The pre-distortion datapath was split after a pre-layout timing of the first RTL at ss_100C_1v60 failed on the interpolation multiply, the gain subtract c(16) - c(0), the slope and the LMS write into the table. The long paths were these and not the modulator's carry. The multiply now reduces its 19 rows in a carry-save tree in its own stage and leaves the carry-propagate add to a carry-select stage. The slope subtract and the gain subtract are split in carry-select halves, the gain compare has its own stage, and the LMS write takes registered values and one-hot entry selects.
+
+``make timing`` synthesises with yosys to sky130_fd_sc_hd, places the netlist once with OpenROAD for wire loads, buffers it with repair_design and times it with OpenSTA at ss_100C_1v60 with a 5% derate, a 10 ns clock, ideal clocks and the detector input at 0.3 to 4 ns. It then runs repair_timing, as the stock flow does. It is a pre-layout estimate outside CI, and the flow signs off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - Setup slack after buffering
+     - Setup slack after timing repair
+     - Hold slack
+   * - first landing (commit 7921074)
+     - -6.80 ns, on the multiply
+     - -2.28 ns, on the multiply
+     - 0.00 ns
+   * - this RTL (commit c13b49d)
+     - -4.63 ns, on the high-fanout table write
+     - +0.01 ns
+     - +0.17 ns
+
+Testbenches
+-----------
+
+Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl.py``. tb_sequencer and tb_bandsearch close the loop around a behavioural DCO (2.85 GHz plus 40 MHz a coarse step, 2.5 MHz a medium step and 30 kHz a fine step), divider, DTC and detector in ``loop_model.sv``. tb_pipeline checks every code against a reference interpolation and that the divider and DTC edges keep a constant offset within one DTC LSB. tb_dpd mirrors the LMS entry by entry, tb_reset checks every output for unknown values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (tb_sequencer and tb_bandsearch)
+     - Result
+   * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
+     - lock after 9.05 µs each, table gain 376.2, 779.6 and 1641.0
+   * - DTC gain 3000, too short for one period
+     - halt with gain at limit and calibration failed, gain 1968.1, no restart and no lock for 20 µs after
+   * - a new word after that halt
+     - halt cleared, band search restarted
+   * - divider stopped in lock
+     - restart after 6 reference edges, relock after 9.02 µs
+   * - band search at N = 31.25, 30.72, 31.99, 30.5 and 32.0
+     - start code within 2.1 MHz of the target
+   * - band search at N = 32.0 with the divider stopping above 3.4 GHz
+     - start code 0.58 MHz below the target
+   * - every band too fast, every band too slow
+     - band search failed and halt, no restart for 5 µs
+
+The lock time of 9.05 µs exceeds the architecture's budget of 8.5 µs and meets the specification's 10 µs in this testbench. The behavioural model is not a corner; the model of the loop judges the lock time.

@@ -199,7 +199,7 @@ module velspur_dpd #(
     else
       code <= rounded[10:0];
 
-  // segment, weight and half of each code, held until the decision on that code arrives
+  // segment, weight and quarter of each code, held until the decision on that code arrives
   logic [4:0]  lower_tag [0:TAG_LAG];
   logic [4:0]  upper_tag [0:TAG_LAG];
   logic [16:0] weight_tag [0:TAG_LAG];
@@ -240,7 +240,7 @@ module velspur_dpd #(
   assign step_upper_next = step_mode == FAST ? 10'(weight_tag[TAG_LAG] >> (16 - SHIFT_FAST))
                                              : 10'(weight_tag[TAG_LAG] >> (16 - SHIFT_TRACK));
 
-  // gain, two edges old at the guard
+  // gain guard, on the gain four writes behind the one it guards
   logic signed [18:0] gain;
   logic [9:0]         gain_low_half;
   logic [9:0]         gain_high_plain;
