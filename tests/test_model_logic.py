@@ -4,7 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,30 +15,70 @@ from velspur import logic  # noqa: E402
 RTL_FOLDER = Path(os.environ.get("VELSPUR_MIRROR_RTL", ROOT / "rtl"))
 RTL = sorted(RTL_FOLDER.glob("velspur_*.sv"))
 BENCH = ROOT / "tests" / "cases" / "model" / "tb_mirror.sv"
-CYCLES = 1200
-SEED = 20261220
+OUTPUTS = ("coarse", "medium", "fine", "dtc_code", "ratio", "restart", "lock", "status", "reg_read_data")
+
+# the testbench's dco: 2.85 GHz, 40 MHz a coarse step, 2.5 MHz a medium step, 30 kHz a fine step at 512
+BASE_HZ, COARSE_HZ, MEDIUM_HZ, FINE_HZ = 2.85e9, 40e6, 2.5e6, 30e3
 
 
-def decisions(seed, count):
-    """Late with a probability that steps through 0.5, 0.85, 0.15 and 0.5, so that the table trains both ways."""
-    rng = numpy.random.default_rng(seed)
-    chance = numpy.repeat([0.5, 0.85, 0.15, 0.5], -(-count // 4))[:count]
-    return [int(value) for value in rng.random(count) < chance]
+def preset_codes(word):
+    target = word * 100e6
+    coarse, medium = min(((c, m) for c in range(16) for m in range(32)),
+                         key=lambda codes: abs(BASE_HZ + codes[0] * COARSE_HZ + codes[1] * MEDIUM_HZ - target))
+    fine = 512 + round((target - BASE_HZ - coarse * COARSE_HZ - medium * MEDIUM_HZ) / FINE_HZ)
+    return coarse, medium, fine
 
 
-def gain_table(gain, base=40):
-    return [base + round(gain * index / 16) for index in range(17)]
+def straight_table(gain):
+    return [logic.Logic.TABLE_BASE + (gain * index + 8) // 16 for index in range(17)]
+
+
+class Case:
+    def __init__(self, word, fallback=False, cold=True, dtc_gain=780, cycles=1300, dead_from=-1,
+                 table_gain=780, events=()):
+        self.word, self.fallback, self.cold, self.dtc_gain = word, fallback, cold, dtc_gain
+        self.cycles, self.dead_from, self.table_gain, self.events = cycles, dead_from, table_gain, events
+
+    def stimulus(self):
+        """(preset_start, write, address, data) for each edge after the first; reads cycle through every address."""
+        integer, fraction = logic.word_fields(self.word)
+        writes = [(logic.FRACTION, fraction), (logic.INTEGER, integer)]
+        if self.cold:
+            writes.append((logic.CONTROL, 1 | (self.fallback << 1)))
+        else:
+            writes += [(logic.CONTROL, self.fallback << 1), (logic.FAST_STEPS, logic.steps_field(12, 192)),
+                       (logic.TRACK_STEPS, logic.steps_field(2, 16)), (logic.FAST_LENGTH, 100)]
+        rows = [(0, 0, index % 16, 0) for index in range(self.cycles)]
+        for index, (address, data) in enumerate(writes):
+            rows[3 + index] = (0, 1, address, data)
+        if not self.cold:
+            start = 3 + len(writes)
+            rows[start:] = [(1,) + row[1:] for row in rows[start:]]
+        for index, address, data in self.events:
+            rows[index] = (rows[index][0], 1, address, data)
+        return rows
 
 
 CASES = {
-    "31.25": (31.25, False, gain_table(833)),
-    "31.25 fallback": (31.25, True, gain_table(833)),
-    "30.72": (30.72, False, gain_table(1200)),
-    "30.72 fallback": (30.72, True, gain_table(1200)),
-    "31.01": (31.01, False, gain_table(600)),
-    "31.01 fallback": (31.01, True, gain_table(600)),
-    "31.01 gain floor": (31.01, True, gain_table(452)),
-    "31.25 gain ceiling": (31.25, False, gain_table(1798, base=10)),
+    "31.25 cold": Case(31.25),
+    "31.25 cold fallback": Case(31.25, fallback=True),
+    "30.72 cold": Case(30.72, dtc_gain=1635),
+    "30.72 cold fallback": Case(30.72, fallback=True, dtc_gain=1635),
+    "31.01 cold": Case(31.01, dtc_gain=372),
+    "31.01 cold fallback": Case(31.01, fallback=True, dtc_gain=372),
+    "31.25 preset": Case(31.25, cold=False, dtc_gain=700, cycles=700),
+    "31.25 preset fallback": Case(31.25, fallback=True, cold=False, dtc_gain=700, cycles=700),
+    "30.72 preset": Case(30.72, cold=False, dtc_gain=860, cycles=700),
+    "30.72 preset fallback": Case(30.72, fallback=True, cold=False, dtc_gain=860, cycles=700),
+    "31.01 preset": Case(31.01, cold=False, dtc_gain=700, cycles=700),
+    "31.01 preset fallback": Case(31.01, fallback=True, cold=False, dtc_gain=700, cycles=700),
+    # a short dtc halts with the gain at its limit; a refused word keeps the halt and a good one leaves it
+    "short dtc": Case(31.25, dtc_gain=3000, cycles=1200,
+                      events=[(900, logic.FRACTION, 0x1000), (901, logic.INTEGER, 30),
+                              (950, logic.INTEGER, 31)]),
+    "gain floor": Case(31.25, cold=False, dtc_gain=250, table_gain=345, cycles=700),
+    "gain ceiling": Case(30.72, cold=False, dtc_gain=2100, table_gain=1985, cycles=700),
+    "stopped divider": Case(31.25, cycles=1100, dead_from=950),
 }
 
 
@@ -55,103 +94,146 @@ def image(tmp_path_factory):
     return path
 
 
-def rtl_trace(image, folder, settings, late):
-    (folder / "decisions.txt").write_text("".join(f"{bit}\n" for bit in late))
-    table = "".join(f"{entry:03x}" for entry in reversed(settings.preset_table))
-    gears = settings.gears
-    arguments = [f"+cycles={len(late)}", f"+decisions={folder / 'decisions.txt'}",
-                 f"+integer={settings.word_integer}", f"+fraction={settings.word_fraction}",
-                 f"+fallback={int(settings.fallback)}", f"+hold={int(settings.hold_lms)}",
-                 f"+fine={settings.preset_fine}", f"+fast={gears.fast_cycles}",
-                 f"+beta_fast={gears.beta_fast}", f"+beta_track={gears.beta_track}",
-                 f"+alpha_fast={gears.alpha_fast}", f"+alpha_track={gears.alpha_track}", f"+table={table}"]
+def rtl_rows(image, folder, case):
+    """Per cycle: (preset_start, write, address, data, rise_edges, late, fall_edges) and the outputs."""
+    stimulus = folder / "stimulus.txt"
+    stimulus.write_text("".join(f"{(start << 21) | (write << 20) | (address << 16) | data:06x}\n"
+                                for start, write, address, data in case.stimulus()))
+    coarse, medium, fine = preset_codes(case.word)
+    table = "".join(f"{entry:03x}" for entry in reversed(straight_table(case.table_gain)))
+    arguments = [f"+cycles={case.cycles}", f"+stimulus={stimulus}", f"+table={table}", f"+coarse={coarse}",
+                 f"+medium={medium}", f"+fine={fine}", f"+dtc_gain={case.dtc_gain}", f"+dead_from={case.dead_from}"]
     run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=300,
                          cwd=folder)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "DONE tb_mirror" in run.stdout, run.stdout
-    rows = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("cycle ")]
-    assert len(rows) == len(late)
-    assert all(len(row) == 5 and all(field.isdigit() for field in row) for row in rows), "unknown output"
-    return [tuple(int(field) for field in row[1:]) for row in rows]
+    rows = [line.split()[2:] for line in run.stdout.splitlines() if line.startswith("cycle ")]
+    assert len(rows) == case.cycles
+    assert all(len(row) == 7 + len(OUTPUTS) and all(field.isdigit() for field in row) for row in rows), \
+        "unknown or missing field"
+    return [(tuple(map(int, row[:7])), tuple(map(int, row[7:]))) for row in rows]
 
 
-def mirror_trace(settings, late):
-    mirror = logic.Logic(settings)
+def mirror_rows(case, inputs):
+    coarse, medium, fine = preset_codes(case.word)
+    mirror = logic.Logic(preset_coarse=coarse, preset_medium=medium, preset_fine=fine,
+                         preset_table=straight_table(case.table_gain))
     for _ in range(3):
         mirror.rise()
         mirror.fall(0)
     mirror.release_reset()
     rows = []
-    for bit in late:
-        mirror.rise()
-        mirror.fall(bit)
-        rows.append((mirror.dtc_code, mirror.ratio, mirror.fine, mirror.dpd.gain_limit))
-    return rows
+    for start, write, address, data, rise_edges, late, fall_edges in inputs:
+        mirror.preset_start = start
+        mirror.rise(rise_edges, write, address, data)
+        mirror.fall(late, fall_edges)
+        rows.append(tuple(getattr(mirror, name) for name in OUTPUTS))
+    return rows, mirror
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_mirror_matches_rtl(case, image, tmp_path):
-    word, fallback, table = CASES[case]
-    settings = logic.Settings.for_word(word, fallback=fallback, preset_table=table, preset_fine=500,
-                                       gears=logic.Gears(40, 12, 2, 192, 16))
-    late = decisions(SEED + len(case), CYCLES)
-    expected = rtl_trace(image, tmp_path, settings, late)
-    found = mirror_trace(settings, late)
-    mismatches = [(cycle, want, got) for cycle, (want, got) in enumerate(zip(expected, found)) if want != got]
-    assert not mismatches, f"{len(mismatches)} cycles differ, first (cycle, rtl, mirror): {mismatches[:3]}"
+def compare(image, folder, name):
+    case = CASES[name]
+    rows = rtl_rows(image, folder, case)
+    found, mirror = mirror_rows(case, [row[0] for row in rows])
+    expected = [row[1] for row in rows]
+    mismatches = [(cycle, dict((key, (want, got)) for key, want, got in zip(OUTPUTS, wanted, seen) if want != got))
+                  for cycle, (wanted, seen) in enumerate(zip(expected, found)) if wanted != seen]
+    return rows, expected, mirror, mismatches
 
-    # the case must exercise the table: codes move and both ratios appear
-    codes = {row[0] for row in expected[10:]}
+
+@pytest.mark.parametrize("name", CASES)
+def test_mirror_matches_rtl(name, image, tmp_path):
+    rows, expected, mirror, mismatches = compare(image, tmp_path, name)
+    assert not mismatches, f"{len(mismatches)} cycles differ, first (cycle, {{output: (rtl, mirror)}}): {mismatches[:3]}"
+
+    # the case must exercise the loop: codes move, both ratios appear, and the ckdiv train runs
+    codes = {row[3] for row in expected}
     assert len(codes) > 20
-    assert len({row[1] for row in expected[10:]}) == 2
+    assert len({row[4] for row in expected}) == 2
+    assert rows[-1][0][4] > 100
 
 
-def test_gain_limit_cases_reach_the_limit(image, tmp_path):
-    for case in ("31.01 gain floor", "31.25 gain ceiling"):
-        word, fallback, table = CASES[case]
-        settings = logic.Settings.for_word(word, fallback=fallback, preset_table=table,
-                                           gears=logic.Gears(40, 12, 2, 192, 16))
-        found = mirror_trace(settings, decisions(SEED + len(case), CYCLES))
-        assert found[-1][3] == 1, case
+def status_bits(row):
+    return {bit for bit in range(6) if row[7] >> bit & 1}
 
 
-def test_mirror_fails_on_a_changed_latency(image, tmp_path):
-    word, fallback, table = CASES["31.25"]
-    settings = logic.Settings.for_word(word, fallback=fallback, preset_table=table,
-                                       gears=logic.Gears(40, 12, 2, 192, 16))
-    late = decisions(SEED, 300)
-    expected = rtl_trace(image, tmp_path, settings, late)
-    shifted = mirror_trace(settings, [0] + late[:-1])
-    assert expected != shifted
+def test_cases_reach_their_phases(image, tmp_path):
+    """Cold starts reach lock, and the failure cases halt and recover as the logic's document gives."""
+    for name in ("31.25 cold", "30.72 cold fallback"):
+        rows = rtl_rows(image, tmp_path, CASES[name])
+        assert any(row[1][6] for row in rows), name
+
+    rows = rtl_rows(image, tmp_path, CASES["short dtc"])
+    halted = [index for index, row in enumerate(rows) if row[1][7] >> logic.STATUS_HALT & 1]
+    assert halted and halted[0] < 900
+    assert status_bits(rows[899][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT, logic.STATUS_CALIBRATION_FAILED}
+    assert not any(row[1][5] or row[1][6] for row in rows[halted[0] + 1:903])
+    assert logic.STATUS_WORD_REFUSED in status_bits(rows[905][1])
+    assert logic.STATUS_HALT in status_bits(rows[905][1])
+    assert status_bits(rows[955][1]) == set()
+    assert rows[955][1][5] == 1
+
+    rows = rtl_rows(image, tmp_path, CASES["gain floor"])
+    assert status_bits(rows[-1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT}
+    rows = rtl_rows(image, tmp_path, CASES["gain ceiling"])
+    assert status_bits(rows[-1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT, logic.STATUS_CALIBRATION_FAILED}
+
+    rows = rtl_rows(image, tmp_path, CASES["stopped divider"])
+    assert rows[949][1][6] == 1
+    assert any(row[1][5] for row in rows[950:960])
+
+
+@pytest.mark.parametrize("module, name, value", [
+    (logic.Dpd, "TAG_LAG", logic.Dpd.TAG_LAG + 1),
+    (logic.Sequencer, "PULL_CYCLES", logic.Sequencer.PULL_CYCLES - 1),
+    (logic.LockDetect, "QUARTER_BOUND", 2),
+])
+def test_mirror_fails_on_a_changed_latency_or_constant(module, name, value, image, tmp_path, monkeypatch):
+    monkeypatch.setattr(module, name, value)
+    mismatches = compare(image, tmp_path, "31.25 cold")[3]
+    assert mismatches
+
+
+def test_word_fields_and_steps():
+    assert logic.word_fields(31.25) == (31, 0x4000)
+    assert logic.word_fields(30.5) == (30, 0x8000)
+    assert logic.word_fields(31.9999999) == (32, 0)
+    assert logic.steps_field(13, 96) == 0x600D
+    assert [logic.binary(logic.gray(value)) for value in range(256)] == list(range(256))
 
 
 def lead_steps(decisions):
-    """Change of entry 8 at each edge, the residue held where entry 8 takes the whole step."""
-    table = gain_table(800)
-    dpd = logic.Dpd(table, rule=logic.LEAD_RULE)
-    dpd.rise(0x8000, False, True, False, 0, True, table)
+    """Change of entry 8 at each edge in the fast gear, the residue held where entry 8 takes the whole step."""
+    dpd = logic.Dpd(logic.LEAD_RULE)
+    table = straight_table(800)
+    dpd.rise(1, table, 0x8000, 0, 1, logic.Sequencer.FAST, 0)
     steps = []
     for late in decisions:
         before = dpd.value[8]
-        dpd.rise(0x8000, False, True, False, late, False, table)
+        dpd.rise(0, table, 0x8000, 0, 1, logic.Sequencer.FAST, late)
         steps.append(dpd.value[8] - before)
     return steps
 
 
 def test_lead_rule_steps_against_the_newer_decision():
-    settle = logic.INDEX_DELAYS + 4
-    steps = lead_steps([0] * settle + [1, 1, 0, 0])
-    small = 1 << logic.MU_TRACK
-    assert steps[:settle - 1] == [0] * (settle - 1)
-    assert steps[settle - 1:] == [small, -(small << logic.LEAD_CHANGE_SHIFT), -small,
-                                  small << logic.LEAD_CHANGE_SHIFT, small]
+    # a decision moves the table at the next edge, the first one after the extra tag stage has filled
+    first = logic.Dpd.TAG_LAG + 3
+    steps = lead_steps([0] * (first + 1) + [1, 1, 0, 0])
+    small = 1 << logic.Dpd.SHIFT_FAST
+    big = small << logic.LEAD_CHANGE_SHIFT
+    assert steps[:first] == [0] * first
+    assert steps[first:] == [small, small, -big, -small, big]
 
 
 def test_lead_rule_keeps_the_code_path_of_the_sign_rule():
-    table = gain_table(833)
-    sign = logic.Dpd(table)
-    lead = logic.Dpd(table, rule=logic.LEAD_RULE)
+    table = straight_table(833)
+    sign = logic.Dpd()
+    lead = logic.Dpd(logic.LEAD_RULE)
+    sign.load(table)
+    lead.load(table)
     assert lead.entry == sign.entry
     assert lead.table_codes() == sign.table_codes()
     with pytest.raises(ValueError):
-        logic.Dpd(table, rule="filtered")
+        logic.Dpd("filtered")
+    with pytest.raises(ValueError):
+        logic.Logic(preset_table=table[:-1])

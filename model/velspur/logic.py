@@ -1,48 +1,41 @@
 """Bit-exact mirror of the logic in rtl/, one class a module.
 
-Each class keeps the registers of its module. rise() evaluates every right-hand side from the values held
-before the edge and then updates them all, as the nonblocking assignments do. Inputs that are registers of
-another module are passed in with their values from before the edge."""
-
-from dataclasses import dataclass, field
+Each class keeps the registers of its module under the RTL's names and its parameters as class constants
+under the RTL's parameter names. rise() computes every register from the values held before the edge and
+the inputs given to it, and only then stores them, as the nonblocking assignments do. Combinational outputs
+are methods of the module that drives them. The frequency counter's ckdiv domain is given as the number of
+ckdiv edges counted by the time of each ckref edge."""
 
 FRACTION_BITS = 16
 FRACTION_ONE = 1 << FRACTION_BITS
 
-# modulator: the carry waits three edges after the accumulator, in a register of four
-CARRY_STAGES = 4
+RATIO_CODES = {0b00: 30, 0b01: 31, 0b11: 32, 0b10: 30}
 
-# pre-distortion: entry select, slope, multiply, round and clip
-CODE_STAGES = 4
-INDEX_DELAYS = 3
-ENTRIES = 17
-ENTRY_BITS = 18
-ENTRY_FRACTION_BITS = 6
-PRESET_BITS = 12
-CODE_TOP = 2047
-MU_FAST = 5
-MU_TRACK = 2
-GAIN_RANGE = (450, 1800)
-WIDE_GAIN_RANGE = (300, 2000)
-GAIN_MARGIN = 3 << MU_FAST
-
-# training rules of the table; the lead rule adds a delay stage, fraction bits and a step for a changed decision
+# training rules of the table; the lead rule adds a tag stage, fraction bits and a step for a changed decision
 SIGN_RULE = "sign"
 LEAD_RULE = "lead"
 LEAD_EXTRA_BITS = 6
 LEAD_CHANGE_SHIFT = 6
 
-# loop filter
-FINE_TOP = 1023
-INTEGRAL_BITS = 18
-INTEGRAL_FRACTION_BITS = 8
-CYCLES_TOP = 255
+# register addresses
+CONTROL = 0x0
+FRACTION = 0x1
+INTEGER = 0x2
+FAST_STEPS = 0x3
+TRACK_STEPS = 0x4
+FAST_LENGTH = 0x5
+STATUS = 0x6
+BANDS = 0x7
+FINE = 0x8
+PULL_STEPS = 0x9
 
-# top level: two synchroniser flops, then decisions count from the fourth edge after restart falls
-RESET_SYNC_STAGES = 2
-SETTLE_STAGES = 4
-
-RATIO_CODES = {0b00: 30, 0b01: 31, 0b11: 32, 0b10: 30}
+# status bits
+STATUS_LOCK = 0
+STATUS_HALT = 1
+STATUS_BAND_FAILED = 2
+STATUS_GAIN_LIMIT = 3
+STATUS_WORD_REFUSED = 4
+STATUS_CALIBRATION_FAILED = 5
 
 
 def signed(value, bits):
@@ -50,7 +43,393 @@ def signed(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
+def gray(value):
+    return value ^ (value >> 1)
+
+
+def binary(code):
+    value = 0
+    while code:
+        value ^= code
+        code >>= 1
+    return value
+
+
+def word_fields(word):
+    """(integer, fraction) of a real word N, its fraction rounded to 16 bits."""
+    whole = int(word)
+    fraction = round((word - whole) * FRACTION_ONE)
+    if fraction == FRACTION_ONE:
+        whole, fraction = whole + 1, 0
+    return whole, fraction
+
+
+def steps_field(beta, alpha):
+    return ((alpha & 0xFF) << 8) | (beta & 0x3F)
+
+
+class Regs:
+    WORD_INTEGER_RESET = 31
+    WORD_FRACTION_RESET = 0x4000
+    BETA_PULL_RESET = 63
+    ALPHA_PULL_RESET = 255
+    BETA_FAST_RESET = 13
+    ALPHA_FAST_RESET = 96
+    BETA_TRACK_RESET = 2
+    ALPHA_TRACK_RESET = 16
+    FAST_CYCLES_RESET = 384
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.enable = 0
+        self.fallback = 0
+        self.hold_lms = 0
+        self.fraction_shadow = self.WORD_FRACTION_RESET
+        self.word_integer = self.WORD_INTEGER_RESET
+        self.word_fraction = self.WORD_FRACTION_RESET
+        self.word_applied = 0
+        self.word_refused = 0
+        self.beta_pull = self.BETA_PULL_RESET
+        self.alpha_pull = self.ALPHA_PULL_RESET
+        self.beta_fast = self.BETA_FAST_RESET
+        self.alpha_fast = self.ALPHA_FAST_RESET
+        self.beta_track = self.BETA_TRACK_RESET
+        self.alpha_track = self.ALPHA_TRACK_RESET
+        self.fast_cycles = self.FAST_CYCLES_RESET
+        self.read_data = 0
+
+    def read(self, address, flags, coarse, medium, fine):
+        if address == CONTROL:
+            return (self.hold_lms << 2) | (self.fallback << 1) | self.enable
+        if address == FRACTION:
+            return self.word_fraction
+        if address == INTEGER:
+            return self.word_integer
+        if address == FAST_STEPS:
+            return (self.alpha_fast << 8) | self.beta_fast
+        if address == TRACK_STEPS:
+            return (self.alpha_track << 8) | self.beta_track
+        if address == FAST_LENGTH:
+            return self.fast_cycles
+        if address == STATUS:
+            return ((flags >> 4) << 5) | (self.word_refused << 4) | (flags & 0xF)
+        if address == BANDS:
+            return (medium << 4) | coarse
+        if address == FINE:
+            return fine
+        if address == PULL_STEPS:
+            return (self.alpha_pull << 8) | self.beta_pull
+        return 0
+
+    def rise(self, write, address, data, flags, coarse, medium, fine):
+        self.read_data = self.read(address, flags, coarse, medium, fine)
+        self.word_applied = 0
+        if not write:
+            return
+        if address == CONTROL:
+            self.enable, self.fallback, self.hold_lms = data & 1, (data >> 1) & 1, (data >> 2) & 1
+        elif address == FRACTION:
+            self.fraction_shadow = data & 0xFFFF
+        elif address == INTEGER:
+            integer = data & 0x3F
+            shadow = self.fraction_shadow
+            if (integer == 30 and shadow >> 15) or integer == 31 or (integer == 32 and shadow == 0):
+                self.word_integer = integer
+                self.word_fraction = shadow
+                self.word_applied = 1
+                self.word_refused = 0
+            else:
+                self.word_refused = 1
+        elif address == FAST_STEPS:
+            self.alpha_fast, self.beta_fast = (data >> 8) & 0xFF, data & 0x3F
+        elif address == TRACK_STEPS:
+            self.alpha_track, self.beta_track = (data >> 8) & 0xFF, data & 0x3F
+        elif address == FAST_LENGTH:
+            self.fast_cycles = data & 0x3FF
+        elif address == PULL_STEPS:
+            self.alpha_pull, self.beta_pull = (data >> 8) & 0xFF, data & 0x3F
+
+
+class FreqCount:
+    """Synchronised samples of the ckdiv counter; count is the counter's value at the ckref edge."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.rise_first = 0
+        self.rise_second = 0
+        self.fall_first = 0
+        self.fall_second = 0
+        self.fall_held = 0
+        self.previous = 0
+        self.unchanged = 0
+        self.stalled = 0
+
+    def count_rise(self):
+        return binary(self.rise_second)
+
+    def count_fall(self):
+        return binary(self.fall_held)
+
+    def rise(self, count):
+        second, previous = self.rise_second, self.previous
+        self.stalled = int(second == previous and self.unchanged)
+        self.unchanged = int(second == previous)
+        self.previous = second
+        self.fall_held = self.fall_second
+        self.rise_second = self.rise_first
+        self.rise_first = gray(count & 0xFF)
+
+    def fall(self, count):
+        self.fall_second = self.fall_first
+        self.fall_first = gray(count & 0xFF)
+
+
+class Sequencer:
+    HOLD_CYCLES = 4
+    ACQUIRE_CYCLES = 288
+    PULL_CYCLES = 192
+    PRIME_CYCLES = 5
+    STALL_FROM = 8
+
+    ACQUIRE, FAST, TRACK, SETTLE = 0, 1, 2, 3
+    IDLE, SEARCH, START, ACQUIRING, RUNNING, HALTED = range(6)
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.state = self.IDLE
+        self.cycles = 0
+        self.hold_count = 0
+        self.settle = 0
+        self.restart = 1
+        self.search_start = 0
+        self.band_failed = 0
+        self.gain_limit = 0
+        self.calibration_failed = 0
+        self.pulling = 0
+        self.settling = 0
+
+    def primed(self):
+        return (self.settle >> (self.PRIME_CYCLES - 1)) & 1
+
+    def searching(self):
+        return int(self.state == self.SEARCH)
+
+    def loop_on(self):
+        return int(bool(self.primed()) and self.state in (self.ACQUIRING, self.RUNNING, self.HALTED))
+
+    def pull_next(self):
+        return int(self.state == self.ACQUIRING and self.cycles < self.PULL_CYCLES)
+
+    def train(self):
+        return int(bool(self.primed()) and self.state in (self.ACQUIRING, self.RUNNING))
+
+    def step_mode(self, fast):
+        if self.pulling:
+            return self.ACQUIRE
+        if self.settling:
+            return self.SETTLE
+        return self.FAST if fast else self.TRACK
+
+    def tracking(self):
+        return int(self.state == self.RUNNING and bool(self.primed()))
+
+    def halt(self):
+        return int(self.state == self.HALTED)
+
+    def rise(self, enable, preset_start, word_applied, search_hold, search_done, search_failed, stalled,
+             gain_low, gain_high, lost, fine_at_end):
+        state, cycles, restart = self.state, self.cycles, self.restart
+        stall_armed = not preset_start and stalled and cycles >= self.STALL_FROM
+        relock = not preset_start and (lost or (fine_at_end and self.tracking()) or stall_armed)
+        leave = not preset_start and (not enable or word_applied)
+
+        self.pulling = self.pull_next()
+        self.settling = int(state == self.ACQUIRING and cycles >= self.PULL_CYCLES)
+        self.search_start = 0
+        self.settle = 0 if restart else ((self.settle << 1) | 1) & ((1 << self.PRIME_CYCLES) - 1)
+        if restart:
+            self.cycles = 0
+        elif cycles != 0x3FF:
+            self.cycles = cycles + 1
+
+        if state != self.IDLE and leave:
+            self.band_failed = self.gain_limit = self.calibration_failed = 0
+            self.restart = 1
+            if enable:
+                self.state, self.search_start = self.SEARCH, 1
+            else:
+                self.state = self.IDLE
+        elif state == self.IDLE:
+            if preset_start:
+                self.state, self.restart = self.RUNNING, 0
+            elif enable:
+                self.state, self.search_start = self.SEARCH, 1
+        elif state == self.SEARCH:
+            self.restart = search_hold
+            if search_done:
+                if search_failed:
+                    self.state, self.band_failed = self.HALTED, 1
+                else:
+                    self.state, self.restart, self.hold_count = self.START, 1, 0
+        elif state == self.START:
+            held = self.hold_count
+            self.hold_count = (held + 1) & 0x7
+            if held == self.HOLD_CYCLES - 1:
+                self.state, self.restart = self.ACQUIRING, 0
+        elif state in (self.ACQUIRING, self.RUNNING):
+            if relock:
+                self.state, self.search_start, self.restart = self.SEARCH, 1, 1
+            elif gain_low or gain_high:
+                self.state, self.gain_limit, self.calibration_failed = self.HALTED, 1, int(bool(gain_high))
+            elif state == self.ACQUIRING and cycles == self.ACQUIRE_CYCLES - 1:
+                self.state = self.RUNNING
+
+
+class BandSearch:
+    COARSE_CYCLES = 16
+    MEDIUM_CYCLES = 64
+    VERIFY_CYCLES = 32
+    HOLD_CYCLES = 4
+    STALL_FROM = 7
+
+    COARSE_MID = 8
+    MEDIUM_MID = 16
+    IDLE, HOLDING, RUNNING = 0, 1, 2
+    COARSE, MEDIUM, VERIFY = 0, 1, 2
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.phase = self.IDLE
+        self.stage = self.COARSE
+        self.bit_index = 0
+        self.cycles = 0
+        self.base = 0
+        self.rise_delta = 0
+        self.fall_delta = 0
+        self.late_seen = 0
+        self.stall_seen = 0
+        self.hold = 0
+        self.coarse = self.COARSE_MID
+        self.medium = self.MEDIUM_MID
+        self.done = 0
+        self.failed = 0
+
+    def trial(self):
+        return {self.COARSE: self.COARSE_CYCLES, self.MEDIUM: self.MEDIUM_CYCLES}.get(self.stage, self.VERIFY_CYCLES)
+
+    def fast(self):
+        trial = self.trial()
+        return bool(self.stall_seen or self.rise_delta >= trial or (self.fall_delta >= trial and not self.late_seen))
+
+    def rise(self, active, start, count_rise, count_fall, stalled, late):
+        self.done = 0
+        if not active:
+            self.phase, self.hold = self.IDLE, 0
+            return
+        if start:
+            self.phase, self.stage, self.bit_index, self.cycles, self.hold = self.HOLDING, self.COARSE, 3, 0, 1
+            self.coarse, self.medium, self.failed = self.COARSE_MID, self.MEDIUM_MID, 0
+            return
+
+        cycles, trial, fast = self.cycles, self.trial(), self.fast()
+        if self.phase == self.HOLDING:
+            self.cycles = (cycles + 1) & 0xFF
+            if cycles == self.HOLD_CYCLES - 1:
+                self.phase, self.cycles, self.hold, self.base, self.stall_seen = self.RUNNING, 0, 0, count_rise, 0
+        elif self.phase == self.RUNNING:
+            self.cycles = (cycles + 1) & 0xFF
+            if stalled and self.STALL_FROM <= cycles <= trial + 2:
+                self.stall_seen = 1
+            if cycles == trial + 1:
+                self.late_seen, self.hold = late, int(self.stage != self.VERIFY)
+            if cycles == trial + 2:
+                self.rise_delta = (count_rise - self.base) & 0xFF
+            if cycles == trial + 3:
+                self.fall_delta = (count_fall - self.base) & 0xFF
+            if cycles == trial + 4:
+                self.cycles = 0
+                bit = self.bit_index
+                if self.stage == self.COARSE:
+                    coarse = self.coarse & ~(1 << (bit & 3)) if fast else self.coarse
+                    if bit == 0:
+                        self.stage, self.bit_index = self.MEDIUM, 4
+                    else:
+                        self.bit_index = bit - 1
+                        coarse |= 1 << (((bit & 3) - 1) & 3)
+                    self.coarse, self.phase, self.cycles = coarse, self.HOLDING, 3
+                elif self.stage == self.MEDIUM:
+                    medium = self.medium & ~(1 << bit) if fast else self.medium
+                    if bit == 0:
+                        self.stage = self.VERIFY
+                    else:
+                        self.bit_index = bit - 1
+                        medium |= 1 << (bit - 1)
+                    self.medium, self.phase, self.cycles = medium, self.HOLDING, 3
+                else:
+                    self.phase, self.done = self.IDLE, 1
+                    self.failed = int((self.coarse == 0 and self.medium == 0 and fast)
+                                      or (self.coarse == 15 and self.medium == 31 and not fast))
+
+
+class LoopFilter:
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.cycles = 0
+        self.fast = 1
+        self.beta = 0
+        self.alpha = 0
+        self.integral = 0
+        self.fine_code = 0
+
+    def fine(self, restart, preset):
+        return preset if restart else self.fine_code
+
+    def rise(self, restart, enable, pull_next, late, preset, regs):
+        cycles_next = 1 if restart else self.cycles if self.cycles == 0x3FF else self.cycles + 1
+        fast_next = cycles_next < regs.fast_cycles
+        beta, alpha, integral = self.beta, self.alpha, self.integral
+        self.cycles, self.fast = cycles_next, int(fast_next)
+        if pull_next:
+            self.beta, self.alpha = regs.beta_pull, regs.alpha_pull
+        elif fast_next:
+            self.beta, self.alpha = regs.beta_fast, regs.alpha_fast
+        else:
+            self.beta, self.alpha = regs.beta_track, regs.alpha_track
+
+        if restart:
+            self.integral, self.fine_code = (preset << 8) | 0x80, preset
+        elif enable:
+            whole, fraction = integral >> 8, integral & 0xFF
+            if late:
+                raised = fraction + alpha
+                if raised >> 8 and whole == 1023:
+                    self.integral = (1 << 18) - 1
+                else:
+                    self.integral = (((whole + (raised >> 8)) & 0x3FF) << 8) | (raised & 0xFF)
+                self.fine_code = min(whole + beta, 1023)
+            else:
+                lowered = fraction - alpha
+                borrow = int(lowered < 0)
+                if borrow and whole == 0:
+                    self.integral = 0
+                else:
+                    self.integral = (((whole - borrow) & 0x3FF) << 8) | (lowered & 0xFF)
+                self.fine_code = 0 if whole < beta else whole - beta
+
+
 class Modulator:
+    CARRY_BITS = 5
+
     def __init__(self):
         self.reset()
 
@@ -62,7 +441,7 @@ class Modulator:
         return self.accumulator
 
     def ratio(self, word_integer):
-        top = (self.carry >> (CARRY_STAGES - 1)) & 1
+        top = (self.carry >> (self.CARRY_BITS - 1)) & 1
         if word_integer <= 30:
             return top
         if word_integer == 31:
@@ -72,63 +451,88 @@ class Modulator:
     def rise(self, word_fraction):
         total = self.accumulator + word_fraction
         self.accumulator = total & (FRACTION_ONE - 1)
-        self.carry = ((self.carry << 1) | (total >> FRACTION_BITS)) & ((1 << CARRY_STAGES) - 1)
+        self.carry = ((self.carry << 1) | (total >> FRACTION_BITS)) & ((1 << self.CARRY_BITS) - 1)
 
 
 class Dpd:
-    def __init__(self, preset_table, mu_fast=MU_FAST, mu_track=MU_TRACK, rule=SIGN_RULE, gain_range=GAIN_RANGE):
+    MU_ACQUIRE = 512
+    MU_SETTLE = 128
+    SHIFT_FAST = 5
+    SHIFT_TRACK = 2
+    GAIN_LOW = 300
+    GAIN_HIGH = 2000
+    MARGIN = 4 * MU_ACQUIRE
+    STAGES = 5
+    TAG_LAG = STAGES
+
+    ENTRIES = 17
+    ENTRY_BITS = 18
+    ENTRY_FRACTION_BITS = 6
+    LOAD_BITS = 12
+    CODE_TOP = 2047
+
+    def __init__(self, rule=SIGN_RULE):
         if rule not in (SIGN_RULE, LEAD_RULE):
             raise ValueError(f"unknown training rule {rule!r}")
         self.rule = rule
-        self.extra_bits = LEAD_EXTRA_BITS if rule == LEAD_RULE else 0
-        self.delays = INDEX_DELAYS + (1 if rule == LEAD_RULE else 0)
-        self.mu_fast = mu_fast
-        self.mu_track = mu_track
-        self.margin = 3 << mu_fast
-        self.gain_low, self.gain_high = (codes << ENTRY_FRACTION_BITS for codes in gain_range)
-        if len(preset_table) != ENTRIES:
-            raise ValueError(f"the table holds {ENTRIES} entries, got {len(preset_table)}")
-        self.preset(preset_table)
+        self.lead = rule == LEAD_RULE
+        self.extra_bits = LEAD_EXTRA_BITS if self.lead else 0
+        self.top = (1 << (self.ENTRY_BITS + self.extra_bits)) - 1
+        self.tag_stages = self.TAG_LAG + 1 + (1 if self.lead else 0)
+        self.near_low_bound = 64 * self.GAIN_LOW + self.MARGIN
+        self.near_high_bound = 64 * self.GAIN_HIGH - self.MARGIN
+        # the table has no reset; it holds whatever the first load puts there
+        self.value = [0] * self.ENTRIES
         self.reset()
+
+    def reset(self):
+        self.stage_1 = (0, 0, 0)
+        self.stage_2 = (0, 0, 0)
+        self.total_3 = 0
+        self.rounded_4 = 0
+        self.code = 0
+        self.tags = [(0, 0, 0, 0, 0)] * self.tag_stages
+        self.gain = 0
+        self.near_low = 0
+        self.near_high = 0
+        self.read = (0, 0, 0, 0, 0, 0, 0, 0, 0, 0)
+        self.acquired = 0
+        self.written = (0, 0, 0, 0, 0, 0)
+        self.whole_w = 0
+        self.grow_w = 0
+        self.settle_w = 0
+        self.gain_low = 0
+        self.gain_high = 0
+        self.late_before = 0
 
     @property
     def entry(self):
         """Entries as the code path sees them, with ENTRY_FRACTION_BITS fraction bits."""
-        return [value >> self.extra_bits for value in self.value]
+        shift = self.extra_bits
+        return [value >> shift for value in self.value]
 
-    def reset(self):
-        self.stage_s = (0, 0, 0, 0, 0, 0)
-        self.stage_a = (0, 0, 0, 0, 0, 0)
-        self.base_b = 0
-        self.product_b = 0
-        self.code = 0
-        self.index_delay = [(0, 0, 0)] * self.delays
-        self.valid_delay = [0] * self.delays
-        self.late_before = 0
-        self.lower_read = 0
-        self.upper_read = 0
-        self.lower_index_r = 0
-        self.upper_index_r = 0
-        self.step_lower = 0
-        self.step_upper = 0
-        self.valid_r = 0
-        self.gain = 0
-        self.near_low = 0
-        self.near_high = 0
-        self.gain_limit = 0
+    def load(self, table):
+        shift = self.ENTRY_FRACTION_BITS + self.extra_bits
+        self.value = [(code & ((1 << self.LOAD_BITS) - 1)) << shift for code in table]
 
-    def preset(self, preset_table):
-        shift = ENTRY_FRACTION_BITS + self.extra_bits
-        self.value = [(value & ((1 << PRESET_BITS) - 1)) << shift for value in preset_table]
+    def quarter(self):
+        return self.tags[self.TAG_LAG][3]
 
-    def rise(self, residue, fallback, train, fast, late, restart, preset_table):
+    def table_codes(self):
+        """Entries in DTC codes, fractional bits included."""
+        return [value / (1 << (self.ENTRY_FRACTION_BITS + self.extra_bits)) for value in self.value]
+
+    def table_gain(self):
+        return self.table_codes()[16] - self.table_codes()[0]
+
+    def rise(self, load, table, residue, one_segment, train, step_mode, late):
         value = self.value
-        entry = self.entry
-        top = (1 << (ENTRY_BITS + self.extra_bits)) - 1
+        shift = self.extra_bits
+        entry = [item >> shift for item in value] if shift else value
 
         # entry select from phase - 1 = ~residue
-        offset = ~residue & (FRACTION_ONE - 1)
-        if fallback:
+        offset = ~residue & 0xFFFF
+        if one_segment:
             lower_index, upper_index, weight = 0, 16, offset + 1
         else:
             lower_index = offset >> 12
@@ -136,237 +540,349 @@ class Dpd:
             weight = ((offset & 0xFFF) << 4) + 16
 
         # slope in quarter codes, saturated
-        lower_s, upper_s, weight_s, lower_index_s, upper_index_s, valid_s = self.stage_s
-        slope = (upper_s - lower_s + 8) >> 4
-        slope = max(-8192, min(8191, slope))
+        lower_1, upper_1, weight_1 = self.stage_1
+        slope = (upper_1 - lower_1 + 8) >> 4
+        slope = -8192 if slope < -8192 else 8191 if slope > 8191 else slope
 
-        # round and clip
-        rounded = signed(((self.base_b << 12) + self.product_b + 131072) >> 18, 14)
-        code = 0 if rounded < 0 else CODE_TOP if rounded > CODE_TOP else rounded
+        # product, round, clip
+        slope_2, base_2, weight_2 = self.stage_2
+        total = ((base_2 << 12) + slope_2 * weight_2 + 131072) & 0xFFFFFFFF
+        rounded = signed(self.total_3 >> 18, 14)
+        rounded_4 = self.rounded_4
+        code = 0 if rounded_4 < 0 else self.CODE_TOP if rounded_4 > self.CODE_TOP else rounded_4
 
-        # lms write, from the read stage
-        step_lower, step_upper = self.step_lower, self.step_upper
-        if self.rule == LEAD_RULE:
-            # the read stage holds edge m, late is the decision on edge m + 1
+        # tags; the lead rule reads the entries one code older than the decision
+        tags = self.tags
+        lower_tag, upper_tag, weight_tag, _, valid = tags[-1]
+        quarter_tag = tags[self.TAG_LAG][3]
+        fast = step_mode == Sequencer.FAST
+        mu = 1 << (self.SHIFT_FAST if fast else self.SHIFT_TRACK)
+        step_upper_next = (weight_tag >> (16 - (self.SHIFT_FAST if fast else self.SHIFT_TRACK))) & 0x3FF
+        acquiring = step_mode in (Sequencer.ACQUIRE, Sequencer.SETTLE)
+
+        # lms update from the read stage, with the write in flight forwarded
+        (lower_read, upper_read, lower_index_r, upper_index_r, step_lower, step_upper, learn_r, acquire_r,
+         settle_r, half_r) = self.read
+        lower_written, upper_written, lower_index_w, upper_index_w, write_lower_w, write_upper_w = self.written
+
+        def operand(index, read):
+            if write_lower_w and index == lower_index_w:
+                return lower_written
+            if write_upper_w and index == upper_index_w:
+                return upper_written
+            return read
+
+        lower_operand = operand(lower_index_r, lower_read)
+        upper_operand = operand(upper_index_r, upper_read)
+        if self.lead:
             up = not late
             if late != self.late_before:
                 step_lower <<= LEAD_CHANGE_SHIFT
                 step_upper <<= LEAD_CHANGE_SHIFT
         else:
             up = late
+        top = self.top
         if up:
-            lower_next = min(self.lower_read + step_lower, top)
-            upper_next = min(self.upper_read + step_upper, top)
+            lower_next = min(lower_operand + step_lower, top)
+            upper_next = min(upper_operand + step_upper, top)
         else:
-            lower_next = max(self.lower_read - step_lower, 0)
-            upper_next = max(self.upper_read - step_upper, 0)
-        learn = train and self.valid_r
-        block_first = self.lower_index_r == 0 and (self.near_low if up else self.near_high)
-        block_last = self.upper_index_r == 16 and (self.near_high if up else self.near_low)
-        write_lower = learn and not block_first
-        write_upper = learn and not block_last
+            lower_next = max(lower_operand - step_lower, 0)
+            upper_next = max(upper_operand - step_upper, 0)
+
+        near_low, near_high = self.near_low, self.near_high
+        pair = learn_r and not acquire_r and self.acquired == 0
+        block_first = lower_index_r == 0 and (near_low if up else near_high)
+        block_last = upper_index_r == 16 and (near_high if up else near_low)
+        whole = learn_r and acquire_r
+        grow = late == half_r
+        block_whole = near_high if grow else near_low
+        write_lower = int(bool(pair and not block_first and not load))
+        write_upper = int(bool(pair and not block_last and not load))
 
         def forward(index):
-            if write_lower and index == self.lower_index_r:
-                return lower_next
-            if write_upper and index == self.upper_index_r:
-                return upper_next
+            if write_lower_w and index == lower_index_w:
+                return lower_written
+            if write_upper_w and index == upper_index_w:
+                return upper_written
             return value[index]
 
-        # lms read
-        lower_index_d, upper_index_d, weight_d = self.index_delay[-1]
-        mu = self.mu_fast if fast else self.mu_track
-        step_upper = (weight_d >> (16 - mu)) & 0xFF
-        read = (forward(lower_index_d), forward(upper_index_d), lower_index_d, upper_index_d, step_upper,
-                ((1 << mu) - step_upper) & 0xFF, self.valid_delay[-1],
-                signed(entry[16] - entry[0], 19), self.gain < self.gain_low + self.margin,
-                self.gain > self.gain_high - self.margin)
-
-        if learn and (block_first or block_last) and not restart:
-            self.gain_limit = 1
-        if restart:
-            self.gain_limit = 0
+        # gain flags
+        if load:
+            self.gain_low = self.gain_high = 0
+        else:
+            if pair and near_low and ((lower_index_r == 0 and up) or (upper_index_r == 16 and not up)):
+                self.gain_low = 1
+            if whole and not grow and near_low:
+                self.gain_low = 1
+            if pair and near_high and ((lower_index_r == 0 and not up) or (upper_index_r == 16 and up)):
+                self.gain_high = 1
+            if whole and grow and near_high:
+                self.gain_high = 1
 
         # table
-        if restart:
-            self.preset(preset_table)
-        else:
+        if load:
+            self.load(table)
+        elif self.whole_w:
+            unit = self.MU_SETTLE if self.settle_w else self.MU_ACQUIRE
+            mask = (1 << (self.ENTRY_BITS + shift)) - 1
+            sign = 1 if self.grow_w else -1
+            self.value = [value[0]] + [(value[j] + sign * (((unit * j) // 16) << shift)) & mask
+                                       for j in range(1, self.ENTRIES)]
+        elif write_lower_w or write_upper_w:
             updated = list(value)
-            for index in range(ENTRIES):
-                if write_lower and index == self.lower_index_r:
-                    updated[index] = lower_next
-                elif write_upper and index == self.upper_index_r:
-                    updated[index] = upper_next
+            if write_upper_w:
+                updated[upper_index_w] = upper_written
+            if write_lower_w:
+                updated[lower_index_w] = lower_written
             self.value = updated
 
-        # pipeline registers
-        base_a, slope_a, weight_a, lower_index_a, upper_index_a, valid_a = self.stage_a
-        self.index_delay = [(lower_index_a, upper_index_a, weight_a)] + self.index_delay[:-1]
-        self.valid_delay = [valid_a] + self.valid_delay[:-1]
-        (self.lower_read, self.upper_read, self.lower_index_r, self.upper_index_r, self.step_upper,
-         self.step_lower, self.valid_r, self.gain, self.near_low, self.near_high) = read
-        self.code = code
+        # registers
+        self.read = (forward(lower_tag), forward(upper_tag), lower_tag, upper_tag, (mu - step_upper_next) & 0x3FF,
+                     step_upper_next, int(bool(train and valid and not load)), int(acquiring),
+                     int(step_mode == Sequencer.SETTLE), quarter_tag >> 1)
+        self.acquired = ((self.acquired << 1) | int(acquiring)) & 0xF
+        self.written = (lower_next, upper_next, lower_index_r, upper_index_r, write_lower, write_upper)
+        self.whole_w = int(bool(whole and not block_whole and not load))
+        self.grow_w = int(grow)
+        self.settle_w = settle_r
+        gain = self.gain
+        self.near_low = int(gain < self.near_low_bound)
+        self.near_high = int(gain > self.near_high_bound)
+        self.gain = signed(entry[16] - entry[0], 19)
         self.late_before = late
-        self.base_b, self.product_b = base_a, slope_a * weight_a
-        self.stage_a = (lower_s, slope, weight_s, lower_index_s, upper_index_s, valid_s)
-        self.stage_s = (entry[lower_index], entry[upper_index], weight, lower_index, upper_index, 1)
-
-    def table_codes(self):
-        """Entries in DTC codes, fractional bits included."""
-        return [value / (1 << (ENTRY_FRACTION_BITS + self.extra_bits)) for value in self.value]
-
-
-@dataclass
-class Gears:
-    fast_cycles: int = 40
-    beta_fast: int = 24
-    beta_track: int = 1
-    alpha_fast: int = 64
-    alpha_track: int = 2
+        self.code = code
+        self.rounded_4 = rounded
+        self.total_3 = total
+        self.stage_2 = (slope, lower_1, weight_1)
+        self.stage_1 = (entry[lower_index], entry[upper_index], weight)
+        self.tags = [(lower_index, upper_index, weight, offset >> 14, 1)] + tags[:-1]
 
 
-class LoopFilter:
-    def __init__(self, gears):
-        self.gears = gears
+class LockDetect:
+    WINDOW = 64
+    WINDOWS = 2
+    SUM_BOUND = 16
+    QUARTER_BOUND = 12
+    FINE_LOW = 8
+    FINE_HIGH = 1015
+
+    def __init__(self):
         self.reset()
 
     def reset(self):
-        self.cycles = 0
-        self.fast = 1
-        self.integral = 0
-        self.fine_code = 0
+        self.enabled = 0
+        self.decision = 0
+        self.quarter_held = 0
+        self.fine_held_code = 0
+        self.count_held = 0
+        self.clear()
+        self.count_base = 0
 
-    def fine(self, restart, preset):
-        return preset if restart else self.fine_code
+    def clear(self):
+        self.position = 0
+        self.sum = 0
+        self.quarter_sum = [0, 0, 0, 0]
+        self.fine_inside = 1
+        self.evaluate = 0
+        self.passed = 0
+        self.lock = 0
+        self.lost = 0
 
-    def rise(self, restart, enable, late, preset):
-        gears = self.gears
-        beta = gears.beta_fast if self.fast else gears.beta_track
-        alpha = gears.alpha_fast if self.fast else gears.alpha_track
-        whole = self.integral >> INTEGRAL_FRACTION_BITS
-        fraction = self.integral & 0xFF
+    def fine_at_end(self):
+        return int(self.fine_held_code < self.FINE_LOW or self.fine_held_code > self.FINE_HIGH)
 
-        if restart:
-            self.integral = (preset << INTEGRAL_FRACTION_BITS) | 0x80
-            self.fine_code = preset
-        elif enable:
-            if late:
-                raised = fraction + alpha
-                if raised >> 8 and whole == FINE_TOP:
-                    self.integral = (1 << INTEGRAL_BITS) - 1
-                else:
-                    self.integral = ((whole + (raised >> 8)) << 8) | (raised & 0xFF)
-                self.fine_code = min(whole + beta, FINE_TOP)
+    def rise(self, enable, late, quarter, fine, count):
+        enabled, decision, quarter_held, count_held = self.enabled, self.decision, self.quarter_held, self.count_held
+        fine_at_end = self.fine_at_end()
+        self.count_held, self.enabled, self.decision = count, enable, late
+        self.quarter_held, self.fine_held_code = quarter, fine
+
+        if not enabled:
+            self.clear()
+            self.count_base = count
+            return
+
+        evaluate, step = self.evaluate, 1 if decision else -1
+        sums = self.quarter_sum
+        passing = (abs(self.sum) <= self.SUM_BOUND and self.fine_inside
+                   and ((count_held - self.count_base) & 0xFF) == self.WINDOW
+                   and all(abs(value) <= self.QUARTER_BOUND for value in sums))
+        self.lost = 0
+        self.evaluate = int(self.position == self.WINDOW - 1)
+        self.position = (self.position + 1) & 0x3F
+        self.sum = signed((0 if evaluate else self.sum) + step, 8)
+        self.quarter_sum = [signed((0 if evaluate else value) + (step if index == quarter_held else 0), 8)
+                            for index, value in enumerate(sums)]
+        self.fine_inside = int(bool((self.fine_inside or evaluate) and not fine_at_end))
+
+        lock = self.lock
+        if evaluate:
+            self.count_base = count_held
+            if passing:
+                passed = self.passed
+                self.passed = passed if passed == self.WINDOWS else passed + 1
+                self.lock = int(bool(lock or passed == self.WINDOWS - 1))
             else:
-                lowered = fraction - alpha
-                borrow = 1 if lowered < 0 else 0
-                if borrow and whole == 0:
-                    self.integral = 0
-                else:
-                    self.integral = ((whole - borrow) << 8) | (lowered & 0xFF)
-                self.fine_code = max(whole - beta, 0)
-
-        cycles_next = self.cycles if self.cycles == CYCLES_TOP else self.cycles + 1
-        self.cycles = cycles_next
-        self.fast = 1 if cycles_next < gears.fast_cycles else 0
-
-
-@dataclass
-class Settings:
-    word_integer: int = 31
-    word_fraction: int = 16384
-    fallback: bool = False
-    hold_lms: bool = False
-    preset_fine: int = 512
-    preset_table: list = field(default_factory=lambda: [0] * ENTRIES)
-    gears: Gears = field(default_factory=Gears)
-    rule: str = SIGN_RULE
-    gain_range: tuple = GAIN_RANGE
-
-    @classmethod
-    def for_word(cls, word, **values):
-        """Settings for a real word N, its fraction rounded to 16 bits."""
-        whole = int(word)
-        fraction = round((word - whole) * FRACTION_ONE)
-        if fraction == FRACTION_ONE:
-            whole, fraction = whole + 1, 0
-        return cls(word_integer=whole, word_fraction=fraction, **values)
+                self.passed, self.lock, self.lost = 0, 0, lock
+        if lock and fine_at_end:
+            self.lock, self.lost, self.passed = 0, 1, 0
 
 
 class Logic:
-    """velspur_logic: reset synchroniser, restart, decision capture, falling-edge output registers."""
+    """velspur_logic: reset synchroniser, decision capture, module wiring and falling-edge output registers.
 
-    def __init__(self, settings):
-        self.settings = settings
+    Inputs that the RTL takes as ports are attributes (preset_start and the presets) or arguments of rise()
+    and fall(). ckdiv is given as the total number of its rising edges by the time of each ckref edge."""
+
+    TABLE_BASE = 32
+    GAIN_RESET = 780
+    FINE_START = 576
+
+    def __init__(self, rule=SIGN_RULE, preset_start=0, preset_coarse=0, preset_medium=0, preset_fine=0,
+                 preset_table=None):
+        self.preset_start = preset_start
+        self.preset_coarse = preset_coarse
+        self.preset_medium = preset_medium
+        self.preset_fine = preset_fine
+        self.preset_table = list(preset_table) if preset_table is not None else [0] * Dpd.ENTRIES
+        if len(self.preset_table) != Dpd.ENTRIES:
+            raise ValueError(f"the table holds {Dpd.ENTRIES} entries, got {len(self.preset_table)}")
+        self.regs = Regs()
+        self.freqcount = FreqCount()
+        self.sequencer = Sequencer()
+        self.bandsearch = BandSearch()
+        self.filter = LoopFilter()
         self.modulator = Modulator()
-        self.dpd = Dpd(settings.preset_table, rule=settings.rule, gain_range=settings.gain_range)
-        self.filter = LoopFilter(settings.gears)
+        self.dpd = Dpd(rule)
+        self.lockdetect = LockDetect()
         self.assert_reset()
+
+    @classmethod
+    def reset_table(cls):
+        return [cls.TABLE_BASE + (cls.GAIN_RESET * index + 8) // 16 for index in range(Dpd.ENTRIES)]
 
     def assert_reset(self):
         """rst_n low: every flop with an asynchronous reset clears."""
         self.rst_n = 0
         self.reset_sync = 0
-        self.apply_reset()
+        for module in (self.regs, self.freqcount, self.sequencer, self.bandsearch, self.filter, self.modulator,
+                       self.dpd, self.lockdetect):
+            module.reset()
         self.late_fall = 0
+        self.late_rise = 0
         self.dtc_code = 0
         self.ratio = 0b01
+        self.ckdiv_base = None
 
     def release_reset(self):
         self.rst_n = 1
 
-    def apply_reset(self):
-        self.restart = 1
-        self.settle = 0
-        self.late_rise = 0
-        self.modulator.reset()
-        self.dpd.reset()
-        self.filter.reset()
-
     @property
     def reset_n(self):
-        return (self.reset_sync >> (RESET_SYNC_STAGES - 1)) & 1
+        return (self.reset_sync >> 1) & 1
 
     @property
-    def primed(self):
-        return (self.settle >> (SETTLE_STAGES - 1)) & 1
+    def restart(self):
+        return self.sequencer.restart
+
+    @property
+    def coarse(self):
+        return self.preset_coarse if self.preset_start else self.bandsearch.coarse
+
+    @property
+    def medium(self):
+        return self.preset_medium if self.preset_start else self.bandsearch.medium
+
+    @property
+    def fine_preset(self):
+        return self.preset_fine if self.preset_start else self.FINE_START
 
     @property
     def fine(self):
-        return self.filter.fine(self.restart, self.settings.preset_fine)
+        return self.filter.fine(self.sequencer.restart, self.fine_preset)
+
+    @property
+    def halt(self):
+        return self.sequencer.halt()
+
+    @property
+    def lock(self):
+        return int(bool(self.lockdetect.lock and not self.halt))
+
+    @property
+    def status(self):
+        sequencer = self.sequencer
+        return ((sequencer.calibration_failed << 5) | (self.regs.word_refused << 4) | (sequencer.gain_limit << 3)
+                | (sequencer.band_failed << 2) | (self.halt << 1) | self.lock)
+
+    @property
+    def reg_read_data(self):
+        return self.regs.read_data
 
     @property
     def fast(self):
         return self.filter.fast
 
-    def rise(self):
-        settings = self.settings
+    @property
+    def ratio_value(self):
+        return RATIO_CODES[self.ratio]
+
+    def _count(self, ckdiv_edges):
         if not self.reset_n:
-            # the table loads from the presets on every edge in reset, as restart is high
-            self.dpd.preset(settings.preset_table)
-            if self.rst_n:
-                self.reset_sync = ((self.reset_sync << 1) | 1) & ((1 << RESET_SYNC_STAGES) - 1)
+            self.ckdiv_base = ckdiv_edges
+        return (ckdiv_edges - self.ckdiv_base) & 0xFF
+
+    def rise(self, ckdiv_edges=0, write=0, address=0, data=0):
+        count = self._count(ckdiv_edges)
+        if not self.reset_n:
+            # restart is high in reset, so the table loads on every edge
+            self.dpd.load(self.preset_table if self.preset_start else self.reset_table())
+            self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
             return
 
-        train = not settings.hold_lms and settings.word_fraction != 0
-        restart, late_fall, late_rise, fast = self.restart, self.late_fall, self.late_rise, self.filter.fast
+        regs, sequencer, bandsearch, filter_, dpd, lockdetect = (self.regs, self.sequencer, self.bandsearch,
+                                                                 self.filter, self.dpd, self.lockdetect)
+        restart = sequencer.restart
+        fine = self.fine
+        coarse, medium = self.coarse, self.medium
+        halt = sequencer.halt()
+        lock = int(bool(lockdetect.lock and not halt))
+        flags = ((sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3) | (sequencer.band_failed << 2)
+                 | (halt << 1) | lock)
+        fast = filter_.fast
+        step_mode = sequencer.step_mode(fast)
+        train = sequencer.train() and not regs.hold_lms and regs.word_fraction != 0
+        tracking = sequencer.tracking()
+        count_rise, count_fall = self.freqcount.count_rise(), self.freqcount.count_fall()
+        quarter = dpd.quarter()
         residue = self.modulator.residue()
+        table = self.preset_table if self.preset_start else self.reset_table()
 
-        self.dpd.rise(residue, settings.fallback, train, fast, late_rise, restart, settings.preset_table)
-        self.filter.rise(restart, self.primed, late_fall, settings.preset_fine)
-        self.modulator.rise(settings.word_fraction)
-        self.settle = ((self.settle << 1) | (1 - restart)) & ((1 << SETTLE_STAGES) - 1)
-        self.restart = 0
-        self.late_rise = late_fall
-        self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & ((1 << RESET_SYNC_STAGES) - 1)
+        sequencer_inputs = (regs.enable, self.preset_start, regs.word_applied, bandsearch.hold, bandsearch.done,
+                            bandsearch.failed, self.freqcount.stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
+                            lockdetect.fine_at_end())
+        bandsearch_inputs = (sequencer.searching(), sequencer.search_start, count_rise, count_fall,
+                             self.freqcount.stalled, self.late_fall)
+        filter_inputs = (restart, sequencer.loop_on(), sequencer.pull_next(), self.late_fall, self.fine_preset)
+        word_fraction, fallback = regs.word_fraction, regs.fallback
 
-    def fall(self, late):
+        # the filter reads its gears from the registers before this edge's write
+        filter_.rise(*filter_inputs, regs)
+        regs.rise(write, address, data, flags, coarse, medium, fine)
+        self.freqcount.rise(count)
+        sequencer.rise(*sequencer_inputs)
+        bandsearch.rise(*bandsearch_inputs)
+        self.modulator.rise(word_fraction)
+        dpd.rise(restart, table, residue, fallback, train, step_mode, self.late_rise)
+        lockdetect.rise(tracking, self.late_fall, quarter, fine, count_rise)
+        self.late_rise = self.late_fall
+        self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
+
+    def fall(self, late, ckdiv_edges=0):
+        count = self._count(ckdiv_edges)
         if not self.reset_n:
             return
         self.late_fall = 1 if late else 0
         self.dtc_code = self.dpd.code
-        self.ratio = self.modulator.ratio(self.settings.word_integer)
-
-    @property
-    def ratio_value(self):
-        return RATIO_CODES[self.ratio]
+        self.ratio = self.modulator.ratio(self.regs.word_integer)
+        self.freqcount.fall(count)

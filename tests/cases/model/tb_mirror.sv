@@ -1,70 +1,137 @@
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
 module tb_mirror;
 
   logic          ckref = 1'b0;
   logic          rst_n = 1'b0;
   logic          late = 1'b0;
-  logic [5:0]    word_integer;
-  logic [15:0]   word_fraction;
-  logic          fallback;
-  logic          hold_lms;
+  logic          ckdiv = 1'b0;
+  logic          reg_write = 1'b0;
+  logic [3:0]    reg_address = '0;
+  logic [15:0]   reg_write_data = '0;
+  logic          preset_start = 1'b0;
+  logic [3:0]    preset_coarse;
+  logic [4:0]    preset_medium;
   logic [9:0]    preset_fine;
   logic [203:0]  preset_table;
-  logic [7:0]    fast_cycles;
-  logic [5:0]    beta_fast;
-  logic [5:0]    beta_track;
-  logic [7:0]    alpha_fast;
-  logic [7:0]    alpha_track;
+  logic [15:0]   reg_read_data;
   logic [3:0]    coarse;
   logic [4:0]    medium_band;
   logic [9:0]    fine;
   logic [10:0]   dtc_code;
   logic [1:0]    ratio;
   logic          restart;
-  logic          gain_limit;
+  logic          lock;
+  logic [5:0]    status;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .word_integer, .word_fraction, .fallback,
-    .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine, .preset_table,
-    .fast_cycles, .beta_fast, .beta_track, .alpha_fast, .alpha_track, .hold_lms,
-    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .gain_limit
+    .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data, .preset_start,
+    .preset_coarse, .preset_medium, .preset_fine, .preset_table, .reg_read_data,
+    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
   );
 
   always #5 ckref = ~ckref;
 
-  int   cycles;
-  int   value;
-  logic decisions [0:65535];
-  string path;
+  // behavioural dco: f = base + coarse * coarse_step + medium * medium_step + (fine - 512) * fine_step
+  real base_hz     = 2.85e9;
+  real coarse_step = 40.0e6;
+  real medium_step = 2.5e6;
+  real fine_step   = 30.0e3;
+  real dtc_gain    = 780.0;
+  int  dead_from   = -1;
+  int  cycle       = -1;
+
+  function automatic real frequency();
+    return base_hz + coarse * coarse_step + medium_band * medium_step + ($itor(fine) - 512.0) * fine_step;
+  endfunction
+
+  function automatic int periods(input logic [1:0] code);
+    return code == 2'b11 ? 32 : code == 2'b01 ? 31 : 30;
+  endfunction
+
+  // divider held by restart; it counts the ratio loaded at its own edge, starting three periods after release
+  int  generation = 0;
+  int  edges = 0;
+  real phase_time;
+
+  always @(posedge restart) begin
+    generation++;
+    ckdiv = 1'b0;
+  end
+
+  always @(negedge restart) begin : run
+    int  mine, count;
+    real period;
+    generation++;
+    mine = generation;
+    phase_time = $realtime + 3.0e9 / frequency();
+    count = periods(ratio);
+    forever begin
+      period = 1.0e9 / frequency();
+      #(phase_time + count * period - $realtime);
+      if (generation != mine)
+        disable run;
+      phase_time = $realtime;
+      count = periods(ratio);
+      if (dead_from < 0 || cycle < dead_from) begin
+        #0.3 ckdiv = 1'b1;
+        edges++;
+        #(count * period / 2.0) ckdiv = 1'b0;
+        if (generation != mine)
+          disable run;
+      end
+    end
+  end
+
+  // dtc and detector: late while ckdiv is still low at the delayed reference edge
+  always @(posedge ckref) begin
+    real delay;
+    delay = 1.0 + dtc_code * 0.32 / dtc_gain;
+    fork
+      begin
+        logic seen;
+        #(delay);
+        seen = ckdiv;
+        #0.5 late = !seen;
+      end
+    join_none
+  end
+
+  int          cycles;
+  int          value;
+  logic [21:0] stimulus [0:65535];
+  string       path;
+  int          rise_edges;
+  int          fall_edges;
+  logic        late_fall;
 
   initial begin
-    if (!$value$plusargs("cycles=%d", cycles) || !$value$plusargs("decisions=%s", path))
-      $fatal(1, "FAIL tb_mirror: cycles and decisions must be given");
-    void'($value$plusargs("integer=%d", value));    word_integer = 6'(value);
-    void'($value$plusargs("fraction=%d", value));   word_fraction = 16'(value);
-    void'($value$plusargs("fallback=%d", value));   fallback = value[0];
-    void'($value$plusargs("hold=%d", value));       hold_lms = value[0];
-    void'($value$plusargs("fine=%d", value));       preset_fine = 10'(value);
-    void'($value$plusargs("fast=%d", value));       fast_cycles = 8'(value);
-    void'($value$plusargs("beta_fast=%d", value));  beta_fast = 6'(value);
-    void'($value$plusargs("beta_track=%d", value)); beta_track = 6'(value);
-    void'($value$plusargs("alpha_fast=%d", value)); alpha_fast = 8'(value);
-    void'($value$plusargs("alpha_track=%d", value)); alpha_track = 8'(value);
+    if (!$value$plusargs("cycles=%d", cycles) || !$value$plusargs("stimulus=%s", path))
+      $fatal(1, "FAIL tb_mirror: cycles and stimulus must be given");
     if (!$value$plusargs("table=%h", preset_table))
       $fatal(1, "FAIL tb_mirror: no table");
-    $readmemb(path, decisions, 0, cycles - 1);
+    void'($value$plusargs("coarse=%d", value));   preset_coarse = 4'(value);
+    void'($value$plusargs("medium=%d", value));   preset_medium = 5'(value);
+    void'($value$plusargs("fine=%d", value));     preset_fine = 10'(value);
+    void'($value$plusargs("dtc_gain=%d", value)); dtc_gain = value;
+    void'($value$plusargs("dead_from=%d", dead_from));
+    $readmemh(path, stimulus, 0, cycles - 1);
 
     // three edges in reset, release between edges
     repeat (3) @(posedge ckref);
     #2 rst_n = 1'b1;
 
-    // decision settles 2 ns after its edge; outputs read after the falling edge
-    for (int k = 0; k < cycles; k++) begin
+    // inputs change just after the falling edge and hold through the next rising edge
+    for (cycle = 0; cycle < cycles; cycle++) begin
       @(posedge ckref);
-      #2 late = decisions[k];
+      rise_edges = edges;
       @(negedge ckref);
-      #1 $display("cycle %0d %0d %0d %0d %0d", k, dtc_code, ratio, fine, gain_limit);
+      fall_edges = edges;
+      late_fall = late;
+      #1 $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle,
+                  preset_start, reg_write, reg_address, reg_write_data, rise_edges, late_fall, fall_edges,
+                  coarse, medium_band, fine, dtc_code, ratio, restart, lock, status, reg_read_data);
+      {preset_start, reg_write, reg_address, reg_write_data} = stimulus[cycle];
     end
     $display("DONE tb_mirror");
     $finish;
