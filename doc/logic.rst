@@ -214,8 +214,8 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - 5 trials of 69
      - ``MEDIUM_CYCLES`` = 64 a trial
    * - verify
-     - 37
-     - one trial of ``VERIFY_CYCLES`` = 32 at the codes found
+     - 37, only when the codes end at 0 and 0
+     - one trial of ``VERIFY_CYCLES`` = 32 at those codes
    * - start
      - ``HOLD_CYCLES`` = 4
      - restart high, the reset table and the fine start code loaded
@@ -232,7 +232,7 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - 129 edges after acquisition, at the earliest
      - two passing windows of ``WINDOW`` = 64
 
-In the closed-loop testbench below this gives lock 9.05 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
+In the closed-loop testbench below band search takes 4.44 µs and lock comes 8.67 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
 
 Band search
 ~~~~~~~~~~~
@@ -243,14 +243,14 @@ Each trial holds restart for ``HOLD_CYCLES`` edges, which also settles the count
 * the count sampled at the falling edge half a cycle later, read at R + M + 3,
 * the detector's decision on reference edge R + M, read at R + M + 1.
 
-The DCO is fast when the rising count has reached M, slow when the falling count has not, and otherwise, with the M-th divider edge between the two samples, fast when the decision is early. A trial in which the divider gave no edge for two reference cycles counts as fast, because a DCO above the divider's top frequency stops it. A fast trial clears the bit under test. The next trial's hold starts at R + M + 1 and the codes change at R + M + 4, before its release. The search fails when the codes end at 0 and 0 and the verify trial still reads fast, or at 15 and 31 and it still reads slow. A failed search halts the sequencer.
+The DCO is fast when the rising count has reached M, slow when the falling count has not, and otherwise, with the M-th divider edge between the two samples, fast when the decision is early. A trial in which the divider gave no edge for two reference cycles counts as fast, because a DCO above the divider's top frequency stops it. A fast trial clears the bit under test. The next trial's hold starts at R + M + 1 and the codes change at R + M + 4, before its release. The search fails when its last trial, at coarse 15 and medium 31, reads slow. Codes that end at 0 and 0 were never tried, so one more trial there fails the search if it reads fast. A DCO within the fine span of the target at either end is therefore refused, which the DCO's 3% range margin allows. A failed search halts the sequencer.
 
 Gains and acquisition
 ~~~~~~~~~~~~~~~~~~~~~
 
 The loop filter computes ``fine = integral + beta · e`` and ``integral += alpha · e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. beta and alpha are registered with the gear, from the gear's next value. The integral has 10 integer and 8 fractional bits, starts in the middle of its LSB and clips at 0 and 1023.
 
-During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 128/64 code after them. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 1% in the testbench. After acquisition all 16 segments train with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
+During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 128/64 code after them. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
 
 The LMS is held while the fraction is zero, while hold_lms is set, in band search and in halt.
 
@@ -321,11 +321,33 @@ Edge n is the n-th rising edge of ckref, and a register written at edge n holds 
      - table
      - entries written, by a two-entry or a gain-only update
 
-The table holds 17 entries of 12 integer and 6 fractional bits. A two-entry update moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/64 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper, up on late and down on early, saturating at 0 and 2^18 - 1. The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
+The table holds 17 entries of 12 integer and 6 fractional bits. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/64 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper, up on late and down on early, saturating at 0 and 2^18 - 1. The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
 
 The segment is taken from phase - 1 = ~residue, so no carry chain stands before the table select, and a residue of zero asks for a full period at entry 16. The modulator's carry waits four edges, so each ratio reaches the divider one cycle before the code that pairs with it. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r.
 
 The loop filter's first step comes at the sixth edge after the one at which restart falls, from the decision on the first code of a full pipeline, after ``PRIME_CYCLES`` = 5 edges with restart low. During band search the filter holds the fine start code.
+
+With R the edge at which restart falls at the end of the start phase, the sequencer's selections fall on these edges. A step or an LMS read at edge e uses the selection written at edge e - 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - Selection
+   * - R + 6 onwards
+     - loop filter steps
+   * - R + 2 to R + 193
+     - filter steps in the pull-in gear; LMS reads train gain only with ``MU_ACQUIRE``
+   * - R + 194 to R + 289
+     - LMS reads train gain only with ``MU_SETTLE``
+   * - R + 194 to R + FAST_LENGTH - 1
+     - filter steps in the fast gear
+   * - R + FAST_LENGTH onwards
+     - filter steps in the tracking gear
+   * - R + 288
+     - acquisition ends, the lock detector starts
+   * - R + 293 onwards
+     - LMS reads train two entries, with the fast step while the fast gear holds
 
 Frequency counter
 -----------------
@@ -366,18 +388,18 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - Case (tb_sequencer and tb_bandsearch)
      - Result
    * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
-     - lock after 9.05 µs each, table gain 376.2, 779.6 and 1641.0
+     - lock after 8.67 µs each, table gain 365.8, 783.6 and 1643.6
    * - DTC gain 3000, too short for one period
-     - halt with gain at limit and calibration failed, gain 1968.1, no restart and no lock for 20 µs after
+     - halt with gain at limit and calibration failed, gain 1974.0, no restart and no lock for 20 µs after
    * - a new word after that halt
      - halt cleared, band search restarted
    * - divider stopped in lock
-     - restart after 6 reference edges, relock after 9.02 µs
+     - restart after 6 reference edges, relock after 8.64 µs
    * - band search at N = 31.25, 30.72, 31.99, 30.5 and 32.0
-     - start code within 2.1 MHz of the target
+     - start code within 2.1 MHz of the target, 4.44 µs each
    * - band search at N = 32.0 with the divider stopping above 3.4 GHz
      - start code 0.58 MHz below the target
    * - every band too fast, every band too slow
      - band search failed and halt, no restart for 5 µs
 
-The lock time of 9.05 µs exceeds the architecture's budget of 8.5 µs and meets the specification's 10 µs in this testbench. The behavioural model is not a corner; the model of the loop judges the lock time.
+The lock time of 8.67 µs exceeds the architecture's budget of 8.5 µs by the band search, 4.44 µs against 4.2 µs, and meets the specification's 10 µs in this testbench. The behavioural model stands for no corner, and the loop's model judges the lock time.

@@ -122,20 +122,27 @@ module velspur_bandsearch #(
                 MEDIUM: begin
                   if (fast)
                     \medium [bit_index] <= 1'b0;
-                  if (bit_index == 3'd0)
-                    stage <= VERIFY;
-                  else begin
+                  if (bit_index != 3'd0) begin
                     bit_index <= bit_index - 3'd1;
                     \medium [bit_index - 3'd1] <= 1'b1;
+                    phase  <= HOLDING;
+                    cycles <= 8'd3;
+                  end else if (coarse == 4'd0 && \medium [4:1] == 4'd0 && fast) begin
+                    // the lowest codes were never tried, so one more trial tells a band from none
+                    stage  <= VERIFY;
+                    phase  <= HOLDING;
+                    cycles <= 8'd3;
+                  end else begin
+                    // no band when the highest codes, tried last, still read slow
+                    phase  <= IDLE;
+                    done   <= 1'b1;
+                    failed <= coarse == 4'd15 && \medium == 5'd31 && !fast;
                   end
-                  phase <= HOLDING;
-                  cycles <= 8'd3;
                 end
                 default: begin
                   phase  <= IDLE;
                   done   <= 1'b1;
-                  // no band when the lowest codes still run fast or the highest still run slow
-                  failed <= (coarse == 4'd0 && \medium == 5'd0 && fast) || (coarse == 4'd15 && \medium == 5'd31 && !fast);
+                  failed <= fast;
                 end
               endcase
             end

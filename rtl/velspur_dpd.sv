@@ -34,6 +34,16 @@ module velspur_dpd #(
 
   logic [17:0] entry [0:16];
 
+  // the table load follows restart one edge later from its own register, the root of the table's
+  // widest fanout
+  logic loading;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n)
+      loading <= 1'b1;
+    else
+      loading <= load;
+
   // segment and weight of phase = 65536 - residue, taken from phase - 1 = ~residue
   // so that no carry chain sits ahead of the table select
   logic [15:0] offset;
@@ -313,7 +323,7 @@ module velspur_dpd #(
       upper_index_r <= upper_tag[TAG_LAG];
       step_upper    <= step_upper_next;
       step_lower    <= mu - step_upper_next;
-      learn_r       <= train && valid_tag[TAG_LAG] && !load;
+      learn_r       <= train && valid_tag[TAG_LAG] && !loading;
       acquire_r     <= step_mode == ACQUIRE || step_mode == SETTLE;
       settle_r      <= step_mode == SETTLE;
       half_r        <= quarter_tag[TAG_LAG][1];
@@ -376,17 +386,17 @@ module velspur_dpd #(
       lower_select_w <= '0;
       upper_select_w <= '0;
     end else begin
-      lower_select_w <= pair && !block_first && !load ? 17'd1 << lower_index_r : '0;
-      upper_select_w <= pair && !block_last && !load ? 17'd1 << upper_index_r : '0;
-      whole_w       <= whole && !block_whole && !load;
+      lower_select_w <= pair && !block_first && !loading ? 17'd1 << lower_index_r : '0;
+      upper_select_w <= pair && !block_last && !loading ? 17'd1 << upper_index_r : '0;
+      whole_w       <= whole && !block_whole && !loading;
       grow_w        <= grow;
       settle_w      <= settle_r;
       lower_written <= lower_next;
       upper_written <= upper_next;
       lower_index_w <= lower_index_r;
       upper_index_w <= upper_index_r;
-      write_lower_w <= pair && !block_first && !load;
-      write_upper_w <= pair && !block_last && !load;
+      write_lower_w <= pair && !block_first && !loading;
+      write_upper_w <= pair && !block_last && !loading;
     end
 
   // entry j moves by j/16 of the step in a gain-only update, so the table stays a straight line
@@ -398,7 +408,7 @@ module velspur_dpd #(
 
   // the table is loaded on every edge of a restart, so it holds the load before the first code is made
   always_ff @(posedge ckref)
-    if (load) begin
+    if (loading) begin
       for (int j = 0; j < 17; j++)
         entry[j] <= {load_table[12*j +: 12], 6'd0};
     end else if (whole_w) begin
@@ -416,7 +426,7 @@ module velspur_dpd #(
     if (!reset_n) begin
       gain_low  <= 1'b0;
       gain_high <= 1'b0;
-    end else if (load) begin
+    end else if (loading) begin
       gain_low  <= 1'b0;
       gain_high <= 1'b0;
     end else begin

@@ -127,6 +127,7 @@ module velspur_sequencer #(
               if (search_failed) begin
                 state       <= HALTED;
                 band_failed <= 1'b1;
+                restart     <= 1'b0;
               end else begin
                 state      <= START;
                 restart    <= 1'b1;

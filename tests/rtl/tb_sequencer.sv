@@ -95,7 +95,7 @@ module tb_sequencer;
                        LOCK_LIMIT_NS, true_gain, status, gain));
       else if (lock_ns > LOCK_LIMIT_NS)
         fail($sformatf("lock after %.0f ns at a dtc gain of %.0f", lock_ns, true_gain));
-      if (gain < 0.9 * true_gain || gain > 1.1 * true_gain)
+      if (gain < 0.97 * true_gain || gain > 1.03 * true_gain)
         fail($sformatf("table gain %.1f against a dtc gain of %.0f", gain, true_gain));
       $display("case dtc gain %.0f: lock after %.2f us, coarse %0d medium %0d fine %0d, table gain %.1f",
                true_gain, lock_ns / 1000.0, coarse, medium_band, fine, gain);
