@@ -372,9 +372,9 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
      - -6.80 ns, on the multiply
      - -2.28 ns, on the multiply
      - 0.00 ns
-   * - this RTL (commit c13b49d)
-     - -4.63 ns, on the high-fanout table write
-     - +0.01 ns
+   * - this RTL (commit 9217c12)
+     - -4.03 ns, on the high-fanout table write
+     - +0.02 ns
      - +0.17 ns
 
 Testbenches
