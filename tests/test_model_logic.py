@@ -59,6 +59,10 @@ class Case:
         return rows
 
 
+# a dtc too short for one period creeps up to the gain guard in the tracking gear and halts after 57 us
+SHORT_WORD = 6500
+SHORT_CYCLES = 6800
+
 CASES = {
     "31.25 cold": Case(31.25),
     "31.25 cold fallback": Case(31.25, fallback=True),
@@ -73,9 +77,9 @@ CASES = {
     "31.01 preset": Case(31.01, cold=False, dtc_gain=700, cycles=700),
     "31.01 preset fallback": Case(31.01, fallback=True, cold=False, dtc_gain=700, cycles=700),
     # a short dtc halts with the gain at its limit; a refused word keeps the halt and a good one leaves it
-    "short dtc": Case(31.25, dtc_gain=3000, cycles=1200,
-                      events=[(900, logic.FRACTION, 0x1000), (901, logic.INTEGER, 30),
-                              (950, logic.INTEGER, 31)]),
+    "short dtc": Case(31.25, dtc_gain=3000, cycles=SHORT_CYCLES,
+                      events=[(SHORT_WORD, logic.FRACTION, 0x1000), (SHORT_WORD + 1, logic.INTEGER, 30),
+                              (SHORT_WORD + 50, logic.INTEGER, 31)]),
     "gain floor": Case(31.25, cold=False, dtc_gain=250, table_gain=345, cycles=700),
     "gain ceiling": Case(30.72, cold=False, dtc_gain=2100, table_gain=1985, cycles=700),
     "stopped divider": Case(31.25, cycles=1100, dead_from=950),
@@ -165,13 +169,15 @@ def test_cases_reach_their_phases(image, tmp_path):
 
     rows = rtl_rows(image, tmp_path, CASES["short dtc"])
     halted = [index for index, row in enumerate(rows) if row[1][7] >> logic.STATUS_HALT & 1]
-    assert halted and halted[0] < 900
-    assert status_bits(rows[899][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT, logic.STATUS_CALIBRATION_FAILED}
-    assert not any(row[1][5] or row[1][6] for row in rows[halted[0] + 1:903])
-    assert logic.STATUS_WORD_REFUSED in status_bits(rows[905][1])
-    assert logic.STATUS_HALT in status_bits(rows[905][1])
-    assert status_bits(rows[955][1]) == set()
-    assert rows[955][1][5] == 1
+    word = SHORT_WORD
+    assert halted and halted[0] < word - 500
+    assert status_bits(rows[word - 1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT,
+                                              logic.STATUS_CALIBRATION_FAILED}
+    assert not any(row[1][5] or row[1][6] for row in rows[halted[0] + 1:word + 3])
+    assert logic.STATUS_WORD_REFUSED in status_bits(rows[word + 5][1])
+    assert logic.STATUS_HALT in status_bits(rows[word + 5][1])
+    assert status_bits(rows[word + 55][1]) == set()
+    assert rows[word + 55][1][5] == 1
 
     rows = rtl_rows(image, tmp_path, CASES["gain floor"])
     assert status_bits(rows[-1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT}

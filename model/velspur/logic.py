@@ -274,7 +274,7 @@ class Sequencer:
             self.restart = search_hold
             if search_done:
                 if search_failed:
-                    self.state, self.band_failed = self.HALTED, 1
+                    self.state, self.band_failed, self.restart = self.HALTED, 1, 0
                 else:
                     self.state, self.restart, self.hold_count = self.START, 1, 0
         elif state == self.START:
@@ -367,16 +367,18 @@ class BandSearch:
                     self.coarse, self.phase, self.cycles = coarse, self.HOLDING, 3
                 elif self.stage == self.MEDIUM:
                     medium = self.medium & ~(1 << bit) if fast else self.medium
-                    if bit == 0:
-                        self.stage = self.VERIFY
-                    else:
+                    if bit != 0:
                         self.bit_index = bit - 1
                         medium |= 1 << (bit - 1)
-                    self.medium, self.phase, self.cycles = medium, self.HOLDING, 3
+                        self.phase, self.cycles = self.HOLDING, 3
+                    elif self.coarse == 0 and self.medium >> 1 == 0 and fast:
+                        self.stage, self.phase, self.cycles = self.VERIFY, self.HOLDING, 3
+                    else:
+                        self.phase, self.done = self.IDLE, 1
+                        self.failed = int(self.coarse == 15 and self.medium == 31 and not fast)
+                    self.medium = medium
                 else:
-                    self.phase, self.done = self.IDLE, 1
-                    self.failed = int((self.coarse == 0 and self.medium == 0 and fast)
-                                      or (self.coarse == 15 and self.medium == 31 and not fast))
+                    self.phase, self.done, self.failed = self.IDLE, 1, int(fast)
 
 
 class LoopFilter:
@@ -504,6 +506,7 @@ class Dpd:
         self.gain_low = 0
         self.gain_high = 0
         self.late_before = 0
+        self.loading = 1
 
     @property
     def entry(self):
@@ -526,6 +529,7 @@ class Dpd:
         return self.table_codes()[16] - self.table_codes()[0]
 
     def rise(self, load, table, residue, one_segment, train, step_mode, late):
+        loading = self.loading
         value = self.value
         shift = self.extra_bits
         entry = [item >> shift for item in value] if shift else value
@@ -596,8 +600,8 @@ class Dpd:
         whole = learn_r and acquire_r
         grow = late == half_r
         block_whole = near_high if grow else near_low
-        write_lower = int(bool(pair and not block_first and not load))
-        write_upper = int(bool(pair and not block_last and not load))
+        write_lower = int(bool(pair and not block_first and not loading))
+        write_upper = int(bool(pair and not block_last and not loading))
 
         def forward(index):
             if write_lower_w and index == lower_index_w:
@@ -607,7 +611,7 @@ class Dpd:
             return value[index]
 
         # gain flags
-        if load:
+        if loading:
             self.gain_low = self.gain_high = 0
         else:
             if pair and near_low and ((lower_index_r == 0 and up) or (upper_index_r == 16 and not up)):
@@ -620,7 +624,7 @@ class Dpd:
                 self.gain_high = 1
 
         # table
-        if load:
+        if loading:
             self.load(table)
         elif self.whole_w:
             unit = self.MU_SETTLE if self.settle_w else self.MU_ACQUIRE
@@ -638,11 +642,11 @@ class Dpd:
 
         # registers
         self.read = (forward(lower_tag), forward(upper_tag), lower_tag, upper_tag, (mu - step_upper_next) & 0x3FF,
-                     step_upper_next, int(bool(train and valid and not load)), int(acquiring),
+                     step_upper_next, int(bool(train and valid and not loading)), int(acquiring),
                      int(step_mode == Sequencer.SETTLE), quarter_tag >> 1)
         self.acquired = ((self.acquired << 1) | int(acquiring)) & 0xF
         self.written = (lower_next, upper_next, lower_index_r, upper_index_r, write_lower, write_upper)
-        self.whole_w = int(bool(whole and not block_whole and not load))
+        self.whole_w = int(bool(whole and not block_whole and not loading))
         self.grow_w = int(grow)
         self.settle_w = settle_r
         gain = self.gain
@@ -650,6 +654,7 @@ class Dpd:
         self.near_high = int(gain > self.near_high_bound)
         self.gain = signed(entry[16] - entry[0], 19)
         self.late_before = late
+        self.loading = int(bool(load))
         self.code = code
         self.rounded_4 = rounded
         self.total_3 = total
