@@ -1,7 +1,12 @@
 """DCO testbench: tuning range, coarse band overlap, fine carries and toggle, amplitude, power and tank level."""
 
+import copy
+import math
+import re
 import sys
 from pathlib import Path
+
+import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
@@ -27,23 +32,37 @@ FINE_SPAN = 128
 DECK_POINTS = 9
 MIN_AMPLITUDE_V = 0.1
 MAX_DRIFT = 0.05
+MIN_EDGES = 5
+TARGET_HZ = 31.25 * 100e6
 
-# trap lowers an LC's frequency by (w h)^2 / 12, 0.09 MHz at 1 ps and 2.2 MHz at 5 ps
-BENCH_STEP = 1e-12
-# the band edges only set the overlap, a ratio that the integration error leaves within 0.1%
-SWEEP_STEP = 2.5e-12
-EDGE_S = 30e-12
-COMPARE_RUN_S = 7.5e-9
-COMPARE_START_S = 3e-9
-# a carry read over 2 to 5.5 ns agrees with 3 to 7.5 ns within 0.2%
+# start-up
+# a kick of 50 mV starts the coil near its own current, so the tank settles within 2 ns. the plates of the
+# switched-out bits follow any move of the tank's mean level and recover over some 20 ns, so every deck starts
+# its tanks within 5 mV of the level they oscillate about
+START_KICK_V = 0.05
+COMMON_GUESS = 0.36
+COMMON_TOLERANCE_V = 0.01
+PROBE_RUN_S = 3.5e-9
+PROBE_SETTLE_S = 1.5e-9
+# nominal frequency that one LSB of each bank moves, only to place each code's common mode
+SHARE_WEIGHTS = (37.0, 2.45, 0.03)
+
+# steps and windows
+# every frequency is corrected for trap's (w h)^2 / 12. corrected, a 5 ps step reads 0.19 MHz and a 2.5 ps step
+# 0.07 MHz above a 1 ps one at the top of the range, and the toggle 0.025 and 0.006 ps above
+STEP = ngspice.MAX_STEP
+END_STEP = 2.5e-12
+TOGGLE_STEP = 2.5e-12
+POINT_SETTLE_S = 2e-9
+POINT_RUN_S = 4e-9
 CARRY_RUN_S = 5.5e-9
 CARRY_START_S = 2e-9
+EDGE_S = 30e-12
 TOGGLE_UP_S = 2.5e-9
 TOGGLE_DOWN_S = 4e-9
 TOGGLE_BASE_S = 0.5e-9
 TOGGLE_SETTLE_S = 1.5e-9
-MIN_EDGES = 5
-TARGET_HZ = 31.25 * 100e6
+TOGGLE_RUN_S = 7.5e-9
 
 
 def code_bits(coarse, medium, fine):
@@ -57,15 +76,16 @@ def code_bits(coarse, medium, fine):
     return bits
 
 
-def dco_lines(prefix, codes, outp, outn, ib, vdd, vss, vdd_volts):
-    """Deck lines that place one DCO with its coil and the initial condition that starts it."""
+def dco_lines(prefix, codes, outp, outn, ib, vdd, vss, vdd_volts, common=None, kick=KICK_V):
+    """Deck lines that place one DCO with its coil and the initial condition that starts it (at vdd / 2 unless
+    common is given)."""
     if len(codes) != COARSE_BITS + MEDIUM_BITS + FINE_BITS:
         raise ngspice.BenchError(f"the DCO takes {COARSE_BITS + MEDIUM_BITS + FINE_BITS} code pins, got {len(codes)}")
     lp, ln = f"{prefix}_lp", f"{prefix}_ln"
-    middle = vdd_volts / 2
+    middle = vdd_volts / 2 if common is None else common
     return [f"x{prefix}_dco {lp} {ln} {outp} {outn} {' '.join(codes)} {ib} {vdd} {vss} velspur_dco",
             f"x{prefix}_coil {lp} {ln} {vss} velspur_coil",
-            f".ic v({lp})={middle + KICK_V:.4f} v({ln})={middle - KICK_V:.4f}"]
+            f".ic v({lp})={middle + kick:.4f} v({ln})={middle - kick:.4f}"]
 
 
 def _instance(index, coarse, medium, fine, vdd_volts, loaded, toggle=None):
@@ -94,16 +114,7 @@ def _instance(index, coarse, medium, fine, vdd_volts, loaded, toggle=None):
              f"r{name}_lo {name}_lo 0 {DRIVER_OHM}",
              f"x{name}_bias {name}_ib {name}_ib_dtc {name}_ib_ref {name}_ib_out bench_vdd 0 velspur_bias"]
     lines += dco_lines(name, codes, f"{name}_outp", f"{name}_outn", f"{name}_ib", f"{name}_vdd", "0", vdd_volts)
-    if loaded:
-        # the divider is held in restart, so its input stage loads the tank as in the loop while its cells rest
-        lines += [f"x{name}_div {name}_outp {name}_hi {name}_lo {name}_hi {name}_ckdiv {name}_ckdivb bench_vdd 0 "
-                  "velspur_div",
-                  f"x{name}_outbuf {name}_outp {name}_outn {name}_ckout bench_vdd 0 velspur_outbuf",
-                  f"x{name}_pin {name}_ckout 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}"]
-    else:
-        lines += [f"x{name}_loadp {name}_outp 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_P_MIM_UM} l={LOAD_P_MIM_UM}",
-                  f"x{name}_loadn {name}_outn 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_N_MIM_UM} l={LOAD_N_MIM_UM}"]
-    return lines
+    return lines + _loads(name, loaded)
 
 
 def _deck(corner, points, loaded, name, step, stop=RUN_S, toggles=None, tank=False):
@@ -173,7 +184,7 @@ def simulate(corner, folder, points, name="dco", loaded=False, step=ngspice.MAX_
 def edges(times, values, start=0.0, stop=None):
     """Rising zero crossings of a waveform between start and stop (seconds)."""
     stop = times[-1] if stop is None else stop
-    return [time for time in ngspice.crossings(times, values, 0.0, rising=True) if start <= time <= stop]
+    return [time for time in ngspice.cubic_crossings(times, values, 0.0) if start <= time <= stop]
 
 
 def offsets(times, reference, other, start, stop=None):
@@ -228,67 +239,289 @@ def carries():
     return [(2 ** bit - 1, 2 ** bit) for bit in range(FINE_BITS)]
 
 
-def _compare(corner, folder, coarse, medium, fines, name, step, stop, toggles=None):
-    """Waveforms of DCOs at several fine codes in one deck, as (times, [waveform of each code])."""
-    points = [(coarse, medium, fine) for fine in fines]
-    ngspice.run(_deck(corner, points, False, name, step, stop, toggles), name, folder)
-    data = ngspice.table(Path(folder) / f"{name}.txt", len(points))
-    return data[0], data[1:]
+def trap_corrected(frequency, steps):
+    """Frequency (Hz) of an oscillator that a trap run at the given time steps reads as frequency.
+
+    Trap turns a resonance by 2 atan(w h / 2) in a step h instead of w h, which over many steps is the
+    (w h)^2 / 12 law."""
+    steps = numpy.asarray(steps, dtype=float)
+    if not frequency > 0 or steps.size == 0 or not steps.min() > 0:
+        raise ngspice.BenchError("a trap correction needs a frequency and the time steps it was read over")
+    target = 2 * math.pi * frequency * steps.sum()
+    omega = 2 * math.pi * frequency
+    for _ in range(50):
+        error = numpy.sum(2 * numpy.arctan(omega * steps / 2)) - target
+        omega -= error / numpy.sum(steps / (1 + (omega * steps / 2) ** 2))
+        if abs(error) < 1e-12 * target:
+            return omega / (2 * math.pi)
+    raise ngspice.BenchError(f"the trap correction of {frequency / 1e9:.4f} GHz does not converge")
 
 
-def deck_groups(pairs, size=DECK_POINTS):
-    """Pairs of codes gathered into decks of at most size codes, both codes of a pair in one deck."""
-    groups, group = [], []
-    for pair in pairs:
-        if len({code for member in group + [pair] for code in member}) > size:
-            groups.append(group)
-            group = []
-        group.append(pair)
-    return groups + [group]
+def phase_slope(crossings):
+    """Frequency (Hz) from the least-squares slope of crossing time against cycle count."""
+    count = len(crossings)
+    if count < MIN_EDGES:
+        raise ngspice.BenchError(f"the oscillator does not run ({count} rising zero crossings)")
+    intervals = [later - earlier for earlier, later in zip(crossings, crossings[1:])]
+    mean = sum(intervals) / len(intervals)
+    if any(abs(interval - mean) > 0.1 * mean for interval in intervals):
+        raise ngspice.BenchError("the zero crossings are not one a cycle")
+    middle = (count - 1) / 2
+    mean_time = sum(crossings) / count
+    period = (sum((index - middle) * (time - mean_time) for index, time in enumerate(crossings))
+              / sum((index - middle) ** 2 for index in range(count)))
+    return 1 / period
 
 
-def fine_steps(corner, folder, coarse, medium, step=BENCH_STEP):
-    """Frequency step in Hz at every carry of the fine bank, keyed by (code, code + 1)."""
-    steps = {}
-    for number, group in enumerate(deck_groups(carries())):
-        fines = sorted({code for pair in group for code in pair})
-        times, waves = _compare(corner, folder, coarse, medium, fines, f"carry{number}", step, CARRY_RUN_S)
-        for low, high in group:
+def settled(times, values, start):
+    """Trap-corrected frequency (Hz) and peak differential amplitude (V) of one oscillator after start."""
+    first = next((index for index, time in enumerate(times) if time >= start), None)
+    if first is None or len(times) - first < 4:
+        raise ngspice.BenchError("the run ends before the oscillator settles")
+    window = values[first:]
+    half = len(window) // 2
+    early = (max(window[:half]) - min(window[:half])) / 2
+    amplitude = (max(window[half:]) - min(window[half:])) / 2
+    if amplitude < MIN_AMPLITUDE_V:
+        raise ngspice.BenchError(f"the oscillator amplitude is only {amplitude:.3f} V")
+    if abs(amplitude - early) > MAX_DRIFT * amplitude:
+        raise ngspice.BenchError(f"the amplitude still moves from {early:.3f} to {amplitude:.3f} V")
+    crossings = edges(times, values, start)
+    frequency = phase_slope(crossings)
+    steps = [later - earlier for earlier, later in zip(times, times[1:])
+             if earlier >= crossings[0] and later <= crossings[-1]]
+    return trap_corrected(frequency, steps), amplitude
+
+
+def share(point):
+    """Nominal share of the tuning range that a (coarse, medium, fine) code lies above the lowest code."""
+    top = sum(weight * code for weight, code in zip(SHARE_WEIGHTS, (COARSE_TOP, MEDIUM_TOP, FINE_TOP)))
+    return sum(weight * code for weight, code in zip(SHARE_WEIGHTS, point)) / top
+
+
+def common_mode(ends, point):
+    """Common mode (V) at a code, from the common mode and frequency measured at the lowest and the highest code.
+
+    The common mode follows the frequency, which goes as one over the square root of the tank capacitance that
+    the code leaves in."""
+    (low_common, low_hz), (high_common, high_hz) = ends
+    ratio = low_hz / high_hz
+    if not 0 < ratio < 1:
+        raise ngspice.BenchError("the highest code does not run faster than the lowest")
+    rise = 1 / math.sqrt(1 - (1 - ratio ** 2) * share(point)) - 1
+    return low_common + (high_common - low_common) * rise / (1 / ratio - 1)
+
+
+def common_groups(levels, tolerance=COMMON_TOLERANCE_V):
+    """Indices of levels gathered so that no group spans more than tolerance, each with its middle level."""
+    order = sorted(range(len(levels)), key=lambda index: levels[index])
+    groups = []
+    for index in order:
+        if groups and levels[index] - levels[groups[-1][0][0]] <= tolerance:
+            groups[-1][0].append(index)
+        else:
+            groups.append(([index], None))
+    return [(members, (levels[members[0]] + levels[members[-1]]) / 2) for members, _ in groups]
+
+
+def _loads(name, loaded):
+    if loaded:
+        # the divider is held in restart, so its input stage loads the tank as in the loop while its cells rest
+        return [f"x{name}_div {name}_outp {name}_hi {name}_lo {name}_hi {name}_ckdiv {name}_ckdivb bench_vdd 0 "
+                "velspur_div",
+                f"x{name}_outbuf {name}_outp {name}_outn {name}_ckout bench_vdd 0 velspur_outbuf",
+                f"x{name}_pin {name}_ckout 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}"]
+    return [f"x{name}_loadp {name}_outp 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_P_MIM_UM} l={LOAD_P_MIM_UM}",
+            f"x{name}_loadn {name}_outn 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_N_MIM_UM} l={LOAD_N_MIM_UM}"]
+
+
+def _driven(index, point, vdd_volts, common, moving=None, loaded=False):
+    """One DCO whose code pins each have a driver of their own, so that a run can change the code, started at the
+    given common mode.
+
+    With moving = (fine code, up, down) the fine code changes to that code at up and back at down (seconds)."""
+    name = f"u{index}"
+    levels = code_bits(*point)
+    moved = code_bits(point[0], point[1], moving[0]) if moving else levels
+    codes = []
+    lines = [f"* {name}"]
+    for pin, (before, after) in enumerate(zip(levels, moved)):
+        node = f"{name}_pin{pin}"
+        codes.append(node)
+        start, end = before * vdd_volts, after * vdd_volts
+        if before == after:
+            source = f"dc {start:g}"
+        else:
+            _, up, down = moving
+            corners = [(0, start), (up, start), (up + EDGE_S, end), (down, end), (down + EDGE_S, start)]
+            source = "pwl(" + " ".join(f"{time:.6g} {level:g}" for time, level in corners) + ")"
+        lines += [f"v{node} {node}_source 0 {source}", f"r{node} {node} {node}_source {DRIVER_OHM}"]
+    lines += [f"v{name}_vdd {name}_vdd 0 {{vdd}}",
+              f"x{name}_bias {name}_ib {name}_ib_dtc {name}_ib_ref {name}_ib_out bench_vdd 0 velspur_bias"]
+    if loaded:
+        lines += [f"r{name}_hi {name}_hi bench_vdd {DRIVER_OHM}", f"r{name}_lo {name}_lo 0 {DRIVER_OHM}"]
+    lines += dco_lines(name, codes, f"{name}_outp", f"{name}_outn", f"{name}_ib", f"{name}_vdd", "0", vdd_volts,
+                       common=common, kick=START_KICK_V)
+    return lines + _loads(name, loaded)
+
+
+def _bench(corner, folder, name, runs, common, moving=None, loaded=False):
+    """Run one deck of DCOs once for each (points, step, stop, settle) of runs, every run with the points'
+    codes on the pin drivers and a fresh operating point.
+
+    Returns, for each run, the times, each DCO's differential output and common mode, its supply power (W) after
+    settle, and for a loaded DCO its tank lp and output outp."""
+    count = len(runs[0][0])
+    if any(len(points) != count for points, *_ in runs):
+        raise ngspice.BenchError("every run of a deck needs the same number of DCOs")
+    moving = moving or {}
+    lines = [f"* velspur_dco {name}", corner.includes(*(["velspur_div"] if loaded else [])), "",
+             "vbench bench_vdd 0 {vdd}", ""]
+    for index, point in enumerate(runs[0][0]):
+        lines += _driven(index, point, corner.vdd, common, moving.get(index), loaded) + [""]
+    saved = [f"v(u{index}_{node})" for index in range(count) for node in ("outp", "outn", "lp", "ln")]
+    saved += [f"i(vu{index}_vdd)" for index in range(count)]
+    waves = []
+    for index in range(count):
+        waves += [f"v(u{index}_outp,u{index}_outn)", f"v(u{index}_lp)+v(u{index}_ln)"]
+        if loaded:
+            waves += [f"v(u{index}_lp)", f"v(u{index}_outp)"]
+    lines += [f".save {' '.join(saved)}", ngspice.TRANSIENT_OPTIONS, ".control", "set num_threads=1"]
+    for number, (points, step, stop, settle) in enumerate(runs):
+        for index, point in enumerate(points):
+            for pin, level in enumerate(code_bits(*point)):
+                if index not in moving:
+                    lines.append(f"alter vu{index}_pin{pin} dc = {level * corner.vdd:g}")
+        lines += [f"tran {step:g} {stop:g} 0 {step:g}"]
+        lines += [f"meas tran supply{number}x{index} avg i(vu{index}_vdd) from={settle:g} to={stop:g}"
+                  for index in range(count)]
+        lines += [f"wrdata {name}{number}.txt {' '.join(waves)}", "destroy all"]
+    lines += ["rusage time", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines), name, folder)
+
+    width = 4 if loaded else 2
+    results = []
+    for number, (points, step, stop, settle) in enumerate(runs):
+        names = [f"supply{number}x{index}" for index in range(count)]
+        supply = ngspice.measures(log, *names)
+        data = ngspice.table(Path(folder) / f"{name}{number}.txt", width * count)
+        outputs = [data[1 + width * index:1 + width * (index + 1)] for index in range(count)]
+        results.append({"times": data[0], "outputs": outputs,
+                        "power": [-supply[key] * corner.vdd for key in names]})
+    return results
+
+
+def probe(corner, folder):
+    """(common mode in V, frequency in Hz) of the tank at the lowest and at the highest code."""
+    runs = [((point,), STEP, PROBE_RUN_S, PROBE_SETTLE_S) for point in _end_points()]
+    found = []
+    for result in _bench(corner, folder, "probe", runs, COMMON_GUESS * corner.vdd):
+        times, (output, summed) = result["times"], result["outputs"][0]
+        found.append((level(times, summed, PROBE_SETTLE_S)[0] / 2, phase_slope(edges(times, output, PROBE_SETTLE_S))))
+    return tuple(found)
+
+
+def _points(corner, folder, name, points, ends, steps=None):
+    """(frequency in Hz, amplitude in V, supply power in W) at each point, one point a run and one deck for each
+    group of common modes."""
+    points = [tuple(int(code) for code in point) for point in points]
+    if not points:
+        raise ngspice.BenchError("no DCO points to simulate")
+    steps = steps or [STEP] * len(points)
+    results = [None] * len(points)
+    levels = [common_mode(ends, point) for point in points]
+    for number, (members, common) in enumerate(common_groups(levels)):
+        runs = [((points[index],), steps[index], POINT_RUN_S, POINT_SETTLE_S) for index in members]
+        for index, result in zip(members, _bench(corner, folder, f"{name}{number}_", runs, common)):
             try:
-                _, offset = frequency_offset(times, waves[fines.index(low)], waves[fines.index(high)],
-                                             CARRY_START_S)
+                frequency, amplitude = settled(result["times"], result["outputs"][0][0], POINT_SETTLE_S)
             except ngspice.BenchError as error:
-                raise ngspice.BenchError(f"fine {low} to {high}: {error}") from None
-            steps[(low, high)] = offset
+                coarse, medium, fine = points[index]
+                raise ngspice.BenchError(f"coarse {coarse} medium {medium} fine {fine}: {error}") from None
+            results[index] = (frequency, amplitude, result["power"][0])
+    return results
+
+
+def at_temperature(corner, folder, temp):
+    """The corner at another temperature, through a copy of its header in folder."""
+    header = corner.header.read_text()
+    if not re.search(r"^\.temp\s", header, re.M):
+        raise ngspice.BenchError("the corner header gives no temperature")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"header_{temp:g}.spice"
+    path.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", header, flags=re.M))
+    moved = copy.copy(corner)
+    moved.header, moved.temp = path, float(temp)
+    return moved
+
+
+def tuning(corner, folder, points, temps=None):
+    """Trap-corrected DCO frequency (Hz) at each (coarse, medium, fine) point, as {temperature: [frequency, ...]},
+    at the corner's own temperature unless temps are given."""
+    found = {}
+    for temp in ([corner.temp] if temps is None else temps):
+        here = Path(folder) / f"tuning_{temp:g}"
+        moved = corner if temp == corner.temp else at_temperature(corner, here, temp)
+        ends = probe(moved, here)
+        found[temp] = [result[0] for result in _points(moved, here, "tuning", points, ends)]
+    return found
+
+
+def fine_steps(corner, folder, coarse, medium, pairs=None, ends=None):
+    """Frequency step (Hz) between the two fine codes of each pair, keyed by the pair, each pair read as two DCOs
+    in one run so that the integration error is common. Every carry of the fine bank unless pairs are given."""
+    pairs = carries() if pairs is None else [tuple(pair) for pair in pairs]
+    ends = probe(corner, folder) if ends is None else ends
+    common = common_mode(ends, (coarse, medium, FINE_MID))
+    runs = [(((coarse, medium, low), (coarse, medium, high)), STEP, CARRY_RUN_S, CARRY_START_S)
+            for low, high in pairs]
+    steps = {}
+    for (low, high), result in zip(pairs, _bench(corner, folder, "carry", runs, common)):
+        times, ((first, _), (second, _)) = result["times"], result["outputs"]
+        try:
+            reference, offset = frequency_offset(times, first, second, CARRY_START_S)
+        except ngspice.BenchError as error:
+            raise ngspice.BenchError(f"fine {low} to {high}: {error}") from None
+        read = [later - earlier for earlier, later in zip(times, times[1:]) if earlier >= CARRY_START_S]
+        steps[(low, high)] = trap_corrected(reference + offset, read) - trap_corrected(reference, read)
     return steps
 
 
-def toggle(corner, folder, coarse, medium, step=BENCH_STEP):
-    """Phase cost of a fine toggle from FINE_MID - 1 to FINE_MID and back (seconds), the step there (Hz) and the
-    fine gain over FINE_MID +- FINE_SPAN (Hz per LSB)."""
-    fines = [FINE_MID - 1, FINE_MID - 1, FINE_MID, FINE_MID - FINE_SPAN, FINE_MID + FINE_SPAN]
-    toggles = {1: (FINE_MID, TOGGLE_UP_S, TOGGLE_DOWN_S)}
-    times, waves = _compare(corner, folder, coarse, medium, fines, "toggle", step, COMPARE_RUN_S, toggles)
-    _, step_hz = frequency_offset(times, waves[0], waves[2], COMPARE_START_S)
-    _, span_hz = frequency_offset(times, waves[3], waves[4], COMPARE_START_S)
-    cost = toggle_phase(times, waves[0], waves[1], TOGGLE_UP_S + EDGE_S / 2, TOGGLE_DOWN_S + EDGE_S / 2, step_hz)
-    return cost, step_hz, span_hz / (2 * FINE_SPAN)
+def toggle(corner, folder, coarse, medium, step_hz, ends, step=TOGGLE_STEP):
+    """Phase cost (seconds) of a fine toggle from FINE_MID - 1 to FINE_MID and back, step_hz being the fine step
+    there."""
+    point = (coarse, medium, FINE_MID - 1)
+    runs = [((point, point), step, TOGGLE_RUN_S, TOGGLE_DOWN_S + TOGGLE_SETTLE_S)]
+    moving = {1: (FINE_MID, TOGGLE_UP_S, TOGGLE_DOWN_S)}
+    result = _bench(corner, folder, "toggle", runs, common_mode(ends, point), moving)[0]
+    times, ((reference, _), (toggled, _)) = result["times"], result["outputs"]
+    return toggle_phase(times, reference, toggled, TOGGLE_UP_S + EDGE_S / 2, TOGGLE_DOWN_S + EDGE_S / 2, step_hz)
 
 
 def level(times, values, start=SETTLE_S):
-    """Mean and peak-to-peak of a waveform after start."""
-    window = [value for time, value in zip(times, values) if time >= start]
+    """Mean over whole cycles, and peak-to-peak, of a periodic waveform after start."""
+    window = [(time, value) for time, value in zip(times, values) if time >= start]
     if len(window) < 2:
         raise ngspice.BenchError("the run ends before the tank settles")
-    return sum(window) / len(window), max(window) - min(window)
+    rough = sum(value for _, value in window) / len(window)
+    crossings = ngspice.crossings([time for time, _ in window], [value for _, value in window], rough)
+    if len(crossings) < 2:
+        raise ngspice.BenchError("the run after the tank settles holds no whole cycle")
+    first, last = crossings[0], crossings[-1]
+    points = [(first, rough)] + [(time, value) for time, value in window if first < time < last] + [(last, rough)]
+    area = sum((later - earlier) * (low + high) / 2 for (earlier, low), (later, high) in zip(points, points[1:]))
+    swing = max(value for _, value in window) - min(value for _, value in window)
+    return area / (last - first), swing
 
 
-def tank_level(corner, folder, coarse, medium, fine):
+def tank_level(corner, folder, coarse, medium, fine, ends):
     """Common mode and peak-to-peak swing (V) of lp and outp of the DCO loaded by the divider and output buffer."""
-    name = "tank"
-    ngspice.run(_deck(corner, [(coarse, medium, fine)], True, name, ngspice.MAX_STEP, tank=True), name, folder)
-    times, _, tank, out = ngspice.table(Path(folder) / f"{name}.txt", 3)
-    return level(times, tank) + level(times, out)
+    point = (coarse, medium, fine)
+    runs = [((point,), STEP, POINT_RUN_S, POINT_SETTLE_S)]
+    result = _bench(corner, folder, "tank", runs, common_mode(ends, point), loaded=True)[0]
+    times, (_, _, tank, out) = result["times"], result["outputs"][0]
+    return level(times, tank, POINT_SETTLE_S) + level(times, out, POINT_SETTLE_S)
 
 
 def frequency(corner, folder, coarse, medium, fine):
@@ -355,33 +588,38 @@ def preset(corner, folder, target_hz):
 def measure():
     corner = ngspice.Corner()
     folder = corner.folder / f"dco_{corner.name}_{corner.temp:g}"
-    points = _sweep_points()
-    results = simulate(corner, folder, points, "sweep", step=SWEEP_STEP)
-    ends = simulate(corner, folder, _end_points(), "ends", step=BENCH_STEP)
+    ends = probe(corner, folder)
+
+    # the band edges set only ratios, so they take the loop's step, and the two ends a finer one
+    points = _sweep_points() + _end_points()
+    steps = [STEP] * (len(points) - 2) + [END_STEP] * 2
+    results = _points(corner, folder, "sweep", points, ends, steps)
     sweep = {point: result[0] for point, result in zip(points, results)}
     band_list = bands(sweep)
     coarse, medium = choose(band_list, TARGET_HZ)
     low, high = band_list[coarse]
-    rows = [f"{c},{m},{f},{result[0]:.6e}" for (c, m, f), result in zip(points + _end_points(), results + ends)]
+    rows = [f"{c},{m},{f},{result[0]:.6e}" for (c, m, f), result in zip(points, results)]
     (folder / "tuning.csv").write_text("coarse,medium,fine,frequency_hz\n" + "\n".join(rows) + "\n")
 
-    steps = fine_steps(corner, folder, coarse, medium)
-    cost, middle_step, gain = toggle(corner, folder, coarse, medium)
+    span = (FINE_MID - FINE_SPAN, FINE_MID + FINE_SPAN)
+    steps = fine_steps(corner, folder, coarse, medium, carries() + [span], ends)
+    gain = steps.pop(span) / (2 * FINE_SPAN)
+    cost = toggle(corner, folder, coarse, medium, steps[(FINE_MID - 1, FINE_MID)], ends)
     rows = [f"{low_code},{high_code},{value:.1f}" for (low_code, high_code), value in steps.items()]
     (folder / "carries.csv").write_text("from,to,step_hz\n" + "\n".join(rows) + "\n")
-    tank_mean, tank_swing, out_mean, out_swing = tank_level(corner, folder, coarse, medium, FINE_MID)
+    tank_mean, tank_swing, out_mean, out_swing = tank_level(corner, folder, coarse, medium, FINE_MID, ends)
 
     return {
-        "f_low_ghz": ends[0][0] / 1e9,
-        "f_high_ghz": ends[1][0] / 1e9,
+        "f_low_ghz": sweep[_end_points()[0]] / 1e9,
+        "f_high_ghz": sweep[_end_points()[1]] / 1e9,
         "overlap_min_pct": min(overlaps(band_list)),
         "coarse_step_mhz": (band_list[-1][0] - band_list[0][0]) / COARSE_TOP / 1e6,
         "medium_step_mhz": (high - low) / MEDIUM_TOP / 1e6,
         "fine_step_khz": gain / 1e3,
-        "fine_step_min_khz": min([*steps.values(), middle_step]) / 1e3,
+        "fine_step_min_khz": min(steps.values()) / 1e3,
         "toggle_phase_ps": abs(cost) * 1e12,
-        "amplitude_v": min(result[1] for result in results + ends),
-        "power_mw": max(result[2] for result in results + ends) * 1e3,
+        "amplitude_v": min(result[1] for result in results),
+        "power_mw": max(result[2] for result in results) * 1e3,
         "tank_cm_v": tank_mean,
         "tank_swing_v": tank_swing,
         "out_cm_v": out_mean,

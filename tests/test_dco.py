@@ -167,8 +167,147 @@ def test_level_of_a_sine_on_an_offset():
         dco.level(times, values, start=20e-9)
 
 
-def test_deck_groups_keep_pairs_together():
-    groups = dco.deck_groups(dco.carries())
-    assert [pair for group in groups for pair in group] == dco.carries()
-    assert all(len({code for pair in group for code in pair}) <= dco.DECK_POINTS for group in groups)
-    assert dco.deck_groups([(0, 1), (1, 2), (3, 4)], size=3) == [[(0, 1), (1, 2)], [(3, 4)]]
+def read_by_trap(frequency, step):
+    """The frequency that a trap run at a fixed step reads for an LC at frequency."""
+    return 2 / step * math.atan(math.pi * frequency * step) / (2 * math.pi)
+
+
+def test_trap_correction_undoes_a_fixed_step():
+    read = read_by_trap(3.1e9, 5e-12)
+    assert 3.1e9 - read == pytest.approx(3.1e9 * (2 * math.pi * 3.1e9 * 5e-12) ** 2 / 12, rel=0.01)
+    assert dco.trap_corrected(read, [5e-12] * 400) == pytest.approx(3.1e9, rel=1e-10)
+    assert dco.trap_corrected(read_by_trap(3.1e9, 1e-12), [1e-12] * 2000) == pytest.approx(3.1e9, rel=1e-10)
+
+
+def test_trap_correction_weights_each_step():
+    steps = [5e-12] * 200 + [1e-12] * 1000
+    omega = 2 * math.pi * 3.3e9
+    read = sum(2 * math.atan(omega * step / 2) for step in steps) / sum(steps) / (2 * math.pi)
+    assert dco.trap_corrected(read, steps) == pytest.approx(3.3e9, rel=1e-10)
+    assert dco.trap_corrected(read, [5e-12] * 200) > 3.3e9 > dco.trap_corrected(read, [1e-12] * 1000)
+
+
+def test_trap_correction_refuses_missing_input():
+    with pytest.raises(ngspice.BenchError):
+        dco.trap_corrected(3.1e9, [])
+    with pytest.raises(ngspice.BenchError):
+        dco.trap_corrected(0.0, [5e-12])
+
+
+def test_phase_slope_of_known_crossings():
+    crossings = [1e-9 + index / 3.125e9 for index in range(8)]
+    assert dco.phase_slope(crossings) == pytest.approx(3.125e9, rel=1e-9)
+    with pytest.raises(ngspice.BenchError):
+        dco.phase_slope(crossings[:3])
+    with pytest.raises(ngspice.BenchError):
+        dco.phase_slope(crossings[:3] + crossings[4:])
+
+
+def test_settled_returns_the_frequency_before_trap():
+    true_hz = 3.4e9
+    times, values = sine(read_by_trap(true_hz, 5e-12), 0.7, step=5e-12, stop=4e-9)
+    frequency, amplitude = dco.settled(times, values, 2e-9)
+    assert frequency == pytest.approx(true_hz, abs=20e3)
+    assert amplitude == pytest.approx(0.7, rel=0.01)
+    low, _ = dco.settled(*sine(read_by_trap(2.9e9, 5e-12), 0.7, step=5e-12, stop=4e-9), 2e-9)
+    assert low == pytest.approx(2.9e9, abs=20e3)
+
+
+def test_settled_refuses_a_dead_growing_or_short_run():
+    times, values = sine(3e9, 0.6, step=5e-12, stop=4e-9)
+    with pytest.raises(ngspice.BenchError):
+        dco.settled(times, [value / 10 for value in values], 2e-9)
+    with pytest.raises(ngspice.BenchError):
+        dco.settled(times, [value * time / times[-1] for time, value in zip(times, values)], 2e-9)
+    with pytest.raises(ngspice.BenchError):
+        dco.settled(times, values, 3.8e-9)
+
+
+def test_share_runs_from_lowest_to_highest_code():
+    assert dco.share((0, 0, 0)) == 0
+    assert dco.share((dco.COARSE_TOP, dco.MEDIUM_TOP, dco.FINE_TOP)) == pytest.approx(1)
+    assert dco.share((0, dco.MEDIUM_TOP, 0)) == pytest.approx(dco.share((2, 0, 0)), rel=0.1)
+    assert dco.share((0, 0, dco.FINE_TOP)) == pytest.approx(dco.share((0, 12, 0)), rel=0.1)
+
+
+def test_common_mode_follows_the_frequency():
+    ends = ((0.609, 2.837e9), (0.653, 3.537e9))
+    assert dco.common_mode(ends, (0, 0, 0)) == pytest.approx(0.609)
+    assert dco.common_mode(ends, (dco.COARSE_TOP, dco.MEDIUM_TOP, dco.FINE_TOP)) == pytest.approx(0.653)
+    falling = ((0.653, 2.837e9), (0.609, 3.537e9))
+    middle = (6, 31, 512)
+    assert dco.common_mode(ends, middle) == pytest.approx(0.6263, abs=1e-3)
+    assert dco.common_mode(falling, middle) == pytest.approx(0.653 + 0.609 - 0.6263, abs=1e-3)
+    with pytest.raises(ngspice.BenchError):
+        dco.common_mode(((0.609, 3.5e9), (0.653, 2.8e9)), middle)
+
+
+def test_common_groups_span_no_more_than_the_tolerance():
+    levels = [0.600, 0.655, 0.605, 0.620, 0.652]
+    groups = dco.common_groups(levels, tolerance=0.01)
+    assert [sorted(members) for members, _ in groups] == [[0, 2], [3], [1, 4]]
+    assert [middle for _, middle in groups] == pytest.approx([0.6025, 0.620, 0.6535])
+    reversed_groups = dco.common_groups(list(reversed(levels)), tolerance=0.01)
+    assert [middle for _, middle in reversed_groups] == pytest.approx([0.6025, 0.620, 0.6535])
+
+
+def test_level_takes_whole_cycles():
+    times, values = sine(3.1e9, 0.6, stop=4.1e-9)
+    mean, swing = dco.level(times, [0.65 + value for value in values], start=2.05e-9)
+    assert mean == pytest.approx(0.65, abs=1e-4)
+    assert swing == pytest.approx(1.2, rel=1e-3)
+
+
+def test_at_temperature_rewrites_only_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp -40\n.param vdd=1.8\n")
+    corner = ngspice.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
+                             "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt"})
+    hot = dco.at_temperature(corner, tmp_path / "hot", 125)
+    assert hot.temp == 125 and corner.temp == -40
+    assert hot.header.read_text() == "* tt\n.temp 125\n.param vdd=1.8\n"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    with pytest.raises(ngspice.BenchError):
+        dco.at_temperature(corner, tmp_path / "hot", 125)
+
+
+class FakeCorner:
+    vdd = 1.8
+
+    def includes(self, *circuits):
+        return ""
+
+
+def fake_run(folder, files, log):
+    def run(deck, name, where):
+        for number, text in files.items():
+            (Path(folder) / f"{name}{number}.txt").write_text(text)
+        return log
+    return run
+
+
+def test_bench_refuses_missing_or_garbled_output(tmp_path, monkeypatch):
+    runs = [(((7, 15, 512),), 5e-12, 4e-9, 2e-9)]
+    good = "supply0x0 = -4.8e-03\n"
+    monkeypatch.setattr(ngspice, "run", fake_run(tmp_path, {}, good))
+    with pytest.raises(ngspice.BenchError, match="missing"):
+        dco._bench(FakeCorner(), tmp_path, "sweep", runs, 0.63)
+    monkeypatch.setattr(ngspice, "run", fake_run(tmp_path, {0: "0 1 0 2\n1 x 1 3\n"}, good))
+    with pytest.raises(ngspice.BenchError, match="not numbers"):
+        dco._bench(FakeCorner(), tmp_path, "sweep", runs, 0.63)
+    monkeypatch.setattr(ngspice, "run", fake_run(tmp_path, {0: "0 1 0 2\n1 1 1 3\n"}, "supply0x0 = failed\n"))
+    with pytest.raises(ngspice.BenchError, match="failed"):
+        dco._bench(FakeCorner(), tmp_path, "sweep", runs, 0.63)
+
+
+def test_fine_steps_read_the_drift_between_two_dcos(tmp_path, monkeypatch):
+    times, reference = tone(3.1e9, step=5e-12, stop=5.5e-9)
+    _, higher = tone(3.1e9 + 40e3, step=5e-12, stop=5.5e-9)
+
+    def bench(corner, folder, name, runs, common, moving=None, loaded=False):
+        return [{"times": times, "outputs": [(reference, None), (higher, None)], "power": [0, 0]},
+                {"times": times, "outputs": [(higher, None), (reference, None)], "power": [0, 0]}]
+    monkeypatch.setattr(dco, "_bench", bench)
+    steps = dco.fine_steps(FakeCorner(), tmp_path, 7, 15, [(511, 512), (512, 513)], ((0.6, 2.8e9), (0.65, 3.5e9)))
+    assert steps[(511, 512)] == pytest.approx(40e3, rel=0.03)
+    assert steps[(512, 513)] == pytest.approx(-40e3, rel=0.03)
