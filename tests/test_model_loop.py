@@ -45,9 +45,8 @@ def test_lms_trains_towards_an_ideal_dtc(typical, word, entries, cycles, rule):
     ideal = model.ideal_table()
 
     # start with the gain 10% low, so that every entry past the first sits below the line
-    base = model.settings.preset_table[0]
-    model.settings.preset_table = [round(base + 0.9 * (entry - base)) for entry in model.settings.preset_table]
-    model.logic.dpd.preset(model.settings.preset_table)
+    base = model.preset_table[0]
+    model.logic.dpd.load([round(base + 0.9 * (entry - base)) for entry in model.preset_table])
     before = shape_error(model.table(), ideal, entries)
     gain_before = model.table()[entries[-1]] - model.table()[entries[0]]
 
@@ -118,6 +117,6 @@ def test_dpd_spur_near_an_integer_word(example, word):
                    "the detector through the loop's error response (the architecture, Logic)")
 def test_sign_rule_spur_near_an_integer_word(typical):
     model = loop.Loop(typical, 31.01, start_error_s=0.0, sources=noise.SOURCES, seed=spur.SWEEP_SEED,
-                      rule=logic.SIGN_RULE, gain_range=logic.GAIN_RANGE)
+                      rule=logic.SIGN_RULE)
     cycles, settled = spur.settle(model)
     assert settled

@@ -80,6 +80,6 @@ def bandwidth(model, record):
     spread = float(numpy.std(record.error_s))
     if not spread > 0:
         return float("inf")
-    step = model.settings.gears.beta_track * model.fine_gain_hz / (model.target_hz * model.parameters.reference_hz)
+    step = model.logic.regs.beta_track * model.fine_gain_hz / (model.target_hz * model.parameters.reference_hz)
     gain = numpy.sqrt(2 / numpy.pi) / spread * step
     return float(gain * model.parameters.reference_hz / (2 * numpy.pi))

@@ -10,25 +10,37 @@ from . import logic, noise
 from .params import FINE_MIDDLE, FINE_TOP, COARSE_TOP, MEDIUM_TOP, Delay, Oscillator
 
 # the first divider edge that meets a code from a full pipeline, and so the first decision the logic uses
-START_EDGE = logic.SETTLE_STAGES
+START_EDGE = logic.Sequencer.PRIME_CYCLES
 
-# gears as the loop bench sets them: the fast gear moves the phase by 1.2 ps a cycle, the tracking gear
-# moves the frequency by 50 kHz
+# gears of a preset start as the loop bench sets them: the fast gear moves the phase by 1.2 ps a cycle, the
+# tracking gear moves the frequency by 50 kHz
 FAST_STEP_S = 1.2e-12
 TRACK_STEP_HZ = 50e3
 FAST_CYCLES = 40
 INTEGRAL_SHARE_FAST = 1 / 16
 INTEGRAL_SHARE_TRACK = 1 / 32
 
-# entry 0 sits this many codes above code 0, so that the LMS can move it down
-TABLE_BASE = 32
-
 # fine codes kept clear of each end when the bands are preset
 FINE_MARGIN = 128
+
+# the divider counts from the third DCO period after restart falls, as its retiming flops do
+RETIME_PERIODS = 3
+
+# a cold start waits this long for lock, the specification's limit and a margin
+LOCK_LIMIT_CYCLES = 1500
 
 
 class LoopError(Exception):
     pass
+
+
+@dataclass
+class Gears:
+    fast_cycles: int
+    beta_fast: int
+    beta_track: int
+    alpha_fast: int
+    alpha_track: int
 
 
 def gears(fine_gain_hz, frequency_hz, reference_hz):
@@ -39,9 +51,9 @@ def gears(fine_gain_hz, frequency_hz, reference_hz):
     beta_track = max(1, round(TRACK_STEP_HZ / fine_gain_hz))
     if beta_fast > 63:
         raise LoopError(f"a fine gain of {fine_gain_hz:.0f} Hz a code needs steps beyond the filter's range")
-    return logic.Gears(FAST_CYCLES, beta_fast, beta_track,
-                       min(255, max(1, round(256 * beta_fast * INTEGRAL_SHARE_FAST))),
-                       min(255, max(1, round(256 * beta_track * INTEGRAL_SHARE_TRACK))))
+    return Gears(FAST_CYCLES, beta_fast, beta_track,
+                 min(255, max(1, round(256 * beta_fast * INTEGRAL_SHARE_FAST))),
+                 min(255, max(1, round(256 * beta_track * INTEGRAL_SHARE_TRACK))))
 
 
 def preset_bands(oscillator, target_hz, temperature_shift_c=0.0):
@@ -76,19 +88,29 @@ class Phase:
     def change(self, time, frequency):
         self.pending.append((time, frequency))
 
-    def time_at(self, target):
-        while self.pending and self.pending[0][0] <= self.time + (target - self.phase) / self.frequency:
-            time, frequency = self.pending.popleft()
-            self.phase += (time - self.time) * self.frequency
-            self.time, self.frequency = time, frequency
-        self.time += (target - self.phase) / self.frequency
-        self.phase = target
-        return self.time
+    def time_of(self, target):
+        """Instant at which the phase reaches target, at or after the present state; the state is kept."""
+        time, phase, frequency = self.time, self.phase, self.frequency
+        for change_time, change_frequency in self.pending:
+            reached = phase + (change_time - time) * frequency
+            if reached >= target:
+                break
+            time, phase, frequency = change_time, reached, change_frequency
+        return time + (target - phase) / frequency
+
+    def move(self, time, phase):
+        """Take the state to a point found by time_of, applying the changes up to it."""
+        pending = self.pending
+        while pending and pending[0][0] <= time:
+            self.frequency = pending.popleft()[1]
+        self.time, self.phase = time, phase
 
 
 @dataclass
 class Record:
-    """Per compared cycle, from the start edge on."""
+    """Per cycle from the first compared edge: divider less DTC edge (nan when the divider gave none near it),
+    decision, fine code, DTC code, ratio, the DCO's phase at whole multiples of N, and that with the output's
+    jitter."""
     error_s: numpy.ndarray
     late: numpy.ndarray
     fine: numpy.ndarray
@@ -96,65 +118,135 @@ class Record:
     ratio: numpy.ndarray
     edges_s: numpy.ndarray
     output_s: numpy.ndarray
+    lock: numpy.ndarray
 
 
 class Loop:
-    """The loop from presets, with the divider's first compared edge start_error_s after the DTC's.
+    """The loop around the logic mirror, from presets (the loop bench's start) or from enable (cold).
 
-    sources names the noise sources switched on (noise.SOURCES). edges_s holds the instants at which the DCO's
-    phase passes whole multiples of N from the start edge on, a train at the reference rate whose time error
-    is the DCO's. output_s adds the output buffer's jitter to it."""
+    A preset start places the divider's first compared edge start_error_s after the DTC's. A cold start runs
+    band search on the DCO's tuning law, acquisition and the lock detector from the reset table and the
+    registers' reset gears. sources names the noise sources switched on (noise.SOURCES)."""
 
     def __init__(self, parameters, word, fallback=False, start_error_s=30e-12, sources=(), seed=1,
                  preset_table=None, bands=None, gear=None, hold_lms=False, temperature_c=None,
-                 rule=logic.LEAD_RULE, gain_range=logic.WIDE_GAIN_RANGE):
+                 rule=logic.LEAD_RULE, cold=False):
         unknown = set(sources) - set(noise.SOURCES)
         if unknown:
             raise LoopError(f"unknown noise sources {sorted(unknown)}")
         self.parameters = parameters
         self.sources = tuple(sources)
         self.seed = seed
+        self.cold = cold
         self.oscillator = Oscillator(parameters.dco)
         self.delay = Delay(parameters.dtc)
         self.period = 1 / parameters.reference_hz
         self.temperature_c = parameters.temperature_c if temperature_c is None else temperature_c
+        self.fine_tables = {}
 
-        settings = logic.Settings.for_word(word, fallback=fallback, hold_lms=hold_lms, rule=rule,
-                                           gain_range=gain_range)
-        self.word = settings.word_integer + settings.word_fraction / logic.FRACTION_ONE
+        integer, fraction = logic.word_fields(word)
+        if not (integer == 30 and fraction >= 0x8000 or integer == 31 or integer == 32 and fraction == 0):
+            raise LoopError(f"N = {word} lies outside 30.5 to 32.0")
+        self.word = integer + fraction / logic.FRACTION_ONE
         self.target_hz = self.word * parameters.reference_hz
         shift = self.temperature_c - parameters.temperature_c
-        self.bands = bands or preset_bands(self.oscillator, self.target_hz, shift)
-        coarse, medium, settings.preset_fine = self.bands
-        self.fine_hz = self.oscillator.fine_table(coarse, medium)
-        self.fine_gain_hz = self.oscillator.fine_gain(coarse, medium)
-        settings.gears = gear or gears(self.fine_gain_hz, self.target_hz, parameters.reference_hz)
-        dco_period = 1 / self.oscillator.frequency(coarse, medium, settings.preset_fine, shift)
-        settings.preset_table = list(preset_table or self.delay.table(dco_period, TABLE_BASE))
-        self.settings = settings
-        self.logic = logic.Logic(settings)
-        self.divider_delay = {ratio: parameters.divider_delay_s[ratio] for ratio in (30, 31, 32)}
 
-        # reset, then the logic runs alone until the start edge
+        if cold:
+            self.bands = None
+            self.gears = gear
+            self.logic = logic.Logic(rule)
+        else:
+            self.bands = bands or preset_bands(self.oscillator, self.target_hz, shift)
+            coarse, medium, fine = self.bands
+            self.gears = gear or gears(self.oscillator.fine_gain(coarse, medium), self.target_hz,
+                                       parameters.reference_hz)
+            dco_period = 1 / self.oscillator.frequency(coarse, medium, fine, shift)
+            table = list(preset_table or self.delay.table(dco_period, logic.Logic.TABLE_BASE))
+            self.logic = logic.Logic(rule, 0, coarse, medium, fine, table)
+
+        # At the reset word a preset start holds preset_start from reset and writes its registers from the
+        # edge at which restart falls, as the loop bench does. Another word is written in idle before
+        # preset_start rises, because a word applied after restart falls shifts the lock phase; the first
+        # compared code then still comes from the reset table. A cold start writes enable last.
+        writes = []
+        reset_word = (integer, fraction) == (logic.Regs.WORD_INTEGER_RESET, logic.Regs.WORD_FRACTION_RESET)
+        if not reset_word:
+            writes += [(logic.FRACTION, fraction), (logic.INTEGER, integer)]
+        writes.append((logic.CONTROL, int(cold) | (int(fallback) << 1) | (int(hold_lms) << 2)))
+        if self.gears:
+            writes += [(logic.FAST_STEPS, logic.steps_field(self.gears.beta_fast, self.gears.alpha_fast)),
+                       (logic.TRACK_STEPS, logic.steps_field(self.gears.beta_track, self.gears.alpha_track)),
+                       (logic.FAST_LENGTH, self.gears.fast_cycles)]
+        if len(writes) > START_EDGE + 1:
+            raise LoopError("too many register writes before the first decision")
+        self.logic.preset_start = int(not cold and reset_word)
         for _ in range(3):
             self.logic.rise()
             self.logic.fall(0)
         self.logic.release_reset()
+        for _ in range(2):
+            self.logic.rise()
+            self.logic.fall(0)
+        if not cold and not reset_word:
+            for address, data in writes[:2]:
+                self.logic.rise(0, 1, address, data)
+                self.logic.fall(0)
+            writes = writes[2:]
+            self.logic.preset_start = 1
+        if cold:
+            control = writes.pop(writes.index(next(item for item in writes if item[0] == logic.CONTROL)))
+            for address, data in writes:
+                self.logic.rise(0, 1, address, data)
+                self.logic.fall(0)
+            writes = [control]
+        self.pending_writes = deque(writes)
+
         self.start_error_s = start_error_s
-        self.phase = None
+        self.dco = None
+        self.divider_running = False
+        self.divider_target = 0.0
+        self.virtual_target = None
+        self.loaded_ratio = 31
+        self.ckdiv_edges = 0
+        self.last_ckdiv = deque([-math.inf, -math.inf], maxlen=2)
+        self.cycle_edges = []
+        self.virtual_time = math.nan
         self.records = []
         self.noise_draws = 0
+        self.divider_delay = {ratio: parameters.divider_delay_s[ratio] for ratio in (30, 31, 32)}
+        self.lock_cycle = None
+        self.lock_bands = None
+        self.lock_gain = None
 
-        # cycle 0 is the edge at which restart falls and the divider starts
-        self.cycle = -1
-        while self.cycle < START_EDGE:
-            self.logic.rise()
-            if self.cycle < 0 and not self.logic.restart:
-                self.cycle = 0
-            self.ratio_loaded = self.logic.ratio_value
-            self.logic.fall(0)
-            if self.cycle >= 0:
+        # cycle 0 is the edge that writes enable (cold) or at which restart falls (preset)
+        self.cycle = 0
+        if not cold:
+            while self.cycle < START_EDGE:
+                self._rise(0)
+                self.logic.fall(0)
                 self.cycle += 1
+            if self.logic.restart:
+                raise LoopError("restart did not fall at the preset start")
+
+    def _rise(self, ckdiv_edges):
+        if self.pending_writes:
+            self.logic.rise(ckdiv_edges, 1, *self.pending_writes.popleft())
+        else:
+            self.logic.rise(ckdiv_edges)
+
+    @property
+    def preset_table(self):
+        return self.logic.preset_table
+
+    @property
+    def fine_gain_hz(self):
+        return self.oscillator.fine_gain(self.logic.coarse, self.logic.medium)
+
+    def fine_table(self, coarse, medium):
+        key = (coarse, medium)
+        if key not in self.fine_tables:
+            self.fine_tables[key] = self.oscillator.fine_table(coarse, medium)
+        return self.fine_tables[key]
 
     def _noise(self, count):
         """One block of every sequence; each block draws afresh from generators seeded by source and block."""
@@ -175,6 +267,38 @@ class Loop:
                                       count, rms, p.dco_corner_hz, rate)
         return drawn
 
+    def _advance(self, time, divider_noise):
+        """Divider and ideal edges up to time, each divider edge loading the ratio that the logic holds then."""
+        dco = self.dco
+        if dco is None:
+            return
+        while True:
+            target = self.divider_target if self.divider_running else math.inf
+            virtual = self.virtual_target if self.virtual_target is not None else math.inf
+            first = min(target, virtual)
+            if first == math.inf:
+                return
+            when = dco.time_of(first)
+            if when > time:
+                return
+            dco.move(when, first)
+            if virtual <= target:
+                self.virtual_time = when
+                self.virtual_target = virtual + self.word
+            if target <= virtual:
+                edge = when + self.divider_delay[self.loaded_ratio] + divider_noise
+                self.ckdiv_edges += 1
+                self.last_ckdiv.append(edge)
+                self.cycle_edges.append(edge)
+                self.loaded_ratio = self.logic.ratio_value
+                self.divider_target = target + self.loaded_ratio
+
+    def _frequency(self, temperature, dco_noise):
+        logic_state = self.logic
+        table = self.fine_table(logic_state.coarse, logic_state.medium)
+        return (table[logic_state.fine] + self.oscillator.slope_hz_per_c * (temperature - self.parameters.temperature_c)
+                + dco_noise)
+
     def step(self, cycles, temperature_c=None):
         """Run cycles more reference cycles; temperature_c may give one temperature a cycle."""
         if temperature_c is not None and len(temperature_c) != cycles:
@@ -182,59 +306,80 @@ class Loop:
         drawn = self._noise(cycles)
         p = self.parameters
         logic_state = self.logic
-        delay = self.delay.delays_s
+        delays = self.delay.delays_s
         lag = p.dco.fine_lag_s
-        slope = self.oscillator.slope_hz_per_c
         offset = p.detector_offset_s
-        word = self.word
-        error, late_list, fine_list, code_list, ratio_list, edges = [], [], [], [], [], []
+        period = self.period
+        columns = {name: [] for name in Record.__dataclass_fields__}
 
         for index in range(cycles):
             cycle = self.cycle
-            logic_state.rise()
-            reference = cycle * self.period + drawn["reference"][index]
+            time = cycle * period
+            divider_noise = drawn["divider"][index]
+            self._advance(time, divider_noise)
+
+            restart = logic_state.restart
+            self._rise(self.ckdiv_edges)
             temperature = self.temperature_c if temperature_c is None else temperature_c[index]
-            frequency = (self.fine_hz[logic_state.fine] + slope * (temperature - p.temperature_c)
-                         + drawn["dco"][index])
+            frequency = self._frequency(temperature, drawn["dco"][index])
             code = logic_state.dtc_code
-            dtc_edge = reference + delay[code] + drawn["dtc"][index]
+            dtc_edge = time + drawn["reference"][index] + delays[code] + drawn["dtc"][index]
 
-            if self.phase is None:
-                divider_edge = dtc_edge + self.start_error_s
-                self.phase = Phase(divider_edge - self.divider_delay[self.ratio_loaded], 0.0, frequency)
-                self.count = 0.0
-                self.virtual = 0.0
-                edge = self.phase.time
-            else:
-                self.phase.change(cycle * self.period + lag, frequency)
-                self.count += self.ratio_loaded
-                self.virtual += word
-                if self.virtual < self.count:
-                    edge = self.phase.time_at(self.virtual)
-                    divider_edge = self.phase.time_at(self.count)
-                else:
-                    divider_edge = self.phase.time_at(self.count)
-                    edge = self.phase.time_at(self.virtual)
-                divider_edge += self.divider_delay[self.ratio_loaded] + drawn["divider"][index]
+            if self.dco is None and not self.cold:
+                # the preset start's first compared divider edge
+                self.dco = Phase(dtc_edge + self.start_error_s - self.divider_delay[logic_state.ratio_value], 0.0,
+                                 frequency)
+                self.divider_running = True
+                self.divider_target = 0.0
+                self.virtual_target = 0.0
+                self.loaded_ratio = logic_state.ratio_value
+            elif restart and not logic_state.restart:
+                self.dco = Phase(time, 0.0, frequency)
+                self.divider_running = True
+                self.loaded_ratio = logic_state.ratio_value
+                self.divider_target = RETIME_PERIODS + self.loaded_ratio
+                self.virtual_target = self.divider_target
+            elif logic_state.restart and not restart:
+                self.divider_running = False
+                self.virtual_target = None
+            elif self.dco is not None:
+                self.dco.change(time + lag, frequency)
 
-            difference = divider_edge - dtc_edge
-            late = difference + drawn["detector"][index] > offset
-            self.ratio_loaded = logic_state.ratio_value
-            logic_state.fall(late)
+            # the detector reads the divider's output at the delayed reference edge
+            sample = dtc_edge + offset - drawn["detector"][index]
+            self._advance(sample, divider_noise)
+            last = self.last_ckdiv
+            half = 0.5 * self.loaded_ratio / frequency
+            late = not any(edge <= sample < edge + half for edge in last)
+
+            self._advance(time + 0.5 * period, divider_noise)
+            logic_state.fall(late, self.ckdiv_edges)
+            if logic_state.lock and self.lock_cycle is None:
+                self.lock_cycle = cycle
+                self.lock_bands = (logic_state.coarse, logic_state.medium)
+                self.lock_gain = logic_state.dpd.table_gain()
             self.cycle += 1
 
-            error.append(difference)
-            late_list.append(late)
-            fine_list.append(logic_state.fine)
-            code_list.append(code)
-            ratio_list.append(self.ratio_loaded)
-            edges.append(edge)
+            near = min(self.cycle_edges, key=lambda edge: abs(edge - dtc_edge), default=math.nan)
+            self.cycle_edges = []
+            columns["error_s"].append(near - dtc_edge)
+            columns["late"].append(late)
+            columns["fine"].append(logic_state.fine)
+            columns["code"].append(code)
+            columns["ratio"].append(self.loaded_ratio)
+            columns["edges_s"].append(self.virtual_time)
+            columns["lock"].append(logic_state.lock)
 
-        edges = numpy.array(edges)
-        record = Record(numpy.array(error), numpy.array(late_list), numpy.array(fine_list), numpy.array(code_list),
-                        numpy.array(ratio_list), edges, edges + drawn["output"])
+        columns["output_s"] = numpy.array(columns["edges_s"]) + drawn["output"]
+        record = Record(**{name: numpy.array(values) for name, values in columns.items()})
         self.records.append(record)
         return record
+
+    def run_to_lock(self, limit=LOCK_LIMIT_CYCLES, block=100):
+        """Cycles from enable to lock, or None when lock is not declared within limit cycles or the loop halts."""
+        while self.lock_cycle is None and self.cycle < limit and not self.logic.halt:
+            self.step(min(block, limit - self.cycle))
+        return self.lock_cycle
 
     def table(self):
         return self.logic.dpd.table_codes()
@@ -242,7 +387,7 @@ class Loop:
     def ideal_table(self):
         """The entries that would cancel the DTC's curve exactly, in codes with fractions."""
         period = 1 / self.target_hz
-        targets = self.delay.delays_s[self.settings.preset_table[0]] + period * numpy.arange(17) / 16
+        targets = self.delay.delays_s[self.preset_table[0]] + period * numpy.arange(17) / 16
         return numpy.interp(targets, self.delay.delays_s, numpy.arange(len(self.delay.delays_s)))
 
     def joined(self):
@@ -254,3 +399,10 @@ class Loop:
 def trajectory(parameters, word, start_error_s, cycles, **options):
     """t(ckdiv) - t(ckdtc) at each compared cycle from the start edge, noiseless, for the loop bench."""
     return Loop(parameters, word, start_error_s=start_error_s, **options).step(cycles).error_s
+
+
+def lock_time(parameters, word=31.25, fallback=False, seed=1, sources=noise.SOURCES, **options):
+    """Time from enable to lock in seconds, or None, and the loop."""
+    model = Loop(parameters, word, fallback=fallback, sources=sources, seed=seed, cold=True, **options)
+    cycle = model.run_to_lock()
+    return (None if cycle is None else cycle * model.period), model

@@ -1,0 +1,106 @@
+import copy
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from velspur import figures, logic, loop, noise, params  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
+LIMIT_S = 10e-6
+TYPICAL_GAIN = 833
+
+# a DTC too short for one period creeps up to the gain guard in the tracking gear, which takes tens of microseconds
+SHORT_LIMIT_CYCLES = 10000
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return params.Parameters.load(EXAMPLE)
+
+
+def with_gain(parameters, gain):
+    """The typical DTC with its delay above code 0 scaled to gain codes a DCO period."""
+    scaled = copy.deepcopy(parameters)
+    delays = numpy.array(scaled.dtc.delays_s)
+    scaled.dtc.delays_s = list(delays[0] + (delays - delays[0]) * TYPICAL_GAIN / gain)
+    return scaled
+
+
+def test_cold_start_runs_band_search_and_acquisition(typical):
+    lock_s, model = loop.lock_time(typical)
+    assert lock_s is not None and lock_s <= LIMIT_S
+
+    # band search leaves the DCO at most one medium step below the target at the middle fine code
+    coarse, medium = model.lock_bands
+    start_hz = model.oscillator.frequency(coarse, medium, params.FINE_MIDDLE)
+    assert -2.6e6 < start_hz - model.target_hz < 0.5e6
+    assert model.lock_gain == pytest.approx(TYPICAL_GAIN, rel=0.03)
+
+
+@pytest.mark.parametrize("gain", [
+    pytest.param(372, marks=pytest.mark.xfail(strict=True, reason="the gain walks below the guard at 332 codes "
+                                              "during pull-in, so the loop halts with the gain at its limit")),
+    pytest.param(1635, marks=pytest.mark.xfail(strict=True, reason="acquisition ends at 1476 codes, 10% low, and "
+                                               "lock is not declared within 15 us"))])
+def test_cold_start_at_the_corner_gains(typical, gain):
+    lock_s, model = loop.lock_time(with_gain(typical, gain))
+    assert lock_s is not None and lock_s <= LIMIT_S
+    assert model.lock_gain == pytest.approx(gain, rel=0.03)
+
+
+def test_lock_holds_after_it_is_declared(typical):
+    lock_s, model = loop.lock_time(typical)
+    record = model.step(2000)
+    assert record.lock.all()
+
+
+def ramp(model, start_c, swing_c, cycles):
+    return model.step(cycles, start_c + swing_c * numpy.linspace(0, 1, cycles))
+
+
+@pytest.mark.xfail(strict=True, reason="lock is lost 30 cycles into the ramp and not held again while it runs")
+def test_temperature_ramp_of_25_c_keeps_lock(typical):
+    lock_s, model = loop.lock_time(typical)
+    base = typical.temperature_c
+    records = [ramp(model, base, 25.0, 20000), ramp(model, base + 25.0, -50.0, 40000), ramp(model, base - 25.0, 25.0, 20000)]
+    assert all(record.lock.all() for record in records)
+
+
+def test_temperature_ramp_of_40_c_relocks(typical):
+    lock_s, model = loop.lock_time(typical)
+    hot = ramp(model, typical.temperature_c, 40.0, 32000)
+    held = model.step(3000, numpy.full(3000, typical.temperature_c + 40.0))
+    assert not hot.lock.all()
+    assert held.lock[-1] and not model.logic.halt
+
+
+@pytest.mark.xfail(strict=True, reason="the gain stays near 1450 codes for 100 us and never reaches the upper "
+                   "guard, so calibration failure is not flagged")
+def test_short_dtc_halts_without_restart(typical):
+    model = loop.Loop(with_gain(typical, 3000), 31.25, cold=True, sources=noise.SOURCES)
+    assert model.run_to_lock(SHORT_LIMIT_CYCLES) is None
+    assert model.logic.halt
+    status = model.logic.status
+    assert status >> logic.STATUS_CALIBRATION_FAILED & 1 and status >> logic.STATUS_GAIN_LIMIT & 1
+    record = model.step(2000)
+    assert not record.lock.any()
+    assert not model.logic.restart and model.logic.halt
+
+
+def test_cold_start_refuses_a_word_outside_the_range(typical):
+    with pytest.raises(loop.LoopError):
+        loop.Loop(typical, 30.25, cold=True)
+
+
+def test_figures_fail_without_lock(typical, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "lock_time", lambda parameters, **options: (None, None))
+    monkeypatch.setattr(figures, "figures", lambda parameters: ({"lock_time_us": None}, {}))
+    assert figures.main([str(EXAMPLE)]) == 1
+    captured = capsys.readouterr()
+    assert "no lock" in captured.err
+    assert "=" not in captured.out
