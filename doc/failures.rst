@@ -132,6 +132,10 @@ Model
 * With pre-distortion the table did not settle at 31.01 and 31.99 (1 MHz offset, inside the loop bandwidth), and the worst in-band spur on the typical example was -28.9 dBc against -45 dBc. Plain sign LMS trains on the error after the loop's error response, whose real part is negative below about 1.2 MHz. The model's table now trains by the lead rule (Model, Table training near an integer word), which gives -55 to -58 dBc on the three examples. The RTL still has the sign rule.
 * A first try took the correlation through a reconstructed open-loop error (the decision plus the loop's accumulated fine code, high-passed by two trackers). Every DC or ramp left in that phase estimate moved the table's common mode, which the loop cannot see, by up to 600 codes in 40k cycles, and a temperature ramp would do the same. It was dropped for a filter on the decisions alone, whose mean is zero because the decisions' mean is.
 * Open: the lead rule does not pull in a table gain 10% low at 31.01 in the tracking gear. The 10 ps sawtooth saturates the detector, so the linear analysis behind the rule no longer holds. Gain acquisition must run with the sign rule before the lead rule takes over. The case stays in ``tests/test_model_loop.py`` as an expected failure.
+* The mirror's first comparison with the extended RTL failed at the first two-entry update, 796 cycles into a cold start. The read stage's two steps had been stored in the wrong order, so the lower entry took the upper one's step. The closed-loop Icarus comparison found it, and the order now follows the RTL.
+* A preset start at 30.72 began 277 ps off instead of 30 ps, because the word written after restart fell changed the residues and ratios of codes already in the pipeline. A word other than the reset word is now written in idle before preset_start rises.
+* Open, cold start on the typical example: at a DTC gain of 372 the gain walks below the guard at 332 codes during pull-in and the loop halts, at 1635 acquisition ends 10% low and lock is not declared within 15 µs, a 25 °C temperature ramp loses lock, and a DTC too short for one period never reaches the upper guard within 100 µs. None of the 30 cold starts at 31.01 locked within 15 µs. The cases stay in ``tests/test_model_cold.py`` as expected failures, and the fixes lie in the logic's acquisition and lock detector.
+
 
 
 Noise
