@@ -38,7 +38,7 @@ TARGET_HZ = 31.25 * 100e6
 # start-up
 # a kick of 50 mV starts the coil near its own current, so the tank settles within 2 ns. the plates of the
 # switched-out bits follow any move of the tank's mean level and recover over some 20 ns, so every deck starts
-# its tanks within 5 mV of the level they oscillate about
+# its tanks within about 10 mV of the level they oscillate about
 START_KICK_V = 0.05
 COMMON_GUESS = 0.36
 COMMON_TOLERANCE_V = 0.01
@@ -344,7 +344,7 @@ def _driven(index, point, vdd_volts, common, moving=None, loaded=False):
     levels = code_bits(*point)
     moved = code_bits(point[0], point[1], moving[0]) if moving else levels
     codes = []
-    lines = [f"* {name}"]
+    lines = [f"* {name}: coarse {point[0]} medium {point[1]} fine {point[2]}"]
     for pin, (before, after) in enumerate(zip(levels, moved)):
         node = f"{name}_pin{pin}"
         codes.append(node)
@@ -397,6 +397,10 @@ def _bench(corner, folder, name, runs, common, moving=None, loaded=False):
                   for index in range(count)]
         lines += [f"wrdata {name}{number}.txt {' '.join(waves)}", "destroy all"]
     lines += ["rusage time", ".endc", ".end"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for number in range(len(runs)):
+        (folder / f"{name}{number}.txt").unlink(missing_ok=True)
     log = ngspice.run("\n".join(lines), name, folder)
 
     width = 4 if loaded else 2
@@ -404,7 +408,7 @@ def _bench(corner, folder, name, runs, common, moving=None, loaded=False):
     for number, (points, step, stop, settle) in enumerate(runs):
         names = [f"supply{number}x{index}" for index in range(count)]
         supply = ngspice.measures(log, *names)
-        data = ngspice.table(Path(folder) / f"{name}{number}.txt", width * count)
+        data = ngspice.table(folder / f"{name}{number}.txt", width * count)
         outputs = [data[1 + width * index:1 + width * (index + 1)] for index in range(count)]
         results.append({"times": data[0], "outputs": outputs,
                         "power": [-supply[key] * corner.vdd for key in names]})
