@@ -6,22 +6,52 @@ The model steps the loop once a reference cycle, edge by edge. The logic is a bi
 Logic mirror
 ------------
 
-``velspur.logic`` has one class a module: ``Modulator``, ``Dpd``, ``LoopFilter``, and ``Logic`` for the reset synchroniser, restart, the decision capture and the falling-edge output registers of ``velspur_logic``. Each keeps its module's registers with the RTL's word widths, saturation, rounding and reset values, and each latency is a named constant. ``rise()`` evaluates every register from the values held before the edge, as the nonblocking assignments do, and ``fall(late)`` captures the decision and re-times the DTC code and the ratio. The test ``tests/test_model_logic.py`` drives the RTL in Icarus and the mirror with the same seeded decisions at N = 31.25, 30.72 and 31.01, with pre-distortion and fallback and the gain guard at both limits, and compares the DTC code, the ratio, the fine code and ``gain_limit`` every cycle.
+``velspur.logic`` has one class a module: ``Regs``, ``FreqCount``, ``Sequencer``, ``BandSearch``, ``LoopFilter``, ``Modulator``, ``Dpd``, ``LockDetect``, and ``Logic`` for the reset synchroniser, the decision capture, the wiring and the falling-edge output registers of ``velspur_logic``. Each class keeps its module's registers with the RTL's word widths, saturation, rounding and reset values, and holds the module's parameters as class constants under the RTL's parameter names. ``rise()`` computes every register from the values held before the edge, as the nonblocking assignments do, and ``fall(late)`` captures the decision, re-times the DTC code and the ratio and takes the falling-edge samples of the frequency counter. The counter's ckdiv domain is given to the mirror as the number of ckdiv edges by the time of each ckref edge, which is all that reaches the ckref domain through the Gray code and its synchronisers. ``preset_start`` and the preset ports are attributes of ``Logic``, and a register write is an argument of ``rise()``.
+
+``tests/test_model_logic.py`` runs the RTL in Icarus on ``tests/cases/model/tb_mirror.sv``, which closes the loop around a behavioural DCO (2.85 GHz plus 40 MHz a coarse step, 2.5 MHz a medium step and 30 kHz a fine step), a divider that loads its ratio at its own edge, a linear DTC and a detector that reads ckdiv at the delayed reference edge. The testbench prints, every cycle, the inputs it applied (preset_start, the register bus, the ckdiv edge counts at both ckref edges and the decision) and every output of ``velspur_logic``. The mirror replays those inputs and must give the same coarse, medium, fine, dtc_code, ratio, restart, lock, status and reg_read_data at every cycle. The register address runs through all 16 values when no write is made, so every read path is compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Start
+     - Cycles
+   * - N = 31.25, 30.72 and 31.01, with pre-distortion and in fallback, DTC gains 780, 1635 and 372
+     - cold, from enable through band search, acquisition, fast gear, tracking and the lock detector
+     - 1300
+   * - the same words, table gain 780 against a DTC of 700 or 860 codes a period
+     - preset
+     - 700
+   * - DTC gain 3000, then a refused word and a taken one
+     - cold, halts at cycle 5742 with calibration failed
+     - 6800
+   * - table within the gain guard of 300 or 2000 codes
+     - preset, halts with the gain at its limit
+     - 700
+   * - divider stopped after lock
+     - cold, restart 7 edges later
+     - 1100
+
+A mirror with ``Dpd.TAG_LAG`` one larger, ``Sequencer.PULL_CYCLES`` one smaller or ``LockDetect.QUARTER_BOUND`` changed must fail the comparison, and does. ``VELSPUR_MIRROR_RTL`` names another copy of the RTL to compare with.
 
 Loop equations
 --------------
 
-Cycle 0 is the reference edge at which restart falls. At reference edge k the logic's rising edge runs first, and the fine code it gives reaches the DCO after ``fine_lag_s``. The edges of cycle k are then
+At reference edge k the logic's rising edge runs first, and the band and fine codes it gives reach the DCO after ``fine_lag_s``. The edges of cycle k are then
 
 * ckref at t_ref(k) = k T + n_ref(k),
 * ckdtc at t_dtc(k) = t_ref(k) + D(c(k)) + n_dtc(k), with c(k) the code set at the falling edge before,
-* ckdiv at t_div(k) = t(Φ(k)) + d(R(k)) + n_div(k), where Φ(k) = Φ(k-1) + R(k) counts DCO periods, R(k) is the ratio that the divider loaded at its previous edge, t(Φ) is the instant at which the DCO's phase reaches Φ, and d(R) is the divider's delay after ratio R.
+* ckdiv at t(Φ) + d(R) + n_div, each time the DCO's phase reaches the divider's next count Φ. At each divider edge the count grows by the ratio that the logic holds at that instant, t(Φ) is the instant at which the DCO's phase reaches Φ, and d(R) is the divider's delay after a cycle of ratio R. While restart is high the divider gives no edge, and after it falls the count starts three DCO periods later.
 
 The DCO's phase is integrated in closed form between changes of its frequency
 
     f(k) = F(coarse, medium, fine(k)) + S (T(k) - T0) + δf(k),
 
-where F is the fitted tuning law, S the temperature slope and δf the DCO's frequency noise. The detector decides late when t_div(k) - t_dtc(k) + n_det(k) exceeds its offset, and the decision goes to the logic's falling edge, so the loop filter uses it one edge later and the table two edges later, as in the RTL. The analog part starts at cycle 4, the first divider edge to meet a code from a full pipeline, with the divider's edge placed at the given start error from the DTC's.
+where F is the fitted tuning law, S the temperature slope and δf the DCO's frequency noise. The detector reads ckdiv at t_dtc(k) + offset - n_det(k), and decides late when ckdiv is low there, that is when no divider edge came within half a divider period before. In lock this is the decision t_div(k) - t_dtc(k) + n_det(k) > offset. The decision goes to the logic's falling edge, and the counts of divider edges before each ckref edge go to the frequency counter.
+
+A preset start follows the loop bench. At the reset word (31.25) preset_start is held from reset, and CONTROL, FAST_STEPS, TRACK_STEPS and FAST_LENGTH are written from the edge at which restart falls (cycle 0). Another word is written in idle before preset_start rises, because a word applied after restart falls shifts the lock phase by a fraction of a DCO period. The first compared code then still comes from the reset table, which is loaded while restart is high. The divider's first edge is placed at the given start error from the DTC's edge at cycle 5 (``PRIME_CYCLES``), the first decision that the loop filter uses.
+
+A cold start (``Loop(cold=True)``) writes the word in idle and enable at cycle 0, and runs band search on the tuning law, acquisition from the reset table and the lock detector with the registers' reset gears.
 
 Inputs
 ------
@@ -62,7 +92,7 @@ Inputs
 
 The DCO's phase noise is taken as white frequency noise. Its time error grows in variance by c = L(Δf) Δf^2 / f^2 a second, so δf has an rms of f (c T)^(1/2) / T a reference cycle. A flicker corner shapes a sequence so that its spectrum is (1 + f_c / f) times the white level. Every sequence is drawn from a generator seeded by the run's seed, the source and the block of cycles, so one source alone draws the same numbers as in a run of all.
 
-The presets follow the loop bench. The bands are the codes that put the fine code nearest its middle at N times the reference, the table is read from the DTC curve with entry 0 at code 32, so that the LMS can move it down, and the gears move the phase by 1.2 ps a cycle in the fast gear and the frequency by 50 kHz in the tracking gear.
+The presets follow the loop bench. The bands are the codes that put the fine code nearest its middle at N times the reference, the table is read from the DTC curve with entry 0 at code 32 (``TABLE_BASE``), so that the LMS can move it down, and the gears move the phase by 1.2 ps a cycle in the fast gear for 40 cycles and the frequency by 50 kHz in the tracking gear.
 
 Figures
 -------
@@ -80,12 +110,39 @@ Figures
      - the same with no noise: the bang-bang limit cycle and DTC quantisation, which is not random jitter
    * - ``spur_dpd_dbc``, ``spur_fallback_dbc``
      - the worst in-band tone over the sweep of words, every noise source on. Each word runs in blocks of 4096 cycles until no entry of the table moved more than 2 codes over a block, at most 12 blocks, and its tones are then read over 16384 cycles. In-band means offsets up to the loop bandwidth and never below 2 MHz.
+   * - ``lock_time_us``
+     - cold start at N = 31.25 with pre-distortion and every noise source on (seed 1), from the edge that writes enable to the first edge at which lock is asserted. No lock within 15 µs fails the command.
    * - trajectory
      - ``velspur.loop.trajectory``: t(ckdiv) - t(ckdtc) at each cycle from presets and a start error, noiseless, for the comparison with the transistor run
 
 The bandwidth is that of the tracking gear linearised about the detector's input spread σ. The detector's gain is (2/π)^(1/2) / σ and a decision moves the time by β K T / f for one cycle, where K is the fine gain, so the loop gain a cycle is their product and the bandwidth is that gain times the reference rate over 2π.
 
-Lock time from enable is not modelled, because the sequencer, band search and lock detector are not in the RTL that the mirror follows.
+Cold start
+----------
+
+``velspur.loop.lock_time`` runs a cold start and returns the time from enable to lock. The cases below run in ``tests/test_model_cold.py`` on the typical example with every noise source on (seed 1), the DTC's delay above code 0 scaled to the named gain. Cases that miss stay in as expected failures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - DTC gain 833 (typical), N = 31.25
+     - lock 8.66 µs after enable, table gain within 3%, band search within one medium step below the target
+   * - lock held for 2000 cycles after it is declared
+     - held
+   * - DTC gain 372
+     - miss: the gain walks below the guard at 332 codes during pull-in, and the loop halts with the gain at its limit
+   * - DTC gain 1635
+     - miss: acquisition ends at 1476 codes, 10% low, and lock is not declared within 15 µs
+   * - temperature ramp of 25 °C up, 50 °C down and 25 °C up, 200 µs a 25 °C
+     - miss: lock is lost 30 cycles into the first ramp and not held again while it runs
+   * - temperature ramp of 40 °C up in 320 µs, then held
+     - lock lost and declared again, no halt
+   * - DTC gain 3000, too short for one period
+     - miss: the gain stays near 1450 codes for 100 µs, so calibration failure is never flagged (in the mirror's testbench the gain creeps to the guard and halts at 57 µs)
+
+``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. On commit 369f6a6 it took 3 CPU seconds for the 30 starts. Lock came at 8.66 µs in 12 starts and at 9.94 and 11.22 µs in two more (the 0.45 gain example at 31.25). It was not declared within 15 µs in the other 16, among them every start at 31.01 and four of the six at 31.99, and the 0.45 gain example at 30.72 halted with the gain at its lower limit in both modes.
 
 Spur finder
 -----------
@@ -95,7 +152,7 @@ Spur finder
 Results at the typical corner
 -----------------------------
 
-These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 30e1743, in 18 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
+These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 369f6a6, in 59 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -107,25 +164,27 @@ These figures come from the model with the typical parameter set in ``tests/case
    * - reference buffer share
      - 0.28 ps
    * - DTC share
-     - 0.19 ps
+     - 0.18 ps
    * - detector share
-     - 0.14 ps
-   * - divider share
      - 0.13 ps
+   * - divider share
+     - 0.06 ps
    * - DCO share
-     - 0.14 ps
+     - 0.15 ps
    * - output buffer share
      - 0.01 ps
    * - limit cycle with no noise
      - 0.19 ps
    * - loop bandwidth
-     - 2.69 MHz
+     - 2.70 MHz
+   * - lock_time_us
+     - 8.66 µs
    * - spur_dpd_dbc
-     - -57.8 dBc at N = 31.62
+     - -57.0 dBc at N = 31.75
    * - spur_fallback_dbc
-     - -45.2 dBc at N = 31.99
+     - -44.8 dBc at N = 31.01
 
-The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled within 8192 cycles. The variants took 18 CPU seconds each.
+The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled, within 8192 cycles except nine fallback words of the 2 times gain example, which took 12288. Each variant took 59 CPU seconds. On the 0.45 gain example the other figures are rj_ps 0.43 ps, lock_time_us 11.22 µs, spur_dpd_dbc -53.1 dBc at 30.5005 and spur_fallback_dbc -50.9 dBc at 31.99. On the 2 times gain example the cold start at 31.25 did not lock within 15 µs, so the command printed the sweep and exited with an error, and gave no figures.
 
 .. list-table::
    :header-rows: 1
@@ -138,124 +197,124 @@ The sweep, worst in-band tone at each word in dBc, on the typical example and on
      - 2 times gain
      - 2 times gain fallback
    * - 30.5005
-     - -60.2
-     - -56.8
-     - -57.4
-     - -59.6
-     - -60.5
-     - -51.2
+     - -61.3
+     - -57.3
+     - -53.1
+     - -60.3
+     - -59.7
+     - -51.5
    * - 30.5500
-     - -59.6
-     - -59.0
-     - -58.8
-     - -59.0
+     - -58.5
+     - -59.5
+     - -60.0
+     - -58.9
      - -59.0
      - -59.1
    * - 30.6300
-     - -61.8
-     - -59.5
-     - -60.6
-     - -59.6
-     - -61.3
-     - -58.4
-   * - 30.7200
-     - -60.9
-     - -61.2
-     - -59.8
-     - -60.5
      - -61.9
-     - -59.1
-   * - 30.8100
-     - -58.2
-     - -57.7
-     - -59.1
-     - -58.5
-     - -58.5
-     - -58.3
-   * - 30.9000
-     - -59.5
-     - -58.5
-     - -58.7
-     - -59.3
-     - -59.6
-     - -56.7
-   * - 30.9900
-     - -61.8
-     - -45.8
+     - -60.6
+     - -61.0
+     - -61.0
+     - -61.1
+     - -59.8
+   * - 30.7200
+     - -60.7
+     - -58.8
      - -61.7
-     - -52.1
-     - -60.8
-     - -40.1
-   * - 31.0010
+     - -61.2
+     - -61.5
+     - -58.5
+   * - 30.8100
+     - -58.7
+     - -58.1
+     - -59.0
+     - -57.8
+     - -60.4
+     - -57.9
+   * - 30.9000
+     - -58.9
+     - -58.3
+     - -59.7
+     - -58.8
      - -58.6
-     - -45.8
-     - -55.2
-     - -51.9
+     - -57.1
+   * - 30.9900
+     - -61.2
+     - -45.5
+     - -61.5
+     - -52.8
+     - -61.5
+     - -40.0
+   * - 31.0010
      - -59.7
-     - -40.2
+     - -46.1
+     - -56.1
+     - -52.6
+     - -58.4
+     - -40.5
    * - 31.0100
-     - -59.7
-     - -45.3
-     - -59.4
-     - -51.7
      - -60.5
+     - -44.8
+     - -58.5
+     - -51.5
+     - -60.0
      - -39.5
    * - 31.1300
-     - -60.0
+     - -61.3
+     - -58.4
      - -60.3
-     - -60.2
-     - -60.7
-     - -60.1
-     - -59.2
+     - -60.8
+     - -60.3
+     - -59.7
    * - 31.2500
-     - -59.4
-     - -56.4
-     - -58.2
-     - -60.1
-     - -58.7
-     - -58.8
-   * - 31.3700
-     - -61.9
+     - -59.1
      - -59.3
-     - -60.6
-     - -61.9
-     - -60.6
-     - -58.5
-   * - 31.5000
-     - -60.5
-     - -59.8
-     - -58.6
+     - -59.3
      - -59.0
-     - -59.4
-     - -59.2
+     - -59.5
+     - -59.0
+   * - 31.3700
+     - -61.4
+     - -61.1
+     - -59.9
+     - -60.8
+     - -61.1
+     - -61.2
+   * - 31.5000
+     - -59.6
+     - -58.6
+     - -60.3
+     - -59.6
+     - -59.8
+     - -60.5
    * - 31.6200
-     - -57.8
-     - -58.8
-     - -56.4
-     - -59.2
-     - -58.1
-     - -56.9
+     - -58.0
+     - -60.3
+     - -58.3
+     - -59.1
+     - -58.4
+     - -58.3
    * - 31.7500
-     - -57.8
-     - -57.8
-     - -58.4
-     - -58.4
-     - -58.4
-     - -57.3
+     - -57.0
+     - -56.9
+     - -57.7
+     - -58.1
+     - -59.0
+     - -59.1
    * - 31.8700
      - -59.7
-     - -60.0
-     - -58.7
-     - -58.6
+     - -61.1
+     - -59.5
+     - -59.5
+     - -59.5
      - -58.4
-     - -57.6
    * - 31.9900
-     - -58.7
-     - -45.2
-     - -59.0
-     - -50.6
-     - -58.9
-     - -39.5
+     - -59.3
+     - -44.9
+     - -58.3
+     - -50.9
+     - -58.2
+     - -39.4
 
 Table training near an integer word
 -----------------------------------
@@ -264,7 +323,7 @@ The table error δ reaches the detector through the loop's error response E(z) =
 
 The lead rule filters the decisions by H(z) = -(32.5 - 31.5 z^-1) and pairs the result with the weights of the older edge. The cosine of the phase of H E stays above 0.31 from 1.5 kHz (the least sweep rate, one fraction LSB) to 50 MHz for a loop gain half and twice the typical one, against a negative value below 1.2 MHz for the sign rule. The filter's DC gain is -1, and the decisions have zero mean in a type II loop, so the rule does not move the table's common mode. For two decisions s(m) and s(m+1), H gives -s(m+1) when they agree and 64 s(m) when they differ, so the update always opposes the newer decision and is 64 times larger after a change. No multiplier is needed.
 
-The rule is ``Dpd(rule=LEAD_RULE)`` in ``velspur.logic``. ``Dpd`` and ``Settings`` keep the sign rule as their default while the RTL has it, so that the mirror test holds against the RTL. ``velspur.loop.Loop``, the sweep and the figures use the lead rule with the gain range of 300 to 2000 codes that the architecture gives.
+The rule is ``Dpd(LEAD_RULE)`` in ``velspur.logic``. ``Dpd`` and ``Logic`` keep the sign rule as their default while the RTL has it, so that the mirror test holds against the RTL. ``velspur.loop.Loop``, the sweep, the figures and the cold start use the lead rule for the two-entry updates. Gain acquisition keeps the RTL's gain-only update, which pairs each decision with the half of its own code's phase.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +333,7 @@ The rule is ``Dpd(rule=LEAD_RULE)`` in ``velspur.logic``. ``Dpd`` and ``Settings
    * - entries
      - 24 bits, 12 fraction bits. The code path reads the upper 18 bits (6 fraction bits) as before, and presets load into bits 23 to 12.
    * - index and weight delay
-     - four stages instead of three, so the read stage holds edge m when the decision on edge m + 1 arrives
+     - one tag stage beyond ``TAG_LAG``, so the read stage holds edge m when the decision on edge m + 1 arrives; the quarter and the half stay at ``TAG_LAG``
    * - decision register
      - one flop holding the decision used at the previous edge, s(m)
    * - step
