@@ -271,7 +271,7 @@ A failed band search or a refused gain move halts the sequencer. The bands and t
 Preset start
 ~~~~~~~~~~~~
 
-With preset_start high the sequencer leaves idle at the first edge after the reset synchroniser, without enable: restart falls at the third rising edge after rst_n rises, and the loop runs at once in the fast gear from preset_coarse, preset_medium, preset_fine and preset_table, with no band search or acquisition. Relock, the watchdog and the applied flag are masked, because a testbench may drive the divider itself and ckdiv may be tied. The loop bench uses this start, and writes CONTROL (hold_lms), FAST_STEPS, TRACK_STEPS and FAST_LENGTH at the next four edges, before the first decision reaches the filter. Its settling run at tt (schematic blocks, behavioural DCO and divider) gives lock_error_ps = 3.45 with this RTL and 3.55 with the first landing's RTL on the same circuits, so the preset start behaves as before.
+With preset_start high the sequencer leaves idle at the first edge after the reset synchroniser, without enable: restart falls at the third rising edge after rst_n rises, and the loop runs at once in the fast gear from preset_coarse, preset_medium, preset_fine and preset_table, with no band search or acquisition. Relock, the watchdog and the applied flag are masked, because a testbench may drive the divider itself and ckdiv may be tied. The loop bench uses this start, and writes CONTROL (hold_lms), FAST_STEPS, TRACK_STEPS and FAST_LENGTH at the next four edges, before the first decision reaches the filter. Its settling run at tt (schematic blocks, behavioural DCO and divider) gives lock_error_ps = 3.45 with the RTL of commit 3b2c1d4 and 3.55 with the first landing's RTL on the same circuits, so the preset start behaves as before.
 
 Pipeline timing
 ---------------
