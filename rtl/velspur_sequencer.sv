@@ -2,7 +2,7 @@
 
 module velspur_sequencer #(
   parameter int HOLD_CYCLES    = 4,
-  parameter int ACQUIRE_CYCLES = 288,
+  parameter int ACQUIRE_CYCLES = 256,
   parameter int PULL_CYCLES    = 192,
   parameter int PRIME_CYCLES   = 5,
   parameter int STALL_FROM     = 8
