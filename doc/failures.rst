@@ -96,7 +96,7 @@ Logic
 * The split slope subtract joined ten low bits to the upper part, so every slope doubled. The low nine bits now move the upper part by -1, 0 or +1, and tb_pipeline compares every code with a reference interpolation.
 * The lock detector's sums were timed from the falling-edge decision in half a cycle, and the loop filter's integral from an unregistered gear select, 7.8 and 0.1 ns short at ss. The lock detector re-times its inputs on the rising edge, and the steps are registered with the gear.
 * In the closed-loop testbench a fast gear of 1.2 ps a cycle slewed for over 400 cycles after band search, because the search leaves the DCO up to 4 MHz off and the phase overshot by 400 ps. A pull-in gear (63 LSB, about 1 LSB a cycle of integral) runs for the first 192 edges of acquisition, and the fine code starts half a medium step above the middle.
-* A DTC gain 2.2 times under the reset gain did not settle within acquisition at a fixed step of 6 codes. The gain step is 8 codes for the first 192 edges and 2 codes for the last 96.
+* A DTC gain 2.2 times under the reset gain did not settle within acquisition at a fixed step of 6 codes. The gain step is 8 codes for the first 192 edges and 2 codes for the last 64. With 176 edges at 8 codes the gain 372 still settled 3% high and locked after 10.27 µs.
 * A cycle-slipping loop with balanced decisions passed the lock windows. A window now also needs exactly 64 ckdiv edges.
 * A band search with every band too fast passed its verify trial, because one ckdiv edge in 32 cycles is a 3% step. The search fails when the codes end at 0 and 0 and still read fast, or at 15 and 31 and still read slow.
 * The frequency counter stayed unknown in a testbench whose reset was low from time zero and had no ckdiv edge in reset. Its reset comes from the synchroniser, which falls from unknown at the first ckref edge.

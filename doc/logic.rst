@@ -220,7 +220,7 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - ``HOLD_CYCLES`` = 4
      - restart high, the reset table and the fine start code loaded
    * - acquisition
-     - ``ACQUIRE_CYCLES`` = 288 from the edge at which restart falls
+     - ``ACQUIRE_CYCLES`` = 256 from the edge at which restart falls
      - pull-in gear and gain acquisition with ``MU_ACQUIRE`` for the first ``PULL_CYCLES`` = 192 edges, then the fast gear and ``MU_SETTLE``
    * - fast gear
      - to FAST_LENGTH from restart
@@ -232,7 +232,7 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - 129 edges after acquisition, at the earliest
      - two passing windows of ``WINDOW`` = 64
 
-In the closed-loop testbench below band search takes 4.44 µs and lock comes 8.67 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
+In the closed-loop testbench below band search takes 4.44 µs and lock comes 8.35 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
 
 Band search
 ~~~~~~~~~~~
@@ -250,7 +250,7 @@ Gains and acquisition
 
 The loop filter computes ``fine = integral + beta · e`` and ``integral += alpha · e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. beta and alpha are registered with the gear, from the gear's next value. The integral has 10 integer and 8 fractional bits, starts in the middle of its LSB and clips at 0 and 1023.
 
-During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 128/64 code after them. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
+During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 128/64 code for the remaining 64. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
 
 The LMS is held while the fraction is zero, while hold_lms is set, in band search and in halt.
 
@@ -338,15 +338,15 @@ With R the edge at which restart falls at the end of the start phase, the sequen
      - loop filter steps
    * - R + 2 to R + 193
      - filter steps in the pull-in gear; LMS reads train gain only with ``MU_ACQUIRE``
-   * - R + 194 to R + 289
+   * - R + 194 to R + 257
      - LMS reads train gain only with ``MU_SETTLE``
    * - R + 194 to R + FAST_LENGTH - 1
      - filter steps in the fast gear
    * - R + FAST_LENGTH onwards
      - filter steps in the tracking gear
-   * - R + 288
+   * - R + 256
      - acquisition ends, the lock detector starts
-   * - R + 293 onwards
+   * - R + 261 onwards
      - LMS reads train two entries, with the fast step while the fast gear holds
 
 Frequency counter
@@ -372,10 +372,10 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
      - -6.80 ns, on the multiply
      - -2.28 ns, on the multiply
      - 0.00 ns
-   * - this RTL (commit 9217c12)
-     - -4.03 ns, on the high-fanout table write
+   * - this RTL (commit 830484f)
+     - -3.76 ns, on the high-fanout table write
      - +0.02 ns
-     - +0.17 ns
+     - +0.16 ns
 
 Testbenches
 -----------
@@ -388,13 +388,13 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - Case (tb_sequencer and tb_bandsearch)
      - Result
    * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
-     - lock after 8.67 µs each, table gain 365.8, 783.6 and 1643.6
+     - lock after 8.35 µs each, table gain 375.1, 771.1 and 1639.1
    * - DTC gain 3000, too short for one period
      - halt with gain at limit and calibration failed, gain 1974.0, no restart and no lock for 20 µs after
    * - a new word after that halt
      - halt cleared, band search restarted
    * - divider stopped in lock
-     - restart after 6 reference edges, relock after 8.64 µs
+     - restart after 6 reference edges, relock after 8.32 µs
    * - band search at N = 31.25, 30.72, 31.99, 30.5 and 32.0
      - start code within 2.1 MHz of the target, 4.44 µs each
    * - band search at N = 32.0 with the divider stopping above 3.4 GHz
@@ -402,4 +402,4 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - every band too fast, every band too slow
      - band search failed and halt, no restart for 5 µs
 
-The lock time of 8.67 µs exceeds the architecture's budget of 8.5 µs by the band search, 4.44 µs against 4.2 µs, and meets the specification's 10 µs in this testbench. The behavioural model stands for no corner, and the loop's model judges the lock time.
+The lock time of 8.35 µs meets the architecture's budget of 8.5 µs in this testbench, with band search 0.24 µs over its share and acquisition 0.44 µs under. A pull-in of 176 edges instead of 192 left the gain 372 at 384.6 and lock at 10.27 µs, so the margin is small. The behavioural model stands for no corner, and the loop's model judges the lock time.
