@@ -51,7 +51,9 @@ A bench that exits non-zero, prints no figure or prints a figure that is not a f
 Results
 -------
 
-The table below comes from the schematic, in a run of a clean copy of commit c80bab1 on 2026-12-20.
+The table below comes from the schematic, in runs of clean copies of two commits on 2026-12-20. The dtc, div, edges and bias rows come from commit c80bab1 and the dco rows from commit 44fdf08.
+
+Note that slow_cold is the ss corner's -40 C point, which the rows that name both temperature ends (``at``) already reach in sign-off. It is new for every other row. The other three crossings are new for every row.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +111,36 @@ The table below comes from the schematic, in a run of a clean copy of commit c80
      - bias_start
      - 0
      - <= 0
+     - met
+   * - slow_cold
+     - velspur_dco
+     - dco_fine_step
+     - 32.98
+     - >= 0 kHz
+     - met
+   * - slow_cold
+     - velspur_dco
+     - dco_toggle
+     - 0.549
+     - <= 0.5 ps
+     - missed
+   * - slow_cold
+     - velspur_dco
+     - dco_low
+     - 2.734
+     - <= 3.05 GHz
+     - met
+   * - slow_cold
+     - velspur_dco
+     - dco_high
+     - 3.484
+     - >= 3.2 GHz
+     - met
+   * - slow_cold
+     - velspur_dco
+     - dco_overlap
+     - 52.5
+     - >= 30 %
      - met
    * - fast_hot_low
      - velspur_dtc
@@ -170,6 +202,36 @@ The table below comes from the schematic, in a run of a clean copy of commit c80
      - 0
      - <= 0
      - met
+   * - fast_hot_low
+     - velspur_dco
+     - dco_fine_step
+     - 20.07
+     - >= 0 kHz
+     - met
+   * - fast_hot_low
+     - velspur_dco
+     - dco_toggle
+     - 0.3292
+     - <= 0.5 ps
+     - met
+   * - fast_hot_low
+     - velspur_dco
+     - dco_low
+     - 2.89
+     - <= 3.05 GHz
+     - met
+   * - fast_hot_low
+     - velspur_dco
+     - dco_high
+     - 3.53
+     - >= 3.2 GHz
+     - met
+   * - fast_hot_low
+     - velspur_dco
+     - dco_overlap
+     - 48.38
+     - >= 30 %
+     - met
    * - ss_passives_low
      - velspur_dtc
      - dtc_inl
@@ -229,6 +291,36 @@ The table below comes from the schematic, in a run of a clean copy of commit c80
      - bias_start
      - 0
      - <= 0
+     - met
+   * - ss_passives_low
+     - velspur_dco
+     - dco_fine_step
+     - 19.25
+     - >= 0 kHz
+     - met
+   * - ss_passives_low
+     - velspur_dco
+     - dco_toggle
+     - 0.1639
+     - <= 0.5 ps
+     - met
+   * - ss_passives_low
+     - velspur_dco
+     - dco_low
+     - 2.937
+     - <= 3.05 GHz
+     - met
+   * - ss_passives_low
+     - velspur_dco
+     - dco_high
+     - 3.602
+     - >= 3.2 GHz
+     - met
+   * - ss_passives_low
+     - velspur_dco
+     - dco_overlap
+     - 48.26
+     - >= 30 %
      - met
    * - ff_passives_high
      - velspur_dtc
@@ -290,8 +382,38 @@ The table below comes from the schematic, in a run of a clean copy of commit c80
      - 0
      - <= 0
      - met
+   * - ff_passives_high
+     - velspur_dco
+     - dco_fine_step
+     - 34.05
+     - >= 0 kHz
+     - met
+   * - ff_passives_high
+     - velspur_dco
+     - dco_toggle
+     - 0.3685
+     - <= 0.5 ps
+     - met
+   * - ff_passives_high
+     - velspur_dco
+     - dco_low
+     - 2.681
+     - <= 3.05 GHz
+     - met
+   * - ff_passives_high
+     - velspur_dco
+     - dco_high
+     - 3.383
+     - >= 3.2 GHz
+     - met
+   * - ff_passives_high
+     - velspur_dco
+     - dco_overlap
+     - 52.46
+     - >= 30 %
+     - met
 
-Every row met at every crossing where its bench ran, except the divider at slow_cold. There the divider divides by 16 from the first cycle of 32 on and never recovers, so the bench stops before the speed sweep (see Design failures, Crossings). The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves 0.2%. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
+Every row met at every crossing where its bench ran, except two. At slow_cold the divider divides by 16 from the first cycle of 32 on and never recovers, so the bench stops before the speed sweep (see Design failures, Crossings). Also at slow_cold the DCO's toggle costs 0.549 ps against 0.5 ps, which is the open item of the DCO at ss and -40 C. The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves 0.2%. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
 
 Figures that no row holds are compared with the architecture's budgets below. The bias outputs leave the 0.8 to 1.3 times nominal (40 to 65 uA) of the architecture where resistors and transistors pull the same way.
 
@@ -302,44 +424,54 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - Bias output (uA)
      - Bias power (mW)
      - DTC bit error (LSB)
+     - DCO amplitude (V)
+     - DCO power (mW)
      - Divider power (mW)
      - Output buffer power (mW)
    * - slow_cold
      - 41.0
      - 0.34
      - 0.61
+     - 0.964
+     - 6.62
      - failed
      - 2.30
    * - fast_hot_low
      - 63.9
      - 0.55
      - 2.15
+     - 1.209
+     - 11.45
      - 2.93
      - 2.88
    * - ss_passives_low
      - 70.5
      - 0.60
      - 2.27
+     - 1.251
+     - 10.18
      - 2.74
      - 2.56
    * - ff_passives_high
      - 38.9
      - 0.37
      - 0.43
+     - 1.041
+     - 9.27
      - 3.30
      - 3.22
 
-The four bias outputs are equal at every crossing. Both bias cores give more current as the resistance falls, and the threshold core also at the slow corner's higher threshold, so slow transistors with low resistors give the most and fast transistors with high resistors the least. The configured corners pair each transistor corner with the passive corner that offsets it. The power budgets are set at tt and are not judged here.
+The four bias outputs are equal at every crossing. Both bias cores give more current as the resistance falls, and the threshold core also at the slow corner's higher threshold, so slow transistors with low resistors give the most and fast transistors with high resistors the least. The configured corners pair each transistor corner with the passive corner that offsets it. The DCO's amplitude at slow_cold, 0.964 V, is under the 1.0 V that the architecture asks at ss, as at the ss corner's -40 C point. The power budgets are set at tt and are not judged here.
 
 Not run
 -------
 
-The dco and detector benches were being changed when this run was made, so they have no result at the crossings yet.
+The detector bench was being changed when these runs were made, so it has no result at the crossings yet.
 
 Cost
 ----
 
-CPU seconds of each bench, its own and its simulators', from the same run. The whole run took 2080 CPU seconds.
+CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 2423 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -349,23 +481,28 @@ CPU seconds of each bench, its own and its simulators', from the same run. The w
      - div
      - edges
      - bias
+     - dco
    * - slow_cold
      - 242
      - 176 (failed)
      - 6
      - 1
+     - 89
    * - fast_hot_low
      - 363
      - 232
      - 5
      - 1
+     - 78
    * - ss_passives_low
      - 378
      - 206
      - 6
      - 1
+     - 81
    * - ff_passives_high
      - 211
      - 245
      - 6
      - 1
+     - 95
