@@ -196,7 +196,7 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
     assert len(outputs) == 34
     assert "output [17:0] out0, output [15:0] out1" in text
     assert "assign out0[17] = coarse_bits[0];" in text
-    assert "assign out1[0] = gain_limit;" in text
+    assert "assign out1[0] = status_bits[3];" in text
     assert "204'h42b" in text
     assert "wire ckref = in_bits[2];" in text
     assert "velspur_phase" not in text
