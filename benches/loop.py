@@ -21,8 +21,7 @@ FAST_CYCLES = 40
 RUN_CYCLES = 100
 LOCK_CYCLES = 20
 
-# the logic sends its first table code about four cycles after restart falls, so the start error is set
-# at the first divider edge that meets one
+# the start error is set at the first divider edge that meets a code from a full pipeline
 START_EDGE = 4
 SETTLING_START = 30e-12
 TRANSISTOR_START = 5e-12
