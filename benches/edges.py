@@ -1,6 +1,7 @@
 """Edge testbench for the reference buffer, the bang-bang detector and the output buffer."""
 
 
+import re
 import sys
 
 import div
@@ -16,24 +17,32 @@ DCO_MEASURED = 12
 OUT_LOAD = 40e-15
 
 # detector, driven by the divider's own output stage
-# every run repeats the same ratios, so the divider edges fall at the same times in each
+# one divider run records the output flop's clock and data, and the search replays windows of it into the stage
 TEST_RATIOS = [31, 30, 31, 32]
-COARSE_RATIOS = TEST_RATIOS * 2
+REPLAY_FROM = 2
+RECORD_TAIL = 3.5e-9
+RECORDED = ("cko", "ckob", "dn")
+OUTPUT_INPUTS = RECORDED + ("rstb",)
+OUTPUT_PINS = ("out", "outb")
+SLOT_PERIODS = 16
+SLOT_BEFORE = 9
+SLOT_MATCH = 100e-12
+COARSE_POINTS = 9
+FINE_POINTS = 4
 COARSE_SPAN_PS = 160.0
 MARGIN_PS = 3.0
 RESOLUTION_PS = 0.3
 INTERLEAVE_PS = 0.5
-MAX_RUNS = 14
+MAX_RUNS = 6
 CLOCK_HIGH = 1.2e-9
 CLOCK_RISE = 30e-12
-PRESET_LATE = 5e-9
-PRESET_HIGH = 0.6e-9
+PRESET_LATE = 2.6e-9
+PRESET_HIGH = 0.4e-9
+PROBE_CLOCK = 1e-9
 DECISION_TIME = 1e-9
 DECISION_MARGIN_PS = 1.0
 SOURCE_OHM = 100
 DETECTOR_STEP = ngspice.MAX_STEP
-# the divider's own latency, over 1 ns at ss, comes on top of the predicted edge
-PLACE_TAIL = 3e-9
 
 
 def cell(name, a, y, supply):
@@ -125,14 +134,102 @@ def pulses(starts, widths, vdd, rise=CLOCK_RISE):
     return " ".join(f"{time:.10e} {level:g}" for time, level in points)
 
 
-def detector_deck(corner, cells, name, ratios, starts, widths, level, stop):
+def pwl_lines(points, per_line=6):
+    """PWL pairs as deck continuation lines."""
+    words = [f"{time:.6e} {value:.5g}" for time, value in points]
+    return "\n".join("+ " + " ".join(words[index:index + per_line]) for index in range(0, len(words), per_line))
+
+
+def mos_lines(text, cell):
+    """Transistor and wire-load lines of one subcircuit, as (line, nodes, gate) with gate None for a capacitor."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        words = raw.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            return lines
+        if words[0].startswith("+"):
+            raise ngspice.BenchError(f"{cell}: continuation lines are not read")
+        name = words[0].lower()
+        if name.startswith("x") and len(words) > 5 and re.match(r"sky130_fd_pr__[np]fet", words[5]):
+            drain, gate, source = words[1:4]
+            lines.append((" ".join(words), {drain, source}, gate))
+        elif name.startswith("cw_") and len(words) == 4:
+            lines.append((" ".join(words), {words[1], words[2]}, None))
+    raise ngspice.BenchError(f"no subcircuit {cell} ending in .ends")
+
+
+def output_stage(text, outputs=OUTPUT_PINS, inputs=OUTPUT_INPUTS, supplies=("vdd", "vss")):
+    """The divider's output stage as its own subcircuit: every transistor whose channel reaches out or outb
+    back to the output flop's clock and data, and every gate load on those nodes."""
+    devices = mos_lines(text, "velspur_div")
+    nodes, chosen = set(outputs), []
+    growing = True
+    while growing:
+        growing = False
+        for device in devices:
+            _, channel, gate = device
+            if device in chosen or gate is None or not channel & nodes:
+                continue
+            chosen.append(device)
+            for node in channel | {gate}:
+                if node not in inputs and node not in supplies and node not in nodes:
+                    nodes.add(node)
+                    growing = True
+    loads = [device for device in devices if device not in chosen and device[2] in nodes]
+    wires = [device for device in devices if device[2] is None and device[1] <= nodes | set(supplies)]
+    driven = {node for _, channel, _ in chosen + loads for node in channel}
+    gates = {gate for _, _, gate in chosen + loads}
+    loose = gates - driven - set(inputs) - set(supplies)
+    if loose:
+        raise ngspice.BenchError(f"the divider's output stage has gates outside it: {', '.join(sorted(loose))}")
+    reached = gates | {node for _, channel, _ in chosen for node in channel}
+    if not set(inputs) <= reached:
+        raise ngspice.BenchError(f"the divider's output stage does not take {', '.join(sorted(set(inputs) - reached))}")
+    if not any(device[2] is None for device in wires):
+        raise ngspice.BenchError("the divider's output stage has no wire load on its outputs")
+    ports = " ".join(list(inputs) + list(outputs) + list(supplies))
+    body = "\n".join(line for line, _, _ in chosen + loads + wires)
+    return f".subckt divider_output {ports}\n{body}\n.ends divider_output"
+
+
+def detector_clock(source):
+    """Deck lines of the ckdtc stand-in: a kit buffer into copies of the dtc's last two stages and their wire,
+    so that the clock edge into the detector is as slow as in the loop."""
+    return f"""vclock clock_source 0 pwl({source})
+rclock clock_source clock_in {SOURCE_OHM}
+xclock {cell("buf_2", "clock_in", "clock_buffered", "vdd_logic")}
+xgain2n gain2 clock_buffered 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain2p gain2 clock_buffered vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn ckdtc gain2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutp ckdtc gain2 vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_gain2 gain2 0 1f
+cw_ckdtc ckdtc 0 15f"""
+
+
+DETECTOR_LOADS = f"""xbbpd ckdtc ckdivb ckdiv q qb vdd_bbpd 0 velspur_bbpd
+
+* logic input and the matching load
+xlate {cell("buf_2", "q", "late", "vdd_logic")}
+xload_qb {cell("buf_2", "qb", "qb_load", "vdd_logic")}
+cw_late late 0 10f
+cw_qb_load qb_load 0 2f"""
+
+
+def recording_deck(corner, cells, name, ratios, level, stop):
     vdd = corner.vdd
     phase = div.Phase(div.FREQUENCY)
     _, changes = div.schedule(phase, ratios, div.RATIO_DELAY)
     line0 = div.pwl([div.CODES[ratio][0] for ratio in ratios], changes, vdd)
     line1 = div.pwl([div.CODES[ratio][1] for ratio in ratios], changes, vdd)
-    data = corner.folder / f"{name}.dat"
-    return f"""* velspur_bbpd on the divider outputs
+    recorded = " ".join(f"v(xdiv.{node})" for node in RECORDED)
+    return f"""* divider output stage inputs for the detector replay
 {corner.includes("velspur_div")}
 {cells}
 {ngspice.TRANSIENT_OPTIONS}
@@ -161,30 +258,82 @@ xdiv in ratio0 ratio1 restart ckdiv ckdivb vdd_div 0 velspur_div
 cw_ckdiv ckdiv 0 15f
 cw_ckdivb ckdivb 0 15f
 
-* ckdtc stand-in
-* a kit buffer feeds copies of the dtc's last two stages and their wire, so that the clock edge into the
-* detector is as slow as in the loop, where it sets the offset
-vclock clock_source 0 pwl({pulses(starts, widths, vdd)})
-rclock clock_source clock_in {SOURCE_OHM}
-xclock {cell("buf_2", "clock_in", "clock_buffered", "vdd_logic")}
-xgain2n gain2 clock_buffered 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgain2p gain2 clock_buffered vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn ckdtc gain2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoutp ckdtc gain2 vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-cw_gain2 gain2 0 1f
-cw_ckdtc ckdtc 0 15f
-
-xbbpd ckdtc ckdivb ckdiv q qb vdd_bbpd 0 velspur_bbpd
-
-* logic input and the matching load
-xlate {cell("buf_2", "q", "late", "vdd_logic")}
-xload_qb {cell("buf_2", "qb", "qb_load", "vdd_logic")}
-cw_late late 0 10f
-cw_qb_load qb_load 0 2f
+* one clock pulse while the divider rests gives the clock buffer's delay
+{detector_clock(pulses([PROBE_CLOCK], [CLOCK_HIGH], vdd))}
+{DETECTOR_LOADS}
 
 .control
 tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}
-wrdata {data} v(ckdtc) v(ckdiv) v(ckdivb) v(q) i(vdetector)
+wrdata {name}.dat {recorded} v(ckdiv) v(ckdtc)
+.endc
+.end
+"""
+
+
+class Recording:
+    """The output stage's inputs over a divider run, and the window of one period grid around each test edge."""
+
+    def __init__(self, times, inputs, divider, clock, vdd, ratios):
+        self.times, self.inputs = times, inputs
+        clocks = ngspice.crossings(times, clock, vdd / 2, True)
+        if len(clocks) != 1:
+            raise ngspice.BenchError(f"the recording's clock probe gave {len(clocks)} edges, 1 expected")
+        self.buffer_delay = clocks[0] - PROBE_CLOCK
+        rising = [t for t in ngspice.crossings(times, divider, vdd / 2, True) if t > div.RELEASE]
+        if len(rising) < len(ratios) + 1:
+            raise ngspice.BenchError(f"the divider gave {len(rising)} edges, {len(ratios) + 1} expected")
+        period = 1 / div.FREQUENCY
+        self.windows = {}
+        for index in range(REPLAY_FROM, len(ratios) + 1):
+            ratio = ratios[index - 1]
+            start = (round(rising[index] / period) - SLOT_BEFORE) * period
+            if start < times[0] or start + SLOT_PERIODS * period > times[-1]:
+                raise ngspice.BenchError(f"the recording does not hold the window of the edge ending a {ratio}")
+            self.windows.setdefault(ratio, (start, rising[index] - start))
+
+    def replay(self, slots):
+        """PWL points of each input for slots of recorded windows back to back, the first a lead-in."""
+        span = SLOT_PERIODS / div.FREQUENCY
+        points = [[] for _ in self.inputs]
+        for index, ratio in enumerate(slots):
+            start = self.windows[ratio][0]
+            begin = index * span
+            for values, out in zip(self.inputs, points):
+                out.append((begin, ngspice.sample(self.times, values, start)))
+                out += [(time - start + begin, value) for time, value in zip(self.times, values)
+                        if start < time < start + span]
+        end = len(slots) * span
+        start = self.windows[slots[-1]][0]
+        for values, out in zip(self.inputs, points):
+            out.append((end, ngspice.sample(self.times, values, start + span)))
+        return points
+
+
+def replay_deck(corner, cells, name, stage, points, starts, widths, stop):
+    vdd = corner.vdd
+    sources = "\n".join(f"v{node} {node} 0 pwl(\n{pwl_lines(trace)})" for node, trace in zip(OUTPUT_INPUTS, points))
+    return f"""* velspur_bbpd on the divider output stage
+{corner.includes()}
+{cells}
+{stage}
+{ngspice.TRANSIENT_OPTIONS}
+
+vdivider vdd_div 0 {{vdd}}
+vdetector vdd_bbpd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
+
+* output flop clock and data as the divider drove them
+{sources}
+xout cko ckob dn vdd_div ckdiv ckdivb vdd_div 0 divider_output
+cw_ckdiv ckdiv 0 15f
+cw_ckdivb ckdivb 0 15f
+
+{detector_clock(pulses(starts, widths, vdd))}
+{DETECTOR_LOADS}
+
+.control
+tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}
+wrdata {name}.dat v(ckdtc) v(ckdiv) v(ckdivb) v(late) i(vdetector)
 .endc
 .end
 """
@@ -197,20 +346,8 @@ class Waves:
         self.times, self.late, self.current, self.vdd = times, late, current, vdd
         middle = vdd / 2
         self.clocks = ngspice.crossings(times, clock, middle, True)
-        self.rising = [t for t in ngspice.crossings(times, divider, middle, True) if t > div.RELEASE]
-        self.falling = [t for t in ngspice.crossings(times, dividerb, middle, False) if t > div.RELEASE]
-
-
-def detector_run(corner, cells, name, ratios, starts, widths, level, stop):
-    text = detector_deck(corner, cells, name, ratios, starts, widths, level, stop)
-    ngspice.run(text, name, corner.folder)
-    times, clock, divider, dividerb, late, current = ngspice.table(corner.folder / f"{name}.dat", 5)
-    waves = Waves(times, clock, divider, dividerb, late, current, corner.vdd)
-    if len(waves.clocks) != len(starts):
-        raise ngspice.BenchError(f"{name}: {len(starts)} clock pulses went in, {len(waves.clocks)} came out")
-    if len(waves.rising) < len(ratios) + 1:
-        raise ngspice.BenchError(f"{name}: the divider gave {len(waves.rising)} edges, {len(ratios) + 1} expected")
-    return waves
+        self.rising = ngspice.crossings(times, divider, middle, True)
+        self.falling = ngspice.crossings(times, dividerb, middle, False)
 
 
 def settle_time(times, values, edge, end, high, vdd):
@@ -255,10 +392,9 @@ def targets(tests, slots):
     for ratio in sorted(set(slots)):
         own_low, own_high = threshold([(delay, decision) for tested, delay, decision in tests if tested == ratio],
                                       f"ratio {ratio}")
-        if own_low is None:
-            own_low = min(low, own_high if own_high is not None else low) - MARGIN_PS
-        if own_high is None:
-            own_high = max(high, own_low) + MARGIN_PS
+        # a class bracket stays within the margin of the bracket of every class together
+        own_low = low - MARGIN_PS if own_low is None else max(own_low, low - MARGIN_PS)
+        own_high = high + MARGIN_PS if own_high is None else min(own_high, high + MARGIN_PS)
         count = slots.count(ratio)
         placed[ratio] = [own_low + (own_high - own_low) * (index + 1) / (count + 1) for index in range(count)]
     return [placed[ratio].pop(0) for ratio in slots]
@@ -298,12 +434,14 @@ def clock_plan(edges, wanted, presets, buffer_delay):
     return starts, widths
 
 
-def decisions(waves, name, ratios, presets):
-    """(ratio, time difference in ps, late, settling time in s) for each test edge of a run."""
+def decisions(waves, name, slot_edges, ratios, presets):
+    """(ratio, time difference in ps, late, settling time in s) for each test slot of a run.
+
+    slot_edges holds the predicted divider edge of every slot, the lead-in first."""
     found, vdd = [], waves.vdd
     position = 0
     for slot, preset in enumerate(presets, 1):
-        edge = waves.rising[slot]
+        edge = nearest(waves.rising, slot_edges[slot], SLOT_MATCH, f"{name}: ckdiv")
         if preset:
             preset_clock = waves.clocks[position]
             position += 1
@@ -323,52 +461,74 @@ def decisions(waves, name, ratios, presets):
     return found
 
 
-def supply_power(waves, start, end):
+def supply_power(waves, start, end, period=None):
+    """Mean supply power between two times, or the energy between them over period when it is given."""
     times, current = waves.times, waves.current
     energy = 0.0
     for index in range(1, len(times)):
         low, high = max(times[index - 1], start), min(times[index], end)
         if high > low:
             energy += (current[index - 1] + current[index]) / 2 * (high - low)
-    return -energy / (end - start) * waves.vdd
+    return -energy / (period or (end - start)) * waves.vdd
+
+
+def replay_run(corner, cells, name, stage, recording, ratios, wanted, presets, buffer_delay, moves):
+    """One run of replayed slots. moves holds each class's measured edge time against the recording's."""
+    span = SLOT_PERIODS / div.FREQUENCY
+    slots = [ratios[0]] + list(ratios)
+    slot_edges = [index * span + recording.windows[ratio][1] + moves.get(ratio, 0.0)
+                  for index, ratio in enumerate(slots)]
+    starts, widths = clock_plan(slot_edges, wanted, presets, buffer_delay)
+    points = recording.replay(slots)
+    stop = len(slots) * span
+    ngspice.run(replay_deck(corner, cells, name, stage, points, starts, widths, stop), name, corner.folder)
+    waves = Waves(*ngspice.table(corner.folder / f"{name}.dat", 5), corner.vdd)
+    if len(waves.clocks) != len(starts):
+        raise ngspice.BenchError(f"{name}: {len(starts)} clock pulses went in, {len(waves.clocks)} came out")
+    if len(waves.rising) != len(slots):
+        raise ngspice.BenchError(f"{name}: the output stage gave {len(waves.rising)} edges in {len(slots)} slots")
+    delay = sum(clock - start for clock, start in zip(waves.clocks, starts)) / len(starts)
+    found = {}
+    for index, ratio in enumerate(slots[1:], 1):
+        edge = nearest(waves.rising, slot_edges[index], SLOT_MATCH, f"{name}: ckdiv")
+        found.setdefault(ratio, []).append(edge - slot_edges[index] + moves.get(ratio, 0.0))
+    return waves, slot_edges, delay, {ratio: sum(times) / len(times) for ratio, times in found.items()}
 
 
 def detector(corner, cells, level):
     phase = div.Phase(div.FREQUENCY)
-    predicted, _ = div.schedule(phase, COARSE_RATIOS, div.RATIO_DELAY)
+    predicted, _ = div.schedule(phase, TEST_RATIOS, div.RATIO_DELAY)
+    stage = output_stage((ngspice.ROOT / "circuits" / "velspur_div.sp").read_text())
 
-    # placement run, one reference-like pulse a cycle
-    first = TEST_RATIOS[:2]
-    starts = [predicted[slot] - PRESET_LATE for slot in (1, 2)]
-    widths = [div.RATIO_DELAY - CLOCK_HIGH] * 2
-    waves = detector_run(corner, cells, "bbpd_place", first, starts, widths, level, predicted[2] + PLACE_TAIL)
-    buffer_delay = sum(clock - start for clock, start in zip(waves.clocks, starts)) / len(starts)
-    latency = waves.rising[0] - predicted[0]
-    power = supply_power(waves, waves.clocks[0], waves.clocks[1])
-    edges = [edge + latency for edge in predicted]
-    edges[:3] = waves.rising[:3]
+    # one divider run gives the output flop's clock and data around an edge after each ratio
+    stop = predicted[-1] + RECORD_TAIL
+    ngspice.run(recording_deck(corner, cells, "bbpd_record", TEST_RATIOS, level, stop), "bbpd_record", corner.folder)
+    times, *inputs, divider, clock = ngspice.table(corner.folder / "bbpd_record.dat", len(RECORDED) + 2)
+    recording = Recording(times, inputs, divider, clock, corner.vdd, TEST_RATIOS)
+    classes = sorted(recording.windows)
 
-    # coarse run over the whole span, then each class on its own
+    # coarse run over the whole span with the classes in turn, then each class bracket split again
+    ratios = [classes[index % len(classes)] for index in range(COARSE_POINTS)]
+    wanted = [COARSE_SPAN_PS * (index / (COARSE_POINTS - 1) - 0.5) for index in range(COARSE_POINTS)]
     tests, settling, skews = [], [], []
-    count = len(COARSE_RATIOS)
-    wanted = [COARSE_SPAN_PS * (index / (count - 1) - 0.5) for index in range(count)]
-    ratios = COARSE_RATIOS
+    buffer_delay, moves, power = recording.buffer_delay, {}, None
     for run in range(MAX_RUNS):
         presets = [(slot + run) % 2 == 0 for slot in range(len(ratios))]
         name = f"bbpd_run{run}"
-        starts, widths = clock_plan(edges, wanted, presets, buffer_delay)
-        waves = detector_run(corner, cells, name, ratios, starts, widths, level,
-                             edges[len(ratios)] + DECISION_TIME + 0.2e-9)
-        edges[:len(ratios) + 1] = waves.rising[:len(ratios) + 1]
-        for ratio, difference, decision, settled in decisions(waves, name, ratios, presets):
+        waves, slot_edges, buffer_delay, moves = replay_run(corner, cells, name, stage, recording, ratios, wanted,
+                                                            presets, buffer_delay, moves)
+        for ratio, difference, decision, settled in decisions(waves, name, slot_edges, ratios, presets):
             tests.append((ratio, difference, decision))
             settling.append((ratio, difference, settled))
-        skews += [nearest(waves.falling, edge, 0.5 / div.FREQUENCY, "ckdivb") - edge
-                  for edge in waves.rising[1:len(ratios) + 1]]
-        found = brackets(tests, sorted(set(TEST_RATIOS)))
+        skews += [nearest(waves.falling, edge, 0.5 / div.FREQUENCY, "ckdivb") - edge for edge in waves.rising[1:]]
+        if power is None:
+            plain = presets.index(False) + 1
+            span = SLOT_PERIODS / div.FREQUENCY
+            power = supply_power(waves, plain * span, (plain + 1) * span, REF_PERIOD)
+        found = brackets(tests, classes)
         if found:
             break
-        ratios = TEST_RATIOS
+        ratios = [ratio for _ in range(FINE_POINTS) for ratio in classes]
         wanted = targets(tests, ratios)
     else:
         raise ngspice.BenchError(f"the offset search did not close to {RESOLUTION_PS} ps in {MAX_RUNS} runs")

@@ -1,28 +1,35 @@
 .subckt velspur_bbpd clk d db q qb vdd vss
 
-* data split from db
-* Both sides of the pair are taken from db (ckdiv) alone, because the skew between the divider's out and
-* outb moves with the ratio and temperature and would otherwise move the offset. d only carries an equal load.
-* The sizes were set in the edges testbench against the latch's aperture, and resizing any stage moves the
-* offset by several picoseconds.
-xn9 dbn db vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast first stage, its delay sets most of the offset
-xp13 dbn db vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fast first stage, its delay sets most of the offset
-xn10 dmid dbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on dbn
-xp14 dmid dbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on dbn
-xn11 dgate dmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow fall brings dgate across dbgate
-xp15 dgate dmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, slow fall brings dgate across dbgate
-xn12 dbgate dbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage shorter than dgate
-xp16 dbgate dbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage shorter than dgate
-xn21 dload d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same load as db
-xp21 dload d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same load as db
+* matched input buffers
+* clk and db each pass two equal inverters to the pair, so that the pair compares two edges of the same shape
+* and its offset does not follow the delay of either path over corners
+xn9 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the db side
+xp13 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the db side
+xn10 rc clkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one pair gate
+xp14 rc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives one pair gate
+xn11 dbn db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the clk side
+xp15 dbn db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the clk side
+xn12 rd dbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one pair gate
+xp16 rd dbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives one pair gate
+
+* ckdiv's edge is slower than ckdtc's, so its first inverter switches about 3 ps early. This gate load on dbn
+* takes that back, and it scales over corners as the inverter delay does.
+xn24 dbload dbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets the offset near zero
+xp24 dbload dbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the offset near zero
+
+* loads that match d to db and db to clk
+xn21 dn d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load as db
+xp21 dn d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same load as db
+xn22 vss db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for the tail gate on clk
+xn23 vss d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stands for the tail gate on clk
 
 * strongarm latch
-* The tail turns on through a poly resistor, so that the pair integrates after ckdiv has crossed in
-* the data chain. With the tail on ckdtc directly the loop settled with the divider 21 ps early.
-xrtail clk clkr sky130_fd_pr__res_generic_po w=0.33 l=7 $ about 1 kohm into the tail gate, sets the aperture
-xn0 tail clkr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow tail, slower integration moves the flip later
-xn1 left dgate tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, width against offset
-xn2 right dbgate tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, width against offset
+* The tail is precharged high. Left floating, it charged through the pair for more than 5 ns after each
+* decision, and the offset then moved by up to 3 ps with the time since the previous clock.
+xp22 tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a few ns to precharge
+xn0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on before the buffered edges arrive
+xn1 left rc tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, width against offset
+xn2 right rd tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, width against offset
 xn3 setb resetb left vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
 xn4 resetb setb right vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
 xp3 setb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
@@ -55,6 +62,8 @@ xp12 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xn7 qb resetn stackqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter width
 xn8 stackqb q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter width
 
+cw_rc rc vss 1f
+cw_rd rd vss 1f
 cw_setb setb vss 2f
 cw_resetb resetb vss 2f
 cw_q q vss 3f

@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 import edges
@@ -101,7 +103,13 @@ def test_threshold_refuses_reversed_decisions():
 def test_targets_split_each_class_bracket():
     tests = flips(2.5, [0, 10], 30) + flips(2.5, [0, 10], 32) + flips(2.5, [0, 3], 31)
     wanted = edges.targets(tests, [31, 30, 31, 32])
-    assert wanted == pytest.approx([1, 5, 2, 5])
+    assert wanted == pytest.approx([1, 3, 2, 3])
+
+
+def test_targets_keep_a_wide_class_near_the_others():
+    tests = flips(2.5, [0, 3], 31) + flips(2.5, [-50, 50], 30)
+    wanted = edges.targets(tests, [30])
+    assert wanted == pytest.approx([(-edges.MARGIN_PS + 3 + edges.MARGIN_PS) / 2])
 
 
 def test_targets_open_a_class_side_by_the_margin():
@@ -161,3 +169,113 @@ def test_pulses_refuse_an_overlap():
     with pytest.raises(ngspice.BenchError):
         edges.pulses([1e-9, 1.2e-9], [0.5e-9, 0.5e-9], VDD)
 
+
+
+DIVIDER = """.subckt velspur_div in ratio0 ratio1 restart out outb vdd vss
+xmaster om ckob dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate
+xreset om rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp omb om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn omb om vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslave os cko omb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutp out os vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoutn out os vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoutbp outb omb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoutbn outb omb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtap tap os vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcount count ratio0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcell in ratio0 ratio1 restart velspur_divcell
+cw_out out vss 3f
+cw_in in vss 1f
+.ends
+"""
+
+
+def stage_names(text):
+    return [line.split()[0] for line in text.splitlines()[1:-1]]
+
+
+def test_output_stage_takes_the_flop_drivers_and_loads():
+    stage = edges.output_stage(DIVIDER)
+    lines = stage.splitlines()
+    assert lines[0] == ".subckt divider_output cko ckob dn rstb out outb vdd vss"
+    assert lines[-1] == ".ends divider_output"
+    assert sorted(stage_names(stage)) == sorted(["xmaster", "xreset", "xinvp", "xinvn", "xslave", "xoutp", "xoutn",
+                                                 "xoutbp", "xoutbn", "xtap", "cw_out"])
+    assert "$" not in stage
+
+
+def test_output_stage_needs_every_input():
+    without_reset = "\n".join(line for line in DIVIDER.splitlines() if not line.startswith("xreset"))
+    with pytest.raises(ngspice.BenchError, match="rstb"):
+        edges.output_stage(without_reset)
+
+
+def test_output_stage_refuses_a_gate_from_outside():
+    stray = DIVIDER.replace("xtap tap os", "xtap os stray")
+    with pytest.raises(ngspice.BenchError, match="stray"):
+        edges.output_stage(stray)
+
+
+def test_output_stage_needs_the_divider():
+    with pytest.raises(ngspice.BenchError):
+        edges.output_stage(DIVIDER.replace(".ends", ""))
+    with pytest.raises(ngspice.BenchError):
+        edges.output_stage(DIVIDER.replace("velspur_div ", "velspur_other "))
+
+
+PERIOD = 1 / 3.125e9
+
+
+def recorded(edge_times, stop, clock_at=1.05e-9):
+    """A ramp as every output stage input, divider pulses rising at edge_times and one probe clock edge."""
+    times = [index * 5e-12 for index in range(int(stop / 5e-12) + 1)]
+    ramp = list(times)
+    divider = [VDD if any(edge <= time < edge + 1e-9 for edge in edge_times) else 0.0 for time in times]
+    clock = [VDD if clock_at <= time < clock_at + 1e-9 else 0.0 for time in times]
+    return times, [ramp, ramp, ramp], divider, clock
+
+
+def test_recording_windows_sit_on_the_period_grid():
+    edge_times = [5e-9 + index * 10 * PERIOD + 0.3 * PERIOD for index in range(5)]
+    times, inputs, divider, clock = recorded(edge_times, 30e-9)
+    recording = edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
+    assert sorted(recording.windows) == [30, 31, 32]
+    start, position = recording.windows[30]
+    assert start / PERIOD == pytest.approx(round(start / PERIOD))
+    assert start + position == pytest.approx(edge_times[2], abs=3e-12)
+    assert recording.windows[31][0] + recording.windows[31][1] == pytest.approx(edge_times[3], abs=3e-12)
+    assert recording.buffer_delay == pytest.approx(0.05e-9, abs=3e-12)
+
+
+def test_recording_needs_every_edge_and_one_probe():
+    edge_times = [5e-9 + index * 10 * PERIOD for index in range(5)]
+    times, inputs, divider, clock = recorded(edge_times[:4], 30e-9)
+    with pytest.raises(ngspice.BenchError):
+        edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
+    times, inputs, divider, clock = recorded(edge_times, 30e-9)
+    with pytest.raises(ngspice.BenchError):
+        edges.Recording(times, inputs, divider, [0.0] * len(times), VDD, [31, 30, 31, 32])
+    times, inputs, divider, clock = recorded(edge_times, edge_times[-1] + 1e-9)
+    with pytest.raises(ngspice.BenchError):
+        edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
+
+
+def test_replay_shifts_each_window_to_its_slot():
+    edge_times = [5e-9 + index * 10 * PERIOD for index in range(5)]
+    times, inputs, divider, clock = recorded(edge_times, 30e-9)
+    recording = edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
+    span = edges.SLOT_PERIODS * PERIOD
+    points = recording.replay([32, 30])
+    assert len(points) == 3
+    trace = points[0]
+    assert all(later[0] > earlier[0] for earlier, later in zip(trace, trace[1:]))
+    assert trace[0] == (0.0, pytest.approx(recording.windows[32][0]))
+    middle = [value for time, value in trace if abs(time - 1.5 * span) < 2.6e-12][0]
+    assert middle == pytest.approx(recording.windows[30][0] + 0.5 * span, abs=3e-12)
+    assert trace[-1] == (pytest.approx(2 * span), pytest.approx(recording.windows[30][0] + span))
+
+
+def test_supply_power_over_a_period():
+    waves = types.SimpleNamespace(times=[0, 1e-9, 5e-9, 6e-9], current=[-1e-3, -1e-3, -1e-3, 0.0], vdd=VDD)
+    assert edges.supply_power(waves, 1e-9, 5e-9) == pytest.approx(1e-3 * VDD)
+    assert edges.supply_power(waves, 1e-9, 5e-9, 8e-9) == pytest.approx(0.5e-3 * VDD)
