@@ -49,12 +49,12 @@ SHARE_WEIGHTS = (37.0, 2.45, 0.03)
 
 # steps and windows
 # every frequency is corrected for trap's (w h)^2 / 12. corrected, a 5 ps step reads 0.19 MHz and a 2.5 ps step
-# 0.07 MHz above a 1 ps one at the top of the range, and the toggle 0.025 and 0.006 ps above
+# 0.07 MHz above a 1 ps one at the top of the range, and the toggle 0.025 and 0.008 ps above
 STEP = ngspice.MAX_STEP
 END_STEP = 2.5e-12
 TOGGLE_STEP = 2.5e-12
-POINT_SETTLE_S = 2e-9
-POINT_RUN_S = 4e-9
+POINT_SETTLE_S = 3e-9
+POINT_RUN_S = 5e-9
 CARRY_RUN_S = 5.5e-9
 CARRY_START_S = 2e-9
 EDGE_S = 30e-12
