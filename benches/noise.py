@@ -44,6 +44,11 @@ DIVIDER_PERIODS = 36
 DIVIDER_TAIL = 1.5e-9
 SERIALIZER_MIM_UM = 4.3
 
+# the kit's nfet_01v8 gives nan drain noise at a drain voltage within a few mV of zero (seen at ff, -40 C), which
+# the output buffer's last stage has at the earlier stages' crossings. 1 mA through its on device moves it by
+# about 40 mV and leaves the earlier stages' noise unchanged to six digits.
+HOLD_CURRENT = 1e-3
+
 # detector held during integration, drains where the latch starts to regenerate
 DRAIN_SHARE = 0.7
 
@@ -81,9 +86,11 @@ def read_raw(path):
         numbers = [float(word) for index, word in enumerate(words) if index % (count + 1)]
     except ValueError:
         raise ngspice.BenchError(f"{path} holds a value that is not a number") from None
-    if not all(math.isfinite(number) for number in numbers):
-        raise ngspice.BenchError(f"{path} holds a value that is not finite")
-    return {name: numbers[index::count] for index, name in enumerate(names)}
+    vectors = {name: numbers[index::count] for index, name in enumerate(names)}
+    broken = [name for name, values in vectors.items() if not all(math.isfinite(value) for value in values)]
+    if broken:
+        raise ngspice.BenchError(f"{path} holds values that are not finite in {', '.join(broken)}")
+    return vectors
 
 
 def leaves(spectra):
@@ -471,9 +478,13 @@ def outbuf_noise(corner, folder):
              f"xpin ck_out 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}",
              "cw_ck_out ck_out 0 20f",
              "* the coupling capacitor blocks dc, so a noiseless current shifts the gate to each crossing",
-             "ifix 0 xoutbuf.gatep dc 0"]
+             "ifix 0 xoutbuf.gatep dc 0",
+             "* while an earlier stage is read, this current keeps the last stage's on device off zero drain voltage",
+             f"ihold ck_out 0 dc {HOLD_CURRENT:g}"]
     body = []
     for tag, (node, _) in OUTBUF_STAGES.items():
+        if node == "v(ck_out)":
+            body.append("alter ihold dc = 0")
         body += noise_point(tag, node, "vtankp", "ifix", (-20e-6, 20e-6), when(node, middle))
     log = run("\n".join(lines + control(body)), "outbuf_noise", folder, [f"{tag}.raw" for tag in OUTBUF_STAGES])
     ngspice.measures(log, *(f"{tag}_bias" for tag in OUTBUF_STAGES))
@@ -741,8 +752,9 @@ def dco_noise(corner, folder, codes=LOCK_CODES):
     }
 
 
-def measure(corner, folder):
-    """Noise figures of every block at one corner, each an estimate from .noise and noiseless transients."""
+def measure(corner, folder, codes=LOCK_CODES):
+    """Noise figures of every block at one corner, each an estimate from .noise and noiseless transients, with
+    the DCO at the given codes."""
     folder = Path(folder)
     refbuf, dtc, integration, extra = reference_and_dtc(corner, folder)
     divider, detector, outbuf = divider_detector_outbuf(corner, folder, integration)
@@ -753,7 +765,7 @@ def measure(corner, folder):
         figures[f"{name}_flicker_hz"] = flicker
     figures["detector_integration_s"] = integration
     figures.update(extra)
-    figures.update(dco_noise(corner, folder))
+    figures.update(dco_noise(corner, folder, codes))
     return figures
 
 

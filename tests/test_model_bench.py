@@ -1,0 +1,187 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import model  # noqa: E402
+import ngspice  # noqa: E402
+from velspur import params  # noqa: E402
+
+
+# temperature
+
+def test_second_temperature_stays_in_range():
+    assert model.second_temperature(27) == 77
+    assert model.second_temperature(-40) == 10
+    assert model.second_temperature(125) == 75
+
+
+def test_slope_sign_and_units():
+    # 3.125 GHz at 27 C, 2 MHz lower at 77 C
+    assert model.temperature_slope(3.125e9, 3.123e9, 27, 77) == pytest.approx(-40e3)
+    assert model.temperature_slope(3.123e9, 3.125e9, 77, 27) == pytest.approx(-40e3)
+    assert model.temperature_slope(3.125e9, 3.127e9, 27, 77) == pytest.approx(40e3)
+
+
+def test_slope_refuses_bad_input():
+    with pytest.raises(ngspice.BenchError):
+        model.temperature_slope(3.125e9, 3.123e9, 27, 27)
+    with pytest.raises(ngspice.BenchError):
+        model.temperature_slope(float("nan"), 3.123e9, 27, 77)
+    with pytest.raises(ngspice.BenchError):
+        model.temperature_slope("3.1 GHz", 3.123e9, 27, 77)
+
+
+# dco
+
+def test_dco_rows_keep_codes_and_hertz():
+    rows = model.dco_rows([(0, 0, 512), (15, 31, 512)], [2.8e9, 3.5e9])
+    assert rows == [[0, 0, 512, 2.8e9], [15, 31, 512, 3.5e9]]
+
+
+def test_dco_rows_refuse_missing_or_garbled():
+    with pytest.raises(ngspice.BenchError):
+        model.dco_rows([(0, 0, 512), (15, 31, 512)], [2.8e9])
+    with pytest.raises(ngspice.BenchError):
+        model.dco_rows([(0, 0, 512), (15, 31, 512)], [2.8e9, -3.5e9])
+    with pytest.raises(ngspice.BenchError):
+        model.dco_rows([(0, 0, 512), (15, 31, 512)], [2.8e9, None])
+
+
+def test_carry_rows_need_every_carry():
+    steps = {(2 ** bit - 1, 2 ** bit): 30e3 for bit in range(10)}
+    rows = model.carry_rows(steps)
+    assert [row[:2] for row in rows] == [[0, 1], [1, 2], [3, 4], [7, 8], [15, 16], [31, 32], [63, 64], [127, 128],
+                                         [255, 256], [511, 512]]
+    assert all(row[2] == 30e3 for row in rows)
+    del steps[(511, 512)]
+    with pytest.raises(ngspice.BenchError):
+        model.carry_rows(steps)
+
+
+# dtc
+
+def linear_dtc(codes, lsb=0.4e-12, offset=100e-12, extra=None):
+    extra = extra or {}
+    return [offset + code * lsb + sum(value for bit, value in extra.items() if code >> bit & 1) for code in codes]
+
+
+def test_dtc_codes_cover_the_grid_and_the_steps():
+    codes = model.dtc_codes()
+    assert codes[0] == 0 and codes[-1] == 2047
+    assert all(code in codes for code in range(0, 2047, 64))
+    assert all(2 ** bit in codes for bit in range(11))
+    assert all(1023 & ~(1 << bit) in codes for bit in range(10))
+    assert len(codes) == len(set(codes)) < 60
+
+
+def test_bit_weights_of_a_linear_dtc():
+    codes = model.dtc_codes()
+    weights = model.bit_weights(codes, linear_dtc(codes))
+    assert weights == pytest.approx([0.4e-12 * 2 ** bit for bit in range(11)], rel=1e-9)
+
+
+def test_bit_weights_find_a_heavy_bit():
+    codes = model.dtc_codes()
+    weights = model.bit_weights(codes, linear_dtc(codes, extra={5: 3e-12}))
+    assert weights[5] == pytest.approx(0.4e-12 * 32 + 3e-12)
+    assert weights[4] == pytest.approx(0.4e-12 * 16)
+
+
+def test_bit_weights_refuse_missing_or_falling():
+    codes = model.dtc_codes()
+    delays = linear_dtc(codes)
+    with pytest.raises(ngspice.BenchError):
+        model.bit_weights(codes[:-5], delays[:-5])
+    with pytest.raises(ngspice.BenchError):
+        model.bit_weights(codes, delays[:-1])
+    with pytest.raises(ngspice.BenchError):
+        model.bit_weights(codes, linear_dtc(codes, extra={3: -10e-12}))
+    garbled = list(delays)
+    garbled[3] = float("nan")
+    with pytest.raises(ngspice.BenchError):
+        model.bit_weights(codes, garbled)
+
+
+def test_measured_dtc_makes_the_model_delay():
+    codes = model.dtc_codes()
+    delays = linear_dtc(codes, extra={5: 3e-12})
+    delay = params.Delay(params.Dtc(codes=codes, delays_s=delays, bit_weights_s=model.bit_weights(codes, delays)))
+    assert delay(37) - delay(31) == pytest.approx(6 * 0.4e-12 + 3e-12, abs=1e-16)
+
+
+# divider and detector
+
+def test_divider_delays_average_each_ratio():
+    found = {30: [80e-12, 82e-12], 31: [81e-12], 32: [83e-12, 85e-12, 84e-12]}
+    assert model.divider_delays(found) == pytest.approx({30: 81e-12, 31: 81e-12, 32: 84e-12})
+
+
+def test_divider_delays_need_every_ratio():
+    with pytest.raises(ngspice.BenchError):
+        model.divider_delays({30: [80e-12], 31: [81e-12]})
+    with pytest.raises(ngspice.BenchError):
+        model.divider_delays({30: [80e-12], 31: [], 32: [82e-12]})
+    with pytest.raises(ngspice.BenchError):
+        model.divider_delays({30: [80e-12], 31: ["x"], 32: [82e-12]})
+
+
+# noise
+
+NOISE = {"refbuf_jitter_s": 1.3e-12, "refbuf_flicker_hz": 1.6e6, "dtc_jitter_s": 1.2e-12, "dtc_flicker_hz": 4.7e6,
+         "detector_jitter_s": 0.12e-12, "detector_flicker_hz": 3.9e7, "divider_jitter_s": 0.075e-12,
+         "divider_flicker_hz": 2.5e7, "outbuf_jitter_s": 0.49e-12, "outbuf_flicker_hz": 4.9e6,
+         "dco_l1mhz_dbc": -124.1, "dco_flicker_hz": 5.5e3}
+
+
+def test_noise_goes_to_the_right_sources():
+    found = model.noise_parameters(NOISE)
+    assert found.reference.rms_s == 1.3e-12 and found.reference.corner_hz == 1.6e6
+    assert found.dtc.rms_s == 1.2e-12 and found.dtc.corner_hz == 4.7e6
+    assert found.detector.rms_s == 0.12e-12
+    assert found.divider.rms_s == 0.075e-12
+    assert found.output.rms_s == 0.49e-12 and found.output.corner_hz == 4.9e6
+    assert found.dco_dbc_hz == -124.1 and found.dco_offset_hz == 1e6 and found.dco_corner_hz == 5.5e3
+
+
+def test_noise_refuses_missing_or_garbled():
+    for key in ("dtc_jitter_s", "dco_l1mhz_dbc", "outbuf_flicker_hz"):
+        partial = dict(NOISE)
+        del partial[key]
+        with pytest.raises(ngspice.BenchError):
+            model.noise_parameters(partial)
+    for key, value in (("refbuf_jitter_s", float("nan")), ("divider_jitter_s", -1e-13), ("dco_l1mhz_dbc", 20.0),
+                       ("detector_flicker_hz", "fast")):
+        with pytest.raises(ngspice.BenchError):
+            model.noise_parameters(dict(NOISE, **{key: value}))
+
+
+# printed figures
+
+VALUES = {"rj_ps": 1.8, "limit_cycle_ps": 0.2, "bandwidth_mhz": 2.7, "lock_time_us": 8.66, "rj_reference_ps": 1.2,
+          "rj_dco_ps": 0.15, "spur_dpd_dbc": -57.0, "spur_dpd_word": 31.75, "spur_dpd_unsettled": 0,
+          "spur_fallback_dbc": -44.8, "spur_fallback_word": 31.01, "spur_fallback_unsettled": 1}
+
+
+def test_printed_figures_keep_their_values():
+    result = model.printed(VALUES)
+    assert result["rj_ps"] == 1.8 and result["rj_reference_ps"] == 1.2 and result["rj_dco_ps"] == 0.15
+    assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == -44.8
+    assert result["lock_time_us"] == 8.66
+
+
+def test_printed_figures_leave_out_a_missing_lock():
+    result = model.printed(dict(VALUES, lock_time_us=None))
+    assert "lock_time_us" not in result
+
+
+def test_printed_figures_refuse_garbled():
+    with pytest.raises(ngspice.BenchError):
+        model.printed(dict(VALUES, rj_ps=float("nan")))
+    partial = dict(VALUES)
+    del partial["spur_fallback_dbc"]
+    with pytest.raises(ngspice.BenchError):
+        model.printed(partial)
