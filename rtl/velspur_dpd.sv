@@ -2,7 +2,7 @@
 
 module velspur_dpd #(
   parameter int MU_ACQUIRE  = 512,
-  parameter int MU_SETTLE   = 128,
+  parameter int MU_SETTLE   = 96,
   parameter int SHIFT_FAST  = 5,
   parameter int SHIFT_TRACK = 2,
   parameter int GAIN_LOW    = 300,
@@ -32,7 +32,12 @@ module velspur_dpd #(
   localparam int STAGES  = 5;
   localparam int TAG_LAG = STAGES;
 
-  logic [17:0] entry [0:16];
+  // the lead rule pairs the decision on code m + 1 with the segment of code m, one tag stage older
+  localparam int LEAD_LAG     = TAG_LAG + 1;
+  localparam int CHANGE_SHIFT = 6;
+
+  // 12 integer and 12 fraction bits; the code path and the gain guard read the upper 18
+  logic [23:0] entry [0:16];
 
   // the table load follows restart one edge later from its own register, the root of the table's
   // widest fanout
@@ -67,8 +72,8 @@ module velspur_dpd #(
       upper_1  <= '0;
       weight_1 <= '0;
     end else begin
-      lower_1  <= entry[lower_index];
-      upper_1  <= entry[upper_index];
+      lower_1  <= entry[lower_index][23:6];
+      upper_1  <= entry[upper_index][23:6];
       weight_1 <= weight;
     end
 
@@ -210,45 +215,47 @@ module velspur_dpd #(
       code <= rounded[10:0];
 
   // segment, weight and quarter of each code, held until the decision on that code arrives
-  logic [4:0]  lower_tag [0:TAG_LAG];
-  logic [4:0]  upper_tag [0:TAG_LAG];
-  logic [16:0] weight_tag [0:TAG_LAG];
+  logic [4:0]  lower_tag [0:LEAD_LAG];
+  logic [4:0]  upper_tag [0:LEAD_LAG];
+  logic [16:0] weight_tag [0:LEAD_LAG];
   logic [1:0]  quarter_tag [0:TAG_LAG];
-  logic [TAG_LAG:0] valid_tag;
+  logic [LEAD_LAG:0] valid_tag;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
-      for (int k = 0; k <= TAG_LAG; k++) begin
-        lower_tag[k]   <= '0;
-        upper_tag[k]   <= '0;
-        weight_tag[k]  <= '0;
-        quarter_tag[k] <= '0;
+      for (int k = 0; k <= LEAD_LAG; k++) begin
+        lower_tag[k]  <= '0;
+        upper_tag[k]  <= '0;
+        weight_tag[k] <= '0;
       end
+      for (int k = 0; k <= TAG_LAG; k++)
+        quarter_tag[k] <= '0;
       valid_tag <= '0;
     end else begin
       lower_tag[0]   <= lower_index;
       upper_tag[0]   <= upper_index;
       weight_tag[0]  <= weight;
       quarter_tag[0] <= offset[15:14];
-      for (int k = 1; k <= TAG_LAG; k++) begin
-        lower_tag[k]   <= lower_tag[k-1];
-        upper_tag[k]   <= upper_tag[k-1];
-        weight_tag[k]  <= weight_tag[k-1];
-        quarter_tag[k] <= quarter_tag[k-1];
+      for (int k = 1; k <= LEAD_LAG; k++) begin
+        lower_tag[k]  <= lower_tag[k-1];
+        upper_tag[k]  <= upper_tag[k-1];
+        weight_tag[k] <= weight_tag[k-1];
       end
-      valid_tag <= {valid_tag[TAG_LAG-1:0], 1'b1};
+      for (int k = 1; k <= TAG_LAG; k++)
+        quarter_tag[k] <= quarter_tag[k-1];
+      valid_tag <= {valid_tag[LEAD_LAG-1:0], 1'b1};
     end
 
   // quarter of phase - 1, at the edge that the loop filter takes the decision on its code
   assign quarter = quarter_tag[TAG_LAG];
 
-  // steps in 1/64 code, split between the two entries by weight
+  // steps in 1/4096 code, split between the two entries by weight
   logic [9:0] mu;
   logic [9:0] step_upper_next;
 
   assign mu              = step_mode == FAST ? 10'd1 << SHIFT_FAST : 10'd1 << SHIFT_TRACK;
-  assign step_upper_next = step_mode == FAST ? 10'(weight_tag[TAG_LAG] >> (16 - SHIFT_FAST))
-                                             : 10'(weight_tag[TAG_LAG] >> (16 - SHIFT_TRACK));
+  assign step_upper_next = step_mode == FAST ? 10'(weight_tag[LEAD_LAG] >> (16 - SHIFT_FAST))
+                                             : 10'(weight_tag[LEAD_LAG] >> (16 - SHIFT_TRACK));
 
   // gain guard, on the gain four writes behind the one it guards
   logic signed [18:0] gain;
@@ -258,9 +265,9 @@ module velspur_dpd #(
   logic               near_low;
   logic               near_high;
 
-  assign gain_low_half      = {1'b0, entry[16][8:0]} - {1'b0, entry[0][8:0]};
-  assign gain_high_plain    = {1'b0, entry[16][17:9]} - {1'b0, entry[0][17:9]};
-  assign gain_high_borrowed = {1'b0, entry[16][17:9]} - {1'b0, entry[0][17:9]} - 10'd1;
+  assign gain_low_half      = {1'b0, entry[16][14:6]} - {1'b0, entry[0][14:6]};
+  assign gain_high_plain    = {1'b0, entry[16][23:15]} - {1'b0, entry[0][23:15]};
+  assign gain_high_borrowed = {1'b0, entry[16][23:15]} - {1'b0, entry[0][23:15]} - 10'd1;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
@@ -274,8 +281,8 @@ module velspur_dpd #(
     end
 
   // lms read, with the write in flight forwarded
-  logic [17:0] lower_read;
-  logic [17:0] upper_read;
+  logic [23:0] lower_read;
+  logic [23:0] upper_read;
   logic [4:0]  lower_index_r;
   logic [4:0]  upper_index_r;
   logic [9:0]  step_lower;
@@ -285,14 +292,14 @@ module velspur_dpd #(
   logic        settle_r;
   logic        half_r;
 
-  logic [17:0] lower_written;
-  logic [17:0] upper_written;
+  logic [23:0] lower_written;
+  logic [23:0] upper_written;
   logic [4:0]  lower_index_w;
   logic [4:0]  upper_index_w;
   logic        write_lower_w;
   logic        write_upper_w;
 
-  function automatic logic [17:0] forward(input logic [4:0] index);
+  function automatic logic [23:0] forward(input logic [4:0] index);
     if (write_lower_w && index == lower_index_w)
       return lower_written;
     if (write_upper_w && index == upper_index_w)
@@ -317,26 +324,39 @@ module velspur_dpd #(
       half_r        <= 1'b0;
       acquired      <= '0;
     end else begin
-      lower_read    <= forward(lower_tag[TAG_LAG]);
-      upper_read    <= forward(upper_tag[TAG_LAG]);
-      lower_index_r <= lower_tag[TAG_LAG];
-      upper_index_r <= upper_tag[TAG_LAG];
+      lower_read    <= forward(lower_tag[LEAD_LAG]);
+      upper_read    <= forward(upper_tag[LEAD_LAG]);
+      lower_index_r <= lower_tag[LEAD_LAG];
+      upper_index_r <= upper_tag[LEAD_LAG];
       step_upper    <= step_upper_next;
       step_lower    <= mu - step_upper_next;
-      learn_r       <= train && valid_tag[TAG_LAG] && !loading;
+      learn_r       <= train && valid_tag[LEAD_LAG] && !loading;
       acquire_r     <= step_mode == ACQUIRE || step_mode == SETTLE;
       settle_r      <= step_mode == SETTLE;
       half_r        <= quarter_tag[TAG_LAG][1];
       acquired      <= {acquired[2:0], step_mode == ACQUIRE || step_mode == SETTLE};
     end
 
+  // decision at the previous edge, s(m) against the newer s(m + 1)
+  logic late_before;
+
+  always_ff @(posedge ckref or negedge reset_n)
+    if (!reset_n)
+      late_before <= 1'b0;
+    else
+      late_before <= late;
+
   // lms update, registered before the write
-  logic [17:0] lower_operand;
-  logic [17:0] upper_operand;
-  logic [18:0] lower_raised;
-  logic [18:0] upper_raised;
-  logic [17:0] lower_next;
-  logic [17:0] upper_next;
+  logic [23:0] lower_operand;
+  logic [23:0] upper_operand;
+  logic        up;
+  logic        changed;
+  logic [15:0] lower_step;
+  logic [15:0] upper_step;
+  logic [24:0] lower_raised;
+  logic [24:0] upper_raised;
+  logic [23:0] lower_next;
+  logic [23:0] upper_next;
   logic        pair;
   logic        whole;
   logic        block_first;
@@ -349,17 +369,23 @@ module velspur_dpd #(
   assign upper_operand = write_lower_w && upper_index_r == lower_index_w ? lower_written :
                          write_upper_w && upper_index_r == upper_index_w ? upper_written : upper_read;
 
-  assign lower_raised = {1'b0, lower_operand} + {9'd0, step_lower};
-  assign upper_raised = {1'b0, upper_operand} + {9'd0, step_upper};
-  assign lower_next   = late ? (lower_raised[18] ? '1 : lower_raised[17:0])
-                             : (lower_operand < {8'd0, step_lower} ? '0 : lower_operand - {8'd0, step_lower});
-  assign upper_next   = late ? (upper_raised[18] ? '1 : upper_raised[17:0])
-                             : (upper_operand < {8'd0, step_upper} ? '0 : upper_operand - {8'd0, step_upper});
+  // lead rule: move against the newer decision, 64 times further when it differs from the one before
+  assign up         = !late;
+  assign changed    = late != late_before;
+  assign lower_step = changed ? {step_lower, 6'd0} : {6'd0, step_lower};
+  assign upper_step = changed ? {step_upper, 6'd0} : {6'd0, step_upper};
+
+  assign lower_raised = {1'b0, lower_operand} + {9'd0, lower_step};
+  assign upper_raised = {1'b0, upper_operand} + {9'd0, upper_step};
+  assign lower_next   = up ? (lower_raised[24] ? '1 : lower_raised[23:0])
+                           : (lower_operand < {8'd0, lower_step} ? '0 : lower_operand - {8'd0, lower_step});
+  assign upper_next   = up ? (upper_raised[24] ? '1 : upper_raised[23:0])
+                           : (upper_operand < {8'd0, upper_step} ? '0 : upper_operand - {8'd0, upper_step});
 
   // raising c(0) or lowering c(16) narrows the gain
   assign pair        = learn_r && !acquire_r && acquired == 4'b0000;
-  assign block_first = lower_index_r == 5'd0 && (late ? near_low : near_high);
-  assign block_last  = upper_index_r == 5'd16 && (late ? near_high : near_low);
+  assign block_first = lower_index_r == 5'd0 && (up ? near_low : near_high);
+  assign block_last  = upper_index_r == 5'd16 && (up ? near_high : near_low);
 
   // gain only: a late decision in the upper half of the phase range calls for more gain
   assign whole       = learn_r && acquire_r;
@@ -400,17 +426,21 @@ module velspur_dpd #(
     end
 
   // entry j moves by j/16 of the step in a gain-only update, so the table stays a straight line
-  function automatic logic [17:0] scaled(input logic [17:0] value, input int j, input logic up, input logic reduced);
-    logic [17:0] step;
-    step = reduced ? 18'((MU_SETTLE * j) / 16) : 18'((MU_ACQUIRE * j) / 16);
-    return up ? value + step : value - step;
+  function automatic logic [23:0] scaled(input logic [23:0] value, input int j, input logic up, input logic reduced);
+    logic [24:0] step;
+    logic [24:0] raised;
+    step   = reduced ? 25'((MU_SETTLE * j) / 16) << 6 : 25'((MU_ACQUIRE * j) / 16) << 6;
+    raised = {1'b0, value} + step;
+    if (up)
+      return raised[24] ? '1 : raised[23:0];
+    return {1'b0, value} < step ? '0 : value - step[23:0];
   endfunction
 
   // the table is loaded on every edge of a restart, so it holds the load before the first code is made
   always_ff @(posedge ckref)
     if (loading) begin
       for (int j = 0; j < 17; j++)
-        entry[j] <= {load_table[12*j +: 12], 6'd0};
+        entry[j] <= {load_table[12*j +: 12], 12'd0};
     end else if (whole_w) begin
       for (int j = 1; j < 17; j++)
         entry[j] <= scaled(entry[j], j, grow_w, settle_w);
@@ -430,10 +460,10 @@ module velspur_dpd #(
       gain_low  <= 1'b0;
       gain_high <= 1'b0;
     end else begin
-      if ((pair && lower_index_r == 5'd0 && late && near_low) || (pair && upper_index_r == 5'd16 && !late && near_low)
+      if ((pair && lower_index_r == 5'd0 && up && near_low) || (pair && upper_index_r == 5'd16 && !up && near_low)
           || (whole && !grow && near_low))
         gain_low <= 1'b1;
-      if ((pair && lower_index_r == 5'd0 && !late && near_high) || (pair && upper_index_r == 5'd16 && late && near_high)
+      if ((pair && lower_index_r == 5'd0 && !up && near_high) || (pair && upper_index_r == 5'd16 && up && near_high)
           || (whole && grow && near_high))
         gain_high <= 1'b1;
     end

@@ -3,7 +3,9 @@
 module velspur_logic #(
   parameter int TABLE_BASE = 32,
   parameter int GAIN_RESET = 780,
-  parameter int FINE_START = 576
+  parameter int FINE_START = 576,
+  // the divider watchdog is armed this many edges after restart falls
+  parameter int STALL_FROM = 8
 ) (
   input  logic          ckref,
   input  logic          rst_n,
@@ -25,7 +27,7 @@ module velspur_logic #(
   output logic [1:0]    ratio,
   output logic          restart,
   output logic          lock,
-  output logic [5:0]    status
+  output logic [6:0]    status
 );
 
   // reset table, a straight line of the reset gain
@@ -81,6 +83,7 @@ module velspur_logic #(
   logic        band_failed;
   logic        gain_limit;
   logic        calibration_failed;
+  logic        lock_failed;
 
   velspur_regs regs (
     .ckref         (ckref),
@@ -89,7 +92,7 @@ module velspur_logic #(
     .address       (reg_address),
     .write_data    (reg_write_data),
     .read_data     (reg_read_data),
-    .flags         ({calibration_failed, gain_limit, band_failed, halt, lock}),
+    .flags         ({lock_failed, calibration_failed, gain_limit, band_failed, halt, lock}),
     .coarse        (coarse),
     .\medium       (\medium ),
     .fine          (fine),
@@ -109,7 +112,7 @@ module velspur_logic #(
     .fast_cycles   (fast_cycles)
   );
 
-  assign status = {calibration_failed, word_refused, gain_limit, band_failed, halt, lock};
+  assign status = {lock_failed, calibration_failed, word_refused, gain_limit, band_failed, halt, lock};
 
   // frequency counter
   logic [7:0] count_rise;
@@ -144,7 +147,7 @@ module velspur_logic #(
   logic       fine_at_end;
   logic       locked;
 
-  velspur_sequencer sequencer (
+  velspur_sequencer #(.STALL_FROM(STALL_FROM)) sequencer (
     .ckref              (ckref),
     .reset_n            (reset_n),
     .enable             (enable),
@@ -159,6 +162,7 @@ module velspur_logic #(
     .fast               (fast),
     .lost               (lost),
     .fine_at_end        (fine_at_end),
+    .locked             (locked),
     .restart            (restart),
     .primed             (primed),
     .searching          (searching),
@@ -171,14 +175,16 @@ module velspur_logic #(
     .halt               (halt),
     .band_failed        (band_failed),
     .gain_limit         (gain_limit),
-    .calibration_failed (calibration_failed)
+    .calibration_failed (calibration_failed),
+    .lock_failed        (lock_failed)
   );
 
   // band search
   logic [3:0] search_coarse;
   logic [4:0] search_medium;
 
-  velspur_bandsearch bandsearch (
+  // band search counts its trial from the edge before restart falls
+  velspur_bandsearch #(.STALL_FROM(STALL_FROM + 1)) bandsearch (
     .ckref      (ckref),
     .reset_n    (reset_n),
     .active     (searching),

@@ -17,7 +17,7 @@ module velspur_regs #(
   input  logic [3:0]  address,
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
-  input  logic [4:0]  flags,
+  input  logic [5:0]  flags,
   input  logic [3:0]  coarse,
   input  logic [4:0]  \medium ,
   input  logic [9:0]  fine,
@@ -106,7 +106,7 @@ module velspur_regs #(
         FAST_STEPS: read_data <= {alpha_fast, 2'd0, beta_fast};
         TRACK_STEPS: read_data <= {alpha_track, 2'd0, beta_track};
         FAST_LENGTH: read_data <= {6'd0, fast_cycles};
-        STATUS: read_data <= {10'd0, flags[4], word_refused, flags[3:0]};
+        STATUS: read_data <= {9'd0, flags[5:4], word_refused, flags[3:0]};
         BANDS: read_data <= {7'd0, \medium , coarse};
         FINE: read_data <= {6'd0, fine};
         PULL_STEPS: read_data <= {alpha_pull, 2'd0, beta_pull};

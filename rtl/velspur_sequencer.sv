@@ -3,9 +3,11 @@
 module velspur_sequencer #(
   parameter int HOLD_CYCLES    = 4,
   parameter int ACQUIRE_CYCLES = 256,
-  parameter int PULL_CYCLES    = 192,
+  parameter int PULL_CYCLES    = 200,
   parameter int PRIME_CYCLES   = 5,
-  parameter int STALL_FROM     = 8
+  parameter int STALL_FROM     = 8,
+  parameter int LOCK_CYCLES    = 768,
+  parameter int RELOCKS        = 3
 ) (
   input  logic       ckref,
   input  logic       reset_n,
@@ -21,6 +23,7 @@ module velspur_sequencer #(
   input  logic       fast,
   input  logic       lost,
   input  logic       fine_at_end,
+  input  logic       locked,
   output logic       restart,
   output logic       primed,
   output logic       searching,
@@ -33,7 +36,8 @@ module velspur_sequencer #(
   output logic       halt,
   output logic       band_failed,
   output logic       gain_limit,
-  output logic       calibration_failed
+  output logic       calibration_failed,
+  output logic       lock_failed
 );
 
   localparam logic [1:0] ACQUIRE = 2'd0;
@@ -49,6 +53,8 @@ module velspur_sequencer #(
   logic        stall_armed;
   logic        relock;
   logic        leave;
+  logic        timeout;
+  logic [1:0]  failures;
 
   // decisions count from the first divider edge that meets a code from a full pipeline
   assign primed = settle[PRIME_CYCLES-1];
@@ -79,6 +85,10 @@ module velspur_sequencer #(
   assign relock      = !preset_start && (lost || (fine_at_end && tracking) || stall_armed);
   assign leave       = !preset_start && (!enable || word_applied);
 
+  // a start that has not locked LOCK_CYCLES edges after restart fell searches again, and RELOCKS of
+  // them in a row halt
+  assign timeout = !preset_start && state == RUNNING && !locked && cycles == 10'(LOCK_CYCLES - 1);
+
   logic [2:0] hold_count;
 
   always_ff @(posedge ckref or negedge reset_n)
@@ -92,6 +102,8 @@ module velspur_sequencer #(
       band_failed        <= 1'b0;
       gain_limit         <= 1'b0;
       calibration_failed <= 1'b0;
+      lock_failed        <= 1'b0;
+      failures           <= '0;
     end else begin
       search_start <= 1'b0;
       settle       <= restart ? '0 : {settle[PRIME_CYCLES-2:0], 1'b1};
@@ -100,10 +112,15 @@ module velspur_sequencer #(
       else if (cycles != 10'h3ff)
         cycles <= cycles + 10'd1;
 
+      if (locked)
+        failures <= '0;
+
       if (state != IDLE && leave) begin
         band_failed        <= 1'b0;
         gain_limit         <= 1'b0;
         calibration_failed <= 1'b0;
+        lock_failed        <= 1'b0;
+        failures           <= '0;
         restart            <= 1'b1;
         if (enable) begin
           state        <= SEARCH;
@@ -153,6 +170,16 @@ module velspur_sequencer #(
               state              <= HALTED;
               gain_limit         <= 1'b1;
               calibration_failed <= gain_high;
+            end else if (timeout) begin
+              if (failures == 2'(RELOCKS - 1)) begin
+                state       <= HALTED;
+                lock_failed <= 1'b1;
+              end else begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+                restart      <= 1'b1;
+                failures     <= failures + 2'd1;
+              end
             end else if (state == ACQUIRING && cycles == 10'(ACQUIRE_CYCLES - 1))
               state <= RUNNING;
 

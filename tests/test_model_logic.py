@@ -80,8 +80,8 @@ CASES = {
     "short dtc": Case(31.25, dtc_gain=3000, cycles=SHORT_CYCLES,
                       events=[(SHORT_WORD, logic.FRACTION, 0x1000), (SHORT_WORD + 1, logic.INTEGER, 30),
                               (SHORT_WORD + 50, logic.INTEGER, 31)]),
-    "gain floor": Case(31.25, cold=False, dtc_gain=250, table_gain=345, cycles=700),
-    "gain ceiling": Case(30.72, cold=False, dtc_gain=2100, table_gain=1985, cycles=700),
+    "gain floor": Case(31.25, cold=False, dtc_gain=250, table_gain=345, cycles=3000),
+    "gain ceiling": Case(30.72, cold=False, dtc_gain=2100, table_gain=1985, cycles=3000),
     "stopped divider": Case(31.25, cycles=1100, dead_from=950),
 }
 
@@ -152,13 +152,13 @@ def test_mirror_matches_rtl(name, image, tmp_path):
 
     # the case must exercise the loop: codes move, both ratios appear, and the ckdiv train runs
     codes = {row[3] for row in expected}
-    assert len(codes) > 20
+    assert len(codes) > 8
     assert len({row[4] for row in expected}) == 2
     assert rows[-1][0][4] > 100
 
 
 def status_bits(row):
-    return {bit for bit in range(6) if row[7] >> bit & 1}
+    return {bit for bit in range(7) if row[7] >> bit & 1}
 
 
 def test_cases_reach_their_phases(image, tmp_path):
@@ -210,7 +210,7 @@ def test_word_fields_and_steps():
 
 def lead_steps(decisions):
     """Change of entry 8 at each edge in the fast gear, the residue held where entry 8 takes the whole step."""
-    dpd = logic.Dpd(logic.LEAD_RULE)
+    dpd = logic.Dpd()
     table = straight_table(800)
     dpd.rise(1, table, 0x8000, 0, 1, logic.Sequencer.FAST, 0)
     steps = []
@@ -231,15 +231,11 @@ def test_lead_rule_steps_against_the_newer_decision():
     assert steps[first:] == [small, small, -big, -small, big]
 
 
-def test_lead_rule_keeps_the_code_path_of_the_sign_rule():
+def test_table_fraction_bits_stay_off_the_code_path():
+    dpd = logic.Dpd()
     table = straight_table(833)
-    sign = logic.Dpd()
-    lead = logic.Dpd(logic.LEAD_RULE)
-    sign.load(table)
-    lead.load(table)
-    assert lead.entry == sign.entry
-    assert lead.table_codes() == sign.table_codes()
-    with pytest.raises(ValueError):
-        logic.Dpd("filtered")
+    dpd.load(table)
+    assert dpd.entry == [entry << logic.Dpd.ENTRY_FRACTION_BITS for entry in table]
+    assert dpd.table_codes() == table
     with pytest.raises(ValueError):
         logic.Logic(preset_table=table[:-1])

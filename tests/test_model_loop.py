@@ -35,13 +35,11 @@ LEAD_MISS = pytest.mark.xfail(strict=True, reason="the lead rule does not pull i
                               "tracking gear, where the detector is saturated by the 10 ps sawtooth")
 
 
-@pytest.mark.parametrize("word, entries, cycles, rule", [
-    (31.25, [4, 8, 12, 16], 8192, logic.LEAD_RULE),
-    (31.25, [4, 8, 12, 16], 8192, logic.SIGN_RULE),
-    (31.01, list(range(17)), 32768, logic.SIGN_RULE),
-    pytest.param(31.01, list(range(17)), 32768, logic.LEAD_RULE, marks=LEAD_MISS)])
-def test_lms_trains_towards_an_ideal_dtc(typical, word, entries, cycles, rule):
-    model = loop.Loop(linear_dtc(typical), word, start_error_s=0.0, sources=noise.SOURCES, seed=11, rule=rule)
+@pytest.mark.parametrize("word, entries, cycles", [
+    (31.25, [4, 8, 12, 16], 8192),
+    pytest.param(31.01, list(range(17)), 32768, marks=LEAD_MISS)])
+def test_lms_trains_towards_an_ideal_dtc(typical, word, entries, cycles):
+    model = loop.Loop(linear_dtc(typical), word, start_error_s=0.0, sources=noise.SOURCES, seed=11)
     ideal = model.ideal_table()
 
     # start with the gain 10% low, so that every entry past the first sits below the line
@@ -111,12 +109,3 @@ def test_dpd_spur_near_an_integer_word(example, word):
     point = spur.sweep_word(params.Parameters.load(example), word, fallback=False)
     assert point.settled
     assert point.tone.level_dbc <= -45.0
-
-
-@pytest.mark.xfail(strict=True, reason="plain sign LMS drifts near an integer word, where the table error reaches "
-                   "the detector through the loop's error response (the architecture, Logic)")
-def test_sign_rule_spur_near_an_integer_word(typical):
-    model = loop.Loop(typical, 31.01, start_error_s=0.0, sources=noise.SOURCES, seed=spur.SWEEP_SEED,
-                      rule=logic.SIGN_RULE)
-    cycles, settled = spur.settle(model)
-    assert settled

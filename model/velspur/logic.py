@@ -11,9 +11,7 @@ FRACTION_ONE = 1 << FRACTION_BITS
 
 RATIO_CODES = {0b00: 30, 0b01: 31, 0b11: 32, 0b10: 30}
 
-# training rules of the table; the lead rule adds a tag stage, fraction bits and a step for a changed decision
-SIGN_RULE = "sign"
-LEAD_RULE = "lead"
+# the lead rule's fraction bits beyond the code path's, and its step for a changed decision
 LEAD_EXTRA_BITS = 6
 LEAD_CHANGE_SHIFT = 6
 
@@ -36,6 +34,7 @@ STATUS_BAND_FAILED = 2
 STATUS_GAIN_LIMIT = 3
 STATUS_WORD_REFUSED = 4
 STATUS_CALIBRATION_FAILED = 5
+STATUS_LOCK_FAILED = 6
 
 
 def signed(value, bits):
@@ -190,10 +189,12 @@ class FreqCount:
 
 class Sequencer:
     HOLD_CYCLES = 4
-    ACQUIRE_CYCLES = 288
-    PULL_CYCLES = 192
+    ACQUIRE_CYCLES = 256
+    PULL_CYCLES = 200
     PRIME_CYCLES = 5
     STALL_FROM = 8
+    LOCK_CYCLES = 768
+    RELOCKS = 3
 
     ACQUIRE, FAST, TRACK, SETTLE = 0, 1, 2, 3
     IDLE, SEARCH, START, ACQUIRING, RUNNING, HALTED = range(6)
@@ -211,6 +212,8 @@ class Sequencer:
         self.band_failed = 0
         self.gain_limit = 0
         self.calibration_failed = 0
+        self.lock_failed = 0
+        self.failures = 0
         self.pulling = 0
         self.settling = 0
 
@@ -243,11 +246,12 @@ class Sequencer:
         return int(self.state == self.HALTED)
 
     def rise(self, enable, preset_start, word_applied, search_hold, search_done, search_failed, stalled,
-             gain_low, gain_high, lost, fine_at_end):
+             gain_low, gain_high, lost, fine_at_end, locked):
         state, cycles, restart = self.state, self.cycles, self.restart
         stall_armed = not preset_start and stalled and cycles >= self.STALL_FROM
         relock = not preset_start and (lost or (fine_at_end and self.tracking()) or stall_armed)
         leave = not preset_start and (not enable or word_applied)
+        timeout = not preset_start and state == self.RUNNING and not locked and cycles == self.LOCK_CYCLES - 1
 
         self.pulling = self.pull_next()
         self.settling = int(state == self.ACQUIRING and cycles >= self.PULL_CYCLES)
@@ -258,8 +262,11 @@ class Sequencer:
         elif cycles != 0x3FF:
             self.cycles = cycles + 1
 
+        if locked:
+            self.failures = 0
+
         if state != self.IDLE and leave:
-            self.band_failed = self.gain_limit = self.calibration_failed = 0
+            self.band_failed = self.gain_limit = self.calibration_failed = self.lock_failed = self.failures = 0
             self.restart = 1
             if enable:
                 self.state, self.search_start = self.SEARCH, 1
@@ -287,6 +294,12 @@ class Sequencer:
                 self.state, self.search_start, self.restart = self.SEARCH, 1, 1
             elif gain_low or gain_high:
                 self.state, self.gain_limit, self.calibration_failed = self.HALTED, 1, int(bool(gain_high))
+            elif timeout:
+                if self.failures == self.RELOCKS - 1:
+                    self.state, self.lock_failed = self.HALTED, 1
+                else:
+                    self.state, self.search_start, self.restart = self.SEARCH, 1, 1
+                    self.failures += 1
             elif state == self.ACQUIRING and cycles == self.ACQUIRE_CYCLES - 1:
                 self.state = self.RUNNING
 
@@ -296,7 +309,8 @@ class BandSearch:
     MEDIUM_CYCLES = 64
     VERIFY_CYCLES = 32
     HOLD_CYCLES = 4
-    STALL_FROM = 7
+    # the trial counts from the edge before restart falls
+    STALL_FROM = Sequencer.STALL_FROM + 1
 
     COARSE_MID = 8
     MEDIUM_MID = 16
@@ -458,7 +472,7 @@ class Modulator:
 
 class Dpd:
     MU_ACQUIRE = 512
-    MU_SETTLE = 128
+    MU_SETTLE = 96
     SHIFT_FAST = 5
     SHIFT_TRACK = 2
     GAIN_LOW = 300
@@ -473,14 +487,9 @@ class Dpd:
     LOAD_BITS = 12
     CODE_TOP = 2047
 
-    def __init__(self, rule=SIGN_RULE):
-        if rule not in (SIGN_RULE, LEAD_RULE):
-            raise ValueError(f"unknown training rule {rule!r}")
-        self.rule = rule
-        self.lead = rule == LEAD_RULE
-        self.extra_bits = LEAD_EXTRA_BITS if self.lead else 0
+    def __init__(self):
+        self.extra_bits = LEAD_EXTRA_BITS
         self.top = (1 << (self.ENTRY_BITS + self.extra_bits)) - 1
-        self.tag_stages = self.TAG_LAG + 1 + (1 if self.lead else 0)
         self.near_low_bound = 64 * self.GAIN_LOW + self.MARGIN
         self.near_high_bound = 64 * self.GAIN_HIGH - self.MARGIN
         # the table has no reset; it holds whatever the first load puts there
@@ -493,7 +502,7 @@ class Dpd:
         self.total_3 = 0
         self.rounded_4 = 0
         self.code = 0
-        self.tags = [(0, 0, 0, 0, 0)] * self.tag_stages
+        self.tags = [(0, 0, 0, 0, 0)] * (self.TAG_LAG + 2)
         self.gain = 0
         self.near_low = 0
         self.near_high = 0
@@ -578,13 +587,10 @@ class Dpd:
 
         lower_operand = operand(lower_index_r, lower_read)
         upper_operand = operand(upper_index_r, upper_read)
-        if self.lead:
-            up = not late
-            if late != self.late_before:
-                step_lower <<= LEAD_CHANGE_SHIFT
-                step_upper <<= LEAD_CHANGE_SHIFT
-        else:
-            up = late
+        up = not late
+        if late != self.late_before:
+            step_lower <<= LEAD_CHANGE_SHIFT
+            step_upper <<= LEAD_CHANGE_SHIFT
         top = self.top
         if up:
             lower_next = min(lower_operand + step_lower, top)
@@ -628,9 +634,8 @@ class Dpd:
             self.load(table)
         elif self.whole_w:
             unit = self.MU_SETTLE if self.settle_w else self.MU_ACQUIRE
-            mask = (1 << (self.ENTRY_BITS + shift)) - 1
             sign = 1 if self.grow_w else -1
-            self.value = [value[0]] + [(value[j] + sign * (((unit * j) // 16) << shift)) & mask
+            self.value = [value[0]] + [min(max(value[j] + sign * (((unit * j) // 16) << shift), 0), top)
                                        for j in range(1, self.ENTRIES)]
         elif write_lower_w or write_upper_w:
             updated = list(value)
@@ -667,7 +672,7 @@ class LockDetect:
     WINDOW = 64
     WINDOWS = 2
     SUM_BOUND = 16
-    QUARTER_BOUND = 12
+    QUARTER_BOUND = 14
     FINE_LOW = 8
     FINE_HIGH = 1015
 
@@ -743,7 +748,7 @@ class Logic:
     GAIN_RESET = 780
     FINE_START = 576
 
-    def __init__(self, rule=SIGN_RULE, preset_start=0, preset_coarse=0, preset_medium=0, preset_fine=0,
+    def __init__(self, preset_start=0, preset_coarse=0, preset_medium=0, preset_fine=0,
                  preset_table=None):
         self.preset_start = preset_start
         self.preset_coarse = preset_coarse
@@ -758,7 +763,7 @@ class Logic:
         self.bandsearch = BandSearch()
         self.filter = LoopFilter()
         self.modulator = Modulator()
-        self.dpd = Dpd(rule)
+        self.dpd = Dpd()
         self.lockdetect = LockDetect()
         self.assert_reset()
 
@@ -817,7 +822,7 @@ class Logic:
     @property
     def status(self):
         sequencer = self.sequencer
-        return ((sequencer.calibration_failed << 5) | (self.regs.word_refused << 4) | (sequencer.gain_limit << 3)
+        return ((sequencer.lock_failed << 6) | (sequencer.calibration_failed << 5) | (self.regs.word_refused << 4) | (sequencer.gain_limit << 3)
                 | (sequencer.band_failed << 2) | (self.halt << 1) | self.lock)
 
     @property
@@ -852,7 +857,7 @@ class Logic:
         coarse, medium = self.coarse, self.medium
         halt = sequencer.halt()
         lock = int(bool(lockdetect.lock and not halt))
-        flags = ((sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3) | (sequencer.band_failed << 2)
+        flags = ((sequencer.lock_failed << 5) | (sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3) | (sequencer.band_failed << 2)
                  | (halt << 1) | lock)
         fast = filter_.fast
         step_mode = sequencer.step_mode(fast)
@@ -865,7 +870,7 @@ class Logic:
 
         sequencer_inputs = (regs.enable, self.preset_start, regs.word_applied, bandsearch.hold, bandsearch.done,
                             bandsearch.failed, self.freqcount.stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
-                            lockdetect.fine_at_end())
+                            lockdetect.fine_at_end(), lockdetect.lock)
         bandsearch_inputs = (sequencer.searching(), sequencer.search_start, count_rise, count_fall,
                              self.freqcount.stalled, self.late_fall)
         filter_inputs = (restart, sequencer.loop_on(), sequencer.pull_next(), self.late_fall, self.fine_preset)

@@ -130,7 +130,7 @@ class Loop:
 
     def __init__(self, parameters, word, fallback=False, start_error_s=30e-12, sources=(), seed=1,
                  preset_table=None, bands=None, gear=None, hold_lms=False, temperature_c=None,
-                 rule=logic.LEAD_RULE, cold=False):
+                 cold=False):
         unknown = set(sources) - set(noise.SOURCES)
         if unknown:
             raise LoopError(f"unknown noise sources {sorted(unknown)}")
@@ -154,7 +154,7 @@ class Loop:
         if cold:
             self.bands = None
             self.gears = gear
-            self.logic = logic.Logic(rule)
+            self.logic = logic.Logic()
         else:
             self.bands = bands or preset_bands(self.oscillator, self.target_hz, shift)
             coarse, medium, fine = self.bands
@@ -162,7 +162,7 @@ class Loop:
                                        parameters.reference_hz)
             dco_period = 1 / self.oscillator.frequency(coarse, medium, fine, shift)
             table = list(preset_table or self.delay.table(dco_period, logic.Logic.TABLE_BASE))
-            self.logic = logic.Logic(rule, 0, coarse, medium, fine, table)
+            self.logic = logic.Logic(0, coarse, medium, fine, table)
 
         # At the reset word a preset start holds preset_start from reset and writes its registers from the
         # edge at which restart falls, as the loop bench does. Another word is written in idle before

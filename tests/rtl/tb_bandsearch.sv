@@ -15,7 +15,7 @@ module tb_bandsearch;
   logic [1:0]    ratio;
   logic          restart;
   logic          lock;
-  logic [5:0]    status;
+  logic [6:0]    status;
   logic          ckdiv;
   logic          late;
 

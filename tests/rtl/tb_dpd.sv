@@ -10,6 +10,10 @@ module tb_dpd;
   localparam int MAX_EDGES = 4000;
   localparam int FIRST_VALID = 5;
   localparam int FIRST_TRAINED = 7;
+  // the first code that the lms trains was selected before the control write set the mode
+  localparam int FIRST_MODE = 2;
+  localparam int TOP = (1 << 24) - 1;
+  localparam int CHANGE_SHIFT = 6;
   localparam int RESET_FRACTION = 16384;
   localparam int WORD_STEPS = 4;
 
@@ -28,7 +32,7 @@ module tb_dpd;
   logic [15:0]   reg_write_data = '0;
   logic [15:0]   reg_read_data;
   logic          lock;
-  logic [5:0]    status;
+  logic [6:0]    status;
   logic [203:0]  preset_table = '0;
   logic          hold_lms = 1'b0;
   logic [3:0]    coarse;
@@ -93,26 +97,37 @@ module tb_dpd;
 
   function automatic int moved(int value, int step, bit up);
     if (up)
-      return value + step > 262143 ? 262143 : value + step;
+      return value + step > TOP ? TOP : value + step;
     return value - step < 0 ? 0 : value - step;
   endfunction
 
-  // sign lms on the two entries; a move that narrows or widens the gain is refused while the gain
-  // after the write four edges earlier lies within the margin of a limit, and the refusal halts the
-  // table two writes later
+  // gain in 1/64 code, from the upper 18 bits of the end entries
+  function automatic int gain_of(int first, int last);
+    return (last >>> 6) - (first >>> 6);
+  endfunction
+
+  // lead rule on the two entries of the code before the decision, in 1/4096 code; a move that narrows
+  // or widens the gain is refused while the gain after the write four edges earlier lies within the
+  // margin of a limit, and the refusal halts the table two writes later
   bit near_low;
   bit near_high;
   int halt_after;
 
-  task automatic model_update(input int residue, input bit whole_span, input bit up, input bit fast);
+  task automatic model_update(input int residue, input bit whole_span, input bit late_now, input bit late_before,
+                              input bit fast);
     int lower, upper, weight, mu, step_upper, step_lower;
-    bit block_first, block_last;
+    bit block_first, block_last, up;
     lower = segment_lower(residue, whole_span);
     upper = segment_upper(residue, whole_span);
     weight = segment_weight(residue, whole_span);
     mu = 1 << (fast ? MU_FAST : MU_TRACK);
-    step_upper = (weight * mu) >> 16;
+    step_upper = ((weight * mu) >> 16) & 1023;
     step_lower = mu - step_upper;
+    if (late_now != late_before) begin
+      step_upper = step_upper << CHANGE_SHIFT;
+      step_lower = step_lower << CHANGE_SHIFT;
+    end
+    up = !late_now;
     block_first = lower == 0 && (up ? near_low : near_high);
     block_last = upper == 16 && (up ? near_high : near_low);
     if ((block_first || block_last) && !model_limit) begin
@@ -125,16 +140,15 @@ module tb_dpd;
       model[upper] = moved(model[upper], step_upper, up);
   endtask
 
-  function automatic bit policy(int rule, int residue, bit whole_span);
-    int lower, upper, weight;
-    lower = segment_lower(residue, whole_span);
-    upper = segment_upper(residue, whole_span);
-    weight = segment_weight(residue, whole_span);
+  // the gain policies answer the weight of the code that the lms pairs with the decision
+  function automatic bit policy(int rule, int residue, int residue_before, bit whole_span);
+    int weight;
+    weight = segment_weight(residue_before, whole_span);
     case (rule)
       LATE_AT_QUARTER: return residue == 16384;
       ALWAYS_LATE: return 1'b1;
-      SHRINK_GAIN: return weight < 32768;
-      GROW_GAIN: return weight >= 32768;
+      SHRINK_GAIN: return weight >= 32768;
+      GROW_GAIN: return weight < 32768;
       default: return $urandom_range(0, 1);
     endcase
   endfunction
@@ -166,7 +180,7 @@ module tb_dpd;
     rst_n = 1'b0;
     for (int i = 0; i < 17; i++) begin
       preset_table[12*i +: 12] = 12'(preset[i]);
-      model[i] = 64 * preset[i];
+      model[i] = 4096 * preset[i];
     end
     model_limit = 1'b0;
     halt_after = -1;
@@ -193,17 +207,18 @@ module tb_dpd;
       @(posedge ckref);
       #1;
       d = j - 3;
-      gain_after[j] = j >= 4 ? gain_after[j-1] : model[16] - model[0];
+      gain_after[j] = j >= 4 ? gain_after[j-1] : gain_of(model[0], model[16]);
       if (j >= 4) begin
         near_low = gain_after[j-4] < GAIN_LOW + MARGIN;
         near_high = gain_after[j-4] > GAIN_HIGH - MARGIN;
       end
       if (d >= FIRST_TRAINED && !hold_lms && fraction != 0 && halt_after != 0) begin
-        model_update(residue_at(d - FIRST_VALID, fraction), whole_span, decision[d], d + 2 <= cycles_in_fast);
+        model_update(residue_at(d - 1 - FIRST_VALID, fraction), whole_span && d - 1 - FIRST_VALID >= FIRST_MODE,
+                     decision[d], decision[d-1], d + 2 <= cycles_in_fast);
         if (halt_after > 0)
           halt_after--;
       end
-      gain_after[j] = model[16] - model[0];
+      gain_after[j] = gain_of(model[0], model[16]);
       for (int i = 0; i < 17; i++)
         if (table_entry(i) != model[i]) begin
           fail($sformatf("entry %0d is %0d, expected %0d after %0d edges", i, table_entry(i), model[i], j));
@@ -211,7 +226,7 @@ module tb_dpd;
         end
       if (gain_limit !== model_limit)
         fail($sformatf("gain_limit %b, expected %b", gain_limit, model_limit));
-      gain = table_entry(16) - table_entry(0);
+      gain = gain_of(table_entry(0), table_entry(16));
       if (gain < lowest_gain) lowest_gain = gain;
       if (gain > highest_gain) highest_gain = gain;
       if (gain_limit && gain > GAIN_LOW + MARGIN + 256 && gain < GAIN_HIGH - MARGIN - 256)
@@ -219,7 +234,8 @@ module tb_dpd;
 
       // the detector settles within 3 ns of the reference edge
       #1;
-      decision[j] = j >= FIRST_VALID ? policy(rule, residue_at(j - FIRST_VALID, fraction), whole_span) : 1'b0;
+      decision[j] = j >= FIRST_VALID ? policy(rule, residue_at(j - FIRST_VALID, fraction),
+                                              residue_at(j - 1 - FIRST_VALID, fraction), whole_span) : 1'b0;
       late = decision[j];
     end
   endtask
@@ -228,48 +244,50 @@ module tb_dpd;
     for (int i = 0; i < 17; i++)
       preset[i] = 100 * i;
 
-    // late decisions at residue 1/4 raise only c(12), early ones lower c(4), c(8) and c(16)
+    // a late decision at residue 1/4 lowers c(16), the entry of the code before it, and early ones raise
+    // c(4), c(8) and c(12)
     run(31, 16384, 1'b0, 0, 400, LATE_AT_QUARTER);
     for (int i = 0; i < 17; i++) begin
-      if (i == 12 && !(table_entry(i) > 64 * preset[i]))
-        fail("c(12) did not rise on late decisions");
-      else if ((i == 4 || i == 8 || i == 16) && !(table_entry(i) < 64 * preset[i]))
-        fail($sformatf("c(%0d) did not fall on early decisions", i));
-      else if (i % 4 != 0 && table_entry(i) != 64 * preset[i])
+      if (i == 16 && !(table_entry(i) < 4096 * preset[i]))
+        fail("c(16) did not fall on late decisions");
+      else if ((i == 4 || i == 8 || i == 12) && !(table_entry(i) > 4096 * preset[i]))
+        fail($sformatf("c(%0d) did not rise on early decisions", i));
+      else if (i % 4 != 0 && table_entry(i) != 4096 * preset[i])
         fail($sformatf("c(%0d) moved although it made no code", i));
     end
-    $display("case N = 31.25: c(12) %0d, c(16) %0d in 1/64 code", table_entry(12), table_entry(16));
+    $display("case N = 31.25: c(12) %0d, c(16) %0d in 1/4096 code", table_entry(12), table_entry(16));
 
     // random decisions across segments and the gear change
     run(30, 47186, 1'b0, 100, 3000, RANDOM);
     run(31, 6144, 1'b0, 60, 2000, RANDOM);
 
-    // fallback trains the end entries only
+    // fallback trains the end entries only, apart from one step on the code selected before the control write
     run(31, 655, 1'b1, 50, 2000, RANDOM);
     for (int i = 1; i < 16; i++)
-      if (table_entry(i) != 64 * preset[i])
+      if (table_entry(i) != 4096 * preset[i] && !(i == 12 && table_entry(i) - 4096 * preset[i] <= 2048
+                                                  && table_entry(i) - 4096 * preset[i] >= -2048))
         fail($sformatf("fallback moved c(%0d)", i));
-    if (table_entry(0) == 0 && table_entry(16) == 64 * 1600)
+    if (table_entry(0) == 0 && table_entry(16) == 4096 * 1600)
       fail("fallback trained neither end entry");
 
     // an integer word holds the table
     run(32, 0, 1'b0, 50, 1500, ALWAYS_LATE);
     for (int i = 0; i < 17; i++)
-      if (table_entry(i) != 64 * preset[i])
+      if (table_entry(i) != 4096 * preset[i])
         fail($sformatf("c(%0d) moved at N = 32.0", i));
 
     // hold_lms holds the table
     hold_lms = 1'b1;
     run(31, 16384, 1'b0, 50, 500, ALWAYS_LATE);
     for (int i = 0; i < 17; i++)
-      if (table_entry(i) != 64 * preset[i])
+      if (table_entry(i) != 4096 * preset[i])
         fail($sformatf("c(%0d) moved with hold_lms", i));
     hold_lms = 1'b0;
 
     // gain pushed down onto its lower limit
     preset[0] = 100;
     preset[16] = 460;
-    run(31, 655, 1'b1, 255, 1500, SHRINK_GAIN);
+    run(31, 28672, 1'b1, 255, 1500, SHRINK_GAIN);
     if (!gain_limit)
       fail("gain_limit not set at the lower limit");
     if (lowest_gain < GAIN_LOW || lowest_gain > GAIN_LOW + MARGIN)
@@ -281,7 +299,7 @@ module tb_dpd;
     // gain pushed up onto its upper limit
     preset[0] = 100;
     preset[16] = 2060;
-    run(31, 655, 1'b1, 255, 1500, GROW_GAIN);
+    run(31, 28672, 1'b1, 255, 1500, GROW_GAIN);
     if (!gain_limit)
       fail("gain_limit not set at the upper limit");
     if (highest_gain > GAIN_HIGH || highest_gain < GAIN_HIGH - MARGIN)

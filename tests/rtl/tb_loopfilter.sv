@@ -103,7 +103,7 @@ module tb_loopfilter;
   logic [1:0]    top_ratio;
   logic          top_restart;
   logic          top_lock;
-  logic [5:0]    top_status;
+  logic [6:0]    top_status;
   logic [3:0]    top_coarse;
   logic [4:0]    top_medium;
 

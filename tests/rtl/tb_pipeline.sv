@@ -20,7 +20,7 @@ module tb_pipeline;
   logic [15:0]   reg_write_data = '0;
   logic [15:0]   reg_read_data;
   logic          lock;
-  logic [5:0]    status;
+  logic [6:0]    status;
   logic [203:0]  preset_table = '0;
   logic [3:0]    coarse;
   logic [4:0]    medium_band;

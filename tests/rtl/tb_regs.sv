@@ -15,7 +15,7 @@ module tb_regs;
   logic [9:0]  fast_cycles;
 
   velspur_regs dut (
-    .ckref, .reset_n, .write, .address, .write_data, .read_data, .flags(5'b10101), .coarse(4'd9),
+    .ckref, .reset_n, .write, .address, .write_data, .read_data, .flags(6'b110101), .coarse(4'd9),
     .\medium (5'd17), .fine(10'd600), .enable, .fallback, .hold_lms, .word_integer, .word_fraction,
     .word_applied, .word_refused, .beta_pull, .alpha_pull, .beta_fast, .alpha_fast, .beta_track,
     .alpha_track, .fast_cycles
@@ -93,7 +93,7 @@ module tb_regs;
     get(4'h9, value);
     if (value !== {8'd255, 2'd0, 6'd63}) fail($sformatf("pull-in steps read %h after reset", value));
     get(4'h6, value);
-    if (value !== 16'b10_0101) fail($sformatf("status reads %b", value));
+    if (value !== 16'b110_0101) fail($sformatf("status reads %b", value));
     get(4'h7, value);
     if (value !== {7'd0, 5'd17, 4'd9}) fail($sformatf("bands read %h", value));
     get(4'h8, value);

@@ -22,7 +22,7 @@ module tb_reset;
   logic [1:0]    ratio;
   logic          restart;
   logic          lock;
-  logic [5:0]    status;
+  logic [6:0]    status;
 
   int failures = 0;
   int checks = 0;
@@ -105,7 +105,7 @@ module tb_reset;
     check(restart === 1'b1, "restart not asserted asynchronously");
     check(dtc_code === 11'd0 && ratio === 2'b01, "falling-edge registers not reset");
     check(fine === preset_fine, "fine not back at its preset");
-    check(lock === 1'b0 && status === 6'd0, "lock or status set in reset");
+    check(lock === 1'b0 && status === 7'd0, "lock or status set in reset");
 
     // unknown decision and divider while in reset must not reach the outputs
     late = 1'bx;

@@ -17,7 +17,7 @@ module tb_sequencer;
   logic [1:0]    ratio;
   logic          restart;
   logic          lock;
-  logic [5:0]    status;
+  logic [6:0]    status;
   logic          ckdiv;
   logic          late;
 
@@ -61,7 +61,7 @@ module tb_sequencer;
   endtask
 
   function automatic real table_gain();
-    return (dut.dpd.entry[16] - dut.dpd.entry[0]) / 64.0;
+    return (dut.dpd.entry[16] - dut.dpd.entry[0]) / 4096.0;
   endfunction
 
   // cold start until lock or the limit; returns the lock time in ns, or -1

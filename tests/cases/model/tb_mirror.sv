@@ -22,7 +22,7 @@ module tb_mirror;
   logic [1:0]    ratio;
   logic          restart;
   logic          lock;
-  logic [5:0]    status;
+  logic [6:0]    status;
 
   velspur_logic dut (
     .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data, .preset_start,
