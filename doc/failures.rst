@@ -27,6 +27,9 @@ Detector
 * The testbench's early preset, a clock pulse while ckdiv is still high, missed its window once the divider's high time fell from 2.8 ns to 0.66 ns. A test now starts either from a late preset or from the decision before it, so hysteresis shows as decisions out of order.
 * In the closed loop at tt the detector settled the divider 21.6 ps early, while its testbench gave -1.8 ps. The testbench clocked it from a kit buffer, but ckdtc rises in about 67 ps from the DTC's output stage, and a slower clock turns the tail on earlier against its 50% point. The testbench now clocks the detector through copies of the DTC's last two stages and their wire, and the tail turns on through a 1 kohm poly resistor at half width. The settling run at tt then settles at +3.1 ps.
 * Before that change: the offset met its row at tt but not at ff. In the edges testbench the flip lies at -1.3 to -2.0 ps at tt and at -3.9 to -5.2 ps at ff (-40 C) for every ratio class, so ff misses -3 ps by about 1.5 ps. The move with the ratio is about 0.5 ps at tt and not yet resolved at ff. ss and the temperature ends have not been run with this split.
+* With the 1 kohm tail the offset read +3.30 ps at tt, +8.18 ps at ss and +3.36 ps at ff, and the transistor loop at ss never crossed zero. Two causes were found. The tail node floated while clk was low and charged through the pair for more than 5 ns after each decision, so the flip moved with the time since the previous clock. At ss it lay at +6.0 ps 2.6 ns after a clock, +7.0 ps after 5.1 ns and beyond +8.9 ps on the first clock of a run, and the testbench figures came partly from such first clocks. The latch also committed about 60 ps after clk, while ckdiv reached the pair through an inverter chain of 53 ps (tt), and the two delays scale differently over corners. With the tail precharged and no resistor the flip lay at +7.1 ps at tt and +13.1 ps at ss.
+* The pair now takes clk and db through two equal inverters each, so that it compares two edges of the same shape and its offset follows neither delay, and the tail is precharged to vdd. The flip then lay at +3.4 ps at tt, +4.4 ps at ss and +2.4 ps at ff. The remainder came from the first inverters. ckdiv rises in 76 ps (10 to 90%) against 61 ps for ckdtc at tt, and its inverter switched 2.8 ps earlier against the 50% point. The PMOS width of the first inverters moved the offset by only about 1 ps between 1 and 6 um. A gate load of 0.5/1 um on dbn takes the 2.8 ps back and scales with the inverter delay, for +0.16 ps at tt and -0.18 ps at ss.
+* The detector testbench ran the whole transistor divider for each of its 10 to 14 search runs, about 27 CPU minutes a corner. It now records the output flop's clock and data over one divider run and replays windows of them into the divider's own output stage, with the detector on its outputs. On the former circuit the two read +2.90 and +3.30 ps at tt. The difference comes from the first clock of a run, which follows no earlier clock, and at equal time since the previous clock they agree within 0.1 ps (+2.8 and +2.9 ps).
 
 DCO
 ---
@@ -100,6 +103,10 @@ Logic
 * A cycle-slipping loop with balanced decisions passed the lock windows. A window now also needs exactly 64 ckdiv edges.
 * A band search with every band too fast passed its verify trial, because one ckdiv edge in 32 cycles is a 3% step. The search fails when the codes end at 0 and 0 and still read fast, or at 15 and 31 and still read slow.
 * The frequency counter stayed unknown in a testbench whose reset was low from time zero and had no ckdiv edge in reset. Its reset comes from the synchroniser, which falls from unknown at the first ckref edge.
+* The gain-only update wrapped modulo the entry width instead of saturating, so a gain pushed past either end of the table's range jumped to the other. It now saturates at 0 and the top, as the two-entry update does.
+* With the lead rule in both gears the closed-loop testbench locked 3.2 µs late at gains 372 and 780, because a gain 1 to 2% off after acquisition left a quarter of the residue range with every decision one-sided and the lead rule's small step of 1/128 code is slow to clear it. The pull-in is 200 edges, the settle step 96/64 code and the quarter bound 14, which rejects only a quarter whose 16 decisions all agree. Lock then comes at 8.35 µs at all three gains.
+* Open: ``make timing`` fails with the lead rule, -8.96 ns before and -2.55 ns after timing repair, on the two-entry update into the written registers (forwarding select, 64-fold step select and a 24-bit saturating add in one cycle). The step select can move into the read stage from late_rise and the flop before it, and the add can be split in carry-select halves.
+* A start that never locked without reaching a gain limit stayed unlocked with no relock. The sequencer now searches again when lock has not come 768 edges after restart falls, and halts with the lock-failed status bit after three such starts in a row.
 
 Closed loop
 -----------
@@ -138,7 +145,9 @@ Model
 * Open: the lead rule does not pull in a table gain 10% low at 31.01 in the tracking gear. The 10 ps sawtooth saturates the detector, so the linear analysis behind the rule no longer holds. Gain acquisition must run with the sign rule before the lead rule takes over. The case stays in ``tests/test_model_loop.py`` as an expected failure.
 * The mirror's first comparison with the extended RTL failed at the first two-entry update, 796 cycles into a cold start. The read stage's two steps had been stored in the wrong order, so the lower entry took the upper one's step. The closed-loop Icarus comparison found it, and the order now follows the RTL.
 * A preset start at 30.72 began 277 ps off instead of 30 ps, because the word written after restart fell changed the residues and ratios of codes already in the pipeline. A word other than the reset word is now written in idle before preset_start rises.
-* Open, cold start on the typical example: at a DTC gain of 372 the gain walks below the guard at 332 codes during pull-in and the loop halts, at 1635 acquisition ends 10% low and lock is not declared within 15 µs, a 25 °C temperature ramp loses lock, and a DTC too short for one period never reaches the upper guard within 100 µs. None of the 30 cold starts at 31.01 locked within 15 µs. The cases stay in ``tests/test_model_cold.py`` as expected failures, and the fixes lie in the logic's acquisition and lock detector.
+* The mirror held an acquisition of 288 edges while the RTL had 256, so the mirror test failed from the first lock window on. The mirror now follows the RTL.
+* Open, cold start with the lead rule in the RTL (commit 8ac694d): 17 of the 30 starts of ``velspur.coldstart`` lock, at 8.34 µs (8.98 µs on the 0.45 gain example at 31.25). Every start at 31.01 on the typical and 0.45 gain examples misses, as do 31.99 on the 0.45 and 2 times examples and 31.25 and 30.72 on the 2 times example. On the 0.45 gain example at 30.72 the gain walks below its guard and the loop halts. On the typical example lock is lost 62 cycles after it is declared, when the tracking gear takes over.
+* Earlier, cold start on the typical example: at a DTC gain of 372 the gain walks below the guard at 332 codes during pull-in and the loop halts, at 1635 acquisition ends 10% low and lock is not declared within 15 µs, a 25 °C temperature ramp loses lock, and a DTC too short for one period never reaches the upper guard within 100 µs. None of the 30 cold starts at 31.01 locked within 15 µs. The cases stay in ``tests/test_model_cold.py`` as expected failures, and the fixes lie in the logic's acquisition and lock detector.
 
 
 Noise

@@ -23,7 +23,7 @@ The logic runs on ckref at 100 MHz and is synthesised for sky130_fd_sc_hd. It ho
    * - velspur_modulator
      - first-order modulator, ratio code and residue
    * - velspur_dpd
-     - 17-entry table, interpolation, sign LMS and gain acquisition
+     - 17-entry table, interpolation, lead-rule LMS and gain acquisition
    * - velspur_lockdetect
      - lock and loss of lock
 
@@ -94,7 +94,7 @@ Ports
      - out
      - lock declared by the lock detector
    * - status
-     - 6
+     - 7
      - out
      - status bits, as in the status register
 
@@ -143,7 +143,7 @@ A write is taken at the rising edge of ckref at which reg_write is high. Fields 
      - edges of the fast gear, counted from the edge at which restart falls, which counts as one
    * - 6
      - STATUS
-     - 5:0
+     - 6:0
      - 0
      - read only, see below
    * - 7
@@ -195,6 +195,10 @@ beta is in fine LSBs and alpha in 1/256 fine LSB. The reset steps suit a fine ga
      - calibration failed
      - the gain reached its upper limit, a DTC too short for one DCO period
      - as halt
+   * - 6
+     - lock failed
+     - three starts in a row without lock within ``LOCK_CYCLES`` = 768 edges of restart falling
+     - as halt
 
 Start-up sequence
 -----------------
@@ -221,7 +225,7 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - restart high, the reset table and the fine start code loaded
    * - acquisition
      - ``ACQUIRE_CYCLES`` = 256 from the edge at which restart falls
-     - pull-in gear and gain acquisition with ``MU_ACQUIRE`` for the first ``PULL_CYCLES`` = 192 edges, then the fast gear and ``MU_SETTLE``
+     - pull-in gear and gain acquisition with ``MU_ACQUIRE`` for the first ``PULL_CYCLES`` = 200 edges, then the fast gear and ``MU_SETTLE``
    * - fast gear
      - to FAST_LENGTH from restart
      - 16-segment LMS with the fast step, lock detector running
@@ -250,18 +254,18 @@ Gains and acquisition
 
 The loop filter computes ``fine = integral + beta · e`` and ``integral += alpha · e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. beta and alpha are registered with the gear, from the gear's next value. The integral has 10 integer and 8 fractional bits, starts in the middle of its LSB and clips at 0 and 1023.
 
-During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 128/64 code for the remaining 64. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
+During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 96/64 code for the remaining 56. The update saturates at 0 and the top of the entry range. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train by the lead rule (see Pipeline timing) with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
 
 The LMS is held while the fraction is zero, while hold_lms is set, in band search and in halt.
 
 Lock and relock
 ~~~~~~~~~~~~~~~
 
-The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (16), each of the four quarter sums within ±``QUARTER_BOUND`` (12), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero.
+The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (16), each of the four quarter sums within ±``QUARTER_BOUND`` (14), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero.
 
-A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. The sequencer then restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
+A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. A start that has not locked ``LOCK_CYCLES`` = 768 edges after restart fell searches again, and the third such start in a row halts with lock failed. The sequencer then restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
 
-The divider watchdog acts when the synchronised count is unchanged over three rising samples, that is two reference cycles without a ckdiv edge, from ``STALL_FROM`` = 8 edges after restart falls. In band search it decides the trial, and afterwards it restarts band search. The testbench sees restart six edges after the divider stops.
+The divider watchdog acts when the synchronised count is unchanged over three rising samples, that is two reference cycles without a ckdiv edge, from ``STALL_FROM`` = 8 edges after restart falls. The value is a parameter of velspur_logic, and band search takes it plus one because its trial counter starts one edge before restart falls. In band search it decides the trial, and afterwards it restarts band search. The testbench sees restart six edges after the divider stops.
 
 Halt
 ~~~~
@@ -321,7 +325,7 @@ Edge n is the n-th rising edge of ckref, and a register written at edge n holds 
      - table
      - entries written, by a two-entry or a gain-only update
 
-The table holds 17 entries of 12 integer and 6 fractional bits. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/64 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper, up on late and down on early, saturating at 0 and 2^18 - 1. The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
+The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before (a flop holds it). The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
 
 The segment is taken from phase - 1 = ~residue, so no carry chain stands before the table select, and a residue of zero asks for a full period at entry 16. The modulator's carry waits four edges, so each ratio reaches the divider one cycle before the code that pairs with it. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r.
 
@@ -336,11 +340,11 @@ With R the edge at which restart falls at the end of the start phase, the sequen
      - Selection
    * - R + 6 onwards
      - loop filter steps
-   * - R + 2 to R + 193
+   * - R + 2 to R + 201
      - filter steps in the pull-in gear; LMS reads train gain only with ``MU_ACQUIRE``
-   * - R + 194 to R + 257
+   * - R + 202 to R + 257
      - LMS reads train gain only with ``MU_SETTLE``
-   * - R + 194 to R + FAST_LENGTH - 1
+   * - R + 202 to R + FAST_LENGTH - 1
      - filter steps in the fast gear
    * - R + FAST_LENGTH onwards
      - filter steps in the tracking gear
@@ -372,10 +376,14 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
      - -6.80 ns, on the multiply
      - -2.28 ns, on the multiply
      - 0.00 ns
-   * - this RTL (commit 830484f)
+   * - commit 830484f
      - -3.76 ns, on the high-fanout table write
      - +0.02 ns
      - +0.16 ns
+   * - lead rule (commit 8ac694d)
+     - -8.96 ns, on the two-entry update into upper_written
+     - -2.55 ns, on the same path (open)
+     - +0.26 ns
 
 Testbenches
 -----------
@@ -388,7 +396,7 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - Case (tb_sequencer and tb_bandsearch)
      - Result
    * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
-     - lock after 8.35 µs each, table gain 375.1, 771.1 and 1639.1
+     - lock after 8.35 µs each, table gain 371.1, 779.0 and 1642.0 (commit 8ac694d)
    * - DTC gain 3000, too short for one period
      - halt with gain at limit and calibration failed, gain 1974.0, no restart and no lock for 20 µs after
    * - a new word after that halt

@@ -142,7 +142,55 @@ Cold start
    * - DTC gain 3000, too short for one period
      - miss: the gain stays near 1450 codes for 100 µs, so calibration failure is never flagged (in the mirror's testbench the gain creeps to the guard and halts at 57 µs)
 
-``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. On commit 369f6a6 it took 3 CPU seconds for the 30 starts. Lock came at 8.66 µs in 12 starts and at 9.94 and 11.22 µs in two more (the 0.45 gain example at 31.25). It was not declared within 15 µs in the other 16, among them every start at 31.01 and four of the six at 31.99, and the 0.45 gain example at 30.72 halted with the gain at its lower limit in both modes.
+``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. With the lead rule, the 200-edge pull-in and the lock timeout of commit 8ac694d it took 3 CPU seconds for the 30 starts, and 17 of them locked. These lock times come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt
+     - tt fallback
+     - 0.45 gain
+     - 0.45 gain fallback
+     - 2 times gain
+     - 2 times gain fallback
+   * - 31.25
+     - 8.34 µs
+     - 8.34 µs
+     - 8.98 µs
+     - 8.98 µs
+     - none
+     - none
+   * - 30.72
+     - 8.34 µs
+     - 8.34 µs
+     - halt, gain at its lower limit
+     - halt, gain at its lower limit
+     - none
+     - none
+   * - 31.01
+     - none
+     - none
+     - none
+     - none
+     - 8.34 µs
+     - 8.34 µs
+   * - 30.5005
+     - 8.34 µs
+     - 8.34 µs
+     - 8.34 µs
+     - 8.34 µs
+     - 8.34 µs
+     - 8.34 µs
+   * - 31.99
+     - 8.34 µs
+     - 8.34 µs
+     - none
+     - none
+     - none
+     - none
+
+"none" means no lock within 15 µs. Those starts were in their second band search after a lock timeout when the limit came.
 
 Spur finder
 -----------
@@ -323,7 +371,7 @@ The table error δ reaches the detector through the loop's error response E(z) =
 
 The lead rule filters the decisions by H(z) = -(32.5 - 31.5 z^-1) and pairs the result with the weights of the older edge. The cosine of the phase of H E stays above 0.31 from 1.5 kHz (the least sweep rate, one fraction LSB) to 50 MHz for a loop gain half and twice the typical one, against a negative value below 1.2 MHz for the sign rule. The filter's DC gain is -1, and the decisions have zero mean in a type II loop, so the rule does not move the table's common mode. For two decisions s(m) and s(m+1), H gives -s(m+1) when they agree and 64 s(m) when they differ, so the update always opposes the newer decision and is 64 times larger after a change. No multiplier is needed.
 
-The rule is ``Dpd(LEAD_RULE)`` in ``velspur.logic``. ``Dpd`` and ``Logic`` keep the sign rule as their default while the RTL has it, so that the mirror test holds against the RTL. ``velspur.loop.Loop``, the sweep, the figures and the cold start use the lead rule for the two-entry updates. Gain acquisition keeps the RTL's gain-only update, which pairs each decision with the half of its own code's phase.
+The RTL and its mirror ``Dpd`` use the lead rule for every two-entry update, in the fast and the tracking gear, and the sign rule is gone. Gain acquisition keeps the gain-only update, which pairs each decision with the half of its own code's phase and now saturates at the ends of the entry range.
 
 .. list-table::
    :header-rows: 1
