@@ -211,7 +211,7 @@ def wrapper(presets, oscillator=None):
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
     divider = "phase" if oscillator is not None else "1'b0"
-    lines += ["  wire restart, phase, phase_out, phaseb_out;", "  wire [5:0] status_bits;",
+    lines += ["  wire restart, phase, phase_out, phaseb_out;", "  wire [6:0] status_bits;",
               "  reg reg_write = 1'b0;", "  reg [3:0] reg_address = 4'h0;", "  reg [15:0] reg_write_data = 16'h0;", "",
               "  velspur_logic core (",
               f"    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv({divider}),",
