@@ -143,6 +143,7 @@ module velspur_logic #(
   logic       gain_low;
   logic       gain_high;
   logic       fast;
+  logic       lms_fast;
   logic       lost;
   logic       fine_at_end;
   logic       locked;
@@ -159,7 +160,7 @@ module velspur_logic #(
     .stalled            (stalled),
     .gain_low           (gain_low),
     .gain_high          (gain_high),
-    .fast               (fast),
+    .fast               (lms_fast),
     .lost               (lost),
     .fine_at_end        (fine_at_end),
     .locked             (locked),
@@ -220,7 +221,8 @@ module velspur_logic #(
     .alpha_fast  (alpha_fast),
     .alpha_track (alpha_track),
     .fine        (fine),
-    .fast        (fast)
+    .fast        (fast),
+    .lms_fast    (lms_fast)
   );
 
   // modulator

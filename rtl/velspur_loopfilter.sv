@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 
-module velspur_loopfilter (
+module velspur_loopfilter #(
+  // the lms keeps its fast step this many edges into the tracking gear
+  parameter int LMS_TAIL = 128
+) (
   input  logic       ckref,
   input  logic       reset_n,
   input  logic       restart,
@@ -16,7 +19,8 @@ module velspur_loopfilter (
   input  logic [7:0] alpha_fast,
   input  logic [7:0] alpha_track,
   output logic [9:0] fine,
-  output logic       fast
+  output logic       fast,
+  output logic       lms_fast
 );
 
   logic [9:0]  cycles;
@@ -29,11 +33,13 @@ module velspur_loopfilter (
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
-      cycles <= '0;
-      fast   <= 1'b1;
+      cycles   <= '0;
+      fast     <= 1'b1;
+      lms_fast <= 1'b1;
     end else begin
-      cycles <= cycles_next;
-      fast   <= cycles_next < fast_cycles;
+      cycles   <= cycles_next;
+      fast     <= cycles_next < fast_cycles;
+      lms_fast <= {1'b0, cycles_next} < {1'b0, fast_cycles} + 11'(LMS_TAIL);
     end
 
   // steps of the gear, registered with it so that no select sits ahead of the adders

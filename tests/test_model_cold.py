@@ -53,8 +53,6 @@ def test_cold_start_at_the_corner_gains(typical, gain):
     assert model.lock_gain == pytest.approx(gain, rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, reason="lock is lost 62 cycles after it is declared, when the tracking gear takes "
-                   "over, and held for 17% of the next 2000 cycles")
 def test_lock_holds_after_it_is_declared(typical):
     lock_s, model = loop.lock_time(typical)
     record = model.step(2000)

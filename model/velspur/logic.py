@@ -396,12 +396,15 @@ class BandSearch:
 
 
 class LoopFilter:
+    LMS_TAIL = 128
+
     def __init__(self):
         self.reset()
 
     def reset(self):
         self.cycles = 0
         self.fast = 1
+        self.lms_fast = 1
         self.beta = 0
         self.alpha = 0
         self.integral = 0
@@ -415,6 +418,7 @@ class LoopFilter:
         fast_next = cycles_next < regs.fast_cycles
         beta, alpha, integral = self.beta, self.alpha, self.integral
         self.cycles, self.fast = cycles_next, int(fast_next)
+        self.lms_fast = int(cycles_next < regs.fast_cycles + self.LMS_TAIL)
         if pull_next:
             self.beta, self.alpha = regs.beta_pull, regs.alpha_pull
         elif fast_next:
@@ -859,8 +863,7 @@ class Logic:
         lock = int(bool(lockdetect.lock and not halt))
         flags = ((sequencer.lock_failed << 5) | (sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3) | (sequencer.band_failed << 2)
                  | (halt << 1) | lock)
-        fast = filter_.fast
-        step_mode = sequencer.step_mode(fast)
+        step_mode = sequencer.step_mode(filter_.lms_fast)
         train = sequencer.train() and not regs.hold_lms and regs.word_fraction != 0
         tracking = sequencer.tracking()
         count_rise, count_fall = self.freqcount.count_rise(), self.freqcount.count_fall()

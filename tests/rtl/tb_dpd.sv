@@ -7,6 +7,7 @@ module tb_dpd;
   localparam int MARGIN = 4 * 512;
   localparam int MU_FAST = 5;
   localparam int MU_TRACK = 2;
+  localparam int LMS_TAIL = 128;
   localparam int MAX_EDGES = 4000;
   localparam int FIRST_VALID = 5;
   localparam int FIRST_TRAINED = 7;
@@ -214,7 +215,7 @@ module tb_dpd;
       end
       if (d >= FIRST_TRAINED && !hold_lms && fraction != 0 && halt_after != 0) begin
         model_update(residue_at(d - 1 - FIRST_VALID, fraction), whole_span && d - 1 - FIRST_VALID >= FIRST_MODE,
-                     decision[d], decision[d-1], d + 2 <= cycles_in_fast);
+                     decision[d], decision[d-1], d + 2 <= cycles_in_fast + LMS_TAIL);
         if (halt_after > 0)
           halt_after--;
       end
