@@ -28,7 +28,7 @@ Detector
 * In the closed loop at tt the detector settled the divider 21.6 ps early, while its testbench gave -1.8 ps. The testbench clocked it from a kit buffer, but ckdtc rises in about 67 ps from the DTC's output stage, and a slower clock turns the tail on earlier against its 50% point. The testbench now clocks the detector through copies of the DTC's last two stages and their wire, and the tail turns on through a 1 kohm poly resistor at half width. The settling run at tt then settles at +3.1 ps.
 * Before that change: the offset met its row at tt but not at ff. In the edges testbench the flip lies at -1.3 to -2.0 ps at tt and at -3.9 to -5.2 ps at ff (-40 C) for every ratio class, so ff misses -3 ps by about 1.5 ps. The move with the ratio is about 0.5 ps at tt and not yet resolved at ff. ss and the temperature ends have not been run with this split.
 * With the 1 kohm tail the offset read +3.30 ps at tt, +8.18 ps at ss and +3.36 ps at ff, and the transistor loop at ss never crossed zero. Two causes were found. The tail node floated while clk was low and charged through the pair for more than 5 ns after each decision, so the flip moved with the time since the previous clock. At ss it lay at +6.0 ps 2.6 ns after a clock, +7.0 ps after 5.1 ns and beyond +8.9 ps on the first clock of a run, and the testbench figures came partly from such first clocks. The latch also committed about 60 ps after clk, while ckdiv reached the pair through an inverter chain of 53 ps (tt), and the two delays scale differently over corners. With the tail precharged and no resistor the flip lay at +7.1 ps at tt and +13.1 ps at ss.
-* The pair now takes clk and db through two equal inverters each, so that it compares two edges of the same shape and its offset follows neither delay, and the tail is precharged to vdd. The flip then lay at +3.4 ps at tt, +4.4 ps at ss and +2.4 ps at ff. The remainder came from the first inverters. ckdiv rises in 76 ps (10 to 90%) against 61 ps for ckdtc at tt, and its inverter switched 2.8 ps earlier against the 50% point. The PMOS width of the first inverters moved the offset by only about 1 ps between 1 and 6 um. A gate load of 0.5/1 um on dbn takes the 2.8 ps back and scales with the inverter delay, for +0.16 ps at tt and -0.18 ps at ss.
+* The pair now takes clk and db through two equal inverters each, so that it compares two edges of the same shape and its offset follows neither delay, and the tail is precharged to vdd. The flip then lay at +3.4 ps at tt, +4.4 ps at ss and +2.4 ps at ff. The remainder came from the first inverters. ckdiv rises in 76 ps (10 to 90%) against 61 ps for ckdtc at tt, and its inverter switched 2.8 ps earlier against the 50% point. The PMOS width of the first inverters moved the offset by only about 1 ps between 1 and 6 um. A gate load of 0.5/1 um on dbn takes the 2.8 ps back and scales with the inverter delay. The offset is then +0.16 ps at tt, -0.18 ps at ss and -0.14 ps at ff, +1.26 ps at ss and -40 C and -0.64 ps at ff and 125 C, and it moves by at most 0.15 ps with the ratio. These figures come from the schematic, in runs of the detector testbench of commit c7012c9 with the sign-off corner headers.
 * The detector testbench ran the whole transistor divider for each of its 10 to 14 search runs, about 27 CPU minutes a corner. It now records the output flop's clock and data over one divider run and replays windows of them into the divider's own output stage, with the detector on its outputs. On the former circuit the two read +2.90 and +3.30 ps at tt. The difference comes from the first clock of a run, which follows no earlier clock, and at equal time since the previous clock they agree within 0.1 ps (+2.8 and +2.9 ps).
 
 DCO
