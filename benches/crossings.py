@@ -38,8 +38,8 @@ CROSSINGS = (
     Crossing("ff_passives_high", "ff", 1.89, -40, "high", "high", "fast transistors, high passives"),
 )
 
-# dco and detector come last, because they are the longest
-BENCHES = ("dtc", "div", "edges", "bias", "dco", "detector")
+# longest first
+BENCHES = ("dtc", "detector", "div", "dco", "edges", "bias")
 
 # the dtc bench runs two ngspice processes of its own
 PROCESSES = {"dtc": 2}

@@ -44,14 +44,14 @@ Running
 
 ``SIGNOFF_CORNER`` carries the crossing's name and ``SIGNOFF_PROCESS`` its transistor corner. The benches take temperature and supply from the header and use the corner name only to name folders, so a name that no configured corner has runs unchanged.
 
-The benches are dtc, div, edges (the reference and output buffers), bias, dco and detector, in that order, because the last two are the longest. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one bench at a time on a loaded machine (the dtc bench still runs its own two), ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
+The benches are dtc, detector, div, dco, edges (the reference and output buffers) and bias, longest first. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one bench at a time on a loaded machine (the dtc bench still runs its own two), ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
 
 A bench that exits non-zero, prints no figure or prints a figure that is not a finite number is reported as failed with its last message, and never dropped. Every figure that a row of the configuration or of the locked limits holds is judged against that row's limit, including rows bound to one corner, which the table marks. The records go to ``build/crossings/results.json`` and the judged table to ``build/crossings/table.rst``, and a rerun replaces only the records of the benches it runs. The command exits 1 when any line failed or missed its row. ``--judge`` judges the stored records again without running a bench.
 
 Results
 -------
 
-The table below comes from the schematic, in runs of clean copies of two commits on 2026-12-20. The dtc, div, edges and bias rows come from commit c80bab1 and the dco rows from commit 44fdf08.
+The table below comes from the schematic, in runs of clean copies of three commits on 2026-12-20. The dtc, div, edges and bias rows come from commit c80bab1, the dco rows from commit 44fdf08 and the detector rows from commit 2865296.
 
 Note that slow_cold is the ss corner's -40 C point, which the rows that name both temperature ends (``at``) already reach in sign-off. It is new for every other row. The other three crossings are new for every row.
 
@@ -89,29 +89,23 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - >= 360 ps
      - met (row binds at ff only)
    * - slow_cold
+     - velspur_bbpd
+     - bbpd_offset
+     - 1.261
+     - -3 to 3 ps
+     - met
+   * - slow_cold
+     - velspur_bbpd
+     - bbpd_offset_shift
+     - 0.1504
+     - <= 0.5 ps
+     - met
+   * - slow_cold
      - div
      - 
      - 
      - 
      - failed (bench failed: count: fewer than two ratios gave a right cycle, so no delay shift)
-   * - slow_cold
-     - velspur_refbuf
-     - refbuf_duty
-     - 47.42
-     - 45 to 55 %
-     - met
-   * - slow_cold
-     - velspur_outbuf
-     - outbuf_duty
-     - 50.41
-     - 48 to 52 %
-     - met
-   * - slow_cold
-     - velspur_bias
-     - bias_start
-     - 0
-     - <= 0
-     - met
    * - slow_cold
      - velspur_dco
      - dco_fine_step
@@ -142,6 +136,24 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - 52.5
      - >= 30 %
      - met
+   * - slow_cold
+     - velspur_refbuf
+     - refbuf_duty
+     - 47.42
+     - 45 to 55 %
+     - met
+   * - slow_cold
+     - velspur_outbuf
+     - outbuf_duty
+     - 50.41
+     - 48 to 52 %
+     - met
+   * - slow_cold
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
    * - fast_hot_low
      - velspur_dtc
      - dtc_inl
@@ -167,6 +179,18 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - >= 360 ps
      - met (row binds at ff only)
    * - fast_hot_low
+     - velspur_bbpd
+     - bbpd_offset
+     - -0.1965
+     - -3 to 3 ps
+     - met
+   * - fast_hot_low
+     - velspur_bbpd
+     - bbpd_offset_shift
+     - 0.03338
+     - <= 0.5 ps
+     - met
+   * - fast_hot_low
      - velspur_divcell
      - div_count
      - 0
@@ -183,24 +207,6 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - div_delay
      - 0.03327
      - <= 0.5 ps
-     - met
-   * - fast_hot_low
-     - velspur_refbuf
-     - refbuf_duty
-     - 49.17
-     - 45 to 55 %
-     - met
-   * - fast_hot_low
-     - velspur_outbuf
-     - outbuf_duty
-     - 50.54
-     - 48 to 52 %
-     - met
-   * - fast_hot_low
-     - velspur_bias
-     - bias_start
-     - 0
-     - <= 0
      - met
    * - fast_hot_low
      - velspur_dco
@@ -232,6 +238,24 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - 48.38
      - >= 30 %
      - met
+   * - fast_hot_low
+     - velspur_refbuf
+     - refbuf_duty
+     - 49.17
+     - 45 to 55 %
+     - met
+   * - fast_hot_low
+     - velspur_outbuf
+     - outbuf_duty
+     - 50.54
+     - 48 to 52 %
+     - met
+   * - fast_hot_low
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
    * - ss_passives_low
      - velspur_dtc
      - dtc_inl
@@ -257,6 +281,18 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - >= 360 ps
      - met (row binds at ff only)
    * - ss_passives_low
+     - velspur_bbpd
+     - bbpd_offset
+     - -0.09571
+     - -3 to 3 ps
+     - met
+   * - ss_passives_low
+     - velspur_bbpd
+     - bbpd_offset_shift
+     - 0.06631
+     - <= 0.5 ps
+     - met
+   * - ss_passives_low
      - velspur_divcell
      - div_count
      - 0
@@ -273,24 +309,6 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - div_delay
      - 0.1329
      - <= 0.5 ps
-     - met
-   * - ss_passives_low
-     - velspur_refbuf
-     - refbuf_duty
-     - 48.31
-     - 45 to 55 %
-     - met
-   * - ss_passives_low
-     - velspur_outbuf
-     - outbuf_duty
-     - 50.37
-     - 48 to 52 %
-     - met
-   * - ss_passives_low
-     - velspur_bias
-     - bias_start
-     - 0
-     - <= 0
      - met
    * - ss_passives_low
      - velspur_dco
@@ -322,6 +340,24 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - 48.26
      - >= 30 %
      - met
+   * - ss_passives_low
+     - velspur_refbuf
+     - refbuf_duty
+     - 48.31
+     - 45 to 55 %
+     - met
+   * - ss_passives_low
+     - velspur_outbuf
+     - outbuf_duty
+     - 50.37
+     - 48 to 52 %
+     - met
+   * - ss_passives_low
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
    * - ff_passives_high
      - velspur_dtc
      - dtc_inl
@@ -347,6 +383,18 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - >= 360 ps
      - met (row binds at ff only)
    * - ff_passives_high
+     - velspur_bbpd
+     - bbpd_offset
+     - -0.1392
+     - -3 to 3 ps
+     - met
+   * - ff_passives_high
+     - velspur_bbpd
+     - bbpd_offset_shift
+     - 0.03287
+     - <= 0.5 ps
+     - met
+   * - ff_passives_high
      - velspur_divcell
      - div_count
      - 0
@@ -363,24 +411,6 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - div_delay
      - 0.05633
      - <= 0.5 ps
-     - met
-   * - ff_passives_high
-     - velspur_refbuf
-     - refbuf_duty
-     - 48.56
-     - 45 to 55 %
-     - met
-   * - ff_passives_high
-     - velspur_outbuf
-     - outbuf_duty
-     - 48.88
-     - 48 to 52 %
-     - met
-   * - ff_passives_high
-     - velspur_bias
-     - bias_start
-     - 0
-     - <= 0
      - met
    * - ff_passives_high
      - velspur_dco
@@ -412,8 +442,26 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - 52.46
      - >= 30 %
      - met
+   * - ff_passives_high
+     - velspur_refbuf
+     - refbuf_duty
+     - 48.56
+     - 45 to 55 %
+     - met
+   * - ff_passives_high
+     - velspur_outbuf
+     - outbuf_duty
+     - 48.88
+     - 48 to 52 %
+     - met
+   * - ff_passives_high
+     - velspur_bias
+     - bias_start
+     - 0
+     - <= 0
+     - met
 
-Every row met at every crossing where its bench ran, except two. At slow_cold the divider divides by 16 from the first cycle of 32 on and never recovers, so the bench stops before the speed sweep (see Design failures, Crossings). Also at slow_cold the DCO's toggle costs 0.549 ps against 0.5 ps, which is the open item of the DCO at ss and -40 C. The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves 0.2%. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
+Every row met at every crossing where its bench ran, except two. At slow_cold the divider divides by 16 from the first cycle of 32 on and never recovers, so the bench stops before the speed sweep (see Design failures, Crossings). Also at slow_cold the DCO's toggle costs 0.549 ps against 0.5 ps, which is the open item of the DCO at ss and -40 C. The detector's offset stays within -0.2 to +1.3 ps and its shift with the ratio within 0.15 ps. The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves 0.2%. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
 
 Figures that no row holds are compared with the architecture's budgets below. The bias outputs leave the 0.8 to 1.3 times nominal (40 to 65 uA) of the architecture where resistors and transistors pull the same way.
 
@@ -428,6 +476,7 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - DCO power (mW)
      - Divider power (mW)
      - Output buffer power (mW)
+     - Detector decision (ns)
    * - slow_cold
      - 41.0
      - 0.34
@@ -436,6 +485,7 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - 6.62
      - failed
      - 2.30
+     - 0.61
    * - fast_hot_low
      - 63.9
      - 0.55
@@ -444,6 +494,7 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - 11.45
      - 2.93
      - 2.88
+     - 0.45
    * - ss_passives_low
      - 70.5
      - 0.60
@@ -452,6 +503,7 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - 10.18
      - 2.74
      - 2.56
+     - 0.64
    * - ff_passives_high
      - 38.9
      - 0.37
@@ -460,18 +512,14 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - 9.27
      - 3.30
      - 3.22
+     - 0.34
 
 The four bias outputs are equal at every crossing. Both bias cores give more current as the resistance falls, and the threshold core also at the slow corner's higher threshold, so slow transistors with low resistors give the most and fast transistors with high resistors the least. The configured corners pair each transistor corner with the passive corner that offsets it. The DCO's amplitude at slow_cold, 0.964 V, is under the 1.0 V that the architecture asks at ss, as at the ss corner's -40 C point. The power budgets are set at tt and are not judged here.
-
-Not run
--------
-
-The detector bench was being changed when these runs were made, so it has no result at the crossings yet.
 
 Cost
 ----
 
-CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 2423 CPU seconds.
+CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 3613 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -482,27 +530,32 @@ CPU seconds of each bench, its own and its simulators', from the same runs. The 
      - edges
      - bias
      - dco
+     - detector
    * - slow_cold
      - 242
      - 176 (failed)
      - 6
      - 1
      - 89
+     - 313
    * - fast_hot_low
      - 363
      - 232
      - 5
      - 1
      - 78
+     - 321
    * - ss_passives_low
      - 378
      - 206
      - 6
      - 1
      - 81
+     - 274
    * - ff_passives_high
      - 211
      - 245
      - 6
      - 1
      - 95
+     - 282
