@@ -311,7 +311,7 @@ class Recording:
 
 def replay_deck(corner, cells, name, stage, points, starts, widths, stop):
     vdd = corner.vdd
-    sources = "\n".join(f"v{node} {node} 0 pwl(\n{pwl_lines(trace)})" for node, trace in zip(OUTPUT_INPUTS, points))
+    sources = "\n".join(f"v{node} {node} 0 pwl(\n{pwl_lines(trace)})" for node, trace in zip(RECORDED, points))
     return f"""* velspur_bbpd on the divider output stage
 {corner.includes()}
 {cells}
@@ -323,6 +323,7 @@ vdetector vdd_bbpd 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}
 
 * output flop clock and data as the divider drove them
+* They are replayed at the nodes themselves, whose waveforms already carry their real drivers and loads.
 {sources}
 xout cko ckob dn vdd_div ckdiv ckdivb vdd_div 0 divider_output
 cw_ckdiv ckdiv 0 15f
