@@ -51,7 +51,7 @@ A bench that exits non-zero, prints no figure or prints a figure that is not a f
 Results
 -------
 
-The table below comes from the schematic, in runs of clean copies of three commits on 2026-12-20. The dtc, div, edges and bias rows come from commit c80bab1, the dco rows from commit 44fdf08 and the detector rows from commit 2865296.
+The table below comes from the schematic, in runs of clean copies of three commits on 2026-12-20. The dtc, div, edges and bias rows come from commit c80bab1, the dco rows from commit 3f85730 and the detector rows from commit 2865296.
 
 Note that slow_cold is the ss corner's -40 C point, which the rows that name both temperature ends (``at``) already reach in sign-off. It is new for every other row. The other three crossings are new for every row.
 
@@ -223,7 +223,7 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - fast_hot_low
      - velspur_dco
      - dco_low
-     - 2.89
+     - 2.889
      - <= 3.05 GHz
      - met
    * - fast_hot_low
@@ -235,7 +235,7 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - fast_hot_low
      - velspur_dco
      - dco_overlap
-     - 48.38
+     - 48.36
      - >= 30 %
      - met
    * - fast_hot_low
@@ -439,7 +439,7 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - ff_passives_high
      - velspur_dco
      - dco_overlap
-     - 52.46
+     - 52.53
      - >= 30 %
      - met
    * - ff_passives_high
@@ -491,7 +491,7 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - 0.55
      - 2.15
      - 1.209
-     - 11.45
+     - 11.41
      - 2.93
      - 2.88
      - 0.45
@@ -508,8 +508,8 @@ Figures that no row holds are compared with the architecture's budgets below. Th
      - 38.9
      - 0.37
      - 0.43
-     - 1.041
-     - 9.27
+     - 1.042
+     - 9.28
      - 3.30
      - 3.22
      - 0.34
@@ -519,7 +519,7 @@ The four bias outputs are equal at every crossing. Both bias cores give more cur
 Cost
 ----
 
-CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 3613 CPU seconds.
+CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 3699 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -536,26 +536,26 @@ CPU seconds of each bench, its own and its simulators', from the same runs. The 
      - 176 (failed)
      - 6
      - 1
-     - 89
+     - 116
      - 313
    * - fast_hot_low
      - 363
      - 232
      - 5
      - 1
-     - 78
+     - 106
      - 321
    * - ss_passives_low
      - 378
      - 206
      - 6
      - 1
-     - 81
+     - 95
      - 274
    * - ff_passives_high
      - 211
      - 245
      - 6
      - 1
-     - 95
+     - 111
      - 282
