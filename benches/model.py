@@ -31,6 +31,22 @@ DTC_PLACES = (0, 1023)
 # each ratio ends at least one cycle, and the first cycle after release is left out
 DIVIDER_RATIOS = (31, 30, 32)
 
+# detector offset search: slots of one replayed divider pulse, each clocked at its own time difference
+DETECTOR_BEFORE = 0.3e-9
+DETECTOR_AFTER = 1.2e-9
+DETECTOR_SLOT = 2.5e-9
+DETECTOR_SOURCE_OHM = 100
+DETECTOR_CLOCK_RISE = 30e-12
+DETECTOR_CLOCK_HIGH = 1.2e-9
+DETECTOR_BUFFER_GUESS = 100e-12
+DETECTOR_READ = 1e-9
+DETECTOR_UNDECIDED = (0.2, 0.8)
+DETECTOR_POINTS = 16
+DETECTOR_SPAN = 240e-12
+DETECTOR_RUNS = 5
+DETECTOR_RESOLUTION = 0.5e-12
+DETECTOR_INTERLEAVE = 0.5e-12
+
 SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider": "divider", "output": "outbuf"}
 
 
@@ -182,7 +198,8 @@ def dtc_part(corner, folder):
 
 
 def divider_part(corner, folder, level):
-    """Delay after a cycle of each ratio, as the div bench measures it, at the tank's level."""
+    """Delay after a cycle of each ratio, as the div bench measures it, at the tank's level, and the run's
+    waveforms (times, out, outb, rising edges of out)."""
     moved = corner_in(corner, folder)
     phase = div.Phase(div.FREQUENCY)
     rising, falling, changes, _ = div.simulate(moved, "model_div", phase, list(DIVIDER_RATIOS), div.RATIO_DELAY,
@@ -192,7 +209,8 @@ def divider_part(corner, folder, level):
     _, wrong = div.count(phase, list(DIVIDER_RATIOS), changes, rising, falling)
     if wrong:
         raise ngspice.BenchError(f"the divider miscounted {len(wrong)} cycles")
-    return divider_delays(div.delays(phase, list(DIVIDER_RATIOS), changes, rising))
+    times, out, outb = divider_waves(moved.folder)
+    return divider_delays(div.delays(phase, list(DIVIDER_RATIOS), changes, rising)), (times, out, outb, rising)
 
 
 def corner_in(corner, folder):
@@ -204,12 +222,148 @@ def corner_in(corner, folder):
     return moved
 
 
-def detector_part(corner, folder, level):
-    """Detector offset from the detector bench's search, with the divider's own output stage on d and db."""
-    import edges
-    cells = f'.include "{ngspice.standard_cell_netlist()}"'
-    found = edges.detector(corner_in(corner, folder), cells, level)
-    return finite(found.get("bbpd_offset_ps"), "bbpd_offset_ps") * 1e-12
+def divider_waves(folder, name="model_div"):
+    """Times, out and outb of the divider run, as its deck wrote them."""
+    times, out, outb, _ = ngspice.table(Path(folder) / f"{name}.txt", 3)
+    return times, out, outb
+
+
+def pulse_window(times, out, outb, rising, before=DETECTOR_BEFORE, after=DETECTOR_AFTER):
+    """(time from the edge, out, outb) over one whole output pulse around the last rising edge that has one."""
+    for edge in reversed(rising):
+        if times[0] <= edge - before and edge + after <= times[-1]:
+            break
+    else:
+        raise ngspice.BenchError("no divider edge has a whole pulse around it")
+    rows = [(time - edge, high, low) for time, high, low in zip(times, out, outb) if -before <= time - edge <= after]
+    if len(rows) < 20:
+        raise ngspice.BenchError("too few divider samples around its edge")
+    return rows
+
+
+def detector_deck(corner, name, window, starts, slot):
+    vdd = corner.vdd
+    out, outb, clock = [], [], [(0.0, 0.0)]
+    for index, start in enumerate(starts):
+        base = (index + 1) * slot
+        out += [(base + time, high) for time, high, _ in window]
+        outb += [(base + time, low) for time, _, low in window]
+        clock += [(start, 0.0), (start + DETECTOR_CLOCK_RISE, vdd), (start + DETECTOR_CLOCK_HIGH, vdd),
+                  (start + DETECTOR_CLOCK_HIGH + DETECTOR_CLOCK_RISE, 0.0)]
+    stop = (len(starts) + 2) * slot
+
+    def pwl(points):
+        words = [f"{time:.6e} {value:.5g}" for time, value in points]
+        return "\n".join("+ " + " ".join(words[index:index + 6]) for index in range(0, len(words), 6))
+
+    return f"""* velspur_bbpd offset, divider outputs replayed
+{corner.includes()}
+.include "{ngspice.standard_cell_netlist()}"
+{ngspice.TRANSIENT_OPTIONS}
+
+vdetector vdd_bbpd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
+
+* divider outputs as the divider run drove them
+vout out_source 0 pwl(
+{pwl(out)})
+voutb outb_source 0 pwl(
+{pwl(outb)})
+rout out_source ckdiv {DETECTOR_SOURCE_OHM}
+routb outb_source ckdivb {DETECTOR_SOURCE_OHM}
+cw_ckdiv ckdiv 0 15f
+cw_ckdivb ckdivb 0 15f
+
+* ckdtc through a kit buffer and copies of the dtc's last two stages
+vclock clock_source 0 pwl(
+{pwl(clock)})
+rclock clock_source clock_in {DETECTOR_SOURCE_OHM}
+xclock clock_in 0 0 vdd_logic vdd_logic clock_buffered sky130_fd_sc_hd__buf_2
+xgain2n gain2 clock_buffered 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain2p gain2 clock_buffered vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn ckdtc gain2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutp ckdtc gain2 vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_gain2 gain2 0 1f
+cw_ckdtc ckdtc 0 15f
+
+xbbpd ckdtc ckdivb ckdiv late lateb vdd_bbpd 0 velspur_bbpd
+xlate late 0 0 vdd_logic vdd_logic late_load sky130_fd_sc_hd__buf_2
+xlateb lateb 0 0 vdd_logic vdd_logic lateb_load sky130_fd_sc_hd__buf_2
+cw_late late 0 10f
+cw_lateb lateb 0 2f
+
+.control
+set num_threads=1
+tran 1p {stop:.6e} 0 {ngspice.MAX_STEP:g}
+wrdata {name}.txt v(ckdtc) v(ckdiv) v(late)
+.endc
+.end
+"""
+
+
+def detector_tests(corner, folder, name, window, differences, buffer_delay):
+    """(time from ckdtc to ckdiv at the detector's pins, late) for each wanted difference, and the delay that
+    would have placed them as wanted."""
+    slot = DETECTOR_SLOT
+    starts = [(index + 1) * slot - difference - buffer_delay for index, difference in enumerate(differences)]
+    ngspice.run(detector_deck(corner, name, window, starts, slot), name, folder)
+    times, clock, divider, late = ngspice.table(Path(folder) / f"{name}.txt", 3)
+    middle = corner.vdd / 2
+    clocks = ngspice.crossings(times, clock, middle, True)
+    edges = ngspice.crossings(times, divider, middle, True)
+    if len(clocks) != len(starts) or len(edges) != len(starts):
+        raise ngspice.BenchError(f"{name}: {len(starts)} slots gave {len(clocks)} clock and {len(edges)} ckdiv edges")
+    found = []
+    for clock_edge, divider_edge in zip(clocks, edges):
+        level = ngspice.sample(times, late, clock_edge + DETECTOR_READ)
+        if DETECTOR_UNDECIDED[0] * corner.vdd < level < DETECTOR_UNDECIDED[1] * corner.vdd:
+            continue
+        found.append((divider_edge - clock_edge, level > middle))
+    misplaced = sum(divider_edge - clock_edge - difference
+                    for clock_edge, divider_edge, difference in zip(clocks, edges, differences)) / len(starts)
+    return found, buffer_delay - misplaced
+
+
+def flip(tests):
+    """The bracket (early, late) of time differences about the decision's flip, or None while a side is unseen.
+
+    The detector decides late when ckdiv comes after ckdtc by more than its offset."""
+    early = [difference for difference, late in tests if not late]
+    late = [difference for difference, late in tests if late]
+    if not early or not late:
+        return None
+    low, high = max(early), min(late)
+    if low - high > DETECTOR_INTERLEAVE:
+        raise ngspice.BenchError(f"the detector's decisions interleave over {(low - high) * 1e12:.2f} ps")
+    return min(low, high), max(low, high)
+
+
+def detector_part(corner, folder, divider_run):
+    """Detector offset from a short search with the divider run's own outputs replayed on d and db."""
+    folder = Path(folder)
+    times, out, outb, rising = divider_run
+    window = pulse_window(times, out, outb, rising)
+    span, centre, delay = DETECTOR_SPAN, 0.0, DETECTOR_BUFFER_GUESS
+    tests = []
+    for run in range(DETECTOR_RUNS):
+        differences = [centre + span * (index / (DETECTOR_POINTS - 1) - 0.5) for index in range(DETECTOR_POINTS)]
+        found, delay = detector_tests(corner, folder, f"bbpd{run}", window, differences, delay)
+        tests += found
+        bracket = flip(tests)
+        if bracket is None:
+            # the first run places its clocks by a guessed buffer delay, so a one-sided result is retried with
+            # the measured delay before the window moves
+            if run and all(late == tests[0][1] for _, late in tests):
+                centre += span if not tests[0][1] else -span
+            continue
+        if bracket[1] - bracket[0] <= DETECTOR_RESOLUTION:
+            return sum(bracket) / 2
+        centre = sum(bracket) / 2
+        span = max(3 * (bracket[1] - bracket[0]), 2 * DETECTOR_RESOLUTION)
+    if flip(tests) is None:
+        raise ngspice.BenchError(f"the detector did not flip in {DETECTOR_RUNS} runs")
+    raise ngspice.BenchError(f"the offset search did not close to {DETECTOR_RESOLUTION * 1e12:g} ps "
+                             f"in {DETECTOR_RUNS} runs")
 
 
 def noise_part(corner, folder, codes):
@@ -232,8 +386,8 @@ def measure(corner, folder):
     oscillator = timed("dco", dco_part, corner, folder / "dco")
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
-    divider = timed("divider", divider_part, corner, folder / "divider", level)
-    offset = timed("detector", detector_part, corner, folder / "detector", level)
+    divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)
+    offset = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)
     sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock)
     parameters = params.Parameters(corner=corner.name, temperature_c=corner.temp, dco=oscillator, dtc=delay,

@@ -204,12 +204,14 @@ def crossing(times, values, level, after=0.0, rising=None):
 def last_crossing(times, values, level, before, rising=None):
     found = None
     for index in range(1, len(times)):
-        if times[index] > before:
+        if times[index - 1] > before:
             break
         low, high = values[index - 1] - level, values[index] - level
         if (low < 0 <= high and rising is not False) or (low > 0 >= high and rising is not True):
             span = times[index] - times[index - 1]
-            found = (times[index - 1] + low / (low - high) * span, (values[index] - values[index - 1]) / span)
+            when = times[index - 1] + low / (low - high) * span
+            if when <= before:
+                found = (when, (values[index] - values[index - 1]) / span)
     if found is None:
         raise ngspice.BenchError(f"no crossing of {level:.3f} V before {before * 1e9:.3f} ns")
     return found
@@ -323,7 +325,7 @@ def reference_transient(corner, folder):
     waves = ["v(xrefbuf.first)", "v(xrefbuf.second)", "v(ckref)"]
     for index in range(len(DTC_CODES)):
         waves += [f"v(xdtc{index}.startb)", f"v(xdtc{index}.ramp)", f"v(xdtc{index}.sense)"]
-    waves += ["v(xbbpd0.clkr)", "v(xbbpd0.setb)", "v(xbbpd0.resetb)"]
+    waves += ["v(ckdtc0)", "v(xbbpd0.clkn)", "v(xbbpd0.rc)", "v(xbbpd0.setb)", "v(xbbpd0.resetb)"]
     lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {REF_STOP:.6g} 0 {REF_STEP:g}",
                                                   f"wrdata reference.txt {' '.join(waves)}"])]
     run("\n".join(lines), "reference", folder, ["reference.txt"])
@@ -367,8 +369,10 @@ def reference_and_dtc(corner, folder):
     sense_part = node_part(sense, ["xdtc.xthn", "xdtc.xthp"], sense_slew)
     dtc = combine([ramp_part, sense_part])
 
-    # detector integration time, from the tail gate to the start of regeneration
-    clock, _ = crossing(times, waves["v(xbbpd0.clkr)"], middle, edge, rising=True)
+    # detector integration time, from the tail gate (clk) to the start of regeneration
+    clock, _ = crossing(times, waves["v(ckdtc0)"], middle, edge, rising=True)
+    clock_slews = {tag: crossing(times, waves[node.replace("xbbpd.", "xbbpd0.")], middle, clock)[1]
+                   for tag, (node, _) in CLOCK_STAGES.items()}
     level = DRAIN_SHARE * corner.vdd
     ends = []
     for node in ("v(xbbpd0.setb)", "v(xbbpd0.resetb)"):
@@ -378,7 +382,8 @@ def reference_and_dtc(corner, folder):
             pass
     if not ends:
         raise ngspice.BenchError("the detector's latch never leaves its precharge")
-    return refbuf, dtc, min(ends) - clock, {"dtc_ramp_s": duration, "dtc_ramp_current_a": trip["ramp_current"]}
+    return refbuf, dtc, min(ends) - clock, clock_slews, {"dtc_ramp_s": duration,
+                                                          "dtc_ramp_current_a": trip["ramp_current"]}
 
 
 # divider, detector data path and output buffer
@@ -408,11 +413,14 @@ DIVIDER_STAGES = {
     "div_outn": ("v(xdiv.outn)", ["xdiv.xod1p", "xdiv.xod1n", "xdiv.xaxp2", "xdiv.xaxn2"]),
     "div_out": ("v(ckdiv)", ["xdiv.xod2p", "xdiv.xod2n"]),
 }
+# the detector's pair compares rc, two inverters after clk, with rd, two inverters after db
 DETECTOR_STAGES = {
-    "det_dbn": ("v(xbbpd.dbn)", ["xbbpd.xn9", "xbbpd.xp13"]),
-    "det_dmid": ("v(xbbpd.dmid)", ["xbbpd.xn10", "xbbpd.xp14"]),
-    "det_dgate": ("v(xbbpd.dgate)", ["xbbpd.xn11", "xbbpd.xp15"]),
-    "det_dbgate": ("v(xbbpd.dbgate)", ["xbbpd.xn12", "xbbpd.xp16"]),
+    "det_dbn": ("v(xbbpd.dbn)", ["xbbpd.xn11", "xbbpd.xp15"]),
+    "det_rd": ("v(xbbpd.rd)", ["xbbpd.xn12", "xbbpd.xp16"]),
+}
+CLOCK_STAGES = {
+    "det_clkn": ("v(xbbpd.clkn)", ["xbbpd.xn9", "xbbpd.xp13"]),
+    "det_rc": ("v(xbbpd.rc)", ["xbbpd.xn10", "xbbpd.xp14"]),
 }
 OUTBUF_STAGES = {
     "out_first": ("v(xoutbuf.firstp,xoutbuf.firstn)",
@@ -455,19 +463,20 @@ def divider_noise(corner, folder):
 def detector_noise(corner, folder):
     middle = corner.vdd / 2
     lines = ["* velspur_bbpd data path noise at its crossings", corner.includes(), "",
-             "vsupply vdd 0 {vdd}", "vclk clk 0 0",
+             "vsupply vdd 0 {vdd}", "vclk clk 0 dc 0 ac 1",
              f"vd d 0 {middle:.4f}", "vdb db 0 dc 0 ac 1", "cw_d d 0 15f", "cw_db db 0 15f",
              "xbbpd clk d db late lateb vdd 0 velspur_bbpd",
              "cw_late late 0 10f", "cw_lateb lateb 0 2f"]
     body = []
     for tag, (node, _) in DETECTOR_STAGES.items():
         body += noise_point(tag, node, "vdb", "vdb", (0, corner.vdd), when(node, middle))
-    body += [f"dc vdb 0 {corner.vdd:.4f} 1m", "meas dc det_cross when v(xbbpd.dgate)=v(xbbpd.dbgate)",
-             "alter vdb dc = $&det_cross", "op", "let det_common = v(xbbpd.dgate)", "print det_common"]
-    log = run("\n".join(lines + control(body)), "detector_noise", folder, [f"{tag}.raw" for tag in DETECTOR_STAGES])
-    ngspice.measures(log, *(f"{tag}_bias" for tag in DETECTOR_STAGES))
-    common = ngspice.measures(log, "det_cross", "det_common")["det_common"]
-    return {tag: read_raw(Path(folder) / f"{tag}.raw") for tag in DETECTOR_STAGES}, common
+    body.append("alter vdb dc = 0")
+    for tag, (node, _) in CLOCK_STAGES.items():
+        body += noise_point(tag, node, "vclk", "vclk", (0, corner.vdd), when(node, middle))
+    stages = {**DETECTOR_STAGES, **CLOCK_STAGES}
+    log = run("\n".join(lines + control(body)), "detector_noise", folder, [f"{tag}.raw" for tag in stages])
+    ngspice.measures(log, *(f"{tag}_bias" for tag in stages))
+    return {tag: read_raw(Path(folder) / f"{tag}.raw") for tag in stages}
 
 
 def outbuf_noise(corner, folder):
@@ -500,9 +509,8 @@ def divider_transient(corner, folder):
              f"{RELEASE + 100e-12:.4e} 0)",
              "xbuf_restart restart_drive 0 0 vdd vdd restart sky130_fd_sc_hd__buf_2",
              "cw_restart restart 0 5f"]
-    waves = ["v(xdiv.os)", "v(xdiv.outn)", "v(ckdiv)", "v(xbbpd.dbn)", "v(xbbpd.dmid)", "v(xbbpd.dgate)",
-             "v(xbbpd.dbgate)", "v(xoutbuf.firstp)", "v(xoutbuf.firstn)", "v(xoutbuf.secondp)",
-             "v(xoutbuf.secondn)", "v(xoutbuf.third)", "v(xoutbuf.thirdn)", "v(ck_out)"]
+    waves = ["v(xdiv.os)", "v(xdiv.outn)", "v(ckdiv)", "v(xbbpd.dbn)", "v(xbbpd.rd)", "v(xoutbuf.firstp)",
+             "v(xoutbuf.firstn)", "v(xoutbuf.secondp)", "v(xoutbuf.secondn)", "v(xoutbuf.third)", "v(xoutbuf.thirdn)", "v(ck_out)"]
     lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {stop:.6g} 0 {ngspice.MAX_STEP:g}",
                                                   f"wrdata divider.txt {' '.join(waves)}"])]
     run("\n".join(lines), "divider", folder, ["divider.txt"])
@@ -524,8 +532,9 @@ def pair_noise(corner, folder, common):
              "vsupply vdd 0 {vdd}", "vclk clk 0 {vdd}",
              f"vd d 0 {corner.vdd / 2:.4f}", f"vdb db 0 {corner.vdd / 2:.4f}",
              "xbbpd clk d db late lateb vdd 0 velspur_bbpd",
-             "* pair gates at their crossing, drains held and their currents read through unit transresistances",
-             f"vgate xbbpd.dgate 0 dc {common:.4f} ac 1", f"vgateb xbbpd.dbgate 0 dc {common:.4f}",
+             "* pair gates where the two rising edges meet, drains held and their currents read through unit",
+             "* transresistances",
+             f"vgate xbbpd.rc 0 dc {common:.4f} ac 1", f"vgateb xbbpd.rd 0 dc {common:.4f}",
              f"vleft xbbpd.left 0 {drains:.4f}", f"vright xbbpd.right 0 {drains:.4f}",
              "hleft probe_left 0 vleft 1", "hright probe_right 0 vright 1"]
     body = noise_point("det_pair", "v(probe_left,probe_right)", "vgate")
@@ -533,11 +542,10 @@ def pair_noise(corner, folder, common):
     return read_raw(Path(folder) / "det_pair.raw")
 
 
-def divider_detector_outbuf(corner, folder, integration):
+def divider_detector_outbuf(corner, folder, integration, clock_slews):
     middle = corner.vdd / 2
     stages = divider_noise(corner, folder)
-    detector_stages, common = detector_noise(corner, folder)
-    stages.update(detector_stages)
+    stages.update(detector_noise(corner, folder))
     stages.update(outbuf_noise(corner, folder))
     times, waves = divider_transient(corner, folder)
     edge, _ = crossing(times, waves["v(ckdiv)"], middle, RELEASE + 0.3e-9, rising=True)
@@ -552,10 +560,13 @@ def divider_detector_outbuf(corner, folder, integration):
     for tag, (node, paths) in DETECTOR_STAGES.items():
         _, slope = crossing(times, waves[node], middle, edge - 20e-12)
         parts.append(node_part(stages[tag], paths, slope))
-    gap = [a - b for a, b in zip(waves["v(xbbpd.dgate)"], waves["v(xbbpd.dbgate)"])]
-    _, slope = crossing(times, gap, 0.0, edge - 20e-12)
-    pair = pair_noise(corner, folder, common)
-    frequencies, white, flicker = split(pair, ["xbbpd.xn0", "xbbpd.xn1", "xbbpd.xn2", "xbbpd.xrtail"])
+    for tag, (_, paths) in CLOCK_STAGES.items():
+        parts.append(node_part(stages[tag], paths, clock_slews[tag]))
+
+    # a time difference dt moves the pair's gates apart by the edge's slew times dt
+    _, slope = crossing(times, waves["v(xbbpd.rd)"], middle, edge - 20e-12)
+    pair = pair_noise(corner, folder, middle)
+    frequencies, white, flicker = split(pair, ["xbbpd.xn0", "xbbpd.xn1", "xbbpd.xn2"])
     gain = [(output / source) ** 2 if source > 0 else 0.0
             for output, source in zip(pair["onoise_spectrum"], pair["inoise_spectrum"])]
     if not all(gain):
@@ -756,8 +767,8 @@ def measure(corner, folder, codes=LOCK_CODES):
     """Noise figures of every block at one corner, each an estimate from .noise and noiseless transients, with
     the DCO at the given codes."""
     folder = Path(folder)
-    refbuf, dtc, integration, extra = reference_and_dtc(corner, folder)
-    divider, detector, outbuf = divider_detector_outbuf(corner, folder, integration)
+    refbuf, dtc, integration, clock_slews, extra = reference_and_dtc(corner, folder)
+    divider, detector, outbuf = divider_detector_outbuf(corner, folder, integration, clock_slews)
     figures = {}
     for name, (sigma, flicker) in (("refbuf", refbuf), ("dtc", dtc), ("detector", detector),
                                    ("divider", divider), ("outbuf", outbuf)):

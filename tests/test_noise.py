@@ -121,6 +121,16 @@ def test_crossing_slopes():
         noise.crossing(times, rising, 0.0, rising=False)
 
 
+def test_last_crossing_between_samples_that_straddle_the_limit():
+    # samples 20 ps apart, the crossing at 100 ps and the limit 1 ps after it
+    times = [index * 20e-12 for index in range(10)]
+    rising = [-1 + 1e10 * time for time in times]
+    moment, slope = noise.last_crossing(times, rising, 0.0, 101e-12)
+    assert moment == pytest.approx(100e-12) and slope == pytest.approx(1e10)
+    with pytest.raises(ngspice.BenchError):
+        noise.last_crossing(times, rising, 0.0, 99e-12)
+
+
 def raw_text(names, rows):
     lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
@@ -185,3 +195,12 @@ def test_read_raw_refuses_missing_and_garbled_files(tmp_path):
     empty.write_text("Title: nothing\n")
     with pytest.raises(ngspice.BenchError):
         noise.read_raw(empty)
+
+
+def test_a_nan_generator_is_named(tmp_path):
+    rows = spectrum_rows()
+    rows[1][4] = float("nan")
+    path = tmp_path / "nan.raw"
+    path.write_text(raw_text(NAMES, rows).replace("nan", "-nan"))
+    with pytest.raises(ngspice.BenchError, match=r"onoise\.m\.x1\.xn1\.msky130_fd_pr__nfet_01v8\.id"):
+        noise.read_raw(path)
