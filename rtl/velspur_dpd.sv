@@ -18,6 +18,7 @@ module velspur_dpd #(
   input  logic         train,
   input  logic [1:0]   step_mode,
   input  logic         late,
+  input  logic         late_next,
   output logic [10:0]  code,
   output logic [1:0]   quarter,
   output logic         gain_low,
@@ -285,8 +286,9 @@ module velspur_dpd #(
   logic [23:0] upper_read;
   logic [4:0]  lower_index_r;
   logic [4:0]  upper_index_r;
-  logic [9:0]  step_lower;
-  logic [9:0]  step_upper;
+  logic [24:0] lower_delta;
+  logic [24:0] upper_delta;
+  logic        up_r;
   logic        learn_r;
   logic        acquire_r;
   logic        settle_r;
@@ -307,8 +309,36 @@ module velspur_dpd #(
     return entry[index];
   endfunction
 
+  // the decision that the update will use is at late_next now, so the lead rule's step and direction are
+  // registered with the read
+  logic       changing;
+  logic [9:0] step_lower_next;
+
+  assign changing        = late_next != late;
+  assign step_lower_next = mu - step_upper_next;
+
+  // lead rule: move against the newer decision, 64 times further when it differs from the one before;
+  // both signs and sizes are formed ahead of the decision, which arrives at the falling edge
+  function automatic logic [24:0] delta(input logic [9:0] step, input logic larger, input logic raise);
+    logic [24:0] single;
+    logic [24:0] multiple;
+    single   = 25'(step);
+    multiple = 25'(step) << CHANGE_SHIFT;
+    if (raise)
+      return larger ? multiple : single;
+    return larger ? -multiple : -single;
+  endfunction
+
   // a two-entry update never overlaps one of the whole table, since neither forwards to the other
   logic [3:0] acquired;
+
+  // forwarding of the update's operands, decided a stage ahead so that no index compare sits before the adders
+  logic write_lower;
+  logic write_upper;
+  logic lower_from_lower;
+  logic lower_from_upper;
+  logic upper_from_lower;
+  logic upper_from_upper;
 
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
@@ -316,45 +346,41 @@ module velspur_dpd #(
       upper_read    <= '0;
       lower_index_r <= '0;
       upper_index_r <= '0;
-      step_lower    <= '0;
-      step_upper    <= '0;
+      lower_delta   <= '0;
+      upper_delta   <= '0;
+      up_r          <= 1'b0;
       learn_r       <= 1'b0;
       acquire_r     <= 1'b0;
       settle_r      <= 1'b0;
       half_r        <= 1'b0;
       acquired      <= '0;
+      lower_from_lower <= 1'b0;
+      lower_from_upper <= 1'b0;
+      upper_from_lower <= 1'b0;
+      upper_from_upper <= 1'b0;
     end else begin
       lower_read    <= forward(lower_tag[LEAD_LAG]);
       upper_read    <= forward(upper_tag[LEAD_LAG]);
       lower_index_r <= lower_tag[LEAD_LAG];
       upper_index_r <= upper_tag[LEAD_LAG];
-      step_upper    <= step_upper_next;
-      step_lower    <= mu - step_upper_next;
+      lower_delta   <= delta(step_lower_next, changing, !late_next);
+      upper_delta   <= delta(step_upper_next, changing, !late_next);
+      up_r          <= !late_next;
       learn_r       <= train && valid_tag[LEAD_LAG] && !loading;
       acquire_r     <= step_mode == ACQUIRE || step_mode == SETTLE;
       settle_r      <= step_mode == SETTLE;
       half_r        <= quarter_tag[TAG_LAG][1];
       acquired      <= {acquired[2:0], step_mode == ACQUIRE || step_mode == SETTLE};
+      lower_from_lower <= write_lower && lower_tag[LEAD_LAG] == lower_index_r;
+      lower_from_upper <= write_upper && lower_tag[LEAD_LAG] == upper_index_r;
+      upper_from_lower <= write_lower && upper_tag[LEAD_LAG] == lower_index_r;
+      upper_from_upper <= write_upper && upper_tag[LEAD_LAG] == upper_index_r;
     end
-
-  // decision at the previous edge, s(m) against the newer s(m + 1)
-  logic late_before;
-
-  always_ff @(posedge ckref or negedge reset_n)
-    if (!reset_n)
-      late_before <= 1'b0;
-    else
-      late_before <= late;
 
   // lms update, registered before the write
   logic [23:0] lower_operand;
   logic [23:0] upper_operand;
   logic        up;
-  logic        changed;
-  logic [15:0] lower_step;
-  logic [15:0] upper_step;
-  logic [24:0] lower_raised;
-  logic [24:0] upper_raised;
   logic [23:0] lower_next;
   logic [23:0] upper_next;
   logic        pair;
@@ -364,23 +390,35 @@ module velspur_dpd #(
   logic        grow;
   logic        block_whole;
 
-  assign lower_operand = write_lower_w && lower_index_r == lower_index_w ? lower_written :
-                         write_upper_w && lower_index_r == upper_index_w ? upper_written : lower_read;
-  assign upper_operand = write_lower_w && upper_index_r == lower_index_w ? lower_written :
-                         write_upper_w && upper_index_r == upper_index_w ? upper_written : upper_read;
+  assign lower_operand = lower_from_lower ? lower_written : lower_from_upper ? upper_written : lower_read;
+  assign upper_operand = upper_from_lower ? lower_written : upper_from_upper ? upper_written : upper_read;
 
-  // lead rule: move against the newer decision, 64 times further when it differs from the one before
-  assign up         = !late;
-  assign changed    = late != late_before;
-  assign lower_step = changed ? {step_lower, 6'd0} : {6'd0, step_lower};
-  assign upper_step = changed ? {step_upper, 6'd0} : {6'd0, step_upper};
+  assign up = !late;
 
-  assign lower_raised = {1'b0, lower_operand} + {9'd0, lower_step};
-  assign upper_raised = {1'b0, upper_operand} + {9'd0, upper_step};
-  assign lower_next   = up ? (lower_raised[24] ? '1 : lower_raised[23:0])
-                           : (lower_operand < {8'd0, lower_step} ? '0 : lower_operand - {8'd0, lower_step});
-  assign upper_next   = up ? (upper_raised[24] ? '1 : upper_raised[23:0])
-                           : (upper_operand < {8'd0, upper_step} ? '0 : upper_operand - {8'd0, upper_step});
+  // saturating signed step in carry-select blocks of 8 bits; the step never exceeds 16 bits, so bit 24 of the
+  // sum marks an overflow when raising and a negative result when lowering
+  function automatic logic [23:0] moved(input logic [23:0] value, input logic [24:0] step, input logic raise);
+    logic [8:0] low;
+    logic [8:0] middle_0;
+    logic [8:0] middle_1;
+    logic [9:0] high_0;
+    logic [9:0] high_1;
+    logic [8:0] middle;
+    logic [9:0] high;
+    low      = {1'b0, value[7:0]} + {1'b0, step[7:0]};
+    middle_0 = {1'b0, value[15:8]} + {1'b0, step[15:8]};
+    middle_1 = {1'b0, value[15:8]} + {1'b0, step[15:8]} + 9'd1;
+    high_0   = {2'b00, value[23:16]} + {1'b0, step[24:16]};
+    high_1   = {2'b00, value[23:16]} + {1'b0, step[24:16]} + 10'd1;
+    middle   = low[8] ? middle_1 : middle_0;
+    high     = middle[8] ? high_1 : high_0;
+    if (high[8])
+      return raise ? '1 : '0;
+    return {high[7:0], middle[7:0], low[7:0]};
+  endfunction
+
+  assign lower_next = moved(lower_operand, lower_delta, up_r);
+  assign upper_next = moved(upper_operand, upper_delta, up_r);
 
   // raising c(0) or lowering c(16) narrows the gain
   assign pair        = learn_r && !acquire_r && acquired == 4'b0000;
@@ -391,6 +429,8 @@ module velspur_dpd #(
   assign whole       = learn_r && acquire_r;
   assign grow        = late == half_r;
   assign block_whole = grow ? near_high : near_low;
+  assign write_lower = pair && !block_first && !loading;
+  assign write_upper = pair && !block_last && !loading;
 
   logic        whole_w;
   logic        grow_w;
@@ -412,8 +452,8 @@ module velspur_dpd #(
       lower_select_w <= '0;
       upper_select_w <= '0;
     end else begin
-      lower_select_w <= pair && !block_first && !loading ? 17'd1 << lower_index_r : '0;
-      upper_select_w <= pair && !block_last && !loading ? 17'd1 << upper_index_r : '0;
+      lower_select_w <= write_lower ? 17'd1 << lower_index_r : '0;
+      upper_select_w <= write_upper ? 17'd1 << upper_index_r : '0;
       whole_w       <= whole && !block_whole && !loading;
       grow_w        <= grow;
       settle_w      <= settle_r;
@@ -421,19 +461,15 @@ module velspur_dpd #(
       upper_written <= upper_next;
       lower_index_w <= lower_index_r;
       upper_index_w <= upper_index_r;
-      write_lower_w <= pair && !block_first && !loading;
-      write_upper_w <= pair && !block_last && !loading;
+      write_lower_w <= write_lower;
+      write_upper_w <= write_upper;
     end
 
   // entry j moves by j/16 of the step in a gain-only update, so the table stays a straight line
-  function automatic logic [23:0] scaled(input logic [23:0] value, input int j, input logic up, input logic reduced);
+  function automatic logic [24:0] whole_step(input int j, input logic reduced, input logic raise);
     logic [24:0] step;
-    logic [24:0] raised;
-    step   = reduced ? 25'((MU_SETTLE * j) / 16) << 6 : 25'((MU_ACQUIRE * j) / 16) << 6;
-    raised = {1'b0, value} + step;
-    if (up)
-      return raised[24] ? '1 : raised[23:0];
-    return {1'b0, value} < step ? '0 : value - step[23:0];
+    step = reduced ? 25'((MU_SETTLE * j) / 16) << 6 : 25'((MU_ACQUIRE * j) / 16) << 6;
+    return raise ? step : -step;
   endfunction
 
   // the table is loaded on every edge of a restart, so it holds the load before the first code is made
@@ -443,7 +479,7 @@ module velspur_dpd #(
         entry[j] <= {load_table[12*j +: 12], 12'd0};
     end else if (whole_w) begin
       for (int j = 1; j < 17; j++)
-        entry[j] <= scaled(entry[j], j, grow_w, settle_w);
+        entry[j] <= moved(entry[j], whole_step(j, settle_w, grow_w), grow_w);
     end else begin
       for (int j = 0; j < 17; j++)
         if (lower_select_w[j])

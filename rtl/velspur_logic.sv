@@ -252,6 +252,7 @@ module velspur_logic #(
     .train       (train && !hold_lms && word_fraction != 16'd0),
     .step_mode   (step_mode),
     .late        (late_rise),
+    .late_next   (late_fall),
     .code        (code),
     .quarter     (quarter),
     .gain_low    (gain_low),

@@ -40,6 +40,7 @@ estimate_parasitics -placement
 repair_design
 estimate_parasitics -placement
 report_checks -path_delay max -group_path_count 400 -endpoint_path_count 1 -format end
+report_checks -path_delay max -group_path_count 1 -fields {fanout}
 report_worst_slack -max
 puts "design repaired, timing repair follows"
 repair_timing -setup
