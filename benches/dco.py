@@ -58,11 +58,13 @@ POINT_RUN_S = 5e-9
 CARRY_RUN_S = 5.5e-9
 CARRY_START_S = 2e-9
 EDGE_S = 30e-12
-TOGGLE_UP_S = 2.5e-9
-TOGGLE_DOWN_S = 4e-9
-TOGGLE_BASE_S = 0.5e-9
+# the toggle comes 10.5 ns after start, because the plates of the units switched out rise for some 9 ns as the
+# swing pumps them, and a toggle on unsettled plates read 0.03 ps low
+TOGGLE_UP_S = 10.5e-9
+TOGGLE_DOWN_S = 12e-9
+TOGGLE_BEFORE_S = 2e-9
 TOGGLE_SETTLE_S = 1.5e-9
-TOGGLE_RUN_S = 7.5e-9
+TOGGLE_RUN_S = 15.5e-9
 
 
 def code_bits(coarse, medium, fine):
@@ -225,7 +227,7 @@ def toggle_phase(times, reference, toggled, up, down, step_hz, stop=None):
 
     The toggled oscillator runs step_hz above the reference from up to down. The lag before the toggle is taken as
     zero, so the two oscillators need not be exactly alike."""
-    before = offsets(times, reference, toggled, TOGGLE_BASE_S, up)
+    before = offsets(times, reference, toggled, up - TOGGLE_BEFORE_S, up)
     after = offsets(times, reference, toggled, down + TOGGLE_SETTLE_S, stop)
     lag_before = sum(lag for _, lag in before) / len(before)
     lag_after = sum(lag for _, lag in after) / len(after)

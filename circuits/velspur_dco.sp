@@ -59,12 +59,70 @@ xm2 lp ln medium2 vdd vss velspur_dco_pair w=7.8 l=1.9 ws=7.6 $ four times bit 0
 xm3 lp ln medium3 vdd vss velspur_dco_pair w=15.58 l=1.9 ws=15.2 $ eight times bit 0
 xm4 lp ln medium4 vdd vss velspur_dco_pair w=30.97 l=1.9 ws=30.4 $ sixteen times bit 0
 
-* fine bank, upper bits on the tank
+* fine bank, upper segment on the tank
+* the top three bits switch seven groups of four units in thermometer code, so the carry at 511 to 512 moves
+* four units out and three in instead of sixteen and fifteen, and the dip in amplitude that each unit
+* switched in costs stays small
+* group decoder, or and and of fine8 and fine7 first
+xor32_na or32b fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xor32_nb or32b fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xor32_pa or32b fine8 or32_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xor32_pb or32_s fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xor32_ni or32 or32b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xor32_pi or32 or32b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter
+xand32_na and32b fine8 and32_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xand32_nb and32_s fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xand32_pa and32b fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xand32_pb and32b fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xand32_ni and32 and32b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xand32_pi and32 and32b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter
+* group j is out while fine9 to fine7 read j or more
+xgroup1_na group1b fine9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgroup1_nb group1b or32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgroup1_pa group1b fine9 group1_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xgroup1_pb group1_s or32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xgroup1_ni group1 group1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one group
+xgroup1_pi group1 group1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter, drives one group
+xgroup2_na group2b fine9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgroup2_nb group2b fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgroup2_pa group2b fine9 group2_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xgroup2_pb group2_s fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xgroup2_ni group2 group2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one group
+xgroup2_pi group2 group2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter, drives one group
+xgroup3_na group3b fine9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgroup3_nb group3b and32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xgroup3_pa group3b fine9 group3_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xgroup3_pb group3_s and32 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.42 ps=3.42 $ doubled for the series stack
+xgroup3_ni group3 group3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one group
+xgroup3_pi group3 group3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter, drives one group
+xgroup5_na group5b fine9 group5_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xgroup5_nb group5_s or32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xgroup5_pa group5b fine9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xgroup5_pb group5b or32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xgroup5_ni group5 group5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one group
+xgroup5_pi group5 group5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter, drives one group
+xgroup6_na group6b fine9 group6_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xgroup6_nb group6_s fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xgroup6_pa group6b fine9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xgroup6_pb group6b fine8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xgroup6_ni group6 group6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one group
+xgroup6_pi group6 group6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter, drives one group
+xgroup7_na group7b fine9 group7_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xgroup7_nb group7_s and32 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ doubled for the series stack
+xgroup7_pa group7b fine9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xgroup7_pb group7b and32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum
+xgroup7_ni group7 group7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one group
+xgroup7_pi group7 group7b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter, drives one group
+* units
 xf5 lp ln fine5 vdd vss velspur_dco_unit units=1 $ one unit, about 32 fine steps
 xf6 lp ln fine6 vdd vss velspur_dco_unit units=2
-xf7 lp ln fine7 vdd vss velspur_dco_unit units=4
-xf8 lp ln fine8 vdd vss velspur_dco_unit units=8
-xf9 lp ln fine9 vdd vss velspur_dco_unit units=16
+xg1 lp ln group1 vdd vss velspur_dco_unit units=4
+xg2 lp ln group2 vdd vss velspur_dco_unit units=4
+xg3 lp ln group3 vdd vss velspur_dco_unit units=4
+xg4 lp ln fine9 vdd vss velspur_dco_unit units=4 $ group 4 is fine9 itself
+xg5 lp ln group5 vdd vss velspur_dco_unit units=4
+xg6 lp ln group6 vdd vss velspur_dco_unit units=4
+xg7 lp ln group7 vdd vss velspur_dco_unit units=4
 
 * fine bank, lower bits behind a capacitive divider
 xsp lp dp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ series unit of the divider

@@ -44,10 +44,10 @@ DCO
 * With identical units the lower segment spanned 2.2 kHz more than one upper unit, so 511 to 512 still went backwards. The divider's shunt MIM was widened from 14 to 14.35 um, which leaves about two LSB at every carry between the segments.
 * A toggle deck that drove all ten moving bits from one 700 ohm source skewed bit 9 against bits 0 to 8 and read 1.06 ps. Each moving bit has its own driver, as it has its own flop in the logic, and the same toggle reads 0.19 ps. The fine pins must reach the DCO with matched edges.
 * Every transition that takes units out dips the amplitude by about 1.3% for 1 ns, while the swing pumps the plates from vdd - Vt to their final level. The core converts the dip into a phase lead, which sets toggle_phase_ps.
-* A PMOS that took the plates to vdd during a 60 ps pulse after each switch opened, tried against that dip, cut the toggle at ss and -40 C from 0.53 to 0.23 ps but turned it to -0.60 ps at tt and added ten devices to the unit, so it was not kept. Thermometer-coded upper bits would switch one unit at 511 to 512 instead of 31.
+* A PMOS that took the plates to vdd during a 60 ps pulse after each switch opened, tried against that dip, cut the toggle at ss and -40 C from 0.53 to 0.23 ps but turned it to -0.60 ps at tt and added ten devices to the unit, so it was not kept.
 * The dco bench took 566 CPU-s at tt and -40 C, about 63 CPU minutes over its six points, most of it in decks of nine DCOs at a 1 to 2.5 ps step. A run's cost grows faster than its DCO count, because eight codes cost 8.6 CPU-s as eight runs of one DCO and 32.6 CPU-s as one run of eight. Each code is now a run of its own in a deck that sets the code with ``alter`` on a driver for each pin. Frequencies are read at 5 ps (2.5 ps for the two ends and the toggle) and corrected for trap, which turns a resonance by 2 atan(wh/2) a step. Corrected, the two end codes at tt and -40 C read 2.837148, 2.837149 and 2.837149 GHz and 3.536976, 3.537050 and 3.537164 GHz at 1, 2.5 and 5 ps. The bench now takes 84 to 121 CPU-s a point, 625 CPU-s over the six.
 * Started with 5 mV about vdd / 2, the tank's mean level fell to about 0.63 V within 1 ns. The plates of the switched-out bits followed it through their MIM and recovered through their bias resistors over some 20 ns, and the frequency drifted up with them. At tt and -40 C a 1 ps run read f_high 3.5340 GHz over 3.5 to 7 ns and 3.5361 GHz over 24.5 to 28 ns, still rising, so f_low and f_high came out 0.5 to 3.1 MHz low at every corner and the upper fine steps about 1 kHz low. Each deck now starts its tanks with 50 mV about their own level, which a short first deck measures at the two end codes and which is interpolated by frequency for the others (within 7 mV at every corner, about 0.06 MHz). The frequency then settles within 0.1 MHz by 3 ns, and the bench reads it over 3 to 5 ns.
-* Open: the toggle phase grows with the time the DCO has run, as the swing pumps the plates of the switched-out units towards their final level. At ss and -40 C (coarse 9, medium 21) it reads 0.541 ps at a 1 ps step and 0.549 ps at 2.5 ps with the toggle 2.5 ns after start, and 0.582 ps with the toggle at 10.5 ns. At tt and -40 C it reads 0.323 and 0.340 ps. The former 5 mV start read 0.491 ps at ss and -40 C, under the 0.5 ps row only because the plates had not settled. Thermometer-coded upper bits would switch one unit at 511 to 512 instead of 31. These figures come from the schematic, in hand-made runs of the dco bench of commit 2df9e21 and its toggle deck with the toggle moved later.
+* The toggle phase grew with the time the DCO had run, to 0.582 ps at ss and -40 C with the toggle 10.5 ns after start against 0.549 ps at 2.5 ns, because the followers let the swing pump the plates of the units switched out from 1.18 V to 1.28 V over some 9 ns. The bench now toggles at 10.5 ns. The toggle grew with the number of tank units that change state, because each edge from 511 to 512 moved 16 units out and 15 in and every moved unit dips the amplitude. A toggle from 31 to 32, which moves one tank unit and the lower segment, read -0.027 ps. Bias resistors of 59 kOhm in place of the followers read 1.17 ps, because the plates of a unit switched out swing below ground until they rise, and 0.73 ps beside the followers. The top three fine bits now drive seven groups of four units in thermometer code, so no carry moves more than four units out and three in, and toggle_phase_ps reads 0.256 ps at ss and -40 C, 0.140 ps at ss and 125 C, 0.073 ps at tt and 0.060 to 0.167 ps at ff. Thermometer coding of all 31 upper units cost seven times the CPU time in the carry deck. These figures come from the schematic, in ``signoff sim`` runs of the dco bench and in hand-made runs of its toggle deck.
 * Open: up to 10.8 mW at tt and 125 C against the 10 mW budget, and 0.93 V (125 C) and 0.97 V (-40 C) amplitude at ss at the lowest codes against 1.0 V. The lowest codes lie below the 3.05 GHz edge, but f_low at ff and -40 C (2.92 GHz) leaves too little room to move the band up by the 4% that the amplitude needs.
 
 DTC

@@ -151,6 +151,14 @@ def test_toggle_phase_ignores_a_constant_lag():
     assert dco.toggle_phase(times, reference, toggled, 3e-9, 5e-9, step_hz) == pytest.approx(0, abs=0.01e-12)
 
 
+def test_toggle_phase_reads_the_lag_just_before_the_toggle():
+    frequency, step_hz = 3.1e9, 30e3
+    times, reference = tone(frequency)
+    toggle = phase_step(3e-9, 5e-9, step_hz, 0.0, frequency)
+    _, toggled = tone(frequency, extra=lambda time: toggle(time) + (2e-12 * frequency if time > 0.8e-9 else 0.0))
+    assert dco.toggle_phase(times, reference, toggled, 3e-9, 5e-9, step_hz) == pytest.approx(0, abs=0.01e-12)
+
+
 def test_carries_cover_every_bit():
     pairs = dco.carries()
     assert len(pairs) == dco.FINE_BITS
