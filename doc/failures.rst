@@ -28,7 +28,7 @@ Detector
 * In the closed loop at tt the detector settled the divider 21.6 ps early, while its testbench gave -1.8 ps. The testbench clocked it from a kit buffer, but ckdtc rises in about 67 ps from the DTC's output stage, and a slower clock turns the tail on earlier against its 50% point. The testbench now clocks the detector through copies of the DTC's last two stages and their wire, and the tail turns on through a 1 kohm poly resistor at half width. The settling run at tt then settles at +3.1 ps.
 * Before that change: the offset met its row at tt but not at ff. In the edges testbench the flip lies at -1.3 to -2.0 ps at tt and at -3.9 to -5.2 ps at ff (-40 C) for every ratio class, so ff misses -3 ps by about 1.5 ps. The move with the ratio is about 0.5 ps at tt and not yet resolved at ff. ss and the temperature ends have not been run with this split.
 * With the 1 kohm tail the offset read +3.30 ps at tt, +8.18 ps at ss and +3.36 ps at ff, and the transistor loop at ss never crossed zero. Two causes were found. The tail node floated while clk was low and charged through the pair for more than 5 ns after each decision, so the flip moved with the time since the previous clock. At ss it lay at +6.0 ps 2.6 ns after a clock, +7.0 ps after 5.1 ns and beyond +8.9 ps on the first clock of a run, and the testbench figures came partly from such first clocks. The latch also committed about 60 ps after clk, while ckdiv reached the pair through an inverter chain of 53 ps (tt), and the two delays scale differently over corners. With the tail precharged and no resistor the flip lay at +7.1 ps at tt and +13.1 ps at ss.
-* The pair now takes clk and db through two equal inverters each, so that it compares two edges of the same shape and its offset follows neither delay, and the tail is precharged to vdd. The flip then lay at +3.4 ps at tt, +4.4 ps at ss and +2.4 ps at ff. The remainder came from the first inverters. ckdiv rises in 76 ps (10 to 90%) against 61 ps for ckdtc at tt, and its inverter switched 2.8 ps earlier against the 50% point. The PMOS width of the first inverters moved the offset by only about 1 ps between 1 and 6 um. A gate load of 0.5/1 um on dbn takes the 2.8 ps back and scales with the inverter delay. The offset is then +0.16 ps at tt, -0.18 ps at ss and -0.14 ps at ff, +1.26 ps at ss and -40 C and -0.64 ps at ff and 125 C, and it moves by at most 0.15 ps with the ratio. These figures come from the schematic, in runs of the detector testbench of commit c7012c9 with the sign-off corner headers.
+* The pair now takes clk and db through two equal inverters each, so that it compares two edges of the same shape and its offset follows neither delay, and the tail is precharged to vdd. The flip then lay at +3.4 ps at tt, +4.4 ps at ss and +2.4 ps at ff. The remainder came from the first inverters. ckdiv rises in 76 ps (10 to 90%) against 61 ps for ckdtc at tt, and its inverter switched 2.8 ps earlier against the 50% point. The PMOS width of the first inverters moved the offset by only about 1 ps between 1 and 6 um. A gate load of 0.5/1 um on dbn takes the 2.8 ps back and scales with the inverter delay. The offset is then +0.16 ps at tt, -0.18 ps at ss and -0.14 ps at ff, +0.53 and -0.18 ps at tt and -40 and 125 C, +1.26 ps at ss and -40 C and -0.64 ps at ff and 125 C, and it moves by at most 0.15 ps with the ratio. These figures come from the schematic, in runs of the detector testbench of commit c7012c9 with the sign-off corner headers.
 * The detector testbench ran the whole transistor divider for each of its 10 to 14 search runs, about 27 CPU minutes a corner. It now records the output flop's clock and data over one divider run and replays windows of them into the divider's own output stage, with the detector on its outputs. On the former circuit the two read +2.90 and +3.30 ps at tt. The difference comes from the first clock of a run, which follows no earlier clock, and at equal time since the previous clock they agree within 0.1 ps (+2.8 and +2.9 ps).
 
 DCO
@@ -87,6 +87,7 @@ Divider
 * Above 3.3 GHz at ss the first cell did not swallow, because fon fell late in the low phase and sat at the top of the swallow stage's PMOS stack. It now sits nearest the output, the stack is 2.5 um wide, and the fon inverter is 3/1.5.
 * outb fell 35 ps before out rose at ss, because the slave passes a falling edge through its NMOS at once and a rising one only when the complement clock has fallen, which also gives os a slower slope. The predrivers of out and outb are cross-coupled at half strength, which leaves 12 to 14 ps.
 * Above about 3.7 GHz at ss the restart synchroniser's clock inverter (2/1) swung cks only up to 1.2 V, and run fell and rose again. It is 4/2.
+* At ss and -40 C the divider counted 31 and then divided by 16 whatever the ratio, because the fifth cell was never released. The fifth cell's enable latch was written through a transmission gate from a 0.84/0.42 inverter and held by a 0.42/1 keeper. Written high, en5 was dragged to 1.40 V and en5l stopped at 0.68 V against the keeper's NMOS, below the threshold of its own inverter, so rst4 stayed high. The bench ran ss at 125 C alone, where the same latch writes. The ratio register's latches were built the same way and are written high by the same fight. All five now hold with clocked feedback, which is off while the latch is open, and the count and delay rows run at both temperature ends.
 
 Logic
 -----
@@ -105,7 +106,8 @@ Logic
 * The frequency counter stayed unknown in a testbench whose reset was low from time zero and had no ckdiv edge in reset. Its reset comes from the synchroniser, which falls from unknown at the first ckref edge.
 * The gain-only update wrapped modulo the entry width instead of saturating, so a gain pushed past either end of the table's range jumped to the other. It now saturates at 0 and the top, as the two-entry update does.
 * With the lead rule in both gears the closed-loop testbench locked 3.2 µs late at gains 372 and 780, because a gain 1 to 2% off after acquisition left a quarter of the residue range with every decision one-sided and the lead rule's small step of 1/128 code is slow to clear it. The pull-in is 200 edges, the settle step 96/64 code and the quarter bound 14, which rejects only a quarter whose 16 decisions all agree. Lock then comes at 8.35 µs at all three gains.
-* Open: ``make timing`` fails with the lead rule, -8.96 ns before and -2.55 ns after timing repair, on the two-entry update into the written registers (forwarding select, 64-fold step select and a 24-bit saturating add in one cycle). The step select can move into the read stage from late_rise and the flop before it, and the add can be split in carry-select halves.
+* ``make timing`` failed with the lead rule, -8.96 ns before and -2.55 ns after timing repair, on the two-entry update into the written registers (forwarding select, 64-fold step select and a 24-bit saturating add in one cycle). The read stage now registers the forwarding selects and the signed steps, formed from late_fall and late_rise, and the adds are carry-select blocks of 8 bits. A first split in 12-bit halves with the direction still in the update stage left -1.21 ns after repair, because synthesis merged the add and the subtract into one adder with the direction at its input. ``make timing`` now gives -4.59 ns before and +0.01 ns after timing repair.
+* On the typical example at 31.25 lock was lost 62 cycles after it was declared, when the tracking gear took over, and the loop searched again. The loop had not lost phase (the time error stayed at 3.3 ps mean and 1.2 ps rms), but one quarter's 16 decisions were all early. The fast gear's limit cycle repeats every 4 codes, as the residue does at 31.25, and the table had absorbed it as a pattern of about 2 ps peak to peak, which the tracking gear's smaller limit cycle no longer covered. The LMS keeps its fast step for 128 edges into the tracking gear, which removes the pattern within about 20 edges, and lock then holds in each of 8 seeds.
 * A start that never locked without reaching a gain limit stayed unlocked with no relock. The sequencer now searches again when lock has not come 768 edges after restart falls, and halts with the lock-failed status bit after three such starts in a row.
 
 Closed loop
@@ -132,7 +134,7 @@ Crossings
 
 * At slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors) the divider counted 31 and then divided by 16 from the first cycle of 32 on, whatever the ratio, because the fifth cell was never released. When fo3 opens the pass gate of the fifth cell's enable latch, en5 is dragged from 1.71 to 1.40 V and en5l rises only to 0.68 V against the latch's keeper (a 0.42/1 NMOS held on by en5lb). That is below the threshold of the inverter that would flip it, so rst4 stays high. The same latch writes at ss and 125 C. Open: a keeper that is off while the pass gate is open, as in the stretcher's latches, or a stronger en5 driver and pass gate would end the fight. The nodes come from a copy of the divider testbench's count deck at that crossing.
 * Open: the bias outputs reach 70.5 uA (1.41 times nominal) at ss_passives_low (ss, 1.71 V, 125 C, low resistors and capacitors) and 38.9 uA (0.78 times) at ff_passives_high (ff, 1.89 V, -40 C, high), outside the architecture's 0.8 to 1.3. Both cores give more current as the resistance falls, and the configured corners pair each transistor corner with the passive corner that offsets it. No row holds these currents.
-* Open: at slow_cold the DCO's fine toggle costs 0.549 ps against the 0.5 ps of its row. slow_cold is the ss corner's -40 C point, so this is the DCO's open toggle item (see DCO).
+* At slow_cold the DCO's fine toggle cost 0.549 ps against the 0.5 ps of its row. slow_cold is the ss corner's -40 C point, so this was the DCO's toggle item, mended there by thermometer-coded upper fine groups (see DCO). The crossings have not been run again since.
 
 Model
 -----
@@ -146,7 +148,7 @@ Model
 * The mirror's first comparison with the extended RTL failed at the first two-entry update, 796 cycles into a cold start. The read stage's two steps had been stored in the wrong order, so the lower entry took the upper one's step. The closed-loop Icarus comparison found it, and the order now follows the RTL.
 * A preset start at 30.72 began 277 ps off instead of 30 ps, because the word written after restart fell changed the residues and ratios of codes already in the pipeline. A word other than the reset word is now written in idle before preset_start rises.
 * The mirror held an acquisition of 288 edges while the RTL had 256, so the mirror test failed from the first lock window on. The mirror now follows the RTL.
-* Open, cold start with the lead rule in the RTL (commit 8ac694d): 17 of the 30 starts of ``velspur.coldstart`` lock, at 8.34 µs (8.98 µs on the 0.45 gain example at 31.25). Every start at 31.01 on the typical and 0.45 gain examples misses, as do 31.99 on the 0.45 and 2 times examples and 31.25 and 30.72 on the 2 times example. On the 0.45 gain example at 30.72 the gain walks below its guard and the loop halts. On the typical example lock is lost 62 cycles after it is declared, when the tracking gear takes over.
+* Open, cold start with the lead rule in the RTL (commit 8ac694d): 17 of the 30 starts of ``velspur.coldstart`` lock, at 8.34 µs (8.98 µs on the 0.45 gain example at 31.25). Every start at 31.01 on the typical and 0.45 gain examples misses, as do 31.99 on the 0.45 and 2 times examples and 31.25 and 30.72 on the 2 times example. On the 0.45 gain example at 30.72 the gain walks below its guard and the loop halts. The same counts hold at commit 1d3d505. At 31.99 on the typical example and at 31.01 and 30.5005 on the 2 times example lock is declared with the table gain 8 to 13% off and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of a 64-cycle window stay within their bounds. Gating the gain-only update to the first codes after a wrap of the residue locked 31.01 on the typical example but not on the 0.45 gain example, and it was not taken.
 * Earlier, cold start on the typical example: at a DTC gain of 372 the gain walks below the guard at 332 codes during pull-in and the loop halts, at 1635 acquisition ends 10% low and lock is not declared within 15 µs, a 25 °C temperature ramp loses lock, and a DTC too short for one period never reaches the upper guard within 100 µs. None of the 30 cold starts at 31.01 locked within 15 µs. The cases stay in ``tests/test_model_cold.py`` as expected failures, and the fixes lie in the logic's acquisition and lock detector.
 
 
@@ -158,3 +160,11 @@ Noise
 * Open: the DTC adds 1.25 ps rms at tt and 1.5 ps at ss against its 0.5 ps budget. The ramp current carries the noise of the bias core and of the DTC's own mirrors up to about 1 GHz, because pbias has no filter capacitor, and a ramp of 0.66 ns integrates it. The ramp part alone is 1.18 ps at tt. A filter capacitor on pbias, as on the DCO's mirror, would remove most of it.
 * Open: the reference buffer adds 1.3 ps rms against 0.6 ps. Its first stage sees the kT/C noise of the 40 kohm bias resistor on the 1.8 pF coupling capacitor (0.83 ps) and its own devices at the trip point (0.85 ps).
 * The output buffer's first stage gives 0.49 ps at tt against 0.1 ps, mostly the kT/C noise of its 13 kohm bias resistors on 130 fF. The figure comes from .noise at the static crossing, which integrates over the stage's small-signal pole at full dc gain, and that is slower than the 3.2 GHz transition, so it is an upper bound for high-gain nodes (here, the reference buffer's first stage and the DTC's threshold inverter).
+
+Model bench
+-----------
+
+* At ff (-40 C) the noise bench stopped on a NaN in the output buffer's first-stage spectrum. The one NaN vector was the drain noise of the last stage's NMOS (xn6), which sits fully on at 25 nV drain voltage while the first stage is held at its crossing, and the kit's nfet_01v8 gives NaN drain noise within a few mV of zero drain voltage at that corner. A noiseless 1 mA into ck_out now holds the on device about 40 mV off zero while the earlier stages are read, so the generator is computed (about 2e-16 V/√Hz at the first stage's output, eight orders under the total) and the earlier stages' figures do not move in six digits. A non-finite vector now stops the bench with its name.
+* The detector's noise stages named nodes of an older detector (clkr, dmid, dgate, dbgate, a tail resistor), and the noise bench stopped at "no such vector". It now reads the two inverters from db (dbn, rd) and the two from clk (clkn, rc), and the pair at the level where the two rising gate edges meet.
+* At ff the divider's edge fell between two samples 20 ps apart, with the later sample past the search limit, and the stage slope search found no crossing. A crossing now counts when its interpolated time lies before the limit.
+* The detector bench's offset search cost 288 CPU seconds at tt, most of the model bench's budget. The model bench takes the offset from a search of its own: the divider run that gives the delays is replayed as out and outb through 100 ohm into the detector, clocked through a kit buffer and copies of the DTC's last two stages, 16 slots a run until the flip is bracketed within 0.5 ps (4 runs, 32 CPU seconds at tt). It gave 0.91 ps at tt. The detector bench drives the detector from the divider's own output stage instead, so the two figures can differ by the output stage's loading.
