@@ -254,7 +254,7 @@ Gains and acquisition
 
 The loop filter computes ``fine = integral + beta · e`` and ``integral += alpha · e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. beta and alpha are registered with the gear, from the gear's next value. The integral has 10 integer and 8 fractional bits, starts in the middle of its LSB and clips at 0 and 1023.
 
-During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 96/64 code for the remaining 56. The update saturates at 0 and the top of the entry range. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train by the lead rule (see Pipeline timing) with the fast step (1/2 code) in the fast gear and the tracking step (1/16 code) in the tracking gear. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
+During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 96/64 code for the remaining 56. The update saturates at 0 and the top of the entry range. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train by the lead rule (see Pipeline timing) with the fast step (1/2 code) until ``LMS_TAIL`` = 128 edges after the fast gear ends, and with the tracking step (1/16 code) from then on. The fast gear's limit cycle leaves its imprint on the table at words whose residue repeats with the same period (31.25 repeats every 4 codes, as the fast gear's limit cycle does), about 2 ps peak to peak at 31.25. Once the tracking gear's smaller limit cycle takes over, that imprint alone sets every decision of a quarter, and the tracking step would need about three lock windows to remove it. The fast step removes it within about 20 edges. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
 
 The LMS is held while the fraction is zero, while hold_lms is set, in band search and in halt.
 
@@ -317,15 +317,15 @@ Edge n is the n-th rising edge of ckref, and a register written at edge n holds 
      - decision on that edge
    * - s + 6
      - loop filter, lock detector inputs, LMS read
-     - the filter steps on late_fall; the LMS reads the entries of sample s, forwarding the write in flight, and its steps
+     - the filter steps on late_fall; the LMS reads the entries of sample s, forwarding the write in flight, the forwarding selects of the update and the two signed steps
    * - s + 7
      - LMS update
-     - new values from the read and late_rise, or the gain-only update flag
+     - new values from the read and the signed steps, or the gain-only update flag
    * - s + 8
      - table
      - entries written, by a two-entry or a gain-only update
 
-The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before (a flop holds it). The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
+The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before. The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The read stage forms the signed steps from late_fall, which becomes the update's decision at the same edge, and late_rise, which is the one before it. It also registers which of the two writes in flight each operand takes, so the update stage holds only an operand select and a saturating add in carry-select blocks of 8 bits. The gain-only update uses the same add. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
 
 The segment is taken from phase - 1 = ~residue, so no carry chain stands before the table select, and a residue of zero asks for a full period at entry 16. The modulator's carry waits four edges, so each ratio reaches the divider one cycle before the code that pairs with it. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r.
 
@@ -350,8 +350,10 @@ With R the edge at which restart falls at the end of the start phase, the sequen
      - filter steps in the tracking gear
    * - R + 256
      - acquisition ends, the lock detector starts
-   * - R + 261 onwards
-     - LMS reads train two entries, with the fast step while the fast gear holds
+   * - R + 261 to R + FAST_LENGTH + 127
+     - LMS reads train two entries with the fast step
+   * - R + FAST_LENGTH + 128 onwards
+     - LMS reads train two entries with the tracking step
 
 Frequency counter
 -----------------
@@ -363,7 +365,7 @@ Timing
 
 The pre-distortion datapath was split after a pre-layout timing of the first RTL at ss_100C_1v60 failed on the interpolation multiply, the gain subtract c(16) - c(0), the slope and the LMS write into the table. The long paths were these and not the modulator's carry. The multiply now reduces its 19 rows in a carry-save tree in its own stage and leaves the carry-propagate add to a carry-select stage. The slope subtract and the gain subtract are split in carry-select halves, the gain compare has its own stage, and the LMS write takes registered values and one-hot entry selects.
 
-``make timing`` synthesises with yosys to sky130_fd_sc_hd, places the netlist once with OpenROAD for wire loads, buffers it with repair_design and times it with OpenSTA at ss_100C_1v60 with a 5% derate, a 10 ns clock, ideal clocks and the detector input at 0.3 to 4 ns. It then runs repair_timing, as the stock flow does. It is a pre-layout estimate outside CI, and the flow signs off.
+``make timing`` synthesises with yosys to sky130_fd_sc_hd, places the netlist once with OpenROAD for wire loads, buffers it with repair_design and times it with OpenSTA at ss_100C_1v60 with a 5% derate, a 10 ns clock, ideal clocks and the detector input at 0.3 to 4 ns. It then runs repair_timing, as the stock flow does. It is a pre-layout estimate outside CI, and the flow signs off. The slack before timing repair moves by up to 2 ns between netlists that differ only in their names, because the placement changes, and it is mostly the delay of unsized fanout trees. The worst path before repair is the gain-only update, whose direction and step select fan out to all 16 adders.
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +384,12 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
      - +0.16 ns
    * - lead rule (commit 8ac694d)
      - -8.96 ns, on the two-entry update into upper_written
-     - -2.55 ns, on the same path (open)
+     - -2.55 ns, on the same path
      - +0.26 ns
+   * - re-timed LMS update (commit 1d3d505)
+     - -4.59 ns, on the gain-only update from grow_w into the 16 entries
+     - +0.01 ns
+     - +0.17 ns
 
 Testbenches
 -----------
@@ -396,9 +402,9 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - Case (tb_sequencer and tb_bandsearch)
      - Result
    * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
-     - lock after 8.35 µs each, table gain 371.1, 779.0 and 1642.0 (commit 8ac694d)
+     - lock after 8.35 µs each, table gain 371.1, 779.0 and 1642.0 (commit 1d3d505)
    * - DTC gain 3000, too short for one period
-     - halt with gain at limit and calibration failed, gain 1974.0, no restart and no lock for 20 µs after
+     - halt with gain at limit and calibration failed, gain 1996.0, no restart and no lock for 20 µs after
    * - a new word after that halt
      - halt cleared, band search restarted
    * - divider stopped in lock

@@ -23,7 +23,7 @@ Logic mirror
      - preset
      - 700
    * - DTC gain 3000, then a refused word and a taken one
-     - cold, halts at cycle 5742 with calibration failed
+     - cold, halts at cycle 3084 with calibration failed
      - 6800
    * - table within the gain guard of 300 or 2000 codes
      - preset, halts with the gain at its limit
@@ -130,19 +130,19 @@ Cold start
    * - DTC gain 833 (typical), N = 31.25
      - lock 8.66 µs after enable, table gain within 3%, band search within one medium step below the target
    * - lock held for 2000 cycles after it is declared
-     - held
+     - held (commit 56841b8, with the fast LMS step kept 128 edges into the tracking gear)
    * - DTC gain 372
      - miss: the gain walks below the guard at 332 codes during pull-in, and the loop halts with the gain at its limit
    * - DTC gain 1635
      - miss: acquisition ends at 1476 codes, 10% low, and lock is not declared within 15 µs
    * - temperature ramp of 25 °C up, 50 °C down and 25 °C up, 200 µs a 25 °C
-     - miss: lock is lost 30 cycles into the first ramp and not held again while it runs
+     - miss: lock is lost 126 cycles into the first ramp and held for 10% of it
    * - temperature ramp of 40 °C up in 320 µs, then held
      - lock lost and declared again, no halt
    * - DTC gain 3000, too short for one period
-     - miss: the gain stays near 1450 codes for 100 µs, so calibration failure is never flagged (in the mirror's testbench the gain creeps to the guard and halts at 57 µs)
+     - miss: the loop halts with lock failed after three starts, the gain at 1603 codes and short of the upper guard, so calibration failure is not flagged (in the mirror's testbench the gain creeps to the guard and halts at 31 µs)
 
-``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. With the lead rule, the 200-edge pull-in and the lock timeout of commit 8ac694d it took 3 CPU seconds for the 30 starts, and 17 of them locked. These lock times come from the model.
+``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. With the lead rule, the 200-edge pull-in and the lock timeout of commit 8ac694d it took 3 CPU seconds for the 30 starts, and 17 of them locked. Commit 1d3d505 gives the same lock times. These lock times come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,9 @@ Cold start
      - none
      - none
 
-"none" means no lock within 15 µs. Those starts were in their second band search after a lock timeout when the limit came.
+"none" means no lock within 15 µs. Those starts were in their second band search after a lock timeout when the limit came. Several of the listed locks are not held. At 31.99 on the typical example the table gain is 924 codes against about 814, and at 31.01 and 30.5005 on the 2 times example it is 8 to 10% low. At a sweep of 1 MHz or less the loop tracks most of the table's sawtooth, so the quarter sums of the first windows stay within their bounds and lock is declared, and then lost within a window or two.
+
+Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit 1d3d505 it is held at 31.25 on the typical example in all 8 seeds, at 30.72 in 5 and at 30.5005 in none (between 17% and 58% of the cycles), and on the 0.45 gain example at 30.5005 in 4 of 8. Over seeds 1 to 3 and all 30 starts, 13 of 90 lock within 10 µs and hold. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) raised the count to 17 of 90 and locked 30.72 on the 0.45 gain example, but it did not pull the 2 times example in, so it was not taken.
 
 Spur finder
 -----------
@@ -200,7 +202,7 @@ Spur finder
 Results at the typical corner
 -----------------------------
 
-These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 369f6a6, in 59 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
+These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 1d3d505, in 68 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +210,7 @@ These figures come from the model with the typical parameter set in ``tests/case
    * - Figure
      - Value
    * - rj_ps, all sources
-     - 0.41 ps
+     - 0.42 ps
    * - reference buffer share
      - 0.28 ps
    * - DTC share
@@ -216,7 +218,7 @@ These figures come from the model with the typical parameter set in ``tests/case
    * - detector share
      - 0.13 ps
    * - divider share
-     - 0.06 ps
+     - 0.07 ps
    * - DCO share
      - 0.15 ps
    * - output buffer share
@@ -226,13 +228,13 @@ These figures come from the model with the typical parameter set in ``tests/case
    * - loop bandwidth
      - 2.70 MHz
    * - lock_time_us
-     - 8.66 µs
+     - 8.34 µs
    * - spur_dpd_dbc
-     - -57.0 dBc at N = 31.75
+     - -58.5 dBc at N = 31.75
    * - spur_fallback_dbc
-     - -44.8 dBc at N = 31.01
+     - -44.9 dBc at N = 31.99
 
-The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled, within 8192 cycles except nine fallback words of the 2 times gain example, which took 12288. Each variant took 59 CPU seconds. On the 0.45 gain example the other figures are rj_ps 0.43 ps, lock_time_us 11.22 µs, spur_dpd_dbc -53.1 dBc at 30.5005 and spur_fallback_dbc -50.9 dBc at 31.99. On the 2 times gain example the cold start at 31.25 did not lock within 15 µs, so the command printed the sweep and exited with an error, and gave no figures.
+The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled, within 8192 cycles except nine fallback words of the 2 times gain example, which took 12288. The variants took 61 and 64 CPU seconds on the same commit. On the 0.45 gain example the other figures are rj_ps 0.44 ps, lock_time_us 8.98 µs, spur_dpd_dbc -52.0 dBc at 30.5005 and spur_fallback_dbc -51.1 dBc at 31.99. On the 2 times gain example the cold start at 31.25 did not lock within 15 µs, so the command printed the sweep and exited with an error, and gave no figures.
 
 .. list-table::
    :header-rows: 1
@@ -245,124 +247,124 @@ The sweep, worst in-band tone at each word in dBc, on the typical example and on
      - 2 times gain
      - 2 times gain fallback
    * - 30.5005
-     - -61.3
-     - -57.3
-     - -53.1
-     - -60.3
-     - -59.7
+     - -61.2
+     - -56.2
+     - -52.0
+     - -61.2
+     - -59.8
      - -51.5
    * - 30.5500
-     - -58.5
-     - -59.5
-     - -60.0
-     - -58.9
-     - -59.0
-     - -59.1
-   * - 30.6300
-     - -61.9
-     - -60.6
-     - -61.0
-     - -61.0
-     - -61.1
-     - -59.8
-   * - 30.7200
-     - -60.7
-     - -58.8
-     - -61.7
-     - -61.2
-     - -61.5
-     - -58.5
-   * - 30.8100
-     - -58.7
-     - -58.1
-     - -59.0
-     - -57.8
+     - -59.6
+     - -58.4
+     - -59.2
      - -60.4
-     - -57.9
-   * - 30.9000
-     - -58.9
-     - -58.3
-     - -59.7
-     - -58.8
-     - -58.6
-     - -57.1
-   * - 30.9900
+     - -59.1
+     - -59.3
+   * - 30.6300
+     - -60.9
+     - -61.5
      - -61.2
-     - -45.5
+     - -60.8
+     - -60.9
+     - -59.3
+   * - 30.7200
      - -61.5
-     - -52.8
-     - -61.5
+     - -59.4
+     - -61.2
+     - -59.6
+     - -60.9
+     - -58.0
+   * - 30.8100
+     - -59.7
+     - -59.3
+     - -59.0
+     - -58.7
+     - -60.3
+     - -58.9
+   * - 30.9000
+     - -59.1
+     - -59.0
+     - -58.7
+     - -58.8
+     - -59.2
+     - -56.2
+   * - 30.9900
+     - -62.7
+     - -45.6
+     - -59.5
+     - -52.1
+     - -62.2
      - -40.0
    * - 31.0010
-     - -59.7
-     - -46.1
-     - -56.1
-     - -52.6
-     - -58.4
-     - -40.5
+     - -59.5
+     - -46.3
+     - -55.0
+     - -53.1
+     - -59.0
+     - -40.7
    * - 31.0100
-     - -60.5
-     - -44.8
-     - -58.5
-     - -51.5
-     - -60.0
-     - -39.5
+     - -60.9
+     - -45.2
+     - -59.1
+     - -51.6
+     - -60.8
+     - -39.3
    * - 31.1300
-     - -61.3
-     - -58.4
-     - -60.3
-     - -60.8
-     - -60.3
-     - -59.7
+     - -61.6
+     - -60.7
+     - -60.7
+     - -60.6
+     - -60.9
+     - -57.1
    * - 31.2500
-     - -59.1
-     - -59.3
-     - -59.3
-     - -59.0
-     - -59.5
-     - -59.0
-   * - 31.3700
-     - -61.4
-     - -61.1
-     - -59.9
-     - -60.8
-     - -61.1
-     - -61.2
-   * - 31.5000
-     - -59.6
-     - -58.6
-     - -60.3
-     - -59.6
-     - -59.8
-     - -60.5
-   * - 31.6200
-     - -58.0
-     - -60.3
-     - -58.3
-     - -59.1
+     - -58.7
      - -58.4
-     - -58.3
-   * - 31.7500
-     - -57.0
-     - -56.9
-     - -57.7
-     - -58.1
-     - -59.0
-     - -59.1
-   * - 31.8700
-     - -59.7
-     - -61.1
-     - -59.5
-     - -59.5
-     - -59.5
-     - -58.4
-   * - 31.9900
-     - -59.3
-     - -44.9
-     - -58.3
-     - -50.9
      - -58.2
-     - -39.4
+     - -59.2
+     - -58.8
+     - -59.4
+   * - 31.3700
+     - -62.6
+     - -60.2
+     - -61.0
+     - -61.4
+     - -62.1
+     - -60.8
+   * - 31.5000
+     - -59.0
+     - -59.0
+     - -59.4
+     - -59.0
+     - -59.7
+     - -58.4
+   * - 31.6200
+     - -60.0
+     - -59.3
+     - -57.5
+     - -58.4
+     - -58.4
+     - -58.7
+   * - 31.7500
+     - -58.5
+     - -57.8
+     - -58.5
+     - -58.1
+     - -58.5
+     - -57.9
+   * - 31.8700
+     - -59.8
+     - -60.7
+     - -59.9
+     - -57.7
+     - -58.7
+     - -57.4
+   * - 31.9900
+     - -59.7
+     - -44.9
+     - -58.1
+     - -51.1
+     - -58.7
+     - -39.6
 
 Table training near an integer word
 -----------------------------------
@@ -383,7 +385,7 @@ The RTL and its mirror ``Dpd`` use the lead rule for every two-entry update, in 
    * - index and weight delay
      - one tag stage beyond ``TAG_LAG``, so the read stage holds edge m when the decision on edge m + 1 arrives; the quarter and the half stay at ``TAG_LAG``
    * - decision register
-     - one flop holding the decision used at the previous edge, s(m)
+     - the decision used at the previous edge, s(m); the RTL compares late_fall with late_rise in its read stage, and the mirror keeps a flop
    * - step
      - step_upper = weight >> (16 - mu) and step_lower = 2^mu - step_upper as before, now in units of 2^-12 code, each shifted left by 6 when s(m+1) differs from s(m)
    * - direction
@@ -391,7 +393,7 @@ The RTL and its mirror ``Dpd`` use the lead rule for every two-entry update, in 
    * - gain guard
      - on the upper 18 bits, with the direction above in place of the decision
    * - cost
-     - 102 table flops for the fraction bits, 12 flops of delay, one decision flop, 6 bits more in the two write adders and a two-way shift select. No multiplier.
+     - 102 table flops for the fraction bits, 12 flops of delay, two signed 25-bit steps and four forwarding selects in the read stage, and 6 bits more in the two write adders. No multiplier.
 
 The step sizes are those of the sign rule for a changed decision (1/16 code in tracking, 1/2 code in the fast gear) and 64 times smaller for a repeated one.
 

@@ -63,7 +63,7 @@ def ramp(model, start_c, swing_c, cycles):
     return model.step(cycles, start_c + swing_c * numpy.linspace(0, 1, cycles))
 
 
-@pytest.mark.xfail(strict=True, reason="lock is lost 30 cycles into the ramp and not held again while it runs")
+@pytest.mark.xfail(strict=True, reason="lock is lost 126 cycles into the first ramp and held for 10% of it")
 def test_temperature_ramp_of_25_c_keeps_lock(typical):
     lock_s, model = loop.lock_time(typical)
     base = typical.temperature_c
@@ -79,8 +79,8 @@ def test_temperature_ramp_of_40_c_relocks(typical):
     assert held.lock[-1] and not model.logic.halt
 
 
-@pytest.mark.xfail(strict=True, reason="the gain stays near 1450 codes for 100 us and never reaches the upper "
-                   "guard, so calibration failure is not flagged")
+@pytest.mark.xfail(strict=True, reason="the loop halts with lock failed after three starts, the gain at 1603 "
+                   "codes and short of the upper guard, so calibration failure is not flagged")
 def test_short_dtc_halts_without_restart(typical):
     model = loop.Loop(with_gain(typical, 3000), 31.25, cold=True, sources=noise.SOURCES)
     assert model.run_to_lock(SHORT_LIMIT_CYCLES) is None
