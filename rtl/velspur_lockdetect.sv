@@ -3,7 +3,7 @@
 module velspur_lockdetect #(
   parameter int WINDOW        = 64,
   parameter int WINDOWS       = 2,
-  parameter int SUM_BOUND     = 16,
+  parameter int SUM_BOUND     = 32,
   parameter int QUARTER_BOUND = 14,
   parameter int FINE_LOW      = 8,
   parameter int FINE_HIGH     = 1015

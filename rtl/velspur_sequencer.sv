@@ -2,8 +2,8 @@
 
 module velspur_sequencer #(
   parameter int HOLD_CYCLES    = 4,
-  parameter int ACQUIRE_CYCLES = 256,
-  parameter int PULL_CYCLES    = 200,
+  parameter int ACQUIRE_CYCLES = 296,
+  parameter int PULL_CYCLES    = 240,
   parameter int PRIME_CYCLES   = 5,
   parameter int STALL_FROM     = 8,
   parameter int LOCK_CYCLES    = 768,

@@ -45,8 +45,7 @@ def test_cold_start_runs_band_search_and_acquisition(typical):
 @pytest.mark.parametrize("gain", [
     pytest.param(372, marks=pytest.mark.xfail(strict=True, reason="the gain walks below the guard at 332 codes "
                                               "during pull-in, so the loop halts with the gain at its limit")),
-    pytest.param(1635, marks=pytest.mark.xfail(strict=True, reason="acquisition ends at 1476 codes, 10% low, and "
-                                               "lock is not declared within 15 us"))])
+    1635])
 def test_cold_start_at_the_corner_gains(typical, gain):
     lock_s, model = loop.lock_time(with_gain(typical, gain))
     assert lock_s is not None and lock_s <= LIMIT_S
@@ -63,7 +62,8 @@ def ramp(model, start_c, swing_c, cycles):
     return model.step(cycles, start_c + swing_c * numpy.linspace(0, 1, cycles))
 
 
-@pytest.mark.xfail(strict=True, reason="lock is lost 126 cycles into the first ramp and held for 10% of it")
+@pytest.mark.xfail(strict=True, reason="lock is lost 2470 cycles into the first ramp and held for 71 to 87% "
+                   "of each ramp")
 def test_temperature_ramp_of_25_c_keeps_lock(typical):
     lock_s, model = loop.lock_time(typical)
     base = typical.temperature_c
@@ -79,7 +79,7 @@ def test_temperature_ramp_of_40_c_relocks(typical):
     assert held.lock[-1] and not model.logic.halt
 
 
-@pytest.mark.xfail(strict=True, reason="the loop halts with lock failed after three starts, the gain at 1603 "
+@pytest.mark.xfail(strict=True, reason="the loop halts with lock failed after three starts, the gain at 1905 "
                    "codes and short of the upper guard, so calibration failure is not flagged")
 def test_short_dtc_halts_without_restart(typical):
     model = loop.Loop(with_gain(typical, 3000), 31.25, cold=True, sources=noise.SOURCES)

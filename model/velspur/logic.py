@@ -189,8 +189,8 @@ class FreqCount:
 
 class Sequencer:
     HOLD_CYCLES = 4
-    ACQUIRE_CYCLES = 256
-    PULL_CYCLES = 200
+    ACQUIRE_CYCLES = 296
+    PULL_CYCLES = 240
     PRIME_CYCLES = 5
     STALL_FROM = 8
     LOCK_CYCLES = 768
@@ -675,7 +675,7 @@ class Dpd:
 class LockDetect:
     WINDOW = 64
     WINDOWS = 2
-    SUM_BOUND = 16
+    SUM_BOUND = 32
     QUARTER_BOUND = 14
     FINE_LOW = 8
     FINE_HIGH = 1015
