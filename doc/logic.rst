@@ -224,8 +224,8 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - ``HOLD_CYCLES`` = 4
      - restart high, the reset table and the fine start code loaded
    * - acquisition
-     - ``ACQUIRE_CYCLES`` = 256 from the edge at which restart falls
-     - pull-in gear and gain acquisition with ``MU_ACQUIRE`` for the first ``PULL_CYCLES`` = 200 edges, then the fast gear and ``MU_SETTLE``
+     - ``ACQUIRE_CYCLES`` = 296 from the edge at which restart falls
+     - pull-in gear and gain acquisition with ``MU_ACQUIRE`` for the first ``PULL_CYCLES`` = 240 edges, then the fast gear and ``MU_SETTLE``
    * - fast gear
      - to FAST_LENGTH from restart
      - 16-segment LMS with the fast step, lock detector running
@@ -236,7 +236,7 @@ After reset the sequencer waits in idle with restart high until enable is writte
      - 129 edges after acquisition, at the earliest
      - two passing windows of ``WINDOW`` = 64
 
-In the closed-loop testbench below band search takes 4.44 µs and lock comes 8.35 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
+In the closed-loop testbench below band search takes 4.44 µs and lock comes 8.75 µs after enable. The reset table is a straight line, entry i = ``TABLE_BASE`` + (``GAIN_RESET`` · i + 8) / 16 with ``TABLE_BASE`` = 32 and ``GAIN_RESET`` = 780 codes a DCO period.
 
 Band search
 ~~~~~~~~~~~
@@ -254,14 +254,14 @@ Gains and acquisition
 
 The loop filter computes ``fine = integral + beta · e`` and ``integral += alpha · e``, with e = +1 for late and -1 otherwise, each from the integral before the decision. beta and alpha are registered with the gear, from the gear's next value. The integral has 10 integer and 8 fractional bits, starts in the middle of its LSB and clips at 0 and 1023.
 
-During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 96/64 code for the remaining 56. The update saturates at 0 and the top of the entry range. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train by the lead rule (see Pipeline timing) with the fast step (1/2 code) until ``LMS_TAIL`` = 128 edges after the fast gear ends, and with the tracking step (1/16 code) from then on. The fast gear's limit cycle leaves its imprint on the table at words whose residue repeats with the same period (31.25 repeats every 4 codes, as the fast gear's limit cycle does), about 2 ps peak to peak at 31.25. Once the tracking gear's smaller limit cycle takes over, that imprint alone sets every decision of a quarter, and the tracking step would need about three lock windows to remove it. The fast step removes it within about 20 edges. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
+During acquisition the table is trained as one straight line (gain only). At each decision on a code whose phase - 1 lies in the upper half of its range, a late decision raises the gain and an early one lowers it, and the reverse in the lower half. Entry j moves by j/16 of the step, so c(0) stays put and the table stays a line. The step is ``MU_ACQUIRE`` = 512/64 code (8 codes on the gain) for the first ``PULL_CYCLES`` edges and ``MU_SETTLE`` = 96/64 code for the remaining 56. In the loop's model the first 100 or so edges of the pull-in go to pulling in the frequency, and a pull-in of 200 edges left a gain of twice the typical at 87% of its value. The update saturates at 0 and the top of the entry range. The gains 372 and 1635 codes a DCO period, 2.2 times either way from the reset gain, settle within 2% in the testbench. After acquisition all 16 segments train by the lead rule (see Pipeline timing) with the fast step (1/2 code) until ``LMS_TAIL`` = 128 edges after the fast gear ends, and with the tracking step (1/16 code) from then on. The fast gear's limit cycle leaves its imprint on the table at words whose residue repeats with the same period (31.25 repeats every 4 codes, as the fast gear's limit cycle does), about 2 ps peak to peak at 31.25. Once the tracking gear's smaller limit cycle takes over, that imprint alone sets every decision of a quarter, and the tracking step would need about three lock windows to remove it. The fast step removes it within about 20 edges. Two-entry updates wait until four edges after the last gain-only update, so that the two never overlap in flight.
 
 The LMS is held while the fraction is zero, while hold_lms is set, in band search and in halt.
 
 Lock and relock
 ~~~~~~~~~~~~~~~
 
-The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (16), each of the four quarter sums within ±``QUARTER_BOUND`` (14), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero.
+The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (32), each of the four quarter sums within ±``QUARTER_BOUND`` (14), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero. The running sum is the integral's motion over the window in units of alpha, so the bound sets the frequency drift that lock tolerates. In the tracking gear (alpha 16) 32 allows 2 fine LSBs a window, about 94 kHz/µs or 0.19 °C/µs at -0.49 MHz/°C. A 25 °C ramp in 200 µs asks for about 20, and a bound of 16 lost lock within a window of the ramp's start.
 
 A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. A start that has not locked ``LOCK_CYCLES`` = 768 edges after restart fell searches again, and the third such start in a row halts with lock failed. The sequencer then restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
 
@@ -340,17 +340,17 @@ With R the edge at which restart falls at the end of the start phase, the sequen
      - Selection
    * - R + 6 onwards
      - loop filter steps
-   * - R + 2 to R + 201
+   * - R + 2 to R + 241
      - filter steps in the pull-in gear; LMS reads train gain only with ``MU_ACQUIRE``
-   * - R + 202 to R + 257
+   * - R + 242 to R + 297
      - LMS reads train gain only with ``MU_SETTLE``
-   * - R + 202 to R + FAST_LENGTH - 1
+   * - R + 242 to R + FAST_LENGTH - 1
      - filter steps in the fast gear
    * - R + FAST_LENGTH onwards
      - filter steps in the tracking gear
-   * - R + 256
+   * - R + 296
      - acquisition ends, the lock detector starts
-   * - R + 261 to R + FAST_LENGTH + 127
+   * - R + 301 to R + FAST_LENGTH + 127
      - LMS reads train two entries with the fast step
    * - R + FAST_LENGTH + 128 onwards
      - LMS reads train two entries with the tracking step
@@ -390,6 +390,10 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
      - -4.59 ns, on the gain-only update from grow_w into the 16 entries
      - +0.01 ns
      - +0.17 ns
+   * - longer acquisition, sum bound 32 (commit ea359e1)
+     - -5.99 ns, on the same path
+     - 0.00 ns, met
+     - +0.24 ns
 
 Testbenches
 -----------
@@ -402,13 +406,13 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - Case (tb_sequencer and tb_bandsearch)
      - Result
    * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
-     - lock after 8.35 µs each, table gain 371.1, 779.0 and 1642.0 (commit 1d3d505)
+     - lock after 8.75 µs each, table gain 371.1, 780.5 and 1626.9 (commit ea359e1)
    * - DTC gain 3000, too short for one period
      - halt with gain at limit and calibration failed, gain 1996.0, no restart and no lock for 20 µs after
    * - a new word after that halt
      - halt cleared, band search restarted
    * - divider stopped in lock
-     - restart after 6 reference edges, relock after 8.32 µs
+     - restart after 6 reference edges, relock after 8.72 µs
    * - band search at N = 31.25, 30.72, 31.99, 30.5 and 32.0
      - start code within 2.1 MHz of the target, 4.44 µs each
    * - band search at N = 32.0 with the divider stopping above 3.4 GHz
@@ -416,4 +420,4 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - every band too fast, every band too slow
      - band search failed and halt, no restart for 5 µs
 
-The lock time of 8.35 µs meets the architecture's budget of 8.5 µs in this testbench, with band search 0.24 µs over its share and acquisition 0.44 µs under. A pull-in of 176 edges instead of 192 left the gain 372 at 384.6 and lock at 10.27 µs, so the margin is small. The behavioural model stands for no corner, and the loop's model judges the lock time.
+The lock time of 8.75 µs is 0.25 µs over the architecture's budget of 8.5 µs in this testbench and within the specification's 10 µs, with band search 0.24 µs over its share. The longer pull-in costs 0.4 µs. A pull-in of 176 edges instead of 192 once left the gain 372 at 384.6 and lock at 10.27 µs, so acquisition must not be shortened. The behavioural model stands for no corner, and the loop's model judges the lock time.

@@ -23,7 +23,7 @@ Logic mirror
      - preset
      - 700
    * - DTC gain 3000, then a refused word and a taken one
-     - cold, halts at cycle 3084 with calibration failed
+     - cold, halts at cycle 690 with calibration failed
      - 6800
    * - table within the gain guard of 300 or 2000 codes
      - preset, halts with the gain at its limit
@@ -128,21 +128,21 @@ Cold start
    * - Case
      - Result
    * - DTC gain 833 (typical), N = 31.25
-     - lock 8.66 µs after enable, table gain within 3%, band search within one medium step below the target
+     - lock 8.74 µs after enable, table gain within 3%, band search within one medium step below the target
    * - lock held for 2000 cycles after it is declared
-     - held (commit 56841b8, with the fast LMS step kept 128 edges into the tracking gear)
+     - held
    * - DTC gain 372
      - miss: the gain walks below the guard at 332 codes during pull-in, and the loop halts with the gain at its limit
    * - DTC gain 1635
-     - miss: acquisition ends at 1476 codes, 10% low, and lock is not declared within 15 µs
+     - lock 8.74 µs after enable, table gain 1586.9 codes, 2.9% low
    * - temperature ramp of 25 °C up, 50 °C down and 25 °C up, 200 µs a 25 °C
-     - miss: lock is lost 126 cycles into the first ramp and held for 10% of it
+     - miss: lock is lost 2470 cycles into the first ramp and held for 71 to 87% of each ramp
    * - temperature ramp of 40 °C up in 320 µs, then held
      - lock lost and declared again, no halt
    * - DTC gain 3000, too short for one period
-     - miss: the loop halts with lock failed after three starts, the gain at 1603 codes and short of the upper guard, so calibration failure is not flagged (in the mirror's testbench the gain creeps to the guard and halts at 31 µs)
+     - miss: the loop halts with lock failed after three starts, the gain at 1905 codes and short of the upper guard, so calibration failure is not flagged (in the mirror's testbench the gain reaches the guard during acquisition and halts at 6.9 µs)
 
-``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. With the lead rule, the 200-edge pull-in and the lock timeout of commit 8ac694d it took 3 CPU seconds for the 30 starts, and 17 of them locked. Commit 1d3d505 gives the same lock times. These lock times come from the model.
+``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. At commit ea359e1 (pull-in of 240 edges, acquisition of 296 and a window sum bound of 32) it took 3.4 CPU seconds for the 30 starts. 18 of them locked within 15 µs and 16 within 10 µs, against 17 within 15 µs at commit 8ac694d, several of which were not held. These lock times come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -155,44 +155,44 @@ Cold start
      - 2 times gain
      - 2 times gain fallback
    * - 31.25
-     - 8.34 µs
-     - 8.34 µs
-     - 8.98 µs
-     - 8.98 µs
-     - none
-     - none
+     - 8.74 µs
+     - 8.74 µs
+     - 9.38 µs
+     - 8.74 µs
+     - 8.74 µs
+     - 8.74 µs
    * - 30.72
-     - 8.34 µs
-     - 8.34 µs
+     - 8.74 µs
+     - 8.74 µs
      - halt, gain at its lower limit
      - halt, gain at its lower limit
-     - none
-     - none
+     - 8.74 µs
+     - 8.74 µs
    * - 31.01
      - none
      - none
      - none
      - none
-     - 8.34 µs
-     - 8.34 µs
+     - none
+     - none
    * - 30.5005
-     - 8.34 µs
-     - 8.34 µs
-     - 8.34 µs
-     - 8.34 µs
-     - 8.34 µs
-     - 8.34 µs
+     - 8.74 µs
+     - 8.74 µs
+     - 8.74 µs
+     - 8.74 µs
+     - 8.74 µs
+     - 10.02 µs, lost again
    * - 31.99
-     - 8.34 µs
-     - 8.34 µs
      - none
      - none
+     - 8.74 µs
+     - 11.30 µs
      - none
      - none
 
-"none" means no lock within 15 µs. Those starts were in their second band search after a lock timeout when the limit came. Several of the listed locks are not held. At 31.99 on the typical example the table gain is 924 codes against about 814, and at 31.01 and 30.5005 on the 2 times example it is 8 to 10% low. At a sweep of 1 MHz or less the loop tracks most of the table's sawtooth, so the quarter sums of the first windows stay within their bounds and lock is declared, and then lost within a window or two.
+"none" means no lock within 15 µs. Those starts were in a later band search after a lock timeout when the limit came. At 31.01 and 31.99 the residue sweeps at 1 MHz, where the gain-only sign update also correlates through the loop's error response. At 31.99 on the typical example the table gain was 924 codes against about 814 at commit 8ac694d, and lock was declared and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of the first windows stay within their bounds. The longer pull-in removes those false locks at 31.99 and leaves those starts unlocked.
 
-Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit 1d3d505 it is held at 31.25 on the typical example in all 8 seeds, at 30.72 in 5 and at 30.5005 in none (between 17% and 58% of the cycles), and on the 0.45 gain example at 30.5005 in 4 of 8. Over seeds 1 to 3 and all 30 starts, 13 of 90 lock within 10 µs and hold. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) raised the count to 17 of 90 and locked 30.72 on the 0.45 gain example, but it did not pull the 2 times example in, so it was not taken.
+Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit ea359e1 it is held on the typical example in all 8 seeds at 31.25 and at 30.72, and at 30.5005 in 1 (between 18% and 56% of the cycles in the others). On the 0.45 gain example at 30.5005 it is held in 3 of 8. Over seeds 1 to 6 and all 30 starts, 47 of 180 lock within 10 µs and hold, against 26 at commit 1d3d505. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) locked 30.72 on the 0.45 gain example at commit 1d3d505, but it did not pull the 2 times example in, so it was not taken.
 
 Spur finder
 -----------
@@ -228,13 +228,13 @@ These figures come from the model with the typical parameter set in ``tests/case
    * - loop bandwidth
      - 2.70 MHz
    * - lock_time_us
-     - 8.34 µs
+     - 8.34 µs (8.74 µs at commit ea359e1)
    * - spur_dpd_dbc
      - -58.5 dBc at N = 31.75
    * - spur_fallback_dbc
      - -44.9 dBc at N = 31.99
 
-The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled, within 8192 cycles except nine fallback words of the 2 times gain example, which took 12288. The variants took 61 and 64 CPU seconds on the same commit. On the 0.45 gain example the other figures are rj_ps 0.44 ps, lock_time_us 8.98 µs, spur_dpd_dbc -52.0 dBc at 30.5005 and spur_fallback_dbc -51.1 dBc at 31.99. On the 2 times gain example the cold start at 31.25 did not lock within 15 µs, so the command printed the sweep and exited with an error, and gave no figures.
+The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled, within 8192 cycles except nine fallback words of the 2 times gain example, which took 12288. The variants took 61 and 64 CPU seconds on the same commit. On the 0.45 gain example the other figures are rj_ps 0.44 ps, lock_time_us 8.98 µs (9.38 µs at commit ea359e1), spur_dpd_dbc -52.0 dBc at 30.5005 and spur_fallback_dbc -51.1 dBc at 31.99. On the 2 times gain example the cold start at 31.25 did not lock within 15 µs at commit 1d3d505, so the command printed the sweep and exited with an error. At commit ea359e1 it locks, and the command gives rj_ps 0.41 ps, lock_time_us 8.74 µs, spur_dpd_dbc -58.4 dBc at 31.62 and spur_fallback_dbc -39.3 dBc at 31.01 in 65 CPU seconds. The pull-in, the acquisition and the lock detector act only in a cold start, so the rest of these figures and the sweep hold for that commit too.
 
 .. list-table::
    :header-rows: 1

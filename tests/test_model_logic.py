@@ -59,7 +59,7 @@ class Case:
         return rows
 
 
-# a dtc too short for one period creeps up to the gain guard in the tracking gear and halts after 31 us
+# a dtc too short for one period drives the gain to its guard during acquisition and halts after 7 us
 SHORT_WORD = 6500
 SHORT_CYCLES = 6800
 
