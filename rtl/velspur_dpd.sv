@@ -497,10 +497,10 @@ module velspur_dpd #(
       gain_high <= 1'b0;
     end else begin
       if ((pair && lower_index_r == 5'd0 && up && near_low) || (pair && upper_index_r == 5'd16 && !up && near_low)
-          || (whole && !grow && near_low))
+          || (whole && settle_r && !grow && near_low))
         gain_low <= 1'b1;
       if ((pair && lower_index_r == 5'd0 && !up && near_high) || (pair && upper_index_r == 5'd16 && up && near_high)
-          || (whole && grow && near_high))
+          || (whole && settle_r && grow && near_high))
         gain_high <= 1'b1;
     end
 

@@ -42,10 +42,7 @@ def test_cold_start_runs_band_search_and_acquisition(typical):
     assert model.lock_gain == pytest.approx(TYPICAL_GAIN, rel=0.03)
 
 
-@pytest.mark.parametrize("gain", [
-    pytest.param(372, marks=pytest.mark.xfail(strict=True, reason="the gain walks below the guard at 332 codes "
-                                              "during pull-in, so the loop halts with the gain at its limit")),
-    1635])
+@pytest.mark.parametrize("gain", [372, 1635])
 def test_cold_start_at_the_corner_gains(typical, gain):
     lock_s, model = loop.lock_time(with_gain(typical, gain))
     assert lock_s is not None and lock_s <= LIMIT_S

@@ -626,11 +626,11 @@ class Dpd:
         else:
             if pair and near_low and ((lower_index_r == 0 and up) or (upper_index_r == 16 and not up)):
                 self.gain_low = 1
-            if whole and not grow and near_low:
+            if whole and settle_r and not grow and near_low:
                 self.gain_low = 1
             if pair and near_high and ((lower_index_r == 0 and not up) or (upper_index_r == 16 and up)):
                 self.gain_high = 1
-            if whole and grow and near_high:
+            if whole and settle_r and grow and near_high:
                 self.gain_high = 1
 
         # table
