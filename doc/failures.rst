@@ -110,6 +110,7 @@ Logic
 * On the typical example at 31.25 lock was lost 62 cycles after it was declared, when the tracking gear took over, and the loop searched again. The loop had not lost phase (the time error stayed at 3.3 ps mean and 1.2 ps rms), but one quarter's 16 decisions were all early. The fast gear's limit cycle repeats every 4 codes, as the residue does at 31.25, and the table had absorbed it as a pattern of about 2 ps peak to peak, which the tracking gear's smaller limit cycle no longer covered. The LMS keeps its fast step for 128 edges into the tracking gear, which removes the pattern within about 20 edges, and lock then holds in each of 8 seeds.
 * In the loop's model a temperature ramp of 25 °C in 200 µs lost lock within a window of its start and held it for 10% of the ramp. The DCO drifts about 0.6 kHz a cycle there, and the tracking gear's integral follows only with about 20 more late than early decisions in a window of 64, over the sum bound of 16. The bound is 32, which tolerates 2 fine LSBs a window, and lock is held for 71 to 87% of each ramp.
 * A DTC gain of twice the typical acquired to 87% of its value in the loop's model, because the first 100 or so edges of the 200-edge pull-in go to pulling in the frequency. The pull-in is 240 edges and acquisition 296, which puts lock at 8.75 µs in the closed-loop testbench. With the longer pull-in and the old sum bound, a 40 °C ramp halted with lock failed, because three relocks in the ramp missed the 768-edge timeout.
+* On the 0.45 gain example at 30.72 the loop halted with the gain at its lower limit, although the DTC's 384 codes lie 84 codes over the guard. The pull-in's gain steps of 8 codes swing the gain by about 50 codes and touched the guard at 332. A refused gain-only move of the pull-in no longer sets the gain flag, the settle step's still does, and the start locks at 8.74 µs with the gain at 380 codes.
 * A start that never locked without reaching a gain limit stayed unlocked with no relock. The sequencer now searches again when lock has not come 768 edges after restart falls, and halts with the lock-failed status bit after three such starts in a row.
 
 Closed loop
@@ -150,7 +151,7 @@ Model
 * The mirror's first comparison with the extended RTL failed at the first two-entry update, 796 cycles into a cold start. The read stage's two steps had been stored in the wrong order, so the lower entry took the upper one's step. The closed-loop Icarus comparison found it, and the order now follows the RTL.
 * A preset start at 30.72 began 277 ps off instead of 30 ps, because the word written after restart fell changed the residues and ratios of codes already in the pipeline. A word other than the reset word is now written in idle before preset_start rises.
 * The mirror held an acquisition of 288 edges while the RTL had 256, so the mirror test failed from the first lock window on. The mirror now follows the RTL.
-* Open, cold start with the lead rule in the RTL (commit 8ac694d): 17 of the 30 starts of ``velspur.coldstart`` lock, at 8.34 µs (8.98 µs on the 0.45 gain example at 31.25). Every start at 31.01 on the typical and 0.45 gain examples misses, as do 31.99 on the 0.45 and 2 times examples and 31.25 and 30.72 on the 2 times example. On the 0.45 gain example at 30.72 the gain walks below its guard and the loop halts. The same counts hold at commit 1d3d505. At 31.99 on the typical example and at 31.01 and 30.5005 on the 2 times example lock is declared with the table gain 8 to 13% off and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of a 64-cycle window stay within their bounds. Gating the gain-only update to the first codes after a wrap of the residue locked 31.01 on the typical example but not on the 0.45 gain example, and it was not taken. At commit ea359e1, 18 of the 30 starts lock within 15 µs and 16 within 10 µs. Every start at 31.01 misses, as do 31.99 on the typical and 2 times examples, and the 0.45 gain example at 30.72 still halts at its lower gain guard.
+* Open, cold start with the lead rule in the RTL (commit 8ac694d): 17 of the 30 starts of ``velspur.coldstart`` lock, at 8.34 µs (8.98 µs on the 0.45 gain example at 31.25). Every start at 31.01 on the typical and 0.45 gain examples misses, as do 31.99 on the 0.45 and 2 times examples and 31.25 and 30.72 on the 2 times example. On the 0.45 gain example at 30.72 the gain walks below its guard and the loop halts. The same counts hold at commit 1d3d505. At 31.99 on the typical example and at 31.01 and 30.5005 on the 2 times example lock is declared with the table gain 8 to 13% off and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of a 64-cycle window stay within their bounds. Gating the gain-only update to the first codes after a wrap of the residue locked 31.01 on the typical example but not on the 0.45 gain example, and it was not taken. At commit 072f66d, 20 of the 30 starts lock within 15 µs and 18 within 10 µs. Every start at 31.01 misses, as do 31.99 on the typical and 2 times examples.
 * Earlier, cold start on the typical example: at a DTC gain of 372 the gain walks below the guard at 332 codes during pull-in and the loop halts, at 1635 acquisition ends 10% low and lock is not declared within 15 µs, a 25 °C temperature ramp loses lock, and a DTC too short for one period never reaches the upper guard within 100 µs. None of the 30 cold starts at 31.01 locked within 15 µs. The cases stay in ``tests/test_model_cold.py`` as expected failures, and the fixes lie in the logic's acquisition and lock detector.
 
 

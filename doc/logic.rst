@@ -185,7 +185,7 @@ beta is in fine LSBs and alpha in 1/256 fine LSB. The reset steps suit a fine ga
      - as halt
    * - 3
      - gain at limit
-     - the LMS refused a move at a gain limit
+     - the LMS refused a move at a gain limit, other than a gain-only move of the pull-in
      - as halt
    * - 4
      - word refused
@@ -325,7 +325,7 @@ Edge n is the n-th rising edge of ckref, and a register written at edge n holds 
      - table
      - entries written, by a two-entry or a gain-only update
 
-The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before. The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The read stage forms the signed steps from late_fall, which becomes the update's decision at the same edge, and late_rise, which is the one before it. It also registers which of the two writes in flight each operand takes, so the update stage holds only an operand select and a saturating add in carry-select blocks of 8 bits. The gain-only update uses the same add. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. The first refusal sets the gain flag, and the halt stops training two writes later. In the testbench the gain stays within 300 to 2000 codes.
+The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before. The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The read stage forms the signed steps from late_fall, which becomes the update's decision at the same edge, and late_rise, which is the one before it. It also registers which of the two writes in flight each operand takes, so the update stage holds only an operand select and a saturating add in carry-select blocks of 8 bits. The gain-only update uses the same add. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. A refusal sets the gain flag, and the halt stops training two writes later, except a refused gain-only update with ``MU_ACQUIRE``. The pull-in's steps of 8 codes swing the gain by about 50 codes, which reached the guard of a gain of 380 codes (the slow corner's) and halted a loop that would have locked. A gain beyond a guard is still flagged by the first refused move with ``MU_SETTLE`` at the end of acquisition. In the testbench the gain stays within 300 to 2000 codes.
 
 The segment is taken from phase - 1 = ~residue, so no carry chain stands before the table select, and a residue of zero asks for a full period at entry 16. The modulator's carry waits four edges, so each ratio reaches the divider one cycle before the code that pairs with it. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r.
 
@@ -394,6 +394,10 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
      - -5.99 ns, on the same path
      - 0.00 ns, met
      - +0.24 ns
+   * - no gain flag in the pull-in (commit 072f66d)
+     - -4.36 ns, on the same path
+     - 0.00 ns, met
+     - +0.19 ns
 
 Testbenches
 -----------

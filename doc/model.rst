@@ -23,7 +23,7 @@ Logic mirror
      - preset
      - 700
    * - DTC gain 3000, then a refused word and a taken one
-     - cold, halts at cycle 690 with calibration failed
+     - cold, halts at cycle 698 with calibration failed
      - 6800
    * - table within the gain guard of 300 or 2000 codes
      - preset, halts with the gain at its limit
@@ -132,7 +132,7 @@ Cold start
    * - lock held for 2000 cycles after it is declared
      - held
    * - DTC gain 372
-     - miss: the gain walks below the guard at 332 codes during pull-in, and the loop halts with the gain at its limit
+     - lock 8.74 µs after enable, table gain 381.0 codes, 2.4% high
    * - DTC gain 1635
      - lock 8.74 µs after enable, table gain 1586.9 codes, 2.9% low
    * - temperature ramp of 25 °C up, 50 °C down and 25 °C up, 200 µs a 25 °C
@@ -142,7 +142,7 @@ Cold start
    * - DTC gain 3000, too short for one period
      - miss: the loop halts with lock failed after three starts, the gain at 1905 codes and short of the upper guard, so calibration failure is not flagged (in the mirror's testbench the gain reaches the guard during acquisition and halts at 6.9 µs)
 
-``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. At commit ea359e1 (pull-in of 240 edges, acquisition of 296 and a window sum bound of 32) it took 3.4 CPU seconds for the 30 starts. 18 of them locked within 15 µs and 16 within 10 µs, against 17 within 15 µs at commit 8ac694d, several of which were not held. These lock times come from the model.
+``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. At commit 072f66d (pull-in of 240 edges, acquisition of 296, a window sum bound of 32, and no gain flag from a refused move of the pull-in) it took 3.4 CPU seconds for the 30 starts. 20 of them locked within 15 µs and 18 within 10 µs, against 17 within 15 µs at commit 8ac694d, several of which were not held. These lock times come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +164,8 @@ Cold start
    * - 30.72
      - 8.74 µs
      - 8.74 µs
-     - halt, gain at its lower limit
-     - halt, gain at its lower limit
+     - 8.74 µs
+     - 8.74 µs
      - 8.74 µs
      - 8.74 µs
    * - 31.01
@@ -192,7 +192,7 @@ Cold start
 
 "none" means no lock within 15 µs. Those starts were in a later band search after a lock timeout when the limit came. At 31.01 and 31.99 the residue sweeps at 1 MHz, where the gain-only sign update also correlates through the loop's error response. At 31.99 on the typical example the table gain was 924 codes against about 814 at commit 8ac694d, and lock was declared and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of the first windows stay within their bounds. The longer pull-in removes those false locks at 31.99 and leaves those starts unlocked.
 
-Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit ea359e1 it is held on the typical example in all 8 seeds at 31.25 and at 30.72, and at 30.5005 in 1 (between 18% and 56% of the cycles in the others). On the 0.45 gain example at 30.5005 it is held in 3 of 8. Over seeds 1 to 6 and all 30 starts, 47 of 180 lock within 10 µs and hold, against 26 at commit 1d3d505. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) locked 30.72 on the 0.45 gain example at commit 1d3d505, but it did not pull the 2 times example in, so it was not taken.
+Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit 072f66d it is held on the typical example in all 8 seeds at 31.25 and at 30.72, and at 30.5005 in 1 (between 18% and 56% of the cycles in the others). On the 0.45 gain example it is held at 31.25 in 7 of 8, where the eighth did not lock within 15 µs, and at 30.5005 in 3 of 8. Over seeds 1 to 6 and all 30 starts, 59 of 180 lock within 10 µs and hold at commit 072f66d, against 26 at commit 1d3d505. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) locked 30.72 on the 0.45 gain example at commit 1d3d505, but it did not pull the 2 times example in, so it was not taken.
 
 Spur finder
 -----------
