@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -183,9 +184,25 @@ def dco_part(corner, folder):
     if lock not in sweep:
         sweep[lock] = both[corner.temp][0]
 
-    steps = dco.fine_steps(corner, folder / "carry", coarse, medium)
+    steps = carry_steps(corner, folder / "carry", coarse, medium)
     return params.Dco(points=dco_rows(list(sweep), list(sweep.values())), carries=carry_rows(steps),
                       carry_band=[coarse, medium], slope_hz_per_c=slope)
+
+
+def mismatch(corner):
+    """Whether the corner's header turns device mismatch on."""
+    return bool(re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\b", corner.header.read_text(), re.M | re.I))
+
+
+def carry_steps(corner, folder, coarse, medium):
+    """Fine step at every carry. Without mismatch each pair runs as two DCOs in one deck, so that the integration
+    error is common. With mismatch two DCOs differ by far more than a step, so each code is read on one
+    instance in runs of its own, which reads a step about 2 kHz off the paired figure at tt."""
+    if not mismatch(corner):
+        return dco.fine_steps(corner, folder, coarse, medium)
+    points = [(coarse, medium, code) for pair in dco.carries() for code in pair]
+    found = dco.tuning(corner, folder, points)[corner.temp]
+    return {pair: found[2 * index + 1] - found[2 * index] for index, pair in enumerate(dco.carries())}
 
 
 def dtc_part(corner, folder):

@@ -615,21 +615,28 @@ def kick_times():
 
 
 def isf_transient(corner, folder, codes):
+    """The DCO run twice, with and without the kicks. One instance serves both runs, because two instances
+    differ by their mismatch and drift apart."""
     peak = KICK_CHARGE / KICK_HALF_WIDTH
     points = ["0 0"]
     for time in kick_times():
-        points += [f"{time - KICK_HALF_WIDTH:.6e} 0", f"{time:.6e} {peak:.6g}", f"{time + KICK_HALF_WIDTH:.6e} 0"]
+        points += [f"{time - KICK_HALF_WIDTH:.6e} 0", f"{time:.6e} {{{peak:.6g}*kick}}",
+                   f"{time + KICK_HALF_WIDTH:.6e} 0"]
     stop = kick_times()[-1] + (KICK_SPACING + 1) / LOCK_HZ
-    lines = ["* velspur_dco charge kicks against an unkicked copy", corner.includes(), "",
-             "vsupply vdd 0 {vdd}",
-             *dco_instance(corner, "still", codes), *dco_instance(corner, "kicked", codes),
+    run_lines = [f"tran 1p {stop:.6g} 0 {ISF_STEP:g}", "wrdata kicked.txt v(kicked_lp) v(kicked_ln)",
+                 "alterparam kick = 0", "reset",
+                 f"tran 1p {stop:.6g} 0 {ISF_STEP:g}", "wrdata still.txt v(kicked_lp) v(kicked_ln)"]
+    lines = ["* velspur_dco charge kicks, then the same instance unkicked", corner.includes(), "",
+             "vsupply vdd 0 {vdd}", ".param kick = 1",
+             *dco_instance(corner, "kicked", codes),
              "* a differential charge into the tank at each kick",
              f"ikick kicked_ln kicked_lp pwl({' '.join(points)})",
-             ngspice.TRANSIENT_OPTIONS,
-             *control([f"tran 1p {stop:.6g} 0 {ISF_STEP:g}",
-                       "wrdata isf.txt v(still_lp) v(still_ln) v(kicked_lp) v(kicked_ln)"])]
-    run("\n".join(lines), "isf", folder, ["isf.txt"])
-    times, still_p, still_n, kicked_p, kicked_n = ngspice.table(Path(folder) / "isf.txt", 4)
+             ngspice.TRANSIENT_OPTIONS, *control(run_lines)]
+    run("\n".join(lines), "isf", folder, ["kicked.txt", "still.txt"])
+    kicked_times, kicked_p, kicked_n = ngspice.table(Path(folder) / "kicked.txt", 2)
+    times, still_p, still_n = ngspice.table(Path(folder) / "still.txt", 2)
+    kicked_p = [ngspice.sample(kicked_times, kicked_p, time) for time in times]
+    kicked_n = [ngspice.sample(kicked_times, kicked_n, time) for time in times]
     return times, still_p, still_n, kicked_p, kicked_n
 
 

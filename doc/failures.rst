@@ -171,3 +171,4 @@ Model bench
 * The detector's noise stages named nodes of an older detector (clkr, dmid, dgate, dbgate, a tail resistor), and the noise bench stopped at "no such vector". It now reads the two inverters from db (dbn, rd) and the two from clk (clkn, rc), and the pair at the level where the two rising gate edges meet.
 * At ff the divider's edge fell between two samples 20 ps apart, with the later sample past the search limit, and the stage slope search found no crossing. A crossing now counts when its interpolated time lies before the limit.
 * The detector bench's offset search cost 288 CPU seconds at tt, most of the model bench's budget. The model bench takes the offset from a search of its own: the divider run that gives the delays is replayed as out and outb through 100 ohm into the detector, clocked through a kit buffer and copies of the DTC's last two stages, 16 slots a run until the flip is bracketed within 0.5 ps (4 runs, 32 CPU seconds at tt). It gave 0.91 ps at tt. The detector bench drives the detector from the divider's own output stage instead, so the two figures can differ by the output stage's loading.
+* At four of the five mismatch samples at tt the bench stopped. The DCO's carries and its impulse sensitivity were each read as two copies of the DCO in one deck, and under mismatch the copies differ by far more than a fine step (one sample gave a negative bit weight) and drift apart between kicks (three samples). With mismatch on, each carry code is now read on one instance in runs of its own, and the ISF deck always runs one instance twice, kicked and then unkicked after an alterparam, so that both runs keep the same mismatch.

@@ -185,3 +185,20 @@ def test_printed_figures_refuse_garbled():
     del partial["spur_fallback_dbc"]
     with pytest.raises(ngspice.BenchError):
         model.printed(partial)
+
+
+# mismatch
+
+class Header:
+    def __init__(self, path):
+        self.header = path
+
+
+def test_mismatch_is_read_from_the_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert model.mismatch(Header(path))
+    path.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert not model.mismatch(Header(path))
+    path.write_text("* tt\n.param MC_MM_SWITCH=10\n")
+    assert not model.mismatch(Header(path))
