@@ -29,7 +29,7 @@ TEMPERATURE_RANGE_C = (-40.0, 125.0)
 # dtc codes: every 64th, and each bit stepped up from code 0 and down from 1023 for its weight
 DTC_PLACES = (0, 1023)
 
-# each ratio ends at least one cycle, and the first cycle after release is left out
+# one divider cycle of each ratio
 DIVIDER_RATIOS = (31, 30, 32)
 
 # detector offset search: slots of one replayed divider pulse, each clocked at its own time difference
@@ -207,7 +207,8 @@ def carry_steps(corner, folder, coarse, medium):
 
 def dtc_part(corner, folder):
     codes = dtc_codes()
-    delays = dtc.transfer(corner, folder, codes)
+    # one worker, because signoff runs the corner's mismatch samples side by side
+    delays = dtc.transfer(corner, folder, codes, workers=1)
     if len(delays) != len(codes):
         raise ngspice.BenchError(f"{len(delays)} DTC delays for {len(codes)} codes")
     return params.Dtc(codes=codes, delays_s=[finite(delay, "a DTC delay") for delay in delays],
@@ -448,7 +449,8 @@ def figures(argv=None):
     cpu["model"] = ngspice.cpu_seconds() - start
 
     # run record beside the parameters, not a figure
-    lines = [f"{key} {value:.6g}" for key, value in noise_figures.items()]
+    lines = ["fine_lag_s 0 (not measured)", "detector_offset from the bench's own search on the divider run's outputs"]
+    lines += [f"{key} {value:.6g}" for key, value in noise_figures.items()]
     lines += [f"cpu_{name}_s {value:.1f}" for name, value in cpu.items()]
     for name, points in sweeps.items():
         lines += [f"sweep_{name} {point.word:.6f} {point.tone.offset_hz / 1e6:.4f} MHz {point.tone.level_dbc:.2f} dBc "

@@ -202,3 +202,34 @@ def test_mismatch_is_read_from_the_header(tmp_path):
     assert not model.mismatch(Header(path))
     path.write_text("* tt\n.param MC_MM_SWITCH=10\n")
     assert not model.mismatch(Header(path))
+
+
+# detector search
+
+def test_flip_brackets_the_offset():
+    tests = [(-3e-12, False), (0.5e-12, False), (1.1e-12, True), (4e-12, True)]
+    assert model.flip(tests) == pytest.approx((0.5e-12, 1.1e-12))
+    assert model.flip(list(reversed(tests))) == pytest.approx((0.5e-12, 1.1e-12))
+
+
+def test_flip_waits_for_both_sides():
+    assert model.flip([(-3e-12, False), (-1e-12, False)]) is None
+    assert model.flip([(3e-12, True)]) is None
+
+
+def test_flip_refuses_a_swapped_sign():
+    with pytest.raises(ngspice.BenchError):
+        model.flip([(-3e-12, True), (3e-12, False)])
+
+
+def test_pulse_window_takes_the_last_whole_pulse():
+    times = [index * 10e-12 for index in range(1000)]
+    edges = [2e-9, 5e-9, 9.5e-9]
+    out = [1.8 if any(0 <= time - edge < 0.6e-9 for edge in edges) else 0.0 for time in times]
+    outb = [1.8 - value for value in out]
+    window = model.pulse_window(times, out, outb, edges)
+    assert window[0][0] == pytest.approx(-model.DETECTOR_BEFORE, abs=10e-12)
+    assert window[-1][0] == pytest.approx(model.DETECTOR_AFTER, abs=10e-12)
+    assert all(high == (1.8 if 0 <= time < 0.6e-9 else 0.0) for time, high, _ in window)
+    with pytest.raises(ngspice.BenchError):
+        model.pulse_window(times, out, outb, [9.5e-9])
