@@ -87,7 +87,7 @@ Divider
 * Above 3.3 GHz at ss the first cell did not swallow, because fon fell late in the low phase and sat at the top of the swallow stage's PMOS stack. It now sits nearest the output, the stack is 2.5 um wide, and the fon inverter is 3/1.5.
 * outb fell 35 ps before out rose at ss, because the slave passes a falling edge through its NMOS at once and a rising one only when the complement clock has fallen, which also gives os a slower slope. The predrivers of out and outb are cross-coupled at half strength, which leaves 12 to 14 ps.
 * Above about 3.7 GHz at ss the restart synchroniser's clock inverter (2/1) swung cks only up to 1.2 V, and run fell and rose again. It is 4/2.
-* At ss and -40 C the divider counted 31 and then divided by 16 whatever the ratio, because the fifth cell was never released. The fifth cell's enable latch was written through a transmission gate from a 0.84/0.42 inverter and held by a 0.42/1 keeper. Written high, en5 was dragged to 1.40 V and en5l stopped at 0.68 V against the keeper's NMOS, below the threshold of its own inverter, so rst4 stayed high. The bench ran ss at 125 C alone, where the same latch writes. The ratio register's latches were built the same way and are written high by the same fight. All five now hold with clocked feedback, which is off while the latch is open, and the count and delay rows run at both temperature ends.
+* At ss and -40 C the divider counted 31 and then divided by 16 whatever the ratio, because the fifth cell was never released. The fifth cell's enable latch was written through a transmission gate from a 0.84/0.42 inverter and held by a 0.42/1 keeper. Written high, en5 was dragged to 1.40 V and en5l stopped at 0.68 V against the keeper's NMOS, below the threshold of its own inverter, so rst4 stayed high. The bench ran ss at 125 C alone, where the same latch writes. The ratio register's latches were built the same way and are written high by the same fight. All five now hold with clocked feedback, which is off while the latch is open, and the count and delay rows run at both temperature ends. The divider then counts every cycle right at ss, tt and ff at -40 and 125 C, the delay shift is at most 0.11 ps (ss, -40 C) and fmax at ss is 3.609 GHz as before. These figures come from the schematic, in ``signoff sim`` runs of the div bench of commit 83e4fb5.
 
 Logic
 -----
