@@ -39,7 +39,7 @@ CROSSINGS = (
 )
 
 # longest first
-BENCHES = ("dtc", "detector", "div", "dco", "edges", "bias")
+BENCHES = ("dtc", "detector", "div", "divspeed", "dco", "edges", "bias")
 
 # the dtc bench runs two ngspice processes of its own
 PROCESSES = {"dtc": 2}

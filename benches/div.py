@@ -360,15 +360,20 @@ def sweeping(corner, level):
     return phase.frequency(good[-1]) / 1e9 if len(good) > 1 else 0.0
 
 
-def figures():
+def figures(mode):
     corner = ngspice.Corner()
     corner.folder.mkdir(parents=True, exist_ok=True)
     level = tank_level(corner)
     result = {"tank_common_v": level.common, "tank_amplitude_v": level.amplitude}
-    result.update(counting(corner, level))
-    result["fmax_ghz"] = sweeping(corner, level)
+    if mode == "count":
+        result.update(counting(corner, level))
+    else:
+        result["fmax_ghz"] = sweeping(corner, level)
     return result
 
 
 if __name__ == "__main__":
-    ngspice.main(figures)
+    # the count runs at every corner and temperature end, the sweep only where the divider is slowest
+    if len(sys.argv) != 2 or sys.argv[1] not in ("count", "sweep"):
+        sys.exit("usage: div.py count|sweep")
+    ngspice.main(lambda: figures(sys.argv[1]))
