@@ -44,7 +44,7 @@ Findings of the first review
      - 32 needs six program bits, and a bypassed fifth cell keeps an arbitrary phase, so a 32 cycle can be 16 DCO periods short.
      - serious
      - 2-bit ratio code decoded after the register, fifth cell held in reset while bypassed and released on a load of 32.
-     - ``div`` bench, row ``div_count`` at every corner. The band-search case is pending (``velspur_bandsearch``).
+     - ``div`` bench, row ``div_count`` at every corner and both temperature ends. ``tests/rtl/tb_bandsearch.sv`` runs band search at N = 32.0 against a behavioural divider; no transistor run covers a change caught mid-way during band search.
    * - 7
      - Silent devices make the detector a pure sign, so the transistor loop cannot settle 30 ps in 1 us with the tracking gear alone.
      - serious
@@ -59,7 +59,7 @@ Findings of the first review
      - Medium tracking with a ratio 10% off leaves 250 kHz of error, which trips loss of lock.
      - serious
      - Medium tracking is a later mode. The fine bank spans about 30 MHz, so 60 C of drift after lock needs no medium step.
-     - ``dco`` bench prints ``fine_step_khz``. The temperature-ramp model case is pending (``velspur_model``).
+     - ``dco`` bench prints ``fine_step_khz``. ``tests/test_model_cold.py`` ramps the temperature by 25 C (a listed miss) and 40 C (relock).
 
 Cases of the second review
 --------------------------
@@ -77,32 +77,70 @@ Cases of the second review
      - Cold start at ss with the table reset to the tt gain. The four residues carry excess delays of 80 to 320 ps, the loop settles between them with errors of plus and minus 40 and 120 ps, and the running sum is still zero, so lock would be declared without phase lock.
      - serious
      - The table trains with a larger step while the filter is in its fast gear. The lock detector must also bound the decision sums taken apart for each quarter of the residue range.
-     - ``tests/rtl/tb_dpd.sv`` (fast step in the fast gear). The lock detector is not built yet (``velspur_lockdetect``).
+     - ``tests/rtl/tb_dpd.sv`` (fast step in the fast gear) and ``tests/rtl/tb_lockdetect.sv`` (quarter sums). ``tests/test_model_cold.py`` cold-starts the model with the table at its reset value.
    * - R2
      - At N = 31.001 the INL tone at 100 kHz reaches the detector through the loop's error response, whose real part is negative there, so sign LMS grows the tone.
      - serious
      - The LMS correlation must be taken through the loop's error response, so that it keeps its sign at every offset. The spur sweep must include 31.001 and 30.5005 and run until the table settles.
-     - Not built yet (``velspur_model``, ``velspur:spec:spur_dpd``).
+     - The table trains by the lead rule, which filters the decisions by a fixed response so that the correlation keeps its sign (the model's document, Table training near an integer word). ``tests/test_model_loop.py`` holds the table settled at 31.001 and the spur near integer words on three DTC gains. The RTL carries the same rule, proved bit for bit by ``tests/test_model_logic.py``.
    * - R3
      - Band search at N = 32 with a slow DCO reads count 15 and early, the same pair as a slightly fast DCO, and discards the upper half of the range.
      - serious
      - The count is also sampled on the falling edge of ckref, and the detector is used only where the M-th divider edge fell between the two samples.
-     - Not built yet (``velspur_bandsearch``).
+     - ``tests/rtl/tb_bandsearch.sv`` (band search at N = 32.0 and with a divider that stops above 3.4 GHz).
    * - R4
      - A word of N takes two 16-bit writes, and the range check refuses the intermediate word, so going from 31.25 to 30.72 can leave the loop at 31.72.
      - serious
      - Both parts are held in shadow registers, and the complete word is checked and applied in one ckref cycle when the second part is written.
-     - Not built yet (``velspur_regs``).
+     - ``tests/rtl/tb_regs.sv`` (a word outside the range is refused and the previous word kept).
    * - R5
      - At N = 32.0 every decision trains one table entry, which nothing holds, so temperature drift walks it to the gain limit.
      - serious
      - The table is held while the fraction is zero.
-     - ``tests/rtl/tb_dpd.sv`` (one-sided decisions at N = 32.0 leave every entry unchanged). The temperature-ramp model case is pending (``velspur_model``).
+     - ``tests/rtl/tb_dpd.sv`` (one-sided decisions at N = 32.0 leave every entry unchanged). ``tests/test_model_cold.py`` ramps the temperature in the model.
    * - R6
      - No run divides by 30 on transistors, so a late decode of 30 at ss would pass every row.
      - serious
      - A divider bench with real input edges and load covers all nine transitions between 30, 31 and 32 from both fifth-cell states.
      - ``div`` bench, row ``div_count`` at every corner.
+
+Findings of the review of the second plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - At ss and 125 C the DTC spans 381 codes a DCO period, below a gain floor of 450 codes, so the gain sticks at the floor, the DTC over-delays by 18% and lock is never declared.
+     - serious
+     - Gain range 300 to 2000 codes a DCO period, reset value 780, acquisition sized for a gain 2.2 times off either way.
+     - ``dtc`` bench prints ``lsb_ps`` at every corner and both temperature ends. ``tests/rtl/tb_sequencer.sv`` cold-starts at DTC gains of 372, 780 and 1635 codes, and ``tests/test_model_cold.py`` does the same in the model. The spur rows at ss are pending with the model bench.
+   * - 11
+     - A ten-cycle transistor run from a 20 ps start sets lock_error from its own start error, and a start above 12 ps never crosses zero, so a latency error would pass the model comparison.
+     - serious
+     - lock_error_ps comes from the settling run alone. The transistor run starts about 5 ps off, runs at least 12 compared cycles and prints miscounts and wrong-sign corrections.
+     - ``loop`` bench at every corner, rows ``lock_tt``, ``lock``, ``lock_count`` and ``lock_sign``. ``model_agreement`` is pending (``velspur:spec:model_agreement``).
+   * - 12
+     - Stepping all 2048 DTC codes at every corner, mismatch sample and fault would cost about 1,300 CPU minutes in the model bench alone.
+     - serious
+     - The DTC is sampled (every 64th code, every 8th over one DCO period, each bit's weight) and interpolated. The transistor run's start is predicted, so the loop bench needs one transistor run.
+     - Every bench prints its CPU time (``cpu_s``), and ``doc/results.rst`` tabulates it by bench from the sign-off run. The loop bench's CPU time by run is in the README.
+   * - 13
+     - A DTC too short for one period, or a band search that finds no band, sends the loop through band search and calibration again every 7 to 9 us forever.
+     - serious
+     - A failed band search or a gain at its limit halts the sequencer with its status bit: bands and table held, relock masked, lock low until enable is cleared or a new word is written. Three failed starts in a row halt it too.
+     - ``tests/rtl/tb_sequencer.sv`` (DTC gain 3000 halts with calibration failed and no restart, a new word clears the halt) and ``tests/rtl/tb_bandsearch.sv`` (no band fits). The model's short-DTC case is a listed miss in ``tests/test_model_cold.py``.
+   * - 14
+     - The fine span holds about 28 C of drift either way, not 60 C.
+     - moderate
+     - The fine span holds about 28 C. Medium tracking stays a later mode, and a larger drift ends in loss of lock and a relock.
+     - ``tests/test_model_cold.py``: a 40 C ramp relocks. The 25 C ramp without loss of lock is a listed miss there (lock held 71 to 87% of each ramp).
 
 Cases of the review of the first landing
 ----------------------------------------
@@ -123,8 +161,8 @@ The first landing was read as netlists and waveforms, and each case below was sh
      - ``div`` bench, driven at the tank level that it measures on the DCO at each corner, rows ``div_count`` and ``div_fmax``. The loop bench's oscillator and transistor runs, row ``lock_count``.
    * - The divider stops above about 3.4 GHz at ss, below the DCO's 3.49 GHz top at ss and -40 C.
      - serious
-     - Faster swallow in the first two cells and a stronger clock for the restart synchroniser. The restart of a divider that gave no edge for two reference cycles belongs to the sequencer, which is not built yet.
-     - ``div`` bench, row ``div_fmax`` at ss. The sequencer's restart is pending (``velspur_sequencer``).
+     - Faster swallow in the first two cells and a stronger clock for the restart synchroniser. The sequencer restarts a divider that gave no edge for two reference cycles.
+     - ``divspeed`` bench, row ``div_fmax`` at ss. ``tests/rtl/tb_sequencer.sv`` stops the divider in lock and checks the restart and the relock.
    * - The divider's output comes 3.3 ps late after a 30 or 32 cycle at ss.
      - serious
      - The output flop has its own clock and matched predrivers for out and outb.
