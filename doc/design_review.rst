@@ -177,7 +177,7 @@ The first landing was read as netlists and waveforms, and each case below was sh
      - ``loop`` bench, figure ``dco_error_khz`` (the preset's error after the move).
    * - The detector's offset follows the skew between the divider's out and outb, which its bench never drove.
      - serious
-     - The detector takes both sides of its pair from ckdiv alone. Its testbench drives it from the whole divider at the tank's level, clocked through copies of the DTC's last stages.
+     - The detector takes ckdiv alone, and ckdtc and ckdiv reach its pair through equal inverters. Its testbench replays one run of the whole divider at the tank's level into the divider's own output stage, and clocks the detector through copies of the DTC's last stages.
      - ``detector`` bench, rows ``bbpd_offset`` and ``bbpd_offset_shift``. The settling run's lock error at every corner, row ``lock``.
    * - The DTC's INL and LSB are measured at ff only, and the fractional bits are never stepped.
      - moderate
@@ -218,7 +218,7 @@ The designs follow the measurements where these differ from the plan. The specif
      - Over the block's budget, well inside the specification's 90 mW.
    * - The detector's offset is at most 3 ps.
      - It follows the skew between the divider's out and outb, and reaches -9.4 ps at ss and -40 C and +12.5 ps at ff and 125 C (``edges`` bench).
-     - The divider's out and outb leave through matched predrivers, and the detector now takes ckdiv alone, so the skew no longer reaches its offset.
+     - The divider's out and outb leave through matched predrivers, and the detector takes ckdiv alone, so the skew no longer reaches its offset.
    * - The transistor loop costs about 17 CPU minutes a simulated microsecond.
      - 85 CPU minutes (5.1 CPU-s a simulated ns with KLU), 72% of it the divider.
      - The loop bench makes the specification's two runs at every corner, about 24 CPU minutes a corner at tt.
@@ -227,5 +227,5 @@ The designs follow the measurements where these differ from the plan. The specif
      - The divider's input is coupled and biased at its own threshold, and its bench drives it at the tank's measured level.
    * - The detector's offset is set by the detector alone.
      - With the divider's own outputs and the DTC's own clock edge it moves by about 20 ps with the clock's edge rate, and it flips near +8 ps at ss in the transistor run (``detector`` bench and ``loop`` bench, schematic).
-     - The detector takes ckdiv alone, and its testbench clocks it through copies of the DTC's last stages. Matching its offset over the corners is open (``velspur:spec:bbpd_offset``, ``velspur:spec:lock_sign``).
+     - The tail is precharged, so no charge from the previous clock moves the flip point, and ckdtc and ckdiv reach the pair through equal inverters, so the two edges are compared in the same shape. The offset is within 0.2 ps at tt, ss and ff (``detector`` bench), and the transistor run at ss makes no wrong correction (``loop`` bench, row ``lock_sign``).
 
