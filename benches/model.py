@@ -408,6 +408,11 @@ def measure(corner, folder):
     offset = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)
     sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock)
+
+    # an output buffer stage that .noise could not place at its crossing has no figure; the loop never sees the
+    # output buffer, so only rj loses it
+    if noise_figures.get("outbuf_stages_off_crossing", 0):
+        sources.output = params.Source()
     parameters = params.Parameters(corner=corner.name, temperature_c=corner.temp, dco=oscillator, dtc=delay,
                                    divider_delay_s=divider, detector_offset_s=offset, noise=sources,
                                    reference_hz=REFERENCE_HZ)
@@ -459,6 +464,11 @@ def figures(argv=None):
     (folder / "record.txt").write_text("\n".join(lines) + "\n")
 
     result = printed(values)
+    if noise_figures.get("outbuf_stages_off_crossing", 0):
+        del result["rj_ps"], result["rj_output_ps"]
+        print(f"model: {noise_figures['outbuf_stages_off_crossing']:.0f} output buffer stages rest off their "
+              "crossing at every gate current, so the buffer's noise is unknown and rj_ps is not printed",
+              file=sys.stderr)
     if "lock_time_us" not in result:
         print(f"model: no lock within {model_loop.LOCK_LIMIT_CYCLES / REFERENCE_HZ * 1e6:.0f} us of enable, "
               "so lock_time_us is not printed", file=sys.stderr)

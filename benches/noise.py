@@ -48,6 +48,8 @@ SERIALIZER_MIM_UM = 4.3
 # the output buffer's last stage has at the earlier stages' crossings. 1 mA through its on device moves it by
 # about 40 mV and leaves the earlier stages' noise unchanged to six digits.
 HOLD_CURRENT = 1e-3
+# a stage whose node rests further than this share of the supply from its crossing was not placed there
+OFF_CROSSING = 0.1
 
 # detector held during integration, drains where the latch starts to regenerate
 DRAIN_SHARE = 0.7
@@ -480,6 +482,8 @@ def detector_noise(corner, folder):
 
 
 def outbuf_noise(corner, folder):
+    """Spectra of the output buffer's stages, and the stages that the gate current could not bring to their
+    crossing (the node's level at the bias found is read back)."""
     middle = corner.vdd / 2
     lines = ["* velspur_outbuf noise at its crossings", corner.includes(), "",
              "vsupply vdd 0 {vdd}", *tank_sources(corner),
@@ -488,16 +492,18 @@ def outbuf_noise(corner, folder):
              "cw_ck_out ck_out 0 20f",
              "* the coupling capacitor blocks dc, so a noiseless current shifts the gate to each crossing",
              "ifix 0 xoutbuf.gatep dc 0",
-             "* while an earlier stage is read, this current keeps the last stage's on device off zero drain voltage",
+             "* keeps the last stage's on device off zero drain voltage wherever ck_out rests at a rail",
              f"ihold ck_out 0 dc {HOLD_CURRENT:g}"]
     body = []
     for tag, (node, _) in OUTBUF_STAGES.items():
-        if node == "v(ck_out)":
-            body.append("alter ihold dc = 0")
         body += noise_point(tag, node, "vtankp", "ifix", (-20e-6, 20e-6), when(node, middle))
+        body += ["op", f"let {tag}_level = {node}", f"print {tag}_level"]
     log = run("\n".join(lines + control(body)), "outbuf_noise", folder, [f"{tag}.raw" for tag in OUTBUF_STAGES])
     ngspice.measures(log, *(f"{tag}_bias" for tag in OUTBUF_STAGES))
-    return {tag: read_raw(Path(folder) / f"{tag}.raw") for tag in OUTBUF_STAGES}
+    levels = ngspice.measures(log, *(f"{tag}_level" for tag in OUTBUF_STAGES))
+    missed = [tag for tag, (node, _) in OUTBUF_STAGES.items()
+              if abs(levels[f"{tag}_level"] - (0.0 if "," in node else middle)) > OFF_CROSSING * corner.vdd]
+    return {tag: read_raw(Path(folder) / f"{tag}.raw") for tag in OUTBUF_STAGES}, missed
 
 
 def divider_transient(corner, folder):
@@ -546,7 +552,8 @@ def divider_detector_outbuf(corner, folder, integration, clock_slews):
     middle = corner.vdd / 2
     stages = divider_noise(corner, folder)
     stages.update(detector_noise(corner, folder))
-    stages.update(outbuf_noise(corner, folder))
+    outbuf_stages, missed = outbuf_noise(corner, folder)
+    stages.update(outbuf_stages)
     times, waves = divider_transient(corner, folder)
     edge, _ = crossing(times, waves["v(ckdiv)"], middle, RELEASE + 0.3e-9, rising=True)
 
@@ -586,7 +593,7 @@ def divider_detector_outbuf(corner, folder, integration, clock_slews):
         _, slope = last_crossing(times, differential(waves, node), level, out_edge + 1e-12)
         parts.append(node_part(stages[tag], paths, slope))
     outbuf = combine(parts)
-    return divider, detector, outbuf
+    return divider, detector, outbuf, missed
 
 
 # DCO impulse sensitivity
@@ -775,13 +782,14 @@ def measure(corner, folder, codes=LOCK_CODES):
     the DCO at the given codes."""
     folder = Path(folder)
     refbuf, dtc, integration, clock_slews, extra = reference_and_dtc(corner, folder)
-    divider, detector, outbuf = divider_detector_outbuf(corner, folder, integration, clock_slews)
+    divider, detector, outbuf, missed = divider_detector_outbuf(corner, folder, integration, clock_slews)
     figures = {}
     for name, (sigma, flicker) in (("refbuf", refbuf), ("dtc", dtc), ("detector", detector),
                                    ("divider", divider), ("outbuf", outbuf)):
         figures[f"{name}_jitter_s"] = sigma
         figures[f"{name}_flicker_hz"] = flicker
     figures["detector_integration_s"] = integration
+    figures["outbuf_stages_off_crossing"] = len(missed)
     figures.update(extra)
     figures.update(dco_noise(corner, folder, codes))
     return figures
