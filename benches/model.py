@@ -409,8 +409,9 @@ def measure(corner, folder):
     lock = (*oscillator.carry_band, dco.FINE_MID)
     sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock)
 
-    # an output buffer stage that .noise could not place at its crossing has no figure; the loop never sees the
-    # output buffer, so only rj loses it
+    # The output buffer's cross-coupled stages have no stable static crossing, so .noise cannot give their noise.
+    # The buffer is left out: the loop never sees it, and its white jitter reaches the band only as
+    # (2 x 20 MHz / 3.1 GHz)^0.5 of its rms, 0.06 ps for 0.5 ps an edge.
     if noise_figures.get("outbuf_stages_off_crossing", 0):
         sources.output = params.Source()
     parameters = params.Parameters(corner=corner.name, temperature_c=corner.temp, dco=oscillator, dtc=delay,
@@ -465,10 +466,12 @@ def figures(argv=None):
 
     result = printed(values)
     if noise_figures.get("outbuf_stages_off_crossing", 0):
-        del result["rj_ps"], result["rj_output_ps"]
-        print(f"model: {noise_figures['outbuf_stages_off_crossing']:.0f} output buffer stages rest off their "
-              "crossing at every gate current, so the buffer's noise is unknown and rj_ps is not printed",
-              file=sys.stderr)
+        del result["rj_output_ps"]
+        lines = [f"output buffer left out of rj: {noise_figures['outbuf_stages_off_crossing']:.0f} of its stages "
+                 "rest off their crossing at every gate current"]
+        with open(folder / "record.txt", "a") as record:
+            record.write(lines[0] + "\n")
+        print(f"model: {lines[0]}", file=sys.stderr)
     if "lock_time_us" not in result:
         print(f"model: no lock within {model_loop.LOCK_LIMIT_CYCLES / REFERENCE_HZ * 1e6:.0f} us of enable, "
               "so lock_time_us is not printed", file=sys.stderr)

@@ -175,4 +175,4 @@ Model bench
 * The DTC sampling of the architecture (every 64th code, every 8th over one DCO period and the bit steps at four places, 166 codes at tt) cost 280 CPU seconds at tt, most of the bench's budget. The bench now reads every 64th code and each bit stepped up from code 0 and down from 1023 (50 codes), and the model adds the bits' binary pattern between the measured codes. On the same transfer run at tt the worst spurs moved by 0.14 dB (pre-distortion) and 0.02 dB (fallback) with every noise source on, and by 0.10 and 0.44 dB with none.
 * Open: with every noise source on, the worst in-band tone at tt is about -42 dBc at every word in both modes, at offsets of 55 to 134 kHz, against -60.3 dBc (pre-distortion) and -51.1 dBc (fallback) in a noiseless sweep. With the flicker corners set to zero the same words give -51 dBc, so the tones are the flicker noise of the reference buffer and the DTC (corners of 1.6 and 4.7 MHz at tt), which the spur finder's floor, 20 dB over the median bin, does not hold back at low offsets. Both corners come from .noise at the static crossing, which overstates high-gain nodes.
 * Open: at ff the noise bench costs about 350 CPU seconds against 120 at tt, because every dc point of the bias searches falls back to gmin stepping at -40 C (refbuf_noise alone 67 CPU seconds). An rshunt of 1e12 ohm halved the gmin steps but did not remove them.
-* Open: at ff (signoff's corner header) a current into the output buffer's gate places none of its four stages at its crossing, because the chain's transfer jumps between the rails across one step of the search (the first stage rests at -0.95 V differential at the bias found), and the last stage's NMOS then gave NaN drain noise at zero drain voltage. The noise bench now reads each stage's level back and counts the stages off their crossing. The 1 mA hold current stays on for every stage, so that no generator is NaN. Where a stage is off its crossing the model bench runs with no output buffer noise, which the loop never sees, and withholds rj_ps and rj_output_ps.
+* Open: a current into the output buffer's gate places none of its four stages at its crossing (seen at ff first, then at tt), because the chain's transfer jumps between the rails across one step of the search (the first stage rests at -0.95 V differential at the bias found), and the last stage's NMOS then gave NaN drain noise at zero drain voltage. The noise bench now reads each stage's level back and counts the stages off their crossing. The 1 mA hold current stays on for every stage, so that no generator is NaN. The stages are cross-coupled, so they have no stable static crossing and .noise cannot give their noise. The model bench then leaves the output buffer out of rj_ps, says so in its run record, and prints no rj_output_ps. The loop never sees the buffer, and its white jitter reaches the band only as (2 x 20 MHz / 3.1 GHz)^0.5 of its rms (0.06 ps for 0.5 ps an edge). The same holds at tt, so the output buffer figures of the noise bench (0.49 ps at tt) come from a bias at the rails and are not estimates of its noise.
