@@ -57,6 +57,46 @@ def test_tone_in_noise():
     assert found[0].amplitude_s == pytest.approx(0.5e-12, rel=0.1)
 
 
+def skirt(shape, count=4 * COUNT, seed=3, rms=2e-12):
+    rng = numpy.random.default_rng(seed)
+    offset = numpy.fft.rfftfreq(count, PERIOD)
+    offset[0] = offset[1]
+    spectrum = (rng.normal(size=offset.size) + 1j * rng.normal(size=offset.size)) * numpy.sqrt(shape(offset))
+    error = numpy.fft.irfft(spectrum, count)
+    return error / error.std() * rms
+
+
+def random_walk(offset):
+    return 1 + (5e6 / offset) ** 2
+
+
+def flicker(offset):
+    return (1 + 4.7e6 / offset) / (1 + (offset / 2.7e6) ** 2) + 0.01
+
+
+def over_median_db(edges):
+    error, _ = spur.time_error(edges)
+    power = numpy.abs(numpy.fft.rfft(error * spur.window(error.size))) ** 2
+    low = power[spur.LOBE_BINS + spur.MIN_SIDE_BINS + 1:spur.LOBE_BINS + spur.MIN_SIDE_BINS + 11]
+    return 10 * numpy.log10(numpy.median(low) / numpy.median(power[1:]))
+
+
+@pytest.mark.parametrize("shape", [random_walk, flicker])
+def test_noise_skirt_is_no_tone(shape):
+    edges = train(count=4 * COUNT) + skirt(shape)
+    assert over_median_db(edges) > 20
+    assert spur.tones(edges, CARRIER) == []
+
+
+@pytest.mark.parametrize("offset", [0.6e6, 2.3456e6])
+def test_tone_on_random_walk_skirt(offset):
+    edges = train([(0.3e-12, offset)], count=4 * COUNT) + skirt(random_walk)
+    found = spur.tones(edges, CARRIER)
+    assert len(found) == 1
+    assert abs(found[0].offset_hz - offset) <= BIN / 4
+    assert found[0].level_dbc == pytest.approx(spur.level_dbc(0.3e-12, CARRIER), abs=1.0)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_first_in_both_orders(order):
     pair = [(2e-12, 1.5e6), (0.4e-12, 6e6)]

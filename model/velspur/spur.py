@@ -11,8 +11,18 @@ import numpy
 # fewer edges leave too few bins to tell a tone from the floor
 MIN_EDGES = 256
 
-# a tone must stand this far above the median bin, where the largest of 10^5 noise bins lies about 11 dB up
+# a tone's peak bin must stand this far above the local floor, where the largest of 10^5 noise bins lies
+# about 11 dB over its own median
 FLOOR_MARGIN_DB = 20.0
+
+# the local floor is the median of up to SIDE_BINS bins on each side of the candidate's main lobe, and
+# between the two sides it follows a straight line in log power against log offset, so that a skirt of any
+# power law (white, flicker, 1/f^2) is met exactly and never taken for a tone
+SIDE_BINS = 16
+
+# a side with fewer bins is left out, because the median of one or two bins is too scattered, and no
+# candidate lies so close to dc that it would lose its lower side
+MIN_SIDE_BINS = 4
 
 # edge files carry about 15 significant digits, so residue below an attosecond is rounding, not a tone
 FLOOR_AMPLITUDE_S = 1e-18
@@ -63,12 +73,31 @@ def window(count):
     return sum(((-1) ** order) * weight * numpy.cos(order * phase) for order, weight in enumerate(WINDOW))
 
 
+def local_floor(power, peak):
+    """Median noise power a bin at bins around peak, from the bins beside its main lobe, as a function."""
+    last = power.size - 1
+    sides = []
+    for low, high in ((peak - LOBE_BINS - SIDE_BINS, peak - LOBE_BINS - 1),
+                      (peak + LOBE_BINS + 1, peak + LOBE_BINS + SIDE_BINS)):
+        low, high = max(1, low), min(last, high)
+        if high - low + 1 >= MIN_SIDE_BINS:
+            bins = numpy.arange(low, high + 1)
+            sides.append((math.log(numpy.median(bins)), math.log(max(numpy.median(power[bins]), 1e-300))))
+    if len(sides) == 1:
+        level = sides[0][1]
+        return lambda bins: numpy.full(numpy.shape(bins), math.exp(level))
+    (left_at, left), (right_at, right) = sides
+    slope = (right - left) / (right_at - left_at)
+    return lambda bins: numpy.exp(left + slope * (numpy.log(bins) - left_at))
+
+
 def tones(edges, carrier_hz, margin_db=FLOOR_MARGIN_DB):
     """Every tone above the floor in the time error of edges, worst first.
 
-    The floor is margin_db over the median bin of the windowed power spectrum, DYNAMIC_RANGE_DB under the
-    largest bin, and never below a tone of FLOOR_AMPLITUDE_S. A tone's amplitude is taken from the power of its whole main lobe, so that it does not
-    depend on where the tone falls between bins."""
+    A tone's peak bin must stand margin_db over the local floor (local_floor), DYNAMIC_RANGE_DB under the
+    largest bin at most, and never below a tone of FLOOR_AMPLITUDE_S. Its amplitude is taken from the power
+    of its whole main lobe less the local floor's noise in it, so that it does not depend on where the tone
+    falls between bins nor on the noise under it."""
     if not carrier_hz > 0:
         raise SpurError(f"carrier of {carrier_hz} Hz")
     error, period = time_error(edges)
@@ -79,18 +108,28 @@ def tones(edges, carrier_hz, margin_db=FLOOR_MARGIN_DB):
     bin_hz = 1.0 / (count * period)
 
     # a tone of amplitude A puts A^2 / to_amplitude into its lobe, about a quarter of it in the peak bin
-    floor = max(numpy.median(power[1:]) * 10 ** (margin_db / 10), FLOOR_AMPLITUDE_S ** 2 / to_amplitude / 4,
+    floor = max(FLOOR_AMPLITUDE_S ** 2 / to_amplitude / 4,
                 power[LOBE_BINS + 1:].max() * 10 ** (-DYNAMIC_RANGE_DB / 10))
+    margin = 10 ** (margin_db / 10)
 
     found = []
     last = power.size - 1
-    for peak in range(LOBE_BINS + 1, last):
+    for peak in range(LOBE_BINS + MIN_SIDE_BINS + 1, last):
         if power[peak] <= floor:
             continue
         low, high = max(1, peak - LOBE_BINS), min(last, peak + LOBE_BINS)
         if numpy.argmax(power[low:high + 1]) + low != peak:
             continue
-        amplitude = math.sqrt(to_amplitude * power[low:high + 1].sum())
+        noise = local_floor(power, peak)
+        if power[peak] <= margin * noise(peak):
+            continue
+
+        # the median of a noise bin is ln 2 of its mean
+        lobe = numpy.arange(low, high + 1)
+        net = power[lobe].sum() - noise(lobe).sum() / math.log(2)
+        if net <= 0:
+            continue
+        amplitude = math.sqrt(to_amplitude * net)
         found.append(Tone(peak * bin_hz, amplitude, level_dbc(amplitude, carrier_hz)))
     return sorted(found, key=lambda tone: -tone.amplitude_s)
 
@@ -127,7 +166,7 @@ def main(arguments=None):
                                      description="Tones in the time error of an edge train, worst first.")
     parser.add_argument("edges", help="text file of edge times in seconds, one a line")
     parser.add_argument("--carrier-hz", type=float, required=True, help="carrier frequency for the dBc levels")
-    parser.add_argument("--margin-db", type=float, default=FLOOR_MARGIN_DB, help="floor over the median bin")
+    parser.add_argument("--margin-db", type=float, default=FLOOR_MARGIN_DB, help="margin over the local floor")
     options = parser.parse_args(arguments)
     try:
         found = tones(read_edges(options.edges), options.carrier_hz, options.margin_db)
