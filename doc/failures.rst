@@ -145,6 +145,7 @@ Model
 * The first loop runs paired each DTC code with the wrong divider edge, and the error ran to -460 ps. Cycle 0 had been counted from the release of rst_n, two edges before restart falls behind the reset synchroniser. Cycle 0 is now the edge at which restart falls.
 * The fine bank's weights, converted to capacitance as differences of 1/f^2, put the step at the 511 to 512 carry 7% low, because that step is a small difference of weights up to 14 MHz. The weights are now taken on the slope of the capacitance law at the band where the carries were measured.
 * On a noiseless train the spur finder reported window leakage 116 dB under a planted tone. The floor is now bounded to 80 dB under the largest bin as well.
+* With every measured noise source on, the spur finder reported tones of about -42 dBc at 55 to 140 kHz at every word in both modes. They were the loop's low-offset phase noise, which stands far above the median bin of the whole spectrum. The floor is now local, the median of the bins beside each peak's main lobe, and a tone's level is taken net of that floor.
 * With pre-distortion the table did not settle at 31.01 and 31.99 (1 MHz offset, inside the loop bandwidth), and the worst in-band spur on the typical example was -28.9 dBc against -45 dBc. Plain sign LMS trains on the error after the loop's error response, whose real part is negative below about 1.2 MHz. The model's table now trains by the lead rule (Model, Table training near an integer word), which gives -55 to -58 dBc on the three examples. The RTL still has the sign rule.
 * A first try took the correlation through a reconstructed open-loop error (the decision plus the loop's accumulated fine code, high-passed by two trackers). Every DC or ramp left in that phase estimate moved the table's common mode, which the loop cannot see, by up to 600 codes in 40k cycles, and a temperature ramp would do the same. It was dropped for a filter on the decisions alone, whose mean is zero because the decisions' mean is.
 * Open: the lead rule does not pull in a table gain 10% low at 31.01 in the tracking gear. The 10 ps sawtooth saturates the detector, so the linear analysis behind the rule no longer holds. Gain acquisition must run with the sign rule before the lead rule takes over. The case stays in ``tests/test_model_loop.py`` as an expected failure.

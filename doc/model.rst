@@ -197,7 +197,7 @@ Lock is judged held when it stays asserted for 2000 cycles after it is declared.
 Spur finder
 -----------
 
-``python3 -m velspur.spur EDGES --carrier-hz F`` reads edge times in seconds, one a line, and prints each tone above the floor as its offset in Hz and its level in dBc at F, worst first. It needs at least 256 edges and exits non-zero on a missing, short or garbled file. The time error is the edge times less their least-squares line, and its spectrum is taken with a four-term Blackman-Harris window. A tone's amplitude A comes from the power of its whole main lobe, so that it does not depend on where the tone falls between bins, and its level is 20 log10(π F A). The floor is 20 dB over the median bin, 80 dB under the largest bin, and never below a tone of 1 as, the resolution of the edge files. ``velspur.spur.tones`` does the same for a list of edges in a program.
+``python3 -m velspur.spur EDGES --carrier-hz F`` reads edge times in seconds, one a line, and prints each tone above the floor as its offset in Hz and its level in dBc at F, worst first. It needs at least 256 edges and exits non-zero on a missing, short or garbled file. The time error is the edge times less their least-squares line, and its spectrum is taken with a four-term Blackman-Harris window. A tone's amplitude A comes from the power of its whole main lobe, so that it does not depend on where the tone falls between bins, and its level is 20 log10(π F A). A peak is a tone when its bin stands 20 dB over the local floor, is no more than 80 dB under the largest bin, and is not below a tone of 1 as, the resolution of the edge files. The local floor is the median of up to 16 bins on each side of the peak's main lobe (four bins each side), drawn as a straight line in log power against log offset between the two sides, so that a noise skirt of any power law is met exactly and phase noise is never reported as a tone. A side of fewer than 4 bins is left out, so the search starts 9 bins from the carrier (55 kHz for the 16384 cycles of the sweep). The tone's level is taken net of the local floor's noise in its main lobe. ``velspur.spur.tones`` does the same for a list of edges in a program.
 
 Results at the typical corner
 -----------------------------
