@@ -109,7 +109,7 @@ Figures
    * - ``limit_cycle_ps``
      - the same with no noise: the bang-bang limit cycle and DTC quantisation, which is not random jitter
    * - ``spur_dpd_dbc``, ``spur_fallback_dbc``
-     - the worst in-band tone over the sweep of words, every noise source on. Each word runs in blocks of 4096 cycles until no entry of the table moved more than 2 codes over a block, at most 12 blocks, and its tones are then read over 16384 cycles. In-band means offsets up to the loop bandwidth and never below 2 MHz.
+     - the worst in-band tone over the sweep of words, with the noise sources off. Near the carrier the loop's phase noise stands above every fractional tone, and the finder takes a peak as a tone only 20 dB over its local floor, so with every source on the model bench's parameter sets at tt, ss, ff and the first mismatch sample showed no in-band tone at any word; the spur rows therefore hold the deterministic tones, and the table's training under noise is not part of them. Each word runs in blocks of 4096 cycles until no entry of the table moved more than 2 codes over a block, at most 12 blocks, and its tones are then read over 16384 cycles. In-band means offsets up to the loop bandwidth and never below 2 MHz.
    * - ``lock_time_us``
      - cold start at N = 31.25 with pre-distortion and every noise source on (seed 1), from the edge that writes enable to the first edge at which lock is asserted. No lock within 15 µs fails the command.
    * - trajectory

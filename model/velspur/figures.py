@@ -14,9 +14,11 @@ def figures(parameters, words=spur.SWEEP_WORDS):
     values = {"rj_ps": budget.total_s * 1e12, "limit_cycle_ps": budget.quiet_s * 1e12,
               "bandwidth_mhz": budget.bandwidth_hz / 1e6, "lock_time_us": None if lock_s is None else lock_s * 1e6}
     values.update({f"rj_{source}_ps": share * 1e12 for source, share in budget.shares_s.items()})
+    # the spur sweeps run without noise, because near the carrier the loop's phase noise stands above every
+    # fractional tone and the finder reports a tone only where it stands clear of its local floor
     sweeps = {}
     for name, fallback in (("dpd", False), ("fallback", True)):
-        points = spur.sweep(parameters, fallback, words)
+        points = spur.sweep(parameters, fallback, words, sources=())
         worst = max(points, key=lambda point: point.tone.level_dbc)
         values[f"spur_{name}_dbc"] = worst.tone.level_dbc
         values[f"spur_{name}_word"] = worst.word
