@@ -26,7 +26,7 @@ The reference buffer squares the 100 MHz sine into ckref. The DTC delays ckref b
    * - DTC code
      - 11 bits, LSB 0.2 ps at ff, 0.38 ps at tt, 0.59 ps at ss
    * - table
-     - 17 entries (16 segments), sign LMS, gain 450 to 1800 codes a DCO period
+     - 17 entries (16 segments), gain 300 to 2000 codes a DCO period, reset gain 780; gain acquisition by sign LMS on one segment, then the lead rule on every segment (``doc/model.rst``)
 
 Blocks
 ------
@@ -45,10 +45,10 @@ Blocks
      - ramp node charged from ground by a low-Vt PMOS source, loaded by binary MIM units (bits 0 to 2 by capacitive division), threshold inverter and a four-stage output chain; trim adds 1/8 and 1/4 of the ramp current
    * - velspur_bbpd
      - clk d db q qb vdd vss
-     - StrongARM latch clocked by ckdtc through a poly resistor into a narrow tail, both sides of its pair taken from ckdiv one inverter apart, SR latch of NAND gates, q high when the divider edge is late
+     - StrongARM latch clocked by ckdtc, tail precharged, ckdtc and ckdiv each through two equal inverters to the pair, SR latch of NAND gates, q high when the divider edge is late
    * - velspur_dco
      - lp ln outp outn coarse0..3 medium0..4 fine0..9 ib vdd vss
-     - complementary cross-coupled low-Vt pairs, PMOS tail mirrored from the bias, coarse, medium and fine banks on cap_mim_m3_1, every fine bit built from identical unit cells with their own switch and fast plate bias, every code raises the frequency
+     - complementary cross-coupled low-Vt pairs, PMOS tail mirrored from the bias, coarse, medium and fine banks on cap_mim_m3_1, the fine bank built from identical unit cells with their own switch and fast plate bias, its three upper bits decoded inside the cell into seven groups of four units in thermometer code, every code raises the frequency
    * - velspur_coil
      - lp ln vss
      - pi model, 1.2 nH, Q 10 at 3.125 GHz, oxide and substrate branch on each side
