@@ -91,14 +91,14 @@ The figures of every bench at every corner and temperature are in ``doc/results.
 
 .. image:: img/dco_tuning.png
 
-The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.6% overlap between adjacent coarse bands. Every fine bit is built from identical unit cells, so the smallest step over every carry is 19.8 kHz (ff, -40 C) and positive everywhere, and a toggle at 511 and 512 costs at most 0.49 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.87 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.07 ps with the ratio.
+The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.5% overlap between adjacent coarse bands. The fine bank is built from identical unit cells, with its upper three bits in thermometer groups, so the smallest step over every carry is 20.1 kHz (ff, 125 C) and positive everywhere, and a toggle at 511 and 512 after the plates have settled costs at most 0.26 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.85 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.07 ps with the ratio.
 
 Closed loop
 -----------
 
 .. image:: img/lock_transient.png
 
-The settling run (phase model of the DCO and divider, every other block on transistors) pulls a 30 ps start error to within 2 ps at tt in about 16 cycles of the fast gear and holds it there. The transistor run of every block, started 2 to 10 ps from lock, counts every division cycle right at every corner. At ss its error stays between +5.7 and +10.4 ps, because there the detector, clocked by the DTC's own edge and fed by the divider's own output, flips near +8 ps.
+The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt, settles within the fast gear and holds the error within about 1 ps in tracking; its largest error over the last 20 of 100 cycles is 0.83 ps at tt, 6.33 ps at ss and 4.83 ps at ff. The transistor run of every block, started near lock, counts every division right and makes no correction of the wrong sign at any corner, and its largest error after the first zero crossing is 2.04, 3.32 and 2.93 ps.
 
 Power by supply at tt, from the transistor run of the loop bench in lock:
 
@@ -124,15 +124,38 @@ Power by supply at tt, from the transistor run of the loop bench in lock:
    * - sum
      - 16.39, against 90 mW for the specification
 
-Random jitter, the spur sweep in both modes, lock time and area are not measured yet, because the model and the layout do not exist.
+Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, DTC delays, divider delay, detector offset and block noise). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, each source alone with the quiet loop's 0.21 ps removed in quadrature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - rms jitter (ps)
+   * - DTC
+     - 1.14
+   * - reference buffer
+     - 0.78
+   * - detector
+     - 0.23
+   * - divider
+     - 0.12
+   * - DCO
+     - 0.09
+   * - output buffer
+     - not estimated (no static crossing for .noise)
+   * - all sources
+     - 1.39 (1.39 at ss, 1.45 at ff), against 1.5
+
+The worst in-band fractional spur over the sweep of words (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range), from noiseless model runs, is -61.5 dBc at tt, -56.1 dBc at ss and -60.9 dBc at ff with pre-distortion, and -51.3, -54.0 and -49.9 dBc in fallback. Over five mismatch samples at tt the worst are -47.8 and -45.7 dBc. Lock from enable, band search included, comes after 8.74 us at tt and ff and 9.38 us at ss. Phase noise by source, the spur sweep plotted in both modes and the area are not given yet.
 
 Open points
 -----------
 
 The figures that miss a limit or a budget are listed here and in ``signoff/pending``.
 
-* The detector's offset in its testbench is +3.30 ps at tt, +8.18 ps at ss and +3.36 ps at ff against 3 ps, and it moves by 0.62 ps with the ratio at ss against 0.5 ps. In the transistor run at ss it flips near +8 ps too, so that run never crosses zero and its decisions inside that offset count as wrong corrections.
-* The DCO's amplitude at ss is 0.929 V (125 C) and 0.974 V (-40 C) at the lowest codes against 1.0 V, and its power at tt and 125 C is 10.8 mW against its 10 mW budget.
+* The DTC adds 1.25 ps rms an edge at tt against its 0.5 ps budget, because its ramp current carries the bias and mirror noise unfiltered, and the reference buffer 1.3 ps against 0.6 ps. Together they set most of rj.
+* The model's cold start misses lock within 10 us near integer words (31.01 and 31.99) on some DTC gains, and a 25 C ramp keeps lock for 71 to 87% of each ramp.
+* The DCO's amplitude at ss is 0.919 V (125 C) and 0.964 V (-40 C) at the lowest codes against 1.0 V, and its power at tt and 125 C is 10.8 mW against its 10 mW budget.
 * The DTC's step at the major carry (1023 to 1024) reaches 3.5 LSB at ff and 125 C, because one kit buffer drives the 128 switch gates of bit 10 and the ramp couples into that line. It stays within every INL row.
 * The DTC's output edge comes up to 2.4 ns after ckref at ss and 125 C, later than the 1.2 ns of the plan.
-* The logic's setup slack at the slow corner was -0.90 ns in a placed run outside the sign-off.
+* The logic's pre-layout setup slack at ss_100C_1v60 with the 5% derate is 0.00 ns after timing repair and -4.36 ns before it; the flow that signs it off is not built.

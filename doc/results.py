@@ -8,9 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-# a bench's own note ahead of its figures, such as the dtc bench's code count and CPU time
-NOTE = re.compile(r"^\w+ bench: (.+)$")
-POINT = re.compile(r"^(tt|ss|ff)(?:_temp_(-?\d+))?$")
+# a bench's own note ahead of its figures, such as the dtc bench's code count and CPU time or what the
+# model bench left out
+NOTE = re.compile(r"^\w+(?: bench)?: (.+)$")
+POINT = re.compile(r"^(tt|ss|ff)(?:_temp_(-?\d+))?(?:_sample_(\d+))?$")
 CORNERS = {"tt": "tt, 1.8 V", "ss": "ss, 1.71 V", "ff": "ff, 1.89 V"}
 DEFAULT_TEMPERATURE = {"tt": "27", "ss": "125", "ff": "-40"}
 
@@ -26,7 +27,7 @@ def read_point(path):
             return {"failed": line[len("bench failed: "):]}
         note = NOTE.match(line.strip())
         if note:
-            figures["note"] = note[1]
+            figures["note"] = "; ".join(filter(None, [figures.get("note"), note[1]]))
             continue
         found = FIGURE.match(line.strip())
         if not found:
@@ -50,18 +51,20 @@ def collect(run):
         figures = read_point(log)
         if figures:
             corner = point[1]
-            benches[log.parent.parent.name][(corner, point[2] or DEFAULT_TEMPERATURE[corner])] = figures
+            where = (corner, point[2] or DEFAULT_TEMPERATURE[corner], point[3] or "0")
+            benches[log.parent.parent.name][where] = figures
     if not benches:
         raise ResultsError(f"no bench figures under {spec}")
     return benches
 
 
 def table(bench, points):
-    order = sorted(points, key=lambda point: (list(CORNERS).index(point[0]), int(point[1])))
+    order = sorted(points, key=lambda point: (list(CORNERS).index(point[0]), int(point[1]), int(point[2])))
     names = list(dict.fromkeys(name for point in order for name in points[point]))
     lines = [bench, "-" * len(bench), "", ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - figure")
-    lines += [f"     - {CORNERS[corner]}, {temperature} C" for corner, temperature in order]
+    lines += [f"     - {CORNERS[corner]}, {temperature} C" + (f", mismatch sample {sample}" if sample != "0" else "")
+              for corner, temperature, sample in order]
     for name in names:
         lines.append(f"   * - ``{name}``" if name not in ("failed", "note") else f"   * - run {name}")
         for point in order:

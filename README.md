@@ -15,86 +15,110 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 1b011d0, run by `.ci/run` with an empty HOME on 8 cores; it took 43 minutes. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power row does not yet have the extracted DTC that the specification asks for. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. The run used 251 CPU minutes (15,082 s of user time), most of it the dco bench (about 70 CPU minutes over its six points), the detector bench (about 80 over three) and the loop bench (about 75 over three); on a 2-core machine that would take about two hours, over the 120 minutes that CI allows, so those benches must be cut down before the sign-off runs on such a machine (`ci_cpu` in `signoff/pending`). Later commits change only documents, the results and plot generators, comments in `signoff/velspur.toml` and the Makefile, and project rows of `signoff/pending` that the sign-off does not read.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 0ec733a, run by `.ci/run` with an empty HOME on 8 cores; it took 47 minutes and 266 CPU minutes. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures (rj, spurs, lock time) come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. Later commits change only documents and the results generator.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| dco_low | at most 3.05 GHz | 2.923 GHz | ff, -40 C | dco | met |
-| dco_high | at least 3.20 GHz | 3.365 GHz | ss, 125 C | dco | met |
-| dco_overlap | at least 30% | 48.6% | ff, 125 C | dco | met |
+| dco_low | at most 3.05 GHz | 2.924 GHz | ff, -40 C | dco | met |
+| dco_high | at least 3.20 GHz | 3.367 GHz | ss, 125 C | dco | met |
+| dco_overlap | at least 30% | 48.5% | ff, 125 C | dco | met |
 | dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
-| lock_tt | at most 10 ps | 1.96 ps | tt | loop, settling run | met |
-| lock | at most 10 ps | 5.44 ps | ss (tt 1.96, ff 4.27) | loop, settling run | met |
+| rj | at most 1.5 ps | 1.45 ps (tt 1.39, ss 1.39) | ff | model | met (stretch 1.2 ps missed) |
+| spur_dpd | at most -45 dBc | -56.1 dBc (tt -61.5, ff -60.9) | ss | model | met (schematic DTC) |
+| spur_fallback | at most -35 dBc | -49.9 dBc (tt -51.3, ss -54.0) | ff | model | met |
+| spur_dpd_mismatch | at most -45 dBc | -47.8 dBc | tt, five samples | model | met |
+| spur_fallback_mismatch | at most -35 dBc | -45.7 dBc | tt, five samples | model | met |
+| lock_time | at most 10 us | 9.38 us (tt 8.74, ff 8.74) | ss | model | met |
+| lock_tt | at most 10 ps | 0.83 ps | tt | loop, settling run | met |
+| lock | at most 10 ps | 6.33 ps (tt 0.83, ff 4.83) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
-| lock_sign | at most 0 | 7 (tt 0, ff 0) | ss | loop, transistor run | unmet: the detector flips near +8 ps at ss |
+| lock_sign | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | power | at most 90 mW | 16.39 mW | tt | loop, transistor run | met (schematic DTC) |
-| model_agreement | at most 20% | none | | loop | not built (no model) |
-| rj, spur_dpd, spur_fallback and their mismatch rows, lock_time | | none | | model | not built (no model) |
-| logic_failures, logic_cases, logic_unknown | | none | | logic | not built (no bench around the model); the RTL's own testbenches pass under pytest |
+| model_agreement | at most 20% | none | | loop | not built: the loop bench does not run the model yet |
+| logic_failures, logic_cases, logic_unknown | | none | | logic | not built (no testbench around the model); the RTL's own testbenches and the mirror's comparison with the RTL pass under pytest |
 | flow_violations, flow_setup, flow_hold | | none | | flow | not built (no flow script) |
-| div_count (project) | at most 0 | 0 | tt, ss, ff | div | met |
-| div_fmax (project) | at least 3.6 GHz | 3.609 GHz | ss | div | met |
-| div_delay (project) | at most 0.5 ps | 0.070 ps | ss | div | met |
-| dtc_inl (project) | at most 1.5 ps | 0.87 ps | ss, -40 C | dtc | met |
+| div_count (project) | at most 0 | 0 | every corner, -40 and 125 C | div | met |
+| div_fmax (project) | at least 3.6 GHz | 3.609 GHz | ss | divspeed | met |
+| div_delay (project) | at most 0.5 ps | 0.111 ps | ss, -40 C | div | met |
+| dtc_inl (project) | at most 1.5 ps | 0.85 ps | ss, -40 C | dtc | met |
 | dtc_inl_harmonic (project) | at most 1.2 ps | 0.53 ps | ss, -40 C | dtc | met |
 | dtc_lsb (project) | 0.16 to 1.04 ps | 0.20 to 0.72 ps | ff, 125 C and ss, -40 C | dtc | met |
-| dco_fine_step (project) | at least 0 kHz | 19.8 kHz | ff, -40 C | dco | met |
-| dco_toggle (project) | at most 0.5 ps | 0.49 ps | ss, -40 C | dco | met |
+| dco_fine_step (project) | at least 0 kHz | 20.1 kHz | ff, 125 C | dco | met |
+| dco_toggle (project) | at most 0.5 ps | 0.26 ps | ss, -40 C | dco | met |
 | bias_start (project) | at most 0 | 0 | every corner, -40 and 125 C | bias | met |
 | refbuf_duty (project) | 45 to 55% | 48.2% | ss | edges | met |
 | outbuf_duty (project) | 48 to 52% | 48.9% | ff | edges | met |
-| bbpd_offset (project) | -3 to 3 ps | +8.18 ps (tt +3.30, ff +3.36) | ss | detector | unmet |
-| bbpd_offset_shift (project) | at most 0.5 ps | 0.62 ps (tt 0.41, ff 0.09) | ss | detector | unmet |
+| bbpd_offset (project) | -3 to 3 ps | -0.18 ps (tt +0.16, ff -0.09) | ss | detector | met |
+| bbpd_offset_shift (project) | at most 0.5 ps | 0.14 ps | ss | detector | met |
 
-The logic is tested by its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`), and one planted fault (`tests/faults/ratio_one_cycle_early.patch`) is caught by them in the sign-off run. The tables of every figure at every corner are in `doc/results.rst`.
+The model's spur sweeps run without noise, because near the carrier the loop's phase noise stands above every fractional tone and the spur finder takes a peak as a tone only where it stands 20 dB over its local floor (`doc/model.rst`). The rj figure at tt splits into the reference buffer 0.78 ps, the DTC 1.14 ps, the detector 0.23 ps, the divider 0.12 ps and the DCO 0.09 ps, each with the other sources off and the quiet loop's 0.21 ps taken out in quadrature; the output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise` in `signoff/pending`).
+
+The logic is tested by its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`), the model's mirror of the logic is compared with the RTL cycle by cycle in Icarus (`tests/test_model_logic.py`), and one planted fault (`tests/faults/ratio_one_cycle_early.patch`) is caught by them in the sign-off run. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
+
+### CPU time of the sign-off
+
+Each bench prints its own CPU time and its simulators' (`cpu_s`). From the same run, on 8 cores loaded by the other benches:
+
+| Bench | Run points | CPU minutes | Largest point |
+|---|---|---|---|
+| model | tt, ss, ff and five mismatch samples at tt | 87.3 | 14.2 (ff) |
+| loop | tt, ss, ff | 80.4 | 29.6 (ff) |
+| dtc | every corner at -40 and 125 C | 36.6 | 8.3 |
+| dco | every corner at -40 and 125 C | 21.2 | 4.0 |
+| detector | tt, ss, ff | 18.1 | 6.2 |
+| div | every corner at -40 and 125 C | 17.9 | 3.5 |
+| divspeed | ss | 1.8 | 1.8 |
+| edges | tt, ss, ff | 0.3 | 0.1 |
+| bias | every corner at -40 and 125 C | 0.1 | 0.0 |
+| all | | 263.6 | |
+
+This fits CI's 120 minutes on 8 cores, but not on a 2-core machine (`ci_cpu` in `signoff/pending`).
 
 ### Closed loop
 
-The loop bench makes the specification's two runs at every corner, because the whole transistor loop costs about 5 CPU-s a simulated ns. Each run has the RTL co-simulated through d_cosim and Icarus, kit buffers between the logic and the analog pins, the reference as a 0.8 Vpp sine through 50 ohm, and N = 31.25.
+The loop bench makes the specification's two runs at every corner, because the whole transistor loop costs about 5 CPU-s a simulated ns. Each run has the RTL co-simulated through d_cosim and Icarus, kit buffers between the logic and the analog pins, the reference as a 0.8 Vpp sine through 50 ohm, and N = 31.25. The logic starts from preset codes (`preset_start`), with its loop steps written through the register bus.
 
 | Run | Blocks | What it gives |
 |---|---|---|
 | presets | DCO decks at the corner, DTC transfer at every 64th code | bank codes, fine gain, the 17 table entries |
 | oscillator run | the transistor run's own DCO, coil, bias, divider and output buffer, reference off, divider released by the bench | the loaded DCO's frequency at the loop's step, which moves the fine preset; the divider's first edge after a release; its output edges and skew |
 | settling run | a phase model of the DCO and divider in the co-simulated logic, fitted to the oscillator run; every other block on transistors | `lock_error_ps`, the largest t(ckdiv) - t(ckdtc) over the last 20 of 100 cycles from a 30 ps start, fast gear for 40 cycles |
-| transistor run | every block on transistors, started 5 to 10 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
+| transistor run | every block on transistors, started 2 to 12 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
 
-The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the settling run takes the DTC bench's tolerances with a 200 ps maximum step. Its ckdiv and ckdivb edges copy the rise, fall and skew that the oscillator run measured. The transistor run's start is predicted, not searched: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
+The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the settling run takes the DTC bench's tolerances with a 200 ps maximum step. The transistor run's start is predicted, not searched: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 
 Figures of the loop bench at each corner in the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| fine preset's error after the oscillator run (`dco_error_khz`) | -6.4 kHz | 5.4 kHz | 7.0 kHz | oscillator |
-| divider skew, outb falling against out rising (`divider_skew_ps`) | -14.7 ps | -12.3 ps | -11.2 ps | oscillator |
-| `lock_error_ps` | 1.96 ps | 5.44 ps | 4.27 ps | settling |
-| start error (`transistor_start_ps`) | 8.1 ps | 10.4 ps | 2.0 ps | transistor |
-| largest error after the first zero crossing (`transistor_error_ps`) | 5.2 ps | 10.4 ps | 4.4 ps | transistor |
+| fine preset's error after the oscillator run (`dco_error_khz`) | -5.8 kHz | 5.4 kHz | 9.0 kHz | oscillator |
+| divider skew, outb falling against out rising (`divider_skew_ps`) | -12.2 ps | -10.2 ps | -8.6 ps | oscillator |
+| `lock_error_ps` | 0.83 ps | 6.33 ps | 4.83 ps | settling |
+| start error (`transistor_start_ps`) | 8.1 ps | 11.3 ps | 2.2 ps | transistor |
+| largest error after the first zero crossing (`transistor_error_ps`) | 2.04 ps | 3.32 ps | 2.93 ps | transistor |
 | `miscounts` | 0 | 0 | 0 | transistor |
-| `wrong_corrections` | 0 | 7 | 0 | transistor |
-| `power_mw` | 16.39 mW | 14.30 mW | 19.11 mW | transistor |
+| `wrong_corrections` | 0 | 0 | 0 | transistor |
+| `power_mw` | 16.39 mW | 14.28 mW | 19.11 mW | transistor |
 
-At ss the transistor run never crosses zero, so its `transistor_error_ps` is its largest error. Power by supply at tt is in the datasheet.
+Power by supply at tt is in the datasheet.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-### CPU time of the loop bench
-
-The CPU time of the loop bench at each corner, from its own run record in the same run (one ngspice thread a run, ngspice's and Icarus's time counted, on a machine loaded by the other benches):
+The CPU time of the loop bench at each corner, from its own run record in the same run:
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| presets | 118 s | 94 s | 124 s |
-| oscillator | 196 s | 178 s | 243 s |
-| settling | 432 s | 404 s | 385 s |
-| transistor | 768 s | 692 s | 858 s |
-| whole bench (`cpu_s`) | 1514 s (25.2 min) | 1368 s (22.8 min) | 1610 s (26.8 min) |
+| presets | 180 s | 133 s | 161 s |
+| oscillator | 232 s | 208 s | 274 s |
+| settling | 405 s | 367 s | 410 s |
+| transistor | 776 s | 748 s | 930 s |
+| whole bench (`cpu_s`) | 1592 s (26.5 min) | 1454 s (24.2 min) | 1775 s (29.6 min) |
 
-Every corner stays within the 30 CPU minutes allowed.
+Every corner stays within the 30 CPU minutes allowed, ff with little to spare.
 
 ### Whole transistor loop
 
-`make loop-full` ran once at tt on commit 66551a7, outside CI, in `signoff sim`. Its circuits are those of the sign-off run above. It runs the loop bench's presets, oscillator run and settling run, and then the transistor run of every block for 100 reference cycles from a predicted 30 ps start.
+`make loop-full` ran once at tt on commit 66551a7, outside CI, in `signoff sim`. Its circuits are those of the sign-off run of commit 1b011d0, before the detector, the DCO's fine bank and the divider's latches were changed; it has not been run again since. It runs the loop bench's presets, oscillator run and settling run, and then the transistor run of every block for 100 reference cycles from a predicted 30 ps start.
 
 | Figure | Value |
 |---|---|
