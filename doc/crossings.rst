@@ -44,14 +44,14 @@ Running
 
 ``SIGNOFF_CORNER`` carries the crossing's name and ``SIGNOFF_PROCESS`` its transistor corner. The benches take temperature and supply from the header and use the corner name only to name folders, so a name that no configured corner has runs unchanged.
 
-The benches are dtc, detector, div, dco, edges (the reference and output buffers) and bias, longest first. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one bench at a time on a loaded machine (the dtc bench still runs its own two), ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
+The benches are dtc, detector, div (its count), divspeed (its frequency sweep), dco, edges (the reference and output buffers) and bias, longest first. At most two ngspice processes run at once, and the dtc bench counts as two because it runs two of its own. ``--jobs 1`` runs one bench at a time on a loaded machine (the dtc bench still runs its own two), ``--crossing`` and ``--bench`` select a part, and ``--commit`` runs a clean copy of a commit instead of the working tree.
 
 A bench that exits non-zero, prints no figure or prints a figure that is not a finite number is reported as failed with its last message, and never dropped. Every figure that a row of the configuration or of the locked limits holds is judged against that row's limit, including rows bound to one corner, which the table marks. The records go to ``build/crossings/results.json`` and the judged table to ``build/crossings/table.rst``, and a rerun replaces only the records of the benches it runs. The command exits 1 when any line failed or missed its row. ``--judge`` judges the stored records again without running a bench.
 
 Results
 -------
 
-The table below comes from the schematic, in runs of clean copies of three commits on 2026-12-20. The dtc, div, edges and bias rows come from commit c80bab1, the dco rows from commit 3f85730 and the detector rows from commit 2865296.
+The table below comes from the schematic, in runs of a clean copy of commit a605603 on 2026-12-20.
 
 Note that slow_cold is the ss corner's -40 C point, which the rows that name both temperature ends (``at``) already reach in sign-off. It is new for every other row. The other three crossings are new for every row.
 
@@ -67,13 +67,13 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - slow_cold
      - velspur_dtc
      - dtc_inl
-     - 0.8683
+     - 0.8509
      - <= 1.5 ps
      - met
    * - slow_cold
      - velspur_dtc
      - dtc_inl_harmonic
-     - 0.5337
+     - 0.5324
      - <= 1.2 ps
      - met
    * - slow_cold
@@ -91,21 +91,33 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - slow_cold
      - velspur_bbpd
      - bbpd_offset
-     - 1.261
+     - 1.256
      - -3 to 3 ps
      - met
    * - slow_cold
      - velspur_bbpd
      - bbpd_offset_shift
-     - 0.1504
+     - 0.148
      - <= 0.5 ps
      - met
    * - slow_cold
-     - div
-     - 
-     - 
-     - 
-     - failed (bench failed: count: fewer than two ratios gave a right cycle, so no delay shift)
+     - velspur_divcell
+     - div_count
+     - 0
+     - <= 0
+     - met
+   * - slow_cold
+     - velspur_divcell
+     - div_delay
+     - 0.1113
+     - <= 0.5 ps
+     - met
+   * - slow_cold
+     - velspur_divcell
+     - div_fmax
+     - 3.609
+     - >= 3.6 GHz
+     - met (row binds at ss only)
    * - slow_cold
      - velspur_dco
      - dco_fine_step
@@ -115,9 +127,9 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - slow_cold
      - velspur_dco
      - dco_toggle
-     - 0.549
+     - 0.256
      - <= 0.5 ps
-     - missed
+     - met
    * - slow_cold
      - velspur_dco
      - dco_low
@@ -157,13 +169,13 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - fast_hot_low
      - velspur_dtc
      - dtc_inl
-     - 0.5545
+     - 0.5489
      - <= 1.5 ps
      - met
    * - fast_hot_low
      - velspur_dtc
      - dtc_inl_harmonic
-     - 0.2856
+     - 0.2866
      - <= 1.2 ps
      - met
    * - fast_hot_low
@@ -181,13 +193,13 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - fast_hot_low
      - velspur_bbpd
      - bbpd_offset
-     - -0.1965
+     - -0.1983
      - -3 to 3 ps
      - met
    * - fast_hot_low
      - velspur_bbpd
      - bbpd_offset_shift
-     - 0.03338
+     - 0.03519
      - <= 0.5 ps
      - met
    * - fast_hot_low
@@ -198,16 +210,16 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - met
    * - fast_hot_low
      - velspur_divcell
+     - div_delay
+     - 0.03207
+     - <= 0.5 ps
+     - met
+   * - fast_hot_low
+     - velspur_divcell
      - div_fmax
      - 4.397
      - >= 3.6 GHz
      - met (row binds at ss only)
-   * - fast_hot_low
-     - velspur_divcell
-     - div_delay
-     - 0.03327
-     - <= 0.5 ps
-     - met
    * - fast_hot_low
      - velspur_dco
      - dco_fine_step
@@ -217,7 +229,7 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - fast_hot_low
      - velspur_dco
      - dco_toggle
-     - 0.3292
+     - 0.1517
      - <= 0.5 ps
      - met
    * - fast_hot_low
@@ -259,13 +271,13 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - ss_passives_low
      - velspur_dtc
      - dtc_inl
-     - 1.14
+     - 1.143
      - <= 1.5 ps
      - met
    * - ss_passives_low
      - velspur_dtc
      - dtc_inl_harmonic
-     - 0.6566
+     - 0.6554
      - <= 1.2 ps
      - met
    * - ss_passives_low
@@ -277,19 +289,19 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - ss_passives_low
      - velspur_dtc
      - dtc_range
-     - 398.9
+     - 398.8
      - >= 360 ps
      - met (row binds at ff only)
    * - ss_passives_low
      - velspur_bbpd
      - bbpd_offset
-     - -0.09571
+     - -0.09874
      - -3 to 3 ps
      - met
    * - ss_passives_low
      - velspur_bbpd
      - bbpd_offset_shift
-     - 0.06631
+     - 0.06727
      - <= 0.5 ps
      - met
    * - ss_passives_low
@@ -300,16 +312,16 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - met
    * - ss_passives_low
      - velspur_divcell
+     - div_delay
+     - 0.1287
+     - <= 0.5 ps
+     - met
+   * - ss_passives_low
+     - velspur_divcell
      - div_fmax
      - 3.608
      - >= 3.6 GHz
      - met (row binds at ss only)
-   * - ss_passives_low
-     - velspur_divcell
-     - div_delay
-     - 0.1329
-     - <= 0.5 ps
-     - met
    * - ss_passives_low
      - velspur_dco
      - dco_fine_step
@@ -319,7 +331,7 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - ss_passives_low
      - velspur_dco
      - dco_toggle
-     - 0.1639
+     - 0.0483
      - <= 0.5 ps
      - met
    * - ss_passives_low
@@ -361,13 +373,13 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - ff_passives_high
      - velspur_dtc
      - dtc_inl
-     - 0.2493
+     - 0.2412
      - <= 1.5 ps
      - met
    * - ff_passives_high
      - velspur_dtc
      - dtc_inl_harmonic
-     - 0.1304
+     - 0.1322
      - <= 1.2 ps
      - met
    * - ff_passives_high
@@ -385,13 +397,13 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
    * - ff_passives_high
      - velspur_bbpd
      - bbpd_offset
-     - -0.1392
+     - -0.141
      - -3 to 3 ps
      - met
    * - ff_passives_high
      - velspur_bbpd
      - bbpd_offset_shift
-     - 0.03287
+     - 0.02945
      - <= 0.5 ps
      - met
    * - ff_passives_high
@@ -402,26 +414,26 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - met
    * - ff_passives_high
      - velspur_divcell
+     - div_delay
+     - 0.02602
+     - <= 0.5 ps
+     - met
+   * - ff_passives_high
+     - velspur_divcell
      - div_fmax
      - 4.397
      - >= 3.6 GHz
      - met (row binds at ss only)
    * - ff_passives_high
-     - velspur_divcell
-     - div_delay
-     - 0.05633
-     - <= 0.5 ps
-     - met
-   * - ff_passives_high
      - velspur_dco
      - dco_fine_step
-     - 34.05
+     - 34.04
      - >= 0 kHz
      - met
    * - ff_passives_high
      - velspur_dco
      - dco_toggle
-     - 0.3685
+     - 0.0004541
      - <= 0.5 ps
      - met
    * - ff_passives_high
@@ -461,7 +473,7 @@ Note that slow_cold is the ss corner's -40 C point, which the rows that name bot
      - <= 0
      - met
 
-Every row met at every crossing where its bench ran, except two. At slow_cold the divider divides by 16 from the first cycle of 32 on and never recovers, so the bench stops before the speed sweep (see Design failures, Crossings). Also at slow_cold the DCO's toggle costs 0.549 ps against 0.5 ps, which is the open item of the DCO at ss and -40 C. The detector's offset stays within -0.2 to +1.3 ps and its shift with the ratio within 0.15 ps. The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves 0.2%. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
+Every row met at every crossing. The divider, whose fifth-cell latch failed at slow_cold in an earlier run, now counts every cycle there, and the DCO's toggle costs at most 0.256 ps. The detector's offset stays within -0.20 to +1.26 ps and its shift with the ratio within 0.15 ps. The divider's speed at ss_passives_low is 3.608 GHz against the 3.6 GHz of its row, which leaves little margin. The DTC's LSB at ss_passives_low is 0.195 ps against the 0.16 ps floor, and its range 399 ps.
 
 Figures that no row holds are compared with the architecture's budgets below. The bias outputs leave the 0.8 to 1.3 times nominal (40 to 65 uA) of the architecture where resistors and transistors pull the same way.
 
@@ -480,25 +492,25 @@ Figures that no row holds are compared with the architecture's budgets below. Th
    * - slow_cold
      - 41.0
      - 0.34
-     - 0.61
+     - 0.34
      - 0.964
      - 6.62
-     - failed
+     - 2.49
      - 2.30
      - 0.61
    * - fast_hot_low
      - 63.9
      - 0.55
-     - 2.15
+     - 2.19
      - 1.209
-     - 11.41
-     - 2.93
+     - 11.42
+     - 2.92
      - 2.88
      - 0.45
    * - ss_passives_low
      - 70.5
      - 0.60
-     - 2.27
+     - 2.33
      - 1.251
      - 10.18
      - 2.74
@@ -507,19 +519,19 @@ Figures that no row holds are compared with the architecture's budgets below. Th
    * - ff_passives_high
      - 38.9
      - 0.37
-     - 0.43
+     - 0.47
      - 1.042
      - 9.28
-     - 3.30
+     - 3.29
      - 3.22
-     - 0.34
+     - 0.35
 
 The four bias outputs are equal at every crossing. Both bias cores give more current as the resistance falls, and the threshold core also at the slow corner's higher threshold, so slow transistors with low resistors give the most and fast transistors with high resistors the least. The configured corners pair each transistor corner with the passive corner that offsets it. The DCO's amplitude at slow_cold, 0.964 V, is under the 1.0 V that the architecture asks at ss, as at the ss corner's -40 C point. The power budgets are set at tt and are not judged here.
 
 Cost
 ----
 
-CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 3699 CPU seconds.
+CPU seconds of each bench, its own and its simulators', from the same runs. The whole set took 4379 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -527,35 +539,40 @@ CPU seconds of each bench, its own and its simulators', from the same runs. The 
    * - Crossing
      - dtc
      - div
+     - divspeed
      - edges
      - bias
      - dco
      - detector
    * - slow_cold
-     - 242
-     - 176 (failed)
-     - 6
-     - 1
-     - 116
-     - 313
-   * - fast_hot_low
-     - 363
-     - 232
+     - 215
+     - 155
+     - 107
      - 5
      - 1
-     - 106
-     - 321
+     - 210
+     - 343
+   * - fast_hot_low
+     - 381
+     - 144
+     - 100
+     - 5
+     - 1
+     - 196
+     - 311
    * - ss_passives_low
-     - 378
-     - 206
-     - 6
+     - 404
+     - 119
+     - 92
+     - 4
      - 1
-     - 95
-     - 274
+     - 186
+     - 326
    * - ff_passives_high
-     - 211
-     - 245
-     - 6
+     - 234
+     - 155
+     - 110
+     - 7
      - 1
-     - 111
-     - 282
+     - 221
+     - 344

@@ -135,10 +135,10 @@ Closed loop
 Crossings
 ---------
 
-* At slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors) the divider counted 31 and then divided by 16 from the first cycle of 32 on, whatever the ratio, because the fifth cell was never released. When fo3 opens the pass gate of the fifth cell's enable latch, en5 is dragged from 1.71 to 1.40 V and en5l rises only to 0.68 V against the latch's keeper (a 0.42/1 NMOS held on by en5lb). That is below the threshold of the inverter that would flip it, so rst4 stays high. The same latch writes at ss and 125 C. Open: a keeper that is off while the pass gate is open, as in the stretcher's latches, or a stronger en5 driver and pass gate would end the fight. The nodes come from a copy of the divider testbench's count deck at that crossing.
+* At slow_cold (ss, 1.71 V, -40 C, high resistors and capacitors) the divider counted 31 and then divided by 16 from the first cycle of 32 on, whatever the ratio, because the fifth cell was never released. When fo3 opens the pass gate of the fifth cell's enable latch, en5 is dragged from 1.71 to 1.40 V and en5l rises only to 0.68 V against the latch's keeper (a 0.42/1 NMOS held on by en5lb). That is below the threshold of the inverter that would flip it, so rst4 stays high. The same latch writes at ss and 125 C. The latch now holds with clocked feedback that is off while the pass gate is open (see Divider), and a rerun of make crossings on commit a605603 counts every cycle at slow_cold. The nodes come from a copy of the divider testbench's count deck at that crossing.
 * Open: a run of the loop bench with ff transistors at 1.89 V and -40 C but high resistors and capacitors (the crossing ff_passives_high, reached by a wrong header in a hand run, not by ``make crossings``) gave lock_error_ps = 16.9 ps against 10 ps. Its settling run's error drifted by about 0.3 ps a cycle through the whole tracking gear, as if the tracking steps were too small for the loop's gain there, while its transistor run made no wrong correction. The cause has not been looked into. The same bench at the ff corner gives 4.8 ps.
 * Open: the bias outputs reach 70.5 uA (1.41 times nominal) at ss_passives_low (ss, 1.71 V, 125 C, low resistors and capacitors) and 38.9 uA (0.78 times) at ff_passives_high (ff, 1.89 V, -40 C, high), outside the architecture's 0.8 to 1.3. Both cores give more current as the resistance falls, and the configured corners pair each transistor corner with the passive corner that offsets it. No row holds these currents.
-* At slow_cold the DCO's fine toggle cost 0.549 ps against the 0.5 ps of its row. slow_cold is the ss corner's -40 C point, so this was the DCO's toggle item, mended there by thermometer-coded upper fine groups (see DCO). The crossings have not been run again since.
+* At slow_cold the DCO's fine toggle cost 0.549 ps against the 0.5 ps of its row. slow_cold is the ss corner's -40 C point, so this was the DCO's toggle item, mended there by thermometer-coded upper fine groups (see DCO). A rerun of make crossings on commit a605603 gives 0.256 ps there.
 
 Model
 -----
