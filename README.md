@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 0ec733a, run by `.ci/run` with an empty HOME on 8 cores; it took 47 minutes and 266 CPU minutes. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures (rj, spurs, lock time) come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. Later commits change only documents and the results generator.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 0ec733a, run by `.ci/run` with an empty HOME on 8 cores; it took 47 minutes and 266 CPU minutes. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures (rj, spurs, lock time) come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. Later commits change only documents, the results generator and project rows of `signoff/pending` that the sign-off does not read.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -155,7 +155,7 @@ apt-get update && apt-get install -y make
 make setup
 ```
 
-Then `make run` runs the loop bench at the typical corner and prints its figures, and `make test` runs the project's own tests and then `signoff run` on the whole configuration, and prints the open items. `make bench BENCH=dco CORNER=ss` runs one bench at one corner. `make loop-full` runs the whole transistor loop at tt for 100 reference cycles, outside CI, in about 75 CPU minutes. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, in about an hour of CPU (`doc/crossings.rst`). `make timing` gives a pre-layout estimate of the logic's slack at ss_100C_1v60 with a 5% derate (`doc/logic.rst`); the flow that signs the logic off is not built yet. The spur finder runs as `PYTHONPATH=model python3 -m velspur.spur EDGES --carrier-hz F` on a file of edge times in seconds, one a line.
+Then `make run` runs the loop bench at the typical corner and prints its figures, and `make test` runs the project's own tests and then `signoff run` on the whole configuration, and prints the open items. `make bench BENCH=dco CORNER=ss` runs one bench at one corner. `make loop-full` runs the whole transistor loop at tt for 100 reference cycles, outside CI, in about 75 CPU minutes. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, in about 75 CPU minutes (`doc/crossings.rst`, where every row is met at the four crossings on commit a605603). `make timing` gives a pre-layout estimate of the logic's slack at ss_100C_1v60 with a 5% derate (`doc/logic.rst`); the flow that signs the logic off is not built yet. The spur finder runs as `PYTHONPATH=model python3 -m velspur.spur EDGES --carrier-hz F` on a file of edge times in seconds, one a line.
 
 ## Documents
 
