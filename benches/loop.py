@@ -1,7 +1,6 @@
 """Closed-loop bench: presets, the settling run and the transistor run, with the logic co-simulated in Icarus."""
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -10,6 +9,9 @@ from pathlib import Path
 import ngspice
 
 ROOT = ngspice.ROOT
+sys.path.insert(0, str(ROOT / "model"))
+from velspur import loop as model_loop  # noqa: E402
+
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 REFERENCE_HZ = 100e6
@@ -17,7 +19,7 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 WORD_INTEGER = 31
 WORD_FRACTION = 16384
 TARGET_N = WORD_INTEGER + WORD_FRACTION / 65536
-FAST_CYCLES = 40
+FAST_CYCLES = model_loop.FAST_CYCLES
 RUN_CYCLES = 100
 LOCK_CYCLES = 20
 
@@ -33,10 +35,6 @@ DECISION_BAND = 3e-12
 # falling edge captures it
 DECISION_READ = 3e-9
 
-FAST_STEP = 1.2e-12
-TRACK_STEP_HZ = 50e3
-INTEGRAL_SHARE_FAST = 1 / 16
-INTEGRAL_SHARE_TRACK = 1 / 32
 
 PRESET_ATTEMPTS = 4
 BAND_MARGIN = 0.15
@@ -107,17 +105,14 @@ def table_entries(period, lsb, offset_codes=0):
 
 
 def gears(fine_gain_hz, frequency):
-    """Proportional and integral steps of both gears for a fine gain in Hz per LSB."""
-    if not fine_gain_hz > 0:
-        raise ngspice.BenchError(f"fine gain of {fine_gain_hz} Hz per LSB")
-    fast_hz = FAST_STEP * frequency / REFERENCE_PERIOD
-    beta_fast = math.ceil(fast_hz / fine_gain_hz)
-    beta_track = max(1, round(TRACK_STEP_HZ / fine_gain_hz))
-    alpha_fast = min(255, max(1, round(256 * beta_fast * INTEGRAL_SHARE_FAST)))
-    alpha_track = min(255, max(1, round(256 * beta_track * INTEGRAL_SHARE_TRACK)))
-    if beta_fast > 63:
-        raise ngspice.BenchError(f"a fine gain of {fine_gain_hz:.0f} Hz per LSB needs steps beyond the filter's range")
-    return {"beta_fast": beta_fast, "beta_track": beta_track, "alpha_fast": alpha_fast, "alpha_track": alpha_track}
+    """Proportional and integral steps of both gears for a fine gain in Hz per LSB, by the model's rule, so that
+    the model's preset start runs the same filter."""
+    try:
+        found = model_loop.gears(fine_gain_hz, frequency, REFERENCE_HZ)
+    except model_loop.LoopError as error:
+        raise ngspice.BenchError(str(error)) from None
+    return {"beta_fast": found.beta_fast, "beta_track": found.beta_track, "alpha_fast": found.alpha_fast,
+            "alpha_track": found.alpha_track}
 
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
