@@ -32,7 +32,8 @@ def test_bench(bench, tmp_path):
     image = tmp_path / f"{bench}.vvp"
     source = ROOT / "tests" / "rtl" / f"{bench}.sv"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-s", bench, "-o", str(image), *map(str, RTL), *map(str, MODELS), str(source)],
+        [tool("iverilog"), "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-s", bench, "-o", str(image), *map(str, RTL),
+         *map(str, MODELS), str(source)],
         capture_output=True, text=True, timeout=300,
     )
     assert build.returncode == 0, build.stdout + build.stderr

@@ -2,33 +2,7 @@
 
 module tb_bandsearch;
 
-  logic          ckref = 1'b0;
-  logic          rst_n = 1'b0;
-  logic          reg_write = 1'b0;
-  logic [3:0]    reg_address = '0;
-  logic [15:0]   reg_write_data = '0;
-  logic [15:0]   reg_read_data;
-  logic [3:0]    coarse;
-  logic [4:0]    medium_band;
-  logic [9:0]    fine;
-  logic [10:0]   dtc_code;
-  logic [1:0]    ratio;
-  logic          restart;
-  logic          lock;
-  logic [6:0]    status;
-  logic          ckdiv;
-  logic          late;
-
-  velspur_logic dut (
-    .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data,
-    .preset_start(1'b0), .preset_coarse(4'd0), .preset_medium(5'd0), .preset_fine(10'd0),
-    .preset_table('0), .reg_read_data, .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio,
-    .restart, .lock, .status
-  );
-
-  loop_model model (.ckref, .coarse, .medium_band, .fine, .dtc_code, .ratio, .restart, .ckdiv, .late);
-
-  always #5 ckref = ~ckref;
+  `include "logic_harness.svh"
 
   // the divider stops above its top frequency
   real divider_top = 1.0e12;
@@ -42,17 +16,6 @@ module tb_bandsearch;
   task automatic fail(input string what);
     failures++;
     $display("FAIL tb_bandsearch: %s at %0t", what, $time);
-  endtask
-
-  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
-    @(posedge ckref);
-    #1;
-    reg_write = 1'b1;
-    reg_address = address;
-    reg_write_data = data;
-    @(posedge ckref);
-    #1;
-    reg_write = 1'b0;
   endtask
 
   // search from enable; returns once the search ends
