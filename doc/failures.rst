@@ -175,6 +175,6 @@ Model bench
 * The detector bench's offset search cost 288 CPU seconds at tt, most of the model bench's budget. The model bench takes the offset from a search of its own: the divider run that gives the delays is replayed as out and outb through 100 ohm into the detector, clocked through a kit buffer and copies of the DTC's last two stages, 16 slots a run until the flip is bracketed within 0.5 ps (4 runs, 32 CPU seconds at tt). It gave 0.91 ps at tt. The detector bench drives the detector from the divider's own output stage instead, so the two figures can differ by the output stage's loading.
 * At four of the five mismatch samples at tt the bench stopped. The DCO's carries and its impulse sensitivity were each read as two copies of the DCO in one deck, and under mismatch the copies differ by far more than a fine step (one sample gave a negative bit weight) and drift apart between kicks (three samples). With mismatch on, each carry code is now read on one instance in runs of its own, and the ISF deck always runs one instance twice, kicked and then unkicked after an alterparam, so that both runs keep the same mismatch.
 * The DTC sampling of the architecture (every 64th code, every 8th over one DCO period and the bit steps at four places, 166 codes at tt) cost 280 CPU seconds at tt, most of the bench's budget. The bench now reads every 64th code and each bit stepped up from code 0 and down from 1023 (50 codes), and the model adds the bits' binary pattern between the measured codes. On the same transfer run at tt the worst spurs moved by 0.14 dB (pre-distortion) and 0.02 dB (fallback) with every noise source on, and by 0.10 and 0.44 dB with none.
-* Open: with every noise source on, the worst in-band tone at tt is about -42 dBc at every word in both modes, at offsets of 55 to 134 kHz, against -60.3 dBc (pre-distortion) and -51.1 dBc (fallback) in a noiseless sweep. With the flicker corners set to zero the same words give -51 dBc, so the tones are the flicker noise of the reference buffer and the DTC (corners of 1.6 and 4.7 MHz at tt), which the spur finder's floor, 20 dB over the median bin, does not hold back at low offsets. Both corners come from .noise at the static crossing, which overstates high-gain nodes.
+* With every noise source on, the worst in-band tone at tt was about -42 dBc at every word in both modes, at offsets of 55 to 134 kHz, against -60.3 dBc (pre-distortion) and -51.1 dBc (fallback) in a noiseless sweep. With the flicker corners set to zero the same words give -51 dBc, so the tones are the flicker noise of the reference buffer and the DTC (corners of 1.6 and 4.7 MHz at tt), which the spur finder's floor, 20 dB over the median bin, does not hold back at low offsets. Both corners come from .noise at the static crossing, which overstates high-gain nodes. The spur finder now takes a tone only 20 dB over its local floor, and the model's spur sweeps run without noise (Model), which gives -61.5 dBc and -51.3 dBc at tt in the sign-off run of commit 0ec733a.
 * Open: at ff the noise bench costs about 350 CPU seconds against 120 at tt, because every dc point of the bias searches falls back to gmin stepping at -40 C (refbuf_noise alone 67 CPU seconds). An rshunt of 1e12 ohm halved the gmin steps but did not remove them.
 * Open: a current into the output buffer's gate places none of its four stages at its crossing (seen at ff first, then at tt), because the chain's transfer jumps between the rails across one step of the search (the first stage rests at -0.95 V differential at the bias found), and the last stage's NMOS then gave NaN drain noise at zero drain voltage. The noise bench now reads each stage's level back and counts the stages off their crossing. The 1 mA hold current stays on for every stage, so that no generator is NaN. The stages are cross-coupled, so they have no stable static crossing and .noise cannot give their noise. The model bench then leaves the output buffer out of rj_ps, says so in its run record, and prints no rj_output_ps. The loop never sees the buffer, and its white jitter reaches the band only as (2 x 20 MHz / 3.1 GHz)^0.5 of its rms (0.06 ps for 0.5 ps an edge). The same holds at tt, so the output buffer figures of the noise bench (0.49 ps at tt) come from a bias at the rails and are not estimates of its noise.
