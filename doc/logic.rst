@@ -263,7 +263,7 @@ Lock and relock
 
 The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (32), each of the four quarter sums within ±``QUARTER_BOUND`` (14), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero. The running sum is the integral's motion over the window in units of alpha, so the bound sets the frequency drift that lock tolerates. In the tracking gear (alpha 16) 32 allows 2 fine LSBs a window, about 94 kHz/µs or 0.19 °C/µs at -0.49 MHz/°C. A 25 °C ramp in 200 µs asks for about 20, and a bound of 16 lost lock within a window of the ramp's start.
 
-A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. A start that has not locked ``LOCK_CYCLES`` = 768 edges after restart fell searches again, and the third such start in a row halts with lock failed. The sequencer then restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
+A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. A start that has not locked ``LOCK_CYCLES`` = 768 edges after restart fell searches again, and the third such start in a row halts with lock failed. Such a retry keeps the table, so that its acquisition carries on from the gain that the start before it reached. A DTC too short for one DCO period needs a gain beyond ``GAIN_HIGH``, and acquisition from the reset gain cannot reach the guard. In the loop's model at 3000 codes a period the first start ends acquisition near 1700 codes and never locks, because its quarter sums stay one-sided, and the retry's acquisition takes the gain to the guard, which halts with calibration failed 19.1 µs after enable. With the table reloaded for every start the gain ended each start short of the guard and the loop halted with lock failed instead. After a loss of lock the sequencer restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
 
 The divider watchdog acts when the synchronised count is unchanged over three rising samples, that is two reference cycles without a ckdiv edge, from ``STALL_FROM`` = 8 edges after restart falls. The value is a parameter of velspur_logic, and band search takes it plus one because its trial counter starts one edge before restart falls. In band search it decides the trial, and afterwards it restarts band search. The testbench sees restart six edges after the divider stops.
 
@@ -325,7 +325,7 @@ Edge n is the n-th rising edge of ckref, and a register written at edge n holds 
      - table
      - entries written, by a two-entry or a gain-only update
 
-The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before. The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The read stage forms the signed steps from late_fall, which becomes the update's decision at the same edge, and late_rise, which is the one before it. It also registers which of the two writes in flight each operand takes, so the update stage holds only an operand select and a saturating add in carry-select blocks of 8 bits. The gain-only update uses the same add. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. A refusal sets the gain flag, and the halt stops training two writes later, except a refused gain-only update with ``MU_ACQUIRE``. The pull-in's steps of 8 codes swing the gain by about 50 codes, which reached the guard of a gain of 380 codes (the slow corner's) and halted a loop that would have locked. A gain beyond a guard is still flagged by the first refused move with ``MU_SETTLE`` at the end of acquisition. In the testbench the gain stays within 300 to 2000 codes.
+The table holds 17 entries of 12 integer and 12 fractional bits, and the code path and the gain guard read the upper 18. It is loaded from preset_table (preset start) or the reset table at every edge at which its load register is high, which follows restart one edge later, except in a retry after a start that timed out, and is set in reset, and no update is taken while it is high. A two-entry update follows the lead rule. It pairs the decision on code m + 1 with the segment and weight of code m, taken from one tag stage beyond the quarter's, and moves c(lower) by step_lower and c(upper) by step_upper, with mu = 2^``SHIFT_FAST`` (32) or 2^``SHIFT_TRACK`` (4) in 1/4096 code, step_upper = (weight · mu) >> 16 and step_lower = mu - step_upper. Both steps are shifted left by 6 when the decision differs from the one at the edge before. The entries rise on early and fall on late, saturating at 0 and 2^24 - 1. The read stage forms the signed steps from late_fall, which becomes the update's decision at the same edge, and late_rise, which is the one before it. It also registers which of the two writes in flight each operand takes, so the update stage holds only an operand select and a saturating add in carry-select blocks of 8 bits. The gain-only update uses the same add. The rule's reason is given in the model document (Table training near an integer word). The guard of a write at edge w uses the gain c(16) - c(0) as it stood after the write at w - 4. The guard takes the move's direction in place of the decision. A move that raises c(0) or lowers c(16) while that gain is below 64 · ``GAIN_LOW`` + ``MARGIN``, or lowers c(0) or raises c(16) while it is above 64 · ``GAIN_HIGH`` - ``MARGIN``, is refused, with ``GAIN_LOW`` = 300, ``GAIN_HIGH`` = 2000 and ``MARGIN`` = 4 · ``MU_ACQUIRE`` in 1/64 code. A gain-only update is refused in the same way. A refusal sets the gain flag, and the halt stops training two writes later, except a refused gain-only update with ``MU_ACQUIRE``. The pull-in's steps of 8 codes swing the gain by about 50 codes, which reached the guard of a gain of 380 codes (the slow corner's) and halted a loop that would have locked. A gain beyond a guard is still flagged by the first refused move with ``MU_SETTLE`` at the end of acquisition. In the testbench the gain stays within 300 to 2000 codes.
 
 The segment is taken from phase - 1 = ~residue, so no carry chain stands before the table select, and a residue of zero asks for a full period at entry 16. The modulator's carry waits four edges, so each ratio reaches the divider one cycle before the code that pairs with it. The DTC delays the reference by (1 - r) DCO periods, so the table is indexed from the phase 2^16 - r.
 

@@ -144,6 +144,7 @@ module velspur_logic #(
   logic       gain_high;
   logic       fast;
   logic       lms_fast;
+  logic       retry;
   logic       lost;
   logic       fine_at_end;
   logic       locked;
@@ -174,6 +175,7 @@ module velspur_logic #(
     .step_mode          (step_mode),
     .tracking           (tracking),
     .halt               (halt),
+    .retry              (retry),
     .band_failed        (band_failed),
     .gain_limit         (gain_limit),
     .calibration_failed (calibration_failed),
@@ -245,7 +247,7 @@ module velspur_logic #(
   velspur_dpd dpd (
     .ckref       (ckref),
     .reset_n     (reset_n),
-    .load        (restart),
+    .load        (restart && !retry),
     .load_table  (preset_start ? preset_table : reset_table()),
     .residue     (residue),
     .one_segment (fallback),

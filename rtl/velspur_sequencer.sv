@@ -34,6 +34,7 @@ module velspur_sequencer #(
   output logic [1:0] step_mode,
   output logic       tracking,
   output logic       halt,
+  output logic       retry,
   output logic       band_failed,
   output logic       gain_limit,
   output logic       calibration_failed,
@@ -79,6 +80,9 @@ module velspur_sequencer #(
   assign step_mode = pulling ? ACQUIRE : settling ? SETTLE : fast ? FAST : TRACK;
   assign tracking  = state == RUNNING && primed;
   assign halt      = state == HALTED;
+
+  // a start that timed out keeps its table, so that the next acquisition carries on from the gain it reached
+  assign retry = failures != 2'd0;
 
   // the bench's preset start drives its own divider, so it never restarts or relocks
   assign stall_armed = !preset_start && stalled && cycles >= 10'(STALL_FROM);

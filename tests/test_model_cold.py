@@ -14,8 +14,8 @@ EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
 LIMIT_S = 10e-6
 TYPICAL_GAIN = 833
 
-# a DTC too short for one period creeps up to the gain guard in the tracking gear, which takes tens of microseconds
-SHORT_LIMIT_CYCLES = 10000
+# a DTC too short for one period times out once, and the retry's acquisition takes the kept gain to its guard
+SHORT_LIMIT_CYCLES = 4000
 
 
 @pytest.fixture(scope="module")
@@ -76,8 +76,6 @@ def test_temperature_ramp_of_40_c_relocks(typical):
     assert held.lock[-1] and not model.logic.halt
 
 
-@pytest.mark.xfail(strict=True, reason="the loop halts with lock failed after three starts, the gain at 1905 "
-                   "codes and short of the upper guard, so calibration failure is not flagged")
 def test_short_dtc_halts_without_restart(typical):
     model = loop.Loop(with_gain(typical, 3000), 31.25, cold=True, sources=noise.SOURCES)
     assert model.run_to_lock(SHORT_LIMIT_CYCLES) is None

@@ -245,6 +245,9 @@ class Sequencer:
     def halt(self):
         return int(self.state == self.HALTED)
 
+    def retry(self):
+        return int(self.failures != 0)
+
     def rise(self, enable, preset_start, word_applied, search_hold, search_done, search_failed, stalled,
              gain_low, gain_high, lost, fine_at_end, locked):
         state, cycles, restart = self.state, self.cycles, self.restart
@@ -857,6 +860,7 @@ class Logic:
         regs, sequencer, bandsearch, filter_, dpd, lockdetect = (self.regs, self.sequencer, self.bandsearch,
                                                                  self.filter, self.dpd, self.lockdetect)
         restart = sequencer.restart
+        load = int(bool(restart and not sequencer.retry()))
         fine = self.fine
         coarse, medium = self.coarse, self.medium
         halt = sequencer.halt()
@@ -886,7 +890,7 @@ class Logic:
         sequencer.rise(*sequencer_inputs)
         bandsearch.rise(*bandsearch_inputs)
         self.modulator.rise(word_fraction)
-        dpd.rise(restart, table, residue, fallback, train, step_mode, self.late_rise)
+        dpd.rise(load, table, residue, fallback, train, step_mode, self.late_rise)
         lockdetect.rise(tracking, self.late_fall, quarter, fine, count_rise)
         self.late_rise = self.late_fall
         self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
