@@ -10,6 +10,7 @@ import ngspice
 
 ROOT = ngspice.ROOT
 sys.path.insert(0, str(ROOT / "model"))
+from velspur import agreement  # noqa: E402
 from velspur import loop as model_loop  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -29,6 +30,10 @@ SETTLING_START = 30e-12
 TRANSISTOR_START = 5e-12
 TRANSISTOR_CYCLES = 12
 POWER_CYCLES = 10
+# the dco's frequency at the preset codes is read in the transistor run itself, over the last stretch before
+# the logic first moves the fine code, because a deck of other devices times its steps differently
+PRESET_WINDOW = 30e-9
+PRESET_WINDOW_MIN = 15e-9
 # a bang-bang decision inside the detector's offset limit has no defined sign
 DECISION_BAND = 3e-12
 # the detector's decision is read this long after its clock, well after it settles and before the logic's
@@ -173,19 +178,20 @@ def dco_presets(corner, folder, target):
         fine = dco.FINE_MID + round((target - centre) / gain)
         if FINE_MARGIN <= fine <= dco.FINE_TOP - FINE_MARGIN:
             return {"coarse": coarse, "medium": medium, "fine": fine, "fine_gain_hz": gain,
-                    "dco_hz": centre + gain * (fine - dco.FINE_MID)}
+                    "dco_hz": centre + gain * (fine - dco.FINE_MID), "medium_step_hz": medium_step}
         medium = min(dco.MEDIUM_TOP, max(0, medium + round((target - centre) / medium_step)))
     raise ngspice.BenchError(f"the loaded DCO needs fine code {fine}, too near the end of the bank")
 
 
 def dtc_table(corner, behavioural, frequency):
+    """The preset table, and the codes and delays behind it."""
     if "dtc" in behavioural:
         lsb = subckt_parameters(BEHAVIOURAL / "velspur_dtc.sp", "velspur_dtc")["lsb"]
-        return table_entries(1 / frequency, lsb)
+        return table_entries(1 / frequency, lsb), [0, 2047], [0.0, 2047 * lsb]
     import dtc
     codes = list(range(0, dtc.TOP_CODE, 64)) + [dtc.TOP_CODE]
     delays = dtc.transfer(corner, corner.folder / "loop_dtc", codes)
-    return [round(entry) for entry in dtc.table(codes, delays, 1 / frequency)]
+    return [round(entry) for entry in dtc.table(codes, delays, 1 / frequency)], codes, delays
 
 
 # logic
@@ -542,6 +548,22 @@ def wrong_corrections(errors, late, fine_codes, band=DECISION_BAND):
     return wrong
 
 
+def preset_frequency(times, dco_edges, fine, before, level):
+    """The dco's frequency over the stretch that ends where a fine line first moves after before - PRESET_WINDOW,
+    or at before."""
+    start = before - PRESET_WINDOW
+    moves = [edge for line in fine for rising in (True, False) for edge in ngspice.crossings(times, line, level, rising)
+             if edge > start]
+    end = min(moves + [before])
+    if end - start < PRESET_WINDOW_MIN:
+        raise ngspice.BenchError(f"the fine code moves {(end - start) * 1e9:.1f} ns into the preset window, "
+                                 f"before {PRESET_WINDOW_MIN * 1e9:.0f} ns")
+    inside = [edge for edge in dco_edges if start <= edge <= end]
+    if len(inside) < 20:
+        raise ngspice.BenchError(f"{len(inside)} dco edges in the preset window, fewer than 20")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
 def after_first_crossing(errors):
     """The largest error after the error first changes sign, or None if it never does."""
     for index in range(1, len(errors)):
@@ -556,7 +578,7 @@ def measured_presets(corner, behavioural):
     frequency = TARGET_N * REFERENCE_HZ
     presets = dco_presets(corner, corner.folder / "loop_dco", frequency)
     presets["frequency"] = frequency
-    presets["table"] = dtc_table(corner, behavioural, frequency)
+    presets["table"], presets["dtc_codes"], presets["dtc_delays"] = dtc_table(corner, behavioural, frequency)
     return presets
 
 
@@ -699,8 +721,25 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     counted = [edge for edge in divider_edges if dtc_edges[0] - REFERENCE_PERIOD / 2 < edge < dtc_edges[-1]]
     ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
     return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
+            "dco_hz": preset_frequency(times, dco_edges, fine, dtc_edges[0], level),
             "wrong_corrections": wrong_corrections(errors, decisions, fine_codes),
             "power": supply_power(log, corner.vdd), "cycles": len(errors)}
+
+
+def model_response(corner, presets, dco_hz, divider_delay, errors):
+    """model_error_pct of the model run from the presets at dco_hz and the run's first error, and its trajectory."""
+    bands = (presets["coarse"], presets["medium"], presets["fine"])
+    try:
+        parameter_set = agreement.parameters(corner.name, corner.temp, bands, dco_hz, presets["fine_gain_hz"],
+                                             presets["medium_step_hz"], presets["dtc_codes"], presets["dtc_delays"],
+                                             divider_delay)
+        return agreement.compare(parameter_set, TARGET_N, errors, bands, presets["table"], presets["fine_gain_hz"])
+    except agreement.AgreementError as error:
+        raise ngspice.BenchError(f"model comparison: {error}") from None
+
+
+def picoseconds(values):
+    return " ".join(f"{value * 1e12:.3f}" for value in values)
 
 
 def parse(argv):
@@ -731,6 +770,7 @@ def figures(argv=None):
 
     # the dco of the transistor run, measured with its own devices and step, moves the fine preset
     edges = DEFAULT_EDGES
+    divider_delay = 0.0
     if not options.settling_only:
         oscillator = oscillator_run(corner, presets)
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
@@ -739,11 +779,19 @@ def figures(argv=None):
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
+        divider_delay = oscillator["delay"]
         result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
     settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, options.rtl)
     result["lock_error_ps"] = lock_error(settling["errors"]) * 1e12
     cpu["settling"] = ngspice.cpu_seconds() - sum(cpu.values())
-    record = {"settling_errors_ps": " ".join(f"{error * 1e12:.2f}" for error in settling["errors"]),
+
+    # the phase model runs at exactly the preset frequency and fine gain
+    settling_pct, settling_model = model_response(corner, presets, presets["dco_hz"], divider_delay,
+                                                  settling["errors"])
+    result["settling_model_error_pct"] = settling_pct
+    record = {"corner": corner.name, "temperature_c": f"{corner.temp:g}", "word": f"{TARGET_N:.6f}",
+              "settling_errors_ps": picoseconds(settling["errors"]),
+              "settling_model_errors_ps": picoseconds(settling_model),
               "settling_first_cycles": f"{settling['first_cycles']:.6f}"}
 
     if not options.settling_only:
@@ -767,17 +815,32 @@ def figures(argv=None):
         result.update({f"power_{name}_mw": value for name, value in transistor["power"].items()})
         if options.full:
             result["full_lock_error_ps"] = lock_error(errors) * 1e12
-        record.update({"transistor_errors_ps": " ".join(f"{error * 1e12:.2f}" for error in errors),
-                       "divider_release_s": f"{release:.6e}", "reference_shift_s": f"{shift:.4e}"})
+        record.update({"transistor_errors_ps": picoseconds(errors), "transistor_dco_hz": f"{transistor['dco_hz']:.1f}",
+                       "divider_delay_s": f"{divider_delay:.6e}", "divider_release_s": f"{release:.6e}",
+                       "reference_shift_s": f"{shift:.4e}"})
 
-    # run record beside the waveforms, not a figure
-    record.update({f"cpu_{name}_s": f"{value:.1f}" for name, value in cpu.items()})
-    record.update({key: presets[key] for key in ("coarse", "medium", "fine", "fine_gain_hz", "dco_hz")})
-    record["table"] = " ".join(str(entry) for entry in presets["table"])
-    record["stand_ins"] = ",".join(sorted(options.blocks | {"oscillator"}))
-    (corner.folder / "loop_record.txt").write_text("".join(f"{key} {value}\n" for key, value in record.items()))
+        # the record is written first, so that a failed comparison leaves its inputs behind
+        write_record(corner, record, presets, options, cpu)
+        model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors)
+        result["model_error_pct"] = model_pct
+        record["model_errors_ps"] = picoseconds(model)
+
+    write_record(corner, record, presets, options, cpu)
     result["cpu_s"] = ngspice.cpu_seconds()
     return result
+
+
+def write_record(corner, record, presets, options, cpu):
+    """The run record beside the waveforms: every input of the model comparison, and no figure."""
+    record = dict(record)
+    record.update({f"cpu_{name}_s": f"{value:.1f}" for name, value in cpu.items()})
+    record.update({key: presets[key] for key in ("coarse", "medium", "fine", "fine_gain_hz", "dco_hz",
+                                                 "medium_step_hz")})
+    record["table"] = " ".join(str(entry) for entry in presets["table"])
+    record["dtc_codes"] = " ".join(str(code) for code in presets["dtc_codes"])
+    record["dtc_delays_ps"] = picoseconds(presets["dtc_delays"])
+    record["stand_ins"] = ",".join(sorted(options.blocks | {"oscillator"}))
+    (corner.folder / "loop_record.txt").write_text("".join(f"{key} {value}\n" for key, value in record.items()))
 
 
 if __name__ == "__main__":
