@@ -121,6 +121,131 @@ class Record:
     lock: numpy.ndarray
 
 
+class Analog:
+    """DCO, divider, DTC and detector around the logic, on the model's parameters.
+
+    The caller steps it at the logic's edges: advance() runs the divider up to a time and gives the ckdiv
+    edges on the way, each with its high time, and decide() gives the detector's decision at a sample time.
+    At each of its edges the divider loads the ratio given to advance(). ckdiv_edges counts the edges by the
+    DCO crossing that starts them, as the loop's logic sees them; the edge itself comes the divider's delay
+    later."""
+
+    def __init__(self, parameters, word, sources=(), seed=1):
+        self.parameters = parameters
+        self.word = word
+        self.target_hz = word * parameters.reference_hz
+        self.sources = tuple(sources)
+        self.seed = seed
+        self.oscillator = Oscillator(parameters.dco)
+        self.delay = Delay(parameters.dtc)
+        self.fine_tables = {}
+        self.divider_delay = {ratio: parameters.divider_delay_s[ratio] for ratio in (30, 31, 32)}
+        self.noise_draws = 0
+
+        self.dco = None
+        self.divider_running = False
+        self.divider_target = 0.0
+        self.virtual_target = None
+        self.loaded_ratio = 31
+        self.ckdiv_edges = 0
+        self.last_ckdiv = deque([-math.inf, -math.inf], maxlen=2)
+        self.virtual_time = math.nan
+
+    def fine_table(self, coarse, medium):
+        key = (coarse, medium)
+        if key not in self.fine_tables:
+            self.fine_tables[key] = self.oscillator.fine_table(coarse, medium)
+        return self.fine_tables[key]
+
+    def noise(self, count):
+        """One block of every sequence; each block draws afresh from generators seeded by source and block."""
+        p = self.parameters.noise
+        rate = self.parameters.reference_hz
+        block = self.noise_draws
+        self.noise_draws += 1
+        drawn = {}
+        for name in ("reference", "dtc", "detector", "divider", "output"):
+            source = getattr(p, name)
+            rms = source.rms_s if name in self.sources else 0.0
+            drawn[name] = noise.sequence(numpy.random.default_rng([self.seed, noise.SOURCES.index(name), block]),
+                                         count, rms, source.corner_hz, rate)
+        rms = 0.0
+        if "dco" in self.sources:
+            rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
+        drawn["dco"] = noise.sequence(numpy.random.default_rng([self.seed, noise.SOURCES.index("dco"), block]),
+                                      count, rms, p.dco_corner_hz, rate)
+        return drawn
+
+    def frequency(self, coarse, medium, fine, temperature, dco_noise=0.0):
+        table = self.fine_table(coarse, medium)
+        return (table[fine] + self.oscillator.slope_hz_per_c * (temperature - self.parameters.temperature_c)
+                + dco_noise)
+
+    def dtc_edge(self, time, code, reference_noise=0.0, dtc_noise=0.0):
+        return time + reference_noise + self.delay.delays_s[code] + dtc_noise
+
+    def sample_time(self, dtc_edge, detector_noise=0.0):
+        """Instant at which the detector reads the divider's output."""
+        return dtc_edge + self.parameters.detector_offset_s - detector_noise
+
+    def place(self, crossing, frequency, ratio):
+        """Start the DCO and divider running, with a divider crossing at the given time."""
+        self.dco = Phase(crossing, 0.0, frequency)
+        self.divider_running = True
+        self.divider_target = 0.0
+        self.virtual_target = 0.0
+        self.loaded_ratio = ratio
+
+    def release(self, time, frequency, ratio):
+        """restart fell at time; the divider counts from the third DCO period after it."""
+        self.dco = Phase(time, 0.0, frequency)
+        self.divider_running = True
+        self.loaded_ratio = ratio
+        self.divider_target = RETIME_PERIODS + self.loaded_ratio
+        self.virtual_target = self.divider_target
+
+    def hold(self):
+        """restart rose; the divider stops."""
+        self.divider_running = False
+        self.virtual_target = None
+
+    def retune(self, time, frequency):
+        if self.dco is not None:
+            self.dco.change(time, frequency)
+
+    def advance(self, time, ratio, divider_noise=0.0):
+        """Divider and ideal edges up to time; gives the ckdiv edges on the way as (time, high time)."""
+        dco = self.dco
+        edges = []
+        if dco is None:
+            return edges
+        while True:
+            target = self.divider_target if self.divider_running else math.inf
+            virtual = self.virtual_target if self.virtual_target is not None else math.inf
+            first = min(target, virtual)
+            if first == math.inf:
+                return edges
+            when = dco.time_of(first)
+            if when > time:
+                return edges
+            dco.move(when, first)
+            if virtual <= target:
+                self.virtual_time = when
+                self.virtual_target = virtual + self.word
+            if target <= virtual:
+                edge = when + self.divider_delay[self.loaded_ratio] + divider_noise
+                self.ckdiv_edges += 1
+                self.last_ckdiv.append(edge)
+                self.loaded_ratio = ratio
+                self.divider_target = target + self.loaded_ratio
+                edges.append((edge, 0.5 * self.loaded_ratio / dco.frequency))
+
+    def decide(self, sample, frequency):
+        """The detector's decision, late unless the divider's output is high at the sample."""
+        half = 0.5 * self.loaded_ratio / frequency
+        return not any(edge <= sample < edge + half for edge in self.last_ckdiv)
+
+
 class Loop:
     """The loop around the logic mirror, from presets (the loop bench's start) or from enable (cold).
 
@@ -138,17 +263,17 @@ class Loop:
         self.sources = tuple(sources)
         self.seed = seed
         self.cold = cold
-        self.oscillator = Oscillator(parameters.dco)
-        self.delay = Delay(parameters.dtc)
         self.period = 1 / parameters.reference_hz
         self.temperature_c = parameters.temperature_c if temperature_c is None else temperature_c
-        self.fine_tables = {}
 
         integer, fraction = logic.word_fields(word)
         if not (integer == 30 and fraction >= 0x8000 or integer == 31 or integer == 32 and fraction == 0):
             raise LoopError(f"N = {word} lies outside 30.5 to 32.0")
         self.word = integer + fraction / logic.FRACTION_ONE
-        self.target_hz = self.word * parameters.reference_hz
+        self.analog = Analog(parameters, self.word, sources, seed)
+        self.oscillator = self.analog.oscillator
+        self.delay = self.analog.delay
+        self.target_hz = self.analog.target_hz
         shift = self.temperature_c - parameters.temperature_c
 
         if cold:
@@ -202,18 +327,7 @@ class Loop:
         self.pending_writes = deque(writes)
 
         self.start_error_s = start_error_s
-        self.dco = None
-        self.divider_running = False
-        self.divider_target = 0.0
-        self.virtual_target = None
-        self.loaded_ratio = 31
-        self.ckdiv_edges = 0
-        self.last_ckdiv = deque([-math.inf, -math.inf], maxlen=2)
-        self.cycle_edges = []
-        self.virtual_time = math.nan
         self.records = []
-        self.noise_draws = 0
-        self.divider_delay = {ratio: parameters.divider_delay_s[ratio] for ratio in (30, 31, 32)}
         self.lock_cycle = None
         self.lock_bands = None
         self.lock_gain = None
@@ -242,132 +356,71 @@ class Loop:
     def fine_gain_hz(self):
         return self.oscillator.fine_gain(self.logic.coarse, self.logic.medium)
 
+    @property
+    def ckdiv_edges(self):
+        return self.analog.ckdiv_edges
+
     def fine_table(self, coarse, medium):
-        key = (coarse, medium)
-        if key not in self.fine_tables:
-            self.fine_tables[key] = self.oscillator.fine_table(coarse, medium)
-        return self.fine_tables[key]
-
-    def _noise(self, count):
-        """One block of every sequence; each block draws afresh from generators seeded by source and block."""
-        p = self.parameters.noise
-        rate = self.parameters.reference_hz
-        block = self.noise_draws
-        self.noise_draws += 1
-        drawn = {}
-        for name in ("reference", "dtc", "detector", "divider", "output"):
-            source = getattr(p, name)
-            rms = source.rms_s if name in self.sources else 0.0
-            drawn[name] = noise.sequence(numpy.random.default_rng([self.seed, noise.SOURCES.index(name), block]),
-                                         count, rms, source.corner_hz, rate)
-        rms = 0.0
-        if "dco" in self.sources:
-            rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
-        drawn["dco"] = noise.sequence(numpy.random.default_rng([self.seed, noise.SOURCES.index("dco"), block]),
-                                      count, rms, p.dco_corner_hz, rate)
-        return drawn
-
-    def _advance(self, time, divider_noise):
-        """Divider and ideal edges up to time, each divider edge loading the ratio that the logic holds then."""
-        dco = self.dco
-        if dco is None:
-            return
-        while True:
-            target = self.divider_target if self.divider_running else math.inf
-            virtual = self.virtual_target if self.virtual_target is not None else math.inf
-            first = min(target, virtual)
-            if first == math.inf:
-                return
-            when = dco.time_of(first)
-            if when > time:
-                return
-            dco.move(when, first)
-            if virtual <= target:
-                self.virtual_time = when
-                self.virtual_target = virtual + self.word
-            if target <= virtual:
-                edge = when + self.divider_delay[self.loaded_ratio] + divider_noise
-                self.ckdiv_edges += 1
-                self.last_ckdiv.append(edge)
-                self.cycle_edges.append(edge)
-                self.loaded_ratio = self.logic.ratio_value
-                self.divider_target = target + self.loaded_ratio
-
-    def _frequency(self, temperature, dco_noise):
-        logic_state = self.logic
-        table = self.fine_table(logic_state.coarse, logic_state.medium)
-        return (table[logic_state.fine] + self.oscillator.slope_hz_per_c * (temperature - self.parameters.temperature_c)
-                + dco_noise)
+        return self.analog.fine_table(coarse, medium)
 
     def step(self, cycles, temperature_c=None):
         """Run cycles more reference cycles; temperature_c may give one temperature a cycle."""
         if temperature_c is not None and len(temperature_c) != cycles:
             raise LoopError("one temperature a cycle is needed")
-        drawn = self._noise(cycles)
-        p = self.parameters
+        analog = self.analog
+        drawn = analog.noise(cycles)
         logic_state = self.logic
-        delays = self.delay.delays_s
-        lag = p.dco.fine_lag_s
-        offset = p.detector_offset_s
+        lag = self.parameters.dco.fine_lag_s
         period = self.period
         columns = {name: [] for name in Record.__dataclass_fields__}
+        cycle_edges = []
 
         for index in range(cycles):
             cycle = self.cycle
             time = cycle * period
             divider_noise = drawn["divider"][index]
-            self._advance(time, divider_noise)
+            cycle_edges += analog.advance(time, logic_state.ratio_value, divider_noise)
 
             restart = logic_state.restart
-            self._rise(self.ckdiv_edges)
+            self._rise(analog.ckdiv_edges)
             temperature = self.temperature_c if temperature_c is None else temperature_c[index]
-            frequency = self._frequency(temperature, drawn["dco"][index])
+            frequency = analog.frequency(logic_state.coarse, logic_state.medium, logic_state.fine, temperature,
+                                         drawn["dco"][index])
             code = logic_state.dtc_code
-            dtc_edge = time + drawn["reference"][index] + delays[code] + drawn["dtc"][index]
+            dtc_edge = analog.dtc_edge(time, code, drawn["reference"][index], drawn["dtc"][index])
 
-            if self.dco is None and not self.cold:
+            if analog.dco is None and not self.cold:
                 # the preset start's first compared divider edge
-                self.dco = Phase(dtc_edge + self.start_error_s - self.divider_delay[logic_state.ratio_value], 0.0,
-                                 frequency)
-                self.divider_running = True
-                self.divider_target = 0.0
-                self.virtual_target = 0.0
-                self.loaded_ratio = logic_state.ratio_value
+                ratio = logic_state.ratio_value
+                analog.place(dtc_edge + self.start_error_s - analog.divider_delay[ratio], frequency, ratio)
             elif restart and not logic_state.restart:
-                self.dco = Phase(time, 0.0, frequency)
-                self.divider_running = True
-                self.loaded_ratio = logic_state.ratio_value
-                self.divider_target = RETIME_PERIODS + self.loaded_ratio
-                self.virtual_target = self.divider_target
+                analog.release(time, frequency, logic_state.ratio_value)
             elif logic_state.restart and not restart:
-                self.divider_running = False
-                self.virtual_target = None
-            elif self.dco is not None:
-                self.dco.change(time + lag, frequency)
+                analog.hold()
+            else:
+                analog.retune(time + lag, frequency)
 
             # the detector reads the divider's output at the delayed reference edge
-            sample = dtc_edge + offset - drawn["detector"][index]
-            self._advance(sample, divider_noise)
-            last = self.last_ckdiv
-            half = 0.5 * self.loaded_ratio / frequency
-            late = not any(edge <= sample < edge + half for edge in last)
+            sample = analog.sample_time(dtc_edge, drawn["detector"][index])
+            cycle_edges += analog.advance(sample, logic_state.ratio_value, divider_noise)
+            late = analog.decide(sample, frequency)
 
-            self._advance(time + 0.5 * period, divider_noise)
-            logic_state.fall(late, self.ckdiv_edges)
+            cycle_edges += analog.advance(time + 0.5 * period, logic_state.ratio_value, divider_noise)
+            logic_state.fall(late, analog.ckdiv_edges)
             if logic_state.lock and self.lock_cycle is None:
                 self.lock_cycle = cycle
                 self.lock_bands = (logic_state.coarse, logic_state.medium)
                 self.lock_gain = logic_state.dpd.table_gain()
             self.cycle += 1
 
-            near = min(self.cycle_edges, key=lambda edge: abs(edge - dtc_edge), default=math.nan)
-            self.cycle_edges = []
+            near = min((edge for edge, _ in cycle_edges), key=lambda edge: abs(edge - dtc_edge), default=math.nan)
+            cycle_edges = []
             columns["error_s"].append(near - dtc_edge)
             columns["late"].append(late)
             columns["fine"].append(logic_state.fine)
             columns["code"].append(code)
-            columns["ratio"].append(self.loaded_ratio)
-            columns["edges_s"].append(self.virtual_time)
+            columns["ratio"].append(analog.loaded_ratio)
+            columns["edges_s"].append(analog.virtual_time)
             columns["lock"].append(logic_state.lock)
 
         columns["output_s"] = numpy.array(columns["edges_s"]) + drawn["output"]
