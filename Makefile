@@ -36,6 +36,11 @@ synth:
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/*.sv; synth -top velspur_logic; check -assert; stat" > build/synth/yosys.log
 	tail -n 40 build/synth/yosys.log
 
+# datasheet plots from the last sign-off build, outside CI; PLOTS passes a build folder and options to doc/plots.py
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS)
+
 # pre-layout estimate at ss_100C_1v60 with a 5% derate and ideal clocks, outside CI; the flow signs off
 .PHONY: timing
 timing:

@@ -89,14 +89,10 @@ Measured
 
 The figures of every bench at every corner and temperature are in ``doc/results.rst``. They come from the sign-off run named in the README, on the schematic.
 
-.. image:: img/dco_tuning.png
-
 The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.5% overlap between adjacent coarse bands. The fine bank is built from identical unit cells, with its upper three bits in thermometer groups, so the smallest step over every carry is 20.1 kHz (ff, 125 C) and positive everywhere, and a toggle at 511 and 512 after the plates have settled costs at most 0.26 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.85 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.07 ps with the ratio.
 
 Closed loop
 -----------
-
-.. image:: img/lock_transient.png
 
 The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt, settles within the fast gear and holds the error within about 1 ps in tracking; its largest error over the last 20 of 100 cycles is 0.83 ps at tt, 6.33 ps at ss and 4.83 ps at ff. The transistor run of every block, started near lock, counts every division right and makes no correction of the wrong sign at any corner, and its largest error after the first zero crossing is 2.04, 3.32 and 2.93 ps.
 
@@ -146,7 +142,28 @@ Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the m
    * - all sources
      - 1.39 (1.39 at ss, 1.45 at ff), against 1.5
 
-The worst in-band fractional spur over the sweep of words (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range), from noiseless model runs, is -61.5 dBc at tt, -56.1 dBc at ss and -60.9 dBc at ff with pre-distortion, and -51.3, -54.0 and -49.9 dBc in fallback. Over five mismatch samples at tt the worst are -47.8 and -45.7 dBc. Lock from enable, band search included, comes after 8.74 us at tt and ff and 9.38 us at ss. Phase noise by source, the spur sweep plotted in both modes and the area are not given yet.
+The worst in-band fractional spur over the sweep of words (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range), from noiseless model runs, is -61.5 dBc at tt, -56.1 dBc at ss and -60.9 dBc at ff with pre-distortion, and -51.3, -54.0 and -49.9 dBc in fallback. Over five mismatch samples at tt the worst are -47.8 and -45.7 dBc. Lock from enable, band search included, comes after 8.74 us at tt and ff and 9.38 us at ss. The area is not given yet, because the DTC is not drawn.
+
+Plots
+-----
+
+The plots below were made by ``python3 doc/plots.py`` from the build folder of the sign-off run of commit 0ec733a (``make plots`` reads ``build/signoff/velspur/spec`` after ``signoff run``). Each plot names its run and whether it comes from the schematic or the model. Phase noise and the spur sweep come from the edge-by-edge model of commit 102d5f9 at tt, with the parameters that the model bench of that run measured on the schematic. That model gives the same rj and worst spurs at tt as the sign-off run (1.39 ps, -61.5 dBc and -51.3 dBc). The generator takes about 60 CPU seconds, nearly all of it in model runs.
+
+.. figure:: img/dco_tuning.png
+
+   DCO tuning from the schematic, dco bench of the sign-off run of 0ec733a at ss, tt and ff, each at -40 and 125 C. Each bar spans medium codes 0 to 31 of one coarse code at fine code 512. The right panel gives the fine step at every carry of the fine code. Up to code 16 the lower five bits (capacitive division) step 20 to 39 kHz, and every carry into the unit cells steps about 2.5 times the corner's lower step, so every step stays positive.
+
+.. figure:: img/lock_transient.png
+
+   Lock transient at tt from the schematic, loop bench of the sign-off run of 0ec733a. The settling run (behavioural DCO and divider, every other block on transistors) starts 30 ps off, and the transistor run (every block) starts near lock and runs 12 compared cycles.
+
+.. figure:: img/phase_noise.png
+
+   Phase noise at the output by source at N = 31.25 and tt, from the model with the schematic parameters of the model bench of the sign-off run of 0ec733a. It is an estimate from simulated sensitivities and .noise device noise, because ngspice devices are silent in transient. Each source is run alone and the noiseless loop's limit cycle is taken out of it. The output buffer is not estimated.
+
+.. figure:: img/spur_sweep.png
+
+   Worst in-band fractional spur at each word of the sweep at tt, with pre-distortion and in fallback, from noiseless runs of the model with the schematic parameters of the model bench of the sign-off run of 0ec733a. The dotted lines are the specification's limits of -45 dBc (pre-distortion) and -35 dBc (fallback). Words with no tone above the finder's floor are drawn at the bottom.
 
 Open points
 -----------
