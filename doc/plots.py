@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off build folder: DCO tuning, lock transient, phase noise by source, spur sweep."""
+"""Plots for the datasheet, drawn from a sign-off build folder and the model."""
 
 import argparse
 import csv
@@ -6,6 +6,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,7 +27,7 @@ DEFAULT_OUT = ROOT / "doc" / "img"
 COARSE_CODES = range(params.COARSE_TOP + 1)
 MEDIUM_ENDS = (0, params.MEDIUM_TOP)
 LOCK_CYCLES = 20
-SPUR_LIMITS_DBC = {"dpd": -45.0, "fallback": -35.0}
+LIMITS = ROOT / "signoff" / "velspur.limits.toml"
 BINS_PER_DECADE = 8
 PLOT_LOW_HZ = 10e3
 DPI = 100
@@ -170,6 +171,15 @@ def errors_of(record, key, path):
     if not errors:
         raise PlotError(f"{path}: {key} is empty")
     return errors
+
+
+def spur_limits(path=LIMITS):
+    """The maximum of the rows spur_dpd and spur_fallback, as {"dpd": dBc, "fallback": dBc}."""
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+        return {name: number(rows[f"spur_{name}"]["max"], f"{path} spur_{name}") for name in ("dpd", "fallback")}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise PlotError(f"no spur limits in {path} ({error!r})") from None
 
 
 def parameters_of(run, corner="tt"):
@@ -385,7 +395,7 @@ def worst_point(points):
     return max(points, key=lambda point: point.tone.level_dbc)
 
 
-def spur_plot(run, path, model, sweeps):
+def spur_plot(run, path, model, sweeps, limits):
     floor = min((point.tone.level_dbc for points in sweeps.values() for point in points
                  if math.isfinite(point.tone.level_dbc)), default=-60.0)
     bottom = 10 * math.floor(min(floor, -60.0) / 10) - 10
@@ -402,8 +412,8 @@ def spur_plot(run, path, model, sweeps):
             axes.plot([point.word for point in unsettled],
                       [levels[points.index(point)] for point in unsettled], "x", color="r", markersize=7,
                       label=f"{name}: table not settled")
-        axes.axhline(SPUR_LIMITS_DBC[name], color=f"C{index}", linestyle=":", linewidth=1.2,
-                     label=f"spur_{name} limit, {SPUR_LIMITS_DBC[name]:.0f} dBc")
+        axes.axhline(limits[name], color=f"C{index}", linestyle=":", linewidth=1.2,
+                     label=f"spur_{name} limit, {limits[name]:g} dBc")
     axes.axhline(bottom + 2, color="0.8", linewidth=0.6)
     axes.text(30.5, bottom + 2.5, "no tone above the finder's floor", fontsize=6.5, color="0.4")
     axes.set_ylim(bottom, -25)
@@ -421,7 +431,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
     parser.add_argument("run", nargs="?", default=str(DEFAULT_RUN),
                         help="spec folder of a sign-off build (default build/signoff/velspur/spec)")
-    parser.add_argument("--commit", help="commit of that run (default: the checkout that holds the folder)")
+    parser.add_argument("--commit", help="commit of that run (default: HEAD of the checkout that holds the folder, "
+                                         "which is wrong once that checkout has moved on)")
     parser.add_argument("--full", help="run record of make loop-full, drawn on the lock plot")
     parser.add_argument("--full-commit", help="commit that make loop-full ran on")
     parser.add_argument("--out", default=str(DEFAULT_OUT), help="folder for the PNG files")
@@ -438,6 +449,7 @@ def main(arguments=None):
         points = dco_points(run)
         lock = lock_data(run, full)
         parameters = parameters_of(run)
+        limits = spur_limits()
         model = model_commit()
         noise_runs = noise_data(parameters)
         sweeps = spur_data(parameters)
@@ -447,7 +459,7 @@ def main(arguments=None):
         tuning_plot(run, out / "dco_tuning.png", points)
         lock_plot(run, out / "lock_transient.png", lock, full)
         phase_noise_plot(run, out / "phase_noise.png", model, noise_runs)
-        spur_plot(run, out / "spur_sweep.png", model, sweeps)
+        spur_plot(run, out / "spur_sweep.png", model, sweeps, limits)
     except (PlotError, params.ParameterError, spur.SpurError, loop.LoopError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -176,3 +176,14 @@ def test_missing_parameters_fail(tmp_path, capsys):
     record.write_text("settling_errors_ps 30.0 20.0\ntransistor_errors_ps 5.0 3.8\n")
     assert plots.main([str(spec), "--commit", "0123abc", "--out", str(tmp_path / "img")]) == 1
     assert "parameters.json" in capsys.readouterr().err
+
+
+def test_spur_limits(tmp_path):
+    assert plots.spur_limits() == {"dpd": -45.0, "fallback": -35.0}
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "spur_dpd"\nmax = -45\n')
+    with pytest.raises(plots.PlotError):
+        plots.spur_limits(path)
+    path.write_text('[[spec]]\nname = "spur_dpd"\nmax = "x"\n[[spec]]\nname = "spur_fallback"\nmax = -35\n')
+    with pytest.raises(plots.PlotError):
+        plots.spur_limits(path)
