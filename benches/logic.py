@@ -173,6 +173,8 @@ def summary(record_text):
         line = f"{entry['case']}: {entry['outcome']}"
         if "cycles" in entry:
             line += f", {entry['cycles']} edges, {entry.get('checks', 0)} checks"
+        for key, value in entry.get("notes", {}).items():
+            line += f", {key} {value}"
         for failure in entry.get("failures", []):
             line += f"\n    {failure}"
         lines.append(line)

@@ -35,6 +35,8 @@ async def lock_from_enable(bench, limit=LOCK_BUDGET):
     lock = await bench.run(limit + 1, until=lambda outputs: outputs["lock"])
     since = bench.since_enable(lock)
     bench.check(lock is not None and since <= limit, f"no lock within {limit} edges of enable")
+    bench.notes.setdefault("lock_edge", since)
+    bench.notes.setdefault("bands", [bench.rtl["coarse"], bench.rtl["medium"]])
     return lock
 
 
@@ -52,6 +54,8 @@ def check_bands(bench):
 
 def check_gain(bench, expected):
     gain = bench.mirror.dpd.table_gain()
+    bench.notes["gain"] = round(gain, 1)
+    bench.notes["dtc_gain"] = round(expected, 1)
     bench.check(abs(gain / expected - 1) <= GAIN_TOLERANCE,
                 f"table gain {gain:.1f} codes a period, expected {expected:.1f} within {GAIN_TOLERANCE:.0%}")
 
@@ -63,12 +67,15 @@ async def check_lock_holds(bench, edges=HOLD_EDGES):
     bench.check(all(held), f"lock dropped {held.count(0)} times in the {edges} edges after it was declared")
     errors = numpy.array(bench.errors[-64:])
     worst = numpy.nanmax(numpy.abs(errors)) if numpy.isfinite(errors).any() else numpy.inf
+    bench.notes["error_ps"] = round(float(worst) * 1e12, 2)
     bench.check(worst <= ERROR_LIMIT_S, f"time error reaches {worst * 1e12:.1f} ps in lock")
 
 
-def restarts(bench, start=0):
+def searches(bench, start=0):
+    """Band searches begun, from the mirror's sequencer state."""
     rows = bench.history[start:]
-    return sum(1 for before, after in zip(rows, rows[1:]) if after["restart"] and not before["restart"])
+    search = logic.Sequencer.SEARCH
+    return sum(1 for before, after in zip(rows, rows[1:]) if after["state"] == search and before["state"] != search)
 
 
 @case(20)
@@ -146,6 +153,9 @@ async def short_dtc(port):
     await bench.cold_start()
     halted = await bench.run(2500, until=lambda outputs: outputs["status"] >> logic.STATUS_HALT & 1)
     bench.check(halted is not None, "no halt within 2500 edges of enable")
+    bench.notes["halt_edge"] = bench.since_enable(halted)
+    bench.notes["gain"] = round(bench.mirror.dpd.table_gain(), 1)
+    bench.notes["searches"] = searches(bench)
     expected = {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT, logic.STATUS_CALIBRATION_FAILED}
     bench.check(bench.status_bits() == expected, f"status {bench.rtl['status']:07b} at the halt")
     start = len(bench.history)
@@ -162,6 +172,8 @@ async def no_band(port, name, factor):
     await bench.cold_start()
     halted = await bench.run(800, until=lambda outputs: outputs["status"] >> logic.STATUS_HALT & 1)
     bench.check(halted is not None, "no halt within 800 edges of enable")
+    bench.notes["halt_edge"] = bench.since_enable(halted)
+    bench.notes["bands"] = [bench.rtl["coarse"], bench.rtl["medium"]]
     expected = {logic.STATUS_HALT, logic.STATUS_BAND_FAILED}
     bench.check(bench.status_bits() == expected, f"status {bench.rtl['status']:07b} at the halt")
     start = len(bench.history)
@@ -200,6 +212,9 @@ async def loss_of_lock(port):
     relock = await bench.run(LOCK_BUDGET, until=lambda outputs: outputs["lock"])
     bench.check(relock is not None and relock - stepped <= LOCK_BUDGET + 300,
                 "no lock again after the step")
+    bench.notes.update(lost_after=None if lost is None else lost - stepped,
+                       relock_after=None if relock is None else relock - stepped,
+                       new_bands=[bench.rtl["coarse"], bench.rtl["medium"]])
     bench.check((bench.rtl["coarse"], bench.rtl["medium"]) != bands, "bands unchanged by a step beyond the fine span")
     await check_lock_holds(bench)
     return bench
@@ -222,9 +237,12 @@ async def word_change(port):
     bench.check(searched is not None, "no band search after the new word")
     relock = await bench.run(LOCK_BUDGET, until=lambda outputs: outputs["lock"])
     bench.check(relock is not None and relock - written <= LOCK_BUDGET, "no lock within the budget of the new word")
+    bench.notes.update(relock_after=None if relock is None else relock - written,
+                       new_bands=[bench.rtl["coarse"], bench.rtl["medium"]])
     check_bands(bench)
     await check_lock_holds(bench)
     frequency = numpy.mean(bench.frequencies[-64:])
+    bench.notes["dco_offset_khz"] = round((frequency - 3.125e9) / 1e3, 1)
     bench.check(abs(frequency - 3.125e9) < 1e6, f"DCO at {frequency / 1e9:.5f} GHz after the new word")
     word = (await bench.read_register(logic.INTEGER), await bench.read_register(logic.FRACTION))
     bench.check(word == (integer, fraction), f"word reads {word}")
@@ -320,5 +338,6 @@ async def dtc_near_zero(port):
     bench.check(lock is not None, "no lock from the presets within 600 edges")
     await check_lock_holds(bench)
     lowest = min(row["dtc_code"] for row in bench.history[start:])
+    bench.notes.update(lock_edge=lock - start, lowest_code=lowest)
     bench.check(lowest <= 2, f"lowest DTC code {lowest}")
     return bench

@@ -159,6 +159,7 @@ class Bench:
         self.inputs = dict(rst_n=0, preset_start=0, preset_coarse=0, preset_medium=0, preset_fine=0,
                            preset_table=[0] * 17)
         self.enable_cycle = None
+        self.notes = {}
 
     # inputs
 
@@ -199,7 +200,8 @@ class Bench:
             if value != wanted[name]:
                 self.mismatches += 1
                 if len(self.first_mismatches) < KEPT:
-                    self.first_mismatches.append(f"cycle {self.cycle} {phase} {name}: rtl {value}, "
+                    shown = "x" if value is None else value
+                    self.first_mismatches.append(f"edge {self.cycle} {phase} {name}: rtl {shown}, "
                                                  f"mirror {wanted[name]}")
 
     async def step(self):
@@ -333,4 +335,4 @@ class Bench:
                             + "; ".join(self.first_mismatches))
         return {"case": self.name, "outcome": "failed" if failures else "passed", "cycles": self.cycle,
                 "checks": self.checks, "mismatches": self.mismatches, "unknown": sorted(self.unknown),
-                "failures": failures}
+                "notes": self.notes, "failures": failures}

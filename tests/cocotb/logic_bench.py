@@ -80,12 +80,16 @@ def record(entry):
         file.write(json.dumps(entry) + "\n")
 
 
-def make_test(name, function):
+def make_test(name, function, budget):
     async def run(dut):
         try:
             bench = await function(CocotbPort(dut))
         except BaseException as error:
-            record({"case": name, "outcome": "error", "message": f"{type(error).__name__}: {error}"})
+            # cocotb cancels a test at its timeout
+            message = f"{type(error).__name__}: {error}"
+            if type(error).__name__ == "CancelledError":
+                message = f"stopped past its budget of {budget} edges"
+            record({"case": name, "outcome": "error", "message": message})
             raise
         result = bench.result()
         record(result)
@@ -98,4 +102,4 @@ for _name, (_function, _budget) in CASES.items():
     if SELECTED and _name != "reset" and _name not in SELECTED:
         continue
     globals()[_name] = cocotb.test(name=_name, timeout_time=(_budget + MARGIN_EDGES) * PERIOD_FS,
-                                   timeout_unit="fs")(make_test(_name, _function))
+                                   timeout_unit="fs")(make_test(_name, _function, _budget))
