@@ -3,7 +3,8 @@ enable; the specification's lock time of 10 us is LOCK_BUDGET edges of the 100 M
 
 import numpy
 
-from closed_loop import Bench, dtc_gain, example, logic, loop, params, with_dco_scaled, with_gain
+from closed_loop import (EARLIEST_S, LATEST_S, Bench, dtc_gain, example, logic, loop, params, with_dco_scaled,
+                         with_gain)
 
 LOCK_BUDGET = 1000
 # lock must then hold this long
@@ -307,18 +308,27 @@ async def reset_in_search(port):
     return bench
 
 
-@case(800)
-async def dtc_near_zero(port):
-    """Preset start with the table from code 0, every decision at the earliest time the logic allows."""
+async def preset(port, name, word, top, decision_s):
+    """Preset start with the table at one end of the code range, every decision at one end of the time that
+    the logic allows for it."""
     parameters = example()
-    # the residue steps by 655 / 65536, so phase - 1 comes within a code of zero every 100 edges
-    word = 31.01
-    bench = Bench(port, "dtc_near_zero", parameters, word, earliest=True, start_error_s=START_ERROR_S)
-    analog = bench.analog
+    analog = loop.Analog(parameters, word)
     target = word * parameters.reference_hz
     coarse, medium, fine = loop.preset_bands(analog.oscillator, target)
     gears = loop.gears(analog.oscillator.fine_gain(coarse, medium), target, parameters.reference_hz)
-    table = analog.delay.table(1 / analog.oscillator.frequency(coarse, medium, fine), 0)
+    period = 1 / analog.oscillator.frequency(coarse, medium, fine)
+    table = analog.delay.table(period, 0)
+    if top:
+        # the highest base whose table ends within the code range
+        base = params.DTC_TOP - table[-1]
+        table = analog.delay.table(period, base)
+        while True:
+            try:
+                higher = analog.delay.table(period, base + 1)
+            except params.ParameterError:
+                break
+            base, table = base + 1, higher
+    bench = Bench(port, name, parameters, word, decision_s=decision_s, start_error_s=START_ERROR_S)
 
     await bench.power_on()
     integer, fraction = logic.word_fields(word)
@@ -336,8 +346,27 @@ async def dtc_near_zero(port):
     start = len(bench.history)
     lock = await bench.run(600, until=lambda outputs: outputs["lock"])
     bench.check(lock is not None, "no lock from the presets within 600 edges")
+    bench.notes["lock_edge"] = None if lock is None else lock - start
     await check_lock_holds(bench)
-    lowest = min(row["dtc_code"] for row in bench.history[start:])
-    bench.notes.update(lock_edge=lock - start, lowest_code=lowest)
-    bench.check(lowest <= 2, f"lowest DTC code {lowest}")
+    codes = [row["dtc_code"] for row in bench.history[start:]]
+    if top:
+        bench.notes["highest_code"] = max(codes)
+        bench.check(max(codes) >= params.DTC_TOP - 2, f"highest DTC code {max(codes)}")
+    else:
+        bench.notes["lowest_code"] = min(codes)
+        bench.check(min(codes) <= 2, f"lowest DTC code {min(codes)}")
     return bench
+
+
+@case(800)
+async def dtc_near_zero(port):
+    """Table from code 0, every decision 0.3 ns after the reference edge. At 31.01 the residue steps by 655 /
+    65536, so phase - 1 comes within a code of zero every 100 edges."""
+    return await preset(port, "dtc_near_zero", 31.01, False, EARLIEST_S)
+
+
+@case(800)
+async def dtc_near_top(port):
+    """Table up to the top code, every decision 4 ns after the reference edge. At 31.25 every fourth code is
+    the top entry."""
+    return await preset(port, "dtc_near_top", 31.25, True, LATEST_S)

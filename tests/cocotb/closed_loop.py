@@ -123,20 +123,23 @@ class MirrorPort:
 
 
 class Bench:
-    """One case: the RTL behind port, the mirror, the analog part and the case's checks."""
+    """One case: the RTL behind port, the mirror, the analog part and the case's checks.
 
-    def __init__(self, port, name, parameters=None, word=31.25, seed=1, earliest=False, start_error_s=None):
+    decision_s fixes the time after the reference edge at which the detector's decision reaches the logic."""
+
+    def __init__(self, port, name, parameters=None, word=31.25, seed=1, decision_s=None, start_error_s=None):
         self.port = port
         self.name = name
         self.parameters = parameters or example()
         self.word = word
-        self.earliest = earliest
+        self.decision_s = decision_s
         self.mirror = logic.Logic()
         self.analog = loop.Analog(self.parameters, word, noise.SOURCES, seed)
         self.lag = self.parameters.dco.fine_lag_s
         self.step_hz = 0.0
-        # a preset start holds the divider and then places its first edge start_error_s after a DTC edge, as
-        # the loop bench releases it
+        # A preset start holds the divider and then places its first edge start_error_s after a DTC edge, as
+        # the loop bench releases it. With the word written before preset_start rises, the first code of a full
+        # pipeline still comes from the reset table, so the divider is placed one edge later.
         self.start_error_s = start_error_s
         self.place_cycle = None
 
@@ -241,7 +244,7 @@ class Bench:
         dtc_edge = analog.dtc_edge(time, before["dtc_code"], drawn["reference"], drawn["dtc"])
         if self.start_error_s is not None:
             if before["restart"] and not known["restart"]:
-                self.place_cycle = self.cycle + loop.START_EDGE
+                self.place_cycle = self.cycle + loop.START_EDGE + 1
             elif self.cycle == self.place_cycle:
                 analog.place(dtc_edge + self.start_error_s - analog.divider_delay[ratio], frequency, ratio)
             else:
@@ -257,7 +260,9 @@ class Bench:
         late = int(analog.decide(sample, frequency))
         edges += analog.advance(time + HALF_FS * FS, ratio, drawn["divider"])
         self._schedule_edges(edges)
-        delay = EARLIEST_S if self.earliest else min(max(sample - time + DECISION_DELAY_S, EARLIEST_S), LATEST_S)
+        delay = self.decision_s
+        if delay is None:
+            delay = min(max(sample - time + DECISION_DELAY_S, EARLIEST_S), LATEST_S)
         port.schedule("late", late, now_fs + round(delay / FS))
         last = analog.last_ckdiv[-1]
         self.errors.append(last - dtc_edge if abs(last - dtc_edge) < HALF_FS * FS else math.nan)
