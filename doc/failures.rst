@@ -113,6 +113,7 @@ Logic
 * On the 0.45 gain example at 30.72 the loop halted with the gain at its lower limit, although the DTC's 384 codes lie 84 codes over the guard. The pull-in's gain steps of 8 codes swing the gain by about 50 codes and touched the guard at 332. A refused gain-only move of the pull-in no longer sets the gain flag, the settle step's still does, and the start locks at 8.74 µs with the gain at 380 codes.
 * A start that never locked without reaching a gain limit stayed unlocked with no relock. The sequencer now searches again when lock has not come 768 edges after restart falls, and halts with the lock-failed status bit after three such starts in a row.
 * In the loop's model a DTC of 3000 codes a period, too short for one DCO period, halted with lock failed instead of calibration failed. Each of the three starts reloaded the reset table, acquisition ended near 1700 to 1900 codes, short of the guard at 1968, and the two-entry LMS held the gain there while the quarter sums kept lock away. The linear DTC of the mirror's testbench reached the guard within acquisition, so only the model showed it. A retry after a start that timed out now keeps its table, and the second start's acquisition reaches the guard and halts with calibration failed 19.1 µs after enable.
+* The logic bench's preset start with the table at the top of the code range began 467 ps from lock instead of 30 ps. The word is written before preset_start rises, so the first code of a full pipeline still came from the reset table, and the bench had placed the divider against that code. It now places the divider one edge later, against the first code from the preset table.
 
 Closed loop
 -----------
