@@ -242,9 +242,9 @@ async def word_change(port):
                        new_bands=[bench.rtl["coarse"], bench.rtl["medium"]])
     check_bands(bench)
     await check_lock_holds(bench)
-    frequency = numpy.mean(bench.frequencies[-64:])
-    bench.notes["dco_offset_khz"] = round((frequency - 3.125e9) / 1e3, 1)
-    bench.check(abs(frequency - 3.125e9) < 1e6, f"DCO at {frequency / 1e9:.5f} GHz after the new word")
+    offset = numpy.mean(bench.frequencies[-64:]) - bench.word * bench.parameters.reference_hz
+    bench.notes["dco_offset_khz"] = round(offset / 1e3, 1)
+    bench.check(abs(offset) < 1e6, f"DCO {offset / 1e6:+.3f} MHz from the new word's frequency")
     word = (await bench.read_register(logic.INTEGER), await bench.read_register(logic.FRACTION))
     bench.check(word == (integer, fraction), f"word reads {word}")
     return bench
@@ -300,7 +300,6 @@ async def reset_in_search(port):
     control = await bench.read_register(logic.CONTROL)
     bench.check(control == 0, f"CONTROL reads {control:#x} after reset")
     bench.enable_cycle = None
-    integer, fraction = logic.word_fields(31.25)
     bench.write(logic.CONTROL, 1)
     await bench.step()
     await lock_from_enable(bench)

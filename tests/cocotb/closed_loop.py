@@ -34,8 +34,6 @@ LATEST_S = 4e-9
 NOISE_BLOCK = 1000
 
 OUTPUTS = ("coarse", "medium", "fine", "dtc_code", "ratio", "restart", "lock", "status", "reg_read_data")
-WIDTHS = {"coarse": 4, "medium": 5, "fine": 10, "dtc_code": 11, "ratio": 2, "restart": 1, "lock": 1, "status": 7,
-          "reg_read_data": 16}
 
 # mismatches kept for the report, beyond their count
 KEPT = 5
@@ -50,7 +48,7 @@ def example():
 
 
 def with_gain(parameters, gain):
-    """The DTC with its delay above code 0 scaled to gain codes a DCO period at the typical example's gain."""
+    """The DTC with its delay above code 0 scaled so that one DCO period at N = 31.25 takes gain codes."""
     typical = dtc_gain(parameters, 31.25)
     scaled = copy.deepcopy(parameters)
     delays = numpy.array(scaled.dtc.delays_s)
