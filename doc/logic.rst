@@ -441,7 +441,7 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - Case
      - Start
      - Expected outcome
-     - Result (commit 1192fdf)
+     - Result (commit 6381e6b)
    * - reset
      - rst_n low from time zero for 5 edges, then 10 edges
      - every output known from the first edge in reset and at its reset value
