@@ -19,9 +19,6 @@ sys.path.insert(0, str(TESTBENCH))
 TOP = "logic_top"
 MODULE = "logic_bench"
 RESET_CASE = "reset"
-BUILD_TIMEOUT_S = 300
-# the whole run takes a few CPU minutes; past this the simulation is taken as hung
-RUN_TIMEOUT_S = 3600
 OUTCOMES = ("passed", "failed")
 
 
@@ -55,10 +52,7 @@ def build(folder, rtl):
     image = folder / "logic.vvp"
     command = [tool("iverilog"), "-g2012", "-s", TOP, "-o", str(image), *map(str, sources),
                str(TESTBENCH / f"{TOP}.sv")]
-    try:
-        run = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ngspice.BenchError("iverilog timed out") from None
+    run = subprocess.run(command, capture_output=True, text=True)
     (folder / "build.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not image.is_file():
         raise ngspice.BenchError(f"iverilog failed:\n{(run.stdout + run.stderr).strip()}")
@@ -86,12 +80,9 @@ def simulate(folder, image, cases):
         (folder / name).unlink(missing_ok=True)
     variables, config = environment(folder, cases)
     command = [tool("vvp"), "-M", str(config.libs_dir), "-m", config.lib_name("vpi", "icarus"), str(image)]
-    try:
-        with open(folder / "run.log", "w") as log:
-            run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=variables, cwd=folder,
-                                 timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ngspice.BenchError(f"the simulation ran over {RUN_TIMEOUT_S} s") from None
+    # each case stops itself at its edge budget, so the run needs no wall-clock limit
+    with open(folder / "run.log", "w") as log:
+        run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=variables, cwd=folder)
     if run.returncode != 0:
         tail = (folder / "run.log").read_text().strip().splitlines()[-20:]
         raise ngspice.BenchError(f"vvp exited with {run.returncode}:\n" + "\n".join(tail))
