@@ -50,6 +50,10 @@ DETECTOR_INTERLEAVE = 0.5e-12
 
 SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider": "divider", "output": "outbuf"}
 
+# the figures of the spur sweeps, which are all that the rows with mismatch samples read
+SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_fallback_dbc", "spur_fallback_word", "spur_dpd_unsettled",
+             "spur_fallback_unsettled")
+
 
 # conversions
 
@@ -154,15 +158,18 @@ def noise_parameters(figures, offset_hz=noise.OFFSET_HZ):
     return params.Noise(dco_dbc_hz=level, dco_offset_hz=offset_hz, dco_corner_hz=max(corner, 0.0), **sources)
 
 
-def printed(values):
-    """The bench's figures from the model's, in their printed units; lock_time_us only when lock came."""
-    result = {"rj_ps": values.get("rj_ps")}
-    result.update({key: value for key, value in values.items() if key.startswith("rj_") and key != "rj_ps"})
-    for key in ("limit_cycle_ps", "bandwidth_mhz", "spur_dpd_dbc", "spur_dpd_word", "spur_fallback_dbc",
-                "spur_fallback_word", "spur_dpd_unsettled", "spur_fallback_unsettled"):
-        result[key] = values.get(key)
-    if values.get("lock_time_us") is not None:
-        result["lock_time_us"] = values["lock_time_us"]
+def printed(values, sample=False):
+    """The bench's figures from the model's, in their printed units; lock_time_us only when lock came, and the
+    spur figures alone at a mismatch sample."""
+    if sample:
+        result = {key: values.get(key) for key in SPUR_KEYS}
+    else:
+        result = {"rj_ps": values.get("rj_ps")}
+        result.update({key: value for key, value in values.items() if key.startswith("rj_") and key != "rj_ps"})
+        for key in ("limit_cycle_ps", "bandwidth_mhz", *SPUR_KEYS):
+            result[key] = values.get(key)
+        if values.get("lock_time_us") is not None:
+            result["lock_time_us"] = values["lock_time_us"]
     for key, value in result.items():
         finite(value, f"the model's {key}")
     return result
@@ -170,23 +177,36 @@ def printed(values):
 
 # measurements
 
-def dco_part(corner, folder):
-    """DCO points, carries, the band they were read in and the slope with temperature."""
+def tuning(corner, folder, points, ends):
+    """Trap-corrected frequency (Hz) at each point, at the corner's temperature, from a probe already made.
+
+    This is dco.tuning without its own probe, which gives the same common modes at the same corner."""
+    return [result[0] for result in dco._points(corner, folder, "tuning", points, ends)]
+
+
+def dco_part(corner, folder, slope=True):
+    """DCO points, carries, the band they were read in and the slope with temperature (0 when slope is false)."""
+    folder = Path(folder)
     points = [(coarse, medium, dco.FINE_MID) for coarse in range(dco.COARSE_TOP + 1)
               for medium in (0, dco.MEDIUM_TOP)]
-    sweep = dict(zip(points, dco.tuning(corner, folder / "sweep", points)[corner.temp]))
+    here = folder / "sweep" / f"tuning_{corner.temp:g}"
+    ends = dco.probe(corner, here)
+    sweep = dict(zip(points, tuning(corner, here, points, ends)))
     coarse, medium = dco.choose(dco.bands(sweep), TARGET_HZ)
     lock = (coarse, medium, dco.FINE_MID)
 
-    other = second_temperature(corner.temp)
-    both = dco.tuning(corner, folder / "lock", [lock], temps=[corner.temp, other])
-    slope = temperature_slope(both[corner.temp][0], both[other][0], corner.temp, other)
+    locked = tuning(corner, folder / "lock" / f"tuning_{corner.temp:g}", [lock], ends)[0]
+    drift = 0.0
+    if slope:
+        other = second_temperature(corner.temp)
+        drift = temperature_slope(locked, dco.tuning(corner, folder / "lock", [lock], temps=[other])[other][0],
+                                  corner.temp, other)
     if lock not in sweep:
-        sweep[lock] = both[corner.temp][0]
+        sweep[lock] = locked
 
-    steps = carry_steps(corner, folder / "carry", coarse, medium)
+    steps = carry_steps(corner, folder / "carry", coarse, medium, ends)
     return params.Dco(points=dco_rows(list(sweep), list(sweep.values())), carries=carry_rows(steps),
-                      carry_band=[coarse, medium], slope_hz_per_c=slope)
+                      carry_band=[coarse, medium], slope_hz_per_c=drift)
 
 
 def mismatch(corner):
@@ -194,14 +214,26 @@ def mismatch(corner):
     return bool(re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\b", corner.header.read_text(), re.M | re.I))
 
 
-def carry_steps(corner, folder, coarse, medium):
+def sample_run(corner):
+    """Whether this run is a mismatch sample, for which signoff sets a seed and loads the mismatch models."""
+    seeded = bool(str(corner.seed or "").strip())
+    if seeded != mismatch(corner):
+        raise ngspice.BenchError(f"the seed ({corner.seed!r}) and the header's mismatch switch disagree "
+                                 "on whether this run is a mismatch sample")
+    return seeded
+
+
+def carry_steps(corner, folder, coarse, medium, ends=None):
     """Fine step at every carry. Without mismatch each pair runs as two DCOs in one deck, so that the integration
     error is common. With mismatch two DCOs differ by far more than a step, so each code is read on one
     instance in runs of its own, which reads a step about 2 kHz off the paired figure at tt."""
     if not mismatch(corner):
-        return dco.fine_steps(corner, folder, coarse, medium)
+        return dco.fine_steps(corner, folder, coarse, medium, ends=ends)
     points = [(coarse, medium, code) for pair in dco.carries() for code in pair]
-    found = dco.tuning(corner, folder, points)[corner.temp]
+    if ends is None:
+        found = dco.tuning(corner, folder, points)[corner.temp]
+    else:
+        found = tuning(corner, Path(folder) / f"tuning_{corner.temp:g}", points, ends)
     return {pair: found[2 * index + 1] - found[2 * index] for index, pair in enumerate(dco.carries())}
 
 
@@ -391,8 +423,11 @@ def noise_part(corner, folder, codes):
 
 # bench
 
-def measure(corner, folder):
-    """Every block measurement at the corner, as model parameters, and the CPU seconds of each part."""
+def measure(corner, folder, sample=False):
+    """Every block measurement at the corner, as model parameters, and the CPU seconds of each part.
+
+    At a mismatch sample the noise and the DCO's temperature slope are left at zero, because the spur sweeps
+    alone read a sample and they run noiseless at the corner's own temperature."""
     cpu = {}
 
     def timed(name, function, *arguments):
@@ -401,13 +436,16 @@ def measure(corner, folder):
         cpu[name] = ngspice.cpu_seconds() - start
         return result
 
-    oscillator = timed("dco", dco_part, corner, folder / "dco")
+    oscillator = timed("dco", dco_part, corner, folder / "dco", not sample)
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
     divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)
     offset = timed("detector", detector_part, corner, folder / "detector", divider_run)
-    lock = (*oscillator.carry_band, dco.FINE_MID)
-    sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock)
+    if sample:
+        sources, noise_figures = params.Noise(), {}
+    else:
+        lock = (*oscillator.carry_band, dco.FINE_MID)
+        sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock)
 
     # The output buffer's cross-coupled stages have no stable static crossing, so .noise cannot give their noise.
     # The buffer is left out: the loop never sees it, and its white jitter reaches the band only as
@@ -424,9 +462,23 @@ def measure(corner, folder):
     return parameters, noise_figures, cpu
 
 
-def run_model(parameters):
+def spur_figures(parameters, words=model_spur.SWEEP_WORDS):
+    """The spur figures and sweeps alone, made as velspur.figures makes them, without the jitter budget and the
+    cold start that a mismatch sample does not print."""
+    values, sweeps = {}, {}
+    for name, fallback in (("dpd", False), ("fallback", True)):
+        points = model_spur.sweep(parameters, fallback, words, sources=())
+        worst = max(points, key=lambda point: point.tone.level_dbc)
+        values[f"spur_{name}_dbc"] = worst.tone.level_dbc
+        values[f"spur_{name}_word"] = worst.word
+        values[f"spur_{name}_unsettled"] = sum(not point.settled for point in points)
+        sweeps[name] = points
+    return values, sweeps
+
+
+def run_model(parameters, sample=False):
     try:
-        values, sweeps = model_figures.figures(parameters)
+        values, sweeps = (spur_figures if sample else model_figures.figures)(parameters)
     except (params.ParameterError, model_spur.SpurError, model_loop.LoopError, ValueError) as error:
         raise ngspice.BenchError(f"the model failed: {error}") from None
     return values, sweeps
@@ -437,6 +489,7 @@ def figures(argv=None):
     options.add_argument("--parameters", help="run the model on a saved parameter set instead of measuring")
     options = options.parse_args(sys.argv[1:] if argv is None else argv)
     corner = ngspice.Corner()
+    sample = sample_run(corner)
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -447,15 +500,17 @@ def figures(argv=None):
             raise ngspice.BenchError(str(error)) from None
         noise_figures, cpu = {}, {}
     else:
-        parameters, noise_figures, cpu = measure(corner, folder)
+        parameters, noise_figures, cpu = measure(corner, folder, sample)
         parameters.save(folder / "parameters.json")
 
     start = ngspice.cpu_seconds()
-    values, sweeps = run_model(parameters)
+    values, sweeps = run_model(parameters, sample)
     cpu["model"] = ngspice.cpu_seconds() - start
 
     # run record beside the parameters, not a figure
     lines = ["fine_lag_s 0 (not measured)", "detector_offset from the bench's own search on the divider run's outputs"]
+    if sample:
+        lines += ["mismatch sample: noise and slope_hz_per_c 0 (not measured), spur figures only"]
     lines += [f"{key} {value:.6g}" for key, value in noise_figures.items()]
     lines += [f"cpu_{name}_s {value:.1f}" for name, value in cpu.items()]
     for name, points in sweeps.items():
@@ -464,7 +519,7 @@ def figures(argv=None):
                   for point in points]
     (folder / "record.txt").write_text("\n".join(lines) + "\n")
 
-    result = printed(values)
+    result = printed(values, sample)
     if noise_figures.get("outbuf_stages_off_crossing", 0):
         del result["rj_output_ps"]
         lines = [f"output buffer left out of rj: {noise_figures['outbuf_stages_off_crossing']:.0f} of its stages "
@@ -472,7 +527,7 @@ def figures(argv=None):
         with open(folder / "record.txt", "a") as record:
             record.write(lines[0] + "\n")
         print(f"model: {lines[0]}", file=sys.stderr)
-    if "lock_time_us" not in result:
+    if "lock_time_us" not in result and not sample:
         print(f"model: no lock within {model_loop.LOCK_LIMIT_CYCLES / REFERENCE_HZ * 1e6:.0f} us of enable, "
               "so lock_time_us is not printed", file=sys.stderr)
     result.update({f"cpu_{name}_s": value for name, value in cpu.items()})

@@ -178,6 +178,17 @@ def test_printed_figures_leave_out_a_missing_lock():
     assert "lock_time_us" not in result
 
 
+def test_printed_figures_at_a_sample_are_the_spurs_alone():
+    result = model.printed(dict(VALUES, rj_ps=None, lock_time_us=None), sample=True)
+    assert set(result) == set(model.SPUR_KEYS)
+    assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == -44.8
+    assert result["spur_fallback_word"] == 31.01 and result["spur_fallback_unsettled"] == 1
+    partial = dict(VALUES)
+    del partial["spur_dpd_word"]
+    with pytest.raises(ngspice.BenchError):
+        model.printed(partial, sample=True)
+
+
 def test_printed_figures_refuse_garbled():
     with pytest.raises(ngspice.BenchError):
         model.printed(dict(VALUES, rj_ps=float("nan")))
@@ -185,6 +196,27 @@ def test_printed_figures_refuse_garbled():
     del partial["spur_fallback_dbc"]
     with pytest.raises(ngspice.BenchError):
         model.printed(partial)
+
+
+def test_sample_spurs_match_the_model_figures(monkeypatch):
+    parameters = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
+    words = (31.25, 30.99)
+    alone, sweeps = model.spur_figures(parameters, words)
+    assert set(alone) == {key for key in model.SPUR_KEYS}
+    assert [point.word for point in sweeps["fallback"]] == pytest.approx(words, abs=1e-4)
+
+    # the full figures without the cold start and the jitter budget, which the spurs never read
+    from velspur import figures, jitter, loop
+    monkeypatch.setattr(loop, "lock_time", lambda parameters: (None, None))
+    monkeypatch.setattr(jitter, "budget", lambda parameters: Budget())
+    full, _ = figures.figures(parameters, words)
+    assert alone == {key: full[key] for key in model.SPUR_KEYS}
+
+
+class Budget:
+    total_s = quiet_s = 0.0
+    bandwidth_hz = 1e6
+    shares_s = {}
 
 
 # mismatch
@@ -202,6 +234,24 @@ def test_mismatch_is_read_from_the_header(tmp_path):
     assert not model.mismatch(Header(path))
     path.write_text("* tt\n.param MC_MM_SWITCH=10\n")
     assert not model.mismatch(Header(path))
+
+
+class Run(Header):
+    def __init__(self, path, seed):
+        super().__init__(path)
+        self.seed = seed
+
+
+def test_a_sample_needs_both_the_seed_and_the_mismatch_models(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt sample 2\n.param MC_MM_SWITCH=1\n")
+    assert model.sample_run(Run(path, "2"))
+    with pytest.raises(ngspice.BenchError):
+        model.sample_run(Run(path, ""))
+    path.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not model.sample_run(Run(path, ""))
+    with pytest.raises(ngspice.BenchError):
+        model.sample_run(Run(path, "3"))
 
 
 # detector search
