@@ -133,6 +133,7 @@ Closed loop
 * The settling run's first stand-ins made a 3 GHz sine and divided it with XSPICE flip-flops, at 1.1 CPU-s a simulated ns. The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the run takes the DTC bench's tolerances and a 200 ps maximum step. It lives in the logic's own co-simulated module, because a second d_cosim instance is refused.
 * A loop deck that starts from a DCO measured on its own at a 5 ps step runs about 2 MHz fast, because trap lowers an LC's frequency by (w h)^2/12 and the divider's edges shorten the loop's steps. The bench first runs the transistor run's own DCO and divider, with the same devices and step, and moves the fine preset by what it measures.
 * A restart delay searched by several short transistor runs placed the start error but cost more than the whole run. The transistor run's start is now predicted: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
+* The model, run from the oscillator run's preset frequency, lagged the transistor run at tt by about 0.2 ps a cycle, because the DCO ran 63 kHz (two fine LSBs) faster in the transistor deck, whose steps are timed by more devices, and it was still drifting up by about 3 kHz every 10 ns near 80 ns. model_error_pct read 17%, and a model with one cycle less latency read only 25%, so the comparison could not catch a latency error. The model now takes the DCO's frequency from the transistor run's own tank in the 30 ns before the logic first moves the fine code. It reads 5.6%, against 31% and 46% with one cycle less and more.
 
 Crossings
 ---------

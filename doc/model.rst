@@ -194,6 +194,59 @@ Cold start
 
 Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit 072f66d it is held on the typical example in all 8 seeds at 31.25 and at 30.72, and at 30.5005 in 1 (between 18% and 56% of the cycles in the others). On the 0.45 gain example it is held at 31.25 in 7 of 8, where the eighth did not lock within 15 µs, and at 30.5005 in 3 of 8. Over seeds 1 to 6 and all 30 starts, 59 of 180 lock within 10 µs and hold at commit 072f66d, against 26 at commit 1d3d505. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) locked 30.72 on the 0.45 gain example at commit 1d3d505, but it did not pull the 2 times example in, so it was not taken.
 
+Comparison with the transistor loop
+-----------------------------------
+
+The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from the bench's own measurements at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source in the loop bench
+   * - DCO frequency at the preset codes
+     - the transistor run's tank over the last 30 ns (at least 15 ns) before the logic first moves the fine code
+   * - fine gain
+     - the preset search's DCO runs at the middle fine code and 128 codes either side, as a binary bank of that step
+   * - medium step
+     - the preset band's two ends over 31 steps
+   * - DTC delay
+     - every 64th code and code 2047, the runs that give the preset table
+   * - divider delay
+     - the oscillator run, for every ratio, since it only places the first edge
+   * - detector offset
+     - not measured, taken as 0 (its own row holds it within 3 ps)
+   * - fine lag
+     - not measured, taken as 500 ps (the co-simulation's 402.5 ps, the bridge's ramp and the kit buffer), as in the settling run's phase model
+   * - temperature slope, noise
+     - not used, because the model runs at the corner's temperature and without noise
+
+The DCO's frequency is read in the transistor run itself, because the oscillator run's deck times its steps differently. At tt the oscillator run's figure lay 63 kHz (two fine LSBs) below the transistor run's, which steepens the response by 0.2 ps a cycle.
+
+The figure is
+
+    model_error_pct = 100 rms(e_model(k) - e_transistor(k)) / rms(e_transistor(k)),
+
+where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency read 13% on an earlier tt run, too close to the specification's 20% to be caught. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
+
+settling_model_error_pct is the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain. No row reads it. Over its 100 cycles the tracking gear's limit cycle follows the detector's offset, which the model takes as zero, so it reads far higher than the transistor figure.
+
+``python3 -m velspur.agreement RECORD`` prints model_error_pct again from the run record (``loop_record.txt``) that the loop bench writes beside its waveforms. The recorded runs in ``tests/cases/loop/`` are such records, and ``tests/test_model_agreement.py`` checks the model against each of them unchanged, with the logic's decision held for one more edge, and with the fine code reaching the DCO one reference period later or earlier. These figures come from the model against trajectories of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Model
+     - Decision one edge later
+     - Fine code one period later
+     - Fine code one period earlier
+   * - tt, commit 76b4621
+     - 5.6%
+     - 63.8%
+     - 45.9%
+     - 30.8%
+
 Spur finder
 -----------
 

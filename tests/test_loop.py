@@ -322,3 +322,48 @@ def test_start_prediction_releases_only_where_the_ratio_is_31():
                 "ratios": (times, [1.8, 1.8], [1.8, 1.8])}
     with pytest.raises(ngspice.BenchError):
         loop.predict_start(ReadCorner(), oscillator, settling, 1.0, 80e-9, 5e-12)
+
+
+# model comparison
+
+def test_preset_frequency_reads_the_tank_before_the_fine_code_moves():
+    step = 50e-12
+    times = [index * step for index in range(int(100e-9 / step))]
+    slow, fast = 1 / 3.125e9, 1 / 3.1e9
+    edges = [index * slow for index in range(int(82e-9 / slow))]
+    edges += [edges[-1] + index * fast for index in range(1, int(18e-9 / fast))]
+    quiet = [0.0] * len(times)
+    moving = [1.8 if time > 81.7e-9 else 0.0 for time in times]
+    assert loop.preset_frequency(times, edges, [quiet, moving], 95e-9, 0.9) == pytest.approx(3.125e9, rel=1e-9)
+    falling = [1.8 - value for value in moving]
+    assert loop.preset_frequency(times, edges, [falling, quiet], 95e-9, 0.9) == pytest.approx(3.125e9, rel=1e-9)
+    assert loop.preset_frequency(times, edges, [quiet], 80e-9, 0.9) == pytest.approx(3.125e9, rel=1e-9)
+    assert loop.preset_frequency(times, edges, [quiet], 100e-9, 0.9) < 3.125e9
+
+
+def test_preset_frequency_needs_a_long_enough_quiet_stretch():
+    step = 50e-12
+    times = [index * step for index in range(int(100e-9 / step))]
+    edges = [index * 320e-12 for index in range(300)]
+    early = [1.8 if time > 72e-9 else 0.0 for time in times]
+    with pytest.raises(ngspice.BenchError):
+        loop.preset_frequency(times, edges, [early], 95e-9, 0.9)
+    with pytest.raises(ngspice.BenchError):
+        loop.preset_frequency(times, edges[:10], [[0.0] * len(times)], 95e-9, 0.9)
+
+
+def test_model_comparison_fails_as_a_bench_error():
+    class Corner:
+        name = "tt"
+        temp = 27.0
+    codes = list(range(0, 2047, 64)) + [2047]
+    presets = {"coarse": 8, "medium": 22, "fine": 553, "fine_gain_hz": 31e3, "medium_step_hz": 2.5e6,
+               "dtc_codes": codes, "dtc_delays": [0.9e-9 + code * 0.384e-12 for code in codes],
+               "table": loop.table_entries(320e-12, 0.384e-12)}
+    errors = [8e-12, 8e-12, 6.5e-12, 5e-12, 3.3e-12, 1.7e-12, -0.3e-12, -2e-12, -1.7e-12, -1e-12, -0.3e-12, 0.6e-12]
+    pct, model = loop.model_response(Corner(), presets, 3.125e9, 170e-12, errors)
+    assert 0 <= pct < 100 and len(model) == len(errors)
+    with pytest.raises(ngspice.BenchError):
+        loop.model_response(Corner(), presets, 3.125e9, 170e-12, errors[:11])
+    with pytest.raises(ngspice.BenchError):
+        loop.model_response(Corner(), presets, float("nan"), 170e-12, errors)

@@ -39,7 +39,10 @@ def parameters(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_h
     dco = params.Dco(points=[[coarse, medium, fine, dco_hz], [coarse, other, fine, dco_hz + (other - medium) * medium_step_hz]],
                      carries=[[(1 << bit) - 1, 1 << bit, fine_gain_hz] for bit in range(params.FINE_BITS)],
                      carry_band=[coarse, medium], slope_hz_per_c=SLOPE_HZ_PER_C, fine_lag_s=fine_lag_s)
-    dtc = params.Dtc(codes=[int(code) for code in dtc_codes], delays_s=[float(delay) for delay in dtc_delays_s])
+    try:
+        dtc = params.Dtc(codes=[int(code) for code in dtc_codes], delays_s=[float(delay) for delay in dtc_delays_s])
+    except (TypeError, ValueError) as error:
+        raise AgreementError(f"garbled DTC curve ({error})") from None
     result = params.Parameters(corner=corner, temperature_c=temperature_c, dco=dco, dtc=dtc,
                                divider_delay_s={ratio: divider_delay_s for ratio in params.RATIOS},
                                detector_offset_s=detector_offset_s)
@@ -93,3 +96,63 @@ def compare(parameter_set, word, transistor_s, bands, table, fine_gain_hz):
     transistor_s = measured(transistor_s)
     model_s = response(parameter_set, word, transistor_s[0], len(transistor_s), bands, table, fine_gain_hz)
     return error_pct(model_s, transistor_s), model_s
+
+
+RECORD_KEYS = ("corner", "temperature_c", "word", "coarse", "medium", "fine", "fine_gain_hz", "medium_step_hz", "table",
+               "dtc_codes", "dtc_delays_ps", "divider_delay_s", "transistor_dco_hz", "transistor_errors_ps")
+
+
+def load(path):
+    """The fields of a loop bench record (key, then value), with lines that start with # left out."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise AgreementError(f"{path}: {error.strerror}") from None
+    fields = {}
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, value = line.partition(" ")
+        fields[key] = value.strip()
+    missing = [key for key in RECORD_KEYS if not fields.get(key)]
+    if missing:
+        raise AgreementError(f"{path}: no {', '.join(missing)}")
+    return fields
+
+
+def from_record(fields):
+    """model_error_pct and the model's trajectory for the transistor run of a loop bench record."""
+    try:
+        bands = tuple(int(fields[key]) for key in ("coarse", "medium", "fine"))
+        table = [int(entry) for entry in fields["table"].split()]
+        delays = [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()]
+        errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
+        parameter_set = parameters(fields["corner"], float(fields["temperature_c"]), bands,
+                                   float(fields["transistor_dco_hz"]), float(fields["fine_gain_hz"]),
+                                   float(fields["medium_step_hz"]), fields["dtc_codes"].split(), delays,
+                                   float(fields["divider_delay_s"]))
+        word = float(fields["word"])
+        gain = float(fields["fine_gain_hz"])
+    except (KeyError, ValueError) as error:
+        raise AgreementError(f"garbled record ({error})") from None
+    return compare(parameter_set, word, errors, bands, table, gain)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m velspur.agreement",
+                                     description="model_error_pct of a loop bench record")
+    parser.add_argument("record")
+    options = parser.parse_args(argv)
+    try:
+        pct, _ = from_record(load(options.record))
+    except AgreementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"model_error_pct = {pct:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
