@@ -117,6 +117,84 @@ Figures
 
 The bandwidth is that of the tracking gear linearised about the detector's input spread σ. The detector's gain is (2/π)^(1/2) / σ and a decision moves the time by β K T / f for one cycle, where K is the fine gain, so the loop gain a cycle is their product and the bandwidth is that gain times the reference rate over 2π.
 
+Model bench
+-----------
+
+``benches/model.py`` is the command bench ``model``. At a corner it measures the model's inputs on the schematic: the DCO at every coarse code with the medium code at 0 and 31, the lock band's code at the corner and 50 °C away, and every fine carry in that band, the DTC at 50 codes, the tank level, the divider's delay after each ratio, the detector offset, and the block noise. It then runs the model and prints the figures above with the CPU seconds of each part (``cpu_<part>_s``). The parameter set and a run record (each sweep word, the noise figures, the CPU times) are left in the run folder. One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe.
+
+At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample, and signoff judges the other model rows on the plain runs alone. The spur sweeps run without noise at the corner's own temperature, so at a sample the bench leaves out the noise part and the DCO's run at the second temperature, stores zero for both in the parameter set, and says so in the run record. It runs the two sweeps without the cold start and the jitter budget and prints the six spur figures and the CPU times.
+
+CPU seconds of each part, from ``signoff sim`` runs of the bench on the schematic, one job at a time, on commit 29d16f7 (before) and db162dd (after). The samples come from a configuration holding only the two mismatch rows, run with ``--samples 2``. Every printed figure at tt and ff is the same on both commits, as are both parameter sets byte for byte. At sample 2 the spur figures, every sweep word and every parameter that the sweeps read are the same, and only the noise and the temperature slope are now zero. The parts that did not change (DTC, tank, divider, detector) show the scatter of CPU time between runs on the shared machine, about 10%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt before
+     - tt after
+     - ff before
+     - ff after
+     - sample 2 before
+     - sample 2 after
+   * - dco
+     - 151
+     - 123
+     - 151
+     - 138
+     - 117
+     - 109
+   * - dtc
+     - 74
+     - 77
+     - 85
+     - 91
+     - 76
+     - 70
+   * - tank
+     - 22
+     - 21
+     - 38
+     - 35
+     - 18
+     - 19
+   * - divider
+     - 60
+     - 55
+     - 61
+     - 56
+     - 42
+     - 48
+   * - detector
+     - 35
+     - 35
+     - 39
+     - 35
+     - 29
+     - 39
+   * - noise
+     - 131
+     - 139
+     - 271
+     - 265
+     - 180
+     - not run
+   * - model
+     - 57
+     - 56
+     - 66
+     - 57
+     - 63
+     - 55
+   * - whole bench (``cpu_s``)
+     - 531
+     - 505
+     - 711
+     - 676
+     - 526
+     - 340
+
+At ff the noise part costs twice its figure at tt because ngspice solves every point of the bias searches by gmin stepping at -40 °C (Design failures, Model bench).
+
 Cold start
 ----------
 
