@@ -324,6 +324,13 @@ settling_model_error_pct is the same figure for the settling run, whose phase mo
      - 63.8%
      - 45.9%
      - 30.8%
+   * - ff, commit 76b4621
+     - 33.5% (miss)
+     - 132.7%
+     - 195.4%
+     - 69.9%
+
+The ff run misses the specification's 20%. It started only 2.2 ps off, so most of its 12 cycles are the bang-bang limit cycle, whose decisions a noiseless model follows only while the two errors keep the same sign. Over the first 11 cycles model and transistors agree within 12.4%. At cycle 9 the transistor run reads +0.05 ps and the model -0.34 ps, so they decide the other way, and the last cycle differs by 1.8 ps. The start missed its 5 ps because the DCO in the transistor run ran 248 kHz faster than in the oscillator run that predicts the start.
 
 Spur finder
 -----------
