@@ -329,8 +329,15 @@ settling_model_error_pct is the same figure for the settling run, whose phase mo
      - 132.7%
      - 195.4%
      - 69.9%
+   * - ss, commit 76b4621
+     - 8.8%
+     - 48.2%
+     - 26.1%
+     - 20.9%
 
 The ff run misses the specification's 20%. It started only 2.2 ps off, so most of its 12 cycles are the bang-bang limit cycle, whose decisions a noiseless model follows only while the two errors keep the same sign. Over the first 11 cycles model and transistors agree within 12.4%. At cycle 9 the transistor run reads +0.05 ps and the model -0.34 ps, so they decide the other way, and the last cycle differs by 1.8 ps. The start missed its 5 ps because the DCO in the transistor run ran 248 kHz faster than in the oscillator run that predicts the start.
+
+The figure depends on the start error. A linear ramp from e0, shifted by one cycle of slope s, reads about 170 s / e0 percent, so a start far above 11 ps hides one cycle of latency (the ss run started 11.3 ps off, and one cycle less read 20.9%), while a start of 2 ps leaves the figure to the limit cycle. The same dependence makes the figure sensitive to the DCO's frequency in the limit cycle: 20 kHz (under one fine LSB) either way moved the tt record from 5.6% to 25.6% and 6.0%, and the ff record to 12.1% and 38.3%.
 
 Spur finder
 -----------
