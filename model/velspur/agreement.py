@@ -36,7 +36,8 @@ def parameters(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_h
     if not (dco_hz > 0 and fine_gain_hz > 0 and medium_step_hz > 0):
         raise AgreementError("the DCO's frequency, fine gain and medium step must be positive")
     other = medium + 1 if medium < params.MEDIUM_TOP else medium - 1
-    dco = params.Dco(points=[[coarse, medium, fine, dco_hz], [coarse, other, fine, dco_hz + (other - medium) * medium_step_hz]],
+    points = [[coarse, medium, fine, dco_hz], [coarse, other, fine, dco_hz + (other - medium) * medium_step_hz]]
+    dco = params.Dco(points=points,
                      carries=[[(1 << bit) - 1, 1 << bit, fine_gain_hz] for bit in range(params.FINE_BITS)],
                      carry_band=[coarse, medium], slope_hz_per_c=SLOPE_HZ_PER_C, fine_lag_s=fine_lag_s)
     try:
