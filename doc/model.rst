@@ -305,9 +305,9 @@ The figure is
 
     model_error_pct = 100 rms(e_model(k) - e_transistor(k)) / rms(e_transistor(k)),
 
-where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency read 13% on an earlier tt run, too close to the specification's 20% to be caught. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
+where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency reads 16.3% on the tt record below and 12.7% on the ss record, under the specification's 20%, so it would pass. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
 
-settling_model_error_pct is the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain. No row reads it. Over its 100 cycles the tracking gear's limit cycle follows the detector's offset, which the model takes as zero, so it reads far higher than the transistor figure.
+settling_model_error_pct is the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain. No row reads it. Over its 100 cycles the tracking gear's limit cycle follows the detector's offset, which the model takes as zero, so it can read far higher than the transistor figure (63.8% at tt, 6.2% at ff and 8.4% at ss on commit 76b4621).
 
 ``python3 -m velspur.agreement RECORD`` prints model_error_pct again from the run record (``loop_record.txt``) that the loop bench writes beside its waveforms. The recorded runs in ``tests/cases/loop/`` are such records, and ``tests/test_model_agreement.py`` checks the model against each of them unchanged, with the logic's decision held for one more edge, and with the fine code reaching the DCO one reference period later or earlier. These figures come from the model against trajectories of the schematic.
 
@@ -337,7 +337,7 @@ settling_model_error_pct is the same figure for the settling run, whose phase mo
 
 The ff run misses the specification's 20%. It started only 2.2 ps off, so most of its 12 cycles are the bang-bang limit cycle, whose decisions a noiseless model follows only while the two errors keep the same sign. Over the first 11 cycles model and transistors agree within 12.4%. At cycle 9 the transistor run reads +0.05 ps and the model -0.34 ps, so they decide the other way, and the last cycle differs by 1.8 ps. The start missed its 5 ps because the DCO in the transistor run ran 248 kHz faster than in the oscillator run that predicts the start.
 
-The figure depends on the start error. A linear ramp from e0, shifted by one cycle of slope s, reads about 170 s / e0 percent, so a start far above 11 ps hides one cycle of latency (the ss run started 11.3 ps off, and one cycle less read 20.9%), while a start of 2 ps leaves the figure to the limit cycle. The same dependence makes the figure sensitive to the DCO's frequency in the limit cycle: 20 kHz (under one fine LSB) either way moved the tt record from 5.6% to 25.6% and 6.0%, and the ff record to 12.1% and 38.3%.
+The figure depends on the start error. A linear ramp from e0 that moves by s a cycle reads about 170 s / e0 percent when it is shifted by one cycle, so with s near 1.3 ps a start above about 11 ps hides one cycle of latency (the ss run started 11.3 ps off, and one cycle less read 20.9%), while a start of 2 ps leaves the figure to the limit cycle. The same dependence makes the figure sensitive to the DCO's frequency in the limit cycle: 20 kHz (under one fine LSB) either way moved the tt record from 5.6% to 25.6% and 6.0%, and the ff record to 12.1% and 38.3%.
 
 Spur finder
 -----------
