@@ -124,7 +124,7 @@ Model bench
 
 At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample, and signoff judges the other model rows on the plain runs alone. The spur sweeps run without noise at the corner's own temperature, so at a sample the bench leaves out the noise part and the DCO's run at the second temperature, stores zero for both in the parameter set, and says so in the run record. It runs the two sweeps without the cold start and the jitter budget and prints the six spur figures and the CPU times.
 
-CPU seconds of each part, from ``signoff sim`` runs of the bench on the schematic, one job at a time, on commit 29d16f7 (before) and db162dd (after). The samples come from a configuration holding only the two mismatch rows, run with ``--samples 2``. Every printed figure at tt and ff is the same on both commits, as are both parameter sets byte for byte. At sample 2 the spur figures, every sweep word and every parameter that the sweeps read are the same, and only the noise and the temperature slope are now zero. The parts that did not change (DTC, tank, divider, detector) show the scatter of CPU time between runs on the shared machine, about 10%.
+CPU seconds of each part, from ``signoff sim`` runs of the bench on the schematic, one job at a time, on commit 29d16f7 (before) and db162dd (after). The samples come from a configuration holding only the two mismatch rows, run with ``--samples 2``. Every printed figure at tt and ff is the same on both commits, as are both parameter sets byte for byte. At both samples the spur figures, every sweep word and every parameter that the sweeps read are the same, and only the noise and the temperature slope are now zero. The parts that did not change (DTC, tank, divider, detector) show the scatter of CPU time between runs on the shared machine, as much as 40% on the shortest parts.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - tt after
      - ff before
      - ff after
+     - sample 1 before
+     - sample 1 after
      - sample 2 before
      - sample 2 after
    * - dco
@@ -141,6 +143,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 123
      - 151
      - 138
+     - 114
+     - 104
      - 117
      - 109
    * - dtc
@@ -148,6 +152,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 77
      - 85
      - 91
+     - 89
+     - 88
      - 76
      - 70
    * - tank
@@ -155,6 +161,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 21
      - 38
      - 35
+     - 25
+     - 14
      - 18
      - 19
    * - divider
@@ -162,6 +170,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 55
      - 61
      - 56
+     - 56
+     - 49
      - 42
      - 48
    * - detector
@@ -169,6 +179,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 35
      - 39
      - 35
+     - 35
+     - 33
      - 29
      - 39
    * - noise
@@ -176,6 +188,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 139
      - 271
      - 265
+     - 154
+     - not run
      - 180
      - not run
    * - model
@@ -183,6 +197,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 56
      - 66
      - 57
+     - 62
+     - 49
      - 63
      - 55
    * - whole bench (``cpu_s``)
@@ -190,6 +206,8 @@ CPU seconds of each part, from ``signoff sim`` runs of the bench on the schemati
      - 505
      - 711
      - 676
+     - 535
+     - 338
      - 526
      - 340
 
