@@ -462,15 +462,16 @@ def at_temperature(corner, folder, temp):
     return moved
 
 
-def tuning(corner, folder, points, temps=None):
+def tuning(corner, folder, points, temps=None, ends=None):
     """Trap-corrected DCO frequency (Hz) at each (coarse, medium, fine) point, as {temperature: [frequency, ...]},
-    at the corner's own temperature unless temps are given."""
+    at the corner's own temperature unless temps are given; ends, a probe already made at the corner's own
+    temperature, saves probing it again."""
     found = {}
     for temp in ([corner.temp] if temps is None else temps):
         here = Path(folder) / f"tuning_{temp:g}"
         moved = corner if temp == corner.temp else at_temperature(corner, here, temp)
-        ends = probe(moved, here)
-        found[temp] = [result[0] for result in _points(moved, here, "tuning", points, ends)]
+        probed = ends if ends is not None and temp == corner.temp else probe(moved, here)
+        found[temp] = [result[0] for result in _points(moved, here, "tuning", points, probed)]
     return found
 
 

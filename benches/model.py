@@ -177,13 +177,6 @@ def printed(values, sample=False):
 
 # measurements
 
-def tuning(corner, folder, points, ends):
-    """Trap-corrected frequency (Hz) at each point, at the corner's temperature, from a probe already made.
-
-    This is dco.tuning without its own probe, which gives the same common modes at the same corner."""
-    return [result[0] for result in dco._points(corner, folder, "tuning", points, ends)]
-
-
 def dco_part(corner, folder, slope=True):
     """DCO points, carries, the band they were read in and the slope with temperature (0 when slope is false)."""
     folder = Path(folder)
@@ -191,11 +184,11 @@ def dco_part(corner, folder, slope=True):
               for medium in (0, dco.MEDIUM_TOP)]
     here = folder / "sweep" / f"tuning_{corner.temp:g}"
     ends = dco.probe(corner, here)
-    sweep = dict(zip(points, tuning(corner, here, points, ends)))
+    sweep = dict(zip(points, dco.tuning(corner, folder / "sweep", points, ends=ends)[corner.temp]))
     coarse, medium = dco.choose(dco.bands(sweep), TARGET_HZ)
     lock = (coarse, medium, dco.FINE_MID)
 
-    locked = tuning(corner, folder / "lock" / f"tuning_{corner.temp:g}", [lock], ends)[0]
+    locked = dco.tuning(corner, folder / "lock", [lock], ends=ends)[corner.temp][0]
     drift = 0.0
     if slope:
         other = second_temperature(corner.temp)
@@ -230,10 +223,7 @@ def carry_steps(corner, folder, coarse, medium, ends=None):
     if not mismatch(corner):
         return dco.fine_steps(corner, folder, coarse, medium, ends=ends)
     points = [(coarse, medium, code) for pair in dco.carries() for code in pair]
-    if ends is None:
-        found = dco.tuning(corner, folder, points)[corner.temp]
-    else:
-        found = tuning(corner, Path(folder) / f"tuning_{corner.temp:g}", points, ends)
+    found = dco.tuning(corner, folder, points, ends=ends)[corner.temp]
     return {pair: found[2 * index + 1] - found[2 * index] for index, pair in enumerate(dco.carries())}
 
 
@@ -462,23 +452,9 @@ def measure(corner, folder, sample=False):
     return parameters, noise_figures, cpu
 
 
-def spur_figures(parameters, words=model_spur.SWEEP_WORDS):
-    """The spur figures and sweeps alone, made as velspur.figures makes them, without the jitter budget and the
-    cold start that a mismatch sample does not print."""
-    values, sweeps = {}, {}
-    for name, fallback in (("dpd", False), ("fallback", True)):
-        points = model_spur.sweep(parameters, fallback, words, sources=())
-        worst = max(points, key=lambda point: point.tone.level_dbc)
-        values[f"spur_{name}_dbc"] = worst.tone.level_dbc
-        values[f"spur_{name}_word"] = worst.word
-        values[f"spur_{name}_unsettled"] = sum(not point.settled for point in points)
-        sweeps[name] = points
-    return values, sweeps
-
-
 def run_model(parameters, sample=False):
     try:
-        values, sweeps = (spur_figures if sample else model_figures.figures)(parameters)
+        values, sweeps = (model_figures.spur_figures if sample else model_figures.figures)(parameters)
     except (params.ParameterError, model_spur.SpurError, model_loop.LoopError, ValueError) as error:
         raise ngspice.BenchError(f"the model failed: {error}") from None
     return values, sweeps

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import model  # noqa: E402
 import ngspice  # noqa: E402
-from velspur import params  # noqa: E402
+from velspur import figures, params  # noqa: E402
 
 
 # temperature
@@ -198,25 +198,12 @@ def test_printed_figures_refuse_garbled():
         model.printed(partial)
 
 
-def test_sample_spurs_match_the_model_figures(monkeypatch):
+def test_sample_prints_every_spur_figure():
     parameters = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
     words = (31.25, 30.99)
-    alone, sweeps = model.spur_figures(parameters, words)
-    assert set(alone) == {key for key in model.SPUR_KEYS}
+    alone, sweeps = figures.spur_figures(parameters, words)
+    assert set(alone) == set(model.SPUR_KEYS)
     assert [point.word for point in sweeps["fallback"]] == pytest.approx(words, abs=1e-4)
-
-    # the full figures without the cold start and the jitter budget, which the spurs never read
-    from velspur import figures, jitter, loop
-    monkeypatch.setattr(loop, "lock_time", lambda parameters: (None, None))
-    monkeypatch.setattr(jitter, "budget", lambda parameters: Budget())
-    full, _ = figures.figures(parameters, words)
-    assert alone == {key: full[key] for key in model.SPUR_KEYS}
-
-
-class Budget:
-    total_s = quiet_s = 0.0
-    bandwidth_hz = 1e6
-    shares_s = {}
 
 
 # mismatch

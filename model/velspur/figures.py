@@ -7,16 +7,11 @@ import sys
 from . import jitter, loop, params, spur
 
 
-def figures(parameters, words=spur.SWEEP_WORDS):
-    """Every figure, and the sweeps; lock_time_us is None when the cold start does not lock."""
-    lock_s = loop.lock_time(parameters)[0]
-    budget = jitter.budget(parameters)
-    values = {"rj_ps": budget.total_s * 1e12, "limit_cycle_ps": budget.quiet_s * 1e12,
-              "bandwidth_mhz": budget.bandwidth_hz / 1e6, "lock_time_us": None if lock_s is None else lock_s * 1e6}
-    values.update({f"rj_{source}_ps": share * 1e12 for source, share in budget.shares_s.items()})
+def spur_figures(parameters, words=spur.SWEEP_WORDS):
+    """The worst tone of each mode's sweep over words, and the sweeps."""
     # the spur sweeps run without noise, because near the carrier the loop's phase noise stands above every
     # fractional tone and the finder reports a tone only where it stands clear of its local floor
-    sweeps = {}
+    values, sweeps = {}, {}
     for name, fallback in (("dpd", False), ("fallback", True)):
         points = spur.sweep(parameters, fallback, words, sources=())
         worst = max(points, key=lambda point: point.tone.level_dbc)
@@ -24,6 +19,18 @@ def figures(parameters, words=spur.SWEEP_WORDS):
         values[f"spur_{name}_word"] = worst.word
         values[f"spur_{name}_unsettled"] = sum(not point.settled for point in points)
         sweeps[name] = points
+    return values, sweeps
+
+
+def figures(parameters, words=spur.SWEEP_WORDS):
+    """Every figure, and the sweeps; lock_time_us is None when the cold start does not lock."""
+    lock_s = loop.lock_time(parameters)[0]
+    budget = jitter.budget(parameters)
+    values = {"rj_ps": budget.total_s * 1e12, "limit_cycle_ps": budget.quiet_s * 1e12,
+              "bandwidth_mhz": budget.bandwidth_hz / 1e6, "lock_time_us": None if lock_s is None else lock_s * 1e6}
+    values.update({f"rj_{source}_ps": share * 1e12 for source, share in budget.shares_s.items()})
+    spurs, sweeps = spur_figures(parameters, words)
+    values.update(spurs)
     return values, sweeps
 
 
