@@ -57,9 +57,13 @@ LOGIC_DELAY = 392.5e-12
 SETTLING_STEP = 200e-12
 SETTLING_OPTIONS = ".option reltol=1e-4 trtol=1 klu"
 
-# oscillator deck: the dco and divider of the transistor run, with the divider released by the bench
+# oscillator run: the transistor run's own deck at the presets, stopped long before the logic first moves the
+# fine code, with the divider released by the bench at a known time
 OSCILLATOR_RELEASE = 24e-9
 OSCILLATOR_CYCLES = 2.5
+# the transistor run must start inside this window, so that its error crosses zero within the first few cycles
+# and one cycle more or less latency in the model still moves model_error_pct well past its limit
+START_WINDOW = (3e-12, 8e-12)
 DCO_KICK = 0.3
 DCO_COMMON_MODE = 0.36
 
@@ -417,33 +421,18 @@ aduplicate [d_phaseb] [phase_outb] divider_outb
 """
 
 
-def oscillator_deck(corner, presets, release, stop, data):
-    """The dco and divider of the transistor run with the reference off and every control held by the bench."""
-    held = [name for name in logic_outputs()[:-4] if not name.startswith(("coarse", "medium"))]
-    held += ["ratio0", "ratio1"]
-    saved = ["v(xtop.lp)", "v(xtop.ln)", "v(xtop.ckdiv)", "v(xtop.ckdivb)"]
-    return f"""{frame(corner, frozenset(), "velspur dco and divider as in the loop", ".option klu")}
-vquiet ref 0 0
-{dco_start(corner)}
+def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from, title="velspur transistor run"):
+    """Every block on transistors; the divider is released by the bench at the instant that sets the start.
 
-* controls held by the bench
-{static_controls(presets)}
-{static_controls(presets, held)}
-{restart_source(release)}
-
-{transient(ngspice.MAX_STEP, stop, saved, data)}
-"""
-
-
-def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from):
-    """Every block on transistors; the divider is released by the bench at the instant that sets the start."""
+    The oscillator run takes this deck unchanged but for its stop, because every difference in devices, sources or
+    breakpoints moves the dco's time steps and its phase from the start on."""
     outputs = logic_outputs()
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio"))] + ["restart_logic"]
     outputs = [name if name != "restart" else "restart_logic" for name in outputs]
     saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart_logic)", "v(ratio0)", "v(ratio1)", "v(xtop.lp)",
-             "v(xtop.ln)", "v(late)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
+             "v(xtop.ln)", "v(late)", "v(xtop.ckdivb)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
     # with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
-    return f"""{frame(corner, frozenset(), "velspur transistor run", ".option klu")}
+    return f"""{frame(corner, frozenset(), title, ".option klu")}
 
 {reference_lines(shift)}
 {dco_start(corner)}
@@ -582,15 +571,19 @@ def measured_presets(corner, behavioural):
     return presets
 
 
-def oscillator_run(corner, presets):
-    """DCO and divider edges of the transistor run's own devices, with the divider released at a known time."""
+def oscillator_run(corner, presets, rtl):
+    """DCO and divider edges of the transistor run's deck at the presets, with the divider released at a known time."""
+    text, _ = wrapper(presets)
+    vvp = compile_logic(corner.folder, text, rtl, "loop_oscillator")
     stop = OSCILLATOR_RELEASE + OSCILLATOR_CYCLES * REFERENCE_PERIOD
     data = corner.folder / "loop_oscillator.dat"
-    ngspice.run(oscillator_deck(corner, presets, OSCILLATOR_RELEASE, stop, data), "loop_oscillator", corner.folder)
-    times, lp, ln, divider, complement = ngspice.table(data, 4)
+    ngspice.run(transistor_deck(corner, vvp, presets, 0.0, OSCILLATOR_RELEASE, stop, data, OSCILLATOR_RELEASE,
+                                "velspur oscillator run"), "loop_oscillator", corner.folder)
+    times, _, divider, _, ratio0, ratio1, lp, ln, _, complement = ngspice.table(data, 19)[:10]
+    level = corner.vdd / 2
     tank = [p - n for p, n in zip(lp, ln)]
     dco_edges = ngspice.cubic_crossings(times, tank, 0.0)
-    divider_edges = [t for t in ngspice.cubic_crossings(times, divider, corner.vdd / 2) if t > OSCILLATOR_RELEASE]
+    divider_edges = [t for t in ngspice.cubic_crossings(times, divider, level) if t > OSCILLATOR_RELEASE]
     if len(divider_edges) < 2:
         raise ngspice.BenchError(f"the divider gave {len(divider_edges)} edges after its release, fewer than 2")
     running = [edge for edge in dco_edges if edge > divider_edges[0]]
@@ -599,12 +592,41 @@ def oscillator_run(corner, presets):
     period = (running[-1] - running[0]) / (len(running) - 1)
     first = max(index for index, edge in enumerate(dco_edges) if edge < divider_edges[0])
     cycle = round(dco_phase(dco_edges, divider_edges[1]) - dco_phase(dco_edges, divider_edges[0]))
-    if cycle != 31:
-        raise ngspice.BenchError(f"the divider counted {cycle} dco periods at a ratio of 31")
+    ratio = ratio_at(times, ratio0, ratio1, divider_edges[0], level)
+    if (cycle, ratio) != (31, 31):
+        raise ngspice.BenchError(f"the divider counted {cycle} dco periods at a ratio of {ratio}, not 31")
     result = {"dco_edges": dco_edges, "first": first, "delay": divider_edges[0] - dco_edges[first],
-              "frequency": 1 / period, "release": OSCILLATOR_RELEASE}
+              "frequency": 1 / period, "release": OSCILLATOR_RELEASE, "window": (running[0], running[-1])}
     result.update(output_edges(times, divider, complement, divider_edges[1], corner.vdd))
     return result
+
+
+def fine_step(corner, presets, correction):
+    """Frequency change for a fine code correction, from two dco decks of one kind, so that the fine bank's
+    bends between the codes count and the integration error cancels."""
+    if correction == 0:
+        return 0.0
+    import dco
+    points = [(presets["coarse"], presets["medium"], presets["fine"] + sign * correction) for sign in (0, 1)]
+    before, after = dco.simulate(corner, corner.folder / "loop_dco", points, "preset_step", loaded=True)
+    step = after[0] - before[0]
+    if not step * correction > 0:
+        raise ngspice.BenchError(f"a fine correction of {correction} codes moved the dco by {step / 1e3:.1f} kHz")
+    return step
+
+
+def window_frequency(dco_edges, window):
+    """The dco's frequency over the edges inside a window."""
+    inside = [edge for edge in dco_edges if window[0] <= edge <= window[1]]
+    if len(inside) < 20:
+        raise ngspice.BenchError(f"{len(inside)} dco edges in the oscillator run's window, fewer than 20")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def check_start(error, window=START_WINDOW):
+    if not window[0] <= error <= window[1]:
+        raise ngspice.BenchError(f"the transistor run started {error * 1e12:.2f} ps off, outside "
+                                 f"{window[0] * 1e12:g} to {window[1] * 1e12:g} ps, so it did not start as designed")
 
 
 def output_edges(times, out, outb, edge, vdd):
@@ -696,7 +718,7 @@ def predict_start(corner, oscillator, settling, scale, horizon, start_error):
     return best
 
 
-def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="transistor"):
+def transistor_run(corner, presets, rtl, release, shift, start, cycles, window, name="transistor"):
     """Every block on transistors, started near lock; returns errors, counts and power by supply."""
     text, _ = wrapper(presets)
     vvp = compile_logic(corner.folder, text, rtl, name)
@@ -704,9 +726,9 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     data = corner.folder / f"{name}.dat"
     log = ngspice.run(transistor_deck(corner, vvp, presets, shift, release, stop, data,
                                       stop - POWER_CYCLES * REFERENCE_PERIOD), name, corner.folder)
-    columns = ngspice.table(data, 18)
+    columns = ngspice.table(data, 19)
     times, dtc, divider, restart, ratio0, ratio1, lp, ln, late = columns[:9]
-    fine = columns[9:]
+    fine = columns[10:]
     level = corner.vdd / 2
     dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, level)
     dtc_edges = dtc_edges[START_EDGE:]
@@ -722,6 +744,7 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, name="tr
     ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
     return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
             "dco_hz": preset_frequency(times, dco_edges, fine, dtc_edges[0], level),
+            "window_hz": window_frequency(dco_edges, window),
             "wrong_corrections": wrong_corrections(errors, decisions, fine_codes),
             "power": supply_power(log, corner.vdd), "cycles": len(errors)}
 
@@ -772,10 +795,10 @@ def figures(argv=None):
     edges = DEFAULT_EDGES
     divider_delay = 0.0
     if not options.settling_only:
-        oscillator = oscillator_run(corner, presets)
+        oscillator = oscillator_run(corner, presets, options.rtl)
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
+        presets["dco_hz"] = oscillator["frequency"] + fine_step(corner, presets, correction)
         presets["fine"] += correction
-        presets["dco_hz"] = oscillator["frequency"] + correction * presets["fine_gain_hz"]
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
@@ -800,7 +823,7 @@ def figures(argv=None):
         start_error, cycles = (SETTLING_START, RUN_CYCLES) if options.full else (TRANSISTOR_START, TRANSISTOR_CYCLES)
         release, shift = predict_start(corner, oscillator, settling, scale, horizon, start_error)
         transistor = transistor_run(corner, presets, options.rtl, release, shift, settling["dtc_edges"][START_EDGE],
-                                    cycles)
+                                    cycles, oscillator["window"])
         cpu["transistor"] = ngspice.cpu_seconds() - sum(cpu.values())
         errors = transistor["errors"]
         # a run whose error never crosses zero is judged by its largest error, which the rows on its
@@ -810,17 +833,21 @@ def figures(argv=None):
             settled = max(abs(error) for error in errors)
         result.update({"miscounts": transistor["miscounts"], "wrong_corrections": transistor["wrong_corrections"],
                        "transistor_start_ps": errors[0] * 1e12, "transistor_error_ps": settled * 1e12,
+                       "dco_match_khz": (transistor["window_hz"] - presets["dco_hz"]) / 1e3,
                        "transistor_cycles": transistor["cycles"],
                        "power_mw": sum(transistor["power"].values())})
         result.update({f"power_{name}_mw": value for name, value in transistor["power"].items()})
         if options.full:
             result["full_lock_error_ps"] = lock_error(errors) * 1e12
         record.update({"transistor_errors_ps": picoseconds(errors), "transistor_dco_hz": f"{transistor['dco_hz']:.1f}",
+                       "oscillator_window_hz": f"{transistor['window_hz']:.1f}",
                        "divider_delay_s": f"{divider_delay:.6e}", "divider_release_s": f"{release:.6e}",
                        "reference_shift_s": f"{shift:.4e}"})
 
         # the record is written first, so that a failed comparison leaves its inputs behind
         write_record(corner, record, presets, options, cpu)
+        if not options.full:
+            check_start(errors[0])
         model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors)
         result["model_error_pct"] = model_pct
         record["model_errors_ps"] = picoseconds(model)

@@ -367,3 +367,26 @@ def test_model_comparison_fails_as_a_bench_error():
         loop.model_response(Corner(), presets, 3.125e9, 170e-12, errors[:11])
     with pytest.raises(ngspice.BenchError):
         loop.model_response(Corner(), presets, float("nan"), 170e-12, errors)
+
+
+# oscillator run
+
+def test_start_check_takes_the_window_and_fails_outside_it_on_either_side():
+    loop.check_start(5e-12)
+    loop.check_start(3e-12)
+    loop.check_start(8e-12)
+    for error in (2.2e-12, 11.3e-12, -5e-12):
+        with pytest.raises(ngspice.BenchError):
+            loop.check_start(error)
+
+
+def test_window_frequency_reads_only_the_edges_inside_the_window():
+    edges = [index * 320e-12 for index in range(100)] + [32e-9 + index * 330e-12 for index in range(100)]
+    assert loop.window_frequency(edges, (0.0, 31.7e-9)) == pytest.approx(1 / 320e-12)
+    assert loop.window_frequency(edges, (32e-9, 70e-9)) == pytest.approx(1 / 330e-12)
+    with pytest.raises(ngspice.BenchError):
+        loop.window_frequency(edges, (0.0, 5e-9))
+
+
+def test_no_fine_correction_needs_no_dco_run():
+    assert loop.fine_step(None, PRESETS, 0) == 0.0
