@@ -50,7 +50,7 @@ def build(folder, rtl):
     if not any(path.name == "velspur_logic.sv" for path in sources):
         raise ngspice.BenchError(f"no velspur_logic.sv in {rtl}")
     image = folder / "logic.vvp"
-    command = [tool("iverilog"), "-g2012", "-s", TOP, "-o", str(image), *map(str, sources),
+    command = [tool("iverilog"), "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-s", TOP, "-o", str(image), *map(str, sources),
                str(TESTBENCH / f"{TOP}.sv")]
     run = subprocess.run(command, capture_output=True, text=True)
     (folder / "build.log").write_text(run.stdout + run.stderr)

@@ -92,7 +92,7 @@ def image(tmp_path_factory):
         assert shutil.which(name), f"{name} is not on the PATH"
     folder = tmp_path_factory.mktemp("mirror")
     path = folder / "tb_mirror.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, RTL), str(BENCH)],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-o", str(path), *map(str, RTL), str(BENCH)],
                            capture_output=True, text=True, timeout=300)
     assert build.returncode == 0, build.stdout + build.stderr
     return path
