@@ -24,12 +24,12 @@ Findings of the first review
      - The logic samples the detector while its decision still moves, 0.3 to 3 ns after ckref. Loop latency and the LMS sign pairing then depend on the DTC code.
      - serious
      - The decision is captured on the falling edge of ckref and re-timed to the rising edge.
-     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The loop bench's two runs at every corner, rows ``lock`` and ``lock_sign`` (``lock_sign`` pending at ss, ``velspur:spec:lock_sign``). Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
+     - ``velspur_logic`` captures ``late`` on the falling edge (``tests/rtl/tb_pipeline.sv``). The loop bench's two runs at every corner, rows ``lock`` and ``lock_sign``. The logic bench's cases ``dtc_near_zero`` and ``dtc_near_top`` lock with every decision at the earliest (0.3 ns) and the latest (4 ns) time after ckref. Flow slack with the detector's input delays is pending (``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``).
    * - 3
      - A bowed INL of 4 ps after gain fit has a first harmonic of 2.4 ps, which gives -32 dBc at N = 31.01 in fallback.
      - serious
      - INL after gain fit of at most 1.5 ps peak over one DCO period, first harmonic at most 1.2 ps.
-     - ``dtc`` bench prints ``inl_ps`` and ``inl_harmonic_ps`` at every corner it runs. The fallback spur sweep is pending (``velspur:spec:spur_fallback``).
+     - ``dtc`` bench, rows ``dtc_inl`` and ``dtc_inl_harmonic`` at every corner and both temperature ends. The model bench's fallback sweep, rows ``spur_fallback`` at every corner and ``spur_fallback_mismatch``. The planted fault ``dtc_bit8_unit_wide`` (bit 8's unit capacitors drawn 10% wide) is caught by ``spur_fallback``.
    * - 4
      - A 10-bit DTC cannot give both the LSB and the range at ff, where the LSB is 0.60 to 0.69 of tt.
      - serious
@@ -87,12 +87,12 @@ Cases of the second review
      - Band search at N = 32 with a slow DCO reads count 15 and early, the same pair as a slightly fast DCO, and discards the upper half of the range.
      - serious
      - The count is also sampled on the falling edge of ckref, and the detector is used only where the M-th divider edge fell between the two samples.
-     - ``tests/rtl/tb_bandsearch.sv`` (band search at N = 32.0 and with a divider that stops above 3.4 GHz).
+     - ``tests/rtl/tb_bandsearch.sv`` (band search at N = 32.0 and with a divider that stops above 3.4 GHz). The logic bench's case ``cold_32p0`` against the model's analog part.
    * - R4
      - A word of N takes two 16-bit writes, and the range check refuses the intermediate word, so going from 31.25 to 30.72 can leave the loop at 31.72.
      - serious
      - Both parts are held in shadow registers, and the complete word is checked and applied in one ckref cycle when the second part is written.
-     - ``tests/rtl/tb_regs.sv`` (a word outside the range is refused and the previous word kept).
+     - ``tests/rtl/tb_regs.sv`` (a word outside the range is refused and the previous word kept). The logic bench's cases ``bad_writes`` and ``word_change`` (30.72 to 31.25 in lock).
    * - R5
      - At N = 32.0 every decision trains one table entry, which nothing holds, so temperature drift walks it to the gain limit.
      - serious
@@ -120,7 +120,7 @@ Findings of the review of the second plan
      - At ss and 125 C the DTC spans 381 codes a DCO period, below a gain floor of 450 codes, so the gain sticks at the floor, the DTC over-delays by 18% and lock is never declared.
      - serious
      - Gain range 300 to 2000 codes a DCO period, reset value 780, acquisition sized for a gain 2.2 times off either way.
-     - ``dtc`` bench prints ``lsb_ps`` at every corner and both temperature ends. ``tests/rtl/tb_sequencer.sv`` cold-starts at DTC gains of 372, 780 and 1635 codes, and ``tests/test_model_cold.py`` does the same in the model. The spur rows at ss are pending with the model bench.
+     - ``dtc`` bench prints ``lsb_ps`` at every corner and both temperature ends. ``tests/rtl/tb_sequencer.sv`` cold-starts at DTC gains of 372, 780 and 1635 codes, the logic bench's cases ``gain_372`` and ``gain_1635`` do the same against the model's analog part, and ``tests/test_model_cold.py`` in the model. The model bench's spur rows run at ss.
    * - 11
      - A ten-cycle transistor run from a 20 ps start sets lock_error from its own start error, and a start above 12 ps never crosses zero, so a latency error would pass the model comparison.
      - serious
@@ -135,7 +135,7 @@ Findings of the review of the second plan
      - A DTC too short for one period, or a band search that finds no band, sends the loop through band search and calibration again every 7 to 9 us forever.
      - serious
      - A failed band search or a gain at its limit halts the sequencer with its status bit: bands and table held, relock masked, lock low until enable is cleared or a new word is written. Three failed starts in a row halt it too.
-     - ``tests/rtl/tb_sequencer.sv`` (DTC gain 3000 halts with calibration failed and no restart, a new word clears the halt) and ``tests/rtl/tb_bandsearch.sv`` (no band fits). The model's short-DTC case is a listed miss in ``tests/test_model_cold.py``.
+     - ``tests/rtl/tb_sequencer.sv`` (DTC gain 3000 halts with calibration failed and no restart, a new word clears the halt) and ``tests/rtl/tb_bandsearch.sv`` (no band fits). The logic bench's cases ``short_dtc``, ``no_band_slow`` and ``no_band_fast`` against the model's analog part, and the short-DTC case of ``tests/test_model_cold.py``.
    * - 14
      - The fine span holds about 28 C of drift either way, not 60 C.
      - moderate
