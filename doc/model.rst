@@ -236,7 +236,7 @@ Cold start
    * - temperature ramp of 40 °C up in 320 µs, then held
      - lock lost and declared again, no halt
    * - DTC gain 3000, too short for one period
-     - miss: the loop halts with lock failed after three starts, the gain at 1905 codes and short of the upper guard, so calibration failure is not flagged (in the mirror's testbench the gain reaches the guard during acquisition and halts at 6.9 µs)
+     - halts with calibration failed and the gain flag 19.1 µs after enable, in the second start, which keeps the table that the first one trained; no restart and no lock follow
 
 ``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. At commit 072f66d (pull-in of 240 edges, acquisition of 296, a window sum bound of 32, and no gain flag from a refused move of the pull-in) it took 3.4 CPU seconds for the 30 starts. 20 of them locked within 15 µs and 18 within 10 µs, against 17 within 15 µs at commit 8ac694d, several of which were not held. These lock times come from the model.
 
