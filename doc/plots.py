@@ -304,7 +304,7 @@ def lock_plot(run, path, data, full=None):
     settling, transistor, whole = data
     figure, axes = plt.subplots(figsize=(7.5, 3.6))
     axes.axvspan(len(settling) - LOCK_CYCLES - 0.5, len(settling) - 0.5, color="0.92", zorder=0,
-                 label=f"last {LOCK_CYCLES} cycles of the settling run")
+                 label=f"last {LOCK_CYCLES} cycles, where the lock error is read")
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.plot(range(len(settling)), settling, ".-", markersize=3, linewidth=1,
               label="settling run (behavioural DCO and divider)")
