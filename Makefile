@@ -10,7 +10,7 @@ setup:
 run:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the whole transistor loop for 100 reference cycles at tt, about 75 CPU minutes, outside CI
+# the whole transistor loop for 100 reference cycles at tt, about 73 CPU minutes, outside CI
 loop-full:
 	signoff sim $(CONFIG) loop_full --corner tt
 
