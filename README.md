@@ -118,19 +118,18 @@ Every corner stays within the 30 CPU minutes allowed, ff with little to spare.
 
 ### Whole transistor loop
 
-`make loop-full` ran once at tt on commit 66551a7, outside CI, in `signoff sim`. Its circuits are those of the sign-off run of commit 1b011d0, before the detector, the DCO's fine bank and the divider's latches were changed; it has not been run again since. It runs the loop bench's presets, oscillator run and settling run, and then the transistor run of every block for 100 reference cycles from a predicted 30 ps start.
+`make loop-full` ran once at tt on commit 29d16f7, outside CI, in `signoff sim` from a clean copy of that commit. It runs the loop bench's presets, oscillator run and settling run, and then the transistor run of every block for 100 reference cycles from a predicted 30 ps start. The loop locks on transistors.
 
 | Figure | Value |
 |---|---|
 | start error, first compared cycle | 33.1 ps |
-| first zero crossing | cycle 16 |
-| largest error over the last 20 of 100 cycles | 2.22 ps |
-| largest error after the first zero crossing | 4.24 ps |
-| division cycles with a wrong count | 0 of 100 |
-| power in lock | 16.37 mW |
-| CPU time | 3755 s for the 100-cycle transistor run, 4407 s (73.5 min) for the whole bench |
-
-The run counted 3 wrong corrections by an earlier rule that took a fine code step of zero as wrong. It saved no detector decisions, so the present rule, which reads the decision and allows the integral-only step, was not applied to it.
+| first zero crossing | cycle 17 |
+| largest error over the last 20 of 100 cycles (`full_lock_error_ps`) | 0.48 ps |
+| largest error after the first zero crossing | 5.66 ps |
+| division cycles with a wrong count | 0 |
+| corrections of the wrong sign | 0 |
+| power in lock | 16.38 mW |
+| CPU time | 3748 s for the 100-cycle transistor run, 4402 s (73.4 min) for the whole bench, 75 minutes wall |
 
 ## Tools
 
@@ -140,7 +139,7 @@ The project needs these tools on the machine. None of them is fetched by the pro
 |---|---|
 | `signoff` | the project's sign-off. `signoff run signoff/velspur.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in `signoff/pending`. |
 | ngspice 45 | every bench, with d_cosim for the closed loop |
-| Icarus Verilog 13 | the logic's testbenches and the loop's co-simulation |
+| Icarus Verilog 13 | the logic's testbenches, the logic bench (through cocotb from `requirements.txt`) and the loop's co-simulation |
 | Yosys with read_slang | synthesis check of the logic |
 | OpenROAD and OpenSTA | pre-layout timing estimate of the logic (`make timing`) |
 | SKY130 kit in `$PDK_ROOT/sky130A` | device models and standard cells |
@@ -155,7 +154,7 @@ apt-get update && apt-get install -y make
 make setup
 ```
 
-Then `make run` runs the loop bench at the typical corner and prints its figures, and `make test` runs the project's own tests and then `signoff run` on the whole configuration, and prints the open items. `make bench BENCH=dco CORNER=ss` runs one bench at one corner. `make loop-full` runs the whole transistor loop at tt for 100 reference cycles, outside CI, in about 75 CPU minutes. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, in about 75 CPU minutes (`doc/crossings.rst`, where every row is met at the four crossings on commit a605603). `make timing` gives a pre-layout estimate of the logic's slack at ss_100C_1v60 with a 5% derate (`doc/logic.rst`); the flow that signs the logic off is not built yet. The spur finder runs as `PYTHONPATH=model python3 -m velspur.spur EDGES --carrier-hz F` on a file of edge times in seconds, one a line.
+Then `make run` runs the loop bench at the typical corner and prints its figures, and `make test` runs the project's own tests and then `signoff run` on the whole configuration, and prints the open items. `make bench BENCH=dco CORNER=ss` runs one bench at one corner. `make loop-full` runs the whole transistor loop at tt for 100 reference cycles, outside CI, in about 73 CPU minutes. `make plots` draws the datasheet's plots from the build folder of a sign-off run (`doc/plots.py`). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, in about 75 CPU minutes (`doc/crossings.rst`, where every row is met at the four crossings on commit a605603). `make timing` gives a pre-layout estimate of the logic's slack at ss_100C_1v60 with a 5% derate (`doc/logic.rst`); the flow that signs the logic off is not built yet. The spur finder runs as `PYTHONPATH=model python3 -m velspur.spur EDGES --carrier-hz F` on a file of edge times in seconds, one a line.
 
 ## Documents
 
@@ -163,8 +162,8 @@ Then `make run` runs the loop bench at the typical corner and prints its figures
 |---|---|
 | `doc/datasheet.rst` | figures by block and corner |
 | `doc/results.rst` | every bench figure of the sign-off run, generated by `doc/results.py` |
-| `doc/img/dco_tuning.png`, `doc/img/lock_transient.png` | DCO tuning and lock transient plots, generated by `doc/plots.py` from the same run |
-| `doc/logic.rst` | ports, registers, start-up sequence and pipeline of the logic |
+| `doc/img/dco_tuning.png`, `doc/img/lock_transient.png`, `doc/img/phase_noise.png`, `doc/img/spur_sweep.png` | DCO tuning, lock transient, phase noise by source and the spur sweep in both modes, generated by `doc/plots.py` (`make plots`); each names its run |
+| `doc/logic.rst` | ports, registers, start-up sequence and pipeline of the logic, and the logic bench's cases |
 | `doc/model.rst` | the edge-by-edge model, its inputs and figures |
 | `doc/crossings.rst` | the blocks at the crossings of the specification's ranges |
 | `doc/design_review.rst` | findings of the review of the plan and what covers each |
