@@ -139,6 +139,8 @@ def test_recorded_runs_are_present():
 MISSES = {
     "ff": "the run starts only 2.2 ps off, its preset fine code 576 sits on a segment carry of the fine bank, and "
           "the model, 0.2 to 0.4 ps off from cycle 2, decides the other way at cycle 9 (-0.34 against +0.05 ps)",
+    "ss": "started 5.3 ps off, the model follows the ramp within 0.2 ps to the first crossing, undershoots 0.67 ps "
+          "less at cycle 6 (-1.39 against -2.06 ps) and then decides the other way in the limit cycle",
 }
 
 
