@@ -349,11 +349,13 @@ settling_model_error_pct is the same figure for the settling run, whose phase mo
      - 132.7%
      - 195.4%
      - 69.9%
-   * - ss, commit 76b4621
-     - 8.8%
-     - 48.2%
-     - 26.1%
-     - 20.9%
+   * - ss, commit 787f8fc
+     - 30.8% (miss)
+     - 113.9%
+     - 99.1%
+     - 53.9%
+
+The ss run on commit 787f8fc started 5.25 ps off, and its DCO ran 0.18 kHz below the oscillator run's prediction over the same window. The model follows the ramp within 0.2 ps up to the first zero crossing, undershoots 0.67 ps less at cycle 6 (-1.39 against -2.06 ps) and then decides the other way in the limit cycle, so it reads 30.8%.
 
 The ff run misses the specification's 20%. It started only 2.2 ps off, so most of its 12 cycles are the bang-bang limit cycle, whose decisions a noiseless model follows only while the two errors keep the same sign. Over the first 11 cycles model and transistors agree within 12.4%. At cycle 9 the transistor run reads +0.05 ps and the model -0.34 ps, so they decide the other way, and the last cycle differs by 1.8 ps. The start missed its 5 ps because the DCO in the transistor run ran 248 kHz faster than in the oscillator run that predicts the start.
 
