@@ -623,10 +623,12 @@ def window_frequency(dco_edges, window):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def check_start(error, window=START_WINDOW):
+def start_problem(error, window=START_WINDOW):
+    """Why a transistor run that started at error cannot judge the model, or None."""
     if not window[0] <= error <= window[1]:
-        raise ngspice.BenchError(f"the transistor run started {error * 1e12:.2f} ps off, outside "
-                                 f"{window[0] * 1e12:g} to {window[1] * 1e12:g} ps, so it did not start as designed")
+        return (f"the transistor run started {error * 1e12:.2f} ps off, outside {window[0] * 1e12:g} to "
+                f"{window[1] * 1e12:g} ps, so it did not start as designed")
+    return None
 
 
 def output_edges(times, out, outb, edge, vdd):
@@ -846,11 +848,16 @@ def figures(argv=None):
 
         # the record is written first, so that a failed comparison leaves its inputs behind
         write_record(corner, record, presets, options, cpu)
-        if not options.full:
-            check_start(errors[0])
-        model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors)
-        result["model_error_pct"] = model_pct
-        record["model_errors_ps"] = picoseconds(model)
+        # a run that missed its start still counts its cycles and corrections, but gives no model comparison,
+        # so the row on model_error_pct fails for want of its figure
+        problem = None if options.full else start_problem(errors[0])
+        if problem:
+            print(f"loop: {problem}; model_error_pct is not given", file=sys.stderr)
+            record["model_comparison"] = f"not made: {problem}"
+        else:
+            model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors)
+            result["model_error_pct"] = model_pct
+            record["model_errors_ps"] = picoseconds(model)
 
     write_record(corner, record, presets, options, cpu)
     result["cpu_s"] = ngspice.cpu_seconds()

@@ -134,7 +134,7 @@ Closed loop
 * A loop deck that starts from a DCO measured on its own at a 5 ps step runs about 2 MHz fast, because trap lowers an LC's frequency by (w h)^2/12 and the divider's edges shorten the loop's steps. The bench first runs the transistor run's own DCO and divider, with the same devices and step, and moves the fine preset by what it measures.
 * A restart delay searched by several short transistor runs placed the start error but cost more than the whole run. The transistor run's start is now predicted: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 * The model, run from the oscillator run's preset frequency, lagged the transistor run at tt by about 0.2 ps a cycle, because the DCO ran 63 kHz (two fine LSBs) faster in the transistor deck, whose steps are timed by more devices, and it was still drifting up by about 3 kHz every 10 ns near 80 ns. model_error_pct read 17%, and a model with one cycle less latency read only 25%, so the comparison could not catch a latency error. The model now takes the DCO's frequency from the transistor run's own tank in the 30 ns before the logic first moves the fine code. It reads 5.6%, against 31% and 46% with one cycle less and more.
-* The transistor run started 8.1 ps off at tt, 11.3 ps at ss and 2.2 ps at ff instead of 5 ps. The oscillator run was a deck of its own (the DCO and divider with every control held by kit buffers and the reference off), and its DCO edges lay 3.5 to 6 ps from the transistor run's already 5 ns after the start, because the two decks begin from other operating points. At ff the transistor deck also cut its steps to 3 to 4 ps for about 40 ps of every DCO period and ran 190 kHz faster at the same fine code, and the fine correction of 57 to 90 codes was taken as that many LSBs of the mean gain, 55 kHz off at tt and ff. The oscillator run is now the transistor run's own deck at the uncorrected presets, stopped at 49 ns, the correction's frequency step comes from two DCO decks of one kind at both codes, and the bench fails when the start lands outside 3 to 8 ps.
+* The transistor run started 8.1 ps off at tt, 11.3 ps at ss and 2.2 ps at ff instead of 5 ps. The oscillator run was a deck of its own (the DCO and divider with every control held by kit buffers and the reference off), and its DCO edges lay 3.5 to 6 ps from the transistor run's already 5 ns after the start, because the two decks begin from other operating points. At ff the transistor deck also cut its steps to 3 to 4 ps for about 40 ps of every DCO period and ran 190 kHz faster at the same fine code, and the fine correction of 57 to 90 codes was taken as that many LSBs of the mean gain, 55 kHz off at tt and ff. The oscillator run is now the transistor run's own deck at the uncorrected presets, stopped at 49 ns, the correction's frequency step comes from two DCO decks of one kind at both codes, and the bench gives no model_error_pct when the start lands outside 3 to 8 ps.
 * Open: at ff model_error_pct is 33.5% (commit 76b4621). The transistor run started 2.2 ps off instead of 5 ps, because its DCO ran 248 kHz faster than the oscillator run's, so most of its 12 cycles are the limit cycle. At cycle 9 the transistor run read +0.05 ps and the model -0.34 ps, the two decided the other way, and the last cycle differs by 1.8 ps. Over the first 11 cycles the figure is 12.4%. The preset fine code there (576) sits on a segment carry, and the first fine code change advanced the DCO's phase by 0.23 ps (0.14 ps at tt), which the model does not hold.
 
 Crossings

@@ -319,7 +319,7 @@ The loop bench runs the model beside its transistor run, from the same presets, 
 
 The DCO's frequency is read in the transistor run itself, because the DCO still drifts by a few kHz every 10 ns in the stretch before the logic first moves the fine code. A model 63 kHz (two fine LSBs) slow at tt steepens the response by 0.2 ps a cycle.
 
-The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. The bench prints the start error (transistor_start_ps) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's own window (dco_match_khz), and it fails when the start lands outside 3 to 8 ps. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
+The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. The bench prints the start error (transistor_start_ps) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's own window (dco_match_khz), and it gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
 
 The figure is
 

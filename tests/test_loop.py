@@ -371,13 +371,11 @@ def test_model_comparison_fails_as_a_bench_error():
 
 # oscillator run
 
-def test_start_check_takes_the_window_and_fails_outside_it_on_either_side():
-    loop.check_start(5e-12)
-    loop.check_start(3e-12)
-    loop.check_start(8e-12)
+def test_start_check_takes_the_window_and_names_a_start_outside_it_on_either_side():
+    for error in (5e-12, 3e-12, 8e-12):
+        assert loop.start_problem(error) is None
     for error in (2.2e-12, 11.3e-12, -5e-12):
-        with pytest.raises(ngspice.BenchError):
-            loop.check_start(error)
+        assert "did not start as designed" in loop.start_problem(error)
 
 
 def test_window_frequency_reads_only_the_edges_inside_the_window():
