@@ -111,17 +111,29 @@ class Later(logic.Logic):
         super().fall(previous, ckdiv_edges)
 
 
-def record_pct(path, lag=agreement.FINE_LAG_S):
+def record_pct(path, shift=0.0):
+    """model_error_pct of a record, with the fine lag moved by shift."""
     fields = agreement.load(path)
     bands = tuple(int(fields[key]) for key in ("coarse", "medium", "fine"))
-    parameter_set = agreement.parameters(
-        fields["corner"], float(fields["temperature_c"]), bands, float(fields["transistor_dco_hz"]),
-        float(fields["fine_gain_hz"]), float(fields["medium_step_hz"]), fields["dtc_codes"].split(),
-        [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], float(fields["divider_delay_s"]),
-        fine_lag_s=lag)
-    errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
+    word, gain = float(fields["word"]), float(fields["fine_gain_hz"])
     table = [int(entry) for entry in fields["table"].split()]
-    return agreement.compare(parameter_set, float(fields["word"]), errors, bands, table, float(fields["fine_gain_hz"]))[0]
+
+    def parameter_set(lag, reference):
+        return agreement.parameters(
+            fields["corner"], float(fields["temperature_c"]), bands, float(fields["transistor_dco_hz"]), gain,
+            float(fields["medium_step_hz"]), fields["dtc_codes"].split(),
+            [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], float(fields["divider_delay_s"]),
+            fine_lag_s=lag, reference_hz=reference)
+
+    lag, reference = agreement.FINE_LAG_S, agreement.REFERENCE_HZ
+    if "transistor_ckdtc_hz" in fields:
+        reference = float(fields["transistor_ckdtc_hz"])
+        nominal = parameter_set(lag, reference)
+        first = params.Delay(nominal.dtc)(agreement.first_code(nominal, word, bands, table, gain))
+        steps = [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()]
+        lag = agreement.fine_lag(steps, first, 1 / reference)
+    errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
+    return agreement.compare(parameter_set(lag + shift, reference), word, errors, bands, table, gain)[0]
 
 
 def test_the_record_reader_gives_the_same_figure():
@@ -139,8 +151,9 @@ def test_recorded_runs_are_present():
 MISSES = {
     "ff": "the run starts only 2.2 ps off, its preset fine code 576 sits on a segment carry of the fine bank, and "
           "the model, 0.2 to 0.4 ps off from cycle 2, decides the other way at cycle 9 (-0.34 against +0.05 ps)",
-    "ss": "started 5.3 ps off, the model follows the ramp within 0.2 ps to the first crossing, undershoots 0.67 ps "
-          "less at cycle 6 (-1.39 against -2.06 ps) and then decides the other way in the limit cycle",
+    "ss": "started 5.3 ps off, the model with the run's own fine lag and ckdtc rate follows it within 0.08 ps to "
+          "cycle 5 and 0.3 ps to cycle 7, reads +0.03 against -0.42 ps at cycle 8 and then decides the other way in "
+          "the limit cycle",
 }
 
 
@@ -161,7 +174,7 @@ def test_one_more_edge_of_logic_latency_fails(path, monkeypatch):
 @pytest.mark.parametrize("path", RECORDS, ids=[path.stem for path in RECORDS])
 @pytest.mark.parametrize("shift", [PERIOD, -PERIOD], ids=["later", "earlier"])
 def test_one_cycle_more_or_less_latency_fails(path, shift):
-    assert record_pct(path, agreement.FINE_LAG_S + shift) > agreement.LIMIT_PCT
+    assert record_pct(path, shift) > agreement.LIMIT_PCT
 
 
 def test_a_record_without_its_trajectory_or_with_a_garbled_one_fails(tmp_path):
@@ -199,3 +212,99 @@ def test_parameters_check_their_own_set():
     assert parameter_set.detector_offset_s == agreement.DETECTOR_OFFSET_S
     assert parameter_set.dco.fine_lag_s == agreement.FINE_LAG_S
     assert sorted(parameter_set.divider_delay_s) == [30, 31, 32]
+
+
+# measurements on a transistor run's waveforms
+
+def test_the_reference_rate_spans_whole_patterns_of_the_word():
+    pattern = [1.49e-9, 1.41e-9, 1.33e-9, 1.25e-9]
+    period = PERIOD + 0.06e-12
+    edges = [index * period + pattern[index % 4] for index in range(11)]
+    assert 1 / agreement.reference_rate(edges, 31.25) == pytest.approx(period, abs=1e-18)
+    slower = [index * (PERIOD + 0.12e-12) + pattern[index % 4] for index in range(11)]
+    assert agreement.reference_rate(slower, 31.25) < agreement.reference_rate(edges, 31.25)
+    assert 1 / agreement.reference_rate(edges[:4], 31.5) == pytest.approx(period + 0.5 * (pattern[2] - pattern[0]),
+                                                                               abs=1e-18)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 11e-9, 21e-9, 31e-9], [0.0] * 9, ["x"] * 9, [1e-9] * 8 + [math.inf]])
+def test_a_short_flat_or_garbled_ckdtc_list_fails(edges):
+    with pytest.raises(agreement.AgreementError):
+        agreement.reference_rate(edges, 31.25)
+
+
+def test_fine_changes_merge_the_lines_of_one_bus_change():
+    times = numpy.arange(0, 30e-9, 5e-12)
+    codes = numpy.full(len(times), 463)
+    codes[times >= 10e-9] = 471
+    codes[times >= 10.02e-9] = 473
+    codes[times >= 20e-9] = 453
+    assert agreement.fine_changes(times, codes) == [(pytest.approx(10e-9), 463, 473), (pytest.approx(20e-9), 473, 453)]
+    with pytest.raises(agreement.AgreementError):
+        agreement.fine_changes(times[:-1], codes)
+
+
+def dco_edges(step_s, before_hz=3.1250e9, after_hz=3.1258e9, settle_s=0.4e-9, end_s=12e-9):
+    """Edges of a DCO whose frequency moves from before_hz to after_hz with a time constant, centred on step_s."""
+    times = numpy.arange(0.0, end_s, 1e-13)
+    start = step_s - settle_s
+    share = numpy.where(times < start, 0.0, 1 - numpy.exp(-(times - start) / settle_s))
+    phase = numpy.cumsum(before_hz + (after_hz - before_hz) * share) * 1e-13
+    return numpy.interp(numpy.arange(1, int(phase[-1])), phase, times)
+
+
+def test_the_step_time_is_where_the_phase_of_a_settling_step_meets_a_sudden_one():
+    assert agreement.step_time(dco_edges(5e-9), 4.5e-9) == pytest.approx(5e-9, abs=20e-12)
+    assert agreement.step_time(dco_edges(5.5e-9), 4.5e-9) == pytest.approx(5.5e-9, abs=20e-12)
+    assert agreement.step_time(dco_edges(5e-9, 3.1258e9, 3.1250e9), 4.5e-9) == pytest.approx(5e-9, abs=20e-12)
+
+
+def test_a_step_time_without_a_step_or_edges_fails():
+    with pytest.raises(agreement.AgreementError):
+        agreement.step_time(dco_edges(5e-9, 3.125e9, 3.125e9), 4.5e-9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.step_time(dco_edges(5e-9, end_s=6e-9), 4.5e-9)
+
+
+def test_fine_steps_keep_large_settled_changes_after_the_first_edge():
+    edges = dco_edges(5e-9, end_s=30e-9)
+    changes = [(0.4e-9, 0, 463), (4.5e-9, 463, 483), (15e-9, 483, 484), (27e-9, 484, 464)]
+    steps = agreement.fine_steps(edges, changes, 2e-9, end_s=30e-9)
+    assert steps == [pytest.approx(3e-9, abs=20e-12)]
+    with pytest.raises(agreement.AgreementError):
+        agreement.fine_steps(edges, changes[2:], 2e-9, end_s=30e-9)
+
+
+def test_the_fine_lag_counts_from_the_reference_edge_that_issued_the_change():
+    assert agreement.fine_lag([9980.7e-12], 1489.97e-12, PERIOD) == pytest.approx(1470.67e-12, abs=1e-15)
+    assert agreement.fine_lag([9980.7e-12, 59984.1e-12], 1489.97e-12, PERIOD) == pytest.approx(1472.37e-12, abs=1e-15)
+    assert agreement.fine_lag([-500e-12], 1489.97e-12, PERIOD) == pytest.approx(989.97e-12, abs=1e-15)
+    with pytest.raises(agreement.AgreementError):
+        agreement.fine_lag([], 1.49e-9, PERIOD)
+
+
+def test_a_record_with_half_of_the_measured_effects_fails(tmp_path):
+    measured = next(path for path in RECORDS if "transistor_ckdtc_hz" in path.read_text())
+    lines = measured.read_text().splitlines()
+    for key in agreement.MEASURED_KEYS:
+        path = tmp_path / f"{key}.txt"
+        path.write_text("\n".join(line for line in lines if not line.startswith(key)) + "\n")
+        with pytest.raises(agreement.AgreementError):
+            agreement.from_record(agreement.load(path))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join("transistor_ckdtc_hz -1" if line.startswith("transistor_ckdtc_hz") else line
+                                 for line in lines) + "\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.from_record(agreement.load(garbled))
+
+
+def test_the_measured_effects_move_the_model_as_measured():
+    measured = next(path for path in RECORDS if "transistor_ckdtc_hz" in path.read_text())
+    fields = agreement.load(measured)
+    plain = {key: value for key, value in fields.items() if key not in agreement.MEASURED_KEYS}
+    _, with_effects = agreement.from_record(fields)
+    _, without = agreement.from_record(plain)
+    # a later fine step leaves the first ramp cycle's divider edge later, and a slower ckdtc pulls every later
+    # divider edge earlier against its own
+    assert with_effects[1] > without[1]
+    assert with_effects[5] < without[5]

@@ -1,5 +1,6 @@
 """The model's response to a phase step beside a transistor run's, from the presets of that run."""
 
+import fractions
 import math
 
 import numpy
@@ -16,8 +17,22 @@ DETECTOR_OFFSET_S = 0.0
 # the model runs at the corner's own temperature, so the DCO's drift never enters
 SLOPE_HZ_PER_C = 0.0
 
+# the reference the bench drives, at which the loop bench writes its gears
+REFERENCE_HZ = 100e6
+
 LIMIT_PCT = 20.0
 MINIMUM_CYCLES = 12
+
+# fine code changes smaller than this move the DCO too little for a step time
+LAG_CODES = 8
+
+# the bus lines of one fine code change switch within this time of each other
+BUS_SKEW_S = 50e-12
+
+# DCO edges for the lines on each side of a fine step: the last 3 ns before it, and 3 to 6 ns after, once the
+# tank has settled
+BEFORE_STEP_S = (-3.5e-9, -0.3e-9)
+AFTER_STEP_S = (3e-9, 6e-9)
 
 
 class AgreementError(Exception):
@@ -25,16 +40,16 @@ class AgreementError(Exception):
 
 
 def parameters(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
-               divider_delay_s, detector_offset_s=DETECTOR_OFFSET_S, fine_lag_s=FINE_LAG_S):
+               divider_delay_s, detector_offset_s=DETECTOR_OFFSET_S, fine_lag_s=FINE_LAG_S, reference_hz=REFERENCE_HZ):
     """A parameter set that holds the preset band as measured: dco_hz at the preset codes, fine_gain_hz a fine
     LSB and medium_step_hz a medium LSB, and the DTC's measured delays behind the preset table."""
     coarse, medium, fine = bands
     for name, value in (("DCO frequency", dco_hz), ("fine gain", fine_gain_hz), ("medium step", medium_step_hz),
-                        ("divider delay", divider_delay_s)):
+                        ("divider delay", divider_delay_s), ("fine lag", fine_lag_s), ("reference", reference_hz)):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise AgreementError(f"{name} is not a number: {value!r}")
-    if not (dco_hz > 0 and fine_gain_hz > 0 and medium_step_hz > 0):
-        raise AgreementError("the DCO's frequency, fine gain and medium step must be positive")
+    if not (dco_hz > 0 and fine_gain_hz > 0 and medium_step_hz > 0 and reference_hz > 0):
+        raise AgreementError("the DCO's frequency, fine gain, medium step and the reference must be positive")
     other = medium + 1 if medium < params.MEDIUM_TOP else medium - 1
     points = [[coarse, medium, fine, dco_hz], [coarse, other, fine, dco_hz + (other - medium) * medium_step_hz]]
     dco = params.Dco(points=points,
@@ -46,7 +61,7 @@ def parameters(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_h
         raise AgreementError(f"garbled DTC curve ({error})") from None
     result = params.Parameters(corner=corner, temperature_c=temperature_c, dco=dco, dtc=dtc,
                                divider_delay_s={ratio: divider_delay_s for ratio in params.RATIOS},
-                               detector_offset_s=detector_offset_s)
+                               detector_offset_s=detector_offset_s, reference_hz=reference_hz)
     try:
         result.check()
     except params.ParameterError as error:
@@ -81,11 +96,93 @@ def error_pct(model_s, transistor_s):
     return 100 * difference / numpy.sqrt(numpy.mean(transistor_s ** 2))
 
 
+def numbers(values, what):
+    try:
+        values = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise AgreementError(f"the {what} hold something other than numbers") from None
+    if values.ndim != 1 or not numpy.all(numpy.isfinite(values)):
+        raise AgreementError(f"the {what} are not a list of finite numbers")
+    return values
+
+
+def reference_rate(dtc_edges_s, word):
+    """The reference as the DTC's output sees it: ckdtc edges per second over whole patterns of the word's
+    fraction, so that the DTC codes at both ends of the span are the same."""
+    edges = numbers(dtc_edges_s, "ckdtc edges")
+    pattern = fractions.Fraction(word).limit_denominator(1 << 16).denominator
+    whole = (len(edges) - 1) // pattern * pattern
+    if whole == 0:
+        raise AgreementError(f"{len(edges)} ckdtc edges hold no whole pattern of {pattern} cycles")
+    span = edges[whole] - edges[0]
+    if not span > 0:
+        raise AgreementError("the ckdtc edges do not rise in time")
+    return whole / span
+
+
+def fine_changes(times_s, codes):
+    """(time, code before, code after) for each change of a sampled fine code; the codes that the bus passes
+    through while its lines switch are merged into one change."""
+    times = numbers(times_s, "sample times")
+    codes = numbers(codes, "fine codes")
+    if len(times) != len(codes) or len(times) < 2:
+        raise AgreementError("the fine codes need one sample time each, two or more")
+    found = []
+    for index in numpy.flatnonzero(numpy.diff(codes)) + 1:
+        time, before, after = times[index], int(codes[index - 1]), int(codes[index])
+        if found and time - found[-1][0] <= BUS_SKEW_S:
+            found[-1] = (found[-1][0], found[-1][1], after)
+        else:
+            found.append((time, before, after))
+    return [change for change in found if change[1] != change[2]]
+
+
+def step_time(dco_edges_s, change_s):
+    """When a step in the DCO's frequency would give the phase that the tank reaches: lines through the DCO's
+    edges before the fine code change and after the tank has settled, and the instant at which they meet."""
+    edges = numbers(dco_edges_s, "DCO edges")
+    before = edges[(edges > change_s + BEFORE_STEP_S[0]) & (edges < change_s + BEFORE_STEP_S[1])]
+    after = edges[(edges > change_s + AFTER_STEP_S[0]) & (edges < change_s + AFTER_STEP_S[1])]
+    if len(before) < 4 or len(after) < 4:
+        raise AgreementError(f"too few DCO edges around the fine change at {change_s * 1e9:.3f} ns")
+    slope, origin = numpy.polyfit(numpy.arange(len(before)), before, 1)
+    counts = numpy.round((after - before[0]) / slope)
+    slope_after, origin_after = numpy.polyfit(counts, after, 1)
+    if abs(slope_after - slope) < 1e-6 * slope:
+        raise AgreementError(f"the DCO's period did not change at the fine change at {change_s * 1e9:.3f} ns")
+    count = (origin_after - origin) / (slope - slope_after)
+    return origin + count * slope
+
+
+def fine_steps(dco_edges_s, changes, first_dtc_edge_s, end_s=math.inf, minimum_codes=LAG_CODES):
+    """Step times, less the first compared ckdtc edge, of every fine change of minimum_codes or more after that
+    edge whose settling ends before the next change and before end_s."""
+    steps = []
+    for index, (time, before, after) in enumerate(changes):
+        following = changes[index + 1][0] if index + 1 < len(changes) else end_s
+        if (time > first_dtc_edge_s and abs(after - before) >= minimum_codes
+                and time + AFTER_STEP_S[1] <= following):
+            steps.append(step_time(dco_edges_s, time) - first_dtc_edge_s)
+    if not steps:
+        raise AgreementError(f"no fine change of {minimum_codes} codes or more settles in the run")
+    return steps
+
+
+def fine_lag(steps_s, first_delay_s, period_s):
+    """The model's fine lag, from the reference edge that issues each change to the DCO's step, for step times
+    measured from the first compared ckdtc edge; that edge is the model's DTC delay after its reference edge."""
+    steps = numbers(steps_s, "fine step times")
+    if not len(steps):
+        raise AgreementError("no fine step time")
+    since = steps + first_delay_s
+    lags = since - numpy.floor(since / period_s) * period_s
+    return float(numpy.mean(lags))
+
+
 def response(parameter_set, word, start_error_s, cycles, bands, table, fine_gain_hz):
     """The model's t(ckdiv) - t(ckdtc) from the presets, and the gears that the loop bench writes for fine_gain_hz."""
-    reference = parameter_set.reference_hz
     try:
-        gear = loop.gears(fine_gain_hz, word * reference, reference)
+        gear = loop.gears(fine_gain_hz, word * REFERENCE_HZ, REFERENCE_HZ)
         return loop.trajectory(parameter_set, word, start_error_s, cycles, preset_table=list(table),
                                bands=tuple(bands), gear=gear)
     except (loop.LoopError, params.ParameterError) as error:
@@ -121,22 +218,56 @@ def load(path):
     return fields
 
 
+MEASURED_KEYS = ("transistor_fine_steps_ps", "transistor_ckdtc_hz")
+
+
+def first_code(parameter_set, word, bands, table, fine_gain_hz):
+    """The DTC code of the model's first compared cycle."""
+    try:
+        gear = loop.gears(fine_gain_hz, word * REFERENCE_HZ, REFERENCE_HZ)
+        model = loop.Loop(parameter_set, word, preset_table=list(table), bands=tuple(bands), gear=gear)
+        return int(model.step(1).code[0])
+    except (loop.LoopError, params.ParameterError) as error:
+        raise AgreementError(str(error)) from None
+
+
+def compare_run(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
+                divider_delay_s, word, transistor_s, table, fine_steps_s=None, ckdtc_hz=None):
+    """model_error_pct and the model's trajectory for a transistor run. Given its fine step times and ckdtc rate,
+    the model takes that fine lag and reference; without them it keeps the defaults."""
+    common = (corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
+              divider_delay_s)
+    if (fine_steps_s is None) != (ckdtc_hz is None):
+        raise AgreementError("the fine step times and the ckdtc rate are given together or not at all")
+    if fine_steps_s is None:
+        return compare(parameters(*common), word, transistor_s, bands, table, fine_gain_hz)
+    if not (isinstance(ckdtc_hz, (int, float)) and math.isfinite(ckdtc_hz) and ckdtc_hz > 0):
+        raise AgreementError(f"a ckdtc rate of {ckdtc_hz!r} Hz")
+    nominal = parameters(*common, reference_hz=ckdtc_hz)
+    first_delay = params.Delay(nominal.dtc)(first_code(nominal, word, bands, table, fine_gain_hz))
+    lag = fine_lag(fine_steps_s, first_delay, 1 / ckdtc_hz)
+    return compare(parameters(*common, fine_lag_s=lag, reference_hz=ckdtc_hz), word, transistor_s, bands, table,
+                   fine_gain_hz)
+
+
 def from_record(fields):
     """model_error_pct and the model's trajectory for the transistor run of a loop bench record."""
+    given = [key for key in MEASURED_KEYS if fields.get(key)]
+    steps = reference = None
     try:
         bands = tuple(int(fields[key]) for key in ("coarse", "medium", "fine"))
         table = [int(entry) for entry in fields["table"].split()]
         delays = [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()]
         errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
-        parameter_set = parameters(fields["corner"], float(fields["temperature_c"]), bands,
-                                   float(fields["transistor_dco_hz"]), float(fields["fine_gain_hz"]),
-                                   float(fields["medium_step_hz"]), fields["dtc_codes"].split(), delays,
-                                   float(fields["divider_delay_s"]))
-        word = float(fields["word"])
-        gain = float(fields["fine_gain_hz"])
+        if given:
+            steps = [float(step) * 1e-12 for step in fields.get("transistor_fine_steps_ps", "").split()] or None
+            reference = float(fields["transistor_ckdtc_hz"]) if fields.get("transistor_ckdtc_hz") else None
+        return compare_run(fields["corner"], float(fields["temperature_c"]), bands, float(fields["transistor_dco_hz"]),
+                           float(fields["fine_gain_hz"]), float(fields["medium_step_hz"]), fields["dtc_codes"].split(),
+                           delays, float(fields["divider_delay_s"]), float(fields["word"]), errors, table, steps,
+                           reference)
     except (KeyError, ValueError) as error:
         raise AgreementError(f"garbled record ({error})") from None
-    return compare(parameter_set, word, errors, bands, table, gain)
 
 
 def main(argv=None):
