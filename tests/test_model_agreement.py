@@ -113,32 +113,34 @@ class Later(logic.Logic):
 
 def record_pct(path, shift=0.0):
     """model_error_pct of a record, with the fine lag moved by shift."""
-    fields = agreement.load(path)
-    bands = tuple(int(fields[key]) for key in ("coarse", "medium", "fine"))
-    word, gain = float(fields["word"]), float(fields["fine_gain_hz"])
-    table = [int(entry) for entry in fields["table"].split()]
+    original = agreement.parameters
 
-    def parameter_set(lag, reference):
-        return agreement.parameters(
-            fields["corner"], float(fields["temperature_c"]), bands, float(fields["transistor_dco_hz"]), gain,
-            float(fields["medium_step_hz"]), fields["dtc_codes"].split(),
-            [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], float(fields["divider_delay_s"]),
-            fine_lag_s=lag, reference_hz=reference)
+    def shifted(*arguments, fine_lag_s=agreement.FINE_LAG_S, **options):
+        return original(*arguments, fine_lag_s=fine_lag_s + shift, **options)
 
-    lag, reference = agreement.FINE_LAG_S, agreement.REFERENCE_HZ
-    if "transistor_ckdtc_hz" in fields:
-        reference = float(fields["transistor_ckdtc_hz"])
-        nominal = parameter_set(lag, reference)
-        first = params.Delay(nominal.dtc)(agreement.first_code(nominal, word, bands, table, gain))
-        steps = [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()]
-        lag = agreement.fine_lag(steps, first, 1 / reference)
-    errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
-    return agreement.compare(parameter_set(lag + shift, reference), word, errors, bands, table, gain)[0]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(agreement, "parameters", shifted)
+        return agreement.from_record(agreement.load(path))[0]
 
 
 def test_the_record_reader_gives_the_same_figure():
     for path in RECORDS:
-        assert agreement.from_record(agreement.load(path))[0] == pytest.approx(record_pct(path))
+        fields = agreement.load(path)
+        measured = {}
+        if "transistor_ckdtc_hz" in fields:
+            measured = {"fine_steps_s": [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()],
+                        "ckdtc_hz": float(fields["transistor_ckdtc_hz"]),
+                        "fine_hz": {int(pair.split(":")[0]): float(pair.split(":")[1])
+                                    for pair in fields["transistor_fine_hz"].split()}}
+        pct, _ = agreement.compare_run(
+            fields["corner"], float(fields["temperature_c"]), tuple(int(fields[key]) for key in ("coarse", "medium", "fine")),
+            float(fields["transistor_dco_hz"]), float(fields["fine_gain_hz"]), float(fields["medium_step_hz"]),
+            fields["dtc_codes"].split(), [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()],
+            float(fields["divider_delay_s"]), float(fields["word"]),
+            [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
+            [int(entry) for entry in fields["table"].split()], **measured)
+        assert agreement.from_record(fields)[0] == pytest.approx(pct)
+        assert record_pct(path) == pytest.approx(pct)
 
 
 def test_recorded_runs_are_present():
@@ -151,9 +153,6 @@ def test_recorded_runs_are_present():
 MISSES = {
     "ff": "the run starts only 2.2 ps off, its preset fine code 576 sits on a segment carry of the fine bank, and "
           "the model, 0.2 to 0.4 ps off from cycle 2, decides the other way at cycle 9 (-0.34 against +0.05 ps)",
-    "ss": "started 5.3 ps off, the model with the run's own fine lag and ckdtc rate follows it within 0.08 ps to "
-          "cycle 5 and 0.3 ps to cycle 7, reads +0.03 against -0.42 ps at cycle 8 and then decides the other way in "
-          "the limit cycle",
 }
 
 
@@ -308,3 +307,38 @@ def test_the_measured_effects_move_the_model_as_measured():
     # divider edge earlier against its own
     assert with_effects[1] > without[1]
     assert with_effects[5] < without[5]
+
+
+def test_code_frequencies_are_read_after_the_tank_settles():
+    edges = dco_edges(5e-9, end_s=12e-9)
+    changes = [(0.4e-9, 0, 463), (4.5e-9, 463, 483)]
+    found = agreement.code_frequencies(edges, changes, 2e-9, 12e-9)
+    assert list(found) == [483]
+    assert found[483] == pytest.approx(3.1258e9, abs=2e3)
+    with pytest.raises(agreement.AgreementError):
+        agreement.code_frequencies(edges, changes[:1], 2e-9, 12e-9)
+
+
+def test_measured_fine_codes_replace_the_model_s_own_and_are_interpolated_between():
+    from velspur.loop import Analog
+    parameter_set = bench_parameters()
+    plain = Analog(parameter_set, 31.25).fine_table(8, 22)
+    base = plain[550]
+    measured = Analog(parameter_set, 31.25, measured_fine=(8, 22, {550: base + 10e3, 560: plain[560] + 30e3}))
+    table = measured.fine_table(8, 22)
+    assert table[550] == pytest.approx(base + 10e3)
+    assert table[555] == pytest.approx(plain[555] + 20e3)
+    assert table[600] == pytest.approx(plain[600] + 30e3)
+    assert table[100] == pytest.approx(plain[100] + 10e3)
+    assert numpy.array_equal(measured.fine_table(8, 23), Analog(parameter_set, 31.25).fine_table(8, 23))
+
+
+@pytest.mark.parametrize("fine_hz", [{}, {"463": 3.125e9}, {463: math.nan}, {463: -3.125e9}, {1024: 3.125e9}])
+def test_garbled_fine_code_frequencies_fail(fine_hz):
+    fields = agreement.load(next(path for path in RECORDS if "transistor_fine_hz" in path.read_text()))
+    with pytest.raises(agreement.AgreementError):
+        agreement.compare_run(
+            fields["corner"], 125.0, (11, 25, 463), 3.125e9, 40e3, 2.9e6, fields["dtc_codes"].split(),
+            [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], 28e-12, 31.25,
+            [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
+            [int(entry) for entry in fields["table"].split()], [10e-9], 100e6, fine_hz)

@@ -168,6 +168,21 @@ def fine_steps(dco_edges_s, changes, first_dtc_edge_s, end_s=math.inf, minimum_c
     return steps
 
 
+def code_frequencies(dco_edges_s, changes, first_dtc_edge_s, end_s):
+    """The DCO's frequency at each fine code that the run holds after the first compared ckdtc edge, over its
+    edges from the tank's settling after the change to the next change, as {code: Hz}."""
+    edges = numbers(dco_edges_s, "DCO edges")
+    found = {}
+    for index, (time, _, code) in enumerate(changes):
+        following = changes[index + 1][0] if index + 1 < len(changes) else end_s
+        inside = edges[(edges > time + AFTER_STEP_S[0]) & (edges < following)]
+        if time > first_dtc_edge_s and len(inside) >= 10:
+            found.setdefault(code, []).append((len(inside) - 1, inside[-1] - inside[0]))
+    if not found:
+        raise AgreementError("no fine code settles in the run")
+    return {code: sum(count for count, _ in spans) / sum(span for _, span in spans) for code, spans in found.items()}
+
+
 def fine_lag(steps_s, first_delay_s, period_s):
     """The model's fine lag, from the reference edge that issues each change to the DCO's step, for step times
     measured from the first compared ckdtc edge; that edge is the model's DTC delay after its reference edge."""
@@ -179,20 +194,22 @@ def fine_lag(steps_s, first_delay_s, period_s):
     return float(numpy.mean(lags))
 
 
-def response(parameter_set, word, start_error_s, cycles, bands, table, fine_gain_hz):
-    """The model's t(ckdiv) - t(ckdtc) from the presets, and the gears that the loop bench writes for fine_gain_hz."""
+def response(parameter_set, word, start_error_s, cycles, bands, table, fine_gain_hz, fine_hz=None):
+    """The model's t(ckdiv) - t(ckdtc) from the presets, and the gears that the loop bench writes for fine_gain_hz;
+    fine_hz may give the DCO's measured frequency at fine codes of the preset band."""
+    measured_fine = None if fine_hz is None else (bands[0], bands[1], dict(fine_hz))
     try:
         gear = loop.gears(fine_gain_hz, word * REFERENCE_HZ, REFERENCE_HZ)
         return loop.trajectory(parameter_set, word, start_error_s, cycles, preset_table=list(table),
-                               bands=tuple(bands), gear=gear)
+                               bands=tuple(bands), gear=gear, measured_fine=measured_fine)
     except (loop.LoopError, params.ParameterError) as error:
         raise AgreementError(str(error)) from None
 
 
-def compare(parameter_set, word, transistor_s, bands, table, fine_gain_hz):
+def compare(parameter_set, word, transistor_s, bands, table, fine_gain_hz, fine_hz=None):
     """model_error_pct and the model's trajectory, started from the transistor run's first compared error."""
     transistor_s = measured(transistor_s)
-    model_s = response(parameter_set, word, transistor_s[0], len(transistor_s), bands, table, fine_gain_hz)
+    model_s = response(parameter_set, word, transistor_s[0], len(transistor_s), bands, table, fine_gain_hz, fine_hz)
     return error_pct(model_s, transistor_s), model_s
 
 
@@ -218,7 +235,7 @@ def load(path):
     return fields
 
 
-MEASURED_KEYS = ("transistor_fine_steps_ps", "transistor_ckdtc_hz")
+MEASURED_KEYS = ("transistor_fine_steps_ps", "transistor_ckdtc_hz", "transistor_fine_hz")
 
 
 def first_code(parameter_set, word, bands, table, fine_gain_hz):
@@ -232,40 +249,57 @@ def first_code(parameter_set, word, bands, table, fine_gain_hz):
 
 
 def compare_run(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
-                divider_delay_s, word, transistor_s, table, fine_steps_s=None, ckdtc_hz=None):
-    """model_error_pct and the model's trajectory for a transistor run. Given its fine step times and ckdtc rate,
-    the model takes that fine lag and reference; without them it keeps the defaults."""
+                divider_delay_s, word, transistor_s, table, fine_steps_s=None, ckdtc_hz=None, fine_hz=None):
+    """model_error_pct and the model's trajectory for a transistor run. Given the run's fine step times, ckdtc
+    rate and DCO frequency at the fine codes it held, the model takes that fine lag, reference and fine table;
+    without them it keeps the defaults."""
     common = (corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
               divider_delay_s)
-    if (fine_steps_s is None) != (ckdtc_hz is None):
-        raise AgreementError("the fine step times and the ckdtc rate are given together or not at all")
-    if fine_steps_s is None:
+    given = [value is not None for value in (fine_steps_s, ckdtc_hz, fine_hz)]
+    if not any(given):
         return compare(parameters(*common), word, transistor_s, bands, table, fine_gain_hz)
+    if not all(given):
+        raise AgreementError("the fine step times, the ckdtc rate and the fine codes' frequencies are given together "
+                             "or not at all")
     if not (isinstance(ckdtc_hz, (int, float)) and math.isfinite(ckdtc_hz) and ckdtc_hz > 0):
         raise AgreementError(f"a ckdtc rate of {ckdtc_hz!r} Hz")
+    if not fine_hz or not all(isinstance(code, int) and 0 <= code <= params.FINE_TOP and math.isfinite(hz) and hz > 0
+                              for code, hz in fine_hz.items()):
+        raise AgreementError(f"garbled fine code frequencies {fine_hz!r}")
     nominal = parameters(*common, reference_hz=ckdtc_hz)
     first_delay = params.Delay(nominal.dtc)(first_code(nominal, word, bands, table, fine_gain_hz))
     lag = fine_lag(fine_steps_s, first_delay, 1 / ckdtc_hz)
     return compare(parameters(*common, fine_lag_s=lag, reference_hz=ckdtc_hz), word, transistor_s, bands, table,
-                   fine_gain_hz)
+                   fine_gain_hz, fine_hz)
+
+
+def pairs(text):
+    """{code: Hz} from code:Hz pairs."""
+    found = {}
+    for pair in text.split():
+        code, _, hz = pair.partition(":")
+        found[int(code)] = float(hz)
+    return found
 
 
 def from_record(fields):
     """model_error_pct and the model's trajectory for the transistor run of a loop bench record."""
-    given = [key for key in MEASURED_KEYS if fields.get(key)]
-    steps = reference = None
     try:
         bands = tuple(int(fields[key]) for key in ("coarse", "medium", "fine"))
         table = [int(entry) for entry in fields["table"].split()]
         delays = [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()]
         errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
-        if given:
-            steps = [float(step) * 1e-12 for step in fields.get("transistor_fine_steps_ps", "").split()] or None
-            reference = float(fields["transistor_ckdtc_hz"]) if fields.get("transistor_ckdtc_hz") else None
+        steps = reference = fine_hz = None
+        if fields.get("transistor_fine_steps_ps"):
+            steps = [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()]
+        if fields.get("transistor_ckdtc_hz"):
+            reference = float(fields["transistor_ckdtc_hz"])
+        if fields.get("transistor_fine_hz"):
+            fine_hz = pairs(fields["transistor_fine_hz"])
         return compare_run(fields["corner"], float(fields["temperature_c"]), bands, float(fields["transistor_dco_hz"]),
                            float(fields["fine_gain_hz"]), float(fields["medium_step_hz"]), fields["dtc_codes"].split(),
                            delays, float(fields["divider_delay_s"]), float(fields["word"]), errors, table, steps,
-                           reference)
+                           reference, fine_hz)
     except (KeyError, ValueError) as error:
         raise AgreementError(f"garbled record ({error})") from None
 

@@ -128,9 +128,13 @@ class Analog:
     edges on the way, each with its high time, and decide() gives the detector's decision at a sample time.
     At each of its edges the divider loads the ratio given to advance(). ckdiv_edges counts the edges by the
     DCO crossing that starts them, as the loop's logic sees them; the edge itself comes the divider's delay
-    later."""
+    later.
 
-    def __init__(self, parameters, word, sources=(), seed=1):
+    measured_fine may give (coarse, medium, {fine code: Hz}): the DCO's frequency measured at some fine codes of
+    that band, which replaces the parameters' at those codes, with the difference interpolated between them and
+    held beyond them."""
+
+    def __init__(self, parameters, word, sources=(), seed=1, measured_fine=None):
         self.parameters = parameters
         self.word = word
         self.target_hz = word * parameters.reference_hz
@@ -139,6 +143,7 @@ class Analog:
         self.oscillator = Oscillator(parameters.dco)
         self.delay = Delay(parameters.dtc)
         self.fine_tables = {}
+        self.measured_fine = measured_fine
         self.divider_delay = {ratio: parameters.divider_delay_s[ratio] for ratio in (30, 31, 32)}
         self.noise_draws = 0
 
@@ -154,7 +159,12 @@ class Analog:
     def fine_table(self, coarse, medium):
         key = (coarse, medium)
         if key not in self.fine_tables:
-            self.fine_tables[key] = self.oscillator.fine_table(coarse, medium)
+            table = self.oscillator.fine_table(coarse, medium)
+            if self.measured_fine is not None and key == tuple(self.measured_fine[:2]):
+                codes = sorted(self.measured_fine[2])
+                offsets = [self.measured_fine[2][code] - table[code] for code in codes]
+                table = table + numpy.interp(numpy.arange(len(table)), codes, offsets)
+            self.fine_tables[key] = table
         return self.fine_tables[key]
 
     def noise(self, count):
@@ -255,7 +265,7 @@ class Loop:
 
     def __init__(self, parameters, word, fallback=False, start_error_s=30e-12, sources=(), seed=1,
                  preset_table=None, bands=None, gear=None, hold_lms=False, temperature_c=None,
-                 cold=False):
+                 cold=False, measured_fine=None):
         unknown = set(sources) - set(noise.SOURCES)
         if unknown:
             raise LoopError(f"unknown noise sources {sorted(unknown)}")
@@ -270,7 +280,7 @@ class Loop:
         if not (integer == 30 and fraction >= 0x8000 or integer == 31 or integer == 32 and fraction == 0):
             raise LoopError(f"N = {word} lies outside 30.5 to 32.0")
         self.word = integer + fraction / logic.FRACTION_ONE
-        self.analog = Analog(parameters, self.word, sources, seed)
+        self.analog = Analog(parameters, self.word, sources, seed, measured_fine)
         self.oscillator = self.analog.oscillator
         self.delay = self.analog.delay
         self.target_hz = self.analog.target_hz
