@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from velspur import agreement, logic, params  # noqa: E402
+from velspur import agreement, logic, loop, params  # noqa: E402
 from velspur.loop import Oscillator  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "loop"
@@ -150,10 +150,7 @@ def test_recorded_runs_are_present():
 
 
 # recorded runs that the model misses, each with its cause
-MISSES = {
-    "ff": "the run starts only 2.2 ps off, its preset fine code 576 sits on a segment carry of the fine bank, and "
-          "the model, 0.2 to 0.4 ps off from cycle 2, decides the other way at cycle 9 (-0.34 against +0.05 ps)",
-}
+MISSES = {}
 
 
 @pytest.mark.parametrize("path", [pytest.param(path, marks=pytest.mark.xfail(path.stem in MISSES, strict=True,
@@ -297,16 +294,24 @@ def test_a_record_with_half_of_the_measured_effects_fails(tmp_path):
         agreement.from_record(agreement.load(garbled))
 
 
-def test_the_measured_effects_move_the_model_as_measured():
-    measured = next(path for path in RECORDS if "transistor_ckdtc_hz" in path.read_text())
-    fields = agreement.load(measured)
-    plain = {key: value for key, value in fields.items() if key not in agreement.MEASURED_KEYS}
-    _, with_effects = agreement.from_record(fields)
-    _, without = agreement.from_record(plain)
-    # a later fine step leaves the first ramp cycle's divider edge later, and a slower ckdtc pulls every later
-    # divider edge earlier against its own
-    assert with_effects[1] > without[1]
-    assert with_effects[5] < without[5]
+def test_a_later_fine_step_and_a_slower_reference_move_the_model_as_they_should():
+    table = [round(index / 16 * 320e-12 / 0.384e-12) for index in range(17)]
+    codes, delays = linear_dtc()
+
+    def model(lag, reference):
+        parameter_set = agreement.parameters("tt", 27.0, (8, 22, 553), 3.125e9, 31e3, 2.5e6, codes, delays, 170e-12,
+                                             fine_lag_s=lag, reference_hz=reference)
+        return agreement.response(parameter_set, 31.25, 8e-12, 12, (8, 22, 553), table, 31e3)
+
+    plain = model(500e-12, 100e6)
+    # the first decision speeds the DCO up by beta_fast codes, so a step 1 ns later leaves the divider edges after
+    # it later by 1 ns times the step's share of the frequency
+    later = model(1500e-12, 100e6)
+    share = loop.gears(31e3, 3.125e9, 100e6).beta_fast * 31e3 / 3.125e9
+    assert (later[2] - plain[2]) / (1e-9 * share) == pytest.approx(1.0, abs=0.15)
+    # a reference 0.1 ps a cycle slow brings every divider edge 0.1 ps a cycle earlier against its own ckdtc edge
+    slower = model(500e-12, 1 / (PERIOD + 0.1e-12))
+    assert slower[3] - plain[3] == pytest.approx(-0.3e-12, abs=0.05e-12)
 
 
 def test_code_frequencies_are_read_after_the_tank_settles():
