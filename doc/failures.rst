@@ -135,7 +135,11 @@ Closed loop
 * A restart delay searched by several short transistor runs placed the start error but cost more than the whole run. The transistor run's start is now predicted: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 * The model, run from the oscillator run's preset frequency, lagged the transistor run at tt by about 0.2 ps a cycle, because the DCO ran 63 kHz (two fine LSBs) faster in the transistor deck, whose steps are timed by more devices, and it was still drifting up by about 3 kHz every 10 ns near 80 ns. model_error_pct read 17%, and a model with one cycle less latency read only 25%, so the comparison could not catch a latency error. The model now takes the DCO's frequency from the transistor run's own tank in the 30 ns before the logic first moves the fine code. It reads 5.6%, against 31% and 46% with one cycle less and more.
 * The transistor run started 8.1 ps off at tt, 11.3 ps at ss and 2.2 ps at ff instead of 5 ps. The oscillator run was a deck of its own (the DCO and divider with every control held by kit buffers and the reference off), and its DCO edges lay 3.5 to 6 ps from the transistor run's already 5 ns after the start, because the two decks begin from other operating points. At ff the transistor deck also cut its steps to 3 to 4 ps for about 40 ps of every DCO period and ran 190 kHz faster at the same fine code, and the fine correction of 57 to 90 codes was taken as that many LSBs of the mean gain, 55 kHz off at tt and ff. The oscillator run is now the transistor run's own deck at the uncorrected presets, stopped at 49 ns, the correction's frequency step comes from two DCO decks of one kind at both codes, and the bench gives no model_error_pct when the start lands outside 3 to 8 ps.
-* Open: at ff model_error_pct is 33.5% (commit 76b4621). The transistor run started 2.2 ps off instead of 5 ps, because its DCO ran 248 kHz faster than the oscillator run's, so most of its 12 cycles are the limit cycle. At cycle 9 the transistor run read +0.05 ps and the model -0.34 ps, the two decided the other way, and the last cycle differs by 1.8 ps. Over the first 11 cycles the figure is 12.4%. The preset fine code there (576) sits on a segment carry, and the first fine code change advanced the DCO's phase by 0.23 ps (0.14 ps at tt), which the model does not hold.
+* At ff model_error_pct was 33.5% (commit 76b4621). The transistor run started 2.2 ps off instead of 5 ps, because its DCO ran 248 kHz faster than the oscillator run's, so most of its 12 cycles are the limit cycle. At cycle 9 the transistor run read +0.05 ps and the model -0.34 ps, the two decided the other way, and the last cycle differs by 1.8 ps. Over the first 11 cycles the figure is 12.4%. The preset fine code there (576) sits on a segment carry, and the first fine code change advanced the DCO's phase by 0.23 ps (0.14 ps at tt), which the model does not hold.
+  The ff run of commit 6b1de48 started 5.59 ps off and reads 45.0% with the model's defaults and 3.5% with its own fine lag, ckdtc rate and fine code frequencies (next item).
+* The model followed the ss transistor run (commit 787f8fc) within 0.2 ps on the ramp, undershot 0.67 ps less at cycle 6, decided the other way at cycle 8 and read 30.8%. It lacked three effects that the run's waveforms show. The fine code changed the tank's frequency 1.46 ns after its reference edge, not the 500 ps of the settling run's phase model, because the tank settles over a few periods after the kit buffers switch. The ckdtc edges came 0.06 ps later every cycle, as a DCO 19 kHz fast would look to the loop, while the deck still settles from its start (not traced to the reference buffer or the DTC). The fine bank's gain near the preset code ran from 32 to 49 kHz a code against 40.2 kHz. The model now takes the fine lag, the ckdtc rate and the DCO's frequency at each fine code the run holds from the run's own tank and ckdtc edges, and the records read 2.6% at tt, 3.5% at ff (both commit 6b1de48) and 3.5% at ss.
+* Open: the loop bench does not yet measure the fine lag, the ckdtc rate and the fine code frequencies, so its own model_error_pct still runs the model with the defaults. ``velspur.agreement`` holds the measurements.
+* The settling run's model at ss drifted to -15 ps over cycles 40 to 100 while the run held -1 to -4 ps. Its fast gear ended with the integral 3.8 fine codes above the code that holds the phase, and the tracking gear's integral moves 1/32 of a code a decision. A fine lag 340 ps longer or a detector offset of -0.1 ps ends the fast gear 3 codes lower, and the same model then holds within 1.7 ps. The difference lies in the limit cycle's decisions, not in a missing effect.
 
 Crossings
 ---------

@@ -302,22 +302,32 @@ The loop bench runs the model beside its transistor run, from the same presets, 
      - Source in the loop bench
    * - DCO frequency at the preset codes
      - the transistor run's tank over the last 30 ns (at least 15 ns) before the logic first moves the fine code
+   * - DCO frequency at the other fine codes
+     - the transistor run's tank at every fine code it holds, from 3 ns after the change to the next change, with the difference to the model's own table interpolated between those codes and held beyond them
    * - fine gain
      - the preset search's DCO runs at the middle fine code and 128 codes either side, as a binary bank of that step
    * - medium step
      - the preset band's two ends over 31 steps
+   * - fine lag
+     - the transistor run's tank at each fine change of 8 codes or more (see below)
+   * - reference
+     - the transistor run's ckdtc edges over whole patterns of the word's fraction (4 cycles at 31.25)
    * - DTC delay
      - every 64th code and code 2047, the runs that give the preset table
    * - divider delay
      - the oscillator run, for every ratio, since it only places the first edge
    * - detector offset
      - not measured, taken as 0 (its own row holds it within 3 ps)
-   * - fine lag
-     - not measured, taken as 500 ps (the co-simulation's 402.5 ps, the bridge's ramp and the kit buffer), as in the settling run's phase model
    * - temperature slope, noise
      - not used, because the model runs at the corner's temperature and without noise
 
-The DCO's frequency is read in the transistor run itself, because the DCO still drifts by a few kHz every 10 ns in the stretch before the logic first moves the fine code. A model 63 kHz (two fine LSBs) slow at tt steepens the response by 0.2 ps a cycle.
+The loop bench's own record does not hold the fine lag, the reference and the fine code frequencies yet, so its printed figure uses the defaults (a fine lag of 500 ps, the nominal 100 MHz and the model's own fine table). The records in ``tests/cases/loop/`` have the three added from their transistor runs' waveforms by the functions of ``velspur.agreement`` (fine_steps, reference_rate and code_frequencies).
+
+The DCO's frequency is read in the transistor run itself, because the DCO still drifts by a few kHz every 10 ns in the stretch before the logic first moves the fine code. A model 63 kHz (two fine LSBs) slow at tt steepens the response by 0.2 ps a cycle. The fine bank is not linear on the scale of a few codes. At ss the run's tank gave 40.9 kHz a code from 463 to 473 and 34 kHz a code from 456 to 454, against the 40.2 kHz of the preset search's binary bank, and at tt one code step (543 to 544) gave 72 kHz against 31 kHz.
+
+The fine lag is the time from the reference edge that issues a fine code to the instant at which a sudden step in the DCO's frequency would give the phase that the tank reaches. Lines through the tank's edges in the 3 ns before the change and 3 to 6 ns after it meet at that instant. The reference edge is the first compared ckdtc edge less the model's DTC delay at its code, so the lag is taken in the model's own time. The co-simulation, the bridge, the kit buffers and the tank's settling over a few periods add up to 0.8 to 1.65 ns (table below), against the 500 ps the settling run's phase model assumes. The model takes the mean over the run's changes of 8 codes or more.
+
+The reference is the ckdtc edges' rate rather than the source's 100 MHz, because in the ss and ff transistor runs the ckdtc edges still come later by 0.06 ps every cycle at a fixed code pattern (0.1 ps at code 0 before the start at ss), which the loop sees as a DCO 19 kHz fast. The drift fades over the run, and it has not been traced to the reference buffer or the DTC.
 
 The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. The bench prints the start error (transistor_start_ps) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's own window (dco_match_khz), and it gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
 
@@ -325,9 +335,9 @@ The figure is
 
     model_error_pct = 100 rms(e_model(k) - e_transistor(k)) / rms(e_transistor(k)),
 
-where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency reads 16.3% on the tt record below and 12.7% on the ss record, under the specification's 20%, so it would pass. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
+where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency reads 16.3% on the tt record and 12.7% on the ss record of commit 76b4621, under the specification's 20%, so it would pass. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
 
-settling_model_error_pct is the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain. No row reads it. Over its 100 cycles the tracking gear's limit cycle follows the detector's offset, which the model takes as zero, so it can read far higher than the transistor figure (63.8% at tt, 6.2% at ff and 8.4% at ss on commit 76b4621).
+settling_model_error_pct is the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain. No row reads it. Its 100 cycles hold the whole limit cycle of both gears, and a noiseless model follows that only while its decisions match (see below).
 
 ``python3 -m velspur.agreement RECORD`` prints model_error_pct again from the run record (``loop_record.txt``) that the loop bench writes beside its waveforms. The recorded runs in ``tests/cases/loop/`` are such records, and ``tests/test_model_agreement.py`` checks the model against each of them unchanged, with the logic's decision held for one more edge, and with the fine code reaching the DCO one reference period later or earlier. These figures come from the model against trajectories of the schematic.
 
@@ -335,31 +345,91 @@ settling_model_error_pct is the same figure for the settling run, whose phase mo
    :header-rows: 1
 
    * - Record
+     - Model with the defaults
      - Model
      - Decision one edge later
      - Fine code one period later
      - Fine code one period earlier
-   * - tt, commit 76b4621
-     - 5.6%
-     - 63.8%
-     - 45.9%
-     - 30.8%
-   * - ff, commit 76b4621
-     - 33.5% (miss)
-     - 132.7%
-     - 195.4%
-     - 69.9%
+   * - tt, commit 6b1de48
+     - 8.7%
+     - 2.6%
+     - 80.1%
+     - 91.3%
+     - 56.7%
+   * - ff, commit 6b1de48
+     - 45.0% (miss)
+     - 3.5%
+     - 103.9%
+     - 80.8%
+     - 41.3%
    * - ss, commit 787f8fc
      - 30.8% (miss)
-     - 113.9%
-     - 99.1%
-     - 53.9%
+     - 3.5%
+     - 125.3%
+     - 76.7%
+     - 48.5%
 
-The ss run on commit 787f8fc started 5.25 ps off, and its DCO ran 0.18 kHz below the oscillator run's prediction over the same window. The model follows the ramp within 0.2 ps up to the first zero crossing, undershoots 0.67 ps less at cycle 6 (-1.39 against -2.06 ps) and then decides the other way in the limit cycle, so it reads 30.8%.
+The tt and ff runs on commit 6b1de48 started 5.07 and 5.59 ps off. With the defaults the ff model undershoots 1.0 ps less at cycle 6 (-1.72 against -2.71 ps), reads +0.00 against -1.19 ps at cycle 8 and decides the other way there. The three effects of each run are listed below.
 
-The ff run misses the specification's 20%. It started only 2.2 ps off, so most of its 12 cycles are the bang-bang limit cycle, whose decisions a noiseless model follows only while the two errors keep the same sign. Over the first 11 cycles model and transistors agree within 12.4%. At cycle 9 the transistor run reads +0.05 ps and the model -0.34 ps, so they decide the other way, and the last cycle differs by 1.8 ps. The start missed its 5 ps because the DCO in the transistor run ran 248 kHz faster than in the oscillator run that predicts the start.
+.. list-table::
+   :header-rows: 1
 
-The figure depends on the start error. A linear ramp from e0 that moves by s a cycle reads about 170 s / e0 percent when it is shifted by one cycle, so with s near 1.3 ps a start above about 11 ps hides one cycle of latency (the ss run started 11.3 ps off, and one cycle less read 20.9%), while a start of 2 ps leaves the figure to the limit cycle. The same dependence makes the figure sensitive to the DCO's frequency in the limit cycle: 20 kHz (under one fine LSB) either way moved the tt record from 5.6% to 25.6% and 6.0%, and the ff record to 12.1% and 38.3%.
+   * - Record
+     - Fine lag (each change of 8 codes or more)
+     - ckdtc period less 10 ns
+     - Fine gain of the run's tank (preset search)
+   * - tt, commit 6b1de48
+     - 1.65 ns (1.66, 1.65)
+     - 0.009 ps
+     - 29 to 72 kHz a code (31.0 kHz)
+   * - ff, commit 6b1de48
+     - 0.80 ns (0.20, 1.24, 0.97)
+     - 0.062 ps
+     - 19 to 25 kHz a code (23.5 kHz)
+   * - ss, commit 787f8fc
+     - 1.46 ns (1.47, 1.47, 1.45)
+     - 0.062 ps
+     - 32 to 49 kHz a code (40.2 kHz)
+
+At ff the first change (up 16 codes) gives 0.20 ns and the two down by 31 codes give 1.24 and 0.97 ns, as if each change also advanced the tank's phase by about 0.06 ps whatever its sign. The dco bench's toggle_phase_ps measures the same kind of kick. The model holds only the mean lag, which places each change's phase within that kick.
+
+The ss record of commit 787f8fc shows what each effect does. The run started 5.25 ps off and reads 5.26, 5.22, 4.11, 2.99, 1.30, -0.23, -2.06, -0.93, -0.42, 0.71, 1.78 and 0.91 ps. With the defaults the model follows the ramp within 0.2 ps, undershoots 0.67 ps less at cycle 6 (-1.39 against -2.06 ps), reads +0.62 against -0.42 ps at cycle 8, decides the other way there, and reads 30.8%. Of the 0.67 ps, 0.36 ps are the later ckdtc edges and the rest is the DCO, through the later fine step and the fine bank's local gain. With all three effects it reads 5.25, 5.28, 4.03, 2.90, 1.16, -0.38, -2.06, -0.94, -0.30, 0.71, 1.81 and 0.71 ps, within 0.2 ps in every cycle, and 3.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effects taken from the run (ss, commit 787f8fc)
+     - model_error_pct
+     - Model at cycle 8
+   * - none
+     - 30.8%
+     - +0.62 ps
+   * - fine lag
+     - 39.4%
+     - -2.17 ps
+   * - reference
+     - 34.4%
+     - +0.13 ps
+   * - fine code frequencies
+     - 32.5%
+     - +0.29 ps
+   * - fine lag and reference
+     - 33.3%
+     - +0.03 ps
+   * - reference and fine code frequencies
+     - 7.1%
+     - -0.20 ps
+   * - all three
+     - 3.5%
+     - -0.30 ps
+
+The figure is not smooth in the model's parameters. Once the error has crossed zero, the loop is in the bang-bang limit cycle, in which each decision hangs on the sign of an error of a few tenths of a ps. A model within 0.3 ps of the run keeps its decisions and reads a few percent, and a model 0.5 ps off at one such cycle decides the other way, moves 20 fine codes (about 0.8 MHz) the other way, and reads 30% or more from there on. Apart from the fine lag alone, which decides the other way at cycle 5 already, the rows span 0.9 ps at cycle 8 and read 3.5% to 34.4%, as the sign there falls.
+
+The figure also depends on the start error. A linear ramp from e0 that moves by s a cycle reads about 170 s / e0 percent when it is shifted by one cycle, so with s near 1.3 ps a start above about 11 ps hides one cycle of latency (the ss run of commit 76b4621 started 11.3 ps off, and one cycle less read 20.9%), while a start of 2 ps leaves the figure to the limit cycle.
+
+Taken only over the cycles up to the first undershoot (from the start to the largest error of the other sign after the first zero crossing), the same ratio would keep the latency test and drop the limit cycle's sign decisions. Over that window the model reads 1.0% to 2.6% on the three records above (2.1% to 14.9% with the defaults), and with one cycle more or less latency of either kind 32.3% to 79.0%. On the tt and ff records of commit 76b4621 the same latency variants read 24.3% to 90.1% over that window. The row still reads every compared cycle.
+
+The settling run parts from the model for the same reason. At ss (commit 787f8fc) the model drifts to -15 ps over cycles 40 to 100 while the run holds -1 to -4 ps. The model's fast gear ends its limit cycle with the integral at fine code 467, 3.8 codes (153 kHz) above the code that holds the phase (463.2), and the tracking gear's integral moves 1/32 of a code a decision, so the phase runs off by 0.2 to 0.5 ps a cycle up to cycle 100. With the fine lag 340 ps longer, or a detector offset of -0.1 ps, the fast gear's last decisions fall otherwise, the tracking gear starts from 464, and the same model holds the error within 1.7 ps over cycles 40 to 100.
 
 Spur finder
 -----------
