@@ -8,7 +8,7 @@ import numpy
 from . import loop, params
 
 # the fine pins follow the logic's edge through the co-simulation, a bridge and a kit buffer, as the settling
-# run's phase model assumes
+# run's phase model assumes; a transistor run's own fine steps replace it
 FINE_LAG_S = 500e-12
 
 # the loop bench does not search the detector's flip, whose own row holds it within a few ps of zero
