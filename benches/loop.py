@@ -743,22 +743,34 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, window, 
     decisions = [ngspice.sample(times, late, edge + DECISION_READ) > level for edge in dtc_edges]
     dco_edges = ngspice.cubic_crossings(times, [p - n for p, n in zip(lp, ln)], 0.0)
     counted = [edge for edge in divider_edges if dtc_edges[0] - REFERENCE_PERIOD / 2 < edge < dtc_edges[-1]]
+
+    # the model's fine lag, reference and fine codes, from the run's own tank and ckdtc edges
+    codes = [sum(1 << bit for bit, line in enumerate(fine) if line[index] > level) for index in range(len(times))]
+    try:
+        changes = agreement.fine_changes(times, codes)
+        measured = {"fine_steps": agreement.fine_steps(dco_edges, changes, dtc_edges[0], end_s=times[-1]),
+                    "ckdtc_hz": agreement.reference_rate(dtc_edges, TARGET_N),
+                    "fine_hz": agreement.code_frequencies(dco_edges, changes, dtc_edges[0], times[-1])}
+    except agreement.AgreementError as error:
+        raise ngspice.BenchError(f"transistor run: {error}") from None
     ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
     return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
             "dco_hz": preset_frequency(times, dco_edges, fine, dtc_edges[0], level),
             "window_hz": window_frequency(dco_edges, window),
             "wrong_corrections": wrong_corrections(errors, decisions, fine_codes),
-            "power": supply_power(log, corner.vdd), "cycles": len(errors)}
+            "power": supply_power(log, corner.vdd), "cycles": len(errors), **measured}
 
 
-def model_response(corner, presets, dco_hz, divider_delay, errors):
-    """model_error_pct of the model run from the presets at dco_hz and the run's first error, and its trajectory."""
+def model_response(corner, presets, dco_hz, divider_delay, errors, measured=None):
+    """model_error_pct of the model run from the presets at dco_hz and the run's first error, and its trajectory;
+    measured may hold the transistor run's fine step times, ckdtc rate and fine code frequencies."""
     bands = (presets["coarse"], presets["medium"], presets["fine"])
+    measured = measured or {}
     try:
-        parameter_set = agreement.parameters(corner.name, corner.temp, bands, dco_hz, presets["fine_gain_hz"],
-                                             presets["medium_step_hz"], presets["dtc_codes"], presets["dtc_delays"],
-                                             divider_delay)
-        return agreement.compare(parameter_set, TARGET_N, errors, bands, presets["table"], presets["fine_gain_hz"])
+        return agreement.compare_run(corner.name, corner.temp, bands, dco_hz, presets["fine_gain_hz"],
+                                     presets["medium_step_hz"], presets["dtc_codes"], presets["dtc_delays"],
+                                     divider_delay, TARGET_N, errors, presets["table"], measured.get("fine_steps"),
+                                     measured.get("ckdtc_hz"), measured.get("fine_hz"))
     except agreement.AgreementError as error:
         raise ngspice.BenchError(f"model comparison: {error}") from None
 
@@ -844,7 +856,11 @@ def figures(argv=None):
         record.update({"transistor_errors_ps": picoseconds(errors), "transistor_dco_hz": f"{transistor['dco_hz']:.1f}",
                        "oscillator_window_hz": f"{transistor['window_hz']:.1f}",
                        "divider_delay_s": f"{divider_delay:.6e}", "divider_release_s": f"{release:.6e}",
-                       "reference_shift_s": f"{shift:.4e}"})
+                       "reference_shift_s": f"{shift:.4e}",
+                       "transistor_fine_steps_ps": picoseconds(transistor["fine_steps"]),
+                       "transistor_ckdtc_hz": f"{transistor['ckdtc_hz']:.3f}",
+                       "transistor_fine_hz": " ".join(f"{code}:{hz:.1f}"
+                                                      for code, hz in sorted(transistor["fine_hz"].items()))})
 
         # the record is written first, so that a failed comparison leaves its inputs behind
         write_record(corner, record, presets, options, cpu)
@@ -855,7 +871,8 @@ def figures(argv=None):
             print(f"loop: {problem}; model_error_pct is not given", file=sys.stderr)
             record["model_comparison"] = f"not made: {problem}"
         else:
-            model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors)
+            model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors,
+                                              transistor)
             result["model_error_pct"] = model_pct
             record["model_errors_ps"] = picoseconds(model)
 
