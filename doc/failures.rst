@@ -114,6 +114,7 @@ Logic
 * A start that never locked without reaching a gain limit stayed unlocked with no relock. The sequencer now searches again when lock has not come 768 edges after restart falls, and halts with the lock-failed status bit after three such starts in a row.
 * In the loop's model a DTC of 3000 codes a period, too short for one DCO period, halted with lock failed instead of calibration failed. Each of the three starts reloaded the reset table, acquisition ended near 1700 to 1900 codes, short of the guard at 1968, and the two-entry LMS held the gain there while the quarter sums kept lock away. The linear DTC of the mirror's testbench reached the guard within acquisition, so only the model showed it. A retry after a start that timed out now keeps its table, and the second start's acquisition reaches the guard and halts with calibration failed 19.1 µs after enable.
 * The logic bench's preset start with the table at the top of the code range began 467 ps from lock instead of 30 ps. The word is written before preset_start rises, so the first code of a full pipeline still came from the reset table, and the bench had placed the divider against that code. It now places the divider one edge later, against the first code from the preset table.
+* Open: at the change from the fast gear to the tracking gear the integral keeps whatever its last fast-gear decisions left. In the model of the ss settling run it stood 3.8 fine codes (153 kHz) above the code that holds the phase, and the tracking gear's integral step of 1/32 code a decision needs about 90 cycles to take that back, so the phase runs off by 0.2 to 0.5 ps a cycle in the meantime. The settling run itself left less, and lock_error_ps is 4.0 ps at ss (commit 787f8fc). Loading the integral with its mean over the last fast-gear cycles at the change would remove most of it.
 
 Closed loop
 -----------
