@@ -139,7 +139,7 @@ Closed loop
 * At ff model_error_pct was 33.5% (commit 76b4621). The transistor run started 2.2 ps off instead of 5 ps, because its DCO ran 248 kHz faster than the oscillator run's, so most of its 12 cycles are the limit cycle. At cycle 9 the transistor run read +0.05 ps and the model -0.34 ps, the two decided the other way, and the last cycle differs by 1.8 ps. Over the first 11 cycles the figure is 12.4%. The preset fine code there (576) sits on a segment carry, and the first fine code change advanced the DCO's phase by 0.23 ps (0.14 ps at tt), which the model does not hold.
   The ff run of commit 6b1de48 started 5.59 ps off and reads 45.0% with the model's defaults and 3.5% with its own fine lag, ckdtc rate and fine code frequencies (next item).
 * The model followed the ss transistor run (commit 787f8fc) within 0.2 ps on the ramp, undershot 0.67 ps less at cycle 6, decided the other way at cycle 8 and read 30.8%. It lacked three effects that the run's waveforms show. The fine code changed the tank's frequency 1.46 ns after its reference edge, not the 500 ps of the settling run's phase model, because the tank settles over a few periods after the kit buffers switch. The ckdtc edges came 0.06 ps later every cycle, as a DCO 19 kHz fast would look to the loop, while the deck still settles from its start (not traced to the reference buffer or the DTC). The fine bank's gain near the preset code ran from 32 to 49 kHz a code against 40.2 kHz. The model now takes the fine lag, the ckdtc rate and the DCO's frequency at each fine code the run holds from the run's own tank and ckdtc edges, and the records read 2.6% at tt, 3.5% at ff (both commit 6b1de48) and 3.5% at ss.
-* Open: the loop bench does not yet measure the fine lag, the ckdtc rate and the fine code frequencies, so its own model_error_pct still runs the model with the defaults. ``velspur.agreement`` holds the measurements.
+* The loop bench printed model_error_pct with the model's defaults (a fine lag of 500 ps, the nominal 100 MHz reference and the model's own fine table), 8.7% at tt, 45.0% at ff and 30.8% at ss. It now measures the three on its transistor run's waveforms, and its runs on commit cafcf33 printed 2.59% at tt, 3.48% at ss and 3.45% at ff.
 * The settling run's model at ss drifted to -15 ps over cycles 40 to 100 while the run held -1 to -4 ps. Its fast gear ended with the integral 3.8 fine codes above the code that holds the phase, and the tracking gear's integral moves 1/32 of a code a decision. A fine lag 340 ps longer or a detector offset of -0.1 ps ends the fast gear 3 codes lower, and the same model then holds within 1.7 ps. The difference lies in the limit cycle's decisions, not in a missing effect.
 
 Crossings

@@ -321,7 +321,7 @@ The loop bench runs the model beside its transistor run, from the same presets, 
    * - temperature slope, noise
      - not used, because the model runs at the corner's temperature and without noise
 
-The loop bench's own record does not hold the fine lag, the reference and the fine code frequencies yet, so its printed figure uses the defaults (a fine lag of 500 ps, the nominal 100 MHz and the model's own fine table). The records in ``tests/cases/loop/`` have the three added from their transistor runs' waveforms by the functions of ``velspur.agreement`` (fine_steps, reference_rate and code_frequencies).
+The loop bench measures the fine lag, the reference and the fine code frequencies on its transistor run's waveforms with the functions of ``velspur.agreement`` (fine_steps, reference_rate and code_frequencies) and writes them into its record. Runs of the bench on commit cafcf33 printed model_error_pct 2.59% at tt, 3.48% at ss and 3.45% at ff (``signoff sim`` of the bench loop, schematic), from starts of 5.07, 5.25 and 5.59 ps.
 
 The DCO's frequency is read in the transistor run itself, because the DCO still drifts by a few kHz every 10 ns in the stretch before the logic first moves the fine code. A model 63 kHz (two fine LSBs) slow at tt steepens the response by 0.2 ps a cycle. The fine bank is not linear on the scale of a few codes. At ss the run's tank gave 40.9 kHz a code from 463 to 473 and 34 kHz a code from 456 to 454, against the 40.2 kHz of the preset search's binary bank, and at tt one code step (543 to 544) gave 72 kHz against 31 kHz.
 
