@@ -94,7 +94,7 @@ The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with 
 Closed loop
 -----------
 
-The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt, settles within the fast gear and holds the error within about 1 ps in tracking; its largest error over the last 20 of 100 cycles is 0.83 ps at tt, 6.33 ps at ss and 4.83 ps at ff. The transistor run of every block, started near lock, counts every division right and makes no correction of the wrong sign at any corner, and its largest error after the first zero crossing is 2.04, 3.32 and 2.93 ps.
+The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt, settles within the fast gear and holds the error within about 1 ps in tracking; its largest error over the last 20 of 100 cycles is 0.75 ps at tt, 4.04 ps at ss and 0.65 ps at ff. The transistor run of every block, started 5.1 to 5.6 ps from lock, counts every division right and makes no correction of the wrong sign at any corner, and its largest error after the first zero crossing is 3.31, 2.06 and 2.71 ps. The edge-by-edge model, run from the same presets and start error, follows the transistor run within 2.59% at tt, 3.48% at ss and 3.45% at ff (model_error_pct, rms of the difference over the rms of the run). The whole transistor loop of ``make loop-full`` locks at tt from a 33 ps start (commit 29d16f7), with its largest error over the last 20 of 100 cycles at 0.48 ps. These figures come from the CI run of commit 02be924 and the loop-full run, on the schematic.
 
 Power by supply at tt, from the transistor run of the loop bench in lock:
 

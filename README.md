@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 0ec733a, run by `.ci/run` with an empty HOME on 8 cores; it took 47 minutes and 266 CPU minutes. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures (rj, spurs, lock time) come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. Later commits change only documents, the results generator and project rows of `signoff/pending` that the sign-off does not read.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 02be924, run by `.ci/run` with an empty HOME on 8 cores; the whole of `.ci/run` took 55.5 minutes and 248 CPU minutes (the sign-off's rows 35 minutes, its three planted faults 19 minutes after them). Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures (rj, spurs, lock time) come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. Later commits change only documents, the generated plots and tables, and the text of project rows of `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -29,13 +29,15 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | spur_dpd_mismatch | at most -45 dBc | -47.8 dBc | tt, five samples | model | met |
 | spur_fallback_mismatch | at most -35 dBc | -45.7 dBc | tt, five samples | model | met |
 | lock_time | at most 10 us | 9.38 us (tt 8.74, ff 8.74) | ss | model | met |
-| lock_tt | at most 10 ps | 0.83 ps | tt | loop, settling run | met |
-| lock | at most 10 ps | 6.33 ps (tt 0.83, ff 4.83) | ss | loop, settling run | met |
+| lock_tt | at most 10 ps | 0.75 ps | tt | loop, settling run | met |
+| lock | at most 10 ps | 4.04 ps (tt 0.75, ff 0.65) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_sign | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | power | at most 90 mW | 16.39 mW | tt | loop, transistor run | met (schematic DTC) |
-| model_agreement | at most 20% | none | | loop | not built: the loop bench does not run the model yet |
-| logic_failures, logic_cases, logic_unknown | | none | | logic | not built (no testbench around the model); the RTL's own testbenches and the mirror's comparison with the RTL pass under pytest |
+| model_agreement | at most 20% | 3.48% (tt 2.59, ff 3.45) | ss | loop, transistor run and model | met |
+| logic_failures | at most 0 | 0 | tt | logic | met |
+| logic_cases | at least 6 | 17 | tt | logic | met |
+| logic_unknown | at most 0 | 0 | tt | logic | met |
 | flow_violations, flow_setup, flow_hold | | none | | flow | not built (no flow script) |
 | div_count (project) | at most 0 | 0 | every corner, -40 and 125 C | div | met |
 | div_fmax (project) | at least 3.6 GHz | 3.609 GHz | ss | divspeed | met |
@@ -53,7 +55,7 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 
 The model's spur sweeps run without noise, because near the carrier the loop's phase noise stands above every fractional tone and the spur finder takes a peak as a tone only where it stands 20 dB over its local floor (`doc/model.rst`). The rj figure at tt splits into the reference buffer 0.78 ps, the DTC 1.14 ps, the detector 0.23 ps, the divider 0.12 ps and the DCO 0.09 ps, each with the other sources off and the quiet loop's 0.21 ps taken out in quadrature; the output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise` in `signoff/pending`).
 
-The logic is tested by its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`), the model's mirror of the logic is compared with the RTL cycle by cycle in Icarus (`tests/test_model_logic.py`), and one planted fault (`tests/faults/ratio_one_cycle_early.patch`) is caught by them in the sign-off run. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
+The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the model bench's row spur_fallback, and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
@@ -61,18 +63,20 @@ Each bench prints its own CPU time and its simulators' (`cpu_s`). From the same 
 
 | Bench | Run points | CPU minutes | Largest point |
 |---|---|---|---|
-| model | tt, ss, ff and five mismatch samples at tt | 87.3 | 14.2 (ff) |
-| loop | tt, ss, ff | 80.4 | 29.6 (ff) |
-| dtc | every corner at -40 and 125 C | 36.6 | 8.3 |
-| dco | every corner at -40 and 125 C | 21.2 | 4.0 |
-| detector | tt, ss, ff | 18.1 | 6.2 |
-| div | every corner at -40 and 125 C | 17.9 | 3.5 |
-| divspeed | ss | 1.8 | 1.8 |
+| loop | tt, ss, ff | 64.9 | 23.9 (ff) |
+| model | tt, ss, ff and five mismatch samples at tt | 60.5 | 11.7 (ff) |
+| dtc | every corner at -40 and 125 C | 29.1 | 6.5 |
+| dco | every corner at -40 and 125 C | 16.7 | 3.1 |
+| detector | tt, ss, ff | 13.7 | 4.7 |
+| div | every corner at -40 and 125 C | 13.6 | 2.5 |
+| divspeed | ss | 1.3 | 1.3 |
 | edges | tt, ss, ff | 0.3 | 0.1 |
+| logic | one run, no corner | 0.3 | 0.3 |
 | bias | every corner at -40 and 125 C | 0.1 | 0.0 |
-| all | | 263.6 | |
+| all rows | | 200.5 | |
+| faults (model bench at three corners, dco bench at six points, the logic testbench) | | 45.5 | |
 
-This fits CI's 120 minutes on 8 cores, but not on a 2-core machine (`ci_cpu` in `signoff/pending`).
+A mismatch sample of the model bench measures only what the spur sweeps read, and costs about 6 CPU minutes against 9 to 12 at a corner (`doc/model.rst`). The whole fits CI's 120 minutes on 8 cores, but not on a 2-core machine (`ci_cpu` in `signoff/pending`).
 
 ### Closed loop
 
@@ -81,9 +85,10 @@ The loop bench makes the specification's two runs at every corner, because the w
 | Run | Blocks | What it gives |
 |---|---|---|
 | presets | DCO decks at the corner, DTC transfer at every 64th code | bank codes, fine gain, the 17 table entries |
-| oscillator run | the transistor run's own DCO, coil, bias, divider and output buffer, reference off, divider released by the bench | the loaded DCO's frequency at the loop's step, which moves the fine preset; the divider's first edge after a release; its output edges and skew |
+| oscillator run | the transistor run's own deck at the uncorrected presets, stopped at 49 ns, divider released by the bench | the DCO's frequency in that deck, which moves the fine preset; the divider's first edge after a release; its output edges and skew |
 | settling run | a phase model of the DCO and divider in the co-simulated logic, fitted to the oscillator run; every other block on transistors | `lock_error_ps`, the largest t(ckdiv) - t(ckdtc) over the last 20 of 100 cycles from a 30 ps start, fast gear for 40 cycles |
-| transistor run | every block on transistors, started 2 to 12 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
+| transistor run | every block on transistors, started 3 to 8 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
+| model | the edge-by-edge model from the transistor run's presets, start error, DTC delays and divider delay, with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle (`doc/model.rst`) |
 
 The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the settling run takes the DTC bench's tolerances with a 200 ps maximum step. The transistor run's start is predicted, not searched: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 
@@ -91,14 +96,15 @@ Figures of the loop bench at each corner in the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| fine preset's error after the oscillator run (`dco_error_khz`) | -5.8 kHz | 5.4 kHz | 9.0 kHz | oscillator |
-| divider skew, outb falling against out rising (`divider_skew_ps`) | -12.2 ps | -10.2 ps | -8.6 ps | oscillator |
-| `lock_error_ps` | 0.83 ps | 6.33 ps | 4.83 ps | settling |
-| start error (`transistor_start_ps`) | 8.1 ps | 11.3 ps | 2.2 ps | transistor |
-| largest error after the first zero crossing (`transistor_error_ps`) | 2.04 ps | 3.32 ps | 2.93 ps | transistor |
+| fine preset's error after the oscillator run (`dco_error_khz`) | 47.0 kHz | -7.0 kHz | 16.6 kHz | oscillator |
+| divider skew, outb falling against out rising (`divider_skew_ps`) | -12.2 ps | -10.2 ps | -8.5 ps | oscillator |
+| `lock_error_ps` | 0.75 ps | 4.04 ps | 0.65 ps | settling |
+| start error (`transistor_start_ps`) | 5.07 ps | 5.25 ps | 5.59 ps | transistor |
+| largest error after the first zero crossing (`transistor_error_ps`) | 3.31 ps | 2.06 ps | 2.71 ps | transistor |
 | `miscounts` | 0 | 0 | 0 | transistor |
 | `wrong_corrections` | 0 | 0 | 0 | transistor |
-| `power_mw` | 16.39 mW | 14.28 mW | 19.11 mW | transistor |
+| `power_mw` | 16.39 mW | 14.29 mW | 19.10 mW | transistor |
+| `model_error_pct` | 2.59% | 3.48% | 3.45% | model against the transistor run |
 
 Power by supply at tt is in the datasheet.
 
@@ -108,13 +114,13 @@ The CPU time of the loop bench at each corner, from its own run record in the sa
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| presets | 180 s | 133 s | 161 s |
-| oscillator | 232 s | 208 s | 274 s |
-| settling | 405 s | 367 s | 410 s |
-| transistor | 776 s | 748 s | 930 s |
-| whole bench (`cpu_s`) | 1592 s (26.5 min) | 1454 s (24.2 min) | 1775 s (29.6 min) |
+| presets | 117 s | 86 s | 123 s |
+| oscillator | 230 s | 214 s | 285 s |
+| settling | 312 s | 297 s | 296 s |
+| transistor | 609 s | 596 s | 731 s |
+| whole bench (`cpu_s`) | 1267 s (21.1 min) | 1193 s (19.9 min) | 1435 s (23.9 min) |
 
-Every corner stays within the 30 CPU minutes allowed, ff with little to spare.
+Every corner stays within the 30 CPU minutes allowed.
 
 ### Whole transistor loop
 
