@@ -147,23 +147,23 @@ The worst in-band fractional spur over the sweep of words (30.5005, 30.72, 30.99
 Plots
 -----
 
-The plots below were made by ``python3 doc/plots.py`` from the build folder of the sign-off run of commit 0ec733a, with ``--full`` naming the run record of ``make loop-full`` on commit 29d16f7 (``make plots`` reads ``build/signoff/velspur/spec`` after ``signoff run``). Each plot names its run and whether it comes from the schematic or the model. Phase noise and the spur sweep come from the edge-by-edge model of commit e58a53c at tt, with the parameters that the model bench of that run measured on the schematic. That model gives the same rj and worst spurs at tt as the sign-off run (1.39 ps, -61.5 dBc and -51.3 dBc). The generator takes about 60 CPU seconds, nearly all of it in model runs.
+The plots below were made by ``python3 doc/plots.py`` from the build folder of the CI run of commit 02be924, with ``--full`` naming the run record of ``make loop-full`` on commit 29d16f7 (``make plots`` reads ``build/signoff/velspur/spec`` after ``signoff run``). Each plot names its run and whether it comes from the schematic or the model. Phase noise and the spur sweep come from the edge-by-edge model of commit e58a53c at tt, with the parameters that the model bench of that run measured on the schematic. That model gives the same rj and worst spurs at tt as the sign-off run (1.39 ps, -61.5 dBc and -51.3 dBc). The generator takes about 60 CPU seconds, nearly all of it in model runs.
 
 .. figure:: img/dco_tuning.png
 
-   DCO tuning from the schematic, dco bench of the sign-off run of 0ec733a at ss, tt and ff, each at -40 and 125 C. Each bar spans medium codes 0 to 31 of one coarse code at fine code 512. The right panel gives the fine step at every carry of the fine code. Up to code 16 the lower five bits (capacitive division) step 20 to 39 kHz, and every carry into the unit cells steps about 2.5 times the corner's lower step, so every step stays positive.
+   DCO tuning from the schematic, dco bench of the CI run of 02be924 at ss, tt and ff, each at -40 and 125 C. Each bar spans medium codes 0 to 31 of one coarse code at fine code 512. The right panel gives the fine step at every carry of the fine code. Up to code 16 the lower five bits (capacitive division) step 20 to 39 kHz, and every carry into the unit cells steps about 2.5 times the corner's lower step, so every step stays positive.
 
 .. figure:: img/lock_transient.png
 
-   Lock transient at tt from the schematic, loop bench of the sign-off run of 0ec733a. The settling run (behavioural DCO and divider, every other block on transistors) starts 30 ps off, and the transistor run (every block) starts near lock and runs 12 compared cycles. The whole transistor loop, every block on transistors with the logic co-simulated, is the loop_full bench of commit 29d16f7 at tt (``make loop-full``). It starts 33.1 ps off, crosses zero at cycle 17, undershoots to -5.66 ps and holds within 0.48 ps over its last 20 of 100 cycles, with every division counted right and no correction of the wrong sign. It took 4402 CPU seconds, 3748 of them in the transistor run.
+   Lock transient at tt from the schematic, loop bench of the CI run of 02be924. The settling run (behavioural DCO and divider, every other block on transistors) starts 30 ps off, and the transistor run (every block) starts near lock and runs 12 compared cycles. The whole transistor loop, every block on transistors with the logic co-simulated, is the loop_full bench of commit 29d16f7 at tt (``make loop-full``). It starts 33.1 ps off, crosses zero at cycle 17, undershoots to -5.66 ps and holds within 0.48 ps over its last 20 of 100 cycles, with every division counted right and no correction of the wrong sign. It took 4402 CPU seconds, 3748 of them in the transistor run.
 
 .. figure:: img/phase_noise.png
 
-   Phase noise at the output by source at N = 31.25 and tt, from the model with the schematic parameters of the model bench of the sign-off run of 0ec733a. It is an estimate from simulated sensitivities and .noise device noise, because ngspice devices are silent in transient. Each source is run alone and the noiseless loop's limit cycle is taken out of it. The output buffer is not estimated.
+   Phase noise at the output by source at N = 31.25 and tt, from the model with the schematic parameters of the model bench of the CI run of 02be924. It is an estimate from simulated sensitivities and .noise device noise, because ngspice devices are silent in transient. Each source is run alone and the noiseless loop's limit cycle is taken out of it. The output buffer is not estimated.
 
 .. figure:: img/spur_sweep.png
 
-   Worst in-band fractional spur at each word of the sweep at tt, with pre-distortion and in fallback, from noiseless runs of the model with the schematic parameters of the model bench of the sign-off run of 0ec733a. The dotted lines are the specification's limits of -45 dBc (pre-distortion) and -35 dBc (fallback). Words with no tone above the finder's floor are drawn at the bottom.
+   Worst in-band fractional spur at each word of the sweep at tt, with pre-distortion and in fallback, from noiseless runs of the model with the schematic parameters of the model bench of the CI run of 02be924. The dotted lines are the specification's limits of -45 dBc (pre-distortion) and -35 dBc (fallback). Words with no tone above the finder's floor are drawn at the bottom.
 
 Open points
 -----------
