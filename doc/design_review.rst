@@ -49,7 +49,7 @@ Findings of the first review
      - Silent devices make the detector a pure sign, so the transistor loop cannot settle 30 ps in 1 us with the tracking gear alone.
      - serious
      - Start in the fast gear, shift at cycle 40 by the filter's own timer, run 100 cycles. The dco bench and the loop deck share the integration method and maximum step.
-     - Rows ``lock_tt`` and ``lock`` from the settling run at every corner. ``model_agreement`` is pending (``velspur:spec:model_agreement``).
+     - Rows ``lock_tt`` and ``lock`` from the settling run at every corner, and ``model_agreement`` from the model against the transistor run. The whole transistor loop of ``make loop-full`` settles a 33 ps start at tt.
    * - 8
      - Table select, multiply, add and wrap take 9.9 ns at ss against the 5 ns from the rising edge to the falling-edge register.
      - serious
@@ -125,7 +125,7 @@ Findings of the review of the second plan
      - A ten-cycle transistor run from a 20 ps start sets lock_error from its own start error, and a start above 12 ps never crosses zero, so a latency error would pass the model comparison.
      - serious
      - lock_error_ps comes from the settling run alone. The transistor run starts about 5 ps off, runs at least 12 compared cycles and prints miscounts and wrong-sign corrections.
-     - ``loop`` bench at every corner, rows ``lock_tt``, ``lock``, ``lock_count`` and ``lock_sign``. ``model_agreement`` is pending (``velspur:spec:model_agreement``).
+     - ``loop`` bench at every corner, rows ``lock_tt``, ``lock``, ``lock_count``, ``lock_sign`` and ``model_agreement``, with the transistor run's start held to 3 to 8 ps. ``tests/test_model_agreement.py`` shows that a model with one cycle more or less latency reads 41 to 125% on the recorded runs.
    * - 12
      - Stepping all 2048 DTC codes at every corner, mismatch sample and fault would cost about 1,300 CPU minutes in the model bench alone.
      - serious
