@@ -69,6 +69,16 @@ def dtc_gain(parameters, word, base=logic.Logic.TABLE_BASE):
     return float(numpy.interp(target, delays, numpy.arange(len(delays)))) - base
 
 
+def apply_inputs(mirror, values):
+    """Presets and reset into a logic mirror, as the RTL takes them."""
+    for name in ("preset_start", "preset_coarse", "preset_medium", "preset_fine", "preset_table"):
+        setattr(mirror, name, values[name])
+    if mirror.rst_n and not values["rst_n"]:
+        mirror.assert_reset()
+    elif not mirror.rst_n and values["rst_n"]:
+        mirror.release_reset()
+
+
 class MirrorPort:
     """A second mirror in the RTL's place, for running the cases without a simulator."""
 
@@ -84,13 +94,7 @@ class MirrorPort:
         self.late = 0
 
     def drive(self, **values):
-        dut = self.dut
-        for name in ("preset_start", "preset_coarse", "preset_medium", "preset_fine", "preset_table"):
-            setattr(dut, name, values[name])
-        if dut.rst_n and not values["rst_n"]:
-            dut.assert_reset()
-        elif not dut.rst_n and values["rst_n"]:
-            dut.release_reset()
+        apply_inputs(self.dut, values)
         self.inputs = values
 
     def schedule(self, name, value, at_fs):
@@ -217,12 +221,7 @@ class Bench:
         if write[0] and write[1] == logic.CONTROL and write[2] & 1 and self.enable_cycle is None:
             self.enable_cycle = self.cycle
         inputs = self.inputs
-        for name in ("preset_start", "preset_coarse", "preset_medium", "preset_fine", "preset_table"):
-            setattr(mirror, name, inputs[name])
-        if mirror.rst_n and not inputs["rst_n"]:
-            mirror.assert_reset()
-        elif not mirror.rst_n and inputs["rst_n"]:
-            mirror.release_reset()
+        apply_inputs(mirror, inputs)
         port.drive(reg_write=write[0], reg_address=address, reg_write_data=write[2], **inputs)
 
         # rising edge
