@@ -547,10 +547,7 @@ def preset_frequency(times, dco_edges, fine, before, level):
     if end - start < PRESET_WINDOW_MIN:
         raise ngspice.BenchError(f"the fine code moves {(end - start) * 1e9:.1f} ns into the preset window, "
                                  f"before {PRESET_WINDOW_MIN * 1e9:.0f} ns")
-    inside = [edge for edge in dco_edges if start <= edge <= end]
-    if len(inside) < 20:
-        raise ngspice.BenchError(f"{len(inside)} dco edges in the preset window, fewer than 20")
-    return (len(inside) - 1) / (inside[-1] - inside[0])
+    return window_frequency(dco_edges, (start, end), "the preset window")
 
 
 def after_first_crossing(errors):
@@ -615,11 +612,11 @@ def fine_step(corner, presets, correction):
     return step
 
 
-def window_frequency(dco_edges, window):
+def window_frequency(dco_edges, window, name="the oscillator run's window"):
     """The dco's frequency over the edges inside a window."""
     inside = [edge for edge in dco_edges if window[0] <= edge <= window[1]]
     if len(inside) < 20:
-        raise ngspice.BenchError(f"{len(inside)} dco edges in the oscillator run's window, fewer than 20")
+        raise ngspice.BenchError(f"{len(inside)} dco edges in {name}, fewer than 20")
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
