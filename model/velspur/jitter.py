@@ -35,9 +35,11 @@ def band_rms(error_s, rate_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
     return float(numpy.sqrt(2 * numpy.sum(power[inside]) / (error.size * numpy.sum(weights ** 2))))
 
 
-def output_share(rms_s, frequency_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
-    """In-band part of a white jitter on every output edge, whose spectrum spreads up to half the edge rate."""
-    return rms_s * numpy.sqrt(2 * (high_hz - low_hz) / frequency_hz)
+def output_share(source, frequency_hz, low_hz=LOW_HZ, high_hz=HIGH_HZ):
+    """In-band part of a jitter on every output edge, its spectrum folded to the edge rate."""
+    if source.silent:
+        return 0.0
+    return float(numpy.sqrt(noise.folded_integral(source, frequency_hz, low_hz, high_hz)))
 
 
 @dataclass
@@ -55,7 +57,7 @@ def run(parameters, sources, word=WORD, seed=SEED, fallback=False):
     ideal = record.edges_s[0] + numpy.arange(record.edges_s.size) / parameters.reference_hz
     rms = band_rms(record.edges_s - ideal, parameters.reference_hz)
     if "output" in sources:
-        rms = float(numpy.hypot(rms, output_share(parameters.noise.output.rms_s, model.target_hz)))
+        rms = float(numpy.hypot(rms, output_share(parameters.noise.output, model.target_hz)))
     return rms, model, record
 
 

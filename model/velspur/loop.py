@@ -168,22 +168,23 @@ class Analog:
         return self.fine_tables[key]
 
     def noise(self, count):
-        """One block of every sequence; each block draws afresh from generators seeded by source and block."""
+        """The next count cycles of every sequence. Cycle n's noise depends on the seed, the source and n alone,
+        and a source not in self.sources, read at each call, draws zeros."""
         p = self.parameters.noise
         rate = self.parameters.reference_hz
-        block = self.noise_draws
-        self.noise_draws += 1
+        start = self.noise_draws
+        self.noise_draws += count
         drawn = {}
-        for name in ("reference", "dtc", "detector", "divider", "output"):
-            source = getattr(p, name)
-            rms = source.rms_s if name in self.sources else 0.0
-            drawn[name] = noise.sequence(numpy.random.default_rng([self.seed, noise.SOURCES.index(name), block]),
-                                         count, rms, source.corner_hz, rate)
-        rms = 0.0
-        if "dco" in self.sources:
-            rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
-        drawn["dco"] = noise.sequence(numpy.random.default_rng([self.seed, noise.SOURCES.index("dco"), block]),
-                                      count, rms, p.dco_corner_hz, rate)
+        for name in noise.SOURCES:
+            stream = None
+            if name not in self.sources:
+                pass
+            elif name == "dco":
+                rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
+                stream = noise.dco_stream(self.seed, rms, p.dco_corner_hz, rate)
+            else:
+                stream = noise.source_stream(self.seed, name, getattr(p, name), rate)
+            drawn[name] = numpy.zeros(count) if stream is None else stream.take(start, count)
         return drawn
 
     def frequency(self, coarse, medium, fine, temperature, dco_noise=0.0):

@@ -21,11 +21,98 @@ class ParameterError(Exception):
     pass
 
 
+# a flat example spectrum starts here, the bottom of the noise bench's sweep
+FLAT_LOW_HZ = 1e3
+FLAT_POINTS_PER_DECADE = 20
+
+
 @dataclass
 class Source:
-    """Jitter of one block: white rms per edge, and a flicker corner below which 1/f adds to it."""
-    rms_s: float = 0.0
-    corner_hz: float = 0.0
+    """One-sided delay noise of one block in s^2/Hz at rising frequencies, log-log linear between points.
+
+    Below the first point the first segment's slope goes on, so flicker stays flicker; above the last point
+    there is none. No points means a silent block."""
+    frequencies_hz: list = field(default_factory=list)
+    density_s2_hz: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.frequencies_hz = [float(value) for value in self.frequencies_hz]
+        self.density_s2_hz = [float(value) for value in self.density_s2_hz]
+        self.check()
+
+    @classmethod
+    def flat(cls, rms_s, band_hz, corner_hz=0.0, low_hz=FLAT_LOW_HZ):
+        """rms_s an edge spread evenly from low_hz to band_hz, with flicker that equals that density at corner_hz."""
+        if not (rms_s >= 0 and band_hz > low_hz > 0 and corner_hz >= 0):
+            raise ParameterError(f"no flat spectrum of {rms_s!r} s over {low_hz!r} to {band_hz!r} Hz")
+        if rms_s == 0:
+            return cls()
+        count = max(2, math.ceil(FLAT_POINTS_PER_DECADE * math.log10(band_hz / low_hz)) + 1)
+        frequencies = numpy.geomspace(low_hz, band_hz, count) if corner_hz else numpy.array([low_hz, band_hz])
+        white = rms_s ** 2 / (band_hz - low_hz)
+        return cls(list(frequencies), list(white * (1 + corner_hz / frequencies)))
+
+    @property
+    def silent(self):
+        return not self.frequencies_hz
+
+    @property
+    def rms_s(self):
+        """Rms an edge over the table's span."""
+        return math.sqrt(self.integral(self.frequencies_hz[0], self.frequencies_hz[-1])) if not self.silent else 0.0
+
+    def check(self):
+        frequencies = numpy.asarray(self.frequencies_hz, dtype=float)
+        density = numpy.asarray(self.density_s2_hz, dtype=float)
+        if frequencies.shape != density.shape or frequencies.ndim != 1:
+            raise ParameterError("a noise spectrum needs one density at each frequency")
+        if self.silent:
+            return
+        if frequencies.size < 2:
+            raise ParameterError("a noise spectrum needs two points or more")
+        if not numpy.all(numpy.isfinite(frequencies)) or not numpy.all(numpy.isfinite(density)):
+            raise ParameterError("a noise spectrum must be finite")
+        if frequencies[0] <= 0 or numpy.any(numpy.diff(frequencies) <= 0):
+            raise ParameterError("a noise spectrum's frequencies must be positive and rising")
+        if numpy.any(density <= 0):
+            raise ParameterError("a noise spectrum's densities must be positive")
+        self._log_f = numpy.log(frequencies)
+        self._log_s = numpy.log(density)
+        self._slopes = numpy.diff(self._log_s) / numpy.diff(self._log_f)
+
+    def density(self, frequencies_hz):
+        frequencies = numpy.asarray(frequencies_hz, dtype=float)
+        if self.silent:
+            return numpy.zeros_like(frequencies)
+        logs = numpy.log(numpy.maximum(frequencies, 1e-300))
+        inside = numpy.interp(logs, self._log_f, self._log_s)
+        below = self._log_s[0] + self._slopes[0] * (logs - self._log_f[0])
+        values = numpy.exp(numpy.where(logs < self._log_f[0], below, inside))
+        return numpy.where((frequencies > 0) & (logs <= self._log_f[-1]), values, 0.0)
+
+    def integral(self, low_hz, high_hz):
+        """Variance between two frequencies, exact on the power-law segments; infinite for flicker down to 0."""
+        if self.silent or high_hz <= low_hz:
+            return 0.0
+        edges = numpy.exp(self._log_f)
+        total = 0.0
+        pieces = [(-math.inf, 0)] + [(edges[index], index) for index in range(len(edges) - 1)]
+        for position, (start, index) in enumerate(pieces):
+            end = edges[0] if position == 0 else edges[index + 1]
+            low, high = max(low_hz, start if start > -math.inf else 0.0), min(high_hz, end)
+            if high <= low:
+                continue
+            slope = self._slopes[index]
+            anchor, level = edges[index], math.exp(self._log_s[index])
+            if low == 0:
+                if slope <= -1:
+                    return math.inf
+                total += level * anchor * (high / anchor) ** (slope + 1) / (slope + 1)
+            elif abs(slope + 1) < 1e-9:
+                total += level * anchor * math.log(high / low)
+            else:
+                total += level * anchor * ((high / anchor) ** (slope + 1) - (low / anchor) ** (slope + 1)) / (slope + 1)
+        return total
 
 
 @dataclass
