@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
+
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES.parent / "model"))
@@ -49,6 +51,10 @@ DETECTOR_RESOLUTION = 0.5e-12
 DETECTOR_INTERLEAVE = 0.5e-12
 
 SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider": "divider", "output": "outbuf"}
+
+# coarse codes read at a mismatch sample besides the lock band; at tt the others lie within 0.7 MHz of the law
+# between these
+SAMPLE_COARSE = (0, 5, 10, 15)
 
 # the figures of the spur sweeps, which are all that the rows with mismatch samples read
 SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_fallback_dbc", "spur_fallback_word", "spur_dpd_unsettled",
@@ -142,15 +148,20 @@ def divider_delays(found):
     return delays
 
 
-def noise_parameters(figures, offset_hz=noise.OFFSET_HZ):
-    """The model's noise inputs from the noise figures (seconds, Hz and dBc/Hz as the noise bench gives them)."""
+def noise_parameters(figures, spectra, offset_hz=noise.OFFSET_HZ):
+    """The model's noise inputs: each block's delay-noise spectrum as the noise bench gives it (frequencies in Hz,
+    densities in s^2/Hz), and the DCO's phase noise and 1/f^3 corner from its figures."""
     sources = {}
     for source, name in SOURCES.items():
-        rms = finite(figures.get(f"{name}_jitter_s"), f"{name}_jitter_s")
-        corner = finite(figures.get(f"{name}_flicker_hz"), f"{name}_flicker_hz")
-        if rms < 0 or corner < 0:
-            raise ngspice.BenchError(f"the {name} noise figures must not be negative")
-        sources[source] = params.Source(rms_s=rms, corner_hz=corner)
+        if name not in spectra:
+            raise ngspice.BenchError(f"the noise bench gave no spectrum of the {name}")
+        try:
+            frequencies, density = spectra[name]
+            sources[source] = params.Source(frequencies, density)
+        except (TypeError, ValueError, params.ParameterError) as error:
+            raise ngspice.BenchError(f"the {name}'s noise spectrum: {error}") from None
+        if sources[source].silent:
+            raise ngspice.BenchError(f"the {name}'s noise spectrum is empty")
     level = finite(figures.get("dco_l1mhz_dbc"), "dco_l1mhz_dbc")
     if level >= 0:
         raise ngspice.BenchError(f"the DCO's phase noise of {level} dBc/Hz is not below the carrier")
@@ -177,29 +188,47 @@ def printed(values, sample=False):
 
 # measurements
 
-def dco_part(corner, folder, slope=True):
-    """DCO points, carries, the band they were read in and the slope with temperature (0 when slope is false)."""
+def dco_part(corner, folder, slope=True, coarse_codes=None):
+    """DCO points, carries, the band they were read in and the slope with temperature (0 when slope is false).
+
+    Every coarse code is read at both medium ends unless coarse_codes are given; the bands of the others are then
+    interpolated in 1/f^2, which is linear in the coarse code, to choose the lock band, and that band is read too."""
     folder = Path(folder)
-    points = [(coarse, medium, dco.FINE_MID) for coarse in range(dco.COARSE_TOP + 1)
-              for medium in (0, dco.MEDIUM_TOP)]
+    codes = range(dco.COARSE_TOP + 1) if coarse_codes is None else sorted(set(coarse_codes))
+    if codes[0] != 0 or codes[-1] != dco.COARSE_TOP:
+        raise ngspice.BenchError(f"the coarse codes read must include 0 and {dco.COARSE_TOP}")
+    points = [(coarse, medium, dco.FINE_MID) for coarse in codes for medium in (0, dco.MEDIUM_TOP)]
     here = folder / "sweep" / f"tuning_{corner.temp:g}"
     ends = dco.probe(corner, here)
     sweep = dict(zip(points, dco.tuning(corner, folder / "sweep", points, ends=ends)[corner.temp]))
-    coarse, medium = dco.choose(dco.bands(sweep), TARGET_HZ)
+    coarse, medium = dco.choose(dco.bands(filled_bands(sweep)), TARGET_HZ)
     lock = (coarse, medium, dco.FINE_MID)
 
-    locked = dco.tuning(corner, folder / "lock", [lock], ends=ends)[corner.temp][0]
+    wanted = [lock] + [(coarse, end, dco.FINE_MID) for end in (0, dco.MEDIUM_TOP) if coarse not in codes]
+    sweep.update(zip(wanted, dco.tuning(corner, folder / "lock", wanted, ends=ends)[corner.temp]))
     drift = 0.0
     if slope:
         other = second_temperature(corner.temp)
-        drift = temperature_slope(locked, dco.tuning(corner, folder / "lock", [lock], temps=[other])[other][0],
+        drift = temperature_slope(sweep[lock], dco.tuning(corner, folder / "lock", [lock], temps=[other])[other][0],
                                   corner.temp, other)
-    if lock not in sweep:
-        sweep[lock] = locked
 
     steps = carry_steps(corner, folder / "carry", coarse, medium, ends)
     return params.Dco(points=dco_rows(list(sweep), list(sweep.values())), carries=carry_rows(steps),
                       carry_band=[coarse, medium], slope_hz_per_c=drift)
+
+
+def filled_bands(sweep):
+    """The sweep with every coarse code at both medium ends, those not read taken linearly in 1/f^2 between the
+    codes read."""
+    filled = dict(sweep)
+    for medium in (0, dco.MEDIUM_TOP):
+        read = sorted(coarse for coarse, code, fine in sweep if code == medium and fine == dco.FINE_MID)
+        levels = [sweep[(coarse, medium, dco.FINE_MID)] ** -2 for coarse in read]
+        for coarse in range(dco.COARSE_TOP + 1):
+            if coarse not in read:
+                level = float(numpy.interp(coarse, read, levels))
+                filled[(coarse, medium, dco.FINE_MID)] = level ** -0.5
+    return filled
 
 
 def mismatch(corner):
@@ -406,9 +435,9 @@ def detector_part(corner, folder, divider_run):
                              f"in {DETECTOR_RUNS} runs")
 
 
-def noise_part(corner, folder, codes):
-    figures = noise.measure(corner, folder, codes)
-    return noise_parameters(figures), figures
+def noise_part(corner, folder, codes, cpu=None, kicks=noise.KICKS):
+    figures, spectra = noise.measure(corner, folder, codes, cpu, kicks)
+    return noise_parameters(figures, spectra), figures
 
 
 # bench
@@ -416,8 +445,9 @@ def noise_part(corner, folder, codes):
 def measure(corner, folder, sample=False):
     """Every block measurement at the corner, as model parameters, and the CPU seconds of each part.
 
-    At a mismatch sample the noise and the DCO's temperature slope are left at zero, because the spur sweeps
-    alone read a sample and they run noiseless at the corner's own temperature."""
+    A mismatch sample measures the noise too, because its spur sweeps train with every noise source on, with
+    the DCO's ISF at fewer phases. It reads the DCO at SAMPLE_COARSE and the lock band alone, and leaves its
+    temperature slope at zero, because the sweeps run at the corner's own temperature."""
     cpu = {}
 
     def timed(name, function, *arguments):
@@ -426,16 +456,16 @@ def measure(corner, folder, sample=False):
         cpu[name] = ngspice.cpu_seconds() - start
         return result
 
-    oscillator = timed("dco", dco_part, corner, folder / "dco", not sample)
+    oscillator = timed("dco", dco_part, corner, folder / "dco", not sample, SAMPLE_COARSE if sample else None)
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
     divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)
     offset = timed("detector", detector_part, corner, folder / "detector", divider_run)
-    if sample:
-        sources, noise_figures = params.Noise(), {}
-    else:
-        lock = (*oscillator.carry_band, dco.FINE_MID)
-        sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock)
+    lock = (*oscillator.carry_band, dco.FINE_MID)
+    noise_cpu = {}
+    sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock, noise_cpu,
+                                   noise.SAMPLE_KICKS if sample else noise.KICKS)
+    cpu.update(noise_cpu)
 
     # The output buffer's cross-coupled stages have no stable static crossing, so .noise cannot give their noise.
     # The buffer is left out: the loop never sees it, and its white jitter reaches the band only as

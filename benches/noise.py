@@ -6,6 +6,7 @@ of a switching instant and from slews and phase shifts read in noiseless transie
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -56,6 +57,8 @@ DRAIN_SHARE = 0.7
 
 # charge kicks on the DCO
 KICKS = 24
+# a mismatch sample reads the ISF at fewer phases, in a run about 40% as long
+SAMPLE_KICKS = 8
 KICK_SPACING = 6
 KICK_START = 4e-9
 KICK_CHARGE = 25e-15
@@ -174,17 +177,62 @@ def jitter(noise_v2, slew):
     return math.sqrt(noise_v2) / abs(slew)
 
 
+@dataclass
+class Part:
+    """Noise of one stage or block: white jitter an edge over the whole sweep, the flicker corner read against
+    the white density, and its white and flicker delay-noise densities in s^2/Hz at the sweep's frequencies."""
+    jitter_s: float
+    corner_hz: float
+    frequencies: list
+    white: list
+    flicker: list
+
+    def spectrum(self):
+        """(frequencies, one-sided delay-noise density in s^2/Hz) for the model."""
+        density = [white + flicker for white, flicker in zip(self.white, self.flicker)]
+        if not all(value > 0 and math.isfinite(value) for value in density):
+            raise ngspice.BenchError("a delay-noise density is not a positive number")
+        return list(self.frequencies), density
+
+    def sampled_corner(self, rate=REF_HZ, frequency=FLICKER_AT):
+        """The flicker corner of the sequence sampled at rate, whose white level is the white variance spread over
+        half the rate."""
+        variance = integrate(self.frequencies, self.white)
+        if variance <= 0:
+            raise ngspice.BenchError("a block has no white noise")
+        return frequency * at(self.frequencies, self.flicker, frequency) * (rate / 2) / variance
+
+
+def delay_part(frequencies, white, flicker, scale, weight=None):
+    """A part from noise densities that scale (1 / slew^2, or 1 / current^2 for a charge) turns into delay
+    noise, with the weight of the node's own filtering."""
+    if not scale > 0 or not math.isfinite(scale):
+        raise ngspice.BenchError(f"a noise scale of {scale!r} is not a positive number")
+    weight = weight or (lambda frequency: 1.0)
+    white = [value * weight(frequency) * scale for frequency, value in zip(frequencies, white)]
+    flicker = [value * weight(frequency) * scale for frequency, value in zip(frequencies, flicker)]
+    return Part(math.sqrt(integrate(frequencies, white)), corner_frequency(frequencies, white, flicker),
+                list(frequencies), white, flicker)
+
+
 def combine(parts):
-    """Block jitter and flicker corner from (jitter, corner) parts, corners weighted by each white variance."""
-    variance = sum(sigma ** 2 for sigma, _ in parts)
+    """A block from its parts: variances and densities add, corners are weighted by each white variance."""
+    variance = sum(part.jitter_s ** 2 for part in parts)
     if variance <= 0:
         raise ngspice.BenchError("a block has no noise")
-    return math.sqrt(variance), sum(sigma ** 2 * corner for sigma, corner in parts) / variance
+    frequencies = parts[0].frequencies
+    for part in parts[1:]:
+        if len(part.frequencies) != len(frequencies) or any(
+                abs(mine / theirs - 1) > 1e-6 for mine, theirs in zip(part.frequencies, frequencies)):
+            raise ngspice.BenchError("the parts of a block were swept at different frequencies")
+    return Part(math.sqrt(variance), sum(part.jitter_s ** 2 * part.corner_hz for part in parts) / variance,
+                list(frequencies), [sum(values) for values in zip(*(part.white for part in parts))],
+                [sum(values) for values in zip(*(part.flicker for part in parts))])
 
 
 def node_part(spectra, paths, slew):
     frequencies, white, flicker = split(spectra, paths)
-    return jitter(integrate(frequencies, white), slew), corner_frequency(frequencies, white, flicker)
+    return delay_part(frequencies, white, flicker, jitter(1.0, slew) ** 2)
 
 
 # transients
@@ -366,8 +414,7 @@ def reference_and_dtc(corner, folder):
     share = (duration - ramp_times[0]) / span
     sense_slew = sense_slews[0] + share * (sense_slews[1] - sense_slews[0])
     frequencies, white, flicker = split(ramp)
-    charge = integrate(frequencies, white, window(duration))
-    ramp_part = (math.sqrt(charge) / trip["ramp_current"], corner_frequency(frequencies, white, flicker))
+    ramp_part = delay_part(frequencies, white, flicker, trip["ramp_current"] ** -2, window(duration))
     sense_part = node_part(sense, ["xdtc.xthn", "xdtc.xthp"], sense_slew)
     dtc = combine([ramp_part, sense_part])
 
@@ -582,8 +629,8 @@ def divider_detector_outbuf(corner, folder, integration, clock_slews):
     referred_flicker = [value / factor for value, factor in zip(flicker, gain)]
     if integration <= 0:
         raise ngspice.BenchError("the detector's integration time is not positive")
-    variance = integrate(frequencies, referred, window(integration)) / integration ** 2
-    parts.append((jitter(variance, slope), corner_frequency(frequencies, referred, referred_flicker)))
+    parts.append(delay_part(frequencies, referred, referred_flicker, (jitter(1.0, slope) / integration) ** 2,
+                            window(integration)))
     detector = combine(parts)
 
     parts = []
@@ -616,20 +663,20 @@ def dco_instance(corner, name, codes):
             f"x{name}_loadn {name}_outn 0 sky130_fd_pr__cap_mim_m3_1 w={dco.LOAD_N_MIM_UM} l={dco.LOAD_N_MIM_UM}"]
 
 
-def kick_times():
+def kick_times(kicks=KICKS):
     period = 1 / LOCK_HZ
-    return [KICK_START + index * (KICK_SPACING + 1 / KICKS) * period for index in range(KICKS)]
+    return [KICK_START + index * (KICK_SPACING + 1 / kicks) * period for index in range(kicks)]
 
 
-def isf_transient(corner, folder, codes):
+def isf_transient(corner, folder, codes, kicks=KICKS):
     """The DCO run twice, with and without the kicks. One instance serves both runs, because two instances
     differ by their mismatch and drift apart."""
     peak = KICK_CHARGE / KICK_HALF_WIDTH
     points = ["0 0"]
-    for time in kick_times():
+    for time in kick_times(kicks):
         points += [f"{time - KICK_HALF_WIDTH:.6e} 0", f"{time:.6e} {{{peak:.6g}*kick}}",
                    f"{time + KICK_HALF_WIDTH:.6e} 0"]
-    stop = kick_times()[-1] + (KICK_SPACING + 1) / LOCK_HZ
+    stop = kick_times(kicks)[-1] + (KICK_SPACING + 1) / LOCK_HZ
     run_lines = [f"tran 1p {stop:.6g} 0 {ISF_STEP:g}", "wrdata kicked.txt v(kicked_lp) v(kicked_ln)",
                  "alterparam kick = 0", "reset",
                  f"tran 1p {stop:.6g} 0 {ISF_STEP:g}", "wrdata still.txt v(kicked_lp) v(kicked_ln)"]
@@ -732,12 +779,14 @@ def tank_noise(corner, folder, codes, bias):
     return found
 
 
-def dco_noise(corner, folder, codes=LOCK_CODES):
-    times, still_p, still_n, kicked_p, kicked_n = isf_transient(corner, folder, codes)
+def dco_noise(corner, folder, codes=LOCK_CODES, timed=None, kick_count=KICKS):
+    timed = timed or (lambda name, function, *arguments: function(*arguments))
+    times, still_p, still_n, kicked_p, kicked_n = timed("noise_isf", isf_transient, corner, folder, codes,
+                                                        kick_count)
     still = [p - n for p, n in zip(still_p, still_n)]
     kicked = [p - n for p, n in zip(kicked_p, kicked_n)]
-    spacing = (KICK_SPACING + 1 / KICKS) / LOCK_HZ
-    kicks, period = isf(times, still, kicked, kick_times(), KICK_CHARGE, spacing)
+    spacing = (KICK_SPACING + 1 / kick_count) / LOCK_HZ
+    kicks, period = isf(times, still, kicked, kick_times(kick_count), KICK_CHARGE, spacing)
 
     # bias points over one settled cycle before the first kick
     rising = [time for time in ngspice.crossings(times, still, 0.0, True) if time < KICK_START - period]
@@ -749,7 +798,7 @@ def dco_noise(corner, folder, codes=LOCK_CODES):
         when_s = start + index / BIAS_POINTS * period
         position = next(position for position, time in enumerate(times) if time >= when_s)
         bias.append((still_p[position], still_n[position]))
-    densities = tank_noise(corner, folder, codes, bias)
+    densities = timed("noise_tank", tank_noise, corner, folder, codes, bias)
 
     # the cyclostationary density weights the ISF at each phase
     carrier = [density[0] for density in densities]
@@ -777,27 +826,39 @@ def dco_noise(corner, folder, codes=LOCK_CODES):
     }
 
 
-def measure(corner, folder, codes=LOCK_CODES):
+def measure(corner, folder, codes=LOCK_CODES, cpu=None, kicks=KICKS):
     """Noise figures of every block at one corner, each an estimate from .noise and noiseless transients, with
-    the DCO at the given codes."""
+    the DCO at the given codes and kicked at the given number of phases, and each block's delay-noise spectrum.
+    cpu, when given, collects the CPU seconds of each part."""
     folder = Path(folder)
-    refbuf, dtc, integration, clock_slews, extra = reference_and_dtc(corner, folder)
-    divider, detector, outbuf, missed = divider_detector_outbuf(corner, folder, integration, clock_slews)
-    figures = {}
-    for name, (sigma, flicker) in (("refbuf", refbuf), ("dtc", dtc), ("detector", detector),
-                                   ("divider", divider), ("outbuf", outbuf)):
-        figures[f"{name}_jitter_s"] = sigma
-        figures[f"{name}_flicker_hz"] = flicker
+    cpu = {} if cpu is None else cpu
+
+    def timed(name, function, *arguments):
+        start = ngspice.cpu_seconds()
+        result = function(*arguments)
+        cpu[name] = ngspice.cpu_seconds() - start
+        return result
+
+    refbuf, dtc, integration, clock_slews, extra = timed("noise_reference", reference_and_dtc, corner, folder)
+    divider, detector, outbuf, missed = timed("noise_divider", divider_detector_outbuf, corner, folder,
+                                              integration, clock_slews)
+    figures, spectra = {}, {}
+    for name, block in (("refbuf", refbuf), ("dtc", dtc), ("detector", detector), ("divider", divider),
+                        ("outbuf", outbuf)):
+        figures[f"{name}_jitter_s"] = block.jitter_s
+        figures[f"{name}_flicker_hz"] = block.corner_hz
+        figures[f"{name}_sampled_corner_hz"] = block.sampled_corner()
+        spectra[name] = block.spectrum()
     figures["detector_integration_s"] = integration
     figures["outbuf_stages_off_crossing"] = len(missed)
     figures.update(extra)
-    figures.update(dco_noise(corner, folder, codes))
-    return figures
+    figures.update(dco_noise(corner, folder, codes, timed, kicks))
+    return figures, spectra
 
 
 def main():
     corner = ngspice.Corner()
-    return measure(corner, corner.folder / f"noise_{corner.name}_{corner.temp:g}")
+    return measure(corner, corner.folder / f"noise_{corner.name}_{corner.temp:g}")[0]
 
 
 if __name__ == "__main__":

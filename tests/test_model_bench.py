@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import dco  # noqa: E402
 import model  # noqa: E402
 import ngspice  # noqa: E402
 from velspur import figures, params  # noqa: E402
@@ -131,32 +132,41 @@ def test_divider_delays_need_every_ratio():
 
 # noise
 
-NOISE = {"refbuf_jitter_s": 1.3e-12, "refbuf_flicker_hz": 1.6e6, "dtc_jitter_s": 1.2e-12, "dtc_flicker_hz": 4.7e6,
-         "detector_jitter_s": 0.12e-12, "detector_flicker_hz": 3.9e7, "divider_jitter_s": 0.075e-12,
-         "divider_flicker_hz": 2.5e7, "outbuf_jitter_s": 0.49e-12, "outbuf_flicker_hz": 4.9e6,
-         "dco_l1mhz_dbc": -124.1, "dco_flicker_hz": 5.5e3}
+NOISE = {"dco_l1mhz_dbc": -124.1, "dco_flicker_hz": 5.5e3}
+SWEEP = [10 ** (3 + index / 10) for index in range(81)]
+LEVELS = {"refbuf": 1.7e-38, "dtc": 1.4e-36, "detector": 2.1e-39, "divider": 5.6e-41, "outbuf": 2.4e-39}
+SPECTRA = {name: (SWEEP, [level * (1 + 1e6 / frequency) for frequency in SWEEP]) for name, level in LEVELS.items()}
 
 
 def test_noise_goes_to_the_right_sources():
-    found = model.noise_parameters(NOISE)
-    assert found.reference.rms_s == 1.3e-12 and found.reference.corner_hz == 1.6e6
-    assert found.dtc.rms_s == 1.2e-12 and found.dtc.corner_hz == 4.7e6
-    assert found.detector.rms_s == 0.12e-12
-    assert found.divider.rms_s == 0.075e-12
-    assert found.output.rms_s == 0.49e-12 and found.output.corner_hz == 4.9e6
+    found = model.noise_parameters(NOISE, SPECTRA)
+    for source, name in model.SOURCES.items():
+        table = getattr(found, source)
+        assert table.frequencies_hz == pytest.approx(SWEEP)
+        assert table.density(1e9) == pytest.approx(LEVELS[name] * 1.001, abs=0, rel=1e-6)
+        assert table.density(1e4) == pytest.approx(LEVELS[name] * 101, abs=0, rel=1e-6)
     assert found.dco_dbc_hz == -124.1 and found.dco_offset_hz == 1e6 and found.dco_corner_hz == 5.5e3
 
 
 def test_noise_refuses_missing_or_garbled():
-    for key in ("dtc_jitter_s", "dco_l1mhz_dbc", "outbuf_flicker_hz"):
+    for key in ("dco_l1mhz_dbc", "dco_flicker_hz"):
         partial = dict(NOISE)
         del partial[key]
         with pytest.raises(ngspice.BenchError):
-            model.noise_parameters(partial)
-    for key, value in (("refbuf_jitter_s", float("nan")), ("divider_jitter_s", -1e-13), ("dco_l1mhz_dbc", 20.0),
-                       ("detector_flicker_hz", "fast")):
+            model.noise_parameters(partial, SPECTRA)
+    for key, value in (("dco_flicker_hz", float("nan")), ("dco_l1mhz_dbc", 20.0), ("dco_flicker_hz", "fast")):
         with pytest.raises(ngspice.BenchError):
-            model.noise_parameters(dict(NOISE, **{key: value}))
+            model.noise_parameters(dict(NOISE, **{key: value}), SPECTRA)
+    partial = dict(SPECTRA)
+    del partial["divider"]
+    with pytest.raises(ngspice.BenchError, match="divider"):
+        model.noise_parameters(NOISE, partial)
+    frequencies, density = SPECTRA["dtc"]
+    garbled = [(frequencies, density[:-1]), (frequencies[::-1], density), (frequencies, [-value for value in density]),
+               (frequencies, [float("nan")] + density[1:]), ([], []), (frequencies[:1], density[:1]), None]
+    for spectrum in garbled:
+        with pytest.raises(ngspice.BenchError, match="dtc"):
+            model.noise_parameters(NOISE, dict(SPECTRA, dtc=spectrum))
 
 
 # printed figures
@@ -270,3 +280,16 @@ def test_pulse_window_takes_the_last_whole_pulse():
     assert all(high == (1.8 if 0 <= time < 0.6e-9 else 0.0) for time, high, _ in window)
     with pytest.raises(ngspice.BenchError):
         model.pulse_window(times, out, outb, [9.5e-9])
+
+
+def test_filled_bands_follow_the_capacitance_law():
+    def hertz(coarse, medium):
+        return (1 / (3.4e9 ** 2) + coarse * 1.3e-21 - medium * 2.1e-23) ** -0.5
+
+    sweep = {(coarse, medium, dco.FINE_MID): hertz(coarse, medium) for coarse in model.SAMPLE_COARSE
+             for medium in (0, dco.MEDIUM_TOP)}
+    filled = model.filled_bands(sweep)
+    assert len(filled) == 2 * (dco.COARSE_TOP + 1)
+    for (coarse, medium, _), value in filled.items():
+        assert value == pytest.approx(hertz(coarse, medium), abs=0, rel=1e-12)
+    assert filled[(7, 0, dco.FINE_MID)] < filled[(6, 0, dco.FINE_MID)]

@@ -70,11 +70,51 @@ def test_jitter_is_noise_over_slew():
         noise.jitter(float("nan"), 1e9)
 
 
-def test_combine_adds_variances_and_weights_corners():
-    sigma, corner = noise.combine([(3e-13, 1e6), (4e-13, 2e6)])
-    assert sigma == pytest.approx(5e-13)
-    assert corner == pytest.approx((9 * 1e6 + 16 * 2e6) / 25)
-    assert noise.combine([(4e-13, 2e6), (3e-13, 1e6)]) == pytest.approx((sigma, corner))
+SWEEP = [10 ** (3 + index / 10) for index in range(81)]
+
+
+def flat_part(sigma, corner, slew=1e10):
+    """A part whose white noise spreads evenly to 100 GHz with sigma an edge at the given slew."""
+    white = [(sigma * slew) ** 2 / (SWEEP[-1] - SWEEP[0])] * len(SWEEP)
+    flicker = [value * corner / frequency for value, frequency in zip(white, SWEEP)]
+    return noise.delay_part(SWEEP, white, flicker, noise.jitter(1.0, slew) ** 2)
+
+
+def test_delay_part_turns_volts_into_seconds():
+    part = flat_part(3e-13, 1e6, slew=-2e9)
+    assert part.jitter_s == pytest.approx(3e-13, abs=0, rel=0.01)
+    assert part.corner_hz == pytest.approx(1e6, rel=1e-6)
+    frequencies, density = part.spectrum()
+    assert frequencies == SWEEP
+    assert density[-1] == pytest.approx(9e-26 / 1e11 * (1 + 1e-5), abs=0, rel=0.01)
+    # white spread to 100 GHz sits 2000 times lower sampled at 100 MHz, so the corner falls by as much
+    assert part.sampled_corner() == pytest.approx(1e6 / 2000, rel=0.01)
+
+
+def test_combine_adds_variances_densities_and_weights_corners():
+    first, second = flat_part(3e-13, 1e6), flat_part(4e-13, 2e6)
+    block = noise.combine([first, second])
+    assert block.jitter_s == pytest.approx(5e-13, abs=0, rel=0.01)
+    assert block.jitter_s ** 2 == pytest.approx(first.jitter_s ** 2 + second.jitter_s ** 2, abs=0, rel=1e-9)
+    assert block.corner_hz == pytest.approx((9 * 1e6 + 16 * 2e6) / 25)
+    assert block.spectrum()[1][0] == pytest.approx(first.spectrum()[1][0] + second.spectrum()[1][0], abs=0, rel=1e-9)
+    swapped = noise.combine([second, first])
+    assert (swapped.jitter_s, swapped.corner_hz) == pytest.approx((block.jitter_s, block.corner_hz), abs=0, rel=1e-9)
+
+
+def test_combine_refuses_parts_on_other_sweeps():
+    other = noise.delay_part(SWEEP[:-1], [1e-12] * 80, [0.0] * 80, 1e-20)
+    with pytest.raises(ngspice.BenchError):
+        noise.combine([flat_part(3e-13, 1e6), other])
+
+
+def test_spectrum_refuses_a_density_that_is_not_positive():
+    part = flat_part(3e-13, 0.0)
+    part.white[5] = 0.0
+    with pytest.raises(ngspice.BenchError):
+        part.spectrum()
+    with pytest.raises(ngspice.BenchError):
+        noise.delay_part(SWEEP, part.white, part.flicker, float("nan"))
 
 
 def test_window_integral_of_white_noise():
