@@ -176,9 +176,8 @@ class Analog:
         self.noise_draws += count
         drawn = {}
         for name in noise.SOURCES:
-            stream = None
             if name not in self.sources:
-                pass
+                stream = None
             elif name == "dco":
                 rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
                 stream = noise.dco_stream(self.seed, rms, p.dco_corner_hz, rate)
