@@ -21,6 +21,7 @@ NEAR_ALIASES = 32
 FOLD_POINTS = 512
 
 KEPT_SEGMENTS = 64
+KEPT_STREAMS = 64
 
 
 class NoiseError(ValueError):
@@ -125,14 +126,23 @@ def source_stream(seed, name, source, rate_hz):
     if source.silent:
         return None
     key = (seed, name, tuple(source.frequencies_hz), tuple(source.density_s2_hz), rate_hz)
-    if key not in _streams:
-        _streams[key] = Stream(seed, name, bin_density(lambda frequencies: fold(source, rate_hz, frequencies),
-                                                      rate_hz), rate_hz)
-    return _streams[key]
+    return _stream(key, lambda: Stream(seed, name, bin_density(lambda frequencies: fold(source, rate_hz, frequencies),
+                                                               rate_hz), rate_hz))
 
 
 # streams hold no state of a run, so loops share them
-_streams = {}
+_streams = OrderedDict()
+
+
+def _stream(key, build):
+    found = _streams.get(key)
+    if found is None:
+        found = _streams[key] = build()
+        while len(_streams) > KEPT_STREAMS:
+            _streams.popitem(last=False)
+    else:
+        _streams.move_to_end(key)
+    return found
 
 
 def dco_frequency_rms(dbc_hz, offset_hz, frequency_hz, reference_hz):
@@ -153,12 +163,11 @@ def dco_stream(seed, rms_hz, corner_hz, rate_hz):
     if rms_hz <= 0:
         return None
     # one unit stream serves every word, whose rms differs
-    key = (seed, "dco", corner_hz, rate_hz)
-    if key not in _streams:
-        white = 1 / (rate_hz / 2)
-        _streams[key] = Stream(seed, "dco", bin_density(lambda frequencies: white * (1 + corner_hz / frequencies),
-                                                        rate_hz), rate_hz)
-    return Scaled(_streams[key], rms_hz)
+    white = 1 / (rate_hz / 2)
+    stream = _stream((seed, "dco", corner_hz, rate_hz),
+                     lambda: Stream(seed, "dco", bin_density(lambda frequencies: white * (1 + corner_hz / frequencies),
+                                                             rate_hz), rate_hz))
+    return Scaled(stream, rms_hz)
 
 
 class Scaled:
