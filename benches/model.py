@@ -516,7 +516,8 @@ def figures(argv=None):
     # run record beside the parameters, not a figure
     lines = ["fine_lag_s 0 (not measured)", "detector_offset from the bench's own search on the divider run's outputs"]
     if sample:
-        lines += ["mismatch sample: noise and slope_hz_per_c 0 (not measured), spur figures only"]
+        lines += ["mismatch sample: slope_hz_per_c 0 (not measured), DCO at coarse codes "
+                  f"{', '.join(str(code) for code in SAMPLE_COARSE)} and the lock band, spur figures only"]
     lines += [f"{key} {value:.6g}" for key, value in noise_figures.items()]
     lines += [f"cpu_{name}_s {value:.1f}" for name, value in cpu.items()]
     for name, points in sweeps.items():
@@ -527,7 +528,7 @@ def figures(argv=None):
 
     result = printed(values, sample)
     if noise_figures.get("outbuf_stages_off_crossing", 0):
-        del result["rj_output_ps"]
+        result.pop("rj_output_ps", None)
         lines = [f"output buffer left out of rj: {noise_figures['outbuf_stages_off_crossing']:.0f} of its stages "
                  "rest off their crossing at every gate current"]
         with open(folder / "record.txt", "a") as record:
