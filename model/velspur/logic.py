@@ -6,6 +6,8 @@ the inputs given to it, and only then stores them, as the nonblocking assignment
 are methods of the module that drives them. The frequency counter's ckdiv domain is given as the number of
 ckdiv edges counted by the time of each ckref edge."""
 
+from collections import deque
+
 FRACTION_BITS = 16
 FRACTION_ONE = 1 << FRACTION_BITS
 
@@ -52,6 +54,10 @@ def binary(code):
         value ^= code
         code >>= 1
     return value
+
+
+# the counter's gray codes decoded once
+BINARY = [binary(code) for code in range(256)]
 
 
 def word_fields(word):
@@ -168,10 +174,10 @@ class FreqCount:
         self.stalled = 0
 
     def count_rise(self):
-        return binary(self.rise_second)
+        return BINARY[self.rise_second]
 
     def count_fall(self):
-        return binary(self.fall_held)
+        return BINARY[self.fall_held]
 
     def rise(self, count):
         second, previous = self.rise_second, self.previous
@@ -499,6 +505,10 @@ class Dpd:
         self.top = (1 << (self.ENTRY_BITS + self.extra_bits)) - 1
         self.near_low_bound = 64 * self.GAIN_LOW + self.MARGIN
         self.near_high_bound = 64 * self.GAIN_HIGH - self.MARGIN
+
+        # steps of a whole-table move by settle and grow; entry 0 stays put
+        self.whole_steps = [[[sign * (((unit * index) // 16) << self.extra_bits) for index in range(1, self.ENTRIES)]
+                             for sign in (-1, 1)] for unit in (self.MU_ACQUIRE, self.MU_SETTLE)]
         # the table has no reset; it holds whatever the first load puts there
         self.value = [0] * self.ENTRIES
         self.reset()
@@ -509,7 +519,7 @@ class Dpd:
         self.total_3 = 0
         self.rounded_4 = 0
         self.code = 0
-        self.tags = [(0, 0, 0, 0, 0)] * (self.TAG_LAG + 2)
+        self.tags = deque([(0, 0, 0, 0, 0)] * (self.TAG_LAG + 2), maxlen=self.TAG_LAG + 2)
         self.gain = 0
         self.near_low = 0
         self.near_high = 0
@@ -548,7 +558,6 @@ class Dpd:
         loading = self.loading
         value = self.value
         shift = self.extra_bits
-        entry = [item >> shift for item in value] if shift else value
 
         # entry select from phase - 1 = ~residue
         offset = ~residue & 0xFFFF
@@ -575,36 +584,51 @@ class Dpd:
         tags = self.tags
         lower_tag, upper_tag, weight_tag, _, valid = tags[-1]
         quarter_tag = tags[self.TAG_LAG][3]
-        fast = step_mode == Sequencer.FAST
-        mu = 1 << (self.SHIFT_FAST if fast else self.SHIFT_TRACK)
-        step_upper_next = (weight_tag >> (16 - (self.SHIFT_FAST if fast else self.SHIFT_TRACK))) & 0x3FF
-        acquiring = step_mode in (Sequencer.ACQUIRE, Sequencer.SETTLE)
+        mu_shift = self.SHIFT_FAST if step_mode == Sequencer.FAST else self.SHIFT_TRACK
+        mu = 1 << mu_shift
+        step_upper_next = (weight_tag >> (16 - mu_shift)) & 0x3FF
+        acquiring = step_mode == Sequencer.ACQUIRE or step_mode == Sequencer.SETTLE
 
         # lms update from the read stage, with the write in flight forwarded
         (lower_read, upper_read, lower_index_r, upper_index_r, step_lower, step_upper, learn_r, acquire_r,
          settle_r, half_r) = self.read
         lower_written, upper_written, lower_index_w, upper_index_w, write_lower_w, write_upper_w = self.written
+        lower_operand, upper_operand = lower_read, upper_read
+        lower_forward, upper_forward = value[lower_tag], value[upper_tag]
+        if write_upper_w:
+            if upper_index_w == lower_index_r:
+                lower_operand = upper_written
+            if upper_index_w == upper_index_r:
+                upper_operand = upper_written
+            if upper_index_w == lower_tag:
+                lower_forward = upper_written
+            if upper_index_w == upper_tag:
+                upper_forward = upper_written
+        if write_lower_w:
+            if lower_index_w == lower_index_r:
+                lower_operand = lower_written
+            if lower_index_w == upper_index_r:
+                upper_operand = lower_written
+            if lower_index_w == lower_tag:
+                lower_forward = lower_written
+            if lower_index_w == upper_tag:
+                upper_forward = lower_written
 
-        def operand(index, read):
-            if write_lower_w and index == lower_index_w:
-                return lower_written
-            if write_upper_w and index == upper_index_w:
-                return upper_written
-            return read
-
-        lower_operand = operand(lower_index_r, lower_read)
-        upper_operand = operand(upper_index_r, upper_read)
         up = not late
         if late != self.late_before:
             step_lower <<= LEAD_CHANGE_SHIFT
             step_upper <<= LEAD_CHANGE_SHIFT
         top = self.top
         if up:
-            lower_next = min(lower_operand + step_lower, top)
-            upper_next = min(upper_operand + step_upper, top)
+            lower_next = lower_operand + step_lower
+            upper_next = upper_operand + step_upper
+            lower_next = top if lower_next > top else lower_next
+            upper_next = top if upper_next > top else upper_next
         else:
-            lower_next = max(lower_operand - step_lower, 0)
-            upper_next = max(upper_operand - step_upper, 0)
+            lower_next = lower_operand - step_lower
+            upper_next = upper_operand - step_upper
+            lower_next = 0 if lower_next < 0 else lower_next
+            upper_next = 0 if upper_next < 0 else upper_next
 
         near_low, near_high = self.near_low, self.near_high
         pair = learn_r and not acquire_r and self.acquired == 0
@@ -613,15 +637,8 @@ class Dpd:
         whole = learn_r and acquire_r
         grow = late == half_r
         block_whole = near_high if grow else near_low
-        write_lower = int(bool(pair and not block_first and not loading))
-        write_upper = int(bool(pair and not block_last and not loading))
-
-        def forward(index):
-            if write_lower_w and index == lower_index_w:
-                return lower_written
-            if write_upper_w and index == upper_index_w:
-                return upper_written
-            return value[index]
+        write_lower = 1 if pair and not block_first and not loading else 0
+        write_upper = 1 if pair and not block_last and not loading else 0
 
         # gain flags
         if loading:
@@ -636,43 +653,40 @@ class Dpd:
             if whole and settle_r and grow and near_high:
                 self.gain_high = 1
 
-        # table
-        if loading:
-            self.load(table)
-        elif self.whole_w:
-            unit = self.MU_SETTLE if self.settle_w else self.MU_ACQUIRE
-            sign = 1 if self.grow_w else -1
-            self.value = [value[0]] + [min(max(value[j] + sign * (((unit * j) // 16) << shift), 0), top)
-                                       for j in range(1, self.ENTRIES)]
-        elif write_lower_w or write_upper_w:
-            updated = list(value)
-            if write_upper_w:
-                updated[upper_index_w] = upper_written
-            if write_lower_w:
-                updated[lower_index_w] = lower_written
-            self.value = updated
-
         # registers
-        self.read = (forward(lower_tag), forward(upper_tag), lower_tag, upper_tag, (mu - step_upper_next) & 0x3FF,
-                     step_upper_next, int(bool(train and valid and not loading)), int(acquiring),
-                     int(step_mode == Sequencer.SETTLE), quarter_tag >> 1)
-        self.acquired = ((self.acquired << 1) | int(acquiring)) & 0xF
+        self.read = (lower_forward, upper_forward, lower_tag, upper_tag, (mu - step_upper_next) & 0x3FF,
+                     step_upper_next, 1 if train and valid and not loading else 0, 1 if acquiring else 0,
+                     1 if step_mode == Sequencer.SETTLE else 0, quarter_tag >> 1)
+        self.acquired = ((self.acquired << 1) | acquiring) & 0xF
         self.written = (lower_next, upper_next, lower_index_r, upper_index_r, write_lower, write_upper)
-        self.whole_w = int(bool(whole and not block_whole and not loading))
-        self.grow_w = int(grow)
+        whole_w, grow_w, settle_w = self.whole_w, self.grow_w, self.settle_w
+        self.whole_w = 1 if whole and not block_whole and not loading else 0
+        self.grow_w = 1 if grow else 0
         self.settle_w = settle_r
         gain = self.gain
-        self.near_low = int(gain < self.near_low_bound)
-        self.near_high = int(gain > self.near_high_bound)
-        self.gain = signed(entry[16] - entry[0], 19)
+        self.near_low = 1 if gain < self.near_low_bound else 0
+        self.near_high = 1 if gain > self.near_high_bound else 0
+        self.gain = signed((value[16] >> shift) - (value[0] >> shift), 19)
         self.late_before = late
-        self.loading = int(bool(load))
+        self.loading = 1 if load else 0
         self.code = code
         self.rounded_4 = rounded
         self.total_3 = total
         self.stage_2 = (slope, lower_1, weight_1)
-        self.stage_1 = (entry[lower_index], entry[upper_index], weight)
-        self.tags = [(lower_index, upper_index, weight, offset >> 14, 1)] + tags[:-1]
+        self.stage_1 = (value[lower_index] >> shift, value[upper_index] >> shift, weight)
+        tags.appendleft((lower_index, upper_index, weight, offset >> 14, 1))
+
+        # table, last, as the entries above are read before the write
+        if loading:
+            self.load(table)
+        elif whole_w:
+            self.value = [value[0]] + [min(max(entry + step, 0), top)
+                                       for entry, step in zip(value[1:], self.whole_steps[settle_w][grow_w])]
+        else:
+            if write_upper_w:
+                value[upper_index_w] = upper_written
+            if write_lower_w:
+                value[lower_index_w] = lower_written
 
 
 class LockDetect:
@@ -721,16 +735,17 @@ class LockDetect:
 
         evaluate, step = self.evaluate, 1 if decision else -1
         sums = self.quarter_sum
-        passing = (abs(self.sum) <= self.SUM_BOUND and self.fine_inside
-                   and ((count_held - self.count_base) & 0xFF) == self.WINDOW
-                   and all(abs(value) <= self.QUARTER_BOUND for value in sums))
+        passing = evaluate and (abs(self.sum) <= self.SUM_BOUND and self.fine_inside
+                                and ((count_held - self.count_base) & 0xFF) == self.WINDOW
+                                and all(abs(value) <= self.QUARTER_BOUND for value in sums))
         self.lost = 0
-        self.evaluate = int(self.position == self.WINDOW - 1)
+        self.evaluate = 1 if self.position == self.WINDOW - 1 else 0
         self.position = (self.position + 1) & 0x3F
         self.sum = signed((0 if evaluate else self.sum) + step, 8)
-        self.quarter_sum = [signed((0 if evaluate else value) + (step if index == quarter_held else 0), 8)
-                            for index, value in enumerate(sums)]
-        self.fine_inside = int(bool((self.fine_inside or evaluate) and not fine_at_end))
+        if evaluate:
+            sums = self.quarter_sum = [0, 0, 0, 0]
+        sums[quarter_held] = signed(sums[quarter_held] + step, 8)
+        self.fine_inside = 1 if (self.fine_inside or evaluate) and not fine_at_end else 0
 
         lock = self.lock
         if evaluate:
@@ -772,6 +787,7 @@ class Logic:
         self.modulator = Modulator()
         self.dpd = Dpd()
         self.lockdetect = LockDetect()
+        self.reset_entries = self.reset_table()
         self.assert_reset()
 
     @classmethod
@@ -851,48 +867,56 @@ class Logic:
 
     def rise(self, ckdiv_edges=0, write=0, address=0, data=0):
         count = self._count(ckdiv_edges)
+        preset_start = self.preset_start
+        table = self.preset_table if preset_start else self.reset_entries
         if not self.reset_n:
             # restart is high in reset, so the table loads on every edge
-            self.dpd.load(self.preset_table if self.preset_start else self.reset_table())
+            self.dpd.load(table)
             self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
             return
 
-        regs, sequencer, bandsearch, filter_, dpd, lockdetect = (self.regs, self.sequencer, self.bandsearch,
-                                                                 self.filter, self.dpd, self.lockdetect)
+        regs, freqcount, sequencer, bandsearch, filter_, modulator, dpd, lockdetect = (
+            self.regs, self.freqcount, self.sequencer, self.bandsearch, self.filter, self.modulator, self.dpd,
+            self.lockdetect)
         restart = sequencer.restart
-        load = int(bool(restart and not sequencer.retry()))
-        fine = self.fine
-        coarse, medium = self.coarse, self.medium
+        load = 1 if restart and not sequencer.retry() else 0
+        fine_preset = self.preset_fine if preset_start else self.FINE_START
+        fine = filter_.fine(restart, fine_preset)
+        if preset_start:
+            coarse, medium = self.preset_coarse, self.preset_medium
+        else:
+            coarse, medium = bandsearch.coarse, bandsearch.medium
         halt = sequencer.halt()
-        lock = int(bool(lockdetect.lock and not halt))
-        flags = ((sequencer.lock_failed << 5) | (sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3) | (sequencer.band_failed << 2)
-                 | (halt << 1) | lock)
+        lock = 1 if lockdetect.lock and not halt else 0
+        flags = ((sequencer.lock_failed << 5) | (sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3)
+                 | (sequencer.band_failed << 2) | (halt << 1) | lock)
         step_mode = sequencer.step_mode(filter_.lms_fast)
         train = sequencer.train() and not regs.hold_lms and regs.word_fraction != 0
         tracking = sequencer.tracking()
-        count_rise, count_fall = self.freqcount.count_rise(), self.freqcount.count_fall()
+        count_rise, count_fall = freqcount.count_rise(), freqcount.count_fall()
+        stalled = freqcount.stalled
         quarter = dpd.quarter()
-        residue = self.modulator.residue()
-        table = self.preset_table if self.preset_start else self.reset_table()
+        residue = modulator.residue()
+        late_fall = self.late_fall
 
-        sequencer_inputs = (regs.enable, self.preset_start, regs.word_applied, bandsearch.hold, bandsearch.done,
-                            bandsearch.failed, self.freqcount.stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
+        sequencer_inputs = (regs.enable, preset_start, regs.word_applied, bandsearch.hold, bandsearch.done,
+                            bandsearch.failed, stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
                             lockdetect.fine_at_end(), lockdetect.lock)
-        bandsearch_inputs = (sequencer.searching(), sequencer.search_start, count_rise, count_fall,
-                             self.freqcount.stalled, self.late_fall)
-        filter_inputs = (restart, sequencer.loop_on(), sequencer.pull_next(), self.late_fall, self.fine_preset)
+        bandsearch_inputs = (sequencer.searching(), sequencer.search_start, count_rise, count_fall, stalled,
+                             late_fall)
+        filter_inputs = (restart, sequencer.loop_on(), sequencer.pull_next(), late_fall, fine_preset)
         word_fraction, fallback = regs.word_fraction, regs.fallback
 
         # the filter reads its gears from the registers before this edge's write
         filter_.rise(*filter_inputs, regs)
         regs.rise(write, address, data, flags, coarse, medium, fine)
-        self.freqcount.rise(count)
+        freqcount.rise(count)
         sequencer.rise(*sequencer_inputs)
         bandsearch.rise(*bandsearch_inputs)
-        self.modulator.rise(word_fraction)
+        modulator.rise(word_fraction)
         dpd.rise(load, table, residue, fallback, train, step_mode, self.late_rise)
-        lockdetect.rise(tracking, self.late_fall, quarter, fine, count_rise)
-        self.late_rise = self.late_fall
+        lockdetect.rise(tracking, late_fall, quarter, fine, count_rise)
+        self.late_rise = late_fall
         self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
 
     def fall(self, late, ckdiv_edges=0):
