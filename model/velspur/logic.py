@@ -186,11 +186,13 @@ class FreqCount:
         self.previous = second
         self.fall_held = self.fall_second
         self.rise_second = self.rise_first
-        self.rise_first = gray(count & 0xFF)
+        count &= 0xFF
+        self.rise_first = count ^ (count >> 1)
 
     def fall(self, count):
         self.fall_second = self.fall_first
-        self.fall_first = gray(count & 0xFF)
+        count &= 0xFF
+        self.fall_first = count ^ (count >> 1)
 
 
 class Sequencer:
@@ -254,6 +256,28 @@ class Sequencer:
     def retry(self):
         return int(self.failures != 0)
 
+    def outputs(self, fast):
+        """searching, loop_on, pull_next, train, step_mode, tracking, halt and retry at once, for the wiring."""
+        state = self.state
+        primed = (self.settle >> (self.PRIME_CYCLES - 1)) & 1
+        running = state == self.RUNNING
+        acquiring = state == self.ACQUIRING
+        halted = state == self.HALTED
+        if self.pulling:
+            step_mode = self.ACQUIRE
+        elif self.settling:
+            step_mode = self.SETTLE
+        else:
+            step_mode = self.FAST if fast else self.TRACK
+        return (1 if state == self.SEARCH else 0,
+                1 if primed and (acquiring or running or halted) else 0,
+                1 if acquiring and self.cycles < self.PULL_CYCLES else 0,
+                1 if primed and (acquiring or running) else 0,
+                step_mode,
+                1 if running and primed else 0,
+                1 if halted else 0,
+                1 if self.failures != 0 else 0)
+
     def rise(self, enable, preset_start, word_applied, search_hold, search_done, search_failed, stalled,
              gain_low, gain_high, lost, fine_at_end, locked):
         state, cycles, restart = self.state, self.cycles, self.restart
@@ -262,8 +286,9 @@ class Sequencer:
         leave = not preset_start and (not enable or word_applied)
         timeout = not preset_start and state == self.RUNNING and not locked and cycles == self.LOCK_CYCLES - 1
 
-        self.pulling = self.pull_next()
-        self.settling = int(state == self.ACQUIRING and cycles >= self.PULL_CYCLES)
+        acquiring = state == self.ACQUIRING
+        self.pulling = 1 if acquiring and cycles < self.PULL_CYCLES else 0
+        self.settling = 1 if acquiring and cycles >= self.PULL_CYCLES else 0
         self.search_start = 0
         self.settle = 0 if restart else ((self.settle << 1) | 1) & ((1 << self.PRIME_CYCLES) - 1)
         if restart:
@@ -426,8 +451,8 @@ class LoopFilter:
         cycles_next = 1 if restart else self.cycles if self.cycles == 0x3FF else self.cycles + 1
         fast_next = cycles_next < regs.fast_cycles
         beta, alpha, integral = self.beta, self.alpha, self.integral
-        self.cycles, self.fast = cycles_next, int(fast_next)
-        self.lms_fast = int(cycles_next < regs.fast_cycles + self.LMS_TAIL)
+        self.cycles, self.fast = cycles_next, 1 if fast_next else 0
+        self.lms_fast = 1 if cycles_next < regs.fast_cycles + self.LMS_TAIL else 0
         if pull_next:
             self.beta, self.alpha = regs.beta_pull, regs.alpha_pull
         elif fast_next:
@@ -724,7 +749,8 @@ class LockDetect:
 
     def rise(self, enable, late, quarter, fine, count):
         enabled, decision, quarter_held, count_held = self.enabled, self.decision, self.quarter_held, self.count_held
-        fine_at_end = self.fine_at_end()
+        fine_held = self.fine_held_code
+        fine_at_end = fine_held < self.FINE_LOW or fine_held > self.FINE_HIGH
         self.count_held, self.enabled, self.decision = count, enable, late
         self.quarter_held, self.fine_held_code = quarter, fine
 
@@ -834,13 +860,23 @@ class Logic:
     def fine(self):
         return self.filter.fine(self.sequencer.restart, self.fine_preset)
 
+    def dco_codes(self):
+        """(coarse, medium, fine), the three bank ports read at once."""
+        if self.preset_start:
+            return self.preset_coarse, self.preset_medium, self.filter.fine(self.sequencer.restart, self.preset_fine)
+        bandsearch = self.bandsearch
+        return bandsearch.coarse, bandsearch.medium, self.filter.fine(self.sequencer.restart, self.FINE_START)
+
     @property
     def halt(self):
         return self.sequencer.halt()
 
     @property
     def lock(self):
-        return int(bool(self.lockdetect.lock and not self.halt))
+        return self.lock_output()
+
+    def lock_output(self):
+        return 1 if self.lockdetect.lock and not self.sequencer.halt() else 0
 
     @property
     def status(self):
@@ -860,16 +896,14 @@ class Logic:
     def ratio_value(self):
         return RATIO_CODES[self.ratio]
 
-    def _count(self, ckdiv_edges):
-        if not self.reset_n:
-            self.ckdiv_base = ckdiv_edges
-        return (ckdiv_edges - self.ckdiv_base) & 0xFF
-
     def rise(self, ckdiv_edges=0, write=0, address=0, data=0):
-        count = self._count(ckdiv_edges)
+        reset_n = (self.reset_sync >> 1) & 1
+        if not reset_n:
+            self.ckdiv_base = ckdiv_edges
+        count = (ckdiv_edges - self.ckdiv_base) & 0xFF
         preset_start = self.preset_start
         table = self.preset_table if preset_start else self.reset_entries
-        if not self.reset_n:
+        if not reset_n:
             # restart is high in reset, so the table loads on every edge
             self.dpd.load(table)
             self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
@@ -879,40 +913,36 @@ class Logic:
             self.regs, self.freqcount, self.sequencer, self.bandsearch, self.filter, self.modulator, self.dpd,
             self.lockdetect)
         restart = sequencer.restart
-        load = 1 if restart and not sequencer.retry() else 0
+        searching, loop_on, pull_next, train, step_mode, tracking, halt, retry = sequencer.outputs(filter_.lms_fast)
+        load = 1 if restart and not retry else 0
         fine_preset = self.preset_fine if preset_start else self.FINE_START
         fine = filter_.fine(restart, fine_preset)
         if preset_start:
             coarse, medium = self.preset_coarse, self.preset_medium
         else:
             coarse, medium = bandsearch.coarse, bandsearch.medium
-        halt = sequencer.halt()
         lock = 1 if lockdetect.lock and not halt else 0
         flags = ((sequencer.lock_failed << 5) | (sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3)
                  | (sequencer.band_failed << 2) | (halt << 1) | lock)
-        step_mode = sequencer.step_mode(filter_.lms_fast)
-        train = sequencer.train() and not regs.hold_lms and regs.word_fraction != 0
-        tracking = sequencer.tracking()
+        train = train and not regs.hold_lms and regs.word_fraction != 0
         count_rise, count_fall = freqcount.count_rise(), freqcount.count_fall()
         stalled = freqcount.stalled
         quarter = dpd.quarter()
         residue = modulator.residue()
         late_fall = self.late_fall
 
-        sequencer_inputs = (regs.enable, preset_start, regs.word_applied, bandsearch.hold, bandsearch.done,
-                            bandsearch.failed, stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
-                            lockdetect.fine_at_end(), lockdetect.lock)
-        bandsearch_inputs = (sequencer.searching(), sequencer.search_start, count_rise, count_fall, stalled,
-                             late_fall)
-        filter_inputs = (restart, sequencer.loop_on(), sequencer.pull_next(), late_fall, fine_preset)
-        word_fraction, fallback = regs.word_fraction, regs.fallback
+        # outputs of a module are taken before it rises; the later modules read theirs in the calls
+        enable, word_applied, word_fraction, fallback = regs.enable, regs.word_applied, regs.word_fraction, regs.fallback
+        search_start = sequencer.search_start
 
         # the filter reads its gears from the registers before this edge's write
-        filter_.rise(*filter_inputs, regs)
+        filter_.rise(restart, loop_on, pull_next, late_fall, fine_preset, regs)
         regs.rise(write, address, data, flags, coarse, medium, fine)
         freqcount.rise(count)
-        sequencer.rise(*sequencer_inputs)
-        bandsearch.rise(*bandsearch_inputs)
+        sequencer.rise(enable, preset_start, word_applied, bandsearch.hold, bandsearch.done, bandsearch.failed,
+                       stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost, lockdetect.fine_at_end(),
+                       lockdetect.lock)
+        bandsearch.rise(searching, search_start, count_rise, count_fall, stalled, late_fall)
         modulator.rise(word_fraction)
         dpd.rise(load, table, residue, fallback, train, step_mode, self.late_rise)
         lockdetect.rise(tracking, late_fall, quarter, fine, count_rise)
@@ -920,9 +950,10 @@ class Logic:
         self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
 
     def fall(self, late, ckdiv_edges=0):
-        count = self._count(ckdiv_edges)
-        if not self.reset_n:
+        if not (self.reset_sync >> 1) & 1:
+            self.ckdiv_base = ckdiv_edges
             return
+        count = (ckdiv_edges - self.ckdiv_base) & 0xFF
         self.late_fall = 1 if late else 0
         self.dtc_code = self.dpd.code
         self.ratio = self.modulator.ratio(self.regs.word_integer)
