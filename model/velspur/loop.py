@@ -84,19 +84,28 @@ class Phase:
         self.phase = phase
         self.frequency = frequency
         self.pending = deque()
+        # the last instant found, kept until the state or the changes move, as the divider asks for one
+        # target several times a cycle
+        self.found = None
 
     def change(self, time, frequency):
         self.pending.append((time, frequency))
+        self.found = None
 
     def time_of(self, target):
         """Instant at which the phase reaches target, at or after the present state; the state is kept."""
+        found = self.found
+        if found is not None and found[0] == target:
+            return found[1]
         time, phase, frequency = self.time, self.phase, self.frequency
         for change_time, change_frequency in self.pending:
             reached = phase + (change_time - time) * frequency
             if reached >= target:
                 break
             time, phase, frequency = change_time, reached, change_frequency
-        return time + (target - phase) / frequency
+        when = time + (target - phase) / frequency
+        self.found = (target, when)
+        return when
 
     def move(self, time, phase):
         """Take the state to a point found by time_of, applying the changes up to it."""
@@ -104,6 +113,7 @@ class Phase:
         while pending and pending[0][0] <= time:
             self.frequency = pending.popleft()[1]
         self.time, self.phase = time, phase
+        self.found = None
 
 
 @dataclass
@@ -187,12 +197,19 @@ class Analog:
         return drawn
 
     def frequency(self, coarse, medium, fine, temperature, dco_noise=0.0):
-        table = self.fine_table(coarse, medium)
-        return (table[fine] + self.oscillator.slope_hz_per_c * (temperature - self.parameters.temperature_c)
-                + dco_noise)
+        table = self.fine_tables.get((coarse, medium))
+        if table is not None:
+            hertz = table.item(fine)
+        elif fine == logic.Logic.FINE_START and (self.measured_fine is None
+                                                 or (coarse, medium) != tuple(self.measured_fine[:2])):
+            # band search holds the fine code at its start, so a band that it only tries is not tabled
+            hertz = self.oscillator.frequency(coarse, medium, fine)
+        else:
+            hertz = self.fine_table(coarse, medium).item(fine)
+        return hertz + self.oscillator.slope_hz_per_c * (temperature - self.parameters.temperature_c) + dco_noise
 
     def dtc_edge(self, time, code, reference_noise=0.0, dtc_noise=0.0):
-        return time + reference_noise + self.delay.delays_s[code] + dtc_noise
+        return time + reference_noise + self.delay.delays_s.item(code) + dtc_noise
 
     def sample_time(self, dtc_edge, detector_noise=0.0):
         """Instant at which the detector reads the divider's output."""
@@ -231,8 +248,10 @@ class Analog:
             return edges
         while True:
             target = self.divider_target if self.divider_running else math.inf
-            virtual = self.virtual_target if self.virtual_target is not None else math.inf
-            first = min(target, virtual)
+            virtual = self.virtual_target
+            if virtual is None:
+                virtual = math.inf
+            first = virtual if virtual < target else target
             if first == math.inf:
                 return edges
             when = dco.time_of(first)
@@ -253,7 +272,10 @@ class Analog:
     def decide(self, sample, frequency):
         """The detector's decision, late unless the divider's output is high at the sample."""
         half = 0.5 * self.loaded_ratio / frequency
-        return not any(edge <= sample < edge + half for edge in self.last_ckdiv)
+        for edge in self.last_ckdiv:
+            if edge <= sample < edge + half:
+                return False
+        return True
 
 
 class Loop:
@@ -380,61 +402,75 @@ class Loop:
         analog = self.analog
         drawn = analog.noise(cycles)
         logic_state = self.logic
+        sequencer = logic_state.sequencer
         lag = self.parameters.dco.fine_lag_s
         period = self.period
-        columns = {name: [] for name in Record.__dataclass_fields__}
-        cycle_edges = []
+        half_period = 0.5 * period
+
+        # the noise as python floats, which step faster than numpy's scalars and give the same sums
+        reference, dtc, detector, divider, dco = (drawn[name].tolist()
+                                                  for name in ("reference", "dtc", "detector", "divider", "dco"))
+        errors, lates, fines, codes, ratios, edges, locks = [], [], [], [], [], [], []
+        advance = analog.advance
 
         for index in range(cycles):
             cycle = self.cycle
             time = cycle * period
-            divider_noise = drawn["divider"][index]
-            cycle_edges += analog.advance(time, logic_state.ratio_value, divider_noise)
+            ratio = logic.RATIO_CODES[logic_state.ratio]
+            divider_noise = divider[index]
+            cycle_edges = advance(time, ratio, divider_noise)
 
-            restart = logic_state.restart
+            restart = sequencer.restart
             self._rise(analog.ckdiv_edges)
+            restarted = sequencer.restart
             temperature = self.temperature_c if temperature_c is None else temperature_c[index]
-            frequency = analog.frequency(logic_state.coarse, logic_state.medium, logic_state.fine, temperature,
-                                         drawn["dco"][index])
+            coarse, medium, fine = logic_state.dco_codes()
+            frequency = analog.frequency(coarse, medium, fine, temperature, dco[index])
             code = logic_state.dtc_code
-            dtc_edge = analog.dtc_edge(time, code, drawn["reference"][index], drawn["dtc"][index])
+            dtc_edge = analog.dtc_edge(time, code, reference[index], dtc[index])
 
             if analog.dco is None and not self.cold:
                 # the preset start's first compared divider edge
-                ratio = logic_state.ratio_value
                 analog.place(dtc_edge + self.start_error_s - analog.divider_delay[ratio], frequency, ratio)
-            elif restart and not logic_state.restart:
-                analog.release(time, frequency, logic_state.ratio_value)
-            elif logic_state.restart and not restart:
+            elif restart and not restarted:
+                analog.release(time, frequency, ratio)
+            elif restarted and not restart:
                 analog.hold()
             else:
                 analog.retune(time + lag, frequency)
 
-            # the detector reads the divider's output at the delayed reference edge
-            sample = analog.sample_time(dtc_edge, drawn["detector"][index])
-            cycle_edges += analog.advance(sample, logic_state.ratio_value, divider_noise)
+            # the detector reads the divider's output at the delayed reference edge; the falling edge moves
+            # neither the bands nor the fine code
+            sample = analog.sample_time(dtc_edge, detector[index])
+            cycle_edges += advance(sample, ratio, divider_noise)
             late = analog.decide(sample, frequency)
 
-            cycle_edges += analog.advance(time + 0.5 * period, logic_state.ratio_value, divider_noise)
+            cycle_edges += advance(time + half_period, ratio, divider_noise)
             logic_state.fall(late, analog.ckdiv_edges)
-            if logic_state.lock and self.lock_cycle is None:
+            lock = logic_state.lock_output()
+            if lock and self.lock_cycle is None:
                 self.lock_cycle = cycle
-                self.lock_bands = (logic_state.coarse, logic_state.medium)
+                self.lock_bands = (coarse, medium)
                 self.lock_gain = logic_state.dpd.table_gain()
             self.cycle += 1
 
-            near = min((edge for edge, _ in cycle_edges), key=lambda edge: abs(edge - dtc_edge), default=math.nan)
-            cycle_edges = []
-            columns["error_s"].append(near - dtc_edge)
-            columns["late"].append(late)
-            columns["fine"].append(logic_state.fine)
-            columns["code"].append(code)
-            columns["ratio"].append(analog.loaded_ratio)
-            columns["edges_s"].append(analog.virtual_time)
-            columns["lock"].append(logic_state.lock)
+            # the divider edge nearest the dtc edge, the first of equals
+            near, distance = math.nan, math.inf
+            for edge, _ in cycle_edges:
+                if abs(edge - dtc_edge) < distance:
+                    near, distance = edge, abs(edge - dtc_edge)
+            errors.append(near - dtc_edge)
+            lates.append(late)
+            fines.append(fine)
+            codes.append(code)
+            ratios.append(analog.loaded_ratio)
+            edges.append(analog.virtual_time)
+            locks.append(lock)
 
-        columns["output_s"] = numpy.array(columns["edges_s"]) + drawn["output"]
-        record = Record(**{name: numpy.array(values) for name, values in columns.items()})
+        edges_s = numpy.array(edges)
+        record = Record(error_s=numpy.array(errors), late=numpy.array(lates), fine=numpy.array(fines),
+                        code=numpy.array(codes), ratio=numpy.array(ratios), edges_s=edges_s,
+                        output_s=edges_s + drawn["output"], lock=numpy.array(locks))
         self.records.append(record)
         return record
 
