@@ -195,6 +195,11 @@ class FreqCount:
         self.fall_first = count ^ (count >> 1)
 
 
+# sequencer states and step modes at module level, where a module reads them without a class lookup
+IDLE, SEARCH, START, ACQUIRING, RUNNING, HALTED = range(6)
+ACQUIRE, FAST, TRACK, SETTLE = 0, 1, 2, 3
+
+
 class Sequencer:
     HOLD_CYCLES = 4
     ACQUIRE_CYCLES = 296
@@ -204,14 +209,14 @@ class Sequencer:
     LOCK_CYCLES = 768
     RELOCKS = 3
 
-    ACQUIRE, FAST, TRACK, SETTLE = 0, 1, 2, 3
-    IDLE, SEARCH, START, ACQUIRING, RUNNING, HALTED = range(6)
+    ACQUIRE, FAST, TRACK, SETTLE = ACQUIRE, FAST, TRACK, SETTLE
+    IDLE, SEARCH, START, ACQUIRING, RUNNING, HALTED = IDLE, SEARCH, START, ACQUIRING, RUNNING, HALTED
 
     def __init__(self):
         self.reset()
 
     def reset(self):
-        self.state = self.IDLE
+        self.state = IDLE
         self.cycles = 0
         self.hold_count = 0
         self.settle = 0
@@ -229,29 +234,29 @@ class Sequencer:
         return (self.settle >> (self.PRIME_CYCLES - 1)) & 1
 
     def searching(self):
-        return int(self.state == self.SEARCH)
+        return int(self.state == SEARCH)
 
     def loop_on(self):
-        return int(bool(self.primed()) and self.state in (self.ACQUIRING, self.RUNNING, self.HALTED))
+        return int(bool(self.primed()) and self.state in (ACQUIRING, RUNNING, HALTED))
 
     def pull_next(self):
-        return int(self.state == self.ACQUIRING and self.cycles < self.PULL_CYCLES)
+        return int(self.state == ACQUIRING and self.cycles < self.PULL_CYCLES)
 
     def train(self):
-        return int(bool(self.primed()) and self.state in (self.ACQUIRING, self.RUNNING))
+        return int(bool(self.primed()) and self.state in (ACQUIRING, RUNNING))
 
     def step_mode(self, fast):
         if self.pulling:
-            return self.ACQUIRE
+            return ACQUIRE
         if self.settling:
-            return self.SETTLE
-        return self.FAST if fast else self.TRACK
+            return SETTLE
+        return FAST if fast else TRACK
 
     def tracking(self):
-        return int(self.state == self.RUNNING and bool(self.primed()))
+        return int(self.state == RUNNING and bool(self.primed()))
 
     def halt(self):
-        return int(self.state == self.HALTED)
+        return int(self.state == HALTED)
 
     def retry(self):
         return int(self.failures != 0)
@@ -260,16 +265,16 @@ class Sequencer:
         """searching, loop_on, pull_next, train, step_mode, tracking, halt and retry at once, for the wiring."""
         state = self.state
         primed = (self.settle >> (self.PRIME_CYCLES - 1)) & 1
-        running = state == self.RUNNING
-        acquiring = state == self.ACQUIRING
-        halted = state == self.HALTED
+        running = state == RUNNING
+        acquiring = state == ACQUIRING
+        halted = state == HALTED
         if self.pulling:
-            step_mode = self.ACQUIRE
+            step_mode = ACQUIRE
         elif self.settling:
-            step_mode = self.SETTLE
+            step_mode = SETTLE
         else:
-            step_mode = self.FAST if fast else self.TRACK
-        return (1 if state == self.SEARCH else 0,
+            step_mode = FAST if fast else TRACK
+        return (1 if state == SEARCH else 0,
                 1 if primed and (acquiring or running or halted) else 0,
                 1 if acquiring and self.cycles < self.PULL_CYCLES else 0,
                 1 if primed and (acquiring or running) else 0,
@@ -284,9 +289,9 @@ class Sequencer:
         stall_armed = not preset_start and stalled and cycles >= self.STALL_FROM
         relock = not preset_start and (lost or (fine_at_end and self.tracking()) or stall_armed)
         leave = not preset_start and (not enable or word_applied)
-        timeout = not preset_start and state == self.RUNNING and not locked and cycles == self.LOCK_CYCLES - 1
+        timeout = not preset_start and state == RUNNING and not locked and cycles == self.LOCK_CYCLES - 1
 
-        acquiring = state == self.ACQUIRING
+        acquiring = state == ACQUIRING
         self.pulling = 1 if acquiring and cycles < self.PULL_CYCLES else 0
         self.settling = 1 if acquiring and cycles >= self.PULL_CYCLES else 0
         self.search_start = 0
@@ -299,43 +304,43 @@ class Sequencer:
         if locked:
             self.failures = 0
 
-        if state != self.IDLE and leave:
+        if state != IDLE and leave:
             self.band_failed = self.gain_limit = self.calibration_failed = self.lock_failed = self.failures = 0
             self.restart = 1
             if enable:
-                self.state, self.search_start = self.SEARCH, 1
+                self.state, self.search_start = SEARCH, 1
             else:
-                self.state = self.IDLE
-        elif state == self.IDLE:
+                self.state = IDLE
+        elif state == IDLE:
             if preset_start:
-                self.state, self.restart = self.RUNNING, 0
+                self.state, self.restart = RUNNING, 0
             elif enable:
-                self.state, self.search_start = self.SEARCH, 1
-        elif state == self.SEARCH:
+                self.state, self.search_start = SEARCH, 1
+        elif state == SEARCH:
             self.restart = search_hold
             if search_done:
                 if search_failed:
-                    self.state, self.band_failed, self.restart = self.HALTED, 1, 0
+                    self.state, self.band_failed, self.restart = HALTED, 1, 0
                 else:
-                    self.state, self.restart, self.hold_count = self.START, 1, 0
-        elif state == self.START:
+                    self.state, self.restart, self.hold_count = START, 1, 0
+        elif state == START:
             held = self.hold_count
             self.hold_count = (held + 1) & 0x7
             if held == self.HOLD_CYCLES - 1:
-                self.state, self.restart = self.ACQUIRING, 0
-        elif state in (self.ACQUIRING, self.RUNNING):
+                self.state, self.restart = ACQUIRING, 0
+        elif state in (ACQUIRING, RUNNING):
             if relock:
-                self.state, self.search_start, self.restart = self.SEARCH, 1, 1
+                self.state, self.search_start, self.restart = SEARCH, 1, 1
             elif gain_low or gain_high:
-                self.state, self.gain_limit, self.calibration_failed = self.HALTED, 1, int(bool(gain_high))
+                self.state, self.gain_limit, self.calibration_failed = HALTED, 1, int(bool(gain_high))
             elif timeout:
                 if self.failures == self.RELOCKS - 1:
-                    self.state, self.lock_failed = self.HALTED, 1
+                    self.state, self.lock_failed = HALTED, 1
                 else:
-                    self.state, self.search_start, self.restart = self.SEARCH, 1, 1
+                    self.state, self.search_start, self.restart = SEARCH, 1, 1
                     self.failures += 1
-            elif state == self.ACQUIRING and cycles == self.ACQUIRE_CYCLES - 1:
-                self.state = self.RUNNING
+            elif state == ACQUIRING and cycles == self.ACQUIRE_CYCLES - 1:
+                self.state = RUNNING
 
 
 class BandSearch:
@@ -609,10 +614,10 @@ class Dpd:
         tags = self.tags
         lower_tag, upper_tag, weight_tag, _, valid = tags[-1]
         quarter_tag = tags[self.TAG_LAG][3]
-        mu_shift = self.SHIFT_FAST if step_mode == Sequencer.FAST else self.SHIFT_TRACK
+        mu_shift = self.SHIFT_FAST if step_mode == FAST else self.SHIFT_TRACK
         mu = 1 << mu_shift
         step_upper_next = (weight_tag >> (16 - mu_shift)) & 0x3FF
-        acquiring = step_mode == Sequencer.ACQUIRE or step_mode == Sequencer.SETTLE
+        acquiring = step_mode == ACQUIRE or step_mode == SETTLE
 
         # lms update from the read stage, with the write in flight forwarded
         (lower_read, upper_read, lower_index_r, upper_index_r, step_lower, step_upper, learn_r, acquire_r,
@@ -681,7 +686,7 @@ class Dpd:
         # registers
         self.read = (lower_forward, upper_forward, lower_tag, upper_tag, (mu - step_upper_next) & 0x3FF,
                      step_upper_next, 1 if train and valid and not loading else 0, 1 if acquiring else 0,
-                     1 if step_mode == Sequencer.SETTLE else 0, quarter_tag >> 1)
+                     1 if step_mode == SETTLE else 0, quarter_tag >> 1)
         self.acquired = ((self.acquired << 1) | acquiring) & 0xF
         self.written = (lower_next, upper_next, lower_index_r, upper_index_r, write_lower, write_upper)
         whole_w, grow_w, settle_w = self.whole_w, self.grow_w, self.settle_w
