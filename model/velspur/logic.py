@@ -40,8 +40,8 @@ STATUS_LOCK_FAILED = 6
 
 
 def signed(value, bits):
-    value &= (1 << bits) - 1
-    return value - (1 << bits) if value >> (bits - 1) else value
+    half = 1 << (bits - 1)
+    return ((value + half) & ((half << 1) - 1)) - half
 
 
 def gray(value):
@@ -881,7 +881,7 @@ class Logic:
         return self.lock_output()
 
     def lock_output(self):
-        return 1 if self.lockdetect.lock and not self.sequencer.halt() else 0
+        return 1 if self.lockdetect.lock and self.sequencer.state != HALTED else 0
 
     @property
     def status(self):
