@@ -710,8 +710,10 @@ class Dpd:
         if loading:
             self.load(table)
         elif whole_w:
-            self.value = [value[0]] + [min(max(entry + step, 0), top)
-                                       for entry, step in zip(value[1:], self.whole_steps[settle_w][grow_w])]
+            moved = [entry + step for entry, step in zip(value[1:], self.whole_steps[settle_w][grow_w])]
+            if min(moved) < 0 or max(moved) > top:
+                moved = [min(max(entry, 0), top) for entry in moved]
+            self.value = [value[0]] + moved
         else:
             if write_upper_w:
                 value[upper_index_w] = upper_written
