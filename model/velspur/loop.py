@@ -439,8 +439,7 @@ class Loop:
             else:
                 analog.retune(time + lag, frequency)
 
-            # the detector reads the divider's output at the delayed reference edge; the falling edge moves
-            # neither the bands nor the fine code
+            # the detector reads the divider's output at the delayed reference edge
             sample = analog.sample_time(dtc_edge, detector[index])
             cycle_edges += advance(sample, ratio, divider_noise)
             late = analog.decide(sample, frequency)
@@ -454,7 +453,8 @@ class Loop:
                 self.lock_gain = logic_state.dpd.table_gain()
             self.cycle += 1
 
-            # the divider edge nearest the dtc edge, the first of equals
+            # the falling edge moves neither the bands nor the fine code, so the record keeps the rising edge's;
+            # the divider edge nearest the dtc edge is the first of equals
             near, distance = math.nan, math.inf
             for edge, _ in cycle_edges:
                 if abs(edge - dtc_edge) < distance:
