@@ -92,10 +92,16 @@ def test_cold_start_refuses_a_word_outside_the_range(typical):
         loop.Loop(typical, 30.25, cold=True)
 
 
-def test_figures_fail_without_lock(typical, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(loop, "lock_time", lambda parameters, **options: (None, None))
-    monkeypatch.setattr(figures, "figures", lambda parameters: ({"lock_time_us": None}, {}))
+def test_figures_print_a_start_without_lock_as_the_run(typical, monkeypatch, capsys):
+    values = {"rj_ps": 1.0, "lock_time_us": loop.LOCK_LIMIT_CYCLES / typical.reference_hz * 1e6}
+    monkeypatch.setattr(figures, "figures", lambda parameters: (values, {}, {}))
+    assert figures.main([str(EXAMPLE)]) == 0
+    assert "lock_time_us = 15" in capsys.readouterr().out
+
+
+def test_figures_fail_on_a_figure_that_is_not_finite(monkeypatch, capsys):
+    monkeypatch.setattr(figures, "figures", lambda parameters: ({"spur_dpd_dbc": -numpy.inf}, {}, {}))
     assert figures.main([str(EXAMPLE)]) == 1
     captured = capsys.readouterr()
-    assert "no lock" in captured.err
+    assert "not finite" in captured.err
     assert "=" not in captured.out

@@ -8,10 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import logic, loop, noise, params, spur  # noqa: E402
+from velspur import loop, noise, params  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
-EXAMPLES = [ROOT / "tests" / "cases" / "model" / name for name in ("tt.json", "dtc_gain_0p45.json", "dtc_gain_2.json")]
 
 
 @pytest.fixture(scope="module")
@@ -93,19 +92,3 @@ def test_temperature_ramp_holds_lock(typical):
     expected = 25.0 * -typical.dco.slope_hz_per_c / model.fine_gain_hz
     assert hot_fine - start_fine == pytest.approx(expected, rel=0.15)
     assert cold_fine - start_fine == pytest.approx(-expected, rel=0.15)
-
-
-@pytest.mark.parametrize("fallback", [False, True])
-def test_table_settles_near_an_integer_word(typical, fallback):
-    model = loop.Loop(typical, 31.001, fallback=fallback, start_error_s=0.0, sources=noise.SOURCES, seed=13)
-    cycles, settled = spur.settle(model)
-    assert settled
-    assert cycles <= 4 * spur.SETTLE_BLOCK
-
-
-@pytest.mark.parametrize("example", EXAMPLES, ids=lambda path: path.stem)
-@pytest.mark.parametrize("word", [31.01, 31.99, 31.001, 30.5005])
-def test_dpd_spur_near_an_integer_word(example, word):
-    point = spur.sweep_word(params.Parameters.load(example), word, fallback=False)
-    assert point.settled
-    assert point.tone.level_dbc <= -45.0

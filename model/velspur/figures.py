@@ -3,35 +3,160 @@
 import argparse
 import math
 import sys
+import time
+from dataclasses import dataclass
 
-from . import jitter, loop, params, spur
+from . import jitter, logic, loop, params, spur
+
+MODES = (("dpd", False), ("fallback", True))
+
+# cold starts: the sweep's words and the top of the range, in both modes, at every seed
+LOCK_WORDS = spur.SWEEP_WORDS + (32.0,)
+LOCK_SEEDS = tuple(range(1, 9))
+LOCK_LIMIT_US = 10.0
 
 
-def spur_figures(parameters, words=spur.SWEEP_WORDS):
-    """The worst tone of each mode's sweep over words, and the sweeps."""
-    # the spur sweeps run without noise, because near the carrier the loop's phase noise stands above every
-    # fractional tone and the finder reports a tone only where it stands clear of its local floor
+@dataclass(frozen=True)
+class Start:
+    word: float
+    fallback: bool
+    seed: int
+    cycle: object
+
+    def time_us(self, reference_hz):
+        """Enable to lock; a start without lock within the run counts as the run's length."""
+        cycles = loop.LOCK_LIMIT_CYCLES if self.cycle is None else self.cycle
+        return cycles / reference_hz * 1e6
+
+
+def quantized(word):
+    integer, fraction = logic.word_fields(word)
+    return integer + fraction / logic.FRACTION_ONE
+
+
+def worst_point(points):
+    """The point with the highest tone; the first of equals."""
+    if not points:
+        raise spur.SpurError("no sweep point")
+    return max(points, key=lambda point: point.tone.level_dbc)
+
+
+def worst_start(starts, reference_hz):
+    if not starts:
+        raise loop.LoopError("no cold start")
+    return max(starts, key=lambda start: start.time_us(reference_hz))
+
+
+def spur_figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES):
+    """The worst in-band tone of each mode's sweep over words, and the sweeps."""
     values, sweeps = {}, {}
-    for name, fallback in (("dpd", False), ("fallback", True)):
-        points = spur.sweep(parameters, fallback, words, sources=())
-        worst = max(points, key=lambda point: point.tone.level_dbc)
+    for name, fallback in MODES:
+        points = spur.sweep(parameters, fallback, words, cycles=cycles)
+        worst = worst_point(points)
         values[f"spur_{name}_dbc"] = worst.tone.level_dbc
         values[f"spur_{name}_word"] = worst.word
-        values[f"spur_{name}_unsettled"] = sum(not point.settled for point in points)
+        values[f"spur_{name}_unlocked"] = sum(not point.locked for point in points)
+
+        # diagnostic over the words whose continuation held lock, an easier case than the row's
+        held = [point for point in points if point.locked]
+        if held and math.isfinite(worst_point(held).tone.level_dbc):
+            values[f"spur_{name}_locked_dbc"] = worst_point(held).tone.level_dbc
+            values[f"spur_{name}_locked_word"] = worst_point(held).word
         sweeps[name] = points
     return values, sweeps
 
 
-def figures(parameters, words=spur.SWEEP_WORDS):
-    """Every figure, and the sweeps; lock_time_us is None when the cold start does not lock."""
-    lock_s = loop.lock_time(parameters)[0]
-    budget = jitter.budget(parameters)
+def lock_starts(parameters, sweeps, words=LOCK_WORDS, seeds=LOCK_SEEDS):
+    """Cold starts over words, both modes and seeds; a sweep's own run stands for its seed."""
+    known = {(quantized(point.word), point.fallback, spur.SWEEP_SEED): point.start_cycle
+             for points in sweeps.values() for point in points}
+    starts = []
+    for word in words:
+        for _, fallback in MODES:
+            for seed in seeds:
+                key = (quantized(word), fallback, seed)
+                if key in known:
+                    cycle = known[key]
+                else:
+                    lock_s, model = loop.lock_time(parameters, word, fallback=fallback, seed=seed)
+                    cycle = None if lock_s is None else model.lock_cycle
+                starts.append(Start(quantized(word), fallback, seed, cycle))
+    return starts
+
+
+def lock_figures(starts, reference_hz):
+    worst = worst_start(starts, reference_hz)
+    slow = sum(start.cycle is None or start.time_us(reference_hz) > LOCK_LIMIT_US for start in starts)
+    return {"lock_time_us": worst.time_us(reference_hz), "lock_time_word": worst.word,
+            "lock_time_fallback": int(worst.fallback), "lock_time_seed": worst.seed, "lock_slow_starts": slow,
+            "lock_starts": len(starts)}
+
+
+def held_figures(points):
+    """Loss-of-lock events over every training run, and the least share of cycles in lock after the first lock."""
+    if not points:
+        raise spur.SpurError("no sweep point")
+    lossy = max(points, key=lambda point: point.losses)
+    loose = min(points, key=lambda point: point.held)
+    return {"lock_losses": sum(point.losses for point in points), "lock_losses_word": lossy.word,
+            "lock_held_min_pct": 100 * loose.held, "lock_held_word": loose.word,
+            "lock_held_cycles": min(point.observed_cycles for point in points)}
+
+
+def gain_figures(points):
+    if not points:
+        raise spur.SpurError("no sweep point")
+    worst = max(points, key=lambda point: abs(point.gain_error))
+    return {"gain_error_pct": 100 * abs(worst.gain_error), "gain_error_word": worst.word,
+            "gain_error_fallback": int(worst.fallback)}
+
+
+def calibration_figures(parameters, sweeps, cycles=spur.TRAIN_CYCLES):
+    values = {}
+    for name, _ in MODES:
+        found, _ = spur.calibration(parameters, worst_point(sweeps[name]), cycles=cycles)
+        values[f"calibration_time_{name}_us"] = found / parameters.reference_hz * 1e6
+    values["calibration_time_us"] = max(values[f"calibration_time_{name}_us"] for name, _ in MODES)
+    return values
+
+
+def floor_figures(parameters, sweeps):
+    """The ideal table's noiseless tone at each mode's worst word; left out where no tone stands above the
+    finder's floor."""
+    values = {}
+    for name, fallback in MODES:
+        worst = worst_point(sweeps[name])
+        level = spur.floor(parameters, worst.word, fallback, worst.band_hz).level_dbc
+        if math.isfinite(level):
+            values[f"spur_{name}_floor_dbc"] = level
+    return values
+
+
+def figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES, lock_words=LOCK_WORDS):
+    """Every figure, the sweeps, and the CPU seconds of each part."""
+    cpu = {}
+
+    def timed(name, function, *arguments):
+        start = time.process_time()
+        result = function(*arguments)
+        cpu[name] = time.process_time() - start
+        return result
+
+    budget = timed("rj", jitter.budget, parameters)
     values = {"rj_ps": budget.total_s * 1e12, "limit_cycle_ps": budget.quiet_s * 1e12,
-              "bandwidth_mhz": budget.bandwidth_hz / 1e6, "lock_time_us": None if lock_s is None else lock_s * 1e6}
+              "bandwidth_mhz": budget.bandwidth_hz / 1e6}
     values.update({f"rj_{source}_ps": share * 1e12 for source, share in budget.shares_s.items()})
-    spurs, sweeps = spur_figures(parameters, words)
+
+    spurs, sweeps = timed("sweep", spur_figures, parameters, words, cycles)
     values.update(spurs)
-    return values, sweeps
+    points = [point for name, _ in MODES for point in sweeps[name]]
+    values.update(held_figures(points))
+    values.update(gain_figures(points))
+    values.update(timed("floor", floor_figures, parameters, sweeps))
+    values.update(timed("calibration", calibration_figures, parameters, sweeps, cycles))
+    starts = timed("lock", lock_starts, parameters, sweeps, lock_words)
+    values.update(lock_figures(starts, parameters.reference_hz))
+    return values, sweeps, cpu
 
 
 def main(arguments=None):
@@ -40,24 +165,26 @@ def main(arguments=None):
     parser.add_argument("--sweep", action="store_true", help="print every word of both sweeps")
     options = parser.parse_args(arguments)
     try:
-        values, sweeps = figures(params.Parameters.load(options.parameters))
+        parameters = params.Parameters.load(options.parameters)
+        values, sweeps, cpu = figures(parameters)
     except (params.ParameterError, spur.SpurError, loop.LoopError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     if options.sweep:
         for name, points in sweeps.items():
             for point in points:
+                start = ("none" if point.start_cycle is None
+                         else f"{point.start_cycle / parameters.reference_hz * 1e6:.2f}")
                 print(f"# {name} {point.word:.6f} {point.tone.offset_hz / 1e6:.4f} MHz {point.tone.level_dbc:.2f} dBc "
-                      f"band {point.band_hz / 1e6:.2f} MHz settle {point.settle_cycles} "
-                      f"{'settled' if point.settled else 'not settled'}")
-    if values["lock_time_us"] is None:
-        print(f"model: no lock within {loop.LOCK_LIMIT_CYCLES * 1e6 / params.Parameters.reference_hz:.0f} us of enable", file=sys.stderr)
-        return 1
+                      f"band {point.band_hz / 1e6:.2f} MHz {'locked' if point.locked else 'no lock'} lock_us {start} "
+                      f"losses {point.losses} held {100 * point.held:.1f}% gain_error {100 * point.gain_error:+.2f}%")
     if not all(math.isfinite(value) for value in values.values()):
         print("model: a figure is not finite", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for name, value in cpu.items():
+        print(f"cpu_{name}_s = {value:.1f}")
     return 0
 
 

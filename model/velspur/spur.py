@@ -1,6 +1,7 @@
 """Fractional spurs from a train of edge times."""
 
 import argparse
+import copy
 import math
 import sys
 from dataclasses import dataclass
@@ -188,52 +189,182 @@ if __name__ == "__main__":
 # near an integer that the specification's review asks for
 SWEEP_WORDS = (30.5005, 30.55, 30.63, 30.72, 30.81, 30.9, 30.99, 31.001, 31.01, 31.13, 31.25, 31.37, 31.5,
                31.62, 31.75, 31.87, 31.99)
+SWEEP_SEED = 7
 
-# the table has settled when no entry moved more than SETTLED_CODES over a block of SETTLE_BLOCK cycles,
-# checked for at most MAX_SETTLE_BLOCKS blocks; the tones are then read over SPUR_CYCLES more
-SETTLE_BLOCK = 4096
-SETTLED_CODES = 2.0
-MAX_SETTLE_BLOCKS = 12
+# training from enable, with every noise source on, the same length at every word
+TRAIN_CYCLES = 1 << 15
+
+# after lock the training steps in blocks that end on multiples of CHECKPOINT_CYCLES, so that a run forked at
+# checkpoints repeats the sweep's own run cycle for cycle
+CHECKPOINT_CYCLES = 1024
+
+# the loop bandwidth is read from the last noisy cycles, the tone from a noiseless continuation
+BANDWIDTH_CYCLES = 4096
+RESETTLE_CYCLES = 1024
 SPUR_CYCLES = 16384
 MIN_BAND_HZ = 2e6
-SWEEP_SEED = 7
+
+# a word that is out of lock at the end of training, or drops lock in the continuation, has no spur to read;
+# it stands at the carrier's level so that the row fails
+UNLOCKED_DBC = 0.0
+
+# the calibration time is read at these cycles from enable and at the end of training
+CALIBRATION_CHECKPOINTS = (1024, 2048, 3072, 4096, 6144, 8192, 12288, 16384, 24576)
+
+# the ideal preset table, noiseless, for the floor
+FLOOR_SETTLE_CYCLES = 4096
 
 
 @dataclass(frozen=True)
 class SweepPoint:
+    """One word's training run: the worst in-band tone of its noiseless continuation, the bandwidth, lock
+    from enable (start_cycle, None without lock within the lock time's run), the first lock, loss-of-lock events
+    and the share of cycles in lock after it, and the table's gain error at the end."""
     word: float
+    fallback: bool
     tone: Tone
     band_hz: float
-    settle_cycles: int
-    settled: bool
+    locked: bool
+    start_cycle: object
+    lock_cycle: object
+    losses: int
+    held: float
+    observed_cycles: int
+    gain_error: float
 
 
-def settle(model):
-    """Cycles run until the table settled, and whether it did."""
-    before = numpy.array(model.table())
-    for block in range(1, MAX_SETTLE_BLOCKS + 1):
-        model.step(SETTLE_BLOCK)
-        after = numpy.array(model.table())
-        if block > 1 and numpy.max(numpy.abs(after - before)) <= SETTLED_CODES:
-            return block * SETTLE_BLOCK, True
-        before = after
-    return MAX_SETTLE_BLOCKS * SETTLE_BLOCK, False
+def ideal_gain(delays_s, start_code, period_s):
+    """Codes from start_code to the code one period later on a DTC curve given at every code."""
+    delays = numpy.asarray(delays_s, dtype=float)
+    codes = numpy.arange(delays.size)
+    if numpy.any(numpy.diff(delays) <= 0):
+        raise SpurError("the DTC's delay must rise with its code")
+    start = numpy.interp(start_code, codes, delays)
+    if not start + period_s <= delays[-1]:
+        raise SpurError(f"the DTC spans less than one period from code {start_code:.1f}")
+    return float(numpy.interp(start + period_s, delays, codes) - start_code)
 
 
-def sweep_word(parameters, word, fallback, seed=SWEEP_SEED, sources=None):
-    from . import jitter, loop, noise
+def gain_error(model):
+    """Table gain over the ideal gain at the target, less one."""
+    table = model.table()
+    return (table[16] - table[0]) / ideal_gain(model.delay.delays_s, table[0], 1 / model.target_hz) - 1
 
-    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0,
-                      sources=noise.SOURCES if sources is None else sources, seed=seed)
-    cycles, settled = settle(model)
+
+def lock_held(lock, first):
+    """Loss-of-lock events after the first lock at index first, and the share of cycles in lock from it."""
+    lock = numpy.asarray(lock, dtype=bool)
+    if first is None or first >= lock.size:
+        return 0, 0.0
+    after = lock[first:]
+    return int(numpy.count_nonzero(after[:-1] & ~after[1:])), float(after.mean())
+
+
+def train(parameters, word, fallback, seed=SWEEP_SEED, cycles=TRAIN_CYCLES, checkpoint=None):
+    """Cold start with every noise source on, run to lock as the lock time runs it, then trained to cycles from
+    enable. checkpoint(model) is called at every multiple of CHECKPOINT_CYCLES after lock. Gives the loop and
+    the lock time's cycle (None without lock within loop.LOCK_LIMIT_CYCLES)."""
+    from . import loop, noise
+
+    model = loop.Loop(parameters, word, fallback=fallback, sources=noise.SOURCES, seed=seed, cold=True)
+    start = model.run_to_lock()
+    while model.cycle < cycles:
+        model.step(min(CHECKPOINT_CYCLES - model.cycle % CHECKPOINT_CYCLES, cycles - model.cycle))
+        if checkpoint is not None and model.cycle % CHECKPOINT_CYCLES == 0:
+            checkpoint(model)
+    return model, start
+
+
+def quiet_tone(model, band_hz):
+    """Worst tone up to band_hz of a noiseless continuation of a fork of model, or None when it is out of lock."""
+    if not model.logic.lock:
+        return None
+    fork = copy.deepcopy(model)
+    fork.analog.sources = ()
+    fork.step(RESETTLE_CYCLES)
+    record = fork.step(SPUR_CYCLES)
+    if not record.lock.all():
+        return None
+    found = worst(tones(record.edges_s, fork.target_hz), band_hz)
+    return found or Tone(0.0, 0.0, -math.inf)
+
+
+def band(model):
+    """In-band limit: the loop bandwidth over the last noisy cycles in lock, never below MIN_BAND_HZ."""
+    from . import jitter, loop
+
+    joined = model.joined()
+    first = max(joined.lock.size - BANDWIDTH_CYCLES, model.lock_cycle or 0)
+    record = loop.Record(*(getattr(joined, name)[first:] for name in loop.Record.__dataclass_fields__))
+    return max(jitter.bandwidth(model, record), MIN_BAND_HZ)
+
+
+def sweep_word(parameters, word, fallback, seed=SWEEP_SEED, cycles=TRAIN_CYCLES):
+    model, start = train(parameters, word, fallback, seed, cycles)
+    limit = band(model)
+    found = quiet_tone(model, limit)
+    locked = found is not None
+    if not locked:
+        found = Tone(0.0, 0.0, UNLOCKED_DBC)
+    losses, held = lock_held(model.joined().lock, model.lock_cycle)
+    observed = 0 if model.lock_cycle is None else model.cycle - model.lock_cycle
+    return SweepPoint(model.word, fallback, found, limit, locked, start, model.lock_cycle, losses, held, observed,
+                      gain_error(model))
+
+
+def sweep(parameters, fallback, words=SWEEP_WORDS, seed=SWEEP_SEED, cycles=TRAIN_CYCLES):
+    """The worst in-band tone at each word, each from its own training run from enable."""
+    return [sweep_word(parameters, word, fallback, seed, cycles) for word in words]
+
+
+def calibration_cycles(levels, final_dbc, within_db=1.0):
+    """First checkpoint from which every level is within within_db of final_dbc; levels are (cycle, dBc or None
+    out of lock) in rising cycles and end at the final one. None when the final one is out of lock."""
+    if not levels:
+        raise SpurError("no checkpoint")
+    if final_dbc is None:
+        return None
+    first = None
+    for cycle, level in levels:
+        inside = level is not None and abs(level - final_dbc) <= within_db
+        if not inside:
+            first = None
+        elif first is None:
+            first = cycle
+    if first is None:
+        raise SpurError("the last checkpoint is not the final level")
+    return first
+
+
+def calibration(parameters, point, seed=SWEEP_SEED, cycles=TRAIN_CYCLES):
+    """Cycles from enable until the worst tone of point's word is within 1 dB of its final level, read from forks
+    of the same training run at the checkpoints; the run's length when the final level has no lock. Gives that
+    and the levels read, (cycle, dBc or None out of lock)."""
+    checkpoints = {cycle for cycle in CALIBRATION_CHECKPOINTS if cycle < cycles} | {cycles}
+    levels = []
+
+    def read(model):
+        if model.cycle in checkpoints:
+            found = quiet_tone(model, point.band_hz)
+            levels.append((model.cycle, None if found is None else found.level_dbc))
+
+    train(parameters, point.word, point.fallback, seed, cycles, read)
+    if not levels or levels[-1][0] != cycles:
+        raise SpurError(f"the rerun at N = {point.word:.6f} never reached its final checkpoint")
+    final = levels[-1][1]
+    if (final is None) == point.locked or point.locked and final != point.tone.level_dbc:
+        raise SpurError(f"the rerun at N = {point.word:.6f} reads {final} dBc where the sweep read "
+                        f"{point.tone.level_dbc:.2f}")
+    found = calibration_cycles(levels, final)
+    return (cycles if found is None else found), levels
+
+
+def floor(parameters, word, fallback, band_hz):
+    """Worst in-band tone from the ideal preset table with no noise, a floor under the trained figure."""
+    from . import loop
+
+    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0)
+    model.step(FLOOR_SETTLE_CYCLES)
     record = model.step(SPUR_CYCLES)
-    band = max(jitter.bandwidth(model, record), MIN_BAND_HZ)
-    found = worst(tones(record.edges_s, model.target_hz), band)
-    if found is None:
-        found = Tone(0.0, 0.0, -math.inf)
-    return SweepPoint(model.word, found, band, cycles, settled)
-
-
-def sweep(parameters, fallback, words=SWEEP_WORDS, seed=SWEEP_SEED, sources=None):
-    """The worst in-band tone at each word, in-band meaning up to the loop bandwidth and never below 2 MHz."""
-    return [sweep_word(parameters, word, fallback, seed, sources) for word in words]
+    found = worst(tones(record.edges_s, model.target_hz), band_hz)
+    return found or Tone(0.0, 0.0, -math.inf)

@@ -1,0 +1,282 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from velspur import figures, loop, params, spur  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+REFERENCE_HZ = 100e6
+LSB_S = 0.384e-12
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return params.Parameters.load(CASES / "tt.json")
+
+
+def point(word=31.25, level=-60.0, fallback=False, locked=True, start=874, losses=0, held=1.0, observed=31894,
+          gain_error=0.001, band_hz=2.5e6):
+    return spur.SweepPoint(word, fallback, spur.Tone(1e6, 1e-13, level), band_hz, locked, start, start, losses, held,
+                           observed, gain_error)
+
+
+# table gain
+
+def test_ideal_gain_of_a_linear_dtc():
+    delays = 0.5e-9 + LSB_S * numpy.arange(2048)
+    assert spur.ideal_gain(delays, 32, 320e-12) == pytest.approx(320e-12 / LSB_S, abs=1e-6)
+    assert spur.ideal_gain(delays, 100.5, 320e-12) == pytest.approx(320e-12 / LSB_S, abs=1e-6)
+
+
+def test_ideal_gain_follows_the_curve():
+    # the lsb doubles above code 1000, so 100 codes take 100 lsb and the rest of the period takes half as many
+    steps = numpy.where(numpy.arange(2047) < 1000, LSB_S, 2 * LSB_S)
+    delays = numpy.concatenate([[0.5e-9], 0.5e-9 + numpy.cumsum(steps)])
+    period = 300 * LSB_S
+    assert spur.ideal_gain(delays, 900, period) == pytest.approx(100 + 100, abs=1e-6)
+
+
+def test_ideal_gain_refuses_a_falling_or_short_curve():
+    delays = 0.5e-9 + LSB_S * numpy.arange(2048)
+    with pytest.raises(spur.SpurError):
+        spur.ideal_gain(delays[::-1], 32, 320e-12)
+    with pytest.raises(spur.SpurError):
+        spur.ideal_gain(delays[:500], 32, 320e-12)
+
+
+def test_gain_error_sign():
+    delays = 0.5e-9 + LSB_S * numpy.arange(2048)
+    ideal = 320e-12 / LSB_S
+    for scale in (1.02, 0.95):
+        table = [32 + scale * ideal * index / 16 for index in range(17)]
+        model = SimpleNamespace(table=lambda table=table: table, delay=SimpleNamespace(delays_s=delays),
+                                target_hz=1 / 320e-12)
+        assert spur.gain_error(model) == pytest.approx(scale - 1, abs=1e-9)
+
+
+# lock held
+
+def test_lock_held_counts_falls_after_the_first_lock():
+    lock = [0, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0]
+    assert spur.lock_held(lock, 4) == (2, pytest.approx(5 / 7))
+    assert spur.lock_held(lock, 1) == (3, pytest.approx(6 / 10))
+    assert spur.lock_held([1] * 10, 0) == (0, 1.0)
+
+
+def test_lock_held_without_lock():
+    assert spur.lock_held([0] * 10, None) == (0, 0.0)
+
+
+def test_held_figures_in_both_orders():
+    steady = point(31.25, held=1.0, observed=31000)
+    loose = point(30.5005, losses=3, held=0.4, observed=30000)
+    for points in ([steady, loose], [loose, steady]):
+        values = figures.held_figures(points)
+        assert values["lock_losses"] == 3 and values["lock_losses_word"] == 30.5005
+        assert values["lock_held_min_pct"] == pytest.approx(40.0) and values["lock_held_word"] == 30.5005
+        assert values["lock_held_cycles"] == 30000
+
+
+def test_gain_figures_in_both_orders():
+    low = point(31.001, gain_error=-0.012, fallback=True)
+    high = point(31.25, gain_error=0.004)
+    for points in ([low, high], [high, low]):
+        values = figures.gain_figures(points)
+        assert values["gain_error_pct"] == pytest.approx(1.2)
+        assert values["gain_error_word"] == 31.001 and values["gain_error_fallback"] == 1
+
+
+# calibration time
+
+def test_calibration_cycles_known_answer():
+    levels = [(1024, None), (2048, -40.0), (3072, -45.5), (4096, -44.2), (8192, -45.0)]
+    assert spur.calibration_cycles(levels, -45.0) == 3072
+
+
+def test_calibration_cycles_restart_after_a_later_excursion():
+    levels = [(1024, -45.0), (2048, -43.0), (3072, None), (4096, -45.2), (8192, -45.0)]
+    assert spur.calibration_cycles(levels, -45.0) == 4096
+
+
+def test_calibration_cycles_without_a_final_lock():
+    assert spur.calibration_cycles([(1024, -45.0), (2048, None)], None) is None
+    with pytest.raises(spur.SpurError):
+        spur.calibration_cycles([], -45.0)
+
+
+# worst of a sweep and of the cold starts
+
+def test_worst_point_in_both_orders():
+    quiet, loud = point(31.25, -62.0), point(30.5005, -44.0)
+    assert figures.worst_point([quiet, loud]) is loud
+    assert figures.worst_point([loud, quiet]) is loud
+    with pytest.raises(spur.SpurError):
+        figures.worst_point([])
+
+
+def test_an_unlocked_word_is_the_worst():
+    unlocked = point(30.99, spur.UNLOCKED_DBC, locked=False)
+    assert figures.worst_point([point(31.25, -30.0), unlocked]) is unlocked
+
+
+def test_worst_start_in_both_orders_and_no_lock_counts_as_the_run():
+    quick = figures.Start(31.25, False, 1, 874)
+    slow = figures.Start(30.72, True, 5, 1001)
+    never = figures.Start(30.99, False, 3, None)
+    assert never.time_us(REFERENCE_HZ) == pytest.approx(loop.LOCK_LIMIT_CYCLES / REFERENCE_HZ * 1e6)
+    for starts in ([quick, slow], [slow, quick]):
+        values = figures.lock_figures(starts, REFERENCE_HZ)
+        assert values["lock_time_us"] == pytest.approx(10.01)
+        assert (values["lock_time_word"], values["lock_time_fallback"], values["lock_time_seed"]) == (30.72, 1, 5)
+        assert values["lock_slow_starts"] == 1 and values["lock_starts"] == 2
+    for starts in ([quick, slow, never], [never, slow, quick]):
+        values = figures.lock_figures(starts, REFERENCE_HZ)
+        assert values["lock_time_seed"] == 3 and values["lock_slow_starts"] == 2
+    with pytest.raises(loop.LoopError):
+        figures.lock_figures([], REFERENCE_HZ)
+
+
+def test_a_start_of_exactly_10_us_is_not_slow():
+    values = figures.lock_figures([figures.Start(31.25, False, 1, 1000)], REFERENCE_HZ)
+    assert values["lock_time_us"] == pytest.approx(10.0) and values["lock_slow_starts"] == 0
+
+
+def test_lock_starts_reuse_the_sweeps_own_seed(monkeypatch, typical):
+    asked = []
+
+    def fake(parameters, word, fallback=False, seed=1, **options):
+        asked.append((word, fallback, seed))
+        cycle = None if word == 30.99 and seed == 2 else 800 + seed
+        return (None if cycle is None else cycle / REFERENCE_HZ), SimpleNamespace(lock_cycle=cycle)
+
+    monkeypatch.setattr(loop, "lock_time", fake)
+    sweeps = {"dpd": [point(31.25, start=1200)], "fallback": [point(31.25, fallback=True, start=None)]}
+    starts = figures.lock_starts(typical, sweeps, words=(31.25, 30.99), seeds=(1, 2, spur.SWEEP_SEED))
+    assert len(starts) == 12 and len(asked) == 10
+    assert (31.25, False, spur.SWEEP_SEED) not in asked
+    values = figures.lock_figures(starts, REFERENCE_HZ)
+    assert values["lock_slow_starts"] == 4
+    assert values["lock_time_us"] == pytest.approx(15.0)
+
+
+def test_floor_is_left_out_without_a_tone(monkeypatch, typical):
+    levels = iter([-63.0, -numpy.inf])
+    monkeypatch.setattr(spur, "floor", lambda *arguments: spur.Tone(0.0, 0.0, next(levels)))
+    values = figures.floor_figures(typical, {"dpd": [point()], "fallback": [point(fallback=True)]})
+    assert values == {"spur_dpd_floor_dbc": -63.0}
+
+
+# the sweep's own run
+
+@pytest.fixture(scope="module")
+def short_point(typical):
+    return spur.sweep_word(typical, 31.25, False, cycles=2048)
+
+
+def test_sweep_word_trains_from_enable(typical, short_point):
+    assert short_point.locked
+    assert short_point.start_cycle == loop.lock_time(typical, 31.25, seed=spur.SWEEP_SEED)[1].lock_cycle
+    assert short_point.observed_cycles == 2048 - short_point.start_cycle
+    assert abs(short_point.gain_error) < 0.03
+    assert 2e6 <= short_point.band_hz < 5e6
+    assert short_point.tone.level_dbc < -45.0
+
+
+def test_calibration_rerun_repeats_the_sweep(typical, short_point):
+    cycles, levels = spur.calibration(typical, short_point, cycles=2048)
+    assert [cycle for cycle, _ in levels] == [1024, 2048]
+    assert levels[-1][1] == short_point.tone.level_dbc
+    assert cycles in (1024, 2048)
+
+
+# the review's cases on the example sets
+
+EXAMPLES = ("tt", "dtc_gain_0p45", "dtc_gain_2")
+# the unit tests train for a quarter of the figure's run, which is past every calibration time measured
+TEST_TRAIN_CYCLES = 8192
+
+
+def example(name):
+    return params.Parameters.load(CASES / f"{name}.json")
+
+
+def start_times(parameters, word, seeds=figures.LOCK_SEEDS):
+    starts = []
+    for _, fallback in figures.MODES:
+        for seed in seeds:
+            lock_s, model = loop.lock_time(parameters, word, fallback=fallback, seed=seed)
+            starts.append(figures.Start(model.word, fallback, seed, None if lock_s is None else model.lock_cycle))
+    return figures.lock_figures(starts, parameters.reference_hz)
+
+
+def miss(name, reason):
+    return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("name", [
+    miss("tt", "out of lock after 8192 cycles: lock lost 7 times after its first lock at 8.74 us and held for "
+         "21.9% of the cycles after it, the table gain 8.5% low"),
+    "dtc_gain_0p45",
+    miss("dtc_gain_2", "out of lock after 8192 cycles: no lock within 15 us, lost 6 times after a later lock "
+         "and held for 16.8% of the cycles after it, the table gain 38.8% low")])
+def test_dpd_spur_at_30p5005_from_enable(name):
+    found = spur.sweep_word(example(name), 30.5005, False, cycles=TEST_TRAIN_CYCLES)
+    assert found.locked
+    assert found.tone.level_dbc <= -45.0
+
+
+NEAR_INTEGER_MISSES = {
+    (31.01, "tt"): "no lock in 8192 cycles from enable, the table gain 15.9% high",
+    (31.01, "dtc_gain_0p45"): "no lock in 8192 cycles from enable, the table gain 13.0% low",
+    (31.01, "dtc_gain_2"): "no lock in 8192 cycles from enable, the table gain 10.2% high",
+    (31.99, "tt"): "no lock in 8192 cycles from enable, the table gain 11.0% high",
+    (31.99, "dtc_gain_0p45"): "lock first declared at 20.89 us, lost once and out of lock after 8192 cycles, "
+                              "the table gain 20.0% high",
+    (31.99, "dtc_gain_2"): "no lock in 8192 cycles from enable, the table gain 21.2% low",
+    (31.001, "tt"): "no lock in 8192 cycles from enable, the table gain 59.6% low",
+    (31.001, "dtc_gain_0p45"): "no lock in 8192 cycles from enable, the table gain 14.1% low",
+    (31.001, "dtc_gain_2"): "no lock in 8192 cycles from enable, the table gain 79.7% low"}
+
+
+@pytest.mark.parametrize("word, name", [
+    pytest.param(word, name, marks=pytest.mark.xfail(strict=True, reason=NEAR_INTEGER_MISSES[word, name]))
+    if (word, name) in NEAR_INTEGER_MISSES else (word, name)
+    for word in (31.01, 31.99, 31.001) for name in EXAMPLES])
+def test_dpd_spur_near_an_integer_word_from_enable(word, name):
+    found = spur.sweep_word(example(name), word, False, cycles=TEST_TRAIN_CYCLES)
+    assert found.locked
+    assert found.tone.level_dbc <= -45.0
+
+
+@pytest.mark.parametrize("name", [
+    miss(name, "no start locks within 15 us at seeds 1 to 8 in either mode") for name in EXAMPLES])
+def test_30p99_locks_within_10_us_at_every_seed(name):
+    assert start_times(example(name), 30.99)["lock_time_us"] <= 10.0
+
+
+@pytest.mark.parametrize("name", [
+    "tt",
+    miss("dtc_gain_0p45", "seeds 5, 7 and 8 with pre-distortion and 7 in fallback halt at the gain limit "
+         "without lock; the others lock at 8.74 us"),
+    miss("dtc_gain_2", "seed 5 with pre-distortion locks at 10.66 us; the others lock at 8.74 us")])
+def test_30p72_locks_within_10_us_at_every_seed(name):
+    assert start_times(example(name), 30.72)["lock_time_us"] <= 10.0
+
+
+@pytest.mark.parametrize("name", [
+    miss("tt", "lock declared at 8.74 us with a table gain of 335 codes against 838.6 (60.1% low), then held "
+         "for 37.1% of the next 2000 cycles"),
+    miss("dtc_gain_0p45", "halts at the gain limit without lock, the table gain 14.1% low"),
+    miss("dtc_gain_2", "halts at the gain limit without lock, the table gain 80.0% low")])
+def test_31p001_locks_with_its_gain_and_holds(name):
+    parameters = example(name)
+    lock_s, model = loop.lock_time(parameters, 31.001)
+    assert lock_s is not None and lock_s <= 10e-6
+    assert abs(spur.gain_error(model)) < 0.03
+    assert model.step(2000).lock.all()
