@@ -51,8 +51,20 @@ DETECTOR_INTERLEAVE = 0.5e-12
 SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider": "divider", "output": "outbuf"}
 
 # the figures of the spur sweeps, which are all that the rows with mismatch samples read
-SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_fallback_dbc", "spur_fallback_word", "spur_dpd_unsettled",
-             "spur_fallback_unsettled")
+SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_dpd_unlocked", "spur_fallback_dbc", "spur_fallback_word",
+             "spur_fallback_unlocked")
+
+# the cold start, calibration and lock-held figures at a corner
+CORNER_KEYS = ("calibration_time_us", "calibration_time_dpd_us", "calibration_time_fallback_us", "lock_time_us",
+               "lock_time_word", "lock_time_fallback", "lock_time_seed", "lock_slow_starts", "lock_starts",
+               "lock_losses", "lock_losses_word", "lock_held_min_pct", "lock_held_word", "lock_held_cycles",
+               "gain_error_pct", "gain_error_word", "gain_error_fallback")
+
+# diagnostics, printed where a tone stands above the finder's floor: the ideal table's noiseless figures, and
+# the worst tone over the words whose continuation held lock
+FLOOR_KEYS = ("spur_dpd_floor_dbc", "spur_fallback_floor_dbc")
+LOCKED_KEYS = ("spur_dpd_locked_dbc", "spur_dpd_locked_word", "spur_fallback_locked_dbc",
+               "spur_fallback_locked_word")
 
 
 # conversions
@@ -159,17 +171,16 @@ def noise_parameters(figures, offset_hz=noise.OFFSET_HZ):
 
 
 def printed(values, sample=False):
-    """The bench's figures from the model's, in their printed units; lock_time_us only when lock came, and the
-    spur figures alone at a mismatch sample."""
+    """The bench's figures from the model's, in their printed units; the spur figures alone at a mismatch
+    sample."""
     if sample:
         result = {key: values.get(key) for key in SPUR_KEYS}
     else:
         result = {"rj_ps": values.get("rj_ps")}
         result.update({key: value for key, value in values.items() if key.startswith("rj_") and key != "rj_ps"})
-        for key in ("limit_cycle_ps", "bandwidth_mhz", *SPUR_KEYS):
+        for key in ("limit_cycle_ps", "bandwidth_mhz", *SPUR_KEYS, *CORNER_KEYS):
             result[key] = values.get(key)
-        if values.get("lock_time_us") is not None:
-            result["lock_time_us"] = values["lock_time_us"]
+        result.update({key: values[key] for key in (*FLOOR_KEYS, *LOCKED_KEYS) if key in values})
     for key, value in result.items():
         finite(value, f"the model's {key}")
     return result
@@ -452,12 +463,16 @@ def measure(corner, folder, sample=False):
     return parameters, noise_figures, cpu
 
 
-def run_model(parameters, sample=False):
+def run_model(parameters, sample=False, **options):
+    """The model's figures, its sweeps and the CPU seconds of each part; the spur sweeps alone at a sample."""
     try:
-        values, sweeps = (model_figures.spur_figures if sample else model_figures.figures)(parameters)
+        if sample:
+            start = ngspice.cpu_seconds()
+            values, sweeps = model_figures.spur_figures(parameters, **options)
+            return values, sweeps, {"sweep": ngspice.cpu_seconds() - start}
+        return model_figures.figures(parameters, **options)
     except (params.ParameterError, model_spur.SpurError, model_loop.LoopError, ValueError) as error:
         raise ngspice.BenchError(f"the model failed: {error}") from None
-    return values, sweeps
 
 
 def figures(argv=None):
@@ -480,8 +495,9 @@ def figures(argv=None):
         parameters.save(folder / "parameters.json")
 
     start = ngspice.cpu_seconds()
-    values, sweeps = run_model(parameters, sample)
+    values, sweeps, parts = run_model(parameters, sample)
     cpu["model"] = ngspice.cpu_seconds() - start
+    cpu.update({f"model_{name}": value for name, value in parts.items()})
 
     # run record beside the parameters, not a figure
     lines = ["fine_lag_s 0 (not measured)", "detector_offset from the bench's own search on the divider run's outputs"]
@@ -491,7 +507,9 @@ def figures(argv=None):
     lines += [f"cpu_{name}_s {value:.1f}" for name, value in cpu.items()]
     for name, points in sweeps.items():
         lines += [f"sweep_{name} {point.word:.6f} {point.tone.offset_hz / 1e6:.4f} MHz {point.tone.level_dbc:.2f} dBc "
-                  f"band {point.band_hz / 1e6:.2f} MHz {'settled' if point.settled else 'not settled'}"
+                  f"band {point.band_hz / 1e6:.2f} MHz {'locked' if point.locked else 'no lock'} "
+                  f"lock_cycle {point.start_cycle} losses {point.losses} held {100 * point.held:.1f}% "
+                  f"after {point.observed_cycles} gain_error {100 * point.gain_error:+.3f}%"
                   for point in points]
     (folder / "record.txt").write_text("\n".join(lines) + "\n")
 
@@ -503,9 +521,10 @@ def figures(argv=None):
         with open(folder / "record.txt", "a") as record:
             record.write(lines[0] + "\n")
         print(f"model: {lines[0]}", file=sys.stderr)
-    if "lock_time_us" not in result and not sample:
-        print(f"model: no lock within {model_loop.LOCK_LIMIT_CYCLES / REFERENCE_HZ * 1e6:.0f} us of enable, "
-              "so lock_time_us is not printed", file=sys.stderr)
+    for key in FLOOR_KEYS:
+        if not sample and key not in result:
+            print(f"model: no tone above the finder's floor from the ideal table, so {key} is not printed",
+                  file=sys.stderr)
     result.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     result["cpu_s"] = ngspice.cpu_seconds()
     return result

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import model  # noqa: E402
 import ngspice  # noqa: E402
-from velspur import figures, params  # noqa: E402
+from velspur import params  # noqa: E402
 
 
 # temperature
@@ -161,37 +161,50 @@ def test_noise_refuses_missing_or_garbled():
 
 # printed figures
 
-VALUES = {"rj_ps": 1.8, "limit_cycle_ps": 0.2, "bandwidth_mhz": 2.7, "lock_time_us": 8.66, "rj_reference_ps": 1.2,
-          "rj_dco_ps": 0.15, "spur_dpd_dbc": -57.0, "spur_dpd_word": 31.75, "spur_dpd_unsettled": 0,
-          "spur_fallback_dbc": -44.8, "spur_fallback_word": 31.01, "spur_fallback_unsettled": 1}
+VALUES = {"rj_ps": 1.8, "limit_cycle_ps": 0.2, "bandwidth_mhz": 2.7, "rj_reference_ps": 1.2, "rj_dco_ps": 0.15,
+          "spur_dpd_dbc": -57.0, "spur_dpd_word": 31.75, "spur_dpd_unlocked": 0, "spur_fallback_dbc": 0.0,
+          "spur_fallback_word": 31.01, "spur_fallback_unlocked": 1, "spur_fallback_locked_dbc": -44.8,
+          "spur_fallback_locked_word": 31.5, "spur_dpd_floor_dbc": -66.0, "calibration_time_us": 40.96,
+          "calibration_time_dpd_us": 20.48, "calibration_time_fallback_us": 40.96, "lock_time_us": 15.0,
+          "lock_time_word": 30.99, "lock_time_fallback": 1, "lock_time_seed": 3, "lock_slow_starts": 2,
+          "lock_starts": 288, "lock_losses": 0, "lock_losses_word": 31.25, "lock_held_min_pct": 100.0,
+          "lock_held_word": 31.25, "lock_held_cycles": 31000, "gain_error_pct": 0.3, "gain_error_word": 31.5,
+          "gain_error_fallback": 0}
 
 
 def test_printed_figures_keep_their_values():
     result = model.printed(VALUES)
     assert result["rj_ps"] == 1.8 and result["rj_reference_ps"] == 1.2 and result["rj_dco_ps"] == 0.15
-    assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == -44.8
-    assert result["lock_time_us"] == 8.66
+    assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == 0.0
+    assert result["lock_time_us"] == 15.0 and result["lock_time_seed"] == 3
+    assert result["gain_error_pct"] == 0.3 and result["lock_losses"] == 0
+    assert result["spur_dpd_floor_dbc"] == -66.0 and result["spur_fallback_locked_dbc"] == -44.8
+    assert "spur_fallback_floor_dbc" not in result and "spur_dpd_locked_dbc" not in result
 
 
-def test_printed_figures_leave_out_a_missing_lock():
-    result = model.printed(dict(VALUES, lock_time_us=None))
-    assert "lock_time_us" not in result
+def test_printed_figures_need_the_lock_time():
+    partial = dict(VALUES)
+    del partial["lock_time_us"]
+    with pytest.raises(ngspice.BenchError):
+        model.printed(partial)
 
 
 def test_printed_figures_at_a_sample_are_the_spurs_alone():
-    result = model.printed(dict(VALUES, rj_ps=None, lock_time_us=None), sample=True)
+    spurs = {key: value for key, value in VALUES.items() if key.startswith("spur_")}
+    result = model.printed(spurs, sample=True)
     assert set(result) == set(model.SPUR_KEYS)
-    assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == -44.8
-    assert result["spur_fallback_word"] == 31.01 and result["spur_fallback_unsettled"] == 1
-    partial = dict(VALUES)
-    del partial["spur_dpd_word"]
+    assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == 0.0
+    assert result["spur_fallback_word"] == 31.01 and result["spur_fallback_unlocked"] == 1
+    del spurs["spur_dpd_word"]
     with pytest.raises(ngspice.BenchError):
-        model.printed(partial, sample=True)
+        model.printed(spurs, sample=True)
 
 
 def test_printed_figures_refuse_garbled():
     with pytest.raises(ngspice.BenchError):
         model.printed(dict(VALUES, rj_ps=float("nan")))
+    with pytest.raises(ngspice.BenchError):
+        model.printed(dict(VALUES, gain_error_pct=float("inf")))
     partial = dict(VALUES)
     del partial["spur_fallback_dbc"]
     with pytest.raises(ngspice.BenchError):
@@ -200,10 +213,12 @@ def test_printed_figures_refuse_garbled():
 
 def test_sample_prints_every_spur_figure():
     parameters = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
-    words = (31.25, 30.99)
-    alone, sweeps = figures.spur_figures(parameters, words)
-    assert set(alone) == set(model.SPUR_KEYS)
+    words = (31.25,)
+    alone, sweeps, cpu = model.run_model(parameters, sample=True, cycles=2048, words=words)
+    assert set(model.SPUR_KEYS) <= set(alone)
+    assert set(model.printed(alone, sample=True)) == set(model.SPUR_KEYS)
     assert [point.word for point in sweeps["fallback"]] == pytest.approx(words, abs=1e-4)
+    assert set(cpu) == {"sweep"}
 
 
 # mismatch
