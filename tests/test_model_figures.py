@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -193,6 +194,19 @@ def test_calibration_rerun_repeats_the_sweep(typical, short_point):
     assert [cycle for cycle, _ in levels] == [1024, 2048]
     assert levels[-1][1] == short_point.tone.level_dbc
     assert cycles in (1024, 2048)
+
+
+def test_calibration_refuses_a_rerun_that_reads_otherwise(typical, short_point):
+    moved = dataclasses.replace(short_point, tone=spur.Tone(1e6, 1e-13, short_point.tone.level_dbc + 0.5))
+    with pytest.raises(spur.SpurError, match="rerun"):
+        spur.calibration(typical, moved, cycles=2048)
+
+
+def test_no_tone_is_read_out_of_lock(typical):
+    model = loop.Loop(typical, 31.25, cold=True)
+    model.step(200)
+    assert not model.logic.lock
+    assert spur.quiet_tone(model, 2e6) is None
 
 
 # the review's cases on the example sets
