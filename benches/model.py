@@ -508,8 +508,8 @@ def figures(argv=None):
     for name, points in sweeps.items():
         lines += [f"sweep_{name} {point.word:.6f} {point.tone.offset_hz / 1e6:.4f} MHz {point.tone.level_dbc:.2f} dBc "
                   f"band {point.band_hz / 1e6:.2f} MHz {'locked' if point.locked else 'no lock'} "
-                  f"lock_cycle {point.start_cycle} losses {point.losses} held {100 * point.held:.1f}% "
-                  f"after {point.observed_cycles} gain_error {100 * point.gain_error:+.3f}%"
+                  f"start_cycle {point.start_cycle} first_lock {point.lock_cycle} losses {point.losses} "
+                  f"held {100 * point.held:.1f}% of {point.observed_cycles} gain_error {100 * point.gain_error:+.3f}%"
                   for point in points]
     (folder / "record.txt").write_text("\n".join(lines) + "\n")
 
