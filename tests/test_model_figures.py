@@ -105,6 +105,11 @@ def test_calibration_cycles_restart_after_a_later_excursion():
     assert spur.calibration_cycles(levels, -45.0) == 4096
 
 
+def test_calibration_cycles_with_no_tone_at_the_end():
+    levels = [(1024, -50.0), (2048, -numpy.inf), (4096, -numpy.inf)]
+    assert spur.calibration_cycles(levels, -numpy.inf) == 2048
+
+
 def test_calibration_cycles_without_a_final_lock():
     assert spur.calibration_cycles([(1024, -45.0), (2048, None)], None) is None
     with pytest.raises(spur.SpurError):

@@ -326,7 +326,7 @@ def calibration_cycles(levels, final_dbc, within_db=1.0):
         return None
     first = None
     for cycle, level in levels:
-        inside = level is not None and abs(level - final_dbc) <= within_db
+        inside = level is not None and (level == final_dbc or abs(level - final_dbc) <= within_db)
         if not inside:
             first = None
         elif first is None:
