@@ -43,12 +43,26 @@ def test_ideal_gain_follows_the_curve():
     assert spur.ideal_gain(delays, 900, period) == pytest.approx(100 + 100, abs=1e-6)
 
 
-def test_ideal_gain_refuses_a_falling_or_short_curve():
+def test_ideal_gain_takes_the_first_crossing_past_a_carry_that_steps_back():
+    delays = 0.5e-9 + LSB_S * numpy.arange(2048)
+    delays[1024:] -= 2 * LSB_S
+    period = 800 * LSB_S
+    assert spur.ideal_gain(delays, 500, period) == pytest.approx(802, abs=1e-6)
+
+    # a delay that the curve meets on both sides of the carry is taken at its first crossing
+    assert spur.ideal_gain(delays, 222.5, period) == pytest.approx(800, abs=1e-6)
+
+
+def test_ideal_gain_refuses_a_short_or_garbled_curve():
     delays = 0.5e-9 + LSB_S * numpy.arange(2048)
     with pytest.raises(spur.SpurError):
-        spur.ideal_gain(delays[::-1], 32, 320e-12)
-    with pytest.raises(spur.SpurError):
         spur.ideal_gain(delays[:500], 32, 320e-12)
+    with pytest.raises(spur.SpurError):
+        spur.ideal_gain(delays[::-1], 32, 320e-12)
+    garbled = delays.copy()
+    garbled[7] = numpy.nan
+    with pytest.raises(spur.SpurError):
+        spur.ideal_gain(garbled, 32, 320e-12)
 
 
 def test_gain_error_sign():

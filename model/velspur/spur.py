@@ -234,15 +234,27 @@ class SweepPoint:
 
 
 def ideal_gain(delays_s, start_code, period_s):
-    """Codes from start_code to the code one period later on a DTC curve given at every code."""
+    """Codes from start_code to where a DTC curve given at every code first reaches one period later.
+
+    A carry may step the delay back under mismatch, so the curve is searched upwards for its first crossing
+    rather than inverted."""
     delays = numpy.asarray(delays_s, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not numpy.all(numpy.isfinite(delays)):
+        raise SpurError("the DTC's curve must be finite, one delay a code")
     codes = numpy.arange(delays.size)
-    if numpy.any(numpy.diff(delays) <= 0):
-        raise SpurError("the DTC's delay must rise with its code")
-    start = numpy.interp(start_code, codes, delays)
-    if not start + period_s <= delays[-1]:
+    if not 0 <= start_code < delays.size - 1:
+        raise SpurError(f"code {start_code} lies outside the DTC's curve")
+    target = numpy.interp(start_code, codes, delays) + period_s
+    above = numpy.nonzero((codes > start_code) & (delays >= target))[0]
+    if not above.size:
         raise SpurError(f"the DTC spans less than one period from code {start_code:.1f}")
-    return float(numpy.interp(start + period_s, delays, codes) - start_code)
+    high = int(above[0])
+    low = high - 1
+    if low < start_code:
+        low_delay, low = numpy.interp(start_code, codes, delays), start_code
+    else:
+        low_delay = delays[low]
+    return float(low + (high - low) * (target - low_delay) / (delays[high] - low_delay) - start_code)
 
 
 def gain_error(model):
