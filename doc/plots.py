@@ -233,13 +233,13 @@ class NoiseRun:
 
 
 def noise_run(parameters, sources):
-    """The model's output time error density with the sources given, the output buffer's white jitter added
-    over the band up to half the carrier, as jitter.run adds it to the rms."""
+    """The model's output time error density with the sources given, the output buffer's jitter folded at the
+    carrier's edge rate, as jitter.run adds it to the rms."""
     rms, model, record = jitter.run(parameters, sources)
     ideal = record.edges_s[0] + numpy.arange(record.edges_s.size) / parameters.reference_hz
     frequencies, values = density(record.edges_s - ideal, parameters.reference_hz)
     if "output" in sources:
-        values = values + 2 * parameters.noise.output.rms_s ** 2 / model.target_hz
+        values = values + noise.fold(parameters.noise.output, model.target_hz, frequencies)
     return NoiseRun(frequencies, values, rms), model.target_hz
 
 
@@ -343,7 +343,7 @@ def noise_data(parameters):
 
 
 def spur_data(parameters):
-    return {name: spur.sweep(parameters, fallback, sources=()) for name, fallback in
+    return {name: spur.sweep(parameters, fallback) for name, fallback in
             (("dpd", False), ("fallback", True))}
 
 
@@ -407,23 +407,25 @@ def spur_plot(run, path, model, sweeps, limits):
         levels = [point.tone.level_dbc if math.isfinite(point.tone.level_dbc) else bottom + 2 for point in points]
         axes.plot(words, levels, "o-" if index == 0 else "s--", markersize=4, linewidth=1, color=f"C{index}",
                   label=label)
-        unsettled = [point for point in points if not point.settled]
-        if unsettled:
-            axes.plot([point.word for point in unsettled],
-                      [levels[points.index(point)] for point in unsettled], "x", color="r", markersize=7,
-                      label=f"{name}: table not settled")
+        unlocked = [point for point in points if not point.locked]
+        if unlocked:
+            axes.plot([point.word for point in unlocked],
+                      [levels[points.index(point)] for point in unlocked], "x", color="r", markersize=7,
+                      label=f"{name}: out of lock, read as 0 dBc")
         axes.axhline(limits[name], color=f"C{index}", linestyle=":", linewidth=1.2,
                      label=f"spur_{name} limit, {limits[name]:g} dBc")
     axes.axhline(bottom + 2, color="0.8", linewidth=0.6)
     axes.text(30.5, bottom + 2.5, "no tone above the finder's floor", fontsize=6.5, color="0.4")
-    axes.set_ylim(bottom, -25)
+    axes.set_ylim(bottom, 5)
     axes.set_xlabel("N")
     axes.set_ylabel("worst in-band spur (dBc)")
     axes.legend(fontsize=6.5, loc="upper right", ncol=2)
-    axes.set_title("Fractional spur sweep at tt, noiseless", fontsize=9)
+    axes.set_title("Fractional spur sweep at tt, each word trained from enable", fontsize=9)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     footer(figure, f"Model of {model} with the schematic parameters of the {run.name('model', 'tt')}.\n"
-                   f"In band means offsets up to the loop bandwidth and never below 2 MHz.")
+                   f"Each word trains from enable with every noise source on for {spur.TRAIN_CYCLES} cycles, and its "
+                   f"tone is read from a noiseless continuation.\nIn band means offsets up to the loop bandwidth "
+                   f"and never below 2 MHz.")
     save(figure, path)
 
 
