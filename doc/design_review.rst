@@ -192,6 +192,122 @@ The first landing was read as netlists and waveforms, and each case below was sh
      - The co-simulation delay is 392.5 ps, so the sum is off every multiple of both runs' maximum steps.
      - ``loop`` bench, whose settling run lasts about 1.1 us.
 
+Cases of the review of the second landing
+-----------------------------------------
+
+The second landing was read as netlists, benches and the model, and each case was shown on the landed design or on the model's example parameter sets. Where no fix is built yet, the pending key in ``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - spur_dpd was read from the model's ideal table with no noise, and a table counted as settled when no entry moved 2 codes in 4096 cycles, which a slow tracking LMS always passes. From the table that a cold start leaves, 30.5005 read -41.1 dBc on the 0.45 times DTC example, and a 3% gain error reads -29.6 to -34.4 dBc.
+     - serious
+     - Every word of the sweep starts from enable with the table at its reset value, trains for 2^15 cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running. The ideal table's figure is printed only as a floor, and calibration_time_us is printed. A calibration that reaches 0.5% of gain from a cold start is not built yet (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``).
+     - The model bench's rows ``spur_dpd``, ``spur_fallback`` and their mismatch rows, and ``gain_error``, at every corner. ``tests/test_model_figures.py`` holds the words 30.5005, 31.01, 31.99 and 31.001 on the three example sets, the misses as listed expected failures.
+   * - lock_time was one word and one seed. At 30.72 three of eight seeds did not lock within 10 µs on the 0.45 times example, 30.99 never locked, and the row's 9.38 µs was one lock window from the limit.
+     - serious
+     - lock_time_us is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8). A start that does not lock prints the run's length, 15 µs, so the row fails rather than skips.
+     - Row ``lock_time`` at every corner (``velspur:spec:lock_time``). ``tests/test_model_figures.py`` holds 30.99 and 30.72 at eight seeds on the three example sets.
+   * - False lock at 31.001: lock was declared at 8.74 µs with a table gain of 335 codes against about 833, then held for 37% of the next 2000 cycles.
+     - serious
+     - Not mended yet. With the noise drawn as sampled the same start halts without lock, its gain 60.7% low. The lock detector must require the calibration to have converged, and the gain must be acquired at a training word away from N (finding 15).
+     - ``tests/test_model_figures.py`` (31.001 on the three example sets, listed misses). Row ``gain_error`` (``velspur:spec:gain_error``).
+   * - model_agreement was met with the fine lag, the reference rate and the DCO's frequency at each fine code measured on the very transistor run it was compared with. With block parameters alone it read 8.7, 30.8 and 45.0% at tt, ss and ff.
+     - serious
+     - Every input of the compared model comes from block benches at the corner, the fine codes and the lag from the fine bench (``benches/fine.py``). The figure fitted on the transistor run is printed only as ``model_error_fitted_pct``.
+     - Row ``model_agreement`` at every corner (loop bench). ``tests/test_fine.py`` and ``tests/test_model_agreement.py``.
+   * - The noise model applied a flicker corner read against the white density to a white rms taken over the whole noise band, so the DTC's flicker stood about 6 times too high and the reference buffer's about 12 times too low. A factor of 2 on the DTC's noise passed every model test.
+     - serious
+     - Each source enters the model as its delay-noise spectrum folded to the reference rate, drawn in seeded chunks that do not depend on how a run is stepped.
+     - ``tests/test_model.py``: folding keeps a white variance and the flicker at 10 kHz, and a sequence of known spectrum gives its known rms within 5%. Doubling the DTC's noise grows rj^2 by 1.62 times its share squared rather than 3, because the bang-bang detector's gain falls as its input spread grows, and that test stands as a listed miss beside one that takes the bandwidth's change into account. Row ``rj`` (``velspur:spec:rj``).
+   * - The model bench ran with no fine lag, while the loop bench found 0.8 to 1.65 ns, and the loop bandwidth was 1.03, 0.60 and 0.92 MHz against the specification's 2 MHz.
+     - serious
+     - The model bench measures the fine lag on the fine bench and uses it. Gears for about 2 MHz are not set yet.
+     - The model bench prints ``fine_lag_ps`` and ``bandwidth_mhz`` at every corner. The bandwidth is pending (``loop_bandwidth``).
+   * - The DTC's ramp carries the bias reference's noise, 1.25 ps an edge against 0.5 ps, and an RC filter on the source's gate leaves a memory of 0.38 ps after 20 cycles at full code.
+     - serious
+     - Not built yet: RC-filtered gate, longer mirrors, a ramp source kept in saturation, a row on the delay's memory.
+     - ``dtc_noise``
+   * - The DTC's fixed delay is 901 ps at code 0 and moves -0.44 ps a mV of its supply, which every bench feeds from an ideal source.
+     - serious
+     - Not built yet: an early start node, decoupling in the cell, a supply fed through a stated impedance.
+     - ``dtc_supply``
+   * - One kit buffer drives the 128 switch gates of bit 10, and the major carry reaches 3.5 LSB at ff and 125 C.
+     - serious
+     - Not built yet: a driver for each unit or small group, the code retimed inside the DTC.
+     - ``dtc_major_carry``
+   * - clear falls 70 ps before the ramp starts, and the wire loads are guesses.
+     - moderate
+     - Not built yet: startb from the far end of clear, wire loads from a floorplan.
+     - ``dtc_clear_start``
+   * - The DTC's LSB spans 0.195 to 0.72 ps over the crossings, and its trim is tied off.
+     - moderate
+     - Not built yet: a wider trim driven from the table's gain, or a MIM-referenced ramp current.
+     - ``dtc_trim``
+   * - The reference buffer's noise is scaled by the small-signal gain where the crossing's large-signal gain is 14.5, and its replica's flicker reaches the loop.
+     - serious
+     - Not built yet: a replica 16 or more times larger, noise referred through the real crossing.
+     - ``refbuf_noise``, ``velspur:spec:rj``
+   * - Switched-out bank plates put 2.54 V (tt) and 2.71 V (ff) across the coarse switch, on 1.8 V devices.
+     - serious
+     - Not built yet: off plates biased lower or 5 V devices in the coarse bank, the largest terminal voltage printed.
+     - ``dco_switch_stress``
+   * - The logic closes at ss_100C_1v60 only through the resizer and fails by 1.94 ns at ss_n40C_1v60, its reset release reaches 29 falling-edge registers in half a cycle, and a fast length of 896 or more never leaves the fast gear.
+     - serious
+     - Not built yet: the structural changes of the plan's Logic section and a flow at both slow temperatures.
+     - ``velspur:spec:flow_setup``, ``velspur:spec:flow_hold``, ``logic_structure``
+   * - An independent reference of the logic matches the RTL except in the LMS and the gain guard, which the plan changed on purpose.
+     - minor
+     - The RTL follows the plan, and the logic bench's mirror carries the check.
+     - Rows ``logic_failures`` and ``logic_cases`` (logic bench), ``tests/test_model_logic.py``.
+   * - CI took 248 CPU minutes, and a hand run of the loop at ff with high passives gave lock_error_ps 16.9 ps.
+     - serious
+     - Not built yet: benches cut to 200 CPU minutes, the crossing traced.
+     - ``ci_cpu``, ``corner_crossings``
+
+Findings of the review of the third plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - Near an integer word the residue wraps once every 993 cycles at 31.001, so a gain cannot be seen within 10 µs, and lock is either declared on an unseen gain or comes late.
+     - serious
+     - Not built yet: the gain acquired at a training word about 0.1 away from N and scaled by N'/N.
+     - Row ``lock_time`` at 31.001, 30.99 and 31.99 (``velspur:spec:lock_time``).
+   * - 16
+     - A fixed acquisition step of 2 codes takes 428 cycles to raise 780 to 1635 at ff.
+     - serious
+     - Not built yet: a step proportional to the gain, the trim set once when acquisition ends.
+     - Row ``lock_time`` at every corner.
+   * - 17
+     - The CI budget does not add up: the loop bench at 25 CPU minutes, 81 fine codes at 22 minutes, a mismatch sample that re-measures 250 DTC codes.
+     - serious
+     - The fine bench fits the fine codes from a few codes. A mismatch sample reads the DCO at four coarse codes and the ISF at 8 kicks. The DTC at a shorter period is not built yet.
+     - The README's CPU table (``ci_cpu``).
+   * - 18
+     - No clock edge works for retiming the code inside the DTC as the logic now launches it.
+     - serious
+     - Not built yet: the logic launches the code on a rising edge and the DTC captures it on its own input's falling edge.
+     - ``dtc_retiming``
+   * - 19
+     - Once the DTC is drawn, a patch to its schematic moves no row of the models configuration, so the circuit fault caught by spur_fallback stops being caught.
+     - serious
+     - Not built yet: the wrong-sized unit becomes the layout fault, and the model-row fault moves to a block that stays schematic.
+     - ``fault_layout``
+
 Measurements that disagree with the plan
 ----------------------------------------
 
