@@ -290,6 +290,92 @@ def bit_errors(codes, delays, steps, grid):
     return errors
 
 
+# start-up drift probe
+# the reference path as the loop deck starts it: a sine that rests at zero until its start delay and the
+# clock tree's root buffer on ckref, so that the buffer's coupling capacitor and the bias settle as they do in
+# the transistor run. it takes the transfer's tolerances, because no node swings at 3 GHz
+DRIFT_START = 1e-9
+DRIFT_OPTIONS = ".option klu"
+DRIFT_STEP = 200e-12
+DRIFT_KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2")
+
+
+def drift_deck(corner, code, stop, data, start=DRIFT_START):
+    """Reference buffer, bias, DTC at a fixed code and detector, from the loop deck's start."""
+    codes = "\n".join(f"xcode{bit} {'vdd_dig' if (code >> bit) & 1 else 0} 0 0 vdd_dig vdd_dig code{bit} "
+                      f"sky130_fd_sc_hd__buf_2\ncw_code{bit} code{bit} 0 5f" for bit in range(BITS))
+    pins = " ".join(f"code{bit}" for bit in range(BITS))
+    return f"""* velspur reference path drift after start-up
+{corner.includes()}
+{ngspice.kit_cells(*DRIFT_KIT_CELLS)}
+{ngspice.TRANSIENT_OPTIONS}
+{TOLERANCES}
+{DRIFT_OPTIONS}
+
+vref vdd_ref 0 {{vdd}}
+vdtc vdd_dtc 0 {{vdd}}
+vbbpd vdd_bbpd 0 {{vdd}}
+vbias vdd_bias 0 {{vdd}}
+vdig vdd_dig 0 {{vdd}}
+
+vsine source 0 sin(0 {SINE_AMPLITUDE} {1 / REFERENCE_PERIOD:.6g} {start:.6e} 0 0)
+rsource source ref {SOURCE_OHMS}
+cw_ref ref 0 100f
+xrefbuf ref ckref vdd_ref 0 velspur_refbuf
+xdtc ckref ckdtc {pins} 0 0 ib_dtc vdd_dtc 0 velspur_dtc
+xbbpd ckdtc 0 vdd_bbpd q qb vdd_bbpd 0 velspur_bbpd
+xbias ib_dco ib_dtc ib_ref ib_out vdd_bias 0 velspur_bias
+xbuf_ckref ckref 0 0 vdd_dig vdd_dig ckref_logic sky130_fd_sc_hd__clkbuf_2
+cw_ckref ckref 0 30f
+cw_ckdtc ckdtc 0 10f
+cw_ckref_logic ckref_logic 0 50f
+cw_q q 0 10f
+cw_qb qb 0 2f
+{codes}
+
+.save v(ckref) v(ckdtc)
+.control
+tran 1p {stop:.6e} 0 {DRIFT_STEP:g}
+wrdata {data} v(ckref) v(ckdtc)
+.endc
+.end
+"""
+
+
+def drift_edges(times, ckref, ckdtc, level, start=DRIFT_START):
+    """For each reference cycle: the ckref edge less the sine's falling zero crossing that launches it, and
+    the DTC's delay from that ckref edge to the ckdtc edge that follows."""
+    rising = ngspice.cubic_crossings(times, ckref, level)
+    delayed = ngspice.cubic_crossings(times, ckdtc, level)
+    offsets, delays = [], []
+    for edge in rising:
+        cycle = round((edge - start) / REFERENCE_PERIOD - 0.5)
+        crossing = start + (cycle + 0.5) * REFERENCE_PERIOD
+        if cycle < 0 or abs(edge - crossing) > REFERENCE_PERIOD / 4:
+            raise ngspice.BenchError(f"a ckref edge at {edge * 1e9:.3f} ns is not the sine's")
+        after = [end for end in delayed if edge < end < edge + REFERENCE_PERIOD / 2]
+        if len(after) != 1:
+            continue
+        offsets.append((crossing, edge - crossing))
+        delays.append((edge, after[0] - edge))
+    if len(delays) < 2:
+        raise ngspice.BenchError("fewer than two reference cycles reach ckdtc")
+    return offsets, delays
+
+
+def reference_drift(corner, folder, code, stop, start=DRIFT_START):
+    """Per-cycle ckref offsets and DTC delays of the reference path from the loop deck's start to stop, for a
+    sine that starts at start."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "drift.txt"
+    if data.exists():
+        data.unlink()
+    ngspice.run(drift_deck(corner, code, stop, data, start), "dtc_drift", folder)
+    times, ckref, ckdtc = ngspice.table(data, 2)
+    return drift_edges(times, ckref, ckdtc, corner.vdd / 2, start)
+
+
 def figures():
     corner = ngspice.Corner()
 

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import fine
 import ngspice
 
 ROOT = ngspice.ROOT
@@ -83,6 +84,12 @@ BLOCKS = {
     "cells": (),
 }
 STAND_IN_FILES = {"oscillator": "velspur_oscillator"}
+
+# the start-up drifts cover a few cycles past the transistor run's, which may compare one more
+BLOCK_SPARE_CYCLES = 2
+
+# waveforms that the transistor deck writes
+TRANSISTOR_COLUMNS = 21
 
 RATIO_CODES = {(0, 0): 30, (1, 0): 31, (1, 1): 32, (0, 1): 30}
 
@@ -430,7 +437,8 @@ def transistor_deck(corner, vvp, presets, shift, release, stop, data, power_from
     driven = [name for name in outputs if name.startswith(("fine", "code", "ratio"))] + ["restart_logic"]
     outputs = [name if name != "restart" else "restart_logic" for name in outputs]
     saved = ["v(xtop.ckdtc)", "v(xtop.ckdiv)", "v(restart_logic)", "v(ratio0)", "v(ratio1)", "v(xtop.lp)",
-             "v(xtop.ln)", "v(late)", "v(xtop.ckdivb)"] + [f"v(fine{bit})" for bit in range(10)] + [f"i(v{name})" for name in SUPPLIES]
+             "v(xtop.ln)", "v(late)", "v(xtop.ckdivb)"] + [f"v(fine{bit})" for bit in range(10)] + [
+             "v(xtop.ckref)", "v(xtop.ib_dtc)"] + [f"i(v{name})" for name in SUPPLIES]
     # with the divider the matrix holds about 5000 equations, and klu factors it about four times faster
     return f"""{frame(corner, frozenset(), title, ".option klu")}
 
@@ -576,7 +584,7 @@ def oscillator_run(corner, presets, rtl):
     data = corner.folder / "loop_oscillator.dat"
     ngspice.run(transistor_deck(corner, vvp, presets, 0.0, OSCILLATOR_RELEASE, stop, data, OSCILLATOR_RELEASE,
                                 "velspur oscillator run"), "loop_oscillator", corner.folder)
-    times, _, divider, _, ratio0, ratio1, lp, ln, _, complement = ngspice.table(data, 19)[:10]
+    times, _, divider, _, ratio0, ratio1, lp, ln, _, complement = ngspice.table(data, TRANSISTOR_COLUMNS)[:10]
     level = corner.vdd / 2
     tank = [p - n for p, n in zip(lp, ln)]
     dco_edges = ngspice.cubic_crossings(times, tank, 0.0)
@@ -598,15 +606,15 @@ def oscillator_run(corner, presets, rtl):
     return result
 
 
-def fine_step(corner, presets, correction):
-    """Frequency change for a fine code correction, from two dco decks of one kind, so that the fine bank's
-    bends between the codes count and the integration error cancels."""
+def fine_step(bench, preset, correction):
+    """Frequency change for a fine code correction, from the line through the fine bench's codes."""
     if correction == 0:
         return 0.0
-    import dco
-    points = [(presets["coarse"], presets["medium"], presets["fine"] + sign * correction) for sign in (0, 1)]
-    before, after = dco.simulate(corner, corner.folder / "loop_dco", points, "preset_step", loaded=True)
-    step = after[0] - before[0]
+    try:
+        line = agreement.fine_table(bench["frequencies"], preset, abs(correction))
+    except agreement.AgreementError as error:
+        raise ngspice.BenchError(f"fine correction: {error}") from None
+    step = line[preset + correction] - line[preset]
     if not step * correction > 0:
         raise ngspice.BenchError(f"a fine correction of {correction} codes moved the dco by {step / 1e3:.1f} kHz")
     return step
@@ -725,9 +733,9 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, window, 
     data = corner.folder / f"{name}.dat"
     log = ngspice.run(transistor_deck(corner, vvp, presets, shift, release, stop, data,
                                       stop - POWER_CYCLES * REFERENCE_PERIOD), name, corner.folder)
-    columns = ngspice.table(data, 19)
+    columns = ngspice.table(data, TRANSISTOR_COLUMNS)
     times, dtc, divider, restart, ratio0, ratio1, lp, ln, late = columns[:9]
-    fine = columns[10:]
+    fine = columns[10:20]
     level = corner.vdd / 2
     dtc_edges, divider_edges = compared_edges(times, dtc, divider, restart, level)
     dtc_edges = dtc_edges[START_EDGE:]
@@ -772,6 +780,52 @@ def model_response(corner, presets, dco_hz, divider_delay, errors, measured=None
         raise ngspice.BenchError(f"model comparison: {error}") from None
 
 
+def block_response(corner, presets, blocks, divider_delay, errors):
+    """model_error_pct of the model on block inputs alone, and its trajectory."""
+    bands = (presets["coarse"], presets["medium"], presets["fine"])
+    try:
+        return agreement.compare_blocks(corner.name, corner.temp, bands, blocks["fine_hz"], presets["fine_gain_hz"],
+                                        presets["medium_step_hz"], presets["dtc_codes"], presets["dtc_delays"],
+                                        divider_delay, TARGET_N, errors, presets["table"], blocks["lag_s"],
+                                        blocks["reference_s"], blocks["dco_hz"])
+    except agreement.AgreementError as error:
+        raise ngspice.BenchError(f"model comparison: {error}") from None
+
+
+def block_figures(presets, blocks, transistor_hz):
+    """Printed figures of the block inputs, and the fine bench's preset frequency against the transistor run's
+    own, read before its first compared edge."""
+    preset = presets["fine"]
+    try:
+        line = agreement.fine_table(blocks["fine_hz"], preset)
+    except agreement.AgreementError as error:
+        raise ngspice.BenchError(f"block inputs: {error}") from None
+    return {"fine_lag_ps": blocks["lag_s"] * 1e12,
+            "fine_bench_gain_khz": (line[preset + 1] - line[preset]) / 1e3,
+            "fine_bench_match_khz": (line[preset] - transistor_hz) / 1e3,
+            "dco_drift_khz": (blocks["dco_hz"][-1] - blocks["dco_hz"][0]) / 1e3,
+            "reference_drift_fs": drift_per_cycle(blocks["reference_s"]) * 1e15,
+            "reference_buffer_drift_fs": drift_per_cycle([value for _, value in blocks["offsets"]],
+                                                         blocks["compared"],
+                                                         [time for time, _ in blocks["offsets"]]) * 1e15,
+            "dtc_drift_fs": drift_per_cycle([value for _, value in blocks["delays"]], blocks["compared"],
+                                            [time for time, _ in blocks["delays"]]) * 1e15}
+
+
+def drift_per_cycle(values, compared=None, times=None):
+    """Mean change a reference cycle of a drift, over the compared cycles: values at the compared cycles, or
+    values at times, fitted over the span of compared."""
+    if times is None:
+        slope = (values[-1] - values[0]) / (len(values) - 1)
+        return slope
+    inside = [(time, value) for time, value in zip(times, values) if compared[0] - REFERENCE_PERIOD / 2 <= time
+              <= compared[-1] + REFERENCE_PERIOD / 2]
+    if len(inside) < 2:
+        raise ngspice.BenchError("fewer than two drift points over the compared cycles")
+    (first_time, first), (last_time, last) = inside[0], inside[-1]
+    return (last - first) / (last_time - first_time) * REFERENCE_PERIOD
+
+
 def picoseconds(values):
     return " ".join(f"{value * 1e12:.3f}" for value in values)
 
@@ -785,6 +839,12 @@ def parse(argv):
     parser.add_argument("--settling-only", action="store_true", help="skip the oscillator and transistor runs")
     parser.add_argument("--full", action="store_true",
                         help="run the whole transistor loop from the settling run's start error for its 100 cycles")
+    parser.add_argument("--blocks-for", metavar="RECORD",
+                        help="run only the block benches for a recorded transistor run, at its presets, and print "
+                             "their record lines")
+    parser.add_argument("--first-edge", type=float,
+                        help="with --blocks-for, the recorded run's first compared ckdtc edge in seconds, where the "
+                             "record does not hold it")
     options = parser.parse_args(argv)
     names = {name.strip() for name in options.behavioural.split(",") if name.strip()}
     unknown = sorted(name for name in names if name not in BLOCKS or name == "oscillator")
@@ -794,9 +854,67 @@ def parse(argv):
     return options
 
 
+def block_inputs(corner, presets, bench, first_edge, shift, cycles):
+    """The model's inputs from block benches at the corner: the fine codes' frequencies and the fine lag from the
+    fine bench, and the start-up drifts of the DCO and of the reference path over the compared cycles, each
+    against its value at the first compared ckdtc edge."""
+    import dtc
+    bands = (presets["coarse"], presets["medium"], presets["fine"])
+    compared = [first_edge + cycle * REFERENCE_PERIOD for cycle in range(cycles + BLOCK_SPARE_CYCLES)]
+    stop = compared[-1] + REFERENCE_PERIOD
+    curve = fine.startup(corner, corner.folder / "loop_startup", *bands, stop)
+    code = presets["table"][len(presets["table"]) // 2]
+    offsets, delays = dtc.reference_drift(corner, corner.folder / "loop_drift", code, stop, REFERENCE_DELAY + shift)
+    try:
+        fine_hz = fine.anchored(bench["frequencies"], bench["middles"], curve, compared[0])
+        dco_hz = fine.at(curve, compared)
+        launched = [(edge + delay, offset + delay) for (_, offset), (edge, delay) in zip(offsets, delays)]
+        reference_s = fine.at(launched, compared)
+    except fine.FineError as error:
+        raise ngspice.BenchError(f"block inputs: {error}") from None
+    return {"fine_hz": fine_hz, "lag_s": bench["lag_s"], "lags": bench["lags"], "dco_hz": list(dco_hz),
+            "reference_s": list(reference_s), "offsets": offsets, "delays": delays, "compared": compared,
+            "measured_hz": bench["frequencies"]}
+
+
+def recorded_blocks(corner, options):
+    """The block inputs for a recorded run, as record lines, and the CPU seconds they took."""
+    try:
+        fields = agreement.load(options.blocks_for)
+    except agreement.AgreementError as error:
+        raise ngspice.BenchError(str(error)) from None
+    if fields["corner"] != corner.name:
+        raise ngspice.BenchError(f"the record is of corner {fields['corner']}, not {corner.name}")
+    first = fields.get("first_edge_s") or options.first_edge
+    if first is None or not fields.get("reference_shift_s"):
+        raise ngspice.BenchError("the record gives no first compared edge and no reference shift")
+    presets = {key: int(fields[key]) for key in ("coarse", "medium", "fine")}
+    presets["table"] = [int(entry) for entry in fields["table"].split()]
+    cycles = len(fields["transistor_errors_ps"].split())
+    bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"], presets["fine"])
+    blocks = block_inputs(corner, presets, bench, float(first), float(fields["reference_shift_s"]), cycles)
+    lines = block_lines(blocks)
+    lines["first_edge_s"] = f"{float(first):.6e}"
+    return lines
+
+
+def block_lines(blocks):
+    return {"fine_bench_hz": " ".join(f"{code}:{hz:.1f}" for code, hz in sorted(blocks["fine_hz"].items())),
+            "fine_bench_measured_hz": " ".join(f"{code}:{hz:.1f}" for code, hz in sorted(blocks["measured_hz"].items())),
+            "fine_bench_lag_ps": f"{blocks['lag_s'] * 1e12:.1f}",
+            "fine_bench_lags_ps": picoseconds(blocks["lags"]),
+            "reference_drift_ps": picoseconds(blocks["reference_s"]),
+            "dco_drift_hz": " ".join(f"{value:.1f}" for value in blocks["dco_hz"]),
+            "first_edge_s": f"{blocks['compared'][0]:.6e}"}
+
+
 def figures(argv=None):
     options = parse(sys.argv[1:] if argv is None else argv)
     corner = ngspice.Corner()
+    if options.blocks_for:
+        for key, value in recorded_blocks(corner, options).items():
+            print(f"{key} {value}", file=sys.stderr)
+        return {"cpu_s": ngspice.cpu_seconds()}
     presets = measured_presets(corner, options.blocks)
     cpu = {"presets": ngspice.cpu_seconds()}
     target = presets["frequency"]
@@ -807,11 +925,14 @@ def figures(argv=None):
     divider_delay = 0.0
     if not options.settling_only:
         oscillator = oscillator_run(corner, presets, options.rtl)
+        cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
+        bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
+                             presets["fine"])
+        cpu["fine"] = ngspice.cpu_seconds() - sum(cpu.values())
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
-        presets["dco_hz"] = oscillator["frequency"] + fine_step(corner, presets, correction)
+        presets["dco_hz"] = oscillator["frequency"] + fine_step(bench, presets["fine"], correction)
         presets["fine"] += correction
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
-        cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
         divider_delay = oscillator["delay"]
         result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
@@ -833,6 +954,8 @@ def figures(argv=None):
         horizon = settling["dtc_edges"][START_EDGE] - oscillator["release"]
         start_error, cycles = (SETTLING_START, RUN_CYCLES) if options.full else (TRANSISTOR_START, TRANSISTOR_CYCLES)
         release, shift = predict_start(corner, oscillator, settling, scale, horizon, start_error)
+        blocks = block_inputs(corner, presets, bench, settling["dtc_edges"][START_EDGE] + shift, shift, cycles)
+        cpu["blocks"] = ngspice.cpu_seconds() - sum(cpu.values())
         transistor = transistor_run(corner, presets, options.rtl, release, shift, settling["dtc_edges"][START_EDGE],
                                     cycles, oscillator["window"])
         cpu["transistor"] = ngspice.cpu_seconds() - sum(cpu.values())
@@ -850,6 +973,7 @@ def figures(argv=None):
         result.update({f"power_{name}_mw": value for name, value in transistor["power"].items()})
         if options.full:
             result["full_lock_error_ps"] = lock_error(errors) * 1e12
+        record.update(block_lines(blocks))
         record.update({"transistor_errors_ps": picoseconds(errors), "transistor_dco_hz": f"{transistor['dco_hz']:.1f}",
                        "oscillator_window_hz": f"{transistor['window_hz']:.1f}",
                        "divider_delay_s": f"{divider_delay:.6e}", "divider_release_s": f"{release:.6e}",
@@ -861,6 +985,7 @@ def figures(argv=None):
 
         # the record is written first, so that a failed comparison leaves its inputs behind
         write_record(corner, record, presets, options, cpu)
+        result.update(block_figures(presets, blocks, transistor["dco_hz"]))
         # a run that missed its start still counts its cycles and corrections, but gives no model comparison,
         # so the row on model_error_pct fails for want of its figure
         problem = None if options.full else start_problem(errors[0])
@@ -868,10 +993,13 @@ def figures(argv=None):
             print(f"loop: {problem}; model_error_pct is not given", file=sys.stderr)
             record["model_comparison"] = f"not made: {problem}"
         else:
-            model_pct, model = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors,
-                                              transistor)
+            model_pct, model = block_response(corner, presets, blocks, divider_delay, errors)
             result["model_error_pct"] = model_pct
             record["model_errors_ps"] = picoseconds(model)
+            fitted_pct, fitted = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors,
+                                                transistor)
+            result["model_error_fitted_pct"] = fitted_pct
+            record["model_fitted_errors_ps"] = picoseconds(fitted)
 
     write_record(corner, record, presets, options, cpu)
     result["cpu_s"] = ngspice.cpu_seconds()

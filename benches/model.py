@@ -427,6 +427,10 @@ def measure(corner, folder, sample=False):
         return result
 
     oscillator = timed("dco", dco_part, corner, folder / "dco", not sample)
+    import fine
+    band = (*oscillator.carry_band, dco.FINE_MID)
+    oscillator.fine_lag_s = timed("fine", fine.measure, corner, folder / "fine", *band, fine.LAG_OFFSETS)["lag_s"]
+    print(f"fine_lag_ps = {oscillator.fine_lag_s * 1e12:.6g}", flush=True)
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
     divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)

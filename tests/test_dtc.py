@@ -230,3 +230,42 @@ def test_pair_edges_refuses_missing_and_extra_edges():
         dtc.pair_edges(starts, ends[:-1], 2)
     with pytest.raises(ngspice.BenchError):
         dtc.pair_edges(starts, sorted(ends + [starts[-1] + 2e-9]), 2)
+
+
+# start-up drift probe
+
+def ramps(edges, times, vdd=1.8, rise=50e-12, width=2e-9):
+    """A line that rises through half supply at each edge and falls width later."""
+    values = []
+    for time in times:
+        level = 0.0
+        for edge in edges:
+            if edge - rise <= time <= edge + width:
+                level = min(1.0, (time - edge + rise / 2) / rise) if time < edge + rise / 2 else 1.0
+        values.append(vdd * max(level, 0.0))
+    return values
+
+
+def drift_lines(offset_drift, delay_drift, start=1e-9, cycles=8):
+    times = [index * 5e-12 for index in range(int((start + (cycles + 1) * 10e-9) / 5e-12))]
+    refs = [start + (cycle + 0.5) * 10e-9 + 0.6e-9 + offset_drift * cycle for cycle in range(cycles)]
+    dtcs = [ref + 1.2e-9 + delay_drift * cycle for cycle, ref in enumerate(refs)]
+    return times, ramps(refs, times), ramps(dtcs, times)
+
+
+def test_the_drift_probe_splits_the_reference_buffer_from_the_dtc():
+    times, ckref, ckdtc = drift_lines(0.05e-12, -0.02e-12)
+    offsets, delays = dtc.drift_edges(times, ckref, ckdtc, 0.9)
+    assert len(offsets) == len(delays) == 8
+    assert offsets[0][1] == pytest.approx(0.6e-9, abs=1e-13)
+    assert offsets[5][1] - offsets[0][1] == pytest.approx(5 * 0.05e-12, abs=2e-15)
+    assert delays[5][1] - delays[0][1] == pytest.approx(-5 * 0.02e-12, abs=2e-15)
+    assert delays[0][0] == pytest.approx(offsets[0][0] + 0.6e-9, abs=1e-13)
+
+
+def test_a_probe_whose_ckref_is_not_the_sine_s_or_never_reaches_ckdtc_fails():
+    times, ckref, ckdtc = drift_lines(0.0, 0.0)
+    with pytest.raises(ngspice.BenchError):
+        dtc.drift_edges(times, ckref, ckdtc, 0.9, start=5e-9)
+    with pytest.raises(ngspice.BenchError):
+        dtc.drift_edges(times, ckref, [0.0] * len(times), 0.9)

@@ -386,5 +386,73 @@ def test_window_frequency_reads_only_the_edges_inside_the_window():
         loop.window_frequency(edges, (0.0, 5e-9))
 
 
-def test_no_fine_correction_needs_no_dco_run():
-    assert loop.fine_step(None, PRESETS, 0) == 0.0
+def test_no_fine_correction_needs_no_fine_bench():
+    assert loop.fine_step(None, 553, 0) == 0.0
+
+
+def test_a_fine_correction_steps_along_the_fine_bench_line():
+    bench = {"frequencies": {513 + offset: 3.125e9 + 31e3 * offset for offset in (-40, -20, 0, 20, 40)}}
+    assert loop.fine_step(bench, 553, 3) == pytest.approx(93e3, rel=1e-6)
+    assert loop.fine_step(bench, 553, -2) == pytest.approx(-62e3, rel=1e-6)
+    falling = {"frequencies": {code: 2 * 3.125e9 - hz for code, hz in bench["frequencies"].items()}}
+    with pytest.raises(ngspice.BenchError):
+        loop.fine_step(falling, 553, 3)
+    with pytest.raises(ngspice.BenchError):
+        loop.fine_step({"frequencies": {553: 3.125e9}}, 553, 3)
+
+
+def test_drift_per_cycle_over_the_compared_cycles():
+    assert loop.drift_per_cycle([0.0, 0.05e-12, 0.1e-12]) == pytest.approx(0.05e-12)
+    times = [index * 10e-9 for index in range(30)]
+    values = [0.04e-12 * index for index in range(30)]
+    compared = [50e-9 + index * 10e-9 for index in range(12)]
+    assert loop.drift_per_cycle(values, compared, times) == pytest.approx(0.04e-12)
+    with pytest.raises(ngspice.BenchError):
+        loop.drift_per_cycle(values[:3], compared, times[:3])
+
+
+def test_block_comparison_fails_as_a_bench_error():
+    class Corner:
+        name = "tt"
+        temp = 27.0
+    codes = list(range(0, 2047, 64)) + [2047]
+    presets = {"coarse": 8, "medium": 22, "fine": 553, "fine_gain_hz": 31e3, "medium_step_hz": 2.5e6,
+               "dtc_codes": codes, "dtc_delays": [0.9e-9 + code * 0.384e-12 for code in codes],
+               "table": loop.table_entries(320e-12, 0.384e-12)}
+    errors = [8e-12, 8e-12, 6.5e-12, 5e-12, 3.3e-12, 1.7e-12, -0.3e-12, -2e-12, -1.7e-12, -1e-12, -0.3e-12, 0.6e-12]
+    blocks = {"fine_hz": {553 + offset: 3.125e9 + 31e3 * offset for offset in (-40, -20, 0, 20, 40)},
+              "lag_s": 0.9e-9, "reference_s": [0.0] * 14, "dco_hz": [3.125e9] * 14}
+    pct, model = loop.block_response(Corner(), presets, blocks, 170e-12, errors)
+    assert 0 <= pct < 100 and len(model) == len(errors)
+    with pytest.raises(ngspice.BenchError):
+        loop.block_response(Corner(), presets, dict(blocks, reference_s=[0.0] * 5), 170e-12, errors)
+    with pytest.raises(ngspice.BenchError):
+        loop.block_response(Corner(), presets, dict(blocks, fine_hz={553: 3.125e9}), 170e-12, errors)
+
+
+def test_block_inputs_anchor_the_fine_codes_and_sample_the_drifts_at_the_compared_edges(monkeypatch, tmp_path):
+    import dtc
+    import fine
+
+    class Corner:
+        folder = tmp_path
+
+    first = 80e-9
+    curve = [(time, 3.125e9 - 1e3 * time * 1e9) for time in [index * 5e-9 for index in range(1, 50)]]
+    offsets = [(6e-9 + index * 10e-9, 0.6e-9 + 0.05e-12 * index) for index in range(25)]
+    delays = [(6.6e-9 + index * 10e-9, 1.2e-9) for index in range(25)]
+    monkeypatch.setattr(fine, "startup", lambda *arguments: curve)
+    monkeypatch.setattr(dtc, "reference_drift", lambda *arguments: (offsets, delays))
+    bench = {"frequencies": {513: 3.1e9, 553: 3.125e9, 593: 3.15e9}, "middles": {513: 20e-9, 553: 30e-9, 593: 40e-9},
+             "lag_s": 0.9e-9, "lags": [0.9e-9, 0.9e-9]}
+    presets = {"coarse": 8, "medium": 22, "fine": 553, "table": list(range(17))}
+    blocks = loop.block_inputs(Corner(), presets, bench, first, 0.0, 12)
+    # the fine codes move by the drift from the middle of their windows to the first compared edge
+    assert blocks["fine_hz"][553] == pytest.approx(3.125e9 - 50e3)
+    assert blocks["fine_hz"][513] == pytest.approx(3.1e9 - 60e3)
+    assert blocks["dco_hz"][1] - blocks["dco_hz"][0] == pytest.approx(-10e3)
+    assert blocks["reference_s"][1] - blocks["reference_s"][0] == pytest.approx(0.05e-12)
+    assert len(blocks["reference_s"]) == len(blocks["dco_hz"]) == 12 + loop.BLOCK_SPARE_CYCLES
+    monkeypatch.setattr(fine, "startup", lambda *arguments: curve[:10])
+    with pytest.raises(ngspice.BenchError):
+        loop.block_inputs(Corner(), presets, bench, first, 0.0, 12)

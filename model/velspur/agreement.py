@@ -8,10 +8,12 @@ import numpy
 from . import loop, params
 
 # the fine pins follow the logic's edge through the co-simulation, a bridge and a kit buffer, as the settling
-# run's phase model assumes; a transistor run's own fine steps replace it
+# run's phase model assumes; the fine bench's lag replaces it
 FINE_LAG_S = 500e-12
 
-# the loop bench does not search the detector's flip, whose own row holds it within a few ps of zero
+# The edges bench finds the detector's flip with the divider's own outputs within its resolution of zero at
+# every corner (0.16, -0.18 and -0.09 ps at tt, ss and ff against 0.21 ps), and the model bench's search
+# closes only to 0.5 ps, so zero is the best figure that a block bench gives.
 DETECTOR_OFFSET_S = 0.0
 
 # the model runs at the corner's own temperature, so the DCO's drift never enters
@@ -22,6 +24,9 @@ REFERENCE_HZ = 100e6
 
 LIMIT_PCT = 20.0
 MINIMUM_CYCLES = 12
+
+# the fine bench's codes lie within this many codes of the preset, and its fit serves them all
+FINE_SPAN = 40
 
 # fine code changes smaller than this move the DCO too little for a step time
 LAG_CODES = 8
@@ -213,6 +218,82 @@ def compare(parameter_set, word, transistor_s, bands, table, fine_gain_hz, fine_
     return error_pct(model_s, transistor_s), model_s
 
 
+def fine_table(frequencies, preset, span=FINE_SPAN, degree=1):
+    """{code: Hz} for every code within span of the preset, from a polynomial in the code fitted to the fine
+    bench's {code: Hz}, whose codes must bracket the preset; a line by default, because the fine units are
+    identical."""
+    try:
+        codes = sorted(int(code) for code in frequencies)
+        values = numpy.array([float(frequencies[code]) for code in codes])
+    except (TypeError, ValueError, KeyError):
+        raise AgreementError(f"garbled fine bench frequencies {frequencies!r}") from None
+    if len(codes) < degree + 2 or len(set(codes)) != len(codes):
+        raise AgreementError(f"{len(codes)} fine codes cannot fit a polynomial of degree {degree} with a residual")
+    if not (numpy.all(numpy.isfinite(values)) and numpy.all(values > 0)):
+        raise AgreementError("a fine bench frequency is not a positive number")
+    if not all(0 <= code <= params.FINE_TOP for code in codes) or not codes[0] <= preset <= codes[-1]:
+        raise AgreementError(f"the fine bench's codes {codes} leave the bank or do not bracket the preset {preset}")
+    coefficients = numpy.polyfit(numpy.array(codes, dtype=float) - preset, values, degree)
+    return {code: float(numpy.polyval(coefficients, code - preset))
+            for code in range(max(0, preset - span), min(params.FINE_TOP, preset + span) + 1)}
+
+
+def drift(values, cycles, what):
+    """A per-cycle start-up drift over the compared cycles, against its value at the first; zero when none is
+    given."""
+    if values is None:
+        return numpy.zeros(cycles)
+    values = numbers(values, what)
+    if len(values) < cycles:
+        raise AgreementError(f"the {what} cover {len(values)} cycles, fewer than the {cycles} compared")
+    return values[:cycles] - values[0]
+
+
+def started(model, reference_s, dco_hz):
+    """The model with the deck's start-up drifts fed in through its own per-cycle disturbances: the reference
+    path's as a time offset of each reference edge, the DCO's as a frequency offset, from its next cycle on."""
+    plain = model.analog.noise
+    first = model.cycle
+
+    def noise(count):
+        drawn = plain(count)
+        start = model.cycle - first
+        drawn["reference"] = drawn["reference"] + reference_s[start:start + count]
+        drawn["dco"] = drawn["dco"] + dco_hz[start:start + count]
+        return drawn
+
+    model.analog.noise = noise
+    return model
+
+
+def compare_blocks(corner, temperature_c, bands, fine_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
+                   divider_delay_s, word, transistor_s, table, fine_lag_s, reference_s=None, dco_hz=None,
+                   detector_offset_s=DETECTOR_OFFSET_S):
+    """model_error_pct and the model's trajectory from block benches alone.
+
+    fine_hz is the fine bench's frequency at fine codes about the preset, fine_lag_s its lag from the reference
+    edge; reference_s and dco_hz give, for each compared cycle, the reference path's delay and the DCO's
+    frequency against their values at the first compared cycle, from the start-up probes. fine_gain_hz sets
+    the gears, as the loop bench wrote them."""
+    transistor_s = measured(transistor_s)
+    cycles = len(transistor_s)
+    reference_s = drift(reference_s, cycles, "reference path drifts")
+    dco_hz = drift(dco_hz, cycles, "DCO drifts")
+    table_hz = fine_table(fine_hz, bands[2])
+    parameter_set = parameters(corner, temperature_c, bands, table_hz[bands[2]], fine_gain_hz, medium_step_hz,
+                               dtc_codes, dtc_delays_s, divider_delay_s, detector_offset_s=detector_offset_s,
+                               fine_lag_s=fine_lag_s)
+    try:
+        gear = loop.gears(fine_gain_hz, word * REFERENCE_HZ, REFERENCE_HZ)
+        model = loop.Loop(parameter_set, word, start_error_s=transistor_s[0],
+                          preset_table=list(table), bands=tuple(bands), gear=gear,
+                          measured_fine=(bands[0], bands[1], table_hz))
+        model_s = started(model, reference_s, dco_hz).step(cycles).error_s
+    except (loop.LoopError, params.ParameterError) as error:
+        raise AgreementError(str(error)) from None
+    return error_pct(model_s, transistor_s), model_s
+
+
 RECORD_KEYS = ("corner", "temperature_c", "word", "coarse", "medium", "fine", "fine_gain_hz", "medium_step_hz", "table",
                "dtc_codes", "dtc_delays_ps", "divider_delay_s", "transistor_dco_hz", "transistor_errors_ps")
 
@@ -277,31 +358,66 @@ def pairs(text):
     """{code: Hz} from code:Hz pairs."""
     found = {}
     for pair in text.split():
-        code, _, hz = pair.partition(":")
-        found[int(code)] = float(hz)
+        code, colon, hz = pair.partition(":")
+        if not colon:
+            raise AgreementError(f"not a code:Hz pair: {pair!r}")
+        try:
+            found[int(code)] = float(hz)
+        except ValueError:
+            raise AgreementError(f"not a code:Hz pair: {pair!r}") from None
     return found
 
 
-def from_record(fields):
-    """model_error_pct and the model's trajectory for the transistor run of a loop bench record."""
+BLOCK_KEYS = ("fine_bench_hz", "fine_bench_lag_ps", "reference_drift_ps", "dco_drift_hz")
+
+
+def record_common(fields):
     try:
         bands = tuple(int(fields[key]) for key in ("coarse", "medium", "fine"))
         table = [int(entry) for entry in fields["table"].split()]
         delays = [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()]
         errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
-        steps = reference = fine_hz = None
-        if fields.get("transistor_fine_steps_ps"):
-            steps = [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()]
-        if fields.get("transistor_ckdtc_hz"):
-            reference = float(fields["transistor_ckdtc_hz"])
-        if fields.get("transistor_fine_hz"):
-            fine_hz = pairs(fields["transistor_fine_hz"])
-        return compare_run(fields["corner"], float(fields["temperature_c"]), bands, float(fields["transistor_dco_hz"]),
-                           float(fields["fine_gain_hz"]), float(fields["medium_step_hz"]), fields["dtc_codes"].split(),
-                           delays, float(fields["divider_delay_s"]), float(fields["word"]), errors, table, steps,
-                           reference, fine_hz)
+        return (bands, table, delays, errors, float(fields["temperature_c"]), float(fields["fine_gain_hz"]),
+                float(fields["medium_step_hz"]), float(fields["divider_delay_s"]), float(fields["word"]))
     except (KeyError, ValueError) as error:
         raise AgreementError(f"garbled record ({error})") from None
+
+
+def from_record(fields):
+    """model_error_pct and the model's trajectory for the transistor run of a loop bench record, from the block
+    benches' figures that the record holds."""
+    missing = [key for key in BLOCK_KEYS if not fields.get(key)]
+    if missing:
+        raise AgreementError(f"the record holds no {', '.join(missing)}")
+    bands, table, delays, errors, temperature, gain, medium_step, divider, word = record_common(fields)
+    try:
+        fine_hz = pairs(fields["fine_bench_hz"])
+        lag = float(fields["fine_bench_lag_ps"]) * 1e-12
+        reference = [float(value) * 1e-12 for value in fields["reference_drift_ps"].split()]
+        dco = [float(value) for value in fields["dco_drift_hz"].split()]
+        offset = float(fields.get("detector_offset_ps", "0")) * 1e-12
+    except ValueError as error:
+        raise AgreementError(f"garbled record ({error})") from None
+    return compare_blocks(fields["corner"], temperature, bands, fine_hz, gain, medium_step, fields["dtc_codes"].split(),
+                          delays, divider, word, errors, table, lag, reference, dco, offset)
+
+
+def fitted_from_record(fields):
+    """The diagnostic model_error_fitted_pct and its trajectory: the model with the fine lag, ckdtc rate and fine
+    code frequencies read on the record's own transistor run, which makes the comparison circular."""
+    missing = [key for key in MEASURED_KEYS if not fields.get(key)]
+    if missing:
+        raise AgreementError(f"the record holds no {', '.join(missing)}")
+    bands, table, delays, errors, temperature, gain, medium_step, divider, word = record_common(fields)
+    try:
+        steps = [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()]
+        reference = float(fields["transistor_ckdtc_hz"])
+        fine_hz = pairs(fields["transistor_fine_hz"])
+        dco_hz = float(fields["transistor_dco_hz"])
+    except ValueError as error:
+        raise AgreementError(f"garbled record ({error})") from None
+    return compare_run(fields["corner"], temperature, bands, dco_hz, gain, medium_step, fields["dtc_codes"].split(),
+                       delays, divider, word, errors, table, steps, reference, fine_hz)
 
 
 def main(argv=None):
@@ -312,11 +428,15 @@ def main(argv=None):
     parser.add_argument("record")
     options = parser.parse_args(argv)
     try:
-        pct, _ = from_record(load(options.record))
+        fields = load(options.record)
+        pct, _ = from_record(fields)
+        fitted = fitted_from_record(fields)[0] if all(fields.get(key) for key in MEASURED_KEYS) else None
     except AgreementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"model_error_pct = {pct:.6g}")
+    if fitted is not None:
+        print(f"model_error_fitted_pct = {fitted:.6g}")
     return 0
 
 
