@@ -93,15 +93,9 @@ def static_lines(coarse, medium):
                      for name, level in levels)
 
 
-def restart_line(release):
-    if release is None:
-        return "vrestart restart 0 {vdd}"
-    return f"vrestart restart 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + DRIVE_EDGE:.6e} 0)"
-
-
-def deck(corner, coarse, medium, vvp, stop, data, release=DIVIDER_RELEASE):
+def deck(corner, coarse, medium, vvp, stop, data):
     """The DCO with the loads and step control of the loop deck, its fine lines driven from the logic's clock
-    through the loop's bridges, co-simulation delay and kit buffers; release None holds the divider."""
+    through the loop's bridges, co-simulation delay and kit buffers."""
     vdd = corner.vdd
     middle = DCO_COMMON_MODE * vdd
     fine = " ".join(f"fine_pin{bit}" for bit in range(FINE_BITS))
@@ -147,7 +141,7 @@ xbuf_restart restart 0 0 vdd_dig vdd_dig restart_pin sky130_fd_sc_hd__buf_2
 cw_ratio_pin0 ratio_pin0 0 5f
 cw_ratio_pin1 ratio_pin1 0 5f
 cw_restart_pin restart_pin 0 5f
-{restart_line(release)}
+vrestart restart 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:.6e} {{vdd}} {DIVIDER_RELEASE + DRIVE_EDGE:.6e} 0)
 
 * logic clock through the loop's root buffer, and the fine code through its bridges and buffers
 vclock ckref 0 pulse(0 {{vdd}} {first - CLOCK_EDGE / 0.8 / 2:.6e} {CLOCK_EDGE / 0.8:.4e} {CLOCK_EDGE / 0.8:.4e}
@@ -162,14 +156,13 @@ adrive [{digital}] [{analog}] logic_out
 .model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}
 {buffers}
 
-.save v(lp) v(ln) v(ckref) v(ckdiv) v(ckdivb)
+.save v(lp) v(ln) v(ckref)
 .control
 tran {ngspice.MAX_STEP:g} {stop:.6e} 0 {ngspice.MAX_STEP:g}
-wrdata {data} v(lp) v(ln) v(ckref) v(ckdiv) v(ckdivb)
+wrdata {data} v(lp) v(ln) v(ckref)
 .endc
 .end
 """
-
 
 
 def startup_deck(corner, coarse, medium, fine, stop, data):
@@ -208,6 +201,7 @@ wrdata {data} v(lp) v(ln)
 .endc
 .end
 """
+
 
 # analysis
 
@@ -287,15 +281,13 @@ def measure(corner, folder, coarse, medium, preset, offsets=OFFSETS):
     stop = CLOCK_START + (steps[-1][0] + 1) * CLOCK_PERIOD
     data = folder / "fine.dat"
     ngspice.run(deck(corner, coarse, medium, vvp, stop, data), "fine", folder)
-    times, lp, ln, clock, out, outb = ngspice.table(data, 5)
+    times, lp, ln, clock = ngspice.table(data, 3)
     tank = numpy.asarray(lp) - numpy.asarray(ln)
     try:
         frequencies, middles, lags = measure_run(times, tank, clock, corner.vdd / 2, steps)
     except FineError as error:
         raise ngspice.BenchError(f"fine bench: {error}") from None
-    rising = [edge for edge in ngspice.crossings(times, out, corner.vdd / 2, True) if edge > DIVIDER_RELEASE]
-    return {"frequencies": frequencies, "middles": middles, "lags": lags, "lag_s": float(numpy.mean(lags)),
-            "divider_run": (times, out, outb, rising)}
+    return {"frequencies": frequencies, "middles": middles, "lags": lags, "lag_s": float(numpy.mean(lags))}
 
 
 def startup(corner, folder, coarse, medium, fine, stop, window=STARTUP_WINDOW):

@@ -839,12 +839,6 @@ def parse(argv):
     parser.add_argument("--settling-only", action="store_true", help="skip the oscillator and transistor runs")
     parser.add_argument("--full", action="store_true",
                         help="run the whole transistor loop from the settling run's start error for its 100 cycles")
-    parser.add_argument("--blocks-for", metavar="RECORD",
-                        help="run only the block benches for a recorded transistor run, at its presets, and print "
-                             "their record lines")
-    parser.add_argument("--first-edge", type=float,
-                        help="with --blocks-for, the recorded run's first compared ckdtc edge in seconds, where the "
-                             "record does not hold it")
     options = parser.parse_args(argv)
     names = {name.strip() for name in options.behavioural.split(",") if name.strip()}
     unknown = sorted(name for name in names if name not in BLOCKS or name == "oscillator")
@@ -877,27 +871,6 @@ def block_inputs(corner, presets, bench, first_edge, shift, cycles):
             "measured_hz": bench["frequencies"]}
 
 
-def recorded_blocks(corner, options):
-    """The block inputs for a recorded run, as record lines, and the CPU seconds they took."""
-    try:
-        fields = agreement.load(options.blocks_for)
-    except agreement.AgreementError as error:
-        raise ngspice.BenchError(str(error)) from None
-    if fields["corner"] != corner.name:
-        raise ngspice.BenchError(f"the record is of corner {fields['corner']}, not {corner.name}")
-    first = fields.get("first_edge_s") or options.first_edge
-    if first is None or not fields.get("reference_shift_s"):
-        raise ngspice.BenchError("the record gives no first compared edge and no reference shift")
-    presets = {key: int(fields[key]) for key in ("coarse", "medium", "fine")}
-    presets["table"] = [int(entry) for entry in fields["table"].split()]
-    cycles = len(fields["transistor_errors_ps"].split())
-    bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"], presets["fine"])
-    blocks = block_inputs(corner, presets, bench, float(first), float(fields["reference_shift_s"]), cycles)
-    lines = block_lines(blocks)
-    lines["first_edge_s"] = f"{float(first):.6e}"
-    return lines
-
-
 def block_lines(blocks):
     return {"fine_bench_hz": " ".join(f"{code}:{hz:.1f}" for code, hz in sorted(blocks["fine_hz"].items())),
             "fine_bench_measured_hz": " ".join(f"{code}:{hz:.1f}" for code, hz in sorted(blocks["measured_hz"].items())),
@@ -911,10 +884,6 @@ def block_lines(blocks):
 def figures(argv=None):
     options = parse(sys.argv[1:] if argv is None else argv)
     corner = ngspice.Corner()
-    if options.blocks_for:
-        for key, value in recorded_blocks(corner, options).items():
-            print(f"{key} {value}", file=sys.stderr)
-        return {"cpu_s": ngspice.cpu_seconds()}
     presets = measured_presets(corner, options.blocks)
     cpu = {"presets": ngspice.cpu_seconds()}
     target = presets["frequency"]
