@@ -607,11 +607,12 @@ def oscillator_run(corner, presets, rtl):
 
 
 def fine_step(bench, preset, correction):
-    """Frequency change for a fine code correction, from the line through the fine bench's codes."""
+    """Frequency change for a fine code correction, from the line through the fine bench's codes, which it
+    reads about the corrected preset."""
     if correction == 0:
         return 0.0
     try:
-        line = agreement.fine_table(bench["frequencies"], preset, abs(correction))
+        line = agreement.fine_table(bench["frequencies"], preset + correction, abs(correction))
     except agreement.AgreementError as error:
         raise ngspice.BenchError(f"fine correction: {error}") from None
     step = line[preset + correction] - line[preset]
@@ -895,10 +896,10 @@ def figures(argv=None):
     if not options.settling_only:
         oscillator = oscillator_run(corner, presets, options.rtl)
         cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
-        bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
-                             presets["fine"])
-        cpu["fine"] = ngspice.cpu_seconds() - sum(cpu.values())
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
+        bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
+                             presets["fine"] + correction)
+        cpu["fine"] = ngspice.cpu_seconds() - sum(cpu.values())
         presets["dco_hz"] = oscillator["frequency"] + fine_step(bench, presets["fine"], correction)
         presets["fine"] += correction
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3

@@ -220,8 +220,8 @@ def compare(parameter_set, word, transistor_s, bands, table, fine_gain_hz, fine_
 
 def fine_table(frequencies, preset, span=FINE_SPAN, degree=1):
     """{code: Hz} for every code within span of the preset, from a polynomial in the code fitted to the fine
-    bench's {code: Hz}, whose codes may lie up to span from the preset, because the bench reads them about the
-    preset before its fine correction; a line by default, because the fine units are identical."""
+    bench's {code: Hz}, whose nearest code lies within twice span of the preset; a line by default, because the
+    fine units are identical."""
     try:
         codes = sorted(int(code) for code in frequencies)
         values = numpy.array([float(frequencies[code]) for code in codes])
@@ -231,8 +231,8 @@ def fine_table(frequencies, preset, span=FINE_SPAN, degree=1):
         raise AgreementError(f"{len(codes)} fine codes cannot fit a polynomial of degree {degree} with a residual")
     if not (numpy.all(numpy.isfinite(values)) and numpy.all(values > 0)):
         raise AgreementError("a fine bench frequency is not a positive number")
-    if not all(0 <= code <= params.FINE_TOP for code in codes) or not codes[0] - span <= preset <= codes[-1] + span:
-        raise AgreementError(f"the fine bench's codes {codes} leave the bank or lie over {span} codes from the "
+    if not all(0 <= code <= params.FINE_TOP for code in codes) or not codes[0] - 2 * span <= preset <= codes[-1] + 2 * span:
+        raise AgreementError(f"the fine bench's codes {codes} leave the bank or end over {2 * span} codes from the "
                              f"preset {preset}")
     coefficients = numpy.polyfit(numpy.array(codes, dtype=float) - preset, values, degree)
     return {code: float(numpy.polyval(coefficients, code - preset))
