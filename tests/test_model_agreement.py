@@ -123,24 +123,31 @@ def record_pct(path, shift=0.0):
         return agreement.from_record(agreement.load(path))[0]
 
 
+def record_inputs(fields):
+    return (fields["corner"], float(fields["temperature_c"]), tuple(int(fields[key]) for key in ("coarse", "medium", "fine")))
+
+
 def test_the_record_reader_gives_the_same_figure():
     for path in RECORDS:
         fields = agreement.load(path)
-        measured = {}
-        if "transistor_ckdtc_hz" in fields:
-            measured = {"fine_steps_s": [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()],
-                        "ckdtc_hz": float(fields["transistor_ckdtc_hz"]),
-                        "fine_hz": {int(pair.split(":")[0]): float(pair.split(":")[1])
-                                    for pair in fields["transistor_fine_hz"].split()}}
-        pct, _ = agreement.compare_run(
-            fields["corner"], float(fields["temperature_c"]), tuple(int(fields[key]) for key in ("coarse", "medium", "fine")),
-            float(fields["transistor_dco_hz"]), float(fields["fine_gain_hz"]), float(fields["medium_step_hz"]),
-            fields["dtc_codes"].split(), [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()],
-            float(fields["divider_delay_s"]), float(fields["word"]),
-            [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
-            [int(entry) for entry in fields["table"].split()], **measured)
+        corner, temperature, bands = record_inputs(fields)
+        common = ([float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], float(fields["divider_delay_s"]),
+                  float(fields["word"]), [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
+                  [int(entry) for entry in fields["table"].split()])
+        pct, _ = agreement.compare_blocks(
+            corner, temperature, bands, agreement.pairs(fields["fine_bench_hz"]), float(fields["fine_gain_hz"]),
+            float(fields["medium_step_hz"]), fields["dtc_codes"].split(), *common,
+            float(fields["fine_bench_lag_ps"]) * 1e-12,
+            [float(value) * 1e-12 for value in fields["reference_drift_ps"].split()],
+            [float(value) for value in fields["dco_drift_hz"].split()])
         assert agreement.from_record(fields)[0] == pytest.approx(pct)
         assert record_pct(path) == pytest.approx(pct)
+        fitted, _ = agreement.compare_run(
+            corner, temperature, bands, float(fields["transistor_dco_hz"]), float(fields["fine_gain_hz"]),
+            float(fields["medium_step_hz"]), fields["dtc_codes"].split(), *common,
+            [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()],
+            float(fields["transistor_ckdtc_hz"]), agreement.pairs(fields["transistor_fine_hz"]))
+        assert agreement.fitted_from_record(fields)[0] == pytest.approx(fitted)
 
 
 def test_recorded_runs_are_present():
@@ -279,19 +286,93 @@ def test_the_fine_lag_counts_from_the_reference_edge_that_issued_the_change():
         agreement.fine_lag([], 1.49e-9, PERIOD)
 
 
-def test_a_record_with_half_of_the_measured_effects_fails(tmp_path):
-    measured = next(path for path in RECORDS if "transistor_ckdtc_hz" in path.read_text())
-    lines = measured.read_text().splitlines()
+def test_a_record_with_half_of_the_fitted_effects_gives_no_fitted_figure(tmp_path):
+    lines = RECORDS[0].read_text().splitlines()
     for key in agreement.MEASURED_KEYS:
         path = tmp_path / f"{key}.txt"
-        path.write_text("\n".join(line for line in lines if not line.startswith(key)) + "\n")
+        path.write_text("\n".join(line for line in lines if not line.startswith(key + " ")) + "\n")
         with pytest.raises(agreement.AgreementError):
-            agreement.from_record(agreement.load(path))
+            agreement.fitted_from_record(agreement.load(path))
+        assert agreement.from_record(agreement.load(path))[0] == pytest.approx(agreement.from_record(
+            agreement.load(RECORDS[0]))[0])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("\n".join("transistor_ckdtc_hz -1" if line.startswith("transistor_ckdtc_hz") else line
                                  for line in lines) + "\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.from_record(agreement.load(garbled))
+        agreement.fitted_from_record(agreement.load(garbled))
+
+
+@pytest.mark.parametrize("key", agreement.BLOCK_KEYS)
+def test_a_record_without_a_block_figure_fails(tmp_path, key):
+    lines = RECORDS[0].read_text().splitlines()
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith(key + " ")) + "\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.from_record(agreement.load(path))
+
+
+@pytest.mark.parametrize("key, value", [("fine_bench_hz", "553:3.125e9 560"), ("fine_bench_hz", "553:fast 560:3.125e9"),
+                                        ("fine_bench_lag_ps", "late"), ("reference_drift_ps", "0 0.05"),
+                                        ("dco_drift_hz", "0 nan 0 0 0 0 0 0 0 0 0 0 0 0")])
+def test_a_record_with_a_garbled_block_figure_fails(tmp_path, key, value):
+    lines = RECORDS[0].read_text().splitlines()
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(f"{key} {value}" if line.startswith(key + " ") else line for line in lines) + "\n")
+    with pytest.raises(agreement.AgreementError):
+        agreement.from_record(agreement.load(path))
+
+
+# block inputs
+
+def test_the_fine_table_is_the_line_through_the_bench_codes():
+    measured = {513: 3.125e9 - 40 * 31e3 + 2e3, 533: 3.125e9 - 20 * 31e3, 573: 3.125e9 + 20 * 31e3,
+                553: 3.125e9 - 2e3, 593: 3.125e9 + 40 * 31e3}
+    table = agreement.fine_table(measured, 555)
+    assert sorted(table) == list(range(515, 596))
+    assert table[555] - table[554] == pytest.approx(31e3, rel=0.01)
+    assert table[553] == pytest.approx(3.125e9, abs=2e3)
+    reversed_order = agreement.fine_table(dict(reversed(list(measured.items()))), 555)
+    assert reversed_order == pytest.approx(table)
+    # a preset outside the codes read, as after the fine correction, takes the same line
+    beyond = agreement.fine_table(measured, 620)
+    assert beyond[620] == pytest.approx(table[555] + 65 * (table[556] - table[555]), rel=1e-9)
+    with pytest.raises(agreement.AgreementError):
+        agreement.fine_table(measured, 674)
+
+
+@pytest.mark.parametrize("measured", [{553: 3.125e9, 573: 3.126e9}, {513: 3.1e9, 533: math.nan, 553: 3.2e9},
+                                      {513: 3.1e9, 533: -3.1e9, 553: 3.2e9}, {640: 3.1e9, 660: 3.2e9, 680: 3.3e9},
+                                      {453: 3.1e9, 473: 3.2e9, 493: 3.3e9, 1024: 3.4e9},
+                                      {"x": 3.1e9, 533: 3.1e9, 553: 3.2e9}])
+def test_a_fine_table_from_too_few_garbled_or_distant_codes_fails(measured):
+    with pytest.raises(agreement.AgreementError):
+        agreement.fine_table(measured, 553)
+
+
+def block_model(reference_s=None, dco_hz=None, lag=500e-12):
+    codes, delays = linear_dtc()
+    table = [round(index / 16 * 320e-12 / 0.384e-12) for index in range(17)]
+    fine_hz = {553 + offset: 3.125e9 + 31e3 * offset for offset in (-40, -20, 0, 20, 40)}
+    transistor = numpy.linspace(8e-12, -1e-12, 12)
+    return agreement.compare_blocks("tt", 27.0, (8, 22, 553), fine_hz, 31e3, 2.5e6, codes, delays, 170e-12, 31.25,
+                                    transistor, table, lag, reference_s, dco_hz)[1]
+
+
+def test_start_up_drifts_move_the_model_as_they_should():
+    plain = block_model()
+    assert plain[0] == pytest.approx(8e-12, abs=1e-15)
+    # a reference path 0.1 ps longer each cycle brings every divider edge 0.1 ps a cycle earlier against ckdtc
+    slower = block_model(reference_s=0.1e-12 * numpy.arange(14) + 5e-12)
+    assert slower[0] == pytest.approx(8e-12, abs=1e-15)
+    assert slower[3] - plain[3] == pytest.approx(-0.3e-12, abs=0.05e-12)
+    # a DCO 10 kHz faster from the second cycle on brings each divider edge earlier by 10 kHz / f of a cycle
+    faster = block_model(dco_hz=numpy.r_[3.125e9, numpy.full(13, 3.125e9 + 10e3)])
+    share = 10e3 / 3.125e9 * PERIOD
+    assert (faster[3] - plain[3]) / share == pytest.approx(-2.0, abs=0.3)
+    with pytest.raises(agreement.AgreementError):
+        block_model(reference_s=numpy.zeros(5))
+    with pytest.raises(agreement.AgreementError):
+        block_model(dco_hz=[math.inf] * 14)
 
 
 def test_a_later_fine_step_and_a_slower_reference_move_the_model_as_they_should():
