@@ -25,7 +25,7 @@ REFERENCE_HZ = 100e6
 LIMIT_PCT = 20.0
 MINIMUM_CYCLES = 12
 
-# the fine bench's codes lie within this many codes of the preset, and its fit serves them all
+# the model takes the fine bench's line this many codes each side of the preset
 FINE_SPAN = 40
 
 # fine code changes smaller than this move the DCO too little for a step time
@@ -231,7 +231,8 @@ def fine_table(frequencies, preset, span=FINE_SPAN, degree=1):
         raise AgreementError(f"{len(codes)} fine codes cannot fit a polynomial of degree {degree} with a residual")
     if not (numpy.all(numpy.isfinite(values)) and numpy.all(values > 0)):
         raise AgreementError("a fine bench frequency is not a positive number")
-    if not all(0 <= code <= params.FINE_TOP for code in codes) or not codes[0] - 2 * span <= preset <= codes[-1] + 2 * span:
+    inside = all(0 <= code <= params.FINE_TOP for code in codes)
+    if not inside or not codes[0] - 2 * span <= preset <= codes[-1] + 2 * span:
         raise AgreementError(f"the fine bench's codes {codes} leave the bank or end over {2 * span} codes from the "
                              f"preset {preset}")
     coefficients = numpy.polyfit(numpy.array(codes, dtype=float) - preset, values, degree)
