@@ -606,16 +606,15 @@ def oscillator_run(corner, presets, rtl):
     return result
 
 
-def fine_step(bench, preset, correction):
-    """Frequency change for a fine code correction, from the line through the fine bench's codes, which it
-    reads about the corrected preset."""
+def fine_step(corner, presets, correction):
+    """Frequency change for a fine code correction, from two dco decks of one kind, so that the fine bank's
+    bends between the codes count and the integration error cancels."""
     if correction == 0:
         return 0.0
-    try:
-        line = agreement.fine_table(bench["frequencies"], preset + correction, abs(correction))
-    except agreement.AgreementError as error:
-        raise ngspice.BenchError(f"fine correction: {error}") from None
-    step = line[preset + correction] - line[preset]
+    import dco
+    points = [(presets["coarse"], presets["medium"], presets["fine"] + sign * correction) for sign in (0, 1)]
+    before, after = dco.simulate(corner, corner.folder / "loop_dco", points, "preset_step", loaded=True)
+    step = after[0] - before[0]
     if not step * correction > 0:
         raise ngspice.BenchError(f"a fine correction of {correction} codes moved the dco by {step / 1e3:.1f} kHz")
     return step
@@ -895,13 +894,13 @@ def figures(argv=None):
     divider_delay = 0.0
     if not options.settling_only:
         oscillator = oscillator_run(corner, presets, options.rtl)
-        cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
-        bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
-                             presets["fine"] + correction)
-        cpu["fine"] = ngspice.cpu_seconds() - sum(cpu.values())
-        presets["dco_hz"] = oscillator["frequency"] + fine_step(bench, presets["fine"], correction)
+        presets["dco_hz"] = oscillator["frequency"] + fine_step(corner, presets, correction)
         presets["fine"] += correction
+        cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
+        bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
+                             presets["fine"])
+        cpu["fine"] = ngspice.cpu_seconds() - sum(cpu.values())
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
         divider_delay = oscillator["delay"]

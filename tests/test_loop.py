@@ -386,19 +386,8 @@ def test_window_frequency_reads_only_the_edges_inside_the_window():
         loop.window_frequency(edges, (0.0, 5e-9))
 
 
-def test_no_fine_correction_needs_no_fine_bench():
-    assert loop.fine_step(None, 553, 0) == 0.0
-
-
-def test_a_fine_correction_steps_along_the_fine_bench_line():
-    bench = {"frequencies": {556 + offset: 3.125e9 + 31e3 * offset for offset in (-40, -20, 0, 20, 40)}}
-    assert loop.fine_step(bench, 553, 3) == pytest.approx(93e3, rel=1e-6)
-    assert loop.fine_step(bench, 558, -2) == pytest.approx(-62e3, rel=1e-6)
-    falling = {"frequencies": {code: 2 * 3.125e9 - hz for code, hz in bench["frequencies"].items()}}
-    with pytest.raises(ngspice.BenchError):
-        loop.fine_step(falling, 553, 3)
-    with pytest.raises(ngspice.BenchError):
-        loop.fine_step({"frequencies": {553: 3.125e9}}, 553, 3)
+def test_no_fine_correction_needs_no_dco_run():
+    assert loop.fine_step(None, PRESETS, 0) == 0.0
 
 
 def test_drift_per_cycle_over_the_compared_cycles():
