@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCHES.parent / "model"))
 import dco  # noqa: E402
 import div  # noqa: E402
 import dtc  # noqa: E402
+import fine  # noqa: E402
 import ngspice  # noqa: E402
 import noise  # noqa: E402
 from velspur import figures as model_figures  # noqa: E402
@@ -468,6 +469,8 @@ def measure(corner, folder, sample=False):
         return result
 
     oscillator = timed("dco", dco_part, corner, folder / "dco", not sample, SAMPLE_COARSE if sample else None)
+    band = (*oscillator.carry_band, dco.FINE_MID)
+    oscillator.fine_lag_s = timed("fine", fine.measure, corner, folder / "fine", *band, fine.LAG_OFFSETS)["lag_s"]
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
     divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)
@@ -530,7 +533,7 @@ def figures(argv=None):
     cpu.update({f"model_{name}": value for name, value in parts.items()})
 
     # run record beside the parameters, not a figure
-    lines = ["fine_lag_s 0 (not measured)", "detector_offset from the bench's own search on the divider run's outputs"]
+    lines = [f"fine_lag_s {parameters.dco.fine_lag_s:.6g} from the fine bench", "detector_offset from the bench's own search on the divider run's outputs"]
     if sample:
         lines += ["mismatch sample: slope_hz_per_c 0 (not measured), DCO at coarse codes "
                   f"{', '.join(str(code) for code in SAMPLE_COARSE)} and the lock band, spur figures only"]
@@ -556,6 +559,7 @@ def figures(argv=None):
         if not sample and key not in result:
             print(f"model: no tone above the finder's floor from the ideal table, so {key} is not printed",
                   file=sys.stderr)
+    result["fine_lag_ps"] = parameters.dco.fine_lag_s * 1e12
     result.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     result["cpu_s"] = ngspice.cpu_seconds()
     return result
