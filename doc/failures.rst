@@ -166,6 +166,14 @@ Model
 * Open, cold start with the lead rule in the RTL (commit 8ac694d): 17 of the 30 starts of ``velspur.coldstart`` lock, at 8.34 µs (8.98 µs on the 0.45 gain example at 31.25). Every start at 31.01 on the typical and 0.45 gain examples misses, as do 31.99 on the 0.45 and 2 times examples and 31.25 and 30.72 on the 2 times example. On the 0.45 gain example at 30.72 the gain walks below its guard and the loop halts. The same counts hold at commit 1d3d505. At 31.99 on the typical example and at 31.01 and 30.5005 on the 2 times example lock is declared with the table gain 8 to 13% off and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of a 64-cycle window stay within their bounds. Gating the gain-only update to the first codes after a wrap of the residue locked 31.01 on the typical example but not on the 0.45 gain example, and it was not taken. At commit 072f66d, 20 of the 30 starts lock within 15 µs and 18 within 10 µs. Every start at 31.01 misses, as do 31.99 on the typical and 2 times examples.
 * Earlier, cold start on the typical example: at a DTC gain of 372 the gain walks below the guard at 332 codes during pull-in and the loop halts, at 1635 acquisition ends 10% low and lock is not declared within 15 µs, a 25 °C temperature ramp loses lock, and a DTC too short for one period never reaches the upper guard within 100 µs. None of the 30 cold starts at 31.01 locked within 15 µs. The cases stay in ``tests/test_model_cold.py`` as expected failures, and the fixes lie in the logic's acquisition and lock detector.
 
+* The spur rows were read from the ideal table that the model computed from its own DTC curve, with no noise, and a word counted as settled when no entry moved 2 codes in 4096 cycles, which a tracking LMS that moves a gain error by 0.2% in 16384 cycles always passes. Each word now starts from enable with the reset table, trains for 2^15 cycles with every noise source on, and is read from a noiseless continuation of the same run, and the ideal table's figure is printed only as a floor.
+* Open: read that way, most words are out of lock in the continuation and read 0 dBc. The lock detector's quarter sums reach 16 to 18 against a bound of 14 within a few hundred noiseless cycles while the total sum stays within 7 (tt, 30.9 with pre-distortion and 31.25 in fallback), so lock drops and band search runs again. Under noise the same runs lose lock 30 times at tt, and near integer words the gain after training is up to 60% off (``lock_detector``, ``velspur:spec:gain_error``).
+* lock_time came from one word and one seed. It is now the worst of 288 cold starts over the sweep's words and 32.0, both modes and seeds 1 to 8, and a start that does not lock counts as the run's length. Open: 30.99 never locks, and 31.001 halts without lock (``velspur:spec:lock_time``).
+* The ideal gain, found by inverting the DTC curve, stopped two mismatch samples, because under mismatch a carry steps the delay back and the curve is not monotonic. The curve is now searched upward for its first crossing of one period.
+* The noise tests compared picoseconds with ``pytest.approx`` and its default absolute tolerance of 1e-12, so every picosecond comparison passed whatever the value. The comparisons now set ``abs=0``.
+* The model comparison took the fine lag, the reference rate and the DCO's frequency at each fine code from the waveforms of the transistor run it was compared with. From block inputs alone it read 8.7, 30.8 and 45.0% at tt, ss and ff. Two start-up effects were missing: the reference buffer's start-up drift (its 1.8 pF coupling capacitor settling through the 40 kohm replica bias, 52 fs a cycle at ss and ff and 8 fs at tt, while the DTC's delay stays within 0.03 ps) and the DCO's drift of tens of kHz over the first 200 ns of any deck. With both measured on block decks and the fine codes and lag from the fine bench, the recorded runs read 9.85, 6.76 and 9.44%.
+* A fine correction that took its step from the fine bench's line instead of the two DCO decks moved the settling run's lock_error_ps to 10.26 ps at tt and 10.09 ps at ss, because two presets 2.6 kHz apart settled 1.79 and 10.09 ps off at ss. The correction takes its step from the two DCO decks again.
+
 
 Noise
 -----
@@ -175,6 +183,9 @@ Noise
 * Open: the DTC adds 1.25 ps rms at tt and 1.5 ps at ss against its 0.5 ps budget. The ramp current carries the noise of the bias core and of the DTC's own mirrors up to about 1 GHz, because pbias has no filter capacitor, and a ramp of 0.66 ns integrates it. The ramp part alone is 1.18 ps at tt. A filter capacitor on pbias, as on the DCO's mirror, would remove most of it.
 * Open: the reference buffer adds 1.3 ps rms against 0.6 ps. Its first stage sees the kT/C noise of the 40 kohm bias resistor on the 1.8 pF coupling capacitor (0.83 ps) and its own devices at the trip point (0.85 ps).
 * The output buffer's first stage gives 0.49 ps at tt against 0.1 ps, mostly the kT/C noise of its 13 kohm bias resistors on 130 fF. The figure comes from .noise at the static crossing, which integrates over the stage's small-signal pole at full dc gain, and that is slower than the 3.2 GHz transition, so it is an upper bound for high-gain nodes (here, the reference buffer's first stage and the DTC's threshold inverter).
+* The noise bench gave each block a white rms over the whole .noise band and a flicker corner read against that white density, and the model applied the corner to a per-edge white sequence. That overstated the DTC's flicker about 6 times and understated the reference buffer's about 12 times, whose first stage's white noise rolls off near 3.9 MHz. Each source now enters the model as its delay-noise spectrum folded to the reference rate. Open: rj then reads 2.60 ps at tt, nearly all the reference buffer (``velspur:spec:rj``, ``refbuf_noise``).
+* Noise was drawn for each call of the loop's step and shaped over that block alone, so a cold start stepped 100 cycles at a time had no flicker below 1 MHz, and a seed gave other noise for other block sizes. Noise is now drawn in seeded chunks of 2^17 cycles that do not depend on the blocks.
+
 
 Model bench
 -----------
@@ -189,3 +200,4 @@ Model bench
 * Each of the five mismatch samples measured the block noise (about 180 CPU seconds) and ran the cold start and the jitter budget, though only the two spur rows read a sample and their sweeps run noiseless at the corner's temperature. A sample now leaves out the noise part, the DCO's second temperature and the model's other figures, and prints the spur figures alone. The DCO part also probed the tank's end codes three times at the corner where once serves the sweep, the lock code and the carries. The bench fell from 535 to 338 CPU seconds at tt sample 1, from 526 to 340 at sample 2, from 531 to 505 at tt and from 711 to 676 at ff, with the same figures (Model, Model bench).
 * Open: at ff the noise part costs about 270 to 370 CPU seconds against 130 at tt, because at -40 C ngspice solves every point of the bias searches by gmin stepping (372 points of refbuf_noise, 155 of them by true gmin stepping after the dynamic one failed, 78 CPU seconds against 4 at tt). Newton's method does not converge there from any start, even at a sweep point that repeats the last solution. The fault lies with the kit's nfet_01v8 below about -20 C in any corner (tt fails at -40 C, ff passes at 0 C): a chain of four or more inverters, or of six nfets with resistor loads, needs gmin stepping at its operating point, while three inverters and six pfets with resistor loads do not. Neither a starting point, nor reltol, abstol, vntol, gmin, itl2 up to 1000, rshunt, gminfactor, the compatibility mode nor the model's body network (rbodymod) changed it. Source stepping in place of gmin stepping solved the first stage's sweep in a fifth of the time with the same voltages, but spent over ten CPU minutes on the second stage's, and spice3 gmin stepping fell back to a transient operating point, so the bench keeps ngspice's default. The DTC's input chain on ckref causes the true gmin steps in refbuf_noise, and without it the same sweep costs a sixth.
 * Open: a current into the output buffer's gate places none of its four stages at its crossing (seen at ff first, then at tt), because the chain's transfer jumps between the rails across one step of the search (the first stage rests at -0.95 V differential at the bias found), and the last stage's NMOS then gave NaN drain noise at zero drain voltage. The noise bench now reads each stage's level back and counts the stages off their crossing. The 1 mA hold current stays on for every stage, so that no generator is NaN. The stages are cross-coupled, so they have no stable static crossing and .noise cannot give their noise. The model bench then leaves the output buffer out of rj_ps, says so in its run record, and prints no rj_output_ps. The loop never sees the buffer, and its white jitter reaches the band only as (2 x 20 MHz / 3.1 GHz)^0.5 of its rms (0.06 ps for 0.5 ps an edge). The same holds at tt, so the output buffer figures of the noise bench (0.49 ps at tt) come from a bias at the rails and are not estimates of its noise.
+* The model bench at tt, with the fine bench added, did not finish within signoff's default 30 minutes on a loaded machine. The bench now has 60 minutes (``minutes`` in ``signoff/velspur.toml``), and its CPU stands in ``ci_cpu``.
