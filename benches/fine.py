@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import ngspice  # noqa: E402
+from velspur import agreement  # noqa: E402
 
 FINE_BITS = 10
 FINE_TOP = (1 << FINE_BITS) - 1
@@ -226,19 +228,10 @@ def window_frequency(edges_s, start_s, stop_s):
 
 
 def step_time(edges_s, change_s, before=BEFORE, after=AFTER):
-    """When a step in the DCO's frequency would give the phase that the tank reaches: lines through the edges
-    before a change and after the tank has settled, and the instant at which they meet."""
-    edges = numbers(edges_s, "DCO edges")
-    early = edges[(edges > change_s + before[0]) & (edges < change_s + before[1])]
-    late = edges[(edges > change_s + after[0]) & (edges < change_s + after[1])]
-    if len(early) < 4 or len(late) < 4:
-        raise FineError(f"too few DCO edges around the change at {change_s * 1e9:.3f} ns")
-    period, origin = numpy.polyfit(numpy.arange(len(early)), early, 1)
-    counts = numpy.round((late - early[0]) / period)
-    period_after, origin_after = numpy.polyfit(counts, late, 1)
-    if abs(period_after - period) < 1e-6 * period:
-        raise FineError(f"the DCO's period did not change at {change_s * 1e9:.3f} ns")
-    return float(origin + (origin_after - origin) / (period - period_after) * period)
+    try:
+        return float(agreement.step_time(edges_s, change_s, before, after))
+    except agreement.AgreementError as error:
+        raise FineError(str(error)) from None
 
 
 def clock_edges(times_s, clock, level):

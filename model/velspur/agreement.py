@@ -142,12 +142,12 @@ def fine_changes(times_s, codes):
     return [change for change in found if change[1] != change[2]]
 
 
-def step_time(dco_edges_s, change_s):
+def step_time(dco_edges_s, change_s, before_s=BEFORE_STEP_S, after_s=AFTER_STEP_S):
     """When a step in the DCO's frequency would give the phase that the tank reaches: lines through the DCO's
     edges before the fine code change and after the tank has settled, and the instant at which they meet."""
     edges = numbers(dco_edges_s, "DCO edges")
-    before = edges[(edges > change_s + BEFORE_STEP_S[0]) & (edges < change_s + BEFORE_STEP_S[1])]
-    after = edges[(edges > change_s + AFTER_STEP_S[0]) & (edges < change_s + AFTER_STEP_S[1])]
+    before = edges[(edges > change_s + before_s[0]) & (edges < change_s + before_s[1])]
+    after = edges[(edges > change_s + after_s[0]) & (edges < change_s + after_s[1])]
     if len(before) < 4 or len(after) < 4:
         raise AgreementError(f"too few DCO edges around the fine change at {change_s * 1e9:.3f} ns")
     slope, origin = numpy.polyfit(numpy.arange(len(before)), before, 1)
