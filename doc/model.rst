@@ -1,7 +1,7 @@
 Model
 =====
 
-The model steps the loop once a reference cycle, edge by edge. The logic is a bit-exact mirror of the RTL, and the analog blocks are curves and noise figures measured at one corner. It lives in the Python package ``velspur`` under ``model/``, and a bench calls ``velspur.loop``, ``velspur.jitter`` and ``velspur.spur`` with a parameter set (``velspur.params.Parameters``, saved as JSON).
+The model steps the loop once a reference cycle, edge by edge. The logic is a bit-exact mirror of the RTL, and the analog blocks are curves and noise spectra measured at one corner. It lives in the Python package ``velspur`` under ``model/``, and a bench calls ``velspur.loop``, ``velspur.jitter``, ``velspur.spur`` and ``velspur.figures`` with a parameter set (``velspur.params.Parameters``, saved as JSON).
 
 Logic mirror
 ------------
@@ -72,10 +72,10 @@ Inputs
      - drift with temperature
      - S above
    * - ``dco.fine_lag_s``
-     - delay from the logic's edge to the fine bank
+     - time from the reference edge at the logic's clock input to the DCO's step in frequency, measured by the fine bench
      - instant of each frequency change
    * - ``dtc.codes``, ``dtc.delays_s``
-     - delay at every 64th code, every 8th over one DCO period, and the bit-step codes
+     - delay at the measured codes (on the model bench every 64th code, and each bit stepped up from code 0 and down from 1023)
      - D(c), linear between measured codes
    * - ``dtc.bit_weights_s``
      - each bit's measured weight, optional
@@ -87,15 +87,27 @@ Inputs
      - time difference at which the decision flips
      - decision threshold
    * - ``noise``
-     - rms jitter an edge of the reference buffer, DTC, detector, divider and output buffer, each with a flicker corner, and the DCO's L at an offset with its flicker corner
-     - seeded sequences n_ref, n_dtc, n_det, n_div, the output's jitter and δf
+     - the one-sided delay-noise spectrum of the reference buffer, DTC, detector, divider and output buffer (``frequencies_hz``, ``density_s2_hz``), and the DCO's L at an offset (``dco_dbc_hz``, ``dco_offset_hz``) with its 1/f^3 corner (``dco_corner_hz``)
+     - seeded sequences n_ref, n_dtc, n_det, n_div and δf, and the output buffer's share of rj
 
-The DCO's phase noise is taken as white frequency noise. Its time error grows in variance by c = L(Δf) Δf^2 / f^2 a second, so δf has an rms of f (c T)^(1/2) / T a reference cycle. A flicker corner shapes a sequence so that its spectrum is (1 + f_c / f) times the white level. Every sequence is drawn from a generator seeded by the run's seed, the source and the block of cycles, so one source alone draws the same numbers as in a run of all.
+Each block's spectrum is a table in s^2/Hz at rising frequencies, taken log-log linear between its points. Below the first point the first segment's slope continues, so flicker stays flicker, and above the last point the density is zero. A source without points is silent. ``velspur.params.Source.flat(rms, band, corner)`` builds a flat spectrum from 1 kHz to the band that holds the given rms an edge, with flicker equal to the white level at the corner. A parameter file that gives a source as an rms and a corner, as earlier files did, fails to load with an error.
+
+The loop samples each block's delay once a reference cycle, so a source enters the loop as its spectrum S folded to the reference rate f_r:
+
+    S_f(f) = sum over k ≥ 0 of S(k f_r + f) + S((k + 1) f_r - f), for 0 < f ≤ f_r / 2.
+
+The first 32 aliases are summed exactly, and the variance beyond them is spread evenly over the folded band.
+
+The sequences are drawn in chunks of 2^17 cycles. Each chunk is white noise from a generator seeded by the run's seed, the source and the chunk's index, shaped in frequency by the folded spectrum, and neighbouring chunks are cross-faded over 2^16 cycles with sine and cosine weights. The cross-fade spreads the spectrum by 381 Hz at 100 MHz. A cycle's noise therefore depends on the seed, the source and the cycle alone, whatever the sizes of the steps in which a run advances, one source alone draws the same numbers as in a run of all, and flicker reaches down to about 1 kHz. The set of sources switched on is read at every draw, so a run can switch its noise off part way, which the spur sweep does. A source switched off draws no stream. At most 64 streams are kept, so that sweeps over many seeds stay bounded in memory.
+
+The DCO is taken as white frequency noise with a 1/f^3 corner. Its time error grows in variance by c = L(Δf) Δf^2 / f^2 a second, so δf, the frequency error averaged over one reference cycle, has an rms of f (c T)^(1/2) / T. The average over a cycle weights the white frequency noise by sinc^2(f T), whose aliases at the reference rate sum to exactly one. The sampled white level is therefore rms^2 / (f_r / 2), and a corner read on the DCO's continuous phase noise holds as sampled. The sequence is shaped by (1 + f_c / f).
 
 The presets follow the loop bench. The bands are the codes that put the fine code nearest its middle at N times the reference, the table is read from the DTC curve with entry 0 at code 32 (``TABLE_BASE``), so that the LMS can move it down, and the gears move the phase by 1.2 ps a cycle in the fast gear for 40 cycles and the frequency by 50 kHz in the tracking gear.
 
 Figures
 -------
+
+``python3 -m velspur.figures PARAMETERS`` prints every figure below as name = value and the CPU seconds of each part (rj, sweep, floor, calibration, lock), and ``--sweep`` adds a line for every word of both sweeps. A figure that is not finite fails the command.
 
 .. list-table::
    :header-rows: 1
@@ -103,233 +115,257 @@ Figures
    * - Figure
      - How it is made
    * - ``rj_ps``
-     - N = 31.25, every noise source on, 8192 cycles to settle, then the DCO's phase sampled at the reference rate (the instants at which it passes whole multiples of N) for 32768 cycles. The time error is integrated from 10 kHz to 20 MHz in a Hann-windowed spectrum. The output buffer's white jitter spreads up to half the output's edge rate, and only its part in the band is added.
+     - N = 31.25 from the presets, every noise source on (seed 1), 8192 cycles to settle, then the DCO's phase sampled at the reference rate (the instants at which it passes whole multiples of N) for 32768 cycles. The time error is integrated from 10 kHz to 20 MHz in a Hann-windowed spectrum. The output buffer is outside the loop, so its spectrum is folded at the output's edge rate, integrated over the same band and added in quadrature.
    * - ``rj_<source>_ps``
      - the same with one source alone, less the quiet loop's own figure in quadrature
    * - ``limit_cycle_ps``
      - the same with no noise: the bang-bang limit cycle and DTC quantisation, which is not random jitter
+   * - ``bandwidth_mhz``
+     - the tracking gear's bandwidth in the run of ``rj_ps`` (below)
    * - ``spur_dpd_dbc``, ``spur_fallback_dbc``
-     - the worst in-band tone over the sweep of words, with the noise sources off. Near the carrier the loop's phase noise stands above every fractional tone, and the finder takes a peak as a tone only 20 dB over its local floor, so with every source on the model bench's parameter sets at tt, ss, ff and the first mismatch sample showed no in-band tone at any word; the spur rows therefore hold the deterministic tones, and the table's training under noise is not part of them. Each word runs in blocks of 4096 cycles until no entry of the table moved more than 2 codes over a block, at most 12 blocks, and its tones are then read over 16384 cycles. In-band means offsets up to the loop bandwidth and never below 2 MHz.
+     - the worst in-band tone over the sweep of words, each word trained from enable under noise and read from a noiseless continuation (below), with pre-distortion and with gain calibration alone. A word out of lock reads 0 dBc.
+   * - ``spur_<mode>_word``, ``spur_<mode>_unlocked``
+     - the word of that tone, and the number of words out of lock
+   * - ``spur_<mode>_locked_dbc``, ``spur_<mode>_locked_word``
+     - a diagnostic, the worst tone over the words whose continuation held lock, printed where one of them shows a tone
+   * - ``spur_<mode>_floor_dbc``
+     - a diagnostic, the tone of the ideal preset table with no noise at the mode's worst word, 4096 cycles to settle and 16384 read. It is left out, with a note, where no tone stands above the finder's floor.
+   * - ``calibration_time_us``
+     - the larger of ``calibration_time_dpd_us`` and ``calibration_time_fallback_us``, each the time from enable after which the worst word's tone stays within 1 dB of its final level (below)
    * - ``lock_time_us``
-     - cold start at N = 31.25 with pre-distortion and every noise source on (seed 1), from the edge that writes enable to the first edge at which lock is asserted. No lock within 15 µs fails the command.
+     - the worst of 288 cold starts, from the edge that writes enable to the first edge at which lock is asserted, with ``lock_time_word``, ``lock_time_fallback``, ``lock_time_seed``, ``lock_slow_starts`` (starts over 10 µs or without lock) and ``lock_starts``
+   * - ``lock_losses``, ``lock_losses_word``
+     - falls of lock after its first declaration, summed over the training runs of both sweeps, and the word with the most
+   * - ``lock_held_min_pct``, ``lock_held_word``, ``lock_held_cycles``
+     - the smallest share of cycles in lock after the first lock over the training runs (0 at a word that never locks), its word, and the fewest cycles observed after the first lock
+   * - ``gain_error_pct``, ``gain_error_word``, ``gain_error_fallback``
+     - the largest \|table gain / ideal gain - 1\| at the end of the training runs, with its word and mode
+   * - ``fine_lag_ps``
+     - the fine bench's lag that the parameter set holds, printed by the model bench alone
    * - trajectory
      - ``velspur.loop.trajectory``: t(ckdiv) - t(ckdtc) at each cycle from presets and a start error, noiseless, for the comparison with the transistor run
 
 The bandwidth is that of the tracking gear linearised about the detector's input spread σ. The detector's gain is (2/π)^(1/2) / σ and a decision moves the time by β K T / f for one cycle, where K is the fine gain, so the loop gain a cycle is their product and the bandwidth is that gain times the reference rate over 2π.
 
+Both sweeps run over the words 30.5005, 30.55, 30.63, 30.72, 30.81, 30.9, 30.99, 31.001, 31.01, 31.13, 31.25, 31.37, 31.5, 31.62, 31.75, 31.87 and 31.99. Each word is a cold start from enable with the reset table and every noise source on (seed 7). It runs to lock as a lock-time start does and then trains to 2^15 reference cycles from enable, in steps that end on multiples of 1024 cycles so that a rerun forked at those cycles repeats it exactly. The tone is read from a deep copy of the run with the noise switched off, 1024 cycles to settle and then 16384 cycles, with the LMS still running. In-band means offsets up to the larger of 2 MHz and the bandwidth over the last 4096 noisy cycles in lock. A word that is out of lock at the end of training, or whose continuation drops lock in the cycles read, has no spur to read. It stands at 0 dBc, so that the row fails, and is counted in ``spur_<mode>_unlocked``. The noiseless continuation is needed because near the carrier the loop's phase noise stands above every fractional tone, and the finder takes a peak as a tone only 20 dB over its local floor.
+
+For the calibration time each mode's worst word is trained again and forked at 1, 2, 3, 4, 6, 8, 12, 16 and 24 thousand cycles (multiples of 1024) and at the end, and each fork is read as above. The figure is the first checkpoint from which every reading is within 1 dB of the final one, and a word whose final reading shows no tone is calibrated from the first checkpoint after which no reading shows one. A final reading out of lock counts as the whole run (327.68 µs). The rerun must read exactly the sweep's level at the end, or the command fails.
+
+The 288 cold starts are the sweep's words and 32.0, in both modes, at seeds 1 to 8. The sweep's training runs stand for seed 7. A start that does not lock within 1500 cycles (``LOCK_LIMIT_CYCLES``) counts as 15 µs.
+
+The lock and gain figures come from the 34 training runs of the two sweeps. A run that locks at cycle 874 is observed for the 31894 cycles after its lock. The ideal gain is the number of DTC codes from the table's entry 0 to the point at which the DTC curve first reaches one DCO period at the target, searched upward because under mismatch a carry can step the delay back. Entries 16 and 0 of the table give its gain.
+
+The training length of 2^15 cycles is twice the longest calibration time seen when the sweep from enable was introduced (commit 25292a7, model, example sets). At the words that held lock the tone was within 1 dB at the first checkpoint after lock (10.24 µs). The longest was 163.84 µs, at 30.5005 with pre-distortion on the typical example, where lock was lost part way, and on the 0.45 gain example, where the level wanders by ±0.8 dB under noise. The length also gives each run about 31900 cycles of lock-held observation.
+
+Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and two project rows read ``lock_losses`` (at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
+
+These rows now miss. At tt on the schematic (signoff sim, commit bf69ad5) 8 of the 17 words with pre-distortion and 16 of 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words read -54.8 and -71.4 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the two mismatch samples of commit 87bd391, 9 to 10 and 11 to 14 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). In that run the training runs lose lock 30 times (``velspur:spec:lock_losses``), and the table's gain ends 60% low at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.60 ps at tt on the folded noise (signoff sim, commit d085245, ``velspur:spec:rj``), and the bandwidth is about 1 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl`` until a model row passes (``fault_model_row``).
+
 Model bench
 -----------
 
-``benches/model.py`` is the command bench ``model``. At a corner it measures the model's inputs on the schematic: the DCO at every coarse code with the medium code at 0 and 31, the lock band's code at the corner and 50 °C away, and every fine carry in that band, the DTC at 50 codes, the tank level, the divider's delay after each ratio, the detector offset, and the block noise. It then runs the model and prints the figures above with the CPU seconds of each part (``cpu_<part>_s``). The parameter set and a run record (each sweep word, the noise figures, the CPU times) are left in the run folder. One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe.
+``benches/model.py`` is the command bench ``model``, with 60 minutes a run in ``signoff/velspur.toml``. At a corner it measures the model's inputs on the schematic and then runs ``velspur.figures`` on them. It measures:
 
-At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample, and signoff judges the other model rows on the plain runs alone. The spur sweeps run without noise at the corner's own temperature, so at a sample the bench leaves out the noise part and the DCO's run at the second temperature, stores zero for both in the parameter set, and says so in the run record. It runs the two sweeps without the cold start and the jitter budget and prints the six spur figures and the CPU times.
+* the DCO at every coarse code with the medium code at 0 and 31, then the lock band chosen on that law, at the corner and 50 °C away for the slope (above the corner unless that passes 125 °C), and every fine carry in the lock band,
+* the fine bench at the lock band's middle fine code, stepped 20 codes down and then 40 codes up, whose mean lag is ``dco.fine_lag_s``,
+* the DTC at 50 codes (every 64th, and each bit stepped up from code 0 and down from 1023),
+* the tank level, the divider's delay after each ratio at that level, and the detector offset from a search on the divider run's outputs,
+* the block noise spectra and the DCO's phase noise, with its ISF read at 24 kicks.
 
-CPU seconds of each part, from ``signoff sim`` runs of the bench on the schematic, one job at a time, on commit 29d16f7 (before) and db162dd (after). The samples come from a configuration holding only the two mismatch rows, run with ``--samples 2``. Every printed figure at tt and ff is the same on both commits, as are both parameter sets byte for byte. At both samples the spur figures, every sweep word and every parameter that the sweeps read are the same, and only the noise and the temperature slope are now zero. The parts that did not change (DTC, tank, divider, detector) show the scatter of CPU time between runs on the shared machine, as much as 40% on the shortest parts.
+It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (``cpu_<part>_s``, ``cpu_noise_<part>_s``, ``cpu_model_<part>_s``). The parameter set and a run record are left in the run folder. The record holds the source of the fine lag and the offset, the noise figures, the CPU times and a line for every sweep word (tone, band, lock, the lock time's cycle, the first lock, losses, share held and gain error). One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe. The output buffer's cross-coupled stages have no static crossing for .noise, so when the noise bench finds them off their crossing the bench leaves the buffer out of rj, prints no ``rj_output_ps`` and says so in the record (``outbuf_noise``).
+
+At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. The spur sweeps train under noise, so a sample measures the noise as a corner does, with the ISF read at 8 kicks in a run about 40% as long. It reads the DCO at coarse codes 0, 5, 10 and 15 and the lock band, and takes the other codes on the 1/f^2 law to choose that band. At tt the codes so interpolated lie within 0.69 MHz of the full set (rms 0.23 MHz) and give the same preset bands. Each carry code is read on one DCO in separate runs, because two copies under mismatch differ by far more than a fine step. The sample runs the fine bench, the DTC, tank, divider and detector parts as a corner does, leaves out the second temperature and stores a slope of zero, because the sweeps run at the corner's temperature, and says so in the record. The model then runs the two sweeps alone, and the bench prints the six spur figures, ``fine_lag_ps`` and the CPU times.
+
+CPU seconds of each part, from runs of ``signoff sim`` on the schematic at tt on commits f3c23b6 and d085245, whose parameter sets are the same byte for byte, and at two mismatch samples. The runs shared a loaded machine, on which the parts that did not change read 1.5 to 2.7 times their figures in the sign-off run of commit 02be924. These runs came before the fine bench joined the model bench, which adds about 130 to 150 CPU seconds a run, samples included (estimated on the loaded machine of the loop bench runs of commit 061a9bc). The CPU figures of the sign-off run itself are in the project's README (CPU time of the sign-off).
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - tt before
-     - tt after
-     - ff before
-     - ff after
-     - sample 1 before
-     - sample 1 after
-     - sample 2 before
-     - sample 2 after
+     - tt, run 1
+     - tt, run 2
+     - sample 1
+     - sample 2
    * - dco
-     - 151
+     - 263
+     - 259
+     - 115
      - 123
-     - 151
-     - 138
-     - 114
-     - 104
-     - 117
-     - 109
    * - dtc
-     - 74
-     - 77
-     - 85
-     - 91
-     - 89
-     - 88
-     - 76
-     - 70
+     - 204
+     - 153
+     - 158
+     - 157
    * - tank
-     - 22
-     - 21
-     - 38
-     - 35
-     - 25
-     - 14
-     - 18
-     - 19
-   * - divider
-     - 60
-     - 55
      - 61
-     - 56
-     - 56
-     - 49
-     - 42
-     - 48
-   * - detector
-     - 35
-     - 35
-     - 39
-     - 35
-     - 35
      - 33
-     - 29
-     - 39
-   * - noise
-     - 131
-     - 139
-     - 271
-     - 265
-     - 154
-     - not run
-     - 180
-     - not run
-   * - model
-     - 57
-     - 56
-     - 66
-     - 57
-     - 62
-     - 49
-     - 63
+     - 46
+     - 38
+   * - divider
+     - 142
+     - 82
+     - 99
+     - 90
+   * - detector
      - 55
+     - 44
+     - 38
+     - 49
+   * - noise, reference buffer and DTC (``noise_reference``)
+     - 58
+     - 39
+     - 30
+     - 41
+   * - noise, divider, detector and output buffer (``noise_divider``)
+     - 115
+     - 78
+     - 70
+     - 217
+   * - noise, DCO ISF transient (``noise_isf``)
+     - 188
+     - 106
+     - 49
+     - 51
+   * - noise, DCO tank (``noise_tank``)
+     - 10
+     - 6
+     - 7
+     - 7
+   * - noise, total
+     - 370
+     - 229
+     - 156
+     - 316
+   * - model
+     - 141
+     - 129
+     - 80
+     - 95
    * - whole bench (``cpu_s``)
-     - 531
-     - 505
-     - 711
-     - 676
-     - 535
-     - 338
-     - 526
-     - 340
+     - 1235
+     - 929
+     - 694
+     - 868
 
-At ff the noise part costs twice its figure at tt because ngspice solves every point of the bias searches by gmin stepping at -40 °C (Design failures, Model bench).
+Most of the noise part's cost is transients, not .noise. A sample still costs over 6 CPU minutes, about 550 seconds when scaled to the sign-off run's machine. One divider transient shared by the divider part and the noise slews, and the DTC at fewer codes at a sample, would cut it further. At ff the noise part costs about twice its figure at tt, because ngspice solves every point of the bias searches by gmin stepping at -40 °C (Design failures, Model bench). The whole of the sign-off's CPU stands in ``ci_cpu``.
+
+The model part at tt on the schematic took 289 CPU seconds (rj 33, sweep 156, floor 5, calibration 39, lock 56) in signoff sim on commit bf69ad5. The logic mirror and the loop have since been made faster without changing any result (commits 7f8224a to 4896160, model). Over 152 compared runs (the three examples at 31.25, 30.72, 31.001, 30.5005, 31.99 and 32.0 in both modes, seeds 1 and 2, preset and cold, and eight special runs) every result is the same bit for bit. A cold start to lock fell from 402.9 to 157.2 million CPython instructions (2.56 times) and a locked cycle from 229.8 to 101.5 thousand (2.26 times), counted by callgrind. ``tests/test_model_exact.py`` checks each shortcut against the full computation.
 
 Cold start
 ----------
 
-``velspur.loop.lock_time`` runs a cold start and returns the time from enable to lock. The cases below run in ``tests/test_model_cold.py`` on the typical example with every noise source on (seed 1), the DTC's delay above code 0 scaled to the named gain. Cases that miss stay in as expected failures.
+``velspur.loop.lock_time`` runs a cold start and returns the time from enable to lock. ``python3 -m velspur.coldstart PARAMETERS...`` runs the cold starts of ``lock_time_us`` on each parameter set (the sweep's words and 32.0, both modes, seeds 1 to 8, or those given with ``--words`` and ``--seeds``). It prints a line a start, with the lock time, the table gain at lock, the gain error, the status and the bands, and then the lock figures of each set. These lock times come from the model.
+
+``tests/test_model_cold.py`` runs the cases below on the typical example with every noise source on (seed 1), the DTC's delay above code 0 scaled to the named gain. A case that misses stays in as an expected failure (a listed miss) whose reason gives the figure measured.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Result
+     - Pass when
+     - Held as
    * - DTC gain 833 (typical), N = 31.25
-     - lock 8.74 µs after enable, table gain within 3%, band search within one medium step below the target
-   * - lock held for 2000 cycles after it is declared
-     - held
-   * - DTC gain 372
-     - lock 8.74 µs after enable, table gain 381.0 codes, 2.4% high
-   * - DTC gain 1635
-     - lock 8.74 µs after enable, table gain 1586.9 codes, 2.9% low
+     - lock within 10 µs, band search within 2.6 MHz below and 0.5 MHz above the target at the middle fine code, table gain within 3%
+     - a test
+   * - the same, lock kept for 2000 cycles after it is declared
+     - lock asserted at every cycle
+     - a test
+   * - DTC gains 372 and 1635
+     - lock within 10 µs, table gain within 3%
+     - a test
    * - temperature ramp of 25 °C up, 50 °C down and 25 °C up, 200 µs a 25 °C
-     - miss: lock is lost 2470 cycles into the first ramp and held for 71 to 87% of each ramp
+     - lock kept over every ramp
+     - listed miss, lock lost 2470 cycles into the first ramp and held for 71 to 87% of each ramp (commit ea359e1)
    * - temperature ramp of 40 °C up in 320 µs, then held
-     - lock lost and declared again, no halt
+     - lock lost on the ramp and asserted again, no halt
+     - a test
    * - DTC gain 3000, too short for one period
-     - halts with calibration failed and the gain flag 19.1 µs after enable, in the second start, which keeps the table that the first one trained; no restart and no lock follow
+     - halt with calibration failed and the gain flag within 4000 cycles, no restart and no lock in the 2000 cycles after
+     - a test
+   * - word 30.25, outside the range
+     - refused
+     - a test
 
-``python3 -m velspur.coldstart tests/cases/model/tt.json tests/cases/model/dtc_gain_0p45.json tests/cases/model/dtc_gain_2.json`` runs a cold start on each example at N = 31.25, 30.72, 31.01, 30.5005 and 31.99 in both modes, with every noise source on. At commit 072f66d (pull-in of 240 edges, acquisition of 296, a window sum bound of 32, and no gain flag from a refused move of the pull-in) it took 3.4 CPU seconds for the 30 starts. 20 of them locked within 15 µs and 18 within 10 µs, against 17 within 15 µs at commit 8ac694d, several of which were not held. These lock times come from the model.
+``tests/test_model_figures.py`` holds the cold-start cases of the review on the three examples (Results at the typical corner), with every noise source on. The spur cases train for 8192 cycles from enable, a quarter of the figure's run and past every calibration time measured, and read the word as the sweep does at seed 7. The figures below were measured on the streaming noise (commit 4ded423, model, example sets).
 
 .. list-table::
    :header-rows: 1
 
-   * - N
+   * - Case
      - tt
-     - tt fallback
      - 0.45 gain
-     - 0.45 gain fallback
      - 2 times gain
-     - 2 times gain fallback
-   * - 31.25
-     - 8.74 µs
-     - 8.74 µs
-     - 9.38 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-   * - 30.72
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-   * - 31.01
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-   * - 30.5005
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 8.74 µs
-     - 10.02 µs, lost again
-   * - 31.99
-     - none
-     - none
-     - 8.74 µs
-     - 11.30 µs
-     - none
-     - none
+   * - DPD spur at 30.5005, locked and at most -45 dBc
+     - -54.53 dBc
+     - -48.83 dBc
+     - listed miss, out of lock, lock lost 8 times after the first lock at 8.74 µs, held for 14.0% of the cycles after it, table gain 53.5% low
+   * - DPD spur at 31.01, locked and at most -45 dBc
+     - listed miss, no lock, gain 16.5% high
+     - listed miss, no lock, gain 8.5% high
+     - listed miss, first lock at 20.89 µs, lost twice, gain 35.0% low
+   * - DPD spur at 31.99, locked and at most -45 dBc
+     - listed miss, no lock, gain 21.4% high
+     - listed miss, no lock, gain 2.0% low
+     - listed miss, no lock, gain 22.5% low
+   * - DPD spur at 31.001, locked and at most -45 dBc
+     - listed miss, no lock, gain 60.3% low
+     - listed miss, no lock, gain 14.3% low
+     - listed miss, no lock, gain 79.9% low
+   * - 30.99 within 10 µs at seeds 1 to 8 in both modes
+     - listed miss, no start locks within 15 µs
+     - listed miss, the same
+     - listed miss, the same
+   * - 30.72 within 10 µs at seeds 1 to 8 in both modes
+     - passes
+     - listed miss, seeds 2, 3 and 4 with pre-distortion lock at 10.02 µs
+     - passes
+   * - 31.001 locks within 10 µs (seed 1), gain within 3%, lock kept for 2000 cycles
+     - listed miss, halts without lock, table gain 329.5 codes against 838.6 (60.7% low)
+     - listed miss, halts without lock, gain 14.2% low
+     - listed miss, halts without lock, gain 80.0% low
 
-"none" means no lock within 15 µs. Those starts were in a later band search after a lock timeout when the limit came. At 31.01 and 31.99 the residue sweeps at 1 MHz, where the gain-only sign update also correlates through the loop's error response. At 31.99 on the typical example the table gain was 924 codes against about 814 at commit 8ac694d, and lock was declared and lost within a window or two, because at a sweep of 1 MHz or less the loop tracks most of the table's sawtooth and the quarter sums of the first windows stay within their bounds. The longer pull-in removes those false locks at 31.99 and leaves those starts unlocked.
-
-Lock is judged held when it stays asserted for 2000 cycles after it is declared. Over seeds 1 to 8 at commit 072f66d it is held on the typical example in all 8 seeds at 31.25 and at 30.72, and at 30.5005 in 1 (between 18% and 56% of the cycles in the others). On the 0.45 gain example it is held at 31.25 in 7 of 8, where the eighth did not lock within 15 µs, and at 30.5005 in 3 of 8. Over seeds 1 to 6 and all 30 starts, 59 of 180 lock within 10 µs and hold at commit 072f66d, against 26 at commit 1d3d505. At 30.5005 the residue alternates between two codes half a period apart, the tracking gear's limit cycle falls into the same period of 2, and two quarters each collect 32 decisions of one sign. An acquisition by a lead-style gain rule (the decision on code m + 1 against the half of code m, 64 times larger after a change) locked 30.72 on the 0.45 gain example at commit 1d3d505, but it did not pull the 2 times example in, so it was not taken.
+"No lock" means no lock within the 8192 cycles of training. The false lock that the review found at 31.001 on the typical example (lock at 8.74 µs with a table gain of 335 codes) is no longer reproduced on the streaming noise. The same file holds a short sweep at 31.25 (2048 cycles), which locks from 8.74 µs through its training and then drops lock in the noiseless continuation. It stays as a listed miss, and the tests of the sweep's mechanism use 31.5, where the continuation holds lock (-67.9 dBc). The misses are listed in ``model_listed_misses``, the lock detector's part in ``lock_detector``, and the gain acquired near integer words in ``velspur:spec:gain_error``.
 
 Comparison with the transistor loop
 -----------------------------------
 
-The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from the bench's own measurements at the corner.
+The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from block benches at the corner alone, and nothing is read from the transistor run's waveforms.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Source in the loop bench
-   * - DCO frequency at the preset codes
-     - the transistor run's tank over the last 30 ns (at least 15 ns) before the logic first moves the fine code
-   * - DCO frequency at the other fine codes
-     - the transistor run's tank at every fine code it holds, from 3 ns after the change to the next change, with the difference to the model's own table interpolated between those codes and held beyond them
-   * - fine gain
-     - the preset search's DCO runs at the middle fine code and 128 codes either side, as a binary bank of that step
+     - Source
+   * - DCO frequency at the fine codes
+     - the fine bench (below), a line fitted to its five codes and taken 40 codes either side of the preset, each code's frequency moved from the middle of its window to the first compared ckdtc edge along the DCO's start-up drift. The preset may lie up to 80 codes from the nearest code read.
+   * - fine lag
+     - the fine bench, the mean over its steps of the time from the clock buffer's input (the model's reference edge) to the DCO's step in frequency
+   * - DCO start-up drift
+     - a deck of the DCO alone at the preset codes, read in windows of 5 ns, fed to the model as a frequency offset at each compared cycle against its value at the first
+   * - reference
+     - 100 MHz, plus the reference path's start-up drift from a deck of the reference buffer and the DTC at the table's middle code, fed to the model as a time offset of each reference edge against its value at the first compared cycle
+   * - fine gain (gears)
+     - the preset search's DCO runs at the middle fine code and 128 codes either side, as the loop bench writes its gears
    * - medium step
      - the preset band's two ends over 31 steps
-   * - fine lag
-     - the transistor run's tank at each fine change of 8 codes or more (see below)
-   * - reference
-     - the transistor run's ckdtc edges over whole patterns of the word's fraction (4 cycles at 31.25)
    * - DTC delay
      - every 64th code and code 2047, the runs that give the preset table
    * - divider delay
      - the oscillator run, for every ratio, since it only places the first edge
    * - detector offset
-     - not measured, taken as 0 (its own row holds it within 3 ps)
+     - zero (below)
    * - temperature slope, noise
      - not used, because the model runs at the corner's temperature and without noise
 
-The loop bench measures the fine lag, the reference and the fine code frequencies on its transistor run's waveforms with the functions of ``velspur.agreement`` (fine_steps, reference_rate and code_frequencies) and writes them into its record. Runs of the bench on commit cafcf33 printed model_error_pct 2.59% at tt, 3.48% at ss and 3.45% at ff (``signoff sim`` of the bench loop, schematic), from starts of 5.07, 5.25 and 5.59 ps.
+The fine bench (``benches/fine.py``) runs the DCO with the loop's loads, kit buffers on the fine lines, the co-simulated logic's delays and the loop's step control, with the divider running. It holds the corrected preset and then five codes (40 and 20 codes below, 20 above, the preset and 40 above) for 7 ns each, clocked faster than the reference to keep the deck short, which moves no lag because each lag counts from its own edge. Each code's frequency is read from 3 ns after its change to the next change. The step time is where lines through the tank's edges in the 3 ns before the change and 3 to 6 ns after it meet.
 
-The DCO's frequency is read in the transistor run itself, because the DCO still drifts by a few kHz every 10 ns in the stretch before the logic first moves the fine code. A model 63 kHz (two fine LSBs) slow at tt steepens the response by 0.2 ps a cycle. The fine bank is not linear on the scale of a few codes. At ss the run's tank gave 40.9 kHz a code from 463 to 473 and 34 kHz a code from 456 to 454, against the 40.2 kHz of the preset search's binary bank, and at tt one code step (543 to 544) gave 72 kHz against 31 kHz.
+The DCO's frequency moves by tens of kHz over the first 200 ns of any deck, and the model needs it at the transistor run's first compared edge. The drift is measured on a deck of the DCO alone, because a deck with the loop's loads costs 5.2 CPU seconds a simulated ns. It is a stand-in that stops following the loaded deck after about 95 ns.
 
-The fine lag is the time from the reference edge that issues a fine code to the instant at which a sudden step in the DCO's frequency would give the phase that the tank reaches. Lines through the tank's edges in the 3 ns before the change and 3 to 6 ns after it meet at that instant. The reference edge is the first compared ckdtc edge less the model's DTC delay at its code, so the lag is taken in the model's own time. The co-simulation, the bridge, the kit buffers and the tank's settling over a few periods add up to 0.8 to 1.65 ns (table below), against the 500 ps the settling run's phase model assumes. The model takes the mean over the run's changes of 8 codes or more.
+At a fixed code pattern the ckdtc edges of the transistor runs come later at every cycle, which the loop sees as a fast DCO. The drift is the reference buffer's start-up, its 1.8 pF coupling capacitor settling through the 40 kohm replica bias, and not the DTC. On the transistor run's ckref edges it is 52 fs a cycle at ss and ff and 8 fs at tt. The probe deck matches the transistor run's ckref offsets within 0.05 ps, and the DTC's delay stays flat within ±0.03 ps.
 
-The reference is the ckdtc edges' rate rather than the source's 100 MHz, because in the ss and ff transistor runs the ckdtc edges still come later by 0.06 ps every cycle at a fixed code pattern (0.1 ps at code 0 before the start at ss), which the loop sees as a DCO 19 kHz fast. The drift fades over the run, and it has not been traced to the reference buffer or the DTC.
+The detector offset is taken as zero. The detector bench finds 0.16, -0.18 and -0.09 ps at tt, ss and ff, inside its 0.21 ps resolution, and the model bench's search closes only to 0.5 ps, which is too coarse. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%.
 
-The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. The bench prints the start error (transistor_start_ps) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's own window (dco_match_khz), and it gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
+The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. With the step taken from the fine bench's line instead (runs before commit 82f3f10), the settling run's lock_error_ps read 10.26 ps at tt and 10.09 ps at ss, and two runs at ss whose presets differed by 2.6 kHz settled 1.79 and 10.09 ps off. The two DCO decks serve again from commit 82f3f10, which has not been run end to end. The bench prints the start error (``transistor_start_ps``) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's window (``dco_match_khz``). It gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
 
 The figure is
 
@@ -337,99 +373,177 @@ The figure is
 
 where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency reads 16.3% on the tt record and 12.7% on the ss record of commit 76b4621, under the specification's 20%, so it would pass. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
 
-settling_model_error_pct is the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain. No row reads it. Its 100 cycles hold the whole limit cycle of both gears, and a noiseless model follows that only while its decisions match (see below).
-
-``python3 -m velspur.agreement RECORD`` prints model_error_pct again from the run record (``loop_record.txt``) that the loop bench writes beside its waveforms. The recorded runs in ``tests/cases/loop/`` are such records, and ``tests/test_model_agreement.py`` checks the model against each of them unchanged, with the logic's decision held for one more edge, and with the fine code reaching the DCO one reference period later or earlier. These figures come from the model against trajectories of the schematic.
+The bench also prints the block inputs and two diagnostics that no row reads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Record
-     - Model with the defaults
-     - Model
-     - Decision one edge later
-     - Fine code one period later
-     - Fine code one period earlier
-   * - tt, commit 6b1de48
-     - 8.7%
-     - 2.6%
-     - 80.1%
-     - 91.3%
-     - 56.7%
-   * - ff, commit 6b1de48
-     - 45.0% (miss)
-     - 3.5%
-     - 103.9%
-     - 80.8%
-     - 41.3%
-   * - ss, commit 787f8fc
-     - 30.8% (miss)
-     - 3.5%
-     - 125.3%
-     - 76.7%
-     - 48.5%
-
-The tt and ff runs on commit 6b1de48 started 5.07 and 5.59 ps off. With the defaults the ff model undershoots 1.0 ps less at cycle 6 (-1.72 against -2.71 ps), reads +0.00 against -1.19 ps at cycle 8 and decides the other way there. The three effects of each run are listed below.
+   * - Figure
+     - Content
+   * - ``fine_lag_ps``, ``fine_bench_gain_khz``
+     - the fine bench's lag, and the slope of its line a code
+   * - ``fine_bench_match_khz``
+     - the line at the preset less the transistor run's DCO frequency before its first compared edge
+   * - ``dco_drift_khz``
+     - the DCO's start-up drift over the compared cycles
+   * - ``reference_drift_fs``, ``reference_buffer_drift_fs``, ``dtc_drift_fs``
+     - the reference path's drift a cycle over the compared cycles, and the shares of the buffer and the DTC
+   * - ``model_error_fitted_pct``
+     - model_error_pct with the fine lag, the ckdtc rate and the fine codes' frequencies read on the transistor run's own waveforms, which makes the comparison circular
+   * - ``settling_model_error_pct``
+     - the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain, with the model's default fine lag of 500 ps
 
 .. list-table::
    :header-rows: 1
 
-   * - Record
-     - Fine lag (each change of 8 codes or more)
-     - ckdtc period less 10 ns
-     - Fine gain of the run's tank (preset search)
-   * - tt, commit 6b1de48
-     - 1.65 ns (1.66, 1.65)
-     - 0.009 ps
-     - 29 to 72 kHz a code (31.0 kHz)
-   * - ff, commit 6b1de48
-     - 0.80 ns (0.20, 1.24, 0.97)
-     - 0.062 ps
-     - 19 to 25 kHz a code (23.5 kHz)
-   * - ss, commit 787f8fc
-     - 1.46 ns (1.47, 1.47, 1.45)
-     - 0.062 ps
-     - 32 to 49 kHz a code (40.2 kHz)
-
-At ff the first change (up 16 codes) gives 0.20 ns and the two down by 31 codes give 1.24 and 0.97 ns, as if each change also advanced the tank's phase by about 0.06 ps whatever its sign. The dco bench's toggle_phase_ps measures the same kind of kick. The model holds only the mean lag, which places each change's phase within that kick.
-
-The ss record of commit 787f8fc shows what each effect does. The run started 5.25 ps off and reads 5.26, 5.22, 4.11, 2.99, 1.30, -0.23, -2.06, -0.93, -0.42, 0.71, 1.78 and 0.91 ps. With the defaults the model follows the ramp within 0.2 ps, undershoots 0.67 ps less at cycle 6 (-1.39 against -2.06 ps), reads +0.62 against -0.42 ps at cycle 8, decides the other way there, and reads 30.8%. Of the 0.67 ps, 0.36 ps are the later ckdtc edges and the rest is the DCO, through the later fine step and the fine bank's local gain. With all three effects it reads 5.25, 5.28, 4.03, 2.90, 1.16, -0.38, -2.06, -0.94, -0.30, 0.71, 1.81 and 0.71 ps, within 0.2 ps in every cycle, and 3.5%.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Effects taken from the run (ss, commit 787f8fc)
+   * - Corner
      - model_error_pct
-     - Model at cycle 8
-   * - none
-     - 30.8%
-     - +0.62 ps
-   * - fine lag
-     - 39.4%
-     - -2.17 ps
-   * - reference
-     - 34.4%
-     - +0.13 ps
-   * - fine code frequencies
-     - 32.5%
-     - +0.29 ps
-   * - fine lag and reference
-     - 33.3%
-     - +0.03 ps
-   * - reference and fine code frequencies
-     - 7.1%
-     - -0.20 ps
-   * - all three
-     - 3.5%
-     - -0.30 ps
+     - model_error_fitted_pct
+     - Run
+   * - tt
+     - 9.85%
+     - 2.51%
+     - records of commit d86897b, computed offline
+   * - ss
+     - 6.76%
+     - 3.50%
+     - the same
+   * - ff
+     - 9.44%
+     - 1.73%
+     - the same
+   * - tt
+     - 10.90%
+     - 1.86%
+     - printed by the loop bench on commit 061a9bc (signoff sim, schematic)
+   * - ss
+     - 5.80%
+     - 3.52%
+     - the same
 
-The figure is not smooth in the model's parameters. Once the error has crossed zero, the loop is in the bang-bang limit cycle, in which each decision hangs on the sign of an error of a few tenths of a ps. A model within 0.3 ps of the run keeps its decisions and reads a few percent, and a model 0.5 ps off at one such cycle decides the other way, moves 20 fine codes (about 0.8 MHz) the other way, and reads 30% or more from there on. Apart from the fine lag alone, which decides the other way at cycle 5 already, the rows span 0.9 ps at cycle 8 and read 3.5% to 34.4%, as the sign there falls.
+.. list-table::
+   :header-rows: 1
+
+   * - Block figure (loop bench, commit 061a9bc)
+     - tt
+     - ss
+     - ff
+   * - ``fine_lag_ps``
+     - 1142
+     - 1079
+     - 796
+   * - ``fine_bench_gain_khz``
+     - 31.10
+     - 41.19
+     - 24.14
+   * - ``reference_drift_fs``
+     - 14.1
+     - 52.2
+     - 52.2
+   * - ``reference_buffer_drift_fs``
+     - 10.7
+     - 54.7
+     - 52.0
+   * - ``dtc_drift_fs``
+     - 3.5
+     - -2.4
+     - 0.3
+   * - ``dco_drift_khz``
+     - 15.1
+     - 1.0
+     - 11.9
+
+The table below gives model_error_pct on the records of commit d86897b with one input changed at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inputs
+     - tt
+     - ss
+     - ff
+   * - every block input
+     - 9.85%
+     - 6.76%
+     - 9.44%
+   * - no reference drift
+     - 12.5%
+     - 18.1%
+     - 26.5%
+   * - no DCO drift
+     - 13.3%
+     - 5.3%
+     - 12.1%
+   * - neither drift
+     - 16.0%
+     - 16.3%
+     - 24.9%
+   * - fine codes not moved to the compared window
+     - 3.4%
+     - 10.3%
+     - 10.9%
+   * - fine line 5 kHz lower, 5 kHz higher
+     - 13.4%, 6.4%
+     - 9.5%, 4.5%
+     - 12.1%, 6.8%
+   * - fine lag 0.5 ns, 1.5 ns
+     - 11.1%, 9.7%
+     - 8.6%, 7.0%
+     - 9.3%, 10.0%
+   * - detector offset ±0.2 ps
+     - no change
+     - no change
+     - no change
+
+The fine step has a tail longer than the bench's 7 ns. Codes read after a step sit 18 to 52 kHz off the fitted line at tt and ss and 6 kHz at ff, and the lags of single steps scatter from 0.13 to 2.6 ns. A running divider lowers the frequency about 2 kHz more than a held one. The figure moves several points for a few kHz of DCO error or a few tenths of a ps of detector offset, and the ff transistor run can start outside its window when the preset misses.
+
+CPU seconds of the loop bench's parts on commit 061a9bc, from runs on a loaded machine that gave about twice the previous sign-off's figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - presets
+     - 221
+     - 165
+     - 218
+   * - oscillator run
+     - 280
+     - 248
+     - 320
+   * - fine bench
+     - 248
+     - 214
+     - 265
+   * - start-up runs
+     - 349
+     - 327
+     - 353
+   * - settling run
+     - 757
+     - 669
+     - 823
+   * - transistor run
+     - 1485
+     - 1341
+     - 1681
+   * - whole bench
+     - 3340
+     - 2963
+     - 3659
+
+``python3 -m velspur.agreement RECORD`` prints model_error_pct again from the run record (``loop_record.txt``) that the loop bench writes beside its waveforms, and model_error_fitted_pct where the record holds the measurements on the transistor run. The recorded runs in ``tests/cases/loop/`` are the records of commit d86897b with their block inputs, which started 5.33, 6.10 and 7.48 ps off at tt, ss and ff. On that commit the fine table refused the preset, which the fine correction had moved 44 to 62 codes past the fine bench's codes, so the bench stopped after writing each record, and the figures above were computed from the records. ``tests/test_model_agreement.py`` checks the model against each record unchanged, with the logic's decision held for one more edge, and with the fine code reaching the DCO one reference period later or earlier. Each latency variant must read over 20%, and does.
+
+The figure is not smooth in the model's parameters. Once the error has crossed zero, the loop is in the bang-bang limit cycle, in which each decision hangs on the sign of an error of a few tenths of a ps. A model within 0.3 ps of the run keeps its decisions and reads a few percent, and a model 0.5 ps off at one such cycle decides the other way, moves 20 fine codes (about 0.8 MHz) the other way, and reads 30% or more from there on.
 
 The figure also depends on the start error. A linear ramp from e0 that moves by s a cycle reads about 170 s / e0 percent when it is shifted by one cycle, so with s near 1.3 ps a start above about 11 ps hides one cycle of latency (the ss run of commit 76b4621 started 11.3 ps off, and one cycle less read 20.9%), while a start of 2 ps leaves the figure to the limit cycle.
 
-Taken only over the cycles up to the first undershoot (from the start to the largest error of the other sign after the first zero crossing), the same ratio would keep the latency test and drop the limit cycle's sign decisions. Over that window the model reads 1.0% to 2.6% on the three records above (2.1% to 14.9% with the defaults), and with one cycle more or less latency of either kind 32.3% to 79.0%. On the tt and ff records of commit 76b4621 the same latency variants read 24.3% to 90.1% over that window. The row still reads every compared cycle.
+Taken only over the cycles up to the first undershoot (from the start to the largest error of the other sign after the first zero crossing), the same ratio would keep the latency test and drop the limit cycle's sign decisions. Over that window the model with the lag, rate and fine codes of the transistor run read 1.0% to 2.6% on the tt and ff records of commit 6b1de48 and the ss record of commit 787f8fc, and with one cycle more or less latency of either kind 32.3% to 79.0%. The row still reads every compared cycle.
 
-The settling run parts from the model for the same reason. At ss (commit 787f8fc) the model drifts to -15 ps over cycles 40 to 100 while the run holds -1 to -4 ps. The model's fast gear ends its limit cycle with the integral at fine code 467, 3.8 codes (153 kHz) above the code that holds the phase (463.2), and the tracking gear's integral moves 1/32 of a code a decision, so the phase runs off by 0.2 to 0.5 ps a cycle up to cycle 100. With the fine lag 340 ps longer, or a detector offset of -0.1 ps, the fast gear's last decisions fall otherwise, the tracking gear starts from 464, and the same model holds the error within 1.7 ps over cycles 40 to 100.
+The settling run parts from the model for the same reason. At ss (commit 787f8fc) the model drifted to -15 ps over cycles 40 to 100 while the run held -1 to -4 ps. The model's fast gear ended its limit cycle with the integral at fine code 467, 3.8 codes (153 kHz) above the code that holds the phase (463.2), and the tracking gear's integral moves 1/32 of a code a decision, so the phase ran off by 0.2 to 0.5 ps a cycle up to cycle 100. With the fine lag 340 ps longer, or a detector offset of -0.1 ps, the fast gear's last decisions fell otherwise, the tracking gear started from 464, and the same model held the error within 1.7 ps over cycles 40 to 100.
 
 Spur finder
 -----------
@@ -439,169 +553,144 @@ Spur finder
 Results at the typical corner
 -----------------------------
 
-These figures come from the model with the typical parameter set in ``tests/cases/model/tt.json``, whose curves are typed in from the schematic results of the sign-off run and whose noise figures are the block budgets of the architecture, because no noise bench has run yet. They were made by ``python3 -m velspur.figures tests/cases/model/tt.json --sweep`` on commit 1d3d505, in 68 CPU seconds. They are no sign-off figures. Random jitter and phase noise from the model are estimates from simulated sensitivities and device noise.
+These figures come from the model on the examples in ``tests/cases/model/``: the typical set ``tt.json``, whose curves are typed in from the schematic results of the sign-off run of commit 1b011d0 and whose noise is the block budgets as flat spectra to 100 GHz, and its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). They were made by ``python3 -m velspur.figures`` on commit bf69ad5, before the streaming noise, and the same command on the noise now merged gives other figures. The last column is the model bench at tt in signoff sim on the schematic on the same commit. They are no sign-off figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - rj_ps, all sources
-     - 0.42 ps
-   * - reference buffer share
-     - 0.28 ps
-   * - DTC share
-     - 0.18 ps
-   * - detector share
-     - 0.13 ps
-   * - divider share
-     - 0.07 ps
-   * - DCO share
-     - 0.15 ps
-   * - output buffer share
-     - 0.01 ps
-   * - limit cycle with no noise
-     - 0.19 ps
-   * - loop bandwidth
-     - 2.70 MHz
-   * - lock_time_us
-     - 8.34 µs (8.74 µs at commit ea359e1)
-   * - spur_dpd_dbc
-     - -58.5 dBc at N = 31.75
-   * - spur_fallback_dbc
-     - -44.9 dBc at N = 31.99
+     - tt example
+     - 0.45 gain example
+     - 2 times gain example
+     - tt, schematic
+   * - spur_dpd_dbc (word, words out of lock)
+     - 0 dBc (30.9, 7)
+     - 0 dBc (30.72, 7)
+     - 0 dBc (30.5005, 11)
+     - 0 dBc (30.9, 8)
+   * - spur_dpd_locked_dbc
+     - -51.77 dBc at 30.5005
+     - -53.07 dBc at 30.5005
+     - -63.61 dBc at 31.5
+     - -54.75 dBc at 30.5005
+   * - spur_fallback_dbc (word, words out of lock)
+     - 0 dBc (30.5005, 16)
+     - 0 dBc (30.5005, 12)
+     - 0 dBc (30.5005, 16)
+     - 0 dBc (16 words)
+   * - spur_fallback_locked_dbc
+     - -66.04 dBc at 31.5
+     - -51.86 dBc at 31.5
+     - -68.61 dBc at 31.5
+     - -71.44 dBc at 31.5
+   * - spur_dpd_floor_dbc
+     - not printed
+     - not printed
+     - -68.11 dBc
+     - not printed
+   * - spur_fallback_floor_dbc
+     - -57.03 dBc
+     - not printed
+     - -59.30 dBc
+     - -60.34 dBc
+   * - calibration_time_us
+     - 327.68 µs
+     - 327.68 µs
+     - 327.68 µs
+     - 327.68 µs
+   * - lock_time_us (worst start)
+     - 15 µs (30.9, DPD, seed 1)
+     - 15 µs (30.72, DPD, seed 5)
+     - 15 µs (30.5005, DPD, seed 7)
+     - 15 µs (30.9, DPD, seed 6)
+   * - lock_slow_starts, of 288
+     - 97
+     - 120
+     - 107
+     - 79
+   * - lock_losses (worst word)
+     - 143 (30.5005)
+     - 31 (30.9)
+     - 289 (30.5005)
+     - 30 (30.5005)
+   * - lock_held_min_pct (word)
+     - 0 (31.001)
+     - 0 (30.72)
+     - 0 (30.99)
+     - 0 (31.001)
+   * - gain_error_pct (word)
+     - 59.64% (31.001, DPD)
+     - 17.68% (31.99, DPD)
+     - 79.91% (31.001, fallback)
+     - 60.30% (31.001, DPD)
+   * - bandwidth_mhz
+     - not recorded
+     - not recorded
+     - not recorded
+     - 1.03 MHz
+   * - CPU seconds, rj, sweep, floor, calibration, lock
+     - 38, 170, 4, 39, 56
+     - 34, 182, 4, 29, 53
+     - 27, 146, 5, 17, 49
+     - 33, 156, 5, 39, 56
 
-The sweep, worst in-band tone at each word in dBc, on the typical example and on its two variants with the DTC's delay curve scaled to 0.45 and 2 times the typical codes a DCO period (``dtc_gain_0p45.json`` and ``dtc_gain_2.json``, like the slow and fast corners). Every word settled, within 8192 cycles except nine fallback words of the 2 times gain example, which took 12288. The variants took 61 and 64 CPU seconds on the same commit. On the 0.45 gain example the other figures are rj_ps 0.44 ps, lock_time_us 8.98 µs (9.38 µs at commit ea359e1), spur_dpd_dbc -52.0 dBc at 30.5005 and spur_fallback_dbc -51.1 dBc at 31.99. On the 2 times gain example the cold start at 31.25 did not lock within 15 µs at commit 1d3d505, so the command printed the sweep and exited with an error. At commit ea359e1 it locks, and the command gives rj_ps 0.41 ps, lock_time_us 8.74 µs, spur_dpd_dbc -58.4 dBc at 31.62 and spur_fallback_dbc -39.3 dBc at 31.01 in 65 CPU seconds. The pull-in, the acquisition and the lock detector act only in a cold start, so the rest of these figures and the sweep hold for that commit too.
+"Not printed" means that no tone stands above the finder's floor with the ideal table. The schematic run's rj of 1.392 ps comes from the earlier noise, which gave each block an rms and a flicker corner.
+
+On the typical example the folded noise leaves rj nearly where it was, because the example's spectra are flat to 100 GHz and fold to white noise of exactly their budget an edge. The table gives rj and its shares before (model, commit 89d420d) and after (model, commit c4e214b) the noise was folded and drawn in chunks.
 
 .. list-table::
    :header-rows: 1
 
-   * - N
-     - tt
-     - tt fallback
-     - 0.45 gain
-     - 0.45 gain fallback
-     - 2 times gain
-     - 2 times gain fallback
-   * - 30.5005
-     - -61.2
-     - -56.2
-     - -52.0
-     - -61.2
-     - -59.8
-     - -51.5
-   * - 30.5500
-     - -59.6
-     - -58.4
-     - -59.2
-     - -60.4
-     - -59.1
-     - -59.3
-   * - 30.6300
-     - -60.9
-     - -61.5
-     - -61.2
-     - -60.8
-     - -60.9
-     - -59.3
-   * - 30.7200
-     - -61.5
-     - -59.4
-     - -61.2
-     - -59.6
-     - -60.9
-     - -58.0
-   * - 30.8100
-     - -59.7
-     - -59.3
-     - -59.0
-     - -58.7
-     - -60.3
-     - -58.9
-   * - 30.9000
-     - -59.1
-     - -59.0
-     - -58.7
-     - -58.8
-     - -59.2
-     - -56.2
-   * - 30.9900
-     - -62.7
-     - -45.6
-     - -59.5
-     - -52.1
-     - -62.2
-     - -40.0
-   * - 31.0010
-     - -59.5
-     - -46.3
-     - -55.0
-     - -53.1
-     - -59.0
-     - -40.7
-   * - 31.0100
-     - -60.9
-     - -45.2
-     - -59.1
-     - -51.6
-     - -60.8
-     - -39.3
-   * - 31.1300
-     - -61.6
-     - -60.7
-     - -60.7
-     - -60.6
-     - -60.9
-     - -57.1
-   * - 31.2500
-     - -58.7
-     - -58.4
-     - -58.2
-     - -59.2
-     - -58.8
-     - -59.4
-   * - 31.3700
-     - -62.6
-     - -60.2
-     - -61.0
-     - -61.4
-     - -62.1
-     - -60.8
-   * - 31.5000
-     - -59.0
-     - -59.0
-     - -59.4
-     - -59.0
-     - -59.7
-     - -58.4
-   * - 31.6200
-     - -60.0
-     - -59.3
-     - -57.5
-     - -58.4
-     - -58.4
-     - -58.7
-   * - 31.7500
-     - -58.5
-     - -57.8
-     - -58.5
-     - -58.1
-     - -58.5
-     - -57.9
-   * - 31.8700
-     - -59.8
-     - -60.7
-     - -59.9
-     - -57.7
-     - -58.7
-     - -57.4
-   * - 31.9900
-     - -59.7
-     - -44.9
-     - -58.1
-     - -51.1
-     - -58.7
-     - -39.6
+   * - Figure, tt example
+     - Before
+     - After
+   * - rj_ps, all sources
+     - 0.4192 ps
+     - 0.4190 ps
+   * - reference buffer
+     - 0.282 ps
+     - 0.300 ps
+   * - DTC
+     - 0.178 ps
+     - 0.183 ps
+   * - detector
+     - 0.132 ps
+     - 0.133 ps
+   * - divider
+     - 0.071 ps
+     - 0.082 ps
+   * - output buffer
+     - 0.011 ps
+     - 0.011 ps
+   * - DCO
+     - 0.153 ps
+     - 0.146 ps
+
+On the schematic the measured spectra change rj far more. The model bench at tt reads rj_ps 2.595 ps, limit_cycle_ps 0.206 ps and bandwidth_mhz 0.97 MHz on the folded noise (signoff sim, commits f3c23b6 and d085245, with the same parameter set byte for byte), against 1.392 ps on the earlier noise. The output buffer is left out (four stages off their crossing). Those two runs still read the spurs by the earlier noiseless sweep, -61.5 dBc with pre-distortion and -51.3 dBc in fallback. The reference buffer's first stage has a white level that rolls off near 3.9 MHz, so its flicker at 10 kHz stands 150 times above its white level. The earlier rule, a corner read against the unfolded white density, understated the reference buffer's in-band flicker about 12 times and overstated the DTC's about 6 times. The table gives each share and its flicker corner as sampled, with the corner read against the unfolded white density in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, tt schematic
+     - Share of rj
+     - Flicker corner as sampled
+   * - reference buffer
+     - 2.570 ps
+     - 19.2 MHz (1.63 MHz)
+   * - DTC
+     - 0.853 ps
+     - 0.81 MHz (4.70 MHz)
+   * - detector
+     - 0.147 ps
+     - 1.36 MHz (37.9 MHz)
+   * - divider
+     - 0.110 ps
+     - 0.93 kHz (227 kHz)
+   * - DCO
+     - 0.092 ps
+     - 8.9 kHz (1/f^3 corner)
+
+The shares do not add in quadrature. On the tt example (model, commit c4e214b) doubling the DTC's noise grows rj squared by 1.62 times its share squared, not 3, and narrows the loop from 5.30 to 3.15 MHz, because the bang-bang detector's gain falls as its input spread grows. The growth equals the share squared times (4 BW2 / BW1 - 1) within 30%. ``tests/test_model.py`` holds the plain rule as a listed miss and this one as a passing case.
 
 Table training near an integer word
 -----------------------------------
