@@ -120,29 +120,31 @@ Power by supply at tt, from the transistor run of the loop bench in lock:
    * - sum
      - 16.39, against 90 mW for the specification
 
-Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, DTC delays, divider delay, detector offset and block noise). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, each source alone with the quiet loop's 0.21 ps removed in quadrature:
+Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, each source alone with the quiet loop's 0.26 ps removed in quadrature, from the CI run of commit cd7c108:
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - rms jitter (ps)
-   * - DTC
-     - 1.14
    * - reference buffer
-     - 0.78
+     - 2.57
+   * - DTC
+     - 0.83
    * - detector
-     - 0.23
+     - 0.10
    * - divider
-     - 0.12
+     - 0.06
    * - DCO
-     - 0.09
+     - below 0.01
    * - output buffer
      - not estimated (no static crossing for .noise)
    * - all sources
-     - 1.39 (1.39 at ss, 1.45 at ff), against 1.5
+     - 2.60 (2.39 at ss, 2.17 at ff), against 1.5, so the row is missed
 
-The worst in-band fractional spur over the sweep of words (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range), from noiseless model runs, is -61.5 dBc at tt, -56.1 dBc at ss and -60.9 dBc at ff with pre-distortion, and -51.3, -54.0 and -49.9 dBc in fallback. Over five mismatch samples at tt the worst are -47.8 and -45.7 dBc. Lock from enable, band search included, comes after 8.74 us at tt and ff and 9.38 us at ss. The area is not given yet, because the DTC is not drawn.
+The reference buffer's share is an upper bound, because its noise bench still refers the input noise through the small-signal gain, and its first stage's white noise rolls off near 3.9 MHz, so nearly all of it lies in band.
+
+The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the CI run of commit cd7c108 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. Over the words that held lock the worst tone with pre-distortion is -57.7 dBc at tt, -57.4 dBc at ss and -64.9 dBc at ff. That figure and the ideal table's noiseless floor (-62.7, -58.6 and -63.8 dBc at the worst word) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because 30.99 never locks and 31.001 halts. The area is not given yet, because the DTC is not drawn.
 
 Plots
 -----

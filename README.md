@@ -23,12 +23,14 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | dco_high | at least 3.20 GHz | 3.367 GHz | ss, 125 C | dco | met |
 | dco_overlap | at least 30% | 48.5% | ff, 125 C | dco | met |
 | dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
-| rj | at most 1.5 ps | 1.45 ps (tt 1.39, ss 1.39) | ff | model | met (stretch 1.2 ps missed) |
-| spur_dpd | at most -45 dBc | -56.1 dBc (tt -61.5, ff -60.9) | ss | model | met (schematic DTC) |
-| spur_fallback | at most -35 dBc | -49.9 dBc (tt -51.3, ss -54.0) | ff | model | met |
-| spur_dpd_mismatch | at most -45 dBc | -47.8 dBc | tt, five samples | model | met |
-| spur_fallback_mismatch | at most -35 dBc | -45.7 dBc | tt, five samples | model | met |
-| lock_time | at most 10 us | 9.38 us (tt 8.74, ff 8.74) | ss | model | met |
+| rj | at most 1.5 ps | 2.60 ps (ss 2.39, ff 2.17) | tt | model | missed (pending), nearly all the reference buffer |
+| spur_dpd | at most -45 dBc | 0 dBc: 12 of 17 words out of lock (ss 9, ff 14) | every corner | model | missed (pending) |
+| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 12, ff 17) | every corner | model | missed (pending) |
+| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 9 to 12 words out of lock | tt, five samples | model | missed (pending) |
+| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 14 to 17 words out of lock | tt, five samples | model | missed (pending) |
+| lock_time | at most 10 us | 15 us, the run's length: 77 of 288 starts slow or unlocked (ss 122, ff 69) | every corner | model | missed (pending) |
+| lock_losses (project) | at most 0 | 219 (ss 79, ff 252) | tt | model | missed (pending) |
+| gain_error (project) | at most 0.5% | 262% (tt 60.4, ff 76.4), at 31.001 | ss | model | missed (pending) |
 | lock_tt | at most 10 ps | 0.75 ps | tt | loop, settling run | met |
 | lock | at most 10 ps | 4.04 ps (tt 0.75, ff 0.65) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
@@ -53,9 +55,9 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | bbpd_offset (project) | -3 to 3 ps | -0.18 ps (tt +0.16, ff -0.09) | ss | detector | met |
 | bbpd_offset_shift (project) | at most 0.5 ps | 0.14 ps | ss | detector | met |
 
-The model's spur sweeps run without noise, because near the carrier the loop's phase noise stands above every fractional tone and the spur finder takes a peak as a tone only where it stands 20 dB over its local floor (`doc/model.rst`). The rj figure at tt splits into the reference buffer 0.78 ps, the DTC 1.14 ps, the detector 0.23 ps, the divider 0.12 ps and the DCO 0.09 ps, each with the other sources off and the quiet loop's 0.21 ps taken out in quadrature; the output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise` in `signoff/pending`).
+The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 60 to 262% off there (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -57.7 dBc (tt), -57.4 dBc (ss) and -64.9 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.7, -58.6 and -63.8 dBc; both are diagnostics, not the rows. rj now takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.57 ps, the DTC 0.83 ps, the detector 0.10 ps, the divider 0.06 ps and the DCO below 0.01 ps, with the quiet loop's 0.26 ps taken out in quadrature. The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
-The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the model bench's row spur_fallback, and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
+The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl, because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
