@@ -159,7 +159,7 @@ The training length of 2^15 cycles is twice the longest calibration time seen wh
 
 Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and two project rows read ``lock_losses`` (at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
 
-These rows now miss. At tt on the schematic (signoff sim, commit bf69ad5) 8 of the 17 words with pre-distortion and 16 of 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words read -54.8 and -71.4 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the two mismatch samples of commit 87bd391, 9 to 10 and 11 to 14 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). In that run the training runs lose lock 30 times (``velspur:spec:lock_losses``), and the table's gain ends 60% low at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.60 ps at tt on the folded noise (signoff sim, commit d085245, ``velspur:spec:rj``), and the bandwidth is about 1 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl`` until a model row passes (``fault_model_row``).
+These rows now miss. At tt on the schematic (signoff sim, commit bf69ad5) 8 of the 17 words with pre-distortion and 16 of 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words read -54.8 and -71.4 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the two mismatch samples of commit 87bd391, 9 to 10 and 11 to 14 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). In that run the training runs lose lock 30 times (``velspur:spec:lock_losses``), and the table's gain ends 60% low at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.60 ps at tt on the folded noise (signoff sim, commit d085245, ``velspur:spec:rj``), and the bandwidth is about 1 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
 
 Model bench
 -----------

@@ -57,7 +57,7 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 
 The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 60 to 262% off there (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -57.7 dBc (tt), -57.4 dBc (ss) and -64.9 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.7, -58.6 and -63.8 dBc; both are diagnostics, not the rows. rj now takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.57 ps, the DTC 0.83 ps, the detector 0.10 ps, the divider 0.06 ps and the DCO below 0.01 ps, with the quiet loop's 0.26 ps taken out in quadrature. The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
-The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl, because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
+The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
@@ -90,7 +90,7 @@ The loop bench makes the specification's two runs at every corner, because the w
 | oscillator run | the transistor run's own deck at the uncorrected presets, stopped at 49 ns, divider released by the bench | the DCO's frequency in that deck, which moves the fine preset; the divider's first edge after a release; its output edges and skew |
 | settling run | a phase model of the DCO and divider in the co-simulated logic, fitted to the oscillator run; every other block on transistors | `lock_error_ps`, the largest t(ckdiv) - t(ckdtc) over the last 20 of 100 cycles from a 30 ps start, fast gear for 40 cycles |
 | transistor run | every block on transistors, started 3 to 8 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
-| model | the edge-by-edge model from the transistor run's presets, start error, DTC delays and divider delay, with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle (`doc/model.rst`) |
+| model | the edge-by-edge model from the transistor run's presets and start error, with every other input from block benches at the corner: the DTC delays, the divider delay, the fine codes and the fine lag from the fine bench (`benches/fine.py`: the DCO with the loop's loads, bridges and kit buffers), the DCO's and the reference buffer's start-up drifts from their own decks, the reference at 100 MHz and a detector offset of zero | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle; `model_error_fitted_pct`, the same with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms, a diagnostic only (`doc/model.rst`) |
 
 The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the settling run takes the DTC bench's tolerances with a 200 ps maximum step. The transistor run's start is predicted, not searched: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 
