@@ -165,7 +165,7 @@ The plots below were made by ``python3 doc/plots.py`` from the build folder of t
 
 .. figure:: img/spur_sweep.png
 
-   Worst in-band fractional spur at each word of the sweep at tt, with pre-distortion and in fallback, from noiseless runs of the model with the schematic parameters of the model bench of the CI run of 02be924. The dotted lines are the specification's limits of -45 dBc (pre-distortion) and -35 dBc (fallback). Words with no tone above the finder's floor are drawn at the bottom.
+   Worst in-band fractional spur at each word of the sweep at tt, with pre-distortion and in fallback, from noiseless runs of the model with the schematic parameters of the model bench of the CI run of 02be924. The dotted lines are the specification's limits of -45 dBc (pre-distortion) and -35 dBc (fallback). Words with no tone above the finder's floor are drawn at the bottom. These noiseless runs from the ideal preset table are the earlier method, which the spur rows no longer use, so the plot shows a floor, not the rows. It has not been redrawn from the sweep trained from enable (``datasheet_plots``).
 
 Open points
 -----------

@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 02be924, run by `.ci/run` with an empty HOME on 8 cores; the whole of `.ci/run` took 55.5 minutes and 248 CPU minutes (the sign-off's rows 35 minutes, its three planted faults 19 minutes after them). Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures (rj, spurs, lock time) come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. The verdict is SIGNOFF OPEN: every failure stands in `signoff/pending` with its reason. Later commits change only documents, the generated plots and tables, and the text of project rows of `signoff/pending`.
+The model's and the blocks' figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit cd7c108, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run). That run had not reached its loop rows' figures, its planted faults or its verdict when these tables were written, so the loop rows (lock_tt, lock, lock_count, lock_sign, power, model_agreement) still show the CI run of commit 02be924, whose loop bench took its fine lag, ckdtc rate and fine code frequencies from the transistor run itself; the loop bench's figures from block inputs are in `doc/model.rst` (Comparison with the transistor loop), from `signoff sim` runs. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -57,28 +57,26 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 
 The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 60 to 262% off there (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -57.7 dBc (tt), -57.4 dBc (ss) and -64.9 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.7, -58.6 and -63.8 dBc; both are diagnostics, not the rows. rj now takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.57 ps, the DTC 0.83 ps, the detector 0.10 ps, the divider 0.06 ps and the DCO below 0.01 ps, with the quiet loop's 0.26 ps taken out in quadrature. The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
-The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step. The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
+The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step_nominal (the fine steps at tt and 27 C). The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
-Each bench prints its own CPU time and its simulators' (`cpu_s`). From the same run, on 8 cores loaded by the other benches:
+Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit cd7c108, on 8 cores loaded by the other benches. The benches that did not change this time (dco, dtc, detector, div) read 2.5 to 2.8 times their CPU in the CI run of commit 02be924 (16.7, 29.1, 13.7 and 13.6 minutes), so the machine ran that much slower per job under this load.
 
 | Bench | Run points | CPU minutes | Largest point |
 |---|---|---|---|
-| loop | tt, ss, ff | 64.9 | 23.9 (ff) |
-| model | tt, ss, ff and five mismatch samples at tt | 60.5 | 11.7 (ff) |
-| dtc | every corner at -40 and 125 C | 29.1 | 6.5 |
-| dco | every corner at -40 and 125 C | 16.7 | 3.1 |
-| detector | tt, ss, ff | 13.7 | 4.7 |
-| div | every corner at -40 and 125 C | 13.6 | 2.5 |
-| divspeed | ss | 1.3 | 1.3 |
-| edges | tt, ss, ff | 0.3 | 0.1 |
-| logic | one run, no corner | 0.3 | 0.3 |
-| bias | every corner at -40 and 125 C | 0.1 | 0.0 |
-| all rows | | 200.5 | |
-| faults (model bench at three corners, dco bench at six points, the logic testbench) | | 45.5 | |
+| model | tt, ss, ff and five mismatch samples at tt | 161.3 | 28.7 (ff) |
+| dtc | every corner at -40 and 125 C | 68.6 | 15.9 (ff, -40 C) |
+| dco | every corner at -40 and 125 C | 46.6 | 8.6 (ff, -40 C) |
+| div | every corner at -40 and 125 C | 37.9 | 7.3 (ff, -40 C) |
+| detector | tt, ss, ff | 37.0 | 12.8 (ff) |
+| divspeed | ss | 3.4 | 3.4 |
+| logic | one run, no corner | 0.8 | 0.8 |
+| edges | tt, ss, ff | 0.5 | 0.2 |
+| bias | every corner at -40 and 125 C | 0.2 | 0.0 |
+| loop | tt, ss, ff | not finished when written | |
 
-A mismatch sample of the model bench measures only what the spur sweeps read, and costs about 6 CPU minutes against 9 to 12 at a corner (`doc/model.rst`). The whole fits CI's 120 minutes on 8 cores, but not on a 2-core machine (`ci_cpu` in `signoff/pending`).
+The model bench took 22.4 (tt), 21.2 (ss) and 28.7 (ff) CPU minutes a corner and 16.8 to 19.8 at a mismatch sample, against 15 and 6. At tt its parts were the DCO 5.6, the fine bench 2.7, the DTC 3.0, the tank 1.0, the divider 1.9, the detector 0.7, the noise 4.9 and the model 2.5 minutes (rj 0.3, sweeps 1.5, calibration 0.3, cold starts 0.4). Scaled by the slowdown of the unchanged benches, a corner comes to about 9 to 11 minutes and a sample to about 6.5 to 7.6. The loop bench started 32 minutes into the sign-off, after the model runs, and its three transistor runs were still running 88 minutes after `.ci/run` began, so the whole run comes near CI's 120 minutes on this machine (`ci_cpu` in `signoff/pending`). The two block faults are therefore judged at one point each, the nominal rows dtc_inl_nominal and dco_fine_step_nominal.
 
 ### Closed loop
 
