@@ -36,7 +36,7 @@ The model's and the blocks' figures below come from `signoff run signoff/velspur
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_sign | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | power | at most 90 mW | 16.39 mW | tt | loop, transistor run | met (schematic DTC) |
-| model_agreement | at most 20% | 7.25% at ss from block inputs (fitted diagnostic 3.48%); tt and ff had not finished (10.90% at tt in a `signoff sim` run of commit 061a9bc) | ss | loop, transistor run and model | met at ss; tt and ff not yet read in the CI run |
+| model_agreement | at most 20% | 59.98% at tt, 7.25% at ss, from block inputs (fitted diagnostic 2.59% and 3.48%); ff had not finished | tt | loop, transistor run and model | missed (pending) |
 | logic_failures | at most 0 | 0 | tt | logic | met |
 | logic_cases | at least 6 | 17 | tt | logic | met |
 | logic_unknown | at most 0 | 0 | tt | logic | met |
