@@ -329,6 +329,8 @@ Cold start
 Comparison with the transistor loop
 -----------------------------------
 
+In the in-session CI run of commit cd7c108 the figure from block inputs read 59.98% at tt (fitted diagnostic 2.59%) and 7.25% at ss (3.48%), so the row misses at tt (``velspur:spec:model_agreement``). The figures below come from earlier runs on the same inputs and show how far they move.
+
 The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from block benches at the corner alone, and nothing is read from the transistor run's waveforms.
 
 .. list-table::
