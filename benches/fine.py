@@ -209,12 +209,9 @@ wrdata {data} v(lp) v(ln)
 
 def numbers(values, what):
     try:
-        values = numpy.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise FineError(f"the {what} hold something other than numbers") from None
-    if values.ndim != 1 or not numpy.all(numpy.isfinite(values)):
-        raise FineError(f"the {what} are not a list of finite numbers")
-    return values
+        return agreement.numbers(values, what)
+    except agreement.AgreementError as error:
+        raise FineError(str(error)) from None
 
 
 def window_frequency(edges_s, start_s, stop_s):
