@@ -964,6 +964,7 @@ def figures(argv=None):
         else:
             model_pct, model = block_response(corner, presets, blocks, divider_delay, errors)
             result["model_error_pct"] = model_pct
+            result["model_decision_margin_ps"] = agreement.decision_margin(model) * 1e12
             record["model_errors_ps"] = picoseconds(model)
             fitted_pct, fitted = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors,
                                                 transistor)

@@ -365,10 +365,17 @@ def test_start_up_drifts_move_the_model_as_they_should():
     slower = block_model(reference_s=0.1e-12 * numpy.arange(14) + 5e-12)
     assert slower[0] == pytest.approx(8e-12, abs=1e-15)
     assert slower[3] - plain[3] == pytest.approx(-0.3e-12, abs=0.05e-12)
-    # a DCO 10 kHz faster from the second cycle on brings each divider edge earlier by 10 kHz / f of a cycle
-    faster = block_model(dco_hz=numpy.r_[3.125e9, numpy.full(13, 3.125e9 + 10e3)])
+    # a DCO that speeds up by 10 kHz a cycle brings the divider edge of cycle 3 earlier by 10 and 20 kHz / f of
+    # a cycle, from cycles 1 and 2
+    ramp = 10e3 * numpy.arange(14)
+    faster = block_model(dco_hz=3.125e9 + ramp)
     share = 10e3 / 3.125e9 * PERIOD
-    assert (faster[3] - plain[3]) / share == pytest.approx(-2.0, abs=0.3)
+    assert (faster[3] - plain[3]) / share == pytest.approx(-3.0, abs=0.3)
+    # the probes' scatter from cycle to cycle is smoothed away, and a drift that bends is kept
+    scattered = agreement.drift(3.125e9 + ramp + 5e3 * (-1.0) ** numpy.arange(14), 12, "DCO drifts")
+    assert numpy.max(numpy.abs(scattered - ramp[:12])) < 2e3
+    bending = block_model(reference_s=0.01e-12 * numpy.arange(14) ** 2 + 5e-12)
+    assert bending[3] - plain[3] == pytest.approx(-0.09e-12, abs=0.02e-12)
     with pytest.raises(agreement.AgreementError):
         block_model(reference_s=numpy.zeros(5))
     with pytest.raises(agreement.AgreementError):
@@ -428,3 +435,12 @@ def test_garbled_fine_code_frequencies_fail(fine_hz):
             [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], 28e-12, 31.25,
             [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
             [int(entry) for entry in fields["table"].split()], [10e-9], 100e6, fine_hz)
+
+
+def test_the_decision_margin_is_the_smallest_error_that_takes_a_decision():
+    assert agreement.decision_margin([5e-12, -0.3e-12, 0.2e-12, 0.0]) == pytest.approx(0.2e-12)
+    assert agreement.decision_margin([0.2e-12, -0.3e-12, 5e-12, 9e-12]) == pytest.approx(0.2e-12)
+    assert agreement.decision_margin([-4e-12, 1e-12, 0.01e-12]) == pytest.approx(1e-12)
+    for garbled in ([1e-12], [1e-12, math.nan, 2e-12], "late"):
+        with pytest.raises(agreement.AgreementError):
+            agreement.decision_margin(garbled)

@@ -28,6 +28,12 @@ MINIMUM_CYCLES = 12
 # the model takes the fine bench's line this many codes each side of the preset
 FINE_SPAN = 40
 
+# The start-up probes read the reference path's delay and the DCO's frequency once a cycle, and those readings
+# scatter by about 0.04 ps and 2 kHz from where the integration places its steps (a repeated DTC code scatters
+# the same way). The start-ups settle over several cycles (the reference buffer's 1.8 pF coupling capacitor
+# charges through its 40 kohm replica bias, 72 ns), so a quadratic through the readings stands for each.
+DRIFT_DEGREE = 2
+
 # fine code changes smaller than this move the DCO too little for a step time
 LAG_CODES = 8
 
@@ -99,6 +105,15 @@ def error_pct(model_s, transistor_s):
         raise AgreementError("the model lost the divider edge in a compared cycle")
     difference = numpy.sqrt(numpy.mean((model_s - transistor_s) ** 2))
     return 100 * difference / numpy.sqrt(numpy.mean(transistor_s ** 2))
+
+
+def decision_margin(errors_s):
+    """The smallest |error| on which the trajectory takes a decision (every compared cycle but the last): an input
+    error that moves the trajectory by that much there turns a decision and the path after it."""
+    errors = numbers(errors_s, "trajectory's errors")
+    if errors.size < 2:
+        raise AgreementError("a trajectory of fewer than two cycles takes no decision")
+    return float(numpy.min(numpy.abs(errors[:-1])))
 
 
 def numbers(values, what):
@@ -240,15 +255,19 @@ def fine_table(frequencies, preset, span=FINE_SPAN, degree=1):
             for code in range(max(0, preset - span), min(params.FINE_TOP, preset + span) + 1)}
 
 
-def drift(values, cycles, what):
-    """A per-cycle start-up drift over the compared cycles, against its value at the first; zero when none is
-    given."""
+def drift(values, cycles, what, degree=DRIFT_DEGREE):
+    """A per-cycle start-up drift over the compared cycles, against its value at the first, from a polynomial
+    through every probe reading; zero when none is given."""
     if values is None:
         return numpy.zeros(cycles)
     values = numbers(values, what)
     if len(values) < cycles:
         raise AgreementError(f"the {what} cover {len(values)} cycles, fewer than the {cycles} compared")
-    return values[:cycles] - values[0]
+    if len(values) < degree + 2:
+        raise AgreementError(f"{len(values)} {what} cannot fit a polynomial of degree {degree} with a residual")
+    index = numpy.arange(len(values), dtype=float)
+    smooth = numpy.polyval(numpy.polyfit(index, values - values[0], degree), index)
+    return smooth[:cycles] - smooth[0]
 
 
 def started(model, reference_s, dco_hz):
