@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import fine
@@ -892,22 +893,27 @@ def figures(argv=None):
     # the dco of the transistor run, measured with its own devices and step, moves the fine preset
     edges = DEFAULT_EDGES
     divider_delay = 0.0
+    # the fine bench runs beside the settling run, and the block inputs beside the transistor run, because
+    # neither needs the other's result and the bench's wall time sets the sign-off's
+    side = ThreadPoolExecutor(max_workers=1)
+    bench = None
     if not options.settling_only:
         oscillator = oscillator_run(corner, presets, options.rtl)
         correction = round((target - oscillator["frequency"]) / presets["fine_gain_hz"])
         presets["dco_hz"] = oscillator["frequency"] + fine_step(corner, presets, correction)
         presets["fine"] += correction
         cpu["oscillator"] = ngspice.cpu_seconds() - sum(cpu.values())
-        bench = fine.measure(corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
-                             presets["fine"])
-        cpu["fine"] = ngspice.cpu_seconds() - sum(cpu.values())
+        bench = side.submit(fine.measure, corner, corner.folder / "loop_fine", presets["coarse"], presets["medium"],
+                            presets["fine"])
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
         divider_delay = oscillator["delay"]
         result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
     settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, options.rtl)
     result["lock_error_ps"] = lock_error(settling["errors"]) * 1e12
-    cpu["settling"] = ngspice.cpu_seconds() - sum(cpu.values())
+    if bench is not None:
+        bench = bench.result()
+    cpu["settling_and_fine"] = ngspice.cpu_seconds() - sum(cpu.values())
 
     # the phase model runs at exactly the preset frequency and fine gain
     settling_pct, settling_model = model_response(corner, presets, presets["dco_hz"], divider_delay,
@@ -923,11 +929,12 @@ def figures(argv=None):
         horizon = settling["dtc_edges"][START_EDGE] - oscillator["release"]
         start_error, cycles = (SETTLING_START, RUN_CYCLES) if options.full else (TRANSISTOR_START, TRANSISTOR_CYCLES)
         release, shift = predict_start(corner, oscillator, settling, scale, horizon, start_error)
-        blocks = block_inputs(corner, presets, bench, settling["dtc_edges"][START_EDGE] + shift, shift, cycles)
-        cpu["blocks"] = ngspice.cpu_seconds() - sum(cpu.values())
+        blocks = side.submit(block_inputs, corner, presets, bench, settling["dtc_edges"][START_EDGE] + shift, shift,
+                             cycles)
         transistor = transistor_run(corner, presets, options.rtl, release, shift, settling["dtc_edges"][START_EDGE],
                                     cycles, oscillator["window"])
-        cpu["transistor"] = ngspice.cpu_seconds() - sum(cpu.values())
+        blocks = blocks.result()
+        cpu["transistor_and_blocks"] = ngspice.cpu_seconds() - sum(cpu.values())
         errors = transistor["errors"]
         # a run whose error never crosses zero is judged by its largest error, which the rows on its
         # corrections then explain
@@ -971,6 +978,7 @@ def figures(argv=None):
             result["model_error_fitted_pct"] = fitted_pct
             record["model_fitted_errors_ps"] = picoseconds(fitted)
 
+    side.shutdown()
     write_record(corner, record, presets, options, cpu)
     result["cpu_s"] = ngspice.cpu_seconds()
     return result
