@@ -174,3 +174,27 @@ def test_falling_times_fail():
     edges[10], edges[11] = edges[11], edges[10]
     with pytest.raises(spur.SpurError, match="rise"):
         spur.tones(edges, CARRIER)
+
+
+def test_candidates_keep_a_tone_and_drop_bins_under_the_margin():
+    power = numpy.ones(200)
+    power[100] = 1e3
+    power[150] = 50.0
+    found = spur.candidates(power, 1e-3, 100.0)
+    assert 100 in found and 150 not in found
+
+    # a bin that is not the first maximum of its lobe, and bins without two full sides, stay as they are
+    power[102] = 1e3
+    found = spur.candidates(power, 1e-3, 100.0)
+    assert 100 in found and 102 not in found
+    ends = list(range(spur.LOBE_BINS + spur.MIN_SIDE_BINS + 1, 1 + spur.LOBE_BINS + spur.SIDE_BINS))
+    assert found[:len(ends)] == ends and found[-1] == power.size - 2
+
+
+@pytest.mark.parametrize("edges", [train([(0.5e-12, 2.5e6), (0.05e-12, 11e6)], noise=0.3e-12),
+                                   train(count=4 * COUNT) + skirt(flicker)])
+def test_tones_from_candidates_equal_every_bin_tested(monkeypatch, edges):
+    found = spur.tones(edges, CARRIER, 6.0)
+    monkeypatch.setattr(spur, "candidates", lambda power, floor, margin: range(spur.LOBE_BINS + spur.MIN_SIDE_BINS + 1,
+                                                                                power.size - 1))
+    assert found and spur.tones(edges, CARRIER, 6.0) == found

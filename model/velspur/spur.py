@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+from numpy.lib.stride_tricks import sliding_window_view
 
 # fewer edges leave too few bins to tell a tone from the floor
 MIN_EDGES = 256
@@ -92,6 +93,31 @@ def local_floor(power, peak):
     return lambda bins: numpy.exp(left + slope * (numpy.log(bins) - left_at))
 
 
+def candidates(power, floor, margin):
+    """The bins that tones() tests in full, rising: every bin above floor that is the first maximum of its main
+    lobe, less those whose power lies at most margin over the lower median of their two full sides.
+
+    The local floor at a bin lies between its two side medians, so a bin left out would fail the margin. The
+    sides are compared 1% low, so that no rounding in the vectorised medians can leave out a bin that passes,
+    and bins without two full sides are all kept."""
+    last = power.size - 1
+    first, end = LOBE_BINS + MIN_SIDE_BINS + 1, last
+    reach = LOBE_BINS + SIDE_BINS
+    low, high = max(first, 1 + reach), min(end - 1, last - reach)
+    if high < low:
+        return list(range(first, end))
+
+    peaks = numpy.arange(low, high + 1)
+    lobes = sliding_window_view(power, 2 * LOBE_BINS + 1)[peaks - LOBE_BINS]
+    level = power[peaks]
+    crest = ((level > floor) & (level > lobes[:, :LOBE_BINS].max(axis=1))
+             & (level >= lobes[:, LOBE_BINS + 1:].max(axis=1)))
+    medians = numpy.median(sliding_window_view(power, SIDE_BINS), axis=1)
+    sides = numpy.minimum(medians[peaks - reach], medians[peaks + LOBE_BINS + 1])
+    kept = peaks[crest & (level > margin * sides * 0.99)]
+    return list(range(first, low)) + kept.tolist() + list(range(high + 1, end))
+
+
 def tones(edges, carrier_hz, margin_db=FLOOR_MARGIN_DB):
     """Every tone above the floor in the time error of edges, worst first.
 
@@ -115,7 +141,7 @@ def tones(edges, carrier_hz, margin_db=FLOOR_MARGIN_DB):
 
     found = []
     last = power.size - 1
-    for peak in range(LOBE_BINS + MIN_SIDE_BINS + 1, last):
+    for peak in candidates(power, floor, margin):
         if power[peak] <= floor:
             continue
         low, high = max(1, peak - LOBE_BINS), min(last, peak + LOBE_BINS)
