@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import figures, loop, params, spur  # noqa: E402
+from velspur import figures, loop, noise, params, spur  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 REFERENCE_HZ = 100e6
@@ -215,6 +216,29 @@ def test_calibration_rerun_repeats_the_sweep(typical, short_point):
     assert cycles in (1024, 2048)
 
 
+def test_calibration_from_the_sweeps_forks_equals_the_rerun(typical, short_point):
+    forks = []
+    point = spur.sweep_word(typical, 31.5, False, cycles=2048, forks=forks)
+    assert point == short_point
+    assert [cycle for cycle, _ in forks] == [1024, 2048] and forks[-1][1] is None
+    rerun, every = spur.calibration(typical, short_point, cycles=2048)
+    forked, read = spur.calibration(typical, point, cycles=2048, forks=forks)
+    assert forked == rerun and read == every[-len(read):]
+
+
+def test_calibration_from_forks_reads_back_to_the_first_level_not_settled(monkeypatch, typical):
+    levels = {1024: -50.0, 2048: -62.5, 3072: None, 4096: -60.5}
+    monkeypatch.setattr(spur, "quiet_tone", lambda fork, band_hz: None if levels[fork] is None
+                        else spur.Tone(1e6, 1e-13, levels[fork]))
+    forks = [(cycle, cycle) for cycle in sorted(levels)] + [(5120, None)]
+    found, read = spur.calibration(typical, point(level=-60.0), cycles=5120, forks=forks)
+    assert found == 4096 and read == [(3072, None), (4096, -60.5), (5120, -60.0)]
+
+    # without a final lock nothing is read before the end
+    found, read = spur.calibration(typical, point(level=spur.UNLOCKED_DBC, locked=False), cycles=5120, forks=forks)
+    assert found == 5120 and read == [(5120, None)]
+
+
 @pytest.mark.xfail(strict=True, reason="locked from 8.74 us to the end of 2048 cycles of training, then lock drops "
                    "in the noiseless continuation, so no tone is read")
 def test_short_sweep_at_31p25_holds_lock_in_its_continuation(typical):
@@ -225,6 +249,18 @@ def test_calibration_refuses_a_rerun_that_reads_otherwise(typical, short_point):
     moved = dataclasses.replace(short_point, tone=spur.Tone(1e6, 1e-13, short_point.tone.level_dbc + 0.5))
     with pytest.raises(spur.SpurError, match="rerun"):
         spur.calibration(typical, moved, cycles=2048)
+
+
+def test_quiet_tone_in_blocks_reads_the_whole_continuation(typical):
+    model = loop.Loop(typical, 31.5, sources=noise.SOURCES, seed=spur.SWEEP_SEED, cold=True)
+    model.run_to_lock()
+    model.step(1024)
+    whole = copy.deepcopy(model)
+    whole.analog.sources = ()
+    whole.step(spur.RESETTLE_CYCLES)
+    record = whole.step(spur.SPUR_CYCLES)
+    assert record.lock.all()
+    assert spur.quiet_tone(model, 3e6) == spur.worst(spur.tones(record.edges_s, whole.target_hz), 3e6)
 
 
 def test_no_tone_is_read_out_of_lock(typical):

@@ -47,11 +47,29 @@ def worst_start(starts, reference_hz):
     return max(starts, key=lambda start: start.time_us(reference_hz))
 
 
-def spur_figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES):
-    """The worst in-band tone of each mode's sweep over words, and the sweeps."""
-    values, sweeps = {}, {}
+def sweeps_with_forks(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES):
+    """Each mode's sweep, and the calibration forks of its worst point's run (spur.sweep_word)."""
+    sweeps, kept = {}, {}
     for name, fallback in MODES:
-        points = spur.sweep(parameters, fallback, words, cycles=cycles)
+        points, worst, worst_forks = [], None, None
+        for word in words:
+            forks = []
+            point = spur.sweep_word(parameters, word, fallback, cycles=cycles, forks=forks)
+            points.append(point)
+
+            # the worst so far, the first of equals as worst_point() takes it
+            if worst is None or point.tone.level_dbc > worst.tone.level_dbc:
+                worst, worst_forks = point, forks
+        if worst is not worst_point(points):
+            raise spur.SpurError(f"the {name} sweep's worst point is not the one whose forks were kept")
+        sweeps[name], kept[name] = points, worst_forks
+    return sweeps, kept
+
+
+def spur_values(sweeps):
+    values = {}
+    for name, _ in MODES:
+        points = sweeps[name]
         worst = worst_point(points)
         values[f"spur_{name}_dbc"] = worst.tone.level_dbc
         values[f"spur_{name}_word"] = worst.word
@@ -62,14 +80,20 @@ def spur_figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES):
         if held and math.isfinite(worst_point(held).tone.level_dbc):
             values[f"spur_{name}_locked_dbc"] = worst_point(held).tone.level_dbc
             values[f"spur_{name}_locked_word"] = worst_point(held).word
-        sweeps[name] = points
-    return values, sweeps
+    return values
+
+
+def spur_figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES):
+    """The worst in-band tone of each mode's sweep over words, and the sweeps."""
+    sweeps = {name: spur.sweep(parameters, fallback, words, cycles=cycles) for name, fallback in MODES}
+    return spur_values(sweeps), sweeps
 
 
 def lock_starts(parameters, sweeps, words=LOCK_WORDS, seeds=LOCK_SEEDS):
     """Cold starts over words, both modes and seeds; a sweep's own run stands for its seed."""
     known = {(quantized(point.word), point.fallback, spur.SWEEP_SEED): point.start_cycle
              for points in sweeps.values() for point in points}
+    slow = slow_cycle(parameters.reference_hz)
     starts = []
     for word in words:
         for _, fallback in MODES:
@@ -111,10 +135,11 @@ def gain_figures(points):
             "gain_error_fallback": int(worst.fallback)}
 
 
-def calibration_figures(parameters, sweeps, cycles=spur.TRAIN_CYCLES):
+def calibration_figures(parameters, sweeps, cycles=spur.TRAIN_CYCLES, forks=None):
     values = {}
     for name, _ in MODES:
-        found, _ = spur.calibration(parameters, worst_point(sweeps[name]), cycles=cycles)
+        found, _ = spur.calibration(parameters, worst_point(sweeps[name]), cycles=cycles,
+                                    forks=None if forks is None else forks[name])
         values[f"calibration_time_{name}_us"] = found / parameters.reference_hz * 1e6
     values["calibration_time_us"] = max(values[f"calibration_time_{name}_us"] for name, _ in MODES)
     return values
@@ -147,13 +172,13 @@ def figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES, lock_w
               "bandwidth_mhz": budget.bandwidth_hz / 1e6}
     values.update({f"rj_{source}_ps": share * 1e12 for source, share in budget.shares_s.items()})
 
-    spurs, sweeps = timed("sweep", spur_figures, parameters, words, cycles)
-    values.update(spurs)
+    sweeps, forks = timed("sweep", sweeps_with_forks, parameters, words, cycles)
+    values.update(spur_values(sweeps))
     points = [point for name, _ in MODES for point in sweeps[name]]
     values.update(held_figures(points))
     values.update(gain_figures(points))
     values.update(timed("floor", floor_figures, parameters, sweeps))
-    values.update(timed("calibration", calibration_figures, parameters, sweeps, cycles))
+    values.update(timed("calibration", calibration_figures, parameters, sweeps, cycles, forks))
     starts = timed("lock", lock_starts, parameters, sweeps, lock_words)
     values.update(lock_figures(starts, parameters.reference_hz))
     return values, sweeps, cpu

@@ -228,6 +228,7 @@ CHECKPOINT_CYCLES = 1024
 BANDWIDTH_CYCLES = 4096
 RESETTLE_CYCLES = 1024
 SPUR_CYCLES = 16384
+QUIET_BLOCK_CYCLES = 1024
 MIN_BAND_HZ = 2e6
 
 # a word that is out of lock at the end of training, or drops lock in the continuation, has no spur to read;
@@ -317,13 +318,19 @@ def quiet_tone(model, band_hz):
     """Worst tone up to band_hz of a noiseless continuation of a fork of model, or None when it is out of lock."""
     if not model.logic.lock:
         return None
-    fork = copy.deepcopy(model)
+    # the fork leaves the training's records behind, which it never reads
+    fork = copy.deepcopy(model, {id(model.records): []})
     fork.analog.sources = ()
     fork.step(RESETTLE_CYCLES)
-    record = fork.step(SPUR_CYCLES)
-    if not record.lock.all():
-        return None
-    found = worst(tones(record.edges_s, fork.target_hz), band_hz)
+
+    # stepped in blocks, so that a continuation stops at the first block that drops lock
+    edges = []
+    while len(edges) * QUIET_BLOCK_CYCLES < SPUR_CYCLES:
+        record = fork.step(min(QUIET_BLOCK_CYCLES, SPUR_CYCLES - len(edges) * QUIET_BLOCK_CYCLES))
+        if not record.lock.all():
+            return None
+        edges.append(record.edges_s)
+    found = worst(tones(numpy.concatenate(edges), fork.target_hz), band_hz)
     return found or Tone(0.0, 0.0, -math.inf)
 
 
@@ -337,8 +344,19 @@ def band(model):
     return max(jitter.bandwidth(model, record), MIN_BAND_HZ)
 
 
-def sweep_word(parameters, word, fallback, seed=SWEEP_SEED, cycles=TRAIN_CYCLES):
-    model, start = train(parameters, word, fallback, seed, cycles)
+def sweep_word(parameters, word, fallback, seed=SWEEP_SEED, cycles=TRAIN_CYCLES, forks=None):
+    """The word's sweep point. A list given as forks takes (cycle, copy of the loop) at each calibration checkpoint
+    before cycles and (cycles, None) at the last, for calibration() to read without a rerun."""
+    take = None
+    if forks is not None:
+        checkpoints = calibration_checkpoints(cycles)
+
+        def take(model):
+            if model.cycle in checkpoints:
+                forks.append((model.cycle, None if model.cycle == cycles
+                              else copy.deepcopy(model, {id(model.records): []})))
+
+    model, start = train(parameters, word, fallback, seed, cycles, take)
     limit = band(model)
     found = quiet_tone(model, limit)
     locked = found is not None
@@ -364,8 +382,7 @@ def calibration_cycles(levels, final_dbc, within_db=1.0):
         return None
     first = None
     for cycle, level in levels:
-        inside = level is not None and (level == final_dbc or abs(level - final_dbc) <= within_db)
-        if not inside:
+        if not settled(level, final_dbc, within_db):
             first = None
         elif first is None:
             first = cycle
@@ -374,19 +391,40 @@ def calibration_cycles(levels, final_dbc, within_db=1.0):
     return first
 
 
-def calibration(parameters, point, seed=SWEEP_SEED, cycles=TRAIN_CYCLES):
+def settled(level, final_dbc, within_db=1.0):
+    return level is not None and (level == final_dbc or abs(level - final_dbc) <= within_db)
+
+
+def calibration_checkpoints(cycles):
+    return {cycle for cycle in CALIBRATION_CHECKPOINTS if cycle < cycles} | {cycles}
+
+
+def calibration(parameters, point, seed=SWEEP_SEED, cycles=TRAIN_CYCLES, forks=None):
     """Cycles from enable until the worst tone of point's word is within 1 dB of its final level, read from forks
     of the same training run at the checkpoints; the run's length when the final level has no lock. Gives that
-    and the levels read, (cycle, dBc or None out of lock)."""
-    checkpoints = {cycle for cycle in CALIBRATION_CHECKPOINTS if cycle < cycles} | {cycles}
+    and the levels read, (cycle, dBc or None out of lock). forks are those that sweep_word kept of point's own
+    run, whose final level is point's; without them the training is run again and every checkpoint is read."""
+    def level(found):
+        return None if found is None else found.level_dbc
+
     levels = []
+    if forks is None:
+        checkpoints = calibration_checkpoints(cycles)
 
-    def read(model):
-        if model.cycle in checkpoints:
-            found = quiet_tone(model, point.band_hz)
-            levels.append((model.cycle, None if found is None else found.level_dbc))
+        def read(model):
+            if model.cycle in checkpoints:
+                levels.append((model.cycle, level(quiet_tone(model, point.band_hz))))
 
-    train(parameters, point.word, point.fallback, seed, cycles, read)
+        train(parameters, point.word, point.fallback, seed, cycles, read)
+    else:
+        # Forks are read from the last back to the first level that has not settled, because the count starts
+        # afresh after it and the earlier levels cannot move it.
+        final = point.tone.level_dbc if point.locked else None
+        for cycle, fork in reversed(forks):
+            read = final if fork is None else level(quiet_tone(fork, point.band_hz))
+            levels.insert(0, (cycle, read))
+            if not settled(read, final):
+                break
     if not levels or levels[-1][0] != cycles:
         raise SpurError(f"the rerun at N = {point.word:.6f} never reached its final checkpoint")
     final = levels[-1][1]
