@@ -186,6 +186,32 @@ def test_lock_starts_reuse_the_sweeps_own_seed(monkeypatch, typical):
     assert values["lock_time_us"] == pytest.approx(15.0)
 
 
+def test_slow_cycle_known_answer():
+    assert figures.slow_cycle(REFERENCE_HZ) == 1001
+    assert figures.slow_cycle(50e6) == 501
+
+
+def test_lock_starts_stop_once_slow_after_a_start_without_lock(monkeypatch, typical):
+    locks = {(31.25, 1): 800, (31.25, 2): None, (30.99, 1): 1200, (30.99, 2): 900}
+    limits = []
+
+    def fake(parameters, word, fallback=False, seed=1, limit=loop.LOCK_LIMIT_CYCLES, **options):
+        limits.append(limit)
+        cycle = locks[(word, seed)]
+        cycle = None if cycle is None or cycle >= limit else cycle
+        return (None if cycle is None else cycle / REFERENCE_HZ), SimpleNamespace(lock_cycle=cycle)
+
+    monkeypatch.setattr(loop, "lock_time", fake)
+    starts = figures.lock_starts(typical, {"dpd": [], "fallback": []}, words=(31.25, 30.99), seeds=(1, 2))
+    assert limits == [loop.LOCK_LIMIT_CYCLES] * 2 + [1001] * 6
+    assert [start.cycle for start in starts[4:]] == [None, 900] * 2
+
+    # the figures are those of starts run to the end
+    full = [figures.Start(word, fallback, seed, locks[(word, seed)])
+            for word in (31.25, 30.99) for fallback in (False, True) for seed in (1, 2)]
+    assert figures.lock_figures(starts, REFERENCE_HZ) == figures.lock_figures(full, REFERENCE_HZ)
+
+
 def test_floor_is_left_out_without_a_tone(monkeypatch, typical):
     levels = iter([-63.0, -numpy.inf])
     monkeypatch.setattr(spur, "floor", lambda *arguments: spur.Tone(0.0, 0.0, next(levels)))

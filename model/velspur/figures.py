@@ -102,10 +102,21 @@ def lock_starts(parameters, sweeps, words=LOCK_WORDS, seeds=LOCK_SEEDS):
                 if key in known:
                     cycle = known[key]
                 else:
-                    lock_s, model = loop.lock_time(parameters, word, fallback=fallback, seed=seed)
+                    # Once an earlier start never locked, a start still out of lock when it turns slow stops
+                    # there, as None, because it counts as slow and cannot pass the earlier one as the worst.
+                    limit = slow if any(start.cycle is None for start in starts) else loop.LOCK_LIMIT_CYCLES
+                    lock_s, model = loop.lock_time(parameters, word, fallback=fallback, seed=seed, limit=limit)
                     cycle = None if lock_s is None else model.lock_cycle
                 starts.append(Start(quantized(word), fallback, seed, cycle))
     return starts
+
+
+def slow_cycle(reference_hz):
+    """The first lock cycle that makes a start slow."""
+    cycle = math.floor(LOCK_LIMIT_US * 1e-6 * reference_hz)
+    while not Start(0.0, False, 0, cycle).time_us(reference_hz) > LOCK_LIMIT_US:
+        cycle += 1
+    return min(cycle, loop.LOCK_LIMIT_CYCLES)
 
 
 def lock_figures(starts, reference_hz):

@@ -500,8 +500,9 @@ def trajectory(parameters, word, start_error_s, cycles, **options):
     return Loop(parameters, word, start_error_s=start_error_s, **options).step(cycles).error_s
 
 
-def lock_time(parameters, word=31.25, fallback=False, seed=1, sources=noise.SOURCES, **options):
-    """Time from enable to lock in seconds, or None, and the loop."""
+def lock_time(parameters, word=31.25, fallback=False, seed=1, sources=noise.SOURCES, limit=LOCK_LIMIT_CYCLES,
+              **options):
+    """Time from enable to lock in seconds, or None when there is none within limit cycles, and the loop."""
     model = Loop(parameters, word, fallback=fallback, sources=sources, seed=seed, cold=True, **options)
-    cycle = model.run_to_lock()
+    cycle = model.run_to_lock(limit)
     return (None if cycle is None else cycle * model.period), model
