@@ -92,3 +92,18 @@ def test_temperature_ramp_holds_lock(typical):
     expected = 25.0 * -typical.dco.slope_hz_per_c / model.fine_gain_hz
     assert hot_fine - start_fine == pytest.approx(expected, rel=0.15)
     assert cold_fine - start_fine == pytest.approx(-expected, rel=0.15)
+
+
+def test_output_jitter_and_a_silent_source_leave_the_loop_as_quiet(typical):
+    silent = copy.deepcopy(typical)
+    silent.noise.divider = params.Source()
+    analog = loop.Analog(silent, 31.25, noise.SOURCES, 1)
+    assert analog.draws_nothing("output") and analog.draws_nothing("divider")
+    assert not analog.draws_nothing("dtc") and not analog.draws_nothing("dco")
+
+    quiet = loop.Loop(silent, 31.25, start_error_s=0.0).step(600)
+    for source in ("output", "divider"):
+        alone = loop.Loop(silent, 31.25, start_error_s=0.0, sources=(source,)).step(600)
+        assert numpy.array_equal(alone.edges_s, quiet.edges_s) and numpy.array_equal(alone.error_s, quiet.error_s)
+    louder = loop.Loop(silent, 31.25, start_error_s=0.0, sources=("dtc",)).step(600)
+    assert not numpy.array_equal(louder.edges_s, quiet.edges_s)

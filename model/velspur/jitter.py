@@ -69,7 +69,13 @@ def budget(parameters, word=WORD, seed=SEED):
     # a source alone still rides on the limit cycle of the quiet loop, which is taken out in quadrature
     shares = {}
     for source in noise.SOURCES:
-        alone = run(parameters, (source,), word, seed)[0]
+        if loop.Analog(parameters, word, (source,), seed).draws_nothing(source):
+            # the loop never reads the output's jitter, and a silent source draws zeros, so the loop runs as quiet
+            alone = quiet
+            if source == "output":
+                alone = float(numpy.hypot(alone, output_share(parameters.noise.output, model.target_hz)))
+        else:
+            alone = run(parameters, (source,), word, seed)[0]
         shares[source] = float(numpy.sqrt(max(alone ** 2 - quiet ** 2, 0.0)))
     return Budget(total, shares, quiet, bandwidth(model, record))
 

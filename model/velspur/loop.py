@@ -180,21 +180,26 @@ class Analog:
     def noise(self, count):
         """The next count cycles of every sequence. Cycle n's noise depends on the seed, the source and n alone,
         and a source not in self.sources, read at each call, draws zeros."""
-        p = self.parameters.noise
-        rate = self.parameters.reference_hz
         start = self.noise_draws
         self.noise_draws += count
         drawn = {}
         for name in noise.SOURCES:
-            if name not in self.sources:
-                stream = None
-            elif name == "dco":
-                rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
-                stream = noise.dco_stream(self.seed, rms, p.dco_corner_hz, rate)
-            else:
-                stream = noise.source_stream(self.seed, name, getattr(p, name), rate)
+            stream = self.stream(name) if name in self.sources else None
             drawn[name] = numpy.zeros(count) if stream is None else stream.take(start, count)
         return drawn
+
+    def stream(self, name):
+        """The sequence of a source switched on, or None where it is silent."""
+        p = self.parameters.noise
+        rate = self.parameters.reference_hz
+        if name == "dco":
+            rms = noise.dco_frequency_rms(p.dco_dbc_hz, p.dco_offset_hz, self.target_hz, rate)
+            return noise.dco_stream(self.seed, rms, p.dco_corner_hz, rate)
+        return noise.source_stream(self.seed, name, getattr(p, name), rate)
+
+    def draws_nothing(self, name):
+        """True where the loop runs exactly as with no source at all: the output's jitter, or a silent source."""
+        return name == "output" or self.stream(name) is None
 
     def frequency(self, coarse, medium, fine, temperature, dco_noise=0.0):
         table = self.fine_tables.get((coarse, medium))
