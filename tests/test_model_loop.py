@@ -94,6 +94,20 @@ def test_temperature_ramp_holds_lock(typical):
     assert cold_fine - start_fine == pytest.approx(-expected, rel=0.15)
 
 
+def records_equal(first, second):
+    return all(numpy.array_equal(getattr(first, name), getattr(second, name), equal_nan=True)
+               for name in loop.Record.__dataclass_fields__)
+
+
+def test_step_reads_the_bank_and_dtc_as_the_analog_methods_do(typical):
+    # a temperature given at every cycle takes the analog methods, a fixed one the step's own reading of the tables
+    fixed = loop.Loop(typical, 30.72, sources=noise.SOURCES, seed=3, cold=True)
+    given = loop.Loop(typical, 30.72, sources=noise.SOURCES, seed=3, cold=True)
+    for cycles in (700, 1300):
+        assert records_equal(fixed.step(cycles), given.step(cycles, numpy.full(cycles, typical.temperature_c)))
+    assert fixed.lock_cycle == given.lock_cycle is not None
+
+
 def test_output_jitter_and_a_silent_source_leave_the_loop_as_quiet(typical):
     silent = copy.deepcopy(typical)
     silent.noise.divider = params.Source()

@@ -129,7 +129,10 @@ class Regs:
         return 0
 
     def rise(self, write, address, data, flags, coarse, medium, fine):
-        self.read_data = self.read(address, flags, coarse, medium, fine)
+        if address == CONTROL:
+            self.read_data = (self.hold_lms << 2) | (self.fallback << 1) | self.enable
+        else:
+            self.read_data = self.read(address, flags, coarse, medium, fine)
         self.word_applied = 0
         if not write:
             return
@@ -606,7 +609,7 @@ class Dpd:
         # product, round, clip
         slope_2, base_2, weight_2 = self.stage_2
         total = ((base_2 << 12) + slope_2 * weight_2 + 131072) & 0xFFFFFFFF
-        rounded = signed(self.total_3 >> 18, 14)
+        rounded = ((self.total_3 >> 18) + 0x2000 & 0x3FFF) - 0x2000
         rounded_4 = self.rounded_4
         code = 0 if rounded_4 < 0 else self.CODE_TOP if rounded_4 > self.CODE_TOP else rounded_4
 
@@ -696,7 +699,7 @@ class Dpd:
         gain = self.gain
         self.near_low = 1 if gain < self.near_low_bound else 0
         self.near_high = 1 if gain > self.near_high_bound else 0
-        self.gain = signed((value[16] >> shift) - (value[0] >> shift), 19)
+        self.gain = ((value[16] >> shift) - (value[0] >> shift) + 0x40000 & 0x7FFFF) - 0x40000
         self.late_before = late
         self.loading = 1 if load else 0
         self.code = code
@@ -774,10 +777,10 @@ class LockDetect:
         self.lost = 0
         self.evaluate = 1 if self.position == self.WINDOW - 1 else 0
         self.position = (self.position + 1) & 0x3F
-        self.sum = signed((0 if evaluate else self.sum) + step, 8)
+        self.sum = ((0 if evaluate else self.sum) + step + 0x80 & 0xFF) - 0x80
         if evaluate:
             sums = self.quarter_sum = [0, 0, 0, 0]
-        sums[quarter_held] = signed(sums[quarter_held] + step, 8)
+        sums[quarter_held] = (sums[quarter_held] + step + 0x80 & 0xFF) - 0x80
         self.fine_inside = 1 if (self.fine_inside or evaluate) and not fine_at_end else 0
 
         lock = self.lock
@@ -923,7 +926,7 @@ class Logic:
         searching, loop_on, pull_next, train, step_mode, tracking, halt, retry = sequencer.outputs(filter_.lms_fast)
         load = 1 if restart and not retry else 0
         fine_preset = self.preset_fine if preset_start else self.FINE_START
-        fine = filter_.fine(restart, fine_preset)
+        fine = fine_preset if restart else filter_.fine_code
         if preset_start:
             coarse, medium = self.preset_coarse, self.preset_medium
         else:
@@ -932,11 +935,12 @@ class Logic:
         flags = ((sequencer.lock_failed << 5) | (sequencer.calibration_failed << 4) | (sequencer.gain_limit << 3)
                  | (sequencer.band_failed << 2) | (halt << 1) | lock)
         train = train and not regs.hold_lms and regs.word_fraction != 0
-        count_rise, count_fall = freqcount.count_rise(), freqcount.count_fall()
+        count_rise, count_fall = BINARY[freqcount.rise_second], BINARY[freqcount.fall_held]
         stalled = freqcount.stalled
-        quarter = dpd.quarter()
-        residue = modulator.residue()
+        quarter = dpd.tags[Dpd.TAG_LAG][3]
+        residue = modulator.accumulator
         late_fall = self.late_fall
+        fine_held = lockdetect.fine_held_code
 
         # outputs of a module are taken before it rises; the later modules read theirs in the calls
         enable, word_applied, word_fraction, fallback = regs.enable, regs.word_applied, regs.word_fraction, regs.fallback
@@ -947,9 +951,12 @@ class Logic:
         regs.rise(write, address, data, flags, coarse, medium, fine)
         freqcount.rise(count)
         sequencer.rise(enable, preset_start, word_applied, bandsearch.hold, bandsearch.done, bandsearch.failed,
-                       stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost, lockdetect.fine_at_end(),
+                       stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
+                       1 if fine_held < LockDetect.FINE_LOW or fine_held > LockDetect.FINE_HIGH else 0,
                        lockdetect.lock)
-        bandsearch.rise(searching, search_start, count_rise, count_fall, stalled, late_fall)
+        # an idle search that is off keeps its state, so its edge is left out
+        if searching or bandsearch.phase or bandsearch.hold or bandsearch.done:
+            bandsearch.rise(searching, search_start, count_rise, count_fall, stalled, late_fall)
         modulator.rise(word_fraction)
         dpd.rise(load, table, residue, fallback, train, step_mode, self.late_rise)
         lockdetect.rise(tracking, late_fall, quarter, fine, count_rise)
@@ -963,5 +970,10 @@ class Logic:
         count = (ckdiv_edges - self.ckdiv_base) & 0xFF
         self.late_fall = 1 if late else 0
         self.dtc_code = self.dpd.code
-        self.ratio = self.modulator.ratio(self.regs.word_integer)
-        self.freqcount.fall(count)
+        integer = self.regs.word_integer
+        top = (self.modulator.carry >> (Modulator.CARRY_BITS - 1)) & 1
+        self.ratio = top if integer <= 30 else (top << 1) | 1 if integer == 31 else 0b11
+        freqcount = self.freqcount
+        freqcount.fall_second = freqcount.fall_first
+        count &= 0xFF
+        freqcount.fall_first = count ^ (count >> 1)

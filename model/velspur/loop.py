@@ -251,18 +251,37 @@ class Analog:
         edges = []
         if dco is None:
             return edges
+        inf = math.inf
+        pending = dco.pending
         while True:
-            target = self.divider_target if self.divider_running else math.inf
+            target = self.divider_target if self.divider_running else inf
             virtual = self.virtual_target
             if virtual is None:
-                virtual = math.inf
+                virtual = inf
             first = virtual if virtual < target else target
-            if first == math.inf:
+            if first == inf:
                 return edges
-            when = dco.time_of(first)
+
+            # Phase.time_of() and Phase.move() written out, as they run several times a cycle
+            found = dco.found
+            if found is not None and found[0] == first:
+                when = found[1]
+            else:
+                moment, phase, frequency = dco.time, dco.phase, dco.frequency
+                for change_time, change_frequency in pending:
+                    reached = phase + (change_time - moment) * frequency
+                    if reached >= first:
+                        break
+                    moment, phase, frequency = change_time, reached, change_frequency
+                when = moment + (first - phase) / frequency
+                dco.found = (first, when)
             if when > time:
                 return edges
-            dco.move(when, first)
+            while pending and pending[0][0] <= when:
+                dco.frequency = pending.popleft()[1]
+            dco.time, dco.phase = when, first
+            dco.found = None
+
             if virtual <= target:
                 self.virtual_time = when
                 self.virtual_target = virtual + self.word
@@ -271,8 +290,8 @@ class Analog:
                 self.ckdiv_edges += 1
                 self.last_ckdiv.append(edge)
                 self.loaded_ratio = ratio
-                self.divider_target = target + self.loaded_ratio
-                edges.append((edge, 0.5 * self.loaded_ratio / dco.frequency))
+                self.divider_target = target + ratio
+                edges.append((edge, 0.5 * ratio / dco.frequency))
 
     def decide(self, sample, frequency):
         """The detector's decision, late unless the divider's output is high at the sample."""
@@ -418,45 +437,91 @@ class Loop:
         errors, lates, fines, codes, ratios, edges, locks = [], [], [], [], [], [], []
         advance = analog.advance
 
+        # per-cycle calls inlined, with every sum in the order that frequency(), dtc_edge(), sample_time(), retune()
+        # and decide() take it
+        rise = logic_state.rise
+        fall = logic_state.fall
+        pending_writes = self.pending_writes
+        preset_start = logic_state.preset_start
+        bandsearch = logic_state.bandsearch
+        loop_filter = logic_state.filter
+        lockdetect = logic_state.lockdetect
+        fine_start = logic_state.preset_fine if preset_start else logic_state.FINE_START
+        fine_tables = analog.fine_tables
+        delays = analog.delay.delays_s.tolist()
+        detector_offset = self.parameters.detector_offset_s
+        slope = analog.oscillator.slope_hz_per_c
+        nominal_c = self.parameters.temperature_c
+        drift = None if temperature_c is not None else slope * (self.temperature_c - nominal_c)
+        ratio_codes = logic.RATIO_CODES
+        cold = self.cold
+        band, band_table = None, None
+        cycle = self.cycle
+
         for index in range(cycles):
-            cycle = self.cycle
             time = cycle * period
-            ratio = logic.RATIO_CODES[logic_state.ratio]
+            ratio = ratio_codes[logic_state.ratio]
             divider_noise = divider[index]
             cycle_edges = advance(time, ratio, divider_noise)
 
             restart = sequencer.restart
-            self._rise(analog.ckdiv_edges)
+            if pending_writes:
+                logic_state.rise(analog.ckdiv_edges, 1, *pending_writes.popleft())
+            else:
+                rise(analog.ckdiv_edges)
             restarted = sequencer.restart
-            temperature = self.temperature_c if temperature_c is None else temperature_c[index]
-            coarse, medium, fine = logic_state.dco_codes()
-            frequency = analog.frequency(coarse, medium, fine, temperature, dco[index])
+            if preset_start:
+                coarse, medium = logic_state.preset_coarse, logic_state.preset_medium
+            else:
+                coarse, medium = bandsearch.coarse, bandsearch.medium
+            fine = fine_start if restarted else loop_filter.fine_code
+            if temperature_c is None:
+                if (coarse, medium) != band:
+                    band = (coarse, medium)
+                    band_table = fine_tables.get(band)
+                    band_table = None if band_table is None else band_table.tolist()
+                if band_table is not None:
+                    frequency = band_table[fine] + drift + dco[index]
+                else:
+                    frequency = analog.frequency(coarse, medium, fine, self.temperature_c, dco[index])
+                    if band in fine_tables:
+                        band_table = fine_tables[band].tolist()
+            else:
+                frequency = analog.frequency(coarse, medium, fine, temperature_c[index], dco[index])
             code = logic_state.dtc_code
-            dtc_edge = analog.dtc_edge(time, code, reference[index], dtc[index])
+            dtc_edge = time + reference[index] + delays[code] + dtc[index]
 
-            if analog.dco is None and not self.cold:
+            phase = analog.dco
+            if phase is None and not cold:
                 # the preset start's first compared divider edge
                 analog.place(dtc_edge + self.start_error_s - analog.divider_delay[ratio], frequency, ratio)
             elif restart and not restarted:
                 analog.release(time, frequency, ratio)
             elif restarted and not restart:
                 analog.hold()
-            else:
-                analog.retune(time + lag, frequency)
+            elif phase is not None:
+                phase.pending.append((time + lag, frequency))
+                phase.found = None
 
             # the detector reads the divider's output at the delayed reference edge
-            sample = analog.sample_time(dtc_edge, detector[index])
+            sample = dtc_edge + detector_offset - detector[index]
             cycle_edges += advance(sample, ratio, divider_noise)
-            late = analog.decide(sample, frequency)
+            half = 0.5 * analog.loaded_ratio / frequency
+            late = True
+            for edge in analog.last_ckdiv:
+                if edge <= sample < edge + half:
+                    late = False
+                    break
 
             cycle_edges += advance(time + half_period, ratio, divider_noise)
-            logic_state.fall(late, analog.ckdiv_edges)
-            lock = logic_state.lock_output()
+            fall(late, analog.ckdiv_edges)
+            lock = 1 if lockdetect.lock and sequencer.state != logic.HALTED else 0
             if lock and self.lock_cycle is None:
                 self.lock_cycle = cycle
                 self.lock_bands = (coarse, medium)
                 self.lock_gain = logic_state.dpd.table_gain()
-            self.cycle += 1
+            cycle += 1
+            self.cycle = cycle
 
             # the falling edge moves neither the bands nor the fine code, so the record keeps the rising edge's;
             # the divider edge nearest the dtc edge is the first of equals
