@@ -2,12 +2,13 @@ import itertools
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import logic, loop, params  # noqa: E402
+from velspur import logic, loop, noise, params, steady  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
 
@@ -74,3 +75,45 @@ def test_bank_codes_and_lock_equal_their_ports(preset_start):
     for state in range(6):
         mirror.sequencer.state = state
         assert mirror.lock_output() == mirror.lock == int(state != logic.Sequencer.HALTED)
+
+
+def registers(model):
+    mirror = model.logic
+    found = {name: {key: (list(value) if key == "tags" else value) for key, value in vars(module).items()}
+             for name, module in (("regs", mirror.regs), ("freqcount", mirror.freqcount),
+                                  ("sequencer", mirror.sequencer), ("bandsearch", mirror.bandsearch),
+                                  ("filter", mirror.filter), ("modulator", mirror.modulator), ("dpd", mirror.dpd),
+                                  ("lockdetect", mirror.lockdetect))}
+    found["logic"] = (mirror.late_fall, mirror.late_rise, mirror.dtc_code, mirror.ratio, mirror.reset_sync)
+    analog = model.analog
+    found["analog"] = (analog.divider_running, analog.divider_target, analog.virtual_target, analog.loaded_ratio,
+                       analog.ckdiv_edges, list(analog.last_ckdiv), analog.virtual_time, analog.dco.time,
+                       analog.dco.phase, analog.dco.frequency, list(analog.dco.pending))
+    found["loop"] = (model.cycle, model.lock_cycle, model.lock_bands, model.lock_gain)
+    return repr(found)
+
+
+@pytest.mark.parametrize("case, word, options", [
+    ("tt", 31.25, dict(cold=True, sources=noise.SOURCES, seed=7)),
+    ("tt", 30.5005, dict(cold=True, fallback=True, sources=noise.SOURCES, seed=2)),
+    ("dtc_gain_0p45", 30.99, dict(cold=True, sources=noise.SOURCES, seed=7)),
+    ("tt", 31.37, dict(start_error_s=0.0, sources=noise.SOURCES, seed=1))])
+def test_steady_cycles_equal_the_modules_cycle_for_cycle(monkeypatch, case, word, options):
+    parameters = params.Parameters.load(ROOT / "tests" / "cases" / "model" / f"{case}.json")
+    modules, written = loop.Loop(parameters, word, **options), loop.Loop(parameters, word, **options)
+    ready, entered = steady.ready, []
+
+    def counted(model):
+        entered.append(ready(model))
+        return entered[-1]
+
+    for cycles in (150, 1000, 1, 850):
+        monkeypatch.setattr(steady, "ready", lambda model: False)
+        first = modules.step(cycles)
+        monkeypatch.setattr(steady, "ready", counted)
+        second = written.step(cycles)
+        for name in loop.Record.__dataclass_fields__:
+            assert numpy.array_equal(getattr(first, name), getattr(second, name), equal_nan=True), name
+            assert getattr(first, name).dtype == getattr(second, name).dtype, name
+        assert registers(modules) == registers(written)
+    assert any(entered)

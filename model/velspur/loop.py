@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import logic, noise
+from . import logic, noise, steady
 from .params import FINE_MIDDLE, FINE_TOP, COARSE_TOP, MEDIUM_TOP, Delay, Oscillator
 
 # the first divider edge that meets a code from a full pipeline, and so the first decision the logic uses
@@ -457,8 +457,15 @@ class Loop:
         cold = self.cold
         band, band_table = None, None
         cycle = self.cycle
+        context = (period, half_period, lag, delays, detector_offset, drift, reference, dtc, detector, divider, dco,
+                   (errors, lates, fines, codes, ratios, edges, locks))
 
-        for index in range(cycles):
+        index = 0
+        while index < cycles:
+            if temperature_c is None and steady.ready(self):
+                index = steady.run(self, index, cycles, context)
+                cycle = self.cycle
+                continue
             time = cycle * period
             ratio = ratio_codes[logic_state.ratio]
             divider_noise = divider[index]
@@ -522,6 +529,7 @@ class Loop:
                 self.lock_gain = logic_state.dpd.table_gain()
             cycle += 1
             self.cycle = cycle
+            index += 1
 
             # the falling edge moves neither the bands nor the fine code, so the record keeps the rising edge's;
             # the divider edge nearest the dtc edge is the first of equals
