@@ -33,7 +33,7 @@ def run(model, index, cycles, context):
     sequencer = mirror.sequencer
     regs, freqcount, loop_filter, modulator, dpd, lockdetect = (
         mirror.regs, mirror.freqcount, mirror.filter, mirror.modulator, mirror.dpd, mirror.lockdetect)
-    ratio_codes = logic.RATIO_CODES
+    ratio_codes = tuple(logic.RATIO_CODES[code] for code in range(4))
 
     # inputs that hold while no register is written
     preset_start = mirror.preset_start
@@ -100,7 +100,7 @@ def run(model, index, cycles, context):
         analog.virtual_target
     loaded_ratio, ckdiv_edges, last_ckdiv, virtual_time = analog.loaded_ratio, analog.ckdiv_edges, \
         analog.last_ckdiv, analog.virtual_time
-    word, divider_delay, inf = analog.word, analog.divider_delay, math.inf
+    word, divider_delay, inf, nan = analog.word, analog.divider_delay, math.inf, math.nan
 
     # the next crossing the divider or the ideal edge waits for, kept up to date as the targets move
     target = divider_target if divider_running else inf
@@ -146,7 +146,7 @@ def run(model, index, cycles, context):
                     last_ckdiv.append(edge)
                     loaded_ratio = ratio_value
                     divider_target = target + ratio_value
-                    cycle_edges.append((edge, 0.5 * ratio_value / dco_frequency))
+                    cycle_edges.append(edge)
                 target = divider_target if divider_running else inf
                 virtual = inf if virtual_target is None else virtual_target
                 first = virtual if virtual < target else target
@@ -275,7 +275,7 @@ def run(model, index, cycles, context):
 
             # dpd: tags and the lms update
             lower_tag, upper_tag, weight_tag, _, valid = tags[-1]
-            quarter_tag = tags[tag_lag][3]
+            quarter_tag = quarter
             mu_shift = shift_fast if step_mode == FAST else shift_track
             mu = 1 << mu_shift
             step_upper_next = (weight_tag >> (16 - mu_shift)) & 0x3FF
@@ -453,10 +453,11 @@ def run(model, index, cycles, context):
         cycle += 1
         index += 1
 
-        near, distance = math.nan, math.inf
-        for edge, _ in cycle_edges:
-            if abs(edge - dtc_edge) < distance:
-                near, distance = edge, abs(edge - dtc_edge)
+        near, distance = nan, inf
+        for edge in cycle_edges:
+            gap = abs(edge - dtc_edge)
+            if gap < distance:
+                near, distance = edge, gap
         errors.append(near - dtc_edge)
         lates.append(late)
         fines.append(fine)
