@@ -76,6 +76,23 @@ def test_oscillator_carries_and_temperature(typical):
     assert hot < 0
 
 
+def test_loops_on_equal_figures_share_one_oscillator_and_its_tables(typical):
+    first = loop.Loop(typical, 31.25, cold=True)
+    assert loop.Loop(copy.deepcopy(typical), 30.72, cold=True).oscillator is first.oscillator
+    assert copy.deepcopy(first).oscillator is first.oscillator
+    changed = copy.deepcopy(typical)
+    changed.dco.slope_hz_per_c *= 2
+    assert loop.Loop(changed, 31.25, cold=True).oscillator is not first.oscillator
+
+    # what a loop reads is what a fresh oscillator gives, and a caller's change to a table stays its own
+    fresh = params.Oscillator(typical.dco)
+    table = first.oscillator.fine_table(7, 15)
+    table[:] = 0.0
+    assert numpy.array_equal(first.oscillator.fine_table(7, 15), fresh.fine_table(7, 15))
+    assert first.oscillator.frequency(7, 15, 300, 2.0) == fresh.frequency(7, 15, 300, 2.0)
+    assert first.oscillator.frequency(7, 15, 300) != first.oscillator.frequency(7, 15, 300, 2.0)
+
+
 def test_delay_meets_its_codes_and_table(typical):
     delay = params.Delay(typical.dtc)
     for code, value in zip(typical.dtc.codes, typical.dtc.delays_s):

@@ -1,8 +1,9 @@
 """The loop stepped edge by edge at the reference rate."""
 
 import math
-from collections import deque
-from dataclasses import dataclass
+import pickle
+from collections import OrderedDict, deque
+from dataclasses import asdict, dataclass
 
 import numpy
 
@@ -74,6 +75,24 @@ def preset_bands(oscillator, target_hz, temperature_shift_c=0.0):
     table = oscillator.fine_table(coarse, medium) + oscillator.slope_hz_per_c * temperature_shift_c
     fine = int(numpy.argmin(numpy.abs(table - target_hz)))
     return coarse, medium, fine
+
+
+# Oscillators built lately, by their DCO figures. An oscillator holds no state of a run, so loops on equal
+# figures share one, and with it the fine tables it has built.
+_oscillators = OrderedDict()
+KEPT_OSCILLATORS = 8
+
+
+def oscillator(dco):
+    key = pickle.dumps(asdict(dco))
+    found = _oscillators.get(key)
+    if found is None:
+        found = _oscillators[key] = Oscillator(dco)
+        while len(_oscillators) > KEPT_OSCILLATORS:
+            _oscillators.popitem(last=False)
+    else:
+        _oscillators.move_to_end(key)
+    return found
 
 
 class Phase:
@@ -150,7 +169,7 @@ class Analog:
         self.target_hz = word * parameters.reference_hz
         self.sources = tuple(sources)
         self.seed = seed
-        self.oscillator = Oscillator(parameters.dco)
+        self.oscillator = oscillator(parameters.dco)
         self.delay = Delay(parameters.dtc)
         self.fine_tables = {}
         self.measured_fine = measured_fine

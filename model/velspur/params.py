@@ -232,11 +232,16 @@ class Oscillator:
         # the fine weights become capacitance at the band where the carries were measured; each carry is a
         # small difference of large weights, so the weights are taken on the law's slope there
         self.fine_bits = numpy.zeros(FINE_BITS)
+        self.known_hz = None
         band = [int(value) for value in dco.carry_band]
         for _ in range(3):
             self._fit(points)
             centre = self.frequency(band[0], band[1], FINE_MIDDLE)
             self.fine_bits = -2 * self.fine_weights_hz / centre ** 3
+
+        # frequencies and fine tables are kept as they are found, once the law is fitted
+        self.known_hz = {}
+        self.tables = {}
 
     def _fit(self, points):
         coarse = points[:, 0].astype(int)
@@ -269,15 +274,29 @@ class Oscillator:
     def _fine_term(self, fine):
         return float(sum(self.fine_bits[bit] for bit in range(FINE_BITS) if (fine >> bit) & 1))
 
+    def __deepcopy__(self, memo):
+        # no run changes an oscillator, so a copied loop shares it and the tables it has built
+        return self
+
     def frequency(self, coarse, medium, fine, temperature_shift_c=0.0):
-        level = self.offsets[coarse] + self.medium_slopes[coarse] * medium + self._fine_term(int(fine))
-        if not level > 0:
-            raise ParameterError(f"no frequency at codes {coarse}, {medium}, {fine}")
-        return 1 / math.sqrt(level) + self.slope_hz_per_c * temperature_shift_c
+        known = self.known_hz
+        key = (coarse, medium, fine)
+        hertz = None if known is None else known.get(key)
+        if hertz is None:
+            level = self.offsets[coarse] + self.medium_slopes[coarse] * medium + self._fine_term(int(fine))
+            if not level > 0:
+                raise ParameterError(f"no frequency at codes {coarse}, {medium}, {fine}")
+            hertz = 1 / math.sqrt(level)
+            if known is not None:
+                known[key] = hertz
+        return hertz + self.slope_hz_per_c * temperature_shift_c
 
     def fine_table(self, coarse, medium):
         """Frequency at every fine code of one band."""
-        return numpy.array([self.frequency(coarse, medium, fine) for fine in range(FINE_TOP + 1)])
+        key = (coarse, medium)
+        if key not in self.tables:
+            self.tables[key] = numpy.array([self.frequency(coarse, medium, fine) for fine in range(FINE_TOP + 1)])
+        return self.tables[key].copy()
 
     def fine_gain(self, coarse, medium, span=128):
         return (self.frequency(coarse, medium, FINE_MIDDLE + span)
