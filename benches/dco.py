@@ -314,6 +314,15 @@ def common_mode(ends, point):
     return low_common + (high_common - low_common) * rise / (1 / ratio - 1)
 
 
+def start_levels(ends, points):
+    """The level each point's tank starts from when the points are read together, keyed by point."""
+    points = [tuple(point) for point in points]
+    levels = {}
+    for members, common in common_groups([common_mode(ends, point) for point in points]):
+        levels.update((points[index], common) for index in members)
+    return levels
+
+
 def common_groups(levels, tolerance=COMMON_TOLERANCE_V):
     """Indices of levels gathered so that no group spans more than tolerance, each with its middle level."""
     order = sorted(range(len(levels)), key=lambda index: levels[index])
@@ -367,7 +376,7 @@ def _driven(index, point, vdd_volts, common, moving=None, loaded=False):
     return lines + _loads(name, loaded)
 
 
-def _bench(corner, folder, name, runs, common, moving=None, loaded=False):
+def _bench(corner, folder, name, runs, common, moving=None, loaded=False, klu=False):
     """Run one deck of DCOs once for each (points, step, stop, settle) of runs, every run with the points'
     codes on the pin drivers and a fresh operating point.
 
@@ -388,7 +397,8 @@ def _bench(corner, folder, name, runs, common, moving=None, loaded=False):
         waves += [f"v(u{index}_outp,u{index}_outn)", f"v(u{index}_lp)+v(u{index}_ln)"]
         if loaded:
             waves += [f"v(u{index}_lp)", f"v(u{index}_outp)"]
-    lines += [f".save {' '.join(saved)}", ngspice.TRANSIENT_OPTIONS, ".control", "set num_threads=1"]
+    lines += [f".save {' '.join(saved)}", ngspice.TRANSIENT_OPTIONS, *([".option klu"] if klu else []), ".control",
+              "set num_threads=1"]
     for number, (points, step, stop, settle) in enumerate(runs):
         for index, point in enumerate(points):
             for pin, level in enumerate(code_bits(*point)):
@@ -417,28 +427,32 @@ def _bench(corner, folder, name, runs, common, moving=None, loaded=False):
     return results
 
 
-def probe(corner, folder):
-    """(common mode in V, frequency in Hz) of the tank at the lowest and at the highest code."""
+def probe(corner, folder, klu=False):
+    """(common mode in V, frequency in Hz) of the tank at the lowest and at the highest code; klu runs the decks
+    on the KLU solver."""
     runs = [((point,), STEP, PROBE_RUN_S, PROBE_SETTLE_S) for point in _end_points()]
     found = []
-    for result in _bench(corner, folder, "probe", runs, COMMON_GUESS * corner.vdd):
+    for result in _bench(corner, folder, "probe", runs, COMMON_GUESS * corner.vdd, klu=klu):
         times, (output, summed) = result["times"], result["outputs"][0]
         found.append((level(times, summed, PROBE_SETTLE_S)[0] / 2, phase_slope(edges(times, output, PROBE_SETTLE_S))))
     return tuple(found)
 
 
-def _points(corner, folder, name, points, ends, steps=None):
-    """(frequency in Hz, amplitude in V, supply power in W) at each point, one point a run and one deck for each
-    group of common modes."""
+def _points(corner, folder, name, points, ends, steps=None, klu=False, run=POINT_RUN_S, starts=None):
+    """(frequency in Hz, amplitude in V, supply power in W) at each point, one point a run of run seconds and one
+    deck for each group of common modes, or for each start level of starts (one a point) where given."""
     points = [tuple(int(code) for code in point) for point in points]
     if not points:
         raise ngspice.BenchError("no DCO points to simulate")
     steps = steps or [STEP] * len(points)
     results = [None] * len(points)
-    levels = [common_mode(ends, point) for point in points]
-    for number, (members, common) in enumerate(common_groups(levels)):
-        runs = [((points[index],), steps[index], POINT_RUN_S, POINT_SETTLE_S) for index in members]
-        for index, result in zip(members, _bench(corner, folder, f"{name}{number}_", runs, common)):
+    if starts is None:
+        groups = common_groups([common_mode(ends, point) for point in points])
+    else:
+        groups = common_groups(list(starts), tolerance=0)
+    for number, (members, common) in enumerate(groups):
+        runs = [((points[index],), steps[index], run, POINT_SETTLE_S) for index in members]
+        for index, result in zip(members, _bench(corner, folder, f"{name}{number}_", runs, common, klu=klu)):
             try:
                 frequency, amplitude = settled(result["times"], result["outputs"][0][0], POINT_SETTLE_S)
             except ngspice.BenchError as error:
@@ -462,29 +476,33 @@ def at_temperature(corner, folder, temp):
     return moved
 
 
-def tuning(corner, folder, points, temps=None, ends=None):
+def tuning(corner, folder, points, temps=None, ends=None, klu=False, run=POINT_RUN_S, starts=None):
     """Trap-corrected DCO frequency (Hz) at each (coarse, medium, fine) point, as {temperature: [frequency, ...]},
     at the corner's own temperature unless temps are given; ends, a probe already made at the corner's own
-    temperature, saves probing it again."""
+    temperature, saves probing it again. klu runs the decks on the KLU solver, each point runs for run seconds,
+    and starts, one a point, sets the level each point's tank starts from at the corner's own temperature."""
     found = {}
     for temp in ([corner.temp] if temps is None else temps):
         here = Path(folder) / f"tuning_{temp:g}"
         moved = corner if temp == corner.temp else at_temperature(corner, here, temp)
-        probed = ends if ends is not None and temp == corner.temp else probe(moved, here)
-        found[temp] = [result[0] for result in _points(moved, here, "tuning", points, probed)]
+        probed = ends if ends is not None and temp == corner.temp else probe(moved, here, klu)
+        levels = starts if temp == corner.temp else None
+        found[temp] = [result[0] for result in _points(moved, here, "tuning", points, probed, klu=klu, run=run,
+                                                       starts=levels)]
     return found
 
 
-def fine_steps(corner, folder, coarse, medium, pairs=None, ends=None):
+def fine_steps(corner, folder, coarse, medium, pairs=None, ends=None, klu=False, run=CARRY_RUN_S):
     """Frequency step (Hz) between the two fine codes of each pair, keyed by the pair, each pair read as two DCOs
-    in one run so that the integration error is common. Every carry of the fine bank unless pairs are given."""
+    in one run so that the integration error is common. Every carry of the fine bank unless pairs are given; klu
+    and run (seconds) as tuning takes them."""
     pairs = carries() if pairs is None else [tuple(pair) for pair in pairs]
-    ends = probe(corner, folder) if ends is None else ends
+    ends = probe(corner, folder, klu) if ends is None else ends
     common = common_mode(ends, (coarse, medium, FINE_MID))
-    runs = [(((coarse, medium, low), (coarse, medium, high)), STEP, CARRY_RUN_S, CARRY_START_S)
+    runs = [(((coarse, medium, low), (coarse, medium, high)), STEP, run, CARRY_START_S)
             for low, high in pairs]
     steps = {}
-    for (low, high), result in zip(pairs, _bench(corner, folder, "carry", runs, common)):
+    for (low, high), result in zip(pairs, _bench(corner, folder, "carry", runs, common, klu=klu)):
         times, ((first, _), (second, _)) = result["times"], result["outputs"]
         try:
             reference, offset = frequency_offset(times, first, second, CARRY_START_S)
@@ -493,6 +511,14 @@ def fine_steps(corner, folder, coarse, medium, pairs=None, ends=None):
         read = [later - earlier for earlier, later in zip(times, times[1:]) if earlier >= CARRY_START_S]
         steps[(low, high)] = trap_corrected(reference + offset, read) - trap_corrected(reference, read)
     return steps
+
+
+def carry_codes(pairs):
+    """Each fine code of the pairs once, in the order the pairs give them."""
+    codes = []
+    for pair in pairs:
+        codes += [code for code in pair if code not in codes]
+    return codes
 
 
 def toggle(corner, folder, coarse, medium, step_hz, ends, step=TOGGLE_STEP):

@@ -312,10 +312,43 @@ def test_fine_steps_read_the_drift_between_two_dcos(tmp_path, monkeypatch):
     times, reference = tone(3.1e9, step=5e-12, stop=5.5e-9)
     _, higher = tone(3.1e9 + 40e3, step=5e-12, stop=5.5e-9)
 
-    def bench(corner, folder, name, runs, common, moving=None, loaded=False):
+    def bench(corner, folder, name, runs, common, moving=None, loaded=False, **options):
         return [{"times": times, "outputs": [(reference, None), (higher, None)], "power": [0, 0]},
                 {"times": times, "outputs": [(higher, None), (reference, None)], "power": [0, 0]}]
     monkeypatch.setattr(dco, "_bench", bench)
     steps = dco.fine_steps(FakeCorner(), tmp_path, 7, 15, [(511, 512), (512, 513)], ((0.6, 2.8e9), (0.65, 3.5e9)))
     assert steps[(511, 512)] == pytest.approx(40e3, rel=0.03)
     assert steps[(512, 513)] == pytest.approx(-40e3, rel=0.03)
+
+
+def test_carry_codes_keep_the_order_without_repeats():
+    assert dco.carry_codes([(0, 1), (1, 2), (3, 4)]) == [0, 1, 2, 3, 4]
+    assert dco.carry_codes(dco.carries())[-2:] == [511, 512]
+
+
+def test_bench_asks_for_klu_only_when_told(tmp_path, monkeypatch):
+    runs = [(((7, 15, 512),), 5e-12, 4e-9, 2e-9)]
+    decks = []
+
+    def run(deck, name, where):
+        decks.append(deck)
+        (Path(tmp_path) / f"{name}0.txt").write_text("0 1 0 2\n1 1 1 3\n")
+        return "supply0x0 = -4.8e-03\n"
+    monkeypatch.setattr(ngspice, "run", run)
+    dco._bench(FakeCorner(), tmp_path, "sweep", runs, 0.63)
+    dco._bench(FakeCorner(), tmp_path, "sweep", runs, 0.63, klu=True)
+    assert ".option klu" not in decks[0]
+    assert decks[1].count(".option klu") == 1
+    assert decks[1].index(".option klu") < decks[1].index(".control")
+
+
+def test_start_levels_give_each_point_its_group_s_middle():
+    ends = ((0.60, 2.8e9), (0.70, 3.5e9))
+    points = [(0, 0, 512), (0, 31, 512), (15, 0, 512), (15, 31, 512)]
+    levels = dco.start_levels(ends, points)
+    groups = dco.common_groups([dco.common_mode(ends, point) for point in points])
+    for members, middle in groups:
+        for index in members:
+            assert levels[points[index]] == middle
+    assert levels[(0, 0, 512)] < levels[(15, 31, 512)]
+    assert len(set(levels.values())) == len(groups) > 1
