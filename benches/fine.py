@@ -8,6 +8,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import div  # noqa: E402
 import ngspice  # noqa: E402
 from velspur import agreement  # noqa: E402
 
@@ -43,6 +44,10 @@ SETTLE = 3e-9
 BEFORE = (-3.5e-9, -0.3e-9)
 AFTER = (3e-9, 6e-9)
 MINIMUM_EDGES = 8
+
+# the divider's input level is read at the preset, after the tank has settled from its kick and before the
+# divider's release, while its input stage loads the tank as in the tank level run
+LEVEL_FROM = 4e-9
 
 # start-up drift of the DCO alone, read in windows from the first
 STARTUP_FROM = 5e-9
@@ -158,10 +163,10 @@ adrive [{digital}] [{analog}] logic_out
 .model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}
 {buffers}
 
-.save v(lp) v(ln) v(ckref)
+.save v(lp) v(ln) v(ckref) v(outp)
 .control
 tran {ngspice.MAX_STEP:g} {stop:.6e} 0 {ngspice.MAX_STEP:g}
-wrdata {data} v(lp) v(ln) v(ckref)
+wrdata {data} v(lp) v(ln) v(ckref) v(outp)
 .endc
 .end
 """
@@ -259,8 +264,9 @@ def measure_run(times_s, tank, clock, level, steps, period=CLOCK_PERIOD):
     return frequencies, middles, lags
 
 
-def measure(corner, folder, coarse, medium, preset, offsets=OFFSETS):
-    """The fine codes' frequencies with the middle of each one's window, and the fine lag, at the corner."""
+def measure(corner, folder, coarse, medium, preset, offsets=OFFSETS, level=False):
+    """The fine codes' frequencies with the middle of each one's window and the fine lag at the corner, and with
+    level the level of outp (the divider's input) at the preset while the divider is held in restart."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -271,13 +277,31 @@ def measure(corner, folder, coarse, medium, preset, offsets=OFFSETS):
     stop = CLOCK_START + (steps[-1][0] + 1) * CLOCK_PERIOD
     data = folder / "fine.dat"
     ngspice.run(deck(corner, coarse, medium, vvp, stop, data), "fine", folder)
-    times, lp, ln, clock = ngspice.table(data, 3)
+    times, lp, ln, clock, outp = ngspice.table(data, 4)
     tank = numpy.asarray(lp) - numpy.asarray(ln)
     try:
         frequencies, middles, lags = measure_run(times, tank, clock, corner.vdd / 2, steps)
+        found = preset_level(times, outp, clock, corner.vdd / 2) if level else None
     except FineError as error:
         raise ngspice.BenchError(f"fine bench: {error}") from None
-    return {"frequencies": frequencies, "middles": middles, "lags": lags, "lag_s": float(numpy.mean(lags))}
+    return {"frequencies": frequencies, "middles": middles, "lags": lags, "lag_s": float(numpy.mean(lags)),
+            "level": found}
+
+
+def preset_level(times_s, outp, clock, level, start=LEVEL_FROM, stop=DIVIDER_RELEASE):
+    """Level (div.Level) of outp over whole cycles from start to stop or the first code change's clock edge,
+    whichever comes first."""
+    clocks = clock_edges(times_s, clock, level)
+    if len(clocks) < 2:
+        raise FineError("the run holds no code change")
+    stop = min(stop, clocks[1])
+    if stop <= start:
+        raise FineError("the run holds no preset window to read the tank's level in")
+    window = [(float(time), float(value)) for time, value in zip(times_s, outp) if time <= stop]
+    try:
+        return div.level_of(*zip(*window), settle=start)
+    except ngspice.BenchError as error:
+        raise FineError(f"the tank's level at the preset: {error}") from None
 
 
 def startup(corner, folder, coarse, medium, fine, stop, window=STARTUP_WINDOW):

@@ -147,3 +147,31 @@ def test_anchoring_moves_each_code_by_the_drift_since_its_window():
     assert moved[540] == pytest.approx(3.1e9 + 3e3)
     with pytest.raises(fine.FineError):
         fine.anchored({460: 3.0e9}, {540: 10e-9}, curve, 80e-9)
+
+
+# divider input level
+
+def test_the_preset_level_is_read_before_the_divider_s_release():
+    times = numpy.arange(0.0, 20e-9, STEP)
+    swing = numpy.where(times < fine.DIVIDER_RELEASE + 0.2e-9, 0.5, 0.3)
+    outp = 0.65 + swing * numpy.sin(2 * math.pi * 3.1e9 * times)
+    clock = numpy.where(numpy.mod(times - fine.CLOCK_START + STEP / 2, fine.CLOCK_PERIOD) < fine.CLOCK_PERIOD / 2,
+                        VDD, 0.0)
+    level = fine.preset_level(times, outp, clock, VDD / 2)
+    assert level.common == pytest.approx(0.65, abs=3e-3)
+    assert level.amplitude == pytest.approx(0.5, abs=3e-3)
+    assert level.frequency == pytest.approx(3.1e9, rel=1e-3)
+    held = 0.65 + numpy.where(times < 12.3e-9, 0.5, 0.3) * numpy.sin(2 * math.pi * 3.1e9 * times)
+    assert fine.preset_level(times, held, clock, VDD / 2, stop=20e-9).amplitude == pytest.approx(0.5, abs=3e-3)
+
+
+def test_a_preset_level_without_a_change_or_a_swing_fails():
+    times = numpy.arange(0.0, 20e-9, STEP)
+    outp = 0.65 + 0.5 * numpy.sin(2 * math.pi * 3.1e9 * times)
+    with pytest.raises(fine.FineError):
+        fine.preset_level(times, outp, numpy.where(times > 5e-9, VDD, 0.0), VDD / 2)
+    clock = numpy.where(numpy.mod(times - fine.CLOCK_START, fine.CLOCK_PERIOD) < fine.CLOCK_PERIOD / 2, VDD, 0.0)
+    with pytest.raises(fine.FineError):
+        fine.preset_level(times, numpy.full(len(times), 0.65), clock, VDD / 2)
+    with pytest.raises(fine.FineError):
+        fine.preset_level(times, outp, clock, VDD / 2, start=13e-9)
