@@ -53,9 +53,13 @@ DETECTOR_INTERLEAVE = 0.5e-12
 
 SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider": "divider", "output": "outbuf"}
 
-# coarse codes read at a mismatch sample besides the lock band; at tt the others lie within 0.7 MHz of the law
-# between these
+# coarse codes read besides the lock band; at tt the others lie within 0.7 MHz of the law between these
 SAMPLE_COARSE = (0, 5, 10, 15)
+
+# the carries' pairs read 2 to 4.5 ns and a sample's single points 3 to 4.5 ns, which at tt and tt_sample_1 moved
+# no carry by more than 0.3 and 1.2 kHz against reads to 5.5 and 5 ns
+CARRY_RUN_S = 4.5e-9
+SAMPLE_CARRY_RUN_S = 4.5e-9
 
 # the figures of the spur sweeps, which are all that the rows with mismatch samples read
 SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_dpd_unlocked", "spur_fallback_dbc", "spur_fallback_word",
@@ -200,29 +204,50 @@ def printed(values, sample=False):
 
 # measurements
 
-def dco_part(corner, folder, slope=True, coarse_codes=None):
+def dco_part(corner, folder, slope=True, coarse_codes=None, start_codes=None):
     """DCO points, carries, the band they were read in and the slope with temperature (0 when slope is false).
 
     Every coarse code is read at both medium ends unless coarse_codes are given; the bands of the others are then
-    interpolated in 1/f^2, which is linear in the coarse code, to choose the lock band, and that band is read too."""
+    interpolated in 1/f^2, which is linear in the coarse code, to choose the lock band, and that band is read too.
+    The decks run on KLU, which moved no frequency by more than 5 Hz at tt and tt_sample_1.
+
+    With start_codes, each band end starts from the level it takes in a sweep of those coarse codes, and the lock
+    point from its own, as in that sweep. A point read 3 to 5 ns after start moves by up to 60 kHz with the level
+    its tank starts from."""
     folder = Path(folder)
     codes = range(dco.COARSE_TOP + 1) if coarse_codes is None else sorted(set(coarse_codes))
     if codes[0] != 0 or codes[-1] != dco.COARSE_TOP:
         raise ngspice.BenchError(f"the coarse codes read must include 0 and {dco.COARSE_TOP}")
     points = [(coarse, medium, dco.FINE_MID) for coarse in codes for medium in (0, dco.MEDIUM_TOP)]
     here = folder / "sweep" / f"tuning_{corner.temp:g}"
-    ends = dco.probe(corner, here)
-    sweep = dict(zip(points, dco.tuning(corner, folder / "sweep", points, ends=ends)[corner.temp]))
+    ends = dco.probe(corner, here, klu=True)
+    starts = None
+    if start_codes is not None:
+        starts = dco.start_levels(ends, [(coarse, medium, dco.FINE_MID) for coarse in start_codes
+                                         for medium in (0, dco.MEDIUM_TOP)])
+
+    def read(name, wanted, levels=None):
+        found = dco.tuning(corner, folder / name, wanted, ends=ends, klu=True,
+                           starts=None if levels is None else [levels[point] for point in wanted])
+        sweep.update(zip(wanted, found[corner.temp]))
+
+    sweep = {}
+    read("sweep", points, starts)
     coarse, medium = dco.choose(dco.bands(filled_bands(sweep)), TARGET_HZ)
     lock = (coarse, medium, dco.FINE_MID)
+    others = [(coarse, end, dco.FINE_MID) for end in (0, dco.MEDIUM_TOP) if coarse not in codes]
+    if starts is None or coarse not in start_codes:
+        read("lock", [lock] + others)
+    else:
+        read("lock", [lock])
+        if others:
+            read("band", others, starts)
 
-    wanted = [lock] + [(coarse, end, dco.FINE_MID) for end in (0, dco.MEDIUM_TOP) if coarse not in codes]
-    sweep.update(zip(wanted, dco.tuning(corner, folder / "lock", wanted, ends=ends)[corner.temp]))
     drift = 0.0
     if slope:
         other = second_temperature(corner.temp)
-        drift = temperature_slope(sweep[lock], dco.tuning(corner, folder / "lock", [lock], temps=[other])[other][0],
-                                  corner.temp, other)
+        there = dco.tuning(corner, folder / "lock", [lock], temps=[other], klu=True)[other][0]
+        drift = temperature_slope(sweep[lock], there, corner.temp, other)
 
     steps = carry_steps(corner, folder / "carry", coarse, medium, ends)
     return params.Dco(points=dco_rows(list(sweep), list(sweep.values())), carries=carry_rows(steps),
@@ -260,12 +285,17 @@ def sample_run(corner):
 def carry_steps(corner, folder, coarse, medium, ends=None):
     """Fine step at every carry. Without mismatch each pair runs as two DCOs in one deck, so that the integration
     error is common. With mismatch two DCOs differ by far more than a step, so each code is read on one
-    instance in runs of its own, which reads a step about 2 kHz off the paired figure at tt."""
+    instance in runs of its own, which reads a step about 2 kHz off the paired figure at tt.
+
+    One DCO stepping through the carry codes in one run read steps 2 to 22 kHz off the paired figures at tt,
+    because each code change leaves the fine bank settling for nanoseconds, so it is not used."""
     if not mismatch(corner):
-        return dco.fine_steps(corner, folder, coarse, medium, ends=ends)
-    points = [(coarse, medium, code) for pair in dco.carries() for code in pair]
-    found = dco.tuning(corner, folder, points, ends=ends)[corner.temp]
-    return {pair: found[2 * index + 1] - found[2 * index] for index, pair in enumerate(dco.carries())}
+        return dco.fine_steps(corner, folder, coarse, medium, ends=ends, klu=True, run=CARRY_RUN_S)
+    codes = dco.carry_codes(dco.carries())
+    found = dco.tuning(corner, folder, [(coarse, medium, code) for code in codes], ends=ends, klu=True,
+                       run=SAMPLE_CARRY_RUN_S)[corner.temp]
+    found = dict(zip(codes, found))
+    return {(low, high): found[high] - found[low] for low, high in dco.carries()}
 
 
 def dtc_part(corner, folder):
@@ -468,11 +498,14 @@ def measure(corner, folder, sample=False):
         cpu[name] = ngspice.cpu_seconds() - start
         return result
 
-    oscillator = timed("dco", dco_part, corner, folder / "dco", not sample, SAMPLE_COARSE if sample else None)
+    oscillator = timed("dco", dco_part, corner, folder / "dco", not sample, SAMPLE_COARSE,
+                       None if sample else range(dco.COARSE_TOP + 1))
     band = (*oscillator.carry_band, dco.FINE_MID)
-    oscillator.fine_lag_s = timed("fine", fine.measure, corner, folder / "fine", *band, fine.LAG_OFFSETS)["lag_s"]
+    # the divider's input level is read in the fine run at the lock band before the divider's release, within
+    # 1.1 % of a run of its own at mid code
+    found = timed("fine", fine.measure, corner, folder / "fine", *band, fine.LAG_OFFSETS, True)
+    oscillator.fine_lag_s, level = found["lag_s"], found["level"]
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
-    level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
     divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)
     offset = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)

@@ -308,3 +308,38 @@ def test_filled_bands_follow_the_capacitance_law():
     for (coarse, medium, _), value in filled.items():
         assert value == pytest.approx(hertz(coarse, medium), abs=0, rel=1e-12)
     assert filled[(7, 0, dco.FINE_MID)] < filled[(6, 0, dco.FINE_MID)]
+
+
+class TemperatureHeader(Header):
+    temp = 27.0
+
+
+def test_sample_carries_read_each_code_once_on_klu(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt sample 1\n.param MC_MM_SWITCH=1\n")
+    asked = {}
+
+    def tuning(corner, folder, points, temps=None, ends=None, klu=False, run=dco.POINT_RUN_S):
+        asked.update(points=points, klu=klu, run=run)
+        return {27.0: [3.1e9 + 1e3 * fine for _, _, fine in points]}
+    monkeypatch.setattr(dco, "tuning", tuning)
+    steps = model.carry_steps(TemperatureHeader(path), tmp_path, 8, 20, ends=((0.6, 2.8e9), (0.65, 3.5e9)))
+    codes = [fine for _, _, fine in asked["points"]]
+    assert len(codes) == len(set(codes)) == 19
+    assert asked["klu"] and asked["run"] == model.SAMPLE_CARRY_RUN_S
+    assert steps[(0, 1)] == pytest.approx(1e3)
+    assert steps[(511, 512)] == pytest.approx(1e3)
+    assert sorted(steps) == sorted(dco.carries())
+
+
+def test_corner_carries_run_paired_on_klu(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    asked = {}
+
+    def fine_steps(corner, folder, coarse, medium, pairs=None, ends=None, klu=False, run=dco.CARRY_RUN_S):
+        asked.update(klu=klu, run=run)
+        return {pair: 26e3 for pair in dco.carries()}
+    monkeypatch.setattr(dco, "fine_steps", fine_steps)
+    model.carry_steps(TemperatureHeader(path), tmp_path, 8, 21, ends=((0.6, 2.8e9), (0.65, 3.5e9)))
+    assert asked == {"klu": True, "run": model.CARRY_RUN_S}
