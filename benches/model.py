@@ -56,10 +56,9 @@ SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider
 # coarse codes read besides the lock band; at tt the others lie within 0.7 MHz of the law between these
 SAMPLE_COARSE = (0, 5, 10, 15)
 
-# the carries' pairs read 2 to 4.5 ns and a sample's single points 3 to 4.5 ns, which at tt and tt_sample_1 moved
-# no carry by more than 0.3 and 1.2 kHz against reads to 5.5 and 5 ns
+# the carries' pairs are read from 2 to 4.5 ns, which moved no carry at tt by more than 0.3 kHz against reads to
+# 5.5 ns. a sample's single points keep their 5 ns, because a read to 4.5 ns moved its carries by up to 1.2 kHz
 CARRY_RUN_S = 4.5e-9
-SAMPLE_CARRY_RUN_S = 4.5e-9
 
 # the figures of the spur sweeps, which are all that the rows with mismatch samples read
 SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_dpd_unlocked", "spur_fallback_dbc", "spur_fallback_word",
@@ -292,8 +291,7 @@ def carry_steps(corner, folder, coarse, medium, ends=None):
     if not mismatch(corner):
         return dco.fine_steps(corner, folder, coarse, medium, ends=ends, klu=True, run=CARRY_RUN_S)
     codes = dco.carry_codes(dco.carries())
-    found = dco.tuning(corner, folder, [(coarse, medium, code) for code in codes], ends=ends, klu=True,
-                       run=SAMPLE_CARRY_RUN_S)[corner.temp]
+    found = dco.tuning(corner, folder, [(coarse, medium, code) for code in codes], ends=ends, klu=True)[corner.temp]
     found = dict(zip(codes, found))
     return {(low, high): found[high] - found[low] for low, high in dco.carries()}
 

@@ -326,7 +326,7 @@ def test_sample_carries_read_each_code_once_on_klu(tmp_path, monkeypatch):
     steps = model.carry_steps(TemperatureHeader(path), tmp_path, 8, 20, ends=((0.6, 2.8e9), (0.65, 3.5e9)))
     codes = [fine for _, _, fine in asked["points"]]
     assert len(codes) == len(set(codes)) == 19
-    assert asked["klu"] and asked["run"] == model.SAMPLE_CARRY_RUN_S
+    assert asked["klu"] and asked["run"] == dco.POINT_RUN_S
     assert steps[(0, 1)] == pytest.approx(1e3)
     assert steps[(511, 512)] == pytest.approx(1e3)
     assert sorted(steps) == sorted(dco.carries())
