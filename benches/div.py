@@ -13,6 +13,7 @@ SEQUENCE = [31, 31, 32, 32, 31, 30, 30, 32, 30, 31]
 FREQUENCY = 3.125e9
 RELEASE = 3e-9
 RATIO_DELAY = 5e-9
+TAIL = 2e-9
 
 # short upward chirp for the speed search
 SWEEP_LOW = 3.2e9
@@ -151,9 +152,12 @@ class Phase:
         return (low + high) / 2
 
 
-def schedule(phase, ratios, delay=None):
-    """Predicted divider edges and the times at which the ratio lines change."""
-    start = math.ceil(phase.periods(RELEASE)) + 4 + ratios[0]
+def schedule(phase, ratios, delay=None, release=RELEASE, run_in=True):
+    """Predicted divider edges and the times at which the ratio lines change.
+
+    With a run-in the first cycle after release is an extra one of the first ratio. Without it that cycle is
+    the first ratio's own, and edges[0] is the time from which it counts, where the output does not switch."""
+    start = math.ceil(phase.periods(release)) + 4 + (ratios[0] if run_in else 0)
     edges = [phase.time(start)]
     for ratio in ratios:
         start += ratio
@@ -176,7 +180,7 @@ def pwl(levels, changes, vdd, rise=100e-12):
     return " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
 
 
-def deck(corner, name, phase, ratios, changes, stop, step, level):
+def deck(corner, name, phase, ratios, changes, stop, step, level, saves=(), release=RELEASE):
     vdd = corner.vdd
     line0 = pwl([CODES[ratio][0] for ratio in ratios], changes, vdd)
     line1 = pwl([CODES[ratio][1] for ratio in ratios], changes, vdd)
@@ -201,7 +205,7 @@ rfeed tank in {FEED}
 cw_feed in 0 {FEED_WIRE}
 
 * controls from the logic
-vrestart restart_drive 0 pwl(0 {vdd:.4g} {RELEASE:.4e} {vdd:.4g} {RELEASE + 100e-12:.4e} 0)
+vrestart restart_drive 0 pwl(0 {vdd:.4g} {release:.4e} {vdd:.4g} {release + 100e-12:.4e} 0)
 vratio0 ratio0_drive 0 pwl({line0})
 vratio1 ratio1_drive 0 pwl({line1})
 xbuf_restart restart_drive 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2
@@ -224,21 +228,23 @@ cw_outb outb 0 10f
 .control
 set num_threads=1
 tran {step:.3e} {stop:.4e} 0 {step:.3e}
-wrdata {name}.txt v(out) v(outb) i(vdiv)
+wrdata {name}.txt v(out) v(outb) i(vdiv){"".join(" " + node for node in saves)}
 .endc
 .end
 """
 
 
-def simulate(corner, name, phase, ratios, delay, step, level):
-    edges, changes = schedule(phase, ratios, delay)
-    stop = edges[-1] + 2e-9
-    text = deck(corner, name, phase, ratios, changes, stop, step, level)
+def simulate(corner, name, phase, ratios, delay, step, level, saves=(), release=RELEASE, run_in=True, tail=TAIL):
+    """Output edges after release, the ratio changes and (times, supply current, outb). The deck writes the
+    nodes in saves after those three."""
+    edges, changes = schedule(phase, ratios, delay, release, run_in)
+    stop = edges[-1] + tail
+    text = deck(corner, name, phase, ratios, changes, stop, step, level, saves, release)
     ngspice.run(text, name, corner.folder)
-    times, out, outb, current = ngspice.table(corner.folder / f"{name}.txt", 3)
+    times, out, outb, current, *_ = ngspice.table(corner.folder / f"{name}.txt", 3 + len(saves))
     middle = corner.vdd / 2
-    rising = [time for time in ngspice.crossings(times, out, middle, True) if time > RELEASE]
-    falling = [time for time in ngspice.crossings(times, outb, middle, False) if time > RELEASE]
+    rising = [time for time in ngspice.crossings(times, out, middle, True) if time > release]
+    falling = [time for time in ngspice.crossings(times, outb, middle, False) if time > release]
     return rising, falling, changes, (times, current, outb)
 
 

@@ -89,6 +89,39 @@ def test_schedule_changes_the_lines_between_edges():
         assert before < change < after
 
 
+def test_schedule_without_run_in_counts_the_first_ratio_from_release():
+    phase = div.Phase(3.125e9)
+    release = 1e-9
+    edges, changes = div.schedule(phase, [31, 30, 32], div.RATIO_DELAY, release, False)
+    with_run_in, _ = div.schedule(phase, [31, 30, 32], div.RATIO_DELAY, release)
+    start = math.ceil(phase.periods(release)) + 4
+    assert phase.periods(edges[0]) == pytest.approx(start)
+    assert [round(phase.periods(after) - phase.periods(before)) for before, after in zip(edges, edges[1:])] == \
+        [31, 30, 32]
+    assert with_run_in[0] - edges[0] == pytest.approx(31 / 3.125e9)
+    assert div.loaded([31, 30, 32], changes, edges[0]) == 31
+    assert div.loaded([31, 30, 32], changes, edges[1]) == 30
+    assert div.loaded([31, 30, 32], changes, edges[2]) == 32
+
+
+def test_default_deck_keeps_the_div_bench_run():
+    class Corner:
+        vdd = 1.8
+
+        def includes(self, *circuits):
+            return "* includes"
+
+    phase = div.Phase(div.FREQUENCY)
+    level = div.Level(0.65, 0.5)
+    edges, changes = div.schedule(phase, div.SEQUENCE, div.RATIO_DELAY)
+    plain = div.deck(Corner(), "count", phase, div.SEQUENCE, changes, edges[-1] + div.TAIL, div.COUNT_STEP, level)
+    saved = div.deck(Corner(), "count", phase, div.SEQUENCE, changes, edges[-1] + div.TAIL, div.COUNT_STEP, level,
+                     ["v(xdiv.os)"], 1e-9)
+    assert "wrdata count.txt v(out) v(outb) i(vdiv)\n" in plain
+    assert "wrdata count.txt v(out) v(outb) i(vdiv) v(xdiv.os)\n" in saved
+    assert f"{div.RELEASE:.4e}" in plain and f"{1e-9:.4e}" in saved and f"{div.RELEASE:.4e}" not in saved
+
+
 def test_garbled_wave_file_fails(tmp_path):
     path = tmp_path / "count.txt"
     path.write_text("0 0.1 0 0.2 0 x\n")
