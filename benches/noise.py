@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
 import ngspice  # noqa: E402
@@ -43,6 +45,10 @@ FEED = "sky130_fd_pr__res_generic_m4 w=2 l=60"
 RELEASE = 2e-9
 DIVIDER_PERIODS = 36
 DIVIDER_TAIL = 1.5e-9
+# output buffer on its own, read at a rising edge half a period after it has settled, with a time point every
+# FINE_STEP there
+OUTBUF_SETTLE = 6e-9
+FINE_STEP = 2.5e-12
 SERIALIZER_MIM_UM = 4.3
 
 # the kit's nfet_01v8 gives nan drain noise at a drain voltage within a few mV of zero (seen at ff, -40 C), which
@@ -571,6 +577,50 @@ def divider_transient(corner, folder):
     return data[0], dict(zip(waves, data[1:]))
 
 
+def breakpoints(start, stop, step):
+    """A source that only makes the simulator take a time point every step from start to stop."""
+    count = int(round((stop - start) / step))
+    points = " ".join(f"{start + index * step:.6e} {index % 2 * 1e-3:g}" for index in range(count + 1))
+    return f"vfine fine 0 pwl(0 0 {points})"
+
+
+def fitted_slope(times, values, when, points=4):
+    """Slope at a crossing from a cubic through the samples nearest it, for a run whose steps are long against
+    the edge."""
+    after = next((index for index, time in enumerate(times) if time >= when), len(times))
+    low = max(0, min(after - points // 2, len(times) - points))
+    if len(times) < points:
+        raise ngspice.BenchError("too few samples about a crossing to fit its slope")
+    span = times[low:low + points]
+    scale = span[-1] - span[0]
+    fit = numpy.polyfit([(time - when) / scale for time in span], values[low:low + points], points - 1)
+    return float(numpy.polyval(numpy.polyder(fit), 0.0)) / scale
+
+
+def outbuf_transient(corner, folder, settle=OUTBUF_SETTLE):
+    stop = settle + 1.5 / LOCK_HZ
+    lines = ["* output buffer edges", corner.includes(), "",
+             "vsupply vdd 0 {vdd}", *tank_sources(corner),
+             "xoutbuf outp outn ck_out vdd 0 velspur_outbuf",
+             f"xpin ck_out 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}",
+             "cw_ck_out ck_out 0 20f", breakpoints(settle, stop, FINE_STEP)]
+    waves = ["v(xoutbuf.firstp)", "v(xoutbuf.firstn)", "v(xoutbuf.secondp)", "v(xoutbuf.secondn)",
+             "v(xoutbuf.third)", "v(xoutbuf.thirdn)", "v(ck_out)"]
+    lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {stop:.6g} 0 {ngspice.MAX_STEP:g}",
+                                                  f"wrdata outbuf.txt {' '.join(waves)}"])]
+    run("\n".join(lines), "outbuf", folder, ["outbuf.txt"])
+    data = ngspice.table(Path(folder) / "outbuf.txt", len(waves))
+    return data[0], dict(zip(waves, data[1:]))
+
+
+def edge_after(times, waves, start, middle, stages):
+    """First rising ckdiv edge after start in a run that holds every stage that will be read there."""
+    missing = [node for node, _ in stages.values() if node not in waves]
+    if "v(ckdiv)" not in waves or missing:
+        raise ngspice.BenchError(f"a stage run holds no {', '.join(missing or ['v(ckdiv)'])}")
+    return crossing(times, waves["v(ckdiv)"], middle, start, rising=True)[0]
+
+
 def differential(waves, node):
     inside = node[2:-1]
     if "," not in inside:
@@ -595,22 +645,43 @@ def pair_noise(corner, folder, common):
     return read_raw(Path(folder) / "det_pair.raw")
 
 
-def divider_detector_outbuf(corner, folder, integration, clock_slews):
+def divider_detector_outbuf(corner, folder, integration, clock_slews, stage_runs=None):
+    """Divider, detector and output buffer noise. stage_runs, when given, is a divider run and a detector run,
+    each (times, waves, start) with v(ckdiv) and its stages by their node names here, read at the first ckdiv
+    edge after start. They take the place of this bench's own divider transient, and the output buffer then
+    runs alone."""
     middle = corner.vdd / 2
     stages = divider_noise(corner, folder)
     stages.update(detector_noise(corner, folder))
     outbuf_stages, missed = outbuf_noise(corner, folder)
     stages.update(outbuf_stages)
-    times, waves = divider_transient(corner, folder)
-    edge, _ = crossing(times, waves["v(ckdiv)"], middle, RELEASE + 0.3e-9, rising=True)
+    if stage_runs is None:
+        times, waves = divider_transient(corner, folder)
+        edge, _ = crossing(times, waves["v(ckdiv)"], middle, RELEASE + 0.3e-9, rising=True)
+        divider_run = detector_run = (times, waves, edge)
+        out_edge, _ = crossing(times, waves["v(ck_out)"], middle, edge, rising=True)
+        outbuf_run = (times, waves, out_edge)
+    else:
+        divider_run, detector_run = [(times, waves, edge_after(times, waves, start, middle, nodes))
+                                     for (times, waves, start), nodes in zip(stage_runs, (DIVIDER_STAGES,
+                                                                                          DETECTOR_STAGES))]
+        times, waves = outbuf_transient(corner, folder)
+        out_edge, _ = crossing(times, waves["v(ck_out)"], middle, OUTBUF_SETTLE + 0.5 / LOCK_HZ, rising=True)
+        outbuf_run = (times, waves, out_edge)
 
+    # The model's divider run steps at 10 ps. There a chord across the crossing read up to 6% off the slope of
+    # a 2.5 ps run, and a cubic through the nearest four samples came within 2%.
     parts = []
+    times, waves, edge = divider_run
     for tag, (node, paths) in DIVIDER_STAGES.items():
-        _, slope = last_crossing(times, waves[node], middle, edge + 1e-12)
+        when, slope = last_crossing(times, waves[node], middle, edge + 1e-12)
+        if stage_runs is not None:
+            slope = fitted_slope(times, waves[node], when)
         parts.append(node_part(stages[tag], paths, slope))
     divider = combine(parts)
 
     parts = []
+    times, waves, edge = detector_run
     for tag, (node, paths) in DETECTOR_STAGES.items():
         _, slope = crossing(times, waves[node], middle, edge - 20e-12)
         parts.append(node_part(stages[tag], paths, slope))
@@ -634,7 +705,7 @@ def divider_detector_outbuf(corner, folder, integration, clock_slews):
     detector = combine(parts)
 
     parts = []
-    out_edge, _ = crossing(times, waves["v(ck_out)"], middle, edge, rising=True)
+    times, waves, out_edge = outbuf_run
     for tag, (node, paths) in OUTBUF_STAGES.items():
         level = 0.0 if "," in node else middle
         _, slope = last_crossing(times, differential(waves, node), level, out_edge + 1e-12)
@@ -826,10 +897,10 @@ def dco_noise(corner, folder, codes=LOCK_CODES, timed=None, kick_count=KICKS):
     }
 
 
-def measure(corner, folder, codes=LOCK_CODES, cpu=None, kicks=KICKS):
+def measure(corner, folder, codes=LOCK_CODES, cpu=None, kicks=KICKS, stage_runs=None):
     """Noise figures of every block at one corner, each an estimate from .noise and noiseless transients, with
     the DCO at the given codes and kicked at the given number of phases, and each block's delay-noise spectrum.
-    cpu, when given, collects the CPU seconds of each part."""
+    cpu, when given, collects the CPU seconds of each part. stage_runs is as divider_detector_outbuf takes it."""
     folder = Path(folder)
     cpu = {} if cpu is None else cpu
 
@@ -841,7 +912,7 @@ def measure(corner, folder, codes=LOCK_CODES, cpu=None, kicks=KICKS):
 
     refbuf, dtc, integration, clock_slews, extra = timed("noise_reference", reference_and_dtc, corner, folder)
     divider, detector, outbuf, missed = timed("noise_divider", divider_detector_outbuf, corner, folder,
-                                              integration, clock_slews)
+                                              integration, clock_slews, stage_runs)
     figures, spectra = {}, {}
     for name, block in (("refbuf", refbuf), ("dtc", dtc), ("detector", detector), ("divider", divider),
                         ("outbuf", outbuf)):

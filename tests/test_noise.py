@@ -244,3 +244,85 @@ def test_a_nan_generator_is_named(tmp_path):
     path.write_text(raw_text(NAMES, rows).replace("nan", "-nan"))
     with pytest.raises(ngspice.BenchError, match=r"onoise\.m\.x1\.xn1\.msky130_fd_pr__nfet_01v8\.id"):
         noise.read_raw(path)
+
+
+class Supply:
+    vdd = 1.8
+
+
+def stage_spectra(paths, sigma, slew):
+    """A noise plot whose one generator, under the first path, gives sigma an edge at the given slew."""
+    density = (sigma * slew) ** 2 / (SWEEP[-1] - SWEEP[0])
+    return {"frequency": SWEEP, "onoise_spectrum": [density ** 0.5] * len(SWEEP),
+            "inoise_spectrum": [density ** 0.5] * len(SWEEP), f"onoise_{paths[0]}": [density ** 0.5] * len(SWEEP)}
+
+
+def ramps(nodes, slope, start, vdd=1.8):
+    """Every node a rising ramp through mid-supply at start."""
+    times = [start + (index - 200) * 1e-12 for index in range(401)]
+    ramp = [vdd / 2 + slope * (time - start) for time in times]
+    return times, {node: ramp for node in nodes}
+
+
+def stubbed_blocks(monkeypatch, divider_slope, outbuf_slope, sigma=1e-13):
+    stages = {**noise.DIVIDER_STAGES, **noise.DETECTOR_STAGES, **noise.CLOCK_STAGES, **noise.OUTBUF_STAGES}
+    slews = {tag: outbuf_slope if tag in noise.OUTBUF_STAGES else divider_slope for tag in stages}
+    spectra = {tag: stage_spectra(paths, sigma, slews[tag]) for tag, (_, paths) in stages.items()}
+    monkeypatch.setattr(noise, "divider_noise", lambda *_: {tag: spectra[tag] for tag in noise.DIVIDER_STAGES})
+    monkeypatch.setattr(noise, "detector_noise", lambda *_: {
+        tag: spectra[tag] for tag in {**noise.DETECTOR_STAGES, **noise.CLOCK_STAGES}})
+    monkeypatch.setattr(noise, "outbuf_noise", lambda *_: ({tag: spectra[tag] for tag in noise.OUTBUF_STAGES}, []))
+    monkeypatch.setattr(noise, "pair_noise", lambda *_: stage_spectra(["xbbpd.xn0"], sigma, divider_slope))
+
+    def no_divider_transient(*_):
+        raise AssertionError("the bench ran its own divider transient")
+
+    monkeypatch.setattr(noise, "divider_transient", no_divider_transient)
+    out_times, out_waves = ramps(["v(ck_out)", "v(xoutbuf.firstp)", "v(xoutbuf.secondp)", "v(xoutbuf.third)"],
+                                 outbuf_slope, noise.OUTBUF_SETTLE + 0.5 / noise.LOCK_HZ + 50e-12)
+    for node in ("v(xoutbuf.firstn)", "v(xoutbuf.secondn)", "v(xoutbuf.thirdn)"):
+        out_waves[node] = [Supply.vdd / 2] * len(out_times)
+    monkeypatch.setattr(noise, "outbuf_transient", lambda *_: (out_times, out_waves))
+    divider_run = (*ramps(["v(ckdiv)", "v(xdiv.os)", "v(xdiv.outn)"], divider_slope, 2e-9), 1e-9)
+    detector_run = (*ramps(["v(ckdiv)", "v(xbbpd.dbn)", "v(xbbpd.rd)"], divider_slope, 3e-9), 2e-9)
+    clock_slews = {tag: divider_slope for tag in noise.CLOCK_STAGES}
+    blocks = noise.divider_detector_outbuf(Supply(), "unused", 60e-12, clock_slews, (divider_run, detector_run))
+    return blocks, divider_run, detector_run
+
+
+def test_divider_and_outbuf_slews_come_from_their_own_runs(monkeypatch):
+    (divider, _, outbuf, _), _, _ = stubbed_blocks(monkeypatch, 1e10, 3e10)
+    assert divider.jitter_s == pytest.approx(3 ** 0.5 * 1e-13, rel=0.01)
+    assert outbuf.jitter_s == pytest.approx(2e-13, rel=0.01)
+    (divider, _, outbuf, _), _, _ = stubbed_blocks(monkeypatch, 3e10, 1e10)
+    assert divider.jitter_s == pytest.approx(3 ** 0.5 * 1e-13, rel=0.01)
+    assert outbuf.jitter_s == pytest.approx(2e-13, rel=0.01)
+
+
+@pytest.mark.parametrize("run, node", [(0, "v(xdiv.outn)"), (1, "v(xbbpd.rd)"), (1, "v(ckdiv)")])
+def test_a_stage_run_without_a_stage_fails(monkeypatch, run, node):
+    _, *runs = stubbed_blocks(monkeypatch, 1e10, 3e10)
+    del runs[run][1][node]
+    with pytest.raises(ngspice.BenchError):
+        noise.divider_detector_outbuf(Supply(), "unused", 60e-12, {tag: 1e10 for tag in noise.CLOCK_STAGES}, runs)
+
+
+def test_a_stage_run_without_an_edge_after_its_start_fails(monkeypatch):
+    _, divider_run, detector_run = stubbed_blocks(monkeypatch, 1e10, 3e10)
+    late = (*detector_run[:2], 3.5e-9)
+    with pytest.raises(ngspice.BenchError):
+        noise.divider_detector_outbuf(Supply(), "unused", 60e-12, {tag: 1e10 for tag in noise.CLOCK_STAGES},
+                                      (divider_run, late))
+
+
+@pytest.mark.parametrize("crossing", [201e-12, 205e-12, 209e-12])
+def test_fitted_slope_of_an_edge_on_a_coarse_step(crossing):
+    times = [index * 10e-12 for index in range(40)]
+    edge = [0.9 + 0.9 * math.tanh((time - crossing) / 30e-12) for time in times]
+    when, _ = noise.last_crossing(times, edge, 0.9, 400e-12)
+    assert when == pytest.approx(crossing, abs=0.5e-12)
+    assert noise.fitted_slope(times, edge, when) == pytest.approx(0.9 / 30e-12, rel=0.005)
+    falling = [1.8 - value for value in edge]
+    assert noise.fitted_slope(times, falling, when) == pytest.approx(-0.9 / 30e-12, rel=0.005)
+    with pytest.raises(ngspice.BenchError):
+        noise.fitted_slope(times[:3], edge[:3], when)
