@@ -32,8 +32,14 @@ TEMPERATURE_RANGE_C = (-40.0, 125.0)
 # dtc codes: every 64th, and each bit stepped up from code 0 and down from 1023 for its weight
 DTC_PLACES = (0, 1023)
 
-# one divider cycle of each ratio
+# One divider cycle of each ratio. The first is the first cycle after release, without the div bench's run-in
+# cycle, because its delay read within 0.03 ps of a later cycle of the same ratio at tt and at a mismatch
+# sample. The tail leaves room for the last output edge, 0.55 ns after its input edge at tt.
 DIVIDER_RATIOS = (31, 30, 32)
+DIVIDER_RELEASE = 1e-9
+DIVIDER_TAIL = 1.5e-9
+# divider stages whose slews the noise estimate reads from this run
+DIVIDER_STAGES = ("v(xdiv.os)", "v(xdiv.outn)")
 
 # detector offset search: slots of one replayed divider pulse, each clocked at its own time difference
 DETECTOR_BEFORE = 0.3e-9
@@ -45,9 +51,14 @@ DETECTOR_CLOCK_HIGH = 1.2e-9
 DETECTOR_BUFFER_GUESS = 100e-12
 DETECTOR_READ = 1e-9
 DETECTOR_UNDECIDED = (0.2, 0.8)
-DETECTOR_POINTS = 16
-DETECTOR_SPAN = 240e-12
-DETECTOR_RUNS = 5
+# The first run is a single slot that measures the clock buffer's delay, so that the second places its slots
+# where it means to and can start narrow. Its clock comes after the divider edge, so that the data path
+# switches with the latch in reset as the noise estimate wants it. A flip within 10 ps of zero then closes in
+# two more runs, and one outside moves the window.
+DETECTOR_POINTS = (1, 12, 12, 12, 12, 12)
+DETECTOR_SPAN = 20e-12
+DETECTOR_QUIET = -0.5e-9
+DETECTOR_STAGES = ("v(xbbpd.dbn)", "v(xbbpd.rd)")
 DETECTOR_RESOLUTION = 0.5e-12
 DETECTOR_INTERLEAVE = 0.5e-12
 
@@ -279,19 +290,27 @@ def dtc_part(corner, folder):
 
 
 def divider_part(corner, folder, level):
-    """Delay after a cycle of each ratio, as the div bench measures it, at the tank's level, and the run's
-    waveforms (times, out, outb, rising edges of out)."""
+    """Delay after a cycle of each ratio, as the div bench measures it, at the tank's level, the run's waveforms
+    (times, out, outb, rising edges of out) and (times, waves, start) of the divider stages for the noise
+    estimate, which reads them at the first output edge after start.
+
+    The run has no run-in cycle: the first cycle after release is already the first ratio's, so the run is one
+    cycle shorter than the div bench's."""
     moved = corner_in(corner, folder)
     phase = div.Phase(div.FREQUENCY)
-    rising, falling, changes, _ = div.simulate(moved, "model_div", phase, list(DIVIDER_RATIOS), div.RATIO_DELAY,
-                                               div.COUNT_STEP, level)
+    ratios = list(DIVIDER_RATIOS)
+    rising, falling, changes, _ = div.simulate(moved, "model_div", phase, ratios, div.RATIO_DELAY, div.COUNT_STEP,
+                                               level, list(DIVIDER_STAGES), DIVIDER_RELEASE, False, DIVIDER_TAIL)
     if len(rising) < 2:
         raise ngspice.BenchError("the divider output never switched")
-    _, wrong = div.count(phase, list(DIVIDER_RATIOS), changes, rising, falling)
+    _, wrong = div.count(phase, ratios, changes, rising, falling)
     if wrong:
         raise ngspice.BenchError(f"the divider miscounted {len(wrong)} cycles")
-    times, out, outb = divider_waves(moved.folder)
-    return divider_delays(div.delays(phase, list(DIVIDER_RATIOS), changes, rising)), (times, out, outb, rising)
+    times, out, outb, stages = divider_waves(moved.folder)
+    counted, _ = div.schedule(phase, ratios, div.RATIO_DELAY, DIVIDER_RELEASE, False)
+    found = div.delays(phase, ratios, changes, [counted[0]] + rising)
+    stages["v(ckdiv)"] = out
+    return divider_delays(found), (times, out, outb, rising), (times, stages, counted[0])
 
 
 def corner_in(corner, folder):
@@ -304,9 +323,9 @@ def corner_in(corner, folder):
 
 
 def divider_waves(folder, name="model_div"):
-    """Times, out and outb of the divider run, as its deck wrote them."""
-    times, out, outb, _ = ngspice.table(Path(folder) / f"{name}.txt", 3)
-    return times, out, outb
+    """Times, out and outb of the divider run, as its deck wrote them, and its other stages by node name."""
+    times, out, outb, _, *stages = ngspice.table(Path(folder) / f"{name}.txt", 3 + len(DIVIDER_STAGES))
+    return times, out, outb, dict(zip(DIVIDER_STAGES, stages))
 
 
 def pulse_window(times, out, outb, rising, before=DETECTOR_BEFORE, after=DETECTOR_AFTER):
@@ -376,7 +395,7 @@ cw_lateb lateb 0 2f
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 {ngspice.MAX_STEP:g}
-wrdata {name}.txt v(ckdtc) v(ckdiv) v(late)
+wrdata {name}.txt v(ckdtc) v(ckdiv) v(late) {" ".join(DETECTOR_STAGES)}
 .endc
 .end
 """
@@ -388,7 +407,7 @@ def detector_tests(corner, folder, name, window, differences, buffer_delay):
     slot = DETECTOR_SLOT
     starts = [(index + 1) * slot - difference - buffer_delay for index, difference in enumerate(differences)]
     ngspice.run(detector_deck(corner, name, window, starts, slot), name, folder)
-    times, clock, divider, late = ngspice.table(Path(folder) / f"{name}.txt", 3)
+    times, clock, divider, late, *_ = ngspice.table(Path(folder) / f"{name}.txt", 3 + len(DETECTOR_STAGES))
     middle = corner.vdd / 2
     clocks = ngspice.crossings(times, clock, middle, True)
     edges = ngspice.crossings(times, divider, middle, True)
@@ -420,35 +439,40 @@ def flip(tests):
 
 
 def detector_part(corner, folder, divider_run):
-    """Detector offset from a short search with the divider run's own outputs replayed on d and db."""
+    """Detector offset from a short search with the divider run's own outputs replayed on d and db, and
+    (times, waves, start) of the first run's data path stages for the noise estimate."""
     folder = Path(folder)
     times, out, outb, rising = divider_run
     window = pulse_window(times, out, outb, rising)
     span, centre, delay = DETECTOR_SPAN, 0.0, DETECTOR_BUFFER_GUESS
     tests = []
-    for run in range(DETECTOR_RUNS):
-        differences = [centre + span * (index / (DETECTOR_POINTS - 1) - 0.5) for index in range(DETECTOR_POINTS)]
+    for run, points in enumerate(DETECTOR_POINTS):
+        if points == 1:
+            differences = [DETECTOR_QUIET]
+        else:
+            differences = [centre + span * (index / (points - 1) - 0.5) for index in range(points)]
         found, delay = detector_tests(corner, folder, f"bbpd{run}", window, differences, delay)
+        if not run:
+            times, _, divider, _, *stages = ngspice.table(folder / "bbpd0.txt", 3 + len(DETECTOR_STAGES))
+            data_path = (times, {"v(ckdiv)": divider, **dict(zip(DETECTOR_STAGES, stages))}, 0.0)
         tests += found
         bracket = flip(tests)
         if bracket is None:
-            # the first run places its clocks by a guessed buffer delay, so a one-sided result is retried with
-            # the measured delay before the window moves
-            if run and all(late == tests[0][1] for _, late in tests):
+            if points > 1 and all(late == tests[0][1] for _, late in tests):
                 centre += span if not tests[0][1] else -span
             continue
         if bracket[1] - bracket[0] <= DETECTOR_RESOLUTION:
-            return sum(bracket) / 2
+            return sum(bracket) / 2, data_path
         centre = sum(bracket) / 2
         span = max(3 * (bracket[1] - bracket[0]), 2 * DETECTOR_RESOLUTION)
     if flip(tests) is None:
-        raise ngspice.BenchError(f"the detector did not flip in {DETECTOR_RUNS} runs")
+        raise ngspice.BenchError(f"the detector did not flip in {len(DETECTOR_POINTS)} runs")
     raise ngspice.BenchError(f"the offset search did not close to {DETECTOR_RESOLUTION * 1e12:g} ps "
-                             f"in {DETECTOR_RUNS} runs")
+                             f"in {len(DETECTOR_POINTS)} runs")
 
 
-def noise_part(corner, folder, codes, cpu=None, kicks=noise.KICKS):
-    figures, spectra = noise.measure(corner, folder, codes, cpu, kicks)
+def noise_part(corner, folder, codes, cpu=None, kicks=noise.KICKS, stage_runs=None):
+    figures, spectra = noise.measure(corner, folder, codes, cpu, kicks, stage_runs)
     return noise_parameters(figures, spectra), figures
 
 
@@ -473,12 +497,12 @@ def measure(corner, folder, sample=False):
     oscillator.fine_lag_s = timed("fine", fine.measure, corner, folder / "fine", *band, fine.LAG_OFFSETS)["lag_s"]
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     level = timed("tank", div.tank_level, corner_in(corner, folder / "tank"))
-    divider, divider_run = timed("divider", divider_part, corner, folder / "divider", level)
-    offset = timed("detector", detector_part, corner, folder / "detector", divider_run)
+    divider, divider_run, divider_stages = timed("divider", divider_part, corner, folder / "divider", level)
+    offset, detector_stages = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)
     noise_cpu = {}
     sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock, noise_cpu,
-                                   noise.SAMPLE_KICKS if sample else noise.KICKS)
+                                   noise.SAMPLE_KICKS if sample else noise.KICKS, (divider_stages, detector_stages))
     cpu.update(noise_cpu)
 
     # The output buffer's cross-coupled stages have no stable static crossing, so .noise cannot give their noise.

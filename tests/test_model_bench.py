@@ -297,6 +297,23 @@ def test_pulse_window_takes_the_last_whole_pulse():
         model.pulse_window(times, out, outb, [9.5e-9])
 
 
+def test_divider_waves_name_the_stages_as_the_noise_bench_does(tmp_path):
+    columns = 3 + len(model.DIVIDER_STAGES)
+    rows = [" ".join(f"{index * 1e-12:g} {index + column}" for column in range(columns)) for index in range(4)]
+    (tmp_path / "model_div.txt").write_text("\n".join(rows) + "\n")
+    times, out, outb, stages = model.divider_waves(tmp_path)
+    assert times == pytest.approx([0, 1e-12, 2e-12, 3e-12])
+    assert out == [0, 1, 2, 3] and outb == [1, 2, 3, 4]
+    assert set(stages) == {"v(xdiv.os)", "v(xdiv.outn)"}
+    assert stages["v(xdiv.os)"] == [3, 4, 5, 6] and stages["v(xdiv.outn)"] == [4, 5, 6, 7]
+
+
+def test_divider_waves_without_the_stages_fail(tmp_path):
+    (tmp_path / "model_div.txt").write_text("0 0.1 0 0.2 0 1e-3\n1e-12 0.2 1e-12 0.3 1e-12 1e-3\n")
+    with pytest.raises(ngspice.BenchError):
+        model.divider_waves(tmp_path)
+
+
 def test_filled_bands_follow_the_capacitance_law():
     def hertz(coarse, medium):
         return (1 / (3.4e9 ** 2) + coarse * 1.3e-21 - medium * 2.1e-23) ** -0.5
