@@ -452,13 +452,14 @@ def detector_part(corner, folder, divider_run):
         else:
             differences = [centre + span * (index / (points - 1) - 0.5) for index in range(points)]
         found, delay = detector_tests(corner, folder, f"bbpd{run}", window, differences, delay)
-        if not run:
-            times, _, divider, _, *stages = ngspice.table(folder / "bbpd0.txt", 3 + len(DETECTOR_STAGES))
+        if points == 1:
+            times, _, divider, _, *stages = ngspice.table(folder / f"bbpd{run}.txt", 3 + len(DETECTOR_STAGES))
             data_path = (times, {"v(ckdiv)": divider, **dict(zip(DETECTOR_STAGES, stages))}, 0.0)
+            continue
         tests += found
         bracket = flip(tests)
         if bracket is None:
-            if points > 1 and all(late == tests[0][1] for _, late in tests):
+            if tests and all(late == tests[0][1] for _, late in tests):
                 centre += span if not tests[0][1] else -span
             continue
         if bracket[1] - bracket[0] <= DETECTOR_RESOLUTION:

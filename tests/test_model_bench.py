@@ -325,3 +325,63 @@ def test_filled_bands_follow_the_capacitance_law():
     for (coarse, medium, _), value in filled.items():
         assert value == pytest.approx(hertz(coarse, medium), abs=0, rel=1e-12)
     assert filled[(7, 0, dco.FINE_MID)] < filled[(6, 0, dco.FINE_MID)]
+
+
+def test_measure_hands_both_stage_runs_to_the_noise_bench(monkeypatch, tmp_path):
+    class Stop(Exception):
+        pass
+
+    class Oscillator:
+        carry_band = (7, 16)
+
+    class Corner:
+        pass
+
+    handed = {}
+
+    def noise_measure(corner, folder, codes, cpu, kicks, stage_runs):
+        handed["runs"] = stage_runs
+        raise Stop
+
+    monkeypatch.setattr(model, "dco_part", lambda *_: Oscillator())
+    monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9})
+    monkeypatch.setattr(model, "dtc_part", lambda *_: None)
+    monkeypatch.setattr(model.div, "tank_level", lambda *_: None)
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({}, "divider run", "divider stages"))
+    monkeypatch.setattr(model, "detector_part", lambda corner, folder, run: (0.0, f"detector stages of {run}"))
+    monkeypatch.setattr(model.noise, "measure", noise_measure)
+    with pytest.raises(Stop):
+        model.measure(Corner(), tmp_path)
+    assert handed["runs"] == ("divider stages", "detector stages of divider run")
+
+
+def searched(monkeypatch, tmp_path, offset):
+    """Offset found by the search against a detector that decides late past offset, with the runs it took."""
+    runs = []
+
+    def tests(corner, folder, name, window, differences, delay):
+        runs.append(len(differences))
+        return [(difference, difference > offset) for difference in differences], 176e-12
+
+    rows = [" ".join(f"{index * 1e-12:g} {value}" for value in (0.0, 1.8 * (index > 5), 0.0, 1.0, 1.0))
+            for index in range(10)]
+    (tmp_path / "bbpd0.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(model, "detector_tests", tests)
+    monkeypatch.setattr(model, "pulse_window", lambda *_: [])
+    found, data_path = model.detector_part(None, tmp_path, ([], [], [], []))
+    assert set(data_path[1]) == {"v(ckdiv)", *model.DETECTOR_STAGES}
+    return found, runs
+
+
+@pytest.mark.parametrize("offset", [0.9e-12, -0.45e-12, -7.3e-12, 16e-12, -40e-12])
+def test_offset_search_closes_on_the_flip(monkeypatch, tmp_path, offset):
+    found, runs = searched(monkeypatch, tmp_path, offset)
+    assert found == pytest.approx(offset, abs=model.DETECTOR_RESOLUTION / 2)
+    assert runs[0] == 1
+    if abs(offset) < model.DETECTOR_SPAN / 2:
+        assert len(runs) == 3
+
+
+def test_offset_search_fails_without_a_flip(monkeypatch, tmp_path):
+    with pytest.raises(ngspice.BenchError):
+        searched(monkeypatch, tmp_path, 1e-9)
