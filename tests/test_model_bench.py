@@ -297,6 +297,23 @@ def test_pulse_window_takes_the_last_whole_pulse():
         model.pulse_window(times, out, outb, [9.5e-9])
 
 
+def test_divider_waves_name_the_stages_as_the_noise_bench_does(tmp_path):
+    columns = 3 + len(model.DIVIDER_STAGES)
+    rows = [" ".join(f"{index * 1e-12:g} {index + column}" for column in range(columns)) for index in range(4)]
+    (tmp_path / "model_div.txt").write_text("\n".join(rows) + "\n")
+    times, out, outb, stages = model.divider_waves(tmp_path)
+    assert times == pytest.approx([0, 1e-12, 2e-12, 3e-12])
+    assert out == [0, 1, 2, 3] and outb == [1, 2, 3, 4]
+    assert set(stages) == {"v(xdiv.os)", "v(xdiv.outn)"}
+    assert stages["v(xdiv.os)"] == [3, 4, 5, 6] and stages["v(xdiv.outn)"] == [4, 5, 6, 7]
+
+
+def test_divider_waves_without_the_stages_fail(tmp_path):
+    (tmp_path / "model_div.txt").write_text("0 0.1 0 0.2 0 1e-3\n1e-12 0.2 1e-12 0.3 1e-12 1e-3\n")
+    with pytest.raises(ngspice.BenchError):
+        model.divider_waves(tmp_path)
+
+
 def test_filled_bands_follow_the_capacitance_law():
     def hertz(coarse, medium):
         return (1 / (3.4e9 ** 2) + coarse * 1.3e-21 - medium * 2.1e-23) ** -0.5
@@ -343,3 +360,62 @@ def test_corner_carries_run_paired_on_klu(tmp_path, monkeypatch):
     monkeypatch.setattr(dco, "fine_steps", fine_steps)
     model.carry_steps(TemperatureHeader(path), tmp_path, 8, 21, ends=((0.6, 2.8e9), (0.65, 3.5e9)))
     assert asked == {"klu": True, "run": model.CARRY_RUN_S}
+
+
+def test_measure_hands_both_stage_runs_to_the_noise_bench(monkeypatch, tmp_path):
+    class Stop(Exception):
+        pass
+
+    class Oscillator:
+        carry_band = (7, 16)
+
+    class Corner:
+        pass
+
+    handed = {}
+
+    def noise_measure(corner, folder, codes, cpu, kicks, stage_runs):
+        handed["runs"] = stage_runs
+        raise Stop
+
+    monkeypatch.setattr(model, "dco_part", lambda *_: Oscillator())
+    monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9, "level": None})
+    monkeypatch.setattr(model, "dtc_part", lambda *_: None)
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({}, "divider run", "divider stages"))
+    monkeypatch.setattr(model, "detector_part", lambda corner, folder, run: (0.0, f"detector stages of {run}"))
+    monkeypatch.setattr(model.noise, "measure", noise_measure)
+    with pytest.raises(Stop):
+        model.measure(Corner(), tmp_path)
+    assert handed["runs"] == ("divider stages", "detector stages of divider run")
+
+
+def searched(monkeypatch, tmp_path, offset):
+    """Offset found by the search against a detector that decides late past offset, with the runs it took."""
+    runs = []
+
+    def tests(corner, folder, name, window, differences, delay):
+        runs.append(len(differences))
+        return [(difference, difference > offset) for difference in differences], 176e-12
+
+    rows = [" ".join(f"{index * 1e-12:g} {value}" for value in (0.0, 1.8 * (index > 5), 0.0, 1.0, 1.0))
+            for index in range(10)]
+    (tmp_path / "bbpd0.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setattr(model, "detector_tests", tests)
+    monkeypatch.setattr(model, "pulse_window", lambda *_: [])
+    found, data_path = model.detector_part(None, tmp_path, ([], [], [], []))
+    assert set(data_path[1]) == {"v(ckdiv)", *model.DETECTOR_STAGES}
+    return found, runs
+
+
+@pytest.mark.parametrize("offset", [0.9e-12, -0.45e-12, -7.3e-12, 16e-12, -40e-12])
+def test_offset_search_closes_on_the_flip(monkeypatch, tmp_path, offset):
+    found, runs = searched(monkeypatch, tmp_path, offset)
+    assert found == pytest.approx(offset, abs=model.DETECTOR_RESOLUTION / 2)
+    assert runs[0] == 1
+    if abs(offset) < model.DETECTOR_SPAN / 2:
+        assert len(runs) == 3
+
+
+def test_offset_search_fails_without_a_flip(monkeypatch, tmp_path):
+    with pytest.raises(ngspice.BenchError):
+        searched(monkeypatch, tmp_path, 1e-9)
