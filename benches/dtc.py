@@ -30,6 +30,17 @@ SINE_AMPLITUDE = 0.4
 MAX_STEP = 200e-12
 TOLERANCES = ".option reltol=3e-5 trtol=1"
 
+# edge windows
+# A windowed run holds the tolerances above only from just before each ckref edge until the ramp has long
+# passed its threshold, and the defaults while the ramp is cleared and the code changes, which took half of
+# every cycle's time points. The windows run to 4.5 ns after the sine's crossing because ckref comes up to
+# 1.2 ns late at ss and -40 C.
+EDGE_OPTIONS = "reltol=3e-5 trtol=1"
+RESET_OPTIONS = "reltol=1e-3 trtol=7"
+WINDOW_BEFORE = 0.5e-9
+WINDOW_AFTER = 4.5e-9
+WINDOW_SOLVER = ".option klu"
+
 # code sampling
 # Each bit is stepped from the places below, chosen because 341 lies inside one DCO period at every
 # corner, 1365 repeats its low ten bits above the MSB, and 1023 steps every bit next to the major carry.
@@ -69,8 +80,23 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
-def deck(corner, codes):
-    """Deck text for one transient whose first edges warm up the bias and the reference buffer."""
+def window_lines(count):
+    """Control lines that run the transient with the edge tolerances inside each cycle's window alone."""
+    bounds = []
+    for cycle in range(count + WARM_UP):
+        edge = FIRST_EDGE + cycle * REFERENCE_PERIOD
+        bounds += [(edge - WINDOW_BEFORE, EDGE_OPTIONS), (edge + WINDOW_AFTER, RESET_OPTIONS)]
+    lines = [f"option {RESET_OPTIONS}"]
+    lines += [f"stop when time = {when:.9g}" for when, _ in bounds]
+    lines.append("run")
+    for _, options in bounds:
+        lines += [f"option {options}", "resume"]
+    return lines
+
+
+def deck(corner, codes, windowed=False):
+    """Deck text for one transient whose first edges warm up the bias and the reference buffer, with the
+    tolerances held in edge windows alone when windowed is set."""
     # ckref comes up to 1.2 ns late at ss and -40 C, so the run ends half a period after the last edge
     last_edge = FIRST_EDGE + (len(codes) + WARM_UP - 1) * REFERENCE_PERIOD
     stop = last_edge + REFERENCE_PERIOD / 2
@@ -124,10 +150,11 @@ def deck(corner, codes):
         "",
         ngspice.TRANSIENT_OPTIONS,
         TOLERANCES,
+        *([WINDOW_SOLVER] if windowed else []),
         f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",
-        "run",
+        *(window_lines(len(codes)) if windowed else ["run"]),
         f"meas tran dtc_current avg i(vdtc) from={FIRST_EDGE + (WARM_UP - 1) * REFERENCE_PERIOD:.6g} "
         f"to={last_edge:.6g}",
         "wrdata edges.txt v(ckref) v(ckdtc)",
@@ -137,7 +164,7 @@ def deck(corner, codes):
     return "\n".join(parts)
 
 
-def run_codes(corner, folder, codes):
+def run_codes(corner, folder, codes, windowed=False):
     """Delays in seconds for the listed codes, and the DTC's supply current in amperes."""
     codes = [int(code) for code in codes]
     if not codes or any(code < 0 or code > TOP_CODE for code in codes):
@@ -146,7 +173,7 @@ def run_codes(corner, folder, codes):
     data = folder / "edges.txt"
     if data.exists():
         data.unlink()
-    log = ngspice.run(deck(corner, codes), "dtc_transfer", folder)
+    log = ngspice.run(deck(corner, codes, windowed), "dtc_transfer", folder)
     current = ngspice.measures(log, "dtc_current")["dtc_current"]
     times, reference, delayed = ngspice.table(data, 2)
     level = corner.vdd / 2
@@ -179,20 +206,20 @@ def pair_edges(starts, ends, count):
     return delays
 
 
-def transfer(corner, folder, codes, workers=WORKERS):
+def transfer(corner, folder, codes, workers=WORKERS, windowed=False, piece_codes=PIECE_CODES):
     """Delays in seconds for the listed codes, with the bench's own source and load."""
-    return run_chunks(corner, folder, codes, workers)[0]
+    return run_chunks(corner, folder, codes, workers, windowed, piece_codes)[0]
 
 
-def run_chunks(corner, folder, codes, workers=WORKERS):
+def run_chunks(corner, folder, codes, workers=WORKERS, windowed=False, piece_codes=PIECE_CODES):
     """run_codes over contiguous pieces of the code list in parallel decks, one ngspice thread each."""
     codes = [int(code) for code in codes]
-    count = max(1, -(-len(codes) // PIECE_CODES))
+    count = max(1, -(-len(codes) // piece_codes))
     size = -(-len(codes) // count)
     pieces = [codes[start:start + size] for start in range(0, len(codes), size)]
     folders = [Path(folder) / f"piece{index}" for index in range(len(pieces))]
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(pieces)))) as pool:
-        results = list(pool.map(lambda job: run_codes(corner, *job), zip(folders, pieces)))
+        results = list(pool.map(lambda job: run_codes(corner, *job, windowed), zip(folders, pieces)))
     delays = [delay for piece_delays, _ in results for delay in piece_delays]
     current = sum(piece_current * len(piece) for (_, piece_current), piece in zip(results, pieces)) / len(codes)
     return delays, current

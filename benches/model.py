@@ -268,10 +268,12 @@ def carry_steps(corner, folder, coarse, medium, ends=None):
     return {pair: found[2 * index + 1] - found[2 * index] for index, pair in enumerate(dco.carries())}
 
 
-def dtc_part(corner, folder):
+def dtc_part(corner, folder, windowed=True):
     codes = dtc_codes()
-    # one worker, because signoff runs the corner's mismatch samples side by side
-    delays = dtc.transfer(corner, folder, codes, workers=1)
+    # One worker and one piece, because signoff runs the corner's mismatch samples side by side and every
+    # piece warms up again. Edge windows take less than half the CPU time and moved the delays by 0.02 ps rms
+    # at tt, which any change of step history gives at these tolerances.
+    delays = dtc.transfer(corner, folder, codes, workers=1, windowed=windowed, piece_codes=len(codes))
     if len(delays) != len(codes):
         raise ngspice.BenchError(f"{len(delays)} DTC delays for {len(codes)} codes")
     return params.Dtc(codes=codes, delays_s=[finite(delay, "a DTC delay") for delay in delays],

@@ -96,6 +96,25 @@ def test_code_schedule_changes_after_the_falling_edge():
     assert [level for _, level in points[1]] == [0, 0, 1]
 
 
+def test_edge_windows_hold_the_tolerances_around_every_rising_edge():
+    lines = dtc.window_lines(3)
+    stops = [float(line.split()[-1]) for line in lines if line.startswith("stop when time = ")]
+    options = [line[len("option "):] for line in lines if line.startswith("option ")]
+    cycles = 3 + dtc.WARM_UP
+    assert len(stops) == 2 * cycles
+    assert lines.index("run") == 1 + len(stops)
+    assert options[0] == dtc.RESET_OPTIONS
+    assert options[1:] == [dtc.EDGE_OPTIONS, dtc.RESET_OPTIONS] * cycles
+    assert lines.count("resume") == len(stops)
+    for cycle in range(cycles):
+        edge = dtc.FIRST_EDGE + cycle * dtc.REFERENCE_PERIOD
+        assert stops[2 * cycle] == pytest.approx(edge - dtc.WINDOW_BEFORE)
+        assert stops[2 * cycle + 1] == pytest.approx(edge + dtc.WINDOW_AFTER)
+    # the code changes in the looser part of the cycle
+    change = dtc.FIRST_EDGE + dtc.REFERENCE_PERIOD / 2 + dtc.CODE_LAG
+    assert dtc.WINDOW_AFTER < change - dtc.FIRST_EDGE < dtc.REFERENCE_PERIOD - dtc.WINDOW_BEFORE
+
+
 def test_code_range_is_checked():
     with pytest.raises(ngspice.BenchError):
         dtc.run_codes(None, "unused", [0, 2048])
