@@ -32,8 +32,9 @@ REF_HZ = 100e6
 REF_AMPLITUDE = 0.4
 SOURCE_OHMS = 50
 PAD = "100f"
-FIRST_EDGE = 2.5e-9
-REF_STOP = FIRST_EDGE + REF_HZ ** -1 * 1.55
+FIRST_EDGE = 0.5e-9
+# the run ends 4 ns after the second edge, past the ramp at the top code and the detector's decision at ss
+REF_STOP = FIRST_EDGE + REF_HZ ** -1 + 4e-9
 REF_STEP = 2e-12
 
 # tank stand-in for the divider and output buffer, 60 um of metal 4 as in the DCO's own feed
@@ -376,7 +377,7 @@ def reference_transient(corner, folder):
     for index in range(len(DTC_CODES)):
         waves += [f"v(xdtc{index}.startb)", f"v(xdtc{index}.ramp)", f"v(xdtc{index}.sense)"]
     waves += ["v(ckdtc0)", "v(xbbpd0.clkn)", "v(xbbpd0.rc)", "v(xbbpd0.setb)", "v(xbbpd0.resetb)"]
-    lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {REF_STOP:.6g} 0 {REF_STEP:g}",
+    lines += [ngspice.TRANSIENT_OPTIONS, ".option klu", *control([f"tran 1p {REF_STOP:.6g} 0 {REF_STEP:g}",
                                                   f"wrdata reference.txt {' '.join(waves)}"])]
     run("\n".join(lines), "reference", folder, ["reference.txt"])
     data = ngspice.table(Path(folder) / "reference.txt", len(waves))
