@@ -686,7 +686,7 @@ def isf_transient(corner, folder, codes, kicks=KICKS):
              *dco_instance(corner, "kicked", codes),
              "* a differential charge into the tank at each kick",
              f"ikick kicked_ln kicked_lp pwl({' '.join(points)})",
-             ngspice.TRANSIENT_OPTIONS, *control(run_lines)]
+             ngspice.TRANSIENT_OPTIONS, ".option klu", *control(run_lines)]
     run("\n".join(lines), "isf", folder, ["kicked.txt", "still.txt"])
     kicked_times, kicked_p, kicked_n = ngspice.table(Path(folder) / "kicked.txt", 2)
     times, still_p, still_n = ngspice.table(Path(folder) / "still.txt", 2)
