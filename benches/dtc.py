@@ -32,9 +32,9 @@ TOLERANCES = ".option reltol=3e-5 trtol=1"
 
 # edge windows
 # A windowed run holds the tolerances above only from just before each ckref edge until the ramp has long
-# passed its threshold, and the defaults while the ramp is cleared and the code changes, which took half of
-# every cycle's time points. The windows run to 4.5 ns after the sine's crossing because ckref comes up to
-# 1.2 ns late at ss and -40 C.
+# passed its threshold. The ramp's clear and the code change, about 40% of a cycle's time points at these
+# tolerances, run at ngspice's defaults. The windows reach 4.5 ns past the sine's crossing because ckref
+# comes up to 1.2 ns late at ss and -40 C.
 EDGE_OPTIONS = "reltol=3e-5 trtol=1"
 RESET_OPTIONS = "reltol=1e-3 trtol=7"
 WINDOW_BEFORE = 0.5e-9

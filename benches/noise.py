@@ -33,7 +33,8 @@ REF_AMPLITUDE = 0.4
 SOURCE_OHMS = 50
 PAD = "100f"
 FIRST_EDGE = 0.5e-9
-# the run ends 4 ns after the second edge, past the ramp at the top code and the detector's decision at ss
+# The run ends 4 ns after the sine's second falling crossing. At tt ckref rises 0.65 ns after it and the
+# ramp at code 1023 trips 1.1 ns later, and ckref comes up to 1.2 ns late at ss and -40 C.
 REF_STOP = FIRST_EDGE + REF_HZ ** -1 + 4e-9
 REF_STEP = 2e-12
 
