@@ -34,8 +34,10 @@ REF_HZ = 100e6
 REF_AMPLITUDE = 0.4
 SOURCE_OHMS = 50
 PAD = "100f"
-FIRST_EDGE = 2.5e-9
-REF_STOP = FIRST_EDGE + REF_HZ ** -1 * 1.55
+FIRST_EDGE = 0.5e-9
+# The run ends 4 ns after the sine's second falling crossing. At tt ckref rises 0.65 ns after it and the
+# ramp at code 1023 trips 1.1 ns later, and ckref comes up to 1.2 ns late at ss and -40 C.
+REF_STOP = FIRST_EDGE + REF_HZ ** -1 + 4e-9
 REF_STEP = 2e-12
 
 # tank stand-in for the divider and output buffer, 60 um of metal 4 as in the DCO's own feed
@@ -382,7 +384,7 @@ def reference_transient(corner, folder):
     for index in range(len(DTC_CODES)):
         waves += [f"v(xdtc{index}.startb)", f"v(xdtc{index}.ramp)", f"v(xdtc{index}.sense)"]
     waves += ["v(ckdtc0)", "v(xbbpd0.clkn)", "v(xbbpd0.rc)", "v(xbbpd0.setb)", "v(xbbpd0.resetb)"]
-    lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {REF_STOP:.6g} 0 {REF_STEP:g}",
+    lines += [ngspice.TRANSIENT_OPTIONS, ".option klu", *control([f"tran 1p {REF_STOP:.6g} 0 {REF_STEP:g}",
                                                   f"wrdata reference.txt {' '.join(waves)}"])]
     run("\n".join(lines), "reference", folder, ["reference.txt"])
     data = ngspice.table(Path(folder) / "reference.txt", len(waves))
@@ -756,7 +758,7 @@ def isf_transient(corner, folder, codes, kicks=KICKS):
              *dco_instance(corner, "kicked", codes),
              "* a differential charge into the tank at each kick",
              f"ikick kicked_ln kicked_lp pwl({' '.join(points)})",
-             ngspice.TRANSIENT_OPTIONS, *control(run_lines)]
+             ngspice.TRANSIENT_OPTIONS, ".option klu", *control(run_lines)]
     run("\n".join(lines), "isf", folder, ["kicked.txt", "still.txt"])
     kicked_times, kicked_p, kicked_n = ngspice.table(Path(folder) / "kicked.txt", 2)
     times, still_p, still_n = ngspice.table(Path(folder) / "still.txt", 2)
