@@ -141,6 +141,7 @@ Closed loop
 * The model followed the ss transistor run (commit 787f8fc) within 0.2 ps on the ramp, undershot 0.67 ps less at cycle 6, decided the other way at cycle 8 and read 30.8%. It lacked three effects that the run's waveforms show. The fine code changed the tank's frequency 1.46 ns after its reference edge, not the 500 ps of the settling run's phase model, because the tank settles over a few periods after the kit buffers switch. The ckdtc edges came 0.06 ps later every cycle, as a DCO 19 kHz fast would look to the loop, while the deck still settles from its start (not traced to the reference buffer or the DTC). The fine bank's gain near the preset code ran from 32 to 49 kHz a code against 40.2 kHz. The model now takes the fine lag, the ckdtc rate and the DCO's frequency at each fine code the run holds from the run's own tank and ckdtc edges, and the records read 2.6% at tt, 3.5% at ff (both commit 6b1de48) and 3.5% at ss.
 * The loop bench printed model_error_pct with the model's defaults (a fine lag of 500 ps, the nominal 100 MHz reference and the model's own fine table), 8.7% at tt, 45.0% at ff and 30.8% at ss. It now measures the three on its transistor run's waveforms, and its runs on commit cafcf33 printed 2.59% at tt, 3.48% at ss and 3.45% at ff.
 * The settling run's model at ss drifted to -15 ps over cycles 40 to 100 while the run held -1 to -4 ps. Its fast gear ended with the integral 3.8 fine codes above the code that holds the phase, and the tracking gear's integral moves 1/32 of a code a decision. A fine lag 340 ps longer or a detector offset of -0.1 ps ends the fast gear 3 codes lower, and the same model then holds within 1.7 ps. The difference lies in the limit cycle's decisions, not in a missing effect.
+* From block inputs alone model_error_pct read 59.98% at tt in the in-session CI run of commit cd7c108 and 10.9% in an earlier run on the same inputs. On that run's record the model's error at cycle 4 was -0.03 ps where the transistor run read +0.23 ps, so the model turned a cycle early and the two paths parted by a whole fine step. The 0.26 ps came mostly from the start-up probes, whose readings of the reference path's delay and the DCO's frequency were fed in cycle by cycle and scatter by about 0.04 ps and 2 kHz from the integration's step placement (without the reference drift the figure was 3.15%, with the raw drift 59.98%). A quadratic through each probe's readings now stands for its start-up, and the same records read 5.32% at tt and 6.72% at ss (offline). The model's error at cycle 4 is then +0.015 ps, so the figure still turns on one decision within 0.02 ps, far inside what the block benches resolve (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz). The loop bench prints that margin as ``model_decision_margin_ps``.
 
 Crossings
 ---------
