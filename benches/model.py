@@ -513,8 +513,8 @@ def measure(corner, folder, sample=False):
     """Every block measurement at the corner, as model parameters, and the CPU seconds of each part.
 
     A mismatch sample measures the noise too, because its spur sweeps train with every noise source on, with
-    the DCO's ISF at fewer phases. It reads the DCO at SAMPLE_COARSE and the lock band alone, and leaves its
-    temperature slope at zero, because the sweeps run at the corner's own temperature."""
+    the DCO's ISF at fewer phases, and leaves its temperature slope at zero, because the sweeps run at the
+    corner's own temperature. Corners and samples read the DCO at SAMPLE_COARSE and the lock band alone."""
     cpu = {}
 
     def timed(name, function, *arguments):
@@ -593,8 +593,8 @@ def figures(argv=None):
     # run record beside the parameters, not a figure
     lines = [f"fine_lag_s {parameters.dco.fine_lag_s:.6g} from the fine bench", "detector_offset from the bench's own search on the divider run's outputs"]
     if sample:
-        lines += ["mismatch sample: slope_hz_per_c 0 (not measured), DCO at coarse codes "
-                  f"{', '.join(str(code) for code in SAMPLE_COARSE)} and the lock band, spur figures only"]
+        lines += ["mismatch sample: slope_hz_per_c 0 (not measured), spur figures only"]
+    lines += [f"DCO at coarse codes {', '.join(str(code) for code in SAMPLE_COARSE)} and the lock band"]
     lines += [f"{key} {value:.6g}" for key, value in noise_figures.items()]
     lines += [f"cpu_{name}_s {value:.1f}" for name, value in cpu.items()]
     for name, points in sweeps.items():
