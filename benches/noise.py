@@ -509,11 +509,8 @@ def divider_noise(corner, folder):
     lines = ["* velspur_div output noise at its crossing", corner.includes("velspur_div"), "",
              *divider_lines(corner, "clk"),
              "vclk clk 0 0", "vrestart restart 0 0",
-             "vcko xdiv.cko 0 {vdd}", f"vomb xdiv.omb 0 dc {middle:.4f} ac 1",
-             # with mismatch the open latch's bias point can fail both gmin steppings and take 20 to 60 CPU
-             # seconds an analysis before source stepping finds it, so source stepping comes first
-             ".option gminsteps=0"]
-    body = []
+             "vcko xdiv.cko 0 {vdd}", f"vomb xdiv.omb 0 dc {middle:.4f} ac 1"]
+    body = ["op"]
     for tag, (node, _) in DIVIDER_STAGES.items():
         body += noise_point(tag, node, "vomb")
     run("\n".join(lines + control(body)), "divider_noise", folder, [f"{tag}.raw" for tag in DIVIDER_STAGES])
