@@ -201,4 +201,5 @@ Model bench
 * Each of the five mismatch samples measured the block noise (about 180 CPU seconds) and ran the cold start and the jitter budget, though only the two spur rows read a sample and their sweeps run noiseless at the corner's temperature. A sample now leaves out the noise part, the DCO's second temperature and the model's other figures, and prints the spur figures alone. The DCO part also probed the tank's end codes three times at the corner where once serves the sweep, the lock code and the carries. The bench fell from 535 to 338 CPU seconds at tt sample 1, from 526 to 340 at sample 2, from 531 to 505 at tt and from 711 to 676 at ff, with the same figures (Model, Model bench).
 * Open: at ff the noise part costs about 270 to 370 CPU seconds against 130 at tt, because at -40 C ngspice solves every point of the bias searches by gmin stepping (372 points of refbuf_noise, 155 of them by true gmin stepping after the dynamic one failed, 78 CPU seconds against 4 at tt). Newton's method does not converge there from any start, even at a sweep point that repeats the last solution. The fault lies with the kit's nfet_01v8 below about -20 C in any corner (tt fails at -40 C, ff passes at 0 C): a chain of four or more inverters, or of six nfets with resistor loads, needs gmin stepping at its operating point, while three inverters and six pfets with resistor loads do not. Neither a starting point, nor reltol, abstol, vntol, gmin, itl2 up to 1000, rshunt, gminfactor, the compatibility mode nor the model's body network (rbodymod) changed it. Source stepping in place of gmin stepping solved the first stage's sweep in a fifth of the time with the same voltages, but spent over ten CPU minutes on the second stage's, and spice3 gmin stepping fell back to a transient operating point, so the bench keeps ngspice's default. The DTC's input chain on ckref causes the true gmin steps in refbuf_noise, and without it the same sweep costs a sixth.
 * Open: a current into the output buffer's gate places none of its four stages at its crossing (seen at ff first, then at tt), because the chain's transfer jumps between the rails across one step of the search (the first stage rests at -0.95 V differential at the bias found), and the last stage's NMOS then gave NaN drain noise at zero drain voltage. The noise bench now reads each stage's level back and counts the stages off their crossing. The 1 mA hold current stays on for every stage, so that no generator is NaN. The stages are cross-coupled, so they have no stable static crossing and .noise cannot give their noise. The model bench then leaves the output buffer out of rj_ps, says so in its run record, and prints no rj_output_ps. The loop never sees the buffer, and its white jitter reaches the band only as (2 x 20 MHz / 3.1 GHz)^0.5 of its rms (0.06 ps for 0.5 ps an edge). The same holds at tt, so the output buffer figures of the noise bench (0.49 ps at tt) come from a bias at the rails and are not estimates of its noise.
+* At one mismatch sample the divider's .noise took 200 CPU seconds instead of about 25, because the open latch's bias point failed both gmin steppings in each of its four analyses before source stepping found it. Going to source stepping at once cut it to 28 seconds there and changed nothing at tt, but at ff (-40 C) source stepping failed first, the transient operating point that ngspice then used gave a non-finite noise vector in the output buffer, and the sign-off's ff model bench stopped. The change was taken back, so a sample can still take that long (``ci_cpu``).
 * The model bench at tt, with the fine bench added, did not finish within signoff's default 30 minutes on a loaded machine. The bench now has 60 minutes (``minutes`` in ``signoff/velspur.toml``), and its CPU stands in ``ci_cpu``.

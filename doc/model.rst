@@ -159,97 +159,92 @@ The training length of 2^15 cycles is twice the longest calibration time seen wh
 
 Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and two project rows read ``lock_losses`` (at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
 
-These rows now miss. At tt on the schematic (signoff sim, commit bf69ad5) 8 of the 17 words with pre-distortion and 16 of 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words read -54.8 and -71.4 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the two mismatch samples of commit 87bd391, 9 to 10 and 11 to 14 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). In that run the training runs lose lock 30 times (``velspur:spec:lock_losses``), and the table's gain ends 60% low at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.60 ps at tt on the folded noise (signoff sim, commit d085245, ``velspur:spec:rj``), and the bandwidth is about 1 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
+These rows now miss. In the in-session CI run of commit b2800f8 on the schematic, 12 (tt), 10 (ss) and 12 (ff) of the 17 words with pre-distortion and 17, 13 and 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words with pre-distortion read -60.3, -60.4 and -54.1 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the five mismatch samples 11 to 13 and 13 to 17 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs at every corner, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). The training runs lose lock 200, 40 and 261 times (``velspur:spec:lock_losses``), and the table's gain ends 60.5, 44.0 and 76.5% off at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.60, 2.34 and 2.16 ps on the folded noise (``velspur:spec:rj``), and the bandwidth 0.96, 0.55 and 0.83 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
 
 Model bench
 -----------
 
 ``benches/model.py`` is the command bench ``model``, with 60 minutes a run in ``signoff/velspur.toml``. At a corner it measures the model's inputs on the schematic and then runs ``velspur.figures`` on them. It measures:
 
-* the DCO at every coarse code with the medium code at 0 and 31, then the lock band chosen on that law, at the corner and 50 °C away for the slope (above the corner unless that passes 125 °C), and every fine carry in the lock band,
-* the fine bench at the lock band's middle fine code, stepped 20 codes down and then 40 codes up, whose mean lag is ``dco.fine_lag_s``,
-* the DTC at 50 codes (every 64th, and each bit stepped up from code 0 and down from 1023),
-* the tank level, the divider's delay after each ratio at that level, and the detector offset from a search on the divider run's outputs,
-* the block noise spectra and the DCO's phase noise, with its ISF read at 24 kicks.
+* the DCO at coarse codes 0, 5, 10 and 15 with the medium code at 0 and 31, then the lock band chosen on the 1/f^2 law between them, at the corner and 50 °C away for the slope (above the corner unless that passes 125 °C), and every fine carry in the lock band,
+* the fine bench at the lock band's middle fine code, stepped 20 codes down and then 40 codes up, whose mean lag is ``dco.fine_lag_s``, and the tank's level at the divider's input, read in the same run before the divider is released,
+* the DTC at 50 codes (every 64th, and each bit stepped up from code 0 and down from 1023) in one run,
+* the divider's delay after each ratio at that level, from the first cycles after release, and the detector offset from a search on the divider run's outputs,
+* the block noise spectra and the DCO's phase noise, with its ISF read at 24 kicks. The divider's and the detector's slews come from the divider run and the search's first run.
 
 It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (``cpu_<part>_s``, ``cpu_noise_<part>_s``, ``cpu_model_<part>_s``). The parameter set and a run record are left in the run folder. The record holds the source of the fine lag and the offset, the noise figures, the CPU times and a line for every sweep word (tone, band, lock, the lock time's cycle, the first lock, losses, share held and gain error). One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe. The output buffer's cross-coupled stages have no static crossing for .noise, so when the noise bench finds them off their crossing the bench leaves the buffer out of rj, prints no ``rj_output_ps`` and says so in the record (``outbuf_noise``).
 
-At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. The spur sweeps train under noise, so a sample measures the noise as a corner does, with the ISF read at 8 kicks in a run about 40% as long. It reads the DCO at coarse codes 0, 5, 10 and 15 and the lock band, and takes the other codes on the 1/f^2 law to choose that band. At tt the codes so interpolated lie within 0.69 MHz of the full set (rms 0.23 MHz) and give the same preset bands. Each carry code is read on one DCO in separate runs, because two copies under mismatch differ by far more than a fine step. The sample runs the fine bench, the DTC, tank, divider and detector parts as a corner does, leaves out the second temperature and stores a slope of zero, because the sweeps run at the corner's temperature, and says so in the record. The model then runs the two sweeps alone, and the bench prints the six spur figures, ``fine_lag_ps`` and the CPU times.
+At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. The spur sweeps train under noise, so a sample measures the noise as a corner does, with the ISF read at 8 kicks in a run about 40% as long. At tt the coarse codes interpolated on the 1/f^2 law lie within 0.69 MHz of a full sweep (rms 0.23 MHz) and give the same preset bands. At a sample each carry code is read on one DCO in separate runs, because two copies under mismatch differ by far more than a fine step, and one DCO stepped through the carry codes in one run read the steps 2 to 60 kHz off, because the bank settles for nanoseconds after each change. The sample runs the fine bench, the DTC, divider and detector parts as a corner does, leaves out the second temperature and stores a slope of zero, because the sweeps run at the corner's temperature, and says so in the record. The model then runs the two sweeps alone, and the bench prints the six spur figures, ``fine_lag_ps`` and the CPU times.
 
-CPU seconds of each part, from runs of ``signoff sim`` on the schematic at tt on commits f3c23b6 and d085245, whose parameter sets are the same byte for byte, and at two mismatch samples. The runs shared a loaded machine, on which the parts that did not change read 1.5 to 2.7 times their figures in the sign-off run of commit 02be924. These runs came before the fine bench joined the model bench, which adds about 130 to 150 CPU seconds a run, samples included (estimated on the loaded machine of the loop bench runs of commit 061a9bc). The CPU figures of the sign-off run itself are in the project's README (CPU time of the sign-off).
+CPU seconds of each part in the in-session CI run of commit b2800f8 (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with seven others). The samples are the five mismatch samples at tt, and the column gives their range.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - tt, run 1
-     - tt, run 2
-     - sample 1
-     - sample 2
+     - tt
+     - ss
+     - ff
+     - samples
    * - dco
-     - 263
-     - 259
-     - 115
-     - 123
+     - 169
+     - 146
+     - 160
+     - 116 to 127
+   * - fine
+     - 160
+     - 143
+     - 195
+     - 159 to 186
    * - dtc
-     - 204
-     - 153
-     - 158
-     - 157
-   * - tank
-     - 61
-     - 33
-     - 46
-     - 38
+     - 125
+     - 110
+     - 140
+     - 121 to 128
    * - divider
-     - 142
-     - 82
-     - 99
-     - 90
+     - 104
+     - 105
+     - 122
+     - 98 to 105
    * - detector
-     - 55
-     - 44
-     - 38
-     - 49
-   * - noise, reference buffer and DTC (``noise_reference``)
-     - 58
+     - 24
+     - 25
      - 39
-     - 30
-     - 41
+     - 24 to 38
+   * - noise, reference buffer and DTC (``noise_reference``)
+     - 44
+     - 47
+     - 221
+     - 44 to 47
    * - noise, divider, detector and output buffer (``noise_divider``)
-     - 115
-     - 78
-     - 70
-     - 217
+     - 26
+     - 27
+     - 113
+     - 25 to 199
    * - noise, DCO ISF transient (``noise_isf``)
-     - 188
-     - 106
-     - 49
-     - 51
+     - 145
+     - 146
+     - 135
+     - 47 to 60
    * - noise, DCO tank (``noise_tank``)
-     - 10
+     - 7
      - 6
-     - 7
-     - 7
-   * - noise, total
-     - 370
-     - 229
-     - 156
-     - 316
+     - 10
+     - 7 to 10
    * - model
-     - 141
-     - 129
-     - 80
-     - 95
+     - 55
+     - 54
+     - 61
+     - 32 to 38
    * - whole bench (``cpu_s``)
-     - 1235
-     - 929
-     - 694
-     - 868
+     - 861
+     - 809
+     - 1196
+     - 715 to 899
 
-Most of the noise part's cost is transients, not .noise. A sample still costs over 6 CPU minutes, about 550 seconds when scaled to the sign-off run's machine. One divider transient shared by the divider part and the noise slews, and the DTC at fewer codes at a sample, would cut it further. At ff the noise part costs about twice its figure at tt, because ngspice solves every point of the bias searches by gmin stepping at -40 °C (Design failures, Model bench). The whole of the sign-off's CPU stands in ``ci_cpu``.
+A corner now costs 13.5 to 14.3 CPU minutes at tt and ss and 19.9 at ff, and a sample 11.9 to 15.0, against 15 and 6 (``ci_cpu``). The run of commit cd7c108 took 22.4, 21.2, 28.7 and 16.8 to 19.8. The cuts were each checked against the previous code at tt and at one sample: the DCO read at four coarse codes and the lock band at a corner as at a sample, each point started from the level that the full sweep gives it, on KLU; the tank level read in the fine run before the divider's release (within 1.1%); the DTC's tight tolerances held only around each edge, in one run; one divider run for the delays and the divider's slews, from the first cycles after release; a detector search started from a measured buffer delay in three runs; a shorter reference transient; and the model's own work cut to 0.38 to 0.48 of its CPU with every figure the same bit for bit. The DTC's delays moved by up to 0.07 ps and its bit weights by up to 0.036 ps, the deck's own scatter whenever its step history changes (0.05 ps on KLU alone). The fine run, the paired carries at a corner, the divider run and the ISF are the largest parts left. None of them came down further without moving its figure: one DCO stepped through the carry codes read steps 2 to 60 kHz off, capacitors in place of the divider moved the fine lag by 200 ps, and the divider's delays move with its 10 ps step. At ff the noise costs 478 CPU seconds (reference buffer 221, divider 113), because ngspice finds the bias points at -40 °C by gmin stepping. At a sample the divider's .noise can take 200 seconds when its open latch's bias point fails both gmin steppings and is found by source stepping, while source stepping first fails at ff, so neither order serves both.
 
-The model part at tt on the schematic took 289 CPU seconds (rj 33, sweep 156, floor 5, calibration 39, lock 56) in signoff sim on commit bf69ad5. The logic mirror and the loop have since been made faster without changing any result (commits 7f8224a to 4896160, model). Over 152 compared runs (the three examples at 31.25, 30.72, 31.001, 30.5005, 31.99 and 32.0 in both modes, seeds 1 and 2, preset and cold, and eight special runs) every result is the same bit for bit. A cold start to lock fell from 402.9 to 157.2 million CPython instructions (2.56 times) and a locked cycle from 229.8 to 101.5 thousand (2.26 times), counted by callgrind. ``tests/test_model_exact.py`` checks each shortcut against the full computation.
+The model part at tt on the schematic took 289 CPU seconds (rj 33, sweep 156, floor 5, calibration 39, lock 56) in signoff sim on commit bf69ad5. The logic mirror and the loop have since been made faster without changing any result (commits 7f8224a to 4896160, model). Over 152 compared runs (the three examples at 31.25, 30.72, 31.001, 30.5005, 31.99 and 32.0 in both modes, seeds 1 and 2, preset and cold, and eight special runs) every result is the same bit for bit. A cold start to lock fell from 402.9 to 157.2 million CPython instructions (2.56 times) and a locked cycle from 229.8 to 101.5 thousand (2.26 times), counted by callgrind. ``tests/test_model_exact.py`` checks each shortcut against the full computation. The acquiring, running and halted cycles now step with the logic's registers and the divider's state held in local variables (``velspur.steady``), the spur finder runs its full tests only at bins that can pass them, the calibration time reads the sweep's own copies of its worst word's run at the checkpoints, and a cold start stops once it is slow after a start without lock. On the parameter sets of tt, ss, ff and one sample every figure and every sweep line is the same as before, and ``tests/test_model_exact.py`` holds the steady cycles to the module classes register by register.
 
 Cold start
 ----------
@@ -329,7 +324,7 @@ Cold start
 Comparison with the transistor loop
 -----------------------------------
 
-In the in-session CI run of commit cd7c108 the figure from block inputs read 59.98% at tt (fitted diagnostic 2.59%) and 7.25% at ss (3.48%), so the row misses at tt (``velspur:spec:model_agreement``). The figures below come from earlier runs on the same inputs and show how far they move.
+From block inputs alone the figure reads 5.31% at tt, 6.73% at ss and 6.38% at ff in the in-session CI run of commit b2800f8 (schematic), against the specification's 20%. The figure turns on single decisions, and the bench prints how close the model came to turning one (``model_decision_margin_ps``, below). At tt that margin is 0.015 ps.
 
 The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from block benches at the corner alone, and nothing is read from the transistor run's waveforms.
 
@@ -343,9 +338,9 @@ The loop bench runs the model beside its transistor run, from the same presets, 
    * - fine lag
      - the fine bench, the mean over its steps of the time from the clock buffer's input (the model's reference edge) to the DCO's step in frequency
    * - DCO start-up drift
-     - a deck of the DCO alone at the preset codes, read in windows of 5 ns, fed to the model as a frequency offset at each compared cycle against its value at the first
+     - a deck of the DCO alone at the preset codes, read in windows of 5 ns, and a quadratic in the cycle through those readings, fed to the model as a frequency offset at each compared cycle against its value at the first
    * - reference
-     - 100 MHz, plus the reference path's start-up drift from a deck of the reference buffer and the DTC at the table's middle code, fed to the model as a time offset of each reference edge against its value at the first compared cycle
+     - 100 MHz, plus the reference path's start-up drift from a deck of the reference buffer and the DTC at the table's middle code, and a quadratic through its readings, fed to the model as a time offset of each reference edge against its value at the first compared cycle
    * - fine gain (gears)
      - the preset search's DCO runs at the middle fine code and 128 codes either side, as the loop bench writes its gears
    * - medium step
@@ -365,6 +360,10 @@ The DCO's frequency moves by tens of kHz over the first 200 ns of any deck, and 
 
 At a fixed code pattern the ckdtc edges of the transistor runs come later at every cycle, which the loop sees as a fast DCO. The drift is the reference buffer's start-up, its 1.8 pF coupling capacitor settling through the 40 kohm replica bias, and not the DTC. On the transistor run's ckref edges it is 52 fs a cycle at ss and ff and 8 fs at tt. The probe deck matches the transistor run's ckref offsets within 0.05 ps, and the DTC's delay stays flat within ±0.03 ps.
 
+Both probes read once a cycle, and their readings scatter by about 0.04 ps and 2 kHz from cycle to cycle with where the integration places its steps, as a repeated DTC code does on the DTC bench. Fed in cycle by cycle, that scatter alone turned the tt comparison of commit cd7c108: the model's error at cycle 4 was -0.03 ps where the transistor run read +0.23 ps, the model reversed a cycle early, and the figure read 59.98% (3.15% with no reference drift at all). The start-ups settle over several cycles, so the model takes a quadratic in the cycle through each probe's readings. On that record the figure then reads 5.32% at tt and 6.72% at ss, and with a straight line 4.12% and 5.63%. With a cubic through the DCO's drift as well the tt figure returns to 59.99%, because the model's error at cycle 4 is then again just below zero.
+
+The comparison is therefore decided by a few decisions on errors of a fraction of a picosecond, far finer than the block benches resolve the inputs (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz, 0.01 ps a cycle). The bench prints ``model_decision_margin_ps``, the smallest error of the model's trajectory on which it takes a decision. An input error that moves the trajectory by that much there turns that decision and the path after it. It reads 0.015 ps at tt, 0.266 ps at ss and 0.121 ps at ff in the same run.
+
 The detector offset is taken as zero. The detector bench finds 0.16, -0.18 and -0.09 ps at tt, ss and ff, inside its 0.21 ps resolution, and the model bench's search closes only to 0.5 ps, which is too coarse. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%.
 
 The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. With the step taken from the fine bench's line instead (runs before commit 82f3f10), the settling run's lock_error_ps read 10.26 ps at tt and 10.09 ps at ss, and two runs at ss whose presets differed by 2.6 kHz settled 1.79 and 10.09 ps off. The two DCO decks serve again from commit 82f3f10, which has not been run end to end. The bench prints the start error (``transistor_start_ps``) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's window (``dco_match_khz``). It gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
@@ -375,7 +374,7 @@ The figure is
 
 where e is t(ckdiv) - t(ckdtc) and k runs over every compared cycle, the first included. One cycle more or less latency moves the effect of every decision by a cycle, which changes both the ramp and the undershoot after the first zero crossing, and the run's own rms scales that change to the size of its response. Scaled to the start error instead, a model with one cycle less latency reads 16.3% on the tt record and 12.7% on the ss record of commit 76b4621, under the specification's 20%, so it would pass. The bench fails when either trajectory holds fewer than 12 cycles or a value that is not a number, or when the model has no divider edge in a compared cycle.
 
-The bench also prints the block inputs and two diagnostics that no row reads.
+The bench also prints the block inputs and three diagnostics that no row reads.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +393,8 @@ The bench also prints the block inputs and two diagnostics that no row reads.
      - model_error_pct with the fine lag, the ckdtc rate and the fine codes' frequencies read on the transistor run's own waveforms, which makes the comparison circular
    * - ``settling_model_error_pct``
      - the same figure for the settling run, whose phase model runs at exactly the preset frequency and fine gain, with the model's default fine lag of 500 ps
+   * - ``model_decision_margin_ps``
+     - the smallest error of the model's trajectory on which it takes a decision
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +403,26 @@ The bench also prints the block inputs and two diagnostics that no row reads.
      - model_error_pct
      - model_error_fitted_pct
      - Run
+   * - tt
+     - 5.31%
+     - 2.59%
+     - in-session CI run of commit b2800f8 (schematic), drifts smoothed, margin 0.015 ps; the same in signoff sim on commit c51ebb6
+   * - ss
+     - 6.73%
+     - 3.48%
+     - the same run, margin 0.266 ps
+   * - ff
+     - 6.38%
+     - 3.45%
+     - the same run, margin 0.121 ps; the same in signoff sim on commit 9027a9b
+   * - tt
+     - 59.98%
+     - 2.59%
+     - in-session CI run of commit cd7c108, drifts fed cycle by cycle
+   * - ss
+     - 7.25%
+     - 3.48%
+     - the same
    * - tt
      - 9.85%
      - 2.51%

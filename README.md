@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The model's and the blocks' figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit cd7c108, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run). That run had not reached its loop rows' figures, its planted faults or its verdict when these tables were written, so the loop rows (lock_tt, lock, lock_count, lock_sign, power, model_agreement) still show the CI run of commit 02be924, whose loop bench took its fine lag, ckdtc rate and fine code frequencies from the transistor run itself; the loop bench's figures from block inputs are in `doc/model.rst` (Comparison with the transistor loop), from `signoff sim` runs. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit b2800f8, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 97 minutes with every failing row on the pending list and the three planted faults caught. The commits after b2800f8 change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -23,20 +23,20 @@ The model's and the blocks' figures below come from `signoff run signoff/velspur
 | dco_high | at least 3.20 GHz | 3.367 GHz | ss, 125 C | dco | met |
 | dco_overlap | at least 30% | 48.5% | ff, 125 C | dco | met |
 | dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
-| rj | at most 1.5 ps | 2.60 ps (ss 2.39, ff 2.17) | tt | model | missed (pending), nearly all the reference buffer |
-| spur_dpd | at most -45 dBc | 0 dBc: 12 of 17 words out of lock (ss 9, ff 14) | every corner | model | missed (pending) |
-| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 12, ff 17) | every corner | model | missed (pending) |
-| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 9 to 12 words out of lock | tt, five samples | model | missed (pending) |
-| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 14 to 17 words out of lock | tt, five samples | model | missed (pending) |
-| lock_time | at most 10 us | 15 us, the run's length: 77 of 288 starts slow or unlocked (ss 122, ff 69) | every corner | model | missed (pending) |
-| lock_losses (project) | at most 0 | 219 (ss 79, ff 252) | tt | model | missed (pending) |
-| gain_error (project) | at most 0.5% | 262% (tt 60.4, ff 76.4), at 31.001 | ss | model | missed (pending) |
+| rj | at most 1.5 ps | 2.60 ps (ss 2.34, ff 2.16) | tt | model | missed (pending), nearly all the reference buffer |
+| spur_dpd | at most -45 dBc | 0 dBc: 12 of 17 words out of lock (ss 10, ff 12) | every corner | model | missed (pending) |
+| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 13, ff 17) | every corner | model | missed (pending) |
+| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 11 to 13 words out of lock | tt, five samples | model | missed (pending) |
+| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 13 to 17 words out of lock | tt, five samples | model | missed (pending) |
+| lock_time | at most 10 us | 15 us, the run's length: 72 of 288 starts slow or unlocked (ss 125, ff 75) | every corner | model | missed (pending) |
+| lock_losses (project) | at most 0 | 261 (tt 200, ss 40) | ff | model | missed (pending) |
+| gain_error (project) | at most 0.5% | 76.5% (tt 60.5, ss 44.0), at 31.001 | ff | model | missed (pending) |
 | lock_tt | at most 10 ps | 0.75 ps | tt | loop, settling run | met |
 | lock | at most 10 ps | 4.04 ps (tt 0.75, ff 0.65) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_sign | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | power | at most 90 mW | 16.39 mW | tt | loop, transistor run | met (schematic DTC) |
-| model_agreement | at most 20% | 59.98% at tt, 7.25% at ss, from block inputs (fitted diagnostic 2.59% and 3.48%); ff had not finished | tt | loop, transistor run and model | missed (pending) |
+| model_agreement | at most 20% | 6.73% (tt 5.31, ff 6.38), from block inputs (fitted diagnostic 2.59 to 3.48%) | ss | loop, transistor run and model | met |
 | logic_failures | at most 0 | 0 | tt | logic | met |
 | logic_cases | at least 6 | 17 | tt | logic | met |
 | logic_unknown | at most 0 | 0 | tt | logic | met |
@@ -47,7 +47,9 @@ The model's and the blocks' figures below come from `signoff run signoff/velspur
 | dtc_inl (project) | at most 1.5 ps | 0.85 ps | ss, -40 C | dtc | met |
 | dtc_inl_harmonic (project) | at most 1.2 ps | 0.53 ps | ss, -40 C | dtc | met |
 | dtc_lsb (project) | 0.16 to 1.04 ps | 0.20 to 0.72 ps | ff, 125 C and ss, -40 C | dtc | met |
+| dtc_inl_nominal (project) | at most 1.5 ps | 0.48 ps | tt, 27 C | dtc | met |
 | dco_fine_step (project) | at least 0 kHz | 20.1 kHz | ff, 125 C | dco | met |
+| dco_fine_step_nominal (project) | at least 0 kHz | 25.96 kHz | tt, 27 C | dco | met |
 | dco_toggle (project) | at most 0.5 ps | 0.26 ps | ss, -40 C | dco | met |
 | bias_start (project) | at most 0 | 0 | every corner, -40 and 125 C | bias | met |
 | refbuf_duty (project) | 45 to 55% | 48.2% | ss | edges | met |
@@ -55,28 +57,28 @@ The model's and the blocks' figures below come from `signoff run signoff/velspur
 | bbpd_offset (project) | -3 to 3 ps | -0.18 ps (tt +0.16, ff -0.09) | ss | detector | met |
 | bbpd_offset_shift (project) | at most 0.5 ps | 0.14 ps | ss | detector | met |
 
-The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 60 to 262% off there (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -57.7 dBc (tt), -57.4 dBc (ss) and -64.9 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.7, -58.6 and -63.8 dBc; both are diagnostics, not the rows. rj now takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.57 ps, the DTC 0.83 ps, the detector 0.10 ps, the divider 0.06 ps and the DCO below 0.01 ps, with the quiet loop's 0.26 ps taken out in quadrature. The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
+The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 44 to 77% off at 31.001 (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -60.3 dBc (tt), -60.4 dBc (ss) and -54.1 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.3, -59.1 and -62.4 dBc; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.56 ps and the DTC 0.83 ps, and the detector, the divider and the DCO each stay within the quiet loop's own 0.28 ps, which is taken out in quadrature (at ss 0.14, 0.09 and 0.02 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
 The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step_nominal (the fine steps at tt and 27 C). The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
-Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit cd7c108, on 8 cores loaded by the other benches. The benches that did not change this time (dco, dtc, detector, div) read 2.5 to 2.8 times their CPU in the CI run of commit 02be924 (16.7, 29.1, 13.7 and 13.6 minutes), so the machine ran that much slower per job under this load.
+Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit b2800f8, on 8 cores loaded by the other benches.
 
 | Bench | Run points | CPU minutes | Largest point |
 |---|---|---|---|
-| model | tt, ss, ff and five mismatch samples at tt | 161.3 | 28.7 (ff) |
-| dtc | every corner at -40 and 125 C | 68.6 | 15.9 (ff, -40 C) |
-| dco | every corner at -40 and 125 C | 46.6 | 8.6 (ff, -40 C) |
-| div | every corner at -40 and 125 C | 37.9 | 7.3 (ff, -40 C) |
-| detector | tt, ss, ff | 37.0 | 12.8 (ff) |
-| divspeed | ss | 3.4 | 3.4 |
+| model | tt, ss, ff and five mismatch samples at tt | 111.9 | 19.9 (ff) |
+| dtc | every corner at -40 and 125 C, and tt at 27 C | 80.1 | 15.6 (ff, -40 C) |
+| dco | every corner at -40 and 125 C, and tt at 27 C | 51.8 | 8.1 (ff, -40 C) |
+| div | every corner at -40 and 125 C | 38.8 | 7.2 (ff, -40 C) |
+| detector | tt, ss, ff | 34.5 | 12.1 (ff) |
+| divspeed | ss | 3.6 | 3.6 |
 | logic | one run, no corner | 0.8 | 0.8 |
-| edges | tt, ss, ff | 0.5 | 0.2 |
-| bias | every corner at -40 and 125 C | 0.2 | 0.0 |
+| edges | tt, ss, ff | 0.4 | 0.1 |
+| bias | every corner at -40 and 125 C | 0.1 | 0.0 |
 | loop | tt, ss, ff | not finished when written | |
 
-The model bench took 22.4 (tt), 21.2 (ss) and 28.7 (ff) CPU minutes a corner and 16.8 to 19.8 at a mismatch sample, against 15 and 6. At tt its parts were the DCO 5.6, the fine bench 2.7, the DTC 3.0, the tank 1.0, the divider 1.9, the detector 0.7, the noise 4.9 and the model 2.5 minutes (rj 0.3, sweeps 1.5, calibration 0.3, cold starts 0.4). Scaled by the slowdown of the unchanged benches, a corner comes to about 9 to 11 minutes and a sample to about 6.5 to 7.6. The loop bench started 32 minutes into the sign-off, after the model runs, and its three transistor runs were still running 88 minutes after `.ci/run` began, so the whole run comes near CI's 120 minutes on this machine (`ci_cpu` in `signoff/pending`). The two block faults are therefore judged at one point each, the nominal rows dtc_inl_nominal and dco_fine_step_nominal.
+The model bench took 14.3 (tt), 13.5 (ss) and 19.9 (ff) CPU minutes a corner and 11.9 to 15.0 at a mismatch sample, against 15 and 6, down from 22.4, 21.2, 28.7 and 16.8 to 19.8 in the in-session CI run of commit cd7c108 (`doc/model.rst`, Model bench). At tt its parts were the DCO 2.8, the fine bench 2.7, the DTC 2.1, the divider 1.7, the detector 0.4, the noise 3.7 and the model 0.9 minutes. The fine run, the DCO's paired carries, the divider run and the ISF are what is left, and none came down further without moving its figure; at ff the noise takes 8 minutes because ngspice finds the bias points at -40 C by gmin stepping (`ci_cpu` in `signoff/pending`). The loop bench runs the fine bench beside its settling run and the block inputs beside its transistor run. It started 24 minutes into the sign-off and took 57 (tt), 51 (ss) and 65 (ff) minutes of wall time for 63.9, 56.8 and 72.4 CPU minutes, and the planted faults took 5 minutes after it, so `.ci/run` took 97 minutes on 8 cores, against 113 for the CI run of the previous landing. The sign-off came to about 515 CPU minutes (322 without the loop bench), which a 2-core machine would not fit in CI's 120 minutes (`ci_cpu`).
 
 ### Closed loop
 
@@ -88,7 +90,7 @@ The loop bench makes the specification's two runs at every corner, because the w
 | oscillator run | the transistor run's own deck at the uncorrected presets, stopped at 49 ns, divider released by the bench | the DCO's frequency in that deck, which moves the fine preset; the divider's first edge after a release; its output edges and skew |
 | settling run | a phase model of the DCO and divider in the co-simulated logic, fitted to the oscillator run; every other block on transistors | `lock_error_ps`, the largest t(ckdiv) - t(ckdtc) over the last 20 of 100 cycles from a 30 ps start, fast gear for 40 cycles |
 | transistor run | every block on transistors, started 3 to 8 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
-| model | the edge-by-edge model from the transistor run's presets and start error, with every other input from block benches at the corner: the DTC delays, the divider delay, the fine codes and the fine lag from the fine bench (`benches/fine.py`: the DCO with the loop's loads, bridges and kit buffers), the DCO's and the reference buffer's start-up drifts from their own decks, the reference at 100 MHz and a detector offset of zero | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle; `model_error_fitted_pct`, the same with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms, a diagnostic only (`doc/model.rst`) |
+| model | the edge-by-edge model from the transistor run's presets and start error, with every other input from block benches at the corner: the DTC delays, the divider delay, the fine codes and the fine lag from the fine bench (`benches/fine.py`: the DCO with the loop's loads, bridges and kit buffers), the DCO's and the reference buffer's start-up drifts from their own decks (a quadratic through each probe's readings), the reference at 100 MHz and a detector offset of zero | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle; `model_error_fitted_pct`, the same with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms, a diagnostic only; `model_decision_margin_ps`, the smallest error on which the model takes a decision (`doc/model.rst`) |
 
 The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the settling run takes the DTC bench's tolerances with a 200 ps maximum step. The transistor run's start is predicted, not searched: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 
@@ -104,23 +106,26 @@ Figures of the loop bench at each corner in the same run:
 | `miscounts` | 0 | 0 | 0 | transistor |
 | `wrong_corrections` | 0 | 0 | 0 | transistor |
 | `power_mw` | 16.39 mW | 14.29 mW | 19.10 mW | transistor |
-| `model_error_pct` | 2.59% | 3.48% | 3.45% | model against the transistor run |
+| `model_error_pct` | 5.31% | 6.73% | 6.38% | model from block inputs against the transistor run |
+| `model_decision_margin_ps` | 0.015 ps | 0.266 ps | 0.121 ps | the model's smallest error at a decision |
+| `model_error_fitted_pct` (diagnostic) | 2.59% | 3.48% | 3.45% | model fitted on the transistor run |
 
 Power by supply at tt is in the datasheet.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The CPU time of the loop bench at each corner, from its own run record in the same run:
+The CPU time of the loop bench at each corner, from its own run record in the same run. The fine bench runs beside the settling run and the block inputs beside the transistor run, so those parts are given together.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| presets | 117 s | 86 s | 123 s |
-| oscillator | 230 s | 214 s | 285 s |
-| settling | 312 s | 297 s | 296 s |
-| transistor | 609 s | 596 s | 731 s |
-| whole bench (`cpu_s`) | 1267 s (21.1 min) | 1193 s (19.9 min) | 1435 s (23.9 min) |
+| presets | 303 s | 228 s | 293 s |
+| oscillator | 492 s | 424 s | 633 s |
+| settling run and fine bench | 1099 s | 1016 s | 1265 s |
+| transistor run and block inputs | 1942 s | 1741 s | 2154 s |
+| whole bench (`cpu_s`) | 3835 s (63.9 min) | 3409 s (56.8 min) | 4345 s (72.4 min) |
+| wall time | 57 min | 51 min | 65 min |
 
-Every corner stays within the 30 CPU minutes allowed.
+Every corner stays within the bench's 90 minutes.
 
 ### Whole transistor loop
 
