@@ -366,7 +366,7 @@ The comparison is therefore decided by a few decisions on errors of a fraction o
 
 The detector offset is taken as zero. The detector bench finds 0.16, -0.18 and -0.09 ps at tt, ss and ff, inside its 0.21 ps resolution, and the model bench's search closes only to 0.5 ps, which is too coarse. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%.
 
-The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. With the step taken from the fine bench's line instead (runs before commit 82f3f10), the settling run's lock_error_ps read 10.26 ps at tt and 10.09 ps at ss, and two runs at ss whose presets differed by 2.6 kHz settled 1.79 and 10.09 ps off. The two DCO decks serve again from commit 82f3f10, which has not been run end to end. The bench prints the start error (``transistor_start_ps``) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's window (``dco_match_khz``). It gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
+The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. With the step taken from the fine bench's line instead (runs before commit 82f3f10), the settling run's lock_error_ps read 10.26 ps at tt and 10.09 ps at ss, and two runs at ss whose presets differed by 2.6 kHz settled 1.79 and 10.09 ps off. The two DCO decks serve again from commit 82f3f10, and every run since has used them. The bench prints the start error (``transistor_start_ps``) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's window (``dco_match_khz``). It gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
 
 The figure is
 
