@@ -452,6 +452,14 @@ def tank_sources(corner):
             "cw_outp outp 0 8f", "cw_outn outn 0 8f"]
 
 
+# the output buffer on the tank with its serializer load, and the nodes whose slews its noise estimate reads
+OUTBUF_LINES = ("xoutbuf outp outn ck_out vdd 0 velspur_outbuf",
+                f"xpin ck_out 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}",
+                "cw_ck_out ck_out 0 20f")
+OUTBUF_WAVES = ("v(xoutbuf.firstp)", "v(xoutbuf.firstn)", "v(xoutbuf.secondp)", "v(xoutbuf.secondn)",
+                "v(xoutbuf.third)", "v(xoutbuf.thirdn)", "v(ck_out)")
+
+
 def divider_lines(corner, clock):
     return ["vsupply vdd 0 {vdd}",
             *tank_sources(corner),
@@ -459,9 +467,7 @@ def divider_lines(corner, clock):
             "cw_ckdiv ckdiv 0 15f", "cw_ckdivb ckdivb 0 15f",
             f"xbbpd {clock} ckdivb ckdiv late lateb vdd 0 velspur_bbpd",
             "cw_late late 0 10f", "cw_lateb lateb 0 2f",
-            "xoutbuf outp outn ck_out vdd 0 velspur_outbuf",
-            f"xpin ck_out 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}",
-            "cw_ck_out ck_out 0 20f"]
+            *OUTBUF_LINES]
 
 
 DIVIDER_STAGES = {
@@ -542,9 +548,7 @@ def outbuf_noise(corner, folder):
     middle = corner.vdd / 2
     lines = ["* velspur_outbuf noise at its crossings", corner.includes(), "",
              "vsupply vdd 0 {vdd}", *tank_sources(corner),
-             "xoutbuf outp outn ck_out vdd 0 velspur_outbuf",
-             f"xpin ck_out 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}",
-             "cw_ck_out ck_out 0 20f",
+             *OUTBUF_LINES,
              "* the coupling capacitor blocks dc, so a noiseless current shifts the gate to each crossing",
              "ifix 0 xoutbuf.gatep dc 0",
              "* keeps the last stage's on device off zero drain voltage wherever ck_out rests at a rail",
@@ -570,8 +574,7 @@ def divider_transient(corner, folder):
              f"{RELEASE + 100e-12:.4e} 0)",
              "xbuf_restart restart_drive 0 0 vdd vdd restart sky130_fd_sc_hd__buf_2",
              "cw_restart restart 0 5f"]
-    waves = ["v(xdiv.os)", "v(xdiv.outn)", "v(ckdiv)", "v(xbbpd.dbn)", "v(xbbpd.rd)", "v(xoutbuf.firstp)",
-             "v(xoutbuf.firstn)", "v(xoutbuf.secondp)", "v(xoutbuf.secondn)", "v(xoutbuf.third)", "v(xoutbuf.thirdn)", "v(ck_out)"]
+    waves = ["v(xdiv.os)", "v(xdiv.outn)", "v(ckdiv)", "v(xbbpd.dbn)", "v(xbbpd.rd)", *OUTBUF_WAVES]
     lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {stop:.6g} 0 {ngspice.MAX_STEP:g}",
                                                   f"wrdata divider.txt {' '.join(waves)}"])]
     run("\n".join(lines), "divider", folder, ["divider.txt"])
@@ -603,11 +606,8 @@ def outbuf_transient(corner, folder, settle=OUTBUF_SETTLE):
     stop = settle + 1.5 / LOCK_HZ
     lines = ["* output buffer edges", corner.includes(), "",
              "vsupply vdd 0 {vdd}", *tank_sources(corner),
-             "xoutbuf outp outn ck_out vdd 0 velspur_outbuf",
-             f"xpin ck_out 0 sky130_fd_pr__cap_mim_m3_1 w={SERIALIZER_MIM_UM} l={SERIALIZER_MIM_UM}",
-             "cw_ck_out ck_out 0 20f", breakpoints(settle, stop, FINE_STEP)]
-    waves = ["v(xoutbuf.firstp)", "v(xoutbuf.firstn)", "v(xoutbuf.secondp)", "v(xoutbuf.secondn)",
-             "v(xoutbuf.third)", "v(xoutbuf.thirdn)", "v(ck_out)"]
+             *OUTBUF_LINES, breakpoints(settle, stop, FINE_STEP)]
+    waves = list(OUTBUF_WAVES)
     lines += [ngspice.TRANSIENT_OPTIONS, *control([f"tran 1p {stop:.6g} 0 {ngspice.MAX_STEP:g}",
                                                   f"wrdata outbuf.txt {' '.join(waves)}"])]
     run("\n".join(lines), "outbuf", folder, ["outbuf.txt"])
