@@ -225,6 +225,9 @@ cw_out out 0 10f
 cw_outb outb 0 10f
 
 {ngspice.TRANSIENT_OPTIONS}
+* in the model bench's divider run at tt_sample_1, KLU gave the waveforms of the default solver to the digits
+* written, in a quarter less CPU time
+.option klu
 .control
 set num_threads=1
 tran {step:.3e} {stop:.4e} 0 {step:.3e}

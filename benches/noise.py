@@ -24,8 +24,11 @@ DTC_CODES = (0, 1023)
 
 # .noise sweep, and the frequency at which the flicker corner is read
 NOISE_SWEEP = "dec 10 1e3 1e11"
-SWEEP_POINTS = 40
-SWEEP_ZOOMS = 2
+# A bias search halves its bracket this many times and then reads the crossing on the chord across the last
+# bracket, which is as fine as the 40-point sweep with two tenfold zooms that it replaced (range / 4096 against
+# range / 4000). The corner header's HSPICE mode starts every dc point and every op from nothing, so each point
+# costs a whole operating point, gmin stepping included at -40 C.
+BISECTIONS = 12
 FLICKER_AT = 1e4
 OFFSET_HZ = 1e6
 
@@ -285,20 +288,37 @@ def run(deck, name, folder, outputs):
 
 
 def noise_point(tag, output, source, fixture=None, sweep=None, when=None):
-    """Control lines that bias the circuit by a fixture sweep, then run .noise and write its spectra to tag.raw.
+    """Control lines that bias the circuit by a fixture search, then run .noise and write its spectra to tag.raw.
 
-    The sweep (start, stop) runs coarse first and then zooms in around each answer, because a dc point
-    of a whole block costs as much as a few noise frequencies."""
+    The search holds a bracket (start, stop) of the fixture's value whose two ends leave the condition when
+    ("a=b") on opposite sides, halves it BISECTIONS times and takes the bias where the chord across the last
+    bracket meets the condition. If the ends are on one side, the log says {tag}_bias failed and the fixture is
+    left where it was."""
     lines = []
     if fixture:
         start, stop = sweep
-        step = (stop - start) / SWEEP_POINTS
-        lines += [f"dc {fixture} {start:.6g} {stop:.6g} {step:.6g}", f"meas dc {tag}_bias when {when}"]
-        for _ in range(SWEEP_ZOOMS):
-            lines += [f"let {tag}_low = {tag}_bias - {2 * step:.6g}", f"let {tag}_high = {tag}_bias + {2 * step:.6g}"]
-            step *= 4 / SWEEP_POINTS
-            lines += [f"dc {fixture} $&{tag}_low $&{tag}_high {step:.6g}", f"meas dc {tag}_bias when {when}"]
-        lines += [f"alter {fixture} dc = $&{tag}_bias"]
+        left, right = when.split("=")
+        error = f"({left}) - ({right})"
+
+        def point(value, name):
+            return [f"alter {fixture} dc = {value}", "op", f"let {tag}_error = {error}",
+                    f'set {tag}_{name} = "$&{tag}_error"']
+
+        lines += [f"set {tag}_low = {start:.6e}", f"set {tag}_high = {stop:.6e}",
+                  *point(f"${tag}_low", "below"), *point(f"${tag}_high", "above"),
+                  f"if (${tag}_below) * (${tag}_above) gt 0", f"echo {tag}_bias = failed", "else",
+                  f"repeat {BISECTIONS}",
+                  f"let {tag}_middle = ((${tag}_low) + (${tag}_high)) / 2",
+                  f'set {tag}_middle = "$&{tag}_middle"',
+                  *point(f"${tag}_middle", "here"),
+                  f"if (${tag}_here) * (${tag}_below) gt 0",
+                  f"set {tag}_low = ${tag}_middle", f"set {tag}_below = ${tag}_here",
+                  "else",
+                  f"set {tag}_high = ${tag}_middle", f"set {tag}_above = ${tag}_here",
+                  "end", "end",
+                  f"let {tag}_bias = (${tag}_low) - (${tag}_below) * ((${tag}_high) - (${tag}_low))"
+                  f" / ((${tag}_above) - (${tag}_below))",
+                  f"print {tag}_bias", f"alter {fixture} dc = $&{tag}_bias", "end"]
     return lines + [f"noise {output} {source} {NOISE_SWEEP} 1", "setplot previous", f"write {tag}.raw"]
 
 
@@ -516,7 +536,7 @@ def divider_noise(corner, folder):
              *divider_lines(corner, "clk"),
              "vclk clk 0 0", "vrestart restart 0 0",
              "vcko xdiv.cko 0 {vdd}", f"vomb xdiv.omb 0 dc {middle:.4f} ac 1"]
-    body = ["op"]
+    body = []
     for tag, (node, _) in DIVIDER_STAGES.items():
         body += noise_point(tag, node, "vomb")
     run("\n".join(lines + control(body)), "divider_noise", folder, [f"{tag}.raw" for tag in DIVIDER_STAGES])

@@ -326,3 +326,29 @@ def test_fitted_slope_of_an_edge_on_a_coarse_step(crossing):
     assert noise.fitted_slope(times, falling, when) == pytest.approx(-0.9 / 30e-12, rel=0.005)
     with pytest.raises(ngspice.BenchError):
         noise.fitted_slope(times[:3], edge[:3], when)
+
+
+def bias_search_deck(gain):
+    """A resistor fed by the fixture, read through a tanh of the given steepness; the condition v(out)=0 holds
+    at 0.3 mA."""
+    lines = ["* bias search", "ifix 0 a dc 0", "ra a 0 1k", f"bout out 0 v = tanh({gain:g} * (v(a) - 0.3))",
+             "rout out 0 1k", "vin in 0 dc 0 ac 1", "rin in a 1meg"]
+    return "\n".join(lines + noise.control(noise.noise_point("knee", "v(out)", "vin", "ifix", (-1e-3, 2e-3),
+                                                                 "v(out)=0")))
+
+
+@pytest.mark.parametrize("gain", [1, 30, 1000])
+def test_bias_search_finds_a_known_crossing(tmp_path, gain):
+    log = ngspice.run(bias_search_deck(gain), "search", tmp_path)
+    found = ngspice.measures(log, "knee_bias")["knee_bias"]
+    assert abs(found - 0.3e-3) < 3e-3 / 2 ** noise.BISECTIONS
+    assert (tmp_path / "knee.raw").is_file()
+
+
+def test_bias_search_without_a_crossing_fails(tmp_path):
+    deck = "\n".join(["* bias search", "ifix 0 a dc 0", "ra a 0 1k", "bout out 0 v = tanh(30 * (v(a) + 5))",
+                      "rout out 0 1k", "vin in 0 dc 0 ac 1", "rin in a 1meg"]
+                     + noise.control(noise.noise_point("knee", "v(out)", "vin", "ifix", (-1e-3, 2e-3), "v(out)=0")))
+    log = ngspice.run(deck, "search", tmp_path)
+    with pytest.raises(ngspice.BenchError, match="failed"):
+        ngspice.measures(log, "knee_bias")
