@@ -570,10 +570,14 @@ def after_first_crossing(errors):
 # runs
 
 def measured_presets(corner, behavioural):
+    """The DCO's presets and the DTC's table, the table's run beside the DCO's decks, because neither needs the
+    other."""
     frequency = TARGET_N * REFERENCE_HZ
-    presets = dco_presets(corner, corner.folder / "loop_dco", frequency)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        table = side.submit(dtc_table, corner, behavioural, frequency)
+        presets = dco_presets(corner, corner.folder / "loop_dco", frequency)
+        presets["table"], presets["dtc_codes"], presets["dtc_delays"] = table.result()
     presets["frequency"] = frequency
-    presets["table"], presets["dtc_codes"], presets["dtc_delays"] = dtc_table(corner, behavioural, frequency)
     return presets
 
 

@@ -536,11 +536,43 @@ def divider_noise(corner, folder):
              *divider_lines(corner, "clk"),
              "vclk clk 0 0", "vrestart restart 0 0",
              "vcko xdiv.cko 0 {vdd}", f"vomb xdiv.omb 0 dc {middle:.4f} ac 1"]
+    lines += nodesets(lines, "divider_op", folder)
     body = []
     for tag, (node, _) in DIVIDER_STAGES.items():
         body += noise_point(tag, node, "vomb")
     run("\n".join(lines + control(body)), "divider_noise", folder, [f"{tag}.raw" for tag in DIVIDER_STAGES])
     return {tag: read_raw(Path(folder) / f"{tag}.raw") for tag in DIVIDER_STAGES}
+
+
+def nodesets(lines, name, folder):
+    """.nodeset lines for every node at the operating point of the circuit in lines, from a run of its own.
+
+    The corner header's HSPICE mode starts every analysis's operating point from nothing, so each .noise of a
+    deck finds it again. At one mismatch sample at tt the divider's open latch failed both gmin steppings in each
+    of its three analyses before source stepping found it (127 CPU s). Started from the first run's voltages, the
+    three needed no stepping, took 6 CPU s and gave the same spectra within 0.06%."""
+    values = Path(folder) / f"{name}.txt"
+    run("\n".join(lines + control(["op", f"print all > {values.name}"])), name, folder, [values.name])
+    if not values.is_file():
+        raise ngspice.BenchError(f"the operating point run {name} wrote no {values.name}")
+    found = []
+    for line in values.read_text().splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        node, value = words[0].strip(), words[1].strip()
+        if not node or "#" in node or node.startswith("i(") or "(" in node:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise ngspice.BenchError(f"{values}: {line.strip()!r} is not a node voltage") from None
+        if not math.isfinite(number):
+            raise ngspice.BenchError(f"{values}: node {node} is at {number}")
+        found.append(f".nodeset v({node})={number:.7g}")
+    if not found:
+        raise ngspice.BenchError(f"{values} holds no node voltage")
+    return found
 
 
 def detector_noise(corner, folder):

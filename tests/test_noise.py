@@ -352,3 +352,9 @@ def test_bias_search_without_a_crossing_fails(tmp_path):
     log = ngspice.run(deck, "search", tmp_path)
     with pytest.raises(ngspice.BenchError, match="failed"):
         ngspice.measures(log, "knee_bias")
+
+
+def test_nodesets_give_every_node_its_operating_point(tmp_path):
+    lines = ["* divider of 3 V", "vs top 0 3", "r1 top middle 2k", "r2 middle 0 1k"]
+    found = noise.nodesets(lines, "op", tmp_path)
+    assert sorted(found) == [".nodeset v(middle)=1", ".nodeset v(top)=3"]
