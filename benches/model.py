@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -70,6 +71,15 @@ SAMPLE_COARSE = (0, 5, 10, 15)
 # the carries' pairs are read from 2 to 4.5 ns, which moved no carry at tt by more than 0.3 kHz against reads to
 # 5.5 ns. a sample's single points keep their 5 ns, because a read to 4.5 ns moved its carries by up to 1.2 kHz
 CARRY_RUN_S = 4.5e-9
+
+# A mismatch sample re-measures the two inputs that its mismatch moves, the DTC's transfer and the detector's
+# offset, and takes every other input from its corner's nominal run of this bench in the same sign-off, which
+# signoff runs in the sibling folder named by the process (Architecture, Model bench). It waits for that run's
+# parameter set, which the nominal run writes whole under its final name, and stops at once if that run failed.
+NOMINAL_PARAMETERS = Path("model") / "parameters.json"
+NOMINAL_FAILED = Path("model") / "failed.txt"
+NOMINAL_DIVIDER = Path("model") / "divider"
+NOMINAL_POLL_S = 5
 
 # the figures of the spur sweeps, which are all that the rows with mismatch samples read
 SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_dpd_unlocked", "spur_fallback_dbc", "spur_fallback_word",
@@ -509,22 +519,75 @@ def noise_part(corner, folder, codes, cpu=None, kicks=noise.KICKS, stage_runs=No
 
 # bench
 
-def measure(corner, folder, sample=False):
-    """Every block measurement at the corner, as model parameters, and the CPU seconds of each part.
-
-    A mismatch sample measures the noise too, because its spur sweeps train with every noise source on, with
-    the DCO's ISF at fewer phases, and leaves its temperature slope at zero, because the sweeps run at the
-    corner's own temperature. Corners and samples read the DCO at SAMPLE_COARSE and the lock band alone."""
-    cpu = {}
-
+def timer(cpu):
+    """A function that runs another and adds its CPU seconds to cpu under a name."""
     def timed(name, function, *arguments):
         start = ngspice.cpu_seconds()
         result = function(*arguments)
         cpu[name] = ngspice.cpu_seconds() - start
         return result
+    return timed
 
-    oscillator = timed("dco", dco_part, corner, folder / "dco", not sample, SAMPLE_COARSE,
-                       None if sample else range(dco.COARSE_TOP + 1))
+
+def nominal_folder(corner):
+    """The run folder of the sample's nominal corner: the sibling named by the process."""
+    if not corner.process or corner.process == corner.name:
+        raise ngspice.BenchError(f"the sample {corner.name} names no nominal process")
+    return Path(corner.folder).parent / corner.process
+
+
+def nominal_parameters(corner, poll_s=NOMINAL_POLL_S):
+    """The nominal run's parameter set, once that run has written it; a failed nominal run fails the sample."""
+    folder = nominal_folder(corner)
+    path, failed = folder / NOMINAL_PARAMETERS, folder / NOMINAL_FAILED
+    if not path.is_file():
+        print(f"model: waiting for the nominal run's parameters in {path}", file=sys.stderr, flush=True)
+    while not path.is_file():
+        if failed.is_file():
+            raise ngspice.BenchError(f"the nominal run failed: {failed.read_text().strip()}")
+        time.sleep(poll_s)
+    try:
+        return params.Parameters.load(path)
+    except params.ParameterError as error:
+        raise ngspice.BenchError(f"the nominal run's parameters: {error}") from None
+
+
+def nominal_divider_run(corner, release=DIVIDER_RELEASE):
+    """(times, out, outb, rising edges of out) of the nominal run's divider run, as divider_part gives them."""
+    times, out, outb, _ = divider_waves(nominal_folder(corner) / NOMINAL_DIVIDER)
+    middle = corner.vdd / 2
+    rising = [edge for edge in ngspice.crossings(times, out, middle, True) if edge > release]
+    if len(rising) < 2:
+        raise ngspice.BenchError("the nominal run's divider output never switched")
+    return times, out, outb, rising
+
+
+def measure_sample(corner, folder):
+    """A mismatch sample's parameters: its own DTC transfer and detector offset, every other input the nominal
+    run's, and the CPU seconds of each part."""
+    cpu = {}
+    timed = timer(cpu)
+    delay = timed("dtc", dtc_part, corner, folder / "dtc")
+    parameters = nominal_parameters(corner)
+    offset, _ = timed("detector", detector_part, corner, folder / "detector", nominal_divider_run(corner))
+    parameters.corner, parameters.dtc, parameters.detector_offset_s = corner.name, delay, offset
+    try:
+        parameters.check()
+    except params.ParameterError as error:
+        raise ngspice.BenchError(f"the sample's parameters do not make a model: {error}") from None
+    return parameters, {}, cpu
+
+
+def measure(corner, folder, sample=False):
+    """Every block measurement at the corner, as model parameters, and the CPU seconds of each part; a mismatch
+    sample measures its DTC and detector alone (measure_sample). Corners read the DCO at SAMPLE_COARSE and the
+    lock band alone."""
+    if sample:
+        return measure_sample(corner, folder)
+    cpu = {}
+    timed = timer(cpu)
+
+    oscillator = timed("dco", dco_part, corner, folder / "dco", True, SAMPLE_COARSE, range(dco.COARSE_TOP + 1))
     band = (*oscillator.carry_band, dco.FINE_MID)
     # the divider's input level is read in the fine run at the lock band before the divider's release, within
     # 1.1 % of a run of its own at mid code
@@ -535,8 +598,8 @@ def measure(corner, folder, sample=False):
     offset, detector_stages = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)
     noise_cpu = {}
-    sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock, noise_cpu,
-                                   noise.SAMPLE_KICKS if sample else noise.KICKS, (divider_stages, detector_stages))
+    sources, noise_figures = timed("noise", noise_part, corner, folder / "noise", lock, noise_cpu, noise.KICKS,
+                                   (divider_stages, detector_stages))
     cpu.update(noise_cpu)
 
     # The output buffer's cross-coupled stages have no stable static crossing, so .noise cannot give their noise.
@@ -582,8 +645,15 @@ def figures(argv=None):
             raise ngspice.BenchError(str(error)) from None
         noise_figures, cpu = {}, {}
     else:
-        parameters, noise_figures, cpu = measure(corner, folder, sample)
-        parameters.save(folder / "parameters.json")
+        try:
+            parameters, noise_figures, cpu = measure(corner, folder, sample)
+        except BaseException as error:
+            # the corner's mismatch samples wait for its parameters, so a failure is written for them to read
+            (folder / "failed.txt").write_text(f"{type(error).__name__}: {error}\n")
+            raise
+        # written under another name and then renamed, so that a waiting sample never reads half a file
+        parameters.save(folder / "parameters.json.part")
+        (folder / "parameters.json.part").replace(folder / "parameters.json")
 
     start = ngspice.cpu_seconds()
     values, sweeps, parts = run_model(parameters, sample)
@@ -591,10 +661,14 @@ def figures(argv=None):
     cpu.update({f"model_{name}": value for name, value in parts.items()})
 
     # run record beside the parameters, not a figure
-    lines = [f"fine_lag_s {parameters.dco.fine_lag_s:.6g} from the fine bench", "detector_offset from the bench's own search on the divider run's outputs"]
+    lines = [f"fine_lag_s {parameters.dco.fine_lag_s:.6g} from the fine bench",
+             "detector_offset from the bench's own search on the divider run's outputs"
+             + (" (the nominal run's divider run)" if sample else "")]
     if sample:
-        lines += ["mismatch sample: slope_hz_per_c 0 (not measured), spur figures only"]
-    lines += [f"DCO at coarse codes {', '.join(str(code) for code in SAMPLE_COARSE)} and the lock band"]
+        lines += [f"mismatch sample: the DTC's transfer and the detector's offset measured here, every other input "
+                  f"from the nominal run in {nominal_folder(corner)}; spur figures only"]
+    else:
+        lines += [f"DCO at coarse codes {', '.join(str(code) for code in SAMPLE_COARSE)} and the lock band"]
     lines += [f"{key} {value:.6g}" for key, value in noise_figures.items()]
     lines += [f"cpu_{name}_s {value:.1f}" for name, value in cpu.items()]
     for name, points in sweeps.items():

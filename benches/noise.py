@@ -68,8 +68,6 @@ DRAIN_SHARE = 0.7
 
 # charge kicks on the DCO
 KICKS = 24
-# a mismatch sample reads the ISF at fewer phases, in a run about 40% as long
-SAMPLE_KICKS = 8
 KICK_SPACING = 6
 KICK_START = 4e-9
 KICK_CHARGE = 25e-15

@@ -199,7 +199,8 @@ Model bench
 * The DTC sampling of the architecture (every 64th code, every 8th over one DCO period and the bit steps at four places, 166 codes at tt) cost 280 CPU seconds at tt, most of the bench's budget. The bench now reads every 64th code and each bit stepped up from code 0 and down from 1023 (50 codes), and the model adds the bits' binary pattern between the measured codes. On the same transfer run at tt the worst spurs moved by 0.14 dB (pre-distortion) and 0.02 dB (fallback) with every noise source on, and by 0.10 and 0.44 dB with none.
 * With every noise source on, the worst in-band tone at tt was about -42 dBc at every word in both modes, at offsets of 55 to 134 kHz, against -60.3 dBc (pre-distortion) and -51.1 dBc (fallback) in a noiseless sweep. With the flicker corners set to zero the same words give -51 dBc, so the tones are the flicker noise of the reference buffer and the DTC (corners of 1.6 and 4.7 MHz at tt), which the spur finder's floor, 20 dB over the median bin, does not hold back at low offsets. Both corners come from .noise at the static crossing, which overstates high-gain nodes. The spur finder now takes a tone only 20 dB over its local floor, and the model's spur sweeps run without noise (Model), which gives -61.5 dBc and -51.3 dBc at tt in the sign-off run of commit 0ec733a.
 * Each of the five mismatch samples measured the block noise (about 180 CPU seconds) and ran the cold start and the jitter budget, though only the two spur rows read a sample and their sweeps run noiseless at the corner's temperature. A sample now leaves out the noise part, the DCO's second temperature and the model's other figures, and prints the spur figures alone. The DCO part also probed the tank's end codes three times at the corner where once serves the sweep, the lock code and the carries. The bench fell from 535 to 338 CPU seconds at tt sample 1, from 526 to 340 at sample 2, from 531 to 505 at tt and from 711 to 676 at ff, with the same figures (Model, Model bench).
-* Open: at ff the noise part costs about 270 to 370 CPU seconds against 130 at tt, because at -40 C ngspice solves every point of the bias searches by gmin stepping (372 points of refbuf_noise, 155 of them by true gmin stepping after the dynamic one failed, 78 CPU seconds against 4 at tt). Newton's method does not converge there from any start, even at a sweep point that repeats the last solution. The fault lies with the kit's nfet_01v8 below about -20 C in any corner (tt fails at -40 C, ff passes at 0 C): a chain of four or more inverters, or of six nfets with resistor loads, needs gmin stepping at its operating point, while three inverters and six pfets with resistor loads do not. Neither a starting point, nor reltol, abstol, vntol, gmin, itl2 up to 1000, rshunt, gminfactor, the compatibility mode nor the model's body network (rbodymod) changed it. Source stepping in place of gmin stepping solved the first stage's sweep in a fifth of the time with the same voltages, but spent over ten CPU minutes on the second stage's, and spice3 gmin stepping fell back to a transient operating point, so the bench keeps ngspice's default. The DTC's input chain on ckref causes the true gmin steps in refbuf_noise, and without it the same sweep costs a sixth.
+* At ff the noise part cost 478 CPU seconds in the in-session CI run of commit b2800f8, against 223 at tt, because at -40 C ngspice solved every point of the bias searches by gmin stepping (372 points of refbuf_noise, 155 of them by true gmin stepping after the dynamic one failed). An earlier note put this down to the kit's nfet_01v8 below about -20 C, with Newton's method failing even at a sweep point that repeats the last solution. The cause is the corner header's HSPICE compatibility mode (ngbehavior=hsa), in which ngspice solves each point of a dc sweep from nothing, as an operating point of its own, where its default mode starts each point from the last one. The refbuf_noise deck of that run took 146 CPU seconds on this machine in that mode (155 true gmin steps) and 40 without it (29). The mode stays, because the kit's models are read in it. Each bias search now halves a bracket of the fixture 12 times and takes the crossing on the chord across the last bracket, as fine as the 120 points of a 40-point sweep and two tenfold zooms that it replaced (range / 4096 against range / 4000). In hand runs of the decks on the corner inputs of commit cd7c108, refbuf_noise fell from 146 to 15.5 CPU seconds at ff and from 4.4 to 3.7 at tt, and the dtc, detector and output buffer decks from 37, 40 and 14 to 7.9, 4.6 and 2.7 at ff. Every bias agrees with the sweep's to its resolution. The reference buffer's second stage moved by 3e-8 A of its 4 mA range, which moved that stage's own jitter by 4% (tt) and 7% (ff) and the buffer's by 0.1%, so that stage's noise turns on its bias finer than either search resolves. In signoff sim of the model bench on commit fd587be the noise part took 221 CPU seconds at ff, and rj_ps read 2.164 ps at ff and 2.606 at tt, against 2.164 and 2.602 in the CI run of b2800f8.
 * Open: a current into the output buffer's gate places none of its four stages at its crossing (seen at ff first, then at tt), because the chain's transfer jumps between the rails across one step of the search (the first stage rests at -0.95 V differential at the bias found), and the last stage's NMOS then gave NaN drain noise at zero drain voltage. The noise bench now reads each stage's level back and counts the stages off their crossing. The 1 mA hold current stays on for every stage, so that no generator is NaN. The stages are cross-coupled, so they have no stable static crossing and .noise cannot give their noise. The model bench then leaves the output buffer out of rj_ps, says so in its run record, and prints no rj_output_ps. The loop never sees the buffer, and its white jitter reaches the band only as (2 x 20 MHz / 3.1 GHz)^0.5 of its rms (0.06 ps for 0.5 ps an edge). The same holds at tt, so the output buffer figures of the noise bench (0.49 ps at tt) come from a bias at the rails and are not estimates of its noise.
-* At one mismatch sample the divider's .noise took 200 CPU seconds instead of about 25, because the open latch's bias point failed both gmin steppings in each of its four analyses before source stepping found it. Going to source stepping at once cut it to 28 seconds there and changed nothing at tt, but at ff (-40 C) source stepping failed first, the transient operating point that ngspice then used gave a non-finite noise vector in the output buffer, and the sign-off's ff model bench stopped. The change was taken back, so a sample can still take that long (``ci_cpu``).
+* At one mismatch sample the divider's .noise took 200 CPU seconds instead of about 25, because the open latch's bias point failed both gmin steppings in each of its four analyses before source stepping found it. Going to source stepping at once cut it to 28 seconds there and changed nothing at tt, but at ff (-40 C) source stepping failed first, the transient operating point that ngspice then used gave a non-finite noise vector in the output buffer, and the sign-off's ff model bench stopped. The change was taken back, so a sample can still take that long (``ci_cpu``). The divider's noise deck now starts from the node voltages of an operating-point run of its own (.nodeset): at tt sample 2 of signoff sim on commit fd587be its three analyses had each failed both gmin steppings (127 CPU seconds); from the first run's voltages they needed no stepping, and the two runs took 32 CPU seconds, with spectra within 0.06%. At ff they took 18 CPU seconds against 48, again without stepping at -40 C, and at tt 9 against 8. The leading op that the deck held before its three analyses, which no figure read, is gone.
+* Open: in signoff sim of the model bench at ff on commit fd587be, which also started ff's five mismatch samples (not a case of the sign-off), sample 3's fine run had taken 17.7 CPU minutes when the run was stopped, against about 3 at the corner. It was not looked into.
 * The model bench at tt, with the fine bench added, did not finish within signoff's default 30 minutes on a loaded machine. The bench now has 60 minutes (``minutes`` in ``signoff/velspur.toml``), and its CPU stands in ``ci_cpu``.

@@ -419,3 +419,70 @@ def test_offset_search_closes_on_the_flip(monkeypatch, tmp_path, offset):
 def test_offset_search_fails_without_a_flip(monkeypatch, tmp_path):
     with pytest.raises(ngspice.BenchError):
         searched(monkeypatch, tmp_path, 1e-9)
+
+
+# mismatch samples
+
+class SampleCorner:
+    def __init__(self, folder, name="tt_sample_1", process="tt"):
+        self.folder, self.name, self.process, self.vdd = Path(folder), name, process, 1.8
+
+
+def nominal_run(tmp_path, edges=(2e-9, 12e-9, 22e-9)):
+    """A nominal run folder with the typical example's parameters and a divider run whose out rises at edges."""
+    nominal = tmp_path / "tt"
+    (nominal / "model" / "divider").mkdir(parents=True)
+    params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json").save(nominal / model.NOMINAL_PARAMETERS)
+    rows = []
+    for index in range(3000):
+        time = index * 1e-11
+        high = any(edge <= time < edge + 5e-9 for edge in edges)
+        out = 1.8 if high else 0.0
+        values = [out, 1.8 - out, -1e-3, 0.9, 0.9]
+        rows.append(" ".join(f"{time:.6e} {value:g}" for value in values))
+    (nominal / "model" / "divider" / "model_div.txt").write_text("\n".join(rows) + "\n")
+    return nominal
+
+
+def test_a_sample_measures_its_dtc_and_detector_and_takes_the_rest_from_its_nominal_run(monkeypatch, tmp_path):
+    nominal = nominal_run(tmp_path)
+    delay = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json").dtc
+    delay.delays_s = [value * 1.01 for value in delay.delays_s]
+    replayed = {}
+
+    def detector_part(corner, folder, run):
+        replayed["rising"] = run[3]
+        return 1.5e-12, None
+
+    monkeypatch.setattr(model, "dtc_part", lambda *_: delay)
+    monkeypatch.setattr(model, "detector_part", detector_part)
+    corner = SampleCorner(tmp_path / "tt_sample_1")
+    parameters, figures, cpu = model.measure(corner, corner.folder / "model", sample=True)
+    expected = params.Parameters.load(nominal / model.NOMINAL_PARAMETERS)
+    assert parameters.corner == "tt_sample_1"
+    assert parameters.dtc.delays_s == delay.delays_s and parameters.detector_offset_s == 1.5e-12
+    assert parameters.dco == expected.dco and parameters.noise == expected.noise
+    assert parameters.divider_delay_s == expected.divider_delay_s
+    assert replayed["rising"] == pytest.approx([2e-9, 12e-9, 22e-9], abs=2e-11)
+    assert figures == {} and set(cpu) == {"dtc", "detector"}
+
+
+def test_a_sample_waits_for_its_nominal_run_and_stops_when_it_failed(monkeypatch, tmp_path):
+    nominal = tmp_path / "tt" / "model"
+    nominal.mkdir(parents=True)
+    polls = []
+
+    def sleep(seconds):
+        polls.append(seconds)
+        if len(polls) == 3:
+            (nominal / "failed.txt").write_text("BenchError: the DCO did not start\n")
+
+    monkeypatch.setattr(model.time, "sleep", sleep)
+    with pytest.raises(ngspice.BenchError, match="the nominal run failed: BenchError: the DCO did not start"):
+        model.nominal_parameters(SampleCorner(tmp_path / "tt_sample_2"))
+    assert polls == [model.NOMINAL_POLL_S] * 3
+
+
+def test_a_sample_without_a_nominal_process_fails(tmp_path):
+    with pytest.raises(ngspice.BenchError, match="names no nominal process"):
+        model.nominal_folder(SampleCorner(tmp_path / "tt_sample_1", process="tt_sample_1"))
