@@ -74,7 +74,7 @@ CARRY_RUN_S = 4.5e-9
 
 # A mismatch sample re-measures the two inputs that its mismatch moves, the DTC's transfer and the detector's
 # offset, and takes every other input from its corner's nominal run of this bench in the same sign-off, which
-# signoff runs in the sibling folder named by the process (Architecture, Model bench). It waits for that run's
+# signoff runs in the sibling folder named by the corner (Architecture, Model bench). It waits for that run's
 # parameter set, which the nominal run writes whole under its final name, and stops at once if that run failed.
 NOMINAL_PARAMETERS = Path("model") / "parameters.json"
 NOMINAL_FAILED = Path("model") / "failed.txt"
@@ -530,10 +530,13 @@ def timer(cpu):
 
 
 def nominal_folder(corner):
-    """The run folder of the sample's nominal corner: the sibling named by the process."""
-    if not corner.process or corner.process == corner.name:
-        raise ngspice.BenchError(f"the sample {corner.name} names no nominal process")
-    return Path(corner.folder).parent / corner.process
+    """The run folder of the sample's nominal corner: the sibling named by the corner, which signoff gives a sample
+    as it gives its nominal run (the sample's own folder adds _sample_N)."""
+    folder = Path(corner.folder)
+    nominal = folder.parent / corner.name
+    if not corner.name or nominal == folder:
+        raise ngspice.BenchError(f"the run in {folder} is its corner's nominal run, not a sample of it")
+    return nominal
 
 
 def nominal_parameters(corner, poll_s=NOMINAL_POLL_S):

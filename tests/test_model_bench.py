@@ -424,8 +424,9 @@ def test_offset_search_fails_without_a_flip(monkeypatch, tmp_path):
 # mismatch samples
 
 class SampleCorner:
-    def __init__(self, folder, name="tt_sample_1", process="tt"):
-        self.folder, self.name, self.process, self.vdd = Path(folder), name, process, 1.8
+    """A sample as signoff gives it: the corner's name and process, a folder of its own."""
+    def __init__(self, folder, name="tt"):
+        self.folder, self.name, self.process, self.vdd = Path(folder), name, name, 1.8
 
 
 def nominal_run(tmp_path, edges=(2e-9, 12e-9, 22e-9)):
@@ -459,7 +460,7 @@ def test_a_sample_measures_its_dtc_and_detector_and_takes_the_rest_from_its_nomi
     corner = SampleCorner(tmp_path / "tt_sample_1")
     parameters, figures, cpu = model.measure(corner, corner.folder / "model", sample=True)
     expected = params.Parameters.load(nominal / model.NOMINAL_PARAMETERS)
-    assert parameters.corner == "tt_sample_1"
+    assert parameters.corner == "tt"
     assert parameters.dtc.delays_s == delay.delays_s and parameters.detector_offset_s == 1.5e-12
     assert parameters.dco == expected.dco and parameters.noise == expected.noise
     assert parameters.divider_delay_s == expected.divider_delay_s
@@ -483,6 +484,7 @@ def test_a_sample_waits_for_its_nominal_run_and_stops_when_it_failed(monkeypatch
     assert polls == [model.NOMINAL_POLL_S] * 3
 
 
-def test_a_sample_without_a_nominal_process_fails(tmp_path):
-    with pytest.raises(ngspice.BenchError, match="names no nominal process"):
-        model.nominal_folder(SampleCorner(tmp_path / "tt_sample_1", process="tt_sample_1"))
+def test_the_nominal_run_is_not_its_own_sample(tmp_path):
+    assert model.nominal_folder(SampleCorner(tmp_path / "tt_sample_4")) == tmp_path / "tt"
+    with pytest.raises(ngspice.BenchError, match="nominal run, not a sample"):
+        model.nominal_folder(SampleCorner(tmp_path / "tt"))
