@@ -174,7 +174,7 @@ Model bench
 
 It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (``cpu_<part>_s``, ``cpu_noise_<part>_s``, ``cpu_model_<part>_s``). The parameter set and a run record are left in the run folder. The record holds the source of the fine lag and the offset, the noise figures, the CPU times and a line for every sweep word (tone, band, lock, the lock time's cycle, the first lock, losses, share held and gain error). One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe. The output buffer's cross-coupled stages have no static crossing for .noise, so when the noise bench finds them off their crossing the bench leaves the buffer out of rj, prints no ``rj_output_ps`` and says so in the record (``outbuf_noise``).
 
-At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. The spur sweeps train under noise, so a sample measures the noise as a corner does, with the ISF read at 8 kicks in a run about 40% as long. At tt the coarse codes interpolated on the 1/f^2 law lie within 0.69 MHz of a full sweep (rms 0.23 MHz) and give the same preset bands. At a sample each carry code is read on one DCO in separate runs, because two copies under mismatch differ by far more than a fine step, and one DCO stepped through the carry codes in one run read the steps 2 to 60 kHz off, because the bank settles for nanoseconds after each change. The sample runs the fine bench, the DTC, divider and detector parts as a corner does, leaves out the second temperature and stores a slope of zero, because the sweeps run at the corner's temperature, and says so in the record. The model then runs the two sweeps alone, and the bench prints the six spur figures, ``fine_lag_ps`` and the CPU times.
+At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. As the architecture's budget plans it (Architecture, Benches and sign-off), a sample re-measures the two inputs that its mismatch moves: the DTC's transfer, in the run a corner makes, and the detector's offset, by the same search replaying the nominal run's divider outputs. Every other input is its corner's nominal run's in the same sign-off: the DCO's points, carries and slope, the fine lag, the divider's delays and the noise spectra. So a sample's sweeps carry no mismatch of the DCO's fine carries, the divider's delays or the block noise. Signoff gives a sample the corner's name and a folder of its own beside the nominal run's. The sample measures its DTC, waits for the nominal run's parameter set (written whole under its final name; a nominal run that fails writes ``failed.txt``, which stops its samples), searches its offset and runs the two sweeps alone. The bench prints the six spur figures, ``fine_lag_ps`` (the nominal run's) and the CPU times, and the record names the nominal run. Before, each sample measured every input as a corner does, with the ISF at 8 kicks and each carry code on one DCO in a run of its own, and took 636 to 761 CPU seconds in signoff sim on commit fd587be against 148 to 165 now (signoff sim on commit 5316201, the nominal tt run's figures unchanged).
 
 CPU seconds of each part in the in-session CI run of commit b2800f8 (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with seven others). The samples are the five mismatch samples at tt, and the column gives their range.
 

@@ -57,7 +57,7 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | bbpd_offset (project) | -3 to 3 ps | -0.18 ps (tt +0.16, ff -0.09) | ss | detector | met |
 | bbpd_offset_shift (project) | at most 0.5 ps | 0.14 ps | ss | detector | met |
 
-The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 44 to 77% off at 31.001 (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -60.3 dBc (tt), -60.4 dBc (ss) and -54.1 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.3, -59.1 and -62.4 dBc; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.56 ps and the DTC 0.83 ps, and the detector, the divider and the DCO each stay within the quiet loop's own 0.28 ps, which is taken out in quadrature (at ss 0.14, 0.09 and 0.02 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
+The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 44 to 77% off at 31.001 (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -60.3 dBc (tt), -60.4 dBc (ss) and -54.1 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.3, -59.1 and -62.4 dBc; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.56 ps and the DTC 0.83 ps, and the detector, the divider and the DCO each stay within the quiet loop's own 0.28 ps, which is taken out in quadrature (at ss 0.14, 0.09 and 0.02 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
 The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step_nominal (the fine steps at tt and 27 C). The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
