@@ -120,7 +120,7 @@ Power by supply at tt, from the transistor run of the loop bench in lock:
    * - sum
      - 16.39, against 90 mW for the specification
 
-Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, each source alone with the quiet loop's 0.28 ps removed in quadrature, from the in-session CI run of commit b2800f8:
+Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, each source alone with the quiet loop's 0.28 ps removed in quadrature, from the in-session CI run of commit 5316201:
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +128,19 @@ Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the m
    * - Source
      - rms jitter (ps)
    * - reference buffer
-     - 2.56
+     - 2.57
    * - DTC
      - 0.83
    * - detector, divider and DCO
-     - each within the quiet loop's own 0.28 ps, so none is resolved at tt (0.14, 0.09 and 0.02 at ss)
+     - each within the quiet loop's own 0.28 ps, so none is resolved at tt (at ss 0.13 and 0.08, the DCO within it)
    * - output buffer
      - not estimated (no static crossing for .noise)
    * - all sources
-     - 2.60 (2.34 at ss, 2.16 at ff), against 1.5, so the row is missed
+     - 2.61 (2.34 at ss, 2.16 at ff), against 1.5, so the row is missed
 
 The reference buffer's share is an upper bound, because its noise bench still refers the input noise through the small-signal gain, and its first stage's white noise rolls off near 3.9 MHz, so nearly all of it lies in band.
 
-The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the in-session CI run of commit b2800f8 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. Over the words that held lock the worst tone with pre-distortion is -60.3 dBc at tt, -60.4 dBc at ss and -54.1 dBc at ff. That figure and the ideal table's noiseless floor (-62.3, -59.1 and -62.4 dBc at the worst word) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because 30.99 never locks and 31.001 halts. The area is not given yet, because the DTC is not drawn.
+The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the in-session CI run of commit 5316201 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. A mismatch sample carries its own DTC and detector offset and its corner's nominal inputs otherwise. Over the words that held lock the worst tone with pre-distortion is -61.3 dBc at tt, -53.9 dBc at ss and -54.1 dBc at ff. That figure and the ideal table's noiseless floor (-62.3 dBc at tt and -62.4 dBc at ff at the worst word, no tone above the finder's floor at ss) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because 30.99 never locks and 31.001 halts. The area is not given yet, because the DTC is not drawn.
 
 Plots
 -----

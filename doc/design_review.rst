@@ -295,7 +295,7 @@ Findings of the review of the third plan
    * - 17
      - The CI budget does not add up: the loop bench at 25 CPU minutes, 81 fine codes at 22 minutes, a mismatch sample that re-measures 250 DTC codes.
      - serious
-     - The fine bench fits the fine codes from a few codes. Corners and samples read the DCO at four coarse codes and the lock band, a sample reads the ISF at 8 kicks, the tank level comes from the fine run, one divider run serves the delays and the slews, and the DTC's tight tolerances hold only around its edges. The model bench came to 13.5 to 19.9 CPU minutes a corner and 11.9 to 15.0 a sample in the in-session CI run of commit b2800f8, still over 15 and 6. A DTC at a shorter period is not built.
+     - The fine bench fits the fine codes from a few codes. Corners read the DCO at four coarse codes and the lock band, the tank level comes from the fine run, one divider run serves the delays and the slews, the DTC's tight tolerances hold only around its edges, and the noise bench's bias points come from a bisection, because the kit's HSPICE mode solves every dc point from nothing. As the plan has it, a mismatch sample re-measures only the DTC and the detector and takes every other input from its corner's nominal run. The model bench came to 10.2 to 12.8 CPU minutes a corner and 2.2 to 2.6 a sample in the in-session CI run of commit 5316201, within 15 and 6. A DTC at a shorter period is not built.
      - The README's CPU table (``ci_cpu``).
    * - 18
      - No clock edge works for retiming the code inside the DTC as the logic now launches it.

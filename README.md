@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit b2800f8, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 97 minutes with every failing row on the pending list and the three planted faults caught. The commits after b2800f8 change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 5316201, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 80 minutes with every failing row on the pending list and the three planted faults caught. The commits after 5316201 change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -23,14 +23,14 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | dco_high | at least 3.20 GHz | 3.367 GHz | ss, 125 C | dco | met |
 | dco_overlap | at least 30% | 48.5% | ff, 125 C | dco | met |
 | dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
-| rj | at most 1.5 ps | 2.60 ps (ss 2.34, ff 2.16) | tt | model | missed (pending), nearly all the reference buffer |
-| spur_dpd | at most -45 dBc | 0 dBc: 12 of 17 words out of lock (ss 10, ff 12) | every corner | model | missed (pending) |
-| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 13, ff 17) | every corner | model | missed (pending) |
-| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 11 to 13 words out of lock | tt, five samples | model | missed (pending) |
-| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 13 to 17 words out of lock | tt, five samples | model | missed (pending) |
-| lock_time | at most 10 us | 15 us, the run's length: 72 of 288 starts slow or unlocked (ss 125, ff 75) | every corner | model | missed (pending) |
-| lock_losses (project) | at most 0 | 261 (tt 200, ss 40) | ff | model | missed (pending) |
-| gain_error (project) | at most 0.5% | 76.5% (tt 60.5, ss 44.0), at 31.001 | ff | model | missed (pending) |
+| rj | at most 1.5 ps | 2.61 ps (ss 2.34, ff 2.16) | tt | model | missed (pending), nearly all the reference buffer |
+| spur_dpd | at most -45 dBc | 0 dBc: 10 of 17 words out of lock (ss 9, ff 12) | every corner | model | missed (pending) |
+| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 16, ff 17) | every corner | model | missed (pending) |
+| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 10 to 13 words out of lock | tt, five samples | model | missed (pending) |
+| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 11 to 17 words out of lock | tt, five samples | model | missed (pending) |
+| lock_time | at most 10 us | 15 us, the run's length: 73 of 288 starts slow or unlocked (ss 125, ff 74) | every corner | model | missed (pending) |
+| lock_losses (project) | at most 0 | 272 (tt 199, ss 43) | ff | model | missed (pending) |
+| gain_error (project) | at most 0.5% | 76.5% (tt 60.5, ss 46.9), at 31.001 (ss 31.5) | ff | model | missed (pending) |
 | lock_tt | at most 10 ps | 0.75 ps | tt | loop, settling run | met |
 | lock | at most 10 ps | 4.04 ps (tt 0.75, ff 0.65) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
@@ -57,28 +57,28 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | bbpd_offset (project) | -3 to 3 ps | -0.18 ps (tt +0.16, ff -0.09) | ss | detector | met |
 | bbpd_offset_shift (project) | at most 0.5 ps | 0.14 ps | ss | detector | met |
 
-The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 44 to 77% off at 31.001 (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -60.3 dBc (tt), -60.4 dBc (ss) and -54.1 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.3, -59.1 and -62.4 dBc; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.56 ps and the DTC 0.83 ps, and the detector, the divider and the DCO each stay within the quiet loop's own 0.28 ps, which is taken out in quadrature (at ss 0.14, 0.09 and 0.02 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
+The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 47 to 77% off (at 31.001 at tt and ff, at 31.5 at ss) (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -61.3 dBc (tt), -53.9 dBc (ss) and -54.1 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -62.3 dBc (tt) and -62.4 dBc (ff), with no tone above the finder's floor at ss; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.57 ps and the DTC 0.83 ps, and the detector, the divider and the DCO each stay within the quiet loop's own 0.28 ps, which is taken out in quadrature (at ss the detector 0.13 and the divider 0.08 ps, the DCO within it). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
 The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step_nominal (the fine steps at tt and 27 C). The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
-Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit b2800f8, on 8 cores loaded by the other benches.
+Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit 5316201, on 8 cores loaded by the other benches.
 
 | Bench | Run points | CPU minutes | Largest point |
 |---|---|---|---|
-| model | tt, ss, ff and five mismatch samples at tt | 111.9 | 19.9 (ff) |
-| dtc | every corner at -40 and 125 C, and tt at 27 C | 80.1 | 15.6 (ff, -40 C) |
-| dco | every corner at -40 and 125 C, and tt at 27 C | 51.8 | 8.1 (ff, -40 C) |
-| div | every corner at -40 and 125 C | 38.8 | 7.2 (ff, -40 C) |
-| detector | tt, ss, ff | 34.5 | 12.1 (ff) |
-| divspeed | ss | 3.6 | 3.6 |
-| logic | one run, no corner | 0.8 | 0.8 |
-| edges | tt, ss, ff | 0.4 | 0.1 |
-| bias | every corner at -40 and 125 C | 0.1 | 0.0 |
-| loop | tt, ss, ff | not finished when written | |
+| loop | tt, ss, ff | 164.8 | 60.0 (ff) |
+| dtc | every corner at -40 and 125 C, and tt at 27 C | 73.4 | 14.7 (ff, -40 C) |
+| dco | every corner at -40 and 125 C, and tt at 27 C | 49.5 | 7.7 (tt, -40 C) |
+| model | tt, ss, ff and five mismatch samples at tt | 46.1 | 12.8 (ff) |
+| detector | tt, ss, ff | 31.8 | 11.0 (ff) |
+| div | every corner at -40 and 125 C | 27.4 | 5.1 (tt, -40 C) |
+| divspeed | ss | 2.4 | 2.4 |
+| logic | one run, no corner | 0.7 | 0.7 |
+| edges | tt, ss, ff | 0.4 | 0.2 (ss) |
+| bias | every corner at -40 and 125 C | 0.2 | 0.0 |
 
-The model bench took 14.3 (tt), 13.5 (ss) and 19.9 (ff) CPU minutes a corner and 11.9 to 15.0 at a mismatch sample, against 15 and 6, down from 22.4, 21.2, 28.7 and 16.8 to 19.8 in the in-session CI run of commit cd7c108 (`doc/model.rst`, Model bench). At tt its parts were the DCO 2.8, the fine bench 2.7, the DTC 2.1, the divider 1.7, the detector 0.4, the noise 3.7 and the model 0.9 minutes. The fine run, the DCO's paired carries, the divider run and the ISF are what is left, and none came down further without moving its figure; at ff the noise takes 8 minutes because ngspice finds the bias points at -40 C by gmin stepping (`ci_cpu` in `signoff/pending`). The loop bench runs the fine bench beside its settling run and the block inputs beside its transistor run. It started 24 minutes into the sign-off and took 57 (tt), 51 (ss) and 65 (ff) minutes of wall time for 63.9, 56.8 and 72.4 CPU minutes, and the planted faults took 5 minutes after it, so `.ci/run` took 97 minutes on 8 cores, against 113 for the CI run of the previous landing. The sign-off came to about 515 CPU minutes (322 without the loop bench), which a 2-core machine would not fit in CI's 120 minutes (`ci_cpu`).
+The model bench took 10.8 (tt), 10.2 (ss) and 12.8 (ff) CPU minutes a corner and 2.2 to 2.6 at a mismatch sample, within 15 and 6, down from 14.3, 13.5, 19.9 and 11.9 to 15.0 in the in-session CI run of commit b2800f8 (`doc/model.rst`, Model bench). At tt its parts were the DCO 2.2, the fine bench 2.2, the DTC 1.3, the divider 0.8, the detector 0.4, the noise 2.9 and the model 1.0 minutes. A sample now measures its DTC and detector alone and takes its other inputs from its corner's nominal run, as the architecture's budget plans. The noise bench finds its bias points by bisection, because the kit's HSPICE mode solves every dc point from nothing, which cut the noise at ff from 478 to 224 CPU seconds; the divider's noise starts from its own operating point; and the divider runs on KLU, which also cut the div bench from 38.8 to 27.4 CPU minutes with the same rows (`doc/failures.rst`). The loop bench runs its DTC table beside its DCO presets, the fine bench beside its settling run and the block inputs beside its transistor run. It started 18 to 19 minutes into the sign-off and took 49 (tt), 44 (ss) and 53 (ff) minutes of wall time for 54.7, 50.1 and 60.0 CPU minutes, and the planted faults took 6 minutes after it, so `.ci/run` took 80 minutes on 8 cores, against 97 for the CI run of b2800f8. The sign-off came to about 397 CPU minutes (232 without the loop bench), which a 2-core machine would still not fit in CI's 120 minutes (`ci_cpu`).
 
 ### Closed loop
 
@@ -118,12 +118,12 @@ The CPU time of the loop bench at each corner, from its own run record in the sa
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| presets | 303 s | 228 s | 293 s |
-| oscillator | 492 s | 424 s | 633 s |
-| settling run and fine bench | 1099 s | 1016 s | 1265 s |
-| transistor run and block inputs | 1942 s | 1741 s | 2154 s |
-| whole bench (`cpu_s`) | 3835 s (63.9 min) | 3409 s (56.8 min) | 4345 s (72.4 min) |
-| wall time | 57 min | 51 min | 65 min |
+| presets (DCO decks, and the DTC table beside them) | 290 s | 217 s | 274 s |
+| oscillator | 446 s | 392 s | 589 s |
+| settling run and fine bench | 1039 s | 941 s | 1049 s |
+| transistor run and block inputs | 1508 s | 1456 s | 1686 s |
+| whole bench (`cpu_s`) | 3283 s (54.7 min) | 3005 s (50.1 min) | 3597 s (60.0 min) |
+| wall time | 49 min | 44 min | 53 min |
 
 Every corner stays within the bench's 90 minutes.
 
