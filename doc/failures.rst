@@ -204,4 +204,5 @@ Model bench
 * At one mismatch sample the divider's .noise took 200 CPU seconds instead of about 25, because the open latch's bias point failed both gmin steppings in each of its four analyses before source stepping found it. Going to source stepping at once cut it to 28 seconds there and changed nothing at tt, but at ff (-40 C) source stepping failed first, the transient operating point that ngspice then used gave a non-finite noise vector in the output buffer, and the sign-off's ff model bench stopped. The change was taken back, so a sample can still take that long (``ci_cpu``). The divider's noise deck now starts from the node voltages of an operating-point run of its own (.nodeset): at tt sample 2 of signoff sim on commit fd587be its three analyses had each failed both gmin steppings (127 CPU seconds); from the first run's voltages they needed no stepping, and the two runs took 32 CPU seconds, with spectra within 0.06%. At ff they took 18 CPU seconds against 48, again without stepping at -40 C, and at tt 9 against 8. The leading op that the deck held before its three analyses, which no figure read, is gone.
 * Open: in signoff sim of the model bench at ff on commit fd587be, which also started ff's five mismatch samples (not a case of the sign-off), sample 3's fine run had taken 17.7 CPU minutes when the run was stopped, against about 3 at the corner. It was not looked into.
 * Each mismatch sample measured every input of the model as a corner does (the DCO's sweep, lock band and carries, each carry code on one DCO in a run of its own, the fine bench, the DTC, the divider, the detector and the noise with the ISF at 8 kicks), because its sweeps train under noise. That cost 11.9 to 15.0 CPU minutes a sample in the in-session CI run of commit b2800f8 and 10.6 to 12.7 in signoff sim on commit fd587be, against the 6 that the architecture's budget allows, after the fine run, the carries, the DTC, the divider run and the ISF had each been cut as far as their figures allowed. The budget only adds up, as the architecture says, if a sample re-measures only the DTC and the detector. A sample now measures those two and takes every other input from its corner's nominal run in the same sign-off (Model bench in doc/model.rst), and took 148 to 165 CPU seconds in signoff sim on commit 5316201. Its sweeps now carry no mismatch of the DCO's fine carries, the divider's delays or the block noise.
+* The first version of the sample's lookup took the nominal run's folder from SIGNOFF_PROCESS and refused a run whose process equalled its corner. In signoff sim on commit e5f289c every sample stopped at once, because signoff gives a sample the same SIGNOFF_CORNER and SIGNOFF_PROCESS as its nominal run (tt) and only a folder of its own (tt_sample_N). The sample now takes the sibling folder named by the corner and refuses only a run in that folder itself. Open: a nominal run that signoff stops at its time-out writes no failed.txt, so its samples then wait until their own time-out.
 * The model bench at tt, with the fine bench added, did not finish within signoff's default 30 minutes on a loaded machine. The bench now has 60 minutes (``minutes`` in ``signoff/velspur.toml``), and its CPU stands in ``ci_cpu``.
