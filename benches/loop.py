@@ -38,6 +38,10 @@ PRESET_WINDOW = 30e-9
 PRESET_WINDOW_MIN = 15e-9
 # a bang-bang decision inside the detector's offset limit has no defined sign
 DECISION_BAND = 3e-12
+# the frequency counter takes a divider edge into the reference cycle in which it arrives, and an edge this near
+# a logic clock edge could fall into either
+COUNT_GUARD = 0.3e-9
+COUNT_MODULUS = 256
 # the detector's decision is read this long after its clock, well after it settles and before the logic's
 # falling edge captures it
 DECISION_READ = 3e-9
@@ -208,10 +212,11 @@ def dtc_table(corner, behavioural, frequency):
 
 # logic
 
-def wrapper(presets, oscillator=None):
+def wrapper(presets, oscillator=None, counts=None):
     """The co-simulated module: the logic with the presets tied on, and the settling run's phase model.
 
-    oscillator holds the phase model's parameters (preset_hz, first_cycles) or is None."""
+    oscillator holds the phase model's parameters (preset_hz, first_cycles) or is None. counts names a file for
+    the frequency counter's value after each rising edge of ckref, or is None."""
     steps = gears(presets["fine_gain_hz"], presets["frequency"])
     table = "".join(f"{entry:03x}" for entry in reversed(presets["table"]))
     outputs = logic_outputs(oscillator is not None)
@@ -245,6 +250,14 @@ def wrapper(presets, oscillator=None):
         lines += [f"    #1000 reg_write = 1'b1; reg_address = 4'h{address:x}; reg_write_data = 16'h{data:04x};",
                   "    @(posedge ckref);"]
     lines += ["    #1000 reg_write = 1'b0;", "  end", ""]
+    if counts is not None:
+        lines += ["  // counter value after each rising edge, written at the falling edge, when it has settled",
+                  "  integer counts;", "  realtime rise = 0.0;", f'  initial counts = $fopen("{counts}", "w");',
+                  "  always @(posedge ckref) rise = $realtime;",
+                  "  always @(negedge ckref)",
+                  "    if (rst_n === 1'b1 && rise > 0.0) begin",
+                  '      $fwrite(counts, "%0.3f %0d\\n", rise, core.count_rise);', "      $fflush(counts);",
+                  "    end", ""]
     if oscillator is not None:
         lines += ["  velspur_phase #(",
                   f"    .PRESET_HZ({oscillator['preset_hz']:.6f}), .PRESET_FINE({presets['fine']}),",
@@ -546,6 +559,47 @@ def wrong_corrections(errors, late, fine_codes, band=DECISION_BAND):
     return wrong
 
 
+def logic_counts(path):
+    """(time of the rising edge in s, count_rise after it) for each rising edge of the logic's clock."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ngspice.BenchError(f"no frequency counter record: {error}") from None
+    counts = []
+    for line in lines:
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            counts.append((float(words[0]) * 1e-12, int(words[1])))
+        except ValueError:
+            raise ngspice.BenchError(f"{path}: not a counter record line: {line!r}") from None
+    if not counts:
+        raise ngspice.BenchError(f"{path}: the frequency counter record is empty")
+    return counts
+
+
+def counter_misses(counts, divider_edges, start):
+    """Reference cycles after start in which the logic's frequency counter advanced by other than the divider's
+    edges, and the number of cycles compared.
+
+    count_rise after rising edge k holds the edges that came before rising edge k - 1, so its change from edge k
+    to edge k + 1 must equal the divider edges from edge k - 1 to edge k."""
+    misses, compared = 0, 0
+    for (before, _), (edge, count), (_, following) in zip(counts, counts[1:], counts[2:]):
+        if before < start:
+            continue
+        near = [divider for divider in divider_edges if min(abs(divider - before), abs(divider - edge)) < COUNT_GUARD]
+        if near:
+            raise ngspice.BenchError(f"a divider edge at {near[0] * 1e9:.3f} ns lies within "
+                                     f"{COUNT_GUARD * 1e12:.0f} ps of a logic clock edge")
+        came = sum(1 for divider in divider_edges if before <= divider < edge)
+        compared += 1
+        if (following - count) % COUNT_MODULUS != came:
+            misses += 1
+    return misses, compared
+
+
 def preset_frequency(times, dco_edges, fine, before, level):
     """The dco's frequency over the stretch that ends where a fine line first moves after before - PRESET_WINDOW,
     or at before."""
@@ -732,7 +786,8 @@ def predict_start(corner, oscillator, settling, scale, horizon, start_error):
 
 def transistor_run(corner, presets, rtl, release, shift, start, cycles, window, name="transistor"):
     """Every block on transistors, started near lock; returns errors, counts and power by supply."""
-    text, _ = wrapper(presets)
+    counts = corner.folder / f"{name}_counts.txt"
+    text, _ = wrapper(presets, counts=counts)
     vvp = compile_logic(corner.folder, text, rtl, name)
     stop = start + shift + (cycles + 0.5) * REFERENCE_PERIOD
     data = corner.folder / f"{name}.dat"
@@ -764,7 +819,12 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, window, 
     except agreement.AgreementError as error:
         raise ngspice.BenchError(f"transistor run: {error}") from None
     ratios = [ratio_at(times, ratio0, ratio1, edge, level) for edge in counted[:-1]]
-    return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios),
+    # the counter is compared from the cycle before the first compared one, so that it covers every compared cycle
+    counter, counter_cycles = counter_misses(logic_counts(counts), divider_edges, dtc_edges[0] - 2 * REFERENCE_PERIOD)
+    if counter_cycles < cycles:
+        raise ngspice.BenchError(f"the frequency counter was compared over {counter_cycles} cycles, "
+                                 f"fewer than the {cycles} of the run")
+    return {"errors": errors, "miscounts": miscounts(dco_edges, counted, ratios), "counter_misses": counter,
             "dco_hz": preset_frequency(times, dco_edges, fine, dtc_edges[0], level),
             "window_hz": window_frequency(dco_edges, window),
             "wrong_corrections": wrong_corrections(errors, decisions, fine_codes),
@@ -946,6 +1006,7 @@ def figures(argv=None):
         if settled is None:
             settled = max(abs(error) for error in errors)
         result.update({"miscounts": transistor["miscounts"], "wrong_corrections": transistor["wrong_corrections"],
+                       "counter_misses": transistor["counter_misses"],
                        "transistor_start_ps": errors[0] * 1e12, "transistor_error_ps": settled * 1e12,
                        "dco_match_khz": (transistor["window_hz"] - presets["dco_hz"]) / 1e3,
                        "transistor_cycles": transistor["cycles"],

@@ -150,6 +150,68 @@ def test_power_comes_from_every_supply_and_fails_on_a_failed_measure():
         loop.supply_power(broken, 1.8)
 
 
+# frequency counter
+
+def counter_record(rises, edges, lost=(), doubled=()):
+    """(rise, count_rise) as the logic holds them: after rising edge k, the edges before rising edge k - 1, with
+    the edges of the cycles in lost not counted and those in doubled counted twice."""
+    record = []
+    for index, rise in enumerate(rises):
+        count = 0
+        for cycle, (start, end) in enumerate(zip([0.0] + rises, rises[:index])):
+            came = sum(1 for edge in edges if start <= edge < end)
+            count += 0 if cycle in lost else 2 * came if cycle in doubled else came
+        record.append((rise, count % 256))
+    return record
+
+
+RISES = [index * 10e-9 for index in range(1, 40)]
+EDGES = [rise + 1.2e-9 for rise in RISES]
+
+
+def test_counter_that_counts_every_divider_edge_misses_none():
+    misses, compared = loop.counter_misses(counter_record(RISES, EDGES), EDGES, 100e-9)
+    assert (misses, compared) == (0, 28)
+    # a cycle with no edge and one with two are counted as they came
+    uneven = EDGES[:10] + EDGES[11:20] + [RISES[20] + 4e-9] + EDGES[20:]
+    assert loop.counter_misses(counter_record(RISES, uneven), uneven, 10e-9)[0] == 0
+
+
+def test_counter_misses_a_stuck_or_doubling_counter_and_wraps():
+    stuck = [(rise, 0) for rise in RISES]
+    assert loop.counter_misses(stuck, EDGES, 100e-9) == (28, 28)
+    assert loop.counter_misses(stuck, [], 100e-9) == (0, 28)
+    assert loop.counter_misses(counter_record(RISES, EDGES, lost={20}), EDGES, 100e-9)[0] == 1
+    assert loop.counter_misses(counter_record(RISES, EDGES, doubled={15, 30}), EDGES, 100e-9)[0] == 2
+    wrapped = [(rise, (count + 250) % 256) for rise, count in counter_record(RISES, EDGES)]
+    assert loop.counter_misses(wrapped, EDGES, 100e-9)[0] == 0
+
+
+def test_counter_refuses_an_edge_at_a_clock_edge():
+    edges = EDGES[:20] + [RISES[20] + 0.1e-9] + EDGES[21:]
+    with pytest.raises(ngspice.BenchError):
+        loop.counter_misses(counter_record(RISES, edges), edges, 100e-9)
+
+
+def test_counter_record_is_read_in_picoseconds_and_fails_when_missing_or_garbled(tmp_path):
+    record = tmp_path / "counts.txt"
+    record.write_text("10037.500 0\n20037.499 1\n")
+    assert loop.logic_counts(record) == [(pytest.approx(10.0375e-9), 0), (pytest.approx(20.037499e-9), 1)]
+    with pytest.raises(ngspice.BenchError):
+        loop.logic_counts(tmp_path / "absent.txt")
+    for text in ("", "10037.500 0\n20037.499\n", "10037.500 x\n"):
+        record.write_text(text)
+        with pytest.raises(ngspice.BenchError):
+            loop.logic_counts(record)
+
+
+def test_wrapper_writes_the_counter_only_when_asked():
+    text, _ = loop.wrapper(PRESETS, counts="/run/transistor_counts.txt")
+    assert '$fopen("/run/transistor_counts.txt", "w")' in text
+    assert "core.count_rise" in text
+    assert "count_rise" not in loop.wrapper(PRESETS)[0]
+
+
 # presets
 
 def test_gears_at_thirty_kilohertz():
