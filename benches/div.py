@@ -41,6 +41,17 @@ FEED = "sky130_fd_pr__res_generic_m4 w=2 l=60"
 FEED_WIRE = "8f"
 
 
+def output_loads(out, outb, supply):
+    """Deck lines of what velspur_top hangs on the divider's outputs besides the detector: the wires, the logic's
+    clock buffer on out and its match on outb."""
+    return f"""cw_{out} {out} 0 15f
+cw_{outb} {outb} 0 15f
+xbuf_{out} {out} 0 0 {supply} {supply} {out}_logic sky130_fd_sc_hd__clkbuf_2
+xload_{outb} {outb} 0 0 {supply} {supply} {outb}_load sky130_fd_sc_hd__clkbuf_2
+cw_{out}_logic {out}_logic 0 20f
+cw_{outb}_load {outb}_load 0 20f"""
+
+
 class Level:
     """Common mode and amplitude in volts of the DCO output node that feeds the divider."""
 
@@ -217,12 +228,10 @@ cw_ratio1 ratio1 0 5f
 
 xdiv in ratio0 ratio1 restart out outb vdd_div 0 velspur_div
 
-* detector and the counter clock
+* detector and the logic's clock buffer
 vclk detector_clk 0 0
 xdetector detector_clk outb out late lateb vdd_logic 0 velspur_bbpd
-xload_count out 0 0 vdd_logic vdd_logic count_clock sky130_fd_sc_hd__clkbuf_1
-cw_out out 0 10f
-cw_outb outb 0 10f
+{output_loads("out", "outb", "vdd_logic")}
 
 {ngspice.TRANSIENT_OPTIONS}
 * in the model bench's divider run at tt_sample_1, KLU gave the waveforms of the default solver to the digits

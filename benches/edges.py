@@ -255,8 +255,7 @@ cw_ratio0 ratio0 0 5f
 cw_ratio1 ratio1 0 5f
 
 xdiv in ratio0 ratio1 restart ckdiv ckdivb vdd_div 0 velspur_div
-cw_ckdiv ckdiv 0 15f
-cw_ckdivb ckdivb 0 15f
+{div.output_loads("ckdiv", "ckdivb", "vdd_logic")}
 
 * one clock pulse while the divider rests gives the clock buffer's delay
 {detector_clock(pulses([PROBE_CLOCK], [CLOCK_HIGH], vdd))}
@@ -326,8 +325,7 @@ vlogic vdd_logic 0 {{vdd}}
 * They are replayed at the nodes themselves, whose waveforms already carry their real drivers and loads.
 {sources}
 xout cko ckob dn vdd_div ckdiv ckdivb vdd_div 0 divider_output
-cw_ckdiv ckdiv 0 15f
-cw_ckdivb ckdivb 0 15f
+{div.output_loads("ckdiv", "ckdivb", "vdd_logic")}
 
 {detector_clock(pulses(starts, widths, vdd))}
 {DETECTOR_LOADS}

@@ -134,8 +134,7 @@ xbbpd 0 ckdivb ckdiv q qb vdd_bbpd 0 velspur_bbpd
 xbias ib_dco ib_dtc ib_ref ib_out vdd_bias 0 velspur_bias
 cw_outp outp 0 10f
 cw_outn outn 0 10f
-cw_ckdiv ckdiv 0 15f
-cw_ckdivb ckdivb 0 15f
+{div.output_loads("ckdiv", "ckdivb", "vdd_dig")}
 cw_ckout ckout 0 20f
 cserializer ckout 0 20f
 .ic v(lp)={middle + DCO_KICK / 2:.4f} v(ln)={middle - DCO_KICK / 2:.4f}

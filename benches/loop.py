@@ -111,7 +111,8 @@ def logic_outputs(oscillator=False):
 
 
 LOGIC_PORTS = {"coarse": 4, "medium": 5, "fine": 10, "dtc_code": 11, "ratio": 2}
-LOGIC_INPUTS = ("ckref", "rst_n", "late")
+# logic inputs and the deck nodes that drive them
+LOGIC_INPUTS = {"ckref": "ckref_logic", "rst_n": "reset", "late": "late", "ckdiv": "ckdiv_logic"}
 PORT_BITS = 18
 
 
@@ -228,11 +229,10 @@ def wrapper(presets, oscillator=None, counts=None):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
-    divider = "phase" if oscillator is not None else "1'b0"
     lines += ["  wire restart, phase, phase_out, phaseb_out;", "  wire [6:0] status_bits;",
               "  reg reg_write = 1'b0;", "  reg [3:0] reg_address = 4'h0;", "  reg [15:0] reg_write_data = 16'h0;", "",
               "  velspur_logic core (",
-              f"    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv({divider}),",
+              "    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv(ckdiv),",
               "    .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data), .preset_start(1'b1),",
               f"    .preset_coarse(4'd{presets['coarse']}), .preset_medium(5'd{presets['medium']}),",
               f"    .preset_fine(10'd{presets['fine']}), .preset_table(204'h{table}),",
@@ -380,10 +380,11 @@ def restart_source(release):
 def logic_lines(vvp, outputs, driven, shift):
     release = RELEASE + REFERENCE_DELAY + shift
     digital = " ".join(f"d_{name}" for name in outputs)
+    inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     return f"""* logic
 vreset reset 0 pwl(0 0 {release:g} 0 {release + 50e-12:g} {{vdd}})
-abridge [ckref_logic reset late] [d_ckref d_rst_n d_late] logic_in
-alogic [d_ckref d_rst_n d_late] [{digital}] logic_core
+abridge [{" ".join(LOGIC_INPUTS.values())}] [{inputs}] logic_in
+alogic [{inputs}] [{digital}] logic_core
 adrive [{" ".join(f"d_{name}" for name in driven)}] [{" ".join(driven)}] logic_out
 .model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g})
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g})
@@ -413,7 +414,7 @@ def frame(corner, behavioural, title, options):
 
 {supply_lines()}
 
-xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late
+xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late ckdiv_logic
 + {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
 cserializer ckout 0 20f"""
 

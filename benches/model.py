@@ -411,8 +411,7 @@ voutb outb_source 0 pwl(
 {pwl(outb)})
 rout out_source ckdiv {DETECTOR_SOURCE_OHM}
 routb outb_source ckdivb {DETECTOR_SOURCE_OHM}
-cw_ckdiv ckdiv 0 15f
-cw_ckdivb ckdivb 0 15f
+{div.output_loads("ckdiv", "ckdivb", "vdd_logic")}
 
 * ckdtc through a kit buffer and copies of the dtc's last two stages
 vclock clock_source 0 pwl(

@@ -13,6 +13,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
+import div  # noqa: E402
 import ngspice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -482,7 +483,7 @@ def divider_lines(corner, clock):
     return ["vsupply vdd 0 {vdd}",
             *tank_sources(corner),
             f"xdiv outp vdd 0 restart ckdiv ckdivb vdd 0 velspur_div",
-            "cw_ckdiv ckdiv 0 15f", "cw_ckdivb ckdivb 0 15f",
+            *div.output_loads("ckdiv", "ckdivb", "vdd").splitlines(),
             f"xbbpd {clock} ckdivb ckdiv late lateb vdd 0 velspur_bbpd",
             "cw_late late 0 10f", "cw_lateb lateb 0 2f",
             *OUTBUF_LINES]
@@ -530,7 +531,8 @@ def divider_noise(corner, folder):
     A dc sweep of the whole divider costs over a second a point, so the flop's output is set by its input
     alone and the output stages are read at that one bias."""
     middle = corner.vdd / 2
-    lines = ["* velspur_div output noise at its crossing", corner.includes("velspur_div"), "",
+    lines = ["* velspur_div output noise at its crossing", corner.includes("velspur_div"),
+             ngspice.kit_cells("sky130_fd_sc_hd__clkbuf_2"), "",
              *divider_lines(corner, "clk"),
              "vclk clk 0 0", "vrestart restart 0 0",
              "vcko xdiv.cko 0 {vdd}", f"vomb xdiv.omb 0 dc {middle:.4f} ac 1"]
@@ -618,7 +620,7 @@ def outbuf_noise(corner, folder):
 def divider_transient(corner, folder):
     stop = RELEASE + DIVIDER_PERIODS / LOCK_HZ + DIVIDER_TAIL
     lines = ["* divider, detector data path and output buffer edges", corner.includes("velspur_div"),
-             ngspice.kit_cells("sky130_fd_sc_hd__buf_2"), "",
+             ngspice.kit_cells("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2"), "",
              *divider_lines(corner, "0"),
              f"vrestart_drive restart_drive 0 pwl(0 {corner.vdd:.4g} {RELEASE:.4e} {corner.vdd:.4g} "
              f"{RELEASE + 100e-12:.4e} 0)",

@@ -1,6 +1,6 @@
 * velspur transistor top level
 .subckt velspur_top ref ckout coarse0 coarse1 coarse2 coarse3 medium0 medium1 medium2 medium3 medium4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 trim0 trim1 ratio0 ratio1 restart
-+ ckref_logic late vdd_ref vdd_dtc vdd_bbpd vdd_dco vdd_div vdd_bias vdd_out vdd_dig vss
++ ckref_logic late ckdiv_logic vdd_ref vdd_dtc vdd_bbpd vdd_dco vdd_div vdd_bias vdd_out vdd_dig vss
 
 * reference path
 xrefbuf ref ckref vdd_ref vss velspur_refbuf
@@ -87,11 +87,15 @@ cw_ratio_pin1 ratio_pin1 vss 5f
 xbuf_restart restart vss vss vdd_dig vdd_dig restart_pin sky130_fd_sc_hd__buf_2 $ restart needs no more drive than a control line
 cw_restart_pin restart_pin vss 5f
 
-* detector and clock into the logic
+* detector and clocks into the logic
 xbuf_late q vss vss vdd_dig vdd_dig late sky130_fd_sc_hd__buf_2 $ logic input load on q
 xload_qb qb vss vss vdd_dig vdd_dig qb_load sky130_fd_sc_hd__buf_2 $ matches the load on q
 xbuf_ckref ckref vss vss vdd_dig vdd_dig ckref_logic sky130_fd_sc_hd__clkbuf_2 $ root of the logic clock tree
+xbuf_ckdiv ckdiv vss vss vdd_dig vdd_dig ckdiv_logic sky130_fd_sc_hd__clkbuf_2 $ root of the frequency counter's clock
+xload_ckdivb ckdivb vss vss vdd_dig vdd_dig ckdivb_load sky130_fd_sc_hd__clkbuf_2 $ matches the load on ckdiv
 cw_late late vss 10f
 cw_qb_load qb_load vss 2f
 cw_ckref_logic ckref_logic vss 50f
+cw_ckdiv_logic ckdiv_logic vss 20f
+cw_ckdivb_load ckdivb_load vss 20f
 .ends

@@ -14,6 +14,17 @@ def edges_for(phase, ratios, start=40):
     return edges
 
 
+def test_output_loads_are_those_of_the_top_level():
+    top = (ngspice.ROOT / "circuits" / "velspur_top.sp").read_text()
+    loads = div.output_loads("ckdiv", "ckdivb", "vdd_dig").splitlines()
+    placed = [line.split("$")[0].split() for line in top.splitlines()
+              if line.split()[0:1] and line.split()[0] not in ("xdiv", "xbbpd")
+              and line.split()[1:2] in (["ckdiv"], ["ckdivb"], ["ckdiv_logic"], ["ckdivb_load"])]
+    assert len(loads) == len(placed) == 6
+    assert sorted(loads) == sorted(" ".join(words).replace("vss", "0") for words in placed)
+    assert "xbuf_ckdiv ckdiv 0 0 vdd_dig vdd_dig ckdiv_logic sky130_fd_sc_hd__clkbuf_2" in loads
+
+
 def test_fixed_phase_counts_periods():
     phase = div.Phase(3.125e9)
     assert phase.periods(32e-9) == pytest.approx(100)

@@ -260,7 +260,8 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
     assert "assign out0[17] = coarse_bits[0];" in text
     assert "assign out1[0] = status_bits[3];" in text
     assert "204'h42b" in text
-    assert "wire ckref = in_bits[2];" in text
+    assert "wire ckref = in_bits[3];" in text and "wire ckdiv = in_bits[0];" in text
+    assert ".ckdiv(ckdiv)" in text
     assert "velspur_phase" not in text
 
 
@@ -346,9 +347,29 @@ def test_transistor_deck_releases_the_divider_from_the_bench(tmp_path):
     assert "sin(0 0.4 1e+08 1.020000e-09 0 0)" in text
     assert text.count("meas tran supply_") == len(loop.SUPPLIES)
     assert "from=9e-08 to=1e-07" in text
+    assert "abridge [ckref_logic reset late ckdiv_logic] [d_ckref d_rst_n d_late d_ckdiv] logic_in" in text
+    assert "restart ckref_logic late ckdiv_logic\n+ vdd_ref" in text
     with pytest.raises(ngspice.BenchError):
         loop.transistor_deck(FakeCorner(tmp_path), "logic.vvp", PRESETS, -2e-9, 40e-9, 100e-9,
                              tmp_path / "loop.dat", 90e-9)
+
+
+def top_ports():
+    text = (loop.ROOT / "circuits" / "velspur_top.sp").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(".subckt velspur_top"))
+    return line.split()[2:]
+
+
+def test_every_clock_and_data_input_of_the_logic_comes_from_a_top_level_port():
+    text = (loop.ROOT / "rtl" / "velspur_logic.sv").read_text()
+    header = text[text.index("module velspur_logic"):text.index(");")]
+    inputs = [line.split()[-1].rstrip(",") for line in header.splitlines() if line.strip().startswith("input")]
+    bench = {"rst_n", "reg_write", "reg_address", "reg_write_data"}
+    wanted = [name for name in inputs if name not in bench and not name.startswith("preset_")]
+    assert wanted == ["ckref", "late", "ckdiv"]
+    ports = top_ports()
+    assert all(loop.LOGIC_INPUTS[name] in ports for name in wanted)
+    assert loop.LOGIC_INPUTS["rst_n"] not in ports
 
 
 # transistor run start
