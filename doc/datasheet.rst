@@ -65,6 +65,57 @@ Blocks
      - inp inn out vdd vss
      - coupling capacitors, replica-biased inverter, cross-coupled inverter pairs, drives 20 fF of pin and 20 fF of wire
 
+Top level
+---------
+
+``velspur_top`` (``circuits/velspur_top.sp``) joins the blocks with their estimated wire loads and places a kit buffer on vdd_dig on every line that moves between the analog blocks and the logic. The logic's own ports are in ``doc/logic.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 100 MHz reference into ``velspur_refbuf``
+   * - ckout
+     - out
+     - output clock, drives the serializer's 20 fF pin
+   * - coarse0..3, medium0..4
+     - in
+     - DCO band codes from the logic, static in lock
+   * - fine0..9
+     - in
+     - DCO fine code from the logic, each through a buf_2
+   * - code0..10
+     - in
+     - DTC code from the logic, each through a buf_2
+   * - trim0, trim1
+     - in
+     - DTC trim, tied off
+   * - ratio0, ratio1, restart
+     - in
+     - divider ratio code and restart from the logic, each through a buf_2
+   * - ckref_logic
+     - out
+     - ckref through a clkbuf_2, the logic's clock
+   * - late
+     - out
+     - detector decision q through a buf_2, loaded on qb by a second buf_2
+   * - ckdiv_logic
+     - out
+     - divider output ckdiv through a clkbuf_2, the frequency counter's clock, loaded on ckdivb by a second clkbuf_2
+   * - vdd_ref, vdd_dtc, vdd_bbpd, vdd_dco, vdd_div, vdd_bias, vdd_out
+     - supply
+     - one supply for each analog block
+   * - vdd_dig
+     - supply
+     - the kit buffers
+   * - vss
+     - supply
+     - ground
+
 Ratio code
 ----------
 

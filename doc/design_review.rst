@@ -308,6 +308,22 @@ Findings of the review of the third plan
      - Not built yet: the wrong-sized unit becomes the layout fault, and the model-row fault moves to a block that stays schematic.
      - ``fault_layout``
 
+Cases found in the third landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 32 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - velspur_top brought ckdiv to the detector alone, so the logic's frequency counter, band search and lock detector never saw the divider.
+     - serious
+     - Port ckdiv_logic through a kit clock buffer, matched on ckdivb.
+     - Row ``lock_counter`` (``loop`` bench).
+
 Measurements that disagree with the plan
 ----------------------------------------
 

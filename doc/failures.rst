@@ -142,6 +142,7 @@ Closed loop
 * The loop bench printed model_error_pct with the model's defaults (a fine lag of 500 ps, the nominal 100 MHz reference and the model's own fine table), 8.7% at tt, 45.0% at ff and 30.8% at ss. It now measures the three on its transistor run's waveforms, and its runs on commit cafcf33 printed 2.59% at tt, 3.48% at ss and 3.45% at ff.
 * The settling run's model at ss drifted to -15 ps over cycles 40 to 100 while the run held -1 to -4 ps. Its fast gear ended with the integral 3.8 fine codes above the code that holds the phase, and the tracking gear's integral moves 1/32 of a code a decision. A fine lag 340 ps longer or a detector offset of -0.1 ps ends the fast gear 3 codes lower, and the same model then holds within 1.7 ps. The difference lies in the limit cycle's decisions, not in a missing effect.
 * From block inputs alone model_error_pct read 59.98% at tt in the in-session CI run of commit cd7c108 and 10.9% in an earlier run on the same inputs. On that run's record the model's error at cycle 4 was -0.03 ps where the transistor run read +0.23 ps, so the model turned a cycle early and the two paths parted by a whole fine step. The 0.26 ps came mostly from the start-up probes, whose readings of the reference path's delay and the DCO's frequency were fed in cycle by cycle and scatter by about 0.04 ps and 2 kHz from the integration's step placement (without the reference drift the figure was 3.15%, with the raw drift 59.98%). A quadratic through each probe's readings now stands for its start-up, and the same records read 5.32% at tt and 6.72% at ss (offline). The model's error at cycle 4 is then +0.015 ps, so the figure still turns on one decision within 0.02 ps, far inside what the block benches resolve (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz). The loop bench prints that margin as ``model_decision_margin_ps``.
+* velspur_top brought the divider's output to the detector alone, so the logic's ckdiv input had nothing to connect to, and the frequency counter, whose count band search, the lock detector and the divider watchdog read, could not advance. No bench showed it: the transistor run tied the logic's ckdiv low and started from the presets, which skip band search and mask the watchdog, and the settling run, the model and the logic bench fed the logic their own divider edges. The top level now brings ckdiv out as ckdiv_logic through a kit clock buffer, matched by a second one on ckdivb, and both loop runs take the logic's ckdiv from that port. The transistor run compares the counter with the divider's edges (row ``lock_counter``): 12 misses in 12 cycles at tt before the port, none after it (signoff sim on commits bf4dacf and 1f35339).
 
 Crossings
 ---------

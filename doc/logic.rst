@@ -52,7 +52,7 @@ Ports
    * - ckdiv
      - 1
      - in
-     - divider output, counted by the frequency counter
+     - divider output (``ckdiv_logic`` of ``velspur_top``), counted by the frequency counter
    * - reg_write, reg_address, reg_write_data
      - 1, 4, 16
      - in

@@ -3,9 +3,9 @@
 velspur is a fractional-N bang-bang digital PLL for the transmit clock of a serial-link PHY on SKY130. It locks an LC DCO at N times a 100 MHz reference, with N from 30.5 to 32.0, so one PHY serves 6.144 Gb/s lanes (3.072 GHz) and 6.25 Gb/s lanes (3.125 GHz). A first-order modulator moves the divider between 30, 31 and 32, and a DTC delays the reference by the modulator's residue. The DTC's nonlinearity is pre-distorted by a 16-segment piecewise-linear table that an LMS on the detector's decisions trains in the background. Holding the table to one segment gives the fallback mode, plain LMS gain calibration. Everything runs from one 1.8 V supply (1.71 to 1.89 V) from -40 to 125 C.
 
 ```
-ref_in -> refbuf --ckref--> dtc --ckdtc--> bbpd <--ckdiv-- div <----- dco -> outbuf -> ck_out (20 fF)
-100 MHz         |            ^ code[10:0]    | late          ^ ratio    ^ coarse medium fine
-                |            |               v               | restart  |
+ref_in -> refbuf --ckref--> dtc --ckdtc--> bbpd <--ckdiv--+-- div <----- dco -> outbuf -> ck_out (20 fF)
+100 MHz         |            ^ code[10:0]    | late       |   ^ ratio    ^ coarse medium fine
+                |            |               v            v   | restart  |
                 +--> logic on ckref: sequencer, band search, PI filter, modulator, PWL table with LMS,
                      lock detector, registers; frequency counter on ckdiv
 bias -> ib_dco, ib_dtc (ib_ref, ib_out spare)       coil: pi model between dco lp and ln
