@@ -14,8 +14,8 @@ xp16 rd dbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * ckdiv's edge is slower than ckdtc's, so its first inverter switches about 3 ps early. This gate load on dbn
 * takes that back, and it scales over corners as the inverter delay does.
-xn24 dbload dbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the offset near zero
-xp24 dbload dbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the offset near zero
+xn24 dbload dbn vss vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.15 ad=0.12615 as=0.12615 pd=1.45 ps=1.45 $ sets the offset near zero
+xp24 dbload dbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.87 l=0.15 ad=0.2523 as=0.2523 pd=2.32 ps=2.32 $ sets the offset near zero
 
 * loads that match d to db and db to clk
 xn21 dn d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load as db
