@@ -30,6 +30,7 @@ Detector
 * With the 1 kohm tail the offset read +3.30 ps at tt, +8.18 ps at ss and +3.36 ps at ff, and the transistor loop at ss never crossed zero. Two causes were found. The tail node floated while clk was low and charged through the pair for more than 5 ns after each decision, so the flip moved with the time since the previous clock. At ss it lay at +6.0 ps 2.6 ns after a clock, +7.0 ps after 5.1 ns and beyond +8.9 ps on the first clock of a run, and the testbench figures came partly from such first clocks. The latch also committed about 60 ps after clk, while ckdiv reached the pair through an inverter chain of 53 ps (tt), and the two delays scale differently over corners. With the tail precharged and no resistor the flip lay at +7.1 ps at tt and +13.1 ps at ss.
 * The pair now takes clk and db through two equal inverters each, so that it compares two edges of the same shape and its offset follows neither delay, and the tail is precharged to vdd. The flip then lay at +3.4 ps at tt, +4.4 ps at ss and +2.4 ps at ff. The remainder came from the first inverters. ckdiv rises in 76 ps (10 to 90%) against 61 ps for ckdtc at tt, and its inverter switched 2.8 ps earlier against the 50% point. The PMOS width of the first inverters moved the offset by only about 1 ps between 1 and 6 um. A gate load of 0.5/1 um on dbn takes the 2.8 ps back and scales with the inverter delay. The offset is then +0.16 ps at tt, -0.18 ps at ss and -0.14 ps at ff, +0.53 and -0.18 ps at tt and -40 and 125 C, +1.26 ps at ss and -40 C and -0.64 ps at ff and 125 C, and it moves by at most 0.15 ps with the ratio. These figures come from the schematic, in runs of the detector testbench of commit c7012c9 with the sign-off corner headers.
 * The detector testbench ran the whole transistor divider for each of its 10 to 14 search runs, about 27 CPU minutes a corner. It now records the output flop's clock and data over one divider run and replays windows of them into the divider's own output stage, with the detector on its outputs. On the former circuit the two read +2.90 and +3.30 ps at tt. The difference comes from the first clock of a run, which follows no earlier clock, and at equal time since the previous clock they agree within 0.1 ps (+2.8 and +2.9 ps).
+* The logic's clock buffer on ckdiv, with its match on ckdivb, slowed ckdiv's edge and moved the offset to -0.29, -0.73 and -0.50 ps at tt, ss and ff. The transistor run at ss then decided late at -0.19 ps, where the loop bench's model, which takes the offset as zero, decided early, and model_error_pct read 53.7% at ss and 22.0% at ff. The gate load on dbn at 0.42/0.84 um gave +0.26, +0.15 and -0.11 ps, and the tt run, which crossed zero at +0.24 ps, read 73.2%. At 0.435/0.87 um the largest offset over the corners is smallest, +0.13, -0.09 and -0.11 ps, and the loop bench reads 5.6, 6.8 and 6.5% (detector and loop benches in signoff sim on commits 1f35339, 16c2663 and bb8b5fd, schematic). Open: model_agreement still turns on the detector's offset at about 0.1 ps, finer than the detector bench resolves it (Model, Comparison with the transistor loop).
 
 DCO
 ---
