@@ -159,7 +159,7 @@ The training length of 2^15 cycles is twice the longest calibration time seen wh
 
 Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and two project rows read ``lock_losses`` (at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
 
-These rows now miss. In the in-session CI run of commit 5316201 on the schematic, 10 (tt), 9 (ss) and 12 (ff) of the 17 words with pre-distortion and 17, 16 and 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words with pre-distortion read -61.3, -53.9 and -54.1 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the five mismatch samples 10 to 13 and 11 to 17 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs at every corner, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). The training runs lose lock 199, 43 and 272 times (``velspur:spec:lock_losses``), and the table's gain ends 60.5% (tt) and 76.5% (ff) off at 31.001 and 46.9% off at 31.5 (ss) (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.61, 2.34 and 2.16 ps on the folded noise (``velspur:spec:rj``), and the bandwidth 0.96, 0.55 and 0.83 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
+These rows now miss. In the in-session CI run of commit 70c9ac8 on the schematic, 11 (tt), 9 (ss) and 12 (ff) of the 17 words with pre-distortion and 17, 12 and 16 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words with pre-distortion read -60.0, -51.2 and -63.7 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the five mismatch samples 10 to 11 and 11 to 17 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs at every corner, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). The training runs lose lock 196, 57 and 216 times (``velspur:spec:lock_losses``), and the table's gain ends 60.5% (tt), 37.9% (ss) and 76.5% (ff) off at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.61, 2.36 and 2.17 ps on the folded noise (``velspur:spec:rj``), and the bandwidth 0.96, 0.55 and 0.83 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
 
 Model bench
 -----------
@@ -176,7 +176,7 @@ It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (
 
 At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. As the architecture's budget plans it (Architecture, Benches and sign-off), a sample re-measures the two inputs that its mismatch moves: the DTC's transfer, in the run a corner makes, and the detector's offset, by the same search replaying the nominal run's divider outputs. Every other input is its corner's nominal run's in the same sign-off: the DCO's points, carries and slope, the fine lag, the divider's delays and the noise spectra. So a sample's sweeps carry no mismatch of the DCO's fine carries, the divider's delays or the block noise. Signoff gives a sample the corner's name and a folder of its own beside the nominal run's. The sample measures its DTC, waits for the nominal run's parameter set (written whole under its final name; a nominal run that fails writes ``failed.txt``, which stops its samples), searches its offset and runs the two sweeps alone. The bench prints the six spur figures, ``fine_lag_ps`` (the nominal run's) and the CPU times, and the record names the nominal run. Before, each sample measured every input as a corner does, with the ISF at 8 kicks and each carry code on one DCO in a run of its own, and took 636 to 761 CPU seconds in signoff sim on commit fd587be against 148 to 165 now (signoff sim on commit 5316201, the nominal tt run's figures unchanged).
 
-CPU seconds of each part in the in-session CI run of commit 5316201 (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with others). The samples are the five mismatch samples at tt, and the column gives their range; a sample runs no DCO, fine, divider or noise part.
+CPU seconds of each part in the in-session CI run of commit 70c9ac8 (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with others). The samples are the five mismatch samples at tt, and the column gives their range; a sample runs no DCO, fine, divider or noise part.
 
 .. list-table::
    :header-rows: 1
@@ -187,62 +187,62 @@ CPU seconds of each part in the in-session CI run of commit 5316201 (``signoff r
      - ff
      - samples
    * - dco
-     - 134
-     - 118
-     - 134
+     - 61
+     - 59
+     - 64
      - not run
    * - fine
-     - 135
-     - 120
-     - 165
+     - 47
+     - 43
+     - 52
      - not run
    * - dtc
-     - 77
-     - 69
-     - 81
-     - 76 to 90
+     - 36
+     - 32
+     - 41
+     - 38 to 42
    * - divider
-     - 49
-     - 48
-     - 76
+     - 21
+     - 20
+     - 23
      - not run
    * - detector
-     - 21
-     - 25
-     - 32
-     - 17 to 34
+     - 17
+     - 13
+     - 15
+     - 13 to 23
    * - noise, reference buffer and DTC (``noise_reference``)
-     - 31
-     - 30
-     - 45
+     - 14
+     - 11
+     - 20
      - not run
    * - noise, divider, detector and output buffer (``noise_divider``)
-     - 22
-     - 22
-     - 35
+     - 11
+     - 14
+     - 14
      - not run
    * - noise, DCO ISF transient (``noise_isf``)
-     - 113
-     - 119
-     - 136
+     - 47
+     - 54
+     - 52
      - not run
    * - noise, DCO tank (``noise_tank``)
-     - 7
-     - 5
-     - 8
+     - 3
+     - 2
+     - 4
      - not run
    * - model
-     - 57
-     - 56
-     - 58
-     - 36 to 40
+     - 26
+     - 27
+     - 28
+     - 16 to 19
    * - whole bench (``cpu_s``)
-     - 648
-     - 614
-     - 770
-     - 132 to 153
+     - 284
+     - 275
+     - 313
+     - 73 to 83
 
-A corner now costs 10.2 to 12.8 CPU minutes and a sample 2.2 to 2.6, within 15 and 6. The in-session CI run of commit b2800f8 took 14.3 (tt), 13.5 (ss), 19.9 (ff) and 11.9 to 15.0, and that of commit cd7c108 22.4, 21.2, 28.7 and 16.8 to 19.8. The cuts of the run of b2800f8 were each checked against the previous code at tt and at one sample: the DCO read at four coarse codes and the lock band, each point started from the level that the full sweep gives it, on KLU; the tank level read in the fine run before the divider's release (within 1.1%); the DTC's tight tolerances held only around each edge, in one run; one divider run for the delays and the divider's slews, from the first cycles after release; a detector search started from a measured buffer delay in three runs; a shorter reference transient; and the model's own work cut to 0.38 to 0.48 of its CPU with every figure the same bit for bit. The DTC's delays moved by up to 0.07 ps and its bit weights by up to 0.036 ps, the deck's own scatter whenever its step history changes (0.05 ps on KLU alone). The fine run, the paired carries, the divider run and the ISF did not come down further without moving their figures: one DCO stepped through the carry codes read steps 2 to 60 kHz off, capacitors in place of the divider moved the fine lag by 200 ps, and the divider's delays move with its 10 ps step. Since then: a sample measures its DTC and detector alone and takes its other inputs from the nominal run (above); the noise bench finds each bias point by bisection instead of a sweep with two zooms, because the kit's HSPICE mode solves every dc point from nothing and at -40 °C each point needed gmin stepping, which cut the noise at ff from 478 to 224 CPU seconds; the divider's noise deck starts from the voltages of an operating-point run of its own, which took a sample whose open latch failed both gmin steppings from 127 to 32 CPU seconds in hand runs; and the divider run is on KLU, which gave the same waveforms to the digits written. rj moved by at most 0.004 ps and the lock figures by a few events, through the reference buffer's second stage, whose noise turns on its bias finer than either search resolves (``doc/failures.rst``).
+A corner now costs 4.6 to 5.2 CPU minutes and a sample 1.2 to 1.4, within 15 and 6, on a machine that ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, where the same bench took 10.2 to 12.8 and 2.2 to 2.6. The in-session CI run of commit b2800f8 took 14.3 (tt), 13.5 (ss), 19.9 (ff) and 11.9 to 15.0, and that of commit cd7c108 22.4, 21.2, 28.7 and 16.8 to 19.8. The cuts of the run of b2800f8 were each checked against the previous code at tt and at one sample: the DCO read at four coarse codes and the lock band, each point started from the level that the full sweep gives it, on KLU; the tank level read in the fine run before the divider's release (within 1.1%); the DTC's tight tolerances held only around each edge, in one run; one divider run for the delays and the divider's slews, from the first cycles after release; a detector search started from a measured buffer delay in three runs; a shorter reference transient; and the model's own work cut to 0.38 to 0.48 of its CPU with every figure the same bit for bit. The DTC's delays moved by up to 0.07 ps and its bit weights by up to 0.036 ps, the deck's own scatter whenever its step history changes (0.05 ps on KLU alone). The fine run, the paired carries, the divider run and the ISF did not come down further without moving their figures: one DCO stepped through the carry codes read steps 2 to 60 kHz off, capacitors in place of the divider moved the fine lag by 200 ps, and the divider's delays move with its 10 ps step. Since then: a sample measures its DTC and detector alone and takes its other inputs from the nominal run (above); the noise bench finds each bias point by bisection instead of a sweep with two zooms, because the kit's HSPICE mode solves every dc point from nothing and at -40 °C each point needed gmin stepping, which cut the noise at ff from 478 to 224 CPU seconds; the divider's noise deck starts from the voltages of an operating-point run of its own, which took a sample whose open latch failed both gmin steppings from 127 to 32 CPU seconds in hand runs; and the divider run is on KLU, which gave the same waveforms to the digits written. rj moved by at most 0.004 ps and the lock figures by a few events, through the reference buffer's second stage, whose noise turns on its bias finer than either search resolves (``doc/failures.rst``).
 
 The model part at tt on the schematic took 289 CPU seconds (rj 33, sweep 156, floor 5, calibration 39, lock 56) in signoff sim on commit bf69ad5. The logic mirror and the loop have since been made faster without changing any result (commits 7f8224a to 4896160, model). Over 152 compared runs (the three examples at 31.25, 30.72, 31.001, 30.5005, 31.99 and 32.0 in both modes, seeds 1 and 2, preset and cold, and eight special runs) every result is the same bit for bit. A cold start to lock fell from 402.9 to 157.2 million CPython instructions (2.56 times) and a locked cycle from 229.8 to 101.5 thousand (2.26 times), counted by callgrind. ``tests/test_model_exact.py`` checks each shortcut against the full computation. The acquiring, running and halted cycles now step with the logic's registers and the divider's state held in local variables (``velspur.steady``), the spur finder runs its full tests only at bins that can pass them, the calibration time reads the sweep's own copies of its worst word's run at the checkpoints, and a cold start stops once it is slow after a start without lock. On the parameter sets of tt, ss, ff and one sample every figure and every sweep line is the same as before, and ``tests/test_model_exact.py`` holds the steady cycles to the module classes register by register.
 
@@ -324,7 +324,7 @@ Cold start
 Comparison with the transistor loop
 -----------------------------------
 
-From block inputs alone the figure reads 5.31% at tt, 6.73% at ss and 6.38% at ff in the in-session CI runs of commits b2800f8 and 5316201 (schematic), against the specification's 20%. The figure turns on single decisions, and the bench prints how close the model came to turning one (``model_decision_margin_ps``, below). At tt that margin is 0.015 ps.
+From block inputs alone the figure reads 5.64% at tt, 6.84% at ss and 6.50% at ff in the in-session CI run of commit 70c9ac8 (schematic), against the specification's 20%. The figure turns on single decisions, and the bench prints how close the model came to turning one (``model_decision_margin_ps``, below). At tt that margin is 0.036 ps.
 
 The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from block benches at the corner alone, and nothing is read from the transistor run's waveforms.
 
@@ -362,9 +362,9 @@ At a fixed code pattern the ckdtc edges of the transistor runs come later at eve
 
 Both probes read once a cycle, and their readings scatter by about 0.04 ps and 2 kHz from cycle to cycle with where the integration places its steps, as a repeated DTC code does on the DTC bench. Fed in cycle by cycle, that scatter alone turned the tt comparison of commit cd7c108: the model's error at cycle 4 was -0.03 ps where the transistor run read +0.23 ps, the model reversed a cycle early, and the figure read 59.98% (3.15% with no reference drift at all). The start-ups settle over several cycles, so the model takes a quadratic in the cycle through each probe's readings. On that record the figure then reads 5.32% at tt and 6.72% at ss, and with a straight line 4.12% and 5.63%. With a cubic through the DCO's drift as well the tt figure returns to 59.99%, because the model's error at cycle 4 is then again just below zero.
 
-The comparison is therefore decided by a few decisions on errors of a fraction of a picosecond, far finer than the block benches resolve the inputs (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz, 0.01 ps a cycle). The bench prints ``model_decision_margin_ps``, the smallest error of the model's trajectory on which it takes a decision. An input error that moves the trajectory by that much there turns that decision and the path after it. It reads 0.015 ps at tt, 0.266 ps at ss and 0.121 ps at ff in the same run.
+The comparison is therefore decided by a few decisions on errors of a fraction of a picosecond, far finer than the block benches resolve the inputs (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz, 0.01 ps a cycle). The bench prints ``model_decision_margin_ps``, the smallest error of the model's trajectory on which it takes a decision. An input error that moves the trajectory by that much there turns that decision and the path after it. It reads 0.036 ps at tt, 0.238 ps at ss and 0.179 ps at ff in the same run.
 
-The detector offset is taken as zero. The detector bench finds 0.16, -0.18 and -0.09 ps at tt, ss and ff, inside its 0.21 ps resolution, and the model bench's search closes only to 0.5 ps, which is too coarse. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%.
+The detector offset is taken as zero. The detector bench finds +0.13, -0.09 and -0.11 ps at tt, ss and ff, inside its 0.21 ps resolution, and the model bench's search closes only to 0.5 ps, which is too coarse. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%. With the detector's offset at +0.26 ps at tt, the transistor run crossed zero at +0.24 ps and decided early where the model decided late, and the figure read 73.2% (signoff sim on commit 16c2663).
 
 The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. With the step taken from the fine bench's line instead (runs before commit 82f3f10), the settling run's lock_error_ps read 10.26 ps at tt and 10.09 ps at ss, and two runs at ss whose presets differed by 2.6 kHz settled 1.79 and 10.09 ps off. The two DCO decks serve again from commit 82f3f10, and every run since has used them. The bench prints the start error (``transistor_start_ps``) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's window (``dco_match_khz``). It gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
 
@@ -403,6 +403,22 @@ The bench also prints the block inputs and three diagnostics that no row reads.
      - model_error_pct
      - model_error_fitted_pct
      - Run
+   * - tt
+     - 5.64%
+     - 2.71%
+     - in-session CI run of commit 70c9ac8 (schematic), the logic's ckdiv from ckdiv_logic and the detector's offset at +0.13 ps, margin 0.036 ps
+   * - ss
+     - 6.84%
+     - 3.83%
+     - the same run, offset -0.09 ps, margin 0.238 ps
+   * - ff
+     - 6.50%
+     - 4.20%
+     - the same run, offset -0.11 ps, margin 0.179 ps
+   * - tt
+     - 73.2%
+     - 69.1%
+     - signoff sim on commit 16c2663, the detector's offset at +0.26 ps
    * - tt
      - 5.31%
      - 2.59%
