@@ -1,6 +1,7 @@
 """Edge testbench for the reference buffer, the bang-bang detector and the output buffer."""
 
 
+import math
 import re
 import sys
 
@@ -20,13 +21,17 @@ OUT_LOAD = 40e-15
 # one divider run records the output flop's clock and data, and the search replays windows of it into the stage
 TEST_RATIOS = [31, 30, 31, 32]
 REPLAY_FROM = 2
-RECORD_TAIL = 3.5e-9
+# the tail holds the whole output pulse after the last edge, about 18 periods at ss, and the latest early read
+RECORD_TAIL = 8e-9
 RECORDED = ("cko", "ckob", "dn")
 OUTPUT_INPUTS = RECORDED + ("rstb",)
 OUTPUT_PINS = ("out", "outb")
 SLOT_PERIODS = 16
 SLOT_BEFORE = 9
 SLOT_MATCH = 100e-12
+PULSE_MARGIN = 150e-12
+READ_MARGIN = 300e-12
+JOIN_STEP = 0.05
 COARSE_POINTS = 9
 FINE_POINTS = 4
 COARSE_SPAN_PS = 160.0
@@ -43,6 +48,10 @@ DECISION_TIME = 1e-9
 DECISION_MARGIN_PS = 1.0
 SOURCE_OHM = 100
 DETECTOR_STEP = ngspice.MAX_STEP
+
+# early divider edges, each read once per ratio class
+EARLY_LEADS = (3.0e-9, 1.5e-9, 0.6e-9)
+EARLY_MATCH_PS = 50.0
 
 
 def cell(name, a, y, supply):
@@ -270,42 +279,72 @@ wrdata {name}.dat {recorded} v(ckdiv) v(ckdtc)
 
 
 class Recording:
-    """The output stage's inputs over a divider run, and the window of one period grid around each test edge."""
+    """The output stage's inputs over a divider run, and around each test edge a window start on the period grid
+    with the edge and the fall of the output pulse after it, both timed from that start."""
 
     def __init__(self, times, inputs, divider, clock, vdd, ratios):
-        self.times, self.inputs = times, inputs
+        self.times, self.inputs, self.vdd = times, inputs, vdd
         clocks = ngspice.crossings(times, clock, vdd / 2, True)
         if len(clocks) != 1:
             raise ngspice.BenchError(f"the recording's clock probe gave {len(clocks)} edges, 1 expected")
         self.buffer_delay = clocks[0] - PROBE_CLOCK
         rising = [t for t in ngspice.crossings(times, divider, vdd / 2, True) if t > div.RELEASE]
+        falling = [t for t in ngspice.crossings(times, divider, vdd / 2, False) if t > div.RELEASE]
         if len(rising) < len(ratios) + 1:
             raise ngspice.BenchError(f"the divider gave {len(rising)} edges, {len(ratios) + 1} expected")
         period = 1 / div.FREQUENCY
         self.windows = {}
         for index in range(REPLAY_FROM, len(ratios) + 1):
-            ratio = ratios[index - 1]
-            start = (round(rising[index] / period) - SLOT_BEFORE) * period
-            if start < times[0] or start + SLOT_PERIODS * period > times[-1]:
+            ratio, edge = ratios[index - 1], rising[index]
+            start = (round(edge / period) - SLOT_BEFORE) * period
+            fall = next((t for t in falling if t > edge), None)
+            if start < times[0] or fall is None or max(start + SLOT_PERIODS * period, fall + PULSE_MARGIN) > times[-1]:
                 raise ngspice.BenchError(f"the recording does not hold the window of the edge ending a {ratio}")
-            self.windows.setdefault(ratio, (start, rising[index] - start))
+            self.windows.setdefault(ratio, (start, edge - start, fall - start))
 
-    def replay(self, slots):
-        """PWL points of each input for slots of recorded windows back to back, the first a lead-in."""
-        span = SLOT_PERIODS / div.FREQUENCY
+    def replay(self, slots, placed):
+        """PWL points of each input for the recorded windows of slots, each at its (begin, span) in the replay.
+
+        Each join must find the inputs where the window before it left them, so that no input steps there."""
         points = [[] for _ in self.inputs]
-        for index, ratio in enumerate(slots):
+        left = None
+        for ratio, (begin, span) in zip(slots, placed):
             start = self.windows[ratio][0]
-            begin = index * span
-            for values, out in zip(self.inputs, points):
-                out.append((begin, ngspice.sample(self.times, values, start)))
+            if start + span > self.times[-1]:
+                raise ngspice.BenchError(f"the recording ends within the {span * div.FREQUENCY:.0f}-period window "
+                                         f"of the edge ending a {ratio}")
+            opening = [ngspice.sample(self.times, values, start) for values in self.inputs]
+            if left is not None:
+                step = max(abs(after - before) for after, before in zip(opening, left))
+                if step > JOIN_STEP * self.vdd:
+                    raise ngspice.BenchError(f"the replay steps by {step:.2f} V at {begin * 1e9:.3f} ns, where the "
+                                             f"window of the edge ending a {ratio} begins")
+            for values, out, level in zip(self.inputs, points, opening):
+                out.append((begin, level))
                 out += [(time - start + begin, value) for time, value in zip(self.times, values)
                         if start < time < start + span]
-        end = len(slots) * span
-        start = self.windows[slots[-1]][0]
-        for values, out in zip(self.inputs, points):
-            out.append((end, ngspice.sample(self.times, values, start + span)))
+            left = [ngspice.sample(self.times, values, start + span) for values in self.inputs]
+        for out, level in zip(points, left):
+            out.append((begin + span, level))
         return points
+
+
+def window_periods(edge, fall, lead, period):
+    """Whole periods of a slot whose window holds its edge, the output pulse until out has fallen, and a test
+    clock lead seconds after the edge until that clock has fallen, all timed from the window start."""
+    ends = (fall + PULSE_MARGIN, edge + max(lead, 0.0) + CLOCK_HIGH + CLOCK_RISE + READ_MARGIN)
+    return max(SLOT_PERIODS, math.ceil(max(ends) / period - 1e-6))
+
+
+def layout(windows, slots, leads, period):
+    """(begin, span) of each slot in the replay, back to back, for slots named by ratio class."""
+    placed, begin = [], 0.0
+    for ratio, lead in zip(slots, leads):
+        _, edge, fall = windows[ratio]
+        span = window_periods(edge, fall, lead, period) * period
+        placed.append((begin, span))
+        begin += span
+    return placed
 
 
 def replay_deck(corner, cells, name, stage, points, starts, widths, stop):
@@ -434,7 +473,8 @@ def clock_plan(edges, wanted, presets, buffer_delay):
 
 
 def decisions(waves, name, slot_edges, ratios, presets):
-    """(ratio, time difference in ps, late, settling time in s) for each test slot of a run.
+    """(ratio, time difference in ps, late, settling time in s) for each test slot of a run, with late and the
+    settling time None where q is still between the levels at the read.
 
     slot_edges holds the predicted divider edge of every slot, the lead-in first."""
     found, vdd = [], waves.vdd
@@ -453,6 +493,7 @@ def decisions(waves, name, slot_edges, ratios, presets):
         read = clock + DECISION_TIME
         level = ngspice.sample(waves.times, waves.late, read)
         if 0.2 * vdd < level < 0.8 * vdd:
+            found.append((ratios[slot - 1], (edge - clock) * 1e12, None, None))
             continue
         decision = level > vdd / 2
         settled = settle_time(waves.times, waves.late, clock, read, decision, vdd)
@@ -471,15 +512,34 @@ def supply_power(waves, start, end, period=None):
     return -energy / (period or (end - start)) * waves.vdd
 
 
+def misreads(found, cases, name):
+    """Number of early-edge cases read late, from the decisions of their slots in case order.
+
+    Every case must have its own decision at its own time difference, so that a missing or undecided read
+    fails the bench rather than passing as early."""
+    if len(found) != len(cases):
+        raise ngspice.BenchError(f"{name}: {len(found)} reads for {len(cases)} early-edge cases")
+    count = 0
+    for (ratio, difference, decision, _), (wanted_ratio, wanted) in zip(found, cases):
+        if ratio != wanted_ratio or abs(difference - wanted) > EARLY_MATCH_PS:
+            raise ngspice.BenchError(f"{name}: a ratio {ratio} edge was read at {difference:.0f} ps, "
+                                     f"ratio {wanted_ratio} at {wanted:.0f} ps expected")
+        if decision is None:
+            raise ngspice.BenchError(f"{name}: no decision on the ratio {ratio} edge {-difference:.0f} ps early")
+        count += decision
+    return count
+
+
 def replay_run(corner, cells, name, stage, recording, ratios, wanted, presets, buffer_delay, moves):
     """One run of replayed slots. moves holds each class's measured edge time against the recording's."""
-    span = SLOT_PERIODS / div.FREQUENCY
     slots = [ratios[0]] + list(ratios)
-    slot_edges = [index * span + recording.windows[ratio][1] + moves.get(ratio, 0.0)
-                  for index, ratio in enumerate(slots)]
+    leads = [0.0] + [-difference * 1e-12 for difference in wanted]
+    placed = layout(recording.windows, slots, leads, 1 / div.FREQUENCY)
+    slot_edges = [begin + recording.windows[ratio][1] + moves.get(ratio, 0.0)
+                  for ratio, (begin, _) in zip(slots, placed)]
     starts, widths = clock_plan(slot_edges, wanted, presets, buffer_delay)
-    points = recording.replay(slots)
-    stop = len(slots) * span
+    points = recording.replay(slots, placed)
+    stop = sum(span for _, span in placed)
     ngspice.run(replay_deck(corner, cells, name, stage, points, starts, widths, stop), name, corner.folder)
     waves = Waves(*ngspice.table(corner.folder / f"{name}.dat", 5), corner.vdd)
     if len(waves.clocks) != len(starts):
@@ -491,7 +551,18 @@ def replay_run(corner, cells, name, stage, recording, ratios, wanted, presets, b
     for index, ratio in enumerate(slots[1:], 1):
         edge = nearest(waves.rising, slot_edges[index], SLOT_MATCH, f"{name}: ckdiv")
         found.setdefault(ratio, []).append(edge - slot_edges[index] + moves.get(ratio, 0.0))
-    return waves, slot_edges, delay, {ratio: sum(times) / len(times) for ratio, times in found.items()}
+    return waves, slot_edges, placed, delay, {ratio: sum(times) / len(times) for ratio, times in found.items()}
+
+
+def early_edges(corner, cells, stage, recording, buffer_delay, moves):
+    """Early-edge cases as (ratio, time difference in ps), and how many of them the detector read late."""
+    cases = [(ratio, -lead * 1e12) for ratio in sorted(recording.windows) for lead in EARLY_LEADS]
+    ratios = [ratio for ratio, _ in cases]
+    presets = [True] * len(cases)
+    name = "bbpd_early"
+    waves, slot_edges, _, _, _ = replay_run(corner, cells, name, stage, recording, ratios,
+                                            [wanted for _, wanted in cases], presets, buffer_delay, moves)
+    return cases, misreads(decisions(waves, name, slot_edges, ratios, presets), cases, name)
 
 
 def detector(corner, cells, level):
@@ -514,16 +585,17 @@ def detector(corner, cells, level):
     for run in range(MAX_RUNS):
         presets = [(slot + run) % 2 == 0 for slot in range(len(ratios))]
         name = f"bbpd_run{run}"
-        waves, slot_edges, buffer_delay, moves = replay_run(corner, cells, name, stage, recording, ratios, wanted,
-                                                            presets, buffer_delay, moves)
+        waves, slot_edges, placed, buffer_delay, moves = replay_run(corner, cells, name, stage, recording, ratios,
+                                                                    wanted, presets, buffer_delay, moves)
         for ratio, difference, decision, settled in decisions(waves, name, slot_edges, ratios, presets):
+            if decision is None:
+                continue
             tests.append((ratio, difference, decision))
             settling.append((ratio, difference, settled))
         skews += [nearest(waves.falling, edge, 0.5 / div.FREQUENCY, "ckdivb") - edge for edge in waves.rising[1:]]
         if power is None:
-            plain = presets.index(False) + 1
-            span = SLOT_PERIODS / div.FREQUENCY
-            power = supply_power(waves, plain * span, (plain + 1) * span, REF_PERIOD)
+            begin, span = placed[presets.index(False) + 1]
+            power = supply_power(waves, begin, begin + span, REF_PERIOD)
         found = brackets(tests, classes)
         if found:
             break
@@ -531,6 +603,9 @@ def detector(corner, cells, level):
         wanted = targets(tests, ratios)
     else:
         raise ngspice.BenchError(f"the offset search did not close to {RESOLUTION_PS} ps in {MAX_RUNS} runs")
+
+    # early divider edges, each class at each lead, every slot preset late
+    cases, early = early_edges(corner, cells, stage, recording, buffer_delay, moves)
 
     offset, shift, resolution = offsets(found)
     centres = {ratio: (low + high) / 2 for ratio, (low, high) in found.items()}
@@ -545,7 +620,9 @@ def detector(corner, cells, level):
         "bbpd_input_skew_ps": sum(skews) / len(skews) * 1e12,
         "bbpd_decision_ns": max(clear) * 1e9,
         "bbpd_power_mw": power * 1e3,
-        "bbpd_runs": run + 2,
+        "bbpd_early_misreads": early,
+        "bbpd_early_cases": len(cases),
+        "bbpd_runs": run + 3,
     }
 
 

@@ -216,8 +216,8 @@ def dtc_table(corner, behavioural, frequency):
 def wrapper(presets, oscillator=None, counts=None):
     """The co-simulated module: the logic with the presets tied on, and the settling run's phase model.
 
-    oscillator holds the phase model's parameters (preset_hz, first_cycles) or is None. counts names a file for
-    the frequency counter's value after each rising edge of ckref, or is None."""
+    oscillator holds the phase model's parameters (preset_hz, first_cycles, high_periods, skew) or is None. counts
+    names a file for the frequency counter's value after each rising edge of ckref, or is None."""
     steps = gears(presets["fine_gain_hz"], presets["frequency"])
     table = "".join(f"{entry:03x}" for entry in reversed(presets["table"]))
     outputs = logic_outputs(oscillator is not None)
@@ -261,7 +261,8 @@ def wrapper(presets, oscillator=None, counts=None):
     if oscillator is not None:
         lines += ["  velspur_phase #(",
                   f"    .PRESET_HZ({oscillator['preset_hz']:.6f}), .PRESET_FINE({presets['fine']}),",
-                  f"    .FINE_GAIN_HZ({presets['fine_gain_hz']:.6f}), .FIRST_CYCLES({oscillator['first_cycles']:.9f})",
+                  f"    .FINE_GAIN_HZ({presets['fine_gain_hz']:.6f}), .FIRST_CYCLES({oscillator['first_cycles']:.9f}),",
+                  f"    .HIGH_PERIODS({oscillator['high_periods']:.6f})",
                   "  ) oscillator (.fine(fine_bits), .ratio(ratio_bits), .restart(restart), .ckdiv(phase));", "",
                   "  // out and outb cross as the transistor divider's do",
                   f"  assign #({max(0.0, oscillator['skew']) * 1e12:.3f}) phaseb_out = ~phase;",
@@ -531,6 +532,18 @@ def dco_phase(dco_edges, when):
     return index + (when - dco_edges[index]) / (dco_edges[index + 1] - dco_edges[index])
 
 
+def high_periods(dco_edges, rising, falling):
+    """Shortest time ckdiv stays high, in DCO periods, from each rising edge to the first fall after it."""
+    spans = []
+    for edge in rising:
+        after = [fall for fall in falling if fall > edge]
+        if after:
+            spans.append(dco_phase(dco_edges, after[0]) - dco_phase(dco_edges, edge))
+    if not spans:
+        raise ngspice.BenchError("the oscillator run holds no whole ckdiv pulse")
+    return min(spans)
+
+
 def miscounts(dco_edges, divider_edges, ratios):
     """Division cycles whose length in DCO periods differs from the ratio loaded at the edge that starts it."""
     if len(ratios) != len(divider_edges) - 1:
@@ -660,8 +673,11 @@ def oscillator_run(corner, presets, rtl):
     ratio = ratio_at(times, ratio0, ratio1, divider_edges[0], level)
     if (cycle, ratio) != (31, 31):
         raise ngspice.BenchError(f"the divider counted {cycle} dco periods at a ratio of {ratio}, not 31")
+    # ckdiv falls where ckdivb rises, as the div bench takes it
+    falls = [t for t in ngspice.crossings(times, complement, level, True) if t > OSCILLATOR_RELEASE]
     result = {"dco_edges": dco_edges, "first": first, "delay": divider_edges[0] - dco_edges[first],
-              "frequency": 1 / period, "release": OSCILLATOR_RELEASE, "window": (running[0], running[-1])}
+              "frequency": 1 / period, "release": OSCILLATOR_RELEASE, "window": (running[0], running[-1]),
+              "high_periods": high_periods(dco_edges, divider_edges, falls)}
     result.update(output_edges(times, divider, complement, divider_edges[1], corner.vdd))
     return result
 
@@ -716,9 +732,10 @@ def output_edges(times, out, outb, edge, vdd):
     return {"out_rise": rise, "outb_fall": fall, "skew": skew}
 
 
-def settling_run(corner, behavioural, presets, edges, rtl):
-    """The settling run's calibration and its 100 cycles; returns its errors and waveforms."""
-    oscillator = {"preset_hz": presets["dco_hz"], "skew": edges["skew"],
+def settling_run(corner, behavioural, presets, edges, high, rtl):
+    """The settling run's calibration and its 100 cycles, with ckdiv high for high DCO periods; returns its errors
+    and waveforms."""
+    oscillator = {"preset_hz": presets["dco_hz"], "skew": edges["skew"], "high_periods": high,
                   "first_cycles": presets["dco_hz"] * (REFERENCE_PERIOD - LOGIC_DELAY)}
     release = RELEASE + REFERENCE_DELAY
     start = release + (START_EDGE + 5) * REFERENCE_PERIOD
@@ -832,27 +849,29 @@ def transistor_run(corner, presets, rtl, release, shift, start, cycles, window, 
             "power": supply_power(log, corner.vdd), "cycles": len(errors), **measured}
 
 
-def model_response(corner, presets, dco_hz, divider_delay, errors, measured=None):
-    """model_error_pct of the model run from the presets at dco_hz and the run's first error, and its trajectory;
-    measured may hold the transistor run's fine step times, ckdtc rate and fine code frequencies."""
+def model_response(corner, presets, dco_hz, divider_delay, high, errors, measured=None):
+    """model_error_pct of the model run from the presets at dco_hz and the run's first error, with ckdiv high for
+    high DCO periods, and its trajectory; measured may hold the transistor run's fine step times, ckdtc rate and
+    fine code frequencies."""
     bands = (presets["coarse"], presets["medium"], presets["fine"])
     measured = measured or {}
     try:
         return agreement.compare_run(corner.name, corner.temp, bands, dco_hz, presets["fine_gain_hz"],
                                      presets["medium_step_hz"], presets["dtc_codes"], presets["dtc_delays"],
-                                     divider_delay, TARGET_N, errors, presets["table"], measured.get("fine_steps"),
-                                     measured.get("ckdtc_hz"), measured.get("fine_hz"))
+                                     divider_delay, high, TARGET_N, errors, presets["table"],
+                                     measured.get("fine_steps"), measured.get("ckdtc_hz"), measured.get("fine_hz"))
     except agreement.AgreementError as error:
         raise ngspice.BenchError(f"model comparison: {error}") from None
 
 
-def block_response(corner, presets, blocks, divider_delay, errors):
-    """model_error_pct of the model on block inputs alone, and its trajectory."""
+def block_response(corner, presets, blocks, divider_delay, high, errors):
+    """model_error_pct of the model on block inputs alone, with ckdiv high for high DCO periods, and its
+    trajectory."""
     bands = (presets["coarse"], presets["medium"], presets["fine"])
     try:
         return agreement.compare_blocks(corner.name, corner.temp, bands, blocks["fine_hz"], presets["fine_gain_hz"],
                                         presets["medium_step_hz"], presets["dtc_codes"], presets["dtc_delays"],
-                                        divider_delay, TARGET_N, errors, presets["table"], blocks["lag_s"],
+                                        divider_delay, high, TARGET_N, errors, presets["table"], blocks["lag_s"],
                                         blocks["reference_s"], blocks["dco_hz"])
     except agreement.AgreementError as error:
         raise ngspice.BenchError(f"model comparison: {error}") from None
@@ -903,6 +922,9 @@ def parse(argv):
                              + ", ".join(name for name in BLOCKS if name != "oscillator"))
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic sources")
     parser.add_argument("--settling-only", action="store_true", help="skip the oscillator and transistor runs")
+    parser.add_argument("--divider-high-periods", type=float,
+                        help="ckdiv's high time in DCO periods for a settling run alone, which has no oscillator run "
+                             "to measure it")
     parser.add_argument("--full", action="store_true",
                         help="run the whole transistor loop from the settling run's start error for its 100 cycles")
     options = parser.parse_args(argv)
@@ -910,6 +932,10 @@ def parse(argv):
     unknown = sorted(name for name in names if name not in BLOCKS or name == "oscillator")
     if unknown:
         parser.error(f"unknown block {', '.join(unknown)}")
+    if options.settling_only != (options.divider_high_periods is not None):
+        parser.error("--divider-high-periods goes with --settling-only, and only with it")
+    if options.divider_high_periods is not None and not 0 < options.divider_high_periods < min(RATIO_CODES.values()):
+        parser.error(f"a divider high time of {options.divider_high_periods} DCO periods")
     options.blocks = frozenset(names)
     return options
 
@@ -958,6 +984,7 @@ def figures(argv=None):
     # the dco of the transistor run, measured with its own devices and step, moves the fine preset
     edges = DEFAULT_EDGES
     divider_delay = 0.0
+    high = options.divider_high_periods
     # the fine bench runs beside the settling run, and the block inputs beside the transistor run, because
     # neither needs the other's result and the bench's wall time sets the sign-off's
     side = ThreadPoolExecutor(max_workers=1)
@@ -973,18 +1000,20 @@ def figures(argv=None):
         result["dco_error_khz"] = (presets["dco_hz"] - target) / 1e3
         edges = {key: oscillator[key] for key in DEFAULT_EDGES}
         divider_delay = oscillator["delay"]
+        high = oscillator["high_periods"]
         result.update({"divider_skew_ps": edges["skew"] * 1e12, "divider_rise_ps": edges["out_rise"] * 1e12})
-    settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, options.rtl)
+    settling = settling_run(corner, options.blocks | {"oscillator"}, presets, edges, high, options.rtl)
     result["lock_error_ps"] = lock_error(settling["errors"]) * 1e12
     if bench is not None:
         bench = bench.result()
     cpu["settling_and_fine"] = ngspice.cpu_seconds() - sum(cpu.values())
 
     # the phase model runs at exactly the preset frequency and fine gain
-    settling_pct, settling_model = model_response(corner, presets, presets["dco_hz"], divider_delay,
+    settling_pct, settling_model = model_response(corner, presets, presets["dco_hz"], divider_delay, high,
                                                   settling["errors"])
     result["settling_model_error_pct"] = settling_pct
     record = {"corner": corner.name, "temperature_c": f"{corner.temp:g}", "word": f"{TARGET_N:.6f}",
+              "divider_high_periods": f"{high:.6f}",
               "settling_errors_ps": picoseconds(settling["errors"]),
               "settling_model_errors_ps": picoseconds(settling_model),
               "settling_first_cycles": f"{settling['first_cycles']:.6f}"}
@@ -1035,11 +1064,11 @@ def figures(argv=None):
             print(f"loop: {problem}; model_error_pct is not given", file=sys.stderr)
             record["model_comparison"] = f"not made: {problem}"
         else:
-            model_pct, model = block_response(corner, presets, blocks, divider_delay, errors)
+            model_pct, model = block_response(corner, presets, blocks, divider_delay, high, errors)
             result["model_error_pct"] = model_pct
             result["model_decision_margin_ps"] = agreement.decision_margin(model) * 1e12
             record["model_errors_ps"] = picoseconds(model)
-            fitted_pct, fitted = model_response(corner, presets, transistor["dco_hz"], divider_delay, errors,
+            fitted_pct, fitted = model_response(corner, presets, transistor["dco_hz"], divider_delay, high, errors,
                                                 transistor)
             result["model_error_fitted_pct"] = fitted_pct
             record["model_fitted_errors_ps"] = picoseconds(fitted)

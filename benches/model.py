@@ -88,8 +88,8 @@ SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_dpd_unlocked", "spur_fallbac
 # the cold start, calibration and lock-held figures at a corner
 CORNER_KEYS = ("calibration_time_us", "calibration_time_dpd_us", "calibration_time_fallback_us", "lock_time_us",
                "lock_time_word", "lock_time_fallback", "lock_time_seed", "lock_slow_starts", "lock_starts",
-               "lock_losses", "lock_losses_word", "lock_held_min_pct", "lock_held_word", "lock_held_cycles",
-               "gain_error_pct", "gain_error_word", "gain_error_fallback")
+               "lane_slow_starts", "lock_losses", "lock_losses_word", "lock_held_min_pct", "lock_held_word",
+               "lock_held_cycles", "gain_error_pct", "gain_error_word", "gain_error_fallback")
 
 # diagnostics, printed where a tone stands above the finder's floor: the ideal table's noiseless figures, and
 # the worst tone over the words whose continuation held lock
@@ -330,9 +330,9 @@ def dtc_part(corner, folder, windowed=True):
 
 
 def divider_part(corner, folder, level):
-    """Delay after a cycle of each ratio, as the div bench measures it, at the tank's level, the run's waveforms
-    (times, out, outb, rising edges of out) and (times, waves, start) of the divider stages for the noise
-    estimate, which reads them at the first output edge after start.
+    """Delay after a cycle of each ratio, as the div bench measures it, at the tank's level, the shortest time out
+    stays high in input periods, the run's waveforms (times, out, outb, rising edges of out) and (times, waves,
+    start) of the divider stages for the noise estimate, which reads them at the first output edge after start.
 
     The run has no run-in cycle: the first cycle after release is already the first ratio's, so the run is one
     cycle shorter than the div bench's."""
@@ -350,7 +350,17 @@ def divider_part(corner, folder, level):
     counted, _ = div.schedule(phase, ratios, div.RATIO_DELAY, DIVIDER_RELEASE, False)
     found = div.delays(phase, ratios, changes, [counted[0]] + rising)
     stages["v(ckdiv)"] = out
-    return divider_delays(found), (times, out, outb, rising), (times, stages, counted[0])
+    high = high_periods(phase, times, outb, rising, moved.vdd)
+    return divider_delays(found), high, (times, out, outb, rising), (times, stages, counted[0])
+
+
+def high_periods(phase, times, outb, rising, vdd, release=DIVIDER_RELEASE):
+    """Shortest time out stays high after its rising edges, in input periods, with out falling where outb rises,
+    as the div bench takes it."""
+    lows = [time for time in ngspice.crossings(times, outb, vdd / 2, True) if time > release]
+    if not any(low > edge for edge in rising for low in lows):
+        raise ngspice.BenchError("the divider run holds no whole output pulse")
+    return finite(div.high_time(phase, rising, lows), "the divider's high time")
 
 
 def corner_in(corner, folder):
@@ -596,7 +606,7 @@ def measure(corner, folder, sample=False):
     found = timed("fine", fine.measure, corner, folder / "fine", *band, fine.LAG_OFFSETS, True)
     oscillator.fine_lag_s, level = found["lag_s"], found["level"]
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
-    divider, divider_run, divider_stages = timed("divider", divider_part, corner, folder / "divider", level)
+    divider, high, divider_run, divider_stages = timed("divider", divider_part, corner, folder / "divider", level)
     offset, detector_stages = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)
     noise_cpu = {}
@@ -610,8 +620,8 @@ def measure(corner, folder, sample=False):
     if noise_figures.get("outbuf_stages_off_crossing", 0):
         sources.output = params.Source()
     parameters = params.Parameters(corner=corner.name, temperature_c=corner.temp, dco=oscillator, dtc=delay,
-                                   divider_delay_s=divider, detector_offset_s=offset, noise=sources,
-                                   reference_hz=REFERENCE_HZ)
+                                   divider_delay_s=divider, detector_offset_s=offset, divider_high_periods=high,
+                                   noise=sources, reference_hz=REFERENCE_HZ)
     try:
         parameters.check()
     except params.ParameterError as error:
@@ -664,6 +674,8 @@ def figures(argv=None):
 
     # run record beside the parameters, not a figure
     lines = [f"fine_lag_s {parameters.dco.fine_lag_s:.6g} from the fine bench",
+             f"divider_high_periods {parameters.divider_high_periods:.6g} from the divider run"
+             + (" (the nominal run's)" if sample else ""),
              "detector_offset from the bench's own search on the divider run's outputs"
              + (" (the nominal run's divider run)" if sample else "")]
     if sample:
@@ -694,6 +706,7 @@ def figures(argv=None):
             print(f"model: no tone above the finder's floor from the ideal table, so {key} is not printed",
                   file=sys.stderr)
     result["fine_lag_ps"] = parameters.dco.fine_lag_s * 1e12
+    result["divider_high_periods"] = parameters.divider_high_periods
     result.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     result["cpu_s"] = ngspice.cpu_seconds()
     return result

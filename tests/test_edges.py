@@ -226,11 +226,15 @@ def test_output_stage_needs_the_divider():
 PERIOD = 1 / 3.125e9
 
 
-def recorded(edge_times, stop, clock_at=1.05e-9):
-    """A ramp as every output stage input, divider pulses rising at edge_times and one probe clock edge."""
+RAMP = 1e6
+
+
+def recorded(edge_times, stop, clock_at=1.05e-9, high=1e-9):
+    """A slow ramp as every output stage input, divider pulses high for high from edge_times and one probe clock
+    edge. The ramp tells each replayed point's recorded time and stays within the join limit between windows."""
     times = [index * 5e-12 for index in range(int(stop / 5e-12) + 1)]
-    ramp = list(times)
-    divider = [VDD if any(edge <= time < edge + 1e-9 for edge in edge_times) else 0.0 for time in times]
+    ramp = [RAMP * time for time in times]
+    divider = [VDD if any(edge <= time < edge + high for edge in edge_times) else 0.0 for time in times]
     clock = [VDD if clock_at <= time < clock_at + 1e-9 else 0.0 for time in times]
     return times, [ramp, ramp, ramp], divider, clock
 
@@ -240,9 +244,10 @@ def test_recording_windows_sit_on_the_period_grid():
     times, inputs, divider, clock = recorded(edge_times, 30e-9)
     recording = edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
     assert sorted(recording.windows) == [30, 31, 32]
-    start, position = recording.windows[30]
+    start, position, fall = recording.windows[30]
     assert start / PERIOD == pytest.approx(round(start / PERIOD))
     assert start + position == pytest.approx(edge_times[2], abs=3e-12)
+    assert fall - position == pytest.approx(1e-9, abs=3e-12)
     assert recording.windows[31][0] + recording.windows[31][1] == pytest.approx(edge_times[3], abs=3e-12)
     assert recording.buffer_delay == pytest.approx(0.05e-9, abs=3e-12)
 
@@ -260,19 +265,160 @@ def test_recording_needs_every_edge_and_one_probe():
         edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
 
 
+def test_recording_needs_the_fall_of_every_pulse():
+    edge_times = [5e-9 + index * 32 * PERIOD for index in range(5)]
+    times, inputs, divider, clock = recorded(edge_times, edge_times[-1] + 10e-9, high=7e-9)
+    assert edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32]).windows[32][2] > 7e-9
+    times, inputs, divider, clock = recorded(edge_times, edge_times[-1] + 6e-9, high=7e-9)
+    with pytest.raises(ngspice.BenchError, match="32"):
+        edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
+
+
 def test_replay_shifts_each_window_to_its_slot():
     edge_times = [5e-9 + index * 10 * PERIOD for index in range(5)]
     times, inputs, divider, clock = recorded(edge_times, 30e-9)
     recording = edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
     span = edges.SLOT_PERIODS * PERIOD
-    points = recording.replay([32, 30])
+    points = recording.replay([32, 30], [(0.0, span), (span, span)])
     assert len(points) == 3
     trace = points[0]
     assert all(later[0] > earlier[0] for earlier, later in zip(trace, trace[1:]))
-    assert trace[0] == (0.0, pytest.approx(recording.windows[32][0]))
+    assert trace[0] == (0.0, pytest.approx(RAMP * recording.windows[32][0]))
     middle = [value for time, value in trace if abs(time - 1.5 * span) < 2.6e-12][0]
-    assert middle == pytest.approx(recording.windows[30][0] + 0.5 * span, abs=3e-12)
-    assert trace[-1] == (pytest.approx(2 * span), pytest.approx(recording.windows[30][0] + span))
+    assert middle == pytest.approx(RAMP * (recording.windows[30][0] + 0.5 * span), abs=RAMP * 3e-12)
+    assert trace[-1] == (pytest.approx(2 * span), pytest.approx(RAMP * (recording.windows[30][0] + span)))
+
+
+def test_replay_takes_slots_of_their_own_length():
+    edge_times = [5e-9 + index * 32 * PERIOD for index in range(5)]
+    times, inputs, divider, clock = recorded(edge_times, 60e-9)
+    recording = edges.Recording(times, inputs, divider, clock, VDD, [31, 30, 31, 32])
+    long, short = 25 * PERIOD, 16 * PERIOD
+    trace = recording.replay([31, 30], [(0.0, long), (long, short)])[1]
+    at_join = [value for time, value in trace if abs(time - long) < 1e-15]
+    assert at_join == [pytest.approx(RAMP * recording.windows[30][0])]
+    assert max(time for time, _ in trace if time < long) > long - 6e-12
+    assert trace[-1] == (pytest.approx(long + short), pytest.approx(RAMP * (recording.windows[30][0] + short)))
+
+
+def pulse_recording(high, stop=70e-9):
+    """Recording whose third input is low from a period before each edge until high after it, as dn is."""
+    edge_times = [5e-9 + index * 32 * PERIOD + 0.3 * PERIOD for index in range(5)]
+    times, inputs, divider, clock = recorded(edge_times, stop, high=high)
+    data = [0.0 if any(edge - PERIOD <= time < edge + high - PERIOD for edge in edge_times) else VDD
+            for time in times]
+    flat = [0.0] * len(times)
+    return edges.Recording(times, [flat, flat, data], divider, clock, VDD, [31, 30, 31, 32])
+
+
+def test_replay_refuses_a_join_inside_the_pulse():
+    recording = pulse_recording(5e-9)
+    span = edges.SLOT_PERIODS * PERIOD
+    with pytest.raises(ngspice.BenchError, match="steps"):
+        recording.replay([30, 31], [(0.0, span), (span, span)])
+
+
+def test_replay_joins_after_the_pulse_without_a_step():
+    recording = pulse_recording(5e-9)
+    slots = [30, 31, 32, 30]
+    placed = edges.layout(recording.windows, slots, [0.0] * len(slots), PERIOD)
+    data = recording.replay(slots, placed)[2]
+    for begin, _ in placed[1:]:
+        around = [value for time, value in data if begin - 20e-12 <= time <= begin + 20e-12]
+        assert around and all(value == pytest.approx(VDD) for value in around)
+
+
+def test_window_periods_keep_the_slot_for_a_short_pulse():
+    edge, fall = 8.7 * PERIOD, 11 * PERIOD
+    assert edges.window_periods(edge, fall, 0.0, PERIOD) == edges.SLOT_PERIODS
+    assert edges.window_periods(edge, fall, 80e-12, PERIOD) == edges.SLOT_PERIODS
+
+
+def test_window_periods_hold_the_pulse_until_out_falls():
+    edge = 8.7 * PERIOD
+    for fall_periods in (15.2, 17.0, 18.4):
+        fall = edge + fall_periods * PERIOD
+        periods = edges.window_periods(edge, fall, 0.0, PERIOD)
+        assert (periods - 1) * PERIOD < fall + edges.PULSE_MARGIN <= periods * PERIOD
+
+
+def test_window_periods_hold_an_early_read():
+    edge, fall = 8.7 * PERIOD, 11 * PERIOD
+    lead = 3e-9
+    periods = edges.window_periods(edge, fall, lead, PERIOD)
+    clock_end = edge + lead + edges.CLOCK_HIGH + edges.CLOCK_RISE
+    assert clock_end + edges.READ_MARGIN <= periods * PERIOD < clock_end + edges.READ_MARGIN + PERIOD
+    assert edges.window_periods(edge, fall, 1.5e-9, PERIOD) < periods
+
+
+def test_layout_places_slots_back_to_back():
+    windows = {30: (0.0, 8.7 * PERIOD, 24.0 * PERIOD), 31: (0.0, 8.7 * PERIOD, 10.0 * PERIOD)}
+    placed = edges.layout(windows, [31, 30, 31], [0.0, 0.0, 3e-9], PERIOD)
+    assert [round(span / PERIOD, 6) for _, span in placed] == [16, 25, 23]
+    assert [round(begin / PERIOD, 6) for begin, _ in placed] == [0, 16, 41]
+
+
+def read(ratio, difference, decision):
+    return (ratio, difference, decision, None if decision is None else 0.1e-9)
+
+
+EARLY_CASES = [(30, -3000.0), (30, -1500.0), (31, -600.0)]
+
+
+def test_misreads_count_the_late_reads():
+    found = [read(30, -3001.2, True), read(30, -1499.0, False), read(31, -600.4, True)]
+    assert edges.misreads(found, EARLY_CASES, "test") == 2
+    right = [read(ratio, difference, False) for ratio, difference in EARLY_CASES]
+    assert edges.misreads(right, EARLY_CASES, "test") == 0
+
+
+def test_misreads_refuse_a_missing_read():
+    found = [read(30, -3000.0, False), read(30, -1500.0, False)]
+    with pytest.raises(ngspice.BenchError):
+        edges.misreads(found, EARLY_CASES, "test")
+
+
+def test_misreads_refuse_an_undecided_read():
+    found = [read(30, -3000.0, False), read(30, -1500.0, None), read(31, -600.0, False)]
+    with pytest.raises(ngspice.BenchError, match="no decision"):
+        edges.misreads(found, EARLY_CASES, "test")
+
+
+def test_misreads_refuse_a_read_of_another_case():
+    shifted = [read(30, -3000.0, False), read(30, -600.0, False), read(31, -600.0, False)]
+    with pytest.raises(ngspice.BenchError):
+        edges.misreads(shifted, EARLY_CASES, "test")
+    swapped = [read(30, -3000.0, False), read(31, -1500.0, False), read(31, -600.0, False)]
+    with pytest.raises(ngspice.BenchError):
+        edges.misreads(swapped, EARLY_CASES, "test")
+
+
+def detector_waves(levels, edge_times, clock_times):
+    """Detector pins with q holding each level from just after each clock edge."""
+    times = [index * 10e-12 for index in range(3001)]
+    late = []
+    for time in times:
+        held = [level for clock, level in zip(clock_times, levels) if clock + 50e-12 <= time]
+        late.append(held[-1] if held else 0.0)
+    return types.SimpleNamespace(times=times, late=late, vdd=VDD, clocks=list(clock_times), rising=list(edge_times))
+
+
+def test_decisions_give_none_for_an_undecided_read():
+    slot_edges = [2e-9, 10e-9, 20e-9]
+    clocks = [10e-9 - 2.6e-9, 13e-9, 20e-9 - 2.6e-9, 21.5e-9]
+    waves = detector_waves([VDD, 0.0, VDD, VDD / 2], slot_edges, clocks)
+    found = edges.decisions(waves, "test", slot_edges, [30, 31], [True, True])
+    assert [(ratio, round(difference), decision) for ratio, difference, decision, _ in found] == [
+        (30, -3000, False), (31, -1500, None)]
+    with pytest.raises(ngspice.BenchError, match="no decision"):
+        edges.misreads(found, [(30, -3000.0), (31, -1500.0)], "test")
+
+
+def test_decisions_refuse_a_preset_that_left_q_early():
+    slot_edges = [2e-9, 10e-9]
+    waves = detector_waves([0.0, 0.0], slot_edges, [10e-9 - 2.6e-9, 13e-9])
+    with pytest.raises(ngspice.BenchError, match="preset"):
+        edges.decisions(waves, "test", slot_edges, [30], [True])
 
 
 def test_supply_power_over_a_period():

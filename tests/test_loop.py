@@ -104,6 +104,26 @@ def test_dco_phase_counts_periods_between_edges():
         loop.dco_phase(edges, 40e-9)
 
 
+def test_high_time_is_the_shortest_pulse_in_dco_periods():
+    edges = [index * 320e-12 for index in range(200)]
+    rising = [2e-9, 12e-9, 22e-9]
+    falling = [rising[0] + 15.25 * 320e-12, rising[1] + 15.1 * 320e-12]
+    assert loop.high_periods(edges, rising, falling) == pytest.approx(15.1)
+    # a pulse that the run ends inside is left out, and a run without a whole pulse gives none
+    assert loop.high_periods(edges, rising[1:], falling[1:]) == pytest.approx(15.1)
+    with pytest.raises(ngspice.BenchError):
+        loop.high_periods(edges, rising[2:], falling)
+
+
+def test_a_settling_run_alone_needs_the_divider_high_time():
+    assert loop.parse(["--settling-only", "--divider-high-periods", "15.1"]).divider_high_periods == 15.1
+    assert loop.parse([]).divider_high_periods is None
+    for arguments in (["--settling-only"], ["--divider-high-periods", "15.1"],
+                      ["--settling-only", "--divider-high-periods", "0"]):
+        with pytest.raises(SystemExit):
+            loop.parse(arguments)
+
+
 def test_miscounts_find_a_cycle_one_period_long_or_short():
     period = 320e-12
     edges = [index * period for index in range(400)]
@@ -266,13 +286,15 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
 
 
 def test_wrapper_adds_the_phase_model_for_the_settling_run():
-    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5, "skew": -12e-12})
+    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5, "skew": -12e-12,
+                                     "high_periods": 15.14})
     assert "output [17:0] out0, output [17:0] out1" in text
     assert ".PRESET_HZ(3125100000.000000), .PRESET_FINE(500)" in text
-    assert ".FIRST_CYCLES(32.500000000)" in text
+    assert ".FIRST_CYCLES(32.500000000)," in text and ".HIGH_PERIODS(15.140000)" in text
     assert "assign out1[1] = phase_out;" in text and "assign out1[0] = phaseb_out;" in text
     assert "assign #(0.000) phaseb_out = ~phase;" in text and "assign #(12.000) phase_out = phase;" in text
-    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5, "skew": 7e-12})
+    text, _ = loop.wrapper(PRESETS, {"preset_hz": 3.1251e9, "first_cycles": 32.5, "skew": 7e-12,
+                                     "high_periods": 15.14})
     assert "assign #(7.000) phaseb_out = ~phase;" in text and "assign #(0.000) phase_out = phase;" in text
 
 
@@ -444,12 +466,14 @@ def test_model_comparison_fails_as_a_bench_error():
                "dtc_codes": codes, "dtc_delays": [0.9e-9 + code * 0.384e-12 for code in codes],
                "table": loop.table_entries(320e-12, 0.384e-12)}
     errors = [8e-12, 8e-12, 6.5e-12, 5e-12, 3.3e-12, 1.7e-12, -0.3e-12, -2e-12, -1.7e-12, -1e-12, -0.3e-12, 0.6e-12]
-    pct, model = loop.model_response(Corner(), presets, 3.125e9, 170e-12, errors)
+    pct, model = loop.model_response(Corner(), presets, 3.125e9, 170e-12, 15.14, errors)
     assert 0 <= pct < 100 and len(model) == len(errors)
     with pytest.raises(ngspice.BenchError):
-        loop.model_response(Corner(), presets, 3.125e9, 170e-12, errors[:11])
+        loop.model_response(Corner(), presets, 3.125e9, 170e-12, 15.14, errors[:11])
     with pytest.raises(ngspice.BenchError):
-        loop.model_response(Corner(), presets, float("nan"), 170e-12, errors)
+        loop.model_response(Corner(), presets, float("nan"), 170e-12, 15.14, errors)
+    with pytest.raises(ngspice.BenchError):
+        loop.model_response(Corner(), presets, 3.125e9, 170e-12, float("nan"), errors)
 
 
 # oscillator run
@@ -494,12 +518,12 @@ def test_block_comparison_fails_as_a_bench_error():
     errors = [8e-12, 8e-12, 6.5e-12, 5e-12, 3.3e-12, 1.7e-12, -0.3e-12, -2e-12, -1.7e-12, -1e-12, -0.3e-12, 0.6e-12]
     blocks = {"fine_hz": {553 + offset: 3.125e9 + 31e3 * offset for offset in (-40, -20, 0, 20, 40)},
               "lag_s": 0.9e-9, "reference_s": [0.0] * 14, "dco_hz": [3.125e9] * 14}
-    pct, model = loop.block_response(Corner(), presets, blocks, 170e-12, errors)
+    pct, model = loop.block_response(Corner(), presets, blocks, 170e-12, 15.14, errors)
     assert 0 <= pct < 100 and len(model) == len(errors)
     with pytest.raises(ngspice.BenchError):
-        loop.block_response(Corner(), presets, dict(blocks, reference_s=[0.0] * 5), 170e-12, errors)
+        loop.block_response(Corner(), presets, dict(blocks, reference_s=[0.0] * 5), 170e-12, 15.14, errors)
     with pytest.raises(ngspice.BenchError):
-        loop.block_response(Corner(), presets, dict(blocks, fine_hz={553: 3.125e9}), 170e-12, errors)
+        loop.block_response(Corner(), presets, dict(blocks, fine_hz={553: 3.125e9}), 170e-12, 15.14, errors)
 
 
 def test_block_inputs_anchor_the_fine_codes_and_sample_the_drifts_at_the_compared_edges(monkeypatch, tmp_path):

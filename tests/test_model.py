@@ -37,17 +37,29 @@ def test_garbled_file_fails(tmp_path):
         params.Parameters.load(path)
 
 
-@pytest.mark.parametrize("change", ["drop_offset", "short_carries", "text_delay", "two_ratios"])
+@pytest.mark.parametrize("change", ["drop_offset", "short_carries", "text_delay", "two_ratios", "drop_high_time"])
 def test_incomplete_set_fails(tmp_path, change):
     data = json.loads(EXAMPLE.read_text())
     if change == "drop_offset":
         del data["detector_offset_s"]
+    elif change == "drop_high_time":
+        del data["divider_high_periods"]
     elif change == "short_carries":
         data["dco"]["carries"] = data["dco"]["carries"][:-1]
     elif change == "text_delay":
         data["dtc"]["delays_s"][3] = "fast"
     else:
         del data["divider_delay_s"]["32"]
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParameterError):
+        params.Parameters.load(path)
+
+
+@pytest.mark.parametrize("high", [0.0, -2.2, float("nan"), float("inf"), 30.0, "long"])
+def test_a_divider_high_time_outside_the_cycle_fails(tmp_path, high):
+    data = json.loads(EXAMPLE.read_text())
+    data["divider_high_periods"] = high
     path = tmp_path / "bad.json"
     path.write_text(json.dumps(data))
     with pytest.raises(params.ParameterError):

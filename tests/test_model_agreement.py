@@ -13,6 +13,16 @@ from velspur.loop import Oscillator  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "loop"
 RECORDS = sorted(CASES.glob("*.txt"))
 PERIOD = 10e-9
+HIGH_PERIODS = 15.14
+
+# the records predate the divider's high time, so each gets the div bench's figure at its corner and temperature
+RECORD_HIGH_PERIODS = {"ff": 2.02, "ss": 3.08, "tt": 2.15}
+
+
+def load(path, record=None):
+    """A committed record, or a copy of the committed record named by record."""
+    corner = Path(record or path).stem
+    return agreement.load(path, {"divider_high_periods": RECORD_HIGH_PERIODS[corner]})
 
 
 # the measure
@@ -64,7 +74,7 @@ def linear_dtc(lsb=0.384e-12, offset=0.9e-9):
 def bench_parameters(dco_hz=3.125e9, gain=31e3, lag=agreement.FINE_LAG_S):
     codes, delays = linear_dtc()
     return agreement.parameters("tt", 27.0, (8, 22, 553), dco_hz, gain, 2.5e6, codes, delays, 170e-12,
-                                fine_lag_s=lag)
+                                HIGH_PERIODS, fine_lag_s=lag)
 
 
 def test_parameters_hold_the_measured_frequency_and_gain_at_the_presets():
@@ -77,14 +87,16 @@ def test_parameters_hold_the_measured_frequency_and_gain_at_the_presets():
 
 
 @pytest.mark.parametrize("change", [{"dco_hz": math.nan}, {"dco_hz": "3.1e9"}, {"fine_gain_hz": -31e3},
-                                    {"dtc_delays_s": ["late"] * 34}, {"dtc_codes": [0, 1024]}])
+                                    {"dtc_delays_s": ["late"] * 34}, {"dtc_codes": [0, 1024]}, {"high": math.nan},
+                                    {"high": "15"}, {"high": 0.0}, {"high": 31.0}])
 def test_garbled_measurements_fail(change):
     codes, delays = linear_dtc()
-    values = {"dco_hz": 3.125e9, "fine_gain_hz": 31e3, "dtc_codes": codes, "dtc_delays_s": delays}
+    values = {"dco_hz": 3.125e9, "fine_gain_hz": 31e3, "dtc_codes": codes, "dtc_delays_s": delays,
+              "high": HIGH_PERIODS}
     values.update(change)
     with pytest.raises(agreement.AgreementError):
         agreement.parameters("tt", 27.0, (8, 22, 553), values["dco_hz"], values["fine_gain_hz"], 2.5e6,
-                             values["dtc_codes"], values["dtc_delays_s"], 170e-12)
+                             values["dtc_codes"], values["dtc_delays_s"], 170e-12, values["high"])
 
 
 def test_the_model_starts_from_the_given_error_and_ramps_back():
@@ -120,7 +132,7 @@ def record_pct(path, shift=0.0):
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(agreement, "parameters", shifted)
-        return agreement.from_record(agreement.load(path))[0]
+        return agreement.from_record(load(path))[0]
 
 
 def record_inputs(fields):
@@ -129,10 +141,11 @@ def record_inputs(fields):
 
 def test_the_record_reader_gives_the_same_figure():
     for path in RECORDS:
-        fields = agreement.load(path)
+        fields = load(path)
         corner, temperature, bands = record_inputs(fields)
         common = ([float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], float(fields["divider_delay_s"]),
-                  float(fields["word"]), [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
+                  RECORD_HIGH_PERIODS[path.stem], float(fields["word"]),
+                  [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
                   [int(entry) for entry in fields["table"].split()])
         pct, _ = agreement.compare_blocks(
             corner, temperature, bands, agreement.pairs(fields["fine_bench_hz"]), float(fields["fine_gain_hz"]),
@@ -187,8 +200,8 @@ def test_a_record_without_its_trajectory_or_with_a_garbled_one_fails(tmp_path):
     lines = text.splitlines()
     missing = tmp_path / "missing.txt"
     missing.write_text("\n".join(line for line in lines if not line.startswith("transistor_errors_ps")) + "\n")
-    with pytest.raises(agreement.AgreementError):
-        agreement.load(missing)
+    with pytest.raises(agreement.AgreementError, match="transistor_errors_ps"):
+        load(missing, RECORDS[0])
     for name, replace in (("short", lambda values: values[:8]), ("garbled", lambda values: values[:-1] + ["x"])):
         changed = []
         for line in lines:
@@ -199,14 +212,27 @@ def test_a_record_without_its_trajectory_or_with_a_garbled_one_fails(tmp_path):
         path = tmp_path / f"{name}.txt"
         path.write_text("\n".join(changed) + "\n")
         with pytest.raises(agreement.AgreementError):
-            agreement.from_record(agreement.load(path))
+            agreement.from_record(load(path, RECORDS[0]))
 
 
 def test_the_command_prints_the_figure_or_fails(tmp_path, capsys):
-    assert agreement.main([str(RECORDS[0])]) == 0
+    high = RECORD_HIGH_PERIODS[RECORDS[0].stem]
+    assert agreement.main([str(RECORDS[0]), "--divider-high-periods", str(high)]) == 0
     assert capsys.readouterr().out.startswith("model_error_pct = ")
     assert agreement.main([str(tmp_path / "absent.txt")]) == 1
     assert "model_error_pct" not in capsys.readouterr().out
+    assert agreement.main([str(RECORDS[0])]) == 1
+    assert "divider_high_periods" in capsys.readouterr().err
+
+
+def test_a_record_without_the_divider_high_time_fails_and_one_with_it_takes_its_own(tmp_path):
+    with pytest.raises(agreement.AgreementError, match="divider_high_periods"):
+        agreement.load(RECORDS[0])
+    path = tmp_path / "record.txt"
+    path.write_text(RECORDS[0].read_text() + "divider_high_periods 2.02\n")
+    assert agreement.load(path)["divider_high_periods"] == "2.02"
+    with pytest.raises(agreement.AgreementError, match="already"):
+        agreement.load(path, {"divider_high_periods": 15.14})
 
 
 def test_parameters_check_their_own_set():
@@ -215,6 +241,7 @@ def test_parameters_check_their_own_set():
     assert parameter_set.detector_offset_s == agreement.DETECTOR_OFFSET_S
     assert parameter_set.dco.fine_lag_s == agreement.FINE_LAG_S
     assert sorted(parameter_set.divider_delay_s) == [30, 31, 32]
+    assert parameter_set.divider_high_periods == HIGH_PERIODS
 
 
 # measurements on a transistor run's waveforms
@@ -292,14 +319,14 @@ def test_a_record_with_half_of_the_fitted_effects_gives_no_fitted_figure(tmp_pat
         path = tmp_path / f"{key}.txt"
         path.write_text("\n".join(line for line in lines if not line.startswith(key + " ")) + "\n")
         with pytest.raises(agreement.AgreementError):
-            agreement.fitted_from_record(agreement.load(path))
-        assert agreement.from_record(agreement.load(path))[0] == pytest.approx(agreement.from_record(
-            agreement.load(RECORDS[0]))[0])
+            agreement.fitted_from_record(load(path, RECORDS[0]))
+        assert agreement.from_record(load(path, RECORDS[0]))[0] == pytest.approx(agreement.from_record(
+            load(RECORDS[0]))[0])
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("\n".join("transistor_ckdtc_hz -1" if line.startswith("transistor_ckdtc_hz") else line
                                  for line in lines) + "\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.fitted_from_record(agreement.load(garbled))
+        agreement.fitted_from_record(load(garbled, RECORDS[0]))
 
 
 @pytest.mark.parametrize("key", agreement.BLOCK_KEYS)
@@ -308,7 +335,7 @@ def test_a_record_without_a_block_figure_fails(tmp_path, key):
     path = tmp_path / "record.txt"
     path.write_text("\n".join(line for line in lines if not line.startswith(key + " ")) + "\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.from_record(agreement.load(path))
+        agreement.from_record(load(path, RECORDS[0]))
 
 
 @pytest.mark.parametrize("key, value", [("fine_bench_hz", "553:3.125e9 560"), ("fine_bench_hz", "553:fast 560:3.125e9"),
@@ -319,7 +346,7 @@ def test_a_record_with_a_garbled_block_figure_fails(tmp_path, key, value):
     path = tmp_path / "record.txt"
     path.write_text("\n".join(f"{key} {value}" if line.startswith(key + " ") else line for line in lines) + "\n")
     with pytest.raises(agreement.AgreementError):
-        agreement.from_record(agreement.load(path))
+        agreement.from_record(load(path, RECORDS[0]))
 
 
 # block inputs
@@ -354,7 +381,8 @@ def block_model(reference_s=None, dco_hz=None, lag=500e-12):
     table = [round(index / 16 * 320e-12 / 0.384e-12) for index in range(17)]
     fine_hz = {553 + offset: 3.125e9 + 31e3 * offset for offset in (-40, -20, 0, 20, 40)}
     transistor = numpy.linspace(8e-12, -1e-12, 12)
-    return agreement.compare_blocks("tt", 27.0, (8, 22, 553), fine_hz, 31e3, 2.5e6, codes, delays, 170e-12, 31.25,
+    return agreement.compare_blocks("tt", 27.0, (8, 22, 553), fine_hz, 31e3, 2.5e6, codes, delays, 170e-12,
+                                    HIGH_PERIODS, 31.25,
                                     transistor, table, lag, reference_s, dco_hz)[1]
 
 
@@ -388,7 +416,7 @@ def test_a_later_fine_step_and_a_slower_reference_move_the_model_as_they_should(
 
     def model(lag, reference):
         parameter_set = agreement.parameters("tt", 27.0, (8, 22, 553), 3.125e9, 31e3, 2.5e6, codes, delays, 170e-12,
-                                             fine_lag_s=lag, reference_hz=reference)
+                                             HIGH_PERIODS, fine_lag_s=lag, reference_hz=reference)
         return agreement.response(parameter_set, 31.25, 8e-12, 12, (8, 22, 553), table, 31e3)
 
     plain = model(500e-12, 100e6)
@@ -428,11 +456,11 @@ def test_measured_fine_codes_replace_the_model_s_own_and_are_interpolated_betwee
 
 @pytest.mark.parametrize("fine_hz", [{}, {"463": 3.125e9}, {463: math.nan}, {463: -3.125e9}, {1024: 3.125e9}])
 def test_garbled_fine_code_frequencies_fail(fine_hz):
-    fields = agreement.load(next(path for path in RECORDS if "transistor_fine_hz" in path.read_text()))
+    fields = load(next(path for path in RECORDS if "transistor_fine_hz" in path.read_text()))
     with pytest.raises(agreement.AgreementError):
         agreement.compare_run(
             fields["corner"], 125.0, (11, 25, 463), 3.125e9, 40e3, 2.9e6, fields["dtc_codes"].split(),
-            [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], 28e-12, 31.25,
+            [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()], 28e-12, 3.08, 31.25,
             [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()],
             [int(entry) for entry in fields["table"].split()], [10e-9], 100e6, fine_hz)
 

@@ -177,7 +177,7 @@ VALUES = {"rj_ps": 1.8, "limit_cycle_ps": 0.2, "bandwidth_mhz": 2.7, "rj_referen
           "spur_fallback_locked_word": 31.5, "spur_dpd_floor_dbc": -66.0, "calibration_time_us": 40.96,
           "calibration_time_dpd_us": 20.48, "calibration_time_fallback_us": 40.96, "lock_time_us": 15.0,
           "lock_time_word": 30.99, "lock_time_fallback": 1, "lock_time_seed": 3, "lock_slow_starts": 2,
-          "lock_starts": 288, "lock_losses": 0, "lock_losses_word": 31.25, "lock_held_min_pct": 100.0,
+          "lock_starts": 288, "lane_slow_starts": 1, "lock_losses": 0, "lock_losses_word": 31.25, "lock_held_min_pct": 100.0,
           "lock_held_word": 31.25, "lock_held_cycles": 31000, "gain_error_pct": 0.3, "gain_error_word": 31.5,
           "gain_error_fallback": 0}
 
@@ -186,15 +186,16 @@ def test_printed_figures_keep_their_values():
     result = model.printed(VALUES)
     assert result["rj_ps"] == 1.8 and result["rj_reference_ps"] == 1.2 and result["rj_dco_ps"] == 0.15
     assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == 0.0
-    assert result["lock_time_us"] == 15.0 and result["lock_time_seed"] == 3
+    assert result["lock_time_us"] == 15.0 and result["lock_time_seed"] == 3 and result["lane_slow_starts"] == 1
     assert result["gain_error_pct"] == 0.3 and result["lock_losses"] == 0
     assert result["spur_dpd_floor_dbc"] == -66.0 and result["spur_fallback_locked_dbc"] == -44.8
     assert "spur_fallback_floor_dbc" not in result and "spur_dpd_locked_dbc" not in result
 
 
-def test_printed_figures_need_the_lock_time():
+@pytest.mark.parametrize("key", ["lock_time_us", "lane_slow_starts"])
+def test_printed_figures_need_the_lock_figures(key):
     partial = dict(VALUES)
-    del partial["lock_time_us"]
+    del partial[key]
     with pytest.raises(ngspice.BenchError):
         model.printed(partial)
 
@@ -381,12 +382,61 @@ def test_measure_hands_both_stage_runs_to_the_noise_bench(monkeypatch, tmp_path)
     monkeypatch.setattr(model, "dco_part", lambda *_: Oscillator())
     monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9, "level": None})
     monkeypatch.setattr(model, "dtc_part", lambda *_: None)
-    monkeypatch.setattr(model, "divider_part", lambda *_: ({}, "divider run", "divider stages"))
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({}, 15.1, "divider run", "divider stages"))
     monkeypatch.setattr(model, "detector_part", lambda corner, folder, run: (0.0, f"detector stages of {run}"))
     monkeypatch.setattr(model.noise, "measure", noise_measure)
     with pytest.raises(Stop):
         model.measure(Corner(), tmp_path)
     assert handed["runs"] == ("divider stages", "detector stages of divider run")
+
+
+def test_measure_puts_the_divider_high_time_in_the_parameters(monkeypatch, tmp_path):
+    typical = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
+
+    class Corner:
+        name, temp = "tt", 27.0
+
+    monkeypatch.setattr(model, "dco_part", lambda *_: typical.dco)
+    monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9, "level": None})
+    monkeypatch.setattr(model, "dtc_part", lambda *_: typical.dtc)
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({30: 0.0, 31: 0.0, 32: 0.0}, 2.2, "run", "stages"))
+    monkeypatch.setattr(model, "detector_part", lambda *_: (1e-12, "detector stages"))
+    monkeypatch.setattr(model, "noise_part", lambda *_: (params.Noise(), {}))
+    parameters, _, _ = model.measure(Corner(), tmp_path)
+    assert parameters.divider_high_periods == 2.2
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({30: 0.0, 31: 0.0, 32: 0.0}, 0.0, "run", "stages"))
+    with pytest.raises(ngspice.BenchError):
+        model.measure(Corner(), tmp_path)
+
+
+def divider_outb(times, pulses, vdd=1.8):
+    """outb of a divider whose out rises at each start and stays high for its width, with 20 ps edges."""
+    values = []
+    for time in times:
+        level = 0.0
+        for start, width in pulses:
+            level = max(level, min(1.0, (time - start) / 20e-12, (start + width + 20e-12 - time) / 20e-12))
+        values.append(vdd * (1 - level))
+    return values
+
+
+def test_high_periods_take_the_shortest_whole_pulse_of_the_divider_run():
+    from div import Phase
+    phase = Phase(3.125e9)
+    period = 1 / 3.125e9
+    times = [index * 5e-12 for index in range(5600)]
+    pulses = [(5e-9, 15.5 * period), (15e-9, 15.1 * period), (25e-9, 15.1 * period)]
+    edges = [start for start, _ in pulses]
+    outb = divider_outb(times, pulses)
+    # out falls where outb crosses half supply on its way up, 10 ps into its 20 ps edge
+    expected = 15.1 + 10e-12 / period
+    assert model.high_periods(phase, times, outb, edges, 1.8) == pytest.approx(expected, abs=1e-3)
+    assert model.high_periods(phase, times, outb, edges[:1], 1.8) == pytest.approx(15.5 + 10e-12 / period,
+                                                                                    abs=1e-3)
+
+    # the last pulse runs past the run's end, so a run with no other holds no whole pulse
+    with pytest.raises(ngspice.BenchError, match="no whole output pulse"):
+        model.high_periods(phase, times, outb, edges[2:], 1.8)
 
 
 def searched(monkeypatch, tmp_path, offset):
@@ -464,6 +514,7 @@ def test_a_sample_measures_its_dtc_and_detector_and_takes_the_rest_from_its_nomi
     assert parameters.dtc.delays_s == delay.delays_s and parameters.detector_offset_s == 1.5e-12
     assert parameters.dco == expected.dco and parameters.noise == expected.noise
     assert parameters.divider_delay_s == expected.divider_delay_s
+    assert parameters.divider_high_periods == expected.divider_high_periods
     assert replayed["rising"] == pytest.approx([2e-9, 12e-9, 22e-9], abs=2e-11)
     assert figures == {} and set(cpu) == {"dtc", "detector"}
 

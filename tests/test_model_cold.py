@@ -1,6 +1,7 @@
 import copy
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy
 import pytest
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import figures, logic, loop, noise, params  # noqa: E402
+from velspur import coldstart, figures, logic, loop, noise, params, spur  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
 LIMIT_S = 10e-6
@@ -105,3 +106,22 @@ def test_figures_fail_on_a_figure_that_is_not_finite(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "not finite" in captured.err
     assert "=" not in captured.out
+
+
+def test_coldstart_prints_the_lane_starts_and_fails_without_them(monkeypatch, capsys):
+    def fake(parameters, word, fallback=False, seed=1, **options):
+        cycle = 1200 if word == 31.25 and seed == 2 else 900
+        model = SimpleNamespace(word=figures.quantized(word), lock_cycle=cycle, lock_gain=833.0,
+                                logic=SimpleNamespace(status=0, coarse=8, medium=15))
+        return cycle / parameters.reference_hz, model
+
+    monkeypatch.setattr(loop, "lock_time", fake)
+    monkeypatch.setattr(spur, "gain_error", lambda model: 0.0)
+    assert coldstart.main([str(EXAMPLE)]) == 0
+    out = capsys.readouterr().out
+    assert f"{EXAMPLE} lane_slow_starts = 2" in out and f"{EXAMPLE} lock_slow_starts = 2" in out
+    assert coldstart.main([str(EXAMPLE), "--words", "30.99"]) == 1
+    captured = capsys.readouterr()
+    assert "lock_time_us = 9" in captured.out and "lane_slow_starts" not in captured.out
+    assert "lane starts are missing" in captured.err
+

@@ -152,19 +152,19 @@ def test_worst_start_in_both_orders_and_no_lock_counts_as_the_run():
     never = figures.Start(30.99, False, 3, None)
     assert never.time_us(REFERENCE_HZ) == pytest.approx(loop.LOCK_LIMIT_CYCLES / REFERENCE_HZ * 1e6)
     for starts in ([quick, slow], [slow, quick]):
-        values = figures.lock_figures(starts, REFERENCE_HZ)
+        values = figures.start_figures(starts, REFERENCE_HZ)
         assert values["lock_time_us"] == pytest.approx(10.01)
         assert (values["lock_time_word"], values["lock_time_fallback"], values["lock_time_seed"]) == (30.72, 1, 5)
         assert values["lock_slow_starts"] == 1 and values["lock_starts"] == 2
     for starts in ([quick, slow, never], [never, slow, quick]):
-        values = figures.lock_figures(starts, REFERENCE_HZ)
+        values = figures.start_figures(starts, REFERENCE_HZ)
         assert values["lock_time_seed"] == 3 and values["lock_slow_starts"] == 2
     with pytest.raises(loop.LoopError):
-        figures.lock_figures([], REFERENCE_HZ)
+        figures.start_figures([], REFERENCE_HZ)
 
 
 def test_a_start_of_exactly_10_us_is_not_slow():
-    values = figures.lock_figures([figures.Start(31.25, False, 1, 1000)], REFERENCE_HZ)
+    values = figures.start_figures([figures.Start(31.25, False, 1, 1000)], REFERENCE_HZ)
     assert values["lock_time_us"] == pytest.approx(10.0) and values["lock_slow_starts"] == 0
 
 
@@ -181,9 +181,58 @@ def test_lock_starts_reuse_the_sweeps_own_seed(monkeypatch, typical):
     starts = figures.lock_starts(typical, sweeps, words=(31.25, 30.99), seeds=(1, 2, spur.SWEEP_SEED))
     assert len(starts) == 12 and len(asked) == 10
     assert (31.25, False, spur.SWEEP_SEED) not in asked
-    values = figures.lock_figures(starts, REFERENCE_HZ)
+    values = figures.start_figures(starts, REFERENCE_HZ)
     assert values["lock_slow_starts"] == 4
     assert values["lock_time_us"] == pytest.approx(15.0)
+
+
+def lane_starts(cycle=874):
+    return [figures.Start(figures.quantized(word), fallback, seed, cycle) for word in figures.LANE_WORDS
+            for _, fallback in figures.MODES for seed in figures.LOCK_SEEDS]
+
+
+def test_lane_slow_starts_count_the_lane_words_alone():
+    assert [figures.quantized(word) for word in figures.LANE_WORDS] == pytest.approx([30.72, 31.25], abs=1e-5)
+    starts = lane_starts()
+    assert len(starts) == 32
+    others = [figures.Start(figures.quantized(30.99), False, seed, None) for seed in figures.LOCK_SEEDS]
+    starts[3] = dataclasses.replace(starts[3], cycle=None)
+    starts[17] = dataclasses.replace(starts[17], cycle=1001)
+    starts[30] = dataclasses.replace(starts[30], cycle=1000)
+    values = figures.lock_figures(others + starts, REFERENCE_HZ)
+    assert values["lane_slow_starts"] == 2
+    assert values["lock_slow_starts"] == 10 and values["lock_starts"] == 40
+    assert figures.lane_slow_starts(starts[::-1], REFERENCE_HZ) == 2
+    assert figures.lane_slow_starts(lane_starts(), REFERENCE_HZ) == 0
+    assert figures.lane_slow_starts(lane_starts(None), REFERENCE_HZ) == 32
+
+
+def test_lane_slow_starts_need_every_lane_start_once():
+    starts = lane_starts()
+    with pytest.raises(loop.LoopError, match="1 of the 32"):
+        figures.lane_slow_starts(starts[1:], REFERENCE_HZ)
+    with pytest.raises(loop.LoopError, match="twice"):
+        figures.lane_slow_starts(starts + starts[:1], REFERENCE_HZ)
+    with pytest.raises(loop.LoopError):
+        figures.lock_figures([figures.Start(31.25, False, 1, 874)], REFERENCE_HZ)
+
+
+def test_lane_slow_starts_need_the_lane_words_among_the_cold_starts(monkeypatch):
+    monkeypatch.setattr(figures, "LOCK_WORDS", tuple(word for word in figures.LOCK_WORDS if word != 30.72))
+    with pytest.raises(loop.LoopError, match="30.72"):
+        figures.lane_slow_starts(lane_starts(), REFERENCE_HZ)
+
+
+def test_lane_slow_starts_read_the_starts_that_lock_starts_stopped_early(monkeypatch, typical):
+    def fake(parameters, word, fallback=False, seed=1, limit=loop.LOCK_LIMIT_CYCLES, **options):
+        cycle = None if word == 30.5005 else 900 if limit == loop.LOCK_LIMIT_CYCLES else None
+        return (None if cycle is None else cycle / REFERENCE_HZ), SimpleNamespace(lock_cycle=cycle)
+
+    monkeypatch.setattr(loop, "lock_time", fake)
+    starts = figures.lock_starts(typical, {"dpd": [], "fallback": []})
+    assert len(starts) == len(figures.LOCK_WORDS) * 16
+    values = figures.lock_figures(starts, REFERENCE_HZ)
+    assert values["lane_slow_starts"] == 32 and values["lock_slow_starts"] == len(starts)
 
 
 def test_slow_cycle_known_answer():
@@ -209,7 +258,7 @@ def test_lock_starts_stop_once_slow_after_a_start_without_lock(monkeypatch, typi
     # the figures are those of starts run to the end
     full = [figures.Start(word, fallback, seed, locks[(word, seed)])
             for word in (31.25, 30.99) for fallback in (False, True) for seed in (1, 2)]
-    assert figures.lock_figures(starts, REFERENCE_HZ) == figures.lock_figures(full, REFERENCE_HZ)
+    assert figures.start_figures(starts, REFERENCE_HZ) == figures.start_figures(full, REFERENCE_HZ)
 
 
 def test_floor_is_left_out_without_a_tone(monkeypatch, typical):
@@ -313,7 +362,7 @@ def start_times(parameters, word, seeds=figures.LOCK_SEEDS):
         for seed in seeds:
             lock_s, model = loop.lock_time(parameters, word, fallback=fallback, seed=seed)
             starts.append(figures.Start(model.word, fallback, seed, None if lock_s is None else model.lock_cycle))
-    return figures.lock_figures(starts, parameters.reference_hz)
+    return figures.start_figures(starts, parameters.reference_hz)
 
 
 def miss(name, reason):

@@ -1,4 +1,5 @@
 import copy
+import math
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import loop, noise, params  # noqa: E402
+from velspur import loop, noise, params, steady  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
 
@@ -121,3 +122,65 @@ def test_output_jitter_and_a_silent_source_leave_the_loop_as_quiet(typical):
         assert numpy.array_equal(alone.edges_s, quiet.edges_s) and numpy.array_equal(alone.error_s, quiet.error_s)
     louder = loop.Loop(silent, 31.25, start_error_s=0.0, sources=("dtc",)).step(600)
     assert not numpy.array_equal(louder.edges_s, quiet.edges_s)
+
+
+# the detector's window
+
+def test_decide_reads_an_edge_early_only_while_ckdiv_is_high(typical):
+    analog = loop.Analog(typical, 31.25)
+    frequency, edge = 3.125e9, 4e-9
+    analog.last_ckdiv.append(edge)
+    high = typical.divider_high_periods / frequency
+    assert not analog.decide(edge, frequency)
+    assert not analog.decide(edge + 0.999 * high, frequency)
+    assert analog.decide(edge + 1.001 * high, frequency)
+    assert analog.decide(edge - 1e-12, frequency)
+    # half a cycle of 31 lies beyond the window, so an edge that far back reads late
+    assert analog.decide(edge + 0.5 * 31 / frequency, frequency)
+    assert typical.divider_high_periods < 0.5 * 31
+
+
+def test_advance_gives_each_edge_with_the_high_time(typical):
+    analog = loop.Analog(typical, 31.25)
+    analog.place(1e-9, 3.1e9, 31)
+    edges = analog.advance(30e-9, 31)
+    assert len(edges) == 3
+    assert all(high == typical.divider_high_periods / 3.1e9 for _, high in edges)
+
+
+def test_step_decides_as_analog_decide(typical, monkeypatch):
+    # a short high time, as the divider gives it before its pulse is stretched, turns many decisions of band
+    # search and acquisition late
+    short = copy.deepcopy(typical)
+    short.divider_high_periods = 2.2
+    model = loop.Loop(short, 31.25, sources=noise.SOURCES, seed=3, cold=True)
+    analog = model.analog
+    monkeypatch.setattr(steady, "ready", lambda model: False)
+    plain = analog.advance
+    calls, decided = {}, {}
+
+    def advance(limit, ratio, divider_noise=0.0):
+        cycle = model.cycle
+        calls[cycle] = calls.get(cycle, 0) + 1
+        frequency = None
+        if calls[cycle] == 2 and analog.dco is not None:
+            pending = analog.dco.pending
+            if pending and pending[-1][0] == cycle * model.period + short.dco.fine_lag_s:
+                frequency = pending[-1][1]
+        edges = plain(limit, ratio, divider_noise)
+        if frequency is not None:
+            decided[cycle] = analog.decide(limit, frequency)
+        return edges
+
+    monkeypatch.setattr(analog, "advance", advance)
+    first = model.cycle
+    record = model.step(1500)
+    cycles = sorted(decided)
+    assert len(cycles) > 1000
+    assert [bool(record.late[cycle - first]) for cycle in cycles] == [decided[cycle] for cycle in cycles]
+
+    # the run holds samples beyond the short window that half a cycle would have read early
+    beyond = [cycle for cycle in cycles if decided[cycle] and math.isfinite(record.error_s[cycle - first])
+              and -0.5 * 31 / 3.125e9 < record.error_s[cycle - first] < -2.2 / 3.125e9 - 20e-12]
+    assert beyond
+

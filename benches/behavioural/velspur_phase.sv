@@ -8,7 +8,9 @@ module velspur_phase #(
   parameter integer PRESET_FINE  = 512,
   parameter real    FINE_GAIN_HZ = 30.0e3,
   parameter real    FIRST_CYCLES = 40.0,
-  parameter real    FINE_LAG_PS  = 500.0
+  parameter real    FINE_LAG_PS  = 500.0,
+  // dco periods that ckdiv stays high after each edge; the bench must set it, as 0 stops the run
+  parameter real    HIGH_PERIODS = 0.0
 ) (
   input  logic [9:0] fine,
   input  logic [1:0] ratio,
@@ -35,7 +37,11 @@ module velspur_phase #(
     periods = code == 2'b11 ? 32.0 : code == 2'b01 ? 31.0 : 30.0;
   endfunction
 
-  initial ckdiv = 1'b0;
+  initial begin
+    ckdiv = 1'b0;
+    if (!(HIGH_PERIODS > 0.0 && HIGH_PERIODS < 30.0))
+      $fatal(1, "velspur_phase: a ckdiv high time of %f dco periods", HIGH_PERIODS);
+  end
 
   always @(negedge restart) begin : count
     remaining = FIRST_CYCLES;
@@ -54,7 +60,7 @@ module velspur_phase #(
       if (reached) begin
         remaining = remaining + periods(ratio);
         ckdiv = 1'b1;
-        ckdiv <= #(remaining / frequency * 0.5e12) 1'b0;
+        ckdiv <= #(HIGH_PERIODS / frequency * 1.0e12) 1'b0;
       end
     end
   end

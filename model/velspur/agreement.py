@@ -51,12 +51,15 @@ class AgreementError(Exception):
 
 
 def parameters(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
-               divider_delay_s, detector_offset_s=DETECTOR_OFFSET_S, fine_lag_s=FINE_LAG_S, reference_hz=REFERENCE_HZ):
+               divider_delay_s, divider_high_periods, detector_offset_s=DETECTOR_OFFSET_S, fine_lag_s=FINE_LAG_S,
+               reference_hz=REFERENCE_HZ):
     """A parameter set that holds the preset band as measured: dco_hz at the preset codes, fine_gain_hz a fine
-    LSB and medium_step_hz a medium LSB, and the DTC's measured delays behind the preset table."""
+    LSB and medium_step_hz a medium LSB, the DTC's measured delays behind the preset table, and the divider's
+    delay and high time in DCO periods."""
     coarse, medium, fine = bands
     for name, value in (("DCO frequency", dco_hz), ("fine gain", fine_gain_hz), ("medium step", medium_step_hz),
-                        ("divider delay", divider_delay_s), ("fine lag", fine_lag_s), ("reference", reference_hz)):
+                        ("divider delay", divider_delay_s), ("divider high time", divider_high_periods),
+                        ("fine lag", fine_lag_s), ("reference", reference_hz)):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise AgreementError(f"{name} is not a number: {value!r}")
     if not (dco_hz > 0 and fine_gain_hz > 0 and medium_step_hz > 0 and reference_hz > 0):
@@ -72,7 +75,8 @@ def parameters(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_h
         raise AgreementError(f"garbled DTC curve ({error})") from None
     result = params.Parameters(corner=corner, temperature_c=temperature_c, dco=dco, dtc=dtc,
                                divider_delay_s={ratio: divider_delay_s for ratio in params.RATIOS},
-                               detector_offset_s=detector_offset_s, reference_hz=reference_hz)
+                               detector_offset_s=detector_offset_s, divider_high_periods=divider_high_periods,
+                               reference_hz=reference_hz)
     try:
         result.check()
     except params.ParameterError as error:
@@ -288,8 +292,8 @@ def started(model, reference_s, dco_hz):
 
 
 def compare_blocks(corner, temperature_c, bands, fine_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
-                   divider_delay_s, word, transistor_s, table, fine_lag_s, reference_s=None, dco_hz=None,
-                   detector_offset_s=DETECTOR_OFFSET_S):
+                   divider_delay_s, divider_high_periods, word, transistor_s, table, fine_lag_s, reference_s=None,
+                   dco_hz=None, detector_offset_s=DETECTOR_OFFSET_S):
     """model_error_pct and the model's trajectory from block benches alone.
 
     fine_hz is the fine bench's frequency at fine codes about the preset, fine_lag_s its lag from the reference
@@ -302,8 +306,8 @@ def compare_blocks(corner, temperature_c, bands, fine_hz, fine_gain_hz, medium_s
     dco_hz = drift(dco_hz, cycles, "DCO drifts")
     table_hz = fine_table(fine_hz, bands[2])
     parameter_set = parameters(corner, temperature_c, bands, table_hz[bands[2]], fine_gain_hz, medium_step_hz,
-                               dtc_codes, dtc_delays_s, divider_delay_s, detector_offset_s=detector_offset_s,
-                               fine_lag_s=fine_lag_s)
+                               dtc_codes, dtc_delays_s, divider_delay_s, divider_high_periods,
+                               detector_offset_s=detector_offset_s, fine_lag_s=fine_lag_s)
     try:
         gear = loop.gears(fine_gain_hz, word * REFERENCE_HZ, REFERENCE_HZ)
         model = loop.Loop(parameter_set, word, start_error_s=transistor_s[0],
@@ -316,11 +320,15 @@ def compare_blocks(corner, temperature_c, bands, fine_hz, fine_gain_hz, medium_s
 
 
 RECORD_KEYS = ("corner", "temperature_c", "word", "coarse", "medium", "fine", "fine_gain_hz", "medium_step_hz", "table",
-               "dtc_codes", "dtc_delays_ps", "divider_delay_s", "transistor_dco_hz", "transistor_errors_ps")
+               "dtc_codes", "dtc_delays_ps", "divider_delay_s", "divider_high_periods", "transistor_dco_hz",
+               "transistor_errors_ps")
 
 
-def load(path):
-    """The fields of a loop bench record (key, then value), with lines that start with # left out."""
+def load(path, supplied=None):
+    """The fields of a loop bench record (key, then value), with lines that start with # left out.
+
+    supplied may give {key: value} for fields that a record made before the bench wrote them lacks; a field that
+    the record holds as well is refused."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -331,6 +339,10 @@ def load(path):
             continue
         key, _, value = line.partition(" ")
         fields[key] = value.strip()
+    for key, value in (supplied or {}).items():
+        if key in fields:
+            raise AgreementError(f"{path}: holds {key} already")
+        fields[key] = str(value)
     missing = [key for key in RECORD_KEYS if not fields.get(key)]
     if missing:
         raise AgreementError(f"{path}: no {', '.join(missing)}")
@@ -351,12 +363,13 @@ def first_code(parameter_set, word, bands, table, fine_gain_hz):
 
 
 def compare_run(corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
-                divider_delay_s, word, transistor_s, table, fine_steps_s=None, ckdtc_hz=None, fine_hz=None):
+                divider_delay_s, divider_high_periods, word, transistor_s, table, fine_steps_s=None, ckdtc_hz=None,
+                fine_hz=None):
     """model_error_pct and the model's trajectory for a transistor run. Given the run's fine step times, ckdtc
     rate and DCO frequency at the fine codes it held, the model takes that fine lag, reference and fine table;
     without them it keeps the defaults."""
     common = (corner, temperature_c, bands, dco_hz, fine_gain_hz, medium_step_hz, dtc_codes, dtc_delays_s,
-              divider_delay_s)
+              divider_delay_s, divider_high_periods)
     given = [value is not None for value in (fine_steps_s, ckdtc_hz, fine_hz)]
     if not any(given):
         return compare(parameters(*common), word, transistor_s, bands, table, fine_gain_hz)
@@ -399,7 +412,8 @@ def record_common(fields):
         delays = [float(delay) * 1e-12 for delay in fields["dtc_delays_ps"].split()]
         errors = [float(error) * 1e-12 for error in fields["transistor_errors_ps"].split()]
         return (bands, table, delays, errors, float(fields["temperature_c"]), float(fields["fine_gain_hz"]),
-                float(fields["medium_step_hz"]), float(fields["divider_delay_s"]), float(fields["word"]))
+                float(fields["medium_step_hz"]), float(fields["divider_delay_s"]),
+                float(fields["divider_high_periods"]), float(fields["word"]))
     except (KeyError, ValueError) as error:
         raise AgreementError(f"garbled record ({error})") from None
 
@@ -410,7 +424,7 @@ def from_record(fields):
     missing = [key for key in BLOCK_KEYS if not fields.get(key)]
     if missing:
         raise AgreementError(f"the record holds no {', '.join(missing)}")
-    bands, table, delays, errors, temperature, gain, medium_step, divider, word = record_common(fields)
+    bands, table, delays, errors, temperature, gain, medium_step, divider, high, word = record_common(fields)
     try:
         fine_hz = pairs(fields["fine_bench_hz"])
         lag = float(fields["fine_bench_lag_ps"]) * 1e-12
@@ -420,7 +434,7 @@ def from_record(fields):
     except ValueError as error:
         raise AgreementError(f"garbled record ({error})") from None
     return compare_blocks(fields["corner"], temperature, bands, fine_hz, gain, medium_step, fields["dtc_codes"].split(),
-                          delays, divider, word, errors, table, lag, reference, dco, offset)
+                          delays, divider, high, word, errors, table, lag, reference, dco, offset)
 
 
 def fitted_from_record(fields):
@@ -429,7 +443,7 @@ def fitted_from_record(fields):
     missing = [key for key in MEASURED_KEYS if not fields.get(key)]
     if missing:
         raise AgreementError(f"the record holds no {', '.join(missing)}")
-    bands, table, delays, errors, temperature, gain, medium_step, divider, word = record_common(fields)
+    bands, table, delays, errors, temperature, gain, medium_step, divider, high, word = record_common(fields)
     try:
         steps = [float(step) * 1e-12 for step in fields["transistor_fine_steps_ps"].split()]
         reference = float(fields["transistor_ckdtc_hz"])
@@ -438,7 +452,7 @@ def fitted_from_record(fields):
     except ValueError as error:
         raise AgreementError(f"garbled record ({error})") from None
     return compare_run(fields["corner"], temperature, bands, dco_hz, gain, medium_step, fields["dtc_codes"].split(),
-                       delays, divider, word, errors, table, steps, reference, fine_hz)
+                       delays, divider, high, word, errors, table, steps, reference, fine_hz)
 
 
 def main(argv=None):
@@ -447,9 +461,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m velspur.agreement",
                                      description="model_error_pct of a loop bench record")
     parser.add_argument("record")
+    parser.add_argument("--divider-high-periods", type=float,
+                        help="the divider's high time in DCO periods, for a record made before the bench wrote it")
     options = parser.parse_args(argv)
+    supplied = None if options.divider_high_periods is None else {"divider_high_periods": options.divider_high_periods}
     try:
-        fields = load(options.record)
+        fields = load(options.record, supplied)
         pct, _ = from_record(fields)
         fitted = fitted_from_record(fields)[0] if all(fields.get(key) for key in MEASURED_KEYS) else None
     except AgreementError as error:

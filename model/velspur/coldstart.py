@@ -35,8 +35,10 @@ def main(arguments=None):
                         print(f"{path} {word} {name} seed {seed} lock_us {lock} gain_at_lock {gain} "
                               f"gain_error_pct {100 * spur.gain_error(model):+.2f} "
                               f"status {model.logic.status:07b} bands {model.logic.coarse} {model.logic.medium}")
-            for key, value in figures.lock_figures(starts, parameters.reference_hz).items():
+            # the lane count needs both lane words at every seed, so a run over other words prints the rest first
+            for key, value in figures.start_figures(starts, parameters.reference_hz).items():
                 print(f"{path} {key} = {value:.6g}")
+            print(f"{path} lane_slow_starts = {figures.lane_slow_starts(starts, parameters.reference_hz)}")
     except (spur.SpurError, loop.LoopError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,8 @@ MODES = (("dpd", False), ("fallback", True))
 LOCK_WORDS = spur.SWEEP_WORDS + (32.0,)
 LOCK_SEEDS = tuple(range(1, 9))
 LOCK_LIMIT_US = 10.0
+# the rates the PHY runs at, whose cold starts are counted on their own
+LANE_WORDS = (30.72, 31.25)
 
 
 @dataclass(frozen=True)
@@ -119,12 +121,41 @@ def slow_cycle(reference_hz):
     return min(cycle, loop.LOCK_LIMIT_CYCLES)
 
 
-def lock_figures(starts, reference_hz):
+def slow_start(start, reference_hz):
+    return start.cycle is None or start.time_us(reference_hz) > LOCK_LIMIT_US
+
+
+def start_figures(starts, reference_hz):
+    """The worst start and the slow ones, over any set of starts."""
     worst = worst_start(starts, reference_hz)
-    slow = sum(start.cycle is None or start.time_us(reference_hz) > LOCK_LIMIT_US for start in starts)
+    slow = sum(slow_start(start, reference_hz) for start in starts)
     return {"lock_time_us": worst.time_us(reference_hz), "lock_time_word": worst.word,
             "lock_time_fallback": int(worst.fallback), "lock_time_seed": worst.seed, "lock_slow_starts": slow,
             "lock_starts": len(starts)}
+
+
+def lane_slow_starts(starts, reference_hz):
+    """Starts at the lane words, in both modes at every seed, that do not lock within LOCK_LIMIT_US. The starts
+    must hold each of them exactly once."""
+    words = {quantized(word) for word in LOCK_WORDS}
+    absent = [word for word in LANE_WORDS if quantized(word) not in words]
+    if absent:
+        raise loop.LoopError(f"the lane words {absent} are not among the cold start words")
+    wanted = {(quantized(word), fallback, seed) for word in LANE_WORDS for _, fallback in MODES
+              for seed in LOCK_SEEDS}
+    found = [start for start in starts if (quantized(start.word), start.fallback, start.seed) in wanted]
+    keys = {(quantized(start.word), start.fallback, start.seed) for start in found}
+    if len(keys) != len(found):
+        raise loop.LoopError("a lane start is given twice")
+    if keys != wanted:
+        raise loop.LoopError(f"{len(wanted - keys)} of the {len(wanted)} lane starts are missing")
+    return sum(slow_start(start, reference_hz) for start in found)
+
+
+def lock_figures(starts, reference_hz):
+    values = start_figures(starts, reference_hz)
+    values["lane_slow_starts"] = lane_slow_starts(starts, reference_hz)
+    return values
 
 
 def held_figures(points):

@@ -155,6 +155,8 @@ class Analog:
 
     The caller steps it at the logic's edges: advance() runs the divider up to a time and gives the ckdiv
     edges on the way, each with its high time, and decide() gives the detector's decision at a sample time.
+    ckdiv stays high for divider_high_periods DCO periods after each edge, and the detector reads an edge as
+    early only while ckdiv is still high.
     At each of its edges the divider loads the ratio given to advance(). ckdiv_edges counts the edges by the
     DCO crossing that starts them, as the loop's logic sees them; the edge itself comes the divider's delay
     later.
@@ -174,6 +176,7 @@ class Analog:
         self.fine_tables = {}
         self.measured_fine = measured_fine
         self.divider_delay = {ratio: parameters.divider_delay_s[ratio] for ratio in (30, 31, 32)}
+        self.high_periods = parameters.divider_high_periods
         self.noise_draws = 0
 
         self.dco = None
@@ -310,13 +313,13 @@ class Analog:
                 self.last_ckdiv.append(edge)
                 self.loaded_ratio = ratio
                 self.divider_target = target + ratio
-                edges.append((edge, 0.5 * ratio / dco.frequency))
+                edges.append((edge, self.high_periods / dco.frequency))
 
     def decide(self, sample, frequency):
         """The detector's decision, late unless the divider's output is high at the sample."""
-        half = 0.5 * self.loaded_ratio / frequency
+        high = self.high_periods / frequency
         for edge in self.last_ckdiv:
-            if edge <= sample < edge + half:
+            if edge <= sample < edge + high:
                 return False
         return True
 
@@ -469,6 +472,7 @@ class Loop:
         fine_tables = analog.fine_tables
         delays = analog.delay.delays_s.tolist()
         detector_offset = self.parameters.detector_offset_s
+        high_periods = analog.high_periods
         slope = analog.oscillator.slope_hz_per_c
         nominal_c = self.parameters.temperature_c
         drift = None if temperature_c is not None else slope * (self.temperature_c - nominal_c)
@@ -532,10 +536,10 @@ class Loop:
             # the detector reads the divider's output at the delayed reference edge
             sample = dtc_edge + detector_offset - detector[index]
             cycle_edges += advance(sample, ratio, divider_noise)
-            half = 0.5 * analog.loaded_ratio / frequency
+            high = high_periods / frequency
             late = True
             for edge in analog.last_ckdiv:
-                if edge <= sample < edge + half:
+                if edge <= sample < edge + high:
                     late = False
                     break
 

@@ -151,6 +151,8 @@ class Parameters:
     dtc: Dtc
     divider_delay_s: dict
     detector_offset_s: float
+    # shortest time ckdiv stays high after its rising edge, in DCO periods
+    divider_high_periods: float
     noise: Noise = field(default_factory=Noise)
     reference_hz: float = 100e6
 
@@ -177,7 +179,8 @@ class Parameters:
             parameters = cls(corner=str(data["corner"]), temperature_c=float(data["temperature_c"]),
                              dco=Dco(**data["dco"]), dtc=Dtc(**data["dtc"]),
                              divider_delay_s={int(key): float(value) for key, value in data["divider_delay_s"].items()},
-                             detector_offset_s=float(data["detector_offset_s"]), noise=Noise(**noise),
+                             detector_offset_s=float(data["detector_offset_s"]),
+                             divider_high_periods=float(data["divider_high_periods"]), noise=Noise(**noise),
                              reference_hz=float(data.get("reference_hz", 100e6)))
         except (KeyError, TypeError, ValueError) as error:
             raise ParameterError(f"{name}: missing or garbled field ({error!r})") from None
@@ -193,10 +196,13 @@ class Parameters:
     def _check(self):
         if sorted(self.divider_delay_s) != list(RATIOS):
             raise ParameterError(f"divider delays must be given for ratios {RATIOS}")
-        numbers = [self.temperature_c, self.detector_offset_s, self.dco.slope_hz_per_c, self.reference_hz,
-                   *self.divider_delay_s.values()]
+        numbers = [self.temperature_c, self.detector_offset_s, self.divider_high_periods, self.dco.slope_hz_per_c,
+                   self.reference_hz, *self.divider_delay_s.values()]
         if not all(math.isfinite(value) for value in numbers):
             raise ParameterError("every figure must be finite")
+        if not 0 < self.divider_high_periods < min(RATIOS):
+            raise ParameterError(f"a divider high time of {self.divider_high_periods} DCO periods, outside 0 to "
+                                 f"{min(RATIOS)}")
         Oscillator(self.dco)
         Delay(self.dtc)
 

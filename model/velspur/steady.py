@@ -100,7 +100,8 @@ def run(model, index, cycles, context):
         analog.virtual_target
     loaded_ratio, ckdiv_edges, last_ckdiv, virtual_time = analog.loaded_ratio, analog.ckdiv_edges, \
         analog.last_ckdiv, analog.virtual_time
-    word, divider_delay, inf, nan = analog.word, analog.divider_delay, math.inf, math.nan
+    word, divider_delay, high_periods, inf, nan = (analog.word, analog.divider_delay, analog.high_periods, math.inf,
+                                                   math.nan)
 
     # the next crossing the divider or the ideal edge waits for, kept up to date as the targets move
     target = divider_target if divider_running else inf
@@ -154,10 +155,10 @@ def run(model, index, cycles, context):
             if stage == 2:
                 break
             if stage == 1:
-                half = 0.5 * loaded_ratio / frequency
+                high = high_periods / frequency
                 late = True
                 for edge in last_ckdiv:
-                    if edge <= sample < edge + half:
+                    if edge <= sample < edge + high:
                         late = False
                         break
                 limit, stage = time + half_period, 2
