@@ -69,7 +69,8 @@ xr1n rstb q2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xr2p rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ reset fan-out to four cells
 xr2n rst rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ reset fan-out to four cells
 
-* out is set by modout0 and held by the h1 flop, whose master overlaps modout0 so that dn cannot glitch
+* out is set by modout0 and held by the h1 flop, whose master overlaps modout0 so that dn cannot glitch,
+* then by the hold latch
 xh1mn h1m ck0b mob0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ master open while ck0 is low
 xh1mp h1m ck0 mob0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ master open while ck0 is low
 xh1mr h1m rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                       $ reset while ck0 is held high
@@ -93,10 +94,34 @@ xodn1 dn rstb so0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xodn2 so0 mo0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ sets the timing edge
 xodn3 so0 held1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ one device per term
 xodn4 so0 h1mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ one device per term
+xodn5 so0 st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ one device per term
 xodp1 dn rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ minimum, static during reset
-xodp2 dn mo0 so1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                            $ three in series
-xodp3 so1 held1 so2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                            $ three in series
-xodp4 so2 h1mb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                            $ three in series
+xodp2 dn mo0 so1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                            $ four in series, only out's fall waits on them
+xodp3 so1 held1 so2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                         $ four in series, only out's fall waits on them
+xodp4 so2 h1mb so3 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                          $ four in series, only out's fall waits on them
+xodp5 so3 st vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                            $ four in series, only out's fall waits on them
+
+* hold latch, set while h1mb or held1 is high and cleared while fo1, fo2 and fo3 are all low
+* That first comes 12 periods after the edge, before any cell swallows, whatever the ratio, and lasts two
+* periods, so out stays high for about half the cycle and the detector reads an early edge as early over it.
+xclp1 clx1 fo1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                          $ three in series, two periods to rise
+xclp2 clx2 fo2 clx1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                         $ three in series, two periods to rise
+xclp3 clear fo3 clx2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                        $ three in series, two periods to rise
+xcln1 clear fo1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ minimum, light load on the cell clocks
+xcln2 clear fo2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ minimum, light load on the cell clocks
+xcln3 clear fo3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ minimum, light load on the cell clocks
+xstp1 stx1 clear vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                            $ three in series, sets well within h1mb and held1
+xstp2 stx2 rst stx1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                             $ three in series, sets well within h1mb and held1
+xstp3 st stb stx2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                               $ three in series, sets well within h1mb and held1
+xstn1 st clear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                          $ clears well within the low window
+xstn2 st rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                            $ cleared during reset
+xstn3 st stb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                            $ clears well within the low window
+xsbp1 sbx1 h1mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ minimum, rises only once cleared
+xsbp2 sbx2 held1 sbx1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ minimum, rises only once cleared
+xsbp3 stb st sbx2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                               $ minimum, rises only once cleared
+xsbn1 stb h1mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                              $ set from h1mb, held by held1 after it
+xsbn2 stb held1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ set from h1mb, held by held1 after it
+xsbn3 stb st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                            $ holds the set
 xck0bp ck0b ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58                           $ complement clock of the stretcher flop
 xck0bn ck0b ck0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                         $ complement clock of the stretcher flop
 xomtn om ckob dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ master open while cko is low
@@ -263,4 +288,7 @@ cw_ckob ckob vss 2f
 cw_rst rst vss 4f
 cw_out out vss 3f
 cw_outb outb vss 3f
+cw_clear clear vss 1f
+cw_st st vss 2f
+cw_stb stb vss 1f
 .ends

@@ -323,6 +323,10 @@ Cases found in the third landing
      - serious
      - Port ckdiv_logic through a kit clock buffer, matched on ckdivb.
      - Row ``lock_counter`` (``loop`` bench).
+   * - ckdiv stayed high about two DCO periods, so the detector read edges earlier than that as late, and no lane rate locked at ff.
+     - serious
+     - A hold latch keeps ckdiv high about half the cycle.
+     - Rows ``bbpd_early``, ``lock_lanes``, ``div_high``.
 
 Measurements that disagree with the plan
 ----------------------------------------

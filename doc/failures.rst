@@ -89,6 +89,7 @@ Divider
 * outb fell 35 ps before out rose at ss, because the slave passes a falling edge through its NMOS at once and a rising one only when the complement clock has fallen, which also gives os a slower slope. The predrivers of out and outb are cross-coupled at half strength, which leaves 12 to 14 ps.
 * Above about 3.7 GHz at ss the restart synchroniser's clock inverter (2/1) swung cks only up to 1.2 V, and run fell and rose again. It is 4/2.
 * At ss and -40 C the divider counted 31 and then divided by 16 whatever the ratio, because the fifth cell was never released. The fifth cell's enable latch was written through a transmission gate from a 0.84/0.42 inverter and held by a 0.42/1 keeper. Written high, en5 was dragged to 1.40 V and en5l stopped at 0.68 V against the keeper's NMOS, below the threshold of its own inverter, so rst4 stayed high. The bench ran ss at 125 C alone, where the same latch writes. The ratio register's latches were built the same way and are written high by the same fight. All five now hold with clocked feedback, which is off while the latch is open, and the count and delay rows run at both temperature ends. The divider then counts every cycle right at ss, tt and ff at -40 and 125 C, the delay shift is at most 0.11 ps (ss, -40 C) and fmax at ss is 3.609 GHz as before. These figures come from the schematic, in ``signoff sim`` runs of the div bench of commit 83e4fb5.
+* The output stayed high for about two DCO periods (2.02 periods, 0.65 ns, at ff and -40 C in the model bench's divider run), and the detector reads a divider edge as early only while ckdiv is still high, so an edge more than that before ckdtc was read as late. With that high time in the model no cold start at 30.72 or 31.25 locked at ff, and the detector bench read every edge 3.0 or 1.5 ns early as late at tt. Nothing showed it before, because the model and the logic testbench held ckdiv high for half the cycle and the detector bench tested edges near zero only. A hold latch now keeps dn low from the h1 flop until fo1, fo2 and fo3 are all low, 12 periods after the edge and before any cell swallows, so out stays high for 15 to 17 of its 30 to 32 periods. In the first version of the latch held1 alone set it through three series PMOS, and at ss and -40 C it set only 0.2 periods before held1 fell. h1mb now sets it too, half a period earlier.
 
 Logic
 -----

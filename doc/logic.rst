@@ -431,7 +431,7 @@ Logic bench
 
 The logic bench (``python3 benches/logic.py``, the sign-off's bench ``logic``) closes velspur_logic in Icarus around the model's analog part and compares it with the logic mirror at every edge. It builds the RTL with ``tests/cocotb/logic_top.sv``, which adds only ckref, and runs the cocotb module ``tests/cocotb/logic_bench.py``, one test a case. The analog part is ``velspur.loop.Analog`` on the typical example parameters (``tests/cases/model/tt.json``) with every noise source on, the same DCO tuning law, divider, DTC curve and detector that ``velspur.loop.Loop`` steps.
 
-After each rising edge of ckref the testbench reads coarse, medium, fine and restart from the RTL and retunes the model's DCO, which starts its phase when restart falls. The divider counts the ratio that the RTL holds at each of its own edges and each ckdiv edge is driven into the simulation at the time the model gives, to 1 fs, high for half its division cycle. A ckdiv edge that would fall exactly on a ckref edge is moved 1 fs later. The DTC edge comes from the RTL's dtc_code, and the detector's decision from the divider's last edges at its sample, as in the loop model. The decision reaches late 1 ns after the sample, held within the 0.3 to 4 ns after the reference edge that the logic's timing allows. Register writes and the other inputs change 1 ns after the falling edge.
+After each rising edge of ckref the testbench reads coarse, medium, fine and restart from the RTL and retunes the model's DCO, which starts its phase when restart falls. The divider counts the ratio that the RTL holds at each of its own edges and each ckdiv edge is driven into the simulation at the time the model gives, to 1 fs, high for the parameter set's divider_high_periods DCO periods. A ckdiv edge that would fall exactly on a ckref edge is moved 1 fs later. The DTC edge comes from the RTL's dtc_code, and the detector's decision from the divider's last edges at its sample, as in the loop model. The decision reaches late 1 ns after the sample, held within the 0.3 to 4 ns after the reference edge that the logic's timing allows. Register writes and the other inputs change 1 ns after the falling edge.
 
 The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, the presets, reset, the decision, and the number of ckdiv edges before each edge of ckref. Every output is compared with the mirror's after each rising and each falling edge, and any difference or unknown bit fails the case. The table gain in the cases below is the mirror's. Edge counts run from the edge that takes enable, and the specification's lock time of 10 µs is 1000 edges.
 

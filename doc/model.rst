@@ -47,7 +47,7 @@ The DCO's phase is integrated in closed form between changes of its frequency
 
     f(k) = F(coarse, medium, fine(k)) + S (T(k) - T0) + δf(k),
 
-where F is the fitted tuning law, S the temperature slope and δf the DCO's frequency noise. The detector reads ckdiv at t_dtc(k) + offset - n_det(k), and decides late when ckdiv is low there, that is when no divider edge came within half a divider period before. In lock this is the decision t_div(k) - t_dtc(k) + n_det(k) > offset. The decision goes to the logic's falling edge, and the counts of divider edges before each ckref edge go to the frequency counter.
+where F is the fitted tuning law, S the temperature slope and δf the DCO's frequency noise. The detector reads ckdiv at t_dtc(k) + offset - n_det(k), and decides late when ckdiv is low there, that is when no divider edge came within the divider's high time before (``divider_high_periods`` DCO periods, measured at the corner). In lock this is the decision t_div(k) - t_dtc(k) + n_det(k) > offset. The decision goes to the logic's falling edge, and the counts of divider edges before each ckref edge go to the frequency counter.
 
 A preset start follows the loop bench. At the reset word (31.25) preset_start is held from reset, and CONTROL, FAST_STEPS, TRACK_STEPS and FAST_LENGTH are written from the edge at which restart falls (cycle 0). Another word is written in idle before preset_start rises, because a word applied after restart falls shifts the lock phase by a fraction of a DCO period. The first compared code then still comes from the reset table, which is loaded while restart is high. The divider's first edge is placed at the given start error from the DTC's edge at cycle 5 (``PRIME_CYCLES``), the first decision that the loop filter uses.
 
@@ -86,6 +86,9 @@ Inputs
    * - ``detector_offset_s``
      - time difference at which the decision flips
      - decision threshold
+   * - ``divider_high_periods``
+     - shortest time ckdiv stays high after its rising edge, in DCO periods
+     - the window in which an early divider edge reads as early
    * - ``noise``
      - the one-sided delay-noise spectrum of the reference buffer, DTC, detector, divider and output buffer (``frequencies_hz``, ``density_s2_hz``), and the DCO's L at an offset (``dco_dbc_hz``, ``dco_offset_hz``) with its 1/f^3 corner (``dco_corner_hz``)
      - seeded sequences n_ref, n_dtc, n_det, n_div and δf, and the output buffer's share of rj
@@ -134,6 +137,8 @@ Figures
      - the larger of ``calibration_time_dpd_us`` and ``calibration_time_fallback_us``, each the time from enable after which the worst word's tone stays within 1 dB of its final level (below)
    * - ``lock_time_us``
      - the worst of 288 cold starts, from the edge that writes enable to the first edge at which lock is asserted, with ``lock_time_word``, ``lock_time_fallback``, ``lock_time_seed``, ``lock_slow_starts`` (starts over 10 µs or without lock) and ``lock_starts``
+   * - ``lane_slow_starts``
+     - of those starts, the 32 at the lane rates 30.72 and 31.25 (both modes, seeds 1 to 8) that do not lock within 10 µs
    * - ``lock_losses``, ``lock_losses_word``
      - falls of lock after its first declaration, summed over the training runs of both sweeps, and the word with the most
    * - ``lock_held_min_pct``, ``lock_held_word``, ``lock_held_cycles``
@@ -169,7 +174,7 @@ Model bench
 * the DCO at coarse codes 0, 5, 10 and 15 with the medium code at 0 and 31, then the lock band chosen on the 1/f^2 law between them, at the corner and 50 °C away for the slope (above the corner unless that passes 125 °C), and every fine carry in the lock band,
 * the fine bench at the lock band's middle fine code, stepped 20 codes down and then 40 codes up, whose mean lag is ``dco.fine_lag_s``, and the tank's level at the divider's input, read in the same run before the divider is released,
 * the DTC at 50 codes (every 64th, and each bit stepped up from code 0 and down from 1023) in one run,
-* the divider's delay after each ratio at that level, from the first cycles after release, and the detector offset from a search on the divider run's outputs,
+* the divider's delay after each ratio at that level, from the first cycles after release, the shortest time its output stays high in the same run, and the detector offset from a search on the divider run's outputs,
 * the block noise spectra and the DCO's phase noise, with its ISF read at 24 kicks. The divider's and the detector's slews come from the divider run and the search's first run.
 
 It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (``cpu_<part>_s``, ``cpu_noise_<part>_s``, ``cpu_model_<part>_s``). The parameter set and a run record are left in the run folder. The record holds the source of the fine lag and the offset, the noise figures, the CPU times and a line for every sweep word (tone, band, lock, the lock time's cycle, the first lock, losses, share held and gain error). One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe. The output buffer's cross-coupled stages have no static crossing for .noise, so when the noise bench finds them off their crossing the bench leaves the buffer out of rj, prints no ``rj_output_ps`` and says so in the record (``outbuf_noise``).
