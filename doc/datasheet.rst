@@ -42,7 +42,7 @@ Blocks
      - MIM coupling, input biased through a kit resistor from a replica inverter, two squaring inverters
    * - velspur_dtc
      - in out code0..code10 trim0 trim1 ib vdd vss
-     - ramp node charged from ground by a low-Vt PMOS source, loaded by binary MIM units (bits 0 to 2 by capacitive division), threshold inverter and a four-stage output chain; trim adds 1/8 and 1/4 of the ramp current
+     - ramp node charged from ground by a low-Vt PMOS source, loaded by binary MIM units (bits 0 to 2 by capacitive division), threshold inverter and a four-stage output chain; trim0 and trim1 add ramp current through degenerated legs, less than their device ratios of 1/8 and 1/4
    * - velspur_bbpd
      - clk d db q qb vdd vss
      - StrongARM latch clocked by ckdtc, tail precharged, ckdtc and ckdiv each through two equal inverters to the pair, SR latch of NAND gates, q high when the divider edge is late
