@@ -178,6 +178,7 @@ Model
 * The model comparison took the fine lag, the reference rate and the DCO's frequency at each fine code from the waveforms of the transistor run it was compared with. From block inputs alone it read 8.7, 30.8 and 45.0% at tt, ss and ff. Two start-up effects were missing: the reference buffer's start-up drift (its 1.8 pF coupling capacitor settling through the 40 kohm replica bias, 52 fs a cycle at ss and ff and 8 fs at tt, while the DTC's delay stays within 0.03 ps) and the DCO's drift of tens of kHz over the first 200 ns of any deck. With both measured on block decks and the fine codes and lag from the fine bench, the recorded runs read 9.85, 6.76 and 9.44%.
 * A fine correction that took its step from the fine bench's line instead of the two DCO decks moved the settling run's lock_error_ps to 10.26 ps at tt and 10.09 ps at ss, because two presets 2.6 kHz apart settled 1.79 and 10.09 ps off at ss. The correction takes its step from the two DCO decks again.
 
+* Open: with ckdiv held high for its measured time, every start at 31.25 at ss (both modes, every seed) ends medium band search at 21 instead of 24, runs its fine code to about 730 and never declares lock, while 30.72 locks at 8.74 µs. The same starts lock with a 3.8-period window, as the divider gave before its hold latch, and miss with 12 periods or more and with half the cycle, which the model assumed before. At medium 24 the trial's last divider edge comes between ckref's rise and fall, the detector reads it early, and band search judges the band fast, which it is at the search's fine code of 576. The search then ends at 21, and why lock is not declared there is not found yet (``velspur:spec:lock_lanes``).
 
 Noise
 -----
