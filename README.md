@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 70c9ac8, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 34 minutes with every failing row on the pending list and the three planted faults caught. The commits after 70c9ac8 change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 0169fac, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 31 minutes with every failing row on the pending list and the three planted faults caught. The commits after 0169fac change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -23,28 +23,30 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | dco_high | at least 3.20 GHz | 3.367 GHz | ss, 125 C | dco | met |
 | dco_overlap | at least 30% | 48.5% | ff, 125 C | dco | met |
 | dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
-| rj | at most 1.5 ps | 2.61 ps (ss 2.36, ff 2.17) | tt | model | missed (pending), nearly all the reference buffer |
-| spur_dpd | at most -45 dBc | 0 dBc: 11 of 17 words out of lock (ss 9, ff 12) | every corner | model | missed (pending) |
-| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 12, ff 16) | every corner | model | missed (pending) |
-| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 10 to 11 words out of lock | tt, five samples | model | missed (pending) |
-| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 11 to 17 words out of lock | tt, five samples | model | missed (pending) |
-| lock_time | at most 10 us | 15 us, the run's length: 73 of 288 starts slow or unlocked (ss 118, ff 75) | every corner | model | missed (pending) |
-| lock_losses (project) | at most 0 | 216 (tt 196, ss 57) | ff | model | missed (pending) |
-| gain_error (project) | at most 0.5% | 76.5% (tt 60.5, ss 37.9), at 31.001 | ff | model | missed (pending) |
-| lock_tt | at most 10 ps | 0.46 ps | tt | loop, settling run | met |
-| lock | at most 10 ps | 3.90 ps (tt 0.46, ff 0.61) | ss | loop, settling run | met |
+| rj | at most 1.5 ps | 2.60 ps (ss 2.36, ff 2.16) | tt | model | missed (pending), nearly all the reference buffer |
+| spur_dpd | at most -45 dBc | 0 dBc: 12 of 17 words out of lock (ss 10, ff 13) | every corner | model | missed (pending) |
+| spur_fallback | at most -35 dBc | 0 dBc: 17 of 17 words out of lock (ss 9, ff 17) | every corner | model | missed (pending) |
+| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 9 to 12 words out of lock | tt, five samples | model | missed (pending) |
+| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 12 to 17 words out of lock | tt, five samples | model | missed (pending) |
+| lock_time | at most 10 us | 15 us, the run's length: 79 of 288 starts slow or unlocked (ss 131, ff 74) | every corner | model | missed (pending) |
+| lock_lanes (project) | at most 0 | 16 of 32 lane starts slow or unlocked, every start at 31.25 (tt 0, ff 0) | ss | model | missed (pending), band search |
+| lock_losses (project) | at most 0 | 270 (tt 195, ss 70) | ff | model | missed (pending) |
+| gain_error (project) | at most 0.5% | 76.5% (tt 60.5, ss 43.6), at 31.001 | ff | model | missed (pending) |
+| lock_tt | at most 10 ps | 0.54 ps | tt | loop, settling run | met |
+| lock | at most 10 ps | 3.57 ps (tt 0.54, ff 0.67) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_sign | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_counter (project) | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
-| power | at most 90 mW | 16.39 mW | tt | loop, transistor run | met (schematic DTC) |
-| model_agreement | at most 20% | 6.84% (tt 5.64, ff 6.50), from block inputs (fitted diagnostic 2.71 to 4.20%) | ss | loop, transistor run and model | met |
+| power | at most 90 mW | 16.42 mW | tt | loop, transistor run | met (schematic DTC) |
+| model_agreement | at most 20% | 6.98% (tt 5.88, ss 6.81), from block inputs (fitted diagnostic 2.72 to 3.86%) | ff | loop, transistor run and model | met |
 | logic_failures | at most 0 | 0 | tt | logic | met |
 | logic_cases | at least 6 | 17 | tt | logic | met |
 | logic_unknown | at most 0 | 0 | tt | logic | met |
 | flow_violations, flow_setup, flow_hold | | none | | flow | not built (no flow script) |
 | div_count (project) | at most 0 | 0 | every corner, -40 and 125 C | div | met |
 | div_fmax (project) | at least 3.6 GHz | 3.609 GHz | ss | divspeed | met |
-| div_delay (project) | at most 0.5 ps | 0.116 ps | ss, -40 C | div | met |
+| div_delay (project) | at most 0.5 ps | 0.127 ps | ss, -40 C | div | met |
+| div_high (project) | at least 12 periods | 15.02 periods | ff, 125 C | div | met |
 | dtc_inl (project) | at most 1.5 ps | 0.85 ps | ss, -40 C | dtc | met |
 | dtc_inl_harmonic (project) | at most 1.2 ps | 0.53 ps | ss, -40 C | dtc | met |
 | dtc_lsb (project) | 0.16 to 1.04 ps | 0.20 to 0.72 ps | ff, 125 C and ss, -40 C | dtc | met |
@@ -55,31 +57,32 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | bias_start (project) | at most 0 | 0 | every corner, -40 and 125 C | bias | met |
 | refbuf_duty (project) | 45 to 55% | 48.2% | ss | edges | met |
 | outbuf_duty (project) | 48 to 52% | 48.9% | ff | edges | met |
-| bbpd_offset (project) | -3 to 3 ps | +0.13 ps (ss -0.09, ff -0.11) | tt | detector | met |
-| bbpd_offset_shift (project) | at most 0.5 ps | 0.10 ps | ss | detector | met |
+| bbpd_offset (project) | -3 to 3 ps | -0.16 ps (tt +0.14, ff -0.11) | ss | detector | met |
+| bbpd_offset_shift (project) | at most 0.5 ps | 0.12 ps | ss | detector | met |
+| bbpd_early (project) | at most 0 | 0 of 9 early edges read late | tt, ss, ff | detector | met |
 
-The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 38 to 77% off at 31.001 (`lock_detector`, `velspur:spec:gain_error`). Over the words that held lock the worst tones read -60.0 dBc (tt), -51.2 dBc (ss) and -63.7 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -60.8 dBc (tt) and -62.1 dBc (ff), with no tone above the finder's floor at ss; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.58 ps and the DTC 0.83 ps, and the detector, the divider and the DCO each stay within the quiet loop's own 0.28 ps, which is taken out in quadrature (at ss the detector 0.10 and the divider 0.07 ps, the DCO within it). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
+The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks, 31.001 halts, and the gain ends 44 to 77% off at 31.001 (`lock_detector`, `velspur:spec:gain_error`). At ss every start at 31.25 ends band search one medium band low and never locks, while 30.72 locks at 8.74 us (`velspur:spec:lock_lanes`). Over the words that held lock the worst tones read -62.7 dBc (tt), -52.4 dBc (ss) and -56.3 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -61.5 dBc (tt), -56.9 dBc (ss) and -57.5 dBc (ff); both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.58 ps, the DTC 0.83 ps, the detector 0.06 ps and the divider 0.01 ps, with the DCO within the quiet loop's own limit cycle, which is taken out in quadrature (at ss the detector 0.15, the divider 0.11 and the DCO 0.06 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
 The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step_nominal (the fine steps at tt and 27 C). The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
-Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit 70c9ac8, on 8 cores loaded by the other benches.
+Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit 0169fac, on 8 cores loaded by the other benches.
 
 | Bench | Run points | CPU minutes | Largest point |
 |---|---|---|---|
-| loop | tt, ss, ff | 70.2 | 26.3 (ff) |
-| dtc | every corner at -40 and 125 C, and tt at 27 C | 30.1 | 5.7 (ff, -40 C) |
-| model | tt, ss, ff and five mismatch samples at tt | 20.9 | 5.2 (ff) |
-| dco | every corner at -40 and 125 C, and tt at 27 C | 16.8 | 2.8 (tt, 27 C) |
-| detector | tt, ss, ff | 15.1 | 5.3 (ff) |
-| div | every corner at -40 and 125 C | 10.5 | 2.0 (ff, -40 C) |
+| loop | tt, ss, ff | 61.6 | 22.7 (ff) |
+| dtc | every corner at -40 and 125 C, and tt at 27 C | 27.2 | 5.7 (ff, -40 C) |
+| detector | tt, ss, ff | 20.7 | 7.1 (ss) |
+| model | tt, ss, ff and five mismatch samples at tt | 19.2 | 4.9 (ff) |
+| dco | every corner at -40 and 125 C, and tt at 27 C | 16.9 | 2.6 (tt, -40 C) |
+| div | every corner at -40 and 125 C | 8.6 | 1.6 (ff, -40 C) |
 | divspeed | ss | 0.8 | 0.8 |
-| logic | one run, no corner | 0.3 | 0.3 |
+| logic | one run, no corner | 0.2 | 0.2 |
 | edges | tt, ss, ff | 0.2 | 0.1 (ff) |
 | bias | every corner at -40 and 125 C | 0.1 | 0.0 |
 
-The model bench took 4.7 (tt), 4.6 (ss) and 5.2 (ff) CPU minutes a corner and 1.2 to 1.4 at a mismatch sample, within 15 and 6 (`doc/model.rst`, Model bench). At tt its parts were the DCO 1.0, the fine bench 0.8, the DTC 0.6, the divider 0.4, the detector 0.3, the noise 1.3 and the model 0.4 minutes. A sample measures its DTC and detector alone and takes its other inputs from its corner's nominal run, as the architecture's budget plans. The loop bench runs its DTC table beside its DCO presets, the fine bench beside its settling run and the block inputs beside its transistor run. It started 7 minutes into the sign-off and took 20 (tt), 18 (ss) and 22 (ff) minutes of wall time for 23.1, 20.9 and 26.3 CPU minutes, and the planted faults took 2 minutes after it, so `.ci/run` took 34 minutes on 8 cores. The sign-off came to 165 CPU minutes (95 without the loop bench). The machine of this run ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, unchanged benches too (the dco bench took 16.8 CPU minutes against 49.5), where the same sign-off came to about 397 CPU minutes and `.ci/run` to 80 minutes, so whether a 2-core machine fits CI's 120 minutes still depends on its speed (`ci_cpu`).
+The model bench took 4.6 (tt), 4.3 (ss) and 4.9 (ff) CPU minutes a corner and 1.0 to 1.1 at a mismatch sample, within 15 and 6 (`doc/model.rst`, Model bench). At tt its parts were the DCO 0.9, the fine bench 0.8, the DTC 0.6, the divider 0.3, the detector 0.3, the noise 1.2 and the model 0.4 minutes. A sample measures its DTC and detector alone and takes its other inputs from its corner's nominal run, as the architecture's budget plans. The detector bench took 20.7 CPU minutes against 15.1 in the run of commit 70c9ac8, because its slots now hold the divider's whole output pulse, about half the cycle, and it runs one more replay for the early edges. The loop bench runs its DTC table beside its DCO presets, the fine bench beside its settling run and the block inputs beside its transistor run. It started 8 minutes into the sign-off and took 18 (tt), 17 (ss) and 20 (ff) minutes of wall time for 20.3, 18.6 and 22.7 CPU minutes, and the planted faults took 2.5 minutes after it, so `.ci/run` took 31 minutes on 8 cores. The sign-off came to 156 CPU minutes (94 without the loop bench). The machine of this run ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, unchanged benches too (the dco bench took 16.9 CPU minutes against 49.5), where the same sign-off came to about 397 CPU minutes and `.ci/run` to 80 minutes, so whether a 2-core machine fits CI's 120 minutes still depends on its speed (`ci_cpu`).
 
 ### Closed loop
 
@@ -88,10 +91,10 @@ The loop bench makes the specification's two runs at every corner, because the w
 | Run | Blocks | What it gives |
 |---|---|---|
 | presets | DCO decks at the corner, DTC transfer at every 64th code | bank codes, fine gain, the 17 table entries |
-| oscillator run | the transistor run's own deck at the uncorrected presets, stopped at 49 ns, divider released by the bench | the DCO's frequency in that deck, which moves the fine preset; the divider's first edge after a release; its output edges and skew |
+| oscillator run | the transistor run's own deck at the uncorrected presets, stopped at 49 ns, divider released by the bench | the DCO's frequency in that deck, which moves the fine preset; the divider's first edge after a release; its output edges, skew and high time |
 | settling run | a phase model of the DCO and divider in the co-simulated logic, fitted to the oscillator run; every other block on transistors | `lock_error_ps`, the largest t(ckdiv) - t(ckdtc) over the last 20 of 100 cycles from a 30 ps start, fast gear for 40 cycles |
 | transistor run | every block on transistors, started 3 to 8 ps from lock, 12 compared cycles | `miscounts`, `wrong_corrections`, `counter_misses` (cycles in which the logic's frequency counter, fed from the top level's ckdiv_logic, advanced by other than the divider's edges), `transistor_error_ps` (largest error after the first zero crossing), `power_mw` and power by supply |
-| model | the edge-by-edge model from the transistor run's presets and start error, with every other input from block benches at the corner: the DTC delays, the divider delay, the fine codes and the fine lag from the fine bench (`benches/fine.py`: the DCO with the loop's loads, bridges and kit buffers), the DCO's and the reference buffer's start-up drifts from their own decks (a quadratic through each probe's readings), the reference at 100 MHz and a detector offset of zero | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle; `model_error_fitted_pct`, the same with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms, a diagnostic only; `model_decision_margin_ps`, the smallest error on which the model takes a decision (`doc/model.rst`) |
+| model | the edge-by-edge model from the transistor run's presets and start error, with every other input from block benches at the corner: the DTC delays, the divider delay, the divider's high time from the oscillator run, the fine codes and the fine lag from the fine bench (`benches/fine.py`: the DCO with the loop's loads, bridges and kit buffers), the DCO's and the reference buffer's start-up drifts from their own decks (a quadratic through each probe's readings), the reference at 100 MHz and a detector offset of zero | `model_error_pct`, 100 rms(model - transistor) / rms(transistor) over every compared cycle; `model_error_fitted_pct`, the same with the fine lag, ckdtc rate and fine code frequencies read on the transistor run's waveforms, a diagnostic only; `model_decision_margin_ps`, the smallest error on which the model takes a decision (`doc/model.rst`) |
 
 The phase model integrates the DCO's phase in closed form between fine code changes and schedules each ckdiv edge in Icarus, so no node swings at 3 GHz and the settling run takes the DTC bench's tolerances with a 200 ps maximum step. The transistor run's start is predicted, not searched: the oscillator run gives the DCO's edges and the divider's first edge after a known release, the settling run gives the ckdtc edges and the ratios, and the bench moves the divider's release by whole DCO periods and the reference by the rest.
 
@@ -99,18 +102,18 @@ Figures of the loop bench at each corner in the same run:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| fine preset's error after the oscillator run (`dco_error_khz`) | 47.0 kHz | -7.3 kHz | 16.2 kHz | oscillator |
-| divider skew, outb falling against out rising (`divider_skew_ps`) | -12.5 ps | -10.5 ps | -8.8 ps | oscillator |
-| `lock_error_ps` | 0.46 ps | 3.90 ps | 0.61 ps | settling |
-| start error (`transistor_start_ps`) | 5.09 ps | 5.28 ps | 5.65 ps | transistor |
-| largest error after the first zero crossing (`transistor_error_ps`) | 3.31 ps | 2.03 ps | 2.66 ps | transistor |
+| fine preset's error after the oscillator run (`dco_error_khz`) | 47.0 kHz | -6.3 kHz | 16.5 kHz | oscillator |
+| divider skew, outb falling against out rising (`divider_skew_ps`) | -12.5 ps | -10.2 ps | -8.8 ps | oscillator |
+| `lock_error_ps` | 0.54 ps | 3.57 ps | 0.67 ps | settling |
+| start error (`transistor_start_ps`) | 5.11 ps | 5.39 ps | 5.60 ps | transistor |
+| largest error after the first zero crossing (`transistor_error_ps`) | 3.28 ps | 1.92 ps | 2.67 ps | transistor |
 | `miscounts` | 0 | 0 | 0 | transistor |
 | `wrong_corrections` | 0 | 0 | 0 | transistor |
 | `counter_misses` | 0 | 0 | 0 | transistor |
-| `power_mw` | 16.39 mW | 14.29 mW | 19.10 mW | transistor |
-| `model_error_pct` | 5.64% | 6.84% | 6.50% | model from block inputs against the transistor run |
-| `model_decision_margin_ps` | 0.036 ps | 0.238 ps | 0.179 ps | the model's smallest error at a decision |
-| `model_error_fitted_pct` (diagnostic) | 2.71% | 3.83% | 4.20% | model fitted on the transistor run |
+| `power_mw` | 16.42 mW | 14.32 mW | 19.14 mW | transistor |
+| `model_error_pct` | 5.88% | 6.81% | 6.98% | model from block inputs against the transistor run |
+| `model_decision_margin_ps` | 0.058 ps | 0.144 ps | 0.138 ps | the model's smallest error at a decision |
+| `model_error_fitted_pct` (diagnostic) | 2.72% | 3.86% | 3.01% | model fitted on the transistor run |
 
 Power by supply at tt is in the datasheet.
 
@@ -120,18 +123,18 @@ The CPU time of the loop bench at each corner, from its own run record in the sa
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| presets (DCO decks, and the DTC table beside them) | 116 s | 83 s | 113 s |
-| oscillator | 192 s | 172 s | 260 s |
-| settling run and fine bench | 439 s | 394 s | 475 s |
-| transistor run and block inputs | 637 s | 604 s | 729 s |
-| whole bench (`cpu_s`) | 1384 s (23.1 min) | 1252 s (20.9 min) | 1576 s (26.3 min) |
-| wall time | 20 min | 18 min | 22 min |
+| presets (DCO decks, and the DTC table beside them) | 93 s | 71 s | 95 s |
+| oscillator | 162 s | 153 s | 206 s |
+| settling run and fine bench | 370 s | 327 s | 385 s |
+| transistor run and block inputs | 593 s | 565 s | 673 s |
+| whole bench (`cpu_s`) | 1219 s (20.3 min) | 1117 s (18.6 min) | 1359 s (22.7 min) |
+| wall time | 18 min | 17 min | 20 min |
 
 Every corner stays within the bench's 90 minutes.
 
 ### Whole transistor loop
 
-`make loop-full` ran once at tt on commit 29d16f7, outside CI, in `signoff sim` from a clean copy of that commit. It runs the loop bench's presets, oscillator run and settling run, and then the transistor run of every block for 100 reference cycles from a predicted 30 ps start. The loop locks on transistors.
+`make loop-full` ran once at tt on commit 29d16f7, outside CI, in `signoff sim` from a clean copy of that commit, before ckdiv_logic and the divider's hold latch, and it has not been run since. It runs the loop bench's presets, oscillator run and settling run, and then the transistor run of every block for 100 reference cycles from a predicted 30 ps start. The loop locks on transistors.
 
 | Figure | Value |
 |---|---|
