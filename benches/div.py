@@ -191,8 +191,12 @@ def pwl(levels, changes, vdd, rise=100e-12):
     return " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
 
 
-def deck(corner, name, phase, ratios, changes, stop, step, level, saves=(), release=RELEASE):
+def deck(corner, name, phase, ratios, changes, stop, step, level, saves=(), release=RELEASE, restart=None):
+    """The divider count deck. restart, when given, holds the deck lines that drive restart_drive in place of
+    the step at release."""
     vdd = corner.vdd
+    if restart is None:
+        restart = f"vrestart restart_drive 0 pwl(0 {vdd:.4g} {release:.4e} {vdd:.4g} {release + 100e-12:.4e} 0)"
     line0 = pwl([CODES[ratio][0] for ratio in ratios], changes, vdd)
     line1 = pwl([CODES[ratio][1] for ratio in ratios], changes, vdd)
     modulation = phase.modulation()
@@ -216,7 +220,7 @@ rfeed tank in {FEED}
 cw_feed in 0 {FEED_WIRE}
 
 * controls from the logic
-vrestart restart_drive 0 pwl(0 {vdd:.4g} {release:.4e} {vdd:.4g} {release + 100e-12:.4e} 0)
+{restart}
 vratio0 ratio0_drive 0 pwl({line0})
 vratio1 ratio1_drive 0 pwl({line1})
 xbuf_restart restart_drive 0 0 vdd_logic vdd_logic restart sky130_fd_sc_hd__buf_2

@@ -229,10 +229,11 @@ def wrapper(presets, oscillator=None, counts=None):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
+    # the bench releases the divider itself, so the logic's divider_restart and its clock ckdtc stay unused
     lines += ["  wire restart, phase, phase_out, phaseb_out;", "  wire [6:0] status_bits;",
               "  reg reg_write = 1'b0;", "  reg [3:0] reg_address = 4'h0;", "  reg [15:0] reg_write_data = 16'h0;", "",
               "  velspur_logic core (",
-              "    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv(ckdiv),",
+              "    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv(ckdiv), .ckdtc(1'b0), .divider_restart(),",
               "    .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data), .preset_start(1'b1),",
               f"    .preset_coarse(4'd{presets['coarse']}), .preset_medium(5'd{presets['medium']}),",
               f"    .preset_fine(10'd{presets['fine']}), .preset_table(204'h{table}),",

@@ -42,6 +42,25 @@ DIVIDER_TAIL = 1.5e-9
 # divider stages whose slews the noise estimate reads from this run
 DIVIDER_STAGES = ("v(xdiv.os)", "v(xdiv.outn)")
 
+# divider release through the restart flop on ckdtc
+# ckdtc runs at 31.25 DCO periods (10 ns at div.FREQUENCY) and the releases come three edges apart, which places
+# the four of them a quarter period apart in DCO phase. A period of 31.5 DCO periods would give two phases only.
+# The first edge holds, because the flop's state at the operating point is unknown.
+RELEASE_RATIO = 31
+RELEASE_COUNT = 4
+RELEASE_CLOCK_PERIODS = 31.25
+RELEASE_CLOCK_START = 1e-9
+RELEASE_CLOCK_RISE = 100e-12
+RELEASE_CLOCK_WIRE = "10f"
+RELEASE_SOURCE_OHM = 100
+# restart's level falls this share of a clock period after a hold edge, well before the release edge
+RELEASE_LEVEL_DELAY = 0.6
+# Restart's level rises for the hold this long after a release edge, and the run ends as long after the last.
+# The first output edge came 11.9 ns after its release edge at tt and 12.7 ns at ss.
+RELEASE_WAIT = 14.5e-9
+RELEASE_SLACK = 0.1
+RELEASE_SAVES = ("v(ckdtc)",)
+
 # detector offset search: slots of one replayed divider pulse, each clocked at its own time difference
 DETECTOR_BEFORE = 0.3e-9
 DETECTOR_AFTER = 1.2e-9
@@ -89,7 +108,8 @@ SPUR_KEYS = ("spur_dpd_dbc", "spur_dpd_word", "spur_dpd_unlocked", "spur_fallbac
 CORNER_KEYS = ("calibration_time_us", "calibration_time_dpd_us", "calibration_time_fallback_us", "lock_time_us",
                "lock_time_word", "lock_time_fallback", "lock_time_seed", "lock_slow_starts", "lock_starts",
                "lane_slow_starts", "lock_losses", "lock_losses_word", "lock_held_min_pct", "lock_held_word",
-               "lock_held_cycles", "gain_error_pct", "gain_error_word", "gain_error_fallback")
+               "lock_held_cycles", "gain_error_pct", "gain_error_word", "gain_error_fallback", "band_misses",
+               "band_distance")
 
 # diagnostics, printed where a tone stands above the finder's floor: the ideal table's noiseless figures, and
 # the worst tone over the words whose continuation held lock
@@ -354,6 +374,91 @@ def divider_part(corner, folder, level):
     return divider_delays(found), high, (times, out, outb, rising), (times, stages, counted[0])
 
 
+def release_schedule(count=RELEASE_COUNT, frequency=div.FREQUENCY):
+    """Rising edges of ckdtc at its source, the release edges among them and the times at which restart's level
+    changes, falling first."""
+    period = RELEASE_CLOCK_PERIODS / frequency
+    edges = [RELEASE_CLOCK_START + index * period for index in range(3 * count)]
+    releases = edges[1::3]
+    changes = []
+    for index, release in enumerate(releases):
+        changes.append(release - (1 - RELEASE_LEVEL_DELAY) * period)
+        if index < count - 1:
+            changes.append(release + RELEASE_WAIT)
+    return edges, releases, changes
+
+
+def release_lines(vdd, edges, changes, frequency=div.FREQUENCY):
+    """Deck lines that drive restart_drive from the restart flop, clocked by ckdtc through the logic's buffer."""
+    high = RELEASE_CLOCK_PERIODS / frequency / 2
+    rise = RELEASE_CLOCK_RISE
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (edge + high - rise / 2, vdd),
+                   (edge + high + rise / 2, 0.0)]
+    clock = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    levels = [(index + 1) % 2 for index in range(len(changes) + 1)]
+    return f"""vckdtc ckdtc_source 0 pwl({clock})
+rckdtc ckdtc_source ckdtc {RELEASE_SOURCE_OHM}
+cw_ckdtc ckdtc 0 {RELEASE_CLOCK_WIRE}
+xbuf_ckdtc ckdtc 0 0 vdd_logic vdd_logic ckdtc_logic sky130_fd_sc_hd__clkbuf_1
+vlevel restart_level 0 pwl({div.pwl(levels, changes, vdd, RELEASE_CLOCK_RISE)})
+xflop_restart ckdtc_logic restart_level 0 0 vdd_logic vdd_logic restart_drive sky130_fd_sc_hd__dfxtp_1"""
+
+
+def release_first(phase, edge, delay, ratio=RELEASE_RATIO, slack=RELEASE_SLACK):
+    """The crossing index from which the model counts a release, from the first output edge after it and the
+    divider's delay after the ratio."""
+    index = phase.periods(edge - delay)
+    whole = round(index)
+    if abs(index - whole) > slack:
+        raise ngspice.BenchError(f"release: an output edge falls {index - whole:+.3f} periods off the tank's "
+                                 f"crossings after the divider's delay")
+    return whole - model_loop.RETIME_PERIODS - ratio
+
+
+def release_bounds(phase, start, first):
+    """(low, high] of the arrival after the clock edge at start, for which the model counts from first."""
+    return phase.time(first - 1) - start, phase.time(first) - start
+
+
+def release_interval(bounds):
+    """The intersection (low, high] of the releases' bounds on the arrival."""
+    low, high = max(bound[0] for bound in bounds), min(bound[1] for bound in bounds)
+    if not low < high:
+        raise ngspice.BenchError(f"release: the releases leave no common arrival ({low * 1e12:.1f} to "
+                                 f"{high * 1e12:.1f} ps)")
+    return low, high
+
+
+def release_part(corner, folder, level, delay):
+    """Time from a ckdtc edge to the instant from which the model counts the divider's release, as the midpoint
+    of the arrivals that every release allows, with the width of those and the crossing index of each release."""
+    moved = corner_in(corner, folder)
+    phase = div.Phase(div.FREQUENCY)
+    edges, releases, changes = release_schedule()
+    stop = releases[-1] + RELEASE_WAIT
+    restart = release_lines(moved.vdd, edges, changes)
+    text = div.deck(moved, "release", phase, [RELEASE_RATIO], [], stop, div.COUNT_STEP, level, RELEASE_SAVES,
+                    restart=restart)
+    ngspice.run(text, "release", moved.folder)
+    times, out, _, _, clock = ngspice.table(moved.folder / "release.txt", 3 + len(RELEASE_SAVES))
+
+    middle = moved.vdd / 2
+    clocks = ngspice.crossings(times, clock, middle, True)
+    if len(clocks) != len(edges):
+        raise ngspice.BenchError(f"release: {len(edges)} clock edges gave {len(clocks)} crossings")
+    rising = ngspice.crossings(times, out, middle, True)
+    starts, firsts = clocks[1::3], []
+    for number, start in enumerate(starts, 1):
+        found = [edge for edge in rising if start < edge < start + RELEASE_WAIT]
+        if not found:
+            raise ngspice.BenchError(f"release {number}: no output edge within {RELEASE_WAIT * 1e9:g} ns")
+        firsts.append(release_first(phase, found[0], delay))
+    low, high = release_interval([release_bounds(phase, start, first) for start, first in zip(starts, firsts)])
+    return (low + high) / 2, high - low, firsts
+
+
 def high_periods(phase, times, outb, rising, vdd, release=DIVIDER_RELEASE):
     """Shortest time out stays high after its rising edges, in input periods, with out falling where outb rises,
     as the div bench takes it."""
@@ -583,6 +688,8 @@ def measure_sample(corner, folder):
     parameters = nominal_parameters(corner)
     offset, _ = timed("detector", detector_part, corner, folder / "detector", nominal_divider_run(corner))
     parameters.corner, parameters.dtc, parameters.detector_offset_s = corner.name, delay, offset
+    if parameters.divider_release_s is None:
+        raise ngspice.BenchError("the nominal run's parameters give no divider release")
     try:
         parameters.check()
     except params.ParameterError as error:
@@ -607,6 +714,8 @@ def measure(corner, folder, sample=False):
     oscillator.fine_lag_s, level = found["lag_s"], found["level"]
     delay = timed("dtc", dtc_part, corner, folder / "dtc")
     divider, high, divider_run, divider_stages = timed("divider", divider_part, corner, folder / "divider", level)
+    release, span, firsts = timed("release", release_part, corner, folder / "release", level,
+                                  divider[RELEASE_RATIO])
     offset, detector_stages = timed("detector", detector_part, corner, folder / "detector", divider_run)
     lock = (*oscillator.carry_band, dco.FINE_MID)
     noise_cpu = {}
@@ -621,11 +730,13 @@ def measure(corner, folder, sample=False):
         sources.output = params.Source()
     parameters = params.Parameters(corner=corner.name, temperature_c=corner.temp, dco=oscillator, dtc=delay,
                                    divider_delay_s=divider, detector_offset_s=offset, divider_high_periods=high,
-                                   noise=sources, reference_hz=REFERENCE_HZ)
+                                   noise=sources, reference_hz=REFERENCE_HZ, divider_release_s=release)
     try:
         parameters.check()
     except params.ParameterError as error:
         raise ngspice.BenchError(f"the measured parameters do not make a model: {error}") from None
+    noise_figures["divider_release_span_ps"] = span * 1e12
+    noise_figures.update({f"divider_release_first_{number}": first for number, first in enumerate(firsts, 1)})
     return parameters, noise_figures, cpu
 
 
@@ -678,6 +789,9 @@ def figures(argv=None):
              + (" (the nominal run's)" if sample else ""),
              "detector_offset from the bench's own search on the divider run's outputs"
              + (" (the nominal run's divider run)" if sample else "")]
+    if parameters.divider_release_s is not None:
+        lines += [f"divider_release_s {parameters.divider_release_s:.6g} from the release run"
+                  + (" (the nominal run's)" if sample else "")]
     if sample:
         lines += [f"mismatch sample: the DTC's transfer and the detector's offset measured here, every other input "
                   f"from the nominal run in {nominal_folder(corner)}; spur figures only"]
@@ -707,6 +821,10 @@ def figures(argv=None):
                   file=sys.stderr)
     result["fine_lag_ps"] = parameters.dco.fine_lag_s * 1e12
     result["divider_high_periods"] = parameters.divider_high_periods
+    if parameters.divider_release_s is not None:
+        result["divider_release_ps"] = parameters.divider_release_s * 1e12
+    if "divider_release_span_ps" in noise_figures:
+        result["divider_release_span_ps"] = noise_figures["divider_release_span_ps"]
     result.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     result["cpu_s"] = ngspice.cpu_seconds()
     return result

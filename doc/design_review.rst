@@ -327,6 +327,10 @@ Cases found in the third landing
      - serious
      - A hold latch keeps ckdiv high about half the cycle.
      - Rows ``bbpd_early``, ``lock_lanes``, ``div_high``.
+   * - A trial released the divider from ckref and was judged at ckdtc, so it carried the DTC's delay, and at ss every start at 31.25 ended a band low and never locked.
+     - serious
+     - Release on ckdtc, trim and align the divider period by period, count the trial from the aligned edge.
+     - Row ``band_search``, the ss case of ``tests/test_model_cold.py``.
 
 Measurements that disagree with the plan
 ----------------------------------------
@@ -364,4 +368,7 @@ The designs follow the measurements where these differ from the plan. The specif
    * - The detector's offset is set by the detector alone.
      - With the divider's own outputs and the DTC's own clock edge it moves by about 20 ps with the clock's edge rate, and it flips near +8 ps at ss in the transistor run (``detector`` bench and ``loop`` bench, schematic).
      - The tail is precharged, so no charge from the previous clock moves the flip point, and ckdtc and ckdiv reach the pair through equal inverters, so the two edges are compared in the same shape. The offset is within 0.2 ps at tt, ss and ff (``detector`` bench), and the transistor run at ss makes no wrong correction (``loop`` bench, row ``lock_sign``).
+   * - Band search restarts the divider on a reference edge, and 32 cycles turn a frequency error of 10 kHz into 3 ps at the detector.
+     - The detector judges against ckdtc, which lags the reference edge by the DTC's delay, and the divider's first edge comes 0.64 to 1.52 ns after its release beyond the periods it counts (``model`` bench, schematic, ff and ss), so a trial of 64 cycles read up to 1900 ppm off (model).
+     - The divider is released on ckdtc, trimmed and aligned to it period by period, and a medium trial counts its 64 cycles from the aligned edge, so it misjudges only a band within a DCO period over the trial.
 

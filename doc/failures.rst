@@ -178,7 +178,8 @@ Model
 * The model comparison took the fine lag, the reference rate and the DCO's frequency at each fine code from the waveforms of the transistor run it was compared with. From block inputs alone it read 8.7, 30.8 and 45.0% at tt, ss and ff. Two start-up effects were missing: the reference buffer's start-up drift (its 1.8 pF coupling capacitor settling through the 40 kohm replica bias, 52 fs a cycle at ss and ff and 8 fs at tt, while the DTC's delay stays within 0.03 ps) and the DCO's drift of tens of kHz over the first 200 ns of any deck. With both measured on block decks and the fine codes and lag from the fine bench, the recorded runs read 9.85, 6.76 and 9.44%.
 * A fine correction that took its step from the fine bench's line instead of the two DCO decks moved the settling run's lock_error_ps to 10.26 ps at tt and 10.09 ps at ss, because two presets 2.6 kHz apart settled 1.79 and 10.09 ps off at ss. The correction takes its step from the two DCO decks again.
 
-* Open: with ckdiv held high for its measured time, every start at 31.25 at ss (both modes, every seed) ends medium band search at 21 instead of 24, runs its fine code to about 730 and never declares lock, while 30.72 locks at 8.74 µs. The same starts lock with a 3.8-period window, as the divider gave before its hold latch, and miss with 12 periods or more and with half the cycle, which the model assumed before. At medium 24 the trial's last divider edge comes between ckref's rise and fall, the detector reads it early, and band search judges the band fast, which it is at the search's fine code of 576. The search then ends at 21, and why lock is not declared there is not found yet (``velspur:spec:lock_lanes``).
+* Every start at 31.25 at ss (both modes, every seed) ended medium band search at 21, a band below the rule's 22, and never declared lock. A trial released the divider from ckref and judged its last edge against ckdtc, which lags ckref by the DTC's delay (1.17 ns at code 0 at ss) and the code the modulator gives, so the trial at 22, 749 ppm slow, read fast. The model had hidden part of it, because it held the divider's delay only modulo a DCO period and restarted the DCO's phase at each release. The divider is now released through a flop on ckdtc, so both ends of a trial ride the DTC's delay, the model bench measures the release on transistors (``divider_release_s``), and the model's DCO runs on through a hold. The divider's own release latency, about five DCO periods, still varies by 0.77 ns over the corners. A fixed trim of five periods off the first cycles left band search up to two bands above its rule at ss, where 25 of 32 lane starts did not lock; six ended the ss case at 24 and seven left ff a band low. Aligning the divider period by period from the late input missed setup by 0.79 ns at ss_100C_1v60, and trials that counted their 64 cycles from the release misjudged bands up to 640 ppm off. The alignment now reads late_fall every third edge, the medium trial's count stands while the divider aligns, and the acquisition starts a medium step above the trials' code, because from 576 a start one band low never locked at ff (19 of 128 starts in the model).
+* Open: a clock buffer for the logic's ckdtc, hung on ckdtc or on a copy of the DTC's output stage, moved the loop bench's transistor run at tt by 0.06 ps at its fifth compared edge, where its edge came +0.19 ps from ckdtc. Without the buffer the edge came at +0.25 ps and read late, with it early, so the detector's flip lies between the two there, against the detector bench's offset of +0.14 ps and the model's 0. The run then took the other decision and a trajectory of its own, and model_error_pct read 72 to 74% against 7.0% without the buffer (signoff sim of the loop bench at tt, four variants); with the copy of the output stage and no buffer the settling run's largest error also reached 8.6 ps. velspur_top does not bring ckdtc to the logic yet (``release_clock``).
 
 Noise
 -----

@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic runs on ckref at 100 MHz and is synthesised for sky130_fd_sc_hd. It holds the start-up sequencer, the frequency counter and band search, the proportional-integral filter, the first-order modulator, the pre-distortion table with its sign LMS, the lock detector and a register block. Every register is clocked by ckref except the frequency counter, which counts ckdiv. One module is kept in each file.
+The logic runs on ckref at 100 MHz and is synthesised for sky130_fd_sc_hd. It holds the start-up sequencer, the frequency counter and band search, the proportional-integral filter, the first-order modulator, the pre-distortion table with its sign LMS, the lock detector and a register block. Every register is clocked by ckref except the frequency counter, which counts ckdiv, and divider_restart, which ckdtc clocks. One module is kept in each file.
 
 .. list-table::
    :header-rows: 1
@@ -9,7 +9,7 @@ The logic runs on ckref at 100 MHz and is synthesised for sky130_fd_sc_hd. It ho
    * - Module
      - Function
    * - velspur_logic
-     - top level, reset synchroniser, decision capture, falling-edge output registers
+     - top level, reset synchroniser, decision capture, the divider's release on ckdtc, falling-edge output registers
    * - velspur_regs
      - register file and the check of N
    * - velspur_sequencer
@@ -53,6 +53,10 @@ Ports
      - 1
      - in
      - divider output (``ckdiv_logic`` of ``velspur_top``), counted by the frequency counter
+   * - ckdtc
+     - 1
+     - in
+     - DTC output, clock of divider_restart; ``velspur_top`` does not bring it out yet (``release_clock``)
    * - reg_write, reg_address, reg_write_data
      - 1, 4, 16
      - in
@@ -88,7 +92,11 @@ Ports
    * - restart
      - 1
      - out
-     - holds the divider in reset; set asynchronously in reset
+     - the sequencer's restart, from a rising-edge register; set asynchronously in reset
+   * - divider_restart
+     - 1
+     - out
+     - holds the divider in reset: restart registered on the falling edge of ckref and then on ckdtc; set asynchronously in reset
    * - lock
      - 1
      - out
@@ -203,7 +211,7 @@ beta is in fine LSBs and alpha in 1/256 fine LSB. The reset steps suit a fine ga
 Start-up sequence
 -----------------
 
-After reset the sequencer waits in idle with restart high until enable is written. The fine code stays at ``FINE_START`` (576) through band search, half a medium step above the middle, because band search leaves the DCO up to one medium step below the target. Each phase below is counted in rising edges of ckref.
+After reset the sequencer waits in idle with restart high until enable is written. The fine code stays at ``FINE_START`` (576) through band search, and acquisition starts from ``FINE_ACQUIRE`` (656), about a medium step higher. Band search ends at the highest medium band still slow at 576, or at the band below it where that band lies within a trial's resolution of the target, so the code at lock lies up to about two medium steps above 576, and acquisition starts in the middle of that span. Each phase below is counted in rising edges of ckref.
 
 .. list-table::
    :header-rows: 1
@@ -241,13 +249,19 @@ In the closed-loop testbench below band search takes 4.44 µs and lock comes 8.7
 Band search
 ~~~~~~~~~~~
 
-Each trial holds restart for ``HOLD_CYCLES`` edges, which also settles the count through its synchronisers, and takes the count as its base at the edge at which the divider is released. The modulator and DTC keep running at the target N. With R the edge at which restart falls and M the trial length, the decision is taken from three samples:
+Each trial holds restart for ``HOLD_CYCLES`` edges, which also settles the count through its synchronisers, and takes the count as its base at the edge before restart falls. The modulator and DTC keep running at the target N. restart reaches the divider as divider_restart, registered on the falling edge of ckref and then on ckdtc, so the divider is released at the ckdtc edge after the one at which restart falls and counts from the third DCO crossing after that. The detector judges the trial at a ckdtc edge too, so the DTC's delay, and the codes by which it follows the residue, stand at both ends of the trial and cancel.
 
-* the count sampled at the rising edge R + M, read at R + M + 2,
-* the count sampled at the falling edge half a cycle later, read at R + M + 3,
-* the detector's decision on reference edge R + M, read at R + M + 1.
+The divider's own latency from that flop to its first edge, beyond the periods it counts, is about five DCO periods and moves by 0.77 ns over tt, ss and ff (the model bench's divider_release_s with its divider delay, schematic). ``RELEASE_TRIM`` = 5 cycles of 31 or 32 after restart falls are one DCO period short for it. Then, except in a coarse trial, one more cycle is shortened every third edge while the detector reads the divider late, at most ``ALIGN_TRIMS`` = 7 times, and the alignment ends at the first early decision with the divider's edge up to one DCO period before ckdtc. A trim reaches the decision two falling edges later, and the logic takes the decision from late_fall a falling edge after that, so that no path runs from the late input. While the divider aligns, a medium trial's count stands at the release, and each edge it stands adds one to the edges the trial expects, so the trial counts its cycles from the aligned edge. A coarse trial counts from the release with the fixed trim alone, which leaves its edge up to about 1.2 ns late at ss, about half a coarse step over 16 cycles, within the medium search's reach of 15 bands either way.
 
-The DCO is fast when the rising count has reached M, slow when the falling count has not, and otherwise, with the M-th divider edge between the two samples, fast when the decision is early. A trial in which the divider gave no edge for two reference cycles counts as fast, because a DCO above the divider's top frequency stops it. A fast trial clears the bit under test. The next trial's hold starts at R + M + 1 and the codes change at R + M + 4, before its release. The search fails when its last trial, at coarse 15 and medium 31, reads slow. Codes that end at 0 and 0 were never tried, so one more trial there fails the search if it reads fast. A DCO within the fine span of the target at either end is therefore refused, which the DCO's 3% range margin allows. A failed search halts the sequencer.
+With R the edge at which restart falls, E the edges the count stood (none in a coarse trial), A = R + 1 + E and M the trial length, the decision is taken from three samples:
+
+* the count sampled at the rising edge A + M, read at A + M + 2,
+* the count sampled at the falling edge half a cycle later, read at A + M + 3,
+* the detector's decision at the ckdtc edge of reference edge A + M, read at A + M + 1.
+
+The DCO is fast when the rising count has reached M + E, slow when the falling count has not, and otherwise, with the trial's last divider edge between the two samples, fast when the decision is early. A trial in which the divider gave no edge for two reference cycles counts as fast, because a DCO above the divider's top frequency stops it. A fast trial clears the bit under test. The next trial's hold starts at A + M and the codes change at A + M + 4, before its release. The aligned edge lies up to a DCO period early, so a medium trial reads a band fast that lies slow by less than one DCO period over its M cycles (500 ppm at 31.25), and never the other way. Band search therefore ends at the highest medium band still slow at ``FINE_START``, or at the band below it where that band lies within this resolution of the target. The search fails when its last trial, at coarse 15 and medium 31, reads slow. Codes that end at 0 and 0 were never tried, so one more trial there fails the search if it reads fast. A DCO within the fine span of the target at either end is therefore refused, which the DCO's 3% range margin allows. A failed search halts the sequencer.
+
+The acquisition's release after band search is trimmed and aligned in the same way, and the loop is primed only once the divider has aligned, so the loop starts with its divider edge within a DCO period of ckdtc. A preset start takes no trim and no alignment, because the presets' divider is released where the loop bench sets it.
 
 Gains and acquisition
 ~~~~~~~~~~~~~~~~~~~~~
@@ -263,7 +277,7 @@ Lock and relock
 
 The lock detector re-times the decision, its code's quarter of phase - 1, the fine code and the rising-edge count, and runs from the end of acquisition. A window of 64 decisions passes when the running sum of e lies within ±``SUM_BOUND`` (32), each of the four quarter sums within ±``QUARTER_BOUND`` (14), the fine code stays within ``FINE_LOW`` to ``FINE_HIGH`` (8 to 1015) and the count advanced by exactly 64. The window is judged at the edge after its last decision, which opens the next one. Lock is declared after ``WINDOWS`` = 2 passing windows in a row. The count rule rejects a loop that slips cycles with balanced decisions, and the quarter sums reject a wrong DTC gain that leaves the running sum at zero. The running sum is the integral's motion over the window in units of alpha, so the bound sets the frequency drift that lock tolerates. In the tracking gear (alpha 16) 32 allows 2 fine LSBs a window, about 94 kHz/µs or 0.19 °C/µs at -0.49 MHz/°C. A 25 °C ramp in 200 µs asks for about 20, and a bound of 16 lost lock within a window of the ramp's start.
 
-A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. A start that has not locked ``LOCK_CYCLES`` = 768 edges after restart fell searches again, and the third such start in a row halts with lock failed. Such a retry keeps the table, so that its acquisition carries on from the gain that the start before it reached. A DTC too short for one DCO period needs a gain beyond ``GAIN_HIGH``, and acquisition from the reset gain cannot reach the guard. In the loop's model at 3000 codes a period the first start ends acquisition near 1700 codes and never locks, because its quarter sums stay one-sided, and the retry's acquisition takes the gain to the guard, which halts with calibration failed 19.1 µs after enable. With the table reloaded for every start the gain ended each start short of the guard and the loop halted with lock failed instead. After a loss of lock the sequencer restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
+A failing window after lock, or a fine code outside its bounds in lock, is a loss of lock. A start that has not locked ``LOCK_CYCLES`` = 768 edges after restart fell searches again, and the third such start in a row halts with lock failed. Such a retry keeps the table, so that its acquisition carries on from the gain that the start before it reached. A DTC too short for one DCO period needs a gain beyond ``GAIN_HIGH``, and acquisition from the reset gain cannot reach the guard. In the loop's model at 3000 codes a period the first start's acquisition takes the gain to the guard (1988 codes), which halts with calibration failed 7.62 µs after enable. A start that ends acquisition short of the guard never locks, because its quarter sums stay one-sided, and the retry carries the gain on to the guard. With the table reloaded for every start the gain ended each start short of the guard and the loop halted with lock failed instead. After a loss of lock the sequencer restarts band search. A fine code outside its bounds before lock also restarts it, so a drift beyond the fine span leads to a relock.
 
 The divider watchdog acts when the synchronised count is unchanged over three rising samples, that is two reference cycles without a ckdiv edge, from ``STALL_FROM`` = 8 edges after restart falls. The value is a parameter of velspur_logic, and band search takes it plus one because its trial counter starts one edge before restart falls. In band search it decides the trial, and afterwards it restarts band search. The testbench sees restart six edges after the divider stops.
 
@@ -402,7 +416,7 @@ The pre-distortion datapath was split after a pre-layout timing of the first RTL
 Testbenches
 -----------
 
-Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl.py``. tb_sequencer and tb_bandsearch close the loop around a behavioural DCO (2.85 GHz plus 40 MHz a coarse step, 2.5 MHz a medium step and 30 kHz a fine step), divider, DTC and detector in ``loop_model.sv``. tb_pipeline checks every code against a reference interpolation and that the divider and DTC edges keep a constant offset within one DTC LSB. tb_dpd mirrors the LMS entry by entry, tb_reset checks every output for unknown values.
+Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl.py``. tb_sequencer and tb_bandsearch close the loop around a behavioural DCO (2.85 GHz plus 40 MHz a coarse step, 2.5 MHz a medium step and 30 kHz a fine step), divider, DTC and detector in ``loop_model.sv``, whose DTC edge clocks ckdtc and whose divider follows divider_restart, counting from three DCO periods after it falls. tb_pipeline checks every code against a reference interpolation and that the divider and DTC edges keep a constant offset within one DTC LSB. tb_dpd mirrors the LMS entry by entry, tb_reset checks every output for unknown values.
 
 .. list-table::
    :header-rows: 1
@@ -410,28 +424,28 @@ Each module has an Icarus testbench under ``tests/rtl``, run by ``tests/test_rtl
    * - Case (tb_sequencer and tb_bandsearch)
      - Result
    * - cold start, DTC gain 372, 780 and 1635 codes a DCO period
-     - lock after 8.75 µs each, table gain 371.1, 780.5 and 1626.9 (commit ea359e1)
+     - lock after 9.99, 9.35 and 9.35 µs, table gain 383.1, 780.0 and 1633.5
    * - DTC gain 3000, too short for one period
-     - halt with gain at limit and calibration failed, gain 1996.0, no restart and no lock for 20 µs after
+     - halt with gain at limit and calibration failed, gain 1976.5, no restart and no lock for 20 µs after
    * - a new word after that halt
      - halt cleared, band search restarted
    * - divider stopped in lock
-     - restart after 6 reference edges, relock after 8.72 µs
+     - restart after 6 reference edges, relock after 9.32 µs
    * - band search at N = 31.25, 30.72, 31.99, 30.5 and 32.0
-     - start code within 2.1 MHz of the target, 4.44 µs each
+     - start code within 0.68 MHz of the target, 4.89 to 5.48 µs
    * - band search at N = 32.0 with the divider stopping above 3.4 GHz
-     - start code 0.58 MHz below the target
+     - start code 0.68 MHz below the target
    * - every band too fast, every band too slow
      - band search failed and halt, no restart for 5 µs
 
-The lock time of 8.75 µs is 0.25 µs over the architecture's budget of 8.5 µs in this testbench and within the specification's 10 µs, with band search 0.24 µs over its share. The longer pull-in costs 0.4 µs. A pull-in of 176 edges instead of 192 once left the gain 372 at 384.6 and lock at 10.27 µs, so acquisition must not be shortened. The behavioural model stands for no corner, and the loop's model judges the lock time.
+The lock time of 9.35 µs is 0.85 µs over the architecture's budget of 8.5 µs in this testbench and within the specification's 10 µs, and the DTC gain of 372 codes leaves 10 ns to spare. Band search takes 0.45 to 1.0 µs more than before the divider was released on ckdtc: a cycle a trial for the release, and in each medium trial the edges the count stands while the divider aligns. A pull-in of 176 edges instead of 192 once left the gain 372 at 384.6 and lock at 10.27 µs, so acquisition must not be shortened. The behavioural model stands for no corner, and the loop's model judges the lock time.
 
 Logic bench
 -----------
 
-The logic bench (``python3 benches/logic.py``, the sign-off's bench ``logic``) closes velspur_logic in Icarus around the model's analog part and compares it with the logic mirror at every edge. It builds the RTL with ``tests/cocotb/logic_top.sv``, which adds only ckref, and runs the cocotb module ``tests/cocotb/logic_bench.py``, one test a case. The analog part is ``velspur.loop.Analog`` on the typical example parameters (``tests/cases/model/tt.json``) with every noise source on, the same DCO tuning law, divider, DTC curve and detector that ``velspur.loop.Loop`` steps.
+The logic bench (``python3 benches/logic.py``, the sign-off's bench ``logic``) closes velspur_logic in Icarus around the model's analog part and compares it with the logic mirror at every edge. It builds the RTL with ``tests/cocotb/logic_top.sv``, which adds only ckref, and runs the cocotb module ``tests/cocotb/logic_bench.py``, one test a case. ckdtc is driven at the model's DTC edge. The analog part is ``velspur.loop.Analog`` on the typical example parameters (``tests/cases/model/tt.json``) with every noise source on, the same DCO tuning law, divider, DTC curve and detector that ``velspur.loop.Loop`` steps.
 
-After each rising edge of ckref the testbench reads coarse, medium, fine and restart from the RTL and retunes the model's DCO, which starts its phase when restart falls. The divider counts the ratio that the RTL holds at each of its own edges and each ckdiv edge is driven into the simulation at the time the model gives, to 1 fs, high for the parameter set's divider_high_periods DCO periods. A ckdiv edge that would fall exactly on a ckref edge is moved 1 fs later. The DTC edge comes from the RTL's dtc_code, and the detector's decision from the divider's last edges at its sample, as in the loop model. The decision reaches late 1 ns after the sample, held within the 0.3 to 4 ns after the reference edge that the logic's timing allows. Register writes and the other inputs change 1 ns after the falling edge.
+After each rising edge of ckref the testbench reads coarse, medium, fine and restart from the RTL and retunes the model's DCO, which runs on from its first release. At each DTC edge it holds or releases the model's divider, divider_release_s after that edge, as restart stood at the last falling edge, which is what divider_restart takes there, and the RTL's divider_restart is compared with the mirror's at the next edges. The divider counts the ratio that the RTL holds at each of its own edges and each ckdiv edge is driven into the simulation at the time the model gives, to 1 fs, high for the parameter set's divider_high_periods DCO periods. A ckdiv edge that would fall exactly on a ckref edge is moved 1 fs later. The DTC edge comes from the RTL's dtc_code, and the detector's decision from the divider's last edges at its sample, as in the loop model. The decision reaches late 1 ns after the sample, held within the 0.3 to 4 ns after the reference edge that the logic's timing allows. Register writes and the other inputs change 1 ns after the falling edge.
 
 The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, the presets, reset, the decision, and the number of ckdiv edges before each edge of ckref. Every output is compared with the mirror's after each rising and each falling edge, and any difference or unknown bit fails the case. The table gain in the cases below is the mirror's. Edge counts run from the edge that takes enable, and the specification's lock time of 10 µs is 1000 edges.
 

@@ -41,7 +41,7 @@ At reference edge k the logic's rising edge runs first, and the band and fine co
 
 * ckref at t_ref(k) = k T + n_ref(k),
 * ckdtc at t_dtc(k) = t_ref(k) + D(c(k)) + n_dtc(k), with c(k) the code set at the falling edge before,
-* ckdiv at t(Φ) + d(R) + n_div, each time the DCO's phase reaches the divider's next count Φ. At each divider edge the count grows by the ratio that the logic holds at that instant, t(Φ) is the instant at which the DCO's phase reaches Φ, and d(R) is the divider's delay after a cycle of ratio R. While restart is high the divider gives no edge, and after it falls the count starts three DCO periods later.
+* ckdiv at t(Φ) + d(R) + n_div, each time the DCO's phase reaches the divider's next count Φ. At each divider edge the count grows by the ratio that the logic holds at that instant, t(Φ) is the instant at which the DCO's phase reaches Φ, and d(R) is the divider's delay after a cycle of ratio R. The logic's divider_restart changes at ckdtc edges and reaches the divider ``divider_release_s`` later. After a release the count starts at the third DCO crossing after that instant, and after a hold the divider gives no edge from the third crossing on. The DCO runs on through a hold, so a release finds it at whatever phase it has, and a cold start's first release finds it at a phase set by the seed.
 
 The DCO's phase is integrated in closed form between changes of its frequency
 
@@ -89,6 +89,9 @@ Inputs
    * - ``divider_high_periods``
      - shortest time ckdiv stays high after its rising edge, in DCO periods
      - the window in which an early divider edge reads as early
+   * - ``divider_release_s``
+     - time from a ckdtc edge to the instant from which the divider counts its release, with its delay d(R) taken modulo a DCO period; a start from enable needs it, a preset start does not
+     - release and hold of the divider
    * - ``noise``
      - the one-sided delay-noise spectrum of the reference buffer, DTC, detector, divider and output buffer (``frequencies_hz``, ``density_s2_hz``), and the DCO's L at an offset (``dco_dbc_hz``, ``dco_offset_hz``) with its 1/f^3 corner (``dco_corner_hz``)
      - seeded sequences n_ref, n_dtc, n_det, n_div and δf, and the output buffer's share of rj
@@ -139,6 +142,8 @@ Figures
      - the worst of 288 cold starts, from the edge that writes enable to the first edge at which lock is asserted, with ``lock_time_word``, ``lock_time_fallback``, ``lock_time_seed``, ``lock_slow_starts`` (starts over 10 µs or without lock) and ``lock_starts``
    * - ``lane_slow_starts``
      - of those starts, the 32 at the lane rates 30.72 and 31.25 (both modes, seeds 1 to 8) that do not lock within 10 µs
+   * - ``band_misses``, ``band_distance``
+     - of the 32 lane starts, those whose first band search ends off the medium band of the search's rule (the highest band still slow at ``FINE_START`` at the coarse band found), except one band off where the band misjudged lies within one DCO period over the medium trial of the target; and the largest distance in bands from the rule's
    * - ``lock_losses``, ``lock_losses_word``
      - falls of lock after its first declaration, summed over the training runs of both sweeps, and the word with the most
    * - ``lock_held_min_pct``, ``lock_held_word``, ``lock_held_cycles``
@@ -162,7 +167,7 @@ The lock and gain figures come from the 34 training runs of the two sweeps. A ru
 
 The training length of 2^15 cycles is twice the longest calibration time seen when the sweep from enable was introduced (commit 25292a7, model, example sets). At the words that held lock the tone was within 1 dB at the first checkpoint after lock (10.24 µs). The longest was 163.84 µs, at 30.5005 with pre-distortion on the typical example, where lock was lost part way, and on the 0.45 gain example, where the level wanders by ±0.8 dB under noise. The length also gives each run about 31900 cycles of lock-held observation.
 
-Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and three project rows read ``lane_slow_starts``, ``lock_losses`` (each at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
+Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and four project rows read ``lane_slow_starts``, ``band_misses``, ``lock_losses`` (each at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
 
 These rows now miss. In the in-session CI run of commit 0169fac on the schematic, 12 (tt), 10 (ss) and 13 (ff) of the 17 words with pre-distortion and 17, 9 and 17 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words with pre-distortion read -62.7, -52.4 and -56.3 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the five mismatch samples 9 to 12 and 12 to 17 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads 15 µs at every corner, because 30.99 never locks and 31.001 halts without lock (``velspur:spec:lock_time``). The lane rates lock within 10 µs at tt and ff, and at ss every start at 31.25 ends band search at medium 21 and never locks (``velspur:spec:lock_lanes``). The training runs lose lock 195, 70 and 270 times (``velspur:spec:lock_losses``), and the table's gain ends 60.5% (tt), 43.6% (ss) and 76.5% (ff) off at 31.001 (``velspur:spec:gain_error``), because the gain is acquired at the word itself, where the residue wraps once in hundreds of cycles. rj reads 2.60, 2.36 and 2.16 ps on the folded noise (``velspur:spec:rj``), and the bandwidth 0.96, 0.55 and 0.83 MHz against the specification's 2 MHz (``loop_bandwidth``). The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
 
@@ -175,11 +180,12 @@ Model bench
 * the fine bench at the lock band's middle fine code, stepped 20 codes down and then 40 codes up, whose mean lag is ``dco.fine_lag_s``, and the tank's level at the divider's input, read in the same run before the divider is released,
 * the DTC at 50 codes (every 64th, and each bit stepped up from code 0 and down from 1023) in one run,
 * the divider's delay after each ratio at that level, from the first cycles after release, the shortest time its output stays high in the same run, and the detector offset from a search on the divider run's outputs,
+* the divider's release through the logic's path (a clkbuf_1 on a ckdtc-like clock, a dfxtp_1 and the top level's buf_2) in a run of its own with four releases a quarter DCO period apart, each of which bounds ``divider_release_s`` to a DCO period under the model's rule, the bounds' common part being a quarter period wide, and its midpoint taken,
 * the block noise spectra and the DCO's phase noise, with its ISF read at 24 kicks. The divider's and the detector's slews come from the divider run and the search's first run.
 
 It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (``cpu_<part>_s``, ``cpu_noise_<part>_s``, ``cpu_model_<part>_s``). The parameter set and a run record are left in the run folder. The record holds the source of the fine lag and the offset, the noise figures, the CPU times and a line for every sweep word (tone, band, lock, the lock time's cycle, the first lock, losses, share held and gain error). One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe. The output buffer's cross-coupled stages have no static crossing for .noise, so when the noise bench finds them off their crossing the bench leaves the buffer out of rj, prints no ``rj_output_ps`` and says so in the record (``outbuf_noise``).
 
-At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. As the architecture's budget plans it (Architecture, Benches and sign-off), a sample re-measures the two inputs that its mismatch moves: the DTC's transfer, in the run a corner makes, and the detector's offset, by the same search replaying the nominal run's divider outputs. Every other input is its corner's nominal run's in the same sign-off: the DCO's points, carries and slope, the fine lag, the divider's delays and high time, and the noise spectra. So a sample's sweeps carry no mismatch of the DCO's fine carries, the divider's delays or the block noise. Signoff gives a sample the corner's name and a folder of its own beside the nominal run's. The sample measures its DTC, waits for the nominal run's parameter set (written whole under its final name; a nominal run that fails writes ``failed.txt``, which stops its samples), searches its offset and runs the two sweeps alone. The bench prints the six spur figures, ``fine_lag_ps`` (the nominal run's) and the CPU times, and the record names the nominal run. Before, each sample measured every input as a corner does, with the ISF at 8 kicks and each carry code on one DCO in a run of its own, and took 636 to 761 CPU seconds in signoff sim on commit fd587be against 148 to 165 now (signoff sim on commit 5316201, the nominal tt run's figures unchanged).
+At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. As the architecture's budget plans it (Architecture, Benches and sign-off), a sample re-measures the two inputs that its mismatch moves: the DTC's transfer, in the run a corner makes, and the detector's offset, by the same search replaying the nominal run's divider outputs. Every other input is its corner's nominal run's in the same sign-off: the DCO's points, carries and slope, the fine lag, the divider's delays, high time and release, and the noise spectra. So a sample's sweeps carry no mismatch of the DCO's fine carries, the divider's delays or the block noise. Signoff gives a sample the corner's name and a folder of its own beside the nominal run's. The sample measures its DTC, waits for the nominal run's parameter set (written whole under its final name; a nominal run that fails writes ``failed.txt``, which stops its samples), searches its offset and runs the two sweeps alone. The bench prints the six spur figures, ``fine_lag_ps`` (the nominal run's) and the CPU times, and the record names the nominal run. Before, each sample measured every input as a corner does, with the ISF at 8 kicks and each carry code on one DCO in a run of its own, and took 636 to 761 CPU seconds in signoff sim on commit fd587be against 148 to 165 now (signoff sim on commit 5316201, the nominal tt run's figures unchanged).
 
 CPU seconds of each part in the in-session CI run of commit 0169fac (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with others). The samples are the five mismatch samples at tt, and the column gives their range; a sample runs no DCO, fine, divider or noise part.
 

@@ -15,7 +15,9 @@ module velspur_bandsearch #(
   input  logic [7:0] count_fall,
   input  logic       stalled,
   input  logic       late,
+  input  logic       aligning,
   output logic       hold,
+  output logic       coarse_stage,
   output logic [3:0] coarse,
   output logic [4:0] \medium ,
   output logic       done,
@@ -24,6 +26,8 @@ module velspur_bandsearch #(
 
   localparam logic [3:0] COARSE_MID = 4'd8;
   localparam logic [4:0] MEDIUM_MID = 5'd16;
+  // the trial's cycle at the edge after which divider_restart releases the divider
+  localparam logic [7:0] RELEASE_CYCLE = 8'd2;
 
   typedef enum logic [1:0] {IDLE, HOLDING, RUNNING} phase_t;
   typedef enum logic [1:0] {COARSE, MEDIUM, VERIFY} stage_t;
@@ -38,16 +42,22 @@ module velspur_bandsearch #(
   logic [7:0] fall_delta;
   logic       late_seen;
   logic       stall_seen;
+  logic [7:0] extra;
+  logic [7:0] expected;
   logic       fast;
 
   assign trial = stage == COARSE ? 8'(COARSE_CYCLES) : stage == MEDIUM ? 8'(MEDIUM_CYCLES) : 8'(VERIFY_CYCLES);
+  assign coarse_stage = stage == COARSE;
 
   // the m-th divider edge before the rising sample means fast, after the falling sample slow,
-  // and between the two the detector decides
-  assign fast = stall_seen || rise_delta >= trial || (fall_delta >= trial && !late_seen);
+  // and between the two the detector decides; the edges given while the divider aligned come on top
+  assign expected = trial + extra;
+  assign fast = stall_seen || rise_delta >= expected || (fall_delta >= expected && !late_seen);
 
-  // edges are counted from the one at which hold falls; restart follows hold one edge later,
-  // so the m-th reference edge after the divider's release comes at cycles = m + 1
+  // edges are counted from the one at which hold falls. restart follows one edge later and divider_restart
+  // at the ckdtc edge after the next, where cycles is RELEASE_CYCLE and stands while the divider aligns, so
+  // the ckdtc edge that judges the m-th divider edge after the aligned one follows the reference edge at
+  // which cycles becomes m + 2
   always_ff @(posedge ckref or negedge reset_n)
     if (!reset_n) begin
       phase      <= IDLE;
@@ -59,6 +69,7 @@ module velspur_bandsearch #(
       fall_delta <= '0;
       late_seen  <= 1'b0;
       stall_seen <= 1'b0;
+      extra      <= '0;
       hold       <= 1'b0;
       coarse     <= COARSE_MID;
       \medium    <= MEDIUM_MID;
@@ -88,22 +99,27 @@ module velspur_bandsearch #(
               hold       <= 1'b0;
               base       <= count_rise;
               stall_seen <= 1'b0;
+              extra      <= '0;
             end
           end
           RUNNING: begin
-            cycles <= cycles + 8'd1;
-            if (stalled && cycles >= 8'(STALL_FROM) && cycles <= trial + 8'd2)
+            // the trial stands at the divider's release while the divider aligns
+            if (aligning && cycles == RELEASE_CYCLE)
+              extra <= extra + 8'd1;
+            else
+              cycles <= cycles + 8'd1;
+            if (stalled && cycles >= 8'(STALL_FROM) && cycles <= trial + 8'd3)
               stall_seen <= 1'b1;
             // the next trial's hold starts here and covers the count captures and the decision
-            if (cycles == trial + 8'd1) begin
-              late_seen <= late;
-              hold      <= stage != VERIFY;
-            end
+            if (cycles == trial + 8'd1)
+              hold <= stage != VERIFY;
             if (cycles == trial + 8'd2)
-              rise_delta <= count_rise - base;
+              late_seen <= late;
             if (cycles == trial + 8'd3)
+              rise_delta <= count_rise - base;
+            if (cycles == trial + 8'd4)
               fall_delta <= count_fall - base;
-            if (cycles == trial + 8'd4) begin
+            if (cycles == trial + 8'd5) begin
               cycles <= '0;
               case (stage)
                 COARSE: begin

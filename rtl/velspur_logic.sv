@@ -5,12 +5,17 @@ module velspur_logic #(
   parameter int GAIN_RESET = 780,
   parameter int FINE_START = 576,
   // the divider watchdog is armed this many edges after restart falls
-  parameter int STALL_FROM = 8
+  parameter int STALL_FROM = 8,
+  parameter int RELEASE_TRIM = 5,
+  parameter int ALIGN_TRIMS = 7,
+  // the acquisition starts a medium step above the trials' code, in the middle of the codes it can lock at
+  parameter int FINE_ACQUIRE = 656
 ) (
   input  logic          ckref,
   input  logic          rst_n,
   input  logic          late,
   input  logic          ckdiv,
+  input  logic          ckdtc,
   input  logic          reg_write,
   input  logic [3:0]    reg_address,
   input  logic [15:0]   reg_write_data,
@@ -26,6 +31,7 @@ module velspur_logic #(
   output logic [10:0]   dtc_code,
   output logic [1:0]    ratio,
   output logic          restart,
+  output logic          divider_restart,
   output logic          lock,
   output logic [6:0]    status
 );
@@ -131,6 +137,9 @@ module velspur_logic #(
   // sequencer
   logic       primed;
   logic       searching;
+  logic       starting;
+  logic       aligning;
+  logic       coarse_stage;
   logic       search_start;
   logic       search_hold;
   logic       search_done;
@@ -165,9 +174,11 @@ module velspur_logic #(
     .lost               (lost),
     .fine_at_end        (fine_at_end),
     .locked             (locked),
+    .aligning           (aligning),
     .restart            (restart),
     .primed             (primed),
     .searching          (searching),
+    .starting           (starting),
     .search_start       (search_start),
     .loop_on            (loop_on),
     .pull_next          (pull_next),
@@ -196,7 +207,9 @@ module velspur_logic #(
     .count_fall (count_fall),
     .stalled    (stalled),
     .late       (late_fall),
+    .aligning   (aligning),
     .hold       (search_hold),
+    .coarse_stage(coarse_stage),
     .coarse     (search_coarse),
     .\medium    (search_medium),
     .done       (search_done),
@@ -214,7 +227,7 @@ module velspur_logic #(
     .enable      (loop_on),
     .pull_next   (pull_next),
     .late        (late_fall),
-    .preset      (preset_start ? preset_fine : 10'(FINE_START)),
+    .preset      (preset_start ? preset_fine : starting ? 10'(FINE_ACQUIRE) : 10'(FINE_START)),
     .fast_cycles (fast_cycles),
     .beta_pull   (beta_pull),
     .alpha_pull  (alpha_pull),
@@ -277,6 +290,63 @@ module velspur_logic #(
 
   assign lock = locked && !halt;
 
+  // divider release on ckdtc
+  logic restart_fall;
+
+  always_ff @(negedge ckref or negedge reset_n)
+    if (!reset_n)
+      restart_fall <= 1'b1;
+    else
+      restart_fall <= restart;
+
+  always_ff @(posedge ckdtc or negedge reset_n)
+    if (!reset_n)
+      divider_restart <= 1'b1;
+    else
+      divider_restart <= restart_fall;
+
+  // The divider gives its first edge about five dco periods late after its release. RELEASE_TRIM cycles of 31
+  // or 32 are taken one period short for it, and then, except in a coarse trial, one more every third edge
+  // while the detector reads the divider late. A trim reaches the decision two falling edges later, and the
+  // decision is taken from late_fall, a falling edge after that, so that no path runs from the late input.
+  logic [2:0] trim_left;
+  logic [2:0] align_trims;
+  logic [1:0] align_wait;
+  logic       trim;
+
+  assign trim = !restart && !preset_start && ratio_next[0]
+                && (trim_left != 3'd0 || (aligning && align_wait == 2'd0 && late_fall
+                                          && align_trims != 3'(ALIGN_TRIMS)));
+
+  always_ff @(negedge ckref or negedge reset_n)
+    if (!reset_n) begin
+      trim_left   <= '0;
+      aligning    <= 1'b0;
+      align_wait  <= '0;
+      align_trims <= '0;
+    end else if (restart || preset_start) begin
+      trim_left   <= preset_start ? 3'd0 : 3'(RELEASE_TRIM);
+      aligning    <= !preset_start && !(searching && coarse_stage);
+      align_wait  <= '0;
+      align_trims <= '0;
+    end else begin
+      if (trim_left != 3'd0) begin
+        if (ratio_next[0]) begin
+          trim_left  <= trim_left - 3'd1;
+          align_wait <= 2'd2;
+        end
+      end else if (aligning) begin
+        if (align_wait != 2'd0)
+          align_wait <= align_wait - 2'd1;
+        else if (!late_fall || align_trims == 3'(ALIGN_TRIMS))
+          aligning <= 1'b0;
+        else if (ratio_next[0]) begin
+          align_trims <= align_trims + 3'd1;
+          align_wait  <= 2'd2;
+        end
+      end
+    end
+
   // dtc code and ratio change only at the falling edge, away from the reference edge in flight
   always_ff @(negedge ckref or negedge reset_n)
     if (!reset_n) begin
@@ -284,7 +354,7 @@ module velspur_logic #(
       ratio    <= 2'b01;
     end else begin
       dtc_code <= code;
-      ratio    <= ratio_next;
+      ratio    <= trim ? {1'b0, ratio_next[1]} : ratio_next;
     end
 
 endmodule

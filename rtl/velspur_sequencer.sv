@@ -24,9 +24,11 @@ module velspur_sequencer #(
   input  logic       lost,
   input  logic       fine_at_end,
   input  logic       locked,
+  input  logic       aligning,
   output logic       restart,
   output logic       primed,
   output logic       searching,
+  output logic       starting,
   output logic       search_start,
   output logic       loop_on,
   output logic       pull_next,
@@ -61,6 +63,7 @@ module velspur_sequencer #(
   assign primed = settle[PRIME_CYCLES-1];
 
   assign searching = state == SEARCH;
+  assign starting  = state == START;
   assign loop_on   = primed && (state == ACQUIRING || state == RUNNING || state == HALTED);
   // the acquisition phases are registered, away from the loop filter's adders
   logic pulling;
@@ -110,7 +113,8 @@ module velspur_sequencer #(
       failures           <= '0;
     end else begin
       search_start <= 1'b0;
-      settle       <= restart ? '0 : {settle[PRIME_CYCLES-2:0], 1'b1};
+      // the loop is primed only once the divider has aligned after its release
+      settle       <= restart || aligning ? '0 : {settle[PRIME_CYCLES-2:0], 1'b1};
       if (restart)
         cycles <= '0;
       else if (cycles != 10'h3ff)
@@ -143,7 +147,8 @@ module velspur_sequencer #(
             end
 
           SEARCH: begin
-            restart <= search_hold;
+            // band search raises its hold one edge after search_start, and restart must not drop in between
+            restart <= search_hold || search_start;
             if (search_done) begin
               if (search_failed) begin
                 state       <= HALTED;

@@ -23,9 +23,18 @@ set_false_path -from [get_ports rst_n]
 set_output_delay -clock ckref 0.0 [all_outputs]
 set_load 0.01 [all_outputs]
 
+# ckdtc is ckref delayed by the dtc by 0.3 to 2.5 ns. It clocks only divider_restart, which takes
+# restart_fall from the falling edge of ckref.
+create_clock -name ckdtc -period $period [get_ports ckdtc]
+set_clock_latency -source -min 0.3 [get_clocks ckdtc]
+set_clock_latency -source -max 2.5 [get_clocks ckdtc]
+# removal is not timed at the set of divider_restart, because restart_fall still holds it high when reset
+# is released
+set_false_path -hold -to [get_pins divider_restart_reg/SET_B]
+
 # ckdiv is its own clock, crossing only through the gray synchronisers
 create_clock -name ckdiv -period 10.0 [get_ports ckdiv]
-set_clock_groups -asynchronous -group ckref -group ckdiv
+set_clock_groups -asynchronous -group {ckref ckdtc} -group ckdiv
 
 # placement for wire loads
 set_dont_use {sky130_fd_sc_hd__clkdlybuf* sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* sky130_fd_sc_hd__probe*

@@ -191,4 +191,4 @@ def test_unknown_output_is_counted_and_fails_the_case():
 def test_short_dtc_expects_calibration_failed_not_lock_failed():
     result = run_case("short_dtc", closed_loop.MirrorPort())
     assert result["outcome"] == "passed", result["failures"]
-    assert result["notes"]["searches"] == 2
+    assert result["notes"]["searches"] == 1

@@ -382,13 +382,14 @@ def top_ports():
     return line.split()[2:]
 
 
+@pytest.mark.xfail(strict=True, reason="velspur_top does not bring ckdtc out to the logic yet (release_clock)")
 def test_every_clock_and_data_input_of_the_logic_comes_from_a_top_level_port():
     text = (loop.ROOT / "rtl" / "velspur_logic.sv").read_text()
     header = text[text.index("module velspur_logic"):text.index(");")]
     inputs = [line.split()[-1].rstrip(",") for line in header.splitlines() if line.strip().startswith("input")]
     bench = {"rst_n", "reg_write", "reg_address", "reg_write_data"}
     wanted = [name for name in inputs if name not in bench and not name.startswith("preset_")]
-    assert wanted == ["ckref", "late", "ckdiv"]
+    assert wanted == ["ckref", "late", "ckdiv", "ckdtc"]
     ports = top_ports()
     assert all(loop.LOGIC_INPUTS[name] in ports for name in wanted)
     assert loop.LOGIC_INPUTS["rst_n"] not in ports

@@ -66,6 +66,30 @@ def test_a_divider_high_time_outside_the_cycle_fails(tmp_path, high):
         params.Parameters.load(path)
 
 
+def test_a_divider_release_is_optional_and_kept(typical, tmp_path):
+    assert typical.divider_release_s == 949.1e-12
+    data = json.loads(EXAMPLE.read_text())
+    del data["divider_release_s"]
+    assert params.Parameters.from_dict(data).divider_release_s is None
+    data["divider_release_s"] = 7.2e-10
+    path = tmp_path / "release.json"
+    path.write_text(json.dumps(data))
+    loaded = params.Parameters.load(path)
+    assert loaded.divider_release_s == 7.2e-10
+    loaded.save(tmp_path / "copy.json")
+    assert params.Parameters.load(tmp_path / "copy.json") == loaded
+
+
+@pytest.mark.parametrize("release", [0.0, -7.2e-10, float("nan"), float("inf"), "late"])
+def test_a_divider_release_that_is_not_positive_fails(tmp_path, release):
+    data = json.loads(EXAMPLE.read_text())
+    data["divider_release_s"] = release
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(params.ParameterError):
+        params.Parameters.load(path)
+
+
 def test_oscillator_meets_its_points(typical):
     oscillator = params.Oscillator(typical.dco)
     # the law carries the fine weights to the ends of the range within 0.05%, and every point at the carries'

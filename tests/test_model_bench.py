@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -179,7 +180,7 @@ VALUES = {"rj_ps": 1.8, "limit_cycle_ps": 0.2, "bandwidth_mhz": 2.7, "rj_referen
           "lock_time_word": 30.99, "lock_time_fallback": 1, "lock_time_seed": 3, "lock_slow_starts": 2,
           "lock_starts": 288, "lane_slow_starts": 1, "lock_losses": 0, "lock_losses_word": 31.25, "lock_held_min_pct": 100.0,
           "lock_held_word": 31.25, "lock_held_cycles": 31000, "gain_error_pct": 0.3, "gain_error_word": 31.5,
-          "gain_error_fallback": 0}
+          "gain_error_fallback": 0, "band_misses": 0, "band_distance": 1}
 
 
 def test_printed_figures_keep_their_values():
@@ -188,11 +189,12 @@ def test_printed_figures_keep_their_values():
     assert result["spur_dpd_dbc"] == -57.0 and result["spur_fallback_dbc"] == 0.0
     assert result["lock_time_us"] == 15.0 and result["lock_time_seed"] == 3 and result["lane_slow_starts"] == 1
     assert result["gain_error_pct"] == 0.3 and result["lock_losses"] == 0
+    assert result["band_misses"] == 0 and result["band_distance"] == 1
     assert result["spur_dpd_floor_dbc"] == -66.0 and result["spur_fallback_locked_dbc"] == -44.8
     assert "spur_fallback_floor_dbc" not in result and "spur_dpd_locked_dbc" not in result
 
 
-@pytest.mark.parametrize("key", ["lock_time_us", "lane_slow_starts"])
+@pytest.mark.parametrize("key", ["lock_time_us", "lane_slow_starts", "band_misses"])
 def test_printed_figures_need_the_lock_figures(key):
     partial = dict(VALUES)
     del partial[key]
@@ -224,7 +226,8 @@ def test_printed_figures_refuse_garbled():
 
 def test_sample_prints_every_spur_figure():
     parameters = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
-    words = (31.25,)
+    # 31.25 alone holds lock in its continuation and reads no tone at all, which no figure can print
+    words = (31.25, 30.9)
     alone, sweeps, cpu = model.run_model(parameters, sample=True, cycles=2048, words=words)
     assert set(model.SPUR_KEYS) <= set(alone)
     assert set(model.printed(alone, sample=True)) == set(model.SPUR_KEYS)
@@ -382,7 +385,8 @@ def test_measure_hands_both_stage_runs_to_the_noise_bench(monkeypatch, tmp_path)
     monkeypatch.setattr(model, "dco_part", lambda *_: Oscillator())
     monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9, "level": None})
     monkeypatch.setattr(model, "dtc_part", lambda *_: None)
-    monkeypatch.setattr(model, "divider_part", lambda *_: ({}, 15.1, "divider run", "divider stages"))
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({31: 0.0}, 15.1, "divider run", "divider stages"))
+    monkeypatch.setattr(model, "release_part", lambda *_: (7e-10, 80e-12, [37, 131, 224, 318]))
     monkeypatch.setattr(model, "detector_part", lambda corner, folder, run: (0.0, f"detector stages of {run}"))
     monkeypatch.setattr(model.noise, "measure", noise_measure)
     with pytest.raises(Stop):
@@ -400,6 +404,7 @@ def test_measure_puts_the_divider_high_time_in_the_parameters(monkeypatch, tmp_p
     monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9, "level": None})
     monkeypatch.setattr(model, "dtc_part", lambda *_: typical.dtc)
     monkeypatch.setattr(model, "divider_part", lambda *_: ({30: 0.0, 31: 0.0, 32: 0.0}, 2.2, "run", "stages"))
+    monkeypatch.setattr(model, "release_part", lambda *_: (7e-10, 80e-12, [37, 131, 224, 318]))
     monkeypatch.setattr(model, "detector_part", lambda *_: (1e-12, "detector stages"))
     monkeypatch.setattr(model, "noise_part", lambda *_: (params.Noise(), {}))
     parameters, _, _ = model.measure(Corner(), tmp_path)
@@ -407,6 +412,118 @@ def test_measure_puts_the_divider_high_time_in_the_parameters(monkeypatch, tmp_p
     monkeypatch.setattr(model, "divider_part", lambda *_: ({30: 0.0, 31: 0.0, 32: 0.0}, 0.0, "run", "stages"))
     with pytest.raises(ngspice.BenchError):
         model.measure(Corner(), tmp_path)
+
+
+def test_measure_puts_the_divider_release_in_the_parameters(monkeypatch, tmp_path):
+    typical = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
+    handed = {}
+
+    class Corner:
+        name, temp = "tt", 27.0
+
+    def release_part(corner, folder, level, delay):
+        handed.update(level=level, delay=delay)
+        return 7.2e-10, 80e-12, [37, 131, 224, 318]
+
+    monkeypatch.setattr(model, "dco_part", lambda *_: typical.dco)
+    monkeypatch.setattr(model.fine, "measure", lambda *_: {"lag_s": 1e-9, "level": "tank level"})
+    monkeypatch.setattr(model, "dtc_part", lambda *_: typical.dtc)
+    monkeypatch.setattr(model, "divider_part", lambda *_: ({30: 1e-10, 31: 2e-10, 32: 3e-10}, 15.0, "run", "stages"))
+    monkeypatch.setattr(model, "release_part", release_part)
+    monkeypatch.setattr(model, "detector_part", lambda *_: (1e-12, "detector stages"))
+    monkeypatch.setattr(model, "noise_part", lambda *_: (params.Noise(), {}))
+    parameters, figures, cpu = model.measure(Corner(), tmp_path)
+    assert parameters.divider_release_s == 7.2e-10
+    assert handed == {"level": "tank level", "delay": 2e-10}
+    assert figures["divider_release_span_ps"] == pytest.approx(80)
+    assert [figures[f"divider_release_first_{number}"] for number in range(1, 5)] == [37, 131, 224, 318]
+    assert "release" in cpu
+    monkeypatch.setattr(model, "release_part", lambda *_: (-1e-10, 80e-12, [37, 131, 224, 318]))
+    with pytest.raises(ngspice.BenchError):
+        model.measure(Corner(), tmp_path)
+
+
+# divider release
+
+def release_edge(phase, start, arrival, delay, ratio=31):
+    """First output edge of a divider that the model releases at start + arrival."""
+    first = math.ceil(phase.periods(start + arrival))
+    return phase.time(first + 3 + ratio) + delay, first
+
+
+def test_release_schedule_steps_the_phase_a_quarter_period():
+    from div import Phase
+    phase = Phase(3.125e9)
+    edges, releases, changes = model.release_schedule()
+    assert releases == edges[1::3] and len(releases) == model.RELEASE_COUNT
+    shares = sorted(phase.periods(release) % 1 for release in releases)
+    steps = [later - earlier for earlier, later in zip(shares, shares[1:] + [shares[0] + 1])]
+    assert steps == pytest.approx([0.25] * 4, abs=1e-6)
+
+    # restart's level falls before each release edge and rises after it, clear of every clock edge
+    assert len(changes) == 2 * len(releases) - 1
+    assert changes == sorted(changes)
+    for index, release in enumerate(releases):
+        assert edges[3 * index] + 1e-9 < changes[2 * index] < release - 1e-9
+        if index < len(releases) - 1:
+            assert edges[3 * index + 2] + 1e-9 < changes[2 * index + 1] < edges[3 * index + 3] - 1e-9
+
+
+def test_release_lines_clock_the_flop_from_ckdtc():
+    edges, _, changes = model.release_schedule()
+    lines = model.release_lines(1.8, edges, changes)
+    assert "sky130_fd_sc_hd__clkbuf_1" in lines and "sky130_fd_sc_hd__dfxtp_1" in lines
+    flop = next(line for line in lines.splitlines() if line.startswith("xflop_restart")).split()
+    assert flop[1:3] == ["ckdtc_logic", "restart_level"] and flop[-2] == "restart_drive"
+    level = next(line for line in lines.splitlines() if line.startswith("vlevel"))
+    assert level.split("pwl(")[1].split()[1] == "1.8"
+
+
+def test_release_first_follows_the_model_rule():
+    from div import Phase
+    phase = Phase(3.125e9)
+    delay = 0.75 / 3.125e9
+    edge = phase.time(100) + delay
+    assert model.release_first(phase, edge, delay) == 100 - 3 - 31
+    assert model.release_first(phase, edge + 0.08 / 3.125e9, delay, ratio=30) == 100 - 3 - 30
+    with pytest.raises(ngspice.BenchError, match="off the tank's crossings"):
+        model.release_first(phase, edge + 0.2 / 3.125e9, delay)
+
+
+def test_release_bounds_hold_the_arrivals_that_count_from_first():
+    from div import Phase
+    phase = Phase(2e9)
+    low, high = model.release_bounds(phase, 10.25e-9, 22)
+    assert low == pytest.approx(0.25e-9, abs=1e-18) and high == pytest.approx(0.75e-9, abs=1e-18)
+    assert math.ceil(phase.periods(10.25e-9 + low + 1e-15)) == 22
+    assert math.ceil(phase.periods(10.25e-9 + high - 1e-15)) == 22
+
+
+def test_release_interval_intersects_or_fails():
+    bounds = [(100e-12, 420e-12), (180e-12, 500e-12), (20e-12, 340e-12)]
+    assert model.release_interval(bounds) == (180e-12, 340e-12)
+    with pytest.raises(ngspice.BenchError, match="no common arrival"):
+        model.release_interval(bounds + [(340e-12, 660e-12)])
+    with pytest.raises(ngspice.BenchError, match="no common arrival"):
+        model.release_interval([(100e-12, 200e-12), (300e-12, 400e-12)])
+
+
+@pytest.mark.parametrize("arrival", [0.35e-9, 0.72e-9, 1.52e-9])
+def test_four_releases_find_the_arrival_within_an_eighth_of_a_period(arrival):
+    from div import Phase
+    phase = Phase(3.125e9)
+    period = 1 / 3.125e9
+    delay = 0.31 * period
+    _, starts, _ = model.release_schedule()
+    bounds = []
+    for start in starts:
+        edge, first = release_edge(phase, start, arrival, delay)
+        assert model.release_first(phase, edge, delay) == first
+        bounds.append(model.release_bounds(phase, start, first))
+    low, high = model.release_interval(bounds)
+    assert low < arrival <= high
+    assert high - low == pytest.approx(period / 4, rel=1e-6)
+    assert abs((low + high) / 2 - arrival) <= period / 8 + 1e-15
 
 
 def divider_outb(times, pulses, vdd=1.8):
@@ -479,11 +596,13 @@ class SampleCorner:
         self.folder, self.name, self.process, self.vdd = Path(folder), name, name, 1.8
 
 
-def nominal_run(tmp_path, edges=(2e-9, 12e-9, 22e-9)):
+def nominal_run(tmp_path, edges=(2e-9, 12e-9, 22e-9), release=7.2e-10):
     """A nominal run folder with the typical example's parameters and a divider run whose out rises at edges."""
     nominal = tmp_path / "tt"
     (nominal / "model" / "divider").mkdir(parents=True)
-    params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json").save(nominal / model.NOMINAL_PARAMETERS)
+    parameters = params.Parameters.load(ROOT / "tests" / "cases" / "model" / "tt.json")
+    parameters.divider_release_s = release
+    parameters.save(nominal / model.NOMINAL_PARAMETERS)
     rows = []
     for index in range(3000):
         time = index * 1e-11
@@ -515,8 +634,18 @@ def test_a_sample_measures_its_dtc_and_detector_and_takes_the_rest_from_its_nomi
     assert parameters.dco == expected.dco and parameters.noise == expected.noise
     assert parameters.divider_delay_s == expected.divider_delay_s
     assert parameters.divider_high_periods == expected.divider_high_periods
+    assert parameters.divider_release_s == expected.divider_release_s == 7.2e-10
     assert replayed["rising"] == pytest.approx([2e-9, 12e-9, 22e-9], abs=2e-11)
     assert figures == {} and set(cpu) == {"dtc", "detector"}
+
+
+def test_a_sample_needs_the_nominal_runs_divider_release(monkeypatch, tmp_path):
+    nominal_run(tmp_path, release=None)
+    monkeypatch.setattr(model, "dtc_part", lambda *_: None)
+    monkeypatch.setattr(model, "detector_part", lambda *_: (1.5e-12, None))
+    corner = SampleCorner(tmp_path / "tt_sample_1")
+    with pytest.raises(ngspice.BenchError, match="no divider release"):
+        model.measure(corner, corner.folder / "model", sample=True)
 
 
 def test_a_sample_waits_for_its_nominal_run_and_stops_when_it_failed(monkeypatch, tmp_path):

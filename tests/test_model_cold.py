@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from velspur import coldstart, figures, logic, loop, noise, params, spur  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
+SLOW = ROOT / "tests" / "cases" / "model" / "ss.json"
 LIMIT_S = 10e-6
 TYPICAL_GAIN = 833
 
@@ -22,6 +23,11 @@ SHORT_LIMIT_CYCLES = 4000
 @pytest.fixture(scope="module")
 def typical():
     return params.Parameters.load(EXAMPLE)
+
+
+@pytest.fixture(scope="module")
+def slow():
+    return params.Parameters.load(SLOW)
 
 
 def with_gain(parameters, gain):
@@ -36,11 +42,22 @@ def test_cold_start_runs_band_search_and_acquisition(typical):
     lock_s, model = loop.lock_time(typical)
     assert lock_s is not None and lock_s <= LIMIT_S
 
-    # band search leaves the DCO at most one medium step below the target at the middle fine code
+    # band search ends at the highest medium band still slow at the trials' fine code, or one below it where
+    # that band lies within a DCO period over the trial of the target
     coarse, medium = model.lock_bands
-    start_hz = model.oscillator.frequency(coarse, medium, params.FINE_MIDDLE)
-    assert -2.6e6 < start_hz - model.target_hz < 0.5e6
+    rule = loop.rule_medium(model, coarse)
+    error = model.oscillator.frequency(coarse, rule, logic.Logic.FINE_START) / model.target_hz - 1
+    assert medium == rule or (medium == rule - 1 and abs(error) <= 1 / (logic.BandSearch.MEDIUM_CYCLES * 31.25))
     assert model.lock_gain == pytest.approx(TYPICAL_GAIN, rel=0.03)
+
+
+def test_band_search_at_the_slow_corner_ends_at_its_rule_band(slow):
+    # at 31.25 medium 22 lies 749 ppm slow at the trials' code, beyond a DCO period over the trial, and must
+    # read slow
+    model = loop.first_search(slow, 31.25, seed=1)
+    _, coarse, medium = model.searches[0]
+    assert (coarse, medium) == (11, 22)
+    assert loop.rule_medium(model, coarse) == 22
 
 
 @pytest.mark.parametrize("gain", [372, 1635])
@@ -60,7 +77,7 @@ def ramp(model, start_c, swing_c, cycles):
     return model.step(cycles, start_c + swing_c * numpy.linspace(0, 1, cycles))
 
 
-@pytest.mark.xfail(strict=True, reason="lock is lost 2470 cycles into the first ramp and held for 71 to 87% "
+@pytest.mark.xfail(strict=True, reason="lock is lost 647 cycles into the first ramp and held for 62 to 93% "
                    "of each ramp")
 def test_temperature_ramp_of_25_c_keeps_lock(typical):
     lock_s, model = loop.lock_time(typical)

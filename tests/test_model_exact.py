@@ -84,11 +84,13 @@ def registers(model):
                                   ("sequencer", mirror.sequencer), ("bandsearch", mirror.bandsearch),
                                   ("filter", mirror.filter), ("modulator", mirror.modulator), ("dpd", mirror.dpd),
                                   ("lockdetect", mirror.lockdetect))}
-    found["logic"] = (mirror.late_fall, mirror.late_rise, mirror.dtc_code, mirror.ratio, mirror.reset_sync)
+    found["logic"] = (mirror.late_fall, mirror.late_rise, mirror.dtc_code, mirror.ratio, mirror.reset_sync,
+                      mirror.restart_fall, mirror.divider_restart, mirror.trim_left, mirror.aligning, mirror.align_wait,
+                      mirror.align_trims)
     analog = model.analog
     found["analog"] = (analog.divider_running, analog.divider_target, analog.virtual_target, analog.loaded_ratio,
                        analog.ckdiv_edges, list(analog.last_ckdiv), analog.virtual_time, analog.dco.time,
-                       analog.dco.phase, analog.dco.frequency, list(analog.dco.pending))
+                       analog.dco.phase, analog.dco.frequency, list(analog.dco.pending), analog.held, analog.stop_target)
     found["loop"] = (model.cycle, model.lock_cycle, model.lock_bands, model.lock_gain)
     return repr(found)
 

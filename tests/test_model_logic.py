@@ -15,7 +15,10 @@ from velspur import logic  # noqa: E402
 RTL_FOLDER = Path(os.environ.get("VELSPUR_MIRROR_RTL", ROOT / "rtl"))
 RTL = sorted(RTL_FOLDER.glob("velspur_*.sv"))
 BENCH = ROOT / "tests" / "cases" / "model" / "tb_mirror.sv"
-OUTPUTS = ("coarse", "medium", "fine", "dtc_code", "ratio", "restart", "lock", "status", "reg_read_data")
+OUTPUTS = ("coarse", "medium", "fine", "dtc_code", "ratio", "restart", "divider_restart", "lock", "status",
+           "reg_read_data")
+
+RESTART, LOCK, STATUS = (OUTPUTS.index(name) for name in ("restart", "lock", "status"))
 
 # the testbench's dco: 2.85 GHz, 40 MHz a coarse step, 2.5 MHz a medium step, 30 kHz a fine step at 512
 BASE_HZ, COARSE_HZ, MEDIUM_HZ, FINE_HZ = 2.85e9, 40e6, 2.5e6, 30e3
@@ -130,6 +133,7 @@ def mirror_rows(case, inputs):
     for start, write, address, data, rise_edges, late, fall_edges in inputs:
         mirror.preset_start = start
         mirror.rise(rise_edges, write, address, data)
+        mirror.ckdtc()
         mirror.fall(late, fall_edges)
         rows.append(tuple(getattr(mirror, name) for name in OUTPUTS))
     return rows, mirror
@@ -150,34 +154,34 @@ def test_mirror_matches_rtl(name, image, tmp_path):
     rows, expected, mirror, mismatches = compare(image, tmp_path, name)
     assert not mismatches, f"{len(mismatches)} cycles differ, first (cycle, {{output: (rtl, mirror)}}): {mismatches[:3]}"
 
-    # the case must exercise the loop: codes move, both ratios appear, and the ckdiv train runs
+    # the case must exercise the loop: codes move, both of the word's ratios appear, and the ckdiv train runs
     codes = {row[3] for row in expected}
     assert len(codes) > 8
-    assert len({row[4] for row in expected}) == 2
+    assert len({row[4] for row in expected}) >= 2
     assert rows[-1][0][4] > 100
 
 
 def status_bits(row):
-    return {bit for bit in range(7) if row[7] >> bit & 1}
+    return {bit for bit in range(7) if row[STATUS] >> bit & 1}
 
 
 def test_cases_reach_their_phases(image, tmp_path):
     """Cold starts reach lock, and the failure cases halt and recover as the logic's document gives."""
     for name in ("31.25 cold", "30.72 cold fallback"):
         rows = rtl_rows(image, tmp_path, CASES[name])
-        assert any(row[1][6] for row in rows), name
+        assert any(row[1][LOCK] for row in rows), name
 
     rows = rtl_rows(image, tmp_path, CASES["short dtc"])
-    halted = [index for index, row in enumerate(rows) if row[1][7] >> logic.STATUS_HALT & 1]
+    halted = [index for index, row in enumerate(rows) if row[1][STATUS] >> logic.STATUS_HALT & 1]
     word = SHORT_WORD
     assert halted and halted[0] < word - 500
     assert status_bits(rows[word - 1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT,
                                               logic.STATUS_CALIBRATION_FAILED}
-    assert not any(row[1][5] or row[1][6] for row in rows[halted[0] + 1:word + 3])
+    assert not any(row[1][RESTART] or row[1][LOCK] for row in rows[halted[0] + 1:word + 3])
     assert logic.STATUS_WORD_REFUSED in status_bits(rows[word + 5][1])
     assert logic.STATUS_HALT in status_bits(rows[word + 5][1])
     assert status_bits(rows[word + 55][1]) == set()
-    assert rows[word + 55][1][5] == 1
+    assert rows[word + 55][1][RESTART] == 1
 
     rows = rtl_rows(image, tmp_path, CASES["gain floor"])
     assert status_bits(rows[-1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT}
@@ -185,8 +189,8 @@ def test_cases_reach_their_phases(image, tmp_path):
     assert status_bits(rows[-1][1]) == {logic.STATUS_HALT, logic.STATUS_GAIN_LIMIT, logic.STATUS_CALIBRATION_FAILED}
 
     rows = rtl_rows(image, tmp_path, CASES["stopped divider"])
-    assert rows[949][1][6] == 1
-    assert any(row[1][5] for row in rows[950:960])
+    assert rows[949][1][LOCK] == 1
+    assert any(row[1][RESTART] for row in rows[950:960])
 
 
 @pytest.mark.parametrize("module, name, value", [

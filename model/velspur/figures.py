@@ -152,6 +152,27 @@ def lane_slow_starts(starts, reference_hz):
     return sum(slow_start(start, reference_hz) for start in found)
 
 
+def band_misses(parameters, seeds=LOCK_SEEDS):
+    """First band searches of the lane starts that end off the medium band of the rule (the highest band still
+    slow at the trial's fine code), except one band off where the band misjudged lies within the medium trial's
+    resolution of the target, one DCO period over the trial; and the largest distance in bands from the rule."""
+    misses, distance = 0, 0
+    for word in LANE_WORDS:
+        for _, fallback in MODES:
+            for seed in seeds:
+                model = loop.first_search(parameters, word, fallback=fallback, seed=seed)
+                _, coarse, medium = model.searches[0]
+                rule = loop.rule_medium(model, coarse)
+                misjudged = max(medium, rule)
+                error = model.analog.frequency(coarse, misjudged, logic.Logic.FINE_START, model.temperature_c) \
+                    / model.target_hz - 1
+                resolution = 1 / (logic.BandSearch.MEDIUM_CYCLES * model.word)
+                if abs(medium - rule) > 1 or (medium != rule and abs(error) > resolution):
+                    misses += 1
+                distance = max(distance, abs(medium - rule))
+    return {"band_misses": misses, "band_distance": distance}
+
+
 def lock_figures(starts, reference_hz):
     values = start_figures(starts, reference_hz)
     values["lane_slow_starts"] = lane_slow_starts(starts, reference_hz)
@@ -223,6 +244,7 @@ def figures(parameters, words=spur.SWEEP_WORDS, cycles=spur.TRAIN_CYCLES, lock_w
     values.update(timed("calibration", calibration_figures, parameters, sweeps, cycles, forks))
     starts = timed("lock", lock_starts, parameters, sweeps, lock_words)
     values.update(lock_figures(starts, parameters.reference_hz))
+    values.update(timed("bands", band_misses, parameters))
     return values, sweeps, cpu
 
 

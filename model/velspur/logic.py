@@ -287,8 +287,8 @@ class Sequencer:
                 1 if self.failures != 0 else 0)
 
     def rise(self, enable, preset_start, word_applied, search_hold, search_done, search_failed, stalled,
-             gain_low, gain_high, lost, fine_at_end, locked):
-        state, cycles, restart = self.state, self.cycles, self.restart
+             gain_low, gain_high, lost, fine_at_end, locked, aligning=0):
+        state, cycles, restart, searched = self.state, self.cycles, self.restart, self.search_start
         stall_armed = not preset_start and stalled and cycles >= self.STALL_FROM
         relock = not preset_start and (lost or (fine_at_end and self.tracking()) or stall_armed)
         leave = not preset_start and (not enable or word_applied)
@@ -298,7 +298,8 @@ class Sequencer:
         self.pulling = 1 if acquiring and cycles < self.PULL_CYCLES else 0
         self.settling = 1 if acquiring and cycles >= self.PULL_CYCLES else 0
         self.search_start = 0
-        self.settle = 0 if restart else ((self.settle << 1) | 1) & ((1 << self.PRIME_CYCLES) - 1)
+        # the loop is primed only once the divider has aligned after its release
+        self.settle = 0 if restart or aligning else ((self.settle << 1) | 1) & ((1 << self.PRIME_CYCLES) - 1)
         if restart:
             self.cycles = 0
         elif cycles != 0x3FF:
@@ -320,7 +321,8 @@ class Sequencer:
             elif enable:
                 self.state, self.search_start = SEARCH, 1
         elif state == SEARCH:
-            self.restart = search_hold
+            # band search raises its hold on the edge after search_start, so restart stays up through that edge
+            self.restart = 1 if search_hold or searched else 0
             if search_done:
                 if search_failed:
                     self.state, self.band_failed, self.restart = HALTED, 1, 0
@@ -356,6 +358,8 @@ class BandSearch:
 
     COARSE_MID = 8
     MEDIUM_MID = 16
+    # the trial's cycle at the edge after which divider_restart releases the divider
+    RELEASE_CYCLE = 2
     IDLE, HOLDING, RUNNING = 0, 1, 2
     COARSE, MEDIUM, VERIFY = 0, 1, 2
 
@@ -372,6 +376,7 @@ class BandSearch:
         self.fall_delta = 0
         self.late_seen = 0
         self.stall_seen = 0
+        self.extra = 0
         self.hold = 0
         self.coarse = self.COARSE_MID
         self.medium = self.MEDIUM_MID
@@ -382,10 +387,10 @@ class BandSearch:
         return {self.COARSE: self.COARSE_CYCLES, self.MEDIUM: self.MEDIUM_CYCLES}.get(self.stage, self.VERIFY_CYCLES)
 
     def fast(self):
-        trial = self.trial()
+        trial = self.trial() + self.extra
         return bool(self.stall_seen or self.rise_delta >= trial or (self.fall_delta >= trial and not self.late_seen))
 
-    def rise(self, active, start, count_rise, count_fall, stalled, late):
+    def rise(self, active, start, count_rise, count_fall, stalled, late, aligning=0):
         self.done = 0
         if not active:
             self.phase, self.hold = self.IDLE, 0
@@ -400,17 +405,26 @@ class BandSearch:
             self.cycles = (cycles + 1) & 0xFF
             if cycles == self.HOLD_CYCLES - 1:
                 self.phase, self.cycles, self.hold, self.base, self.stall_seen = self.RUNNING, 0, 0, count_rise, 0
+                self.extra = 0
         elif self.phase == self.RUNNING:
-            self.cycles = (cycles + 1) & 0xFF
-            if stalled and self.STALL_FROM <= cycles <= trial + 2:
+            # the trial's count stands at the divider's release while the divider aligns, and each edge it
+            # stands adds one to the edges the trial expects
+            if aligning and cycles == self.RELEASE_CYCLE:
+                self.extra = (self.extra + 1) & 0xFF
+            else:
+                self.cycles = (cycles + 1) & 0xFF
+            if stalled and self.STALL_FROM <= cycles <= trial + 3:
                 self.stall_seen = 1
+            # the next trial's hold starts here and covers the count captures and the decision
             if cycles == trial + 1:
-                self.late_seen, self.hold = late, int(self.stage != self.VERIFY)
+                self.hold = int(self.stage != self.VERIFY)
             if cycles == trial + 2:
-                self.rise_delta = (count_rise - self.base) & 0xFF
+                self.late_seen = late
             if cycles == trial + 3:
-                self.fall_delta = (count_fall - self.base) & 0xFF
+                self.rise_delta = (count_rise - self.base) & 0xFF
             if cycles == trial + 4:
+                self.fall_delta = (count_fall - self.base) & 0xFF
+            if cycles == trial + 5:
                 self.cycles = 0
                 bit = self.bit_index
                 if self.stage == self.COARSE:
@@ -797,14 +811,19 @@ class LockDetect:
 
 
 class Logic:
-    """velspur_logic: reset synchroniser, decision capture, module wiring and falling-edge output registers.
+    """velspur_logic: reset synchroniser, decision capture, module wiring, falling-edge output registers and the
+    divider's restart flop on ckdtc, which the caller clocks through ckdtc().
 
     Inputs that the RTL takes as ports are attributes (preset_start and the presets) or arguments of rise()
     and fall(). ckdiv is given as the total number of its rising edges by the time of each ckref edge."""
 
     TABLE_BASE = 32
     GAIN_RESET = 780
+    RELEASE_TRIM = 5
+    ALIGN_TRIMS = 7
     FINE_START = 576
+    # the acquisition starts a medium step above the trials' code, in the middle of the codes it can lock at
+    FINE_ACQUIRE = 656
 
     def __init__(self, preset_start=0, preset_coarse=0, preset_medium=0, preset_fine=0,
                  preset_table=None):
@@ -841,6 +860,12 @@ class Logic:
         self.late_rise = 0
         self.dtc_code = 0
         self.ratio = 0b01
+        self.trim_left = 0
+        self.aligning = 0
+        self.align_wait = 0
+        self.align_trims = 0
+        self.restart_fall = 1
+        self.divider_restart = 1
         self.ckdiv_base = None
 
     def release_reset(self):
@@ -864,7 +889,13 @@ class Logic:
 
     @property
     def fine_preset(self):
-        return self.preset_fine if self.preset_start else self.FINE_START
+        return self.preset_code(self.sequencer.state)
+
+    def preset_code(self, state):
+        """The fine code that restart holds: the trials' code in band search, the acquisition's after it."""
+        if self.preset_start:
+            return self.preset_fine
+        return self.FINE_ACQUIRE if state == START else self.FINE_START
 
     @property
     def fine(self):
@@ -875,7 +906,7 @@ class Logic:
         if self.preset_start:
             return self.preset_coarse, self.preset_medium, self.filter.fine(self.sequencer.restart, self.preset_fine)
         bandsearch = self.bandsearch
-        return bandsearch.coarse, bandsearch.medium, self.filter.fine(self.sequencer.restart, self.FINE_START)
+        return bandsearch.coarse, bandsearch.medium, self.filter.fine(self.sequencer.restart, self.fine_preset)
 
     @property
     def halt(self):
@@ -925,7 +956,7 @@ class Logic:
         restart = sequencer.restart
         searching, loop_on, pull_next, train, step_mode, tracking, halt, retry = sequencer.outputs(filter_.lms_fast)
         load = 1 if restart and not retry else 0
-        fine_preset = self.preset_fine if preset_start else self.FINE_START
+        fine_preset = self.preset_code(sequencer.state)
         fine = fine_preset if restart else filter_.fine_code
         if preset_start:
             coarse, medium = self.preset_coarse, self.preset_medium
@@ -953,26 +984,71 @@ class Logic:
         sequencer.rise(enable, preset_start, word_applied, bandsearch.hold, bandsearch.done, bandsearch.failed,
                        stalled, dpd.gain_low, dpd.gain_high, lockdetect.lost,
                        1 if fine_held < LockDetect.FINE_LOW or fine_held > LockDetect.FINE_HIGH else 0,
-                       lockdetect.lock)
+                       lockdetect.lock, self.aligning)
         # an idle search that is off keeps its state, so its edge is left out
         if searching or bandsearch.phase or bandsearch.hold or bandsearch.done:
-            bandsearch.rise(searching, search_start, count_rise, count_fall, stalled, late_fall)
+            bandsearch.rise(searching, search_start, count_rise, count_fall, stalled, late_fall, self.aligning)
         modulator.rise(word_fraction)
         dpd.rise(load, table, residue, fallback, train, step_mode, self.late_rise)
         lockdetect.rise(tracking, late_fall, quarter, fine, count_rise)
         self.late_rise = late_fall
         self.reset_sync = ((self.reset_sync << 1) | self.rst_n) & 0x3
 
+    def ckdtc(self):
+        """A ckdtc edge: the divider's restart takes restart as the last falling edge registered it."""
+        if not (self.reset_sync >> 1) & 1:
+            self.divider_restart = 1
+        else:
+            self.divider_restart = self.restart_fall
+
+    def release_ratio(self, ratio, late_before):
+        """The ratio for the divider's next cycle after the release registers at a falling edge.
+
+        RELEASE_TRIM cycles of 31 or 32 after restart falls are one DCO period short, for the divider's release
+        latency. Then, except in a coarse trial, a cycle is shortened every third edge while the detector reads
+        the divider late, until it reads early: a trim reaches the decision two falling edges later, and the
+        decision is taken from late_fall as the last falling edge left it."""
+        sequencer = self.sequencer
+        if sequencer.restart or self.preset_start:
+            coarse = sequencer.state == SEARCH and self.bandsearch.stage == BandSearch.COARSE
+            self.trim_left = 0 if self.preset_start else self.RELEASE_TRIM
+            self.aligning = 0 if self.preset_start or coarse else 1
+            self.align_wait = self.align_trims = 0
+            return ratio
+        trim = False
+        if self.trim_left:
+            if ratio & 1:
+                trim = True
+                self.trim_left -= 1
+                self.align_wait = 2
+        elif self.aligning:
+            if self.align_wait:
+                self.align_wait -= 1
+            elif not late_before or self.align_trims == self.ALIGN_TRIMS:
+                self.aligning = 0
+            elif ratio & 1:
+                trim = True
+                self.align_trims += 1
+                self.align_wait = 2
+        if not trim:
+            return ratio
+        return 0b00 if ratio == 0b01 else 0b01
+
     def fall(self, late, ckdiv_edges=0):
         if not (self.reset_sync >> 1) & 1:
             self.ckdiv_base = ckdiv_edges
             return
         count = (ckdiv_edges - self.ckdiv_base) & 0xFF
+        late_before = self.late_fall
         self.late_fall = 1 if late else 0
         self.dtc_code = self.dpd.code
         integer = self.regs.word_integer
         top = (self.modulator.carry >> (Modulator.CARRY_BITS - 1)) & 1
-        self.ratio = top if integer <= 30 else (top << 1) | 1 if integer == 31 else 0b11
+        ratio = top if integer <= 30 else (top << 1) | 1 if integer == 31 else 0b11
+
+        ratio = self.release_ratio(ratio, late_before)
+        self.ratio = ratio
+        self.restart_fall = self.sequencer.restart
         freqcount = self.freqcount
         freqcount.fall_second = freqcount.fall_first
         count &= 0xFF

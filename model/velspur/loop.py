@@ -24,8 +24,11 @@ INTEGRAL_SHARE_TRACK = 1 / 32
 # fine codes kept clear of each end when the bands are preset
 FINE_MARGIN = 128
 
-# the divider counts from the third DCO period after restart falls, as its retiming flops do
+# the divider counts from the third DCO crossing after restart reaches it, as its retiming flops do
 RETIME_PERIODS = 3
+
+# the DCO's phase at a cold start's first release, by seed: spread over the period, never on a crossing
+START_PHASES = tuple((0.5 + index * 0.618034) % 1.0 for index in range(16))
 
 # a cold start waits this long for lock, the specification's limit and a margin
 LOCK_LIMIT_CYCLES = 1500
@@ -126,6 +129,16 @@ class Phase:
         self.found = (target, when)
         return when
 
+    def phase_at(self, time):
+        """Phase at a time at or after the present state; the state is kept."""
+        moment, phase, frequency = self.time, self.phase, self.frequency
+        for change_time, change_frequency in self.pending:
+            if change_time >= time:
+                break
+            phase += (change_time - moment) * frequency
+            moment, frequency = change_time, change_frequency
+        return phase + (time - moment) * frequency
+
     def move(self, time, phase):
         """Take the state to a point found by time_of, applying the changes up to it."""
         pending = self.pending
@@ -159,7 +172,8 @@ class Analog:
     early only while ckdiv is still high.
     At each of its edges the divider loads the ratio given to advance(). ckdiv_edges counts the edges by the
     DCO crossing that starts them, as the loop's logic sees them; the edge itself comes the divider's delay
-    later.
+    later. The logic's restart reaches the divider through a flop on ckdtc: release() and hold() take the instant
+    that restart_arrival() gives for a ckdtc edge.
 
     measured_fine may give (coarse, medium, {fine code: Hz}): the DCO's frequency measured at some fine codes of
     that band, which replaces the parameters' at those codes, with the difference interpolated between them and
@@ -181,6 +195,10 @@ class Analog:
 
         self.dco = None
         self.divider_running = False
+        self.held = True
+        self.stop_target = math.inf
+        self.start_phase = START_PHASES[(seed - 1) % len(START_PHASES)]
+        self.release_s = parameters.divider_release_s
         self.divider_target = 0.0
         self.virtual_target = None
         self.loaded_ratio = 31
@@ -246,22 +264,37 @@ class Analog:
         """Start the DCO and divider running, with a divider crossing at the given time."""
         self.dco = Phase(crossing, 0.0, frequency)
         self.divider_running = True
+        self.held = False
+        self.stop_target = math.inf
         self.divider_target = 0.0
         self.virtual_target = 0.0
         self.loaded_ratio = ratio
 
     def release(self, time, frequency, ratio):
-        """restart fell at time; the divider counts from the third DCO period after it."""
-        self.dco = Phase(time, 0.0, frequency)
+        """The divider's restart fell at time; it counts from the third DCO crossing after that.
+
+        The DCO runs on through every hold, so the crossing comes at whatever phase it has then. The first release
+        of a cold start finds it at a phase set by the seed."""
+        if self.dco is None:
+            self.dco = Phase(time, self.start_phase, frequency)
         self.divider_running = True
+        self.held = False
+        self.stop_target = math.inf
         self.loaded_ratio = ratio
-        self.divider_target = RETIME_PERIODS + self.loaded_ratio
+        self.divider_target = math.ceil(self.dco.phase_at(time)) + RETIME_PERIODS + self.loaded_ratio
         self.virtual_target = self.divider_target
 
-    def hold(self):
-        """restart rose; the divider stops."""
-        self.divider_running = False
+    def hold(self, time):
+        """The divider's restart rose at time; it gives no edge from the third DCO crossing after that."""
+        self.held = True
+        self.stop_target = math.ceil(self.dco.phase_at(time)) + RETIME_PERIODS
         self.virtual_target = None
+
+    def restart_arrival(self, dtc_edge):
+        """Instant at which the restart that the ckdtc edge at dtc_edge registers reaches the divider."""
+        if self.release_s is None:
+            raise LoopError("a start from enable needs the divider's release time (divider_release_s)")
+        return dtc_edge + self.release_s
 
     def retune(self, time, frequency):
         if self.dco is not None:
@@ -276,7 +309,7 @@ class Analog:
         inf = math.inf
         pending = dco.pending
         while True:
-            target = self.divider_target if self.divider_running else inf
+            target = self.divider_target if self.divider_running and self.divider_target < self.stop_target else inf
             virtual = self.virtual_target
             if virtual is None:
                 virtual = inf
@@ -409,6 +442,8 @@ class Loop:
         self.lock_cycle = None
         self.lock_bands = None
         self.lock_gain = None
+        # (cycle, coarse, medium) at the end of each band search
+        self.searches = []
 
         # cycle 0 is the edge that writes enable (cold) or at which restart falls (preset)
         self.cycle = 0
@@ -494,7 +529,6 @@ class Loop:
             divider_noise = divider[index]
             cycle_edges = advance(time, ratio, divider_noise)
 
-            restart = sequencer.restart
             if pending_writes:
                 logic_state.rise(analog.ckdiv_edges, 1, *pending_writes.popleft())
             else:
@@ -504,7 +538,9 @@ class Loop:
                 coarse, medium = logic_state.preset_coarse, logic_state.preset_medium
             else:
                 coarse, medium = bandsearch.coarse, bandsearch.medium
-            fine = fine_start if restarted else loop_filter.fine_code
+                if bandsearch.done:
+                    self.searches.append((cycle, coarse, medium))
+            fine = logic_state.preset_code(sequencer.state) if restarted else loop_filter.fine_code
             if temperature_c is None:
                 if (coarse, medium) != band:
                     band = (coarse, medium)
@@ -525,13 +561,16 @@ class Loop:
             if phase is None and not cold:
                 # the preset start's first compared divider edge
                 analog.place(dtc_edge + self.start_error_s - analog.divider_delay[ratio], frequency, ratio)
-            elif restart and not restarted:
-                analog.release(time, frequency, ratio)
-            elif restarted and not restart:
-                analog.hold()
-            elif phase is not None:
-                phase.pending.append((time + lag, frequency))
-                phase.found = None
+            else:
+                if phase is not None:
+                    phase.pending.append((time + lag, frequency))
+                    phase.found = None
+                logic_state.ckdtc()
+                if logic_state.divider_restart:
+                    if not analog.held:
+                        analog.hold(analog.restart_arrival(dtc_edge))
+                elif analog.held:
+                    analog.release(analog.restart_arrival(dtc_edge), frequency, ratio)
 
             # the detector reads the divider's output at the delayed reference edge
             sample = dtc_edge + detector_offset - detector[index]
@@ -599,6 +638,25 @@ class Loop:
 def trajectory(parameters, word, start_error_s, cycles, **options):
     """t(ckdiv) - t(ckdtc) at each compared cycle from the start edge, noiseless, for the loop bench."""
     return Loop(parameters, word, start_error_s=start_error_s, **options).step(cycles).error_s
+
+
+def first_search(parameters, word=31.25, fallback=False, seed=1, sources=noise.SOURCES, limit=LOCK_LIMIT_CYCLES,
+                 **options):
+    """A cold start run until its first band search ends; the loop, or a LoopError where none ends by limit."""
+    model = Loop(parameters, word, fallback=fallback, sources=sources, seed=seed, cold=True, **options)
+    while not model.searches and model.cycle < limit and not model.logic.halt:
+        model.step(min(100, limit - model.cycle))
+    if not model.searches:
+        raise LoopError(f"no band search ended within {limit} cycles at N = {word}")
+    return model
+
+
+def rule_medium(model, coarse):
+    """The medium band that band search's rule gives at a coarse band: the highest still slow at the trial's fine
+    code, or 0 where none is."""
+    slow = [medium for medium in range(MEDIUM_TOP + 1)
+            if model.analog.frequency(coarse, medium, logic.Logic.FINE_START, model.temperature_c) < model.target_hz]
+    return max(slow, default=0)
 
 
 def lock_time(parameters, word=31.25, fallback=False, seed=1, sources=noise.SOURCES, limit=LOCK_LIMIT_CYCLES,

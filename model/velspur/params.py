@@ -155,6 +155,8 @@ class Parameters:
     divider_high_periods: float
     noise: Noise = field(default_factory=Noise)
     reference_hz: float = 100e6
+    # time from a ckdtc edge to the instant the divider counts its release from, optional
+    divider_release_s: float = None
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -182,6 +184,8 @@ class Parameters:
                              detector_offset_s=float(data["detector_offset_s"]),
                              divider_high_periods=float(data["divider_high_periods"]), noise=Noise(**noise),
                              reference_hz=float(data.get("reference_hz", 100e6)))
+            release = data.get("divider_release_s")
+            parameters.divider_release_s = None if release is None else float(release)
         except (KeyError, TypeError, ValueError) as error:
             raise ParameterError(f"{name}: missing or garbled field ({error!r})") from None
         parameters.check()
@@ -200,6 +204,9 @@ class Parameters:
                    self.reference_hz, *self.divider_delay_s.values()]
         if not all(math.isfinite(value) for value in numbers):
             raise ParameterError("every figure must be finite")
+        release = self.divider_release_s
+        if release is not None and not (math.isfinite(float(release)) and release > 0):
+            raise ParameterError(f"a divider release of {release} s, which must be finite and positive")
         if not 0 < self.divider_high_periods < min(RATIOS):
             raise ParameterError(f"a divider high time of {self.divider_high_periods} DCO periods, outside 0 to "
                                  f"{min(RATIOS)}")

@@ -19,6 +19,8 @@ def ready(model):
     sequencer, bandsearch, regs = mirror.sequencer, mirror.bandsearch, mirror.regs
     return (sequencer.state in STATES and not sequencer.restart and mirror.reset_sync == 3 and mirror.rst_n
             and not model.pending_writes and model.analog.dco is not None
+            and not mirror.restart_fall and not mirror.divider_restart and not mirror.trim_left and not mirror.aligning
+            and not model.analog.held
             and not (bandsearch.phase or bandsearch.hold or bandsearch.done)
             and not regs.word_applied and (mirror.preset_start or regs.enable))
 
@@ -419,20 +421,17 @@ def run(model, index, cycles, context):
                 if (coarse, medium) in analog.fine_tables:
                     band_table = analog.fine_tables[(coarse, medium)].tolist()
             dtc_edge = time + reference[index] + delays[dtc_code] + dtc[index]
-            if restarted:
-                divider_running, virtual_target = False, None
-                target, virtual = inf, inf
-                first = inf
-            else:
-                # The crossing found stands where the walk over the changes would stop short of the new one,
-                # which it tests as Phase.time_of() does.
-                change_time = time + lag
-                pending.append((change_time, frequency))
-                if found_first is not None and walked:
-                    if reached_phase + (change_time - moment) * rate >= found_first:
-                        walked = False
-                    else:
-                        found_first = None
+
+            # A restart that rises here reaches the divider through ckdtc a cycle later, so the divider runs on.
+            # The crossing found stands where the walk over the changes would stop short of the new one, which
+            # it tests as Phase.time_of() does.
+            change_time = time + lag
+            pending.append((change_time, frequency))
+            if found_first is not None and walked:
+                if reached_phase + (change_time - moment) * rate >= found_first:
+                    walked = False
+                else:
+                    found_first = None
             sample = dtc_edge + detector_offset - detector[index]
             limit, stage = sample, 1
 
@@ -483,6 +482,11 @@ def run(model, index, cycles, context):
         virtual_target
     analog.loaded_ratio, analog.ckdiv_edges, analog.virtual_time = loaded_ratio, ckdiv_edges, virtual_time
     mirror.late_fall, mirror.late_rise, mirror.dtc_code, mirror.ratio = late_fall, late_rise, dtc_code, ratio
+    # restart rises only in the last cycle, whose falling edge registers it and arms the trim and alignment as
+    # release_ratio() does, without reading a decision; ckdtc has not yet taken it to the divider
+    mirror.restart_fall = restart
+    if restart:
+        mirror.release_ratio(ratio, 0)
     regs.read_data = (regs.hold_lms << 2) | (regs.fallback << 1) | regs.enable
     (freqcount.rise_first, freqcount.rise_second, freqcount.fall_first, freqcount.fall_second,
      freqcount.fall_held, freqcount.previous, freqcount.unchanged, freqcount.stalled) = (

@@ -42,15 +42,19 @@ async def lock_from_enable(bench, limit=LOCK_BUDGET):
 
 
 def check_bands(bench):
-    """Band search ends within one medium step of the target at its own fine code."""
+    """Band search ends at the highest medium band still slow at the trials' fine code, or one band off where
+    the band misjudged lies within a DCO period over the medium trial of the target."""
     coarse, medium = bench.rtl["coarse"], bench.rtl["medium"]
     oscillator = bench.analog.oscillator
+    target = bench.word * bench.parameters.reference_hz
     fine = logic.Logic.FINE_START
-    offset = oscillator.frequency(coarse, medium, fine) - bench.word * bench.parameters.reference_hz
-    step = abs(oscillator.frequency(coarse, min(medium + 1, params.MEDIUM_TOP), fine)
-               - oscillator.frequency(coarse, max(medium - 1, 0), fine)) / 2
-    bench.check(abs(offset) <= step, f"bands {coarse}, {medium} leave the DCO {offset / 1e6:+.2f} MHz from the "
-                f"target, more than a medium step of {step / 1e6:.2f} MHz")
+    slow = [band for band in range(params.MEDIUM_TOP + 1) if oscillator.frequency(coarse, band, fine) < target]
+    rule = max(slow, default=0)
+    error = oscillator.frequency(coarse, max(medium, rule), fine) / target - 1
+    resolution = 1 / (logic.BandSearch.MEDIUM_CYCLES * bench.word)
+    bench.check(medium == rule or (abs(medium - rule) == 1 and abs(error) <= resolution),
+                f"bands {coarse}, {medium} against the rule's medium {rule}, the band misjudged "
+                f"{error * 1e6:+.0f} ppm from the target")
 
 
 def check_gain(bench, expected):

@@ -33,7 +33,8 @@ LATEST_S = 4e-9
 
 NOISE_BLOCK = 1000
 
-OUTPUTS = ("coarse", "medium", "fine", "dtc_code", "ratio", "restart", "lock", "status", "reg_read_data")
+OUTPUTS = ("coarse", "medium", "fine", "dtc_code", "ratio", "restart", "divider_restart", "lock", "status",
+           "reg_read_data")
 
 # mismatches kept for the report, beyond their count
 KEPT = 5
@@ -87,10 +88,12 @@ class MirrorPort:
         self.rise_fs = HALF_FS
         self.inputs = {}
         self.events = []
+        self.clocks = []
         self.late = 0
 
     def cancel(self):
         self.events = []
+        self.clocks = []
         self.late = 0
 
     def drive(self, **values):
@@ -100,6 +103,8 @@ class MirrorPort:
     def schedule(self, name, value, at_fs):
         if name == "late":
             self.events.append((at_fs, value))
+        elif name == "ckdtc" and value:
+            self.clocks.append(at_fs)
 
     async def rise(self, edges_fs):
         inputs = self.inputs
@@ -113,6 +118,9 @@ class MirrorPort:
             if at_fs <= fall_fs:
                 self.late = value
         self.events = [event for event in self.events if event[0] > fall_fs]
+        for _ in (at_fs for at_fs in self.clocks if at_fs <= fall_fs):
+            self.dut.ckdtc()
+        self.clocks = [at_fs for at_fs in self.clocks if at_fs > fall_fs]
         self.dut.fall(self.late, bisect.bisect_left(edges_fs, fall_fs))
         self.rise_fs += PERIOD_FS
         return fall_fs
@@ -150,6 +158,7 @@ class Bench:
         self.drawn = None
         self.rtl = {name: 0 for name in OUTPUTS}
         self.rtl["restart"] = 1
+        self.rtl["divider_restart"] = 1
         self.rtl["ratio"] = 0b01
         self.history = []
         self.frequencies = []
@@ -239,6 +248,10 @@ class Bench:
         frequency = analog.frequency(known["coarse"], known["medium"], known["fine"], self.parameters.temperature_c,
                                      drawn["dco"]) + self.step_hz
         dtc_edge = analog.dtc_edge(time, before["dtc_code"], drawn["reference"], drawn["dtc"])
+        dtc_fs = math.ceil(dtc_edge / FS)
+        port.schedule("ckdtc", 1, dtc_fs)
+        port.schedule("ckdtc", 0, dtc_fs + HALF_FS)
+        mirror.ckdtc()
         if self.start_error_s is not None:
             if before["restart"] and not known["restart"]:
                 self.place_cycle = self.cycle + loop.START_EDGE + 1
@@ -246,12 +259,15 @@ class Bench:
                 analog.place(dtc_edge + self.start_error_s - analog.divider_delay[ratio], frequency, ratio)
             else:
                 analog.retune(time + self.lag, frequency)
-        elif before["restart"] and not known["restart"]:
-            analog.release(time, frequency, ratio)
-        elif known["restart"] and not before["restart"]:
-            analog.hold()
         else:
-            analog.retune(time + self.lag, frequency)
+            # divider_restart takes at this ckdtc edge the restart that the RTL held at the last falling edge,
+            # which the RTL's own output confirms at the next one
+            if analog.dco is not None:
+                analog.retune(time + self.lag, frequency)
+            if before["restart"] and not analog.held:
+                analog.hold(analog.restart_arrival(dtc_edge))
+            elif not before["restart"] and analog.held:
+                analog.release(analog.restart_arrival(dtc_edge), frequency, ratio)
         sample = analog.sample_time(dtc_edge, drawn["detector"])
         edges = analog.advance(sample, ratio, drawn["divider"])
         late = int(analog.decide(sample, frequency))

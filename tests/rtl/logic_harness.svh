@@ -11,19 +11,22 @@
   logic [10:0]   dtc_code;
   logic [1:0]    ratio;
   logic          restart;
+  logic          divider_restart;
   logic          lock;
   logic [6:0]    status;
+  logic          ckdtc;
   logic          ckdiv;
   logic          late;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data,
+    .ckref, .rst_n, .late, .ckdiv, .ckdtc, .reg_write, .reg_address, .reg_write_data,
     .preset_start(1'b0), .preset_coarse(4'd0), .preset_medium(5'd0), .preset_fine(10'd0),
     .preset_table('0), .reg_read_data, .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio,
-    .restart, .lock, .status
+    .restart, .divider_restart, .lock, .status
   );
 
-  loop_model model (.ckref, .coarse, .medium_band, .fine, .dtc_code, .ratio, .restart, .ckdiv, .late);
+  loop_model model (.ckref, .coarse, .medium_band, .fine, .dtc_code, .ratio, .divider_restart, .ckdtc, .ckdiv,
+                    .late);
 
   always #5 ckref = ~ckref;
 

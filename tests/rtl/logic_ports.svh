@@ -3,6 +3,7 @@
   logic          rst_n = 1'b0;
   logic          late = 1'b0;
   logic          ckdiv = 1'b0;
+  logic          ckdtc = 1'b0;
   logic          reg_write = 1'b0;
   logic [3:0]    reg_address = '0;
   logic [15:0]   reg_write_data = '0;
@@ -18,13 +19,14 @@
   logic [10:0]   dtc_code;
   logic [1:0]    ratio;
   logic          restart;
+  logic          divider_restart;
   logic          lock;
   logic [6:0]    status;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data, .preset_start,
+    .ckref, .rst_n, .late, .ckdiv, .ckdtc, .reg_write, .reg_address, .reg_write_data, .preset_start,
     .preset_coarse, .preset_medium, .preset_fine, .preset_table, .reg_read_data,
-    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
+    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .divider_restart, .lock, .status
   );
 
   always #5 ckref = ~ckref;

@@ -9,7 +9,8 @@ module loop_model (
   input  logic [9:0]  fine,
   input  logic [10:0] dtc_code,
   input  logic [1:0]  ratio,
-  input  logic        restart,
+  input  logic        divider_restart,
+  output logic        ckdtc,
   output logic        ckdiv,
   output logic        late
 );
@@ -32,19 +33,19 @@ module loop_model (
     return code == 2'b11 ? 32 : code == 2'b01 ? 31 : 30;
   endfunction
 
-  // divider: counts the loaded ratio in dco periods; restart holds it and the count starts three periods
-  // after release, as the retiming in the dco domain does
+  // divider: counts the loaded ratio in dco periods; divider_restart holds it and the count starts three
+  // periods after release, as the retiming in the dco domain does
   int  generation = 0;
   real phase_time;
 
   initial ckdiv = 1'b0;
 
-  always @(posedge restart) begin
+  always @(posedge divider_restart) begin
     generation++;
     ckdiv = 1'b0;
   end
 
-  always @(negedge restart) begin : run
+  always @(negedge divider_restart) begin : run
     int  mine, count;
     real period, wait_ns;
     generation++;
@@ -71,22 +72,38 @@ module loop_model (
     end
   end
 
-  // dtc and detector: the detector is clocked by the delayed reference and reads late while ckdiv is
-  // still low, and its output settles 0.5 ns after its clock
-  initial late = 1'b0;
+  // dtc and detector: the detector is clocked by the delayed reference (ckdtc) and reads late while
+  // ckdiv is still low, and its output settles 0.5 ns after its clock
+  real dtc_delay = 1.0;
+
+  initial begin
+    late = 1'b0;
+    ckdtc = 1'b0;
+  end
 
   always @(posedge ckref) begin
     real delay;
     logic [10:0] code;
     code = dtc_code;
     delay = dtc_offset_ns + code * (1.0e9 / target_hz) / dtc_gain;
+    dtc_delay = delay;
     fork
       begin
         logic seen;
         #(delay);
+        ckdtc = 1'b1;
         seen = ckdiv;
         #0.5 late = !seen;
       end
+    join_none
+  end
+
+  // ckdtc falls after the same delay
+  always @(negedge ckref) begin
+    real delay;
+    delay = dtc_delay;
+    fork
+      #(delay) ckdtc = 1'b0;
     join_none
   end
 

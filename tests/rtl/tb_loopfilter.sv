@@ -108,11 +108,11 @@ module tb_loopfilter;
   logic [4:0]    top_medium;
 
   velspur_logic top (
-    .ckref(top_ckref), .rst_n(top_rst_n), .late(top_late), .ckdiv(1'b0), .reg_write(top_write),
+    .ckref(top_ckref), .rst_n(top_rst_n), .late(top_late), .ckdiv(1'b0), .ckdtc(1'b0), .reg_write(top_write),
     .reg_address(top_address), .reg_write_data(top_data), .preset_start(1'b1), .preset_coarse(4'd8),
     .preset_medium(5'd16), .preset_fine(10'd500), .preset_table({17{12'd100}}), .reg_read_data(top_read),
     .coarse(top_coarse), .\medium (top_medium), .fine(top_fine), .dtc_code(top_dtc_code),
-    .ratio(top_ratio), .restart(top_restart), .lock(top_lock), .status(top_status)
+    .ratio(top_ratio), .restart(top_restart), .divider_restart(), .lock(top_lock), .status(top_status)
   );
 
   always #5 top_ckref = ~top_ckref;

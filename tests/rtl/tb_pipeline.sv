@@ -30,9 +30,10 @@ module tb_pipeline;
   logic          restart;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .ckdiv(1'b0), .reg_write, .reg_address, .reg_write_data,
+    .ckref, .rst_n, .late, .ckdiv(1'b0), .ckdtc(1'b0), .reg_write, .reg_address, .reg_write_data,
     .preset_start(1'b1), .preset_coarse(4'd8), .preset_medium(5'd16), .preset_fine(10'd512), .preset_table,
-    .reg_read_data, .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
+    .reg_read_data, .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .divider_restart(), .lock,
+    .status
   );
 
   always #(REFERENCE_PERIOD / 2) ckref = ~ckref;

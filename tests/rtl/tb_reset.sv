@@ -6,6 +6,7 @@ module tb_reset;
   logic          rst_n = 1'b0;
   logic          late = 1'b0;
   logic          ckdiv = 1'b0;
+  logic          ckdtc;
   logic          reg_write = 1'b0;
   logic [3:0]    reg_address = '0;
   logic [15:0]   reg_write_data = '0;
@@ -21,6 +22,7 @@ module tb_reset;
   logic [10:0]   dtc_code;
   logic [1:0]    ratio;
   logic          restart;
+  logic          divider_restart;
   logic          lock;
   logic [6:0]    status;
 
@@ -28,12 +30,14 @@ module tb_reset;
   int checks = 0;
 
   velspur_logic dut (
-    .ckref, .rst_n, .late, .ckdiv, .reg_write, .reg_address, .reg_write_data, .preset_start,
+    .ckref, .rst_n, .late, .ckdiv, .ckdtc, .reg_write, .reg_address, .reg_write_data, .preset_start,
     .preset_coarse, .preset_medium, .preset_fine, .preset_table, .reg_read_data,
-    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .lock, .status
+    .coarse, .\medium (medium_band), .fine, .dtc_code, .ratio, .restart, .divider_restart, .lock, .status
   );
 
   always #5 ckref = ~ckref;
+
+  assign #1.5 ckdtc = ckref;
 
   initial
     for (int i = 0; i < 17; i++)
@@ -55,6 +59,7 @@ module tb_reset;
     check(!$isunknown(dtc_code), {"dtc_code unknown ", when});
     check(!$isunknown(ratio), {"ratio unknown ", when});
     check(!$isunknown(restart), {"restart unknown ", when});
+    check(!$isunknown(divider_restart), {"divider_restart unknown ", when});
     check(!$isunknown(lock), {"lock unknown ", when});
     check(!$isunknown(status), {"status unknown ", when});
   endtask
@@ -67,6 +72,7 @@ module tb_reset;
     #1;
     check_known("after the first clock edge in reset");
     check(restart === 1'b1, "restart low in reset");
+    check(divider_restart === 1'b1, "divider_restart low in reset");
     check(fine === preset_fine, "fine differs from its preset in reset");
     check(coarse === preset_coarse && medium_band === preset_medium, "bands differ from presets");
 
@@ -86,6 +92,14 @@ module tb_reset;
     check(edges_to_fall == 3, $sformatf("restart fell after %0d edges, expected 3", edges_to_fall));
     check(fine === preset_fine, "fine left its preset at release");
 
+    // the divider is released at the ckdtc edge after the next reference edge
+    check(divider_restart === 1'b1, "divider_restart fell with restart");
+    @(posedge ckref);
+    #1;
+    check(divider_restart === 1'b1, "divider_restart fell before ckdtc");
+    #1;
+    check(divider_restart === 1'b0, "divider_restart still high after the ckdtc edge");
+
     // running with random decisions, register reads and a divider
     for (int cycle = 0; cycle < 200; cycle++) begin
       @(posedge ckref);
@@ -94,7 +108,7 @@ module tb_reset;
       ckdiv = 1'b1;
       #3 ckdiv = 1'b0;
       check_known($sformatf("in cycle %0d after release", cycle));
-      check(restart === 1'b0, "restart high after release");
+      check(restart === 1'b0 && divider_restart === 1'b0, "restart or divider_restart high after release");
     end
 
     // asynchronous assertion without a clock edge
@@ -103,6 +117,7 @@ module tb_reset;
     #0.5;
     check_known("right after asynchronous reset");
     check(restart === 1'b1, "restart not asserted asynchronously");
+    check(divider_restart === 1'b1, "divider_restart not asserted asynchronously");
     check(dtc_code === 11'd0 && ratio === 2'b01, "falling-edge registers not reset");
     check(fine === preset_fine, "fine not back at its preset");
     check(lock === 1'b0 && status === 7'd0, "lock or status set in reset");
@@ -122,7 +137,7 @@ module tb_reset;
     repeat (20) @(posedge ckref);
     #1;
     check_known("released without the preset start");
-    check(restart === 1'b1, "restart low without enable");
+    check(restart === 1'b1 && divider_restart === 1'b1, "restart or divider_restart low without enable");
     check(fine === 10'd576, $sformatf("fine %0d without enable, expected the start code 576", fine));
 
     if (failures == 0)

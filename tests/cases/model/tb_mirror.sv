@@ -21,17 +21,21 @@ module tb_mirror;
     return code == 2'b11 ? 32 : code == 2'b01 ? 31 : 30;
   endfunction
 
-  // divider held by restart; it counts the ratio loaded at its own edge, starting three periods after release
-  int  generation = 0;
-  int  edges = 0;
-  real phase_time;
+  // divider held by divider_restart, or by restart in a preset start, which the loop bench releases itself; it
+  // counts the ratio loaded at its own edge, starting three periods after release
+  int   generation = 0;
+  int   edges = 0;
+  real  phase_time;
+  logic held;
 
-  always @(posedge restart) begin
+  assign held = preset_start ? restart : divider_restart;
+
+  always @(posedge held) begin
     generation++;
     ckdiv = 1'b0;
   end
 
-  always @(negedge restart) begin : run
+  always @(negedge held) begin : run
     int  mine, count;
     real period;
     generation++;
@@ -55,17 +59,29 @@ module tb_mirror;
     end
   end
 
-  // dtc and detector: late while ckdiv is still low at the delayed reference edge
+  // dtc and detector: late while ckdiv is still low at the delayed reference edge (ckdtc)
+  real dtc_delay = 1.0;
+
   always @(posedge ckref) begin
     real delay;
     delay = 1.0 + dtc_code * 0.32 / dtc_gain;
+    dtc_delay = delay;
     fork
       begin
         logic seen;
         #(delay);
+        ckdtc = 1'b1;
         seen = ckdiv;
         #0.5 late = !seen;
       end
+    join_none
+  end
+
+  always @(negedge ckref) begin
+    real delay;
+    delay = dtc_delay;
+    fork
+      #(delay) ckdtc = 1'b0;
     join_none
   end
 
@@ -100,9 +116,10 @@ module tb_mirror;
       @(negedge ckref);
       fall_edges = edges;
       late_fall = late;
-      #1 $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle,
+      #1 $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle,
                   preset_start, reg_write, reg_address, reg_write_data, rise_edges, late_fall, fall_edges,
-                  coarse, medium_band, fine, dtc_code, ratio, restart, lock, status, reg_read_data);
+                  coarse, medium_band, fine, dtc_code, ratio, restart, divider_restart, lock, status,
+                  reg_read_data);
       {preset_start, reg_write, reg_address, reg_write_data} = stimulus[cycle];
     end
     $display("DONE tb_mirror");
