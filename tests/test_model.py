@@ -56,10 +56,12 @@ def test_incomplete_set_fails(tmp_path, change):
         params.Parameters.load(path)
 
 
-@pytest.mark.parametrize("high", [0.0, -2.2, float("nan"), float("inf"), 30.0, "long"])
-def test_a_divider_high_time_outside_the_cycle_fails(tmp_path, high):
+@pytest.mark.parametrize("field, value", [
+    *(("divider_high_periods", high) for high in (0.0, -2.2, float("nan"), float("inf"), 30.0, "long")),
+    *(("divider_release_s", release) for release in (0.0, -7.2e-10, float("nan"), float("inf"), "late"))])
+def test_a_divider_figure_out_of_its_range_fails(tmp_path, field, value):
     data = json.loads(EXAMPLE.read_text())
-    data["divider_high_periods"] = high
+    data[field] = value
     path = tmp_path / "bad.json"
     path.write_text(json.dumps(data))
     with pytest.raises(params.ParameterError):
@@ -78,16 +80,6 @@ def test_a_divider_release_is_optional_and_kept(typical, tmp_path):
     assert loaded.divider_release_s == 7.2e-10
     loaded.save(tmp_path / "copy.json")
     assert params.Parameters.load(tmp_path / "copy.json") == loaded
-
-
-@pytest.mark.parametrize("release", [0.0, -7.2e-10, float("nan"), float("inf"), "late"])
-def test_a_divider_release_that_is_not_positive_fails(tmp_path, release):
-    data = json.loads(EXAMPLE.read_text())
-    data["divider_release_s"] = release
-    path = tmp_path / "bad.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(params.ParameterError):
-        params.Parameters.load(path)
 
 
 def test_oscillator_meets_its_points(typical):

@@ -40,3 +40,14 @@
     #1;
     reg_write = 1'b0;
   endtask
+
+  // restart never drops for less than a trial, because a short drop would release the divider
+  int low_edges = 0;
+
+  always @(posedge ckref)
+    if (restart !== 1'b0) begin
+      if (low_edges > 0 && low_edges < 16)
+        fail($sformatf("restart low for %0d edges", low_edges));
+      low_edges = 0;
+    end else
+      low_edges++;

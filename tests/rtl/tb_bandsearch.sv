@@ -18,17 +18,6 @@ module tb_bandsearch;
     $display("FAIL tb_bandsearch: %s at %0t", what, $time);
   endtask
 
-  // restart never drops for less than a trial, because a short drop would release the divider
-  int low_edges = 0;
-
-  always @(posedge ckref)
-    if (restart !== 1'b0) begin
-      if (low_edges > 0 && low_edges < 16)
-        fail($sformatf("restart low for %0d edges", low_edges));
-      low_edges = 0;
-    end else
-      low_edges++;
-
   // search from enable; returns once the search ends
   task automatic search(input int integer_part, input int fraction, input real base_hz);
     rst_n = 1'b0;

@@ -13,17 +13,6 @@ module tb_sequencer;
     $display("FAIL tb_sequencer: %s at %0t", what, $time);
   endtask
 
-  // restart never drops for less than a trial, because a short drop would release the divider
-  int low_edges = 0;
-
-  always @(posedge ckref)
-    if (restart !== 1'b0) begin
-      if (low_edges > 0 && low_edges < 16)
-        fail($sformatf("restart low for %0d edges", low_edges));
-      low_edges = 0;
-    end else
-      low_edges++;
-
   task automatic start(input real gain);
     rst_n = 1'b0;
     model.dtc_gain = gain;

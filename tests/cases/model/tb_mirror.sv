@@ -59,13 +59,11 @@ module tb_mirror;
     end
   end
 
-  // dtc and detector: late while ckdiv is still low at the delayed reference edge (ckdtc)
-  real dtc_delay = 1.0;
-
+  // dtc and detector: late while ckdiv is still low at the delayed reference edge, ckdtc, which stays high
+  // for half a cycle
   always @(posedge ckref) begin
     real delay;
     delay = 1.0 + dtc_code * 0.32 / dtc_gain;
-    dtc_delay = delay;
     fork
       begin
         logic seen;
@@ -73,15 +71,8 @@ module tb_mirror;
         ckdtc = 1'b1;
         seen = ckdiv;
         #0.5 late = !seen;
+        #4.5 ckdtc = 1'b0;
       end
-    join_none
-  end
-
-  always @(negedge ckref) begin
-    real delay;
-    delay = dtc_delay;
-    fork
-      #(delay) ckdtc = 1'b0;
     join_none
   end
 
