@@ -455,7 +455,7 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - Case
      - Start
      - Expected outcome
-     - Result (commit 6381e6b)
+     - Result (in-session CI run of commit 0fab481)
    * - reset
      - rst_n low from time zero for 5 edges, then 10 edges
      - every output known from the first edge in reset and at its reset value
@@ -463,31 +463,31 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - cold_30p5, cold_30p72, cold_31p25, cold_32p0
      - enable at N = 30.5, 30.72, 31.25 and 32.0
      - lock within 1000 edges, the DCO at the search's fine code within one medium step of the target, table gain within 3% of the DTC's codes a period (the reset gain at 32.0, where the LMS is held), status lock only, lock held for 200 edges with a time error within 15 ps
-     - lock at edge 874 at each word, gains 844.1, 847.4, 828.5 and 780.0 against 852.2, 846.2, 832.0 and 780, largest error 5.3 ps
+     - lock at edges 966, 976, 943 and 937, gains 845.6, 846.7, 823.4 and 780.0 against 852.2, 846.2, 832.0 and 780, largest error 5.1 ps
    * - fallback
      - enable at 31.25 in fallback
      - as the cold starts
-     - lock at edge 874, gain 826.4 against 832.0
+     - lock at edge 943, gain 829.7 against 832.0
    * - gain_372, gain_1635
      - enable at 31.25, DTC scaled to 372 and 1635 codes a period
      - as the cold starts
-     - lock at edge 874, gains 375.0 and 1589.9
+     - lock at edge 940, gains 374.5 and 1595.0
    * - short_dtc
      - enable at 31.25, DTC scaled to 3000 codes a period
      - halt within 2500 edges with halt, gain at limit and calibration failed, then 400 edges with no restart, no lock and the same status
-     - second start halts at edge 1907 with the gain at 1972.5
+     - the first start halts at edge 758 with the gain at 1996.0
    * - no_band_slow, no_band_fast
      - enable at 31.25, every DCO band 15% below or above its example
      - halt within 800 edges with halt and band search failed, then 300 edges with no restart or lock
-     - halt at edges 444 (codes 15 and 31) and 482 (codes 0 and 0)
+     - halt at edges 504 (codes 15 and 31) and 528 (codes 0 and 0)
    * - loss_of_lock
      - cold start at 31.25, then the DCO 40 MHz fast
      - lock lost, band search again, lock within 1300 edges of the step at new bands, held for 200 edges
-     - lost 63 edges after the step, lock again after 937 at codes 7 and 17
+     - lost 63 edges after the step, lock again after 1000 at codes 7 and 16
    * - word_change
      - cold start at 30.72, then 31.25 written in lock
      - band search within 5 edges, lock within 1000 edges of the write, the DCO within 1 MHz of 3.125 GHz, the word read back
-     - lock 874 edges after the write, DCO 5.9 kHz high
+     - lock 934 edges after the write, DCO 2.7 kHz low
    * - bad_writes
      - cold start at 31.25, then 30.0625, 32.0625, 33.0, 29.99998 and 30.49998 written in lock
      - each refused with the refused bit set, 31.25 read back, lock held with no restart; 30.5 then taken, the bit cleared and band search started
@@ -495,7 +495,7 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - reset_in_search
      - enable at 31.25, reset for 3 edges at edge 150
      - outputs and CONTROL at their reset values, then a cold start locks within 1000 edges
-     - lock at edge 874 after the second enable
+     - lock at edge 946 after the second enable
    * - dtc_near_zero
      - preset start at 31.01 with the table from code 0, every decision 0.3 ns after the reference edge
      - lock within 600 edges, held for 200 with a time error within 15 ps, DTC codes down to 2 or less
@@ -507,4 +507,4 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
 
 The preset cases write the word before preset_start rises, as the loop model does, so the first code of a full pipeline still comes from the reset table. The testbench holds the divider until the edge after it and then places the divider's first edge 30 ps after the DTC's.
 
-The bench prints failures (cases whose checks or comparison failed), cases and unknown_outputs (outputs of velspur_logic that were x or z in the reset case), and its CPU time with Icarus's. The whole run took 24 CPU seconds. It exits non-zero with no figure when iverilog or vvp is missing, the RTL does not compile, the simulation stops without its results, a case runs past its budget of edges (cocotb's timeout stops it), or the cases' record and cocotb's results.xml do not parse or disagree. A failed case only counts. ``--case NAME`` runs one case after the reset case and ``--rtl`` another copy of the RTL. ``tests/test_logic_bench.py`` checks the driver's parsing and failure handling, and runs the cases with a second mirror in the RTL's place, where a lock detector that needs one window more must fail.
+The bench prints failures (cases whose checks or comparison failed), cases and unknown_outputs (outputs of velspur_logic that were x or z in the reset case), and its CPU time with Icarus's. The whole run took 18 CPU seconds in the in-session CI run of commit 0fab481. It exits non-zero with no figure when iverilog or vvp is missing, the RTL does not compile, the simulation stops without its results, a case runs past its budget of edges (cocotb's timeout stops it), or the cases' record and cocotb's results.xml do not parse or disagree. A failed case only counts. ``--case NAME`` runs one case after the reset case and ``--rtl`` another copy of the RTL. ``tests/test_logic_bench.py`` checks the driver's parsing and failure handling, and runs the cases with a second mirror in the RTL's place, where a lock detector that needs one window more must fail.
