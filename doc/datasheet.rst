@@ -18,11 +18,11 @@ The reference buffer squares the 100 MHz sine into ckref. The DTC delays ckref b
    * - N
      - 30.5 to 32.0, 16-bit fraction
    * - proportional step, fast gear
-     - at least 1.2 ps a reference cycle (about 375 kHz), set from the measured fine gain
+     - 13 fine codes at reset (FAST_STEPS); the loop bench writes at least 1.2 ps a reference cycle (about 375 kHz), set from the measured fine gain
    * - proportional step, tracking gear
-     - about 50 kHz
+     - 4 fine codes at reset (TRACK_STEPS), about 110 kHz at tt, 141 kHz at ss and 85 kHz at ff, for a bandwidth of 2.0, 2.4 and 1.8 MHz (model); the loop bench writes about 50 kHz
    * - shift to the tracking gear
-     - after 40 decisions, by the filter's own timer
+     - 384 edges after restart falls at reset (FAST_LENGTH), by the filter's own timer; the loop bench writes 40
    * - DTC code
      - 11 bits, LSB 0.2 ps at ff, 0.38 ps at tt, 0.59 ps at ss
    * - table

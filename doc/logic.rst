@@ -142,8 +142,8 @@ A write is taken at the rising edge of ckref at which reg_write is high. Fields 
    * - 4
      - TRACK_STEPS
      - 5:0 beta, 15:8 alpha
-     - 2, 16
-     - tracking gear
+     - 4, 32
+     - tracking gear; the reset steps put the bandwidth of a cold start near 2 MHz
    * - 5
      - FAST_LENGTH
      - 9:0

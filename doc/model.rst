@@ -108,7 +108,7 @@ The sequences are drawn in chunks of 2^17 cycles. Each chunk is white noise from
 
 The DCO is taken as white frequency noise with a 1/f^3 corner. Its time error grows in variance by c = L(Δf) Δf^2 / f^2 a second, so δf, the frequency error averaged over one reference cycle, has an rms of f (c T)^(1/2) / T. The average over a cycle weights the white frequency noise by sinc^2(f T), whose aliases at the reference rate sum to exactly one. The sampled white level is therefore rms^2 / (f_r / 2), and a corner read on the DCO's continuous phase noise holds as sampled. The sequence is shaped by (1 + f_c / f).
 
-The presets follow the loop bench. The bands are the codes that put the fine code nearest its middle at N times the reference, the table is read from the DTC curve with entry 0 at code 32 (``TABLE_BASE``), so that the LMS can move it down, and the gears move the phase by 1.2 ps a cycle in the fast gear for 40 cycles and the frequency by 50 kHz in the tracking gear.
+The presets follow the loop bench. The bands are the codes that put the fine code nearest its middle at N times the reference, the table is read from the DTC curve with entry 0 at code 32 (``TABLE_BASE``), so that the LMS can move it down, and the gears move the phase by 1.2 ps a cycle in the fast gear for 40 cycles and the frequency by 50 kHz in the tracking gear. The runs of ``rj_ps`` and of the spur floor keep the presets but take the tracking gear that a cold start runs in, the registers' reset steps of 4 codes and 32/256 of a code (``reset_tracking``).
 
 Figures
 -------
@@ -121,7 +121,7 @@ Figures
    * - Figure
      - How it is made
    * - ``rj_ps``
-     - N = 31.25 from the presets, every noise source on (seed 1), 8192 cycles to settle, then the DCO's phase sampled at the reference rate (the instants at which it passes whole multiples of N) for 32768 cycles. The time error is integrated from 10 kHz to 20 MHz in a Hann-windowed spectrum. The output buffer is outside the loop, so its spectrum is folded at the output's edge rate, integrated over the same band and added in quadrature.
+     - N = 31.25 from the presets in the tracking gear of a cold start, every noise source on (seed 1), 8192 cycles to settle, then the DCO's phase sampled at the reference rate (the instants at which it passes whole multiples of N) for 32768 cycles. The time error is integrated from 10 kHz to 20 MHz in a Hann-windowed spectrum. The output buffer is outside the loop, so its spectrum is folded at the output's edge rate, integrated over the same band and added in quadrature.
    * - ``rj_<source>_ps``
      - the same with one source alone, less the quiet loop's own figure in quadrature
    * - ``limit_cycle_ps``

@@ -7,8 +7,10 @@ module velspur_regs #(
   parameter logic [7:0]  ALPHA_PULL_RESET    = 8'd255,
   parameter logic [5:0]  BETA_FAST_RESET     = 6'd13,
   parameter logic [7:0]  ALPHA_FAST_RESET    = 8'd96,
-  parameter logic [5:0]  BETA_TRACK_RESET    = 6'd2,
-  parameter logic [7:0]  ALPHA_TRACK_RESET   = 8'd16,
+  // tracking gear: 4 codes (about 110 kHz at tt) put the loop's bandwidth near 2 MHz and follow the reference's
+  // phase wander inside the lock windows; the integral takes 1/32 of the proportional step
+  parameter logic [5:0]  BETA_TRACK_RESET    = 6'd4,
+  parameter logic [7:0]  ALPHA_TRACK_RESET   = 8'd32,
   parameter logic [9:0]  FAST_CYCLES_RESET   = 10'd384
 ) (
   input  logic        ckref,

@@ -77,8 +77,8 @@ def ramp(model, start_c, swing_c, cycles):
     return model.step(cycles, start_c + swing_c * numpy.linspace(0, 1, cycles))
 
 
-@pytest.mark.xfail(strict=True, reason="lock is lost 647 cycles into the first ramp and held for 62 to 93% "
-                   "of each ramp")
+@pytest.mark.xfail(strict=True, reason="lock is lost 18366 cycles into the first ramp and held for 95.2% of "
+                   "each of the first two ramps")
 def test_temperature_ramp_of_25_c_keeps_lock(typical):
     lock_s, model = loop.lock_time(typical)
     base = typical.temperature_c

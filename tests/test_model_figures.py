@@ -368,11 +368,10 @@ def miss(name, reason):
 
 
 @pytest.mark.parametrize("name", [
-    miss("tt", "out of lock after 8192 cycles: lock lost 6 times after its first lock at 9.74 us and held for "
-         "19.5% of the cycles after it, the table gain 0.4% low"),
+    "tt",
     "dtc_gain_0p45",
-    miss("dtc_gain_2", "out of lock after 8192 cycles: lock lost 4 times after its first lock at 9.62 us and held "
-         "for 18.6% of the cycles after it, the table gain 53.5% low")])
+    miss("dtc_gain_2", "out of lock after 8192 cycles: lock lost 3 times after its first lock at 9.62 us and held "
+         "for 21.8% of the cycles after it, the table gain 0.5% high")])
 def test_dpd_spur_at_30p5005_from_enable(name):
     found = spur.sweep_word(example(name), 30.5005, False, cycles=TEST_TRAIN_CYCLES)
     assert found.locked
@@ -380,21 +379,16 @@ def test_dpd_spur_at_30p5005_from_enable(name):
 
 
 NEAR_INTEGER_MISSES = {
-    (31.01, "tt"): "lock first declared at 9.55 us, lost once and out of lock after 8192 cycles, the table gain "
-                   "23.5% low",
-    (31.01, "dtc_gain_0p45"): "lock first declared at 9.58 us, lost 4 times and out of lock after 8192 cycles, "
-                              "the table gain 1.8% low",
     (31.01, "dtc_gain_2"): "no lock in 8192 cycles from enable, the table gain 11.9% low",
-    (31.99, "tt"): "no lock in 8192 cycles from enable, the table gain 9.4% low",
-    (31.99, "dtc_gain_0p45"): "lock first declared at 9.34 us, lost once and out of lock after 8192 cycles, "
-                              "the table gain 1.5% low",
-    (31.99, "dtc_gain_2"): "no lock in 8192 cycles from enable, the table gain 25.4% low",
-    (31.001, "tt"): "lock first declared at 10.77 us, lost 4 times and out of lock after 8192 cycles, the table "
+    (31.99, "tt"): "no lock in 8192 cycles from enable, the table gain 15.1% low",
+    (31.99, "dtc_gain_0p45"): "lock declared at 9.34 us and held, but the tone reads -41.8 dBc",
+    (31.99, "dtc_gain_2"): "no lock in 8192 cycles from enable, the table gain 20.8% low",
+    (31.001, "tt"): "lock first declared at 9.49 us, lost 4 times and out of lock after 8192 cycles, the table "
                     "gain 38.3% high",
     (31.001, "dtc_gain_0p45"): "lock first declared at 9.55 us, lost 4 times and out of lock after 8192 cycles, "
                                "the table gain 192.2% high",
     (31.001, "dtc_gain_2"): "lock first declared at 9.58 us, lost 4 times and out of lock after 8192 cycles, the "
-                            "table gain 71.4% low"}
+                            "table gain 71.6% low"}
 
 
 @pytest.mark.parametrize("word, name", [
@@ -409,16 +403,17 @@ def test_dpd_spur_near_an_integer_word_from_enable(word, name):
 
 @pytest.mark.parametrize("name", [
     miss(name, reason) for name, reason in (
-        ("tt", "11 of the 16 starts at seeds 1 to 8 in both modes are slow, and some never lock within 15 us"),
-        ("dtc_gain_0p45", "10 of the 16 starts are slow, and some never lock within 15 us"),
-        ("dtc_gain_2", "all 16 starts are slow, and some never lock within 15 us"))])
+        ("tt", "7 of the 16 starts at seeds 1 to 8 in both modes never lock within 15 us"),
+        ("dtc_gain_0p45", "9 of the 16 starts never lock within 15 us"),
+        ("dtc_gain_2", "none of the 16 starts locks within 15 us"))])
 def test_30p99_locks_within_10_us_at_every_seed(name):
     assert start_times(example(name), 30.99)["lock_time_us"] <= 10.0
 
 
 @pytest.mark.parametrize("name", [
     miss("tt", "seed 4 in fallback locks at 11.04 us, a lock window after the others, which lock within 9.80 us"),
-    miss("dtc_gain_0p45", "seeds 2, 3 and 4 with pre-distortion lock at 10.02 us; the others lock within 10 us"),
+    miss("dtc_gain_0p45", "seed 2 with pre-distortion never locks within 15 us, its quarter sums reaching 16 against "
+         "a bound of 14, and seeds 1 and 3 in fallback lock at 10.22 and 11.04 us; the others lock within 9.76 us"),
     miss("dtc_gain_2", "seed 7 with pre-distortion locks at 11.04 us, a lock window after the others, which lock "
          "within 9.76 us")])
 def test_30p72_locks_within_10_us_at_every_seed(name):

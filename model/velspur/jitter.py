@@ -51,7 +51,9 @@ class Budget:
 
 
 def run(parameters, sources, word=WORD, seed=SEED, fallback=False):
-    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0, sources=sources, seed=seed)
+    # the tracking gear that a cold start runs in
+    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0, sources=sources, seed=seed,
+                      reset_tracking=True)
     model.step(SETTLE_CYCLES)
     record = model.step(RECORD_CYCLES)
     ideal = record.edges_s[0] + numpy.arange(record.edges_s.size) / parameters.reference_hz

@@ -80,8 +80,8 @@ class Regs:
     ALPHA_PULL_RESET = 255
     BETA_FAST_RESET = 13
     ALPHA_FAST_RESET = 96
-    BETA_TRACK_RESET = 2
-    ALPHA_TRACK_RESET = 16
+    BETA_TRACK_RESET = 4
+    ALPHA_TRACK_RESET = 32
     FAST_CYCLES_RESET = 384
 
     def __init__(self):

@@ -3,7 +3,7 @@
 import math
 import pickle
 from collections import OrderedDict, deque
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 
 import numpy
 
@@ -362,11 +362,13 @@ class Loop:
 
     A preset start places the divider's first compared edge start_error_s after the DTC's. A cold start runs
     band search on the DCO's tuning law, acquisition and the lock detector from the reset table and the
-    registers' reset gears. sources names the noise sources switched on (noise.SOURCES)."""
+    registers' reset gears. reset_tracking gives a preset start the tracking gear that a cold start runs in, the
+    registers' reset steps, in place of the loop bench's. sources names the noise sources switched on
+    (noise.SOURCES)."""
 
     def __init__(self, parameters, word, fallback=False, start_error_s=30e-12, sources=(), seed=1,
                  preset_table=None, bands=None, gear=None, hold_lms=False, temperature_c=None,
-                 cold=False, measured_fine=None):
+                 cold=False, measured_fine=None, reset_tracking=False):
         unknown = set(sources) - set(noise.SOURCES)
         if unknown:
             raise LoopError(f"unknown noise sources {sorted(unknown)}")
@@ -396,6 +398,9 @@ class Loop:
             coarse, medium, fine = self.bands
             self.gears = gear or gears(self.oscillator.fine_gain(coarse, medium), self.target_hz,
                                        parameters.reference_hz)
+            if reset_tracking:
+                self.gears = replace(self.gears, beta_track=logic.Regs.BETA_TRACK_RESET,
+                                     alpha_track=logic.Regs.ALPHA_TRACK_RESET)
             dco_period = 1 / self.oscillator.frequency(coarse, medium, fine, shift)
             table = list(preset_table or self.delay.table(dco_period, logic.Logic.TABLE_BASE))
             self.logic = logic.Logic(0, coarse, medium, fine, table)

@@ -436,10 +436,11 @@ def calibration(parameters, point, seed=SWEEP_SEED, cycles=TRAIN_CYCLES, forks=N
 
 
 def floor(parameters, word, fallback, band_hz):
-    """Worst in-band tone from the ideal preset table with no noise, a floor under the trained figure."""
+    """Worst in-band tone from the ideal preset table with no noise, in the tracking gear that a cold start runs
+    in, a floor under the trained figure."""
     from . import loop
 
-    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0)
+    model = loop.Loop(parameters, word, fallback=fallback, start_error_s=0.0, reset_tracking=True)
     model.step(FLOOR_SETTLE_CYCLES)
     record = model.step(SPUR_CYCLES)
     found = worst(tones(record.edges_s, model.target_hz), band_hz)

@@ -88,6 +88,8 @@ module tb_regs;
     if (value !== 16'h4000) fail($sformatf("fraction reads %h after reset", value));
     get(4'h3, value);
     if (value !== {8'd96, 2'd0, 6'd13}) fail($sformatf("fast steps read %h after reset", value));
+    get(4'h4, value);
+    if (value !== {8'd32, 2'd0, 6'd4}) fail($sformatf("tracking steps read %h after reset", value));
     get(4'h5, value);
     if (value !== 16'd384) fail($sformatf("fast gear length reads %0d after reset", value));
     get(4'h9, value);
