@@ -286,7 +286,7 @@ Cold start
      - a test
    * - temperature ramp of 25 °C up, 50 °C down and 25 °C up, 200 µs a 25 °C
      - lock kept over every ramp
-     - listed miss, lock lost 2470 cycles into the first ramp and held for 71 to 87% of each ramp (commit ea359e1)
+     - listed miss, lock lost 18366 cycles into the first ramp and held for 95.2% of each of the first two ramps (commit b7e1752)
    * - temperature ramp of 40 °C up in 320 µs, then held
      - lock lost on the ramp and asserted again, no halt
      - a test
@@ -297,7 +297,7 @@ Cold start
      - refused
      - a test
 
-``tests/test_model_figures.py`` holds the cold-start cases of the review on the three examples (Results at the typical corner), with every noise source on. The spur cases train for 8192 cycles from enable, a quarter of the figure's run and past every calibration time measured, and read the word as the sweep does at seed 7. The figures below were measured on the streaming noise (commit 4ded423, model, example sets).
+``tests/test_model_figures.py`` holds the cold-start cases of the review on the three examples (Results at the typical corner), with every noise source on. The spur cases train for 8192 cycles from enable, a quarter of the figure's run and past every calibration time measured, and read the word as the sweep does at seed 7. The figures below were measured at commit b7e1752 (model, example sets).
 
 .. list-table::
    :header-rows: 1
@@ -307,33 +307,33 @@ Cold start
      - 0.45 gain
      - 2 times gain
    * - DPD spur at 30.5005, locked and at most -45 dBc
-     - -54.53 dBc
-     - -48.83 dBc
-     - listed miss, out of lock, lock lost 8 times after the first lock at 8.74 µs, held for 14.0% of the cycles after it, table gain 53.5% low
+     - -54.85 dBc
+     - -45.93 dBc
+     - listed miss, out of lock, lock lost 3 times after the first lock at 9.62 µs, held for 21.8% of the cycles after it, table gain 0.5% high
    * - DPD spur at 31.01, locked and at most -45 dBc
-     - listed miss, no lock, gain 16.5% high
-     - listed miss, no lock, gain 8.5% high
-     - listed miss, first lock at 20.89 µs, lost twice, gain 35.0% low
+     - -47.08 dBc
+     - -46.47 dBc
+     - listed miss, no lock, gain 11.9% low
    * - DPD spur at 31.99, locked and at most -45 dBc
-     - listed miss, no lock, gain 21.4% high
-     - listed miss, no lock, gain 2.0% low
-     - listed miss, no lock, gain 22.5% low
+     - listed miss, no lock, gain 15.1% low
+     - listed miss, locked from 9.34 µs, -41.81 dBc
+     - listed miss, no lock, gain 20.8% low
    * - DPD spur at 31.001, locked and at most -45 dBc
-     - listed miss, no lock, gain 60.3% low
-     - listed miss, no lock, gain 14.3% low
-     - listed miss, no lock, gain 79.9% low
+     - listed miss, out of lock, first lock at 9.49 µs, lost 4 times, gain 38.3% high
+     - listed miss, out of lock, first lock at 9.55 µs, lost 4 times, gain 192.2% high
+     - listed miss, out of lock, first lock at 9.58 µs, lost 4 times, gain 71.6% low
    * - 30.99 within 10 µs at seeds 1 to 8 in both modes
-     - listed miss, no start locks within 15 µs
-     - listed miss, the same
-     - listed miss, the same
+     - listed miss, 7 of the 16 starts never lock within 15 µs
+     - listed miss, 9 of the 16
+     - listed miss, none of the 16 locks
    * - 30.72 within 10 µs at seeds 1 to 8 in both modes
-     - passes
-     - listed miss, seeds 2, 3 and 4 with pre-distortion lock at 10.02 µs
-     - passes
+     - listed miss, seed 4 in fallback locks at 11.04 µs
+     - listed miss, seed 2 with pre-distortion never locks (quarter sums of 16 against 14), seeds 1 and 3 in fallback lock at 10.22 and 11.04 µs
+     - listed miss, seed 7 with pre-distortion locks at 11.04 µs
    * - 31.001 locks within 10 µs (seed 1), gain within 3%, lock kept for 2000 cycles
-     - listed miss, halts without lock, table gain 329.5 codes against 838.6 (60.7% low)
-     - listed miss, halts without lock, gain 14.2% low
-     - listed miss, halts without lock, gain 80.0% low
+     - listed miss, locks at 9.52 µs with the table gain 54.1% low
+     - listed miss, locks at 9.55 µs with the gain 194.3% high
+     - listed miss, locks at 9.46 µs with the gain 76.8% low
 
 "No lock" means no lock within the 8192 cycles of training. The false lock that the review found at 31.001 on the typical example (lock at 8.74 µs with a table gain of 335 codes) is no longer reproduced on the streaming noise. The same file holds a short sweep at 31.25 (2048 cycles), which locks from 8.74 µs through its training and then drops lock in the noiseless continuation. It stays as a listed miss, and the tests of the sweep's mechanism use 31.5, where the continuation holds lock (-67.9 dBc). The misses are listed in ``model_listed_misses``, the lock detector's part in ``lock_detector``, and the gain acquired near integer words in ``velspur:spec:gain_error``.
 
@@ -754,7 +754,7 @@ Table training near an integer word
 
 The table error δ reaches the detector through the loop's error response E(z) = 1 / (1 + L(z)), where L is the open loop from the decision through the PI filter and the DCO. With the tracking gear's integral share of 1/32 and a loop gain of about 0.17 a cycle, E has two real poles near 0.5 and 2.2 MHz and a double zero at DC, so its phase runs from 180° at low offsets to 0° above the bandwidth and its real part is negative below about 1.2 MHz. Sign LMS correlates the decision with the segment weights at the residue's sweep rate (frac(N) or 1 - frac(N) times the reference), so every mode of the table below 1.2 MHz grows. At 31.01 and 31.99 the sweep is 1 MHz, where Re E is largest in magnitude, and the table drifted without settling. At 31.001 and 30.5005 the sweep is 0.1 and 0.05 MHz, where the magnitude of E is small, so the drift was slow enough that the table held.
 
-The lead rule filters the decisions by H(z) = -(32.5 - 31.5 z^-1) and pairs the result with the weights of the older edge. The cosine of the phase of H E stays above 0.31 from 1.5 kHz (the least sweep rate, one fraction LSB) to 50 MHz for a loop gain half and twice the typical one, against a negative value below 1.2 MHz for the sign rule. The filter's DC gain is -1, and the decisions have zero mean in a type II loop, so the rule does not move the table's common mode. For two decisions s(m) and s(m+1), H gives -s(m+1) when they agree and 64 s(m) when they differ, so the update always opposes the newer decision and is 64 times larger after a change. No multiplier is needed.
+The lead rule filters the decisions by H(z) = -(32.5 - 31.5 z^-1) and pairs the result with the weights of the older edge. The cosine of the phase of H E stays above 0.31 from 1.5 kHz (the least sweep rate, one fraction LSB) to 50 MHz for a loop gain half and twice the typical one, against a negative value below 1.2 MHz for the sign rule. The typical loop gain here is that of the loop bench's tracking gear; the reset tracking gear of 4 codes doubles it, the upper end of that range (not analysed beyond it). The filter's DC gain is -1, and the decisions have zero mean in a type II loop, so the rule does not move the table's common mode. For two decisions s(m) and s(m+1), H gives -s(m+1) when they agree and 64 s(m) when they differ, so the update always opposes the newer decision and is 64 times larger after a change. No multiplier is needed.
 
 The RTL and its mirror ``Dpd`` use the lead rule for every two-entry update, in the fast and the tracking gear, and the sign rule is gone. Gain acquisition keeps the gain-only update, which pairs each decision with the half of its own code's phase and now saturates at the ends of the entry range.
 

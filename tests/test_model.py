@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from velspur import jitter, loop, noise, params  # noqa: E402
+from velspur import jitter, logic, loop, noise, params  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model" / "tt.json"
 
@@ -147,6 +147,17 @@ def test_delay_bit_weights_shape_between_codes():
 def test_gears_for_typical():
     found = loop.gears(27.47e3, 3.125e9, 100e6)
     assert (found.beta_fast, found.beta_track, found.alpha_fast, found.alpha_track) == (14, 2, 224, 16)
+
+
+def test_reset_tracking_writes_the_reset_steps_and_keeps_the_fast_gear(typical):
+    bench = loop.Loop(typical, 31.25)
+    reset = loop.Loop(typical, 31.25, reset_tracking=True)
+    assert (reset.gears.fast_cycles, reset.gears.beta_fast, reset.gears.alpha_fast) == \
+        (bench.gears.fast_cycles, bench.gears.beta_fast, bench.gears.alpha_fast)
+    reset.step(4)
+    regs = reset.logic.regs
+    assert (regs.beta_track, regs.alpha_track) == (logic.Regs.BETA_TRACK_RESET, logic.Regs.ALPHA_TRACK_RESET)
+    assert (regs.beta_track, regs.alpha_track) != (bench.gears.beta_track, bench.gears.alpha_track)
 
 
 def test_dco_noise_level():
