@@ -20,7 +20,7 @@ The reference buffer squares the 100 MHz sine into ckref. The DTC delays ckref b
    * - proportional step, fast gear
      - 13 fine codes at reset (FAST_STEPS); the loop bench writes at least 1.2 ps a reference cycle (about 375 kHz), set from the measured fine gain
    * - proportional step, tracking gear
-     - 4 fine codes at reset (TRACK_STEPS), about 110 kHz at tt, 141 kHz at ss and 85 kHz at ff, for a bandwidth of 2.0, 2.4 and 1.8 MHz (model); the loop bench writes about 50 kHz
+     - 4 fine codes at reset (TRACK_STEPS), about 110 kHz at tt, 141 kHz at ss and 85 kHz at ff, for a bandwidth of 2.0, 2.4 and 1.8 MHz (model, in-session CI run of commit 6cd5154); the loop bench writes about 50 kHz
    * - shift to the tracking gear
      - 384 edges after restart falls at reset (FAST_LENGTH), by the filter's own timer; the loop bench writes 40
    * - DTC code
@@ -145,7 +145,7 @@ The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with 
 Closed loop
 -----------
 
-The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt and settles within the fast gear; its largest error over the last 20 of 100 cycles is 0.54 ps at tt, 3.57 ps at ss and 0.67 ps at ff. The transistor run of every block, started 5.1 to 5.6 ps from lock, counts every division right, makes no correction of the wrong sign, and its logic's frequency counter, fed from ckdiv_logic, advances by exactly the divider's edges at every corner. Its largest error after the first zero crossing is 3.28, 1.92 and 2.67 ps. The edge-by-edge model, run from the same presets and start error with every other input from block benches, follows the transistor run within 5.88% at tt, 6.81% at ss and 6.98% at ff (model_error_pct, rms of the difference over the rms of the run). These figures come from the in-session CI run of commit 0fab481, on the schematic. The whole transistor loop of ``make loop-full`` locks at tt from a 33 ps start (commit 29d16f7, before ckdiv_logic and the divider's hold latch), with its largest error over the last 20 of 100 cycles at 0.48 ps.
+The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt and settles within the fast gear; its largest error over the last 20 of 100 cycles is 0.54 ps at tt, 3.57 ps at ss and 0.67 ps at ff. The transistor run of every block, started 5.1 to 5.6 ps from lock, counts every division right, makes no correction of the wrong sign, and its logic's frequency counter, fed from ckdiv_logic, advances by exactly the divider's edges at every corner. Its largest error after the first zero crossing is 3.28, 1.92 and 2.67 ps. The edge-by-edge model, run from the same presets and start error with every other input from block benches, follows the transistor run within 5.88% at tt, 6.81% at ss and 6.98% at ff (model_error_pct, rms of the difference over the rms of the run). These figures come from the in-session CI run of commit 6cd5154, on the schematic. The whole transistor loop of ``make loop-full`` locks at tt from a 33 ps start (commit 29d16f7, before ckdiv_logic and the divider's hold latch), with its largest error over the last 20 of 100 cycles at 0.48 ps.
 
 Power by supply at tt, from the transistor run of the loop bench in lock (same run):
 
@@ -171,7 +171,7 @@ Power by supply at tt, from the transistor run of the loop bench in lock (same r
    * - sum
      - 16.42, against 90 mW for the specification
 
-Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, each source alone with the quiet loop's 0.27 ps removed in quadrature, from the in-session CI run of commit 0fab481:
+Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, in the tracking gear that a cold start runs in, each source alone with the quiet loop's 0.49 ps removed in quadrature, from the in-session CI run of commit 6cd5154:
 
 .. list-table::
    :header-rows: 1
@@ -179,23 +179,23 @@ Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the m
    * - Source
      - rms jitter (ps)
    * - reference buffer
-     - 2.58
+     - 2.60
    * - DTC
-     - 0.83
+     - 0.85
    * - detector
-     - 0.06 (0.15 at ss)
+     - within the quiet loop's own 0.49 ps, so not resolved at tt (0.37 at ss)
    * - divider
-     - 0.01 (0.11 at ss)
+     - not resolved at tt (0.33 at ss)
    * - DCO
-     - within the quiet loop's own 0.27 ps, so not resolved at tt (0.06 at ss)
+     - not resolved at tt (0.21 at ss)
    * - output buffer
      - not estimated (no static crossing for .noise)
    * - all sources
-     - 2.60 (2.36 at ss, 2.16 at ff), against 1.5, so the row is missed
+     - 2.68 (2.50 at ss, 2.26 at ff), against 1.5, so the row is missed
 
 The reference buffer's share is an upper bound, because its noise bench still refers the input noise through the small-signal gain, and its first stage's white noise rolls off near 3.9 MHz, so nearly all of it lies in band.
 
-The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the in-session CI run of commit 0fab481 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. A mismatch sample carries its own DTC and detector offset and its corner's nominal inputs otherwise. Over the words that held lock the worst tone with pre-distortion is -54.4 dBc at tt, -53.6 dBc at ss and -59.9 dBc at ff. That figure and the ideal table's noiseless floor (-61.5 dBc at tt, -56.9 dBc at ss and -61.5 dBc at ff at the worst word) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because 30.99 never locks and 31.001 halts. Every first band search of the lane starts ends at the medium band that its rule gives, or one band off within the trial's resolution. At the lane rates every start locks within 10 us at tt and ss, and at ff 3 of the 32 lock a lock window late, at 10.86 to 10.90 us, when the reference's phase moves faster than the tracking gear follows just as that gear takes over (``velspur:spec:lock_lanes``). The area is not given yet, because the DTC is not drawn.
+The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the in-session CI run of commit 6cd5154 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. A mismatch sample carries its own DTC and detector offset and its corner's nominal inputs otherwise. Over the words that held lock the worst tone with pre-distortion is -51.3 dBc at tt, -50.8 dBc at ss and -62.5 dBc at ff. That figure and the ideal table's noiseless floor (-63.7 dBc at ff at the worst word, no tone above the finder's floor at tt and ss) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because starts at 30.99 never lock (8 of 16 at tt, all 16 at ss and ff). Every first band search of the lane starts ends at the medium band that its rule gives, or one band off within the trial's resolution. At the lane rates every start locks within 10 us at tt, ss and ff, the latest at 9.69, 9.90 and 9.65 us. The area is not given yet, because the DTC is not drawn.
 
 Plots
 -----

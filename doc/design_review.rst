@@ -220,7 +220,7 @@ The second landing was read as netlists, benches and the model, and each case wa
    * - model_agreement was met with the fine lag, the reference rate and the DCO's frequency at each fine code measured on the very transistor run it was compared with. With block parameters alone it read 8.7, 30.8 and 45.0% at tt, ss and ff.
      - serious
      - Every input of the compared model comes from block benches at the corner, the fine codes and the lag from the fine bench (``benches/fine.py``). The figure fitted on the transistor run is printed only as ``model_error_fitted_pct``. The plan expected a physical effect missing from the model where block inputs leave the row unmet. The measurement found none. The 59.98% that the in-session CI run of commit cd7c108 read at tt came from the start-up probes' cycle-to-cycle scatter (about 0.04 ps and 2 kHz from the integration's step placement), which turned one decision taken at +0.23 ps. The model now takes a quadratic through each probe's readings, and the bench prints the smallest error on which the model takes a decision (``model_decision_margin_ps``, 0.015 ps at tt), because the row turns on decisions finer than the block benches resolve.
-     - Row ``model_agreement`` at every corner (loop bench): 5.88% at tt, 6.81% at ss and 6.98% at ff in the in-session CI run of commit 0fab481. ``tests/test_fine.py`` and ``tests/test_model_agreement.py`` (the drifts' smoothing and the decision margin).
+     - Row ``model_agreement`` at every corner (loop bench): 5.88% at tt, 6.81% at ss and 6.98% at ff in the in-session CI run of commit 6cd5154. ``tests/test_fine.py`` and ``tests/test_model_agreement.py`` (the drifts' smoothing and the decision margin).
    * - The noise model applied a flicker corner read against the white density to a white rms taken over the whole noise band, so the DTC's flicker stood about 6 times too high and the reference buffer's about 12 times too low. A factor of 2 on the DTC's noise passed every model test.
      - serious
      - Each source enters the model as its delay-noise spectrum folded to the reference rate, drawn in seeded chunks that do not depend on how a run is stepped.

@@ -455,7 +455,7 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - Case
      - Start
      - Expected outcome
-     - Result (in-session CI run of commit 0fab481)
+     - Result (in-session CI run of commit 6cd5154)
    * - reset
      - rst_n low from time zero for 5 edges, then 10 edges
      - every output known from the first edge in reset and at its reset value
@@ -463,15 +463,15 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - cold_30p5, cold_30p72, cold_31p25, cold_32p0
      - enable at N = 30.5, 30.72, 31.25 and 32.0
      - lock within 1000 edges, the DCO at the search's fine code within one medium step of the target, table gain within 3% of the DTC's codes a period (the reset gain at 32.0, where the LMS is held), status lock only, lock held for 200 edges with a time error within 15 ps
-     - lock at edges 966, 976, 943 and 937, gains 845.6, 846.7, 823.4 and 780.0 against 852.2, 846.2, 832.0 and 780, largest error 5.1 ps
+     - lock at edges 966, 976, 943 and 937, gains 845.0, 847.1, 823.9 and 780.0 against 852.2, 846.2, 832.0 and 780, largest error 5.4 ps
    * - fallback
      - enable at 31.25 in fallback
      - as the cold starts
-     - lock at edge 943, gain 829.7 against 832.0
+     - lock at edge 943, gain 829.4 against 832.0
    * - gain_372, gain_1635
      - enable at 31.25, DTC scaled to 372 and 1635 codes a period
      - as the cold starts
-     - lock at edge 940, gains 374.5 and 1595.0
+     - lock at edge 940, gains 374.0 and 1595.5
    * - short_dtc
      - enable at 31.25, DTC scaled to 3000 codes a period
      - halt within 2500 edges with halt, gain at limit and calibration failed, then 400 edges with no restart, no lock and the same status
@@ -487,7 +487,7 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - word_change
      - cold start at 30.72, then 31.25 written in lock
      - band search within 5 edges, lock within 1000 edges of the write, the DCO within 1 MHz of 3.125 GHz, the word read back
-     - lock 934 edges after the write, DCO 2.7 kHz low
+     - lock 934 edges after the write, DCO 8.7 kHz low
    * - bad_writes
      - cold start at 31.25, then 30.0625, 32.0625, 33.0, 29.99998 and 30.49998 written in lock
      - each refused with the refused bit set, 31.25 read back, lock held with no restart; 30.5 then taken, the bit cleared and band search started
@@ -507,4 +507,4 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
 
 The preset cases write the word before preset_start rises, as the loop model does, so the first code of a full pipeline still comes from the reset table. The testbench holds the divider until the edge after it and then places the divider's first edge 30 ps after the DTC's.
 
-The bench prints failures (cases whose checks or comparison failed), cases and unknown_outputs (outputs of velspur_logic that were x or z in the reset case), and its CPU time with Icarus's. The whole run took 18 CPU seconds in the in-session CI run of commit 0fab481. It exits non-zero with no figure when iverilog or vvp is missing, the RTL does not compile, the simulation stops without its results, a case runs past its budget of edges (cocotb's timeout stops it), or the cases' record and cocotb's results.xml do not parse or disagree. A failed case only counts. ``--case NAME`` runs one case after the reset case and ``--rtl`` another copy of the RTL. ``tests/test_logic_bench.py`` checks the driver's parsing and failure handling, and runs the cases with a second mirror in the RTL's place, where a lock detector that needs one window more must fail.
+The bench prints failures (cases whose checks or comparison failed), cases and unknown_outputs (outputs of velspur_logic that were x or z in the reset case), and its CPU time with Icarus's. The whole run took 20 CPU seconds in the in-session CI run of commit 6cd5154. It exits non-zero with no figure when iverilog or vvp is missing, the RTL does not compile, the simulation stops without its results, a case runs past its budget of edges (cocotb's timeout stops it), or the cases' record and cocotb's results.xml do not parse or disagree. A failed case only counts. ``--case NAME`` runs one case after the reset case and ``--rtl`` another copy of the RTL. ``tests/test_logic_bench.py`` checks the driver's parsing and failure handling, and runs the cases with a second mirror in the RTL's place, where a lock detector that needs one window more must fail.

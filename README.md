@@ -15,7 +15,7 @@ The circuits are hand-written SPICE on the SKY130 kit, one block a file in `circ
 
 ## Results
 
-The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 0fab481, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 36 minutes with every failing row on the pending list and the three planted faults caught. The commits after 0fab481 change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/velspur.toml` in a clean clone of commit 6cd5154, run by `.ci/run` with an empty HOME on 8 cores (the in-session CI run), which ended SIGNOFF OPEN after 40 minutes with every failing row on the pending list and the three planted faults caught. The commits after 6cd5154 change documents and the reasons in `signoff/pending` only. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet, so the power and spur rows do not yet have the extracted DTC that the specification asks for. The model's figures come from the edge-by-edge model whose inputs the model bench measured on the schematic at that corner; random jitter is an estimate from .noise and simulated sensitivities. Every row that misses stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -23,16 +23,16 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | dco_high | at least 3.20 GHz | 3.367 GHz | ss, 125 C | dco | met |
 | dco_overlap | at least 30% | 48.5% | ff, 125 C | dco | met |
 | dtc_range | at least 360 ps | 410.5 ps | ff, 125 C | dtc | met |
-| rj | at most 1.5 ps | 2.60 ps (ss 2.36, ff 2.16) | tt | model | missed (pending), nearly all the reference buffer |
-| spur_dpd | at most -45 dBc | 0 dBc: 12 of 17 words out of lock (ss 9, ff 14) | every corner | model | missed (pending) |
-| spur_fallback | at most -35 dBc | 0 dBc: 16 of 17 words out of lock (ss 10, ff 16) | every corner | model | missed (pending) |
-| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 11 to 14 words out of lock | tt, five samples | model | missed (pending) |
-| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 13 to 17 words out of lock | tt, five samples | model | missed (pending) |
-| lock_time | at most 10 us | 15 us, the run's length: 79 of 288 starts slow or unlocked (ss 126, ff 84) | every corner | model | missed (pending) |
-| lock_lanes (project) | at most 0 | 3 of 32 lane starts lock a window late (tt 0, ss 0) | ff | model | missed (pending), tracking gear against the reference's noise |
+| rj | at most 1.5 ps | 2.68 ps (ss 2.50, ff 2.26) | tt | model | missed (pending), nearly all the reference buffer |
+| spur_dpd | at most -45 dBc | 0 dBc: 9 of 17 words out of lock (ss 8, ff 10) | every corner | model | missed (pending) |
+| spur_fallback | at most -35 dBc | 0 dBc: 15 of 17 words out of lock (ss 8, ff 16) | every corner | model | missed (pending) |
+| spur_dpd_mismatch | at most -45 dBc | 0 dBc: 8 to 10 words out of lock | tt, five samples | model | missed (pending) |
+| spur_fallback_mismatch | at most -35 dBc | 0 dBc: 11 to 16 words out of lock | tt, five samples | model | missed (pending) |
+| lock_time | at most 10 us | 15 us, the run's length: 47 of 288 starts slow or unlocked (ss 105, ff 65) | every corner | model | missed (pending) |
+| lock_lanes (project) | at most 0 | 0 of 32 lane starts slow, the latest at 9.90 us (ss) | tt, ss, ff | model | met |
 | band_search (project) | at most 0 | 0 searches off the rule's band | tt, ss, ff | model | met |
-| lock_losses (project) | at most 0 | 280 (tt 229, ss 68) | ff | model | missed (pending) |
-| gain_error (project) | at most 0.5% | 48.6% at 31.001 (ss 44.1, ff 45.4) | tt | model | missed (pending) |
+| lock_losses (project) | at most 0 | 82 (ss 13, ff 68) | tt | model | missed (pending) |
+| gain_error (project) | at most 0.5% | 44.5% at 31.001 (tt 32.0, ss 38.7) | ff | model | missed (pending) |
 | lock_tt | at most 10 ps | 0.54 ps | tt | loop, settling run | met |
 | lock | at most 10 ps | 3.57 ps (tt 0.54, ff 0.67) | ss | loop, settling run | met |
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
@@ -62,28 +62,28 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | bbpd_offset_shift (project) | at most 0.5 ps | 0.12 ps | ss | detector | met |
 | bbpd_early (project) | at most 0 | 0 of 9 early edges read late | tt, ss, ff | detector | met |
 
-The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks and the gain after training ends 44 to 49% off at the worst word (31.001 at tt, 30.9 at ss and 30.5005 at ff) (`lock_detector`, `velspur:spec:gain_error`). Band search releases the divider on ckdtc and aligns it to ckdtc before a medium trial counts, so every first search of the 32 lane starts ends at its rule's medium band, or one band off where the band misjudged lies within a DCO period over the trial of the target, at tt, ss and ff (band_search). Every lane start then locks within 10 us at tt and ss, and at ff 3 of 32 lock one lock window late: in the detector's second window, where the tracking gear takes over, the reference's phase moves faster than that gear follows (`velspur:spec:lock_lanes`, `loop_bandwidth`). Over the words that held lock the worst tones read -54.4 dBc (tt), -53.6 dBc (ss) and -59.9 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -61.5 dBc (tt), -56.9 dBc (ss) and -61.5 dBc (ff); both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate. At tt it splits into the reference buffer 2.58 ps, the DTC 0.83 ps, the detector 0.06 ps and the divider 0.01 ps, with the DCO within the quiet loop's own limit cycle, which is taken out in quadrature (at ss the detector 0.15, the divider 0.11 and the DCO 0.06 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
+The model's rows are measured as the specification states them (`doc/model.rst`). Every word of the spur sweep starts from enable with the table at its reset value, trains for 2^15 reference cycles with every noise source on, and is read from a noiseless continuation of the same run with the LMS still running; a word out of lock there reads 0 dBc, so the row fails. At each of the five mismatch samples the bench re-measures the DTC's transfer and the detector's offset, which mismatch moves, and takes every other input from the nominal tt run of the same sign-off, as the architecture's budget plans, so the samples carry no mismatch of the DCO's carries, the divider or the block noise. lock_time is the worst of 288 cold starts (the sweep's words and 32.0, both modes, seeds 1 to 8), and a start that does not lock counts as the run's 15 us. The sweep's training runs also give the loss-of-lock count and the table's gain error after training, each held by a project row. All these rows miss. The lock detector drops lock in the noiseless continuation and under noise in lock, and near integer words the gain is acquired at the word itself, so 30.99 never locks at most seeds and the gain after training ends 32 to 45% off at the worst word, 31.001 at every corner (`lock_detector`, `velspur:spec:gain_error`). Band search releases the divider on ckdtc and aligns it to ckdtc before a medium trial counts, so every first search of the 32 lane starts ends at its rule's medium band, or one band off where the band misjudged lies within a DCO period over the trial of the target, at tt, ss and ff (band_search). Every lane start then locks within 10 us at tt, ss and ff, the latest at 9.69, 9.90 and 9.65 us (lock_lanes). The reset tracking gear of 4 fine codes puts the bandwidth of a cold start at 2.0, 2.4 and 1.8 MHz, near the specification's 2 MHz, and follows the reference's phase in the lock windows; with half that step 3 of the 32 ff lane starts locked a lock window late. The loop bench writes its own, smaller tracking gear (`loop_bandwidth`). Over the words that held lock the worst tones read -51.3 dBc (tt), -50.8 dBc (ss) and -62.5 dBc (ff) with pre-distortion, and the ideal table's noiseless floor at the worst word -63.7 dBc at ff, with no tone above the finder's floor at tt and ss; both are diagnostics, not the rows. rj takes each block's delay-noise spectrum folded to the reference rate, in the tracking gear that a cold start runs in. At tt it splits into the reference buffer 2.60 ps and the DTC 0.85 ps, with the detector, the divider and the DCO within the quiet loop's own limit cycle of 0.49 ps, which is taken out in quadrature (at ss the detector 0.37, the divider 0.33 and the DCO 0.21 ps). The reference buffer's first stage rolls its white noise off near 3.9 MHz, so nearly all of it lies in band, and its bench still refers its input noise through the small-signal gain (`refbuf_noise`). The output buffer is left out because its cross-coupled stages have no static crossing for .noise (`outbuf_noise`).
 
 The logic bench (`benches/logic.py`) closes the RTL in Icarus through cocotb around the model's DCO, divider, DTC and detector, and compares every output with the model's mirror of the logic at every edge, over 17 cases from cold starts at four words to a DTC too short for one period (`doc/logic.rst`). The logic also has its own self-checking testbenches under Icarus (`tests/rtl/`, run by `make unit`). Three planted faults are caught in the sign-off run: `tests/faults/ratio_one_cycle_early.patch` (the ratio one cycle early) by the logic testbenches, `tests/faults/dtc_bit8_unit_wide.patch` (DTC bit 8's unit capacitors drawn 1.1 um wide) by the dtc bench's row dtc_inl_nominal (the INL at tt and 27 C), because spur_fallback, which caught it before, now fails without it (`fault_model_row`), and `tests/faults/dco_fine_bit4_short.patch` (DCO fine bit 4 with eight units) by the dco bench's row dco_fine_step_nominal (the fine steps at tt and 27 C). The tables of every figure at every corner, and each bench's CPU time, are in `doc/results.rst`.
 
 ### CPU time of the sign-off
 
-Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit 0fab481, on 8 cores loaded by the other benches.
+Each bench prints its own CPU time and its simulators' (`cpu_s`). From the in-session CI run of commit 6cd5154, on 8 cores loaded by the other benches.
 
 | Bench | Run points | CPU minutes | Largest point |
 |---|---|---|---|
-| loop | tt, ss, ff | 72.6 | 26.2 (ff) |
-| dtc | every corner at -40 and 125 C, and tt at 27 C | 32.1 | 5.8 (ff, -40 C) |
-| detector | tt, ss, ff | 23.8 | 8.1 (ss) |
-| model | tt, ss, ff and five mismatch samples at tt | 23.1 | 6.2 (ff) |
-| dco | every corner at -40 and 125 C, and tt at 27 C | 17.4 | 2.7 (ff, -40 C) |
-| div | every corner at -40 and 125 C | 10.0 | 2.2 (ff, 125 C) |
-| divspeed | ss | 1.4 | 1.4 |
+| loop | tt, ss, ff | 64.5 | 23.5 (ff) |
+| dtc | every corner at -40 and 125 C, and tt at 27 C | 28.9 | 5.7 (ff, -40 C) |
+| model | tt, ss, ff and five mismatch samples at tt | 24.1 | 6.9 (ff) |
+| detector | tt, ss, ff | 20.6 | 7.0 (ff) |
+| dco | every corner at -40 and 125 C, and tt at 27 C | 17.6 | 2.7 (ff, -40 C) |
+| div | every corner at -40 and 125 C | 8.7 | 1.7 (ff, -40 C) |
+| divspeed | ss | 0.9 | 0.9 |
 | logic | one run, no corner | 0.3 | 0.3 |
 | edges | tt, ss, ff | 0.2 | 0.1 (ff) |
 | bias | every corner at -40 and 125 C | 0.1 | 0.0 |
 
-The model bench took 5.7 (tt), 5.5 (ss) and 6.2 (ff) CPU minutes a corner and 1.1 to 1.2 at a mismatch sample, within 15 and 6 (`doc/model.rst`, Model bench). At tt its parts were the DCO 0.9, the fine bench 1.0, the DTC 0.5, the divider 0.3, the divider's release 1.0, the detector 0.3, the noise 1.2 and the model 0.4 minutes. The release run, four releases of the transistor divider through the logic's flop and buffers, is new and gives divider_release_s, and the first band searches of the lane starts add 0.5 CPU seconds. A sample measures its DTC and detector alone and takes its other inputs from its corner's nominal run, as the architecture's budget plans. The loop bench runs its DTC table beside its DCO presets, the fine bench beside its settling run and the block inputs beside its transistor run. `.ci/run` took 36 minutes on 8 cores, and the sign-off came to 181 CPU minutes (108 without the loop bench). Benches that this change did not touch took 3 to 18% more than in the in-session CI run of commit 0169fac with the same figures (the dco bench 17.4 CPU minutes against 16.9, the loop bench 72.6 against 61.6), so the machine was slower or more loaded this time. The machine of the run of 0169fac ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, where the same sign-off came to about 397 CPU minutes and `.ci/run` to 80 minutes, so whether a 2-core machine fits CI's 120 minutes still depends on its speed (`ci_cpu`).
+The model bench took 6.2 (tt), 5.8 (ss) and 6.9 (ff) CPU minutes a corner and 1.0 to 1.1 at a mismatch sample, within 15 and 6 (`doc/model.rst`, Model bench). At tt its parts were the DCO 0.8, the fine bench 0.9, the DTC 0.6, the divider 0.4, the divider's release 1.4, the detector 0.3, the noise 1.3 and the model 0.4 minutes. The release run is four releases of the transistor divider through the logic's flop and buffers, and gives divider_release_s. A sample measures its DTC and detector alone and takes its other inputs from its corner's nominal run, as the architecture's budget plans. The loop bench runs its DTC table beside its DCO presets, the fine bench beside its settling run and the block inputs beside its transistor run. `.ci/run` took 40 minutes on 8 cores, and the sign-off came to 166 CPU minutes (101 without the loop bench), against 181 in the in-session CI run of commit 0fab481, whose figures outside the model bench are the same, so the machine's load, not the change, moved most of the difference. The machine of the in-session CI run of commit 0169fac ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, where the same sign-off came to about 397 CPU minutes and `.ci/run` to 80 minutes, so whether a 2-core machine fits CI's 120 minutes still depends on its speed (`ci_cpu`).
 
 ### Closed loop
 
