@@ -508,7 +508,6 @@ class Loop:
         bandsearch = logic_state.bandsearch
         loop_filter = logic_state.filter
         lockdetect = logic_state.lockdetect
-        fine_start = logic_state.preset_fine if preset_start else logic_state.FINE_START
         fine_tables = analog.fine_tables
         delays = analog.delay.delays_s.tolist()
         detector_offset = self.parameters.detector_offset_s
