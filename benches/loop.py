@@ -16,6 +16,8 @@ from velspur import agreement  # noqa: E402
 from velspur import loop as model_loop  # noqa: E402
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
+TOP_NETLIST = ROOT / "circuits" / "velspur_top.sp"
+LOGIC_SOURCE = ROOT / "rtl" / "velspur_logic.sv"
 
 REFERENCE_HZ = 100e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -114,6 +116,9 @@ LOGIC_PORTS = {"coarse": 4, "medium": 5, "fine": 10, "dtc_code": 11, "ratio": 2}
 # logic inputs and the deck nodes that drive them
 LOGIC_INPUTS = {"ckref": "ckref_logic", "rst_n": "reset", "late": "late", "ckdiv": "ckdiv_logic"}
 PORT_BITS = 18
+# logic inputs that the chip drives, not velspur_top: the reset, the register bus and the presets
+CHIP_INPUTS = ("rst_n", "reg_write", "reg_address", "reg_write_data")
+CHIP_PREFIX = "preset_"
 
 
 # presets
@@ -281,6 +286,62 @@ def wrapper(presets, oscillator=None, counts=None):
     return "\n".join(lines), steps
 
 
+def module_inputs(path, name="velspur_logic"):
+    """The input ports of a module with an ANSI header, one port a line, in the header's order."""
+    text = Path(path).read_text()
+    start = text.find(f"module {name}")
+    if start < 0:
+        raise ngspice.BenchError(f"no module {name} in {path}")
+    header = text[start:text.index(");", start)]
+    inputs = [line.split()[-1].rstrip(",") for line in header.splitlines() if line.strip().startswith("input")]
+    if not inputs:
+        raise ngspice.BenchError(f"module {name} in {path} has no inputs")
+    return inputs
+
+
+def subckt_ports(path, name):
+    """The ports of a subcircuit, continuation lines joined."""
+    text = Path(path).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ngspice.BenchError(f"no subcircuit {name} in {path}")
+
+
+def instance_nodes(text, name):
+    """The nodes of a subcircuit instance in deck text, continuation lines joined, without its subcircuit."""
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            return words[1:-1]
+    raise ngspice.BenchError(f"the deck has no instance {name}")
+
+
+def unwired_inputs(bench, deck, inputs, ports):
+    """The logic's inputs that velspur_top should feed and that the co-simulated logic does not take from a port.
+
+    bench is the co-simulated module's text and deck the deck's text with xtop; inputs are velspur_logic's input
+    ports and ports velspur_top's. Every input but the chip's must be tied to a wire of the bridge's inputs
+    whose deck node joins xtop at a port of velspur_top."""
+    nodes = instance_nodes(deck, "xtop")
+    if len(nodes) != len(ports):
+        raise ngspice.BenchError(f"xtop has {len(nodes)} nodes against velspur_top's {len(ports)} ports")
+    joined = {node for node, port in zip(nodes, ports) if node == port}
+    start = bench.find("velspur_logic core (")
+    if start < 0:
+        raise ngspice.BenchError("the co-simulated module has no velspur_logic core")
+    tied = dict(re.findall(r"\.(\w+)\(([^()]*)\)", bench[start:bench.index(");", start)]))
+    missing = []
+    for name in inputs:
+        if name in CHIP_INPUTS or name.startswith(CHIP_PREFIX):
+            continue
+        wire = tied.get(name, "").strip()
+        if LOGIC_INPUTS.get(wire) not in joined:
+            missing.append(name)
+    return missing
+
+
 def compile_logic(folder, text, rtl, name="logic"):
     sources = sorted(Path(rtl).glob("*.sv"))
     if not any(path.name == "velspur_logic.sv" for path in sources):
@@ -405,19 +466,23 @@ def power_measures(start, stop):
     return [f"meas tran supply_{name} avg i(v{name}) from={start:g} to={stop:g}" for name in SUPPLIES]
 
 
+def top_instance():
+    return f"""xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late ckdiv_logic
++ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top"""
+
+
 def frame(corner, behavioural, title, options):
     """Deck lines that every run shares: cells, options, supplies and the top level with its pin load."""
     return f"""* {title}
 {cell_netlist(corner, behavioural)}
 {ngspice.TRANSIENT_OPTIONS}
 {options}
-.include "{ROOT / "circuits" / "velspur_top.sp"}"
+.include "{TOP_NETLIST}"
 {standard_cells(behavioural, corner.folder)}
 
 {supply_lines()}
 
-xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late ckdiv_logic
-+ {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top
+{top_instance()}
 cserializer ckout 0 20f"""
 
 
@@ -980,7 +1045,12 @@ def figures(argv=None):
     presets = measured_presets(corner, options.blocks)
     cpu = {"presets": ngspice.cpu_seconds()}
     target = presets["frequency"]
-    result = {}
+    # the logic's inputs as the runs below wire them to velspur_top
+    missing = unwired_inputs(wrapper(presets)[0], top_instance(), module_inputs(Path(options.rtl) / LOGIC_SOURCE.name),
+                             subckt_ports(TOP_NETLIST, "velspur_top"))
+    if missing:
+        print(f"loop: the logic takes {', '.join(missing)} from no port of velspur_top", file=sys.stderr)
+    result = {"unwired_inputs": len(missing)}
 
     # the dco of the transistor run, measured with its own devices and step, moves the fine preset
     edges = DEFAULT_EDGES

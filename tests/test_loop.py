@@ -377,22 +377,57 @@ def test_transistor_deck_releases_the_divider_from_the_bench(tmp_path):
 
 
 def top_ports():
-    text = (loop.ROOT / "circuits" / "velspur_top.sp").read_text().replace("\n+", " ")
-    line = next(line for line in text.splitlines() if line.startswith(".subckt velspur_top"))
-    return line.split()[2:]
+    return loop.subckt_ports(loop.TOP_NETLIST, "velspur_top")
+
+
+def test_logic_inputs_of_velspur_logic_in_header_order():
+    inputs = loop.module_inputs(loop.LOGIC_SOURCE)
+    assert inputs[:5] == ["ckref", "rst_n", "late", "ckdiv", "ckdtc"]
+    assert "reg_write_data" in inputs and "preset_table" in inputs and "restart" not in inputs
+
+
+def test_unwired_inputs_need_a_bridge_wire_on_a_port_of_the_top_level():
+    inputs = ["ckref", "rst_n", "late", "ckdiv", "ckdtc", "reg_write", "preset_fine"]
+    ports = ["ref", "ckref_logic", "late", "ckdiv_logic", "ckdtc_logic", "vss"]
+    deck = "xtop ref ckref_logic late\n+ ckdiv_logic ckdtc_logic 0 velspur_top"
+    wired = "velspur_logic core (\n  .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv(ckdiv), .ckdtc(ckdtc),\n" \
+            "  .reg_write(reg_write), .preset_fine(10'd5));"
+    saved = dict(loop.LOGIC_INPUTS)
+    loop.LOGIC_INPUTS["ckdtc"] = "ckdtc_logic"
+    try:
+        assert loop.unwired_inputs(wired, deck, inputs, ports) == []
+        assert loop.unwired_inputs(wired.replace(".ckdtc(ckdtc)", ".ckdtc(1'b0)"), deck, inputs, ports) == ["ckdtc"]
+        assert loop.unwired_inputs(wired.replace(".late(late), ", ""), deck, inputs, ports) == ["late"]
+        # a node on another port, or a top level without the port, leaves the input unwired
+        assert loop.unwired_inputs(wired, deck.replace("ckdiv_logic ckdtc", "ckdtc_logic ckdiv"), inputs,
+                                   ports) == ["ckdiv", "ckdtc"]
+        assert loop.unwired_inputs(wired, deck.replace(" ckdtc_logic", " 0"), inputs,
+                                   ports) == ["ckdtc"]
+        with pytest.raises(ngspice.BenchError):
+            loop.unwired_inputs(wired, deck, inputs, ports[:-1])
+        with pytest.raises(ngspice.BenchError):
+            loop.unwired_inputs("", deck, inputs, ports)
+    finally:
+        loop.LOGIC_INPUTS.clear()
+        loop.LOGIC_INPUTS.update(saved)
+
+
+def test_subckt_ports_and_instance_nodes_fail_when_missing(tmp_path):
+    path = tmp_path / "top.sp"
+    path.write_text(".subckt top a b\n+ c\n.ends\n")
+    assert loop.subckt_ports(path, "top") == ["a", "b", "c"]
+    with pytest.raises(ngspice.BenchError):
+        loop.subckt_ports(path, "other")
+    with pytest.raises(ngspice.BenchError):
+        loop.instance_nodes("xother a b top", "xtop")
+    with pytest.raises(ngspice.BenchError):
+        loop.module_inputs(path)
 
 
 @pytest.mark.xfail(strict=True, reason="velspur_top does not bring ckdtc out to the logic yet (release_clock)")
 def test_every_clock_and_data_input_of_the_logic_comes_from_a_top_level_port():
-    text = (loop.ROOT / "rtl" / "velspur_logic.sv").read_text()
-    header = text[text.index("module velspur_logic"):text.index(");")]
-    inputs = [line.split()[-1].rstrip(",") for line in header.splitlines() if line.strip().startswith("input")]
-    bench = {"rst_n", "reg_write", "reg_address", "reg_write_data"}
-    wanted = [name for name in inputs if name not in bench and not name.startswith("preset_")]
-    assert wanted == ["ckref", "late", "ckdiv", "ckdtc"]
-    ports = top_ports()
-    assert all(loop.LOGIC_INPUTS[name] in ports for name in wanted)
-    assert loop.LOGIC_INPUTS["rst_n"] not in ports
+    text, _ = loop.wrapper(PRESETS)
+    assert loop.unwired_inputs(text, loop.top_instance(), loop.module_inputs(loop.LOGIC_SOURCE), top_ports()) == []
 
 
 # transistor run start
