@@ -52,7 +52,7 @@ PIECE_CODES = 48
 # signoff already runs every corner and temperature side by side
 WORKERS = 2
 
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_2")
 
 
 def code_schedule(codes):
@@ -131,6 +131,10 @@ def deck(corner, codes, windowed=False):
     parts += [
         "cw_ckref ckref 0 5f",
         "cw_ckdtc ckdtc 0 5f",
+        "",
+        "* the logic's clock buffer on ckdtc, as in velspur_top",
+        "xbuf_ckdtc ckdtc 0 0 vdd vdd ckdtc_logic sky130_fd_sc_hd__clkbuf_2",
+        "cw_ckdtc_logic ckdtc_logic 0 10f",
         "cw_ib ib 0 10f",
         "",
         "* code and trim drivers",
@@ -354,8 +358,10 @@ xbbpd ckdtc 0 vdd_bbpd q qb vdd_bbpd 0 velspur_bbpd
 xbias ib_dco ib_dtc ib_ref ib_out vdd_bias 0 velspur_bias
 xbuf_ckref ckref 0 0 vdd_dig vdd_dig ckref_logic sky130_fd_sc_hd__clkbuf_2
 cw_ckref ckref 0 30f
+xbuf_ckdtc ckdtc 0 0 vdd_dig vdd_dig ckdtc_logic sky130_fd_sc_hd__clkbuf_2
 cw_ckdtc ckdtc 0 10f
 cw_ckref_logic ckref_logic 0 50f
+cw_ckdtc_logic ckdtc_logic 0 10f
 cw_q q 0 10f
 cw_qb qb 0 2f
 {codes}

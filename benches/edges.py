@@ -224,6 +224,10 @@ cw_ckdtc ckdtc 0 15f"""
 
 DETECTOR_LOADS = f"""xbbpd ckdtc ckdivb ckdiv q qb vdd_bbpd 0 velspur_bbpd
 
+* the logic's clock buffer on ckdtc, as in velspur_top
+xbuf_ckdtc {cell("clkbuf_2", "ckdtc", "ckdtc_logic", "vdd_logic")}
+cw_ckdtc_logic ckdtc_logic 0 10f
+
 * logic input and the matching load
 xlate {cell("buf_2", "q", "late", "vdd_logic")}
 xload_qb {cell("buf_2", "qb", "qb_load", "vdd_logic")}

@@ -114,7 +114,7 @@ def logic_outputs(oscillator=False):
 
 LOGIC_PORTS = {"coarse": 4, "medium": 5, "fine": 10, "dtc_code": 11, "ratio": 2}
 # logic inputs and the deck nodes that drive them
-LOGIC_INPUTS = {"ckref": "ckref_logic", "rst_n": "reset", "late": "late", "ckdiv": "ckdiv_logic"}
+LOGIC_INPUTS = {"ckref": "ckref_logic", "rst_n": "reset", "late": "late", "ckdiv": "ckdiv_logic", "ckdtc": "ckdtc_logic"}
 PORT_BITS = 18
 # logic inputs that the chip drives, not velspur_top: the reset, the register bus and the presets
 CHIP_INPUTS = ("rst_n", "reg_write", "reg_address", "reg_write_data")
@@ -234,11 +234,11 @@ def wrapper(presets, oscillator=None, counts=None):
         lines.append(f"  wire {name} = in_bits[{len(LOGIC_INPUTS) - 1 - index}];")
     for name, width in LOGIC_PORTS.items():
         lines.append(f"  wire [{width - 1}:0] {name}_bits;")
-    # the bench releases the divider itself, so the logic's divider_restart and its clock ckdtc stay unused
+    # the bench releases the divider itself, so the logic's divider_restart, clocked by ckdtc, stays unused
     lines += ["  wire restart, phase, phase_out, phaseb_out;", "  wire [6:0] status_bits;",
               "  reg reg_write = 1'b0;", "  reg [3:0] reg_address = 4'h0;", "  reg [15:0] reg_write_data = 16'h0;", "",
               "  velspur_logic core (",
-              "    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv(ckdiv), .ckdtc(1'b0), .divider_restart(),",
+              "    .ckref(ckref), .rst_n(rst_n), .late(late), .ckdiv(ckdiv), .ckdtc(ckdtc), .divider_restart(),",
               "    .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data), .preset_start(1'b1),",
               f"    .preset_coarse(4'd{presets['coarse']}), .preset_medium(5'd{presets['medium']}),",
               f"    .preset_fine(10'd{presets['fine']}), .preset_table(204'h{table}),",
@@ -467,7 +467,7 @@ def power_measures(start, stop):
 
 
 def top_instance():
-    return f"""xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late ckdiv_logic
+    return f"""xtop ref ckout {top_pins()} trim0 trim1 ratio0 ratio1 restart ckref_logic late ckdiv_logic ckdtc_logic
 + {" ".join(f"vdd_{name}" for name in SUPPLIES)} vdd_dig 0 velspur_top"""
 
 

@@ -51,7 +51,6 @@ RELEASE_COUNT = 4
 RELEASE_CLOCK_PERIODS = 31.25
 RELEASE_CLOCK_START = 1e-9
 RELEASE_CLOCK_RISE = 100e-12
-RELEASE_CLOCK_WIRE = "10f"
 RELEASE_SOURCE_OHM = 100
 # restart's level falls this share of a clock period after a hold edge, well before the release edge
 RELEASE_LEVEL_DELAY = 0.6
@@ -73,13 +72,14 @@ DETECTOR_READ = 1e-9
 DETECTOR_UNDECIDED = (0.2, 0.8)
 # The first run is a single slot that measures the clock buffer's delay, so that the second places its slots
 # where it means to and can start narrow. Its clock comes after the divider edge, so that the data path
-# switches with the latch in reset as the noise estimate wants it. A flip within 10 ps of zero then closes in
-# two more runs, and one outside moves the window.
-DETECTOR_POINTS = (1, 12, 12, 12, 12, 12)
+# switches with the latch in reset as the noise estimate wants it. A flip within 10 ps of zero then closes to
+# 0.1 ps in four more runs, and one outside moves the window. The lane starts at ss turn on a quarter of a
+# picosecond of offset.
+DETECTOR_POINTS = (1, 12, 12, 12, 12, 12, 12)
 DETECTOR_SPAN = 20e-12
 DETECTOR_QUIET = -0.5e-9
 DETECTOR_STAGES = ("v(xbbpd.dbn)", "v(xbbpd.rd)")
-DETECTOR_RESOLUTION = 0.5e-12
+DETECTOR_RESOLUTION = 0.1e-12
 DETECTOR_INTERLEAVE = 0.5e-12
 
 SOURCES = {"reference": "refbuf", "dtc": "dtc", "detector": "detector", "divider": "divider", "output": "outbuf"}
@@ -388,8 +388,24 @@ def release_schedule(count=RELEASE_COUNT, frequency=div.FREQUENCY):
     return edges, releases, changes
 
 
+def dtc_output(source_ohm):
+    """Deck lines of ckdtc as the DTC drives it from clock_source: a kit buffer into copies of the DTC's last two
+    stages and their wire, with the logic's clock buffer on ckdtc and its wire as velspur_top has them."""
+    return f"""rclock clock_source clock_in {source_ohm}
+xclock clock_in 0 0 vdd_logic vdd_logic clock_buffered sky130_fd_sc_hd__buf_2
+xgain2n gain2 clock_buffered 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain2p gain2 clock_buffered vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn ckdtc gain2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xoutp ckdtc gain2 vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_gain2 gain2 0 1f
+cw_ckdtc ckdtc 0 15f
+xbuf_ckdtc ckdtc 0 0 vdd_logic vdd_logic ckdtc_logic sky130_fd_sc_hd__clkbuf_2
+cw_ckdtc_logic ckdtc_logic 0 10f"""
+
+
 def release_lines(vdd, edges, changes, frequency=div.FREQUENCY):
-    """Deck lines that drive restart_drive from the restart flop, clocked by ckdtc through the logic's buffer."""
+    """Deck lines that drive restart_drive from the logic's restart flop (a flop with asynchronous set, as
+    synthesis maps divider_restart), clocked by ckdtc through velspur_top's clock buffer."""
     high = RELEASE_CLOCK_PERIODS / frequency / 2
     rise = RELEASE_CLOCK_RISE
     points = [(0.0, 0.0)]
@@ -398,12 +414,10 @@ def release_lines(vdd, edges, changes, frequency=div.FREQUENCY):
                    (edge + high + rise / 2, 0.0)]
     clock = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
     levels = [(index + 1) % 2 for index in range(len(changes) + 1)]
-    return f"""vckdtc ckdtc_source 0 pwl({clock})
-rckdtc ckdtc_source ckdtc {RELEASE_SOURCE_OHM}
-cw_ckdtc ckdtc 0 {RELEASE_CLOCK_WIRE}
-xbuf_ckdtc ckdtc 0 0 vdd_logic vdd_logic ckdtc_logic sky130_fd_sc_hd__clkbuf_1
+    return f"""vckdtc clock_source 0 pwl({clock})
+{dtc_output(RELEASE_SOURCE_OHM)}
 vlevel restart_level 0 pwl({div.pwl(levels, changes, vdd, RELEASE_CLOCK_RISE)})
-xflop_restart ckdtc_logic restart_level 0 0 vdd_logic vdd_logic restart_drive sky130_fd_sc_hd__dfxtp_1"""
+xflop_restart ckdtc_logic restart_level vdd_logic 0 0 vdd_logic vdd_logic restart_drive sky130_fd_sc_hd__dfstp_1"""
 
 
 def release_first(phase, edge, delay, ratio=RELEASE_RATIO, slack=RELEASE_SLACK):
@@ -531,14 +545,7 @@ routb outb_source ckdivb {DETECTOR_SOURCE_OHM}
 * ckdtc through a kit buffer and copies of the dtc's last two stages
 vclock clock_source 0 pwl(
 {pwl(clock)})
-rclock clock_source clock_in {DETECTOR_SOURCE_OHM}
-xclock clock_in 0 0 vdd_logic vdd_logic clock_buffered sky130_fd_sc_hd__buf_2
-xgain2n gain2 clock_buffered 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgain2p gain2 clock_buffered vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn ckdtc gain2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xoutp ckdtc gain2 vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-cw_gain2 gain2 0 1f
-cw_ckdtc ckdtc 0 15f
+{dtc_output(DETECTOR_SOURCE_OHM)}
 
 xbbpd ckdtc ckdivb ckdiv late lateb vdd_bbpd 0 velspur_bbpd
 xlate late 0 0 vdd_logic vdd_logic late_load sky130_fd_sc_hd__buf_2

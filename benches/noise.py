@@ -386,7 +386,7 @@ def dtc_noise(corner, folder):
 def reference_transient(corner, folder):
     """Reference buffer, two DTCs on ckref at the ends of the lock range, and a detector behind the first."""
     lines = ["* reference buffer, dtc and detector edges", corner.includes(),
-             ngspice.kit_cells("sky130_fd_sc_hd__clkbuf_4"), "",
+             ngspice.kit_cells("sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4"), "",
              "vsupply vdd 0 {vdd}",
              f"vsine sine 0 sin(0 {REF_AMPLITUDE} {REF_HZ:.6g} {FIRST_EDGE:.6g} 0 180)",
              f"rsource sine in {SOURCE_OHMS}", f"cpad in 0 {PAD}",
@@ -398,7 +398,10 @@ def reference_transient(corner, folder):
         lines += [f"xbias{index} ib_dco{index} ib{index} ib_ref{index} ib_out{index} vdd 0 velspur_bias",
                   f"xdtc{index} ckref ckdtc{index} {code_pins(code)} 0 0 ib{index} vdd 0 velspur_dtc",
                   f"xbbpd{index} ckdtc{index} 0 vdd late{index} lateb{index} vdd 0 velspur_bbpd",
-                  f"cw_ckdtc{index} ckdtc{index} 0 5f"]
+                  f"cw_ckdtc{index} ckdtc{index} 0 5f",
+                  # the logic's clock buffer on ckdtc, as in velspur_top
+                  f"xbuf_ckdtc{index} ckdtc{index} 0 0 vdd vdd ckdtc_logic{index} sky130_fd_sc_hd__clkbuf_2",
+                  f"cw_ckdtc_logic{index} ckdtc_logic{index} 0 10f"]
     waves = ["v(xrefbuf.first)", "v(xrefbuf.second)", "v(ckref)"]
     for index in range(len(DTC_CODES)):
         waves += [f"v(xdtc{index}.startb)", f"v(xdtc{index}.ramp)", f"v(xdtc{index}.sense)"]

@@ -12,10 +12,11 @@ xp15 dbn db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xn12 rd dbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one pair gate
 xp16 rd dbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives one pair gate
 
-* ckdiv's edge is slower than ckdtc's, so its first inverter switches about 3 ps early. This gate load on dbn
-* takes that back, and it scales over corners as the inverter delay does.
-xn24 dbload dbn vss vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.15 ad=0.12615 as=0.12615 pd=1.45 ps=1.45 $ sets the offset near zero
-xp24 dbload dbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.87 l=0.15 ad=0.2523 as=0.2523 pd=2.32 ps=2.32 $ sets the offset near zero
+* ckdiv's edge is slower than ckdtc's, so its first inverter switches about 3 ps early, and the logic's clock
+* buffer on ckdtc delays the clock side by about 0.7 ps at tt. This gate load on dbn takes both back, and it
+* scales over corners as the inverter delay does.
+xn24 dbload dbn vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ sets the mean offset over tt, ss and ff near zero
+xp24 dbload dbn vdd vdd sky130_fd_pr__pfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ sets the mean offset over tt, ss and ff near zero
 
 * loads that match d to db and db to clk
 xn21 dn d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load as db

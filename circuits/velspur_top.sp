@@ -1,6 +1,6 @@
 * velspur transistor top level
 .subckt velspur_top ref ckout coarse0 coarse1 coarse2 coarse3 medium0 medium1 medium2 medium3 medium4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 trim0 trim1 ratio0 ratio1 restart
-+ ckref_logic late ckdiv_logic vdd_ref vdd_dtc vdd_bbpd vdd_dco vdd_div vdd_bias vdd_out vdd_dig vss
++ ckref_logic late ckdiv_logic ckdtc_logic vdd_ref vdd_dtc vdd_bbpd vdd_dco vdd_div vdd_bias vdd_out vdd_dig vss
 
 * reference path
 xrefbuf ref ckref vdd_ref vss velspur_refbuf
@@ -93,9 +93,11 @@ xload_qb qb vss vss vdd_dig vdd_dig qb_load sky130_fd_sc_hd__buf_2 $ matches the
 xbuf_ckref ckref vss vss vdd_dig vdd_dig ckref_logic sky130_fd_sc_hd__clkbuf_2 $ root of the logic clock tree
 xbuf_ckdiv ckdiv vss vss vdd_dig vdd_dig ckdiv_logic sky130_fd_sc_hd__clkbuf_2 $ root of the frequency counter's clock
 xload_ckdivb ckdivb vss vss vdd_dig vdd_dig ckdivb_load sky130_fd_sc_hd__clkbuf_2 $ matches the load on ckdiv
+xbuf_ckdtc ckdtc vss vss vdd_dig vdd_dig ckdtc_logic sky130_fd_sc_hd__clkbuf_2 $ clock of the flop that releases the divider; 47 ps faster into it than a clkbuf_1 at ss for 0.1 fF more on ckdtc
 cw_late late vss 10f
 cw_qb_load qb_load vss 2f
 cw_ckref_logic ckref_logic vss 50f
 cw_ckdiv_logic ckdiv_logic vss 20f
 cw_ckdivb_load ckdivb_load vss 20f
+cw_ckdtc_logic ckdtc_logic vss 10f
 .ends

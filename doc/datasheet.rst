@@ -96,7 +96,7 @@ Top level
      - DTC trim, tied off
    * - ratio0, ratio1, restart
      - in
-     - divider ratio code and restart from the logic, each through a buf_2
+     - divider ratio code from the logic's ratio, and restart from the logic's divider_restart, each through a buf_2
    * - ckref_logic
      - out
      - ckref through a clkbuf_2, the logic's clock
@@ -106,6 +106,9 @@ Top level
    * - ckdiv_logic
      - out
      - divider output ckdiv through a clkbuf_2, the frequency counter's clock, loaded on ckdivb by a second clkbuf_2
+   * - ckdtc_logic
+     - out
+     - DTC output ckdtc through a clkbuf_2, the clock of the logic's divider_restart
    * - vdd_ref, vdd_dtc, vdd_bbpd, vdd_dco, vdd_div, vdd_bias, vdd_out
      - supply
      - one supply for each analog block

@@ -331,6 +331,10 @@ Cases found in the third landing
      - serious
      - Release on ckdtc, trim and align the divider period by period, count the trial from the aligned edge.
      - Row ``band_search``, the ss case of ``tests/test_model_cold.py``.
+   * - velspur_top gave the logic no ckdtc, so a chip's divider was never released and band search could not run.
+     - serious
+     - Port ckdtc_logic through a clkbuf_2; the detector's dbn trim re-sized for its load.
+     - Row ``logic_inputs`` (``loop`` bench).
 
 Measurements that disagree with the plan
 ----------------------------------------

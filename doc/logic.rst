@@ -56,7 +56,7 @@ Ports
    * - ckdtc
      - 1
      - in
-     - DTC output, clock of divider_restart; ``velspur_top`` does not bring it out yet (``release_clock``)
+     - DTC output (``ckdtc_logic`` of ``velspur_top``), clock of divider_restart
    * - reg_write, reg_address, reg_write_data
      - 1, 4, 16
      - in
@@ -92,11 +92,11 @@ Ports
    * - restart
      - 1
      - out
-     - the sequencer's restart, from a rising-edge register; set asynchronously in reset
+     - the sequencer's restart, from a rising-edge register; set asynchronously in reset; not the divider's restart
    * - divider_restart
      - 1
      - out
-     - holds the divider in reset: restart registered on the falling edge of ckref and then on ckdtc; set asynchronously in reset
+     - holds the divider in reset (``restart`` of ``velspur_top``): restart registered on the falling edge of ckref and then on ckdtc; set asynchronously in reset
    * - lock
      - 1
      - out

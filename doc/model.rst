@@ -180,7 +180,7 @@ Model bench
 * the fine bench at the lock band's middle fine code, stepped 20 codes down and then 40 codes up, whose mean lag is ``dco.fine_lag_s``, and the tank's level at the divider's input, read in the same run before the divider is released,
 * the DTC at 50 codes (every 64th, and each bit stepped up from code 0 and down from 1023) in one run,
 * the divider's delay after each ratio at that level, from the first cycles after release, the shortest time its output stays high in the same run, and the detector offset from a search on the divider run's outputs,
-* the divider's release through the logic's path (a clkbuf_1 on a ckdtc-like clock, a dfxtp_1 and the top level's buf_2) in a run of its own with four releases a quarter DCO period apart, each of which bounds ``divider_release_s`` to a DCO period under the model's rule, the bounds' common part being a quarter period wide, and its midpoint taken,
+* the divider's release on the path that velspur_top and the logic give it (ckdtc from copies of the DTC's last two stages, velspur_top's clkbuf_2 and its wire to ckdtc_logic, the dfstp_1 that synthesis gives divider_restart, and velspur_top's buf_2 on restart) in a run of its own with four releases a quarter DCO period apart, each of which bounds ``divider_release_s`` to a DCO period under the model's rule, the bounds' common part being a quarter period wide, and its midpoint taken,
 * the block noise spectra and the DCO's phase noise, with its ISF read at 24 kicks. The divider's and the detector's slews come from the divider run and the search's first run.
 
 It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (``cpu_<part>_s``, ``cpu_noise_<part>_s``, ``cpu_model_<part>_s``). The parameter set and a run record are left in the run folder. The record holds the source of the fine lag and the offset, the noise figures, the CPU times and a line for every sweep word (tone, band, lock, the lock time's cycle, the first lock, losses, share held and gain error). One probe of the DCO's end codes gives the common modes for the sweep, the lock code and the carries, because the same deck at the same corner gives the same probe. The output buffer's cross-coupled stages have no static crossing for .noise, so when the noise bench finds them off their crossing the bench leaves the buffer out of rj, prints no ``rj_output_ps`` and says so in the record (``outbuf_noise``).

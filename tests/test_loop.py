@@ -280,7 +280,8 @@ def test_wrapper_puts_the_first_listed_output_at_the_top_bit():
     assert "assign out0[17] = coarse_bits[0];" in text
     assert "assign out1[0] = status_bits[3];" in text
     assert "204'h42b" in text
-    assert "wire ckref = in_bits[3];" in text and "wire ckdiv = in_bits[0];" in text
+    assert "wire ckref = in_bits[4];" in text and "wire ckdiv = in_bits[1];" in text
+    assert "wire ckdtc = in_bits[0];" in text and ".ckdtc(ckdtc)" in text
     assert ".ckdiv(ckdiv)" in text
     assert "velspur_phase" not in text
 
@@ -369,8 +370,9 @@ def test_transistor_deck_releases_the_divider_from_the_bench(tmp_path):
     assert "sin(0 0.4 1e+08 1.020000e-09 0 0)" in text
     assert text.count("meas tran supply_") == len(loop.SUPPLIES)
     assert "from=9e-08 to=1e-07" in text
-    assert "abridge [ckref_logic reset late ckdiv_logic] [d_ckref d_rst_n d_late d_ckdiv] logic_in" in text
-    assert "restart ckref_logic late ckdiv_logic\n+ vdd_ref" in text
+    assert ("abridge [ckref_logic reset late ckdiv_logic ckdtc_logic] [d_ckref d_rst_n d_late d_ckdiv d_ckdtc] "
+            "logic_in") in text
+    assert "restart ckref_logic late ckdiv_logic ckdtc_logic\n+ vdd_ref" in text
     with pytest.raises(ngspice.BenchError):
         loop.transistor_deck(FakeCorner(tmp_path), "logic.vvp", PRESETS, -2e-9, 40e-9, 100e-9,
                              tmp_path / "loop.dat", 90e-9)
@@ -424,7 +426,6 @@ def test_subckt_ports_and_instance_nodes_fail_when_missing(tmp_path):
         loop.module_inputs(path)
 
 
-@pytest.mark.xfail(strict=True, reason="velspur_top does not bring ckdtc out to the logic yet (release_clock)")
 def test_every_clock_and_data_input_of_the_logic_comes_from_a_top_level_port():
     text, _ = loop.wrapper(PRESETS)
     assert loop.unwired_inputs(text, loop.top_instance(), loop.module_inputs(loop.LOGIC_SOURCE), top_ports()) == []

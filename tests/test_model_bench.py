@@ -472,9 +472,9 @@ def test_release_schedule_steps_the_phase_a_quarter_period():
 def test_release_lines_clock_the_flop_from_ckdtc():
     edges, _, changes = model.release_schedule()
     lines = model.release_lines(1.8, edges, changes)
-    assert "sky130_fd_sc_hd__clkbuf_1" in lines and "sky130_fd_sc_hd__dfxtp_1" in lines
+    assert "sky130_fd_sc_hd__dfstp_1" in lines
     flop = next(line for line in lines.splitlines() if line.startswith("xflop_restart")).split()
-    assert flop[1:3] == ["ckdtc_logic", "restart_level"] and flop[-2] == "restart_drive"
+    assert flop[1:4] == ["ckdtc_logic", "restart_level", "vdd_logic"] and flop[-2] == "restart_drive"
     level = next(line for line in lines.splitlines() if line.startswith("vlevel"))
     assert level.split("pwl(")[1].split()[1] == "1.8"
 
@@ -580,7 +580,7 @@ def test_offset_search_closes_on_the_flip(monkeypatch, tmp_path, offset):
     assert found == pytest.approx(offset, abs=model.DETECTOR_RESOLUTION / 2)
     assert runs[0] == 1
     if abs(offset) < model.DETECTOR_SPAN / 2:
-        assert len(runs) == 3
+        assert len(runs) <= 5
 
 
 def test_offset_search_fails_without_a_flip(monkeypatch, tmp_path):
@@ -668,3 +668,17 @@ def test_the_nominal_run_is_not_its_own_sample(tmp_path):
     assert model.nominal_folder(SampleCorner(tmp_path / "tt_sample_4")) == tmp_path / "tt"
     with pytest.raises(ngspice.BenchError, match="nominal run, not a sample"):
         model.nominal_folder(SampleCorner(tmp_path / "tt"))
+
+
+def test_ckdtc_carries_the_clock_buffer_and_wire_of_velspur_top():
+    top = (ROOT / "circuits" / "velspur_top.sp").read_text().splitlines()
+    wanted = {}
+    for line in top:
+        words = line.split("$")[0].split()
+        if words and words[0] in ("xbuf_ckdtc", "cw_ckdtc_logic"):
+            wanted[words[0]] = (words[1], words[-1])
+    assert wanted == {"xbuf_ckdtc": ("ckdtc", "sky130_fd_sc_hd__clkbuf_2"), "cw_ckdtc_logic": ("ckdtc_logic", "10f")}
+    for deck in (model.dtc_output(100), model.release_lines(1.8, *model.release_schedule()[::2])):
+        found = {line.split()[0]: (line.split()[1], line.split()[-1]) for line in deck.splitlines()
+                 if line.split() and line.split()[0] in wanted}
+        assert found == wanted

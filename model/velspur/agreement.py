@@ -11,9 +11,9 @@ from . import loop, params
 # run's phase model assumes; the fine bench's lag replaces it
 FINE_LAG_S = 500e-12
 
-# The edges bench finds the detector's flip with the divider's own outputs within its resolution of zero at
-# every corner (0.16, -0.18 and -0.09 ps at tt, ss and ff against 0.21 ps), and the model bench's search
-# closes only to 0.5 ps, so zero is the best figure that a block bench gives.
+# The detector bench finds the detector's flip with the divider's own outputs near zero at every corner
+# (+0.15, -0.25 and -0.26 ps at tt, ss and ff, resolution 0.21 ps), and the loop bench searches no offset of its
+# own, so the model takes zero.
 DETECTOR_OFFSET_S = 0.0
 
 # the model runs at the corner's own temperature, so the DCO's drift never enters

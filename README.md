@@ -38,6 +38,7 @@ The figures below come from `signoff run signoff/velspur.toml` in a clean clone 
 | lock_count | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_sign | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
 | lock_counter (project) | at most 0 | 0 | tt, ss, ff | loop, transistor run | met |
+| logic_inputs (project) | at most 0 | 0 | tt, ss, ff | loop | met |
 | power | at most 90 mW | 16.42 mW | tt | loop, transistor run | met (schematic DTC) |
 | model_agreement | at most 20% | 6.98% (tt 5.88, ss 6.81), from block inputs (fitted diagnostic 2.72 to 3.86%) | ff | loop, transistor run and model | met |
 | logic_failures | at most 0 | 0 | tt | logic | met |
@@ -87,7 +88,7 @@ The model bench took 6.2 (tt), 5.8 (ss) and 6.9 (ff) CPU minutes a corner and 1.
 
 ### Closed loop
 
-The loop bench makes the specification's two runs at every corner, because the whole transistor loop costs about 5 CPU-s a simulated ns. Each run has the RTL co-simulated through d_cosim and Icarus, kit buffers between the logic and the analog pins (the logic's ckdiv comes from the top level's ckdiv_logic), the reference as a 0.8 Vpp sine through 50 ohm, and N = 31.25. The logic starts from preset codes (`preset_start`), with its loop steps written through the register bus.
+The loop bench makes the specification's two runs at every corner, because the whole transistor loop costs about 5 CPU-s a simulated ns. Each run has the RTL co-simulated through d_cosim and Icarus, kit buffers between the logic and the analog pins (the logic's ckdiv and ckdtc come from the top level's ckdiv_logic and ckdtc_logic, and `unwired_inputs` counts the logic's inputs that the run takes from no port of velspur_top), the reference as a 0.8 Vpp sine through 50 ohm, and N = 31.25. The logic starts from preset codes (`preset_start`), with its loop steps written through the register bus.
 
 | Run | Blocks | What it gives |
 |---|---|---|
