@@ -20,7 +20,7 @@ The reference buffer squares the 100 MHz sine into ckref. The DTC delays ckref b
    * - proportional step, fast gear
      - 13 fine codes at reset (FAST_STEPS); the loop bench writes at least 1.2 ps a reference cycle (about 375 kHz), set from the measured fine gain
    * - proportional step, tracking gear
-     - 4 fine codes at reset (TRACK_STEPS), about 110 kHz at tt, 141 kHz at ss and 85 kHz at ff, for a bandwidth of 2.0, 2.4 and 1.8 MHz (model, in-session CI run of commit 6cd5154); the loop bench writes about 50 kHz
+     - 4 fine codes at reset (TRACK_STEPS), about 110 kHz at tt, 141 kHz at ss and 85 kHz at ff, for a bandwidth of 2.0, 2.4 and 1.8 MHz (model, in-session CI run of commit e8a7d64); the loop bench writes about 50 kHz
    * - shift to the tracking gear
      - 384 edges after restart falls at reset (FAST_LENGTH), by the filter's own timer; the loop bench writes 40
    * - DTC code
@@ -143,12 +143,12 @@ Measured
 
 The figures of every bench at every corner and temperature are in ``doc/results.rst``. They come from the sign-off run named in the README, on the schematic.
 
-The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.5% overlap between adjacent coarse bands. The fine bank is built from identical unit cells, with its upper three bits in thermometer groups, so the smallest step over every carry is 20.1 kHz (ff, 125 C) and positive everywhere, and a toggle at 511 and 512 after the plates have settled costs at most 0.26 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.85 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.13 ps with the ratio. Its output stays high for 15.0 (ff) to 17.6 (ss, -40 C) of its 30 to 32 DCO periods, so the detector reads a divider edge as early over about half the cycle before ckdtc. The detector, driven by the divider's own output stage with the top level's loads, has an offset of +0.14, -0.16 and -0.11 ps at tt, ss and ff, which moves by at most 0.12 ps with the ratio, and reads every divider edge 3.0, 1.5 and 0.6 ns before ckdtc as early.
+The DCO covers 3.05 to 3.20 GHz at every corner and both temperature ends, with at least 48.5% overlap between adjacent coarse bands. The fine bank is built from identical unit cells, with its upper three bits in thermometer groups, so the smallest step over every carry is 20.1 kHz (ff, 125 C) and positive everywhere, and a toggle at 511 and 512 after the plates have settled costs at most 0.26 ps of phase (ss, -40 C). The DTC's range before trim is 410.5 ps at ff and 125 C, its LSB 0.20 to 0.72 ps, its INL after gain fit at most 0.86 ps over one DCO period and its first harmonic at most 0.53 ps, at every corner and both temperature ends. The bias currents stay within 0.82 to 1.31 times their nominal 50 uA. The divider counts every cycle right at tt, ss and ff for every change between 30, 31 and 32, counts to 3.609 GHz at ss, and its output delay moves by at most 0.13 ps with the ratio. Its output stays high for 15.0 (ff) to 17.6 (ss, -40 C) of its 30 to 32 DCO periods, so the detector reads a divider edge as early over about half the cycle before ckdtc. The detector, driven by the divider's own output stage with the top level's loads, has an offset of +0.15, -0.25 and -0.26 ps at tt, ss and ff, with the logic's clock buffer on ckdtc, which moves by at most 0.12 ps with the ratio, and reads every divider edge 3.0, 1.5 and 0.6 ns before ckdtc as early.
 
 Closed loop
 -----------
 
-The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt and settles within the fast gear; its largest error over the last 20 of 100 cycles is 0.54 ps at tt, 3.57 ps at ss and 0.67 ps at ff. The transistor run of every block, started 5.1 to 5.6 ps from lock, counts every division right, makes no correction of the wrong sign, and its logic's frequency counter, fed from ckdiv_logic, advances by exactly the divider's edges at every corner. Its largest error after the first zero crossing is 3.28, 1.92 and 2.67 ps. The edge-by-edge model, run from the same presets and start error with every other input from block benches, follows the transistor run within 5.88% at tt, 6.81% at ss and 6.98% at ff (model_error_pct, rms of the difference over the rms of the run). These figures come from the in-session CI run of commit 6cd5154, on the schematic. The whole transistor loop of ``make loop-full`` locks at tt from a 33 ps start (commit 29d16f7, before ckdiv_logic and the divider's hold latch), with its largest error over the last 20 of 100 cycles at 0.48 ps.
+The settling run (phase model of the DCO and divider, every other block on transistors) crosses zero at cycle 17 from a 30 ps start at tt and settles within the fast gear; its largest error over the last 20 of 100 cycles is 0.54 ps at tt, 4.08 ps at ss and 0.60 ps at ff. The transistor run of every block, started 5.1 to 5.5 ps from lock, counts every division right, makes no correction of the wrong sign, and its logic's frequency counter, fed from ckdiv_logic, advances by exactly the divider's edges at every corner. Its largest error after the first zero crossing is 3.32, 1.95 and 2.74 ps. The edge-by-edge model, run from the same presets and start error with every other input from block benches, follows the transistor run within 6.25% at tt, 6.77% at ss and 7.72% at ff (model_error_pct, rms of the difference over the rms of the run). These figures come from the in-session CI run of commit e8a7d64, on the schematic. The whole transistor loop of ``make loop-full`` locks at tt from a 33 ps start (commit 29d16f7, before ckdiv_logic and the divider's hold latch), with its largest error over the last 20 of 100 cycles at 0.48 ps.
 
 Power by supply at tt, from the transistor run of the loop bench in lock (same run):
 
@@ -174,7 +174,7 @@ Power by supply at tt, from the transistor run of the loop bench in lock (same r
    * - sum
      - 16.42, against 90 mW for the specification
 
-Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, in the tracking gear that a cold start runs in, each source alone with the quiet loop's 0.49 ps removed in quadrature, from the in-session CI run of commit 6cd5154:
+Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the model bench measured on the schematic at each corner (DCO tuning, the fine lag, DTC delays, divider delay, detector offset and each block's delay-noise spectrum, folded to the reference rate). Random jitter is an estimate from .noise and the DCO's impulse sensitivity, not a transient figure. Jitter budget at tt, N = 31.25, 10 kHz to 20 MHz, in the tracking gear that a cold start runs in, each source alone with the quiet loop's 0.44 ps removed in quadrature, from the in-session CI run of commit e8a7d64:
 
 .. list-table::
    :header-rows: 1
@@ -182,23 +182,23 @@ Jitter, spurs and lock time come from the edge-by-edge model, whose inputs the m
    * - Source
      - rms jitter (ps)
    * - reference buffer
-     - 2.60
+     - 2.59
    * - DTC
-     - 0.85
+     - 0.88
    * - detector
-     - within the quiet loop's own 0.49 ps, so not resolved at tt (0.37 at ss)
+     - 0.06 (0.37 at ss)
    * - divider
-     - not resolved at tt (0.33 at ss)
+     - within the quiet loop's own 0.44 ps, so not resolved at tt (0.29 at ss)
    * - DCO
-     - not resolved at tt (0.21 at ss)
+     - 0.10 (0.21 at ss)
    * - output buffer
      - not estimated (no static crossing for .noise)
    * - all sources
-     - 2.68 (2.50 at ss, 2.26 at ff), against 1.5, so the row is missed
+     - 2.68 (2.50 at ss, 2.27 at ff), against 1.5, so the row is missed
 
 The reference buffer's share is an upper bound, because its noise bench still refers the input noise through the small-signal gain, and its first stage's white noise rolls off near 3.9 MHz, so nearly all of it lies in band.
 
-The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the in-session CI run of commit 6cd5154 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. A mismatch sample carries its own DTC and detector offset and its corner's nominal inputs otherwise. Over the words that held lock the worst tone with pre-distortion is -51.3 dBc at tt, -50.8 dBc at ss and -62.5 dBc at ff. That figure and the ideal table's noiseless floor (-63.7 dBc at ff at the worst word, no tone above the finder's floor at tt and ss) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because starts at 30.99 never lock (8 of 16 at tt, all 16 at ss and ff). Every first band search of the lane starts ends at the medium band that its rule gives, or one band off within the trial's resolution. At the lane rates every start locks within 10 us at tt, ss and ff, the latest at 9.69, 9.90 and 9.65 us. The area is not given yet, because the DTC is not drawn.
+The spur rows are taken from the table that calibration leaves. Every word of the sweep (30.5005, 30.72, 30.99, 31.001, 31.01, 31.25, 31.99 and words spread over the range) starts from enable, trains for 2^15 cycles with every noise source on and is read from a noiseless continuation. In the in-session CI run of commit e8a7d64 the lock detector drops lock in that continuation at most words, which then read 0 dBc, so spur_dpd, spur_fallback and both mismatch rows are missed at every corner. A mismatch sample carries its own DTC and detector offset and its corner's nominal inputs otherwise. Over the words that held lock the worst tone with pre-distortion is -46.1 dBc at tt, -50.9 dBc at ss and -56.2 dBc at ff. That figure and the ideal table's noiseless floor (no tone above the finder's floor at any corner) are diagnostics, not the rows. Lock from enable, band search included, is the worst of 288 cold starts over the words, both modes and eight noise seeds, and reaches the run's 15 us at every corner because some starts never lock (the worst at 30.9 at tt and ff and at 30.81 at ss), with 55, 116 and 64 of the 288 starts slow or unlocked at tt, ss and ff. Every first band search of the lane starts ends at the medium band that its rule gives, or one band off within the trial's resolution. The logic releases the divider through velspur_top's ckdtc_logic. At the lane rates every start locks within 10 us at tt and ff, the latest at 9.80 and 9.69 us; at ss one of the 32 starts (30.72, seed 1, with pre-distortion) fails a lock window and locks at 10.54 us, and the others lock by 9.98 us. The area is not given yet, because the DTC is not drawn.
 
 Plots
 -----

@@ -220,7 +220,7 @@ The second landing was read as netlists, benches and the model, and each case wa
    * - model_agreement was met with the fine lag, the reference rate and the DCO's frequency at each fine code measured on the very transistor run it was compared with. With block parameters alone it read 8.7, 30.8 and 45.0% at tt, ss and ff.
      - serious
      - Every input of the compared model comes from block benches at the corner, the fine codes and the lag from the fine bench (``benches/fine.py``). The figure fitted on the transistor run is printed only as ``model_error_fitted_pct``. The plan expected a physical effect missing from the model where block inputs leave the row unmet. The measurement found none. The 59.98% that the in-session CI run of commit cd7c108 read at tt came from the start-up probes' cycle-to-cycle scatter (about 0.04 ps and 2 kHz from the integration's step placement), which turned one decision taken at +0.23 ps. The model now takes a quadratic through each probe's readings, and the bench prints the smallest error on which the model takes a decision (``model_decision_margin_ps``, 0.015 ps at tt), because the row turns on decisions finer than the block benches resolve.
-     - Row ``model_agreement`` at every corner (loop bench): 5.88% at tt, 6.81% at ss and 6.98% at ff in the in-session CI run of commit 6cd5154. ``tests/test_fine.py`` and ``tests/test_model_agreement.py`` (the drifts' smoothing and the decision margin).
+     - Row ``model_agreement`` at every corner (loop bench): 6.25% at tt, 6.77% at ss and 7.72% at ff in the in-session CI run of commit e8a7d64. ``tests/test_fine.py`` and ``tests/test_model_agreement.py`` (the drifts' smoothing and the decision margin).
    * - The noise model applied a flicker corner read against the white density to a white rms taken over the whole noise band, so the DTC's flicker stood about 6 times too high and the reference buffer's about 12 times too low. A factor of 2 on the DTC's noise passed every model test.
      - serious
      - Each source enters the model as its delay-noise spectrum folded to the reference rate, drawn in seeded chunks that do not depend on how a run is stepped.
@@ -371,7 +371,7 @@ The designs follow the measurements where these differ from the plan. The specif
      - The divider's input is coupled and biased at its own threshold, and its bench drives it at the tank's measured level.
    * - The detector's offset is set by the detector alone.
      - With the divider's own outputs and the DTC's own clock edge it moves by about 20 ps with the clock's edge rate, and it flips near +8 ps at ss in the transistor run (``detector`` bench and ``loop`` bench, schematic).
-     - The tail is precharged, so no charge from the previous clock moves the flip point, and ckdtc and ckdiv reach the pair through equal inverters, so the two edges are compared in the same shape. The offset is within 0.2 ps at tt, ss and ff (``detector`` bench), and the transistor run at ss makes no wrong correction (``loop`` bench, row ``lock_sign``).
+     - The tail is precharged, so no charge from the previous clock moves the flip point, and ckdtc and ckdiv reach the pair through equal inverters, so the two edges are compared in the same shape. The offset is within 0.26 ps at tt, ss and ff with the logic's clock buffer on ckdtc (``detector`` bench), and the transistor run at ss makes no wrong correction (``loop`` bench, row ``lock_sign``).
    * - Band search restarts the divider on a reference edge, and 32 cycles turn a frequency error of 10 kHz into 3 ps at the detector.
      - The detector judges against ckdtc, which lags the reference edge by the DTC's delay, and the divider's first edge comes 0.64 to 1.52 ns after its release beyond the periods it counts (``model`` bench, schematic, ff and ss), so a trial of 64 cycles read up to 1900 ppm off (model).
      - The divider is released on ckdtc, trimmed and aligned to it period by period, and a medium trial counts its 64 cycles from the aligned edge, so it misjudges only a band within a DCO period over the trial.

@@ -180,7 +180,7 @@ Model
 
 * Every start at 31.25 at ss (both modes, every seed) ended medium band search at 21, a band below the rule's 22, and never declared lock. A trial released the divider from ckref and judged its last edge against ckdtc, which lags ckref by the DTC's delay (1.17 ns at code 0 at ss) and the code the modulator gives, so the trial at 22, 749 ppm slow, read fast. The model had hidden part of it, because it held the divider's delay only modulo a DCO period and restarted the DCO's phase at each release. The divider is now released through a flop on ckdtc, so both ends of a trial ride the DTC's delay, the model bench measures the release on transistors (``divider_release_s``), and the model's DCO runs on through a hold. The divider's own release latency, about five DCO periods, still varies by 0.77 ns over the corners. A fixed trim of five periods off the first cycles left band search up to two bands above its rule at ss, where 25 of 32 lane starts did not lock; six ended the ss case at 24 and seven left ff a band low. Aligning the divider period by period from the late input missed setup by 0.79 ns at ss_100C_1v60, and trials that counted their 64 cycles from the release misjudged bands up to 640 ppm off. The alignment now reads late_fall every third edge, the medium trial's count stands while the divider aligns, and the acquisition starts a medium step above the trials' code, because from 576 a start one band low never locked at ff (19 of 128 starts in the model).
 * With band search mended, 3 of the 32 lane starts at ff (30.72, seeds 2 and 4 with pre-distortion and seed 2 in fallback) locked at 10.86 to 10.90 µs, a lock window late (model, parameter sets of the in-session CI run of commit 0fab481). Each passed its first lock window, and its second, in which the tracking gear took over, summed 40 or -42 decisions against a bound of 32. Run with one noise source left out at a time, only the reference's noise made the window fail: in seed 2 the reference's phase fell by about 7 ps over 25 cycles there, faster than the tracking gear's step of 2 fine codes followed, and without the reference's noise all 16 starts at 30.72 locked within 9.58 to 9.65 µs. Loading the integral with its mean over the fast gear's last 32 or 64 cycles at the gear switch left 3 and 4 of 32 late, so the integral at the switch was not the cause. Starting each medium trial's trims from the last trial's total less one saved 9 to 19 cycles in the median but overshot the alignment at ff, where 16 of the 32 lane starts then ended band search up to two bands off their rule's and 16 did not lock within 20 µs. The reset tracking gear is now 4 codes with an integral step of 32/256, twice the old one, which puts the bandwidth of a cold start at 2.0, 2.4 and 1.8 MHz at tt, ss and ff, near the specification's 2 MHz. On the same parameter sets every lane start then locks, the latest at 9.69, 9.90 and 9.65 µs, the training runs lose lock 82, 13 and 68 times instead of 229, 68 and 280, and rj, now taken in that gear, reads 2.68, 2.50 and 2.26 ps instead of 2.60, 2.36 and 2.16.
-* velspur_top brought no ckdtc to the logic, so in a chip divider_restart had no clock and the divider was never released. No bench showed it: the loop bench tied the logic's ckdtc low and released the divider itself, the logic bench drove ckdtc from the model, and the model bench measured the release through a dfxtp_1 that velspur_top did not hold. velspur_top now gives ckdtc_logic through a kit clock buffer, and the loop bench takes the logic's ckdtc from it and counts the logic's inputs that come from no port of velspur_top (row ``logic_inputs``). A clkbuf_1 there slowed ckdtc and moved the detector's offset from +0.14 to +0.83 ps at tt (``detector`` bench); the transistor run then read an edge 0.22 ps after ckdtc as early where the model read it late, and model_error_pct read 74% (signoff sim of the loop bench at tt). The gate load on dbn takes the buffer's delay back: at 0.54 um the offsets were +0.13, -0.34 and -0.25 ps at tt, ss and ff and model_error_pct read 60% at tt and 53% at ss, each turned by one decision; at 0.52 um, which sets the mean over the three corners near zero, it reads 6.2, 6.8 and 7.7%. The release measured on the top level's path, through the dfstp_1 that synthesis gives divider_restart and the wire on ckdtc_logic, came 150 to 190 ps later than through the bench's dfxtp_1, and 4 of the 32 lane starts at ss then locked at 10.01 us. Six fixed trims instead of five made every lane start lock in the model, but tb_sequencer, whose behavioural divider counts from three periods after its release, then never locked, and the typical example's start at 30.72 in fallback failed. A clkbuf_2 instead of the clkbuf_1 takes 47 ps off the path at ss for 0.1 fF more on ckdtc. Two lane starts at 31.25 at ss then locked a lock window late on a detector offset of -0.52 ps from the model bench's search, which closed only to 0.5 ps; with -0.25 ps, the detector bench's figure, both locked at 9.88 us. The search now closes to 0.1 ps and gives -0.42 ps at ss, where 30.72 at seed 1 with pre-distortion locks a lock window late, at 10.54 us. With the earlier release, or with -0.25 ps, every lane start at ss locks by 9.98 us. Open: the lane starts at ss lock at 9.9 to 9.98 us, so one lock window that the lock detector fails under noise puts a start over 10 us (``velspur:spec:lock_lanes``, ``lock_detector``).
+* velspur_top brought no ckdtc to the logic, so in a chip divider_restart had no clock and the divider was never released. No bench showed it: the loop bench tied the logic's ckdtc low and released the divider itself, the logic bench drove ckdtc from the model, and the model bench measured the release through a dfxtp_1 that velspur_top did not hold. velspur_top now gives ckdtc_logic through a kit clock buffer, and the loop bench takes the logic's ckdtc from it and counts the logic's inputs that come from no port of velspur_top (row ``logic_inputs``). A clkbuf_1 there slowed ckdtc and moved the detector's offset from +0.14 to +0.83 ps at tt (``detector`` bench); the transistor run then read an edge 0.22 ps after ckdtc as early where the model read it late, and model_error_pct read 74% (signoff sim of the loop bench at tt). The gate load on dbn takes the buffer's delay back: at 0.54 um the offsets were +0.13, -0.34 and -0.25 ps at tt, ss and ff and model_error_pct read 60% at tt and 53% at ss, each turned by one decision; at 0.52 um, which sets the mean over the three corners near zero (+0.15, -0.25 and -0.26 ps), it reads 6.2, 6.8 and 7.7% with the clkbuf_2 below (in-session CI run of commit e8a7d64). The release measured on the top level's path, through the dfstp_1 that synthesis gives divider_restart and the wire on ckdtc_logic, came 150 to 190 ps later than through the bench's dfxtp_1, and 4 of the 32 lane starts at ss then locked at 10.01 us (model, on that run's parameter set). Six fixed trims instead of five made every lane start lock in the model, but tb_sequencer, whose behavioural divider counts from three periods after its release, then never locked, and the typical example's start at 30.72 in fallback failed. A clkbuf_2 instead of the clkbuf_1 takes 47 ps off the path at ss for 0.1 fF more on ckdtc. Two lane starts at 31.25 at ss then locked a lock window late on a detector offset of -0.52 ps from the model bench's search, which closed only to 0.5 ps; with -0.25 ps, the detector bench's figure, both locked at 9.88 us. The search now closes to 0.1 ps and gives -0.42 ps at ss, where 30.72 at seed 1 with pre-distortion locks a lock window late, at 10.54 us. With the earlier release, or with -0.25 ps, every lane start at ss locks by 9.98 us. Open: the lane starts at ss lock at 9.9 to 9.98 us, so one lock window that the lock detector fails under noise puts a start over 10 us (``velspur:spec:lock_lanes``, ``lock_detector``).
 
 Noise
 -----

@@ -251,7 +251,7 @@ Band search
 
 Each trial holds restart for ``HOLD_CYCLES`` edges, which also settles the count through its synchronisers, and takes the count as its base at the edge before restart falls. The modulator and DTC keep running at the target N. restart reaches the divider as divider_restart, registered on the falling edge of ckref and then on ckdtc, so the divider is released at the ckdtc edge after the one at which restart falls and counts from the third DCO crossing after that. The detector judges the trial at a ckdtc edge too, so the DTC's delay, and the codes by which it follows the residue, stand at both ends of the trial and cancel.
 
-The divider's own latency from that flop to its first edge, beyond the periods it counts, is about five DCO periods and moves by 0.77 ns over tt, ss and ff (the model bench's divider_release_s with its divider delay, schematic). ``RELEASE_TRIM`` = 5 cycles of 31 or 32 after restart falls are one DCO period short for it. Then, except in a coarse trial, one more cycle is shortened every third edge while the detector reads the divider late, at most ``ALIGN_TRIMS`` = 7 times, and the alignment ends at the first early decision with the divider's edge up to one DCO period before ckdtc. A trim reaches the decision two falling edges later, and the logic takes the decision from late_fall a falling edge after that, so that no path runs from the late input. While the divider aligns, a medium trial's count stands at the release, and each edge it stands adds one to the edges the trial expects, so the trial counts its cycles from the aligned edge. A coarse trial counts from the release with the fixed trim alone, which leaves its edge up to about 1.2 ns late at ss, about half a coarse step over 16 cycles, within the medium search's reach of 15 bands either way.
+The divider's own latency from that flop to its first edge, beyond the periods it counts, is about five DCO periods and moves by 0.76 ns over tt, ss and ff (the model bench's divider_release_s through velspur_top's clock buffer and the dfstp_1 of divider_restart, with its divider delay, in-session CI run of commit e8a7d64, schematic). ``RELEASE_TRIM`` = 5 cycles of 31 or 32 after restart falls are one DCO period short for it. Then, except in a coarse trial, one more cycle is shortened every third edge while the detector reads the divider late, at most ``ALIGN_TRIMS`` = 7 times, and the alignment ends at the first early decision with the divider's edge up to one DCO period before ckdtc. A trim reaches the decision two falling edges later, and the logic takes the decision from late_fall a falling edge after that, so that no path runs from the late input. While the divider aligns, a medium trial's count stands at the release, and each edge it stands adds one to the edges the trial expects, so the trial counts its cycles from the aligned edge. A coarse trial counts from the release with the fixed trim alone, which leaves its edge up to about 1.2 ns late at ss, about half a coarse step over 16 cycles, within the medium search's reach of 15 bands either way.
 
 With R the edge at which restart falls, E the edges the count stood (none in a coarse trial), A = R + 1 + E and M the trial length, the decision is taken from three samples:
 
@@ -455,7 +455,7 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
    * - Case
      - Start
      - Expected outcome
-     - Result (in-session CI run of commit 6cd5154)
+     - Result (in-session CI run of commit e8a7d64)
    * - reset
      - rst_n low from time zero for 5 edges, then 10 edges
      - every output known from the first edge in reset and at its reset value
@@ -507,4 +507,4 @@ The mirror, ``velspur.logic.Logic``, is fed the same inputs: the register bus, t
 
 The preset cases write the word before preset_start rises, as the loop model does, so the first code of a full pipeline still comes from the reset table. The testbench holds the divider until the edge after it and then places the divider's first edge 30 ps after the DTC's.
 
-The bench prints failures (cases whose checks or comparison failed), cases and unknown_outputs (outputs of velspur_logic that were x or z in the reset case), and its CPU time with Icarus's. The whole run took 20 CPU seconds in the in-session CI run of commit 6cd5154. It exits non-zero with no figure when iverilog or vvp is missing, the RTL does not compile, the simulation stops without its results, a case runs past its budget of edges (cocotb's timeout stops it), or the cases' record and cocotb's results.xml do not parse or disagree. A failed case only counts. ``--case NAME`` runs one case after the reset case and ``--rtl`` another copy of the RTL. ``tests/test_logic_bench.py`` checks the driver's parsing and failure handling, and runs the cases with a second mirror in the RTL's place, where a lock detector that needs one window more must fail.
+The bench prints failures (cases whose checks or comparison failed), cases and unknown_outputs (outputs of velspur_logic that were x or z in the reset case), and its CPU time with Icarus's. The whole run took 17 CPU seconds in the in-session CI run of commit e8a7d64. It exits non-zero with no figure when iverilog or vvp is missing, the RTL does not compile, the simulation stops without its results, a case runs past its budget of edges (cocotb's timeout stops it), or the cases' record and cocotb's results.xml do not parse or disagree. A failed case only counts. ``--case NAME`` runs one case after the reset case and ``--rtl`` another copy of the RTL. ``tests/test_logic_bench.py`` checks the driver's parsing and failure handling, and runs the cases with a second mirror in the RTL's place, where a lock detector that needs one window more must fail.

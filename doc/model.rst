@@ -169,7 +169,7 @@ The training length of 2^15 cycles is twice the longest calibration time seen wh
 
 Signoff reads ``spur_dpd_dbc`` and ``spur_fallback_dbc`` at every corner and at the mismatch samples, ``rj_ps`` and ``lock_time_us`` at every corner, and four project rows read ``lane_slow_starts``, ``band_misses``, ``lock_losses`` (each at most 0) and ``gain_error_pct`` (at most 0.5%) at every corner but not at the samples. A loss of lock re-runs band search and stops the serializer clock for about 9 µs. A gain error leaves a sawtooth of that share of a DCO period, whose fundamental gives a spur of 20 log10 of the error, -46 dBc at 0.5%.
 
-In the in-session CI run of commit 6cd5154 on the schematic, ``band_misses`` and ``lane_slow_starts`` read 0 at every corner and the other rows miss. Every first band search of the lane starts ends at its rule's medium band or one band off within the trial's resolution, and every lane start locks within 10 µs, the latest at 9.69 (tt), 9.90 (ss) and 9.65 µs (ff). With the reset tracking gear at half its step, 3 of the 32 ff lane starts locked a lock window late, because the reference's phase moved faster than that gear followed in their second lock window (``doc/failures.rst``). 9 (tt), 8 (ss) and 10 (ff) of the 17 words with pre-distortion and 15, 8 and 16 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words with pre-distortion read -51.3, -50.8 and -62.5 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the five mismatch samples 8 to 10 and 11 to 16 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads the run's 15 µs at every corner: 8 (tt) and all 16 (ss, ff) starts at 30.99 never lock, and 47, 105 and 65 starts in all are slow or unlocked (``velspur:spec:lock_time``). The training runs lose lock 82, 13 and 68 times (``velspur:spec:lock_losses``), and the table's gain ends 32.0%, 38.7% and 44.5% off at 31.001 (``velspur:spec:gain_error``). rj reads 2.68, 2.50 and 2.26 ps on the folded noise in the tracking gear of a cold start (``velspur:spec:rj``), where the bandwidth is 2.01, 2.39 and 1.80 MHz. The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
+In the in-session CI run of commit e8a7d64 on the schematic, ``band_misses`` reads 0 at every corner, ``lane_slow_starts`` 0 at tt and ff and 1 at ss, and the other rows miss. Every first band search of the lane starts ends at its rule's medium band or one band off within the trial's resolution. Every lane start locks within 10 µs at tt and ff, the latest at 9.80 and 9.69 µs; at ss the lane starts lock at 9.9 to 9.98 µs, and one (30.72, seed 1, with pre-distortion) fails a lock window and locks at 10.54 µs (``velspur:spec:lock_lanes``). With the reset tracking gear at half its step, 3 of the 32 ff lane starts locked a lock window late, because the reference's phase moved faster than that gear followed in their second lock window (``doc/failures.rst``). 8 (tt), 9 (ss) and 6 (ff) of the 17 words with pre-distortion and 14, 8 and 15 in fallback are out of lock in the continuation and read 0 dBc, and the worst locked words with pre-distortion read -46.1, -50.9 and -56.2 dBc (``velspur:spec:spur_dpd``, ``velspur:spec:spur_fallback``). The main cause is the lock detector, whose quarter sums reach 16 to 18 against a bound of 14 in a noiseless continuation while the total sum stays within 7 (``lock_detector``). At the five mismatch samples 8 to 11 and 11 to 16 words are out of lock (``velspur:spec:spur_dpd_mismatch``, ``velspur:spec:spur_fallback_mismatch``). The worst of the 288 starts reads the run's 15 µs at every corner, the worst at 30.9 at tt and ff and 30.81 at ss, and 55, 116 and 64 starts in all are slow or unlocked (``velspur:spec:lock_time``). The training runs lose lock 58, 77 and 67 times (``velspur:spec:lock_losses``), and the table's gain ends 32.7%, 130.4% and 39.1% off at 31.001 (``velspur:spec:gain_error``). rj reads 2.68, 2.50 and 2.27 ps on the folded noise in the tracking gear of a cold start (``velspur:spec:rj``), where the bandwidth is 2.01, 2.40 and 1.80 MHz. The planted DTC fault that ``spur_fallback`` caught is now held by the dtc bench's ``dtc_inl_nominal`` (the INL at tt and 27 C) until a model row passes (``fault_model_row``).
 
 Model bench
 -----------
@@ -187,7 +187,7 @@ It prints the figures above, ``fine_lag_ps``, and the CPU seconds of each part (
 
 At a mismatch sample signoff sets ``SIGNOFF_SEED`` and loads the kit's mismatch models, and the bench requires both or neither. Only the rows ``spur_dpd_mismatch`` and ``spur_fallback_mismatch`` read a sample. As the architecture's budget plans it (Architecture, Benches and sign-off), a sample re-measures the two inputs that its mismatch moves: the DTC's transfer, in the run a corner makes, and the detector's offset, by the same search replaying the nominal run's divider outputs. Every other input is its corner's nominal run's in the same sign-off: the DCO's points, carries and slope, the fine lag, the divider's delays, high time and release, and the noise spectra. So a sample's sweeps carry no mismatch of the DCO's fine carries, the divider's delays or the block noise. Signoff gives a sample the corner's name and a folder of its own beside the nominal run's. The sample measures its DTC, waits for the nominal run's parameter set (written whole under its final name; a nominal run that fails writes ``failed.txt``, which stops its samples), searches its offset and runs the two sweeps alone. The bench prints the six spur figures, ``fine_lag_ps`` (the nominal run's) and the CPU times, and the record names the nominal run. Before, each sample measured every input as a corner does, with the ISF at 8 kicks and each carry code on one DCO in a run of its own, and took 636 to 761 CPU seconds in signoff sim on commit fd587be against 148 to 165 now (signoff sim on commit 5316201, the nominal tt run's figures unchanged).
 
-CPU seconds of each part in the in-session CI run of commit 6cd5154 (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with others). The samples are the five mismatch samples at tt, and the column gives their range; a sample runs no DCO, fine, divider or noise part.
+CPU seconds of each part in the in-session CI run of commit e8a7d64 (``signoff run`` by ``.ci/run`` on 8 cores, every run sharing the machine with others). The samples are the five mismatch samples at tt, and the column gives their range; a sample runs no DCO, fine, divider or noise part.
 
 .. list-table::
    :header-rows: 1
@@ -198,67 +198,67 @@ CPU seconds of each part in the in-session CI run of commit 6cd5154 (``signoff r
      - ff
      - samples
    * - dco
-     - 51
-     - 44
-     - 51
+     - 61
+     - 55
+     - 56
      - not run
    * - fine
-     - 53
-     - 44
-     - 75
+     - 60
+     - 54
+     - 66
      - not run
    * - dtc
-     - 38
-     - 38
-     - 39
-     - 34 to 35
+     - 36
+     - 34
+     - 43
+     - 37 to 41
    * - divider
-     - 21
      - 23
      - 25
+     - 26
      - not run
    * - divider's release through the logic's path (``release``)
-     - 86
-     - 68
-     - 89
+     - 77
+     - 73
+     - 78
      - not run
    * - detector
      - 19
-     - 19
-     - 14
-     - 11 to 17
-   * - noise, reference buffer and DTC (``noise_reference``)
-     - 12
+     - 20
      - 15
-     - 27
+     - 15 to 21
+   * - noise, reference buffer and DTC (``noise_reference``)
+     - 11
+     - 10
+     - 18
      - not run
    * - noise, divider, detector and output buffer (``noise_divider``)
-     - 13
-     - 13
-     - 15
+     - 9
+     - 9
+     - 12
      - not run
    * - noise, DCO ISF transient (``noise_isf``)
-     - 53
-     - 53
-     - 49
+     - 45
+     - 46
+     - 48
      - not run
    * - noise, DCO tank (``noise_tank``)
      - 3
-     - 3
+     - 2
      - 3
      - not run
    * - model
-     - 25
-     - 27
-     - 25
-     - 14 to 16
+     - 23
+     - 24
+     - 23
+     - 14 to 14
    * - whole bench (``cpu_s``)
-     - 374
-     - 347
-     - 412
-     - 59 to 66
+     - 366
+     - 353
+     - 389
+     - 68 to 75
 
-A corner now costs 5.8 to 6.9 CPU minutes and a sample 1.0 to 1.1, within 15 and 6; the release run, new in commit c2b342b, takes 1.1 to 1.5 minutes of it. The in-session CI run of commit 0169fac took 4.3 to 4.9 and 1.0 to 1.1 on a machine that ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, where the same bench took 10.2 to 12.8 and 2.2 to 2.6. The in-session CI run of commit b2800f8 took 14.3 (tt), 13.5 (ss), 19.9 (ff) and 11.9 to 15.0, and that of commit cd7c108 22.4, 21.2, 28.7 and 16.8 to 19.8. The cuts of the run of b2800f8 were each checked against the previous code at tt and at one sample: the DCO read at four coarse codes and the lock band, each point started from the level that the full sweep gives it, on KLU; the tank level read in the fine run before the divider's release (within 1.1%); the DTC's tight tolerances held only around each edge, in one run; one divider run for the delays and the divider's slews, from the first cycles after release; a detector search started from a measured buffer delay in three runs; a shorter reference transient; and the model's own work cut to 0.38 to 0.48 of its CPU with every figure the same bit for bit. The DTC's delays moved by up to 0.07 ps and its bit weights by up to 0.036 ps, the deck's own scatter whenever its step history changes (0.05 ps on KLU alone). The fine run, the paired carries, the divider run and the ISF did not come down further without moving their figures: one DCO stepped through the carry codes read steps 2 to 60 kHz off, capacitors in place of the divider moved the fine lag by 200 ps, and the divider's delays move with its 10 ps step. Since then: a sample measures its DTC and detector alone and takes its other inputs from the nominal run (above); the noise bench finds each bias point by bisection instead of a sweep with two zooms, because the kit's HSPICE mode solves every dc point from nothing and at -40 °C each point needed gmin stepping, which cut the noise at ff from 478 to 224 CPU seconds; the divider's noise deck starts from the voltages of an operating-point run of its own, which took a sample whose open latch failed both gmin steppings from 127 to 32 CPU seconds in hand runs; and the divider run is on KLU, which gave the same waveforms to the digits written. rj moved by at most 0.004 ps and the lock figures by a few events, through the reference buffer's second stage, whose noise turns on its bias finer than either search resolves (``doc/failures.rst``).
+A corner now costs 5.9 to 6.5 CPU minutes and a sample 1.1 to 1.2, within 15 and 6; the release run takes 1.2 to 1.3 minutes of it, and the detector's search, which closes to 0.1 ps since commit e8a7d64, about 0.3. The in-session CI run of commit 0169fac took 4.3 to 4.9 and 1.0 to 1.1 on a machine that ran every bench 2.0 to 3.0 times faster than that of the in-session CI run of commit 5316201, where the same bench took 10.2 to 12.8 and 2.2 to 2.6. The in-session CI run of commit b2800f8 took 14.3 (tt), 13.5 (ss), 19.9 (ff) and 11.9 to 15.0, and that of commit cd7c108 22.4, 21.2, 28.7 and 16.8 to 19.8. The cuts of the run of b2800f8 were each checked against the previous code at tt and at one sample: the DCO read at four coarse codes and the lock band, each point started from the level that the full sweep gives it, on KLU; the tank level read in the fine run before the divider's release (within 1.1%); the DTC's tight tolerances held only around each edge, in one run; one divider run for the delays and the divider's slews, from the first cycles after release; a detector search started from a measured buffer delay in three runs; a shorter reference transient; and the model's own work cut to 0.38 to 0.48 of its CPU with every figure the same bit for bit. The DTC's delays moved by up to 0.07 ps and its bit weights by up to 0.036 ps, the deck's own scatter whenever its step history changes (0.05 ps on KLU alone). The fine run, the paired carries, the divider run and the ISF did not come down further without moving their figures: one DCO stepped through the carry codes read steps 2 to 60 kHz off, capacitors in place of the divider moved the fine lag by 200 ps, and the divider's delays move with its 10 ps step. Since then: a sample measures its DTC and detector alone and takes its other inputs from the nominal run (above); the noise bench finds each bias point by bisection instead of a sweep with two zooms, because the kit's HSPICE mode solves every dc point from nothing and at -40 °C each point needed gmin stepping, which cut the noise at ff from 478 to 224 CPU seconds; the divider's noise deck starts from the voltages of an operating-point run of its own, which took a sample whose open latch failed both gmin steppings from 127 to 32 CPU seconds in hand runs; and the divider run is on KLU, which gave the same waveforms to the digits written. rj moved by at most 0.004 ps and the lock figures by a few events, through the reference buffer's second stage, whose noise turns on its bias finer than either search resolves (``doc/failures.rst``).
 
 The model part at tt on the schematic took 289 CPU seconds (rj 33, sweep 156, floor 5, calibration 39, lock 56) in signoff sim on commit bf69ad5. The logic mirror and the loop have since been made faster without changing any result (commits 7f8224a to 4896160, model). Over 152 compared runs (the three examples at 31.25, 30.72, 31.001, 30.5005, 31.99 and 32.0 in both modes, seeds 1 and 2, preset and cold, and eight special runs) every result is the same bit for bit. A cold start to lock fell from 402.9 to 157.2 million CPython instructions (2.56 times) and a locked cycle from 229.8 to 101.5 thousand (2.26 times), counted by callgrind. ``tests/test_model_exact.py`` checks each shortcut against the full computation. The acquiring, running and halted cycles now step with the logic's registers and the divider's state held in local variables (``velspur.steady``), the spur finder runs its full tests only at bins that can pass them, the calibration time reads the sweep's own copies of its worst word's run at the checkpoints, and a cold start stops once it is slow after a start without lock. On the parameter sets of tt, ss, ff and one sample every figure and every sweep line is the same as before, and ``tests/test_model_exact.py`` holds the steady cycles to the module classes register by register.
 
@@ -340,7 +340,7 @@ Cold start
 Comparison with the transistor loop
 -----------------------------------
 
-From block inputs alone the figure reads 5.88% at tt, 6.81% at ss and 6.98% at ff in the in-session CI run of commit 6cd5154 (schematic), against the specification's 20%. The figure turns on single decisions, and the bench prints how close the model came to turning one (``model_decision_margin_ps``, below). At tt that margin is 0.058 ps.
+From block inputs alone the figure reads 6.25% at tt, 6.77% at ss and 7.72% at ff in the in-session CI run of commit e8a7d64 (schematic), against the specification's 20%. The figure turns on single decisions, and the bench prints how close the model came to turning one (``model_decision_margin_ps``, below). At tt that margin is 0.001 ps.
 
 The loop bench runs the model beside its transistor run, from the same presets, gears and word (31.25), noiseless, for as many cycles as the run compares. The model starts from the run's own first compared error, so both trajectories begin at the same point and differ only in how the loop answers it. ``velspur.agreement`` builds the parameter set from block benches at the corner alone, and nothing is read from the transistor run's waveforms.
 
@@ -380,9 +380,9 @@ At a fixed code pattern the ckdtc edges of the transistor runs come later at eve
 
 Both probes read once a cycle, and their readings scatter by about 0.04 ps and 2 kHz from cycle to cycle with where the integration places its steps, as a repeated DTC code does on the DTC bench. Fed in cycle by cycle, that scatter alone turned the tt comparison of commit cd7c108: the model's error at cycle 4 was -0.03 ps where the transistor run read +0.23 ps, the model reversed a cycle early, and the figure read 59.98% (3.15% with no reference drift at all). The start-ups settle over several cycles, so the model takes a quadratic in the cycle through each probe's readings. On that record the figure then reads 5.32% at tt and 6.72% at ss, and with a straight line 4.12% and 5.63%. With a cubic through the DCO's drift as well the tt figure returns to 59.99%, because the model's error at cycle 4 is then again just below zero.
 
-The comparison is therefore decided by a few decisions on errors of a fraction of a picosecond, far finer than the block benches resolve the inputs (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz, 0.01 ps a cycle). The bench prints ``model_decision_margin_ps``, the smallest error of the model's trajectory on which it takes a decision. An input error that moves the trajectory by that much there turns that decision and the path after it. It reads 0.036 ps at tt, 0.238 ps at ss and 0.179 ps at ff in the same run.
+The comparison is therefore decided by a few decisions on errors of a fraction of a picosecond, far finer than the block benches resolve the inputs (the detector's offset to 0.21 ps, the DCO's frequency to a few kHz, 0.01 ps a cycle). The bench prints ``model_decision_margin_ps``, the smallest error of the model's trajectory on which it takes a decision. An input error that moves the trajectory by that much there turns that decision and the path after it. It reads 0.001 ps at tt, 0.159 ps at ss and 0.049 ps at ff in the in-session CI run of commit e8a7d64.
 
-The detector offset is taken as zero. The detector bench finds +0.14, -0.16 and -0.11 ps at tt, ss and ff (in-session CI run of commit 6cd5154), inside its 0.21 ps resolution, and the model bench's search closes only to 0.5 ps, which is too coarse. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%. With the detector's offset at +0.26 ps at tt, the transistor run crossed zero at +0.24 ps and decided early where the model decided late, and the figure read 73.2% (signoff sim on commit 16c2663).
+The detector offset is taken as zero. The detector bench finds +0.15, -0.25 and -0.26 ps at tt, ss and ff (in-session CI run of commit e8a7d64) at a resolution of 0.21 ps, and the loop bench searches no offset of its own. With the logic's clock buffer on ckdtc and the detector's earlier trim, the offset was +0.83 ps at tt, and the transistor run read an edge 0.22 ps after ckdtc as early where the model read it late (74%, signoff sim of the loop bench at tt); at a trim that gave +0.13, -0.34 and -0.25 ps the figure read 60% at tt and 53% at ss. On the tt record of commit 6b1de48 an offset of +0.2 ps alone took the figure to 62%. With the detector's offset at +0.26 ps at tt, the transistor run crossed zero at +0.24 ps and decided early where the model decided late, and the figure read 73.2% (signoff sim on commit 16c2663).
 
 The transistor run's first compared error is placed at 5 ps by the oscillator run, which is the transistor run's own deck at the uncorrected presets, stopped at 49 ns, so that its operating point, breakpoints and time steps are those of the transistor run. The fine correction's frequency step comes from two DCO decks of one kind at both codes. With the step taken from the fine bench's line instead (runs before commit 82f3f10), the settling run's lock_error_ps read 10.26 ps at tt and 10.09 ps at ss, and two runs at ss whose presets differed by 2.6 kHz settled 1.79 and 10.09 ps off. The two DCO decks serve again from commit 82f3f10, and every run since has used them. The bench prints the start error (``transistor_start_ps``) and the transistor run's DCO frequency less the oscillator run's prediction over the oscillator run's window (``dco_match_khz``). It gives no model_error_pct when the start lands outside 3 to 8 ps, so that the row fails for want of its figure while the transistor run's other figures stand. Below 3 ps most of the 12 cycles are the limit cycle, and above 8 ps a model with one cycle more or less latency comes within reach of the specification's 20% (see below).
 
@@ -422,17 +422,25 @@ The bench also prints the block inputs and three diagnostics that no row reads.
      - model_error_fitted_pct
      - Run
    * - tt
+     - 6.25%
+     - 2.65%
+     - in-session CI run of commit e8a7d64 (schematic), with the logic's clock buffer on ckdtc, the detector's offset at +0.15 ps, margin 0.001 ps
+   * - ss
+     - 6.77%
+     - 3.79%
+     - the same run, offset -0.25 ps, margin 0.159 ps
+   * - ff
+     - 7.72%
+     - 2.32%
+     - the same run, offset -0.26 ps, margin 0.049 ps
+   * - tt
      - 5.88%
      - 2.72%
-     - in-session CI run of commit 6cd5154 (schematic), ckdiv held high for the divider's measured time, the detector's offset at +0.14 ps, margin 0.058 ps
-   * - ss
-     - 6.81%
-     - 3.86%
-     - the same run, offset -0.16 ps, margin 0.144 ps
-   * - ff
-     - 6.98%
-     - 3.01%
-     - the same run, offset -0.11 ps, margin 0.138 ps
+     - in-session CI run of commit 6cd5154 (schematic), no clock buffer on ckdtc, the detector's offset at +0.14 ps, margin 0.058 ps
+   * - tt
+     - 74.2%
+     - not kept
+     - signoff sim of the loop bench at tt on commit 5fbb944 with the port through a clkbuf_1 and the detector's earlier trim, offset +0.83 ps
    * - tt
      - 73.2%
      - 69.1%
