@@ -73,7 +73,7 @@ DETECTOR_UNDECIDED = (0.2, 0.8)
 # The first run is a single slot that measures the clock buffer's delay, so that the second places its slots
 # where it means to and can start narrow. Its clock comes after the divider edge, so that the data path
 # switches with the latch in reset as the noise estimate wants it. A flip within 10 ps of zero then closes to
-# 0.1 ps in four more runs, and one outside moves the window. The lane starts at ss turn on a quarter of a
+# 0.1 ps in three or four more runs, and one outside moves the window. The lane starts at ss turn on a quarter of a
 # picosecond of offset.
 DETECTOR_POINTS = (1, 12, 12, 12, 12, 12, 12)
 DETECTOR_SPAN = 20e-12

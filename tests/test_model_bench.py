@@ -574,13 +574,14 @@ def searched(monkeypatch, tmp_path, offset):
     return found, runs
 
 
-@pytest.mark.parametrize("offset", [0.9e-12, -0.45e-12, -7.3e-12, 16e-12, -40e-12])
-def test_offset_search_closes_on_the_flip(monkeypatch, tmp_path, offset):
+# the runs each search takes, the single buffer run included: a flip within the first window closes to 0.1 ps in
+# three or four runs after it, and one outside first moves the window
+@pytest.mark.parametrize("offset, count", [(0.9e-12, 4), (-0.45e-12, 5), (-7.3e-12, 5), (16e-12, 6), (-40e-12, 7)])
+def test_offset_search_closes_on_the_flip(monkeypatch, tmp_path, offset, count):
     found, runs = searched(monkeypatch, tmp_path, offset)
     assert found == pytest.approx(offset, abs=model.DETECTOR_RESOLUTION / 2)
     assert runs[0] == 1
-    if abs(offset) < model.DETECTOR_SPAN / 2:
-        assert len(runs) <= 5
+    assert len(runs) == count
 
 
 def test_offset_search_fails_without_a_flip(monkeypatch, tmp_path):
